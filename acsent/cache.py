@@ -1,0 +1,63 @@
+import hashlib
+import json
+import os
+import tempfile
+
+from acsent.errors import AcsentError
+
+PACKAGE = os.path.dirname(__file__)
+# every file that renders, runs or measures a point
+SOURCES = ("netlist.py", "simulate.py", "measure.py", "ngspice.py", "cache.py", "decks/arc.sp")
+
+
+def file_hash(path):
+    if not os.path.exists(path):
+        raise AcsentError(f"{path}: not found")
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def source_hash(root=PACKAGE, sources=SOURCES):
+    digest = hashlib.sha256()
+    for name in sources:
+        digest.update(name.encode())
+        digest.update(file_hash(os.path.join(root, name)).encode())
+    return digest.hexdigest()
+
+
+def point_key(deck_text, point, session_options, model_files, library_file, source):
+    record = {
+        "deck": hashlib.sha256(deck_text.encode()).hexdigest(),
+        "point": {k: point[k] for k in sorted(point)},
+        "session": list(session_options),
+        "models": [file_hash(p) for p in model_files],
+        "ngspice": file_hash(library_file),
+        "source": source,
+    }
+    return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()
+
+
+class Cache:
+    def __init__(self, root):
+        self.root = root
+
+    def path(self, key):
+        return os.path.join(self.root, key[:2], key + ".json")
+
+    def get(self, key):
+        path = self.path(key)
+        if not os.path.exists(path):
+            return None
+        with open(path) as handle:
+            return json.load(handle)
+
+    def put(self, key, figures):
+        path = self.path(key)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        handle, temporary = tempfile.mkstemp(dir=os.path.dirname(path), suffix=".part")
+        with os.fdopen(handle, "w") as out:
+            json.dump(figures, out, sort_keys=True)
+        os.replace(temporary, path)

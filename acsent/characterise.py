@@ -1,0 +1,327 @@
+import json
+import os
+import sys
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+from liberty.types import Attribute, Group
+
+from acsent import cache as cache_module
+from acsent import grid, liberty, linear, pool
+from acsent.arcs import derive_arcs
+from acsent.errors import AcsentError
+from acsent.logic import derive_logic, sum_of_products
+from acsent.measure import Thresholds
+from acsent.netlist import read_cell, simulation_copy, split_cell_name, topology
+from acsent.ngspice import library_path
+from acsent.simulate import SESSION_OPTIONS, Corner, osdi_path, output_drive_fins, render_arc_deck
+
+ARC_PERCENT = 5.0
+ARC_PICOSECONDS = 2.0
+# refinement splits where interpolation misses by half the arc bound
+REFINE_SHARE = 0.5
+AXIS_LIMIT = 13
+PASS_LIMIT = 4
+CAPACITANCE_SLEW_INDEX = 2
+CHUNK = 8
+
+
+@dataclass
+class ArcModel:
+    arc: object
+    decks: list
+    slews: list
+    loads: list
+    results: dict = field(default_factory=dict)
+    worst_miss: dict = field(default_factory=dict)
+    capped: bool = False
+
+    def table(self, state_index, name, slews=None, loads=None):
+        slews = slews or self.slews
+        loads = loads or self.loads
+        return np.array([[self.results[state_index][(s, c)][name] for c in loads] for s in slews])
+
+    def default_tables(self):
+        """Every entry is the slowest state's value, its transition taken from that same state."""
+        tables = {}
+        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+            delays = np.array([self.table(k, delay) for k in range(len(self.decks))])
+            slowest = np.argmax(delays, axis=0)
+            transitions = np.array([self.table(k, transition) for k in range(len(self.decks))])
+            tables[delay] = np.take_along_axis(delays, slowest[None], 0)[0]
+            tables[transition] = np.take_along_axis(transitions, slowest[None], 0)[0]
+        return tables
+
+
+@dataclass
+class CellModel:
+    cell: str
+    logic: object
+    arcs: list
+    area: float
+    capacitance: dict
+    keys: dict
+
+    def tables(self):
+        for model in self.arcs:
+            for _ in range(len(model.decks) + (1 if len(model.decks) > 1 else 0)):
+                yield {"index_1": model.slews, "index_2": model.loads}
+
+    def written_arcs(self):
+        return [m for m in self.arcs if not m.worst_miss.get("fails")]
+
+    def group(self):
+        cell = Group("cell", [self.cell])
+        cell.attributes.append(Attribute("area", self.area))
+        for supply, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+            pg = Group("pg_pin", [supply])
+            pg.attributes.append(Attribute("pg_type", kind))
+            pg.attributes.append(Attribute("voltage_name", liberty.quoted(supply)))
+            cell.groups.append(pg)
+        for pin in self.logic.inputs:
+            group = Group("pin", [pin])
+            rise, fall = self.capacitance[pin]
+            for key, value in (("direction", "input"), ("related_power_pin", "VDD"), ("related_ground_pin", "VSS"),
+                               ("capacitance", round(max(rise, fall), 6)), ("rise_capacitance", round(rise, 6)),
+                               ("fall_capacitance", round(fall, 6))):
+                group.attributes.append(Attribute(key, value))
+            cell.groups.append(group)
+        for output in self.logic.outputs:
+            group = Group("pin", [output])
+            models = [m for m in self.written_arcs() if m.arc.output == output]
+            function = sum_of_products(self.logic.inputs, self.logic.truth_table(output))
+            for key, value in (("direction", "output"), ("related_power_pin", "VDD"), ("related_ground_pin", "VSS"),
+                               ("function", liberty.quoted(function))):
+                group.attributes.append(Attribute(key, value))
+            if models:
+                group.attributes.append(Attribute("max_capacitance", max(max(m.loads) for m in models)))
+                group.attributes.append(Attribute("max_transition", max(max(m.slews) for m in models)))
+            for model in models:
+                for timing in timing_groups(model):
+                    group.groups.append(timing)
+            cell.groups.append(group)
+        return cell
+
+
+def timing_groups(model):
+    groups = []
+    template = f"delay_template_{len(model.slews)}x{len(model.loads)}"
+    several = len(model.decks) > 1
+    entries = [(deck_index, state) for deck_index, state in enumerate(model.arc.states)]
+    for deck_index, state in entries:
+        tables = {name: model.table(deck_index, name) for name in grid.TABLES}
+        groups.append(timing_group(model, state.sense, tables, template, state if several else None))
+    if several:
+        groups.append(timing_group(model, model.arc.sense, model.default_tables(), template, None))
+    return groups
+
+
+def timing_group(model, sense, tables, template, state):
+    timing = Group("timing", [])
+    timing.attributes.append(Attribute("related_pin", liberty.quoted(model.arc.pin)))
+    timing.attributes.append(Attribute("timing_sense", sense))
+    timing.attributes.append(Attribute("timing_type", "combinational"))
+    if state is not None:
+        timing.attributes.append(Attribute("when", liberty.quoted(state.when)))
+        timing.attributes.append(Attribute("sdf_cond", liberty.quoted(state.sdf_cond)))
+    for name in grid.TABLES:
+        timing.groups.append(liberty.table_group(name, template, model.slews, model.loads, tables[name]))
+    return timing
+
+
+class Characteriser:
+    def __init__(self, corner, workers, build, progress=True):
+        self.corner = corner
+        self.workers = workers
+        self.build = build
+        self.progress = progress
+        self.cache = cache_module.Cache(os.path.join(build, "cache"))
+        self.source = cache_module.source_hash()
+        self.library = library_path()
+        self.models = [corner.models, osdi_path()]
+        self.thresholds = None
+        self.timepoints = {}
+        self.wall = {}
+
+    def prepare(self, cell):
+        _, flavour = split_cell_name(cell)
+        netlist = read_cell(cell)
+        logic = derive_logic(topology(netlist))
+        logic.require_static()
+        shipped = liberty.shipped_cell(cell, self.corner.process)
+        slews, loads = liberty.index_grid(shipped)
+        text = simulation_copy(netlist)
+        models = []
+        for arc in derive_arcs(logic):
+            fins = output_drive_fins(logic, arc.output)
+            decks = [render_arc_deck(text, netlist.ports, logic, arc, state, self.corner, fins) for state in arc.states]
+            models.append(ArcModel(arc, decks, [float(s) for s in slews], [float(c) for c in loads]))
+        return logic, models
+
+    def key(self, deck, point):
+        return cache_module.point_key(deck.text, point, SESSION_OPTIONS, self.models, self.library, self.source)
+
+    def run_points(self, requests):
+        """requests: list of (model, state index, (slew, load)). Fills model.results from cache or ngspice."""
+        tasks, owners = [], []
+        by_deck = {}
+        for model, state_index, (slew, load) in requests:
+            results = model.results.setdefault(state_index, {})
+            if (slew, load) in results:
+                continue
+            deck = model.decks[state_index]
+            point = {"pin": deck.pin, "output": deck.output, "when": deck.when, "slew": slew, "load": load}
+            key = self.key(deck, point)
+            cached = self.cache.get(key)
+            if cached is not None:
+                results[(slew, load)] = cached
+                continue
+            entry = by_deck.setdefault(id(deck), (deck, model, state_index, []))
+            if all(p["slew"] != slew or p["load"] != load for p in entry[3]):
+                entry[3].append({**point, "key": key})
+        for deck, model, state_index, points in by_deck.values():
+            for first in range(0, len(points), CHUNK):
+                tasks.append((deck, self.thresholds, points[first:first + CHUNK]))
+                owners.append((model, state_index))
+        if not tasks:
+            return
+        for index, payload in pool.run_tasks(tasks, self.workers, os.path.join(self.build, "runs"), self.progress):
+            model, state_index = owners[index]
+            for point, figures in payload:
+                figures = {k: float(v) for k, v in figures.items()}
+                self.cache.put(point["key"], figures)
+                model.results[state_index][(point["slew"], point["load"])] = figures
+                self.timepoints[model.decks[0].cell] = self.timepoints.get(model.decks[0].cell, 0) + int(figures["timepoints"])
+
+    def characterise(self, cells):
+        if self.thresholds is None:
+            _, flavour = split_cell_name(cells[0])
+            self.thresholds = thresholds_from_header(liberty.shipped_header(flavour, self.corner.process))
+        prepared = {}
+        for cell in cells:
+            prepared[cell] = self.prepare(cell)
+        models = [m for cell in cells for m in prepared[cell][1]]
+        started = time.time()
+        for refinement in range(PASS_LIMIT + 1):
+            requests = []
+            for model in models:
+                checks = grid.check_points(model.slews, model.loads)
+                for state_index in range(len(model.decks)):
+                    for slew in model.slews:
+                        for load in model.loads:
+                            requests.append((model, state_index, (slew, load)))
+                    for point, _ in checks:
+                        requests.append((model, state_index, point))
+            if self.progress:
+                print(f"refinement pass {refinement}: {len(requests)} points", file=sys.stderr, flush=True)
+            self.run_points(requests)
+            changed = False
+            for model in models:
+                misses = interpolation_misses(model, REFINE_SHARE)
+                model.worst_miss = worst_of(misses)
+                if not misses or refinement == PASS_LIMIT:
+                    continue
+                slews, loads, capped = grid.refine(model.slews, model.loads, [m["where"] for m in misses], AXIS_LIMIT)
+                model.capped = capped
+                if (slews, loads) != (model.slews, model.loads):
+                    model.slews, model.loads = slews, loads
+                    changed = True
+            if not changed:
+                break
+        for model in models:
+            final = interpolation_misses(model, 1.0)
+            model.worst_miss = worst_of(final)
+            model.worst_miss["fails"] = bool(final)
+        elapsed = time.time() - started
+        out = []
+        for cell in cells:
+            logic, cell_models = prepared[cell]
+            out.append(CellModel(cell, logic, cell_models, liberty.lef_area(cell),
+                                 input_capacitance(logic, cell_models), {}))
+            self.wall[cell] = elapsed * sum(len(m.decks) for m in cell_models) / max(1, sum(len(m.decks) for m in models))
+        return out
+
+
+def thresholds_from_header(header):
+    rise = (header["input_threshold_pct_rise"], header["output_threshold_pct_rise"],
+            header["slew_lower_threshold_pct_rise"], header["slew_upper_threshold_pct_rise"])
+    fall = (header["input_threshold_pct_fall"], header["output_threshold_pct_fall"],
+            header["slew_lower_threshold_pct_fall"], header["slew_upper_threshold_pct_fall"])
+    if rise != fall:
+        raise AcsentError(f"{header['path']}: rise and fall thresholds differ, which the benches do not handle")
+    return Thresholds(rise[0] / 100, rise[1] / 100, rise[2] / 100, rise[3] / 100,
+                      float(header["slew_derate_from_library"]))
+
+
+def interpolation_misses(model, share):
+    """Check points where bilinear interpolation of the grid misses the direct run by more than share of the bound."""
+    misses = []
+    for state_index in range(len(model.decks)):
+        tables = {name: model.table(state_index, name) for name in grid.TABLES}
+        for (slew, load), where in grid.check_points(model.slews, model.loads):
+            direct = model.results[state_index][(slew, load)]
+            for name in grid.TABLES:
+                estimate = grid.bilinear(model.slews, model.loads, tables[name], slew, load)
+                error = estimate - direct[name]
+                allowed = grid.allowed_error(direct[name], ARC_PERCENT * share, ARC_PICOSECONDS * share)
+                if abs(error) > allowed:
+                    misses.append({"where": where, "state": state_index, "table": name, "slew": slew,
+                                   "load": load, "error_ps": error, "direct_ps": direct[name],
+                                   "error_pct": 100 * error / direct[name]})
+    return misses
+
+
+def worst_of(misses):
+    if not misses:
+        return {}
+    worst = max(misses, key=lambda m: abs(m["error_ps"]) / grid.allowed_error(m["direct_ps"], ARC_PERCENT, ARC_PICOSECONDS))
+    return {k: v for k, v in worst.items() if k != "where"}
+
+
+def input_capacitance(logic, models):
+    """Largest charge over swing of any sensitising state, at the third index slew and the first load."""
+    capacitance = {}
+    for pin in logic.inputs:
+        rise = fall = 0.0
+        for model in models:
+            if model.arc.pin != pin:
+                continue
+            slew = model.slews[min(CAPACITANCE_SLEW_INDEX, len(model.slews) - 1)]
+            for state_index in range(len(model.decks)):
+                figures = model.results[state_index][(slew, model.loads[0])]
+                rise = max(rise, figures["rise_capacitance"])
+                fall = max(fall, figures["fall_capacitance"])
+        if rise <= 0 or fall <= 0:
+            raise AcsentError(f"{logic.cell}: pin {pin} has no measured capacitance")
+        capacitance[pin] = (rise, fall)
+    return capacitance
+
+
+def cell_json(model, corner):
+    arcs = []
+    for arc_model in model.arcs:
+        states = []
+        for index, state in enumerate(arc_model.arc.states):
+            fits = {name: linear.fit_table(arc_model.slews, arc_model.loads, arc_model.table(index, name))
+                    for name in grid.TABLES}
+            states.append({"when": state.when, "sense": state.sense, "side": state.side, "linear": fits})
+        arcs.append({"pin": arc_model.arc.pin, "output": arc_model.arc.output, "sense": arc_model.arc.sense,
+                     "index_1": arc_model.slews, "index_2": arc_model.loads, "states": states,
+                     "worst_interpolation_miss": arc_model.worst_miss, "written": not arc_model.worst_miss.get("fails")})
+    return {"cell": model.cell, "corner": corner.name,
+            "functions": {o: sum_of_products(model.logic.inputs, model.logic.truth_table(o)) for o in model.logic.outputs},
+            "stages": [{"nets": s.nets, "outputs": s.outputs, "gates": s.gates,
+                        "pull_down": [d.name for d in s.pull_down], "pull_up": [d.name for d in s.pull_up]}
+                       for s in model.logic.stages],
+            "area": model.area,
+            "capacitance": {p: {"rise": r, "fall": f} for p, (r, f) in model.capacitance.items()},
+            "arcs": arcs}
+
+
+def write_json(path, data):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    temporary = path + ".part"
+    with open(temporary, "w") as handle:
+        json.dump(data, handle, indent=1, sort_keys=True)
+    os.replace(temporary, path)

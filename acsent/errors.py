@@ -1,0 +1,6 @@
+class AcsentError(Exception):
+    pass
+
+
+class SimulationError(AcsentError):
+    pass

@@ -1,0 +1,213 @@
+import glob
+import gzip
+import os
+import re
+import tempfile
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from acsent.errors import AcsentError
+from acsent.netlist import split_cell_name
+
+KIT_FLAVOUR = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
+HEADER_KEYS = (
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+    "leakage_power_unit", "capacitive_load_unit", "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
+)
+_text_cache = {}
+
+
+def flow_home():
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise AcsentError("FLOW_HOME is not set")
+    return home
+
+
+def shipped_libraries(flavour, process="TT", root=None):
+    root = root or os.path.join(flow_home(), "platforms", "asap7", "lib", "NLDM")
+    kit = KIT_FLAVOUR[flavour]
+    found = sorted(glob.glob(os.path.join(root, f"asap7sc7p5t_*_{kit}_{process}_nldm_*.lib*")))
+    found = [p for p in found if "FAKE" not in p]
+    if not found:
+        raise AcsentError(f"no shipped {kit} {process} Liberty under {root}")
+    return found
+
+
+def read_text(path):
+    if path not in _text_cache:
+        if not os.path.exists(path):
+            raise AcsentError(f"{path}: shipped Liberty not found")
+        opener = gzip.open if path.endswith(".gz") else open
+        with opener(path, "rt") as handle:
+            _text_cache[path] = handle.read()
+    return _text_cache[path]
+
+
+def group_span(text, start):
+    """End of the brace group that opens after start."""
+    depth = 0
+    opened = text.index("{", start)
+    for position in range(opened, len(text)):
+        character = text[position]
+        if character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+            if depth == 0:
+                return position + 1
+    raise AcsentError("unbalanced braces in Liberty")
+
+
+def parse_group(text, what):
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise AcsentError(f"{what}: Liberty does not parse ({type(error).__name__}: {str(error)[:200]})")
+
+
+class ShippedCell:
+    def __init__(self, path, group):
+        self.path = path
+        self.group = group
+
+
+def shipped_cell(cell, process="TT", paths=None):
+    """The shipped cell group, parsed on its own so the large files are never parsed whole."""
+    _, flavour = split_cell_name(cell)
+    pattern = re.compile(r"^\s*cell\s*\(\s*\"?" + re.escape(cell) + r"\"?\s*\)", re.M)
+    for path in paths or shipped_libraries(flavour, process):
+        text = read_text(path)
+        match = pattern.search(text)
+        if match:
+            end = group_span(text, match.start())
+            return ShippedCell(path, parse_group(text[match.start():end], f"{path} {cell}"))
+    raise AcsentError(f"{cell}: not in the shipped {KIT_FLAVOUR[flavour]} {process} Liberty")
+
+
+def shipped_header(flavour, process="TT", paths=None):
+    path = (paths or shipped_libraries(flavour, process))[0]
+    text = read_text(path)
+    first = re.search(r"^\s*(cell|lu_table_template|power_lut_template)\s*\(", text, re.M)
+    if not first:
+        raise AcsentError(f"{path}: no library header")
+    library = parse_group(text[:first.start()] + "}\n", path)
+    values = {}
+    for key in HEADER_KEYS:
+        value = library.get(key)
+        if value is None:
+            attributes = library.get_attributes(key)
+            value = attributes[0] if attributes else None
+        if value is None:
+            raise AcsentError(f"{path}: header has no {key}")
+        values[key] = value
+    values["voltage_map"] = [list(a) for a in library.get_attributes("voltage_map")]
+    conditions = library.get_groups("operating_conditions")
+    if not conditions:
+        raise AcsentError(f"{path}: header has no operating_conditions")
+    values["operating_conditions"] = (conditions[0].args[0], {
+        key: conditions[0][key] for key in ("process", "temperature", "voltage")})
+    values["path"] = path
+    return values
+
+
+def index_grid(shipped):
+    """Slew and load index of the cell's first delay table."""
+    for pin in shipped.group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            for table in timing.groups:
+                if table.group_name in ("cell_rise", "cell_fall"):
+                    return list(table.get_array("index_1")[0]), list(table.get_array("index_2")[0])
+    raise AcsentError(f"{shipped.path}: cell has no delay table")
+
+
+def lef_area(cell, root=None):
+    _, flavour = split_cell_name(cell)
+    root = root or os.path.join(flow_home(), "platforms", "asap7", "lef")
+    paths = glob.glob(os.path.join(root, f"asap7sc7p5t_28_{flavour}_1x_*.lef"))
+    if not paths:
+        raise AcsentError(f"no {flavour} cell LEF under {root}")
+    with open(sorted(paths)[-1]) as handle:
+        text = handle.read()
+    match = re.search(r"^MACRO\s+" + re.escape(cell) + r"\s*$(.*?)^END\s+" + re.escape(cell), text, re.M | re.S)
+    if not match:
+        raise AcsentError(f"{cell}: not in {paths[0]}")
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
+    if not size:
+        raise AcsentError(f"{cell}: LEF macro has no SIZE")
+    return round(float(size.group(1)) * float(size.group(2)), 6)
+
+
+def number_list(values):
+    return EscapedString(", ".join(f"{v:.6g}" for v in values))
+
+
+def table_group(name, template, slews, loads, values):
+    group = Group(name, [template])
+    group.attributes.append(Attribute("index_1", [number_list(slews)]))
+    group.attributes.append(Attribute("index_2", [number_list(loads)]))
+    rows = [number_list(row) for row in np.asarray(values, float)]
+    group.attributes.append(Attribute("values", rows))
+    return group
+
+
+def attribute(group, key, value):
+    group.attributes.append(Attribute(key, value))
+
+
+def quoted(text):
+    return EscapedString(text)
+
+
+def build_library(name, header, cells):
+    """A library group from the shipped header values and characterised cells."""
+    library = Group("library", [name])
+    for key in ("delay_model",):
+        attribute(library, key, header[key])
+    for key in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        attribute(library, key, quoted(str(header[key])))
+    capacitive = header["capacitive_load_unit"]
+    attribute(library, "capacitive_load_unit", list(capacitive))
+    for key in HEADER_KEYS[7:]:
+        attribute(library, key, header[key])
+    for supply, value in header["voltage_map"]:
+        if supply in ("VDD", "VSS"):
+            attribute(library, "voltage_map", [supply, value])
+    condition, values = header["operating_conditions"]
+    operating = Group("operating_conditions", [condition])
+    for key, value in values.items():
+        attribute(operating, key, value)
+    library.groups.append(operating)
+    attribute(library, "default_operating_conditions", condition)
+    sizes = sorted({(len(t["index_1"]), len(t["index_2"])) for c in cells for t in c.tables()})
+    for rows, columns in sizes:
+        template = Group("lu_table_template", [f"delay_template_{rows}x{columns}"])
+        attribute(template, "variable_1", "input_net_transition")
+        attribute(template, "variable_2", "total_output_net_capacitance")
+        template.attributes.append(Attribute("index_1", [number_list(range(1, rows + 1))]))
+        template.attributes.append(Attribute("index_2", [number_list(range(1, columns + 1))]))
+        library.groups.append(template)
+    for cell in cells:
+        library.groups.append(cell.group())
+    return library
+
+
+def write_library(path, library, comment=""):
+    """Write atomically, so a failed run leaves no partial file."""
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=os.path.dirname(path) or ".", suffix=".part")
+    try:
+        with os.fdopen(handle, "w") as out:
+            if comment:
+                out.write("/* " + comment.replace("*/", "* /") + " */\n")
+            out.write(str(library) + "\n")
+        os.replace(temporary, path)
+    except BaseException:
+        if os.path.exists(temporary):
+            os.remove(temporary)
+        raise

@@ -1,0 +1,167 @@
+import itertools
+from dataclasses import dataclass
+
+from acsent.errors import AcsentError
+from acsent.stages import find_stages
+
+LOW, HIGH, UNKNOWN, FLOATING = "0", "1", "X", "Z"
+
+
+def conducts(polarity, gate_value):
+    """(surely on, possibly on) for a device whose gate has this value."""
+    on = HIGH if polarity == "n" else LOW
+    if gate_value == on:
+        return True, True
+    if gate_value in (UNKNOWN, FLOATING):
+        return False, True
+    return False, False
+
+
+def reaches(edges, start, rail, values, polarity, sure):
+    """Whether a path of conducting devices joins start to rail."""
+    seen, frontier = {start}, [start]
+    while frontier:
+        node = frontier.pop()
+        if node == rail:
+            return True
+        for device in edges:
+            surely, possibly = conducts(polarity, values[device.gate])
+            if not (surely if sure else possibly):
+                continue
+            for here, there in ((device.drain, device.source), (device.source, device.drain)):
+                if here == node and there not in seen:
+                    if there in ("VDD", "VSS") and there != rail:
+                        continue
+                    seen.add(there)
+                    frontier.append(there)
+    return False
+
+
+def evaluate_stage(stage, values):
+    result = {}
+    for net in stage.outputs:
+        down_sure = reaches(stage.pull_down, net, "VSS", values, "n", True)
+        down_maybe = reaches(stage.pull_down, net, "VSS", values, "n", False)
+        up_sure = reaches(stage.pull_up, net, "VDD", values, "p", True)
+        up_maybe = reaches(stage.pull_up, net, "VDD", values, "p", False)
+        if down_sure and not up_maybe:
+            result[net] = LOW
+        elif up_sure and not down_maybe:
+            result[net] = HIGH
+        elif not down_maybe and not up_maybe:
+            result[net] = FLOATING
+        else:
+            result[net] = UNKNOWN
+    return result
+
+
+def evaluate(stages, inputs, assignment):
+    values = {"VDD": HIGH, "VSS": LOW}
+    values.update({pin: HIGH if assignment[pin] else LOW for pin in inputs})
+    for stage in stages:
+        for net, value in evaluate_stage(stage, values).items():
+            # an X or Z on a gate reads as X downstream
+            values[net] = value
+    return values
+
+
+@dataclass
+class CellLogic:
+    cell: str
+    inputs: list
+    outputs: list
+    stages: list
+    states: list
+
+    def value(self, net, assignment):
+        return self.states[self.index(assignment)][net]
+
+    def index(self, assignment):
+        return sum(assignment[pin] << position for position, pin in enumerate(reversed(self.inputs)))
+
+    def truth_table(self, output):
+        return [state[output] for state in self.states]
+
+    def bad_states(self):
+        return [(self.assignment(i), net, state[net])
+                for i, state in enumerate(self.states) for net in self.outputs
+                if state[net] in (UNKNOWN, FLOATING)]
+
+    def assignment(self, index):
+        bits = len(self.inputs)
+        return {pin: (index >> (bits - 1 - position)) & 1 for position, pin in enumerate(self.inputs)}
+
+    def require_static(self):
+        bad = self.bad_states()
+        if bad:
+            assignment, net, value = bad[0]
+            state = " ".join(f"{p}={v}" for p, v in assignment.items())
+            raise AcsentError(f"{self.cell}: {net} is {value} at {state}; only static complementary CMOS is characterised")
+
+
+def derive_logic(topology):
+    stages = find_stages(topology)
+    states = []
+    for bits in itertools.product((0, 1), repeat=len(topology.inputs)):
+        states.append(evaluate(stages, topology.inputs, dict(zip(topology.inputs, bits))))
+    return CellLogic(topology.cell, list(topology.inputs), list(topology.outputs), stages, states)
+
+
+def sum_of_products(inputs, table):
+    """A minimal sum of products in Liberty syntax for a 0/1 truth table indexed MSB first."""
+    ones = [i for i, v in enumerate(table) if v == HIGH]
+    bits = len(inputs)
+    if not ones:
+        return "0"
+    if len(ones) == len(table):
+        return "1"
+    implicants = prime_implicants(ones, bits)
+    cover = minimum_cover(ones, implicants, bits)
+    terms = []
+    for value, mask in sorted(cover, key=lambda im: (bin(im[1]).count("1"), im)):
+        literals = []
+        for position, pin in enumerate(inputs):
+            bit = 1 << (bits - 1 - position)
+            if mask & bit:
+                continue
+            literals.append(pin if value & bit else f"!{pin}")
+        terms.append(" * ".join(literals))
+    if len(terms) == 1:
+        return terms[0]
+    return " + ".join(f"({term})" if "*" in term else term for term in terms)
+
+
+def prime_implicants(ones, bits):
+    current = {(m, 0) for m in ones}
+    primes = set()
+    while current:
+        merged, used = set(), set()
+        items = sorted(current)
+        for a, b in itertools.combinations(items, 2):
+            if a[1] != b[1]:
+                continue
+            difference = a[0] ^ b[0]
+            if bin(difference).count("1") == 1:
+                merged.add((a[0] & ~difference, a[1] | difference))
+                used.update((a, b))
+        primes |= current - used
+        current = merged
+    return sorted(primes)
+
+
+def covers(implicant, minterm):
+    value, mask = implicant
+    return (minterm & ~mask) == value
+
+
+def minimum_cover(ones, implicants, bits):
+    for size in range(1, len(implicants) + 1):
+        best = None
+        for choice in itertools.combinations(implicants, size):
+            if all(any(covers(im, m) for im in choice) for m in ones):
+                literals = sum(bits - bin(im[1]).count("1") for im in choice)
+                if best is None or literals < best[0]:
+                    best = (literals, choice)
+        if best:
+            return list(best[1])
+    raise AcsentError("no cover found")

@@ -1,0 +1,97 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from acsent.errors import SimulationError
+
+PICO = 1e-12
+FEMTO = 1e-15
+SETTLE_SHARE = 0.01
+STEPS_PER_TRANSITION = 25
+ACCEPTED_STEPS = 20
+PASS_LIMIT = 6
+START = 5 * PICO
+
+
+@dataclass
+class Thresholds:
+    delay_input: float = 0.5
+    delay_output: float = 0.5
+    slew_lower: float = 0.1
+    slew_upper: float = 0.9
+    slew_derate: float = 1.0
+
+
+def crossing(time, values, level, rising, start=0.0, stop=None):
+    """First time in [start, stop] at which values pass level in the given direction, linearly interpolated."""
+    time = np.asarray(time)
+    values = np.asarray(values)
+    if time.size < 2 or time.size != values.size:
+        raise SimulationError("waveform too short to measure")
+    before, after = values[:-1], values[1:]
+    if rising:
+        hits = (before < level) & (after >= level)
+    else:
+        hits = (before > level) & (after <= level)
+    hits &= time[1:] >= start
+    if stop is not None:
+        hits &= time[:-1] <= stop
+    index = np.flatnonzero(hits)
+    if index.size == 0:
+        raise SimulationError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V")
+    k = index[0]
+    return time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
+
+
+def integral(time, values, start, stop):
+    time = np.asarray(time)
+    values = np.asarray(values)
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(values[inside], time[inside]))
+
+
+def ramp_points(start, slew, vdd, rising, thresholds):
+    """Corners of a straight ramp whose lower-to-upper threshold time equals the slew."""
+    full = slew * thresholds.slew_derate / (thresholds.slew_upper - thresholds.slew_lower)
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    return [(start, low), (start + full, high)]
+
+
+@dataclass
+class EdgeResult:
+    input_rising: bool
+    output_rising: bool
+    delay: float
+    transition: float
+    charge: float
+
+
+def edge_figures(time, pin, output, current, window, vdd, input_rising, output_rising, thresholds):
+    start, stop = window
+    level_in = thresholds.delay_input * vdd
+    level_out = thresholds.delay_output * vdd
+    lower, upper = thresholds.slew_lower * vdd, thresholds.slew_upper * vdd
+    t_in = crossing(time, pin, level_in, input_rising, start, stop)
+    t_out = crossing(time, output, level_out, output_rising, start, stop)
+    if output_rising:
+        first = crossing(time, output, lower, True, start, stop)
+        last = crossing(time, output, upper, True, first, stop)
+    else:
+        first = crossing(time, output, upper, False, start, stop)
+        last = crossing(time, output, lower, False, first, stop)
+    transition = (last - first) / thresholds.slew_derate
+    # the pin source's branch current flows into its positive node, so the charge it delivers is the negative integral
+    charge = -integral(time, current, start, stop)
+    if not input_rising:
+        charge = -charge
+    return EdgeResult(input_rising, output_rising, t_out - t_in, transition, charge)
+
+
+def settled(time, output, at, target, vdd):
+    value = float(np.interp(at, time, output))
+    return abs(value - target) <= SETTLE_SHARE * vdd
+
+
+def transition_estimate(slew, load, drive_fins):
+    """First guess of the output transition; later passes replace it with the measured one."""
+    return max(2 * PICO + 10 * PICO / FEMTO * load * 3.0 / drive_fins, 0.15 * slew)

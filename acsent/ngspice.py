@@ -1,0 +1,146 @@
+import ctypes
+import ctypes.util
+import os
+import re
+
+import numpy as np
+
+from acsent.errors import SimulationError
+
+LIBRARY_DEFAULT = "/usr/local/lib/libngspice.so"
+
+# lines ngspice prints that void a run
+FAILURE = re.compile(
+    r"(^error|\berror:|timestep too small|singular matrix|gmin stepping failed|"
+    r"source stepping failed|no convergence|aborted|run simulation\(s\) aborted|"
+    r"simulation interrupted|doanalyses|too many iterations|cannot open|could not find)",
+    re.I,
+)
+# harmless lines that match the pattern above
+BENIGN = re.compile(r"(unrecognized parameter|model issue|no compatibility mode|warning: .*ignored)", re.I)
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("name", ctypes.c_char_p),
+        ("type", ctypes.c_int),
+        ("flags", ctypes.c_short),
+        ("real", ctypes.POINTER(ctypes.c_double)),
+        ("complex", ctypes.c_void_p),
+        ("length", ctypes.c_int),
+    ]
+
+
+PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+INIT_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+def library_path():
+    path = os.environ.get("ACSENT_NGSPICE") or LIBRARY_DEFAULT
+    if not os.path.exists(path):
+        found = ctypes.util.find_library("ngspice")
+        if not found:
+            raise SimulationError("libngspice not found (set ACSENT_NGSPICE to libngspice.so)")
+        return found
+    return os.path.realpath(path)
+
+
+def load_library():
+    try:
+        return ctypes.CDLL(library_path())
+    except OSError as error:
+        raise SimulationError(f"libngspice did not load: {error}")
+
+
+class Session:
+    """One libngspice instance. A process holds at most one, as the library keeps global state."""
+
+    _active = None
+
+    def __init__(self):
+        if Session._active is not None:
+            raise SimulationError("a libngspice session is already open in this process")
+        self.library = load_library()
+        self.output = []
+        self.exited = None
+        self._callbacks = (
+            PRINT(self._print), STATUS(lambda text, ident, user: 0), EXIT(self._exit),
+            DATA(lambda *args: 0), INIT_DATA(lambda *args: 0), RUNNING(lambda *args: 0),
+        )
+        self.library.ngSpice_Init.argtypes = [PRINT, STATUS, EXIT, DATA, INIT_DATA, RUNNING, ctypes.c_void_p]
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_Init(*self._callbacks, None)
+        Session._active = self
+        self.command("set num_threads=1")
+        self.osdi_loaded = set()
+
+    def _print(self, text, ident, user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+        self.output.append(line)
+        return 0
+
+    def _exit(self, status, unload, quit_, ident, user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        start = len(self.output)
+        result = self.library.ngSpice_Command(text.encode())
+        lines = self.output[start:]
+        if self.exited is not None:
+            raise SimulationError(f"ngspice exited ({self.exited}) on '{text}'")
+        failures = [l for l in lines if FAILURE.search(l) and not BENIGN.search(l)]
+        if result != 0 or failures:
+            raise SimulationError(f"ngspice failed on '{text}': " + " | ".join(failures or lines[-5:]))
+        return lines
+
+    def load_osdi(self, path):
+        if path in self.osdi_loaded:
+            return
+        if not os.path.exists(path):
+            raise SimulationError(f"{path}: OSDI library not found")
+        self.command(f"osdi {path}")
+        self.osdi_loaded.add(path)
+
+    def load_circuit(self, text):
+        lines = [l for l in text.splitlines() if l.strip()]
+        if not lines[-1].strip().lower().startswith(".end"):
+            lines.append(".end")
+        start = len(self.output)
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[l.encode() for l in lines], None)
+        result = self.library.ngSpice_Circ(array)
+        printed = self.output[start:]
+        failures = [l for l in printed if FAILURE.search(l) and not BENIGN.search(l)]
+        if result != 0 or failures or any("circuit not parsed" in l.lower() for l in printed):
+            raise SimulationError("circuit not loaded: " + " | ".join(failures or printed[-5:]))
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real:
+            raise SimulationError(f"no vector {name} in plot {self.current_plot()}")
+        length = info.contents.length
+        return np.ctypeslib.as_array(info.contents.real, shape=(length,)).copy()
+
+    def current_plot(self):
+        return (self.library.ngSpice_CurPlot() or b"").decode()
+
+    def destroy_plots(self):
+        self.command("destroy all")
+
+    def remove_circuit(self):
+        self.command("remcirc")
+
+    def close(self):
+        if Session._active is self:
+            Session._active = None

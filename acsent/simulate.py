@@ -1,0 +1,188 @@
+import os
+import string
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from acsent import measure
+from acsent.errors import AcsentError, SimulationError
+from acsent.logic import HIGH, LOW
+from acsent.measure import FEMTO, PICO
+
+DECKS = os.path.join(os.path.dirname(__file__), "decks")
+SESSION_OPTIONS = ("set num_threads=1",)
+
+
+@dataclass
+class Corner:
+    name: str = "tt"
+    process: str = "TT"
+    vdd: float = 0.7
+    temp: float = 25.0
+
+    @property
+    def models(self):
+        return os.path.join(pdk_root(), "asap7", "models", "ngspice", f"7nm_{self.process}.pm")
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise AcsentError("PDK_ROOT is not set")
+    return root
+
+
+def osdi_path():
+    return os.path.join(pdk_root(), "asap7", "models", "osdi", "bsimcmg.osdi")
+
+
+def template(name):
+    with open(os.path.join(DECKS, name)) as handle:
+        return string.Template(handle.read())
+
+
+@dataclass
+class ArcDeck:
+    """One circuit for one arc and side state. Every point of it is run by altering the pin source and load."""
+    cell: str
+    pin: str
+    output: str
+    when: str
+    input_rising_sense: str
+    text: str
+    drive_fins: int
+    vdd: float
+    initial_output: float
+    probes: list = field(default_factory=list)
+
+
+def render_arc_deck(netlist_text, ports, logic, arc, state, corner, drive_fins, options=""):
+    for path in (corner.models,):
+        if not os.path.exists(path):
+            raise AcsentError(f"{path}: model file not found")
+    side_sources = "\n".join(
+        f"v_{pin.lower()} {pin} 0 {corner.vdd if value else 0}" for pin, value in state.side.items())
+    start = {**state.side, arc.pin: 0}
+    values = logic.states[logic.index(start)]
+    nodesets = []
+    for stage in logic.stages:
+        for net in stage.outputs:
+            if net in ports or values[net] not in (LOW, HIGH):
+                continue
+            nodesets.append(f".nodeset v(xdut.{net})={corner.vdd if values[net] == HIGH else 0}")
+    initial = values[arc.output]
+    if initial not in (LOW, HIGH):
+        raise AcsentError(f"{logic.cell}: {arc.output} is {initial} in the starting state of {arc.name} {state.when}")
+    text = template("arc.sp").substitute(
+        cell=logic.cell, pin=arc.pin, output=arc.output, when=state.when or "always",
+        models=corner.models, netlist=netlist_text, temp=f"{corner.temp:g}", options=options,
+        vdd=f"{corner.vdd:g}", side_sources=side_sources or "* none", ports=" ".join(ports),
+        nodesets="\n".join(nodesets) or "* none")
+    return ArcDeck(logic.cell, arc.pin, arc.output, state.when, state.sense, text, drive_fins,
+                   corner.vdd, corner.vdd if initial == HIGH else 0.0, [arc.pin, arc.output])
+
+
+def output_drive_fins(logic, output):
+    for stage in logic.stages:
+        if output in stage.outputs:
+            devices = stage.pull_down + stage.pull_up
+            return min(d.fins for d in devices)
+    raise AcsentError(f"{logic.cell}: no stage drives {output}")
+
+
+class ArcBench:
+    """Runs points of one loaded ArcDeck in a session."""
+
+    def __init__(self, session, deck, thresholds):
+        self.session = session
+        self.deck = deck
+        self.thresholds = thresholds
+        session.load_osdi(osdi_path())
+        session.load_circuit(deck.text)
+
+    def run(self, slew_ps, load_ff):
+        if slew_ps <= 0 or load_ff <= 0:
+            raise AcsentError(f"slew {slew_ps} ps and load {load_ff} fF must be positive")
+        slew, load = slew_ps * PICO, load_ff * FEMTO
+        estimate = measure.transition_estimate(slew, load, self.deck.drive_fins)
+        step = estimate / measure.STEPS_PER_TRANSITION
+        wait = 8 * estimate + 20 * PICO
+        timepoints = 0
+        for attempt in range(measure.PASS_LIMIT):
+            result = self._pass(slew, load, step, wait)
+            timepoints += result["timepoints"]
+            if not result["settled"]:
+                wait *= 2
+                continue
+            shortest = min(result["rise"].transition, result["fall"].transition)
+            if step > shortest / measure.ACCEPTED_STEPS:
+                step = shortest / measure.STEPS_PER_TRANSITION
+                wait = max(wait, 8 * max(result["rise"].transition, result["fall"].transition) + 20 * PICO)
+                continue
+            return self._figures(result, step, wait, timepoints, attempt + 1)
+        raise SimulationError(
+            f"{self.deck.cell} {self.deck.pin}->{self.deck.output} {self.deck.when or 'always'} "
+            f"at {slew_ps} ps, {load_ff} fF: no settled, step-converged run in {measure.PASS_LIMIT} passes")
+
+    def _pass(self, slew, load, step, wait):
+        vdd = self.deck.vdd
+        rise = measure.ramp_points(measure.START, slew, vdd, True, self.thresholds)
+        ramp = rise[1][0] - rise[0][0]
+        second = rise[1][0] + wait
+        stop = second + ramp + wait
+        corners = [(0.0, 0.0), *rise, (second, vdd), (second + ramp, 0.0)]
+        session = self.session
+        session.command(f"alter c_load {load:.6e}")
+        session.command("alter @v_pin[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in corners) + " ]")
+        pin, output = self.deck.pin.lower(), self.deck.output.lower()
+        session.command(f"save v({pin}) v({output}) v_pin#branch")
+        try:
+            session.command(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
+            time = session.vector("time")
+            pin_wave = session.vector(f"v({pin})")
+            out_wave = session.vector(f"v({output})")
+            current = session.vector("v_pin#branch")
+        finally:
+            session.destroy_plots()
+        if time[-1] < stop * (1 - 1e-9):
+            raise SimulationError(f"{self.deck.cell}: transient stopped at {time[-1]:.4e} s of {stop:.4e} s")
+        start_value = self.deck.initial_output
+        if not measure.settled(time, out_wave, 0.0, start_value, vdd):
+            raise SimulationError(
+                f"{self.deck.cell} {self.deck.when}: output starts at {out_wave[0]:.3f} V, not the {start_value} V rail")
+        other = vdd - start_value
+        first_rising = other > start_value
+        result = {"timepoints": int(time.size)}
+        result["settled"] = (measure.settled(time, out_wave, second, other, vdd)
+                             and measure.settled(time, out_wave, stop, start_value, vdd))
+        if not result["settled"]:
+            return result
+        edges = [
+            measure.edge_figures(time, pin_wave, out_wave, current, (0.0, second), vdd, True, first_rising, self.thresholds),
+            measure.edge_figures(time, pin_wave, out_wave, current, (second, stop), vdd, False, not first_rising, self.thresholds),
+        ]
+        result["rise"] = next(e for e in edges if e.output_rising)
+        result["fall"] = next(e for e in edges if not e.output_rising)
+        result["edges"] = edges
+        return result
+
+    def _figures(self, result, step, wait, timepoints, passes):
+        vdd = self.deck.vdd
+        rise, fall = result["rise"], result["fall"]
+        by_input = {e.input_rising: e for e in result["edges"]}
+        return {
+            "cell_rise": rise.delay / PICO,
+            "cell_fall": fall.delay / PICO,
+            "rise_transition": rise.transition / PICO,
+            "fall_transition": fall.transition / PICO,
+            "rise_capacitance": by_input[True].charge / vdd / FEMTO,
+            "fall_capacitance": by_input[False].charge / vdd / FEMTO,
+            "step_ps": step / PICO,
+            "wait_ps": wait / PICO,
+            "timepoints": timepoints,
+            "passes": passes,
+        }
+
+
+def values_finite(figures):
+    return all(np.isfinite(v) for v in figures.values())
