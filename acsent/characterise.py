@@ -36,6 +36,7 @@ class ArcModel:
     results: dict = field(default_factory=dict)
     worst_miss: dict = field(default_factory=dict)
     capped: bool = False
+    keys: dict = field(default_factory=dict)
 
     def table(self, state_index, name, slews=None, loads=None):
         slews = slews or self.slews
@@ -173,6 +174,7 @@ class Characteriser:
             deck = model.decks[state_index]
             point = {"pin": deck.pin, "output": deck.output, "when": deck.when, "slew": slew, "load": load}
             key = self.key(deck, point)
+            model.keys.setdefault(state_index, {})[(slew, load)] = key
             cached = self.cache.get(key)
             if cached is not None:
                 results[(slew, load)] = cached
@@ -305,7 +307,9 @@ def cell_json(model, corner):
         for index, state in enumerate(arc_model.arc.states):
             fits = {name: linear.fit_table(arc_model.slews, arc_model.loads, arc_model.table(index, name))
                     for name in grid.TABLES}
-            states.append({"when": state.when, "sense": state.sense, "side": state.side, "linear": fits})
+            keys = {f"{s:g} ps, {c:g} fF": arc_model.keys[index][(s, c)] for s in arc_model.slews for c in arc_model.loads}
+            states.append({"when": state.when, "sense": state.sense, "side": state.side, "linear": fits,
+                           "deck_keys": keys})
         arcs.append({"pin": arc_model.arc.pin, "output": arc_model.arc.output, "sense": arc_model.arc.sense,
                      "index_1": arc_model.slews, "index_2": arc_model.loads, "states": states,
                      "worst_interpolation_miss": arc_model.worst_miss, "written": not arc_model.worst_miss.get("fails")})

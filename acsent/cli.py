@@ -4,7 +4,9 @@ import subprocess
 import sys
 import time
 
-from acsent import characterise, liberty
+import hashlib
+
+from acsent import characterise, liberty, unseen
 from acsent.errors import AcsentError
 from acsent.netlist import split_cell_name
 from acsent.simulate import Corner
@@ -61,6 +63,14 @@ def main(argv=None):
         command.add_argument("--build", default="build")
     lib.add_argument("--out")
     bench.add_argument("--cold", action="store_true", help="use an empty cache under the build folder")
+    unseen_command = commands.add_parser("unseen", help="written tables against direct runs at random off-grid points")
+    unseen_command.add_argument("cells", nargs="*", default=list(FIRST_CELLS))
+    unseen_command.add_argument("--flavour", default="R", choices=("R", "L", "SL"))
+    unseen_command.add_argument("--workers", type=int, default=os.cpu_count())
+    unseen_command.add_argument("--build", default="build")
+    unseen_command.add_argument("--lib")
+    unseen_command.add_argument("--points", type=int, default=unseen.POINTS_PER_STATE)
+    unseen_command.add_argument("--seed", type=int, default=unseen.SEED)
     arcs = commands.add_parser("arcs", help="print stages, functions and arcs of cells")
     arcs.add_argument("cells", nargs="+")
     arcs.add_argument("--kind", default="sp", choices=("sp", "cdl"))
@@ -70,6 +80,8 @@ def main(argv=None):
             return print_arcs(args.cells, args.kind)
         corner = Corner()
         cells = cell_list(args.cells, args.flavour)
+        if args.command == "unseen":
+            return run_unseen(cells, args, corner)
         if args.command == "lib":
             out = args.out or os.path.join(args.build, "lib", f"acsent_{args.flavour}_{corner.name}.lib")
             run_library(cells, args.flavour, corner, args.workers, args.build, out)
@@ -102,6 +114,51 @@ def run_bench(cells, args, corner):
         print(f"| {cell} | {states} | {points} | {timepoints} | {wall:.1f} |")
     print(f"| all | {sum(r[1] for r in rows)} | {sum(r[2] for r in rows)} | {sum(r[3] for r in rows)} | "
           f"{sum(r[4] for r in rows):.1f} |")
+    return 0
+
+
+def run_unseen(cells, args, corner):
+    path = args.lib or os.path.join(args.build, "lib", f"acsent_{args.flavour}_{corner.name}.lib")
+    written = unseen.read_timing(path)
+    characteriser = characterise.Characteriser(corner, args.workers, args.build)
+    characteriser.thresholds = characterise.thresholds_from_header(liberty.shipped_header(args.flavour, corner.process))
+    requests, arcs = [], []
+    for cell in cells:
+        _, models = characteriser.prepare(cell)
+        for model in models:
+            key = (cell, model.arc.pin, model.arc.output, "" if len(model.decks) == 1 else model.arc.states[0].when)
+            if key not in written:
+                print(f"not written, so not compared: {cell} {model.arc.name}")
+                continue
+            slews, loads = (list(map(float, v)) for v in written[key]["cell_rise"][:2])
+            taken = [p for p, _ in characterise.grid.check_points(slews, loads)]
+            name = f"{cell}/{model.arc.pin}/{model.arc.output}".encode()
+            seed = args.seed ^ int(hashlib.sha256(name).hexdigest()[:8], 16)
+            points = unseen.draw_points(slews, loads, args.points, seed, taken)
+            for state_index in range(len(model.decks)):
+                requests.extend((model, state_index, point) for point in points)
+            arcs.append((cell, model, points))
+    characteriser.run_points(requests)
+    rows = []
+    for cell, model, points in arcs:
+        direct = {i: {p: model.results[i][p] for p in points} for i in range(len(model.decks))}
+        rows.extend(unseen.compare(written, direct, model.arc.states, cell, model.arc.pin, model.arc.output))
+    worst, within = unseen.verdict(rows)
+    print(f"unseen points: {len(rows)} figures at {sum(len(a[2]) for a in arcs)} points of {len(arcs)} arcs, "
+          f"{args.flavour} flavour, seed {args.seed}")
+    print()
+    print("| error | figures |")
+    print("|---|---|")
+    for label, count in unseen.histogram(rows):
+        print(f"| {label} | {count} |")
+    print()
+    print(f"worst: {worst['cell']} {worst['arc']} {worst['when']} {worst['table']} at {worst['slew']} ps, "
+          f"{worst['load']} fF: {worst['model_ps']:.3f} ps against {worst['direct_ps']:.3f} ps "
+          f"({worst['error_pct']:+.2f} %, {worst['error_ps']:+.3f} ps)")
+    if not within:
+        print(f"FAIL: the worst unseen point is outside {characterise.ARC_PERCENT:g} % or {characterise.ARC_PICOSECONDS:g} ps")
+        return 1
+    print(f"PASS: every unseen point is within {characterise.ARC_PERCENT:g} % or {characterise.ARC_PICOSECONDS:g} ps")
     return 0
 
 

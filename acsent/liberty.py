@@ -170,7 +170,7 @@ def build_library(name, header, cells):
     for key in ("delay_model",):
         attribute(library, key, header[key])
     for key in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
-        attribute(library, key, quoted(str(header[key])))
+        attribute(library, key, quoted(str(header[key]).strip('"')))
     capacitive = header["capacitive_load_unit"]
     attribute(library, "capacitive_load_unit", list(capacitive))
     for key in HEADER_KEYS[7:]:
@@ -206,6 +206,7 @@ def write_library(path, library, comment=""):
             if comment:
                 out.write("/* " + comment.replace("*/", "* /") + " */\n")
             out.write(str(library) + "\n")
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         if os.path.exists(temporary):

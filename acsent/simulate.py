@@ -108,8 +108,17 @@ class ArcBench:
         step = estimate / measure.STEPS_PER_TRANSITION
         wait = 8 * estimate + 20 * PICO
         timepoints = 0
+        timestep_failures = 0
         for attempt in range(measure.PASS_LIMIT):
-            result = self._pass(slew, load, step, wait)
+            try:
+                result = self._pass(slew, load, step, wait)
+            except SimulationError as error:
+                # BSIM-CMG through OSDI sometimes stalls on one step size; a finer cap is a fresh, full run
+                if "timestep too small" not in str(error).lower():
+                    raise
+                timestep_failures += 1
+                step /= 2
+                continue
             timepoints += result["timepoints"]
             if not result["settled"]:
                 wait *= 2
@@ -119,7 +128,9 @@ class ArcBench:
                 step = shortest / measure.STEPS_PER_TRANSITION
                 wait = max(wait, 8 * max(result["rise"].transition, result["fall"].transition) + 20 * PICO)
                 continue
-            return self._figures(result, step, wait, timepoints, attempt + 1)
+            figures = self._figures(result, step, wait, timepoints, attempt + 1)
+            figures["timestep_failures"] = timestep_failures
+            return figures
         raise SimulationError(
             f"{self.deck.cell} {self.deck.pin}->{self.deck.output} {self.deck.when or 'always'} "
             f"at {slew_ps} ps, {load_ff} fF: no settled, step-converged run in {measure.PASS_LIMIT} passes")
@@ -129,7 +140,7 @@ class ArcBench:
         rise = measure.ramp_points(measure.START, slew, vdd, True, self.thresholds)
         ramp = rise[1][0] - rise[0][0]
         second = rise[1][0] + wait
-        stop = second + ramp + wait
+        stop = float(f"{second + ramp + wait:.6e}")
         corners = [(0.0, 0.0), *rise, (second, vdd), (second + ramp, 0.0)]
         session = self.session
         session.command(f"alter c_load {load:.6e}")

@@ -2,7 +2,7 @@
 .include ${models}
 ${netlist}
 .temp ${temp}
-.option noinit ${options}
+.option noinit method=gear chgtol=1e-16 ${options}
 
 * supplies
 vdd VDD 0 ${vdd}

@@ -1,0 +1,30 @@
+PYTHON ?= python3
+VENV ?= .venv
+BIN = $(VENV)/bin
+WORKERS ?= $(shell nproc)
+FLAVOUR ?= R
+LIB = build/lib/acsent_$(FLAVOUR)_tt.lib
+
+.PHONY: setup lib check test sample bench
+
+setup:
+	command -v make >/dev/null || (apt-get update && apt-get install -y make)
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	$(BIN)/python -m acsent.tools
+
+lib:
+	$(BIN)/acsent lib --workers $(WORKERS) --flavour $(FLAVOUR)
+
+test:
+	$(BIN)/pytest -q
+
+check: test lib
+	signoff run signoff/acsent.toml
+
+sample: lib
+	cp $(LIB) liberty/acsent_$(FLAVOUR)_tt.lib
+
+bench:
+	$(BIN)/acsent bench --workers 2 --cold

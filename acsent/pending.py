@@ -1,0 +1,48 @@
+import re
+import sys
+
+from acsent.errors import AcsentError
+
+ACCURACY_CHECKS = ("arcs", "reference", "unseen", "paths")
+ROW = re.compile(r"^(?P<key>[A-Za-z0-9_*.-]+:[A-Za-z_]+(?::\S+)?)\s+(?P<reason>\S.*)$")
+
+
+def read_rows(text):
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = ROW.match(line.strip())
+        if not match:
+            raise AcsentError(f"pending line {number}: not 'NAME:CHECK[:ITEM] reason': {line.strip()!r}")
+        rows.append((match.group("key"), match.group("reason")))
+    return rows
+
+
+def accuracy_rows(rows):
+    """Rows that name an accuracy gate, which must fail CI instead of standing on the list."""
+    found = []
+    for key, reason in rows:
+        check = key.split(":")[1]
+        item = key.split(":", 2)[2] if key.count(":") >= 2 else ""
+        if check in ACCURACY_CHECKS or any(word in item for word in ("unseen", "timed", "median")):
+            found.append(key)
+    return found
+
+
+def main(path):
+    try:
+        with open(path) as handle:
+            rows = read_rows(handle.read())
+    except (OSError, AcsentError) as error:
+        print(f"acsent: {error}", file=sys.stderr)
+        return 1
+    bad = accuracy_rows(rows)
+    for key in bad:
+        print(f"accuracy check on the pending list: {key}", file=sys.stderr)
+    print(f"{len(rows)} pending rows, {len(bad)} naming an accuracy check")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "signoff/pending"))

@@ -1,0 +1,99 @@
+import math
+import random
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from acsent import grid
+from acsent.characterise import ARC_PERCENT, ARC_PICOSECONDS
+from acsent.errors import AcsentError
+
+SEED = 20261219
+POINTS_PER_STATE = 6
+BINS = (0.5, 1, 2, 3, 4, 5, 10)
+
+
+def draw_points(slews, loads, count, seed, taken=()):
+    """Random points inside the grid, log-uniform in both axes, off every grid and check point."""
+    generator = random.Random(seed)
+    taken = set(taken)
+    points = []
+    while len(points) < count:
+        slew = round(math.exp(generator.uniform(math.log(slews[0]), math.log(slews[-1]))), 3)
+        load = round(math.exp(generator.uniform(math.log(loads[0]), math.log(loads[-1]))), 4)
+        if slew in slews or load in loads or (slew, load) in taken:
+            continue
+        taken.add((slew, load))
+        points.append((slew, load))
+    return points
+
+
+def read_timing(path):
+    """Timing tables of the written library: {(cell, pin, output, when): {table: (index_1, index_2, values)}}."""
+    try:
+        with open(path) as handle:
+            library = parse_liberty(handle.read())
+    except FileNotFoundError:
+        raise AcsentError(f"{path}: Liberty not found")
+    except Exception as error:
+        raise AcsentError(f"{path}: Liberty does not parse ({type(error).__name__})")
+    tables = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                when = str(timing.get("when", "")).strip('"')
+                key = (str(cell.args[0]), related, str(pin.args[0]), when)
+                entry = {}
+                for name in grid.TABLES:
+                    table = timing.get_group(name)
+                    if table is None:
+                        raise AcsentError(f"{path}: {key} has no {name}")
+                    entry[name] = (table.get_array("index_1")[0], table.get_array("index_2")[0],
+                                   table.get_array("values"))
+                tables[key] = entry
+    if not tables:
+        raise AcsentError(f"{path}: no timing groups")
+    return tables
+
+
+def compare(written, direct_by_state, states, cell, pin, output):
+    """Errors of the written tables against direct runs. direct_by_state[state index][(slew, load)] = figures."""
+    rows = []
+    groups = [(state.when, [index]) for index, state in enumerate(states)] if len(states) > 1 else [("", [0])]
+    if len(states) > 1:
+        groups.append(("", list(range(len(states)))))
+    for when, indices in groups:
+        key = (cell, pin, output, when)
+        if key not in written:
+            raise AcsentError(f"{cell} {pin}->{output} {when or 'default'}: not in the written library")
+        points = set.intersection(*(set(direct_by_state[i]) for i in indices))
+        for slew, load in sorted(points):
+            for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+                slowest = max(indices, key=lambda i: direct_by_state[i][(slew, load)][delay])
+                for name in (delay, transition):
+                    index_1, index_2, values = written[key][name]
+                    model = grid.bilinear(index_1, index_2, values, slew, load)
+                    reference = direct_by_state[slowest][(slew, load)][name]
+                    rows.append({"cell": cell, "arc": f"{pin}->{output}", "when": when or "default",
+                                 "table": name, "slew": slew, "load": load, "model_ps": model,
+                                 "direct_ps": reference, "error_ps": model - reference,
+                                 "error_pct": 100 * (model - reference) / reference})
+    return rows
+
+
+def verdict(rows, percent=ARC_PERCENT, picoseconds=ARC_PICOSECONDS):
+    """The row whose error is the largest share of its bound, and whether every row is within it."""
+    if not rows:
+        raise AcsentError("no unseen point was compared")
+    share = lambda r: abs(r["error_ps"]) / grid.allowed_error(r["direct_ps"], percent, picoseconds)
+    worst = max(rows, key=share)
+    return worst, share(worst) <= 1.0
+
+
+def histogram(rows):
+    errors = np.abs([r["error_pct"] for r in rows])
+    edges = [0.0, *BINS, math.inf]
+    counts = [int(np.sum((errors >= low) & (errors < high))) for low, high in zip(edges, edges[1:])]
+    labels = [f"{low:g} to {high:g} %" if high != math.inf else f"{low:g} % and over" for low, high in zip(edges, edges[1:])]
+    return list(zip(labels, counts))

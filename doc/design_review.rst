@@ -1,0 +1,83 @@
+Design review
+=============
+
+The architecture was reviewed before any design work, by reviewers who were given only the requirements and the plan. A fault was reported only when a concrete failing case showed it.
+
+Twelve faults were found, and the architecture carries a fix for each of them. No requirement was eased. Where the code as built differs from the planned fix, the table gives what was built. A check whose part is not built yet stands in signoff/pending until that part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 7 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - With one series device removed, OAI22xp5 has three input states in which Y reaches neither rail or both. Logic with only 0 and 1 stops with an error there, so the planted fault can never show as a function mismatch.
+     - high
+     - Switch-level evaluation with four values (0, 1, X, Z). ``acsent compare`` reports an X or Z state as a function mismatch. Characterisation still refuses any cell with an X or Z state.
+     - Not built yet. The function comparison (``acsent compare``) and the OAI22xp5 fault come with the arcs-comparison work and stand in signoff/pending.
+   * - DR2
+     - ABC cannot map a full adder onto the six specified cells alone. It finds no inverter or two-input gate among them, ``&nf`` crashes and ``map`` fails.
+     - high
+     - Every library also holds INVx1 and NAND2xp5 of its flavour, and both are in the locked cell list.
+     - Every written library holds INVx1 and NAND2xp5 (built). The Yosys mapping check is not built yet and stands in signoff/pending.
+   * - DR3
+     - A DC reference probed at an internal net finds no crossing where that net stays at a rail (XNOR2xp5 A when !B, FAx1 A to SN when B and CI are equal). This affects 14 arc-states per flavour.
+     - high
+     - The switching net of a state is the gate net of the output stage whose change alone flips that stage. The DC probe and the folded prediction use the same net.
+     - Not built yet. The switching-voltage work covers it, and it stands in signoff/pending.
+   * - DR4
+     - Folding a series stack as W/N puts VM of AOI211xp5 B (A1=1, A2=0, C=0) 21 mV below the DC sweep even with ideal fits, and arc C of the same state 25.5 mV off. SL OAI22xp5 A1 is 18 mV off.
+     - high
+     - The fold factor for stacks of two and three is measured per flavour and device type from DC sweeps of stacked devices.
+     - Not built yet. The switching-voltage work covers it, and it stands in signoff/pending.
+   * - DR5
+     - A step cap of slew/10 reads OAI22xp5 A1 at 320 ps and 0.36 fF 3 ps (8 %) fast. A 0.5 ps cap over the whole run costs FAx1 17,500 timepoints at 5 ps and 46.08 fF.
+     - high
+     - Breakpoints at the ramp corners and one step cap per run at 1/40 of the shorter measured output transition, with Gear integration. This differs from the plan, as described below.
+     - tests/test_simulation.py::test_step_convergence
+   * - DR6
+     - The 7 by 7 grids of the three flavours need about 62 core-minutes at a slew/10 cap, 82 % of it FAx1, and refinement doubles that. The budget is 30 minutes on two cores. The installed ngspice also runs two OpenMP threads per simulation.
+     - high
+     - The step control of DR5, ``set num_threads=1`` and a per-cell budget from counted timepoints. The cell list is not cut to fit.
+     - reports/bench_tt.md (made by ``acsent bench --workers 2``), and ``set num_threads=1`` in every session.
+   * - DR7
+     - A key over the rendered circuit alone is shared by every point of one arc-state, because the points are set by ``alter``. OAI22xp5 A1 at (5 ps, 0.36 fF) and at (320 ps, 23.04 fF) had one key, so a rerun could return one point's figures for the other.
+     - medium
+     - The key also covers every value the point sets, the session options, the model, OSDI and libngspice files, and a hash of the acsent source that renders, runs and measures.
+     - tests/test_cache.py::test_points_get_different_keys and tests/test_cache.py::test_source_change_changes_every_key
+   * - DR8
+     - Yosys keeps ABC's form of a Liberty under ``$TMPDIR``, keyed by path and time, so a rewritten library can map onto cells it no longer holds.
+     - medium
+     - Each Yosys run gets its own TMPDIR under build/.
+     - Not built yet (Yosys mapping), in signoff/pending.
+   * - DR9
+     - A session holding FAx1 grows by about 10 MB per transient and ``destroy all`` returns little. Two workers on FAx1 grids would pass 24 GiB.
+     - medium
+     - Only the input pin, the output and the pin source current are saved, and each plot is destroyed once its figures are read.
+     - tests/test_simulation.py::test_session_memory_flat
+   * - DR10
+     - Swapping the n and p parameter sets moves VM by under 5 mV on R cells, so the planted swap cannot break the 15 mV bound through R arcs. On L and SL it moves VM by 22 mV to 35 mV.
+     - medium
+     - The VM check always runs all three flavours, Vth keeps its sign, and the fault entry names the L and SL arcs as the ones that catch it.
+     - Not built yet. The switching-voltage work covers it, and it stands in signoff/pending.
+   * - DR11
+     - The kit's XNOR2xp5 has no default timing group, while acsent writes a non_unate one as the specification asks. Comparing whole arcs would hide that difference or fail without a reason on three cell-flavour pairs.
+     - medium
+     - ``acsent compare`` judges the ``when`` groups and the default group as separate items, and prints the XNOR2xp5 default group as a finding with its reason.
+     - Not built yet (comparison), in signoff/pending.
+   * - DR12
+     - FAx1's operating point fails gmin and source stepping, and the transient operating point stalls. The extracted netlists hold resistors of 1e-5 ohm (251 in the R file), and nodesets on CON and SN do not help.
+     - medium
+     - The simulation copy raises every resistor under 0.05 ohm to 0.05 ohm, the floor ``signoff`` uses for the same netlist, so both simulate one circuit. Decks also carry ``.nodeset`` values from the switch-level state.
+     - tests/test_netlist.py::test_simulation_copy_raises_small_resistors_only. FAx1 characterisation is not built yet.
+
+Step control as built
+---------------------
+
+The plan kept the step cap tight while the input ramps and let it follow the output transition afterwards. ngspice has no step cap per time interval, so each run of a point uses one cap over the whole transient. The PWL input source places breakpoints at the ramp corners. The cap is set to 1/40 of the shorter measured output transition and is found in passes. The first run takes its cap from an estimate of the transition, and a run is repeated with the measured transition until the cap is at most 1/32 of it. A guide source with dense breakpoints gave wrong figures at some points and is not used.
+
+The deck sets Gear integration and chgtol=1e-16, because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small". A run that still stalls is repeated with half the cap. Each repeat counts against a limit of 8 runs per point, and a point that never completes raises an error and is not cached.

@@ -1,0 +1,365 @@
+acsent reference manual
+=======================
+
+acsent derives the logic, timing arcs, sensitising states and NLDM delay tables of an ASAP7 standard cell from its transistor netlist, with ngspice as the only simulator. The netlist is split into channel-connected stages, and switch-level evaluation of the stages gives each output's Boolean function. Every input-to-output arc is found together with the side-input states that sensitise it. One transient deck per arc and state runs in an in-process libngspice session, over a grid of input slews and output loads that is refined where bilinear interpolation misses direct runs. The measured tables are written as Liberty that OpenSTA, Yosys and ``signoff`` read, and the fitted linear delay model goes into per-cell JSON.
+
+Inputs
+------
+
+All inputs are read from the installed kit and flow. Nothing of the kit is copied into the repository apart from single-cell fixtures under tests/fixtures/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Input
+     - Location
+     - Use
+   * - Cell netlists
+     - ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp``
+     - Topology and the simulation copy. ``acsent arcs --kind cdl`` reads the ``.cdl`` instead.
+   * - Device models
+     - ``$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm``
+     - Included by each deck
+   * - BSIM-CMG model
+     - ``$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi``
+     - Loaded once per session
+   * - Shipped Liberty
+     - ``$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_*_{RVT,LVT,SLVT}_TT_nldm_*.lib*``
+     - Header values and each cell's index grid
+   * - Cell LEF
+     - ``$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_{R,L,SL}_1x_*.lef``
+     - Cell area
+
+The header is read from the first shipped library of the flavour in name order. The kit's index grid for each cell, taken from the cell's first delay table, is the starting grid. No table value is read from the shipped Liberty.
+
+Netlist and simulation copy
+---------------------------
+
+The reader takes the cell's subcircuit and the parasitic subcircuits it instantiates (those named ``PM_`` followed by the cell name), joins continuation lines and drops comments. For logic, the subcircuits are flattened, every resistor is shorted, capacitors are dropped, and each merged net is named after its port or a top-level node. Signal ports on a transistor channel are outputs and the other signal ports are inputs. A cell without VDD and VSS ports, with two ports shorted together, or with an input that reaches no transistor is refused.
+
+Simulation uses a copy of the same subcircuits, written into the deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Element
+     - In the simulation copy
+   * - Transistor
+     - Renamed from ``M...`` to ``N...`` with ``W=`` removed and ``nfin`` kept, because the OSDI BSIM-CMG model needs instance names that begin with N and takes no width.
+   * - Resistor under 0.05 ohm
+     - Raised to 0.05 ohm
+   * - Other resistors and capacitors
+     - Nodes and value kept, later parameters dropped
+
+The extracted netlists hold resistors of 1e-5 ohm, with which FAx1's operating point does not converge. ``signoff`` applies the same 0.05 ohm floor to the same netlist, so both simulate one circuit.
+
+Stages and logic
+----------------
+
+A stage is a group of transistors joined through source and drain, cut at the supplies. Its output nets are the nets it drives that are gates of a transistor or output ports. Its nFETs form the pull-down graph and its pFETs the pull-up graph. Stages are ordered so that each stage follows the stages driving its gates. A loop of stages is refused, because sequential cells are not handled.
+
+Each stage is evaluated at switch level for every assignment of the primary inputs, with four values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Value
+     - Condition on an output net
+   * - 0
+     - A path of conducting nFETs joins it to VSS, and no pFET path that could conduct joins it to VDD.
+   * - 1
+     - A path of conducting pFETs joins it to VDD, and no nFET path that could conduct joins it to VSS.
+   * - Z
+     - No path that could conduct joins it to either rail.
+   * - X
+     - Any other case, including both rails at once.
+
+A device whose gate is at X or Z could conduct, so X and Z propagate as X through later stages. Each output gets a truth table over the primary inputs, which is written for Liberty as a minimal sum of products (``(!A1 * !A2) + (!B1 * !B2)`` for OAI22xp5). Characterisation refuses a cell with any X or Z output state and names the first such state, because only static complementary CMOS is characterised. The evaluation also gives every internal net's value in each state, which the decks use as ``.nodeset`` values.
+
+Arcs and sensitising states
+---------------------------
+
+An arc runs from a primary input to an output. For an input pin and an assignment of the other inputs (the side state), the state sensitises the arc when the output is 0 with the pin at one level and 1 with the pin at the other. The state's sense is positive_unate when the output rises with the pin and negative_unate otherwise. An arc whose states all share one sense has that sense, and any other arc is non_unate (XNOR2xp5).
+
+An arc with one sensitising state is written as one timing group without ``when``. An arc with more states gets one timing group per state and a default group. A state's group carries ``when`` and ``sdf_cond`` with the full side assignment, for example ``when : "(!A2 * !B1 * B2)"`` and ``sdf_cond : "(~A2 & ~B1 & B2)"`` for OAI22xp5 A1. The default group has no ``when`` and carries the arc's overall sense. At each grid point its delay is the slowest state's delay, and its transition is that same state's transition.
+
+Decks and the libngspice session
+--------------------------------
+
+Each arc and sensitising state has one deck, rendered from the template acsent/decks/arc.sp with Python's ``string.Template``. The deck holds the model include, the simulation copy, ``.temp``, ``.option noinit method=gear chgtol=1e-16``, the supplies, a DC source on each side input at the state's level, a PWL source on the pin, the cell instance, a load capacitor on the output, and a ``.nodeset`` for each internal stage output at its switch-level value with the pin low. Gear integration and the small ``chgtol`` are set because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small".
+
+ngspice runs in the acsent process through libngspice, called with ctypes. A process holds one session. The session is told ``set num_threads=1``, because the installed build otherwise runs two OpenMP threads a simulation, and it loads the OSDI library once. A deck is loaded once. Each of its points is run by altering the load capacitor and the pin source, saving the pin voltage, the output voltage and the pin source current, and running ``tran``. The vectors are copied out and all plots are destroyed before the next point. A printed line that reports a failure (such as "timestep too small", a singular matrix, failed gmin or source stepping, or no convergence), a non-zero return or a transient that stops early raises an error naming the cell, arc and state.
+
+Points run in worker processes, started fresh and not forked, each with one session and one run folder build/runs/worker-N. The number of workers defaults to the core count. Points are sent to a worker in groups of 8 points of one deck, and a worker keeps its loaded deck while the next group uses the same deck. A worker is replaced after 200 groups. When any point fails, the pool stops and acsent exits with the error, and no failed point is cached or replaced by a value.
+
+Measured figures are cached under build/cache/ by a SHA-256 key over the following:
+
+* the rendered deck text,
+* the point (pin, output, ``when``, slew and load),
+* the session options,
+* the hashes of the device model file, the OSDI library and libngspice,
+* the source files that render, run and measure a point (netlist.py, simulate.py, measure.py, ngspice.py, cache.py and decks/arc.sp).
+
+A rerun therefore repeats no completed simulation, and two points of one cell never share a key.
+
+Measurement
+-----------
+
+The input makes one rising and then one falling edge, each a straight ramp whose threshold-to-threshold time equals the index slew times the derate. The written Liberty has no ``normalized_driver_waveform``, so ``signoff`` replays the same ramp. The first ramp starts at 5 ps, and the second starts once the output has had time to settle. Each edge is measured in its own window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Quantity
+     - Value
+     - Source
+   * - Delay threshold, input and output
+     - 50 % of VDD
+     - Shipped header
+   * - Slew thresholds
+     - 10 % and 90 % of VDD
+     - Shipped header
+   * - ``slew_derate_from_library``
+     - 1
+     - Shipped header
+   * - Supply and temperature
+     - 0.7 V, 25 C
+     - acsent's TT corner
+   * - Settled output
+     - Within 1 % of VDD of its rail
+     - acsent
+   * - Step cap
+     - 1/40 of the shorter output transition
+     - acsent
+   * - Runs per point
+     - At most 8
+     - acsent
+
+acsent stops when the header's rise and fall thresholds differ. Delay runs from the input's crossing to the output's crossing of the delay threshold. Transition is the output's time between the slew thresholds, divided by the derate. The output must start within the settled band of its starting rail, or the point fails.
+
+Each run uses one step cap over the whole transient, and the ramp corners of the PWL source are breakpoints. The first run takes its cap from an estimate of the output transition, max(2 ps + 30 ps/fF × load / fins, 0.15 × slew), where fins is the smallest fin count in the stage driving the output. A run is repeated in three cases:
+
+* with twice the settling time, when the output has not settled before the second edge or at the end,
+* with the cap set to 1/40 of the shorter measured transition, when the cap is larger than 1/32 of it,
+* with half the cap, when ngspice stops with "timestep too small".
+
+A point that has no settled run with a small enough cap within its runs raises an error.
+
+Input pin capacitance is charge over swing. The charge that the pin source delivers over an edge window, the integral of its current, is divided by VDD for the rising and for the falling edge. It is taken at the third slew of the arc's grid and the first load, and a pin's value is the largest over all sensitising states of all arcs from that pin. ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
+
+Grids and refinement
+--------------------
+
+A table starts from the kit's index values for the cell. In the R flavour these are seven input slews from 5 ps to 320 ps and seven loads (0.72 fF to 46.08 fF for INVx1, 0.36 fF to 23.04 fF for NAND2xp5 and OAI22xp5, 5.76 fF to 368.64 fF for BUFx8). Each state of the arc is measured on the whole grid. The four tables are then checked at the midpoint of each slew interval at each load, at the midpoint of each load interval at each slew, and at the centre of each grid cell.
+
+The arc bound is 5 % or 2 ps, whichever is larger. Where bilinear interpolation of the grid misses a direct run at a check point by more than half the arc bound (2.5 % or 1 ps), the interval is split and its midpoint becomes a grid point. A miss at a cell centre splits both intervals. An axis holds at most 13 index values, and when the splits of one pass would take an axis past that, the axis keeps its values for the pass. Refinement runs at most 4 passes and stops early when no grid changes. Check points serve to build the grid, so they are not counted as unseen points.
+
+After the last pass the check points of the final grid are held to the full arc bound. An arc that misses it is left out of the written Liberty, printed with its worst miss (table, error in ps and %, slew and load), and marked as not written in the cell's JSON.
+
+Linear delay model
+------------------
+
+For each arc, state, table and input-slew row, the values are fitted against load by least squares as value = d0 + zeta × C. This is the delay model of "Statistical Timing Yield Improvement of Dynamic Circuits Using Negative Capacitance Technique" (Section III, eq. (5), delay = zeta × Cout), with the intrinsic term d0 taken as the intercept as the specification asks. zeta is reported in ps/fF and d0 in ps, with the row's largest residual and the load at which it occurs.
+
+One straight line per slew row holds only at fast input slews. The Liberty therefore carries the measured grid, which bilinear interpolation evaluates as the same linear form on each load interval, and the single-line fit of each row goes into the JSON beside it.
+
+Liberty
+-------
+
+One library is written per flavour and corner, named ``acsent_R_tt`` for the R flavour at TT. Its first line is a comment naming the ``acsent lib`` command that wrote it. The header copies the shipped header's delay model, units, thresholds, derate, nominal process, voltage and temperature, the ``voltage_map`` entries for VDD and VSS, and its first operating condition, which is also the default. Each table size gets a ``lu_table_template`` (``delay_template_8x9`` for 8 slews and 9 loads), and each table carries its index values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Group
+     - Contents
+   * - ``cell``
+     - ``area`` from the LEF, and ``pg_pin`` groups VDD (primary_power) and VSS (primary_ground)
+   * - Input ``pin``
+     - ``direction``, ``related_power_pin``, ``related_ground_pin``, ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
+   * - Output ``pin``
+     - ``direction``, related supply pins, ``function``, ``max_capacitance`` and ``max_transition`` at the top of the written arcs' grids
+   * - ``timing``
+     - ``related_pin``, ``timing_sense``, ``timing_type : combinational``, ``when`` and ``sdf_cond`` where the arc has several states, and ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
+
+The file is written to a temporary name and renamed, so a failed run leaves no partial library. Leakage, power and constraints are not written.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Module
+     - Responsibility
+   * - netlist.py
+     - Subcircuit reader, flattening, merged-net topology, simulation copy
+   * - stages.py
+     - Channel-connected stages, pull-down and pull-up graphs, stage order
+   * - logic.py
+     - Four-valued switch-level evaluation, truth tables, minimal sum of products
+   * - arcs.py
+     - Arcs, sensitising states, senses, ``when`` and ``sdf_cond`` text
+   * - decks/arc.sp
+     - Transient deck template for one arc and state
+   * - simulate.py
+     - Corner, deck rendering, runs of one point with the step control
+   * - measure.py
+     - Ramp, crossings, delay, transition, charge, settling and step constants
+   * - ngspice.py
+     - libngspice session through ctypes and detection of failed runs
+   * - pool.py
+     - Worker processes, run folders, progress
+   * - cache.py
+     - Point keys and cached figures
+   * - grid.py
+     - Bilinear interpolation, check points, refinement
+   * - linear.py
+     - Least-squares fit of the linear delay model per slew row
+   * - characterise.py
+     - Refinement loop, input capacitance, default groups, cell groups, JSON
+   * - liberty.py
+     - Shipped header and index grids, LEF area, Liberty writer
+   * - cli.py
+     - The ``acsent`` command
+
+Running acsent
+--------------
+
+acsent needs Python 3.11 or later with numpy, scipy, lmfit and liberty-parser, pytest for the tests, and the installed libngspice with OSDI support. ``make setup`` installs the Python packages into .venv, and the commands below run from there. Three environment variables are read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Variable
+     - Meaning
+   * - ``PDK_ROOT``
+     - Root of the installed kit (netlists, models, OSDI library)
+   * - ``FLOW_HOME``
+     - Root of the flow that holds the shipped Liberty and LEF
+   * - ``ACSENT_NGSPICE``
+     - libngspice to load, in place of the installed one
+
+The ``make`` targets are the interface, and each of them calls ``acsent``, pytest or ``signoff``. ``FLAVOUR`` (R by default) and ``WORKERS`` (the core count by default) can be set on the ``make`` command line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Command
+     - Action
+   * - ``make setup``
+     - Install make if it is missing, create .venv with acsent and its Python packages, and stop unless ngspice, libngspice, ``sta``, ``yosys`` and ``signoff`` are found and ``PDK_ROOT`` and ``FLOW_HOME`` are set
+   * - ``make lib``
+     - Run ``acsent lib`` on the default cells and write build/lib/acsent_R_tt.lib
+   * - ``make check``
+     - Run pytest, then ``make lib``, then ``signoff run signoff/acsent.toml``
+   * - ``make sample``
+     - Run ``make lib`` and copy the library to liberty/acsent_R_tt.lib
+   * - ``make bench``
+     - Run ``acsent bench --workers 2 --cold``
+   * - ``acsent lib [CELL ...]``
+     - Characterise the cells of one flavour and write the Liberty and per-cell JSON
+   * - ``acsent bench [CELL ...]``
+     - Characterise each cell separately and print a Markdown table of arc-states, points, timepoints and wall time per cell, headed by the command and commit
+   * - ``acsent arcs CELL ...``
+     - Print the stages, functions, arcs and sensitising states of the cells, with no simulation
+
+A cell is named in full (``OAI22xp5_ASAP7_75t_R``) or by its base name (``OAI22xp5``), which takes the flavour's suffix. A full name of another flavour is refused. Without cell names, ``acsent lib`` and ``acsent bench`` take INVx1, NAND2xp5, OAI22xp5 and BUFx8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Option
+     - Commands
+     - Meaning
+   * - ``--flavour R|L|SL``
+     - lib, bench
+     - Threshold flavour, R by default
+   * - ``--workers N``
+     - lib, bench
+     - Worker processes, the core count by default
+   * - ``--build DIR``
+     - lib, bench
+     - Build folder, build by default
+   * - ``--out FILE``
+     - lib
+     - Liberty path, build/lib/acsent_FLAVOUR_tt.lib by default
+   * - ``--cold``
+     - bench
+     - Use a new, empty build folder under the build folder, so that all points are simulated
+   * - ``--kind sp|cdl``
+     - arcs
+     - Netlist to read, sp by default
+
+``acsent lib`` prints the number of points in each refinement pass and its progress on standard error, and names each arc it leaves out. When characterisation fails it prints the error and exits with status 1.
+
+Outputs
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 50 18
+
+   * - Output
+     - Contents
+     - Committed
+   * - build/lib/acsent_R_tt.lib
+     - Liberty of the R flavour at TT
+     - no
+   * - build/release/json/CELL.json
+     - Functions, stages, area, pin capacitances, and per arc the index values, states with their senses and ``when``, linear fits per table and slew row, the cache key behind each grid figure, the worst interpolation miss and whether the arc was written
+     - no
+   * - liberty/acsent_R_tt.lib
+     - Sample library copied from build/lib by ``make sample``, whose first line names the ``acsent lib`` command that wrote it
+     - yes
+   * - reports/bench_tt.md
+     - Output of ``acsent bench --workers 2``, which ``make bench`` runs on an empty cache
+     - yes
+   * - build/cache/
+     - Cached figures of each simulated point
+     - no
+   * - build/runs/worker-N
+     - Run folder of each worker
+     - no
+
+Checks
+------
+
+``signoff run signoff/acsent.toml`` reads build/lib/acsent_R_tt.lib for the TT corner of the ASAP7 kit. It checks that the library reads with no error or warning, compares its tables with the kit's, and re-simulates delay and slew directly at and between grid points. The bounds are in signoff/acsent.limits.toml, which also holds the locked cell list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Bound
+   * - Delay and slew against direct runs
+     - 5 % or 2 ps, whichever is larger
+   * - Median against the kit's tables (plain ASAP7 netlists)
+     - 25 %
+
+pytest runs the unit tests under tests/. Test inputs that the project writes are kept in tests/cases/, and files taken from the kit in tests/fixtures/. CI runs ``make setup`` and then ``make check``, and fails when pytest or ``signoff`` fails.
+
+Figures that are not met yet stand in signoff/pending, one row each, which CI prints before ``make check``. Rows named ``acsent:`` are read by ``signoff``. Rows named ``acsent-own:`` cover acsent's checks and parts not built yet, and ``signoff`` passes over them. An accuracy gate never stands there.
+
+Not built yet
+-------------
+
+The following parts of the design are not built yet, and their checks stand in signoff/pending:
+
+* arcs from an output port (FAx1 CON to SN),
+* the comparison of functions, arcs, senses and ``when`` sets with the shipped Liberty (``acsent compare``),
+* device fits with the alpha-power law and the switching-voltage check, from "Novel Timing Yield Improvement Circuits for High-Performance Low-Power Wide Fan-In Dynamic OR Gates" (Section III-C, eq. (8) and (9)),
+* timed paths, Yosys mapping, SDF and SPEF,
+* libraries of the L and SL flavours in the sign-off configuration, and the SS and FF corners.
+
+The Liberty, JSON and findings pack of ``make release`` follows these parts.

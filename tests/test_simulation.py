@@ -1,0 +1,169 @@
+import os
+import subprocess
+
+import numpy as np
+import pytest
+
+from acsent import cli, measure, netlist
+from acsent.arcs import derive_arcs
+from acsent.characterise import Characteriser
+from acsent.errors import AcsentError, SimulationError
+from acsent.linear import fit_row
+from acsent.logic import derive_logic
+from acsent.measure import Thresholds
+from acsent.ngspice import Session
+from acsent.simulate import ArcBench, Corner, osdi_path, output_drive_fins, render_arc_deck
+
+CELL = "OAI22xp5_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def session():
+    opened = Session()
+    yield opened
+    opened.close()
+
+
+def oai22_deck(options=""):
+    cell_netlist = netlist.read_cell(CELL)
+    logic = derive_logic(netlist.topology(cell_netlist))
+    arc = next(a for a in derive_arcs(logic) if a.pin == "A1")
+    state = next(s for s in arc.states if s.side == {"A2": 0, "B1": 1, "B2": 1})
+    return render_arc_deck(netlist.simulation_copy(cell_netlist), cell_netlist.ports, logic, arc, state, Corner(),
+                           output_drive_fins(logic, arc.output), options=options)
+
+
+@pytest.fixture(scope="module")
+def bench(session):
+    return ArcBench(session, oai22_deck(), Thresholds())
+
+
+def test_step_convergence(bench, monkeypatch):
+    for slew, load in ((5, 0.36), (320, 0.36), (5, 23.04), (320, 23.04)):
+        normal = bench.run(slew, load)
+        monkeypatch.setattr(measure, "STEPS_PER_TRANSITION", 4 * measure.STEPS_PER_TRANSITION)
+        monkeypatch.setattr(measure, "ACCEPTED_STEPS", 4 * measure.ACCEPTED_STEPS)
+        fine = bench.run(slew, load)
+        monkeypatch.undo()
+        assert fine["step_ps"] < normal["step_ps"] / 3
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            difference = abs(normal[name] - fine[name])
+            assert difference <= max(0.002 * fine[name], 0.1), (slew, load, name, normal[name], fine[name])
+
+
+def rss_megabytes():
+    with open("/proc/self/statm") as handle:
+        return int(handle.read().split()[1]) * os.sysconf("SC_PAGE_SIZE") / 2**20
+
+
+def test_session_memory_flat(bench):
+    for _ in range(10):
+        bench.run(20, 1.44)
+    before = rss_megabytes()
+    for _ in range(100):
+        bench.run(20, 1.44)
+    assert rss_megabytes() - before < 20
+
+
+def test_zeta_against_two_direct_runs(bench):
+    loads = [0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]
+    row = [bench.run(5, c) for c in loads]
+    low, high = bench.run(5, 1.44), bench.run(5, 11.52)
+    for edge in ("cell_rise", "cell_fall"):
+        fitted = fit_row(loads, [r[edge] for r in row])["zeta_ps_per_ff"]
+        by_hand = (high[edge] - low[edge]) / (11.52 - 1.44)
+        assert fitted == pytest.approx(by_hand, rel=0.1), edge
+    rise = fit_row(loads, [r["cell_rise"] for r in row])["zeta_ps_per_ff"]
+    fall = fit_row(loads, [r["cell_fall"] for r in row])["zeta_ps_per_ff"]
+    # the series pull-up is the slower edge, so a swapped edge cannot pass the bound above
+    assert rise > 1.2 * fall
+
+
+MEASURE_DECK = """* second simulation of {cell} A1 falling Y, batch ngspice with .meas
+.include {models}
+{netlist}
+.temp 25
+.option noinit method=gear chgtol=1e-16
+vdd VDD 0 0.7
+vss VSS 0 0
+va2 A2 0 0
+vb1 B1 0 0.7
+vb2 B2 0 0.7
+va1 A1 0 pwl(0 0 5p 0 {ramp_end}p 0.7)
+xdut {ports} {cell}
+cload Y 0 {load}f
+.tran 0.05p {stop}p 0 0.05p
+.meas tran delay trig v(a1) val=0.35 rise=1 targ v(y) val=0.35 fall=1
+.meas tran slew trig v(y) val=0.63 fall=1 targ v(y) val=0.07 fall=1
+.meas tran charge integ i(va1) from=0 to={stop}p
+.end
+"""
+
+
+def test_against_a_second_simulation(bench, tmp_path):
+    slew, load = 40.0, 2.88
+    ours = bench.run(slew, load)
+    cell_netlist = netlist.read_cell(CELL)
+    deck = MEASURE_DECK.format(cell=CELL, models=Corner().models, netlist=netlist.simulation_copy(cell_netlist),
+                               ramp_end=5 + slew / 0.8, stop=600, load=load, ports=" ".join(cell_netlist.ports))
+    (tmp_path / "measure.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(f"osdi {osdi_path()}\nset num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", "measure.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in run.stdout.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[0] in ("delay", "slew", "charge") and words[1] == "=":
+            figures[words[0]] = float(words[2])
+    assert set(figures) == {"delay", "slew", "charge"}, run.stdout[-2000:]
+    assert ours["cell_fall"] == pytest.approx(figures["delay"] * 1e12, rel=0.005, abs=0.1)
+    assert ours["fall_transition"] == pytest.approx(figures["slew"] * 1e12, rel=0.005, abs=0.1)
+    capacitance = -figures["charge"] / 0.7 * 1e15
+    assert ours["rise_capacitance"] == pytest.approx(capacitance, rel=0.02)
+
+
+def assert_nothing_left(build, out):
+    assert not os.path.exists(out)
+    cache = os.path.join(build, "cache")
+    left = [f for _, _, files in os.walk(cache) for f in files] if os.path.exists(cache) else []
+    assert left == []
+
+
+def test_run_that_does_not_converge(tmp_path, monkeypatch):
+    from acsent import characterise
+    original = characterise.render_arc_deck
+
+    def failing(*args, **kwargs):
+        deck = original(*args, **kwargs)
+        # tolerances no solver can meet, so every pass stalls with timestep too small
+        deck.text = deck.text.replace(".option noinit", ".option noinit reltol=1e-12 abstol=1e-30 vntol=1e-30")
+        return deck
+
+    monkeypatch.setattr(characterise, "render_arc_deck", failing)
+    build, out = str(tmp_path / "build"), str(tmp_path / "lib" / "out.lib")
+    with pytest.raises(SimulationError, match="no settled, step-converged run"):
+        cli.run_library(["INVx1_ASAP7_75t_R"], "R", Corner(), 1, build, out)
+    assert_nothing_left(build, out)
+
+
+class MissingModels(Corner):
+    @property
+    def models(self):
+        return os.path.join(os.path.dirname(super().models), "7nm_NOKIT.pm")
+
+
+def test_missing_model_file(tmp_path):
+    build, out = str(tmp_path / "build"), str(tmp_path / "out.lib")
+    with pytest.raises(AcsentError, match="7nm_NOKIT.pm: not found|model file not found"):
+        cli.run_library(["INVx1_ASAP7_75t_R"], "R", MissingModels(), 1, build, out)
+    assert_nothing_left(build, out)
+
+
+def test_unknown_cell_and_garbled_netlist(tmp_path, monkeypatch, cases):
+    build, out = str(tmp_path / "build"), str(tmp_path / "out.lib")
+    with pytest.raises(AcsentError, match="no such subcircuit"):
+        cli.run_library(["NOSUCHx1_ASAP7_75t_R"], "R", Corner(), 1, build, out)
+    assert_nothing_left(build, out)
+    monkeypatch.setattr(netlist, "kit_netlist", lambda cell, kind="sp": os.path.join(cases, "garbled.sp"))
+    with pytest.raises(AcsentError, match="needs drain, gate, source, bulk and model"):
+        cli.run_library(["INVx1_ASAP7_75t_R"], "R", Corner(), 1, build, out)
+    assert_nothing_left(build, out)
