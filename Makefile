@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 FLAVOUR ?= R
 LIB = build/lib/acsent_$(FLAVOUR)_tt.lib
 
-.PHONY: setup lib check test sample bench
+.PHONY: setup lib check test sample bench unseen
 
 setup:
 	command -v make >/dev/null || (apt-get update && apt-get install -y make)
@@ -21,6 +21,7 @@ test:
 	$(BIN)/pytest -q
 
 check: test lib
+	$(BIN)/acsent unseen --workers $(WORKERS) --flavour $(FLAVOUR)
 	signoff run signoff/acsent.toml
 
 sample: lib
@@ -28,3 +29,6 @@ sample: lib
 
 bench:
 	$(BIN)/acsent bench --workers 2 --cold
+
+unseen:
+	$(BIN)/acsent unseen --workers $(WORKERS) --flavour $(FLAVOUR)

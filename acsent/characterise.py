@@ -172,7 +172,8 @@ class Characteriser:
             if (slew, load) in results:
                 continue
             deck = model.decks[state_index]
-            point = {"pin": deck.pin, "output": deck.output, "when": deck.when, "slew": slew, "load": load}
+            point = {"pin": deck.pin, "output": deck.output, "when": deck.when, "slew": slew, "load": load,
+                     "thresholds": vars(self.thresholds)}
             key = self.key(deck, point)
             model.keys.setdefault(state_index, {})[(slew, load)] = key
             cached = self.cache.get(key)
@@ -199,7 +200,9 @@ class Characteriser:
     def characterise(self, cells):
         if self.thresholds is None:
             _, flavour = split_cell_name(cells[0])
-            self.thresholds = thresholds_from_header(liberty.shipped_header(flavour, self.corner.process))
+            header = liberty.shipped_header(flavour, self.corner.process)
+            check_corner(header, self.corner)
+            self.thresholds = thresholds_from_header(header)
         prepared = {}
         for cell in cells:
             prepared[cell] = self.prepare(cell)
@@ -243,6 +246,13 @@ class Characteriser:
                                  input_capacitance(logic, cell_models), {}))
             self.wall[cell] = elapsed * sum(len(m.decks) for m in cell_models) / max(1, sum(len(m.decks) for m in models))
         return out
+
+
+def check_corner(header, corner):
+    name, values = header["operating_conditions"]
+    if abs(float(values["voltage"]) - corner.vdd) > 1e-9 or abs(float(values["temperature"]) - corner.temp) > 1e-9:
+        raise AcsentError(f"{header['path']}: operating condition {name} is {values['voltage']} V, "
+                          f"{values['temperature']} C, but corner {corner.name} is {corner.vdd} V, {corner.temp} C")
 
 
 def thresholds_from_header(header):

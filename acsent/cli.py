@@ -23,6 +23,11 @@ def commit():
 
 
 def run_library(cells, flavour, corner, workers, build, out):
+    # mapping needs an inverter and a two-input gate in every library
+    for base in ("INVx1", "NAND2xp5"):
+        needed = f"{base}_ASAP7_75t_{flavour}"
+        if needed not in cells:
+            cells = [*cells, needed]
     characteriser = characterise.Characteriser(corner, workers, build)
     models = characteriser.characterise(cells)
     header = liberty.shipped_header(flavour, corner.process)
@@ -106,7 +111,9 @@ def run_bench(cells, args, corner):
         states = sum(len(a.decks) for m in models for a in m.arcs)
         points = sum(len(r) for m in models for a in m.arcs for r in a.results.values())
         rows.append((cell, states, points, characteriser.timepoints.get(cell, 0), wall))
-    print(f"Made by `acsent bench --workers {args.workers} {' '.join(cells)}` at commit {commit()}.")
+    cold = " --cold" if args.cold else ""
+    print(f"Made by `acsent bench --workers {args.workers} --flavour {args.flavour}{cold} {' '.join(cells)}` "
+          f"at commit {commit()}.")
     print()
     print("| cell | arc-states | points | timepoints | wall (s) |")
     print("|---|---|---|---|---|")

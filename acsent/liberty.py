@@ -132,11 +132,12 @@ def lef_area(cell, root=None):
     paths = glob.glob(os.path.join(root, f"asap7sc7p5t_28_{flavour}_1x_*.lef"))
     if not paths:
         raise AcsentError(f"no {flavour} cell LEF under {root}")
-    with open(sorted(paths)[-1]) as handle:
+    path = sorted(paths)[-1]
+    with open(path) as handle:
         text = handle.read()
     match = re.search(r"^MACRO\s+" + re.escape(cell) + r"\s*$(.*?)^END\s+" + re.escape(cell), text, re.M | re.S)
     if not match:
-        raise AcsentError(f"{cell}: not in {paths[0]}")
+        raise AcsentError(f"{cell}: not in {path}")
     size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
     if not size:
         raise AcsentError(f"{cell}: LEF macro has no SIZE")

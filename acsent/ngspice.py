@@ -40,7 +40,12 @@ RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_v
 
 
 def library_path():
-    path = os.environ.get("ACSENT_NGSPICE") or LIBRARY_DEFAULT
+    chosen = os.environ.get("ACSENT_NGSPICE")
+    if chosen:
+        if not os.path.exists(chosen):
+            raise SimulationError(f"{chosen}: ACSENT_NGSPICE names no file")
+        return os.path.realpath(chosen)
+    path = LIBRARY_DEFAULT
     if not os.path.exists(path):
         found = ctypes.util.find_library("ngspice")
         if not found:

@@ -54,7 +54,7 @@ def run_tasks(tasks, workers, run_root, progress=True):
                 raise SimulationError(f"{deck.cell} {deck.pin}->{deck.output} {deck.when or 'always'}: {payload}")
             done += len(payload)
             if progress:
-                print(f"  decks done {done} of {total}", file=sys.stderr, flush=True)
+                print(f"  points done {done} of {total}", file=sys.stderr, flush=True)
             yield index, payload
 
 

@@ -349,7 +349,7 @@ Checks
 
 pytest runs the unit tests under tests/. Test inputs that the project writes are kept in tests/cases/, and files taken from the kit in tests/fixtures/. CI runs ``make setup`` and then ``make check``, and fails when pytest or ``signoff`` fails.
 
-Figures that are not met yet stand in signoff/pending, one row each, which CI prints before ``make check``. Rows named ``acsent:`` are read by ``signoff``. Rows named ``acsent-own:`` cover acsent's checks and parts not built yet, and ``signoff`` passes over them. An accuracy gate never stands there.
+Figures that are not met yet stand in signoff/pending, one row each, which CI prints before ``make check``. Rows named ``acsent:`` are read by ``signoff``. Rows named ``acsent-own:`` cover acsent's checks and parts not built yet, and ``signoff`` passes over them. An accuracy gate never stands there, and CI fails when a row names one.
 
 Not built yet
 -------------

@@ -1,0 +1,55 @@
+import os
+
+import pytest
+
+from acsent import liberty
+from acsent.errors import AcsentError
+
+KEY = ("OAI22xp5_ASAP7_75t_R",)
+
+
+def test_header_from_the_shipped_library():
+    header = liberty.shipped_header("R")
+    assert str(header["time_unit"]).strip('"') == "1ps"
+    assert header["input_threshold_pct_rise"] == 50
+    assert header["slew_lower_threshold_pct_fall"] == 10
+    assert header["slew_upper_threshold_pct_rise"] == 90
+    assert header["slew_derate_from_library"] == 1
+    assert header["operating_conditions"][1]["voltage"] == 0.7
+
+
+def test_index_grid_and_area():
+    shipped = liberty.shipped_cell("OAI22xp5_ASAP7_75t_R")
+    slews, loads = liberty.index_grid(shipped)
+    assert slews == [5, 10, 20, 40, 80, 160, 320]
+    assert loads[0] == 0.36 and loads[-1] == 23.04
+    assert liberty.lef_area("OAI22xp5_ASAP7_75t_R") == pytest.approx(0.08748)
+
+
+def test_garbled_liberty_fails(cases):
+    with pytest.raises(AcsentError, match="does not parse|unbalanced"):
+        liberty.shipped_cell("INVx1_ASAP7_75t_R", paths=[os.path.join(cases, "garbled.lib")])
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(AcsentError, match="shipped Liberty not found"):
+        liberty.shipped_cell("INVx1_ASAP7_75t_R", paths=[str(tmp_path / "absent.lib")])
+    with pytest.raises(AcsentError, match="no shipped"):
+        liberty.shipped_libraries("R", root=str(tmp_path))
+
+
+def test_cell_missing_from_library_fails():
+    with pytest.raises(AcsentError, match="not in the shipped"):
+        liberty.shipped_cell("NOSUCHx1_ASAP7_75t_R")
+
+
+def test_atomic_write_leaves_nothing_on_failure(tmp_path):
+    class Broken:
+        def __str__(self):
+            raise RuntimeError("cannot format")
+
+    path = tmp_path / "lib" / "out.lib"
+    with pytest.raises(RuntimeError):
+        liberty.write_library(str(path), Broken())
+    assert not path.exists()
+    assert os.listdir(tmp_path / "lib") == []

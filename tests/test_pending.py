@@ -1,0 +1,40 @@
+import pytest
+
+from acsent.errors import AcsentError
+from acsent.pending import accuracy_rows, main, read_rows
+
+
+def test_rows_of_the_committed_list_have_their_form():
+    with open("signoff/pending") as handle:
+        rows = read_rows(handle.read())
+    assert rows
+    for key, reason in rows:
+        name = key.split(":")[0]
+        assert name in ("acsent", "acsent-own")
+        assert reason.strip()
+    assert accuracy_rows(rows) == []
+
+
+@pytest.mark.parametrize("key", ["acsent:arcs:INVx1_ASAP7_75t_R/tt", "acsent:reference:tt",
+                                 "acsent-own:unseen:R", "acsent-own:paths:chain"])
+def test_accuracy_rows_are_found(key):
+    assert accuracy_rows([(key, "reason")]) == [key]
+
+
+def test_other_rows_pass():
+    assert accuracy_rows([("acsent:liberty:FAx1_ASAP7_75t_R/tt/present", "not built"),
+                          ("acsent-own:vm:OAI22xp5_ASAP7_75t_SL/A1", "18 mV")]) == []
+
+
+def test_garbled_row_fails():
+    with pytest.raises(AcsentError, match="pending line 2"):
+        read_rows("acsent:liberty:X/tt/present reason\nno-key-here\n")
+    with pytest.raises(AcsentError):
+        read_rows("acsent:liberty:X/tt/present\n")
+
+
+def test_missing_list_fails(tmp_path):
+    assert main(str(tmp_path / "absent")) == 1
+    listed = tmp_path / "pending"
+    listed.write_text("acsent:arcs:INVx1_ASAP7_75t_R/tt off by 6 %\n")
+    assert main(str(listed)) == 1

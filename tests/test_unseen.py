@@ -1,0 +1,65 @@
+import pytest
+
+from acsent import unseen
+from acsent.arcs import State
+from acsent.errors import AcsentError
+
+
+def row(direct, model):
+    return {"direct_ps": direct, "model_ps": model, "error_ps": model - direct,
+            "error_pct": 100 * (model - direct) / direct}
+
+
+def test_points_are_off_the_grid_and_repeatable():
+    slews, loads = [5.0, 10.0, 20.0], [0.72, 1.44, 2.88]
+    first = unseen.draw_points(slews, loads, 20, 7)
+    assert first == unseen.draw_points(slews, loads, 20, 7)
+    assert first != unseen.draw_points(slews, loads, 20, 8)
+    for slew, load in first:
+        assert 5.0 <= slew <= 20.0 and 0.72 <= load <= 2.88
+        assert slew not in slews and load not in loads
+
+
+def test_bound_just_inside_and_just_past():
+    assert unseen.verdict([row(100.0, 104.99)])[1]
+    assert not unseen.verdict([row(100.0, 105.01)])[1]
+    assert unseen.verdict([row(10.0, 11.99)])[1]
+    assert not unseen.verdict([row(10.0, 12.01)])[1]
+
+
+def test_worst_is_picked_in_either_order():
+    small, large = row(100.0, 101.0), row(100.0, 103.0)
+    assert unseen.verdict([small, large])[0] is large
+    assert unseen.verdict([large, small])[0] is large
+
+
+def test_no_rows_fails():
+    with pytest.raises(AcsentError):
+        unseen.verdict([])
+
+
+def test_default_group_is_held_to_the_slowest_state():
+    table = ([5.0, 10.0], [1.0, 2.0], [[10.0, 20.0], [30.0, 40.0]])
+    tables = {name: table for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    states = [State({"B": 0}, "negative_unate"), State({"B": 1}, "negative_unate")]
+    written = {("C", "A", "Y", "(!B)"): tables, ("C", "A", "Y", "(B)"): tables, ("C", "A", "Y", ""): tables}
+    point = (7.5, 1.5)
+    fast = {"cell_rise": 20.0, "cell_fall": 20.0, "rise_transition": 20.0, "fall_transition": 20.0}
+    slow = {"cell_rise": 25.0, "cell_fall": 25.0, "rise_transition": 21.0, "fall_transition": 21.0}
+    rows = unseen.compare(written, {0: {point: fast}, 1: {point: slow}}, states, "C", "A", "Y")
+    default = [r for r in rows if r["when"] == "default" and r["table"] == "cell_rise"]
+    assert default[0]["direct_ps"] == 25.0
+    assert default[0]["model_ps"] == pytest.approx(25.0)
+
+
+def test_missing_written_group_fails():
+    states = [State({"B": 0}, "negative_unate")]
+    with pytest.raises(AcsentError, match="not in the written library"):
+        unseen.compare({}, {0: {}}, states, "C", "A", "Y")
+
+
+def test_unreadable_library_fails(tmp_path, cases):
+    with pytest.raises(AcsentError, match="not found"):
+        unseen.read_timing(str(tmp_path / "absent.lib"))
+    with pytest.raises(AcsentError, match="does not parse"):
+        unseen.read_timing(f"{cases}/garbled.lib")
