@@ -5,7 +5,7 @@ WORKERS ?= $(shell nproc)
 FLAVOUR ?= R
 LIB = build/lib/acsent_$(FLAVOUR)_tt.lib
 
-.PHONY: setup lib check test sample bench unseen
+.PHONY: setup lib check test sample bench unseen paths
 
 setup:
 	command -v make >/dev/null || (apt-get update && apt-get install -y make)
@@ -22,6 +22,7 @@ test:
 
 check: test lib
 	$(BIN)/acsent unseen --workers $(WORKERS) --flavour $(FLAVOUR)
+	$(BIN)/acsent paths
 	signoff run signoff/acsent.toml
 
 sample: lib
@@ -32,3 +33,6 @@ bench:
 
 unseen:
 	$(BIN)/acsent unseen --workers $(WORKERS) --flavour $(FLAVOUR)
+
+paths:
+	$(BIN)/acsent paths

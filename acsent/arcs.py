@@ -41,9 +41,8 @@ def when_text(side):
 
 
 def sdf_text(side):
-    if not side:
-        return ""
-    return "(" + " & ".join(pin if value else f"~{pin}" for pin, value in side.items()) + ")"
+    # no outer parentheses: OpenSTA's read_sdf drops a parenthesised COND that ends in a plain pin (Warning 191)
+    return " & ".join(pin if value else f"~{pin}" for pin, value in side.items())
 
 
 def derive_arcs(logic):

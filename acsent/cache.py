@@ -1,3 +1,4 @@
+import functools
 import hashlib
 import json
 import os
@@ -13,6 +14,12 @@ SOURCES = ("netlist.py", "simulate.py", "measure.py", "ngspice.py", "cache.py", 
 def file_hash(path):
     if not os.path.exists(path):
         raise AcsentError(f"{path}: not found")
+    status = os.stat(path)
+    return _file_hash(os.path.realpath(path), status.st_size, status.st_mtime_ns)
+
+
+@functools.lru_cache(maxsize=None)
+def _file_hash(path, size, modified):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
         for block in iter(lambda: handle.read(1 << 20), b""):

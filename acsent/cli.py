@@ -76,6 +76,9 @@ def main(argv=None):
     unseen_command.add_argument("--lib")
     unseen_command.add_argument("--points", type=int, default=unseen.POINTS_PER_STATE)
     unseen_command.add_argument("--seed", type=int, default=unseen.SEED)
+    timed = commands.add_parser("paths", help="a path timed by OpenSTA against the same netlist in ngspice")
+    timed.add_argument("--lib", default="build/lib/acsent_R_tt.lib")
+    timed.add_argument("--build", default="build")
     arcs = commands.add_parser("arcs", help="print stages, functions and arcs of cells")
     arcs.add_argument("cells", nargs="+")
     arcs.add_argument("--kind", default="sp", choices=("sp", "cdl"))
@@ -83,6 +86,8 @@ def main(argv=None):
     try:
         if args.command == "arcs":
             return print_arcs(args.cells, args.kind)
+        if args.command == "paths":
+            return run_paths(args)
         corner = Corner()
         cells = cell_list(args.cells, args.flavour)
         if args.command == "unseen":
@@ -167,6 +172,36 @@ def run_unseen(cells, args, corner):
         return 1
     print(f"PASS: every unseen point is within {characterise.ARC_PERCENT:g} % or {characterise.ARC_PICOSECONDS:g} ps")
     return 0
+
+
+def run_paths(args):
+    from acsent import paths
+    from acsent.ngspice import Session
+    corner = Corner()
+    path = paths.CHAIN
+    if not os.path.exists(args.lib):
+        raise AcsentError(f"{args.lib}: Liberty not found")
+    timed = paths.run_sta(path, args.lib, os.path.join(args.build, "sta", f"{path.design}.sdf"))
+    thresholds = characterise.thresholds_from_header(liberty.shipped_header("R", corner.process))
+    simulated = paths.simulate_path(Session(), path, corner, thresholds)
+    rows, within, sdf_kept = paths.judge(timed, simulated)
+    print(f"timed path {path.design} ({path.verilog}), input slew {path.slew_ps:g} ps, load {path.load_ff:g} fF")
+    print()
+    print("| input edge | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |")
+    print("|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['edge']} | {row['sta_ps']:.3f} | {row['ngspice_ps']:.3f} | {row['error_ps']:+.3f} | "
+              f"{row['error_pct']:+.2f} |")
+    print()
+    print(f"SDF written and read back: arrival {timed['rise_after_sdf']:.3f} ps against {timed['rise']:.3f} ps")
+    if not sdf_kept:
+        print("FAIL: the SDF read back changes the path delay")
+    if not within:
+        print(f"FAIL: a path misses {paths.PATH_PERCENT:g} %")
+    if within and sdf_kept:
+        print(f"PASS: both edges within {paths.PATH_PERCENT:g} % of ngspice")
+        return 0
+    return 1
 
 
 def print_arcs(cells, kind):

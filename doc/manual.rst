@@ -84,7 +84,7 @@ Arcs and sensitising states
 
 An arc runs from a primary input to an output. For an input pin and an assignment of the other inputs (the side state), the state sensitises the arc when the output is 0 with the pin at one level and 1 with the pin at the other. The state's sense is positive_unate when the output rises with the pin and negative_unate otherwise. An arc whose states all share one sense has that sense, and any other arc is non_unate (XNOR2xp5).
 
-An arc with one sensitising state is written as one timing group without ``when``. An arc with more states gets one timing group per state and a default group. A state's group carries ``when`` and ``sdf_cond`` with the full side assignment, for example ``when : "(!A2 * !B1 * B2)"`` and ``sdf_cond : "(~A2 & ~B1 & B2)"`` for OAI22xp5 A1. The default group has no ``when`` and carries the arc's overall sense. At each grid point its delay is the slowest state's delay, and its transition is that same state's transition.
+An arc with one sensitising state is written as one timing group without ``when``. An arc with more states gets one timing group per state and a default group. A state's group carries ``when`` and ``sdf_cond`` with the full side assignment, for example ``when : "(!A2 * !B1 * B2)"`` and ``sdf_cond : "~A2 & ~B1 & B2"`` for OAI22xp5 A1. ``sdf_cond`` has no outer parentheses, because OpenSTA's ``read_sdf`` does not match a parenthesised COND that ends in a plain pin to its arc (Warning 191). The kit's own Liberty shows the same warning when its SDF is read back. The default group has no ``when`` and carries the arc's overall sense. At each grid point its delay is the slowest state's delay, and its transition is that same state's transition.
 
 Decks and the libngspice session
 --------------------------------
@@ -260,7 +260,7 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
    * - ``make lib``
      - Run ``acsent lib`` on the default cells and write build/lib/acsent_R_tt.lib
    * - ``make check``
-     - Run pytest, then ``make lib``, then ``signoff run signoff/acsent.toml``
+     - Run pytest, then ``make lib``, ``acsent unseen``, ``acsent paths`` and ``signoff run signoff/acsent.toml``
    * - ``make sample``
      - Run ``make lib`` and copy the library to liberty/acsent_R_tt.lib
    * - ``make bench``
@@ -271,6 +271,10 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
      - Characterise each cell separately and print a Markdown table of arc-states, points, timepoints and wall time per cell, headed by the command and commit
    * - ``acsent arcs CELL ...``
      - Print the stages, functions, arcs and sensitising states of the cells, with no simulation
+   * - ``acsent unseen [CELL ...]``
+     - Compare the written tables with direct runs at random off-grid points, print a histogram of the errors and fail when one misses the arc bound
+   * - ``acsent paths``
+     - Time the path of sta/chain.v with OpenSTA, write and read back its SDF, and compare the path delay with ngspice on the same transistor netlist
 
 A cell is named in full (``OAI22xp5_ASAP7_75t_R``) or by its base name (``OAI22xp5``), which takes the flavour's suffix. A full name of another flavour is refused. Without cell names, ``acsent lib`` and ``acsent bench`` take INVx1, NAND2xp5, OAI22xp5 and BUFx8.
 
@@ -347,6 +351,22 @@ Checks
    * - Median against the kit's tables (plain ASAP7 netlists)
      - 25 %
 
+acsent runs two accuracy checks of its own, which ``make check`` runs and which fail CI when missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Check
+     - Method
+     - Bound
+   * - ``acsent unseen``
+     - Six log-uniform random points an arc inside its written grid, off every grid and check point, seed 20261219 mixed with the arc's name. Each state's ``when`` group is compared with its own direct run, and the default group with the slowest state's run.
+     - 5 % or 2 ps, worst point
+   * - ``acsent paths``
+     - sta/chain.v (INVx1, NAND2xp5, OAI22xp5 A1 with A2=0, B1=1, B2=1, BUFx8), a 20 ps input slew and a 20 fF load, timed by sta/chain.tcl with ``set_case_analysis`` on the side inputs and simulated as the kit's transistor netlists in ngspice with a 0.25 ps step cap. OpenSTA must print no warning, and the SDF it writes must give the same arrival when read back.
+     - 10 % of the path delay, each input edge
+
 pytest runs the unit tests under tests/. Test inputs that the project writes are kept in tests/cases/, and files taken from the kit in tests/fixtures/. CI runs ``make setup`` and then ``make check``, and fails when pytest or ``signoff`` fails.
 
 Figures that are not met yet stand in signoff/pending, one row each, which CI prints before ``make check``. Rows named ``acsent:`` are read by ``signoff``. Rows named ``acsent-own:`` cover acsent's checks and parts not built yet, and ``signoff`` passes over them. An accuracy gate never stands there, and CI fails when a row names one.
@@ -359,7 +379,7 @@ The following parts of the design are not built yet, and their checks stand in s
 * arcs from an output port (FAx1 CON to SN),
 * the comparison of functions, arcs, senses and ``when`` sets with the shipped Liberty (``acsent compare``),
 * device fits with the alpha-power law and the switching-voltage check, from "Novel Timing Yield Improvement Circuits for High-Performance Low-Power Wide Fan-In Dynamic OR Gates" (Section III-C, eq. (8) and (9)),
-* timed paths, Yosys mapping, SDF and SPEF,
+* Yosys mapping and SPEF,
 * libraries of the L and SL flavours in the sign-off configuration, and the SS and FF corners.
 
 The Liberty, JSON and findings pack of ``make release`` follows these parts.
