@@ -156,6 +156,9 @@ def run_unseen(cells, args, corner):
         direct = {i: {p: model.results[i][p] for p in points} for i in range(len(model.decks))}
         rows.extend(unseen.compare(written, direct, model.arc.states, cell, model.arc.pin, model.arc.output))
     worst, within = unseen.verdict(rows)
+    print(f"Made by `acsent unseen --flavour {args.flavour} --points {args.points} --seed {args.seed} "
+          f"{' '.join(cells)}` at commit {commit()}, on {path}.")
+    print()
     print(f"unseen points: {len(rows)} figures at {sum(len(a[2]) for a in arcs)} points of {len(arcs)} arcs, "
           f"{args.flavour} flavour, seed {args.seed}")
     print()
