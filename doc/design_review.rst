@@ -81,3 +81,33 @@ Step control as built
 The plan kept the step cap tight while the input ramps and let it follow the output transition afterwards. ngspice has no step cap per time interval, so each run of a point uses one cap over the whole transient. The PWL input source places breakpoints at the ramp corners. The cap is set to 1/40 of the shorter measured output transition and is found in passes. The first run takes its cap from an estimate of the transition, and a run is repeated with the measured transition until the cap is at most 1/32 of it. A guide source with dense breakpoints gave wrong figures at some points and is not used.
 
 The deck sets Gear integration and chgtol=1e-16, because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small". A run that still stalls is repeated with half the cap. Each repeat counts against a limit of 8 runs per point, and a point that never completes raises an error and is not cached.
+
+Second review
+-------------
+
+A second review read the plan and the specification and reported three cases, with no simulation. Each was then run or worked through on the kit. All three hold for the plan. Their parts (FAx1, XNOR2xp5 and the CON to SN arc) are not characterised yet, so each stands in signoff/pending, and the rule that fixes it is given in doc/manual.rst under "Not built yet". The figures come from reports/review_cases.md, made by ``python scripts/review_cases.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 7 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - SR1
+     - FAx1 A to SN with B=1 and CI=0 runs through CON, which is also an output port. At 20 ps and 2.88 fF on SN, the delay is 47.4 ps with no load on CON and 152.7 ps with 11.52 fF on CON. A table indexed by slew and SN load alone ships an optimistic SN delay.
+     - high
+     - The arcs that pass through CON are characterised against the CON load as a third axis (``related_out_total_output_net_capacitance``), or are left out of the Liberty and listed when OpenSTA cannot read that axis. A timed path with CON loaded is added.
+     - Not built yet, ``acsent-own:review:con_load`` in signoff/pending.
+   * - SR2
+     - XNOR2xp5 A to Y falls in 28.0 ps with B=0 (A rising) and in 39.3 ps with B=1 (A falling). The non_unate default group takes 39.3 ps for both input edges, so A rising is timed 40 % slow.
+     - medium
+     - A non_unate arc gets two default groups in the Liberty, one positive_unate and one negative_unate, each the slowest of its own states. The JSON and the findings keep the arc's non_unate sense.
+     - Not built yet, ``acsent-own:review:non_unate_default`` in signoff/pending.
+   * - SR3
+     - With A=B=1 and CI=0, the CON stage sets CON=0, but the planned rule drives CON away from that value (rising) and times SN falling. In use CON can only fall in that state, and SN then discharges through a different device path.
+     - medium
+     - The CON to SN edge in each state is the one that moves CON to the value its own stage sets in that state. One CON to SN delay is checked against a run in which a primary input switches CON.
+     - Not built yet, ``acsent-own:review:con_to_sn_edge`` in signoff/pending.

@@ -383,3 +383,9 @@ The following parts of the design are not built yet, and their checks stand in s
 * libraries of the L and SL flavours in the sign-off configuration, and the SS and FF corners.
 
 The Liberty, JSON and findings pack of ``make release`` follows these parts.
+
+Three rules from the second review (doc/design_review.rst) apply to these parts when they are built.
+
+* An arc that passes through an output port (FAx1 A, B and CI to SN through CON) is characterised with the load on that port as a third table axis, ``related_out_total_output_net_capacitance``, or is left out of the Liberty and listed.
+* A non_unate arc is written with one positive_unate and one negative_unate default group, each the slowest of its own states, so that neither input edge takes the other's delay.
+* The edge of an output-port arc (CON to SN) in a state moves the port to the value its own stage sets in that state.

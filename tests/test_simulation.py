@@ -70,9 +70,10 @@ def test_zeta_against_two_direct_runs(bench):
     row = [bench.run(5, c) for c in loads]
     low, high = bench.run(5, 1.44), bench.run(5, 11.52)
     for edge in ("cell_rise", "cell_fall"):
-        fitted = fit_row(loads, [r[edge] for r in row])["zeta_ps_per_ff"]
+        fit = fit_row(loads, [r[edge] for r in row])
         by_hand = (high[edge] - low[edge]) / (11.52 - 1.44)
-        assert fitted == pytest.approx(by_hand, rel=0.1), edge
+        assert fit["zeta_ps_per_ff"] == pytest.approx(by_hand, rel=0.1), edge
+        assert fit["d0_ps"] == pytest.approx(low[edge] - by_hand * 1.44, rel=0.1), edge
     rise = fit_row(loads, [r["cell_rise"] for r in row])["zeta_ps_per_ff"]
     fall = fit_row(loads, [r["cell_fall"] for r in row])["zeta_ps_per_ff"]
     # the series pull-up is the slower edge, so a swapped edge cannot pass the bound above

@@ -1,0 +1,82 @@
+import numpy as np
+import pytest
+
+from acsent import characterise
+from acsent.arcs import Arc, State
+from acsent.characterise import ArcModel, input_capacitance, thresholds_from_header, worst_of
+from acsent.errors import AcsentError
+from acsent.logic import derive_logic
+from acsent.netlist import read_cell, topology
+from acsent.simulate import output_drive_fins
+
+
+def figures(delay, transition, rise_capacitance=0.5, fall_capacitance=0.5):
+    return {"cell_rise": delay, "cell_fall": delay, "rise_transition": transition, "fall_transition": transition,
+            "rise_capacitance": rise_capacitance, "fall_capacitance": fall_capacitance}
+
+
+def two_state_model(first, second):
+    arc = Arc("A", "Y", [State({"B": 0}, "negative_unate"), State({"B": 1}, "negative_unate")])
+    model = ArcModel(arc, [None, None], [5.0, 10.0], [1.0, 2.0])
+    model.results = {0: {p: first[p] for p in first}, 1: {p: second[p] for p in second}}
+    return model
+
+
+def test_default_group_takes_the_slowest_state_in_either_order():
+    points = [(5.0, 1.0), (5.0, 2.0), (10.0, 1.0), (10.0, 2.0)]
+    slow = {p: figures(20.0, 7.0) for p in points}
+    fast = {p: figures(10.0, 9.0) for p in points}
+    for model in (two_state_model(slow, fast), two_state_model(fast, slow)):
+        tables = model.default_tables()
+        assert np.all(tables["cell_rise"] == 20.0)
+        # the transition comes from the slowest state, not the largest transition
+        assert np.all(tables["rise_transition"] == 7.0)
+
+
+def test_input_capacitance_takes_the_largest_state_in_either_order():
+    logic = derive_logic(topology(read_cell("NAND2xp5_ASAP7_75t_R")))
+    points = [(s, c) for s in (5.0, 10.0, 20.0) for c in (0.36, 0.72)]
+    for small, large in ((0.4, 0.6), (0.6, 0.4)):
+        models = []
+        for pin, side in (("A", "B"), ("B", "A")):
+            arc = Arc(pin, "Y", [State({side: 1}, "negative_unate"), State({side: 1}, "negative_unate")])
+            model = ArcModel(arc, [None, None], [5.0, 10.0, 20.0], [0.36, 0.72])
+            model.results = {0: {p: figures(1, 1, small, 0.3) for p in points},
+                             1: {p: figures(1, 1, large, 0.2) for p in points}}
+            models.append(model)
+        capacitance = input_capacitance(logic, models)
+        assert capacitance["A"] == (0.6, 0.3)
+
+
+def test_missing_capacitance_fails():
+    logic = derive_logic(topology(read_cell("INVx1_ASAP7_75t_R")))
+    with pytest.raises(AcsentError, match="no measured capacitance"):
+        input_capacitance(logic, [])
+
+
+def test_worst_miss_in_either_order():
+    small = {"where": ("slew", 0), "error_ps": 1.1, "direct_ps": 10.0, "table": "cell_rise"}
+    large = {"where": ("slew", 1), "error_ps": -3.0, "direct_ps": 100.0, "table": "cell_fall"}
+    # 3 ps of 100 ps is 0.6 of its 5 ps bound, 1.1 ps of 10 ps is 0.55 of its 2 ps bound
+    assert worst_of([small, large])["table"] == "cell_fall"
+    assert worst_of([large, small])["table"] == "cell_fall"
+    assert worst_of([]) == {}
+
+
+def test_drive_fins_is_the_smallest_device_of_the_output_stage():
+    logic = derive_logic(topology(read_cell("NAND2xp5_ASAP7_75t_R", kind="cdl")))
+    assert output_drive_fins(logic, "Y") == 2
+
+
+def test_header_thresholds_and_a_mismatched_corner():
+    header = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50, "output_threshold_pct_rise": 50,
+              "output_threshold_pct_fall": 50, "slew_lower_threshold_pct_rise": 10, "slew_lower_threshold_pct_fall": 10,
+              "slew_upper_threshold_pct_rise": 90, "slew_upper_threshold_pct_fall": 90, "slew_derate_from_library": 1,
+              "path": "header", "operating_conditions": ("PVT_0P7V_25C", {"voltage": 0.7, "temperature": 25})}
+    thresholds = thresholds_from_header(header)
+    assert (thresholds.slew_lower, thresholds.slew_upper) == (0.1, 0.9)
+    with pytest.raises(AcsentError, match="rise and fall thresholds differ"):
+        thresholds_from_header({**header, "slew_upper_threshold_pct_fall": 80})
+    characterise.check_corner(header, characterise.Corner())
+    with pytest.raises(AcsentError, match="operating condition"):
+        characterise.check_corner(header, characterise.Corner(temp=27.0))

@@ -1,0 +1,56 @@
+import numpy as np
+import pytest
+
+from acsent import measure
+from acsent.errors import SimulationError
+from acsent.measure import Thresholds
+
+VDD = 0.7
+
+
+def ramp_wave(start, full, rising, time):
+    share = np.clip((time - start) / full, 0, 1)
+    return VDD * share if rising else VDD * (1 - share)
+
+
+def test_crossing_interpolates_and_fails_when_missing():
+    time = np.array([0.0, 1.0, 2.0])
+    values = np.array([0.0, 0.2, 0.6])
+    assert measure.crossing(time, values, 0.4, True) == pytest.approx(1.5)
+    with pytest.raises(SimulationError, match="no falling crossing"):
+        measure.crossing(time, values, 0.4, False)
+    with pytest.raises(SimulationError, match="too short"):
+        measure.crossing(time[:1], values[:1], 0.4, True)
+
+
+def test_ramp_full_time_from_the_slew_thresholds():
+    points = measure.ramp_points(5e-12, 40e-12, VDD, True, Thresholds())
+    assert points[1][0] - points[0][0] == pytest.approx(50e-12)
+    assert points[1][1] == VDD
+    falling = measure.ramp_points(0.0, 40e-12, VDD, False, Thresholds())
+    assert falling[0][1] == VDD and falling[1][1] == 0.0
+
+
+def test_settled_just_inside_and_just_past():
+    time = np.array([0.0, 1.0])
+    assert measure.settled(time, np.array([0.0, 0.7 - 0.0069]), 1.0, 0.7, VDD)
+    assert not measure.settled(time, np.array([0.0, 0.7 - 0.0071]), 1.0, 0.7, VDD)
+
+
+def test_edge_figures_by_hand():
+    time = np.linspace(0, 400e-12, 40001)
+    pin = ramp_wave(10e-12, 50e-12, True, time)
+    output = ramp_wave(30e-12, 100e-12, False, time)
+    current = np.where((time > 10e-12) & (time < 60e-12), -1e-6, 0.0)
+    edge = measure.edge_figures(time, pin, output, current, (0.0, 400e-12), VDD, True, False, Thresholds())
+    # input crosses half swing at 35 ps, output at 80 ps, and the output falls 10 % to 90 % in 80 ps
+    assert edge.delay == pytest.approx(45e-12, abs=1e-14)
+    assert edge.transition == pytest.approx(80e-12, abs=1e-14)
+    assert edge.charge == pytest.approx(50e-18, rel=1e-3)
+    with pytest.raises(SimulationError):
+        measure.edge_figures(time, pin, output, current, (0.0, 400e-12), VDD, True, True, Thresholds())
+
+
+def test_transition_estimate_grows_with_load_and_slew():
+    assert measure.transition_estimate(5e-12, 23.04e-15, 3) > measure.transition_estimate(5e-12, 0.36e-15, 3)
+    assert measure.transition_estimate(320e-12, 0.36e-15, 3) == pytest.approx(48e-12)
