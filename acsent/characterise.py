@@ -1,7 +1,6 @@
 import json
 import os
 import sys
-import time
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -15,7 +14,7 @@ from acsent.logic import derive_logic, sum_of_products
 from acsent.measure import Thresholds
 from acsent.netlist import read_cell, simulation_copy, split_cell_name, topology
 from acsent.ngspice import library_path
-from acsent.simulate import SESSION_OPTIONS, Corner, osdi_path, output_drive_fins, render_arc_deck
+from acsent.simulate import SESSION_OPTIONS, osdi_path, output_drive_fins, render_arc_deck
 
 ARC_PERCENT = 5.0
 ARC_PICOSECONDS = 2.0
@@ -62,7 +61,6 @@ class CellModel:
     arcs: list
     area: float
     capacitance: dict
-    keys: dict
 
     def tables(self):
         for model in self.arcs:
@@ -143,7 +141,6 @@ class Characteriser:
         self.models = [corner.models, osdi_path()]
         self.thresholds = None
         self.timepoints = {}
-        self.wall = {}
 
     def prepare(self, cell):
         _, flavour = split_cell_name(cell)
@@ -207,7 +204,6 @@ class Characteriser:
         for cell in cells:
             prepared[cell] = self.prepare(cell)
         models = [m for cell in cells for m in prepared[cell][1]]
-        started = time.time()
         for refinement in range(PASS_LIMIT + 1):
             requests = []
             for model in models:
@@ -238,13 +234,11 @@ class Characteriser:
             final = interpolation_misses(model, 1.0)
             model.worst_miss = worst_of(final)
             model.worst_miss["fails"] = bool(final)
-        elapsed = time.time() - started
         out = []
         for cell in cells:
             logic, cell_models = prepared[cell]
             out.append(CellModel(cell, logic, cell_models, liberty.lef_area(cell),
-                                 input_capacitance(logic, cell_models), {}))
-            self.wall[cell] = elapsed * sum(len(m.decks) for m in cell_models) / max(1, sum(len(m.decks) for m in models))
+                                 input_capacitance(logic, cell_models)))
         return out
 
 
@@ -322,7 +316,8 @@ def cell_json(model, corner):
                            "deck_keys": keys})
         arcs.append({"pin": arc_model.arc.pin, "output": arc_model.arc.output, "sense": arc_model.arc.sense,
                      "index_1": arc_model.slews, "index_2": arc_model.loads, "states": states,
-                     "worst_interpolation_miss": arc_model.worst_miss, "written": not arc_model.worst_miss.get("fails")})
+                     "worst_interpolation_miss": arc_model.worst_miss, "grid_at_axis_limit": arc_model.capped,
+                     "written": not arc_model.worst_miss.get("fails")})
     return {"cell": model.cell, "corner": corner.name,
             "functions": {o: sum_of_products(model.logic.inputs, model.logic.truth_table(o)) for o in model.logic.outputs},
             "stages": [{"nets": s.nets, "outputs": s.outputs, "gates": s.gates,

@@ -137,6 +137,19 @@ class Session:
         length = info.contents.length
         return np.ctypeslib.as_array(info.contents.real, shape=(length,)).copy()
 
+    def transient(self, step, stop, probes):
+        """Run tran saving only the probes, return time and each probe, and destroy every plot."""
+        stop = float(f"{stop:.6e}")
+        self.command("save " + " ".join(probes))
+        try:
+            self.command(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
+            waves = {name: self.vector(name) for name in ("time", *probes)}
+        finally:
+            self.destroy_plots()
+        if waves["time"][-1] < stop * (1 - 1e-9):
+            raise SimulationError(f"transient stopped at {waves['time'][-1]:.4e} s of {stop:.4e} s")
+        return waves
+
     def current_plot(self):
         return (self.library.ngSpice_CurPlot() or b"").decode()
 

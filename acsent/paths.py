@@ -84,15 +84,12 @@ def simulate_path(session, path, corner, thresholds, step_ps=0.25):
     text, second, stop = render_path_deck(path, corner)
     session.load_osdi(osdi_path())
     session.load_circuit(text)
-    session.command(f"save v({path.input}) v({path.output})")
+    probes = [f"v({path.input})", f"v({path.output})"]
     try:
-        session.command(f"tran {step_ps}p {stop:.6e} 0 {step_ps}p")
-        time = session.vector("time")
-        source = session.vector(f"v({path.input})")
-        sink = session.vector(f"v({path.output})")
+        waves = session.transient(step_ps * PICO, stop, probes)
     finally:
-        session.destroy_plots()
         session.remove_circuit()
+    time, source, sink = waves["time"], waves[probes[0]], waves[probes[1]]
     level_in, level_out = thresholds.delay_input * corner.vdd, thresholds.delay_output * corner.vdd
     start = sink[0]
     if min(abs(start), abs(start - corner.vdd)) > measure.SETTLE_SHARE * corner.vdd:

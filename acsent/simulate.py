@@ -1,8 +1,6 @@
 import os
 import string
-from dataclasses import dataclass, field
-
-import numpy as np
+from dataclasses import dataclass
 
 from acsent import measure
 from acsent.errors import AcsentError, SimulationError
@@ -48,12 +46,10 @@ class ArcDeck:
     pin: str
     output: str
     when: str
-    input_rising_sense: str
     text: str
     drive_fins: int
     vdd: float
     initial_output: float
-    probes: list = field(default_factory=list)
 
 
 def render_arc_deck(netlist_text, ports, logic, arc, state, corner, drive_fins, options=""):
@@ -78,8 +74,8 @@ def render_arc_deck(netlist_text, ports, logic, arc, state, corner, drive_fins, 
         models=corner.models, netlist=netlist_text, temp=f"{corner.temp:g}", options=options,
         vdd=f"{corner.vdd:g}", side_sources=side_sources or "* none", ports=" ".join(ports),
         nodesets="\n".join(nodesets) or "* none")
-    return ArcDeck(logic.cell, arc.pin, arc.output, state.when, state.sense, text, drive_fins,
-                   corner.vdd, corner.vdd if initial == HIGH else 0.0, [arc.pin, arc.output])
+    return ArcDeck(logic.cell, arc.pin, arc.output, state.when, text, drive_fins,
+                   corner.vdd, corner.vdd if initial == HIGH else 0.0)
 
 
 def output_drive_fins(logic, output):
@@ -146,17 +142,9 @@ class ArcBench:
         session.command(f"alter c_load {load:.6e}")
         session.command("alter @v_pin[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in corners) + " ]")
         pin, output = self.deck.pin.lower(), self.deck.output.lower()
-        session.command(f"save v({pin}) v({output}) v_pin#branch")
-        try:
-            session.command(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
-            time = session.vector("time")
-            pin_wave = session.vector(f"v({pin})")
-            out_wave = session.vector(f"v({output})")
-            current = session.vector("v_pin#branch")
-        finally:
-            session.destroy_plots()
-        if time[-1] < stop * (1 - 1e-9):
-            raise SimulationError(f"{self.deck.cell}: transient stopped at {time[-1]:.4e} s of {stop:.4e} s")
+        waves = session.transient(step, stop, [f"v({pin})", f"v({output})", "v_pin#branch"])
+        time, pin_wave, out_wave = waves["time"], waves[f"v({pin})"], waves[f"v({output})"]
+        current = waves["v_pin#branch"]
         start_value = self.deck.initial_output
         if not measure.settled(time, out_wave, 0.0, start_value, vdd):
             raise SimulationError(
@@ -194,6 +182,3 @@ class ArcBench:
             "passes": passes,
         }
 
-
-def values_finite(figures):
-    return all(np.isfinite(v) for v in figures.values())

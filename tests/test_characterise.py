@@ -7,7 +7,7 @@ from acsent.characterise import ArcModel, input_capacitance, thresholds_from_hea
 from acsent.errors import AcsentError
 from acsent.logic import derive_logic
 from acsent.netlist import read_cell, topology
-from acsent.simulate import output_drive_fins
+from acsent.simulate import Corner, output_drive_fins
 
 
 def figures(delay, transition, rise_capacitance=0.5, fall_capacitance=0.5):
@@ -77,6 +77,6 @@ def test_header_thresholds_and_a_mismatched_corner():
     assert (thresholds.slew_lower, thresholds.slew_upper) == (0.1, 0.9)
     with pytest.raises(AcsentError, match="rise and fall thresholds differ"):
         thresholds_from_header({**header, "slew_upper_threshold_pct_fall": 80})
-    characterise.check_corner(header, characterise.Corner())
+    characterise.check_corner(header, Corner())
     with pytest.raises(AcsentError, match="operating condition"):
-        characterise.check_corner(header, characterise.Corner(temp=27.0))
+        characterise.check_corner(header, Corner(temp=27.0))

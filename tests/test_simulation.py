@@ -1,12 +1,10 @@
 import os
 import subprocess
 
-import numpy as np
 import pytest
 
 from acsent import cli, measure, netlist
 from acsent.arcs import derive_arcs
-from acsent.characterise import Characteriser
 from acsent.errors import AcsentError, SimulationError
 from acsent.linear import fit_row
 from acsent.logic import derive_logic
