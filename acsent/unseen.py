@@ -3,6 +3,7 @@ import random
 
 import numpy as np
 from liberty.parser import parse_liberty
+from scipy.interpolate import RegularGridInterpolator
 
 from acsent import grid
 from acsent.characterise import ARC_PERCENT, ARC_PICOSECONDS
@@ -57,6 +58,17 @@ def read_timing(path):
     return tables
 
 
+def interpolate(table, slew, load):
+    """Liberty's interpolation inside the grid, by scipy rather than by the refinement's own code."""
+    index_1, index_2, values = table
+    try:
+        surface = RegularGridInterpolator((np.asarray(index_1, float), np.asarray(index_2, float)),
+                                          np.asarray(values, float), method="linear", bounds_error=True)
+        return float(surface((slew, load)))
+    except ValueError as error:
+        raise AcsentError(f"cannot interpolate at {slew} ps, {load} fF: {error}")
+
+
 def compare(written, direct_by_state, states, cell, pin, output):
     """Errors of the written tables against direct runs. direct_by_state[state index][(slew, load)] = figures."""
     rows = []
@@ -72,8 +84,7 @@ def compare(written, direct_by_state, states, cell, pin, output):
             for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
                 slowest = max(indices, key=lambda i: direct_by_state[i][(slew, load)][delay])
                 for name in (delay, transition):
-                    index_1, index_2, values = written[key][name]
-                    model = grid.bilinear(index_1, index_2, values, slew, load)
+                    model = interpolate(written[key][name], slew, load)
                     reference = direct_by_state[slowest][(slew, load)][name]
                     rows.append({"cell": cell, "arc": f"{pin}->{output}", "when": when or "default",
                                  "table": name, "slew": slew, "load": load, "model_ps": model,

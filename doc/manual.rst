@@ -163,7 +163,7 @@ After the last pass the check points of the final grid are held to the full arc 
 Linear delay model
 ------------------
 
-For each arc, state, table and input-slew row, the values are fitted against load by least squares as value = d0 + zeta × C. This is the delay model of "Statistical Timing Yield Improvement of Dynamic Circuits Using Negative Capacitance Technique" (Section III, eq. (5), delay = zeta × Cout), with the intrinsic term d0 taken as the intercept as the specification asks. zeta is reported in ps/fF and d0 in ps, with the row's largest residual and the load at which it occurs.
+For each arc, state, table and input-slew row, the values are fitted against load by least squares with lmfit as value = d0 + zeta × C. This is the delay model of "Statistical Timing Yield Improvement of Dynamic Circuits Using Negative Capacitance Technique" (Section III, eq. (5), delay = zeta × Cout), with the intrinsic term d0 taken as the intercept as the specification asks. zeta is reported in ps/fF with its standard error, and d0 in ps, with the row's largest residual and the load at which it occurs.
 
 One straight line per slew row holds only at fast input slews. The Liberty therefore carries the measured grid, which bilinear interpolation evaluates as the same linear form on each load interval, and the single-line fit of each row goes into the JSON beside it.
 
@@ -208,6 +208,8 @@ Modules
      - Arcs, sensitising states, senses, ``when`` and ``sdf_cond`` text
    * - decks/arc.sp
      - Transient deck template for one arc and state
+   * - decks/path.sp
+     - Transient deck template for the timed path
    * - simulate.py
      - Corner, deck rendering, runs of one point with the step control
    * - measure.py
@@ -222,6 +224,14 @@ Modules
      - Bilinear interpolation, check points, refinement
    * - linear.py
      - Least-squares fit of the linear delay model per slew row
+   * - unseen.py
+     - Random off-grid points, the written tables read back, errors, worst point and histogram
+   * - paths.py
+     - The timed path: netlist reading, path deck, OpenSTA run and its output, comparison
+   * - pending.py
+     - Form of signoff/pending rows and the rows that name an accuracy check
+   * - tools.py
+     - The tools and variables that set-up requires
    * - characterise.py
      - Refinement loop, input capacitance, default groups, cell groups, JSON
    * - liberty.py
@@ -361,7 +371,7 @@ acsent runs two accuracy checks of its own, which ``make check`` runs and which 
      - Method
      - Bound
    * - ``acsent unseen``
-     - Six log-uniform random points an arc inside its written grid, off every grid and check point, seed 20261219 mixed with the arc's name. Each state's ``when`` group is compared with its own direct run, and the default group with the slowest state's run.
+     - Six log-uniform random points an arc inside its written grid, off every grid and check point, seed 20261219 mixed with the arc's name. Each state's ``when`` group is compared with its own direct run, and the default group with the slowest state's run. The written tables are read back from the Liberty file and interpolated with scipy's ``RegularGridInterpolator``, so the check does not share the refinement's interpolation code.
      - 5 % or 2 ps, worst point
    * - ``acsent paths``
      - sta/chain.v (INVx1, NAND2xp5, OAI22xp5 A1 with A2=0, B1=1, B2=1, BUFx8), a 20 ps input slew and a 20 fF load, timed by sta/chain.tcl with ``set_case_analysis`` on the side inputs and simulated as the kit's transistor netlists in ngspice with a 0.25 ps step cap. OpenSTA must print no warning, and the SDF it writes must give the same arrival when read back.

@@ -40,6 +40,14 @@ def test_off_grid(x, y, i, j):
     assert grid.bilinear(SLEWS, LOADS, TABLE, x, y) == pytest.approx(by_hand(x, y, i, j), rel=1e-12)
 
 
+def test_agrees_with_a_second_implementation():
+    from acsent.unseen import interpolate
+    for x, y in ((7.0, 1.0), (13.0, 2.0), (33.0, 2.5), (39.9, 2.87)):
+        assert grid.bilinear(SLEWS, LOADS, TABLE, x, y) == pytest.approx(interpolate((SLEWS, LOADS, TABLE), x, y), rel=1e-12)
+    with pytest.raises(AcsentError, match="cannot interpolate"):
+        interpolate((SLEWS, LOADS, TABLE), 50.0, 2.0)
+
+
 def test_extrapolates_linearly_past_the_last_index():
     assert grid.bilinear(SLEWS, LOADS, TABLE, 50.0, 2.88) == pytest.approx(by_hand(50.0, 2.88, 2, 1), rel=1e-12)
 
