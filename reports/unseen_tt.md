@@ -1,6 +1,6 @@
 # Unseen points, R flavour at TT
 
-Made by `acsent unseen --flavour R --points 6 --seed 20261219 INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R OAI22xp5_ASAP7_75t_R BUFx8_ASAP7_75t_R` at commit 63e75e7, on build/lib/acsent_R_tt.lib.
+Made by `acsent unseen --flavour R --points 6 --seed 20261219 INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R OAI22xp5_ASAP7_75t_R BUFx8_ASAP7_75t_R` at commit a734d9d, on build/lib/acsent_R_tt.lib.
 
 unseen points: 480 figures at 48 points of 8 arcs, R flavour, seed 20261219
 
