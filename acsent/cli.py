@@ -6,7 +6,7 @@ import time
 
 import hashlib
 
-from acsent import characterise, liberty, unseen
+from acsent import characterise, liberty, pending, unseen
 from acsent.errors import AcsentError
 from acsent.netlist import split_cell_name
 from acsent.simulate import Corner
@@ -37,12 +37,17 @@ def run_library(cells, flavour, corner, workers, build, out):
     for model in models:
         characterise.write_json(os.path.join(build, "release", "json", f"{model.cell}.json"),
                                 characterise.cell_json(model, corner))
-    misses = [(m.cell, a) for m in models for a in m.arcs if a.worst_miss.get("fails")]
-    for cell, arc_model in misses:
-        worst = arc_model.worst_miss
-        print(f"left out: {cell} {arc_model.arc.name}, {worst['table']} misses by {worst['error_ps']:.2f} ps "
-              f"({worst['error_pct']:.1f} %) at {worst['slew']} ps, {worst['load']} fF", file=sys.stderr)
-    return characteriser, models
+    left_out = []
+    for model in models:
+        for arc_model in model.arcs:
+            worst = arc_model.worst_miss
+            if not worst.get("fails"):
+                continue
+            key = pending.left_out_key(model.cell, arc_model.arc.pin, arc_model.arc.output)
+            left_out.append(key)
+            print(f"{key}  {worst['table']} misses by {worst['error_ps']:.2f} ps ({worst['error_pct']:.1f} %) "
+                  f"at {worst['slew']} ps, {worst['load']} fF", file=sys.stderr)
+    return left_out
 
 
 def cell_list(names, flavour):
@@ -67,6 +72,7 @@ def main(argv=None):
         command.add_argument("--workers", type=int, default=os.cpu_count())
         command.add_argument("--build", default="build")
     lib.add_argument("--out")
+    lib.add_argument("--pending", default="signoff/pending")
     bench.add_argument("--cold", action="store_true", help="use an empty cache under the build folder")
     unseen_command = commands.add_parser("unseen", help="written tables against direct runs at random off-grid points")
     unseen_command.add_argument("cells", nargs="*", default=list(FIRST_CELLS))
@@ -94,11 +100,18 @@ def main(argv=None):
             return run_unseen(cells, args, corner)
         if args.command == "lib":
             out = args.out or os.path.join(args.build, "lib", f"acsent_{args.flavour}_{corner.name}.lib")
-            run_library(cells, args.flavour, corner, args.workers, args.build, out)
+            left_out = run_library(cells, args.flavour, corner, args.workers, args.build, out)
             print(f"wrote {out}")
-            return 0
+            with open(args.pending) as handle:
+                rows = pending.read_rows(handle.read())
+            missing, stale = pending.unlisted(left_out, rows, set(cells))
+            for key in missing:
+                print(f"acsent: {key} is left out of the Liberty and has no row in {args.pending}", file=sys.stderr)
+            for key in stale:
+                print(f"acsent: {key} stands in {args.pending}, but the arc was written", file=sys.stderr)
+            return 1 if missing or stale else 0
         return run_bench(cells, args, corner)
-    except AcsentError as error:
+    except (AcsentError, OSError) as error:
         print(f"acsent: {error}", file=sys.stderr)
         return 1
 

@@ -30,6 +30,19 @@ def accuracy_rows(rows):
     return found
 
 
+def left_out_key(cell, pin, output):
+    return f"acsent-own:left_out:{cell}/{pin}/{output}"
+
+
+def unlisted(left_out, rows, cells):
+    """Arcs left out of the Liberty with no row, and left_out rows of these cells whose arc was written."""
+    keys = {key for key, _ in rows}
+    missing = [key for key in left_out if key not in keys]
+    stale = [key for key in keys if key.startswith("acsent-own:left_out:")
+             and key.split(":", 2)[2].split("/")[0] in cells and key not in left_out]
+    return missing, sorted(stale)
+
+
 def main(path):
     try:
         with open(path) as handle:

@@ -158,7 +158,7 @@ A table starts from the kit's index values for the cell. In the R flavour these 
 
 The arc bound is 5 % or 2 ps, whichever is larger. Where bilinear interpolation of the grid misses a direct run at a check point by more than half the arc bound (2.5 % or 1 ps), the interval is split and its midpoint becomes a grid point. A miss at a cell centre splits both intervals. An axis holds at most 13 index values, and when the splits of one pass would take an axis past that, the axis keeps its values for the pass. Refinement runs at most 4 passes and stops early when no grid changes. Check points serve to build the grid, so they are not counted as unseen points.
 
-After the last pass the check points of the final grid are held to the full arc bound. An arc that misses it is left out of the written Liberty, printed with its worst miss (table, error in ps and %, slew and load), and marked as not written in the cell's JSON.
+After the last pass the check points of the final grid are held to the full arc bound. An arc that misses it is left out of the written Liberty, printed with its worst miss (table, error in ps and %, slew and load), and marked as not written in the cell's JSON. ``acsent lib`` then exits with status 1 unless signoff/pending holds the row ``acsent-own:left_out:CELL/PIN/OUTPUT`` for it, and it also fails on such a row whose arc was written.
 
 Linear delay model
 ------------------

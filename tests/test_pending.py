@@ -38,3 +38,15 @@ def test_missing_list_fails(tmp_path):
     listed = tmp_path / "pending"
     listed.write_text("acsent:arcs:INVx1_ASAP7_75t_R/tt off by 6 %\n")
     assert main(str(listed)) == 1
+
+
+def test_left_out_arcs_must_be_listed():
+    from acsent.pending import left_out_key, unlisted
+    key = left_out_key("OAI22xp5_ASAP7_75t_R", "A1", "Y")
+    assert key == "acsent-own:left_out:OAI22xp5_ASAP7_75t_R/A1/Y"
+    assert unlisted([key], [], {"OAI22xp5_ASAP7_75t_R"}) == ([key], [])
+    assert unlisted([key], [(key, "cell_fall misses by 3.1 ps")], {"OAI22xp5_ASAP7_75t_R"}) == ([], [])
+    # a row whose arc is written again must go
+    assert unlisted([], [(key, "old")], {"OAI22xp5_ASAP7_75t_R"}) == ([], [key])
+    # rows of cells not characterised in this run are left alone
+    assert unlisted([], [(key, "old")], {"INVx1_ASAP7_75t_R"}) == ([], [])
