@@ -197,9 +197,7 @@ class Characteriser:
     def characterise(self, cells):
         if self.thresholds is None:
             _, flavour = split_cell_name(cells[0])
-            header = liberty.shipped_header(flavour, self.corner.process)
-            check_corner(header, self.corner)
-            self.thresholds = thresholds_from_header(header)
+            self.thresholds = corner_thresholds(flavour, self.corner)
         prepared = {}
         for cell in cells:
             prepared[cell] = self.prepare(cell)
@@ -240,6 +238,25 @@ class Characteriser:
             out.append(CellModel(cell, logic, cell_models, liberty.lef_area(cell),
                                  input_capacitance(logic, cell_models)))
         return out
+
+
+def corner_thresholds(flavour, corner):
+    """Measurement thresholds from the shipped header, which must describe the same corner."""
+    header = liberty.shipped_header(flavour, corner.process)
+    check_corner(header, corner)
+    return thresholds_from_header(header)
+
+
+def state_deck(cell, pin, output, side, corner, options=""):
+    """The deck of one arc and side state, for probes and tests outside the characterisation loop."""
+    netlist = read_cell(cell)
+    logic = derive_logic(topology(netlist))
+    arc = next((a for a in derive_arcs(logic) if a.pin == pin and a.output == output), None)
+    state = next((s for s in arc.states if s.side == side), None) if arc else None
+    if state is None:
+        raise AcsentError(f"{cell}: {pin}->{output} is not sensitised by {side}")
+    return render_arc_deck(simulation_copy(netlist), netlist.ports, logic, arc, state, corner,
+                           output_drive_fins(logic, output), options=options)
 
 
 def check_corner(header, corner):

@@ -1,10 +1,9 @@
 import argparse
+import hashlib
 import os
 import subprocess
 import sys
 import time
-
-import hashlib
 
 from acsent import characterise, liberty, pending, unseen
 from acsent.errors import AcsentError
@@ -146,7 +145,7 @@ def run_unseen(cells, args, corner):
     path = args.lib or os.path.join(args.build, "lib", f"acsent_{args.flavour}_{corner.name}.lib")
     written = unseen.read_timing(path)
     characteriser = characterise.Characteriser(corner, args.workers, args.build)
-    characteriser.thresholds = characterise.thresholds_from_header(liberty.shipped_header(args.flavour, corner.process))
+    characteriser.thresholds = characterise.corner_thresholds(args.flavour, corner)
     requests, arcs = [], []
     for cell in cells:
         _, models = characteriser.prepare(cell)
@@ -198,7 +197,7 @@ def run_paths(args):
     if not os.path.exists(args.lib):
         raise AcsentError(f"{args.lib}: Liberty not found")
     timed = paths.run_sta(path, args.lib, os.path.join(args.build, "sta", f"{path.design}.sdf"))
-    thresholds = characterise.thresholds_from_header(liberty.shipped_header("R", corner.process))
+    thresholds = characterise.corner_thresholds("R", corner)
     simulated = paths.simulate_path(Session(), path, corner, thresholds)
     rows, within, sdf_kept = paths.judge(timed, simulated)
     print(f"timed path {path.design} ({path.verilog}), input slew {path.slew_ps:g} ps, load {path.load_ff:g} fF")

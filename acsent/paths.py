@@ -54,7 +54,7 @@ def read_instances(path):
     return instances
 
 
-def render_path_deck(path, corner):
+def render_path_deck(path, corner, thresholds):
     instances = read_instances(path.verilog)
     netlists, lines = {}, []
     for cell, name, pins in instances:
@@ -69,9 +69,10 @@ def render_path_deck(path, corner):
             else:
                 raise AcsentError(f"{path.verilog}: {name} leaves {cell} pin {port} unconnected")
         lines.append(f"x_{name} {' '.join(ports)} {cell}")
-    full = path.slew_ps * PICO / 0.8
     settle = 600 * PICO
-    ramp = [(0, 0), (5 * PICO, 0), (5 * PICO + full, corner.vdd), (settle, corner.vdd), (settle + full, 0)]
+    rise = measure.ramp_points(measure.START, path.slew_ps * PICO, corner.vdd, True, thresholds)
+    fall = measure.ramp_points(settle, path.slew_ps * PICO, corner.vdd, False, thresholds)
+    ramp = [(0, 0), *rise, *fall]
     text = template("path.sp").substitute(
         design=path.design, input=path.input, output=path.output, models=corner.models,
         netlists="\n".join(simulation_copy(n) for n in netlists.values()), temp=f"{corner.temp:g}",
@@ -81,7 +82,7 @@ def render_path_deck(path, corner):
 
 
 def simulate_path(session, path, corner, thresholds, step_ps=0.25):
-    text, second, stop = render_path_deck(path, corner)
+    text, second, stop = render_path_deck(path, corner, thresholds)
     session.load_osdi(osdi_path())
     session.load_circuit(text)
     probes = [f"v({path.input})", f"v({path.output})"]

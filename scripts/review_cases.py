@@ -1,7 +1,7 @@
 import subprocess
 import sys
 
-from acsent import arcs, logic, netlist, simulate
+from acsent import characterise, simulate
 from acsent.measure import Thresholds
 from acsent.ngspice import Session
 
@@ -10,12 +10,7 @@ LOAD_FF = 2.88
 
 
 def run(session, cell, pin, output, side, extra=""):
-    cell_netlist = netlist.read_cell(cell)
-    cell_logic = logic.derive_logic(netlist.topology(cell_netlist))
-    arc = next(a for a in arcs.derive_arcs(cell_logic) if a.pin == pin and a.output == output)
-    state = next(s for s in arc.states if s.side == side)
-    deck = simulate.render_arc_deck(netlist.simulation_copy(cell_netlist), cell_netlist.ports, cell_logic, arc, state,
-                                    simulate.Corner(), simulate.output_drive_fins(cell_logic, output))
+    deck = characterise.state_deck(cell, pin, output, side, simulate.Corner())
     if extra:
         deck.text = deck.text.replace("c_load", extra + "\nc_load", 1)
     bench = simulate.ArcBench(session, deck, Thresholds())

@@ -80,3 +80,10 @@ def test_header_thresholds_and_a_mismatched_corner():
     characterise.check_corner(header, Corner())
     with pytest.raises(AcsentError, match="operating condition"):
         characterise.check_corner(header, Corner(temp=27.0))
+
+
+def test_state_deck_refuses_a_state_that_does_not_sensitise():
+    deck = characterise.state_deck("NAND2xp5_ASAP7_75t_R", "A", "Y", {"B": 1}, Corner())
+    assert "v_b B 0 0.7" in deck.text
+    with pytest.raises(AcsentError, match="not sensitised"):
+        characterise.state_deck("NAND2xp5_ASAP7_75t_R", "A", "Y", {"B": 0}, Corner())

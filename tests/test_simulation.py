@@ -4,13 +4,12 @@ import subprocess
 import pytest
 
 from acsent import cli, measure, netlist
-from acsent.arcs import derive_arcs
+from acsent.characterise import state_deck
 from acsent.errors import AcsentError, SimulationError
 from acsent.linear import fit_row
-from acsent.logic import derive_logic
 from acsent.measure import Thresholds
 from acsent.ngspice import Session
-from acsent.simulate import ArcBench, Corner, osdi_path, output_drive_fins, render_arc_deck
+from acsent.simulate import ArcBench, Corner, osdi_path
 
 CELL = "OAI22xp5_ASAP7_75t_R"
 
@@ -22,13 +21,8 @@ def session():
     opened.close()
 
 
-def oai22_deck(options=""):
-    cell_netlist = netlist.read_cell(CELL)
-    logic = derive_logic(netlist.topology(cell_netlist))
-    arc = next(a for a in derive_arcs(logic) if a.pin == "A1")
-    state = next(s for s in arc.states if s.side == {"A2": 0, "B1": 1, "B2": 1})
-    return render_arc_deck(netlist.simulation_copy(cell_netlist), cell_netlist.ports, logic, arc, state, Corner(),
-                           output_drive_fins(logic, arc.output), options=options)
+def oai22_deck():
+    return state_deck(CELL, "A1", "Y", {"A2": 0, "B1": 1, "B2": 1}, Corner())
 
 
 @pytest.fixture(scope="module")
