@@ -20,9 +20,7 @@ lib:
 test:
 	$(BIN)/pytest -q
 
-check: test lib
-	$(BIN)/acsent unseen --workers $(WORKERS) --flavour $(FLAVOUR)
-	$(BIN)/acsent paths
+check: test lib unseen paths
 	signoff run signoff/acsent.toml
 
 sample: lib
@@ -31,8 +29,8 @@ sample: lib
 bench:
 	$(BIN)/acsent bench --workers 2 --cold
 
-unseen:
+unseen: lib
 	$(BIN)/acsent unseen --workers $(WORKERS) --flavour $(FLAVOUR)
 
-paths:
+paths: lib
 	$(BIN)/acsent paths
