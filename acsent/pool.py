@@ -55,6 +55,15 @@ def _run(item):
         return index, False, f"{type(error).__name__}: {error}"
 
 
+def report_progress(label, before, done, total, stream):
+    """One updating line on a terminal; in a log, a line each time the count passes a tenth of the total."""
+    if stream.isatty():
+        stream.write(f"\r  {label} done {done} of {total}" + ("\n" if done >= total else ""))
+        stream.flush()
+    elif done * 10 // total > before * 10 // total:
+        print(f"  {label} done {done} of {total}", file=stream, flush=True)
+
+
 def run_tasks(tasks, workers, run_root, progress=True, runner=run_arc_points, label="points",
               size=lambda task: len(task[2])):
     """Run tasks in worker processes, one libngspice session each; yields (task index, ok, result or error).
@@ -78,9 +87,10 @@ def run_tasks(tasks, workers, run_root, progress=True, runner=run_arc_points, la
                 pool.terminate()
                 break
             seen.add(index)
+            before = done
             done += size(tasks[index])
             if progress:
-                print(f"  {label} done {done} of {total}", file=sys.stderr, flush=True)
+                report_progress(label, before, done, total, sys.stderr)
             yield index, ok, payload
     for index in range(len(tasks)):
         if index not in seen:

@@ -1,0 +1,36 @@
+import io
+
+from acsent.pool import report_progress
+
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def test_a_log_gets_a_line_a_tenth():
+    stream = io.StringIO()
+    done = 0
+    for _ in range(340):
+        report_progress("points", done, done + 1, 340, stream)
+        done += 1
+    lines = stream.getvalue().splitlines()
+    assert len(lines) == 10
+    assert lines[0] == "  points done 34 of 340"
+    assert lines[-1] == "  points done 340 of 340"
+
+
+def test_a_step_past_two_tenths_gives_one_line():
+    stream = io.StringIO()
+    report_progress("points", 9, 31, 100, stream)
+    report_progress("points", 31, 39, 100, stream)
+    assert stream.getvalue().splitlines() == ["  points done 31 of 100"]
+
+
+def test_a_terminal_gets_one_updating_line():
+    stream = Terminal()
+    for done in range(1, 5):
+        report_progress("points", done - 1, done, 4, stream)
+    text = stream.getvalue()
+    assert text.count("\n") == 1 and text.endswith("done 4 of 4\n")
+    assert text.count("\r") == 4
