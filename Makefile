@@ -4,8 +4,9 @@ BIN = $(VENV)/bin
 WORKERS ?= $(shell nproc)
 FLAVOURS ?= R L SL
 LIBS = $(foreach flavour,$(FLAVOURS),build/lib/acsent_$(flavour)_tt.lib)
+REPORTS ?= reports
 
-.PHONY: setup lib check test compare vm sample bench unseen paths release verilog mapping sensitivity
+.PHONY: setup lib check test compare vm sample bench unseen paths release verilog mapping sensitivity reports
 
 setup:
 	command -v patch >/dev/null || (apt-get update && apt-get install -y patch)
@@ -22,6 +23,7 @@ test:
 
 check: test compare vm lib unseen verilog mapping paths sensitivity
 	signoff run signoff/acsent.toml
+	$(MAKE) reports REPORTS=build/reports
 
 compare:
 	$(BIN)/acsent compare
@@ -50,6 +52,15 @@ verilog: lib
 mapping: lib
 	$(BIN)/python -m acsent.mapping $(LIBS)
 
-release: lib compare vm
+# the report generators, after make check: its per-cell JSON, unseen rows and signoff's reference table
+reports:
+	mkdir -p $(REPORTS)
+	$(BIN)/acsent linear > $(REPORTS)/linear_tt.md
+	$(BIN)/acsent spread --plot $(REPORTS)/zeta_spread_tt.png > $(REPORTS)/zeta_spread_tt.md
+	$(BIN)/python -m acsent.histograms --out $(REPORTS)
+	$(BIN)/python -m acsent.switching --check --plots $(REPORTS) --devices-report $(REPORTS)/devices_tt.md > $(REPORTS)/vm_tt.md
+
+release: lib compare vm verilog
 	$(BIN)/acsent release
+	$(BIN)/acsent release --verify
 	signoff run signoff/acsent.toml --release

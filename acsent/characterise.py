@@ -283,9 +283,7 @@ def cell_json(model, corner):
         for index, state in enumerate(arc_model.arc.states):
             fits = {name: linear.fit_table(arc_model.slews, arc_model.loads, arc_model.table(index, name))
                     for name in grid.TABLES}
-            keys = {f"{s:g} ps, {c:g} fF": arc_model.keys[index][(s, c)] for s in arc_model.slews for c in arc_model.loads}
-            states.append({"when": state.when, "sense": state.sense, "side": state.side, "linear": fits,
-                           "deck_keys": keys})
+            states.append({"when": state.when, "sense": state.sense, "side": state.side, "linear": fits})
         arcs.append({"pin": arc_model.arc.pin, "output": arc_model.arc.output, "sense": arc_model.arc.sense,
                      "index_1": arc_model.slews, "index_2": arc_model.loads, "states": states,
                      "worst_interpolation_miss": arc_model.worst_miss, "grid_at_axis_limit": arc_model.capped,
@@ -298,6 +296,16 @@ def cell_json(model, corner):
             "area": model.area,
             "capacitance": {p: {"rise": r, "fall": f} for p, (r, f) in model.capacitance.items()},
             "arcs": arcs}
+
+
+def key_manifest(model, corner):
+    """The cache key of every grid point of every arc and state, kept beside the cache and out of the release."""
+    arcs = {}
+    for arc_model in model.arcs:
+        for index, state in enumerate(arc_model.arc.states):
+            arcs.setdefault(arc_model.arc.name, {})[state.when or "always"] = {
+                f"{s:g} ps, {c:g} fF": arc_model.keys[index][(s, c)] for s in arc_model.slews for c in arc_model.loads}
+    return {"cell": model.cell, "corner": corner.name, "arcs": arcs}
 
 
 def write_json(path, data):

@@ -21,6 +21,9 @@ STACK_HEIGHTS = (2, 3)
 # an on device in a stack works at small |Vds|, so a device at part gate drive is compared with one fully on there
 ON_DRAIN = 0.05
 
+# the constant-current threshold's criterion: 100 nA times Weff / L, Weff = 2 HFIN + TFIN = 70.5 nm of the model card
+CONSTANT_CURRENT = 100e-9 * 70.5 / 20
+
 SOURCES = ("ngspice.py", "cache.py", "simulate.py", "devices.py", "decks/device_dc.sp")
 
 
@@ -43,6 +46,7 @@ class DeviceFit:
     fit_high: float
     drain: float
     worst_residual: float
+    vth_constant_current: float = None
 
     def current(self, drive, fins=1.0):
         overdrive = drive - abs(self.vth)
@@ -130,6 +134,33 @@ def fit_alpha_power(drive, current, fins=FINS):
         raise AcsentError("alpha-power fit gave no standard errors")
     relative = current / (fins * alpha_power(drive, **values)) - 1
     return values, {name: float(e) for name, e in errors.items()}, float(np.max(np.abs(relative)))
+
+
+def ratio_threshold(drive, current):
+    """Vth and alpha of eq. (8) from a second method: I / (dI/dV) = (V - Vth) / alpha is a straight line in V.
+
+    The end points are left out because the derivative there is one-sided.
+    """
+    drive = np.asarray(drive, float)
+    current = np.asarray(current, float)
+    if drive.size < 5 or drive.size != current.size or np.any(np.diff(drive) <= 0) or np.any(current <= 0):
+        raise AcsentError("the ratio method needs five or more rising drives with positive currents")
+    ratio = (current / np.gradient(current, drive))[1:-1]
+    slope, intercept = np.polyfit(drive[1:-1], ratio, 1)
+    if slope <= 0:
+        raise AcsentError("the current over its slope does not rise with drive")
+    return float(-intercept / slope), float(1 / slope)
+
+
+def constant_current_threshold(drive, current, criterion=CONSTANT_CURRENT * FINS):
+    """Gate drive at which the current crosses the criterion, interpolated in log current."""
+    drive = np.asarray(drive, float)
+    current = np.asarray(current, float)
+    if drive.size < 2 or drive.size != current.size or np.any(np.diff(drive) <= 0) or np.any(np.diff(current) <= 0):
+        raise AcsentError("a constant-current threshold needs a current that rises with drive")
+    if not current[0] < criterion < current[-1]:
+        raise AcsentError(f"the sweep from {current[0]:.3g} A to {current[-1]:.3g} A does not cross {criterion:.3g} A")
+    return float(np.interp(np.log(criterion), np.log(current), drive))
 
 
 def fold_from_sweeps(single, stacked):
@@ -270,8 +301,10 @@ class DeviceBench:
             drive, single = self.sweep(flavour, polarity, 1, 0, low, high, vdd / 2)
             values, errors, worst = fit_alpha_power(drive, single)
             sign = 1 if polarity == "n" else -1
+            full_drive, full_current = self.sweep(flavour, polarity, 1, 0, 0.0, vdd, vdd / 2)
             fits[polarity] = DeviceFit(flavour, polarity, sign * values["vth"], values["alpha"], values["k"],
-                                       errors["vth"], errors["alpha"], errors["k"], low, high, vdd / 2, worst)
+                                       errors["vth"], errors["alpha"], errors["k"], low, high, vdd / 2, worst,
+                                       sign * constant_current_threshold(full_drive, full_current))
             for height in STACK_HEIGHTS:
                 for position in range(height):
                     stack_drive, stacked = self.sweep(flavour, polarity, height, position, low, high, vdd / 2)

@@ -30,3 +30,31 @@ def fit_table(slews, loads, table):
     if table.shape != (len(slews), len(loads)):
         raise AcsentError(f"table is {table.shape}, index is {len(slews)} by {len(loads)}")
     return [{"slew_ps": float(slew), **fit_row(loads, row)} for slew, row in zip(slews, table)]
+
+
+def worst_residual(data, tables=("cell_rise", "cell_fall")):
+    """The largest residual of the single line per slew row over every arc, state and delay table of a per-cell
+    JSON, with the row it is in and where along the load axis it falls."""
+    worst = None
+    for arc in data["arcs"]:
+        index_2 = arc["index_2"]
+        for state in arc["states"]:
+            for table in tables:
+                for row in state["linear"][table]:
+                    residual = row["max_residual_ps"]
+                    if worst is not None and abs(residual) <= abs(worst["residual_ps"]):
+                        continue
+                    load = row["max_residual_load_ff"]
+                    value = row["d0_ps"] + row["zeta_ps_per_ff"] * load + residual
+                    if value <= 0:
+                        raise AcsentError(f"{data['cell']} {arc['pin']}->{arc['output']}: a delay of {value} ps")
+                    position = [i for i, c in enumerate(index_2) if abs(c - load) <= 1e-9 * max(1.0, c)]
+                    if not position:
+                        raise AcsentError(f"{data['cell']}: residual load {load} fF is not on the load axis")
+                    worst = {"arc": f"{arc['pin']}->{arc['output']}", "when": state["when"] or "always",
+                             "table": table, "slew_ps": row["slew_ps"], "load_ff": load,
+                             "load_index": position[0] + 1, "loads": len(index_2), "residual_ps": residual,
+                             "residual_pct": 100 * residual / value}
+    if worst is None:
+        raise AcsentError(f"{data['cell']}: no linear fits")
+    return worst

@@ -92,7 +92,7 @@ def fit_state(data, pin, output, when):
 
 
 def fit_row(data, pin, output, when, table, slew):
-    """zeta and d0 of one slew row of the per-cell JSON, with the cache keys of that state's grid."""
+    """zeta and d0 of one slew row of the per-cell JSON."""
     state = fit_state(data, pin, output, when)
     label = f"{data['cell']} {pin}->{output} {when or 'always'}"
     try:
@@ -104,7 +104,19 @@ def fit_row(data, pin, output, when, table, slew):
         raise AcsentError(f"{label}: garbled {table} fit ({type(error).__name__}: {error})")
     if not (math.isfinite(zeta) and math.isfinite(d0)):
         raise AcsentError(f"{label}: {table} fit at {slew:g} ps is not a number")
-    return zeta, d0, state.get("deck_keys", {})
+    return zeta, d0
+
+
+def state_keys(build, cell, pin, output, when):
+    """Cache keys of one state's grid points, from the key manifest that `acsent lib` writes beside the cache."""
+    path = os.path.join(build, "keys", f"{cell}.json")
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+        return data["arcs"][f"{pin}->{output}"][when or "always"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise AcsentError(f"{path}: no cache keys of {cell} {pin}->{output} {when or 'always'} "
+                          f"({type(error).__name__}: {error})")
 
 
 def reference_point(cell, model):
@@ -182,7 +194,7 @@ def largest_budget(rows):
     return max(rows, key=lambda row: row["budget_pct"])
 
 
-def run_flavour(characteriser, cells, folder, n):
+def run_flavour(characteriser, cells, folder, n, build):
     data = {cell: read_cell_json(folder, cell) for cell in cells}
     pairs = prepare_pairs(characteriser, cells)
 
@@ -191,8 +203,9 @@ def run_flavour(characteriser, cells, folder, n):
     for cell, model, _, point in pairs:
         for state in model.arc.states:
             for edge in EDGES:
-                fits[(cell, model.arc.pin, model.arc.output, state.when, edge)] = fit_row(
-                    data[cell], model.arc.pin, model.arc.output, state.when, edge, point[0])
+                fits[(cell, model.arc.pin, model.arc.output, state.when, edge)] = (
+                    *fit_row(data[cell], model.arc.pin, model.arc.output, state.when, edge, point[0]),
+                    state_keys(build, cell, model.arc.pin, model.arc.output, state.when))
 
     run_pairs(characteriser, pairs)
     return [budget_row(row, fits[(row["cell"], row["pin"], row["output"], row["when"], row["edge"])], n)
@@ -264,7 +277,7 @@ def run_report(cells, flavours, build, folder, target_yield, workers, command):
             continue
         characteriser = Characteriser(corner, workers, build, progress=False)
         characteriser.thresholds = characterise.corner_thresholds(flavour, corner)
-        rows = run_flavour(characteriser, chosen, folder, n)
+        rows = run_flavour(characteriser, chosen, folder, n, build)
         for cell in chosen:
             write_fragment(build, cell, rows, n, target_yield, command)
         lines += [f"## {flavour}", ""] + flavour_table(rows) + [""] + flavour_summary(rows) + [""]

@@ -39,18 +39,17 @@ def zeta_rows(data, slew):
     return rows
 
 
-def spread_percent(values):
-    """Largest less smallest, as a share of the mean."""
+def spread_ratio(values):
+    """Largest over smallest."""
     if len(values) < 2:
         raise AcsentError("a spread needs two or more values")
-    mean = sum(values) / len(values)
-    if mean <= 0:
-        raise AcsentError(f"zeta values {values} have no positive mean")
-    return 100 * (max(values) - min(values)) / mean
+    if min(values) <= 0:
+        raise AcsentError(f"zeta values {values} are not all positive")
+    return max(values) / min(values)
 
 
 def spread_table(models, slew):
-    """Rows of (cell, arc, when, table, zeta by flavour, spread) for cells characterised in every flavour."""
+    """Rows of (cell, pin, output, when, table, zeta by flavour, spread) for cells characterised in every flavour."""
     bases = sorted({base for base, _ in models})
     table, left = [], []
     for base in bases:
@@ -65,5 +64,51 @@ def spread_table(models, slew):
                 raise AcsentError(f"{base}: the flavours have different arcs or states")
         for key in sorted(keys):
             values = [rows[f][key] for f in FLAVOURS]
-            table.append((base, *key, values, spread_percent(values)))
+            table.append((base, *key, values, spread_ratio(values)))
     return table, left
+
+
+def largest_spreads(rows, count=3):
+    """The cells of the largest spreads, each with its largest row, largest first."""
+    best = {}
+    for row in rows:
+        if row[0] not in best or row[-1] > best[row[0]][-1]:
+            best[row[0]] = row
+    return sorted(best.values(), key=lambda row: -row[-1])[:count]
+
+
+def zeta_against_slew(models, base, pin, output, when, table):
+    """{flavour: (slews, zetas)} of one arc, state and delay table."""
+    curves = {}
+    for flavour in FLAVOURS:
+        data = models.get((base, flavour))
+        if data is None:
+            raise AcsentError(f"{base}: no {flavour} per-cell JSON")
+        found = [state for arc in data["arcs"] if (arc["pin"], arc["output"]) == (pin, output)
+                 for state in arc["states"] if state["when"] == when]
+        if not found:
+            raise AcsentError(f"{data['cell']}: no {pin}->{output} state {when or 'always'}")
+        rows = found[0]["linear"][table]
+        curves[flavour] = ([row["slew_ps"] for row in rows], [row["zeta_ps_per_ff"] for row in rows])
+    return curves
+
+
+def plot_curves(arcs, models, path, caption):
+    """A PNG of zeta against input slew per flavour, one panel an arc."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    figure, panels = pyplot.subplots(1, len(arcs), figsize=(5 * len(arcs), 4.2), squeeze=False)
+    for axes, arc in zip(panels[0], arcs):
+        for flavour, (slews, zetas) in zeta_against_slew(models, *arc).items():
+            axes.plot(slews, zetas, marker="o", markersize=3, label=flavour)
+        base, pin, output, when, table = arc
+        axes.set_xscale("log")
+        axes.set_xlabel("input slew (ps)")
+        axes.set_ylabel("zeta (ps/fF)")
+        axes.set_title(f"{base} {pin}->{output} {when or ''} {table}", fontsize=9)
+        axes.legend(fontsize=8)
+    figure.text(0.01, 0.005, caption, fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=100, metadata={"Software": None})
+    pyplot.close(figure)

@@ -246,7 +246,7 @@ def check_cell(cell, device_set, bench):
 
 
 def write_fragment(build, cell, device_set, rows, command):
-    folder = os.path.join(build, "release", "vm")
+    folder = os.path.join(build, "vm")
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{cell}.json")
     record = {"cell": cell, "command": command, "bound_mv": BOUND_MV, "devices": device_set.as_json(),
@@ -273,13 +273,15 @@ def chosen_cells(names, flavours, limits):
 
 def device_tables(device_sets):
     lines = ["| flavour | type | Vth (V) | alpha | k (uA/V^alpha per fin) | fit region, drive (V) | "
-             "Vds magnitude (V) | worst residual (%) |", "|---|---|---|---|---|---|---|---|"]
+             "Vds magnitude (V) | worst residual (%) | constant-current threshold (V) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for device_set in device_sets:
         for polarity in devices.POLARITIES:
             fit = device_set.fits[polarity]
             lines.append(f"| {fit.flavour} | {polarity} | {fit.vth:.4f} ± {fit.vth_stderr:.4f} | "
                          f"{fit.alpha:.3f} ± {fit.alpha_stderr:.3f} | {fit.k * 1e6:.2f} ± {fit.k_stderr * 1e6:.2f} | "
-                         f"{fit.fit_low:.2f} to {fit.fit_high:.2f} | {fit.drain:.2f} | {fit.worst_residual * 100:.1f} |")
+                         f"{fit.fit_low:.2f} to {fit.fit_high:.2f} | {fit.drain:.2f} | {fit.worst_residual * 100:.1f} | "
+                         f"{fit.vth_constant_current:+.4f} |")
     lines += ["", "| flavour | type | stack | switching device from the rail | fold factor | lowest | highest |",
               "|---|---|---|---|---|---|---|"]
     for device_set in device_sets:
@@ -321,7 +323,40 @@ def verdict(rows):
     return lines, 1
 
 
-def run_check(cells, flavours, build, command, session):
+def write_plots(rows, flavours, folder, command, stamp):
+    """A PNG per flavour of predicted against measured VM, named vm_FLAVOUR_tt.png."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    os.makedirs(folder, exist_ok=True)
+    paths = []
+    for flavour in flavours:
+        chosen = [r for r in rows if r["flavour"] == flavour]
+        if not chosen:
+            raise AcsentError(f"no arc-state of flavour {flavour} to plot")
+        measured = [r["measured_mv"] for r in chosen]
+        predicted = [r["predicted_mv"] for r in chosen]
+        figure, axes = pyplot.subplots(figsize=(5.5, 5.5))
+        low, high = min(measured + predicted) - 20, max(measured + predicted) + 20
+        axes.plot([low, high], [low, high], color="black", linewidth=0.8, label="equal")
+        for offset in (-BOUND_MV, BOUND_MV):
+            axes.plot([low, high], [low + offset, high + offset], color="grey", linestyle="--", linewidth=0.8)
+        axes.scatter(measured, predicted, s=12, label=f"{len(chosen)} arc-states")
+        axes.set_xlim(low, high)
+        axes.set_ylim(low, high)
+        axes.set_xlabel("measured VM, DC sweep (mV)")
+        axes.set_ylabel("predicted VM (mV)")
+        axes.set_title(f"{flavour} flavour at TT, dashed lines at {BOUND_MV:g} mV", fontsize=10)
+        axes.legend(loc="upper left", fontsize=8)
+        figure.text(0.01, 0.005, f"{command} at {stamp}", fontsize=6)
+        path = os.path.join(folder, f"vm_{flavour}_tt.png")
+        figure.savefig(path, dpi=100, metadata={"Software": None})
+        pyplot.close(figure)
+        paths.append(path)
+    return paths
+
+
+def run_check(cells, flavours, build, command, session, plots=None, devices_report=None):
     corner = Corner()
     cache = results.Cache(os.path.join(build, "cache"))
     device_bench = devices.DeviceBench(session, cache, corner)
@@ -333,7 +368,8 @@ def run_check(cells, flavours, build, command, session):
              f"{os.path.basename(corner.models)}. Reference sweeps step the pin by {COARSE_STEP * 1e3:g} mV, then split "
              f"the step at the crossing until neither curve moves more than {RESOLUTION * 1e3:g} mV across it. "
              f"Bound {BOUND_MV:g} mV on every arc-state.", ""]
-    lines += device_tables(device_sets.values())
+    tables = device_tables(device_sets.values())
+    lines += tables
     every = []
     for cell in cells:
         flavour = split_cell_name(cell)[1]
@@ -346,7 +382,26 @@ def run_check(cells, flavours, build, command, session):
                   f"from the cache, in {time.time() - started:.1f} s.", ""]
     closing, status = verdict(every)
     print("\n".join(lines + closing))
+    if plots:
+        write_plots(every, flavours, plots, command, commit())
+    if devices_report:
+        write_devices_report(devices_report, tables, flavours, command, plots)
     return status
+
+
+def write_devices_report(path, tables, flavours, command, plots):
+    text = [f"# Device fits, `{command}` at commit {commit()}", "",
+            "Each single device is swept in DC at |Vds| = VDD/2 and fitted with eq. (8) of \"Novel Timing Yield "
+            "Improvement Circuits for High-Performance Low-Power Wide Fan-In Dynamic OR Gates\" (Section III-C) over "
+            "the fit region. The constant-current threshold is the drive at which a sweep from 0 V to VDD at the same "
+            f"|Vds| crosses {devices.CONSTANT_CURRENT * 1e9:.0f} nA (100 nA times Weff / L, Weff = 70.5 nm, L = 20 nm). "
+            "The fitted Vth is a parameter of the law over the fit region, not the device's threshold: where alpha "
+            "comes out large (R), the law reaches down to a Vth well below the constant-current one.", "", *tables]
+    if plots:
+        text += ["", "Predicted against measured VM, every arc-state of the flavour:", ""]
+        text += [f"![{flavour}](vm_{flavour}_tt.png)" for flavour in flavours]
+    with open(path, "w") as handle:
+        handle.write("\n".join(text) + "\n")
 
 
 def main(argv=None):
@@ -357,15 +412,19 @@ def main(argv=None):
     parser.add_argument("--flavours", nargs="+", default=list(FLAVOURS), choices=FLAVOURS)
     parser.add_argument("--build", default="build")
     parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--plots", help="folder for a PNG per flavour of predicted against measured VM")
+    parser.add_argument("--devices-report", help="Markdown file for the device fits")
     args = parser.parse_args(argv)
     command = " ".join(["python -m acsent.switching --check", *args.cells, "--flavours", *args.flavours,
-                        "--build", args.build])
+                        "--build", args.build]
+                       + (["--plots", args.plots] if args.plots else [])
+                       + (["--devices-report", args.devices_report] if args.devices_report else []))
     from acsent.ngspice import Session
     try:
         cells = chosen_cells(args.cells, args.flavours, args.limits)
         session = Session()
         try:
-            return run_check(cells, args.flavours, args.build, command, session)
+            return run_check(cells, args.flavours, args.build, command, session, args.plots, args.devices_report)
         finally:
             session.close()
     except (AcsentError, OSError) as error:

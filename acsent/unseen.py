@@ -1,4 +1,6 @@
+import json
 import math
+import os
 import random
 
 import numpy as np
@@ -108,8 +110,49 @@ def verdict(rows, percent=ARC_PERCENT, picoseconds=ARC_PICOSECONDS):
 
 
 def histogram(rows):
-    errors = np.abs([r["error_pct"] for r in rows])
-    edges = [0.0, *BINS, math.inf]
-    counts = [int(np.sum((errors >= low) & (errors < high))) for low, high in zip(edges, edges[1:])]
-    labels = [f"{low:g} to {high:g} %" if high != math.inf else f"{low:g} % and over" for low, high in zip(edges, edges[1:])]
-    return list(zip(labels, counts))
+    return list(zip(bin_labels(), bin_counts([r["error_pct"] for r in rows])))
+
+
+def bin_counts(errors, edges=BINS):
+    """Counts of |error| in [0, e1), [e1, e2), ... [last, inf): a value on an edge goes to the bin above it."""
+    bounds = [0.0, *edges, math.inf]
+    counts = [0] * (len(bounds) - 1)
+    for error in errors:
+        size = abs(error)
+        if not math.isfinite(size):
+            raise AcsentError(f"an error of {error} % cannot be binned")
+        for index, (low, high) in enumerate(zip(bounds, bounds[1:])):
+            if low <= size < high:
+                counts[index] += 1
+                break
+    return counts
+
+
+def bin_labels(edges=BINS):
+    bounds = [0.0, *edges, math.inf]
+    return [f"{low:g} to {high:g} %" if high != math.inf else f"{low:g} % and over" for low, high in zip(bounds, bounds[1:])]
+
+
+def write_rows(path, rows, flavour, command, made_at, library):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    temporary = path + ".part"
+    with open(temporary, "w") as handle:
+        json.dump({"flavour": flavour, "command": command, "commit": made_at, "library": library, "rows": rows},
+                  handle, indent=1)
+    os.replace(temporary, path)
+
+
+def read_rows(path):
+    """Rows that `acsent unseen` wrote for one flavour."""
+    try:
+        with open(path) as handle:
+            data = json.load(handle)
+        rows = data["rows"]
+        for row in rows:
+            float(row["error_pct"]), row["cell"], row["table"]
+        data["flavour"], data["command"], data["commit"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise AcsentError(f"{path}: not the rows of `acsent unseen` ({type(error).__name__}: {error})")
+    if not rows:
+        raise AcsentError(f"{path}: no rows")
+    return data

@@ -1,10 +1,13 @@
 import numpy as np
 import pytest
 
+from acsent import cache as results
 from acsent import devices
 from acsent.devices import DeviceFit, DeviceSet, fit_alpha_power, fold_from_sweeps, interpolate_fold
 from acsent.errors import AcsentError
 from acsent.simulate import Corner
+
+
 
 DRIVE = np.linspace(0.25, 0.45, 41)
 # every lattice point differs, so a wrong corner shows
@@ -114,3 +117,44 @@ def test_unknown_flavour_fails():
     bench = devices.DeviceBench(session=None, cache=None)
     with pytest.raises(AcsentError, match="unknown flavour nokit"):
         bench.measure("nokit")
+
+
+def test_ratio_method_recovers_a_known_law():
+    vth, alpha = devices.ratio_threshold(DRIVE, 150e-6 * (DRIVE - 0.18) ** 1.6)
+    assert vth == pytest.approx(0.18, abs=2e-4)
+    assert alpha == pytest.approx(1.6, rel=2e-3)
+
+
+def test_constant_current_threshold_by_hand():
+    drive = np.array([0.1, 0.2, 0.3])
+    current = np.array([1e-8, 1e-7, 1e-6])
+    # halfway in log current between 1e-7 and 1e-6 is 3.162e-7 A, at 0.25 V
+    assert devices.constant_current_threshold(drive, current, 10 ** -6.5) == pytest.approx(0.25)
+    with pytest.raises(AcsentError, match="does not cross"):
+        devices.constant_current_threshold(drive, current, 2e-6)
+    with pytest.raises(AcsentError, match="rises with drive"):
+        devices.constant_current_threshold(drive, current[::-1], 1e-7)
+
+
+def test_bad_ratio_sweeps_fail():
+    with pytest.raises(AcsentError, match="five or more"):
+        devices.ratio_threshold(DRIVE[:4], DRIVE[:4])
+    with pytest.raises(AcsentError, match="does not rise"):
+        devices.ratio_threshold(DRIVE, np.exp(-DRIVE))
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_fitted_threshold_against_a_second_method(session, tmp_path, polarity):
+    """The R fit's Vth and alpha against the ratio method on the same sweep, and the constant-current threshold."""
+    bench = devices.DeviceBench(session, results.Cache(str(tmp_path)))
+    fit = bench.measure("R").fits[polarity]
+    low, high = devices.fit_region(0.7)
+    drive, current = bench.sweep("R", polarity, 1, 0, low, high, 0.35)
+    vth, alpha = devices.ratio_threshold(drive, current)
+    sign = 1 if polarity == "n" else -1
+    assert fit.vth * sign > 0 and fit.vth_constant_current * sign > 0
+    # the two methods weigh the fit region differently; a factor of 2 or a sign is far outside 20 %
+    assert abs(fit.vth) == pytest.approx(vth, rel=0.2)
+    assert fit.alpha == pytest.approx(alpha, rel=0.3)
+    # at 352 nA the R device sits above the law's Vth (reports/devices_tt.md)
+    assert abs(fit.vth_constant_current) > abs(fit.vth)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from acsent.errors import AcsentError
-from acsent.linear import fit_row, fit_table
+from acsent.linear import fit_row, fit_table, worst_residual
 
 
 def test_exact_line():
@@ -27,3 +27,49 @@ def test_bad_rows_fail():
         fit_row([1.0, 2.0], [2.0, float("nan")])
     with pytest.raises(AcsentError):
         fit_table([5.0, 10.0], [1.0, 2.0], np.ones((3, 2)))
+
+
+def json_with(rows_by_state, loads=(1.0, 2.0, 4.0)):
+    states = [{"when": when, "linear": {"cell_rise": rows, "cell_fall": []}} for when, rows in rows_by_state]
+    return {"cell": "NAND2xp5_ASAP7_75t_R", "arcs": [{"pin": "A", "output": "Y", "index_2": list(loads),
+                                                     "states": states}]}
+
+
+def row(slew, residual, load):
+    return {"slew_ps": slew, "d0_ps": 10.0, "zeta_ps_per_ff": 2.0, "max_residual_ps": residual,
+            "max_residual_load_ff": load}
+
+
+def test_worst_residual_in_either_order_with_its_place():
+    small, large = row(5.0, 0.2, 1.0), row(40.0, -0.5, 4.0)
+    for rows in ([small, large], [large, small]):
+        worst = worst_residual(json_with([("(B)", rows)]))
+        # the delay there is 10 + 2 * 4 - 0.5 = 17.5 ps
+        assert worst["residual_ps"] == -0.5 and worst["slew_ps"] == 40.0
+        assert worst["load_index"] == 3 and worst["loads"] == 3
+        assert worst["residual_pct"] == pytest.approx(-100 * 0.5 / 17.5)
+    first, second = ("(B)", [small]), ("(!B)", [large])
+    assert worst_residual(json_with([first, second]))["when"] == "(!B)"
+    assert worst_residual(json_with([second, first]))["when"] == "(!B)"
+
+
+def test_worst_residual_off_the_axis_or_empty_fails():
+    with pytest.raises(AcsentError, match="not on the load axis"):
+        worst_residual(json_with([("", [row(5.0, 0.1, 3.0)])]))
+    with pytest.raises(AcsentError, match="no linear fits"):
+        worst_residual(json_with([("", [])]))
+
+
+def test_zeta_against_a_difference_quotient_of_two_runs(session):
+    """zeta of INVx1 cell_fall at 20 ps over the kit's loads against two direct runs at the ends of the row."""
+    from acsent.characterise import state_deck
+    from acsent.measure import Thresholds
+    from acsent.simulate import ArcBench, Corner
+    bench = ArcBench(session, state_deck("INVx1_ASAP7_75t_R", "A", "Y", {}, Corner()), Thresholds())
+    loads = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+    delays = [bench.run(20.0, load)["cell_fall"] for load in loads]
+    session.remove_circuit()
+    zeta = fit_row(loads, delays)["zeta_ps_per_ff"]
+    # hand difference quotient of the two end runs; a factor of 2 or a swapped edge is far outside 10 %
+    quotient = (delays[-1] - delays[0]) / (loads[-1] - loads[0])
+    assert zeta == pytest.approx(quotient, rel=0.10)

@@ -5,45 +5,152 @@ import shutil
 import pytest
 
 from acsent.errors import AcsentError
-from acsent.release import assemble
+from acsent.release import assemble, read_cell_json, verify
 
 SAMPLE = "liberty/acsent_R_tt.lib"
+CELLS = ["AOI211xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R",
+         "NAND2xp5_ASAP7_75t_R", "OAI22xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"]
 
 
-def release_folder(tmp_path, cells):
-    folder = tmp_path / "release"
-    for cell in cells:
-        for kind, extension in (("json", "json"), ("findings", "txt"), ("vm", "json")):
-            (folder / kind).mkdir(parents=True, exist_ok=True)
-            (folder / kind / f"{cell}.{extension}").write_text(f"{cell} {kind}\n")
-    return folder
+def row(slew):
+    return {"slew_ps": slew, "d0_ps": 8.0, "zeta_ps_per_ff": 3.5, "zeta_stderr_ps_per_ff": 0.01,
+            "max_residual_ps": 0.2, "max_residual_load_ff": 0.72}
 
 
-def test_manifest_holds_hashes_and_the_pending_count(tmp_path):
-    cells = ["AOI211xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R",
-             "NAND2xp5_ASAP7_75t_R", "OAI22xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"]
-    folder = release_folder(tmp_path, cells)
+def cell_json(cell):
+    return {"cell": cell, "corner": "tt", "functions": {"Y": "!A"}, "area": 0.044,
+            "stages": [{"nets": ["Y"], "outputs": ["Y"], "gates": ["A"], "pull_down": ["M0"], "pull_up": ["M1"]}],
+            "capacitance": {"A": {"rise": 0.5, "fall": 0.45}},
+            "arcs": [{"pin": "A", "output": "Y", "sense": "negative_unate", "index_1": [5.0, 10.0],
+                      "index_2": [0.72, 1.44], "worst_interpolation_miss": {"fails": False},
+                      "grid_at_axis_limit": False, "written": True,
+                      "states": [{"when": "", "sense": "negative_unate", "side": {},
+                                  "linear": {name: [row(5.0), row(10.0)] for name in ("cell_rise", "cell_fall", "rise_transition",
+                                                                     "fall_transition")}}]}]}
+
+
+def vm_record(cell):
+    return {"cell": cell, "command": "python -m acsent.switching --check", "bound_mv": 15.0, "devices": {"flavour": "R"},
+            "arc_states": [{"arc": "A->Y", "when": "always", "net": "Y", "predicted_mv": 350.0,
+                            "measured_mv": 352.0, "error_mv": -2.0}]}
+
+
+@pytest.fixture
+def pack(tmp_path):
+    folder, findings, switching = tmp_path / "release", tmp_path / "findings", tmp_path / "vm"
+    for path in (folder / "json", findings, switching):
+        path.mkdir(parents=True)
+    for cell in CELLS:
+        (folder / "json" / f"{cell}.json").write_text(json.dumps(cell_json(cell)))
+        (findings / f"{cell}.txt").write_text(f"# {cell}\nno findings\n")
+        (switching / f"{cell}.json").write_text(json.dumps(vm_record(cell)))
     pending = tmp_path / "pending"
     pending.write_text("acsent:liberty:FAx1_ASAP7_75t_R/tt/present not characterised\n")
-    manifest = assemble([SAMPLE], str(folder), str(pending), "acsent release", "abc1234")
-    assert manifest["cells"] == cells
+    return folder, str(pending), str(findings), str(switching)
+
+
+def build(pack, libraries=(SAMPLE,)):
+    folder, pending, findings, switching = pack
+    return assemble(list(libraries), str(folder), pending, "acsent release", "abc1234", findings, switching)
+
+
+def test_manifest_holds_hashes_and_the_pending_count(pack):
+    folder, pending, _, _ = pack
+    manifest = build(pack)
+    assert manifest["cells"] == CELLS
     assert manifest["pending_rows"] == 1 and manifest["status"].startswith("not signed off")
-    expected = hashlib.sha256(b"INVx1_ASAP7_75t_R json\n").hexdigest()
-    assert manifest["files"]["json/INVx1_ASAP7_75t_R.json"] == expected
+    expected = hashlib.sha256(b"# INVx1_ASAP7_75t_R\nno findings\n").hexdigest()
+    assert manifest["files"]["findings/INVx1_ASAP7_75t_R.txt"] == expected
     assert "lib/acsent_R_tt.lib" in manifest["files"]
     assert json.loads((folder / "manifest.json").read_text())["commit"] == "abc1234"
-    pending.write_text("")
-    assert assemble([SAMPLE], str(folder), str(pending), "acsent release", "abc1234")["pending_rows"] == 0
+    data = read_cell_json(str(folder / "json" / "INVx1_ASAP7_75t_R.json"))
+    assert data["switching_voltage"]["arc_states"][0]["error_mv"] == -2.0
+    assert verify(str(folder)) == len(manifest["files"])
+    with open(pending, "w") as handle:
+        handle.write("")
+    assert build(pack)["pending_rows"] == 0
 
 
-def test_missing_parts_fail(tmp_path):
-    folder = release_folder(tmp_path, ["INVx1_ASAP7_75t_R"])
-    pending = tmp_path / "pending"
-    pending.write_text("")
+def test_missing_parts_fail(pack, tmp_path):
+    folder = pack[0]
+    (folder / "json" / "AOI211xp5_ASAP7_75t_R.json").unlink()
     with pytest.raises(AcsentError, match="the release lacks json/AOI211xp5_ASAP7_75t_R.json"):
-        assemble([SAMPLE], str(folder), str(pending), "acsent release", "abc1234")
+        build(pack)
     with pytest.raises(AcsentError, match="Liberty not found"):
-        assemble([str(tmp_path / "absent.lib")], str(folder), str(pending), "acsent release", "abc1234")
+        build(pack, [str(tmp_path / "absent.lib")])
     shutil.copyfile("tests/cases/garbled.lib", tmp_path / "garbled.lib")
     with pytest.raises(AcsentError, match="does not parse"):
-        assemble([str(tmp_path / "garbled.lib")], str(folder), str(pending), "acsent release", "abc1234")
+        build(pack, [str(tmp_path / "garbled.lib")])
+
+
+def test_garbled_or_truncated_cell_json_fails(pack):
+    folder = pack[0]
+    path = folder / "json" / "INVx1_ASAP7_75t_R.json"
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    with pytest.raises(AcsentError, match="INVx1_ASAP7_75t_R.json: not readable JSON"):
+        build(pack)
+    broken = cell_json("INVx1_ASAP7_75t_R")
+    broken["arcs"][0]["states"][0]["linear"]["cell_rise"][0]["zeta_ps_per_ff"] = "fast"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(AcsentError, match="schema at arcs/0/states/0/linear/cell_rise/0/zeta_ps_per_ff"):
+        build(pack)
+    del broken["capacitance"]
+    path.write_text(json.dumps(broken))
+    with pytest.raises(AcsentError, match="'capacitance' is a required property"):
+        build(pack)
+
+
+def test_findings_of_a_cell_not_characterised_fail(pack):
+    folder = pack[0]
+    (folder / "findings").mkdir()
+    (folder / "findings" / "FAx1_ASAP7_75t_R.txt").write_text("# FAx1_ASAP7_75t_R\n")
+    with pytest.raises(AcsentError, match="findings/FAx1_ASAP7_75t_R.txt belong to no cell of the libraries"):
+        build(pack)
+
+
+def test_a_changed_liberty_no_longer_matches_its_manifest(pack):
+    folder = pack[0]
+    build(pack)
+    library = folder / "lib" / "acsent_R_tt.lib"
+    library.write_text(library.read_text().replace("0.", "1.", 1))
+    with pytest.raises(AcsentError, match="lib/acsent_R_tt.lib no longer matches its hash in the manifest"):
+        verify(str(folder))
+    (folder / "lib" / "extra.lib").write_text("")
+    with pytest.raises(AcsentError, match="extra.lib is not in the manifest"):
+        verify(str(folder))
+    (folder / "manifest.json").write_text("{")
+    with pytest.raises(AcsentError, match="no manifest of file hashes"):
+        verify(str(folder))
+
+
+def test_the_written_json_follows_the_schema():
+    """cell_json of a NAND2xp5 model with made-up figures at every grid point, against the schema."""
+    import jsonschema
+    import numpy as np
+    from acsent.arcs import derive_arcs
+    from acsent.characterise import ArcModel, CellModel, cell_json as written_json, input_capacitance
+    from acsent.logic import derive_logic
+    from acsent.netlist import read_cell, topology
+    from acsent.release import cell_schema
+    from acsent.simulate import Corner
+    logic = derive_logic(topology(read_cell("NAND2xp5_ASAP7_75t_R")))
+    slews, loads = [5.0, 10.0, 20.0], [0.72, 1.44, 2.88]
+    models = []
+    for arc in derive_arcs(logic):
+        model = ArcModel(arc, [None] * len(arc.states), slews, loads)
+        for index in range(len(arc.states)):
+            model.results[index] = {(s, c): {"cell_rise": 5 + s / 10 + 4 * c, "cell_fall": 4 + s / 10 + 3 * c,
+                                             "rise_transition": 3 + s / 5 + 6 * c, "fall_transition": 3 + s / 5 + 5 * c,
+                                             "rise_capacitance": 0.5, "fall_capacitance": 0.45}
+                                    for s in slews for c in loads}
+        model.worst_miss = {"fails": False}
+        models.append(model)
+    cell = CellModel("NAND2xp5_ASAP7_75t_R", logic, models, 0.0875, input_capacitance(logic, models))
+    data = json.loads(json.dumps(written_json(cell, Corner())))
+    jsonschema.validate(data, cell_schema())
+    assert data["arcs"][0]["states"][0]["linear"]["cell_rise"][0]["zeta_ps_per_ff"] == pytest.approx(4.0)
+    assert "deck_keys" not in json.dumps(data)
+    del data["arcs"][0]["states"][0]["linear"]["fall_transition"]
+    with pytest.raises(jsonschema.ValidationError):
+        jsonschema.validate(data, cell_schema())

@@ -26,12 +26,12 @@ def inverter(tmp_path_factory):
     return build, sensitivity.sensitivity_rows(pairs)
 
 
-def cell_json(cell, fits, keys=None):
+def cell_json(cell, fits):
     """A per-cell JSON with one state and fit rows at 5 ps and 20 ps; fits maps edge to (zeta, d0) at 20 ps."""
     linear = {edge: [{"slew_ps": 5.0, "zeta_ps_per_ff": 1.0, "d0_ps": 1.0},
                      {"slew_ps": 20.0, "zeta_ps_per_ff": zeta, "d0_ps": d0}] for edge, (zeta, d0) in fits.items()}
     return {"cell": cell, "arcs": [{"pin": "A", "output": "Y", "states": [
-        {"when": "", "linear": linear, "deck_keys": keys or {}}]}]}
+        {"when": "", "linear": linear}]}]}
 
 
 def test_load_budget_by_hand_with_the_papers_numbers():
@@ -130,7 +130,7 @@ def test_missing_or_garbled_json_fails(tmp_path):
         sensitivity.read_cell_json(str(tmp_path), CELL)
 
     data = cell_json(CELL, {"cell_rise": (4.0, 8.0)})
-    assert sensitivity.fit_row(data, "A", "Y", "", "cell_rise", 20.0)[:2] == (4.0, 8.0)
+    assert sensitivity.fit_row(data, "A", "Y", "", "cell_rise", 20.0) == (4.0, 8.0)
     with pytest.raises(AcsentError, match="no cell_rise fit row at 40 ps"):
         sensitivity.fit_row(data, "A", "Y", "", "cell_rise", 40.0)
     with pytest.raises(AcsentError, match="garbled cell_fall fit"):
@@ -247,9 +247,10 @@ def test_report_and_fragment(inverter, tmp_path, capsys):
     ours = {row["edge"]: row for row in rows}
     folder = tmp_path / "json"
     folder.mkdir()
-    keys = {"20 ps, 5.76 fF": ours["cell_rise"]["key"]}
-    (folder / f"{CELL}.json").write_text(json.dumps(cell_json(CELL, {"cell_rise": (4.0, 8.5), "cell_fall": (3.4, 8.3)},
-                                                              keys)))
+    (build / "keys").mkdir(exist_ok=True)
+    keys = {"cell": CELL, "arcs": {"A->Y": {"always": {"20 ps, 5.76 fF": ours["cell_rise"]["key"]}}}}
+    (build / "keys" / f"{CELL}.json").write_text(json.dumps(keys))
+    (folder / f"{CELL}.json").write_text(json.dumps(cell_json(CELL, {"cell_rise": (4.0, 8.5), "cell_fall": (3.4, 8.3)})))
     status = sensitivity.main([CELL, "--flavours", "R", "--build", str(build), "--json", str(folder),
                                "--workers", "1"])
     out = capsys.readouterr().out
@@ -266,5 +267,5 @@ def test_report_and_fragment(inverter, tmp_path, capsys):
         assert row["sigma_ps"] == pytest.approx(sigma, rel=1e-3)
         assert row["budget_ff"] == pytest.approx(n * sigma / zeta, rel=1e-3)
         assert row["largest_load_ff"] == pytest.approx((ours[edge]["nominal_ps"] - d0 - n * sigma) / zeta, rel=1e-3)
-    # the rise and fall runs are one run, so both edges carry the key the JSON names
+    # the rise and fall runs are one run, so both edges carry the key the key manifest names
     assert by_edge["cell_rise"]["nominal_is_grid_point"] and by_edge["cell_fall"]["nominal_is_grid_point"]

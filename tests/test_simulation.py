@@ -8,17 +8,11 @@ from acsent.characterise import state_deck
 from acsent.errors import AcsentError, SimulationError
 from acsent.linear import fit_row
 from acsent.measure import Thresholds
-from acsent.ngspice import Session
 from acsent.simulate import ArcBench, Corner, osdi_path
 
 CELL = "OAI22xp5_ASAP7_75t_R"
 
 
-@pytest.fixture(scope="module")
-def session():
-    opened = Session()
-    yield opened
-    opened.close()
 
 
 def oai22_deck():

@@ -17,11 +17,21 @@ def write(folder, data):
 
 
 def test_spread_by_hand_in_either_order():
-    # (6 - 4) / 5 = 40 %
-    assert spread.spread_percent([6.0, 5.0, 4.0]) == pytest.approx(40.0)
-    assert spread.spread_percent([4.0, 5.0, 6.0]) == pytest.approx(40.0)
+    assert spread.spread_ratio([6.0, 5.0, 4.0]) == pytest.approx(1.5)
+    assert spread.spread_ratio([4.0, 5.0, 6.0]) == pytest.approx(1.5)
+    assert spread.spread_ratio([5.0, 4.0, 6.0]) == pytest.approx(1.5)
     with pytest.raises(AcsentError):
-        spread.spread_percent([5.0])
+        spread.spread_ratio([5.0])
+    with pytest.raises(AcsentError, match="not all positive"):
+        spread.spread_ratio([5.0, 0.0, 6.0])
+
+
+def test_largest_spreads_name_each_cell_once_in_either_order():
+    rows = [("A", "p", "y", "", "cell_rise", [], 1.2), ("B", "p", "y", "", "cell_rise", [], 1.9),
+            ("A", "p", "y", "", "cell_fall", [], 1.7), ("C", "p", "y", "", "cell_fall", [], 1.1),
+            ("D", "p", "y", "", "cell_fall", [], 1.05)]
+    for order in (rows, rows[::-1]):
+        assert [(r[0], r[-1]) for r in spread.largest_spreads(order)] == [("B", 1.9), ("A", 1.7), ("C", 1.1)]
 
 
 def test_table_from_the_three_flavours(tmp_path):
@@ -30,7 +40,7 @@ def test_table_from_the_three_flavours(tmp_path):
     write(tmp_path, cell_json("NAND2xp5_ASAP7_75t_R", 7.0, 7.0))
     table, left = spread.spread_table(spread.read_models(str(tmp_path)), 20.0)
     assert [(r[4], r[5], round(r[6], 6)) for r in table] == [
-        ("cell_fall", [3.0, 3.0, 3.3], round(100 * 0.3 / 3.1, 6)), ("cell_rise", [6.0, 5.0, 4.0], 40.0)]
+        ("cell_fall", [3.0, 3.0, 3.3], 1.1), ("cell_rise", [6.0, 5.0, 4.0], 1.5)]
     assert left == [("NAND2xp5", ["L", "SL"])]
 
 
@@ -43,3 +53,16 @@ def test_missing_row_or_garbled_json_fails(tmp_path):
         spread.read_models(str(tmp_path))
     with pytest.raises(AcsentError, match="no per-cell JSON"):
         spread.read_models(str(tmp_path / "empty"))
+
+
+def test_zeta_curves_and_plot(tmp_path):
+    for flavour, rise in (("R", 6.0), ("L", 5.0), ("SL", 4.0)):
+        write(tmp_path, cell_json(f"INVx1_ASAP7_75t_{flavour}", rise, 3.0))
+    models = spread.read_models(str(tmp_path))
+    curves = spread.zeta_against_slew(models, "INVx1", "A", "Y", "", "cell_rise")
+    assert curves["L"] == ([5.0, 20.0], [1.0, 5.0])
+    with pytest.raises(AcsentError, match="no B->Y state"):
+        spread.zeta_against_slew(models, "INVx1", "B", "Y", "", "cell_rise")
+    path = tmp_path / "zeta.png"
+    spread.plot_curves([("INVx1", "A", "Y", "", "cell_rise")], models, str(path), "test")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

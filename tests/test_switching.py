@@ -289,7 +289,7 @@ def test_inverter_against_a_second_simulation(tmp_path):
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     assert run.stdout.splitlines()[0].startswith("# Switching voltage check, `python -m acsent.switching --check")
     assert "PASS: all 1 arc-states within 15 mV" in run.stdout
-    fragment = json.loads((build / "release" / "vm" / f"{cell}.json").read_text())
+    fragment = json.loads((build / "vm" / f"{cell}.json").read_text())
     (state,) = fragment["arc_states"]
     assert state["net"] == "A" and state["within"]
 

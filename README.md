@@ -11,7 +11,11 @@ make setup
 make check
 ```
 
-`make setup` installs the Python packages into `.venv` (numpy, scipy, lmfit, liberty-parser, pytest) and fails if ngspice with libngspice, OpenSTA (`sta`), Yosys or `signoff` is missing, or if `$PDK_ROOT` or `$FLOW_HOME` is unset. `make check` runs pytest, compares the derived logic and arcs of the 24 locked cells with the shipped Liberty (`acsent compare`), checks the predicted switching voltage of every arc against DC sweeps (`make vm`), characterises the cells into build/lib/acsent_{R,L,SL}_tt.lib, checks the written tables at random off-grid points (`acsent unseen`), writes the Verilog cell models and maps two designs onto each library with Yosys (`make verilog`, `make mapping`), times the worst paths of the mapped designs in OpenSTA against ngspice with SDF and SPEF (`acsent paths`), reports the Vth-shift sensitivity and load budget (`make sensitivity`), and runs `signoff run signoff/acsent.toml`.
+- `make lib` characterises the cells into build/lib/acsent_{R,L,SL}_tt.lib, with per-cell JSON in build/release/json; points already in build/cache are read, not run again.
+- `make release` writes the release pack in build/release (the three libraries, per-cell JSON with its switching voltages, findings and a manifest of hashes), checks it against its manifest, and ends with the verdict of `signoff run signoff/acsent.toml --release`; while signoff/pending holds a row the pack is marked not signed off.
+- `make reports` writes the reports of reports/ from the last `make check`: linear_tt.md, zeta_spread_tt.md, unseen_tt.md, vm_tt.md and devices_tt.md, with their PNG files.
+
+`make setup` installs the Python packages into `.venv` (numpy, scipy, lmfit, liberty-parser, jsonschema, matplotlib, pytest) and fails if ngspice with libngspice, OpenSTA (`sta`), Yosys or `signoff` is missing, or if `$PDK_ROOT` or `$FLOW_HOME` is unset. `make check` runs pytest, compares the derived logic and arcs of the 24 locked cells with the shipped Liberty (`acsent compare`), checks the predicted switching voltage of every arc against DC sweeps (`make vm`), characterises the cells into build/lib/acsent_{R,L,SL}_tt.lib, checks the written tables at random off-grid points (`acsent unseen`), writes the Verilog cell models and maps two designs onto each library with Yosys (`make verilog`, `make mapping`), times the worst paths of the mapped designs in OpenSTA against ngspice with SDF and SPEF (`acsent paths`), reports the Vth-shift sensitivity and load budget (`make sensitivity`), runs `signoff run signoff/acsent.toml`, and last runs the report generators into build/reports.
 
 ## Tools the project needs
 
@@ -36,8 +40,10 @@ acsent drives libngspice directly through ctypes (acsent/ngspice.py). InSpice as
 | `acsent lib [CELL ...] --flavour F --workers N` | characterise and write build/lib/acsent_F_tt.lib and build/release/json/CELL.json |
 | `acsent compare [CELL ...]` | derived functions, pins and timing groups against the shipped Liberty, with the findings list |
 | `acsent unseen [CELL ...] [--skipped]` | written tables against direct runs at random off-grid points (fixed seed), or at the check points that characterisation skipped, with a histogram |
-| `acsent spread` | zeta of each arc across R, L and SL, reported and not judged |
-| `acsent release` | the libraries, per-cell JSON and findings of build/release/ with a manifest of hashes; `make release` also runs `signoff run --release` |
+| `acsent spread [--slews 5 40 320] [--plot PNG]` | zeta of each arc, state and edge across R, L and SL at three slew rows, with the spread (largest over smallest), reported and not judged |
+| `acsent linear` | the largest residual of the line per slew row, per flavour and cell |
+| `python -m acsent.histograms` | error histograms per flavour, unseen points and against the kit's tables (reports/unseen_tt.md) |
+| `acsent release [--verify]` | the libraries, per-cell JSON and findings of build/release/ with a manifest of hashes, or the pack checked against its manifest; `make release` also runs `signoff run --release` |
 | `acsent bench --workers 2 --cold` | timepoints and wall time per cell from an empty cache |
 | `acsent arcs CELL ... [--kind cdl]` | stages, functions and arcs of cells |
 | `acsent paths [LIB ...]` | the five worst paths of each design and library in OpenSTA against ngspice, with SDF and SPEF |
