@@ -47,15 +47,9 @@ class ArcModel:
         return np.array([[self.results[state_index][(s, c)][name] for c in loads] for s in slews])
 
     def default_tables(self):
-        """Every entry is the slowest state's value, its transition taken from that same state."""
-        tables = {}
-        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-            delays = np.array([self.table(k, delay) for k in range(len(self.decks))])
-            slowest = np.argmax(delays, axis=0)
-            transitions = np.array([self.table(k, transition) for k in range(len(self.decks))])
-            tables[delay] = np.take_along_axis(delays, slowest[None], 0)[0]
-            tables[transition] = np.take_along_axis(transitions, slowest[None], 0)[0]
-        return tables
+        """Each table is the largest over the states, taken entry by entry and table by table, so that a transition
+        table stays continuous where the slowest state changes between grid points."""
+        return {name: np.max([self.table(k, name) for k in range(len(self.decks))], axis=0) for name in grid.TABLES}
 
 
 @dataclass

@@ -197,6 +197,9 @@ def run_unseen(cells, args, corner):
                 points = unseen.skipped_points(written, cell, model.arc)
             else:
                 points = unseen.draw_points(slews, loads, args.points, seed, taken)
+                # the default group is also drawn where its slowest state changes between grid points
+                points += unseen.draw_in_cells(unseen.changing_cells(written, cell, model.arc), args.points,
+                                               seed + 1, [*taken, *points])
             for state_index in range(len(model.decks)):
                 requests.extend((model, state_index, point) for point in points)
             arcs.append((cell, model, points))

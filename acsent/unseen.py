@@ -48,6 +48,46 @@ def skipped_points(written, cell, arc):
     return [point for point, _ in grid.check_points(slews, loads) if point not in chosen]
 
 
+def changing_cells(written, cell, arc):
+    """Grid cells of an arc's written grid whose corners do not share one largest state in every table: the cells
+    where the default group's slowest state changes between grid points. Empty for an arc with no default group."""
+    if not any(group.state is None for group in timing_groups(arc)) or len(arc.states) < 2:
+        return []
+    states = []
+    for state in arc.states:
+        key = (cell, arc.pin, arc.output, state.when)
+        if key not in written:
+            raise AcsentError(f"{cell} {arc.name} {state.when}: not in the written library")
+        states.append(written[key])
+    slews, loads = (list(map(float, v)) for v in states[0]["cell_rise"][:2])
+    changing = set()
+    for name in grid.TABLES:
+        largest = np.argmax([np.asarray(tables[name][2], float) for tables in states], axis=0)
+        for i in range(len(slews) - 1):
+            for j in range(len(loads) - 1):
+                if len({largest[i, j], largest[i + 1, j], largest[i, j + 1], largest[i + 1, j + 1]}) > 1:
+                    changing.add((i, j))
+    return [((slews[i], slews[i + 1]), (loads[j], loads[j + 1])) for i, j in sorted(changing)]
+
+
+def draw_in_cells(cells, count, seed, taken=()):
+    """Random points, log-uniform inside grid cells chosen at random from the list, off every taken point."""
+    if not cells:
+        return []
+    generator = random.Random(seed)
+    taken = set(taken)
+    points = []
+    while len(points) < count:
+        (slew_low, slew_high), (load_low, load_high) = cells[generator.randrange(len(cells))]
+        slew = round(math.exp(generator.uniform(math.log(slew_low), math.log(slew_high))), 3)
+        load = round(math.exp(generator.uniform(math.log(load_low), math.log(load_high))), 4)
+        if slew in (slew_low, slew_high) or load in (load_low, load_high) or (slew, load) in taken:
+            continue
+        taken.add((slew, load))
+        points.append((slew, load))
+    return points
+
+
 def read_timing(path):
     """Timing tables of the written library: {(cell, pin, output, when): {table: (index_1, index_2, values)}}."""
     tables = {}
@@ -88,15 +128,14 @@ def compare(written, direct_by_state, arc, cell):
             raise AcsentError(f"{cell} {pin}->{output} {when or 'default'}: not in the written library")
         points = set.intersection(*(set(direct_by_state[i]) for i in indices))
         for slew, load in sorted(points):
-            for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-                slowest = max(indices, key=lambda i: direct_by_state[i][(slew, load)][delay])
-                for name in (delay, transition):
-                    model = interpolate(written[key][name], slew, load)
-                    reference = direct_by_state[slowest][(slew, load)][name]
-                    rows.append({"cell": cell, "arc": f"{pin}->{output}", "when": when or "default",
-                                 "table": name, "slew": slew, "load": load, "model_ps": model,
-                                 "direct_ps": reference, "error_ps": model - reference,
-                                 "error_pct": 100 * (model - reference) / reference})
+            for name in grid.TABLES:
+                # a default table is the largest of its states, table by table
+                reference = max(direct_by_state[i][(slew, load)][name] for i in indices)
+                model = interpolate(written[key][name], slew, load)
+                rows.append({"cell": cell, "arc": f"{pin}->{output}", "when": when or "default",
+                             "table": name, "slew": slew, "load": load, "model_ps": model,
+                             "direct_ps": reference, "error_ps": model - reference,
+                             "error_pct": 100 * (model - reference) / reference})
     return rows
 
 

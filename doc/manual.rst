@@ -86,7 +86,7 @@ An arc runs from a primary input to an output. For an input pin and an assignmen
 
 An output port can also be a related pin, when it is a gate of the stage that drives another output (FAx1 CON, which feeds the SN stage). Such an arc is found by evaluating the cell with the port forced to 0 and to 1 in each assignment of the primary inputs. A state sensitises it when the other output differs between the two. The port is driven by its own stage, so in a state it only ever moves to the value that stage sets there, and the output then moves to its own value in that state. The state's group therefore carries ``timing_type : combinational_rise`` or ``combinational_fall`` for that one edge, and its ``when`` is the full primary-input assignment. In A=1, B=1, CI=0 the CON stage sets CON=0, so CON can only fall there and SN can only rise.
 
-An arc with one sensitising state is written as one timing group without ``when``. An arc with more states gets one timing group per state, and a unate arc also gets a default group. A state's group carries ``when`` and ``sdf_cond`` with the full side assignment, for example ``when : "(!A2 * !B1 * B2)"`` and ``sdf_cond : "~A2 & ~B1 & B2"`` for OAI22xp5 A1. ``sdf_cond`` has no outer parentheses, because OpenSTA's ``read_sdf`` does not match a parenthesised COND that ends in a plain pin to its arc (Warning 191). The kit's own Liberty shows the same warning when its SDF is read back. The default group has no ``when`` and carries the arc's sense. At each grid point its delay is the slowest state's delay, and its transition is that same state's transition.
+An arc with one sensitising state is written as one timing group without ``when``. An arc with more states gets one timing group per state, and a unate arc also gets a default group. A state's group carries ``when`` and ``sdf_cond`` with the full side assignment, for example ``when : "(!A2 * !B1 * B2)"`` and ``sdf_cond : "~A2 & ~B1 & B2"`` for OAI22xp5 A1. ``sdf_cond`` has no outer parentheses, because OpenSTA's ``read_sdf`` does not match a parenthesised COND that ends in a plain pin to its arc (Warning 191). The kit's own Liberty shows the same warning when its SDF is read back. The default group has no ``when`` and carries the arc's sense. Each of its four tables is the largest over the arc's states, entry by entry and table by table, so its delay is the slowest state's and its transition the largest, and a transition table stays continuous where the slowest state changes between grid points.
 
 A non_unate arc (XNOR2xp5, FAx1 to SN) gets no default group. OpenSTA writes a default group into SDF as an unconditional IOPATH with no edge, so two defaults of opposite sense look alike, and ``read_sdf`` annotates the later one onto both. OpenSTA times every ``when`` group when no case analysis applies, so each edge still gets its slowest state. The JSON keeps the arc's non_unate sense.
 
@@ -108,7 +108,7 @@ Every difference is a finding. Two kinds of difference follow from rules of the 
    * - The kit's ``timing_type`` on an arc from an output port is the opposite edge (FAx1 CON to SN, six states)
      - The kit's group is for the edge that the output cannot make in that state, because the port only moves to its own stage's value there
 
-``acsent compare`` prints every finding and writes them to build/release/findings/CELL.txt, one file for each cell and flavour, which holds ``no findings`` when there are none. It exits with status 1 when any finding has no known reason, or when a netlist or a Liberty file is missing or does not parse. On the 24 cells of the locked list it prints 27 findings, all in FAx1 (nine for each flavour), each with its reason.
+``acsent compare`` prints every finding and writes them to build/findings/CELL.txt, one file for each cell and flavour, which holds ``no findings`` when there are none. It exits with status 1 when any finding has no known reason, or when a netlist or a Liberty file is missing or does not parse. On the 24 cells of the locked list it prints 27 findings, all in FAx1 (nine for each flavour), each with its reason.
 
 Decks and the libngspice session
 --------------------------------
@@ -251,7 +251,7 @@ A device whose gate moves with the switching net but is not the switching net si
 
 The reference deck, acsent/decks/cell_dc.sp, holds the simulation copy of the cell, the side inputs at the state's levels, a swept source on the related pin and ``.nodeset`` values for the internal stage outputs. An arc from CON is swept with the source on CON, which overrides the CON stage in DC. The output and the switching net (``v(xdut.NET)`` for an internal net) are saved, and VM is the voltage at which they are equal, interpolated linearly. The output must meet the switching net exactly once in every sweep. A sweep that fails, does not cross, crosses more than once or is not resolved within its refinements raises an error naming the deck, and nothing is cached for it. Splitting the step down to 0.1 mV moved no measured VM by more than 0.1 µV on BUFx8, XNOR2xp5, FAx1 and INVx1 in R and SL. Device and cell sweeps are cached under build/cache/ with a source hash over netlist.py, stages.py, logic.py, arcs.py, simulate.py, ngspice.py, cache.py, devices.py, reference.py and both deck templates. The prediction in switching.py is left out of the hash, so a change to it, such as the planted fault below, reuses every cached sweep.
 
-``python -m acsent.switching --check [CELL ...] [--flavours R L SL] [--build DIR]`` (``make vm``) runs the check on the [library] cells of signoff/acsent.limits.toml, or on the named cells, where a base name takes every chosen flavour. It prints a Markdown report whose first line names the command. The report holds the device fits with their standard errors, the fold factors, a table per cell (arc, state, switching net, effective widths, predicted and measured VM, error in mV) and the worst error per flavour. The command exits with status 0 when every arc-state is within 15 mV. Otherwise it prints ``VM bound missed`` with every arc-state that misses and its error, and exits with status 1. The fits used and the predicted and measured VM of each arc-state are written to build/release/vm/CELL.json.
+``python -m acsent.switching --check [CELL ...] [--flavours R L SL] [--build DIR]`` (``make vm``) runs the check on the [library] cells of signoff/acsent.limits.toml, or on the named cells, where a base name takes every chosen flavour. It prints a Markdown report whose first line names the command. The report holds the device fits with their standard errors, the fold factors, a table per cell (arc, state, switching net, effective widths, predicted and measured VM, error in mV) and the worst error per flavour. The command exits with status 0 when every arc-state is within 15 mV. Otherwise it prints ``VM bound missed`` with every arc-state that misses and its error, and exits with status 1. The fits used and the predicted and measured VM of each arc-state are written to build/vm/CELL.json, and ``acsent release`` adds them to the per-cell JSON of the release. With ``--plots DIR`` it writes a PNG per flavour of predicted against measured VM (vm_FLAVOUR_tt.png), and with ``--devices-report FILE`` the device fits with the constant-current threshold of each device (the drive at which a sweep from 0 V to VDD at |Vds| = VDD/2 crosses 100 nA times Weff/L, 352 nA). The fitted Vth is a parameter of eq. (8) over the fit region, not the device's threshold, and tests/test_devices.py::test_fitted_threshold_against_a_second_method compares it with the ratio method on the same sweep, in which I / (dI/dV) = (V - Vth) / alpha is a straight line in V.
 
 .. list-table::
    :header-rows: 1
@@ -486,9 +486,11 @@ Modules
    * - sensitivity.py
      - Vth-shifted decks, per-arc sensitivity, n-sigma load budget and its report
    * - spread.py
-     - zeta of each arc across the flavours, from the per-cell JSON
+     - zeta of each arc across the flavours, from the per-cell JSON, and its plot
+   * - histograms.py
+     - Error histograms per flavour from the unseen rows and ``signoff``'s reference table, and their plots
    * - release.py
-     - Release folder, its completeness and manifest
+     - Release folder, its completeness, the per-cell JSON schema check (schema/cell.schema.json), manifest and manifest check
    * - pending.py
      - Form of signoff/pending rows and the rows that name an accuracy check
    * - tools.py
@@ -552,10 +554,14 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
      - Print the stages, functions, arcs and sensitising states of the cells, with no simulation
    * - ``acsent compare [CELL ...]``
      - Compare derived functions and timing groups with the shipped Liberty and write the findings, for the cells of signoff/acsent.limits.toml when none is named
-   * - ``acsent spread``
-     - Print zeta of every arc, state and delay table at one input slew (20 ps by default) for R, L and SL, with its spread, from the per-cell JSON. The spread is reported, not judged
-   * - ``acsent release [LIB ...]``
-     - Copy the three libraries into build/release/lib, require the JSON and findings of each of their cells, and write build/release/manifest.json
+   * - ``acsent spread [--slews S ...] [--plot PNG]``
+     - Print zeta of every arc, state and delay table at the 5, 40 and 320 ps slew rows for R, L and SL, with its spread (largest over smallest) and the three cells of largest spread, from the per-cell JSON, and plot zeta against slew for the arcs of largest and smallest spread. The spread is reported, not judged
+   * - ``acsent linear``
+     - Print, per flavour and cell, the largest residual of the line per slew row of the delay tables, and where on the load axis it falls
+   * - ``python -m acsent.histograms``
+     - Write reports/unseen_tt.md and a PNG per flavour: the unseen errors that ``acsent unseen`` wrote to build/unseen/FLAVOUR.json, and the errors against the kit's tables from ``signoff``'s build/signoff/acsent/models/reference.tt.csv, with the median per flavour and over all three
+   * - ``acsent release [LIB ...] [--verify]``
+     - Copy the three libraries into build/release/lib, check the per-cell JSON of each of their cells against acsent/schema/cell.schema.json, add its switching voltages from build/vm, copy its findings from build/findings, refuse a per-cell file of a cell that is not in the libraries, and write build/release/manifest.json. With ``--verify``, check every file of the pack against the manifest
    * - ``acsent unseen [CELL ...]``
      - Compare the written tables with direct runs at random off-grid points, print a histogram of the errors and fail when one misses the arc bound
    * - ``acsent paths [LIB ...]``
@@ -593,7 +599,7 @@ A cell is named in full (``OAI22xp5_ASAP7_75t_R``) or by its base name (``OAI22x
      - SPICE file that holds the cells, in place of the kit's
    * - ``--findings DIR``
      - compare
-     - Folder of the findings files, build/release/findings by default
+     - Folder of the findings files, build/findings by default
    * - ``--skipped``
      - unseen
      - Compare at the check points that characterisation skipped, in place of random points
@@ -614,15 +620,21 @@ Outputs
      - Liberty of one flavour at TT
      - no
    * - build/release/json/CELL.json
-     - Functions, stages, area, pin capacitances, and per arc the index values, states with their senses and ``when``, linear fits per table and slew row, the cache key behind each grid figure, the worst interpolation miss and whether the arc was written
+     - Functions, stages, area, pin capacitances, and per arc the index values, states with their senses and ``when``, linear fits per table and slew row (d0, zeta, its standard error and the largest residual with its load), the worst interpolation miss and whether the arc was written; in the release also the switching voltages. It follows acsent/schema/cell.schema.json, checked when ``acsent lib`` writes it and when ``acsent release`` gathers it
+     - no
+   * - build/keys/CELL.json
+     - The cache key behind each grid figure of each arc and state, beside the cache and out of the release
+     - no
+   * - build/unseen/FLAVOUR.json
+     - Every figure that ``acsent unseen`` compared, with the command and commit
      - no
    * - liberty/acsent_R_tt.lib
      - Sample library copied from build/lib by ``make sample``, whose first line names the ``acsent lib`` command that wrote it
      - yes
-   * - build/release/findings/CELL.txt
-     - Findings of ``acsent compare`` for one cell and flavour
+   * - build/findings/CELL.txt
+     - Findings of ``acsent compare`` for one cell and flavour, copied into build/release/findings for the characterised cells
      - no
-   * - build/release/vm/CELL.json
+   * - build/vm/CELL.json
      - Device fits used, and the predicted and measured VM of each arc-state
      - no
    * - build/verilog/CELL.v
@@ -656,10 +668,12 @@ Each report under reports/ is the output of one command, whose first line names 
      - ``acsent bench --workers 2 --cold`` (``make bench``), R flavour
    * - reports/compare_tt.md
      - ``acsent compare``
-   * - reports/vm_tt.md
-     - ``python -m acsent.switching --check``
-   * - reports/unseen_tt.md
-     - ``acsent unseen`` for each flavour, as ``make check`` runs it
+   * - reports/vm_tt.md, reports/devices_tt.md, reports/vm_FLAVOUR_tt.png
+     - ``python -m acsent.switching --check --plots reports --devices-report reports/devices_tt.md`` (``make reports``)
+   * - reports/unseen_tt.md, reports/unseen_FLAVOUR_tt.png
+     - ``python -m acsent.histograms`` (``make reports``) from ``acsent unseen`` for each flavour and ``signoff run``, as ``make check`` runs them
+   * - reports/linear_tt.md
+     - ``acsent linear`` (``make reports``)
    * - reports/skipped_checks_tt.md
      - ``acsent unseen --skipped``, R flavour
    * - reports/mapping_tt.md
@@ -668,8 +682,8 @@ Each report under reports/ is the output of one command, whose first line names 
      - ``acsent paths``
    * - reports/sensitivity_tt.md
      - ``python -m acsent.sensitivity``
-   * - reports/zeta_spread_tt.md
-     - ``acsent spread``
+   * - reports/zeta_spread_tt.md, reports/zeta_spread_tt.png
+     - ``acsent spread --plot reports/zeta_spread_tt.png`` (``make reports``)
    * - reports/fax1_cost_tt.md, reports/step_control_tt.md
      - ``python scripts/fax1_cost.py``, ``python scripts/step_probe.py``
    * - reports/review_cases.md
@@ -703,7 +717,7 @@ acsent runs two accuracy checks of its own, which ``make check`` runs and which 
      - Method
      - Bound
    * - ``acsent unseen``
-     - Six log-uniform random points an arc inside its written grid, off every grid and check point, seed 20261219 mixed with the arc's name. Each state's ``when`` group is compared with its own direct run, and the default group with the slowest state's run. The written tables are read back from the Liberty file and interpolated with scipy's ``RegularGridInterpolator``, so the check does not share the refinement's interpolation code.
+     - Six log-uniform random points an arc inside its written grid, off every grid and check point, seed 20261219 mixed with the arc's name. Each state's ``when`` group is compared with its own direct run, and each table of the default group with the largest of its states' runs. A default group also gets six points drawn in the grid cells whose corners do not share one largest state, where its slowest state changes between grid points. The written tables are read back from the Liberty file and interpolated with scipy's ``RegularGridInterpolator``, so the check does not share the refinement's interpolation code.
      - 5 % or 2 ps, worst point. At d23cc17 the worst was -1.99 % (R), -2.43 % (L) and -1.56 % (SL), with a histogram per flavour in reports/unseen_tt.md
    * - ``acsent paths``
      - The five worst paths of sta/chain.v and of the two mapped designs on each library, with the mapped adder also timed with a SPEF of lumped wires. Each path is timed by OpenSTA with ``set_case_analysis`` at a sensitising state and compared with ngspice on the whole netlist, as described under "Timed paths". OpenSTA must print no warning, and the SDF it writes must give the same min and max arrivals when read back.

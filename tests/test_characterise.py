@@ -22,15 +22,33 @@ def two_state_model(first, second):
     return model
 
 
-def test_default_group_takes_the_slowest_state_in_either_order():
+def test_default_group_takes_the_largest_table_by_table_in_either_order():
     points = [(5.0, 1.0), (5.0, 2.0), (10.0, 1.0), (10.0, 2.0)]
     slow = {p: figures(20.0, 7.0) for p in points}
     fast = {p: figures(10.0, 9.0) for p in points}
     for model in (two_state_model(slow, fast), two_state_model(fast, slow)):
         tables = model.default_tables()
         assert np.all(tables["cell_rise"] == 20.0)
-        # the transition comes from the slowest state, not the largest transition
-        assert np.all(tables["rise_transition"] == 7.0)
+        # the transition is the largest one, not the slowest state's
+        assert np.all(tables["rise_transition"] == 9.0)
+
+
+def test_default_table_where_the_slowest_state_changes_between_grid_points():
+    """Delays of two states cross inside the grid; each default entry is the larger, and off the grid the
+    interpolated default lies within the bound of the larger of the two states' values there."""
+    points = [(s, c) for s in (5.0, 10.0) for c in (1.0, 2.0)]
+    first = {(s, c): figures(9.0 + 4 * c, 5.0 + c) for s, c in points}
+    second = {(s, c): figures(12.0 + 2 * c, 6.0 + 0.5 * c) for s, c in points}
+    for model in (two_state_model(first, second), two_state_model(second, first)):
+        tables = model.default_tables()
+        # the second state is slower at 1 fF (14 ps against 13 ps), the first at 2 fF (17 ps against 16 ps)
+        assert tables["cell_rise"].tolist() == [[14.0, 17.0], [14.0, 17.0]]
+        assert tables["rise_transition"].tolist() == [[6.5, 7.0], [6.5, 7.0]]
+        # off the grid at 1.5 fF both states give 15 ps; the default gives 15.5 ps, within 5 %
+        middle = characterise.grid.bilinear([5.0, 10.0], [1.0, 2.0], tables["cell_rise"], 7.0, 1.5)
+        assert middle == pytest.approx(15.5)
+        largest = max(9.0 + 4 * 1.5, 12.0 + 2 * 1.5)
+        assert 0 <= middle - largest <= 0.05 * largest
 
 
 def test_input_capacitance_takes_the_largest_state_in_either_order():

@@ -1,6 +1,6 @@
 import pytest
 
-from acsent import unseen
+from acsent import grid, unseen
 from acsent.arcs import Arc, State
 from acsent.errors import AcsentError
 
@@ -38,20 +38,42 @@ def test_no_rows_fails():
         unseen.verdict([])
 
 
-def test_default_group_is_held_to_the_slowest_state():
+def test_default_group_is_held_to_the_largest_table_by_table():
     table = ([5.0, 10.0], [1.0, 2.0], [[10.0, 20.0], [30.0, 40.0]])
     tables = {name: table for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     states = [State({"B": 0}, "negative_unate"), State({"B": 1}, "negative_unate")]
     written = {("C", "A", "Y", "(!B)"): tables, ("C", "A", "Y", "(B)"): tables, ("C", "A", "Y", ""): tables}
     point = (7.5, 1.5)
-    fast = {"cell_rise": 20.0, "cell_fall": 20.0, "rise_transition": 20.0, "fall_transition": 20.0}
+    # the slower state has the smaller transition
+    fast = {"cell_rise": 20.0, "cell_fall": 20.0, "rise_transition": 23.0, "fall_transition": 20.0}
     slow = {"cell_rise": 25.0, "cell_fall": 25.0, "rise_transition": 21.0, "fall_transition": 21.0}
     for order in ((fast, slow), (slow, fast)):
         direct = {0: {point: order[0]}, 1: {point: order[1]}}
         rows = unseen.compare(written, direct, Arc("A", "Y", states), "C")
-        default = [r for r in rows if r["when"] == "default" and r["table"] == "cell_rise"]
-        assert default[0]["direct_ps"] == 25.0
-        assert default[0]["model_ps"] == pytest.approx(25.0)
+        default = {r["table"]: r for r in rows if r["when"] == "default"}
+        assert default["cell_rise"]["direct_ps"] == 25.0
+        assert default["cell_rise"]["model_ps"] == pytest.approx(25.0)
+        assert default["rise_transition"]["direct_ps"] == 23.0
+        assert default["fall_transition"]["direct_ps"] == 21.0
+
+
+def test_points_are_drawn_where_the_slowest_state_changes():
+    index = ([5.0, 10.0, 20.0], [1.0, 2.0, 4.0])
+    steady = [[10.0, 11.0, 12.0], [13.0, 14.0, 15.0], [16.0, 17.0, 18.0]]
+    # the second state is the larger only at 20 ps, 4 fF, in the last interval of both axes
+    corner = [[9.0, 10.0, 11.0], [12.0, 13.0, 14.0], [15.0, 16.0, 19.0]]
+    states = [State({"B": 0}, "negative_unate"), State({"B": 1}, "negative_unate")]
+    for first, second in ((steady, corner), (corner, steady)):
+        written = {("C", "A", "Y", "(!B)"): {name: (*index, first) for name in grid.TABLES},
+                   ("C", "A", "Y", "(B)"): {name: (*index, second) for name in grid.TABLES}}
+        cells = unseen.changing_cells(written, "C", Arc("A", "Y", states))
+        assert cells == [((10.0, 20.0), (2.0, 4.0))]
+        points = unseen.draw_in_cells(cells, 4, 7)
+        assert len(points) == 4 and all(10 < s < 20 and 2 < c < 4 for s, c in points)
+        assert points == unseen.draw_in_cells(cells, 4, 7)
+    non_unate = [State({"B": 0}, "negative_unate"), State({"B": 1}, "positive_unate")]
+    assert unseen.changing_cells(written, "C", Arc("A", "Y", non_unate)) == []
+    assert unseen.draw_in_cells([], 4, 7) == []
 
 
 def test_non_unate_arc_has_no_default_to_compare():
