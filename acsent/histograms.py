@@ -15,7 +15,8 @@ LARGEST_MEDIANS = 3
 
 
 def read_reference(path):
-    """(cell, error in %) of every row of signoff's reference CSV."""
+    """(cell, error in %) of every row of signoff's reference CSV: the written table entry (own_ps) against the
+    kit's (kit_ps)."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
@@ -26,7 +27,10 @@ def read_reference(path):
     found = []
     for number, row in enumerate(rows, start=2):
         try:
-            found.append((row["cell"], float(row["error_pct"])))
+            own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            if kit <= 0:
+                raise ValueError(f"kit value {kit} ps")
+            found.append((row["cell"], 100 * (own - kit) / kit))
         except (KeyError, TypeError, ValueError) as error:
             raise AcsentError(f"{path}:{number}: not a reference row ({type(error).__name__}: {error})")
     return found

@@ -29,7 +29,11 @@ def test_cell_medians_pick_the_largest_in_either_order():
         assert histograms.cell_medians(order) == [("B_ASAP7_75t_R", 2.5), ("A_ASAP7_75t_R", 2.0)]
 
 
-REFERENCE_HEADER = "cell,error_pct\n"
+REFERENCE_HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+
+
+def reference_row(cell, error):
+    return f"{cell},A-Y,combinational,cell_rise,0 0,{100 + error},100\n"
 
 
 def test_garbled_or_missing_reference_fails(tmp_path):
@@ -39,9 +43,22 @@ def test_garbled_or_missing_reference_fails(tmp_path):
     path.write_text(REFERENCE_HEADER)
     with pytest.raises(AcsentError, match="no rows"):
         histograms.read_reference(str(path))
-    path.write_text(REFERENCE_HEADER + "INVx1_ASAP7_75t_R,lots\n")
+    path.write_text(REFERENCE_HEADER + "INVx1_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,lots,10\n")
     with pytest.raises(AcsentError, match="reference.csv:2: not a reference row"):
         histograms.read_reference(str(path))
+    path.write_text(REFERENCE_HEADER + "INVx1_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,10,0\n")
+    with pytest.raises(AcsentError, match="kit value 0.0 ps"):
+        histograms.read_reference(str(path))
+
+
+def test_reference_error_by_hand(tmp_path):
+    path = tmp_path / "reference.csv"
+    # 9.02406 ps written against 8.74396 ps in the kit is +3.2034 %; the sign follows the written value
+    path.write_text(REFERENCE_HEADER + "AOI211xp5_ASAP7_75t_L,A1-Y,combinational,cell_fall,0 0,9.02406,8.74396\n"
+                    + "AOI211xp5_ASAP7_75t_L,A1-Y,combinational,cell_fall,0 1,8.74396,9.02406\n")
+    (first, high), (_, low) = histograms.read_reference(str(path))
+    assert first == "AOI211xp5_ASAP7_75t_L"
+    assert high == pytest.approx(3.2034, abs=1e-4) and low == pytest.approx(-3.1039, abs=1e-4)
 
 
 def test_report_from_made_up_rows(tmp_path):
@@ -53,7 +70,7 @@ def test_report_from_made_up_rows(tmp_path):
         write_rows(str(unseen / f"{flavour}.json"), [rows(cell, 0.3), rows(cell, -1.5)], flavour, "acsent unseen",
                    "abc1234", "lib")
     reference = tmp_path / "reference.csv"
-    reference.write_text(REFERENCE_HEADER + "".join(f"INVx1_ASAP7_75t_{f},{e}\n" for f in ("R", "L", "SL")
+    reference.write_text(REFERENCE_HEADER + "".join(reference_row(f"INVx1_ASAP7_75t_{f}", e) for f in ("R", "L", "SL")
                                                       for e in (1.0, -4.0, 6.0)))
     histograms.report(str(unseen), str(reference), str(tmp_path), "test")
     text = (tmp_path / "unseen_tt.md").read_text()
