@@ -2,6 +2,7 @@ import functools
 import hashlib
 import json
 import os
+import sys
 import tempfile
 
 from acsent.errors import AcsentError
@@ -55,11 +56,21 @@ class Cache:
         return os.path.join(self.root, key[:2], key + ".json")
 
     def get(self, key):
+        """The stored figures, or None. An entry that does not read as a JSON object is named, discarded and run
+        again by the caller."""
         path = self.path(key)
         if not os.path.exists(path):
             return None
-        with open(path) as handle:
-            return json.load(handle)
+        try:
+            with open(path) as handle:
+                figures = json.load(handle)
+            if not isinstance(figures, dict):
+                raise ValueError(f"a {type(figures).__name__}, not an object")
+            return figures
+        except (ValueError, UnicodeDecodeError) as error:
+            print(f"acsent: cache entry {path} is garbled ({error}); discarded, the point runs again", file=sys.stderr)
+            os.remove(path)
+            return None
 
     def put(self, key, figures):
         path = self.path(key)

@@ -8,8 +8,9 @@ from acsent import characterise, liberty, pending, unseen
 from acsent.characterise import CELLS
 from acsent.errors import AcsentError
 from acsent.netlist import locked_cells, split_cell_name
-from acsent.tools import commit
+from acsent.pool import worker_count
 from acsent.simulate import Corner
+from acsent.tools import commit
 
 
 
@@ -64,7 +65,7 @@ def main(argv=None):
     for command in (lib, bench):
         command.add_argument("cells", nargs="*", default=list(CELLS))
         command.add_argument("--flavour", default="R", choices=("R", "L", "SL"))
-        command.add_argument("--workers", type=int, default=os.cpu_count())
+        command.add_argument("--workers", type=worker_count, default=os.cpu_count())
         command.add_argument("--build", default="build")
     lib.add_argument("--out")
     lib.add_argument("--pending", default="signoff/pending")
@@ -72,7 +73,7 @@ def main(argv=None):
     unseen_command = commands.add_parser("unseen", help="written tables against direct runs at random off-grid points")
     unseen_command.add_argument("cells", nargs="*", default=list(CELLS))
     unseen_command.add_argument("--flavour", default="R", choices=("R", "L", "SL"))
-    unseen_command.add_argument("--workers", type=int, default=os.cpu_count())
+    unseen_command.add_argument("--workers", type=worker_count, default=os.cpu_count())
     unseen_command.add_argument("--build", default="build")
     unseen_command.add_argument("--lib")
     unseen_command.add_argument("--points", type=int, default=unseen.POINTS_PER_STATE)
@@ -83,7 +84,7 @@ def main(argv=None):
     timed.add_argument("libraries", nargs="*", metavar="LIB",
                        default=[f"build/lib/acsent_{f}_tt.lib" for f in ("R", "L", "SL")])
     timed.add_argument("--build", default="build")
-    timed.add_argument("--workers", type=int, default=os.cpu_count())
+    timed.add_argument("--workers", type=worker_count, default=os.cpu_count())
     compare = commands.add_parser("compare", help="derived functions and timing groups against the shipped Liberty")
     compare.add_argument("cells", nargs="*")
     compare.add_argument("--netlist", help="read the cells from this SPICE file instead of the kit's")

@@ -947,7 +947,7 @@ def main(argv=None):
                                      description="worst paths of the mapped designs in OpenSTA against ngspice")
     parser.add_argument("libraries", nargs="*", metavar="LIB", default=list(LIBRARIES))
     parser.add_argument("--build", default="build")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=pool.worker_count, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     command = " ".join(["python -m acsent.paths", *(sys.argv[1:] if argv is None else argv)]).strip()
     started = time.time()

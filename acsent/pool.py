@@ -55,6 +55,18 @@ def _run(item):
         return index, False, f"{type(error).__name__}: {error}"
 
 
+def worker_count(text):
+    """argparse type of --workers: a whole number of one or more."""
+    import argparse
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of workers")
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} workers: at least one is needed")
+    return count
+
+
 def report_progress(label, before, done, total, stream):
     """One updating line on a terminal; in a log, a line each time the count passes a tenth of the total."""
     if stream.isatty():

@@ -37,3 +37,17 @@ def test_cache_round_trip(tmp_path):
     assert store.get("ab" * 32) is None
     store.put("ab" * 32, {"cell_rise": 1.5})
     assert store.get("ab" * 32) == {"cell_rise": 1.5}
+
+
+def test_a_garbled_entry_is_named_discarded_and_written_again(tmp_path, capsys):
+    store = cache.Cache(str(tmp_path))
+    key = "cd" * 32
+    store.put(key, {"cell_rise": 1.5})
+    path = store.path(key)
+    for garbage in ("{not json", "[1, 2]", "\xff\xfe"):
+        with open(path, "w", encoding="latin-1") as handle:
+            handle.write(garbage)
+        assert store.get(key) is None
+        assert f"cache entry {path} is garbled" in capsys.readouterr().err
+        store.put(key, {"cell_rise": 2.5})
+        assert store.get(key) == {"cell_rise": 2.5}

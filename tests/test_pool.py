@@ -34,3 +34,18 @@ def test_a_terminal_gets_one_updating_line():
     text = stream.getvalue()
     assert text.count("\n") == 1 and text.endswith("done 4 of 4\n")
     assert text.count("\r") == 4
+
+
+def test_workers_must_be_one_or_more():
+    import argparse
+    import pytest
+    from acsent.cli import main
+    from acsent.pool import worker_count
+    assert worker_count("1") == 1 and worker_count("8") == 8
+    for text in ("0", "-2", "two", "1.5"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            worker_count(text)
+    for text in ("0", "-1"):
+        with pytest.raises(SystemExit) as stopped:
+            main(["lib", "INVx1", "--workers", text])
+        assert stopped.value.code == 2
