@@ -314,7 +314,8 @@ def run_linear(args):
     print()
     print("Each slew row of every delay table (cell_rise, cell_fall) of every arc and state is fitted with one line, "
           "delay = d0 + zeta * C (conference paper, Section III, eq. (5)). The table gives, per flavour and cell, the "
-          "largest residual of any such line, in ps and as a share of the delay there, and the load where it falls "
+          "largest residual of any such line, in ps and as a share of the magnitude of the delay there, and the load "
+          "where it falls "
           "(its place on the refined load axis). The written model is the refined NLDM table, not the line; the line's "
           "d0, zeta, standard error and residual of every row stand in the per-cell JSON.")
     for flavour in ("R", "L", "SL"):
@@ -324,12 +325,14 @@ def run_linear(args):
         print()
         print(f"## {flavour}")
         print()
-        print("| cell | arc | when | table | slew (ps) | load (fF) | load place | residual (ps) | residual (%) |")
-        print("|---|---|---|---|---|---|---|---|---|")
+        print("| cell | arc | when | table | slew (ps) | load (fF) | load place | delay (ps) | residual (ps) | "
+              "residual (%) |")
+        print("|---|---|---|---|---|---|---|---|---|---|")
         for base in chosen:
             worst = linear.worst_residual(models[(base, flavour)])
             print(f"| {base} | {worst['arc']} | {worst['when']} | {worst['table']} | {worst['slew_ps']:g} | "
-                  f"{worst['load_ff']:g} | {worst['load_index']} of {worst['loads']} | {worst['residual_ps']:+.3f} | "
+                  f"{worst['load_ff']:g} | {worst['load_index']} of {worst['loads']} | {worst['delay_ps']:.3f} | "
+                  f"{worst['residual_ps']:+.3f} | "
                   f"{worst['residual_pct']:+.2f} |")
     return 0
 

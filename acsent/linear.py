@@ -1,3 +1,5 @@
+import math
+
 import lmfit
 import numpy as np
 
@@ -45,16 +47,15 @@ def worst_residual(data, tables=("cell_rise", "cell_fall")):
                     if worst is not None and abs(residual) <= abs(worst["residual_ps"]):
                         continue
                     load = row["max_residual_load_ff"]
+                    # a delay is negative where a slow input ramp lets the output cross before the input does
                     value = row["d0_ps"] + row["zeta_ps_per_ff"] * load + residual
-                    if value <= 0:
-                        raise AcsentError(f"{data['cell']} {arc['pin']}->{arc['output']}: a delay of {value} ps")
                     position = [i for i, c in enumerate(index_2) if abs(c - load) <= 1e-9 * max(1.0, c)]
                     if not position:
                         raise AcsentError(f"{data['cell']}: residual load {load} fF is not on the load axis")
                     worst = {"arc": f"{arc['pin']}->{arc['output']}", "when": state["when"] or "always",
                              "table": table, "slew_ps": row["slew_ps"], "load_ff": load,
                              "load_index": position[0] + 1, "loads": len(index_2), "residual_ps": residual,
-                             "residual_pct": 100 * residual / value}
+                             "delay_ps": value, "residual_pct": 100 * residual / abs(value) if value else math.inf}
     if worst is None:
         raise AcsentError(f"{data['cell']}: no linear fits")
     return worst

@@ -73,3 +73,12 @@ def test_zeta_against_a_difference_quotient_of_two_runs(session):
     # hand difference quotient of the two end runs; a factor of 2 or a swapped edge is far outside 10 %
     quotient = (delays[-1] - delays[0]) / (loads[-1] - loads[0])
     assert zeta == pytest.approx(quotient, rel=0.10)
+
+
+def test_worst_residual_of_a_negative_delay_is_a_share_of_its_magnitude():
+    negative = {"slew_ps": 320.0, "d0_ps": -10.0, "zeta_ps_per_ff": 2.0, "max_residual_ps": 0.4,
+                "max_residual_load_ff": 2.0}
+    worst = worst_residual(json_with([("", [negative])]))
+    # -10 + 2 * 2 + 0.4 = -5.6 ps
+    assert worst["delay_ps"] == pytest.approx(-5.6)
+    assert worst["residual_pct"] == pytest.approx(100 * 0.4 / 5.6)
