@@ -16,7 +16,7 @@ LARGEST_MEDIANS = 3
 
 def read_reference(path):
     """(cell, error in %) of every row of signoff's reference CSV: the written table entry (own_ps) against the
-    kit's (kit_ps)."""
+    kit's (kit_ps), as a share of the kit value's magnitude, since a delay is negative under a slow input ramp."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
@@ -28,9 +28,9 @@ def read_reference(path):
     for number, row in enumerate(rows, start=2):
         try:
             own, kit = float(row["own_ps"]), float(row["kit_ps"])
-            if kit <= 0:
-                raise ValueError(f"kit value {kit} ps")
-            found.append((row["cell"], 100 * (own - kit) / kit))
+            if kit == 0:
+                raise ValueError("kit value of 0 ps")
+            found.append((row["cell"], 100 * (own - kit) / abs(kit)))
         except (KeyError, TypeError, ValueError) as error:
             raise AcsentError(f"{path}:{number}: not a reference row ({type(error).__name__}: {error})")
     return found

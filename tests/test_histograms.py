@@ -47,7 +47,7 @@ def test_garbled_or_missing_reference_fails(tmp_path):
     with pytest.raises(AcsentError, match="reference.csv:2: not a reference row"):
         histograms.read_reference(str(path))
     path.write_text(REFERENCE_HEADER + "INVx1_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,10,0\n")
-    with pytest.raises(AcsentError, match="kit value 0.0 ps"):
+    with pytest.raises(AcsentError, match="kit value of 0 ps"):
         histograms.read_reference(str(path))
 
 
@@ -56,9 +56,12 @@ def test_reference_error_by_hand(tmp_path):
     # 9.02406 ps written against 8.74396 ps in the kit is +3.2034 %; the sign follows the written value
     path.write_text(REFERENCE_HEADER + "AOI211xp5_ASAP7_75t_L,A1-Y,combinational,cell_fall,0 0,9.02406,8.74396\n"
                     + "AOI211xp5_ASAP7_75t_L,A1-Y,combinational,cell_fall,0 1,8.74396,9.02406\n")
-    (first, high), (_, low) = histograms.read_reference(str(path))
+    path.write_text(path.read_text() + "AOI211xp5_ASAP7_75t_L,A1-Y,combinational,cell_fall,6 0,-0.45,-0.5\n")
+    (first, high), (_, low), (_, negative) = histograms.read_reference(str(path))
     assert first == "AOI211xp5_ASAP7_75t_L"
     assert high == pytest.approx(3.2034, abs=1e-4) and low == pytest.approx(-3.1039, abs=1e-4)
+    # -0.45 ps against -0.5 ps is 0.05 ps later, +10 % of the kit value's magnitude
+    assert negative == pytest.approx(10.0)
 
 
 def test_report_from_made_up_rows(tmp_path):
