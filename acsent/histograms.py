@@ -70,7 +70,7 @@ def plot(unseen_counts, kit_counts, path, title, caption):
         axes.set_ylabel("figures")
         axes.set_title(name, fontsize=9)
     figure.suptitle(title, fontsize=10)
-    figure.text(0.01, 0.005, caption, fontsize=6)
+    figure.text(0.01, 0.005, caption, fontsize=6, wrap=True)
     figure.tight_layout(rect=(0, 0.03, 1, 0.95))
     figure.savefig(path, dpi=100, metadata={"Software": None})
     pyplot.close(figure)

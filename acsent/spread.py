@@ -108,7 +108,7 @@ def plot_curves(arcs, models, path, caption):
         axes.set_ylabel("zeta (ps/fF)")
         axes.set_title(f"{base} {pin}->{output} {when or ''} {table}", fontsize=9)
         axes.legend(fontsize=8)
-    figure.text(0.01, 0.005, caption, fontsize=6)
+    figure.text(0.01, 0.005, caption, fontsize=6, wrap=True)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=100, metadata={"Software": None})
     pyplot.close(figure)
