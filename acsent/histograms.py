@@ -7,7 +7,7 @@ import sys
 from acsent.errors import AcsentError
 from acsent.netlist import FLAVOURS, split_cell_name
 from acsent.tools import commit
-from acsent.unseen import BINS, bin_counts, bin_labels, read_rows
+from acsent.unseen import BINS, bin_counts, bin_labels, read_rows, verdict
 
 # signoff's table of the written delays and slews against the kit's, by flavour through the cell name
 REFERENCE = "build/signoff/acsent/models/reference.tt.csv"
@@ -96,7 +96,7 @@ def report(unseen_folder, reference, out_folder, command):
             raise AcsentError(f"{reference}: no row of the {flavour} flavour")
         rows = data["rows"]
         unseen_counts = bin_counts([r["error_pct"] for r in rows])
-        worst = max(rows, key=lambda r: abs(r["error_pct"]))
+        worst, _ = verdict(rows)
         kit_errors = [error for _, error in kit[flavour]]
         every_kit.extend(kit_errors)
         kit_counts = bin_counts(kit_errors)
@@ -108,9 +108,10 @@ def report(unseen_folder, reference, out_folder, command):
         lines += [f"## {flavour}", "",
                   f"Unseen points: {len(rows)} figures, made by `{data['command']}` at commit {data['commit']}.", ""]
         lines += table(unseen_counts)
-        lines += ["", f"Worst unseen point: {worst['cell']} {worst['arc']} {worst['when']} {worst['table']} at "
-                      f"{worst['slew']} ps, {worst['load']} fF: {worst['model_ps']:.3f} ps against "
-                      f"{worst['direct_ps']:.3f} ps ({worst['error_pct']:+.2f} %).", "",
+        lines += ["", f"Worst unseen point, as the largest share of its bound: {worst['cell']} {worst['arc']} "
+                      f"{worst['when']} {worst['table']} at {worst['slew']} ps, {worst['load']} fF: "
+                      f"{worst['model_ps']:.3f} ps against {worst['direct_ps']:.3f} ps ({worst['error_pct']:+.2f} %, "
+                      f"{worst['error_ps']:+.3f} ps).", "",
                   f"Against the kit: {len(kit_errors)} figures, median |error| {median:.2f} %.", ""]
         lines += table(kit_counts)
         lines += ["", "Cells with the largest median |error| against the kit: "

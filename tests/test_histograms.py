@@ -67,7 +67,8 @@ def test_reference_error_by_hand(tmp_path):
 def test_report_from_made_up_rows(tmp_path):
     unseen = tmp_path / "unseen"
     rows = lambda cell, error: {"cell": cell, "arc": "A->Y", "when": "default", "table": "cell_rise", "slew": 7.0,
-                                "load": 1.1, "model_ps": 10.0, "direct_ps": 10.0, "error_ps": 0.0, "error_pct": error}
+                                "load": 1.1, "model_ps": 10.0 + error / 10, "direct_ps": 10.0, "error_ps": error / 10,
+                                "error_pct": error}
     for flavour in ("R", "L", "SL"):
         cell = f"INVx1_ASAP7_75t_{flavour}"
         write_rows(str(unseen / f"{flavour}.json"), [rows(cell, 0.3), rows(cell, -1.5)], flavour, "acsent unseen",
@@ -78,7 +79,7 @@ def test_report_from_made_up_rows(tmp_path):
     histograms.report(str(unseen), str(reference), str(tmp_path), "test")
     text = (tmp_path / "unseen_tt.md").read_text()
     assert "median |error| 4.00 %" in text and "over all three flavours: 4.00 % of 9 figures" in text
-    assert "(-1.50 %)" in text
+    assert "(-1.50 %, -0.150 ps)" in text
     assert (tmp_path / "unseen_SL_tt.png").read_bytes()[:4] == b"\x89PNG"
     (unseen / "L.json").write_text(json.dumps({"rows": []}))
     with pytest.raises(AcsentError, match="L.json: not the rows"):

@@ -1,55 +1,109 @@
-# Unseen points at TT
+# Unseen points and the kit's tables at TT
 
-Made by `acsent unseen --flavour R --points 6 --seed 20261219 INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI211xp5_ASAP7_75t_R OAI22xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R BUFx8_ASAP7_75t_R` at commit d23cc17, on build/lib/acsent_R_tt.lib.
+Made by `python -m acsent.histograms --unseen build/unseen --reference build/signoff/acsent/models/reference.tt.csv --out build/reports` at commit d1ce788, from the rows that `acsent unseen` wrote under build/unseen and the reference table of `signoff run` (build/signoff/acsent/models/reference.tt.csv).
 
-unseen points, seed 20261219: 1032 figures at 102 points of 17 arcs, R flavour
+The unseen histograms give the written tables against direct ngspice runs at random points off the grid (`acsent unseen`, bound 5 % or 2 ps). The kit histograms give every delay and slew that `signoff`'s reference check compared with the kit's shipped tables of the same corner. These are plain-netlist figures: the ASAP7 netlists carry no parasitics beyond the PM_ networks, which are simulated.
+
+## R
+
+Unseen points: 1560 figures, made by `acsent unseen --flavour R --points 6 --seed 20261219 INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI211xp5_ASAP7_75t_R OAI22xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R BUFx8_ASAP7_75t_R` at commit e48b9fc.
 
 | error | figures |
 |---|---|
-| 0 to 0.5 % | 712 |
-| 0.5 to 1 % | 190 |
-| 1 to 2 % | 126 |
-| 2 to 3 % | 4 |
+| 0 to 0.5 % | 1113 |
+| 0.5 to 1 % | 305 |
+| 1 to 2 % | 139 |
+| 2 to 3 % | 3 |
 | 3 to 4 % | 0 |
 | 4 to 5 % | 0 |
 | 5 to 10 % | 0 |
 | 10 % and over | 0 |
 
-worst: AOI211xp5_ASAP7_75t_R C->Y (A1 * !A2 * !B) cell_fall at 105.071 ps, 1.0095 fF: 35.328 ps against 36.046 ps (-1.99 %, -0.718 ps)
-PASS: every point is within 5 % or 2 ps
+Worst unseen point: NAND2xp5_ASAP7_75t_R B->Y default cell_fall at 53.636 ps, 0.5545 fF: 18.041 ps against 18.431 ps (-2.11 %).
 
-Made by `acsent unseen --flavour L --points 6 --seed 20261219 INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI211xp5_ASAP7_75t_L OAI22xp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L BUFx8_ASAP7_75t_L` at commit d23cc17, on build/lib/acsent_L_tt.lib.
-
-unseen points, seed 20261219: 1032 figures at 102 points of 17 arcs, L flavour
+Against the kit: 12256 figures, median |error| 2.41 %.
 
 | error | figures |
 |---|---|
-| 0 to 0.5 % | 839 |
-| 0.5 to 1 % | 132 |
-| 1 to 2 % | 51 |
+| 0 to 0.5 % | 1038 |
+| 0.5 to 1 % | 1079 |
+| 1 to 2 % | 2390 |
+| 2 to 3 % | 2738 |
+| 3 to 4 % | 1543 |
+| 4 to 5 % | 1707 |
+| 5 to 10 % | 1272 |
+| 10 % and over | 489 |
+
+Cells with the largest median |error| against the kit: NAND2xp5_ASAP7_75t_R (3.03 %), INVx1_ASAP7_75t_R (2.82 %), XNOR2xp5_ASAP7_75t_R (2.82 %).
+
+![R histograms](unseen_R_tt.png)
+
+## L
+
+Unseen points: 1368 figures, made by `acsent unseen --flavour L --points 6 --seed 20261219 INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI211xp5_ASAP7_75t_L OAI22xp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L BUFx8_ASAP7_75t_L` at commit e48b9fc.
+
+| error | figures |
+|---|---|
+| 0 to 0.5 % | 1111 |
+| 0.5 to 1 % | 188 |
+| 1 to 2 % | 60 |
 | 2 to 3 % | 9 |
-| 3 to 4 % | 1 |
+| 3 to 4 % | 0 |
 | 4 to 5 % | 0 |
 | 5 to 10 % | 0 |
 | 10 % and over | 0 |
 
-worst: MAJIxp5_ASAP7_75t_L C->Y (!A * B) cell_fall at 240.557 ps, 1.9064 fF: 33.206 ps against 34.033 ps (-2.43 %, -0.827 ps)
-PASS: every point is within 5 % or 2 ps
+Worst unseen point: MAJIxp5_ASAP7_75t_L B->Y (A * !C) rise_transition at 47.639 ps, 0.3645 fF: 21.619 ps against 22.239 ps (-2.79 %).
 
-Made by `acsent unseen --flavour SL --points 6 --seed 20261219 INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL AOI211xp5_ASAP7_75t_SL OAI22xp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL BUFx8_ASAP7_75t_SL` at commit d23cc17, on build/lib/acsent_SL_tt.lib.
-
-unseen points, seed 20261219: 1032 figures at 102 points of 17 arcs, SL flavour
+Against the kit: 13304 figures, median |error| 1.93 %.
 
 | error | figures |
 |---|---|
-| 0 to 0.5 % | 732 |
-| 0.5 to 1 % | 175 |
-| 1 to 2 % | 117 |
-| 2 to 3 % | 6 |
+| 0 to 0.5 % | 1752 |
+| 0.5 to 1 % | 1562 |
+| 1 to 2 % | 3501 |
+| 2 to 3 % | 2380 |
+| 3 to 4 % | 1878 |
+| 4 to 5 % | 744 |
+| 5 to 10 % | 745 |
+| 10 % and over | 742 |
+
+Cells with the largest median |error| against the kit: NAND2xp5_ASAP7_75t_L (2.47 %), XNOR2xp5_ASAP7_75t_L (2.19 %), INVx1_ASAP7_75t_L (2.10 %).
+
+![L histograms](unseen_L_tt.png)
+
+## SL
+
+Unseen points: 1368 figures, made by `acsent unseen --flavour SL --points 6 --seed 20261219 INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL AOI211xp5_ASAP7_75t_SL OAI22xp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL BUFx8_ASAP7_75t_SL` at commit e48b9fc.
+
+| error | figures |
+|---|---|
+| 0 to 0.5 % | 980 |
+| 0.5 to 1 % | 238 |
+| 1 to 2 % | 141 |
+| 2 to 3 % | 7 |
 | 3 to 4 % | 1 |
 | 4 to 5 % | 0 |
 | 5 to 10 % | 1 |
 | 10 % and over | 0 |
 
-worst: MAJIxp5_ASAP7_75t_SL C->Y default fall_transition at 130.374 ps, 0.9938 fF: 43.263 ps against 43.949 ps (-1.56 %, -0.686 ps)
-PASS: every point is within 5 % or 2 ps
+Worst unseen point: NAND2xp5_ASAP7_75t_SL A->Y default cell_fall at 185.739 ps, 0.4584 fF: 1.257 ps against 1.387 ps (-9.37 %).
+
+Against the kit: 12604 figures, median |error| 2.07 %.
+
+| error | figures |
+|---|---|
+| 0 to 0.5 % | 1330 |
+| 0.5 to 1 % | 1533 |
+| 1 to 2 % | 3298 |
+| 2 to 3 % | 2354 |
+| 3 to 4 % | 1396 |
+| 4 to 5 % | 736 |
+| 5 to 10 % | 1183 |
+| 10 % and over | 774 |
+
+Cells with the largest median |error| against the kit: NAND2xp5_ASAP7_75t_SL (2.31 %), MAJIxp5_ASAP7_75t_SL (2.16 %), OAI22xp5_ASAP7_75t_SL (2.15 %).
+
+![SL histograms](unseen_SL_tt.png)
+
+Median |error| against the kit over all three flavours: 2.17 % of 38164 figures.
