@@ -1,4 +1,4 @@
-Made by `acsent linear --json build/release/json` at commit d1ce788.
+Made by `acsent linear --json build/release/json` at commit 04bf2c9.
 
 Each slew row of every delay table (cell_rise, cell_fall) of every arc and state is fitted with one line, delay = d0 + zeta * C (conference paper, Section III, eq. (5)). The table gives, per flavour and cell, the largest residual of any such line, in ps and as a share of the magnitude of the delay there, and the load where it falls (its place on the refined load axis). The written model is the refined NLDM table, not the line; the line's d0, zeta, standard error and residual of every row stand in the per-cell JSON.
 

@@ -1,6 +1,6 @@
 # Unseen points and the kit's tables at TT
 
-Made by `python -m acsent.histograms --unseen build/unseen --reference build/signoff/acsent/models/reference.tt.csv --out build/reports` at commit d1ce788, from the rows that `acsent unseen` wrote under build/unseen and the reference table of `signoff run` (build/signoff/acsent/models/reference.tt.csv).
+Made by `python -m acsent.histograms --unseen build/unseen --reference build/signoff/acsent/models/reference.tt.csv --out build/reports` at commit 04bf2c9, from the rows that `acsent unseen` wrote under build/unseen and the reference table of `signoff run` (build/signoff/acsent/models/reference.tt.csv).
 
 The unseen histograms give the written tables against direct ngspice runs at random points off the grid (`acsent unseen`, bound 5 % or 2 ps). The kit histograms give every delay and slew that `signoff`'s reference check compared with the kit's shipped tables of the same corner. These are plain-netlist figures: the ASAP7 netlists carry no parasitics beyond the PM_ networks, which are simulated.
 
@@ -19,7 +19,7 @@ Unseen points: 1560 figures, made by `acsent unseen --flavour R --points 6 --see
 | 5 to 10 % | 0 |
 | 10 % and over | 0 |
 
-Worst unseen point: NAND2xp5_ASAP7_75t_R B->Y default cell_fall at 53.636 ps, 0.5545 fF: 18.041 ps against 18.431 ps (-2.11 %).
+Worst unseen point, as the largest share of its bound: AOI211xp5_ASAP7_75t_R C->Y (A1 * !A2 * !B) cell_fall at 105.071 ps, 1.0095 fF: 35.328 ps against 36.046 ps (-1.99 %, -0.718 ps).
 
 Against the kit: 12256 figures, median |error| 2.41 %.
 
@@ -53,7 +53,7 @@ Unseen points: 1368 figures, made by `acsent unseen --flavour L --points 6 --see
 | 5 to 10 % | 0 |
 | 10 % and over | 0 |
 
-Worst unseen point: MAJIxp5_ASAP7_75t_L B->Y (A * !C) rise_transition at 47.639 ps, 0.3645 fF: 21.619 ps against 22.239 ps (-2.79 %).
+Worst unseen point, as the largest share of its bound: MAJIxp5_ASAP7_75t_L C->Y (!A * B) cell_fall at 240.557 ps, 1.9064 fF: 33.206 ps against 34.033 ps (-2.43 %, -0.827 ps).
 
 Against the kit: 13304 figures, median |error| 1.93 %.
 
@@ -87,7 +87,7 @@ Unseen points: 1368 figures, made by `acsent unseen --flavour SL --points 6 --se
 | 5 to 10 % | 1 |
 | 10 % and over | 0 |
 
-Worst unseen point: NAND2xp5_ASAP7_75t_SL A->Y default cell_fall at 185.739 ps, 0.4584 fF: 1.257 ps against 1.387 ps (-9.37 %).
+Worst unseen point, as the largest share of its bound: OAI22xp5_ASAP7_75t_SL A1->Y (!A2 * B1 * B2) cell_fall at 122.451 ps, 3.5816 fF: 30.478 ps against 31.038 ps (-1.80 %, -0.559 ps).
 
 Against the kit: 12604 figures, median |error| 2.07 %.
 

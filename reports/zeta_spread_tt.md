@@ -1,4 +1,4 @@
-Made by `acsent spread --json build/release/json --slews 5 40 320 --plot build/reports/zeta_spread_tt.png` at commit d1ce788.
+Made by `acsent spread --json build/release/json --slews 5 40 320 --plot build/reports/zeta_spread_tt.png` at commit 04bf2c9.
 
 zeta is the slope of the per-cell JSON's line over one slew row of the refined table (conference paper, Section III, eq. (5)). The spread is the largest zeta of R, L and SL over the smallest. It is reported, not judged.
 
