@@ -82,7 +82,7 @@ Twelve faults were found, and the architecture carries a fix for each of them. N
    * - DR14
      - The 60 CPU-minute budget for cold characterisation of the 24 pairs cannot close as planned; the bare FAx1 grids of three flavours alone cost about 57 CPU-minutes.
      - high
-     - The budget is built from measured counts. The CI run at 322eeeb on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3: about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points), 11 % of the points taking a second pass for 21 % of the timepoints. A probe of truncation-error control (trtol=0.2, reltol=1e-4, cap 1/5 of the output transition) against a run at a tenth of the built cap kept delays within 0.18 % and transitions within 0.37 % on OAI22xp5, BUFx8, XNOR2xp5 and FAx1, for 22 % (FAx1) to 47 % (XNOR2xp5) less CPU. That is not enough to add FAx1's three flavours, about 12 stimuli of some 120 points each, to a CI of 46 minutes.
+     - The budget is built from measured counts. The CI run at 322eeeb on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3: about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points), and of the 13641 points in that run's cache (characterisation, unseen points and sensitivity runs) 16 % took a second pass, for 27 % of the timepoints. A probe of truncation-error control (trtol=0.2, reltol=1e-4, cap 1/5 of the output transition) against a run at a tenth of the built cap kept delays within 0.18 % and transitions within 0.37 % on OAI22xp5, BUFx8, XNOR2xp5 and FAx1, for 22 % (FAx1) to 47 % (XNOR2xp5) less CPU. That is not enough to add FAx1's three flavours, about 12 stimuli of some 120 points each, to a CI of 46 minutes.
      - reports/bench_tt.md and reports/fax1_cost_tt.md; the budget does not close, CF2 below.
    * - DR15
      - OpenSTA writes a default timing group into SDF as an unconditional IOPATH; two defaults of opposite sense look alike after the round trip.
