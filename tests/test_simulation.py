@@ -154,3 +154,23 @@ def test_unknown_cell_and_garbled_netlist(tmp_path, monkeypatch, cases):
     with pytest.raises(AcsentError, match="needs drain, gate, source, bulk and model"):
         cli.run_library(["INVx1_ASAP7_75t_R"], "R", Corner(), 1, build, out)
     assert_nothing_left(build, out)
+
+
+@pytest.mark.parametrize("cell, pin, output, side, point", [
+    ("OAI22xp5_ASAP7_75t_R", "A1", "Y", {"A2": 0, "B1": 1, "B2": 1}, (40, 2.88)),
+    ("BUFx8_ASAP7_75t_R", "A", "Y", {}, (40, 46.08)),
+    ("FAx1_ASAP7_75t_R", "A", "SN", {"B": 1, "CI": 1}, (80, 5.76)),
+])
+def test_step_control_against_a_tenth_of_the_cap(session, monkeypatch, cell, pin, output, side, point):
+    """One point of a single-stage, a two-stage and a multi-stage cell: 0.5 % on delay, 1 % on transition."""
+    bench = ArcBench(session, state_deck(cell, pin, output, side, Corner()), Thresholds())
+    built = bench.run(*point)
+    monkeypatch.setattr(measure, "STEPS_PER_TRANSITION", 10 * measure.STEPS_PER_TRANSITION)
+    monkeypatch.setattr(measure, "ACCEPTED_STEPS", 10 * measure.ACCEPTED_STEPS)
+    fine = bench.run(*point)
+    monkeypatch.undo()
+    session.remove_circuit()
+    assert fine["step_ps"] <= built["step_ps"] / 8
+    for name, share in (("cell_rise", 0.005), ("cell_fall", 0.005), ("rise_transition", 0.01),
+                        ("fall_transition", 0.01)):
+        assert abs(built[name] - fine[name]) <= share * abs(fine[name]), (name, built[name], fine[name])
