@@ -82,7 +82,7 @@ Twelve faults were found, and the architecture carries a fix for each of them. N
    * - DR14
      - The 60 CPU-minute budget for cold characterisation of the 24 pairs cannot close as planned; the bare FAx1 grids of three flavours alone cost about 57 CPU-minutes.
      - high
-     - The budget is built from measured counts. The CI run at 322eeeb on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3: about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points), and of the 13641 points in that run's cache (characterisation, unseen points and sensitivity runs) 16 % took a second pass, for 27 % of the timepoints. A probe of truncation-error control (trtol=0.2, reltol=1e-4, cap 1/5 of the output transition) against a run at a tenth of the built cap kept delays within 0.18 % and transitions within 0.37 % on OAI22xp5, BUFx8, XNOR2xp5 and FAx1, for 22 % (FAx1) to 47 % (XNOR2xp5) less CPU. That is not enough to add FAx1's three flavours, about 12 stimuli of some 120 points each, to a CI of 46 minutes.
+     - The budget is built from measured counts. The CI run at 322eeeb on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3: about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points), and of the 13641 points in that run's cache (characterisation, unseen points and sensitivity runs) 16 % took a second pass, for 27 % of the timepoints. A probe of truncation-error control (trtol=0.2, reltol=1e-4, cap 1/5 of the output transition) against a run at a tenth of the built cap kept delays within 0.18 % and transitions within 0.37 % on OAI22xp5, BUFx8, XNOR2xp5 and FAx1, with 2.3 to 3.2 times fewer timepoints and 34 % to 60 % less CPU (reports/step_control_tt.md at 559b716). That is not enough to add FAx1's three flavours, about 12 stimuli of some 120 points each, to a CI of 46 minutes.
      - reports/bench_tt.md and reports/fax1_cost_tt.md; the budget does not close, CF2 below.
    * - DR15
      - OpenSTA writes a default timing group into SDF as an unconditional IOPATH; two defaults of opposite sense look alike after the round trip.
@@ -149,5 +149,5 @@ The checks added after the second slice (timed paths of the mapped designs, the 
    * - CF2
      - The seven cells of each flavour take 9 to 12 minutes of CI on two cores, and ``.ci/run`` at e961f5a took 49 of CI's 60 minutes on two cores (42 minutes at a6f8738, before the switching-voltage check, the timed paths of the mapped designs and the sensitivity report). FAx1 costs about 1.1 CPU-s a point (reports/fax1_cost_tt.md), about 21 more minutes a flavour, and the budget of DR14 does not close with it.
      - high
-     - None yet. FAx1 stands in signoff/pending in every flavour. A looser step cap under truncation-error control missed the step-convergence bound by up to five times (reports/step_control_tt.md), so the step control has to change before FAx1 fits.
+     - None yet. FAx1 stands in signoff/pending in every flavour. Truncation-error control with trtol=1 and a cap of 1/10 missed the transition of a run at a tenth of the built cap by up to 1.03 %, five times the step-convergence bound of 0.2 %; with trtol=0.2 and a cap of 1/5 it stayed within 0.37 % (reports/step_control_tt.md at 559b716). The step control has to change, and second passes go, before FAx1 fits.
      - reports/bench_tt.md and the CI run's wall time.

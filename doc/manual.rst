@@ -751,6 +751,6 @@ The following parts of the design are not built yet, and their checks stand in s
 * FAx1 in every flavour, with its two-output benches (both outputs loaded alike, one run for every output that a stimulus switches), the characterisation of the CON to SN arc (which is derived and compared today) and the carry-chain path,
 * the SS and FF corners.
 
-FAx1 is held back by the CI budget rather than by its method. One FAx1 state on the kit's 7 by 7 grid costs about 1.1 CPU-s a point (reports/fax1_cost_tt.md), against 0.05 s to 0.3 s for the xp5 cells, and the seven cells of each flavour already take about 10 minutes of CI on two cores. ``.ci/run`` at 322eeeb took 42 of CI's 60 minutes on two cores, 31 of them in characterisation. With shared runs FAx1 needs about 12 decks of primary inputs and 6 of CON to SN a flavour, some 2300 points at the other cells' refinement rate, which adds about 21 minutes a flavour on two cores. The step control (1/40 of the shorter output transition over the whole run) is what would have to change first. A looser cap under truncation-error control with trtol=1 missed the step-convergence bound of 0.2 % or 0.1 ps by up to five times on OAI22xp5 and BUFx8. A later probe with trtol=0.2, reltol=1e-4 and a cap of 1/5 of the output transition stayed within 0.18 % on delay and 0.37 % on transition of a run at a tenth of the built cap, on OAI22xp5, BUFx8, XNOR2xp5 and FAx1, for 22 % to 47 % less CPU; that is short of what FAx1 needs (doc/design_review.rst, DR14). A second pass, which 16 % of the points need for 27 % of the timepoints, is the other lever.
+FAx1 is held back by the CI budget rather than by its method. One FAx1 state on the kit's 7 by 7 grid costs about 1.1 CPU-s a point (reports/fax1_cost_tt.md), against 0.05 s to 0.3 s for the xp5 cells, and the seven cells of each flavour already take about 10 minutes of CI on two cores. ``.ci/run`` at 322eeeb took 42 of CI's 60 minutes on two cores, 31 of them in characterisation. With shared runs FAx1 needs about 12 decks of primary inputs and 6 of CON to SN a flavour, some 2300 points at the other cells' refinement rate, which adds about 21 minutes a flavour on two cores. The step control (1/40 of the shorter output transition over the whole run) is what would have to change first. A looser cap under truncation-error control with trtol=1 missed the transition of a run at a tenth of the built cap by up to 1.03 % on OAI22xp5, five times the step-convergence bound of 0.2 %. With trtol=0.2, reltol=1e-4 and a cap of 1/5 of the output transition the same probe stayed within 0.18 % on delay and 0.37 % on transition of a run at a tenth of the built cap on OAI22xp5, BUFx8, XNOR2xp5 and FAx1, with 2.3 to 3.2 times fewer timepoints and 34 % to 60 % less CPU (reports/step_control_tt.md at 559b716); that is short of what FAx1 needs (doc/design_review.rst, DR14). A second pass, which 16 % of the points need for 27 % of the timepoints, is the other lever.
 
 One rule from the second review (doc/design_review.rst) applies when FAx1 is characterised. An arc that passes through an output port (FAx1 A, B and CI to SN through CON) is timed on a hand-instantiated carry chain. Where it misses the path bound, every SN arc from an input with such states is left out of the Liberty and listed with its measured error.
