@@ -6,14 +6,14 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from acsent import cache as cache_module
-from acsent import grid, liberty, linear, pool
+from acsent import grid, liberty, linear, measure, pool
 from acsent.arcs import derive_arcs
 from acsent.errors import AcsentError
 from acsent.logic import derive_logic, sum_of_products
 from acsent.measure import Thresholds
 from acsent.netlist import read_cell, simulation_copy, split_cell_name, topology
 from acsent.ngspice import library_path
-from acsent.simulate import SESSION_OPTIONS, osdi_path, output_drive_fins, render_arc_deck
+from acsent.simulate import SESSION_OPTIONS, TOLERANCES, osdi_path, output_drive_fins, render_arc_deck
 
 # the cells characterised when none is named
 CELLS = ("INVx1", "NAND2xp5", "AOI211xp5", "OAI22xp5", "XNOR2xp5", "MAJIxp5", "BUFx8")
@@ -40,6 +40,7 @@ class ArcModel:
     capped: bool = False
     keys: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
+    capacitance_results: dict = field(default_factory=dict)
 
     def table(self, state_index, name, slews=None, loads=None):
         slews = slews or self.slews
@@ -98,19 +99,27 @@ class Characteriser:
     def key(self, deck, point):
         return cache_module.point_key(deck.text, point, SESSION_OPTIONS, self.models, self.library, self.source)
 
-    def run_points(self, requests):
-        """requests: list of (model, state index, (slew, load)). Fills model.results from cache or ngspice."""
+    def run_points(self, requests, ramp_steps=None):
+        """requests: list of (model, state index, (slew, load)). Fills model.results from cache or ngspice, or with
+        ramp_steps, model.capacitance_results from runs whose step also resolves the input ramp."""
         tasks, owners = [], []
         by_deck = {}
         for model, state_index, (slew, load) in requests:
-            results = model.results.setdefault(state_index, {})
+            store = model.capacitance_results if ramp_steps else model.results
+            results = store.setdefault(state_index, {})
             if (slew, load) in results:
                 continue
             deck = model.decks[state_index]
             point = {"pin": deck.pin, "output": deck.output, "when": deck.when, "slew": slew, "load": load,
                      "thresholds": vars(self.thresholds)}
+            if ramp_steps:
+                # the grid run at the same point gives the transitions, so the first pass is the last
+                grid_run = model.results[state_index][(slew, load)]
+                transitions = sorted((grid_run["rise_transition"], grid_run["fall_transition"]))
+                point.update(ramp_steps=ramp_steps, transitions_ps=[round(t, 6) for t in transitions])
             key = self.key(deck, point)
-            model.keys.setdefault(state_index, {})[(slew, load)] = key
+            if not ramp_steps:
+                model.keys.setdefault(state_index, {})[(slew, load)] = key
             cached = self.cache.get(key)
             if cached is not None:
                 results[(slew, load)] = cached
@@ -131,7 +140,8 @@ class Characteriser:
             for point, figures in payload:
                 figures = {k: float(v) for k, v in figures.items()}
                 self.cache.put(point["key"], figures)
-                model.results[state_index][(point["slew"], point["load"])] = figures
+                store = model.capacitance_results if ramp_steps else model.results
+                store[state_index][(point["slew"], point["load"])] = figures
                 self.timepoints[model.decks[0].cell] = self.timepoints.get(model.decks[0].cell, 0) + int(figures["timepoints"])
 
     def characterise(self, cells):
@@ -174,6 +184,9 @@ class Characteriser:
             final = interpolation_misses(model, 1.0)
             model.worst_miss = worst_of(final)
             model.worst_miss["fails"] = bool(final)
+        # pin capacitance in runs of its own, whose step also resolves the input ramp
+        self.run_points([(model, state_index, capacitance_point(model)) for model in models
+                         for state_index in range(len(model.decks))], ramp_steps=measure.RAMP_STEPS)
         out = []
         for cell in cells:
             logic, cell_models = prepared[cell]
@@ -189,7 +202,7 @@ def corner_thresholds(flavour, corner):
     return thresholds_from_header(header)
 
 
-def state_deck(cell, pin, output, side, corner, options=""):
+def state_deck(cell, pin, output, side, corner, options=TOLERANCES):
     """The deck of one arc and side state, for probes and tests outside the characterisation loop."""
     netlist = read_cell(cell)
     logic = derive_logic(topology(netlist))
@@ -251,17 +264,23 @@ def worst_of(misses):
     return {k: v for k, v in worst.items() if k != "where"}
 
 
+def capacitance_point(model):
+    """The second index slew and the first load."""
+    return model.slews[min(CAPACITANCE_SLEW_INDEX, len(model.slews) - 1)], model.loads[0]
+
+
 def input_capacitance(logic, models):
-    """Largest charge over swing of any sensitising state, at the second index slew and the first load."""
+    """Largest charge over swing of any sensitising state, from the capacitance runs at the second index slew and
+    the first load."""
     capacitance = {}
     for pin in logic.inputs:
         rise = fall = 0.0
         for model in models:
             if model.arc.pin != pin:
                 continue
-            slew = model.slews[min(CAPACITANCE_SLEW_INDEX, len(model.slews) - 1)]
+            point = capacitance_point(model)
             for state_index in range(len(model.decks)):
-                figures = model.results[state_index][(slew, model.loads[0])]
+                figures = model.capacitance_results[state_index][point]
                 rise = max(rise, figures["rise_capacitance"])
                 fall = max(fall, figures["fall_capacitance"])
         if rise <= 0 or fall <= 0:

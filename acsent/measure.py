@@ -7,8 +7,13 @@ from acsent.errors import SimulationError
 PICO = 1e-12
 FEMTO = 1e-15
 SETTLE_SHARE = 0.01
-STEPS_PER_TRANSITION = 40
-ACCEPTED_STEPS = 32
+# the step cap is the shorter output transition over STEPS_PER_TRANSITION; a run is repeated with the measured
+# transition only when its cap was over the transition / ACCEPTED_STEPS
+STEPS_PER_TRANSITION = 5
+ACCEPTED_STEPS = 2
+# a capacitance run also caps the step at the full input ramp over this count, so that the charge over the ramp
+# converges (0.026 ps at a 10 ps slew)
+RAMP_STEPS = 640
 PASS_LIMIT = 8
 START = 5 * PICO
 

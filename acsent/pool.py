@@ -41,7 +41,8 @@ def run_arc_points(task):
         _worker["deck_text"] = None
         _worker["bench"] = ArcBench(_worker["session"], deck, thresholds)
         _worker["deck_text"] = deck.text
-    return [(point, _worker["bench"].run(point["slew"], point["load"])) for point in points]
+    return [(point, _worker["bench"].run(point["slew"], point["load"], point.get("ramp_steps"),
+                                         point.get("transitions_ps"))) for point in points]
 
 
 def _run(item):

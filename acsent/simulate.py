@@ -9,6 +9,9 @@ from acsent.measure import FEMTO, PICO
 
 DECKS = os.path.join(os.path.dirname(__file__), "decks")
 SESSION_OPTIONS = ("set num_threads=1",)
+# truncation-error control, tighter than ngspice's defaults (reltol=1e-3, trtol=7), lets the step grow where nothing
+# moves; the cap of measure.STEPS_PER_TRANSITION still bounds it (reports/step_control_tt.md)
+TOLERANCES = "reltol=1e-4 trtol=0.2"
 
 
 @dataclass
@@ -52,7 +55,7 @@ class ArcDeck:
     initial_output: float
 
 
-def render_arc_deck(netlist_text, ports, logic, arc, state, corner, drive_fins, options=""):
+def render_arc_deck(netlist_text, ports, logic, arc, state, corner, drive_fins, options=TOLERANCES):
     for path in (corner.models,):
         if not os.path.exists(path):
             raise AcsentError(f"{path}: model file not found")
@@ -96,13 +99,21 @@ class ArcBench:
         session.load_osdi(osdi_path())
         session.load_circuit(deck.text)
 
-    def run(self, slew_ps, load_ff):
+    def run(self, slew_ps, load_ff, ramp_steps=None, transitions_ps=None):
+        """Figures of one point. With ramp_steps, the step is also capped at the full input ramp over that count.
+        transitions_ps, the shorter and longer output transition of an earlier run at this point, replace the
+        first guess."""
         if slew_ps <= 0 or load_ff <= 0:
             raise AcsentError(f"slew {slew_ps} ps and load {load_ff} fF must be positive")
         slew, load = slew_ps * PICO, load_ff * FEMTO
-        estimate = measure.transition_estimate(slew, load, self.deck.drive_fins)
-        step = estimate / measure.STEPS_PER_TRANSITION
-        wait = 8 * estimate + 20 * PICO
+        ramp = measure.ramp_points(measure.START, slew, self.deck.vdd, True, self.thresholds)
+        limit = (ramp[1][0] - ramp[0][0]) / ramp_steps if ramp_steps else float("inf")
+        if transitions_ps:
+            shorter, longer = (t * PICO for t in transitions_ps)
+        else:
+            shorter = longer = measure.transition_estimate(slew, load, self.deck.drive_fins)
+        step = min(shorter / measure.STEPS_PER_TRANSITION, limit)
+        wait = 8 * longer + 20 * PICO
         timepoints = 0
         timestep_failures = 0
         for attempt in range(measure.PASS_LIMIT):
@@ -120,8 +131,8 @@ class ArcBench:
                 wait *= 2
                 continue
             shortest = min(result["rise"].transition, result["fall"].transition)
-            if step > shortest / measure.ACCEPTED_STEPS:
-                step = shortest / measure.STEPS_PER_TRANSITION
+            if step > min(shortest / measure.ACCEPTED_STEPS, limit):
+                step = min(shortest / measure.STEPS_PER_TRANSITION, limit)
                 # the measured edges replace the first guess, which can be far too long for a multi-finger output
                 wait = 8 * max(result["rise"].transition, result["fall"].transition) + 20 * PICO
                 continue

@@ -59,8 +59,11 @@ def test_input_capacitance_takes_the_largest_state_in_either_order():
         for pin, side in (("A", "B"), ("B", "A")):
             arc = Arc(pin, "Y", [State({side: 1}, "negative_unate"), State({side: 1}, "negative_unate")])
             model = ArcModel(arc, [None, None], [5.0, 10.0, 20.0], [0.36, 0.72])
-            model.results = {0: {p: figures(1, 1, small, 0.3) for p in points},
-                             1: {p: figures(1, 1, large, 0.2) for p in points}}
+            # the capacitance runs are at the second slew and the first load; the grid figures are not read
+            model.results = {0: {p: figures(1, 1, 9.0, 9.0) for p in points},
+                             1: {p: figures(1, 1, 9.0, 9.0) for p in points}}
+            model.capacitance_results = {0: {(10.0, 0.36): figures(1, 1, small, 0.3)},
+                                         1: {(10.0, 0.36): figures(1, 1, large, 0.2)}}
             models.append(model)
         capacitance = input_capacitance(logic, models)
         assert capacitance["A"] == (0.6, 0.3)

@@ -144,6 +144,7 @@ def test_the_written_json_follows_the_schema():
                                              "rise_transition": 3 + s / 5 + 6 * c, "fall_transition": 3 + s / 5 + 5 * c,
                                              "rise_capacitance": 0.5, "fall_capacitance": 0.45}
                                     for s in slews for c in loads}
+            model.capacitance_results[index] = {(10.0, 0.72): model.results[index][(10.0, 0.72)]}
         model.worst_miss = {"fails": False}
         models.append(model)
     cell = CellModel("NAND2xp5_ASAP7_75t_R", logic, models, 0.0875, input_capacitance(logic, models))

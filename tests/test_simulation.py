@@ -162,15 +162,34 @@ def test_unknown_cell_and_garbled_netlist(tmp_path, monkeypatch, cases):
     ("FAx1_ASAP7_75t_R", "A", "SN", {"B": 1, "CI": 1}, (80, 5.76)),
 ])
 def test_step_control_against_a_tenth_of_the_cap(session, monkeypatch, cell, pin, output, side, point):
-    """One point of a single-stage, a two-stage and a multi-stage cell: 0.5 % on delay, 1 % on transition."""
-    bench = ArcBench(session, state_deck(cell, pin, output, side, Corner()), Thresholds())
-    built = bench.run(*point)
-    monkeypatch.setattr(measure, "STEPS_PER_TRANSITION", 10 * measure.STEPS_PER_TRANSITION)
-    monkeypatch.setattr(measure, "ACCEPTED_STEPS", 10 * measure.ACCEPTED_STEPS)
-    fine = bench.run(*point)
+    """One point of a single-stage, a two-stage and a multi-stage cell: 0.5 % on delay, 1 % on transition, against
+    a run under ngspice's default truncation tolerances with a cap of 1/400 of the output transition, a tenth of the
+    1/40 cap that served before truncation-error control."""
+    built = ArcBench(session, state_deck(cell, pin, output, side, Corner()), Thresholds()).run(*point)
+    session.remove_circuit()
+    reference = ArcBench(session, state_deck(cell, pin, output, side, Corner(), options=""), Thresholds())
+    monkeypatch.setattr(measure, "STEPS_PER_TRANSITION", 400)
+    monkeypatch.setattr(measure, "ACCEPTED_STEPS", 320)
+    fine = reference.run(*point)
     monkeypatch.undo()
     session.remove_circuit()
-    assert fine["step_ps"] <= built["step_ps"] / 8
+    assert fine["step_ps"] <= built["step_ps"] / 50
     for name, share in (("cell_rise", 0.005), ("cell_fall", 0.005), ("rise_transition", 0.01),
                         ("fall_transition", 0.01)):
         assert abs(built[name] - fine[name]) <= share * abs(fine[name]), (name, built[name], fine[name])
+
+
+def test_capacitance_run_converges_on_the_ramp(session):
+    """BUFx8 A at 10 ps and its first load: the capacitance run against one at a quarter of its ramp step, both
+    started from the grid run's transitions."""
+    bench = ArcBench(session, state_deck("BUFx8_ASAP7_75t_R", "A", "Y", {}, Corner()), Thresholds())
+    grid_run = bench.run(10.0, 5.76)
+    transitions = sorted((grid_run["rise_transition"], grid_run["fall_transition"]))
+    run = bench.run(10.0, 5.76, measure.RAMP_STEPS, transitions)
+    fine = bench.run(10.0, 5.76, 4 * measure.RAMP_STEPS, transitions)
+    session.remove_circuit()
+    assert run["passes"] == 1 and run["wait_ps"] == pytest.approx(8 * transitions[1] + 20)
+    # the full ramp of a 10 ps slew between 10 % and 90 % thresholds lasts 12.5 ps
+    assert run["step_ps"] <= 12.5 / measure.RAMP_STEPS + 1e-9
+    for name in ("rise_capacitance", "fall_capacitance"):
+        assert run[name] == pytest.approx(fine[name], rel=0.002), name
