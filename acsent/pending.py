@@ -25,9 +25,7 @@ def accuracy_rows(rows):
     for key, reason in rows:
         check = key.split(":")[1]
         item = key.split(":", 2)[2] if key.count(":") >= 2 else ""
-        # pin capacitance is an item of signoff's arcs check that it compares only roughly, not an accuracy gate
-        rough = check == "arcs" and "/capacitance/" in item
-        if (check in ACCURACY_CHECKS and not rough) or any(word in item for word in ("unseen", "timed", "median")):
+        if check in ACCURACY_CHECKS or any(word in item for word in ("unseen", "timed", "median")):
             found.append(key)
     return found
 

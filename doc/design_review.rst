@@ -37,7 +37,7 @@ Twelve faults were found, and the architecture carries a fix for each of them. N
    * - DR5
      - A step cap of slew/10 reads OAI22xp5 A1 at 320 ps and 0.36 fF 3 ps (8 %) fast. A 0.5 ps cap over the whole run costs FAx1 17,500 timepoints at 5 ps and 46.08 fF.
      - high
-     - Breakpoints at the ramp corners and one step cap per run at 1/40 of the shorter measured output transition, with Gear integration. This differs from the plan, as described below.
+     - Breakpoints at the ramp corners, truncation-error control (reltol=1e-4, trtol=0.2) and one step cap per run at 1/5 of the shorter measured output transition, with Gear integration. This differs from the plan, as described below.
      - tests/test_simulation.py::test_step_convergence
    * - DR6
      - The 7 by 7 grids of the three flavours need about 62 core-minutes at a slew/10 cap, 82 % of it FAx1, and refinement doubles that. The budget is 30 minutes on two cores. The installed ngspice also runs two OpenMP threads per simulation.
@@ -93,7 +93,7 @@ Twelve faults were found, and the architecture carries a fix for each of them. N
 Step control as built
 ---------------------
 
-The plan kept the step cap tight while the input ramps and let it follow the output transition afterwards. ngspice has no step cap per time interval, so each run of a point uses one cap over the whole transient. The PWL input source places breakpoints at the ramp corners. The cap is set to 1/40 of the shorter measured output transition and is found in passes. The first run takes its cap from an estimate of the transition, and a run is repeated with the measured transition until the cap is at most 1/32 of it. A guide source with dense breakpoints gave wrong figures at some points and is not used.
+The plan kept the step cap tight while the input ramps and let it follow the output transition afterwards. ngspice has no step cap per time interval, so each run of a point uses one cap over the whole transient. The PWL input source places breakpoints at the ramp corners. Up to 559b716 the cap was 1/40 of the shorter measured output transition under ngspice's default truncation tolerances, found in passes; 16 % of the points took a second pass. Since then the step follows truncation-error control with reltol=1e-4 and trtol=0.2 under a cap of 1/5 of the transition, and a run is repeated with the measured transition only when its cap was over 1/2 of it (reports/step_control_tt.md). Pin capacitance comes from a run of its own whose cap also resolves the input ramp. A guide source with dense breakpoints gave wrong figures at some points and is not used.
 
 The deck sets Gear integration and chgtol=1e-16, because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small". A run that still stalls is repeated with half the cap. Each repeat counts against a limit of 8 runs per point, and a point that never completes raises an error and is not cached.
 
@@ -144,7 +144,7 @@ The checks added after the second slice (timed paths of the mapped designs, the 
    * - CF1
      - The mapped control design, ten stages with one pin of load on most nets, was timed by OpenSTA 10.6 % (R), 12.3 % (L) and 13.4 % (SL) slower than ngspice on the same netlist, on 20 of its 30 path edges. Pin capacitance taken as the charge over the whole edge counts the Miller charge that a receiving pin draws after its own ramp (NAND2xp5 B at 20 ps, 0.515 fF against 0.395 fF over the ramp).
      - high
-     - The pin capacitance is the charge drawn while the input ramps, over the swing, at the grid's second slew (10 ps). Taken at the third slew (20 ps), the control design was still 10.6 % slow in SL. ``signoff`` compares the figure roughly with the charge over the whole edge, and BUFx8_ASAP7_75t_R A falling falls 0.2 % outside its factor of 1.35, so that item stands in signoff/pending with a 'tool:' reason.
+     - The pin capacitance is the charge drawn while the input ramps, over the swing, at the grid's second slew (10 ps). Taken at the third slew (20 ps), the control design was still 10.6 % slow in SL. ``signoff`` compares the figure roughly with the charge over the whole edge. BUFx8_ASAP7_75t_R A falling fell 0.2 % outside its factor of 1.35 while the charge was taken under the transition-based cap (0.6195 fF); the capacitance run, whose cap resolves the ramp, gives 0.633 fF and passes.
      - ``acsent paths`` on the three libraries in ``make check``, and tests/test_measure.py::test_edge_figures_by_hand, which leaves the charge after the ramp out.
    * - CF2
      - The seven cells of each flavour take 9 to 12 minutes of CI on two cores, and ``.ci/run`` at e961f5a took 49 of CI's 60 minutes on two cores (42 minutes at a6f8738, before the switching-voltage check, the timed paths of the mapped designs and the sensitivity report). FAx1 costs about 1.1 CPU-s a point (reports/fax1_cost_tt.md), about 21 more minutes a flavour, and the budget of DR14 does not close with it.

@@ -156,8 +156,11 @@ The input makes one rising and then one falling edge, each a straight ramp whose
    * - Settled output
      - Within 1 % of VDD of its rail
      - acsent
+   * - Truncation tolerances
+     - reltol=1e-4, trtol=0.2
+     - acsent
    * - Step cap
-     - 1/40 of the shorter output transition
+     - 1/5 of the shorter output transition; in a capacitance run also the full input ramp / 640
      - acsent
    * - Runs per point
      - At most 8
@@ -165,15 +168,17 @@ The input makes one rising and then one falling edge, each a straight ramp whose
 
 acsent stops when the header's rise and fall thresholds differ. Delay runs from the input's crossing to the output's crossing of the delay threshold. Transition is the output's time between the slew thresholds, divided by the derate. The output must start within the settled band of its starting rail, or the point fails.
 
-Each run uses one step cap over the whole transient, and the ramp corners of the PWL source are breakpoints. The first run takes its cap from an estimate of the output transition, max(2 ps + 30 ps/fF × load / fins, 0.15 × slew), where fins is the smallest fin count in the stage driving the output. A run is repeated in three cases:
+The step is set by ngspice's truncation-error control with tolerances tighter than its defaults (reltol=1e-4 and trtol=0.2, against 1e-3 and 7), so that it grows where nothing moves, under one cap over the whole transient; the ramp corners of the PWL source are breakpoints. The first run takes its cap from an estimate of the output transition, max(2 ps + 30 ps/fF × load / fins, 0.15 × slew), where fins is the smallest fin count in the stage driving the output. A run is repeated in three cases:
 
 * with twice the settling time, when the output has not settled before the second edge or at the end,
-* with the cap set to 1/40 of the shorter measured transition, when the cap is larger than 1/32 of it,
+* with the cap set to 1/5 of the shorter measured transition, when the cap is larger than 1/2 of it,
 * with half the cap, when ngspice stops with "timestep too small".
+
+Against a run under ngspice's default tolerances with a cap of 1/400 of the transition, this control stayed within 0.18 % on delay and 0.37 % on transition at five points each of OAI22xp5, BUFx8, XNOR2xp5 and FAx1, with 2.3 to 3.2 times fewer timepoints (reports/step_control_tt.md at 559b716, the setting "truncation error, trtol=0.2, cap 1/5"). tests/test_simulation.py::test_step_control_against_a_tenth_of_the_cap holds one point of a single-stage, a two-stage and a multi-stage cell to 0.5 % on delay and 1 % on transition against such a run.
 
 A point that has no settled run with a small enough cap within its runs raises an error.
 
-Input pin capacitance is charge over swing. The charge that the pin source delivers while its ramp runs, the integral of its current from the first to the last corner of the ramp, is divided by VDD for the rising and for the falling edge. The charge that the pin still draws after its ramp, as the cell's output swings through the gate-to-drain capacitance, is left out, because it comes after the driver's edge has passed its delay threshold and does not slow it. Over the whole edge window the same pin reads up to 46 % larger (NAND2xp5_ASAP7_75t_R B at 10 ps, 0.515 fF against 0.353 fF), and OpenSTA then times lightly loaded paths slow, as described under "Timed paths". ``signoff`` compares pin capacitance roughly with the charge over the whole edge, within a factor of 1.35, and BUFx8_ASAP7_75t_R A falling (0.6195 fF against 0.838 fF) falls just outside it. That item stands in signoff/pending with a reason that starts with 'tool:'. It is taken at the second slew of the arc's grid (10 ps in the kit's grids) and the first load, and a pin's value is the largest over all sensitising states of all arcs from that pin. The second slew is near the slew of a lightly loaded net, where the pin is the larger part of the load. The charge over a ramp grows with the ramp's length, because more of the Miller charge falls inside it, so a pin driven by a slow edge is somewhat larger than its Liberty value. ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
+Input pin capacitance is charge over swing. The charge that the pin source delivers while its ramp runs, the integral of its current from the first to the last corner of the ramp, is divided by VDD for the rising and for the falling edge. It is measured in a run of its own at the capacitance point, whose cap is also the full ramp over 640 (0.02 ps at 10 ps) and whose first pass starts from the transitions of the grid run at the same point. Under the transition-based cap alone the charge converges slowly: BUFx8_ASAP7_75t_R A falling at 10 ps read 0.6195 fF with a cap of 0.345 ps, and 0.6328 fF with the ramp cap, 0.05 % from a run at a quarter of that step (tests/test_simulation.py::test_capacitance_run_converges_on_the_ramp). The charge that the pin still draws after its ramp, as the cell's output swings through the gate-to-drain capacitance, is left out, because it comes after the driver's edge has passed its delay threshold and does not slow it. Over the whole edge window the same pin reads up to 46 % larger (NAND2xp5_ASAP7_75t_R B at 10 ps, 0.515 fF against 0.353 fF), and OpenSTA then times lightly loaded paths slow, as described under "Timed paths". ``signoff`` compares pin capacitance roughly with the charge over the whole edge, within a factor of 1.35. BUFx8_ASAP7_75t_R A falling, at 0.6195 fF before the capacitance run, fell 0.2 % outside it (0.838 fF over the whole edge); the converged 0.633 fF lies inside. It is taken at the second slew of the arc's grid (10 ps in the kit's grids) and the first load, and a pin's value is the largest over all sensitising states of all arcs from that pin. The second slew is near the slew of a lightly loaded net, where the pin is the larger part of the load. The charge over a ramp grows with the ramp's length, because more of the Miller charge falls inside it, so a pin driven by a slow edge is somewhat larger than its Liberty value. ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
 
 Grids and refinement
 --------------------
@@ -705,7 +710,7 @@ Checks
    * - Median against the kit's tables (plain ASAP7 netlists)
      - 25 %
 
-At e48b9fc ``signoff run signoff/acsent.toml --only arcs,liberty,reference`` passed 1082 of the 1083 items of its arcs check over the three libraries, with each default table the largest of its states table by table, and the kit median was 2.17 % (reports/unseen_tt.md has its histograms, and the same median from signoff's reference table). The one open item is the rough comparison of BUFx8_ASAP7_75t_R A's fall_capacitance, described under "Measurement".
+With the truncation-error step control and the capacitance runs, ``signoff run signoff/acsent.toml --only arcs,liberty,reference`` at 4ce121b passed all 1083 items of its arcs check over the three libraries, with each default table the largest of its states table by table, and the kit median was 2.21 %. The histograms of reports/unseen_tt.md come from the run at e48b9fc, whose median of 2.17 % was also signoff's own figure at that commit.
 
 acsent runs two accuracy checks of its own, which ``make check`` runs and which fail CI when missed. ``make check`` also runs ``acsent compare`` (every finding must have a known reason), the switching-voltage check (15 mV on every arc-state) and the Yosys mapping with its proof, each of which fails CI too, and the sensitivity report, which is not judged.
 

@@ -21,8 +21,9 @@ def test_accuracy_rows_are_found(key):
     assert accuracy_rows([(key, "reason")]) == [key]
 
 
-def test_capacitance_item_of_the_arcs_check_is_no_accuracy_row():
-    assert accuracy_rows([("acsent:arcs:BUFx8_ASAP7_75t_R/tt/capacitance/A", "tool: reason")]) == []
+def test_every_item_of_the_arcs_check_is_an_accuracy_row():
+    assert accuracy_rows([("acsent:arcs:BUFx8_ASAP7_75t_R/tt/capacitance/A", "tool: reason")]) == [
+        "acsent:arcs:BUFx8_ASAP7_75t_R/tt/capacitance/A"]
     assert accuracy_rows([("acsent:arcs:BUFx8_ASAP7_75t_R/tt/cell_rise/A", "reason")]) == [
         "acsent:arcs:BUFx8_ASAP7_75t_R/tt/cell_rise/A"]
     assert accuracy_rows([("acsent:arcs:BUFx8_ASAP7_75t_R/tt", "reason")]) == ["acsent:arcs:BUFx8_ASAP7_75t_R/tt"]
