@@ -401,7 +401,7 @@ sta/worst.tcl also reports the min and max arrival of each edge at every instanc
 
 The command prints a Markdown report with a table for each library and design. Each row gives the path, the launch input and edge, the output and its edge, the cells along the path, the side-input state, OpenSTA's delay in any state and in the sensitising state, the ngspice delay and the error in ps and %. The SDF and SPEF lines, the largest error and the wall time follow. The command exits with status 1 when a path edge misses 10 %, when an arrival moves across the SDF round trip, or when anything cannot run. That includes a missing tool, library or mapped netlist, a warning or error from OpenSTA, a line of its output that is not read, a missing report section, no path, a path with no sensitising state, and a failed or unsettled simulation. Without arguments it times build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib. reports/paths_tt.md holds the last report.
 
-The first run of this check, on libraries whose pin capacitance was the charge over the whole edge, timed the control design 10.6 % (R), 12.3 % (L) and 13.4 % (SL) slower than ngspice, on 20 of its 30 path edges. Along control path 2 each lightly loaded stage was 1 to 2 ps slower in OpenSTA, while the last stage into 2.88 fF agreed within 0.4 ps. A receiving pin draws much of its charge after its own ramp has ended, as its output swings through the Miller capacitance, and that charge does not load the driver's edge. The pin capacitance is therefore measured over the input ramp at the second slew of the grid (see "Measurement"). Over the ramp at the third slew (20 ps) the control design was still 10.6 % slow in SL, and at the second slew (10 ps) every path of the three designs is within 5.2 % (reports/paths_tt.md).
+The first run of this check, on libraries whose pin capacitance was the charge over the whole edge, timed the control design 10.6 % (R), 12.3 % (L) and 13.4 % (SL) slower than ngspice, on 20 of its 30 path edges. Along control path 2 each lightly loaded stage was 1 to 2 ps slower in OpenSTA, while the last stage into 2.88 fF agreed within 0.4 ps. A receiving pin draws much of its charge after its own ramp has ended, as its output swings through the Miller capacitance, and that charge does not load the driver's edge. The pin capacitance is therefore measured over the input ramp at the second slew of the grid (see "Measurement"). Over the ramp at the third slew (20 ps) the control design was still 10.6 % slow in SL, and at the second slew (10 ps), measured in the capacitance run, every path of the three designs is within 5.39 % (reports/paths_tt.md at 4ce121b).
 
 Vth sensitivity and load budget
 -------------------------------

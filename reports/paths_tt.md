@@ -1,6 +1,6 @@
 # Timed paths at TT
 
-Made by `python -m acsent.paths build/lib/acsent_R_tt.lib build/lib/acsent_L_tt.lib build/lib/acsent_SL_tt.lib --build build --workers 2` at commit 8d43dbe.
+Made by `python -m acsent.paths build/lib/acsent_R_tt.lib build/lib/acsent_L_tt.lib build/lib/acsent_SL_tt.lib --build build --workers 6` at commit 4ce121b.
 
 The 5 worst paths of each design by OpenSTA, both launch edges, timed again with `set_case_analysis` on their side inputs and simulated as the whole netlist in ngspice with a 0.5 ps step cap.
 
@@ -10,18 +10,18 @@ build/paths/acsent_R_tt/chain/chain.v, input slew 20 ps, 20 fF on every output.
 
 | path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | in | rise | out fall | INVx1 A, NAND2xp5 A, OAI22xp5 A1, BUFx8 A | b=1 a2=0 b1=0 b2=1 | 68.074 | 67.037 | 68.873 | -1.836 | -2.67 |
-| 1 | in | fall | out rise | INVx1 A, NAND2xp5 A, OAI22xp5 A1, BUFx8 A | b=1 a2=0 b1=0 b2=1 | 70.428 | 70.262 | 70.090 | +0.172 | +0.25 |
-| 2 | b | rise | out rise | NAND2xp5 B, OAI22xp5 A1, BUFx8 A | in=0 a2=0 b1=0 b2=1 | 63.197 | 63.031 | 63.961 | -0.930 | -1.45 |
-| 2 | b | fall | out fall | NAND2xp5 B, OAI22xp5 A1, BUFx8 A | in=0 a2=0 b1=0 b2=1 | 62.136 | 61.098 | 62.940 | -1.842 | -2.93 |
-| 3 | b2 | rise | out fall | OAI22xp5 B2, BUFx8 A | in=0 b=0 a2=0 b1=0 | 51.828 | 51.828 | 53.907 | -2.079 | -3.86 |
-| 3 | b2 | fall | out rise | OAI22xp5 B2, BUFx8 A | in=0 b=0 a2=0 b1=0 | 56.126 | 55.429 | 57.740 | -2.311 | -4.00 |
-| 4 | b1 | rise | out fall | OAI22xp5 B1, BUFx8 A | in=0 b=0 a2=0 b2=0 | 52.346 | 52.346 | 54.664 | -2.318 | -4.24 |
-| 4 | b1 | fall | out rise | OAI22xp5 B1, BUFx8 A | in=0 b=0 a2=0 b2=0 | 55.628 | 54.918 | 57.252 | -2.334 | -4.08 |
-| 5 | a2 | rise | out fall | OAI22xp5 A2, BUFx8 A | in=0 b=1 b1=0 b2=1 | 52.107 | 51.011 | 52.276 | -1.265 | -2.42 |
-| 5 | a2 | fall | out rise | OAI22xp5 A2, BUFx8 A | in=0 b=1 b1=0 b2=1 | 54.104 | 53.936 | 54.657 | -0.721 | -1.32 |
+| 1 | in | rise | out fall | INVx1 A, NAND2xp5 A, OAI22xp5 A1, BUFx8 A | b=1 a2=0 b1=0 b2=1 | 68.321 | 67.284 | 68.873 | -1.589 | -2.31 |
+| 1 | in | fall | out rise | INVx1 A, NAND2xp5 A, OAI22xp5 A1, BUFx8 A | b=1 a2=0 b1=0 b2=1 | 70.557 | 70.390 | 70.090 | +0.300 | +0.43 |
+| 2 | b | rise | out rise | NAND2xp5 B, OAI22xp5 A1, BUFx8 A | in=0 a2=0 b1=0 b2=1 | 63.266 | 63.099 | 63.961 | -0.862 | -1.35 |
+| 2 | b | fall | out fall | NAND2xp5 B, OAI22xp5 A1, BUFx8 A | in=0 a2=0 b1=0 b2=1 | 62.299 | 61.263 | 62.940 | -1.677 | -2.66 |
+| 3 | b2 | rise | out fall | OAI22xp5 B2, BUFx8 A | in=0 b=0 a2=0 b1=0 | 52.002 | 52.002 | 53.907 | -1.905 | -3.53 |
+| 3 | b2 | fall | out rise | OAI22xp5 B2, BUFx8 A | in=0 b=0 a2=0 b1=0 | 56.139 | 55.444 | 57.740 | -2.296 | -3.98 |
+| 4 | b1 | rise | out fall | OAI22xp5 B1, BUFx8 A | in=0 b=0 a2=0 b2=0 | 52.517 | 52.517 | 54.664 | -2.147 | -3.93 |
+| 4 | b1 | fall | out rise | OAI22xp5 B1, BUFx8 A | in=0 b=0 a2=0 b2=0 | 55.648 | 54.940 | 57.252 | -2.312 | -4.04 |
+| 5 | a2 | rise | out fall | OAI22xp5 A2, BUFx8 A | in=0 b=1 b1=0 b2=1 | 52.268 | 51.179 | 52.276 | -1.097 | -2.10 |
+| 5 | a2 | fall | out rise | OAI22xp5 A2, BUFx8 A | in=0 b=1 b1=0 b2=1 | 54.119 | 53.949 | 54.657 | -0.708 | -1.30 |
 
-SDF written and read back with no warning: min and max arrivals at 13 pins, largest change 0.001 ps (rise min at out), bound 0.01 ps.
+SDF written and read back with no warning: min and max arrivals at 13 pins, largest change 0.001 ps (rise max at u3/Y), bound 0.01 ps.
 
 ## acsent_R_tt adder4
 
@@ -29,18 +29,18 @@ build/mapping/acsent_R_tt/adder4/adder4.v, input slew 20 ps, 2.88 fF on every ou
 
 | path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | b[0] | rise | sum[3] rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 121.595 | 115.707 | 118.577 | -2.870 | -2.42 |
-| 1 | b[0] | fall | sum[3] fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 119.981 | 115.777 | 115.281 | +0.496 | +0.43 |
-| 2 | cin | rise | sum[3] rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 120.240 | 113.687 | 116.534 | -2.847 | -2.44 |
-| 2 | cin | fall | sum[3] fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 118.189 | 116.174 | 115.092 | +1.082 | +0.94 |
-| 3 | a[0] | rise | sum[3] rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 119.656 | 113.769 | 116.533 | -2.764 | -2.37 |
-| 3 | a[0] | fall | sum[3] fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 117.535 | 114.139 | 113.724 | +0.415 | +0.36 |
-| 4 | b[0] | rise | cout rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 118.254 | 117.267 | 120.815 | -3.548 | -2.94 |
-| 4 | b[0] | fall | cout fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 119.517 | 117.313 | 117.806 | -0.493 | -0.42 |
-| 5 | cin | rise | cout rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 116.899 | 115.246 | 118.771 | -3.525 | -2.97 |
-| 5 | cin | fall | cout fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 117.726 | 117.710 | 117.617 | +0.093 | +0.08 |
+| 1 | b[0] | rise | sum[3] rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 121.970 | 116.093 | 118.577 | -2.484 | -2.10 |
+| 1 | b[0] | fall | sum[3] fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 120.153 | 115.980 | 115.283 | +0.697 | +0.60 |
+| 2 | cin | rise | sum[3] rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 120.615 | 114.083 | 116.534 | -2.451 | -2.10 |
+| 2 | cin | fall | sum[3] fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 118.357 | 116.383 | 115.093 | +1.290 | +1.12 |
+| 3 | a[0] | rise | sum[3] rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 120.028 | 114.151 | 116.533 | -2.382 | -2.04 |
+| 3 | a[0] | fall | sum[3] fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 117.706 | 114.356 | 113.726 | +0.630 | +0.55 |
+| 4 | b[0] | rise | cout rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 118.618 | 117.652 | 120.815 | -3.163 | -2.62 |
+| 4 | b[0] | fall | cout fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 119.724 | 117.503 | 117.808 | -0.305 | -0.26 |
+| 5 | cin | rise | cout rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 117.263 | 115.642 | 118.771 | -3.129 | -2.63 |
+| 5 | cin | fall | cout fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 117.928 | 117.907 | 117.619 | +0.288 | +0.24 |
 
-SDF written and read back with no warning: min and max arrivals at 53 pins, largest change 0.001 ps (rise max at _22_/Y), bound 0.01 ps.
+SDF written and read back with no warning: min and max arrivals at 53 pins, largest change 0.001 ps (rise min at _22_/Y), bound 0.01 ps.
 
 ## acsent_R_tt adder4 with SPEF
 
@@ -48,18 +48,18 @@ build/mapping/acsent_R_tt/adder4/adder4.v, input slew 20 ps, 2.88 fF on every ou
 
 | path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | b[0] | rise | cout rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 273.385 | 271.896 | 263.649 | +8.247 | +3.13 |
-| 1 | b[0] | fall | cout fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 280.788 | 278.560 | 267.287 | +11.273 | +4.22 |
-| 2 | b[0] | rise | sum[3] rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 272.272 | 270.341 | 261.017 | +9.324 | +3.57 |
-| 2 | b[0] | fall | sum[3] fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 279.088 | 276.859 | 264.200 | +12.659 | +4.79 |
-| 3 | cin | rise | cout rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 271.545 | 269.176 | 261.065 | +8.111 | +3.11 |
-| 3 | cin | fall | cout fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 278.594 | 278.594 | 266.902 | +11.692 | +4.38 |
-| 4 | a[0] | rise | cout rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 271.201 | 269.712 | 261.454 | +8.258 | +3.16 |
-| 4 | a[0] | fall | cout fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 277.987 | 276.897 | 265.704 | +11.193 | +4.21 |
-| 5 | cin | rise | sum[3] rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 270.432 | 267.621 | 258.433 | +9.188 | +3.56 |
-| 5 | cin | fall | sum[3] fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 276.894 | 276.894 | 263.814 | +13.080 | +4.96 |
+| 1 | b[0] | rise | cout rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 274.100 | 272.586 | 263.649 | +8.937 | +3.39 |
+| 1 | b[0] | fall | cout fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 281.384 | 279.054 | 267.289 | +11.765 | +4.40 |
+| 2 | b[0] | rise | sum[3] rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 272.914 | 271.031 | 261.017 | +10.014 | +3.84 |
+| 2 | b[0] | fall | sum[3] fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 279.659 | 277.339 | 264.202 | +13.137 | +4.97 |
+| 3 | cin | rise | cout rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 272.256 | 269.880 | 261.065 | +8.815 | +3.38 |
+| 3 | cin | fall | cout fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 279.164 | 279.125 | 266.904 | +12.221 | +4.58 |
+| 4 | a[0] | rise | cout rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 271.925 | 270.402 | 261.454 | +8.948 | +3.42 |
+| 4 | a[0] | fall | cout fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 278.582 | 277.418 | 265.706 | +11.712 | +4.41 |
+| 5 | cin | rise | sum[3] rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 271.071 | 268.325 | 258.433 | +9.892 | +3.83 |
+| 5 | cin | fall | sum[3] fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 277.439 | 277.410 | 263.815 | +13.595 | +5.15 |
 
-SDF written and read back with no warning: min and max arrivals at 53 pins, largest change 0.001 ps (rise min at _17_/A), bound 0.01 ps.
+SDF written and read back with no warning: min and max arrivals at 53 pins, largest change 0.002 ps (rise max at sum[0]), bound 0.01 ps.
 SPEF read with no warning: build/paths/acsent_R_tt/adder4-spef/adder4.spef, 25 nets, 10 um of M2 a fanout at 46.2311 ohm/um and 0.184542 fF/um from $FLOW_HOME/platforms/asap7/setRC.tcl.
 
 ## acsent_R_tt control
@@ -68,18 +68,18 @@ build/mapping/acsent_R_tt/control/control.v, input slew 20 ps, 2.88 fF on every 
 
 | path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | count[0] | rise | next[2] rise | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 enable=1 up=0 clear=0 | 112.707 | 112.707 | 116.324 | -3.617 | -3.11 |
-| 1 | count[0] | fall | next[2] fall | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 enable=1 up=0 clear=0 | 115.675 | 115.675 | 118.192 | -2.517 | -2.13 |
-| 2 | up | rise | next[2] rise | INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 count[0]=0 enable=1 clear=0 | 107.076 | 107.076 | 109.595 | -2.519 | -2.30 |
-| 2 | up | fall | next[2] fall | INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 count[0]=0 enable=1 clear=0 | 109.772 | 109.772 | 112.147 | -2.375 | -2.12 |
-| 3 | up | rise | next[2] fall | NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 count[0]=1 enable=1 clear=0 | 103.603 | 103.603 | 106.539 | -2.936 | -2.76 |
-| 3 | up | fall | next[2] rise | NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 count[0]=1 enable=1 clear=0 | 101.973 | 101.973 | 106.803 | -4.830 | -4.52 |
-| 4 | count[0] | rise | next[2] fall | NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 enable=1 up=1 clear=0 | 103.105 | 103.105 | 106.041 | -2.936 | -2.77 |
-| 4 | count[0] | fall | next[2] rise | NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 enable=1 up=1 clear=0 | 102.784 | 102.784 | 107.855 | -5.071 | -4.70 |
-| 5 | count[0] | rise | next[2] fall | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 A, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 101.370 | 101.370 | 103.274 | -1.904 | -1.84 |
-| 5 | count[0] | fall | next[2] rise | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 A, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 103.108 | 103.108 | 106.287 | -3.179 | -2.99 |
+| 1 | count[0] | rise | next[2] rise | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 enable=1 up=0 clear=0 | 113.241 | 113.241 | 116.324 | -3.083 | -2.65 |
+| 1 | count[0] | fall | next[2] fall | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 enable=1 up=0 clear=0 | 115.971 | 115.971 | 118.192 | -2.221 | -1.88 |
+| 2 | up | rise | next[2] rise | INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 count[0]=0 enable=1 clear=0 | 107.715 | 107.715 | 109.595 | -1.880 | -1.72 |
+| 2 | up | fall | next[2] fall | INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 count[0]=0 enable=1 clear=0 | 110.161 | 110.161 | 112.147 | -1.986 | -1.77 |
+| 3 | up | rise | next[2] fall | NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 count[0]=1 enable=1 clear=0 | 103.948 | 103.948 | 106.539 | -2.591 | -2.43 |
+| 3 | up | fall | next[2] rise | NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 count[0]=1 enable=1 clear=0 | 102.506 | 102.506 | 106.803 | -4.297 | -4.02 |
+| 4 | count[0] | rise | next[2] fall | NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 enable=1 up=1 clear=0 | 103.463 | 103.463 | 106.041 | -2.578 | -2.43 |
+| 4 | count[0] | fall | next[2] rise | NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 enable=1 up=1 clear=0 | 103.315 | 103.315 | 107.855 | -4.540 | -4.21 |
+| 5 | count[0] | rise | next[2] fall | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 A, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 101.492 | 101.492 | 103.274 | -1.782 | -1.73 |
+| 5 | count[0] | fall | next[2] rise | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 A, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 103.367 | 103.367 | 106.287 | -2.920 | -2.75 |
 
-SDF written and read back with no warning: min and max arrivals at 100 pins, largest change 0.002 ps (fall max at _44_/Y), bound 0.01 ps.
+SDF written and read back with no warning: min and max arrivals at 100 pins, largest change 0.002 ps (rise max at _49_/Y), bound 0.01 ps.
 
 ## acsent_L_tt chain
 
@@ -87,18 +87,18 @@ build/paths/acsent_L_tt/chain/chain.v, input slew 20 ps, 20 fF on every output.
 
 | path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | in | rise | out fall | INVx1 A, NAND2xp5 A, OAI22xp5 A1, BUFx8 A | b=1 a2=0 b1=0 b2=1 | 55.159 | 54.280 | 54.562 | -0.282 | -0.52 |
-| 1 | in | fall | out rise | INVx1 A, NAND2xp5 A, OAI22xp5 A1, BUFx8 A | b=1 a2=0 b1=0 b2=1 | 57.046 | 56.685 | 55.586 | +1.099 | +1.98 |
-| 2 | b | rise | out rise | NAND2xp5 B, OAI22xp5 A1, BUFx8 A | in=0 a2=0 b1=0 b2=1 | 51.039 | 50.678 | 50.564 | +0.114 | +0.22 |
-| 2 | b | fall | out fall | NAND2xp5 B, OAI22xp5 A1, BUFx8 A | in=0 a2=0 b1=0 b2=1 | 50.554 | 49.675 | 50.335 | -0.660 | -1.31 |
-| 3 | b2 | rise | out fall | OAI22xp5 B2, BUFx8 A | in=0 b=0 a2=0 b1=0 | 41.294 | 41.294 | 42.358 | -1.064 | -2.51 |
-| 3 | b2 | fall | out rise | OAI22xp5 B2, BUFx8 A | in=0 b=0 a2=0 b1=0 | 45.919 | 45.556 | 46.596 | -1.040 | -2.23 |
-| 4 | b1 | rise | out fall | OAI22xp5 B1, BUFx8 A | in=0 b=0 a2=0 b2=0 | 41.782 | 41.782 | 43.078 | -1.296 | -3.01 |
-| 4 | b1 | fall | out rise | OAI22xp5 B1, BUFx8 A | in=0 b=0 a2=0 b2=0 | 45.045 | 44.675 | 45.727 | -1.052 | -2.30 |
-| 5 | a2 | rise | out fall | OAI22xp5 A2, BUFx8 A | in=0 b=1 b1=0 b2=1 | 42.176 | 41.144 | 41.673 | -0.529 | -1.27 |
-| 5 | a2 | fall | out rise | OAI22xp5 A2, BUFx8 A | in=0 b=1 b1=0 b2=1 | 44.426 | 44.048 | 43.947 | +0.101 | +0.23 |
+| 1 | in | rise | out fall | INVx1 A, NAND2xp5 A, OAI22xp5 A1, BUFx8 A | b=1 a2=0 b1=0 b2=1 | 55.224 | 54.343 | 54.562 | -0.219 | -0.40 |
+| 1 | in | fall | out rise | INVx1 A, NAND2xp5 A, OAI22xp5 A1, BUFx8 A | b=1 a2=0 b1=0 b2=1 | 57.088 | 56.731 | 55.586 | +1.145 | +2.06 |
+| 2 | b | rise | out rise | NAND2xp5 B, OAI22xp5 A1, BUFx8 A | in=0 a2=0 b1=0 b2=1 | 51.078 | 50.721 | 50.564 | +0.157 | +0.31 |
+| 2 | b | fall | out fall | NAND2xp5 B, OAI22xp5 A1, BUFx8 A | in=0 a2=0 b1=0 b2=1 | 50.619 | 49.739 | 50.335 | -0.596 | -1.18 |
+| 3 | b2 | rise | out fall | OAI22xp5 B2, BUFx8 A | in=0 b=0 a2=0 b1=0 | 41.364 | 41.364 | 42.358 | -0.994 | -2.35 |
+| 3 | b2 | fall | out rise | OAI22xp5 B2, BUFx8 A | in=0 b=0 a2=0 b1=0 | 45.921 | 45.554 | 46.596 | -1.042 | -2.24 |
+| 4 | b1 | rise | out fall | OAI22xp5 B1, BUFx8 A | in=0 b=0 a2=0 b2=0 | 41.851 | 41.851 | 43.078 | -1.227 | -2.85 |
+| 4 | b1 | fall | out rise | OAI22xp5 B1, BUFx8 A | in=0 b=0 a2=0 b2=0 | 45.048 | 44.676 | 45.727 | -1.051 | -2.30 |
+| 5 | a2 | rise | out fall | OAI22xp5 A2, BUFx8 A | in=0 b=1 b1=0 b2=1 | 42.238 | 41.206 | 41.673 | -0.467 | -1.12 |
+| 5 | a2 | fall | out rise | OAI22xp5 A2, BUFx8 A | in=0 b=1 b1=0 b2=1 | 44.425 | 44.049 | 43.947 | +0.102 | +0.23 |
 
-SDF written and read back with no warning: min and max arrivals at 13 pins, largest change 0.001 ps (fall max at u2/Y), bound 0.01 ps.
+SDF written and read back with no warning: min and max arrivals at 13 pins, largest change 0.001 ps (rise max at u3/Y), bound 0.01 ps.
 
 ## acsent_L_tt adder4
 
@@ -106,18 +106,18 @@ build/mapping/acsent_L_tt/adder4/adder4.v, input slew 20 ps, 2.88 fF on every ou
 
 | path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | b[0] | rise | sum[3] rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 96.441 | 91.363 | 92.897 | -1.534 | -1.65 |
-| 1 | b[0] | fall | sum[3] fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 93.595 | 90.417 | 89.739 | +0.678 | +0.76 |
-| 2 | a[0] | rise | sum[3] rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 94.892 | 89.814 | 91.252 | -1.438 | -1.58 |
-| 2 | a[0] | fall | sum[3] fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 91.682 | 89.614 | 88.941 | +0.673 | +0.76 |
-| 3 | cin | rise | sum[3] rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 94.709 | 89.116 | 90.644 | -1.528 | -1.69 |
-| 3 | cin | fall | sum[3] fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 91.834 | 90.602 | 89.731 | +0.871 | +0.97 |
-| 4 | b[0] | rise | cout rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 93.398 | 92.581 | 94.592 | -2.011 | -2.13 |
-| 4 | b[0] | fall | cout fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 93.552 | 91.607 | 91.794 | -0.187 | -0.20 |
-| 5 | cin | rise | cout rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 91.666 | 90.333 | 92.339 | -2.006 | -2.17 |
-| 5 | cin | fall | cout fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 91.792 | 91.792 | 91.787 | +0.005 | +0.01 |
+| 1 | b[0] | rise | sum[3] rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 96.728 | 91.665 | 92.897 | -1.232 | -1.33 |
+| 1 | b[0] | fall | sum[3] fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 93.724 | 90.568 | 89.741 | +0.827 | +0.92 |
+| 2 | a[0] | rise | sum[3] rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 95.169 | 90.107 | 91.252 | -1.145 | -1.26 |
+| 2 | a[0] | fall | sum[3] fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 91.809 | 89.776 | 88.942 | +0.834 | +0.94 |
+| 3 | cin | rise | sum[3] rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 94.998 | 89.421 | 90.644 | -1.223 | -1.35 |
+| 3 | cin | fall | sum[3] fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 91.952 | 90.766 | 89.732 | +1.034 | +1.15 |
+| 4 | b[0] | rise | cout rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 93.687 | 92.881 | 94.592 | -1.711 | -1.81 |
+| 4 | b[0] | fall | cout fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 93.725 | 91.754 | 91.796 | -0.042 | -0.05 |
+| 5 | cin | rise | cout rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 91.957 | 90.637 | 92.339 | -1.702 | -1.84 |
+| 5 | cin | fall | cout fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 91.953 | 91.953 | 91.788 | +0.165 | +0.18 |
 
-SDF written and read back with no warning: min and max arrivals at 53 pins, largest change 0.001 ps (fall min at _22_/Y), bound 0.01 ps.
+SDF written and read back with no warning: min and max arrivals at 53 pins, largest change 0.001 ps (fall max at _20_/Y), bound 0.01 ps.
 
 ## acsent_L_tt adder4 with SPEF
 
@@ -125,18 +125,18 @@ build/mapping/acsent_L_tt/adder4/adder4.v, input slew 20 ps, 2.88 fF on every ou
 
 | path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | b[0] | rise | cout rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 212.707 | 211.823 | 203.823 | +8.000 | +3.93 |
-| 1 | b[0] | fall | cout fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 215.566 | 213.316 | 204.249 | +9.067 | +4.44 |
-| 2 | b[0] | rise | sum[3] rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 212.792 | 210.677 | 201.887 | +8.790 | +4.35 |
-| 2 | b[0] | fall | sum[3] fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 214.410 | 212.160 | 201.826 | +10.334 | +5.12 |
-| 3 | a[0] | rise | cout rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 210.922 | 210.038 | 201.950 | +8.088 | +4.01 |
-| 3 | a[0] | fall | cout fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 213.287 | 212.612 | 203.397 | +9.215 | +4.53 |
-| 4 | cin | rise | cout rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 210.250 | 208.715 | 201.117 | +7.598 | +3.78 |
-| 4 | cin | fall | cout fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 213.203 | 213.202 | 204.102 | +9.100 | +4.46 |
-| 5 | a[0] | rise | sum[3] rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 211.006 | 208.891 | 200.014 | +8.877 | +4.44 |
-| 5 | a[0] | fall | sum[3] fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 212.131 | 211.456 | 200.973 | +10.483 | +5.22 |
+| 1 | b[0] | rise | cout rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 213.253 | 212.342 | 203.823 | +8.519 | +4.18 |
+| 1 | b[0] | fall | cout fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 216.004 | 213.658 | 204.251 | +9.407 | +4.61 |
+| 2 | b[0] | rise | sum[3] rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 213.272 | 211.192 | 201.887 | +9.305 | +4.61 |
+| 2 | b[0] | fall | sum[3] fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 214.827 | 212.491 | 201.827 | +10.664 | +5.28 |
+| 3 | a[0] | rise | cout rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 211.469 | 210.546 | 201.950 | +8.596 | +4.26 |
+| 3 | a[0] | fall | cout fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 213.731 | 212.971 | 203.398 | +9.573 | +4.71 |
+| 4 | cin | rise | cout rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 210.796 | 209.238 | 201.117 | +8.121 | +4.04 |
+| 4 | cin | fall | cout fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=1 | 213.626 | 213.586 | 204.103 | +9.483 | +4.65 |
+| 5 | a[0] | rise | sum[3] rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 211.487 | 209.396 | 200.014 | +9.382 | +4.69 |
+| 5 | a[0] | fall | sum[3] fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 212.554 | 211.804 | 200.974 | +10.830 | +5.39 |
 
-SDF written and read back with no warning: min and max arrivals at 53 pins, largest change 0.001 ps (fall max at _17_/Y), bound 0.01 ps.
+SDF written and read back with no warning: min and max arrivals at 53 pins, largest change 0.001 ps (fall max at _16_/Y), bound 0.01 ps.
 SPEF read with no warning: build/paths/acsent_L_tt/adder4-spef/adder4.spef, 25 nets, 10 um of M2 a fanout at 46.2311 ohm/um and 0.184542 fF/um from $FLOW_HOME/platforms/asap7/setRC.tcl.
 
 ## acsent_L_tt control
@@ -145,18 +145,18 @@ build/mapping/acsent_L_tt/control/control.v, input slew 20 ps, 2.88 fF on every 
 
 | path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | count[0] | rise | next[2] rise | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 enable=1 up=0 clear=0 | 92.277 | 92.277 | 91.474 | +0.803 | +0.88 |
-| 1 | count[0] | fall | next[2] fall | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 enable=1 up=0 clear=0 | 94.015 | 94.015 | 92.662 | +1.353 | +1.46 |
-| 2 | up | rise | next[2] rise | INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 count[0]=0 enable=1 clear=0 | 87.153 | 87.153 | 85.407 | +1.746 | +2.04 |
-| 2 | up | fall | next[2] fall | INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 count[0]=0 enable=1 clear=0 | 89.223 | 89.223 | 87.611 | +1.612 | +1.84 |
-| 3 | up | rise | next[2] fall | NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 count[0]=1 enable=1 clear=0 | 84.560 | 84.560 | 83.247 | +1.313 | +1.58 |
-| 3 | up | fall | next[2] rise | NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 count[0]=1 enable=1 clear=0 | 84.499 | 84.499 | 84.142 | +0.357 | +0.42 |
-| 4 | count[0] | rise | next[2] fall | NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 enable=1 up=1 clear=0 | 83.572 | 83.572 | 82.248 | +1.324 | +1.61 |
-| 4 | count[0] | fall | next[2] rise | NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 enable=1 up=1 clear=0 | 85.257 | 85.257 | 85.109 | +0.148 | +0.17 |
-| 5 | count[0] | rise | next[1] fall | INVx1 A, NAND2xp5 A, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 81.627 | 81.627 | 81.009 | +0.618 | +0.76 |
-| 5 | count[0] | fall | next[1] rise | INVx1 A, NAND2xp5 A, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 83.346 | 83.346 | 84.353 | -1.007 | -1.19 |
+| 1 | count[0] | rise | next[2] rise | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 enable=1 up=0 clear=0 | 92.587 | 92.587 | 91.474 | +1.113 | +1.22 |
+| 1 | count[0] | fall | next[2] fall | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 enable=1 up=0 clear=0 | 94.115 | 94.115 | 92.662 | +1.453 | +1.57 |
+| 2 | up | rise | next[2] rise | INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 count[0]=0 enable=1 clear=0 | 87.429 | 87.429 | 85.407 | +2.022 | +2.37 |
+| 2 | up | fall | next[2] fall | INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 count[0]=0 enable=1 clear=0 | 89.322 | 89.322 | 87.611 | +1.711 | +1.95 |
+| 3 | up | rise | next[2] fall | NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 count[0]=1 enable=1 clear=0 | 84.652 | 84.652 | 83.247 | +1.405 | +1.69 |
+| 3 | up | fall | next[2] rise | NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 count[0]=1 enable=1 clear=0 | 84.758 | 84.758 | 84.142 | +0.616 | +0.73 |
+| 4 | count[0] | rise | next[2] fall | NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 enable=1 up=1 clear=0 | 83.675 | 83.675 | 82.248 | +1.427 | +1.74 |
+| 4 | count[0] | fall | next[2] rise | NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 enable=1 up=1 clear=0 | 85.517 | 85.517 | 85.109 | +0.408 | +0.48 |
+| 5 | count[0] | rise | next[1] fall | INVx1 A, NAND2xp5 A, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 81.697 | 81.697 | 81.009 | +0.688 | +0.85 |
+| 5 | count[0] | fall | next[1] rise | INVx1 A, NAND2xp5 A, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 83.636 | 83.636 | 84.353 | -0.717 | -0.85 |
 
-SDF written and read back with no warning: min and max arrivals at 100 pins, largest change 0.002 ps (rise max at _45_/Y), bound 0.01 ps.
+SDF written and read back with no warning: min and max arrivals at 100 pins, largest change 0.002 ps (rise max at _47_/Y), bound 0.01 ps.
 
 ## acsent_SL_tt chain
 
@@ -164,18 +164,18 @@ build/paths/acsent_SL_tt/chain/chain.v, input slew 20 ps, 20 fF on every output.
 
 | path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | in | rise | out fall | INVx1 A, NAND2xp5 A, OAI22xp5 A1, BUFx8 A | b=1 a2=0 b1=0 b2=1 | 47.169 | 46.387 | 45.896 | +0.491 | +1.07 |
-| 1 | in | fall | out rise | INVx1 A, NAND2xp5 A, OAI22xp5 A1, BUFx8 A | b=1 a2=0 b1=0 b2=1 | 48.554 | 48.019 | 46.775 | +1.244 | +2.66 |
-| 2 | b | rise | out rise | NAND2xp5 B, OAI22xp5 A1, BUFx8 A | in=0 a2=0 b1=0 b2=1 | 43.419 | 42.883 | 42.296 | +0.587 | +1.39 |
-| 2 | b | fall | out fall | NAND2xp5 B, OAI22xp5 A1, BUFx8 A | in=0 a2=0 b1=0 b2=1 | 43.464 | 42.681 | 42.662 | +0.019 | +0.05 |
-| 3 | b2 | rise | out fall | OAI22xp5 B2, BUFx8 A | in=0 b=0 a2=0 b1=0 | 34.768 | 34.768 | 35.334 | -0.566 | -1.60 |
-| 3 | b2 | fall | out rise | OAI22xp5 B2, BUFx8 A | in=0 b=0 a2=0 b1=0 | 39.561 | 39.404 | 39.807 | -0.403 | -1.01 |
-| 4 | a2 | rise | out fall | OAI22xp5 A2, BUFx8 A | in=0 b=1 b1=0 b2=1 | 35.969 | 35.008 | 35.178 | -0.170 | -0.48 |
-| 4 | a2 | fall | out rise | OAI22xp5 A2, BUFx8 A | in=0 b=1 b1=0 b2=1 | 38.431 | 37.811 | 37.419 | +0.392 | +1.05 |
-| 5 | b1 | rise | out fall | OAI22xp5 B1, BUFx8 A | in=0 b=0 a2=0 b2=0 | 35.228 | 35.228 | 36.018 | -0.790 | -2.19 |
-| 5 | b1 | fall | out rise | OAI22xp5 B1, BUFx8 A | in=0 b=0 a2=0 b2=0 | 38.349 | 38.182 | 38.638 | -0.456 | -1.18 |
+| 1 | in | rise | out fall | INVx1 A, NAND2xp5 A, OAI22xp5 A1, BUFx8 A | b=1 a2=0 b1=0 b2=1 | 47.250 | 46.465 | 45.896 | +0.569 | +1.24 |
+| 1 | in | fall | out rise | INVx1 A, NAND2xp5 A, OAI22xp5 A1, BUFx8 A | b=1 a2=0 b1=0 b2=1 | 48.578 | 48.046 | 46.775 | +1.271 | +2.72 |
+| 2 | b | rise | out rise | NAND2xp5 B, OAI22xp5 A1, BUFx8 A | in=0 a2=0 b1=0 b2=1 | 43.443 | 42.910 | 42.296 | +0.614 | +1.45 |
+| 2 | b | fall | out fall | NAND2xp5 B, OAI22xp5 A1, BUFx8 A | in=0 a2=0 b1=0 b2=1 | 43.550 | 42.764 | 42.662 | +0.102 | +0.24 |
+| 3 | b2 | rise | out fall | OAI22xp5 B2, BUFx8 A | in=0 b=0 a2=0 b1=0 | 34.861 | 34.861 | 35.334 | -0.473 | -1.34 |
+| 3 | b2 | fall | out rise | OAI22xp5 B2, BUFx8 A | in=0 b=0 a2=0 b1=0 | 39.559 | 39.397 | 39.807 | -0.410 | -1.03 |
+| 4 | a2 | rise | out fall | OAI22xp5 A2, BUFx8 A | in=0 b=1 b1=0 b2=1 | 36.063 | 35.105 | 35.178 | -0.073 | -0.21 |
+| 4 | a2 | fall | out rise | OAI22xp5 A2, BUFx8 A | in=0 b=1 b1=0 b2=1 | 38.425 | 37.809 | 37.419 | +0.390 | +1.04 |
+| 5 | b1 | rise | out fall | OAI22xp5 B1, BUFx8 A | in=0 b=0 a2=0 b2=0 | 35.321 | 35.321 | 36.018 | -0.697 | -1.93 |
+| 5 | b1 | fall | out rise | OAI22xp5 B1, BUFx8 A | in=0 b=0 a2=0 b2=0 | 38.349 | 38.176 | 38.638 | -0.462 | -1.20 |
 
-SDF written and read back with no warning: min and max arrivals at 13 pins, largest change 0.001 ps (fall min at out), bound 0.01 ps.
+SDF written and read back with no warning: min and max arrivals at 13 pins, largest change 0.000 ps, bound 0.01 ps.
 
 ## acsent_SL_tt adder4
 
@@ -183,18 +183,18 @@ build/mapping/acsent_SL_tt/adder4/adder4.v, input slew 20 ps, 2.88 fF on every o
 
 | path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | b[0] | rise | sum[3] rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 81.450 | 76.479 | 77.206 | -0.727 | -0.94 |
-| 1 | b[0] | fall | sum[3] fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 77.427 | 74.603 | 74.263 | +0.340 | +0.46 |
-| 2 | a[0] | rise | sum[3] rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 80.104 | 75.132 | 75.773 | -0.641 | -0.85 |
-| 2 | a[0] | fall | sum[3] fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 75.848 | 74.468 | 74.140 | +0.328 | +0.44 |
-| 3 | cin | rise | sum[3] rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 79.273 | 73.954 | 74.688 | -0.734 | -0.98 |
-| 3 | cin | fall | sum[3] fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 75.463 | 74.566 | 74.177 | +0.389 | +0.52 |
-| 4 | b[0] | rise | cout rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 77.963 | 77.428 | 78.527 | -1.099 | -1.40 |
-| 4 | b[0] | fall | cout fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 77.456 | 75.513 | 76.051 | -0.538 | -0.71 |
-| 5 | a[0] | rise | cout rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 76.616 | 76.082 | 77.094 | -1.012 | -1.31 |
-| 5 | a[0] | fall | cout fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 75.876 | 75.378 | 75.929 | -0.551 | -0.73 |
+| 1 | b[0] | rise | sum[3] rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 81.680 | 76.709 | 77.206 | -0.497 | -0.64 |
+| 1 | b[0] | fall | sum[3] fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 77.538 | 74.718 | 74.264 | +0.454 | +0.61 |
+| 2 | a[0] | rise | sum[3] rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 80.327 | 75.357 | 75.773 | -0.416 | -0.55 |
+| 2 | a[0] | fall | sum[3] fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 75.957 | 74.590 | 74.141 | +0.449 | +0.61 |
+| 3 | cin | rise | sum[3] rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 79.503 | 74.186 | 74.688 | -0.502 | -0.67 |
+| 3 | cin | fall | sum[3] fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 75.561 | 74.688 | 74.177 | +0.511 | +0.69 |
+| 4 | b[0] | rise | cout rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 78.187 | 77.659 | 78.527 | -0.868 | -1.11 |
+| 4 | b[0] | fall | cout fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 77.595 | 75.631 | 76.052 | -0.421 | -0.55 |
+| 5 | a[0] | rise | cout rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 76.834 | 76.306 | 77.094 | -0.788 | -1.02 |
+| 5 | a[0] | fall | cout fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 76.013 | 75.503 | 75.930 | -0.427 | -0.56 |
 
-SDF written and read back with no warning: min and max arrivals at 53 pins, largest change 0.001 ps (rise max at _18_/Y), bound 0.01 ps.
+SDF written and read back with no warning: min and max arrivals at 53 pins, largest change 0.001 ps (fall max at _23_/Y), bound 0.01 ps.
 
 ## acsent_SL_tt adder4 with SPEF
 
@@ -202,18 +202,18 @@ build/mapping/acsent_SL_tt/adder4/adder4.v, input slew 20 ps, 2.88 fF on every o
 
 | path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | b[0] | rise | sum[3] rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 179.443 | 176.011 | 167.902 | +8.109 | +4.83 |
-| 1 | b[0] | fall | sum[3] fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 176.949 | 174.467 | 166.256 | +8.211 | +4.94 |
-| 2 | a[0] | rise | sum[3] rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 177.862 | 174.430 | 166.210 | +8.220 | +4.95 |
-| 2 | a[0] | fall | sum[3] fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 174.990 | 174.570 | 166.002 | +8.568 | +5.16 |
-| 3 | b[0] | rise | cout rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 177.354 | 176.855 | 169.421 | +7.434 | +4.39 |
-| 3 | b[0] | fall | cout fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 177.778 | 175.296 | 168.343 | +6.953 | +4.13 |
-| 4 | cin | rise | sum[3] rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 176.375 | 172.495 | 165.038 | +7.457 | +4.52 |
-| 4 | cin | fall | sum[3] fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 174.219 | 174.219 | 166.106 | +8.113 | +4.88 |
-| 5 | a[0] | rise | cout rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 175.774 | 175.275 | 167.729 | +7.546 | +4.50 |
-| 5 | a[0] | fall | cout fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 175.819 | 175.399 | 168.089 | +7.310 | +4.35 |
+| 1 | b[0] | rise | sum[3] rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 179.794 | 176.237 | 167.902 | +8.335 | +4.96 |
+| 1 | b[0] | fall | sum[3] fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 cin=1 | 177.049 | 174.479 | 166.257 | +8.222 | +4.95 |
+| 2 | a[0] | rise | sum[3] rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 178.222 | 174.655 | 166.210 | +8.445 | +5.08 |
+| 2 | a[0] | fall | sum[3] fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=0 cin=1 | 175.098 | 174.600 | 166.003 | +8.597 | +5.18 |
+| 3 | b[0] | rise | cout rise | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 177.667 | 177.080 | 169.421 | +7.659 | +4.52 |
+| 3 | b[0] | fall | cout fall | MAJIxp5 B, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=1 b[2]=1 b[1]=1 cin=1 | 177.900 | 175.321 | 168.344 | +6.977 | +4.14 |
+| 4 | cin | rise | sum[3] rise | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 176.733 | 172.719 | 165.038 | +7.681 | +4.65 |
+| 4 | cin | fall | sum[3] fall | MAJIxp5 C, MAJIxp5 C, MAJIxp5 C, XNOR2xp5 A | a[3]=0 a[2]=0 a[1]=0 a[0]=0 b[3]=0 b[2]=1 b[1]=1 b[0]=1 | 174.304 | 174.263 | 166.106 | +8.157 | +4.91 |
+| 5 | a[0] | rise | cout rise | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 176.094 | 175.498 | 167.729 | +7.769 | +4.63 |
+| 5 | a[0] | fall | cout fall | MAJIxp5 A, MAJIxp5 C, MAJIxp5 C, MAJIxp5 C | a[3]=0 a[2]=0 a[1]=0 b[3]=1 b[2]=1 b[1]=1 b[0]=0 cin=1 | 175.948 | 175.441 | 168.090 | +7.351 | +4.37 |
 
-SDF written and read back with no warning: min and max arrivals at 53 pins, largest change 0.002 ps (rise max at _25_/Y), bound 0.01 ps.
+SDF written and read back with no warning: min and max arrivals at 53 pins, largest change 0.001 ps (rise min at _18_/Y), bound 0.01 ps.
 SPEF read with no warning: build/paths/acsent_SL_tt/adder4-spef/adder4.spef, 25 nets, 10 um of M2 a fanout at 46.2311 ohm/um and 0.184542 fF/um from $FLOW_HOME/platforms/asap7/setRC.tcl.
 
 ## acsent_SL_tt control
@@ -222,21 +222,21 @@ build/mapping/acsent_SL_tt/control/control.v, input slew 20 ps, 2.88 fF on every
 
 | path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | OpenSTA (ps) | ngspice (ps) | error (ps) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | count[0] | rise | next[2] rise | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 enable=1 up=0 clear=0 | 79.841 | 79.841 | 76.928 | +2.913 | +3.79 |
-| 1 | count[0] | fall | next[2] fall | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 enable=1 up=0 clear=0 | 80.629 | 80.629 | 77.708 | +2.921 | +3.76 |
-| 2 | up | rise | next[2] rise | INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 count[0]=0 enable=1 clear=0 | 75.087 | 75.087 | 71.454 | +3.633 | +5.08 |
-| 2 | up | fall | next[2] fall | INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 count[0]=0 enable=1 clear=0 | 76.833 | 76.833 | 73.420 | +3.413 | +4.65 |
-| 3 | up | rise | next[2] fall | NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 count[0]=1 enable=1 clear=0 | 72.886 | 72.886 | 69.849 | +3.037 | +4.35 |
-| 3 | up | fall | next[2] rise | NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 count[0]=1 enable=1 clear=0 | 73.771 | 73.771 | 71.015 | +2.756 | +3.88 |
-| 4 | count[0] | rise | next[1] fall | INVx1 A, NAND2xp5 A, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 70.611 | 70.611 | 68.037 | +2.574 | +3.78 |
-| 4 | count[0] | fall | next[1] rise | INVx1 A, NAND2xp5 A, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 72.543 | 72.543 | 70.901 | +1.642 | +2.32 |
-| 5 | count[0] | rise | next[2] fall | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 A, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 71.819 | 71.819 | 68.680 | +3.139 | +4.57 |
-| 5 | count[0] | fall | next[2] rise | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 A, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 72.587 | 72.587 | 70.473 | +2.114 | +3.00 |
+| 1 | count[0] | rise | next[2] rise | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 enable=1 up=0 clear=0 | 79.899 | 79.899 | 76.928 | +2.971 | +3.86 |
+| 1 | count[0] | fall | next[2] fall | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 enable=1 up=0 clear=0 | 80.649 | 80.649 | 77.708 | +2.941 | +3.78 |
+| 2 | up | rise | next[2] rise | INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 count[0]=0 enable=1 clear=0 | 75.110 | 75.110 | 71.454 | +3.656 | +5.12 |
+| 2 | up | fall | next[2] fall | INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A1, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=0 count[0]=0 enable=1 clear=0 | 76.851 | 76.851 | 73.420 | +3.431 | +4.67 |
+| 3 | up | rise | next[2] fall | NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 count[0]=1 enable=1 clear=0 | 72.909 | 72.909 | 69.849 | +3.060 | +4.38 |
+| 3 | up | fall | next[2] rise | NAND2xp5 B, INVx1 A, NAND2xp5 B, AOI211xp5 A2, INVx1 A, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=1 count[1]=1 count[0]=1 enable=1 clear=0 | 73.785 | 73.785 | 71.015 | +2.770 | +3.90 |
+| 4 | count[0] | rise | next[1] fall | INVx1 A, NAND2xp5 A, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 70.670 | 70.670 | 68.037 | +2.633 | +3.87 |
+| 4 | count[0] | fall | next[1] rise | INVx1 A, NAND2xp5 A, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 B, INVx1 A, NAND2xp5 B, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 72.550 | 72.550 | 70.901 | +1.649 | +2.33 |
+| 5 | count[0] | rise | next[2] fall | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 A, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 71.878 | 71.878 | 68.680 | +3.198 | +4.66 |
+| 5 | count[0] | fall | next[2] rise | INVx1 A, NAND2xp5 A, INVx1 A, NAND2xp5 B, NAND2xp5 A, NAND2xp5 B, NAND2xp5 B, NAND2xp5 A, INVx1 A | count[2]=0 count[1]=0 enable=1 up=0 clear=0 | 72.604 | 72.604 | 70.473 | +2.131 | +3.02 |
 
-SDF written and read back with no warning: min and max arrivals at 100 pins, largest change 0.001 ps (rise max at _43_/Y), bound 0.01 ps.
+SDF written and read back with no warning: min and max arrivals at 100 pins, largest change 0.002 ps (fall max at _48_/Y), bound 0.01 ps.
 
-Largest error 5.22 % (acsent_L_tt adder4 with SPEF path 5, fall launch edge).
+Largest error 5.39 % (acsent_L_tt adder4 with SPEF path 5, fall launch edge).
 
-60 ngspice runs, 63040 timepoints, wall time 164 s.
+60 ngspice runs, 63130 timepoints, wall time 110 s.
 
 PASS: every path and launch edge within 10 % of ngspice, every SDF read back unchanged
