@@ -710,7 +710,7 @@ Checks
    * - Median against the kit's tables (plain ASAP7 netlists)
      - 25 %
 
-With the truncation-error step control and the capacitance runs, ``signoff run signoff/acsent.toml --only arcs,liberty,reference`` at 4ce121b passed all 1083 items of its arcs check over the three libraries, with each default table the largest of its states table by table, and the kit median was 2.21 %. The histograms of reports/unseen_tt.md come from the run at e48b9fc, whose median of 2.17 % was also signoff's own figure at that commit.
+With the truncation-error step control and the capacitance runs, ``signoff run signoff/acsent.toml --only arcs,liberty,reference`` at 4ce121b passed all 1083 items of its arcs check over the three libraries, with each default table the largest of its states table by table, and the kit median was 2.21 %. reports/unseen_tt.md has the histograms of that run, with the same median of 2.21 % taken from signoff's reference table.
 
 acsent runs two accuracy checks of its own, which ``make check`` runs and which fail CI when missed. ``make check`` also runs ``acsent compare`` (every finding must have a known reason), the switching-voltage check (15 mV on every arc-state) and the Yosys mapping with its proof, each of which fails CI too, and the sensitivity report, which is not judged.
 
@@ -723,7 +723,7 @@ acsent runs two accuracy checks of its own, which ``make check`` runs and which 
      - Bound
    * - ``acsent unseen``
      - Six log-uniform random points an arc inside its written grid, off every grid and check point, seed 20261219 mixed with the arc's name. Each state's ``when`` group is compared with its own direct run, and each table of the default group with the largest of its states' runs. A default group also gets six points drawn in the grid cells whose corners do not share one largest state, where its slowest state changes between grid points. The written tables are read back from the Liberty file and interpolated with scipy's ``RegularGridInterpolator``, so the check does not share the refinement's interpolation code.
-     - 5 % or 2 ps, worst point. At e48b9fc the worst was -1.99 % (R), -2.43 % (L) and -1.80 % (SL), with a histogram per flavour in reports/unseen_tt.md
+     - 5 % or 2 ps, worst point. At 4ce121b the worst was -1.97 % (R), -2.42 % (L) and -1.39 % (SL), with a histogram per flavour in reports/unseen_tt.md
    * - ``acsent paths``
      - The five worst paths of sta/chain.v and of the two mapped designs on each library, with the mapped adder also timed with a SPEF of lumped wires. Each path is timed by OpenSTA with ``set_case_analysis`` at a sensitising state and compared with ngspice on the whole netlist, as described under "Timed paths". OpenSTA must print no warning, and the SDF it writes must give the same min and max arrivals when read back.
      - 10 % of the path delay, each path and launch edge
