@@ -152,6 +152,7 @@ def main(argv=None):
 
 
 def run_bench(cells, args, corner):
+    import resource
     build = args.build
     if args.cold:
         build = os.path.join(args.build, f"bench-{int(time.time())}")
@@ -159,21 +160,29 @@ def run_bench(cells, args, corner):
     for cell in cells:
         characteriser = characterise.Characteriser(corner, args.workers, build)
         started = time.time()
+        # the workers are child processes, whose CPU time counts once the pool has waited for them
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         models = characteriser.characterise([cell])
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
         wall = time.time() - started
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         states = sum(len(a.decks) for m in models for a in m.arcs)
-        points = sum(len(r) for m in models for a in m.arcs for r in a.results.values())
-        rows.append((cell, states, points, characteriser.timepoints.get(cell, 0), wall))
+        points = sum(len(r) for m in models for a in m.arcs for store in (a.results, a.capacitance_results)
+                     for r in store.values())
+        rows.append((cell, states, points, characteriser.timepoints.get(cell, 0), cpu, wall))
     cold = " --cold" if args.cold else ""
     print(f"Made by `acsent bench --workers {args.workers} --flavour {args.flavour}{cold} {' '.join(cells)}` "
           f"at commit {commit()}.")
     print()
-    print("| cell | arc-states | points | timepoints | wall (s) |")
-    print("|---|---|---|---|---|")
-    for cell, states, points, timepoints, wall in rows:
-        print(f"| {cell} | {states} | {points} | {timepoints} | {wall:.1f} |")
-    print(f"| all | {sum(r[1] for r in rows)} | {sum(r[2] for r in rows)} | {sum(r[3] for r in rows)} | "
-          f"{sum(r[4] for r in rows):.1f} |")
+    print("| cell | arc-states | points | timepoints | timepoints a point | CPU (s) | wall (s) |")
+    print("|---|---|---|---|---|---|---|")
+    for cell, states, points, timepoints, cpu, wall in rows:
+        print(f"| {cell} | {states} | {points} | {timepoints} | {timepoints / points:.0f} | {cpu:.1f} | {wall:.1f} |")
+    points, timepoints, cpu = (sum(r[i] for r in rows) for i in (2, 3, 4))
+    print(f"| all | {sum(r[1] for r in rows)} | {points} | {timepoints} | {timepoints / points:.0f} | {cpu:.1f} | "
+          f"{sum(r[5] for r in rows):.1f} |")
+    print()
+    print(f"CPU in total: {cpu / 60:.1f} CPU-minutes.")
     return 0
 
 
