@@ -53,6 +53,7 @@ class ArcDeck:
     drive_fins: int
     vdd: float
     initial_output: float
+    other_loads: tuple = ()
 
 
 def render_arc_deck(netlist_text, ports, logic, arc, state, corner, drive_fins, options=TOLERANCES):
@@ -72,13 +73,16 @@ def render_arc_deck(netlist_text, ports, logic, arc, state, corner, drive_fins, 
     initial = values[arc.output]
     if initial not in (LOW, HIGH):
         raise AcsentError(f"{logic.cell}: {arc.output} is {initial} in the starting state of {arc.name} {state.when}")
+    others = [output for output in logic.outputs if output != arc.output]
+    other_loads = tuple(f"c_load_{output.lower()}" for output in others)
     text = template("arc.sp").substitute(
         cell=logic.cell, pin=arc.pin, output=arc.output, when=state.when or "always",
         models=corner.models, netlist=netlist_text, temp=f"{corner.temp:g}", options=options,
         vdd=f"{corner.vdd:g}", side_sources=side_sources or "* none", ports=" ".join(ports),
-        nodesets="\n".join(nodesets) or "* none")
+        nodesets="\n".join(nodesets) or "* none",
+        other_loads="\n".join(f"{name} {output} 0 1f" for name, output in zip(other_loads, others)) or "* none")
     return ArcDeck(logic.cell, arc.pin, arc.output, state.when, text, drive_fins,
-                   corner.vdd, corner.vdd if initial == HIGH else 0.0)
+                   corner.vdd, corner.vdd if initial == HIGH else 0.0, other_loads)
 
 
 def output_drive_fins(logic, output):
@@ -151,7 +155,8 @@ class ArcBench:
         stop = float(f"{second + ramp + wait:.6e}")
         corners = [(0.0, 0.0), *rise, (second, vdd), (second + ramp, 0.0)]
         session = self.session
-        session.command(f"alter c_load {load:.6e}")
+        for name in ("c_load", *self.deck.other_loads):
+            session.command(f"alter {name} {load:.6e}")
         session.command("alter @v_pin[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in corners) + " ]")
         pin, output = self.deck.pin.lower(), self.deck.output.lower()
         waves = session.transient(step, stop, [f"v({pin})", f"v({output})", "v_pin#branch"])

@@ -113,9 +113,9 @@ Every difference is a finding. Two kinds of difference follow from rules of the 
 Decks and the libngspice session
 --------------------------------
 
-Each arc and sensitising state has one deck, rendered from the template acsent/decks/arc.sp with Python's ``string.Template``. The deck holds the model include, the simulation copy, ``.temp``, ``.option noinit method=gear chgtol=1e-16``, the supplies, a DC source on each side input at the state's level, a PWL source on the pin, the cell instance, a load capacitor on the output, and a ``.nodeset`` for each internal stage output at its switch-level value with the pin low. Gear integration and the small ``chgtol`` are set because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small".
+Each arc and sensitising state has one deck, rendered from the template acsent/decks/arc.sp with Python's ``string.Template``. The deck holds the model include, the simulation copy, ``.temp``, ``.option noinit method=gear chgtol=1e-16`` with the truncation tolerances, the supplies, a DC source on each side input at the state's level, a PWL source on the pin, the cell instance, a load capacitor on the output and one of the same value on every other output (FAx1's CON and SN are loaded alike, as ``signoff``'s benches load every output of a cell), and a ``.nodeset`` for each internal stage output at its switch-level value with the pin low. Gear integration and the small ``chgtol`` are set because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small".
 
-ngspice runs in the acsent process through libngspice, called with ctypes. A process holds one session. The session is told ``set num_threads=1``, because the installed build otherwise runs two OpenMP threads a simulation, and it loads the OSDI library once. A deck is loaded once. Each of its points is run by altering the load capacitor and the pin source, saving the pin voltage, the output voltage and the pin source current, and running ``tran``. The vectors are copied out and all plots are destroyed before the next point. A printed line that reports a failure (such as "timestep too small", a singular matrix, failed gmin or source stepping, or no convergence), a non-zero return or a transient that stops early raises an error naming the cell, arc and state.
+ngspice runs in the acsent process through libngspice, called with ctypes. A process holds one session. The session is told ``set num_threads=1``, because the installed build otherwise runs two OpenMP threads a simulation, and it loads the OSDI library once. A deck is loaded once. Each of its points is run by altering the load capacitors and the pin source, saving the pin voltage, the output voltage and the pin source current, and running ``tran``. The vectors are copied out and all plots are destroyed before the next point. A printed line that reports a failure (such as "timestep too small", a singular matrix, failed gmin or source stepping, or no convergence), a non-zero return or a transient that stops early raises an error naming the cell, arc and state.
 
 Points run in worker processes, started fresh and not forked, each with one session and one run folder build/runs/worker-N. The number of workers defaults to the core count. Points are sent to a worker in groups of 8 points of one deck, and a worker keeps its loaded deck while the next group uses the same deck. A worker is replaced after 200 groups. When any point fails, the pool stops and acsent exits with the error, and no failed point is cached or replaced by a value.
 

@@ -193,3 +193,27 @@ def test_capacitance_run_converges_on_the_ramp(session):
     assert run["step_ps"] <= 12.5 / measure.RAMP_STEPS + 1e-9
     for name in ("rise_capacitance", "fall_capacitance"):
         assert run[name] == pytest.approx(fine[name], rel=0.002), name
+
+
+class Recorder:
+    """A session stand-in that keeps the commands it is given."""
+
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+def test_every_output_of_fax1_carries_the_same_load():
+    deck = state_deck("FAx1_ASAP7_75t_R", "A", "SN", {"B": 1, "CI": 0}, Corner())
+    assert deck.other_loads == ("c_load_con",)
+    assert "\nc_load SN 0 1f\n" in deck.text and "\nc_load_con CON 0 1f\n" in deck.text
+    bench = ArcBench.__new__(ArcBench)
+    bench.session, bench.deck, bench.thresholds = Recorder(), deck, Thresholds()
+    with pytest.raises(AttributeError, match="transient"):
+        # the stand-in has no transient, so the pass stops after setting the point up
+        bench._pass(20e-12, 2.88e-15, 1e-12, 100e-12)
+    assert bench.session.commands[:2] == ["alter c_load 2.880000e-15", "alter c_load_con 2.880000e-15"]
+    single = state_deck("INVx1_ASAP7_75t_R", "A", "Y", {}, Corner())
+    assert single.other_loads == () and "c_load_" not in single.text

@@ -16,6 +16,8 @@ v_pin ${pin} 0 pwl(0 0 1n 0)
 
 xdut ${ports} ${cell}
 c_load ${output} 0 1f
+* every other output carries the same load, as signoff's benches load them
+${other_loads}
 
 * operating point from the switch-level state
 ${nodesets}
