@@ -11,22 +11,20 @@ LOADS = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
 
 def main():
     session = Session()
+    # the deck loads CON with the same capacitance as SN
     deck = characterise.state_deck("FAx1_ASAP7_75t_R", "A", "SN", {"B": 1, "CI": 1}, simulate.Corner())
-    # CON carries the same load as SN, as the two-output benches will
-    deck.text = deck.text.replace("c_load SN 0 1f", "c_load SN 0 1f\nc_con CON 0 1f", 1)
     bench = simulate.ArcBench(session, deck, Thresholds())
     started = time.process_time()
     timepoints = 0
     for slew in SLEWS:
         for load in LOADS:
-            session.command(f"alter c_con {load * 1e-15:.6e}")
             timepoints += bench.run(slew, load)["timepoints"]
     seconds = time.process_time() - started
     points = len(SLEWS) * len(LOADS)
     print(f"Made by `python scripts/fax1_cost.py` at commit {commit()}.")
     print()
     print("FAx1_ASAP7_75t_R A to SN with B=1 and CI=1, both outputs loaded alike, on the kit's 7 by 7 grid, "
-          "one ngspice thread.")
+          "one ngspice thread, with the step control of characterisation.")
     print()
     print("| points | timepoints | CPU (s) | CPU a point (s) | CPU a timepoint (ms) |")
     print("|---|---|---|---|---|")
