@@ -82,7 +82,7 @@ Twelve faults were found, and the architecture carries a fix for each of them. N
    * - DR14
      - The 60 CPU-minute budget for cold characterisation of the 24 pairs cannot close as planned; the bare FAx1 grids of three flavours alone cost about 57 CPU-minutes.
      - high
-     - The budget is built from measured counts. The CI run at 322eeeb on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3: about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points), and of the 13641 points in that run's cache (characterisation, unseen points and sensitivity runs) 16 % took a second pass, for 27 % of the timepoints. A probe of truncation-error control (trtol=0.2, reltol=1e-4, cap 1/5 of the output transition) against a run at a tenth of the built cap kept delays within 0.18 % and transitions within 0.37 % on OAI22xp5, BUFx8, XNOR2xp5 and FAx1, with 2.3 to 3.2 times fewer timepoints and 34 % to 60 % less CPU (reports/step_control_tt.md at 559b716). That is not enough to add FAx1's three flavours, about 12 stimuli of some 120 points each, to a CI of 46 minutes.
+     - The budget is built from measured counts. At 322eeeb, under a step cap of 1/40 of the output transition, the CI run on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3, about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points); of the 13641 points in that run's cache (characterisation, unseen points and sensitivity runs) 16 % took a second pass, for 27 % of the timepoints. Since 4ce121b the step follows truncation-error control (trtol=0.2, reltol=1e-4) under a cap of 1/5 of the transition, within 0.18 % on delay and 0.37 % on transition of a run at a tenth of the old cap (reports/step_control_tt.md at 559b716), and 2 % of the points take a second pass. The CI run at 892f1a6 characterised R in 9.0 minutes, L in 8.7 and SL in 8.6, and ``.ci/run`` took 45 minutes; its timed paths, which did not change, took 5.5 minutes against 2.5 at 322eeeb, so whole runs on this machine differ by minutes. ``acsent bench`` on R, run before and after side by side on two cores each, went from 31.0 to 17.4 CPU-minutes and from 1144 to 443 timepoints a point (reports/bench_tt.md); the CI's characterisation fell less, from 30.7 to 26.2 minutes. A FAx1 point now costs 0.61 CPU-s (reports/fax1_cost_tt.md at 50c7792), so FAx1's 12 to 18 stimuli of about 120 points each cost 15 to 22 CPU-minutes a flavour, 7 to 11 minutes on two cores, 22 to 33 minutes for three flavours on top of a CI of about 45. The budget does not close.
      - reports/bench_tt.md and reports/fax1_cost_tt.md; the budget does not close, CF2 below.
    * - DR15
      - OpenSTA writes a default timing group into SDF as an unconditional IOPATH; two defaults of opposite sense look alike after the round trip.
@@ -147,7 +147,7 @@ The checks added after the second slice (timed paths of the mapped designs, the 
      - The pin capacitance is the charge drawn while the input ramps, over the swing, at the grid's second slew (10 ps). Taken at the third slew (20 ps), the control design was still 10.6 % slow in SL. ``signoff`` compares the figure roughly with the charge over the whole edge. BUFx8_ASAP7_75t_R A falling fell 0.2 % outside its factor of 1.35 while the charge was taken under the transition-based cap (0.6195 fF); the capacitance run, whose cap resolves the ramp, gives 0.633 fF and passes.
      - ``acsent paths`` on the three libraries in ``make check``, and tests/test_measure.py::test_edge_figures_by_hand, which leaves the charge after the ramp out.
    * - CF2
-     - The seven cells of each flavour take 9 to 12 minutes of CI on two cores, and ``.ci/run`` at e961f5a took 49 of CI's 60 minutes on two cores (42 minutes at a6f8738, before the switching-voltage check, the timed paths of the mapped designs and the sensitivity report). FAx1 costs about 1.1 CPU-s a point (reports/fax1_cost_tt.md), about 21 more minutes a flavour, and the budget of DR14 does not close with it.
+     - The seven cells of each flavour take about 9 minutes of CI on two cores, and ``.ci/run`` took 45 of CI's 60 minutes on two cores at 892f1a6 (49 at e961f5a, 42 at 322eeeb). FAx1 costs 0.61 CPU-s a point under the present step control (reports/fax1_cost_tt.md at 50c7792), 7 to 11 more minutes a flavour, and the budget of DR14 does not close with it.
      - high
-     - None yet. FAx1 stands in signoff/pending in every flavour. Truncation-error control with trtol=1 and a cap of 1/10 missed the transition of a run at a tenth of the built cap by up to 1.03 %, five times the step-convergence bound of 0.2 %; with trtol=0.2 and a cap of 1/5 it stayed within 0.37 % (reports/step_control_tt.md at 559b716). The step control has to change, and second passes go, before FAx1 fits.
+     - Partly. The step control changed to truncation-error control with trtol=0.2 and a cap of 1/5 (trtol=1 with a cap of 1/10 had missed the transition of a run at a tenth of the old cap by up to 1.03 %, five times the step-convergence bound of 0.2 %), and second passes fell from 16 % to 2 % of the points. FAx1 still stands in signoff/pending in every flavour; what is left is the count of points, since the refinement and check points of the 12 to 18 FAx1 stimuli are what cost.
      - reports/bench_tt.md and the CI run's wall time.

@@ -554,7 +554,7 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
    * - ``acsent lib [CELL ...]``
      - Characterise the cells of one flavour and write the Liberty and per-cell JSON
    * - ``acsent bench [CELL ...]``
-     - Characterise each cell separately and print a Markdown table of arc-states, points, timepoints and wall time per cell, headed by the command and commit
+     - Characterise each cell separately and print a Markdown table of arc-states, points, timepoints, timepoints a point, CPU seconds of the workers and wall time per cell, with the total in CPU-minutes, headed by the command and commit
    * - ``acsent arcs CELL ...``
      - Print the stages, functions, arcs and sensitising states of the cells, with no simulation
    * - ``acsent compare [CELL ...]``
@@ -670,7 +670,7 @@ Each report under reports/ is the output of one command, whose first line names 
    * - Report
      - Made by
    * - reports/bench_tt.md
-     - ``acsent bench --workers 2 --cold`` (``make bench``), R flavour
+     - ``acsent bench --workers 2 --cold`` (``make bench``), R flavour, at 86611e5, beside the same command run cell by cell at 559b716 under ``/usr/bin/time``
    * - reports/compare_tt.md
      - ``acsent compare``
    * - reports/vm_tt.md, reports/devices_tt.md, reports/vm_FLAVOUR_tt.png
@@ -753,9 +753,9 @@ Not built yet
 
 The following parts of the design are not built yet, and their checks stand in signoff/pending:
 
-* FAx1 in every flavour, with its two-output benches (both outputs loaded alike, one run for every output that a stimulus switches), the characterisation of the CON to SN arc (which is derived and compared today) and the carry-chain path,
+* FAx1 in every flavour, with one run for every output that a stimulus switches (every deck already loads both outputs alike), the characterisation of the CON to SN arc (which is derived and compared today) and the carry-chain path,
 * the SS and FF corners.
 
-FAx1 is held back by the CI budget rather than by its method. One FAx1 state on the kit's 7 by 7 grid costs about 1.1 CPU-s a point (reports/fax1_cost_tt.md), against 0.05 s to 0.3 s for the xp5 cells, and the seven cells of each flavour already take about 10 minutes of CI on two cores. ``.ci/run`` at 322eeeb took 42 of CI's 60 minutes on two cores, 31 of them in characterisation. With shared runs FAx1 needs about 12 decks of primary inputs and 6 of CON to SN a flavour, some 2300 points at the other cells' refinement rate, which adds about 21 minutes a flavour on two cores. The step control (1/40 of the shorter output transition over the whole run) is what would have to change first. A looser cap under truncation-error control with trtol=1 missed the transition of a run at a tenth of the built cap by up to 1.03 % on OAI22xp5, five times the step-convergence bound of 0.2 %. With trtol=0.2, reltol=1e-4 and a cap of 1/5 of the output transition the same probe stayed within 0.18 % on delay and 0.37 % on transition of a run at a tenth of the built cap on OAI22xp5, BUFx8, XNOR2xp5 and FAx1, with 2.3 to 3.2 times fewer timepoints and 34 % to 60 % less CPU (reports/step_control_tt.md at 559b716); that is short of what FAx1 needs (doc/design_review.rst, DR14). A second pass, which 16 % of the points need for 27 % of the timepoints, is the other lever.
+FAx1 is held back by the CI budget rather than by its method. One FAx1 state on the kit's 7 by 7 grid costs 0.61 CPU-s a point under the present step control (reports/fax1_cost_tt.md at 50c7792), against 0.04 s to 0.3 s for the other cells, and the seven cells of each flavour already take about 9 minutes of CI on two cores. ``.ci/run`` at 892f1a6 took 45 of CI's 60 minutes on two cores, 26 of them in characterisation. FAx1 needs 12 to 18 decks of primary inputs a flavour (12 when a run measures every output that its stimulus switches, which is not built), at about 120 points each at the other cells' refinement rate, which adds 7 to 11 minutes a flavour on two cores. The truncation-error step control (reports/step_control_tt.md) halved the cost of a FAx1 point and cut second passes from 16 % to 2 % of the points; the count of refinement and check points is what is left (doc/design_review.rst, DR14).
 
 One rule from the second review (doc/design_review.rst) applies when FAx1 is characterised. An arc that passes through an output port (FAx1 A, B and CI to SN through CON) is timed on a hand-instantiated carry chain. Where it misses the path bound, every SN arc from an input with such states is left out of the Liberty and listed with its measured error.
