@@ -756,6 +756,6 @@ The following parts of the design are not built yet, and their checks stand in s
 * FAx1 in every flavour, with one run for every output that a stimulus switches (every deck already loads both outputs alike), the characterisation of the CON to SN arc (which is derived and compared today) and the carry-chain path,
 * the SS and FF corners.
 
-FAx1 is held back by the CI budget rather than by its method. One FAx1 state on the kit's 7 by 7 grid costs 0.61 CPU-s a point under the present step control (reports/fax1_cost_tt.md at 50c7792), against 0.04 s to 0.3 s for the other cells, and the seven cells of each flavour already take about 9 minutes of CI on two cores. ``.ci/run`` at 892f1a6 took 45 of CI's 60 minutes on two cores, 26 of them in characterisation. FAx1 needs 12 to 18 decks of primary inputs a flavour (12 when a run measures every output that its stimulus switches, which is not built), at about 120 points each at the other cells' refinement rate, which adds 7 to 11 minutes a flavour on two cores. The truncation-error step control (reports/step_control_tt.md) halved the cost of a FAx1 point and cut second passes from 16 % to 2 % of the points; the count of refinement and check points is what is left (doc/design_review.rst, DR14).
+FAx1 is held back by the CI budget rather than by its method. One FAx1 state on the kit's 7 by 7 grid costs 0.61 CPU-s a point under the present step control (reports/fax1_cost_tt.md at 50c7792), against 0.17 s (OAI22xp5) to 1.24 s (BUFx8, with its large loads) for the other cells of the R flavour in reports/bench_tt.md, and the seven cells of each flavour already take about 9 minutes of CI on two cores. ``.ci/run`` at 892f1a6 took 45 of CI's 60 minutes on two cores, 26 of them in characterisation. FAx1 needs 12 to 18 decks of primary inputs a flavour (12 when a run measures every output that its stimulus switches, which is not built), at about 120 points each at the other cells' refinement rate, which adds 7 to 11 minutes a flavour on two cores. The truncation-error step control (reports/step_control_tt.md) halved the cost of a FAx1 point and cut second passes from 16 % to 2 % of the points; the count of refinement and check points is what is left (doc/design_review.rst, DR14).
 
 One rule from the second review (doc/design_review.rst) applies when FAx1 is characterised. An arc that passes through an output port (FAx1 A, B and CI to SN through CON) is timed on a hand-instantiated carry chain. Where it misses the path bound, every SN arc from an input with such states is left out of the Liberty and listed with its measured error.
