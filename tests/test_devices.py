@@ -158,3 +158,10 @@ def test_fitted_threshold_against_a_second_method(session, tmp_path, polarity):
     assert fit.alpha == pytest.approx(alpha, rel=0.3)
     # at 352 nA the R device sits above the law's Vth (reports/devices_tt.md)
     assert abs(fit.vth_constant_current) > abs(fit.vth)
+
+
+def test_a_fit_that_does_not_converge_fails():
+    # a current that does not grow with drive has no alpha-power law
+    for current in (np.full(DRIVE.size, 1e-5), 1e-4 * np.exp(-20 * DRIVE)):
+        with pytest.raises(AcsentError, match="alpha-power fit did not converge"):
+            fit_alpha_power(DRIVE, current)

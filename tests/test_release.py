@@ -155,3 +155,15 @@ def test_the_written_json_follows_the_schema():
     del data["arcs"][0]["states"][0]["linear"]["fall_transition"]
     with pytest.raises(jsonschema.ValidationError):
         jsonschema.validate(data, cell_schema())
+
+
+def test_a_garbled_switching_voltage_record_fails(pack):
+    switching = pack[3]
+    with open(f"{switching}/INVx1_ASAP7_75t_R.json", "w") as handle:
+        handle.write('{"cell": "INVx1_ASAP7_75t_R", "devic')
+    with pytest.raises(AcsentError, match="INVx1_ASAP7_75t_R.json: no switching-voltage record of INVx1_ASAP7_75t_R"):
+        build(pack)
+    with open(f"{switching}/INVx1_ASAP7_75t_R.json", "w") as handle:
+        handle.write(json.dumps({**vm_record("NAND2xp5_ASAP7_75t_R")}))
+    with pytest.raises(AcsentError, match="it holds NAND2xp5_ASAP7_75t_R"):
+        build(pack)
