@@ -105,8 +105,7 @@ class Characteriser:
         tasks, owners = [], []
         by_deck = {}
         for model, state_index, (slew, load) in requests:
-            store = model.capacitance_results if ramp_steps else model.results
-            results = store.setdefault(state_index, {})
+            results = (model.capacitance_results if ramp_steps else model.results).setdefault(state_index, {})
             if (slew, load) in results:
                 continue
             deck = model.decks[state_index]
@@ -124,24 +123,23 @@ class Characteriser:
             if cached is not None:
                 results[(slew, load)] = cached
                 continue
-            entry = by_deck.setdefault(id(deck), (deck, model, state_index, []))
+            entry = by_deck.setdefault(id(deck), (deck, model, results, []))
             if all(p["slew"] != slew or p["load"] != load for p in entry[3]):
                 entry[3].append({**point, "key": key})
         # largest circuits first, so that the last groups of a pass are short ones and no worker waits alone
         ordered = sorted(by_deck.values(), key=lambda entry: -len(entry[0].text))
-        for deck, model, state_index, points in ordered:
+        for deck, model, results, points in ordered:
             for first in range(0, len(points), CHUNK):
                 tasks.append((deck, self.thresholds, points[first:first + CHUNK]))
-                owners.append((model, state_index))
+                owners.append((model, results))
         if not tasks:
             return
         for index, payload in pool.run_points(tasks, self.workers, os.path.join(self.build, "runs"), self.progress):
-            model, state_index = owners[index]
+            model, results = owners[index]
             for point, figures in payload:
                 figures = {k: float(v) for k, v in figures.items()}
                 self.cache.put(point["key"], figures)
-                store = model.capacitance_results if ramp_steps else model.results
-                store[state_index][(point["slew"], point["load"])] = figures
+                results[(point["slew"], point["load"])] = figures
                 self.timepoints[model.decks[0].cell] = self.timepoints.get(model.decks[0].cell, 0) + int(figures["timepoints"])
 
     def characterise(self, cells):

@@ -4,6 +4,7 @@ import os
 import statistics
 import sys
 
+from acsent import plots
 from acsent.errors import AcsentError
 from acsent.netlist import FLAVOURS, split_cell_name
 from acsent.tools import commit
@@ -57,11 +58,8 @@ def table(counts, edges=BINS):
 
 
 def plot(unseen_counts, kit_counts, path, title, caption):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
     labels = [label.replace(" %", "").replace(" to ", "-").replace(" and over", "+") for label in bin_labels()]
-    figure, panels = pyplot.subplots(1, 2, figsize=(10, 3.8))
+    figure, panels = plots.pyplot().subplots(1, 2, figsize=(10, 3.8))
     for axes, counts, name in ((panels[0], unseen_counts, "against direct runs at unseen points"),
                                (panels[1], kit_counts, "against the kit's shipped tables")):
         axes.bar(range(len(counts)), counts)
@@ -70,10 +68,8 @@ def plot(unseen_counts, kit_counts, path, title, caption):
         axes.set_ylabel("figures")
         axes.set_title(name, fontsize=9)
     figure.suptitle(title, fontsize=10)
-    figure.text(0.01, 0.005, caption, fontsize=6, wrap=True)
     figure.tight_layout(rect=(0, 0.03, 1, 0.95))
-    figure.savefig(path, dpi=100, metadata={"Software": None})
-    pyplot.close(figure)
+    plots.save(figure, path, caption)
 
 
 def report(unseen_folder, reference, out_folder, command):

@@ -5,6 +5,7 @@ import shutil
 
 import jsonschema
 
+from acsent.characterise import write_json
 from acsent.errors import AcsentError
 from acsent.pending import read_rows
 from acsent.unseen import read_timing
@@ -100,14 +101,13 @@ def assemble(libraries, folder, pending_path, command, commit, findings="build/f
         raise AcsentError(f"{folder}: the release lacks {', '.join(missing[:6])}"
                           + (f" and {len(missing) - 6} more" if len(missing) > 6 else ""))
     schema = cell_schema()
+    os.makedirs(os.path.join(folder, "findings"), exist_ok=True)
     for cell in cells:
         path = os.path.join(folder, "json", f"{cell}.json")
         data = read_cell_json(path, schema)
         add_switching_voltage(data, os.path.join(switching, f"{cell}.json"))
         check_cell_json(data, path, schema)
-        with open(path, "w") as handle:
-            json.dump(data, handle, indent=1, sort_keys=True)
-        os.makedirs(os.path.join(folder, "findings"), exist_ok=True)
+        write_json(path, data)
         shutil.copyfile(os.path.join(findings, f"{cell}.txt"), os.path.join(folder, "findings", f"{cell}.txt"))
     for library in libraries:
         os.makedirs(os.path.join(folder, "lib"), exist_ok=True)

@@ -108,14 +108,22 @@ def fit_row(data, pin, output, when, table, slew):
     return zeta, d0
 
 
-def state_keys(build, cell, pin, output, when):
-    """Cache keys of one state's grid points, from the key manifest that `acsent lib` writes beside the cache."""
+def read_key_manifest(build, cell):
+    """The key manifest that `acsent lib` writes beside the cache: {arc: {when or "always": {point: key}}}."""
     path = os.path.join(build, "keys", f"{cell}.json")
     try:
         with open(path) as handle:
-            data = json.load(handle)
-        return data["arcs"][f"{pin}->{output}"][when or "always"]
+            return path, json.load(handle)["arcs"]
     except (OSError, ValueError, KeyError, TypeError) as error:
+        raise AcsentError(f"{path}: no key manifest of {cell} ({type(error).__name__}: {error})")
+
+
+def state_keys(manifest, cell, pin, output, when):
+    """Cache keys of one state's grid points."""
+    path, arcs = manifest
+    try:
+        return arcs[f"{pin}->{output}"][when or "always"]
+    except (KeyError, TypeError) as error:
         raise AcsentError(f"{path}: no cache keys of {cell} {pin}->{output} {when or 'always'} "
                           f"({type(error).__name__}: {error})")
 
@@ -197,6 +205,7 @@ def largest_budget(rows):
 
 def run_flavour(characteriser, cells, folder, n, build):
     data = {cell: read_cell_json(folder, cell) for cell in cells}
+    manifests = {cell: read_key_manifest(build, cell) for cell in cells}
     pairs = prepare_pairs(characteriser, cells)
 
     # fit rows first, so a missing one fails before any run
@@ -206,7 +215,7 @@ def run_flavour(characteriser, cells, folder, n, build):
             for edge in EDGES:
                 fits[(cell, model.arc.pin, model.arc.output, state.when, edge)] = (
                     *fit_row(data[cell], model.arc.pin, model.arc.output, state.when, edge, point[0]),
-                    state_keys(build, cell, model.arc.pin, model.arc.output, state.when))
+                    state_keys(manifests[cell], cell, model.arc.pin, model.arc.output, state.when))
 
     run_pairs(characteriser, pairs)
     return [budget_row(row, fits[(row["cell"], row["pin"], row["output"], row["when"], row["edge"])], n)

@@ -2,6 +2,7 @@ import glob
 import json
 import os
 
+from acsent import plots
 from acsent.errors import AcsentError
 from acsent.netlist import FLAVOURS, split_cell_name
 
@@ -95,10 +96,7 @@ def zeta_against_slew(models, base, pin, output, when, table):
 
 def plot_curves(arcs, models, path, caption):
     """A PNG of zeta against input slew per flavour, one panel an arc."""
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-    figure, panels = pyplot.subplots(1, len(arcs), figsize=(5 * len(arcs), 4.2), squeeze=False)
+    figure, panels = plots.pyplot().subplots(1, len(arcs), figsize=(5 * len(arcs), 4.2), squeeze=False)
     for axes, arc in zip(panels[0], arcs):
         for flavour, (slews, zetas) in zeta_against_slew(models, *arc).items():
             axes.plot(slews, zetas, marker="o", markersize=3, label=flavour)
@@ -108,7 +106,5 @@ def plot_curves(arcs, models, path, caption):
         axes.set_ylabel("zeta (ps/fF)")
         axes.set_title(f"{base} {pin}->{output} {when or ''} {table}", fontsize=9)
         axes.legend(fontsize=8)
-    figure.text(0.01, 0.005, caption, fontsize=6, wrap=True)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=100, metadata={"Software": None})
-    pyplot.close(figure)
+    plots.save(figure, path, caption)

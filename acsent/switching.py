@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from scipy.optimize import brentq
 
 from acsent import cache as results
-from acsent import devices
+from acsent import devices, plots
 from acsent.arcs import derive_arcs
 from acsent.errors import AcsentError
 from acsent.logic import HIGH, LOW, derive_logic, evaluate_stage
@@ -325,9 +325,6 @@ def verdict(rows):
 
 def write_plots(rows, flavours, folder, command, stamp):
     """A PNG per flavour of predicted against measured VM, named vm_FLAVOUR_tt.png."""
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
     os.makedirs(folder, exist_ok=True)
     paths = []
     for flavour in flavours:
@@ -336,7 +333,7 @@ def write_plots(rows, flavours, folder, command, stamp):
             raise AcsentError(f"no arc-state of flavour {flavour} to plot")
         measured = [r["measured_mv"] for r in chosen]
         predicted = [r["predicted_mv"] for r in chosen]
-        figure, axes = pyplot.subplots(figsize=(5.5, 5.5))
+        figure, axes = plots.pyplot().subplots(figsize=(5.5, 5.5))
         low, high = min(measured + predicted) - 20, max(measured + predicted) + 20
         axes.plot([low, high], [low, high], color="black", linewidth=0.8, label="equal")
         for offset in (-BOUND_MV, BOUND_MV):
@@ -349,15 +346,13 @@ def write_plots(rows, flavours, folder, command, stamp):
         axes.set_title(f"{flavour} flavour at TT, dashed lines at {BOUND_MV:g} mV", fontsize=10)
         axes.legend(loc="upper left", fontsize=8)
         figure.subplots_adjust(bottom=0.14)
-        figure.text(0.01, 0.005, f"{command} at {stamp}", fontsize=6, wrap=True)
         path = os.path.join(folder, f"vm_{flavour}_tt.png")
-        figure.savefig(path, dpi=100, metadata={"Software": None})
-        pyplot.close(figure)
+        plots.save(figure, path, f"{command} at {stamp}")
         paths.append(path)
     return paths
 
 
-def run_check(cells, flavours, build, command, session, plots=None, devices_report=None):
+def run_check(cells, flavours, build, command, session, plot_folder=None, devices_report=None):
     corner = Corner()
     cache = results.Cache(os.path.join(build, "cache"))
     device_bench = devices.DeviceBench(session, cache, corner)
@@ -383,14 +378,14 @@ def run_check(cells, flavours, build, command, session, plots=None, devices_repo
                   f"from the cache, in {time.time() - started:.1f} s.", ""]
     closing, status = verdict(every)
     print("\n".join(lines + closing))
-    if plots:
-        write_plots(every, flavours, plots, command, commit())
+    if plot_folder:
+        write_plots(every, flavours, plot_folder, command, commit())
     if devices_report:
-        write_devices_report(devices_report, tables, flavours, command, plots)
+        write_devices_report(devices_report, tables, flavours, command, plot_folder)
     return status
 
 
-def write_devices_report(path, tables, flavours, command, plots):
+def write_devices_report(path, tables, flavours, command, plot_folder):
     text = [f"# Device fits, `{command}` at commit {commit()}", "",
             "Each single device is swept in DC at |Vds| = VDD/2 and fitted with eq. (8) of \"Novel Timing Yield "
             "Improvement Circuits for High-Performance Low-Power Wide Fan-In Dynamic OR Gates\" (Section III-C) over "
@@ -398,7 +393,7 @@ def write_devices_report(path, tables, flavours, command, plots):
             f"|Vds| crosses {devices.CONSTANT_CURRENT * 1e9:.0f} nA (100 nA times Weff / L, Weff = 70.5 nm, L = 20 nm). "
             "The fitted Vth is a parameter of the law over the fit region, not the device's threshold: where alpha "
             "comes out large (R), the law reaches down to a Vth well below the constant-current one.", "", *tables]
-    if plots:
+    if plot_folder:
         text += ["", "Predicted against measured VM, every arc-state of the flavour:", ""]
         text += [f"![{flavour}](vm_{flavour}_tt.png)" for flavour in flavours]
     with open(path, "w") as handle:

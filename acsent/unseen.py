@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import random
 
 import numpy as np
@@ -8,7 +7,7 @@ from scipy.interpolate import RegularGridInterpolator
 
 from acsent import grid
 from acsent.arcs import timing_groups
-from acsent.characterise import ARC_PERCENT, ARC_PICOSECONDS, CHECK_SHARE
+from acsent.characterise import ARC_PERCENT, ARC_PICOSECONDS, CHECK_SHARE, write_json
 from acsent.errors import AcsentError
 from acsent.liberty import read_library
 
@@ -173,12 +172,7 @@ def bin_labels(edges=BINS):
 
 
 def write_rows(path, rows, flavour, command, made_at, library):
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    temporary = path + ".part"
-    with open(temporary, "w") as handle:
-        json.dump({"flavour": flavour, "command": command, "commit": made_at, "library": library, "rows": rows},
-                  handle, indent=1)
-    os.replace(temporary, path)
+    write_json(path, {"flavour": flavour, "command": command, "commit": made_at, "library": library, "rows": rows})
 
 
 def read_rows(path):

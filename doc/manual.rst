@@ -494,6 +494,8 @@ Modules
      - zeta of each arc across the flavours, from the per-cell JSON, and its plot
    * - histograms.py
      - Error histograms per flavour from the unseen rows and ``signoff``'s reference table, and their plots
+   * - plots.py
+     - matplotlib on its file-only backend, and the foot line and writing of every PNG
    * - release.py
      - Release folder, its completeness, the per-cell JSON schema check (schema/cell.schema.json), manifest and manifest check
    * - pending.py

@@ -269,3 +269,17 @@ def test_report_and_fragment(inverter, tmp_path, capsys):
         assert row["largest_load_ff"] == pytest.approx((ours[edge]["nominal_ps"] - d0 - n * sigma) / zeta, rel=1e-3)
     # the rise and fall runs are one run, so both edges carry the key the key manifest names
     assert by_edge["cell_rise"]["nominal_is_grid_point"] and by_edge["cell_fall"]["nominal_is_grid_point"]
+
+
+def test_missing_or_garbled_key_manifest_fails(tmp_path):
+    with pytest.raises(AcsentError, match="no key manifest of INVx1_ASAP7_75t_R"):
+        sensitivity.read_key_manifest(str(tmp_path), "INVx1_ASAP7_75t_R")
+    (tmp_path / "keys").mkdir()
+    (tmp_path / "keys" / "INVx1_ASAP7_75t_R.json").write_text('{"cell": "INVx1_ASAP7_75t_R", "ar')
+    with pytest.raises(AcsentError, match="no key manifest"):
+        sensitivity.read_key_manifest(str(tmp_path), "INVx1_ASAP7_75t_R")
+    (tmp_path / "keys" / "INVx1_ASAP7_75t_R.json").write_text(json.dumps({"arcs": {"A->Y": {"always": {"k": "v"}}}}))
+    manifest = sensitivity.read_key_manifest(str(tmp_path), "INVx1_ASAP7_75t_R")
+    assert sensitivity.state_keys(manifest, "INVx1_ASAP7_75t_R", "A", "Y", "") == {"k": "v"}
+    with pytest.raises(AcsentError, match="no cache keys of INVx1_ASAP7_75t_R B->Y always"):
+        sensitivity.state_keys(manifest, "INVx1_ASAP7_75t_R", "B", "Y", "")
