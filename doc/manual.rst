@@ -672,7 +672,7 @@ Each report under reports/ is the output of one command, whose first line names 
    * - Report
      - Made by
    * - reports/bench_tt.md
-     - ``acsent bench --workers 2 --cold`` (``make bench``), R flavour, at 86611e5, beside the same command run cell by cell at 559b716 under ``/usr/bin/time``
+     - ``python scripts/bench_report.py`` from reports/bench_after_tt.md (``acsent bench --workers 2 --cold``, R flavour, at 86611e5) and reports/bench_before_tt.txt (the same command run cell by cell at 559b716 under ``/usr/bin/time``)
    * - reports/compare_tt.md
      - ``acsent compare``
    * - reports/vm_tt.md, reports/devices_tt.md, reports/vm_FLAVOUR_tt.png

@@ -1,5 +1,5 @@
 After: made by `acsent bench --workers 2 --flavour R --cold INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI211xp5_ASAP7_75t_R OAI22xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R BUFx8_ASAP7_75t_R` at commit 86611e5.
-Before: made by `acsent bench --workers 2 --cold --flavour R CELL` at commit 559b716, one cell a process, under `/usr/bin/time`.
+Before: made by `acsent bench --workers 2 --cold --flavour R CELL` at commit 559b716, one cell a process, under `/usr/bin/time`. This table is made by `python scripts/bench_report.py` from the two outputs.
 
 Both ran at once from an empty cache, each pinned to two cores of an eight-core machine with the other four idle. Before, the step cap was 1/40 of the output transition under ngspice's default truncation tolerances; after, truncation-error control (reltol=1e-4, trtol=0.2) under a cap of 1/5, and pin capacitance from runs of its own. Points count the grid, refinement and check points of every arc-state (and after, the capacitance runs), and timepoints every transient timepoint of every run. CPU before is user and system time of the whole process tree from `/usr/bin/time`, which also counts the main process (netlist reading, refinement and Liberty writing); CPU after is user and system time of the worker processes alone, so the CPU ratio leans a few seconds a cell in favour of after.
 
