@@ -82,7 +82,7 @@ Twelve faults were found, and the architecture carries a fix for each of them. N
    * - DR14
      - The 60 CPU-minute budget for cold characterisation of the 24 pairs cannot close as planned; the bare FAx1 grids of three flavours alone cost about 57 CPU-minutes.
      - high
-     - The budget is built from measured counts. At 322eeeb, under a step cap of 1/40 of the output transition, the CI run on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3, about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points); of the 13641 points in that run's cache (characterisation, unseen points and sensitivity runs) 16 % took a second pass, for 27 % of the timepoints. Since 4ce121b the step follows truncation-error control (trtol=0.2, reltol=1e-4) under a cap of 1/5 of the transition, within 0.18 % on delay and 0.37 % on transition of a run at a tenth of the old cap (reports/step_control_tt.md at 559b716), and 2 % of the points take a second pass. The CI run at 892f1a6 characterised R in 9.0 minutes, L in 8.7 and SL in 8.6, and ``.ci/run`` took 45 minutes; its timed paths, which did not change, took 5.5 minutes against 2.5 at 322eeeb, so whole runs on this machine differ by minutes. ``acsent bench`` on R, run before and after side by side on two cores each, went from 31.0 to 17.4 CPU-minutes and from 1144 to 443 timepoints a point (reports/bench_tt.md); the CI's characterisation fell less, from 30.7 to 26.2 minutes. A FAx1 point now costs 0.61 CPU-s (reports/fax1_cost_tt.md at 50c7792), so FAx1's 12 to 18 stimuli of about 120 points each cost 15 to 22 CPU-minutes a flavour, 7 to 11 minutes on two cores, 22 to 33 minutes for three flavours on top of a CI of about 45. The budget does not close.
+     - The budget is built from measured counts. At 322eeeb, under a step cap of 1/40 of the output transition, the CI run on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3, about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points); of the 13641 points in that run's cache (characterisation, unseen points and sensitivity runs) 16 % took a second pass, for 27 % of the timepoints, counted by a scan of that cache (which is not kept) equal to ``python scripts/cache_passes.py``. Since 4ce121b the step follows truncation-error control (trtol=0.2, reltol=1e-4) under a cap of 1/5 of the transition, within 0.18 % on delay and 0.37 % on transition of a run at a tenth of the old cap (reports/step_control_tt.md at 559b716), and 2.1 % of the 13880 points of the CI run at 3724b79 took a second pass, for 4.0 % of its timepoints (``python scripts/cache_passes.py build/cache``). The CI run at 892f1a6 characterised R in 9.0 minutes, L in 8.7 and SL in 8.6, and ``.ci/run`` took 45 minutes; its timed paths, which did not change, took 5.5 minutes against 2.5 at 322eeeb, so whole runs on this machine differ by minutes. ``acsent bench`` on R, run before and after side by side on two cores each, went from 31.0 to 17.4 CPU-minutes and from 1144 to 443 timepoints a point (reports/bench_tt.md); the CI's characterisation fell less, from 30.7 to 26.2 minutes. A FAx1 point now costs 0.61 CPU-s (reports/fax1_cost_tt.md at 50c7792), so FAx1's 12 to 18 stimuli of about 120 points each cost 15 to 22 CPU-minutes a flavour, 7 to 11 minutes on two cores, 22 to 33 minutes for three flavours on top of a CI of about 45. The budget does not close.
      - reports/bench_tt.md and reports/fax1_cost_tt.md; the budget does not close, CF2 below.
    * - DR15
      - OpenSTA writes a default timing group into SDF as an unconditional IOPATH; two defaults of opposite sense look alike after the round trip.
