@@ -144,7 +144,7 @@ The checks added after the second slice (timed paths of the mapped designs, the 
    * - CF1
      - The mapped control design, ten stages with one pin of load on most nets, was timed by OpenSTA 10.6 % (R), 12.3 % (L) and 13.4 % (SL) slower than ngspice on the same netlist, on 20 of its 30 path edges. Pin capacitance taken as the charge over the whole edge counts the Miller charge that a receiving pin draws after its own ramp (NAND2xp5 B at 20 ps, 0.515 fF against 0.395 fF over the ramp).
      - high
-     - The pin capacitance is the charge drawn while the input ramps, over the swing, at the grid's second slew (10 ps). Taken at the third slew (20 ps), the control design was still 10.6 % slow in SL. ``signoff`` compares the figure roughly with the charge over the whole edge. BUFx8_ASAP7_75t_R A falling fell 0.2 % outside its factor of 1.35 while the charge was taken under the transition-based cap (0.6195 fF); the capacitance run, whose cap resolves the ramp, gives 0.633 fF and passes.
+     - The pin capacitance is the charge drawn while the input ramps, over the swing, at the grid's second slew (10 ps). Taken at the third slew (20 ps), the control design was still 10.6 % slow in SL. ``signoff`` compares the figure roughly with the charge over the whole edge. BUFx8_ASAP7_75t_R A falling fell 0.2 % outside its factor of 1.35 while the charge was taken under the transition-based cap (0.6195 fF); the capacitance run, whose cap resolves the ramp, gives 0.6334 fF (liberty/acsent_R_tt.lib) and passes.
      - ``acsent paths`` on the three libraries in ``make check``, and tests/test_measure.py::test_edge_figures_by_hand, which leaves the charge after the ramp out.
    * - CF2
      - The seven cells of each flavour take about 9 minutes of CI on two cores, and ``.ci/run`` took 45 of CI's 60 minutes on two cores at 892f1a6 (49 at e961f5a, 42 at 322eeeb). FAx1 costs 0.61 CPU-s a point under the present step control (reports/fax1_cost_tt.md at 50c7792), 7 to 11 more minutes a flavour, and the budget of DR14 does not close with it.

@@ -178,7 +178,7 @@ Against a run under ngspice's default tolerances with a cap of 1/400 of the tran
 
 A point that has no settled run with a small enough cap within its runs raises an error.
 
-Input pin capacitance is charge over swing. The charge that the pin source delivers while its ramp runs, the integral of its current from the first to the last corner of the ramp, is divided by VDD for the rising and for the falling edge. It is measured in a run of its own at the capacitance point, whose cap is also the full ramp over 640 (0.02 ps at 10 ps) and whose first pass starts from the transitions of the grid run at the same point. Under the transition-based cap alone the charge converges slowly: BUFx8_ASAP7_75t_R A falling at 10 ps read 0.6195 fF with a cap of 0.345 ps, and 0.6328 fF with the ramp cap, 0.05 % from a run at a quarter of that step (tests/test_simulation.py::test_capacitance_run_converges_on_the_ramp). The charge that the pin still draws after its ramp, as the cell's output swings through the gate-to-drain capacitance, is left out, because it comes after the driver's edge has passed its delay threshold and does not slow it. Over the whole edge window the same pin reads up to 46 % larger (NAND2xp5_ASAP7_75t_R B at 10 ps, 0.515 fF against 0.353 fF), and OpenSTA then times lightly loaded paths slow, as described under "Timed paths". ``signoff`` compares pin capacitance roughly with the charge over the whole edge, within a factor of 1.35. BUFx8_ASAP7_75t_R A falling, at 0.6195 fF before the capacitance run, fell 0.2 % outside it (0.838 fF over the whole edge); the converged 0.633 fF lies inside. It is taken at the second slew of the arc's grid (10 ps in the kit's grids) and the first load, and a pin's value is the largest over all sensitising states of all arcs from that pin. The second slew is near the slew of a lightly loaded net, where the pin is the larger part of the load. The charge over a ramp grows with the ramp's length, because more of the Miller charge falls inside it, so a pin driven by a slow edge is somewhat larger than its Liberty value. ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
+Input pin capacitance is charge over swing. The charge that the pin source delivers while its ramp runs, the integral of its current from the first to the last corner of the ramp, is divided by VDD for the rising and for the falling edge. It is measured in a run of its own at the capacitance point, whose cap is also the full ramp over 640 (0.02 ps at 10 ps) and whose first pass starts from the transitions of the grid run at the same point. Under the transition-based cap alone the charge converges slowly: BUFx8_ASAP7_75t_R A falling at 10 ps was written as 0.6195 fF with a cap of 0.345 ps, and is written as 0.6334 fF from the capacitance run (liberty/acsent_R_tt.lib), which tests/test_simulation.py::test_capacitance_run_converges_on_the_ramp holds within 0.2 % of a run at a quarter of its step. The charge that the pin still draws after its ramp, as the cell's output swings through the gate-to-drain capacitance, is left out, because it comes after the driver's edge has passed its delay threshold and does not slow it. Over the whole edge window the same pin reads up to 46 % larger (NAND2xp5_ASAP7_75t_R B at 10 ps, 0.515 fF against 0.353 fF), and OpenSTA then times lightly loaded paths slow, as described under "Timed paths". ``signoff`` compares pin capacitance roughly with the charge over the whole edge, within a factor of 1.35. BUFx8_ASAP7_75t_R A falling, at 0.6195 fF before the capacitance run, fell 0.2 % outside it (0.838 fF over the whole edge); the 0.6334 fF of the capacitance run (liberty/acsent_R_tt.lib) lies inside. It is taken at the second slew of the arc's grid (10 ps in the kit's grids) and the first load, and a pin's value is the largest over all sensitising states of all arcs from that pin. The second slew is near the slew of a lightly loaded net, where the pin is the larger part of the load. The charge over a ramp grows with the ramp's length, because more of the Miller charge falls inside it, so a pin driven by a slow edge is somewhat larger than its Liberty value. ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
 
 Grids and refinement
 --------------------
