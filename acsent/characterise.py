@@ -9,14 +9,14 @@ from acsent import cache as cache_module
 from acsent import grid, liberty, linear, measure, pool
 from acsent.arcs import derive_arcs
 from acsent.errors import AcsentError
-from acsent.logic import derive_logic, sum_of_products
+from acsent.logic import HIGH, derive_logic, sum_of_products
 from acsent.measure import Thresholds
 from acsent.netlist import read_cell, simulation_copy, split_cell_name, topology
 from acsent.ngspice import library_path
 from acsent.simulate import SESSION_OPTIONS, TOLERANCES, osdi_path, output_drive_fins, render_arc_deck
 
 # the cells characterised when none is named
-CELLS = ("INVx1", "NAND2xp5", "AOI211xp5", "OAI22xp5", "XNOR2xp5", "MAJIxp5", "BUFx8")
+CELLS = ("INVx1", "NAND2xp5", "AOI211xp5", "OAI22xp5", "XNOR2xp5", "MAJIxp5", "FAx1", "BUFx8")
 ARC_PERCENT = 5.0
 ARC_PICOSECONDS = 2.0
 # refinement splits where interpolation misses by half the arc bound
@@ -40,7 +40,14 @@ class ArcModel:
     capped: bool = False
     keys: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
-    capacitance_results: dict = field(default_factory=dict)
+    # state index: the sensitivity of its delays to extra load on another output
+    other_loads: dict = field(default_factory=dict)
+    extra_results: dict = field(default_factory=dict)
+    kit_grid: tuple = ()
+    port_check: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.kit_grid = self.kit_grid or (list(self.slews), list(self.loads))
 
     def table(self, state_index, name, slews=None, loads=None):
         slews = slews or self.slews
@@ -62,7 +69,9 @@ class CellModel:
     capacitance: dict
 
     def written_arcs(self):
-        return [m for m in self.arcs if not m.worst_miss.get("fails")]
+        """Arcs within their bound, less those from an output port: OpenSTA warns on a timing group whose related
+        pin is an output (Warning 1212), so they go to the JSON and the findings only."""
+        return [m for m in self.arcs if not m.worst_miss.get("fails") and not m.arc.from_output]
 
 
 class Characteriser:
@@ -77,6 +86,8 @@ class Characteriser:
         self.models = [corner.models, osdi_path()]
         self.thresholds = None
         self.timepoints = {}
+        # runs made, not found in the cache: a run shared by several arcs counts once
+        self.runs = {}
 
     def prepare(self, cell):
         _, flavour = split_cell_name(cell)
@@ -88,9 +99,6 @@ class Characteriser:
         text = simulation_copy(netlist)
         models = []
         for arc in derive_arcs(logic):
-            if arc.from_output:
-                raise AcsentError(f"{cell}: the arc {arc.name} from an output port is derived and compared, "
-                                  "but not characterised yet")
             fins = output_drive_fins(logic, arc.output)
             decks = [render_arc_deck(text, netlist.ports, logic, arc, state, self.corner, fins) for state in arc.states]
             models.append(ArcModel(arc, decks, [float(s) for s in slews], [float(c) for c in loads]))
@@ -99,48 +107,98 @@ class Characteriser:
     def key(self, deck, point):
         return cache_module.point_key(deck.text, point, SESSION_OPTIONS, self.models, self.library, self.source)
 
-    def run_points(self, requests, ramp_steps=None):
+    def run_points(self, requests, extra_ff=None):
         """requests: list of (model, state index, (slew, load)). Fills model.results from cache or ngspice, or with
-        ramp_steps, model.capacitance_results from runs whose step also resolves the input ramp."""
-        tasks, owners = [], []
-        by_deck = {}
+        extra_ff, an output and a load added to it, model.extra_results. Arcs whose states share a stimulus share its
+        deck, so one run at a point serves every output that it switches."""
+        waiting = {}
         for model, state_index, (slew, load) in requests:
-            results = (model.capacitance_results if ramp_steps else model.results).setdefault(state_index, {})
+            if extra_ff:
+                store = model.extra_results.setdefault(extra_ff, {})
+            else:
+                store = model.results
+            results = store.setdefault(state_index, {})
             if (slew, load) in results:
                 continue
             deck = model.decks[state_index]
-            point = {"pin": deck.pin, "output": deck.output, "when": deck.when, "slew": slew, "load": load,
+            point = {"pin": deck.pin, "outputs": list(deck.outputs), "when": deck.when, "slew": slew, "load": load,
                      "thresholds": vars(self.thresholds)}
-            if ramp_steps:
-                # the grid run at the same point gives the transitions, so the first pass is the last
-                grid_run = model.results[state_index][(slew, load)]
-                transitions = sorted((grid_run["rise_transition"], grid_run["fall_transition"]))
-                point.update(ramp_steps=ramp_steps, transitions_ps=[round(t, 6) for t in transitions])
+            if extra_ff:
+                point["extra_ff"] = dict([extra_ff])
             key = self.key(deck, point)
-            if not ramp_steps:
+            if not extra_ff:
                 model.keys.setdefault(state_index, {})[(slew, load)] = key
             cached = self.cache.get(key)
             if cached is not None:
-                results[(slew, load)] = cached
+                results[(slew, load)] = own_figures(cached, model.arc.output)
                 continue
-            entry = by_deck.setdefault(id(deck), (deck, model, results, []))
-            if all(p["slew"] != slew or p["load"] != load for p in entry[3]):
-                entry[3].append({**point, "key": key})
+            if key in waiting:
+                waiting[key][2].append((model, results))
+                continue
+            waiting[key] = (deck, {**point, "key": key}, [(model, results)])
+        by_deck = {}
+        for deck, point, _ in waiting.values():
+            by_deck.setdefault(deck.text, (deck, []))[1].append(point)
         # largest circuits first, so that the last groups of a pass are short ones and no worker waits alone
-        ordered = sorted(by_deck.values(), key=lambda entry: -len(entry[0].text))
-        for deck, model, results, points in ordered:
+        tasks = []
+        for deck, points in sorted(by_deck.values(), key=lambda entry: -len(entry[0].text)):
             for first in range(0, len(points), CHUNK):
                 tasks.append((deck, self.thresholds, points[first:first + CHUNK]))
-                owners.append((model, results))
         if not tasks:
             return
         for index, payload in pool.run_points(tasks, self.workers, os.path.join(self.build, "runs"), self.progress):
-            model, results = owners[index]
             for point, figures in payload:
-                figures = {k: float(v) for k, v in figures.items()}
+                figures = plain_figures(figures)
                 self.cache.put(point["key"], figures)
-                results[(point["slew"], point["load"])] = figures
-                self.timepoints[model.decks[0].cell] = self.timepoints.get(model.decks[0].cell, 0) + int(figures["timepoints"])
+                deck, _, owners = waiting[point["key"]]
+                for model, results in owners:
+                    results[(point["slew"], point["load"])] = own_figures(figures, model.arc.output)
+                self.timepoints[deck.cell] = self.timepoints.get(deck.cell, 0) + int(figures["timepoints"])
+                self.runs[deck.cell] = self.runs.get(deck.cell, 0) + 1
+
+    def other_output_loads(self, models):
+        """Each arc's delay against extra load on every other output, for the JSON: a Liberty table cannot carry it,
+        because OpenSTA evaluates a related output's load axis at zero."""
+        for model in models:
+            if model.arc.from_output:
+                continue
+            slew, load, extra = other_load_point(model)
+            for output in (o for o in model.decks[0].loaded if o != model.arc.output):
+                requests = [(model, k, (slew, load)) for k in range(len(model.decks))]
+                self.run_points(requests)
+                self.run_points(requests, extra_ff=(output, extra))
+                for k in range(len(model.decks)):
+                    base = model.results[k][(slew, load)]
+                    loaded = model.extra_results[(output, extra)][k][(slew, load)]
+                    model.other_loads[k] = {"output": output, "slew_ps": slew, "load_ff": load, "extra_ff": extra,
+                                            "sensitivity_ps_per_ff": load_sensitivity(base, loaded, extra)}
+
+    def port_check(self, logic, model, models):
+        """An arc from an output port against a run in which a primary input switches the port: the port to output
+        delay in that run, against the arc's table at the port's measured transition and the run's load."""
+        port, output = model.arc.pin, model.arc.output
+        for index, state in enumerate(model.arc.states):
+            for pin in logic.inputs:
+                source = next((m for m in models if m.arc.pin == pin and m.arc.output == output), None)
+                side = {p: v for p, v in state.side.items() if p != pin}
+                states = [s.side for s in source.arc.states] if source else []
+                if side not in states or port not in source.decks[states.index(side)].outputs:
+                    continue
+                slew, load, _ = other_load_point(source)
+                requests = [(source, states.index(side), (slew, load))]
+                self.run_points(requests)
+                run = source.results[states.index(side)][(slew, load)]
+                output_edge = "rise" if logic.value(output, state.side) == HIGH else "fall"
+                port_edge = "rise" if logic.value(port, state.side) == HIGH else "fall"
+                figures = run["outputs"]
+                transition = figures[port][f"{port_edge}_transition"]
+                measured = figures[output][f"cell_{output_edge}"] - figures[port][f"cell_{port_edge}"]
+                table = grid.bilinear(model.slews, model.loads, model.table(index, f"cell_{output_edge}"),
+                                      transition, load)
+                return {"when": state.when, "pin": pin, "slew_ps": slew, "load_ff": load,
+                        "port_transition_ps": transition, "run_delay_ps": measured, "table_delay_ps": table,
+                        "error_pct": 100 * (table - measured) / measured}
+        raise AcsentError(f"{logic.cell}: no primary input switches {port} and {output} in a state of {model.arc.name}")
 
     def characterise(self, cells):
         if self.thresholds is None:
@@ -158,7 +216,8 @@ class Characteriser:
             self.run_points(requests)
             requests = []
             for model in models:
-                model.checks = select_checks(model)
+                # an arc from an output port runs on the kit's grid alone: it is not written to Liberty
+                model.checks = [] if model.arc.from_output else select_checks(model)
                 for state_index in range(len(model.decks)):
                     requests.extend((model, state_index, point) for point, _ in model.checks)
             if self.progress:
@@ -182,15 +241,46 @@ class Characteriser:
             final = interpolation_misses(model, 1.0)
             model.worst_miss = worst_of(final)
             model.worst_miss["fails"] = bool(final)
-        # pin capacitance in runs of its own, whose step also resolves the input ramp
-        self.run_points([(model, state_index, capacitance_point(model)) for model in models
-                         for state_index in range(len(model.decks))], ramp_steps=measure.RAMP_STEPS)
+        self.other_output_loads(models)
+        for cell in cells:
+            logic, cell_models = prepared[cell]
+            for model in cell_models:
+                if model.arc.from_output:
+                    model.port_check = self.port_check(logic, model, cell_models)
         out = []
         for cell in cells:
             logic, cell_models = prepared[cell]
             out.append(CellModel(cell, logic, cell_models, liberty.lef_area(cell),
                                  input_capacitance(logic, cell_models)))
         return out
+
+
+def other_load_point(model):
+    """The second index slew and the middle load of the kit's grid, and the extra load: as much again."""
+    slews, loads = model.kit_grid
+    slew, load = slews[min(CAPACITANCE_SLEW_INDEX, len(slews) - 1)], loads[len(loads) // 2]
+    return slew, load, load
+
+
+def load_sensitivity(base, loaded, extra):
+    """Delay change per fF of extra load on the other output, from a run without and a run with it."""
+    if extra <= 0:
+        raise AcsentError(f"extra load {extra} fF must be positive")
+    return {name: (loaded[name] - base[name]) / extra for name in ("cell_rise", "cell_fall")}
+
+
+def plain_figures(figures):
+    """Figures as plain floats, with the figures of each switched output under 'outputs'."""
+    return {k: ({o: {n: float(x) for n, x in v.items()} for o, v in value.items()} if k == "outputs" else float(value))
+            for k, value in figures.items()}
+
+
+def own_figures(figures, output):
+    """The figures of one arc: its own output's delays and transitions beside the run's common figures."""
+    outputs = figures.get("outputs")
+    if not isinstance(outputs, dict) or output not in outputs:
+        raise AcsentError(f"a stored run holds no figures of {output}")
+    return {**{k: v for k, v in figures.items() if k != "outputs"}, **outputs[output], "outputs": outputs}
 
 
 def corner_thresholds(flavour, corner):
@@ -268,8 +358,8 @@ def capacitance_point(model):
 
 
 def input_capacitance(logic, models):
-    """Largest charge over swing of any sensitising state, from the capacitance runs at the second index slew and
-    the first load."""
+    """Largest charge over swing of any sensitising state, from the grid runs at the second index slew and the
+    first load."""
     capacitance = {}
     for pin in logic.inputs:
         rise = fall = 0.0
@@ -278,7 +368,7 @@ def input_capacitance(logic, models):
                 continue
             point = capacitance_point(model)
             for state_index in range(len(model.decks)):
-                figures = model.capacitance_results[state_index][point]
+                figures = model.results[state_index][point]
                 rise = max(rise, figures["rise_capacitance"])
                 fall = max(fall, figures["fall_capacitance"])
         if rise <= 0 or fall <= 0:
@@ -292,11 +382,21 @@ def cell_json(model, corner):
     for arc_model in model.arcs:
         states = []
         for index, state in enumerate(arc_model.arc.states):
+            names = state_tables(state)
             fits = {name: linear.fit_table(arc_model.slews, arc_model.loads, arc_model.table(index, name))
-                    for name in grid.TABLES}
-            states.append({"when": state.when, "sense": state.sense, "side": state.side, "linear": fits})
+                    for name in names}
+            entry = {"when": state.when, "sense": state.sense, "side": state.side, "timing_type": state.timing_type,
+                     "linear": fits}
+            if arc_model.arc.from_output:
+                # not written to Liberty, so the tables of its one edge are kept here
+                entry["tables"] = {name: np.round(arc_model.table(index, name), 6).tolist() for name in names}
+            if index in arc_model.other_loads:
+                entry["other_output_load"] = arc_model.other_loads[index]
+            states.append(entry)
         arcs.append({"pin": arc_model.arc.pin, "output": arc_model.arc.output, "sense": arc_model.arc.sense,
+                     "from_output": arc_model.arc.from_output,
                      "index_1": arc_model.slews, "index_2": arc_model.loads, "states": states,
+                     **({"primary_input_check": arc_model.port_check} if arc_model.port_check else {}),
                      "worst_interpolation_miss": arc_model.worst_miss, "grid_at_axis_limit": arc_model.capped,
                      "written": not arc_model.worst_miss.get("fails")})
     return {"cell": model.cell, "corner": corner.name,
@@ -307,6 +407,15 @@ def cell_json(model, corner):
             "area": model.area,
             "capacitance": {p: {"rise": r, "fall": f} for p, (r, f) in model.capacitance.items()},
             "arcs": arcs}
+
+
+def state_tables(state):
+    """The tables a state defines: all four, or the two of the one edge that an arc from an output port makes."""
+    if state.timing_type == "combinational_rise":
+        return ("cell_rise", "rise_transition")
+    if state.timing_type == "combinational_fall":
+        return ("cell_fall", "fall_transition")
+    return grid.TABLES
 
 
 def key_manifest(model, corner):

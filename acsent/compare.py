@@ -14,6 +14,12 @@ NO_NON_UNATE_DEFAULT = ("acsent writes no default group for a non_unate arc, bec
 IMPOSSIBLE_EDGE = ("the kit's group is for the edge that the output cannot make here, because the related port only "
                    "moves to the value its own stage sets in this state (second review case 3)")
 
+PORT_NOT_WRITTEN = ("an arc from an output port is characterised into the per-cell JSON and left out of the Liberty, "
+                    "because OpenSTA warns on a timing group whose related pin is an output port (Warning 1212)")
+PORT_LOAD = ("no Liberty form that OpenSTA applies carries the load on the other output: it reads a "
+             "related_out_total_output_net_capacitance axis but evaluates it at zero related load (second review "
+             "case 1); the per-cell JSON gives the delay's change per fF of extra load on it")
+
 
 @dataclass
 class Finding:
@@ -276,6 +282,22 @@ def compare_cell(cell, netlist=None, shipped_paths=None, process="TT"):
         return findings
     ours, arcs = acsent_view(logic)
     findings.extend(compare_groups(cell, ours, kit_groups, arcs))
+    findings.extend(model_findings(cell, logic, arcs.values()))
+    return findings
+
+
+def model_findings(cell, logic, arcs):
+    """What the written model of a cell with an output port inside it leaves to the JSON: the arcs from the port,
+    and the load on the port in the arcs of the output that it drives."""
+    findings = []
+    for arc in arcs:
+        if arc.from_output:
+            findings.append(Finding(cell, f"timing groups of {arc.name}", "characterised, not written", "written",
+                                    PORT_NOT_WRITTEN))
+            continue
+        for port in logic.driven_by_output(arc.output):
+            findings.append(Finding(cell, f"load on {port} in {arc.name}", f"tables for equal loads on {port} and "
+                                    f"{arc.output}", f"no {port} load axis", PORT_LOAD))
     return findings
 
 

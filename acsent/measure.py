@@ -11,9 +11,6 @@ SETTLE_SHARE = 0.01
 # transition only when its cap was over the transition / ACCEPTED_STEPS
 STEPS_PER_TRANSITION = 5
 ACCEPTED_STEPS = 2
-# a capacitance run also caps the step at the full input ramp over this count, so that the charge over the ramp
-# converges (0.026 ps at a 10 ps slew)
-RAMP_STEPS = 640
 PASS_LIMIT = 8
 START = 5 * PICO
 
@@ -48,13 +45,6 @@ def crossing(time, values, level, rising, start=0.0, stop=None):
     return time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
 
 
-def integral(time, values, start, stop):
-    time = np.asarray(time)
-    values = np.asarray(values)
-    inside = (time >= start) & (time <= stop)
-    return float(np.trapezoid(values[inside], time[inside]))
-
-
 def ramp_points(start, slew, vdd, rising, thresholds):
     """Corners of a straight ramp whose lower-to-upper threshold time equals the slew."""
     full = slew * thresholds.slew_derate / (thresholds.slew_upper - thresholds.slew_lower)
@@ -71,8 +61,9 @@ class EdgeResult:
     charge: float
 
 
-def edge_figures(time, pin, output, current, window, ramp, vdd, input_rising, output_rising, thresholds):
-    """Delay, transition and pin charge of one edge. The charge is the one drawn while the input ramps."""
+def edge_figures(time, pin, output, charge, window, ramp, vdd, input_rising, output_rising, thresholds):
+    """Delay, transition and pin charge of one edge. charge is the charge delivered by the pin source since the
+    start, and the edge's charge is the part of it drawn while the input ramps."""
     start, stop = window
     level_in = thresholds.delay_input * vdd
     level_out = thresholds.delay_output * vdd
@@ -87,12 +78,9 @@ def edge_figures(time, pin, output, current, window, ramp, vdd, input_rising, ou
         last = crossing(time, output, lower, False, first, stop)
     transition = (last - first) / thresholds.slew_derate
     # The charge that the pin still draws after its ramp, as the output swings through the Miller capacitance,
-    # does not load the driver's edge, so it is left out. The pin source's branch current flows into its
-    # positive node, so the charge it delivers is the negative integral.
-    charge = -integral(time, current, *ramp)
-    if not input_rising:
-        charge = -charge
-    return EdgeResult(input_rising, output_rising, t_out - t_in, transition, charge)
+    # does not load the driver's edge, so it is left out. A falling input takes charge back.
+    drawn = float(np.interp(ramp[1], time, charge) - np.interp(ramp[0], time, charge))
+    return EdgeResult(input_rising, output_rising, t_out - t_in, transition, drawn if input_rising else -drawn)
 
 
 def settled(time, output, at, target, vdd):

@@ -8,11 +8,13 @@ import time
 from dataclasses import dataclass, field
 
 from acsent import measure, pool
+from acsent.arcs import derive_arcs
 from acsent.errors import AcsentError, SimulationError
-from acsent.liberty import flow_home
+from acsent.liberty import flow_home, read_library
 from acsent.logic import HIGH, LOW, derive_logic
 from acsent.measure import PICO
 from acsent.netlist import KIT_SUFFIX, read_cell, simulation_copy, split_cell_name, topology
+from acsent.pending import left_out_key, read_rows
 from acsent.simulate import Corner, osdi_path, template
 from acsent.tools import commit
 
@@ -33,9 +35,14 @@ TIMEOUT = 600
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STA = os.path.join(ROOT, "sta")
 CHAIN = os.path.join(STA, "chain.v")
+CARRY_CHAIN = os.path.join(ROOT, "tests", "cases", "fax1_chain.v")
 LIBRARIES = tuple(os.path.join("build", "lib", f"acsent_{flavour}_tt.lib") for flavour in ("R", "L", "SL"))
+PENDING = os.path.join("signoff", "pending")
+# hand netlists, with their cells renamed to each library's flavour, and the load on their outputs
+HAND = {"chain": (CHAIN, CHAIN_LOAD_FF), "fax1_chain": (CARRY_CHAIN, LOAD_FF)}
 MAPPED = ("adder4", "control")
-SPEF_DESIGNS = ("adder4",)
+DESIGNS = (*HAND, *MAPPED)
+SPEF_DESIGNS = ("fax1_chain", "adder4")
 
 IDENTIFIER = r"[A-Za-z_][\w$]*"
 NET = rf"{IDENTIFIER}(?:\[\d+\])?"
@@ -241,17 +248,54 @@ def sensitises(netlist, functions, order, path, state):
     return True
 
 
+def switches_driving_ports(netlist, functions, order, path, state):
+    """Whether, at every cell of the path, the entry also moves each output port that drives the exit's stage."""
+    low = evaluate(order, functions, {**state, path.launch: 0})
+    high = evaluate(order, functions, {**state, path.launch: 1})
+    for name, _, exit in path.stages:
+        instance = netlist.instance(name)
+        for port in functions[instance.cell].driven_by_output(exit):
+            if low[instance.pins[port]] == high[instance.pins[port]]:
+                return False
+    return True
+
+
 def sensitising_state(netlist, functions, path, order=None):
-    """The first side-input state, counting in port order, that sensitises the path gate by gate."""
+    """The first side-input state, counting in port order, that sensitises the path gate by gate.
+
+    A state in which the path also switches the output ports that drive its exits (FAx1 CON into SN) is taken
+    before the others, because the tables of such an arc hold for equal loads on both outputs only.
+    """
     order = order or instance_order(netlist, functions)
     side = [port for port in netlist.inputs if port != path.launch]
     if len(side) > SIDE_INPUT_LIMIT:
         raise AcsentError(f"{netlist.path}: {len(side)} side inputs, more than the {SIDE_INPUT_LIMIT} searched")
+    first = None
     for bits in itertools.product((0, 1), repeat=len(side)):
         state = dict(zip(side, bits))
-        if sensitises(netlist, functions, order, path, state):
+        if not sensitises(netlist, functions, order, path, state):
+            continue
+        if switches_driving_ports(netlist, functions, order, path, state):
             return state
-    raise AcsentError(f"no state of the side inputs sensitises {path.label}")
+        if first is None:
+            first = state
+    if first is None:
+        raise AcsentError(f"no state of the side inputs sensitises {path.label}")
+    return first
+
+
+def port_switching_arcs(logic):
+    """Arcs from an input into an output whose stage an output port drives, where some state of the arc lets the
+    input switch that port too, as {(pin, output): [port, ...]}. Their tables hold for equal loads on both outputs."""
+    found = {}
+    for arc in derive_arcs(logic):
+        if arc.from_output:
+            continue
+        for port in logic.driven_by_output(arc.output):
+            if any(logic.value(port, {**state.side, arc.pin: 0}) != logic.value(port, {**state.side, arc.pin: 1})
+                   for state in arc.states):
+                found.setdefault((arc.pin, arc.output), []).append(port)
+    return found
 
 
 def sta_sections(output, returncode=0):
@@ -643,6 +687,8 @@ class Design:
     load_ff: float
     slew_ps: float = SLEW_PS
     spef: bool = False
+    untimed: str = ""
+    problems: list = field(default_factory=list)
 
     @property
     def label(self):
@@ -663,6 +709,8 @@ class Check:
     deck: PathDeck = None
     simulated: dict = None
     problems: list = field(default_factory=list)
+    # (cell, pin, output) of each arc along the path whose tables hold for equal loads on two outputs
+    port_arcs: list = field(default_factory=list)
 
     def rows(self):
         """(launch edge, output edge, OpenSTA, ngspice, error ps, error %, within) for each simulated edge."""
@@ -679,6 +727,10 @@ class Outcome:
     sdf: tuple = None
     spef: str = ""
     problems: list = field(default_factory=list)
+    untimed: str = ""
+    # cell: {(pin, output): ports} from port_switching_arcs
+    port_arcs: dict = field(default_factory=dict)
+    left_out: list = field(default_factory=list)
 
 
 def run_sta(script, environment, timeout=TIMEOUT):
@@ -722,28 +774,49 @@ def cases_tcl(checks):
     return "\n".join(lines)
 
 
-def library_flavour(path):
+def library_cells(path):
     if not os.path.exists(path):
         raise AcsentError(f"{path}: Liberty not found")
     with open(path) as handle:
-        cells = re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", handle.read(), re.M)
-    flavours = {split_cell_name(cell)[1] for cell in cells}
+        return re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", handle.read(), re.M)
+
+
+def library_flavour(path):
+    flavours = {split_cell_name(cell)[1] for cell in library_cells(path)}
     if len(flavours) != 1:
         raise AcsentError(f"{path}: cells of {len(flavours)} flavours, one expected")
     return flavours.pop()
 
 
-def flavoured_chain(flavour, folder):
-    """sta/chain.v with the cells of the library's flavour."""
-    if not os.path.exists(CHAIN):
-        raise AcsentError(f"{CHAIN}: netlist not found")
-    with open(CHAIN) as handle:
+def flavoured_netlist(source, flavour, folder):
+    """A hand netlist with the cells of the library's flavour."""
+    if not os.path.exists(source):
+        raise AcsentError(f"{source}: netlist not found")
+    with open(source) as handle:
         text = handle.read()
     os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, "chain.v")
+    path = os.path.join(folder, os.path.basename(source))
     with open(path, "w") as handle:
         handle.write(re.sub(r"\b(\w+)_ASAP7_75t_(?:R|L|SL)\b", rf"\1_ASAP7_75t_{flavour}", text))
     return path
+
+
+def absent_cells(netlist, cells, rows, corner="tt", pending=PENDING):
+    """Why a netlist is not timed on a library that lacks some of its cells, or "" when the library holds them all.
+
+    Each absent cell needs its row acsent:liberty:CELL/CORNER/present in the pending list, or the check fails.
+    """
+    absent = sorted({instance.cell for instance in read_netlist(netlist).instances} - set(cells))
+    if not absent:
+        return ""
+    reasons = dict(rows)
+    keys = {cell: f"acsent:liberty:{cell}/{corner}/present" for cell in absent}
+    unlisted = [key for key in keys.values() if key not in reasons]
+    if unlisted:
+        raise AcsentError(f"the library holds no {', '.join(absent)}, and {pending} has no row "
+                          f"{', '.join(unlisted)}, so the design cannot be timed")
+    return "; ".join(f"the library holds no {cell}, which {pending} lists ({key}: {reasons[key]})"
+                     for cell, key in keys.items())
 
 
 def mapped_netlist(library, stem, name, build):
@@ -762,16 +835,27 @@ def mapped_netlist(library, stem, name, build):
     return netlist
 
 
-def library_designs(library, build):
+def library_designs(library, build, rows=(), names=DESIGNS, corner="tt", pending=PENDING):
+    """The designs timed on a library. A hand netlist with cells the library lacks is one design, not timed."""
     stem = os.path.splitext(os.path.basename(library))[0]
     flavour = library_flavour(library)
-    chain = flavoured_chain(flavour, os.path.join(build, "paths", stem, "chain"))
-    designs = [Design(library, stem, "chain", chain, CHAIN_LOAD_FF)]
-    for name in MAPPED:
-        netlist = mapped_netlist(library, stem, name, build)
-        designs.append(Design(library, stem, name, netlist, LOAD_FF))
-        if name in SPEF_DESIGNS:
-            designs.append(Design(library, stem, name, netlist, LOAD_FF, spef=True))
+    cells = library_cells(library)
+    designs = []
+    for name in names:
+        if name in HAND:
+            source, load = HAND[name]
+            netlist = flavoured_netlist(source, flavour, os.path.join(build, "paths", stem, name))
+        else:
+            netlist, load = mapped_netlist(library, stem, name, build), LOAD_FF
+        design = Design(library, stem, name, netlist, load)
+        designs.append(design)
+        if name in HAND:
+            try:
+                design.untimed = absent_cells(netlist, cells, rows, corner, pending)
+            except AcsentError as error:
+                design.problems.append(str(error))
+        if name in SPEF_DESIGNS and not design.untimed and not design.problems:
+            designs.append(Design(library, stem, name, netlist, load, spef=True))
     return designs
 
 
@@ -801,7 +885,21 @@ def time_sensitised(checks, sections, order, functions):
             check.problems.append(str(error))
 
 
-def prepare(design, corner, thresholds, build):
+def listed_left_out(design, port_arcs, rows, pending=PENDING):
+    """The arcs of port_switching_arcs that the pending list leaves out, each refused while the library holds it."""
+    listed = {key for key, _ in rows}
+    found = [(cell, pin, output) for cell, arcs in port_arcs.items() for pin, output in arcs
+             if left_out_key(cell, pin, output) in listed]
+    if found:
+        library = read_library(design.library)
+        for cell, pin, output in found:
+            if any((timing.pin, timing.output) == (pin, output) for timing in library.cells[cell].timing):
+                raise AcsentError(f"{left_out_key(cell, pin, output)} stands in {pending}, but {design.library} "
+                                  f"still holds the arc, so run acsent lib again")
+    return found
+
+
+def prepare(design, corner, thresholds, build, rows=(), pending=PENDING):
     """Worst paths and the SDF round trip, then per path a sensitising state, its case-analysis timing and its deck."""
     outcome = Outcome(design)
     folder = design.folder(build)
@@ -810,6 +908,11 @@ def prepare(design, corner, thresholds, build):
     cells = cell_logic(instance.cell for instance in netlist.instances)
     functions = {cell: logic for cell, (_, logic) in cells.items()}
     order = instance_order(netlist, functions)
+    for cell, logic in functions.items():
+        arcs = port_switching_arcs(logic)
+        if arcs:
+            outcome.port_arcs[cell] = arcs
+    outcome.left_out = listed_left_out(design, outcome.port_arcs, rows, pending)
     environment = {"ACSENT_LIB": os.path.abspath(design.library), "ACSENT_NETLIST": os.path.abspath(design.netlist),
                    "ACSENT_TOP": netlist.top, "ACSENT_SLEW": f"{design.slew_ps:g}",
                    "ACSENT_LOAD": f"{design.load_ff:g}", "ACSENT_PATHS": str(REPORTED_PATHS),
@@ -837,6 +940,10 @@ def prepare(design, corner, thresholds, build):
     for number, path in enumerate(paths, 1):
         check = Check(number, path, ", ".join(f"{short_cell(netlist.instance(name).cell)} {entry}"
                                               for name, entry, _ in path.stages))
+        for name, entry, exit in path.stages:
+            cell = netlist.instance(name).cell
+            if (entry, exit) in outcome.port_arcs.get(cell, {}):
+                check.port_arcs.append((cell, entry, exit))
         try:
             check.state = sensitising_state(netlist, functions, path, order)
         except AcsentError as error:
@@ -861,6 +968,10 @@ def prepare(design, corner, thresholds, build):
     return outcome
 
 
+def spoken(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def state_text(state):
     return " ".join(f"{port}={value}" for port, value in state.items()) if state else "none"
 
@@ -876,8 +987,44 @@ def largest_error(outcomes):
     return largest
 
 
+def left_out_rows(outcomes):
+    """Pending rows once a path edge through an arc of port_switching_arcs misses the bound, as (key, reason).
+
+    Every such arc of that cell is listed, with the largest error of a path edge through it, or, where no timed
+    path runs through it, with the largest miss through the cell's other arcs.
+    """
+    through, missed, arcs = {}, {}, {}
+    for outcome in outcomes:
+        for cell, cell_arcs in outcome.port_arcs.items():
+            arcs.setdefault(cell, cell_arcs)
+        for check in outcome.checks:
+            for edge, _, _, _, _, share, within in check.rows():
+                record = (abs(share), share, outcome.design.label, check, edge)
+                for cell, pin, output in check.port_arcs:
+                    if (cell, pin, output) not in through or record[0] > through[(cell, pin, output)][0]:
+                        through[(cell, pin, output)] = record
+                    if not within and (cell not in missed or record[0] > missed[cell][0][0]):
+                        missed[cell] = (record, pin, output)
+    rows = []
+    for cell in sorted(missed):
+        for (pin, output), ports in arcs[cell].items():
+            if (cell, pin, output) in through:
+                _, share, label, check, edge = through[(cell, pin, output)]
+                where = f"{label} path {check.number} ({check.path.label}) through this arc"
+            else:
+                (_, share, label, check, edge), other, other_output = missed[cell]
+                where = (f"no timed path through this arc, {label} path {check.number} ({check.path.label}) "
+                         f"through {other} to {other_output}")
+            rows.append((left_out_key(cell, pin, output),
+                         f"{where} {share:+.2f} % against ngspice at the {edge} launch edge (bound "
+                         f"{PATH_PERCENT:g} %), tables for equal loads on {output} and {', '.join(ports)}"))
+    return rows
+
+
 def failures(outcome):
     name = outcome.design.label
+    if outcome.untimed:
+        return []
     found = [f"FAIL {name}: {problem}" for problem in outcome.problems]
     if outcome.sdf is None and not outcome.problems:
         found.append(f"FAIL {name}: no SDF round trip")
@@ -894,7 +1041,7 @@ def failures(outcome):
     return found
 
 
-def report(outcomes, command, wall, simulations):
+def report(outcomes, command, wall, simulations, pending=PENDING):
     lines = ["# Timed paths at TT", "", f"Made by `{command}` at commit {commit()}.", "",
              f"The {PATH_COUNT} worst paths of each design by OpenSTA, both launch edges, timed again with "
              f"`set_case_analysis` on their side inputs and simulated as the whole netlist in ngspice "
@@ -902,6 +1049,9 @@ def report(outcomes, command, wall, simulations):
     for outcome in outcomes:
         design = outcome.design
         lines += [f"## {design.label}", ""]
+        if outcome.untimed:
+            twin = " with or without SPEF" if design.name in SPEF_DESIGNS else ""
+            lines += [f"Not timed{twin}, because {outcome.untimed}.", ""]
         if outcome.checks or outcome.sdf:
             lines += [f"{design.netlist}, input slew {design.slew_ps:g} ps, {design.load_ff:g} fF on every output.", ""]
         if outcome.checks:
@@ -925,6 +1075,10 @@ def report(outcomes, command, wall, simulations):
                          f"largest change {change:.3f} ps{where}, bound {SDF_PICOSECONDS:g} ps.")
         if outcome.spef:
             lines.append(f"SPEF read with no warning: {outcome.spef}.")
+        for cell in sorted({cell for cell, _, _ in outcome.left_out}):
+            pins = [pin for listed, pin, _ in outcome.left_out if listed == cell]
+            outputs = sorted({output for listed, _, output in outcome.left_out if listed == cell})
+            lines.append(f"Left out of the Liberty, as {pending} lists: {cell} {spoken(pins)} to {spoken(outputs)}.")
         lines.append("")
     largest = largest_error(outcomes)
     if largest:
@@ -935,34 +1089,56 @@ def report(outcomes, command, wall, simulations):
     if not outcomes:
         found.append("FAIL: no library")
     lines += found
+    rows = left_out_rows(outcomes)
+    if rows:
+        lines += ["", f"Path edges through arcs whose tables hold for equal loads on two outputs miss the bound. With "
+                  f"these rows in {pending}, `acsent lib` leaves every such arc out of the Liberty, and the designs "
+                  f"are timed again without them.", "", "```", *(f"{key}  {reason}" for key, reason in rows), "```"]
+    untimed = [outcome.design.label for outcome in outcomes if outcome.untimed]
     if not found:
         lines.append(f"PASS: every path and launch edge within {PATH_PERCENT:g} % of ngspice, "
-                     f"every SDF read back unchanged")
+                     f"every SDF read back unchanged" + (f", with {', '.join(untimed)} not timed as {pending} lists"
+                                                         if untimed else ""))
     return "\n".join(lines), not found
 
 
 def main(argv=None):
     from acsent.characterise import corner_thresholds
-    parser = argparse.ArgumentParser(prog="python -m acsent.paths",
-                                     description="worst paths of the mapped designs in OpenSTA against ngspice")
+    parser = argparse.ArgumentParser(prog="python -m acsent.paths", description="worst paths of the hand and mapped "
+                                     "designs in OpenSTA against ngspice")
     parser.add_argument("libraries", nargs="*", metavar="LIB", default=list(LIBRARIES))
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=pool.worker_count, default=os.cpu_count() or 1)
+    parser.add_argument("--pending", default=PENDING)
+    parser.add_argument("--designs", nargs="+", choices=DESIGNS, default=list(DESIGNS))
     args = parser.parse_args(argv)
     command = " ".join(["python -m acsent.paths", *(sys.argv[1:] if argv is None else argv)]).strip()
     started = time.time()
+    try:
+        with open(args.pending) as handle:
+            rows = read_rows(handle.read())
+    except (OSError, AcsentError) as error:
+        print(f"acsent: {error}", file=sys.stderr)
+        return 1
     corner, outcomes = Corner(), []
     for library in args.libraries:
         try:
-            designs = library_designs(library, args.build)
+            designs = library_designs(library, args.build, rows, args.designs, corner.name, args.pending)
             thresholds = corner_thresholds(library_flavour(library), corner)
         except AcsentError as error:
             stem = os.path.splitext(os.path.basename(library))[0]
             outcomes.append(Outcome(Design(library, stem, "designs", library, LOAD_FF), problems=[str(error)]))
             continue
         for design in designs:
+            if design.untimed:
+                print(f"{design.label} is not timed, because {design.untimed}", file=sys.stderr)
+                outcomes.append(Outcome(design, untimed=design.untimed))
+                continue
+            if design.problems:
+                outcomes.append(Outcome(design, problems=list(design.problems)))
+                continue
             try:
-                outcomes.append(prepare(design, corner, thresholds, args.build))
+                outcomes.append(prepare(design, corner, thresholds, args.build, rows, args.pending))
             except AcsentError as error:
                 outcomes.append(Outcome(design, problems=[str(error)]))
 
@@ -974,7 +1150,7 @@ def main(argv=None):
             check.simulated = payload
         else:
             check.problems.append(payload)
-    text, passed = report(outcomes, command, time.time() - started, len(checks))
+    text, passed = report(outcomes, command, time.time() - started, len(checks), args.pending)
     print(text)
     return 0 if passed else 1
 

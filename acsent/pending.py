@@ -4,6 +4,7 @@ import sys
 from acsent.errors import AcsentError
 
 ACCURACY_CHECKS = ("arcs", "reference", "unseen", "paths")
+PRESENT = re.compile(r"^acsent:liberty:(?P<cell>\w+)/(?P<corner>\w+)/present$")
 ROW = re.compile(r"^(?P<key>[A-Za-z0-9_*.-]+:[A-Za-z_]+(?::\S+)?)\s+(?P<reason>\S.*)$")
 
 
@@ -41,6 +42,27 @@ def unlisted(left_out, rows, cells):
     stale = [key for key in keys if key.startswith("acsent-own:left_out:")
              and key.split(":", 2)[2].split("/")[0] in cells and key not in left_out]
     return missing, sorted(stale)
+
+
+def not_built(rows, corner="tt"):
+    """Cells whose Liberty presence stands on the list: the default cell list leaves them out, and says so."""
+    found = set()
+    for key, _ in rows:
+        match = PRESENT.match(key)
+        if match and match.group("corner") == corner:
+            found.add(match.group("cell"))
+    return found
+
+
+def default_cells(cells, path, corner="tt"):
+    """The default cells less those not built, each named on standard error with the row that holds it."""
+    with open(path) as handle:
+        missing = not_built(read_rows(handle.read()), corner)
+    for cell in cells:
+        if cell in missing:
+            print(f"acsent: {cell} is not characterised: acsent:liberty:{cell}/{corner}/present stands in {path}",
+                  file=sys.stderr)
+    return [cell for cell in cells if cell not in missing]
 
 
 def main(path):

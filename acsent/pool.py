@@ -41,8 +41,9 @@ def run_arc_points(task):
         _worker["deck_text"] = None
         _worker["bench"] = ArcBench(_worker["session"], deck, thresholds)
         _worker["deck_text"] = deck.text
-    return [(point, _worker["bench"].run(point["slew"], point["load"], point.get("ramp_steps"),
-                                         point.get("transitions_ps"))) for point in points]
+    # arcs that share a stimulus share the circuit, and each names its own output
+    _worker["bench"].deck, _worker["bench"].thresholds = deck, thresholds
+    return [(point, _worker["bench"].run(point["slew"], point["load"], point.get("extra_ff"))) for point in points]
 
 
 def _run(item):

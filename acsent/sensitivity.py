@@ -8,7 +8,7 @@ import time
 
 from scipy.stats import norm
 
-from acsent import characterise
+from acsent import characterise, pending
 from acsent.characterise import CELLS, ArcModel, Characteriser
 from acsent.errors import AcsentError
 from acsent.netlist import FLAVOURS, split_cell_name
@@ -147,6 +147,9 @@ def prepare_pairs(characteriser, cells):
     for cell in cells:
         _, models = characteriser.prepare(cell)
         for model in models:
+            # an arc from an output port is not written to Liberty, and its states have one edge each
+            if model.arc.from_output:
+                continue
             point = reference_point(cell, model)
             pairs.append((cell, model, shifted_model(model, point), point))
     return pairs
@@ -305,6 +308,8 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--json", help="per-cell JSON folder, BUILD/release/json by default")
     parser.add_argument("--workers", type=worker_count, default=os.cpu_count())
+    parser.add_argument("--pending", default="signoff/pending",
+                        help="cells whose Liberty presence stands here are left out of the default list")
     parser.add_argument("--yield", dest="target_yield", type=float, default=100 * YIELD, help="timing yield in %%")
     args = parser.parse_args(argv)
     folder = args.json or os.path.join(args.build, "release", "json")
@@ -312,6 +317,8 @@ def main(argv=None):
                         "--build", args.build, "--json", folder, "--yield", f"{args.target_yield:g}"])
     try:
         cells = chosen_cells(args.cells, args.flavours, None)
+        if args.cells == list(CELLS):
+            cells = pending.default_cells(cells, args.pending, Corner().name)
         return run_report(cells, args.flavours, args.build, folder, args.target_yield / 100, args.workers, command)
     except (AcsentError, OSError) as error:
         print(f"acsent: {error}", file=sys.stderr)

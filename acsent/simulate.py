@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from acsent import measure
 from acsent.errors import AcsentError, SimulationError
-from acsent.logic import HIGH, LOW
+from acsent.logic import HIGH, LOW, evaluate
 from acsent.measure import FEMTO, PICO
 
 DECKS = os.path.join(os.path.dirname(__file__), "decks")
@@ -44,7 +44,9 @@ def template(name):
 
 @dataclass
 class ArcDeck:
-    """One circuit for one arc and side state. Every point of it is run by altering the pin source and load."""
+    """One circuit for one stimulus: a pin and a side state. Every point of it is run by altering the pin source and
+    the loads. The circuit names no output of its own, so arcs that share the stimulus share the deck and its runs;
+    output is the arc's own, and outputs every output that the stimulus switches, each measured in the same run."""
     cell: str
     pin: str
     output: str
@@ -52,8 +54,28 @@ class ArcDeck:
     text: str
     drive_fins: int
     vdd: float
-    initial_output: float
-    other_loads: tuple = ()
+    outputs: tuple
+    initial: dict
+    loaded: tuple
+
+    @property
+    def initial_output(self):
+        return self.initial[self.output]
+
+    @property
+    def loads(self):
+        return tuple(load_name(output) for output in self.loaded)
+
+
+def load_name(output):
+    return f"c_load_{output.lower()}"
+
+
+def stimulus_values(logic, pin, side, level):
+    """Net values with the pin at level: an input pin is assigned, an output port is forced over its own stage."""
+    if pin in logic.inputs:
+        return evaluate(logic.stages, logic.inputs, {**side, pin: level})
+    return evaluate(logic.stages, logic.inputs, side, {pin: HIGH if level else LOW})
 
 
 def render_arc_deck(netlist_text, ports, logic, arc, state, corner, drive_fins, options=TOLERANCES):
@@ -62,27 +84,30 @@ def render_arc_deck(netlist_text, ports, logic, arc, state, corner, drive_fins, 
             raise AcsentError(f"{path}: model file not found")
     side_sources = "\n".join(
         f"v_{pin.lower()} {pin} 0 {corner.vdd if value else 0}" for pin, value in state.side.items())
-    start = {**state.side, arc.pin: 0}
-    values = logic.states[logic.index(start)]
+    low = stimulus_values(logic, arc.pin, state.side, 0)
+    high = stimulus_values(logic, arc.pin, state.side, 1)
     nodesets = []
     for stage in logic.stages:
         for net in stage.outputs:
-            if net in ports or values[net] not in (LOW, HIGH):
+            if net == arc.pin or low[net] not in (LOW, HIGH):
                 continue
-            nodesets.append(f".nodeset v(xdut.{net})={corner.vdd if values[net] == HIGH else 0}")
-    initial = values[arc.output]
-    if initial not in (LOW, HIGH):
-        raise AcsentError(f"{logic.cell}: {arc.output} is {initial} in the starting state of {arc.name} {state.when}")
-    others = [output for output in logic.outputs if output != arc.output]
-    other_loads = tuple(f"c_load_{output.lower()}" for output in others)
+            node = net if net in ports else f"xdut.{net}"
+            nodesets.append(f".nodeset v({node})={corner.vdd if low[net] == HIGH else 0}")
+    outputs = tuple(o for o in logic.outputs if o != arc.pin and {low[o], high[o]} == {LOW, HIGH})
+    if arc.output not in outputs:
+        raise AcsentError(f"{logic.cell}: {arc.output} does not switch with {arc.pin} in {state.when or 'its state'}")
+    # an output port that is the stimulus is held by its source, so it carries no load
+    loaded = tuple(o for o in logic.outputs if o != arc.pin)
     text = template("arc.sp").substitute(
-        cell=logic.cell, pin=arc.pin, output=arc.output, when=state.when or "always",
+        cell=logic.cell, pin=arc.pin, when=state.when or "always",
         models=corner.models, netlist=netlist_text, temp=f"{corner.temp:g}", options=options,
         vdd=f"{corner.vdd:g}", side_sources=side_sources or "* none", ports=" ".join(ports),
         nodesets="\n".join(nodesets) or "* none",
-        other_loads="\n".join(f"{name} {output} 0 1f" for name, output in zip(other_loads, others)) or "* none")
-    return ArcDeck(logic.cell, arc.pin, arc.output, state.when, text, drive_fins,
-                   corner.vdd, corner.vdd if initial == HIGH else 0.0, other_loads)
+        loads="\n".join(f"{load_name(output)} {output} 0 1f" for output in loaded))
+    initial = {o: corner.vdd if low[o] == HIGH else 0.0 for o in outputs}
+    fins = min(output_drive_fins(logic, o) for o in outputs)
+    return ArcDeck(logic.cell, arc.pin, arc.output, state.when, text, min(fins, drive_fins), corner.vdd, outputs,
+                   initial, loaded)
 
 
 def output_drive_fins(logic, output):
@@ -103,26 +128,23 @@ class ArcBench:
         session.load_osdi(osdi_path())
         session.load_circuit(deck.text)
 
-    def run(self, slew_ps, load_ff, ramp_steps=None, transitions_ps=None):
-        """Figures of one point. With ramp_steps, the step is also capped at the full input ramp over that count.
-        transitions_ps, the shorter and longer output transition of an earlier run at this point, replace the
-        first guess."""
+    def run(self, slew_ps, load_ff, extra_ff=None):
+        """Figures of one point. extra_ff, output to fF, adds load to named outputs above the common load."""
+        extra_ff = extra_ff or {}
+        for output in extra_ff:
+            if output not in self.deck.loaded:
+                raise AcsentError(f"{self.deck.cell}: {output} carries no load in this deck")
         if slew_ps <= 0 or load_ff <= 0:
             raise AcsentError(f"slew {slew_ps} ps and load {load_ff} fF must be positive")
         slew, load = slew_ps * PICO, load_ff * FEMTO
-        ramp = measure.ramp_points(measure.START, slew, self.deck.vdd, True, self.thresholds)
-        limit = (ramp[1][0] - ramp[0][0]) / ramp_steps if ramp_steps else float("inf")
-        if transitions_ps:
-            shorter, longer = (t * PICO for t in transitions_ps)
-        else:
-            shorter = longer = measure.transition_estimate(slew, load, self.deck.drive_fins)
-        step = min(shorter / measure.STEPS_PER_TRANSITION, limit)
-        wait = 8 * longer + 20 * PICO
+        guess = measure.transition_estimate(slew, load, self.deck.drive_fins)
+        step = guess / measure.STEPS_PER_TRANSITION
+        wait = 8 * guess + 20 * PICO
         timepoints = 0
         timestep_failures = 0
         for attempt in range(measure.PASS_LIMIT):
             try:
-                result = self._pass(slew, load, step, wait)
+                result = self._pass(slew, load, step, wait, extra_ff)
             except SimulationError as error:
                 # BSIM-CMG through OSDI sometimes stalls on one step size; a finer cap is a fresh, full run
                 if "timestep too small" not in str(error).lower():
@@ -134,11 +156,11 @@ class ArcBench:
             if not result["settled"]:
                 wait *= 2
                 continue
-            shortest = min(result["rise"].transition, result["fall"].transition)
-            if step > min(shortest / measure.ACCEPTED_STEPS, limit):
-                step = min(shortest / measure.STEPS_PER_TRANSITION, limit)
+            transitions = [e.transition for edges in result["outputs"].values() for e in edges]
+            if step > min(transitions) / measure.ACCEPTED_STEPS:
+                step = min(transitions) / measure.STEPS_PER_TRANSITION
                 # the measured edges replace the first guess, which can be far too long for a multi-finger output
-                wait = 8 * max(result["rise"].transition, result["fall"].transition) + 20 * PICO
+                wait = 8 * max(transitions) + 20 * PICO
                 continue
             figures = self._figures(result, step, wait, timepoints, attempt + 1)
             figures["timestep_failures"] = timestep_failures
@@ -147,7 +169,7 @@ class ArcBench:
             f"{self.deck.cell} {self.deck.pin}->{self.deck.output} {self.deck.when or 'always'} "
             f"at {slew_ps} ps, {load_ff} fF: no settled, step-converged run in {measure.PASS_LIMIT} passes")
 
-    def _pass(self, slew, load, step, wait):
+    def _pass(self, slew, load, step, wait, extra_ff=None):
         vdd = self.deck.vdd
         rise = measure.ramp_points(measure.START, slew, vdd, True, self.thresholds)
         ramp = rise[1][0] - rise[0][0]
@@ -155,44 +177,49 @@ class ArcBench:
         stop = float(f"{second + ramp + wait:.6e}")
         corners = [(0.0, 0.0), *rise, (second, vdd), (second + ramp, 0.0)]
         session = self.session
-        for name in ("c_load", *self.deck.other_loads):
-            session.command(f"alter {name} {load:.6e}")
+        for output in self.deck.loaded:
+            value = load + (extra_ff or {}).get(output, 0.0) * FEMTO
+            session.command(f"alter {load_name(output)} {value:.6e}")
         session.command("alter @v_pin[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in corners) + " ]")
-        pin, output = self.deck.pin.lower(), self.deck.output.lower()
-        waves = session.transient(step, stop, [f"v({pin})", f"v({output})", "v_pin#branch"])
-        time, pin_wave, out_wave = waves["time"], waves[f"v({pin})"], waves[f"v({output})"]
-        current = waves["v_pin#branch"]
-        start_value = self.deck.initial_output
-        if not measure.settled(time, out_wave, 0.0, start_value, vdd):
-            raise SimulationError(
-                f"{self.deck.cell} {self.deck.when}: output starts at {out_wave[0]:.3f} V, not the {start_value} V rail")
-        other = vdd - start_value
-        first_rising = other > start_value
-        result = {"timepoints": int(time.size)}
-        result["settled"] = (measure.settled(time, out_wave, second, other, vdd)
-                             and measure.settled(time, out_wave, stop, start_value, vdd))
-        if not result["settled"]:
-            return result
-        edges = [
-            measure.edge_figures(time, pin_wave, out_wave, current, (0.0, second), (rise[0][0], rise[1][0]), vdd, True,
-                                 first_rising, self.thresholds),
-            measure.edge_figures(time, pin_wave, out_wave, current, (second, stop), (second, second + ramp), vdd,
-                                 False, not first_rising, self.thresholds),
-        ]
-        result["rise"] = next(e for e in edges if e.output_rising)
-        result["fall"] = next(e for e in edges if not e.output_rising)
-        result["edges"] = edges
+        pin = self.deck.pin.lower()
+        probes = [f"v({output.lower()})" for output in self.deck.outputs]
+        waves = session.transient(step, stop, [f"v({pin})", *probes, "v(q_charge)"])
+        time, pin_wave, charge = waves["time"], waves[f"v({pin})"], waves["v(q_charge)"] * FEMTO
+        result = {"timepoints": int(time.size), "settled": True, "outputs": {}}
+        for output, probe in zip(self.deck.outputs, probes):
+            out_wave = waves[probe]
+            start_value = self.deck.initial[output]
+            if not measure.settled(time, out_wave, 0.0, start_value, vdd):
+                raise SimulationError(f"{self.deck.cell} {self.deck.when}: {output} starts at {out_wave[0]:.3f} V, "
+                                      f"not the {start_value} V rail")
+            other = vdd - start_value
+            if not (measure.settled(time, out_wave, second, other, vdd)
+                    and measure.settled(time, out_wave, stop, start_value, vdd)):
+                result["settled"] = False
+                continue
+            first_rising = other > start_value
+            result["outputs"][output] = [
+                measure.edge_figures(time, pin_wave, out_wave, charge, (0.0, second), (rise[0][0], rise[1][0]),
+                                     vdd, True, first_rising, self.thresholds),
+                measure.edge_figures(time, pin_wave, out_wave, charge, (second, stop), (second, second + ramp),
+                                     vdd, False, not first_rising, self.thresholds),
+            ]
         return result
 
     def _figures(self, result, step, wait, timepoints, passes):
+        """Figures of the deck's own output at the top level, and of every switched output under 'outputs'."""
         vdd = self.deck.vdd
-        rise, fall = result["rise"], result["fall"]
-        by_input = {e.input_rising: e for e in result["edges"]}
+        outputs = {}
+        for output, edges in result["outputs"].items():
+            rise = next(e for e in edges if e.output_rising)
+            fall = next(e for e in edges if not e.output_rising)
+            outputs[output] = {"cell_rise": rise.delay / PICO, "cell_fall": fall.delay / PICO,
+                               "rise_transition": rise.transition / PICO, "fall_transition": fall.transition / PICO}
+        # the pin charge is the same in every output's edges
+        by_input = {e.input_rising: e for e in result["outputs"][self.deck.outputs[0]]}
         return {
-            "cell_rise": rise.delay / PICO,
-            "cell_fall": fall.delay / PICO,
-            "rise_transition": rise.transition / PICO,
-            "fall_transition": fall.transition / PICO,
+            **outputs[self.deck.output],
+            "outputs": outputs,
             "rise_capacitance": by_input[True].charge / vdd / FEMTO,
             "fall_capacitance": by_input[False].charge / vdd / FEMTO,
             "step_ps": step / PICO,
@@ -200,4 +227,3 @@ class ArcBench:
             "timepoints": timepoints,
             "passes": passes,
         }
-

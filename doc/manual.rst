@@ -113,7 +113,7 @@ Every difference is a finding. Two kinds of difference follow from rules of the 
 Decks and the libngspice session
 --------------------------------
 
-Each arc and sensitising state has one deck, rendered from the template acsent/decks/arc.sp with Python's ``string.Template``. The deck holds the model include, the simulation copy, ``.temp``, ``.option noinit method=gear chgtol=1e-16`` with the truncation tolerances, the supplies, a DC source on each side input at the state's level, a PWL source on the pin, the cell instance, a load capacitor on the output and one of the same value on every other output (FAx1's CON and SN are loaded alike, as ``signoff``'s benches load every output of a cell), and a ``.nodeset`` for each internal stage output at its switch-level value with the pin low. Gear integration and the small ``chgtol`` are set because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small".
+Each stimulus, a related pin and a sensitising state of the other inputs, has one deck, rendered from the template acsent/decks/arc.sp with Python's ``string.Template``. The deck holds the model include, the simulation copy, ``.temp``, ``.option noinit method=gear chgtol=1e-16`` with the truncation tolerances, the supplies, a DC source on each side input at the state's level, a PWL source on the pin, the cell instance, a load capacitor of the same value on every output (``c_load_con`` and ``c_load_sn`` for FAx1, as ``signoff``'s benches load every output of a cell), the pin-charge integrator described under "Measurement", and a ``.nodeset`` for each stage output, internal or a port, at its switch-level value with the pin low. The deck names no output of its own: one run measures every output that the stimulus switches, so arcs that share a stimulus share the deck, its cache entries and its runs (FAx1 A to CON and A to SN where B differs from CI, and likewise for B and CI). The step then follows the shortest transition of those outputs; tests/test_simulation.py::test_shared_stimulus_against_separate_runs holds FAx1 A with B=1 and CI=0 within 0.2 % of runs that measure CON or SN alone. An arc from an output port (FAx1 CON to SN) is driven by the PWL source on the port, which overrides the port's own stage, and the port carries no load. Gear integration and the small ``chgtol`` are set because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small". The nodesets on output ports were added when FAx1 A to SN with B=0 and CI=0 failed its operating point ("Dynamic gmin stepping failed") once the load capacitors were renamed, which changes the order of the circuit's elements.
 
 ngspice runs in the acsent process through libngspice, called with ctypes. A process holds one session. The session is told ``set num_threads=1``, because the installed build otherwise runs two OpenMP threads a simulation, and it loads the OSDI library once. A deck is loaded once. Each of its points is run by altering the load capacitors and the pin source, saving the pin voltage, the output voltage and the pin source current, and running ``tran``. The vectors are copied out and all plots are destroyed before the next point. A printed line that reports a failure (such as "timestep too small", a singular matrix, failed gmin or source stepping, or no convergence), a non-zero return or a transient that stops early raises an error naming the cell, arc and state.
 
@@ -160,7 +160,7 @@ The input makes one rising and then one falling edge, each a straight ramp whose
      - reltol=1e-4, trtol=0.2
      - acsent
    * - Step cap
-     - 1/5 of the shorter output transition; in a capacitance run also the full input ramp / 640
+     - 1/5 of the shortest transition of the outputs that the stimulus switches
      - acsent
    * - Runs per point
      - At most 8
@@ -178,7 +178,7 @@ Against a run under ngspice's default tolerances with a cap of 1/400 of the tran
 
 A point that has no settled run with a small enough cap within its runs raises an error.
 
-Input pin capacitance is charge over swing. The charge that the pin source delivers while its ramp runs, the integral of its current from the first to the last corner of the ramp, is divided by VDD for the rising and for the falling edge. It is measured in a run of its own at the capacitance point, whose cap is also the full ramp over 640 (0.02 ps at 10 ps) and whose first pass starts from the transitions of the grid run at the same point. Under the transition-based cap alone the charge converges slowly: BUFx8_ASAP7_75t_R A falling at 10 ps was written as 0.6195 fF with a cap of 0.345 ps, and is written as 0.6334 fF from the capacitance run (liberty/acsent_R_tt.lib), which tests/test_simulation.py::test_capacitance_run_converges_on_the_ramp holds within 0.2 % of a run at a quarter of its step. The charge that the pin still draws after its ramp, as the cell's output swings through the gate-to-drain capacitance, is left out, because it comes after the driver's edge has passed its delay threshold and does not slow it. Over the whole edge window the same pin reads up to 46 % larger (NAND2xp5_ASAP7_75t_R B at 10 ps, 0.515 fF against 0.353 fF), and OpenSTA then times lightly loaded paths slow, as described under "Timed paths". ``signoff`` compares pin capacitance roughly with the charge over the whole edge, within a factor of 1.35. BUFx8_ASAP7_75t_R A falling, at 0.6195 fF before the capacitance run, fell 0.2 % outside it (0.838 fF over the whole edge); the 0.6334 fF of the capacitance run (liberty/acsent_R_tt.lib) lies inside. It is taken at the second slew of the arc's grid (10 ps in the kit's grids) and the first load, and a pin's value is the largest over all sensitising states of all arcs from that pin. The second slew is near the slew of a lightly loaded net, where the pin is the larger part of the load. The charge over a ramp grows with the ramp's length, because more of the Miller charge falls inside it, so a pin driven by a slow edge is somewhat larger than its Liberty value. ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
+Input pin capacitance is charge over swing. The charge that the pin source delivers while its ramp runs is divided by VDD for the rising and for the falling edge. The deck integrates it in the circuit: a current-controlled source copies the pin source's current into a 1 fF capacitor (``f_charge``, ``c_charge``, with 1e12 ohm to ground for the operating point), so that the capacitor's voltage is the delivered charge in fC, and the charge of an edge is that voltage at the last corner of the ramp less its value at the first. The ramp corners are breakpoints, so both are timepoints. The capacitor is integrated by the same method at the same timepoints as the device charges whose currents it sums, so the charge converges with the delays and not with a finer step. A trapezoid sum of the sampled current did not: under the transition-based cap BUFx8_ASAP7_75t_R A falling read 0.5881 fF at 10 ps and 5.76 fF, against 0.6334 fF from the integrator and 0.6332 fF at a cap of 1/100 of the transition (reports/charge_tt.md). The integrator is within 0.25 % of that finer run at four points of BUFx8, FAx1 and OAI22xp5 in the same report, and tests/test_simulation.py::test_pin_charge_of_a_grid_run_against_a_fine_step holds BUFx8 and FAx1 within 0.5 %. The capacitance is therefore read from the grid run at the capacitance point; up to 367a08e it took a run of its own, whose cap of 1/640 of the input ramp held over the whole transient cost FAx1 38 % of its timepoints. The charge that the pin still draws after its ramp, as the cell's output swings through the gate-to-drain capacitance, is left out, because it comes after the driver's edge has passed its delay threshold and does not slow it. Over the whole edge window the same pin reads up to 46 % larger (NAND2xp5_ASAP7_75t_R B at 10 ps, 0.515 fF against 0.353 fF), and OpenSTA then times lightly loaded paths slow, as described under "Timed paths". ``signoff`` compares pin capacitance roughly with the charge over the whole edge, within a factor of 1.35. BUFx8_ASAP7_75t_R A falling, at 0.6195 fF under the trapezoid sum, fell 0.2 % outside it (0.838 fF over the whole edge); the 0.6334 fF of the integrator lies inside. It is taken at the second slew of the arc's grid (10 ps in the kit's grids) and the first load, and a pin's value is the largest over all sensitising states of all arcs from that pin. The second slew is near the slew of a lightly loaded net, where the pin is the larger part of the load. The charge over a ramp grows with the ramp's length, because more of the Miller charge falls inside it, so a pin driven by a slow edge is somewhat larger than its Liberty value. ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
 
 Grids and refinement
 --------------------
@@ -334,7 +334,9 @@ The command prints a Markdown report. Its first line names the command, and a ta
 Timed paths
 -----------
 
-``acsent paths`` times the worst paths of three designs on each library with OpenSTA and compares every one with a transistor-level simulation of the whole netlist in ngspice. The designs are sta/chain.v, with its cells renamed to the library's flavour, and the two designs that ``python -m acsent.mapping`` mapped onto the same library file (build/mapping/LIB/DESIGN/DESIGN.v). The mapped adder is timed a second time with a SPEF of lumped wires. A mapped netlist that is older than the library, or that was mapped onto another file, is refused.
+``acsent paths`` times the worst paths of four designs on each library with OpenSTA and compares every one with a transistor-level simulation of the whole netlist in ngspice. Two are hand netlists, sta/chain.v and tests/cases/fax1_chain.v, with their cells renamed to the library's flavour. The other two are the designs that ``python -m acsent.mapping`` mapped onto the same library file (build/mapping/LIB/DESIGN/DESIGN.v). The FAx1 carry chain and the mapped adder are timed a second time with a SPEF of lumped wires. A mapped netlist that is older than the library, or that was mapped onto another file, is refused.
+
+ABC leaves cells with two outputs out of mapping, so FAx1 is timed in a netlist of its own. tests/cases/fax1_chain.v chains four FAx1 through their inverted carries, each CON driving the next CI, so the carry changes polarity from stage to stage and the outputs are not an adder's sum. Each SN drives an INVx1, whose output is a port (``s``), and the last CON is the port ``co``. CON thus carries one CI pin and SN one INVx1 pin, while the SN tables were measured with equal loads on CON and SN.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +348,9 @@ Timed paths
    * - sta/chain.v (INVx1, NAND2xp5, OAI22xp5, BUFx8)
      - 20 fF
      - None
+   * - tests/cases/fax1_chain.v (FAx1, INVx1)
+     - 2.88 fF
+     - None, and then the SPEF below
    * - adder4, as mapped
      - 2.88 fF
      - None, and then the SPEF below
@@ -353,9 +358,9 @@ Timed paths
      - 2.88 fF
      - None
 
-Every input has a 20 ps transition. sta/worst.tcl asks OpenSTA 3.1.0 for the worst unconstrained paths with ``report_checks -path_delay max -unconstrained -group_path_count 100 -endpoint_path_count 100 -unique_paths_to_endpoint -fields {input_pins}``. OpenSTA repeats one pin sequence for each edge and ``when`` group, so acsent keeps the slowest report of each pin sequence and takes the five slowest.
+Every input has a 20 ps transition. sta/worst.tcl asks OpenSTA 3.1.0 for the worst unconstrained paths with ``report_checks -from [all_inputs] -path_delay max -unconstrained -group_path_count 100 -endpoint_path_count 100 -unique_paths_to_endpoint -fields {input_pins}``. OpenSTA repeats one pin sequence for each edge and ``when`` group, so acsent keeps the slowest report of each pin sequence and takes the five slowest.
 
-For each path, every assignment of the other primary inputs is tried in counting order, with the inputs in port order. The netlist is evaluated with the logic that acsent derives from each cell's transistor netlist, with the launch input at 0, at 1 and unknown. A state sensitises the path gate by gate when every net along it differs between 0 and 1, and every other input pin of each cell on the path is known while the launch input is unknown. Such a pin cannot glitch, whatever the delays. The first such state is taken. A path with no sensitising state fails, and so does a design with more than 16 side inputs.
+For each path, every assignment of the other primary inputs is tried in counting order, with the inputs in port order. The netlist is evaluated with the logic that acsent derives from each cell's transistor netlist, with the launch input at 0, at 1 and unknown. A state sensitises the path gate by gate when every net along it differs between 0 and 1, and every other input pin of each cell on the path is known while the launch input is unknown. Such a pin cannot glitch, whatever the delays. The first such state is taken, except that a state in which each cell on the path also switches every output port that drives the stage of its exit is taken before the others. For FAx1 that is an arc into SN in a state where the same input moves CON (A to SN when B differs from CI), because those are the states whose SN tables hold for equal loads on CON and SN only. A path with no sensitising state fails, and so does a design with more than 16 side inputs. ``-from [all_inputs]`` keeps the search to paths from the input ports, since an output whose arcs are left out of the Liberty would otherwise start paths of its own.
 
 sta/sensitised.tcl times each path for a rising and a falling launch edge, with ``-through`` on every pin of the path, first without and then with ``set_case_analysis`` on the side inputs, so that only the ``when`` groups of that state apply. The report gives both figures and judges the second. OpenSTA must time the same pin sequence, and the output edge must be the one that the cell logic gives.
 
@@ -380,7 +385,7 @@ The deck (acsent/decks/path.sp) holds the simulation copy of every cell, one ins
 
 On control path 2 of the R library, step caps of 1, 0.5, 0.25 and 0.1 ps gave 112.3, 112.1, 112.1 and 112.1 ps for the falling launch edge.
 
-The SPEF gives each net of the mapped adder one lumped wire, a resistor from the driver to a far node that holds the wire's capacitance and every load. The wire is 10 µm long for each load (a cell input or an output port) on M2, the platform's lowest routing layer (``MIN_ROUTING_LAYER`` in $FLOW_HOME/platforms/asap7/config.mk). Its resistance and capacitance per micron are read from ``set_layer_rc -layer M2`` in $FLOW_HOME/platforms/asap7/setRC.tcl, which is in the kit's Liberty units of kilohm and fF per micron.
+The SPEF gives each net of the mapped adder and of the carry chain one lumped wire, a resistor from the driver to a far node that holds the wire's capacitance and every load. The wire is 10 µm long for each load (a cell input or an output port) on M2, the platform's lowest routing layer (``MIN_ROUTING_LAYER`` in $FLOW_HOME/platforms/asap7/config.mk). Its resistance and capacitance per micron are read from ``set_layer_rc -layer M2`` in $FLOW_HOME/platforms/asap7/setRC.tcl, which is in the kit's Liberty units of kilohm and fF per micron.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +404,24 @@ The loads join the far node through 0 ohm resistors in the SPEF and directly in 
 
 sta/worst.tcl also reports the min and max arrival of each edge at every instance pin and output, writes SDF with ``write_sdf -digits 3``, reads it back and reports the arrivals again. No arrival may move by more than 0.01 ps, which covers the rounding to three digits. The round trip runs on every design, the adder with SPEF included.
 
-The command prints a Markdown report with a table for each library and design. Each row gives the path, the launch input and edge, the output and its edge, the cells along the path, the side-input state, OpenSTA's delay in any state and in the sensitising state, the ngspice delay and the error in ps and %. The SDF and SPEF lines, the largest error and the wall time follow. The command exits with status 1 when a path edge misses 10 %, when an arrival moves across the SDF round trip, or when anything cannot run. That includes a missing tool, library or mapped netlist, a warning or error from OpenSTA, a line of its output that is not read, a missing report section, no path, a path with no sensitising state, and a failed or unsettled simulation. Without arguments it times build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib. reports/paths_tt.md holds the last report.
+A hand netlist is timed only on a library that holds each of its cells. FAx1 may be characterised for some flavours only, because of the CI time budget. When a library lacks a cell of a hand netlist, signoff/pending must hold the row ``acsent:liberty:CELL/tt/present`` (for example ``acsent:liberty:FAx1_ASAP7_75t_L/tt/present``). The command then prints one line saying that the design is not timed and why, and the report says the same. Without the row the check fails.
+
+An arc into an output whose stage has another output port as a gate, in a state where the arc's input switches that port too, is measured with equal loads on both outputs. No Liberty form carries the other output's load into such an arc. The arcs are found from the derived logic of each cell, and for FAx1 they are A, B and CI to SN. When a path edge through one of them misses 10 %, the check fails and prints, for every such arc of that cell, its row ``acsent-own:left_out:CELL/PIN/OUTPUT`` with the measured path error. The error is that of the worst path edge through the arc, or, for an arc on no timed path, that of the worst miss through the cell's other arcs. With the rows in signoff/pending, ``acsent lib`` leaves the arcs out of the Liberty and marks them not written in the JSON, and ``acsent paths`` times the design again on that library, which then gives paths through CON only. The report names the arcs left out. A library that still holds an arc listed this way is refused, so that a stale library is never judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Option
+     - Meaning
+   * - ``--designs NAME ...``
+     - Time only these designs (chain, fax1_chain, adder4, control), for example the carry chain on a library that holds only FAx1, INVx1 and NAND2xp5
+   * - ``--pending FILE``
+     - The pending list read for absent cells and arcs left out, signoff/pending by default
+   * - ``--workers N``
+     - Worker processes for the ngspice runs, the core count by default
+
+The command prints a Markdown report with a table for each library and design. Each row gives the path, the launch input and edge, the output and its edge, the cells along the path, the side-input state, OpenSTA's delay in any state and in the sensitising state, the ngspice delay and the error in ps and %. The SDF and SPEF lines, the largest error and the wall time follow. The command exits with status 1 when a path edge misses 10 %, when an arrival moves across the SDF round trip, or when anything cannot run. That includes a missing tool, library or mapped netlist, a cell of a hand netlist that the library lacks with no pending row, an arc that the pending list leaves out but the library still holds, a warning or error from OpenSTA, a line of its output that is not read, a missing report section, no path, a path with no sensitising state, and a failed or unsettled simulation. Without arguments it times build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib. reports/paths_tt.md holds the last report.
 
 The first run of this check, on libraries whose pin capacitance was the charge over the whole edge, timed the control design 10.6 % (R), 12.3 % (L) and 13.4 % (SL) slower than ngspice, on 20 of its 30 path edges. Along control path 2 each lightly loaded stage was 1 to 2 ps slower in OpenSTA, while the last stage into 2.88 fF agreed within 0.4 ps. A receiving pin draws much of its charge after its own ramp has ended, as its output swings through the Miller capacitance, and that charge does not load the driver's edge. The pin capacitance is therefore measured over the input ramp at the second slew of the grid (see "Measurement"). Over the ramp at the third slew (20 ps) the control design was still 10.6 % slow in SL, and at the second slew (10 ps), measured in the capacitance run, every path of the three designs is within 5.39 % (reports/paths_tt.md at 4ce121b).
 

@@ -1,9 +1,10 @@
 # worst paths of a mapped design, then its SDF written and read back
 source [file join [file dirname [info script]] design.tcl]
 
-# worst paths, one for each pin sequence
+# worst paths, one for each pin sequence, from the input ports only, because an output whose arcs are left out
+# of the Liberty starts paths of its own
 puts "acsent worst"
-report_checks -path_delay max -unconstrained -group_path_count $::env(ACSENT_PATHS) -endpoint_path_count $::env(ACSENT_PATHS) -unique_paths_to_endpoint -fields {input_pins} -digits 3
+report_checks -from [all_inputs] -path_delay max -unconstrained -group_path_count $::env(ACSENT_PATHS) -endpoint_path_count $::env(ACSENT_PATHS) -unique_paths_to_endpoint -fields {input_pins} -digits 3
 
 # arrivals at every pin, before and after the SDF round trip
 proc report_arrivals {when} {

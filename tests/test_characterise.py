@@ -59,11 +59,11 @@ def test_input_capacitance_takes_the_largest_state_in_either_order():
         for pin, side in (("A", "B"), ("B", "A")):
             arc = Arc(pin, "Y", [State({side: 1}, "negative_unate"), State({side: 1}, "negative_unate")])
             model = ArcModel(arc, [None, None], [5.0, 10.0, 20.0], [0.36, 0.72])
-            # the capacitance runs are at the second slew and the first load; the grid figures are not read
+            # the capacitance is read at the second slew and the first load; the other points are not read
             model.results = {0: {p: figures(1, 1, 9.0, 9.0) for p in points},
                              1: {p: figures(1, 1, 9.0, 9.0) for p in points}}
-            model.capacitance_results = {0: {(10.0, 0.36): figures(1, 1, small, 0.3)},
-                                         1: {(10.0, 0.36): figures(1, 1, large, 0.2)}}
+            model.results[0][(10.0, 0.36)] = figures(1, 1, small, 0.3)
+            model.results[1][(10.0, 0.36)] = figures(1, 1, large, 0.2)
             models.append(model)
         capacitance = input_capacitance(logic, models)
         assert capacitance["A"] == (0.6, 0.3)
@@ -108,3 +108,31 @@ def test_state_deck_refuses_a_state_that_does_not_sensitise():
     assert "v_b B 0 0.7" in deck.text
     with pytest.raises(AcsentError, match="not sensitised"):
         characterise.state_deck("NAND2xp5_ASAP7_75t_R", "A", "Y", {"B": 0}, Corner())
+
+
+def test_load_sensitivity_is_the_quotient_and_refuses_no_extra_load():
+    base = {"cell_rise": 40.0, "cell_fall": 50.0}
+    loaded = {"cell_rise": 52.0, "cell_fall": 47.0}
+    assert characterise.load_sensitivity(base, loaded, 4.0) == {"cell_rise": 3.0, "cell_fall": -0.75}
+    assert characterise.load_sensitivity(loaded, base, 4.0) == {"cell_rise": -3.0, "cell_fall": 0.75}
+    for extra in (0.0, -1.0):
+        with pytest.raises(AcsentError, match="must be positive"):
+            characterise.load_sensitivity(base, loaded, extra)
+
+
+def test_own_figures_picks_the_arc_output_and_refuses_a_record_without_it():
+    record = {"timepoints": 300.0, "outputs": {"CON": {"cell_rise": 20.0}, "SN": {"cell_rise": 45.0}}}
+    assert characterise.own_figures(record, "SN")["cell_rise"] == 45.0
+    assert characterise.own_figures(record, "CON")["cell_rise"] == 20.0
+    for garbled in ({"timepoints": 300.0}, {"outputs": [1, 2]}, {"outputs": {"CON": {"cell_rise": 20.0}}}):
+        with pytest.raises(AcsentError, match="no figures of SN"):
+            characterise.own_figures(garbled, "SN")
+
+
+def test_from_output_states_keep_the_tables_of_their_one_edge():
+    rise, fall = State({"A": 1}, "negative_unate", "combinational_rise"), State({"A": 0}, "negative_unate",
+                                                                               "combinational_fall")
+    assert characterise.state_tables(rise) == ("cell_rise", "rise_transition")
+    assert characterise.state_tables(fall) == ("cell_fall", "fall_transition")
+    assert characterise.state_tables(State({}, "positive_unate")) == ("cell_rise", "cell_fall", "rise_transition",
+                                                                     "fall_transition")

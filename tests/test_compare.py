@@ -6,7 +6,7 @@ import subprocess
 import pytest
 
 from acsent.cli import main
-from acsent.compare import IMPOSSIBLE_EDGE, NO_NON_UNATE_DEFAULT, Expression, compare_cell
+from acsent.compare import IMPOSSIBLE_EDGE, NO_NON_UNATE_DEFAULT, PORT_LOAD, PORT_NOT_WRITTEN, Expression, compare_cell
 from acsent.errors import AcsentError
 
 FIXTURES = os.path.join(os.path.dirname(__file__), "fixtures")
@@ -80,7 +80,12 @@ def test_full_adder_findings_have_their_reasons():
                and f.kit == "combinational_rise" for f in edges)
     assert sorted(f.item for f in defaults) == [f"timing group {p}->SN [default]" for p in ("A", "B", "CI")]
     assert all(f.reason == NO_NON_UNATE_DEFAULT for f in defaults)
-    assert len(findings) == 9
+    loads = [f for f in findings if f.item.startswith("load on CON in ")]
+    assert sorted(f.item for f in loads) == [f"load on CON in {p}->SN" for p in ("A", "B", "CI")]
+    assert all(f.reason == PORT_LOAD for f in loads)
+    written = [f for f in findings if f.item == "timing groups of CON->SN"]
+    assert len(written) == 1 and written[0].reason == PORT_NOT_WRITTEN
+    assert len(findings) == 13
 
 
 def test_wrong_sense_and_missing_group_have_no_reason(cases):

@@ -42,16 +42,19 @@ def test_edge_figures_by_hand():
     pin = ramp_wave(10e-12, 50e-12, True, time)
     output = ramp_wave(30e-12, 100e-12, False, time)
     # 1 uA while the input ramps, then 0.5 uA more as the output swings, which the pin charge leaves out
-    current = np.where((time > 10e-12) & (time < 60e-12), -1e-6, 0.0)
-    current = current + np.where((time > 60e-12) & (time < 100e-12), -0.5e-6, 0.0)
-    edge = measure.edge_figures(time, pin, output, current, (0.0, 400e-12), (10e-12, 60e-12), VDD, True, False,
+    charge = 1e-6 * np.clip(time - 10e-12, 0, 50e-12) + 0.5e-6 * np.clip(time - 60e-12, 0, 40e-12)
+    edge = measure.edge_figures(time, pin, output, charge, (0.0, 400e-12), (10e-12, 60e-12), VDD, True, False,
                                 Thresholds())
     # input crosses half swing at 35 ps, output at 80 ps, and the output falls 10 % to 90 % in 80 ps
     assert edge.delay == pytest.approx(45e-12, abs=1e-14)
     assert edge.transition == pytest.approx(80e-12, abs=1e-14)
-    assert edge.charge == pytest.approx(50e-18, rel=1e-3)
+    assert edge.charge == pytest.approx(50e-18, rel=1e-6)
+    # a falling input takes the charge back, which counts as drawn
+    back = measure.edge_figures(time, 0.7 - pin, 0.7 - output, -charge, (0.0, 400e-12), (10e-12, 60e-12), VDD,
+                                False, True, Thresholds())
+    assert back.charge == pytest.approx(50e-18, rel=1e-6)
     with pytest.raises(SimulationError):
-        measure.edge_figures(time, pin, output, current, (0.0, 400e-12), (10e-12, 60e-12), VDD, True, True,
+        measure.edge_figures(time, pin, output, charge, (0.0, 400e-12), (10e-12, 60e-12), VDD, True, True,
                              Thresholds())
 
 

@@ -5,6 +5,9 @@ import pytest
 
 from acsent import paths
 from acsent.errors import AcsentError
+from acsent.logic import derive_logic
+from acsent.netlist import Topology, Transistor
+from acsent.pending import read_rows
 
 
 @pytest.fixture
@@ -233,3 +236,127 @@ def test_path_deck_holds_the_spef_wires(small, cases):
     assert {"n_n1_far", "n_b_far", "n_n2"} <= set(nand) and "n_n1" not in nand
     assert (deck.launch, deck.output, deck.output_rises) == ("n_a", "n_y_far", False)
     assert deck.start["n_n1_far"] == 1 and deck.switched["n_n1_far"] == 0
+
+
+@pytest.fixture(scope="module")
+def carry():
+    netlist = paths.read_netlist(os.path.join(os.path.dirname(__file__), "cases", "fax1_chain.v"))
+    cells = paths.cell_logic(instance.cell for instance in netlist.instances)
+    functions = {cell: logic for cell, (_, logic) in cells.items()}
+    return netlist, cells, functions
+
+
+def test_carry_chain_netlist_is_read(carry):
+    netlist, _, functions = carry
+    assert netlist.inputs[-1] == "ci" and netlist.outputs == ["s[3]", "s[2]", "s[1]", "s[0]", "co"]
+    assert netlist.instance("u1").pins == {"A": "a[1]", "B": "b[1]", "CI": "con[1]", "CON": "con[2]", "SN": "sn[1]"}
+    order = [instance.name for instance in paths.instance_order(netlist, functions)]
+    assert order.index("u0") < order.index("u1") < order.index("u2") < order.index("u3")
+    nets = paths.net_connections(netlist, functions)
+    assert nets["con[1]"] == {"driver": ("u0", "CON"), "loads": [("u1", "CI")]}
+    assert nets["sn[0]"] == {"driver": ("u0", "SN"), "loads": [("v0", "A")]}
+    assert nets["co"] == {"driver": ("u3", "CON"), "loads": [(None, "co")]}
+
+
+def test_carry_into_sn_is_sensitised_where_it_also_switches_con(carry):
+    # counting order would give a[1]=b[1]=0 first, where u1's CON stays put; the state taken moves it too
+    netlist, _, functions = carry
+    path = timed_path("ci", "s[1]", [("u0", "CI", "CON"), ("u1", "CI", "SN"), ("v1", "A", "Y")])
+    state = paths.sensitising_state(netlist, functions, path)
+    assert state == {"a[3]": 0, "a[2]": 0, "a[1]": 0, "a[0]": 0, "b[3]": 0, "b[2]": 0, "b[1]": 1, "b[0]": 1}
+    carried = timed_path("ci", "co", [("u0", "CI", "CON"), ("u1", "CI", "CON"), ("u2", "CI", "CON"),
+                                      ("u3", "CI", "CON")])
+    assert paths.sensitising_state(netlist, functions, carried) == {
+        "a[3]": 0, "a[2]": 0, "a[1]": 0, "a[0]": 0, "b[3]": 1, "b[2]": 1, "b[1]": 1, "b[0]": 1}
+
+
+def test_spef_and_deck_name_both_outputs(carry, cases):
+    netlist, cells, functions = carry
+    wire = paths.read_wire_model(os.path.join(cases, "platform"))
+    parasitics = paths.wire_parasitics(netlist, functions, wire)
+    text = paths.spef_text(netlist, parasitics, wire)
+    nets = {block.split()[0]: block for block in text.split("*D_NET ")[1:]}
+    assert "*I u1:CON O" in nets["con[2]"] and "*I u2:CI I" in nets["con[2]"]
+    assert "*I u1:SN O" in nets["sn[1]"] and "1 u1:SN sn[1]:1 500.000000" in nets["sn[1]"]
+    assert "*I u3:CON O" in nets["co"] and "*P co O" in nets["co"]
+    path = timed_path("ci", "s[1]", [("u0", "CI", "CON"), ("u1", "CI", "SN"), ("v1", "A", "Y")])
+    order = paths.instance_order(netlist, functions)
+    deck = paths.render_path_deck(netlist, cells, order, path, paths.sensitising_state(netlist, functions, path),
+                                  paths.Corner(), paths.measure.Thresholds(), 20.0, 2.88, 100e-12, parasitics)
+    stage = next(line for line in deck.text.splitlines() if line.startswith("xu1 ")).split()
+    assert {"n_con_1__far", "n_con_2_", "n_sn_1_"} <= set(stage)
+    assert deck.switched["n_con_2__far"] != deck.start["n_con_2__far"]
+
+
+def two_output_logic():
+    # Y1 = !A and Y2 = !(Y1 * B): Y2's stage has the output port Y1 as a gate
+    devices = [("p1", "p", "Y1", "A", "VDD"), ("n1", "n", "Y1", "A", "VSS"),
+               ("p2", "p", "Y2", "Y1", "VDD"), ("p3", "p", "Y2", "B", "VDD"),
+               ("n2", "n", "Y2", "Y1", "mid"), ("n3", "n", "mid", "B", "VSS")]
+    transistors = [Transistor(name, polarity, drain, gate, source, 1, f"{polarity}mos_rvt")
+                   for name, polarity, drain, gate, source in devices]
+    return derive_logic(Topology("two", ["A", "B", "Y1", "Y2", "VDD", "VSS"], ["A", "B"], ["Y1", "Y2"], transistors))
+
+
+def test_arcs_that_switch_a_driving_output_are_picked_from_the_logic(carry):
+    _, _, functions = carry
+    adder = next(logic for cell, logic in functions.items() if cell.startswith("FAx1"))
+    assert paths.port_switching_arcs(adder) == {("A", "SN"): ["CON"], ("B", "SN"): ["CON"], ("CI", "SN"): ["CON"]}
+    inverter = next(logic for cell, logic in functions.items() if cell.startswith("INVx1"))
+    assert paths.port_switching_arcs(inverter) == {}
+    # B reaches Y2 only while A holds Y1 high, so B never moves Y1 and its arc holds for any load on Y1
+    assert paths.port_switching_arcs(two_output_logic()) == {("A", "Y2"): ["Y1"]}
+
+
+def carry_outcome(shares, label="fax1_chain"):
+    outcome = paths.Outcome(paths.Design("lib", "acsent_R_tt", label, "fax1_chain.v", 2.88))
+    outcome.port_arcs = {"FAx1_ASAP7_75t_R": {("A", "SN"): ["CON"], ("B", "SN"): ["CON"], ("CI", "SN"): ["CON"]}}
+    for number, (pin, rise, fall) in enumerate(shares, 1):
+        check = paths.Check(number, timed_path("ci", "s[1]", [("u1", pin, "SN"), ("v1", "A", "Y")]))
+        check.port_arcs = [("FAx1_ASAP7_75t_R", pin, "SN")]
+        check.timed = {"rise": (100.0 + rise, "rise"), "fall": (100.0 + fall, "fall")}
+        check.simulated = {"delays": {"rise": 100.0, "fall": 100.0}, "timepoints": 1}
+        outcome.checks.append(check)
+    return outcome
+
+
+def test_left_out_rows_carry_the_worst_error_in_either_order():
+    assert paths.left_out_rows([carry_outcome([("CI", 3.0, -8.0), ("A", 5.0, 1.0)])]) == []
+    key = "acsent-own:left_out:FAx1_ASAP7_75t_R/{}/SN".format
+    for shares, miss in (([("CI", 3.0, -12.0), ("CI", 14.0, 1.0), ("A", 5.0, 1.0)], "path 2 "),
+                         ([("CI", 14.0, 1.0), ("CI", 3.0, -12.0), ("A", 5.0, 1.0)], "path 1 ")):
+        rows = dict(paths.left_out_rows([carry_outcome(shares)]))
+        assert list(rows) == [key("A"), key("B"), key("CI")]
+        assert miss in rows[key("CI")] and "+14.00 %" in rows[key("CI")]
+        assert "through this arc +5.00 % against ngspice at the rise" in rows[key("A")]
+        assert rows[key("B")].startswith("no timed path through this arc")
+    # the printed rows read back as rows of the pending list
+    rows = paths.left_out_rows([carry_outcome([("CI", 14.0, 1.0)])])
+    assert read_rows("\n".join(f"{key}  {reason}" for key, reason in rows)) == rows
+
+
+def test_listed_arcs_must_be_gone_from_the_library(tmp_path):
+    library = tmp_path / "acsent_R_tt.lib"
+    library.write_text('library (acsent_R_tt) {\n  time_unit : "1ps";\n  capacitive_load_unit (1, ff);\n'
+                       '  cell (FAx1_ASAP7_75t_R) {\n    pin (SN) {\n      direction : output;\n'
+                       '      timing () {\n        related_pin : "A";\n      }\n    }\n  }\n}\n')
+    design = paths.Design(str(library), "acsent_R_tt", "fax1_chain", "fax1_chain.v", 2.88)
+    arcs = {"FAx1_ASAP7_75t_R": {("A", "SN"): ["CON"], ("B", "SN"): ["CON"]}}
+    rows = [("acsent-own:left_out:FAx1_ASAP7_75t_R/B/SN", "path 1 misses")]
+    assert paths.listed_left_out(design, arcs, rows) == [("FAx1_ASAP7_75t_R", "B", "SN")]
+    with pytest.raises(AcsentError, match="still holds the arc"):
+        paths.listed_left_out(design, arcs, [("acsent-own:left_out:FAx1_ASAP7_75t_R/A/SN", "path 1 misses")])
+
+
+def test_library_without_fax1_needs_its_pending_row(tmp_path):
+    library = tmp_path / "acsent_L_tt.lib"
+    library.write_text("library (acsent_L_tt) {\n  cell (INVx1_ASAP7_75t_L) {\n  }\n}\n")
+    key = "acsent:liberty:FAx1_ASAP7_75t_L/tt/present"
+    noted, = paths.library_designs(str(library), str(tmp_path), [(key, "not characterised yet")], ("fax1_chain",))
+    assert "holds no FAx1_ASAP7_75t_L" in noted.untimed and "not characterised yet" in noted.untimed
+    text, passed = paths.report([paths.Outcome(noted, untimed=noted.untimed)], "acsent paths", 1.0, 0)
+    assert passed and "Not timed with or without SPEF, because the library holds no FAx1_ASAP7_75t_L" in text
+    failed, = paths.library_designs(str(library), str(tmp_path), [], ("fax1_chain",))
+    assert not failed.untimed and f"has no row {key}" in failed.problems[0]
+    text, passed = paths.report([paths.Outcome(failed, problems=failed.problems)], "acsent paths", 1.0, 0)
+    assert not passed and "FAIL acsent_L_tt fax1_chain:" in text

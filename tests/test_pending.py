@@ -58,3 +58,26 @@ def test_left_out_arcs_must_be_listed():
     assert unlisted([], [(key, "old")], {"OAI22xp5_ASAP7_75t_R"}) == ([], [key])
     # rows of cells not characterised in this run are left alone
     assert unlisted([], [(key, "old")], {"INVx1_ASAP7_75t_R"}) == ([], [])
+
+
+def test_pending_rows_leave_out_only_arcs_that_switch_a_driving_output(capsys):
+    from types import SimpleNamespace
+
+    from acsent.cli import left_out_arcs
+    from acsent.logic import derive_logic
+    from acsent.netlist import read_cell, topology
+    from acsent.pending import left_out_key, unlisted
+    cell = "FAx1_ASAP7_75t_R"
+    logic = derive_logic(topology(read_cell(cell)))
+    arc = lambda pin, output, fails=False: SimpleNamespace(arc=SimpleNamespace(pin=pin, output=output),
+                                                           worst_miss={"fails": fails, "table": "cell_rise",
+                                                                       "error_ps": 2.5, "error_pct": 6.1,
+                                                                       "slew": 20.0, "load": 2.88})
+    arcs = [arc("A", "SN"), arc("A", "CON"), arc("B", "SN", fails=True), arc("CI", "SN")]
+    rows = [(left_out_key(cell, "A", "SN"), "path 1 at +14.2 %"), (left_out_key(cell, "A", "CON"), "old")]
+    left_out, listed = left_out_arcs([SimpleNamespace(cell=cell, logic=logic, arcs=arcs)], rows)
+    assert left_out == [left_out_key(cell, "A", "SN"), left_out_key(cell, "B", "SN")]
+    assert listed == {id(arcs[0])}
+    assert "left out as the pending list holds it: path 1 at +14.2 %" in capsys.readouterr().err
+    # a row of an arc with no such state still stands against a written arc, and the failing arc needs its row
+    assert unlisted(left_out, rows, {cell}) == ([left_out_key(cell, "B", "SN")], [left_out_key(cell, "A", "CON")])

@@ -23,7 +23,7 @@ def cell_json(cell):
             "capacitance": {"A": {"rise": 0.5, "fall": 0.45}},
             "arcs": [{"pin": "A", "output": "Y", "sense": "negative_unate", "index_1": [5.0, 10.0],
                       "index_2": [0.72, 1.44], "worst_interpolation_miss": {"fails": False},
-                      "grid_at_axis_limit": False, "written": True,
+                      "grid_at_axis_limit": False, "written": True, "from_output": False,
                       "states": [{"when": "", "sense": "negative_unate", "side": {},
                                   "linear": {name: [row(5.0), row(10.0)] for name in ("cell_rise", "cell_fall", "rise_transition",
                                                                      "fall_transition")}}]}]}
@@ -144,7 +144,6 @@ def test_the_written_json_follows_the_schema():
                                              "rise_transition": 3 + s / 5 + 6 * c, "fall_transition": 3 + s / 5 + 5 * c,
                                              "rise_capacitance": 0.5, "fall_capacitance": 0.45}
                                     for s in slews for c in loads}
-            model.capacitance_results[index] = {(10.0, 0.72): model.results[index][(10.0, 0.72)]}
         model.worst_miss = {"fails": False}
         models.append(model)
     cell = CellModel("NAND2xp5_ASAP7_75t_R", logic, models, 0.0875, input_capacitance(logic, models))

@@ -1,5 +1,6 @@
 import os
 import subprocess
+from dataclasses import replace
 
 import pytest
 
@@ -179,20 +180,23 @@ def test_step_control_against_a_tenth_of_the_cap(session, monkeypatch, cell, pin
         assert abs(built[name] - fine[name]) <= share * abs(fine[name]), (name, built[name], fine[name])
 
 
-def test_capacitance_run_converges_on_the_ramp(session):
-    """BUFx8 A at 10 ps and its first load: the capacitance run against one at a quarter of its ramp step, both
-    started from the grid run's transitions."""
-    bench = ArcBench(session, state_deck("BUFx8_ASAP7_75t_R", "A", "Y", {}, Corner()), Thresholds())
+@pytest.mark.parametrize("cell, pin, output, side", [
+    ("BUFx8_ASAP7_75t_R", "A", "Y", {}),
+    ("FAx1_ASAP7_75t_R", "A", "SN", {"B": 1, "CI": 0}),
+])
+def test_pin_charge_of_a_grid_run_against_a_fine_step(session, monkeypatch, cell, pin, output, side):
+    """At 10 ps and 5.76 fF the integrated pin charge of a grid run against a run whose step is a hundredth of the
+    transition: within 0.5 %. The sampled current summed by the trapezoid rule missed BUFx8 A falling by 7 %."""
+    bench = ArcBench(session, state_deck(cell, pin, output, side, Corner()), Thresholds())
     grid_run = bench.run(10.0, 5.76)
-    transitions = sorted((grid_run["rise_transition"], grid_run["fall_transition"]))
-    run = bench.run(10.0, 5.76, measure.RAMP_STEPS, transitions)
-    fine = bench.run(10.0, 5.76, 4 * measure.RAMP_STEPS, transitions)
+    monkeypatch.setattr(measure, "STEPS_PER_TRANSITION", 100)
+    monkeypatch.setattr(measure, "ACCEPTED_STEPS", 80)
+    fine = bench.run(10.0, 5.76)
+    monkeypatch.undo()
     session.remove_circuit()
-    assert run["passes"] == 1 and run["wait_ps"] == pytest.approx(8 * transitions[1] + 20)
-    # the full ramp of a 10 ps slew between 10 % and 90 % thresholds lasts 12.5 ps
-    assert run["step_ps"] <= 12.5 / measure.RAMP_STEPS + 1e-9
+    assert fine["step_ps"] <= grid_run["step_ps"] / 15
     for name in ("rise_capacitance", "fall_capacitance"):
-        assert run[name] == pytest.approx(fine[name], rel=0.002), name
+        assert grid_run[name] == pytest.approx(fine[name], rel=0.005), name
 
 
 class Recorder:
@@ -207,13 +211,86 @@ class Recorder:
 
 def test_every_output_of_fax1_carries_the_same_load():
     deck = state_deck("FAx1_ASAP7_75t_R", "A", "SN", {"B": 1, "CI": 0}, Corner())
-    assert deck.other_loads == ("c_load_con",)
-    assert "\nc_load SN 0 1f\n" in deck.text and "\nc_load_con CON 0 1f\n" in deck.text
+    assert deck.loads == ("c_load_con", "c_load_sn") and deck.outputs == ("CON", "SN")
+    assert "\nc_load_con CON 0 1f\n" in deck.text and "\nc_load_sn SN 0 1f\n" in deck.text
     bench = ArcBench.__new__(ArcBench)
     bench.session, bench.deck, bench.thresholds = Recorder(), deck, Thresholds()
     with pytest.raises(AttributeError, match="transient"):
         # the stand-in has no transient, so the pass stops after setting the point up
-        bench._pass(20e-12, 2.88e-15, 1e-12, 100e-12)
-    assert bench.session.commands[:2] == ["alter c_load 2.880000e-15", "alter c_load_con 2.880000e-15"]
+        bench._pass(20e-12, 2.88e-15, 1e-12, 100e-12, {"CON": 1.0})
+    assert bench.session.commands[:2] == ["alter c_load_con 3.880000e-15", "alter c_load_sn 2.880000e-15"]
     single = state_deck("INVx1_ASAP7_75t_R", "A", "Y", {}, Corner())
-    assert single.other_loads == () and "c_load_" not in single.text
+    assert single.loads == ("c_load_y",) and single.outputs == ("Y",)
+
+
+def test_arcs_that_share_a_stimulus_share_the_deck():
+    """A to CON and A to SN with B=1 and CI=0: one circuit, both outputs measured. With B=CI only SN switches."""
+    con = state_deck("FAx1_ASAP7_75t_R", "A", "CON", {"B": 1, "CI": 0}, Corner())
+    sn = state_deck("FAx1_ASAP7_75t_R", "A", "SN", {"B": 1, "CI": 0}, Corner())
+    assert con.text == sn.text and con.outputs == sn.outputs == ("CON", "SN")
+    assert (con.output, sn.output) == ("CON", "SN") and con.initial == {"CON": 0.7, "SN": 0.0}
+    alone = state_deck("FAx1_ASAP7_75t_R", "A", "SN", {"B": 1, "CI": 1}, Corner())
+    assert alone.outputs == ("SN",) and alone.loads == ("c_load_con", "c_load_sn")
+
+
+def test_shared_stimulus_against_separate_runs(session):
+    """FAx1 A with B=1 and CI=0: the run that measures CON and SN gives each output's figures within 0.2 % of a
+    run that measures that output alone, whose step follows that output's transition only."""
+    deck = state_deck("FAx1_ASAP7_75t_R", "A", "SN", {"B": 1, "CI": 0}, Corner())
+    bench = ArcBench(session, deck, Thresholds())
+    shared = bench.run(20.0, 2.88)
+    separate = {}
+    for output in ("CON", "SN"):
+        bench.deck = replace(deck, output=output, outputs=(output,))
+        separate[output] = bench.run(20.0, 2.88)
+    session.remove_circuit()
+    for output in ("CON", "SN"):
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert shared["outputs"][output][name] == pytest.approx(separate[output][name], rel=0.002), (output, name)
+    assert shared["cell_rise"] == shared["outputs"]["SN"]["cell_rise"]
+
+
+def test_port_deck_drives_con_and_loads_sn_only():
+    """CON to SN with A=1, B=0, CI=0: a source on CON overrides its stage; SN is the one output measured."""
+    deck = state_deck("FAx1_ASAP7_75t_R", "CON", "SN", {"A": 1, "B": 0, "CI": 0}, Corner())
+    assert deck.pin == "CON" and deck.outputs == ("SN",) and deck.loaded == ("SN",)
+    assert "\nv_pin CON 0 pwl(0 0 1n 0)\n" in deck.text and "c_load_con" not in deck.text
+    # the SN stage reads the sum as A*B*CI + (A+B+CI)*CON, so with CON forced low the sum is low and SN starts high
+    assert deck.initial == {"SN": 0.7}
+
+
+EXTRA_DECK = """* the extra load as a fixed capacitor on CON
+c_extra CON 0 {extra}f
+.end
+"""
+
+
+def test_extra_load_against_a_second_simulation(session):
+    """CI to SN with A=1, B=0 at 10 ps and 2.88 fF: the run with 2.88 fF more on CON against a second circuit
+    that carries the extra load as a capacitor of its own, and the sensitivity against a hand quotient."""
+    from acsent.characterise import load_sensitivity
+    deck = state_deck("FAx1_ASAP7_75t_R", "CI", "SN", {"A": 1, "B": 0}, Corner())
+    bench = ArcBench(session, deck, Thresholds())
+    base = bench.run(10.0, 2.88)
+    loaded = bench.run(10.0, 2.88, extra_ff={"CON": 2.88})
+    session.remove_circuit()
+    second = ArcBench(session, replace(deck, text=deck.text.replace(".end\n", EXTRA_DECK.format(extra=2.88))),
+                      Thresholds()).run(10.0, 2.88)
+    session.remove_circuit()
+    for name in ("cell_rise", "cell_fall"):
+        assert loaded[name] == pytest.approx(second[name], rel=0.002), name
+        # CON switches here, so the extra load slows SN by several ps
+        assert loaded[name] - base[name] > 5.0, name
+    sensitivity = load_sensitivity(base, loaded, 2.88)
+    for name in ("cell_rise", "cell_fall"):
+        by_hand = (loaded[name] - base[name]) / 2.88
+        assert sensitivity[name] == pytest.approx(by_hand, rel=1e-12)
+        assert sensitivity[name] != pytest.approx((loaded[name] - base[name]) / 5.76, rel=0.1)
+
+
+def test_extra_load_on_an_output_without_a_load_fails(session):
+    deck = state_deck("FAx1_ASAP7_75t_R", "CON", "SN", {"A": 1, "B": 0, "CI": 0}, Corner())
+    bench = ArcBench(session, deck, Thresholds())
+    with pytest.raises(AcsentError, match="CON carries no load"):
+        bench.run(10.0, 2.88, extra_ff={"CON": 1.0})
+    session.remove_circuit()

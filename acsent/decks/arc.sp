@@ -1,4 +1,4 @@
-* arc transient ${cell} ${pin} to ${output} when ${when}
+* stimulus ${cell} ${pin} when ${when}
 .include ${models}
 ${netlist}
 .temp ${temp}
@@ -15,9 +15,14 @@ ${side_sources}
 v_pin ${pin} 0 pwl(0 0 1n 0)
 
 xdut ${ports} ${cell}
-c_load ${output} 0 1f
-* every other output carries the same load, as signoff's benches load them
-${other_loads}
+* every output carries the same load, as signoff's benches load them
+${loads}
+
+* the charge drawn from the pin source, integrated by the simulator's own method at its own timepoints, so that
+* the charge over a ramp converges with the figures and not with a finer step; 1 V on q_charge is 1 fC
+f_charge 0 q_charge v_pin -1
+c_charge q_charge 0 1f
+r_charge q_charge 0 1e12
 
 * operating point from the switch-level state
 ${nodesets}
