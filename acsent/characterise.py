@@ -40,11 +40,13 @@ class ArcModel:
     capped: bool = False
     keys: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
-    # state index: the sensitivity of its delays to extra load on another output
+    # state index: the sensitivity of its delays to extra load on each other output
     other_loads: dict = field(default_factory=dict)
     extra_results: dict = field(default_factory=dict)
     kit_grid: tuple = ()
     port_check: dict = field(default_factory=dict)
+    # the reason of a pending row that leaves the arc out of the Liberty
+    left_out: str = ""
 
     def __post_init__(self):
         self.kit_grid = self.kit_grid or (list(self.slews), list(self.loads))
@@ -53,6 +55,13 @@ class ArcModel:
         slews = slews or self.slews
         loads = loads or self.loads
         return np.array([[self.results[state_index][(s, c)][name] for c in loads] for s in slews])
+
+    @property
+    def written(self):
+        """Written to Liberty: within its bound, from a primary input, and not left out by a pending row. An arc
+        from an output port goes to the JSON only, because OpenSTA warns on a timing group whose related pin is an
+        output (Warning 1212)."""
+        return not self.worst_miss.get("fails") and not self.arc.from_output and not self.left_out
 
     def default_tables(self):
         """Each table is the largest over the states, taken entry by entry and table by table, so that a transition
@@ -69,9 +78,7 @@ class CellModel:
     capacitance: dict
 
     def written_arcs(self):
-        """Arcs within their bound, less those from an output port: OpenSTA warns on a timing group whose related
-        pin is an output (Warning 1212), so they go to the JSON and the findings only."""
-        return [m for m in self.arcs if not m.worst_miss.get("fails") and not m.arc.from_output]
+        return [m for m in self.arcs if m.written]
 
 
 class Characteriser:
@@ -159,19 +166,24 @@ class Characteriser:
     def other_output_loads(self, models):
         """Each arc's delay against extra load on every other output, for the JSON: a Liberty table cannot carry it,
         because OpenSTA evaluates a related output's load axis at zero."""
+        # one batch for each other output and extra load, so that the pool starts a few times and not once an arc
+        batches = {}
         for model in models:
             if model.arc.from_output:
                 continue
             slew, load, extra = other_load_point(model)
             for output in (o for o in model.decks[0].loaded if o != model.arc.output):
-                requests = [(model, k, (slew, load)) for k in range(len(model.decks))]
-                self.run_points(requests)
-                self.run_points(requests, extra_ff=(output, extra))
-                for k in range(len(model.decks)):
-                    base = model.results[k][(slew, load)]
-                    loaded = model.extra_results[(output, extra)][k][(slew, load)]
-                    model.other_loads[k] = {"output": output, "slew_ps": slew, "load_ff": load, "extra_ff": extra,
-                                            "sensitivity_ps_per_ff": load_sensitivity(base, loaded, extra)}
+                batches.setdefault((output, extra), []).extend(
+                    (model, k, (slew, load)) for k in range(len(model.decks)))
+        for extra_ff, requests in batches.items():
+            self.run_points(requests)
+            self.run_points(requests, extra_ff=extra_ff)
+            for model, k, point in requests:
+                output, extra = extra_ff
+                base, loaded = model.results[k][point], model.extra_results[extra_ff][k][point]
+                model.other_loads.setdefault(k, []).append(
+                    {"output": output, "slew_ps": point[0], "load_ff": point[1], "extra_ff": extra,
+                     "sensitivity_ps_per_ff": load_sensitivity(base, loaded, extra)})
 
     def port_check(self, logic, model, models):
         """An arc from an output port against a run in which a primary input switches the port: the port to output
@@ -188,14 +200,10 @@ class Characteriser:
                 requests = [(source, states.index(side), (slew, load))]
                 self.run_points(requests)
                 run = source.results[states.index(side)][(slew, load)]
-                output_edge = "rise" if logic.value(output, state.side) == HIGH else "fall"
-                port_edge = "rise" if logic.value(port, state.side) == HIGH else "fall"
-                figures = run["outputs"]
-                transition = figures[port][f"{port_edge}_transition"]
-                measured = figures[output][f"cell_{output_edge}"] - figures[port][f"cell_{port_edge}"]
+                output_edge, transition, measured = port_delay(logic, port, output, state.side, run["outputs"])
                 table = grid.bilinear(model.slews, model.loads, model.table(index, f"cell_{output_edge}"),
                                       transition, load)
-                return {"when": state.when, "pin": pin, "slew_ps": slew, "load_ff": load,
+                return {"when": state.when, "pin": pin, "slew_ps": slew, "load_ff": load, "edge": output_edge,
                         "port_transition_ps": transition, "run_delay_ps": measured, "table_delay_ps": table,
                         "error_pct": 100 * (table - measured) / measured}
         raise AcsentError(f"{logic.cell}: no primary input switches {port} and {output} in a state of {model.arc.name}")
@@ -247,12 +255,35 @@ class Characteriser:
             for model in cell_models:
                 if model.arc.from_output:
                     model.port_check = self.port_check(logic, model, cell_models)
+                    miss = port_check_miss(model.port_check)
+                    if miss:
+                        model.worst_miss = miss
         out = []
         for cell in cells:
             logic, cell_models = prepared[cell]
             out.append(CellModel(cell, logic, cell_models, liberty.lef_area(cell),
                                  input_capacitance(logic, cell_models)))
         return out
+
+
+def port_delay(logic, port, output, side, figures):
+    """From a run in which a primary input switches the port and the output into the state side: the output's
+    edge, the port's transition and the port to output delay, the output's delay less the port's. Both edges end
+    in side, so both are the edges of the input that ends there."""
+    output_edge = "rise" if logic.value(output, side) == HIGH else "fall"
+    port_edge = "rise" if logic.value(port, side) == HIGH else "fall"
+    return (output_edge, figures[port][f"{port_edge}_transition"],
+            figures[output][f"cell_{output_edge}"] - figures[port][f"cell_{port_edge}"])
+
+
+def port_check_miss(check):
+    """The port check as a miss of the arc bound, or an empty dictionary when it is within 5 % or 2 ps."""
+    error = check["table_delay_ps"] - check["run_delay_ps"]
+    if abs(error) <= grid.allowed_error(check["run_delay_ps"], ARC_PERCENT, ARC_PICOSECONDS):
+        return {}
+    return {"fails": True, "table": f"cell_{check['edge']} against a run in which {check['pin']} switches the port",
+            "state": check["when"], "slew": check["port_transition_ps"], "load": check["load_ff"], "error_ps": error,
+            "direct_ps": check["run_delay_ps"], "error_pct": check["error_pct"]}
 
 
 def other_load_point(model):
@@ -391,14 +422,14 @@ def cell_json(model, corner):
                 # not written to Liberty, so the tables of its one edge are kept here
                 entry["tables"] = {name: np.round(arc_model.table(index, name), 6).tolist() for name in names}
             if index in arc_model.other_loads:
-                entry["other_output_load"] = arc_model.other_loads[index]
+                entry["other_output_loads"] = arc_model.other_loads[index]
             states.append(entry)
         arcs.append({"pin": arc_model.arc.pin, "output": arc_model.arc.output, "sense": arc_model.arc.sense,
                      "from_output": arc_model.arc.from_output,
                      "index_1": arc_model.slews, "index_2": arc_model.loads, "states": states,
                      **({"primary_input_check": arc_model.port_check} if arc_model.port_check else {}),
                      "worst_interpolation_miss": arc_model.worst_miss, "grid_at_axis_limit": arc_model.capped,
-                     "written": not arc_model.worst_miss.get("fails")})
+                     "written": arc_model.written})
     return {"cell": model.cell, "corner": corner.name,
             "functions": {o: sum_of_products(model.logic.inputs, model.logic.truth_table(o)) for o in model.logic.outputs},
             "stages": [{"nets": s.nets, "outputs": s.outputs, "gates": s.gates,

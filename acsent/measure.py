@@ -24,8 +24,9 @@ class Thresholds:
     slew_derate: float = 1.0
 
 
-def crossing(time, values, level, rising, start=0.0, stop=None):
-    """First time in [start, stop] at which values pass level in the given direction, linearly interpolated."""
+def crossing(time, values, level, rising, start=0.0, stop=None, last=False):
+    """First, or with last the last, time in [start, stop] at which values pass level in the given direction,
+    linearly interpolated."""
     time = np.asarray(time)
     values = np.asarray(values)
     if time.size < 2 or time.size != values.size:
@@ -41,7 +42,7 @@ def crossing(time, values, level, rising, start=0.0, stop=None):
     index = np.flatnonzero(hits)
     if index.size == 0:
         raise SimulationError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} V")
-    k = index[0]
+    k = index[-1] if last else index[0]
     return time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
 
 
@@ -69,14 +70,14 @@ def edge_figures(time, pin, output, charge, window, ramp, vdd, input_rising, out
     level_out = thresholds.delay_output * vdd
     lower, upper = thresholds.slew_lower * vdd, thresholds.slew_upper * vdd
     t_in = crossing(time, pin, level_in, input_rising, start, stop)
-    t_out = crossing(time, output, level_out, output_rising, start, stop)
-    if output_rising:
-        first = crossing(time, output, lower, True, start, stop)
-        last = crossing(time, output, upper, True, first, stop)
-    else:
-        first = crossing(time, output, upper, False, start, stop)
-        last = crossing(time, output, lower, False, first, stop)
-    transition = (last - first) / thresholds.slew_derate
+    # The edge ends where the output first passes its far slew threshold. A glitch before it can pass the near
+    # threshold or the delay threshold and come back (FAx1 SN falls by 0.067 V as CI falls, before CON rises), so
+    # each of those is the last crossing before that end: the edge that the next stage sees.
+    near, far = (lower, upper) if output_rising else (upper, lower)
+    end = crossing(time, output, far, output_rising, start, stop)
+    begin = crossing(time, output, near, output_rising, start, end, last=True)
+    t_out = crossing(time, output, level_out, output_rising, begin, end, last=True)
+    transition = (end - begin) / thresholds.slew_derate
     # The charge that the pin still draws after its ramp, as the output swings through the Miller capacitance,
     # does not load the driver's edge, so it is left out. A falling input takes charge back.
     drawn = float(np.interp(ramp[1], time, charge) - np.interp(ramp[0], time, charge))

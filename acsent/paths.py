@@ -14,7 +14,7 @@ from acsent.liberty import flow_home, read_library
 from acsent.logic import HIGH, LOW, derive_logic
 from acsent.measure import PICO
 from acsent.netlist import KIT_SUFFIX, read_cell, simulation_copy, split_cell_name, topology
-from acsent.pending import left_out_key, read_rows
+from acsent.pending import left_out_key, not_built, read_rows
 from acsent.simulate import Corner, osdi_path, template
 from acsent.tools import commit
 
@@ -809,12 +809,12 @@ def absent_cells(netlist, cells, rows, corner="tt", pending=PENDING):
     absent = sorted({instance.cell for instance in read_netlist(netlist).instances} - set(cells))
     if not absent:
         return ""
-    reasons = dict(rows)
     keys = {cell: f"acsent:liberty:{cell}/{corner}/present" for cell in absent}
-    unlisted = [key for key in keys.values() if key not in reasons]
+    unlisted = [keys[cell] for cell in absent if cell not in not_built(rows, corner)]
     if unlisted:
         raise AcsentError(f"the library holds no {', '.join(absent)}, and {pending} has no row "
                           f"{', '.join(unlisted)}, so the design cannot be timed")
+    reasons = dict(rows)
     return "; ".join(f"the library holds no {cell}, which {pending} lists ({key}: {reasons[key]})"
                      for cell, key in keys.items())
 

@@ -594,7 +594,7 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
    * - ``acsent unseen [CELL ...]``
      - Compare the written tables with direct runs at random off-grid points, print a histogram of the errors and fail when one misses the arc bound
    * - ``acsent paths [LIB ...]``
-     - Time the five worst paths of sta/chain.v and of the mapped designs on each library with OpenSTA, write and read back their SDF, read a SPEF of the mapped adder, and compare every path and launch edge with ngspice on the whole netlist
+     - Time the five worst paths of sta/chain.v, of the FAx1 carry chain tests/cases/fax1_chain.v and of the mapped designs on each library with OpenSTA, write and read back their SDF, read a SPEF of the carry chain and of the mapped adder, and compare every path and launch edge with ngspice on the whole netlist
 
 A cell is named in full (``OAI22xp5_ASAP7_75t_R``) or by its base name (``OAI22xp5``), which takes the flavour's suffix. A full name of another flavour is refused. Without cell names, ``acsent lib``, ``acsent bench`` and ``acsent unseen`` take INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5 and BUFx8.
 
@@ -749,7 +749,7 @@ acsent runs two accuracy checks of its own, which ``make check`` runs and which 
      - Six log-uniform random points an arc inside its written grid, off every grid and check point, seed 20261219 mixed with the arc's name. Each state's ``when`` group is compared with its own direct run, and each table of the default group with the largest of its states' runs. A default group also gets six points drawn in the grid cells whose corners do not share one largest state, where its slowest state changes between grid points. The written tables are read back from the Liberty file and interpolated with scipy's ``RegularGridInterpolator``, so the check does not share the refinement's interpolation code.
      - 5 % or 2 ps, worst point. At 4ce121b the worst was -1.97 % (R), -2.42 % (L) and -1.39 % (SL), with a histogram per flavour in reports/unseen_tt.md
    * - ``acsent paths``
-     - The five worst paths of sta/chain.v and of the two mapped designs on each library, with the mapped adder also timed with a SPEF of lumped wires. Each path is timed by OpenSTA with ``set_case_analysis`` at a sensitising state and compared with ngspice on the whole netlist, as described under "Timed paths". OpenSTA must print no warning, and the SDF it writes must give the same min and max arrivals when read back.
+     - The five worst paths of sta/chain.v, of the FAx1 carry chain and of the two mapped designs on each library, with the carry chain and the mapped adder also timed with a SPEF of lumped wires. Each path is timed by OpenSTA with ``set_case_analysis`` at a sensitising state and compared with ngspice on the whole netlist, as described under "Timed paths". OpenSTA must print no warning, and the SDF it writes must give the same min and max arrivals when read back.
      - 10 % of the path delay, each path and launch edge
 
 pytest runs the unit tests under tests/. Test inputs that the project writes are kept in tests/cases/, and files taken from the kit in tests/fixtures/. CI runs ``make setup`` and then ``make check``, and fails when pytest or ``signoff`` fails.

@@ -136,3 +136,21 @@ def test_from_output_states_keep_the_tables_of_their_one_edge():
     assert characterise.state_tables(fall) == ("cell_fall", "fall_transition")
     assert characterise.state_tables(State({}, "positive_unate")) == ("cell_rise", "cell_fall", "rise_transition",
                                                                      "fall_transition")
+
+
+def port_check(run_delay, table_delay):
+    return {"when": "(!A * !B * CI)", "pin": "A", "slew_ps": 10.0, "load_ff": 5.76, "edge": "fall",
+            "port_transition_ps": 119.1, "run_delay_ps": run_delay, "table_delay_ps": table_delay,
+            "error_pct": 100 * (table_delay - run_delay) / run_delay}
+
+
+def test_port_check_against_the_arc_bound_in_both_directions():
+    """5 % of 75.58 ps is 3.779 ps: just inside passes, just past fails, above and below alike."""
+    for sign in (1, -1):
+        assert characterise.port_check_miss(port_check(75.58, 75.58 + sign * 3.77)) == {}
+        miss = characterise.port_check_miss(port_check(75.58, 75.58 + sign * 3.79))
+        assert miss["fails"] and miss["error_ps"] == pytest.approx(sign * 3.79)
+        assert miss["table"] == "cell_fall against a run in which A switches the port"
+    # under 40 ps the 2 ps floor holds
+    assert characterise.port_check_miss(port_check(20.0, 21.99)) == {}
+    assert characterise.port_check_miss(port_check(20.0, 22.01))["fails"]

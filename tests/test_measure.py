@@ -58,6 +58,37 @@ def test_edge_figures_by_hand():
                              Thresholds())
 
 
+def test_a_glitch_past_the_near_threshold_is_not_the_edge():
+    """A falling output that dips to 0.6 V (past 90 % of 0.7 V) and recovers before it falls: the transition and
+    the delay are those of the final fall, 80 ps from 100 ps, not measured from the dip."""
+    time = np.linspace(0, 400e-12, 40001)
+    pin = ramp_wave(10e-12, 50e-12, True, time)
+    dip = 0.1 * np.clip(1 - np.abs(time - 40e-12) / 20e-12, 0, None)
+    output = ramp_wave(100e-12, 100e-12, False, time) - dip
+    edge = measure.edge_figures(time, pin, output, np.zeros_like(time), (0.0, 400e-12), (10e-12, 60e-12), VDD,
+                                True, False, Thresholds())
+    # the final fall passes 90 % at 110 ps, 50 % at 150 ps and 10 % at 190 ps
+    assert edge.transition == pytest.approx(80e-12, abs=1e-14)
+    assert edge.delay == pytest.approx(150e-12 - 35e-12, abs=1e-14)
+    # a dip that stays above 90 % changes nothing
+    shallow = measure.edge_figures(time, pin, ramp_wave(100e-12, 100e-12, False, time) - dip / 4, np.zeros_like(time),
+                                   (0.0, 400e-12), (10e-12, 60e-12), VDD, True, False, Thresholds())
+    assert shallow.transition == pytest.approx(edge.transition, abs=1e-14)
+    # rising, mirrored
+    up = measure.edge_figures(time, pin, VDD - output, np.zeros_like(time), (0.0, 400e-12), (10e-12, 60e-12), VDD,
+                              True, True, Thresholds())
+    assert up.transition == pytest.approx(80e-12, abs=1e-14)
+
+
+def test_crossing_first_and_last():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 0.6, 0.2, 0.6, 0.7])
+    assert measure.crossing(time, values, 0.4, True) == pytest.approx(2 / 3)
+    assert measure.crossing(time, values, 0.4, True, last=True) == pytest.approx(2.5)
+    # a crossing counts when its interval starts by stop
+    assert measure.crossing(time, values, 0.4, True, 0.0, 1.5, last=True) == pytest.approx(2 / 3)
+
+
 def test_transition_estimate_grows_with_load_and_slew():
     assert measure.transition_estimate(5e-12, 23.04e-15, 3) > measure.transition_estimate(5e-12, 0.36e-15, 3)
     assert measure.transition_estimate(320e-12, 0.36e-15, 3) == pytest.approx(48e-12)

@@ -72,12 +72,13 @@ def test_pending_rows_leave_out_only_arcs_that_switch_a_driving_output(capsys):
     arc = lambda pin, output, fails=False: SimpleNamespace(arc=SimpleNamespace(pin=pin, output=output),
                                                            worst_miss={"fails": fails, "table": "cell_rise",
                                                                        "error_ps": 2.5, "error_pct": 6.1,
-                                                                       "slew": 20.0, "load": 2.88})
+                                                                       "slew": 20.0, "load": 2.88},
+                                                           left_out="")
     arcs = [arc("A", "SN"), arc("A", "CON"), arc("B", "SN", fails=True), arc("CI", "SN")]
     rows = [(left_out_key(cell, "A", "SN"), "path 1 at +14.2 %"), (left_out_key(cell, "A", "CON"), "old")]
-    left_out, listed = left_out_arcs([SimpleNamespace(cell=cell, logic=logic, arcs=arcs)], rows)
+    left_out = left_out_arcs([SimpleNamespace(cell=cell, logic=logic, arcs=arcs)], rows)
     assert left_out == [left_out_key(cell, "A", "SN"), left_out_key(cell, "B", "SN")]
-    assert listed == {id(arcs[0])}
+    assert [a.left_out for a in arcs] == ["path 1 at +14.2 %", "", "", ""]
     assert "left out as the pending list holds it: path 1 at +14.2 %" in capsys.readouterr().err
     # a row of an arc with no such state still stands against a written arc, and the failing arc needs its row
     assert unlisted(left_out, rows, {cell}) == ([left_out_key(cell, "B", "SN")], [left_out_key(cell, "A", "CON")])

@@ -156,6 +156,51 @@ def test_the_written_json_follows_the_schema():
         jsonschema.validate(data, cell_schema())
 
 
+def test_the_json_of_a_cell_with_an_output_port_follows_the_schema():
+    """FAx1 with made-up figures: the CON to SN states keep the tables of their one edge, the SN arcs their delay
+    change per fF on CON, and the port check its figures; a port state without its edge's table is refused."""
+    import jsonschema
+    from acsent.arcs import derive_arcs
+    from acsent.characterise import ArcModel, CellModel, cell_json as written_json, input_capacitance
+    from acsent.logic import derive_logic
+    from acsent.netlist import read_cell, topology
+    from acsent.release import cell_schema
+    from acsent.simulate import Corner
+    logic = derive_logic(topology(read_cell("FAx1_ASAP7_75t_R")))
+    slews, loads = [5.0, 10.0, 20.0], [0.72, 1.44, 2.88]
+    models = []
+    for arc in derive_arcs(logic):
+        model = ArcModel(arc, [None] * len(arc.states), slews, loads)
+        for index in range(len(arc.states)):
+            model.results[index] = {(s, c): {"cell_rise": 5 + s / 10 + 4 * c, "cell_fall": 4 + s / 10 + 3 * c,
+                                             "rise_transition": 3 + s / 5 + 6 * c, "fall_transition": 3 + s / 5 + 5 * c,
+                                             "rise_capacitance": 0.5, "fall_capacitance": 0.45}
+                                    for s in slews for c in loads}
+            if not arc.from_output:
+                model.other_loads[index] = [{"output": "CON" if arc.output == "SN" else "SN", "slew_ps": 10.0,
+                                             "load_ff": 1.44, "extra_ff": 1.44,
+                                             "sensitivity_ps_per_ff": {"cell_rise": 9.5, "cell_fall": 11.6}}]
+        if arc.from_output:
+            model.port_check = {"when": arc.states[0].when, "pin": "A", "slew_ps": 10.0, "load_ff": 1.44, "edge": "fall",
+                                "port_transition_ps": 60.0, "run_delay_ps": 40.0, "table_delay_ps": 39.0,
+                                "error_pct": -2.5}
+        model.worst_miss = {"fails": False}
+        models.append(model)
+    cell = CellModel("FAx1_ASAP7_75t_R", logic, models, 0.2, input_capacitance(logic, models))
+    data = json.loads(json.dumps(written_json(cell, Corner())))
+    jsonschema.validate(data, cell_schema())
+    port = next(a for a in data["arcs"] if a["from_output"])
+    assert (port["pin"], port["output"], len(port["states"])) == ("CON", "SN", 6)
+    falling = next(s for s in port["states"] if s["when"] == "(!A * !B * CI)")
+    assert falling["timing_type"] == "combinational_fall" and set(falling["tables"]) == {"cell_fall", "fall_transition"}
+    assert port["primary_input_check"]["error_pct"] == -2.5
+    sn = next(a for a in data["arcs"] if (a["pin"], a["output"]) == ("A", "SN"))
+    assert sn["states"][1]["other_output_loads"][0]["output"] == "CON"
+    del falling["linear"]["cell_fall"]
+    with pytest.raises(jsonschema.ValidationError):
+        jsonschema.validate(data, cell_schema())
+
+
 def test_a_garbled_switching_voltage_record_fails(pack):
     switching = pack[3]
     with open(f"{switching}/INVx1_ASAP7_75t_R.json", "w") as handle:

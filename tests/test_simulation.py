@@ -259,6 +259,38 @@ def test_port_deck_drives_con_and_loads_sn_only():
     assert deck.initial == {"SN": 0.7}
 
 
+def test_port_delay_against_the_waveforms_by_hand(session):
+    """FAx1 A falling with B=0 and CI=1 ends in (!A * !B * CI), where CON rises and SN falls: the CON to SN delay
+    from the run's figures against the two 50 % crossings read off the saved waveforms."""
+    from acsent.characterise import port_delay
+    from acsent.logic import derive_logic
+    from acsent.netlist import read_cell, topology
+    logic = derive_logic(topology(read_cell("FAx1_ASAP7_75t_R")))
+    deck = state_deck("FAx1_ASAP7_75t_R", "A", "SN", {"B": 0, "CI": 1}, Corner())
+    bench = ArcBench(session, deck, Thresholds())
+    saved = {}
+    transient = session.transient
+
+    def keep(step, stop, probes):
+        saved.update(transient(step, stop, probes))
+        return saved
+    session.transient = keep
+    try:
+        figures = bench.run(10.0, 5.76)
+    finally:
+        session.transient = transient
+        session.remove_circuit()
+    edge, transition, delay = port_delay(logic, "CON", "SN", {"A": 0, "B": 0, "CI": 1}, figures["outputs"])
+    assert edge == "fall" and transition == figures["outputs"]["CON"]["rise_transition"]
+    time = saved["time"]
+    second = time[-1] / 2
+    con = measure.crossing(time, saved["v(con)"], 0.35, True, second)
+    sn = measure.crossing(time, saved["v(sn)"], 0.35, False, second)
+    assert delay == pytest.approx((sn - con) * 1e12, abs=0.05)
+    # the other edges give another figure, so a swapped edge would show
+    assert abs(figures["outputs"]["SN"]["cell_rise"] - figures["outputs"]["CON"]["cell_fall"] - delay) > 2.0
+
+
 EXTRA_DECK = """* the extra load as a fixed capacitor on CON
 c_extra CON 0 {extra}f
 .end
