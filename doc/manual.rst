@@ -113,7 +113,7 @@ Every difference is a finding. Two kinds of difference follow from rules of the 
 Decks and the libngspice session
 --------------------------------
 
-Each stimulus, a related pin and a sensitising state of the other inputs, has one deck, rendered from the template acsent/decks/arc.sp with Python's ``string.Template``. The deck holds the model include, the simulation copy, ``.temp``, ``.option noinit method=gear chgtol=1e-16`` with the truncation tolerances, the supplies, a DC source on each side input at the state's level, a PWL source on the pin, the cell instance, a load capacitor of the same value on every output (``c_load_con`` and ``c_load_sn`` for FAx1, as ``signoff``'s benches load every output of a cell), the pin-charge integrator described under "Measurement", and a ``.nodeset`` for each stage output, internal or a port, at its switch-level value with the pin low. The deck names no output of its own: one run measures every output that the stimulus switches, so arcs that share a stimulus share the deck, its cache entries and its runs (FAx1 A to CON and A to SN where B differs from CI, and likewise for B and CI). The step then follows the shortest transition of those outputs; tests/test_simulation.py::test_shared_stimulus_against_separate_runs holds FAx1 A with B=1 and CI=0 within 0.2 % of runs that measure CON or SN alone. An arc from an output port (FAx1 CON to SN) is driven by the PWL source on the port, which overrides the port's own stage, and the port carries no load. Gear integration and the small ``chgtol`` are set because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small". The nodesets on output ports were added when FAx1 A to SN with B=0 and CI=0 failed its operating point ("Dynamic gmin stepping failed") once the load capacitors were renamed, which changes the order of the circuit's elements.
+Each stimulus, a related pin and a sensitising state of the other inputs, has one deck, rendered from the template acsent/decks/arc.sp with Python's ``string.Template``. The deck holds the model include, the simulation copy, ``.temp``, ``.option noinit method=gear chgtol=1e-16 itl1=1000`` with the truncation tolerances, the supplies, a DC source on each side input at the state's level, a PWL source on the pin, the cell instance, a load capacitor of the same value on every output (``c_load_con`` and ``c_load_sn`` for FAx1, as ``signoff``'s benches load every output of a cell), the pin-charge integrator described under "Measurement", and a ``.nodeset`` for each stage output, internal or a port, at its switch-level value with the pin low. The deck names no output of its own: one run measures every output that the stimulus switches, so arcs that share a stimulus share the deck, its cache entries and its runs (FAx1 A to CON and A to SN where B differs from CI, and likewise for B and CI). The step then follows the shortest transition of those outputs; tests/test_simulation.py::test_shared_stimulus_against_separate_runs holds FAx1 A with B=1 and CI=0 within 0.2 % of runs that measure CON or SN alone. An arc from an output port (FAx1 CON to SN) is driven by the PWL source on the port, which overrides the port's own stage, and the port carries no load. Gear integration and the small ``chgtol`` are set because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small". The nodesets on output ports were added when FAx1 A to SN with B=0 and CI=0 failed its operating point ("Dynamic gmin stepping failed") once the load capacitors were renamed, which changes the order of the circuit's elements. The operating point is solved by Newton's method from the nodesets; ``itl1=1000`` raises ngspice's limit of 100 iterations, which the same FAx1 state passed with every threshold raised by 10 mV (the Vth-sensitivity deck), while the figures of a deck that converged within 100 did not change.
 
 ngspice runs in the acsent process through libngspice, called with ctypes. A process holds one session. The session is told ``set num_threads=1``, because the installed build otherwise runs two OpenMP threads a simulation, and it loads the OSDI library once. A deck is loaded once. Each of its points is run by altering the load capacitors and the pin source, saving the pin voltage, the output voltage and the pin source current, and running ``tran``. The vectors are copied out and all plots are destroyed before the next point. A printed line that reports a failure (such as "timestep too small", a singular matrix, failed gmin or source stepping, or no convergence), a non-zero return or a transient that stops early raises an error naming the cell, arc and state.
 
@@ -777,9 +777,9 @@ Not built yet
 
 The following parts of the design are not built yet, and their checks stand in signoff/pending:
 
-* FAx1 in every flavour, with one run for every output that a stimulus switches (every deck already loads both outputs alike), the characterisation of the CON to SN arc (which is derived and compared today) and the carry-chain path,
+* FAx1 in the L and SL libraries of CI,
 * the SS and FF corners.
 
-FAx1 is held back by the CI budget rather than by its method. One FAx1 state on the kit's 7 by 7 grid costs 0.61 CPU-s a point under the present step control (reports/fax1_cost_tt.md at 50c7792), against 0.17 s (OAI22xp5) to 1.24 s (BUFx8, with its large loads) for the other cells of the R flavour in reports/bench_tt.md, and the seven cells of each flavour already take about 9 minutes of CI on two cores. ``.ci/run`` at 892f1a6 took 45 of CI's 60 minutes on two cores, 26 of them in characterisation. FAx1 needs 12 to 18 decks of primary inputs a flavour (12 when a run measures every output that its stimulus switches, which is not built), at about 120 points each at the other cells' refinement rate, which adds 7 to 11 minutes a flavour on two cores. The truncation-error step control (reports/step_control_tt.md) halved the cost of a FAx1 point and cut second passes from 16 % to 2 % of the points; the count of refinement and check points is what is left (doc/design_review.rst, DR14).
+FAx1 is characterised in every flavour by the same commands, and CI builds it in R only, for time. Cold, FAx1_ASAP7_75t_R took 1464 runs, 520670 timepoints and 14.1 CPU-minutes (``acsent bench --workers 2 --cold FAx1`` at 1a263a0 with the stimulus runs of 945933a's kind), about 7 minutes on two cores, because a FAx1 timepoint costs about three times one of the other cells. With R in CI, L and SL would take ``.ci/run`` past 50 of its 60 minutes on two cores, and run times on this machine vary by a quarter between runs (doc/design_review.rst, DR14).
 
-One rule from the second review (doc/design_review.rst) applies when FAx1 is characterised. An arc that passes through an output port (FAx1 A, B and CI to SN through CON) is timed on a hand-instantiated carry chain. Where it misses the path bound, every SN arc from an input with such states is left out of the Liberty and listed with its measured error.
+In R, FAx1's A, B and CI to SN arcs are left out of the Liberty by the rule of the second review: the carry chain timed CI to SN 20.81 % fast, because its last CON drives 2.88 fF while its SN drives one INVx1 pin, and the SN tables hold for equal loads on both. Each stands in signoff/pending as ``acsent-own:left_out:FAx1_ASAP7_75t_R/PIN/SN`` with that error, and the per-cell JSON gives each SN arc's change of delay per fF of extra load on CON (9.3 to 12.0 ps/fF where the input also switches CON).

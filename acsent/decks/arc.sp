@@ -2,7 +2,8 @@
 .include ${models}
 ${netlist}
 .temp ${temp}
-.option noinit method=gear chgtol=1e-16 ${options}
+* itl1: FAx1's operating point from the nodesets took over ngspice's 100 iterations with every threshold raised
+.option noinit method=gear chgtol=1e-16 itl1=1000 ${options}
 
 * supplies
 vdd VDD 0 ${vdd}
