@@ -713,8 +713,8 @@ Each report under reports/ is the output of one command, whose first line names 
      - ``python -m acsent.sensitivity``
    * - reports/zeta_spread_tt.md, reports/zeta_spread_tt.png
      - ``acsent spread --plot reports/zeta_spread_tt.png`` (``make reports``)
-   * - reports/fax1_cost_tt.md, reports/step_control_tt.md
-     - ``python scripts/fax1_cost.py``, ``python scripts/step_probe.py``
+   * - reports/fax1_cost_tt.md, reports/step_control_tt.md, reports/charge_tt.md
+     - ``python scripts/fax1_cost.py``, ``python scripts/step_probe.py``, ``python scripts/charge_probe.py``
    * - reports/review_cases.md
      - ``python scripts/review_cases.py``
 

@@ -40,18 +40,21 @@ def main():
     args = parser.parse_args()
     before = read_before(args.before)
     head, after = read_after(args.after)
-    missing = sorted(set(after) ^ set(before))
+    missing = sorted(set(before) - set(after))
     if missing or not after:
-        raise SystemExit(f"the two runs do not hold the same cells: {', '.join(missing) or 'none at all'}")
+        raise SystemExit(f"cells run before and not after: {', '.join(missing) or 'none at all'}")
+    new_cells = [cell for cell in after if cell not in before]
     out = [head.replace("Made by", "After: made by"),
            f"Before: made by `acsent bench --workers 2 --cold --flavour R CELL` at commit {args.before_commit}, one "
            "cell a process, under `/usr/bin/time`. This table is made by `python scripts/bench_report.py` from the two "
            "outputs.", "",
            "Both ran at once from an empty cache, each pinned to two cores of an eight-core machine with the other four "
            "idle. Before, the step cap was 1/40 of the output transition under ngspice's default truncation tolerances; "
-           "after, truncation-error control (reltol=1e-4, trtol=0.2) under a cap of 1/5, and pin capacitance from runs "
-           "of its own. Points count the grid, refinement and check points of every arc-state (and after, the "
-           "capacitance runs), and timepoints every transient timepoint of every run. CPU before is user and system "
+           "after, truncation-error control (reltol=1e-4, trtol=0.2) under a cap of 1/5, one run for every output "
+           "that a stimulus switches, and pin charge integrated in the grid run. Points count the runs of the grid, "
+           "refinement and check points of every stimulus (and before, of every arc-state), and timepoints every "
+           "transient timepoint of every run. A cell that was not characterised before has no before columns and "
+           "stays out of the totals that compare the two. CPU before is user and system "
            "time of the whole process tree from `/usr/bin/time`, which also counts the main process (netlist reading, "
            "refinement and Liberty writing); CPU after is user and system time of the worker processes alone, so the "
            "CPU ratio leans a few seconds a cell in favour of after.", "",
@@ -59,17 +62,22 @@ def main():
            "timepoints a point after | CPU before (s) | CPU after (s) | CPU after / before |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     totals = [0] * 6
-    for cell in after:
+    for cell in new_cells:
+        new = after[cell]
+        out.append(f"| {cell} | - | {new[0]} | - | {new[1]} | - | {new[1] / new[0]:.0f} | - | {new[2]:.1f} | - |")
+    for cell in (c for c in after if c in before):
         old, new = before[cell], after[cell]
         out.append(f"| {cell} | {old[0]} | {new[0]} | {old[1]} | {new[1]} | {old[1] / old[0]:.0f} | "
                    f"{new[1] / new[0]:.0f} | {old[2]:.1f} | {new[2]:.1f} | {new[2] / old[2]:.2f} |")
         for index, value in enumerate((old[0], new[0], old[1], new[1], old[2], new[2])):
             totals[index] += value
-    out.append(f"| all | {totals[0]} | {totals[1]} | {totals[2]} | {totals[3]} | {totals[2] / totals[0]:.0f} | "
+    out.append(f"| all but {', '.join(new_cells) or 'none'} | {totals[0]} | {totals[1]} | {totals[2]} | {totals[3]} | {totals[2] / totals[0]:.0f} | "
                f"{totals[3] / totals[1]:.0f} | {totals[4]:.1f} | {totals[5]:.1f} | {totals[5] / totals[4]:.2f} |")
-    out += ["", f"CPU in total: {totals[4] / 60:.1f} CPU-minutes before, {totals[5] / 60:.1f} after, for the R "
-                "flavour. The target of 60 CPU-minutes for cold characterisation of all 24 pairs, FAx1 included, is "
-                "not met (doc/design_review.rst, DR14)."]
+    everything = sum(value[2] for value in after.values())
+    out += ["", f"CPU in total: {totals[4] / 60:.1f} CPU-minutes before, {totals[5] / 60:.1f} after, for the cells of "
+                f"the R flavour run both times, and {everything / 60:.1f} after for all {len(after)} cells. Three "
+                f"flavours at this rate take about {3 * everything / 60:.0f} CPU-minutes, against the target of 60 for "
+                "cold characterisation of all 24 pairs (doc/design_review.rst, DR14)."]
     print("\n".join(out))
 
 

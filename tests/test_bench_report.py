@@ -31,3 +31,29 @@ def test_after_rows_read_the_cpu_column(tmp_path):
                     "| all | 1 | 152 | 56177 | 370 | 44.8 | 28.2 |\n")
     head, after = bench_report.read_after(str(path))
     assert head.startswith("Made by") and after == {"INVx1_ASAP7_75t_R": (152, 56177, 44.8)}
+
+
+def test_a_cell_new_after_stays_out_of_the_compared_totals(tmp_path, monkeypatch, capsys):
+    before = tmp_path / "before.txt"
+    before.write_text("| INVx1_ASAP7_75t_R | 1 | 160 | 218711 | 31.6 |\nINVx1 cpu 58.60 4.95\n")
+    after = tmp_path / "after.md"
+    after.write_text("Made by `acsent bench` at commit abc.\n\n| INVx1_ASAP7_75t_R | 1 | 152 | 56177 | 370 | 44.8 | 28.2 |\n"
+                     "| FAx1_ASAP7_75t_R | 24 | 1464 | 520670 | 356 | 845.6 | 430.4 |\n")
+    monkeypatch.setattr("sys.argv", ["bench_report.py", "--before", str(before), "--before-commit", "559b716",
+                                     "--after", str(after)])
+    bench_report.main()
+    out = capsys.readouterr().out
+    assert "| FAx1_ASAP7_75t_R | - | 1464 | - | 520670 | - | 356 | - | 845.6 | - |" in out
+    assert "| all but FAx1_ASAP7_75t_R | 160 | 152 | 218711 | 56177 |" in out
+    assert "1.1 CPU-minutes before, 0.7 after" in out and "14.8 after for all 2 cells" in out
+
+
+def test_a_cell_run_before_and_not_after_fails(tmp_path, monkeypatch):
+    before = tmp_path / "before.txt"
+    before.write_text("| INVx1_ASAP7_75t_R | 1 | 160 | 218711 | 31.6 |\nINVx1 cpu 58.60 4.95\n")
+    after = tmp_path / "after.md"
+    after.write_text("Made by `acsent bench` at commit abc.\n\n| FAx1_ASAP7_75t_R | 24 | 1464 | 520670 | 356 | 845.6 | 430.4 |\n")
+    monkeypatch.setattr("sys.argv", ["bench_report.py", "--before", str(before), "--before-commit", "559b716",
+                                     "--after", str(after)])
+    with pytest.raises(SystemExit, match="cells run before and not after: INVx1_ASAP7_75t_R"):
+        bench_report.main()

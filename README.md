@@ -2,7 +2,7 @@
 
 acsent takes one ASAP7 standard-cell transistor netlist and derives the cell's logic, its timing arcs with their sensitising side states, and an NLDM delay model, using ngspice as the only simulator. It writes Liberty that OpenSTA, Yosys and the `signoff` command read, and per-cell JSON with the conference paper's linear delay model (delay = d0 + zeta * Cout, "Statistical Timing Yield Improvement of Dynamic Circuits Using Negative Capacitance Technique", Section III, eq. (5)).
 
-acsent characterises INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5 and BUFx8 in the R, L and SL flavours at the TT corner (7nm_TT.pm, 0.7 V, 25 C). FAx1, and every other part of the design not built yet, stands in signoff/pending with its reason.
+acsent characterises INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5 and BUFx8 in the R, L and SL flavours and FAx1 in R at the TT corner (7nm_TT.pm, 0.7 V, 25 C). FAx1 in L and SL, which CI leaves out for time, FAx1's SN arcs in R, which its carry chain leaves out, and every other part of the design not built yet stand in signoff/pending with their reasons.
 
 ## Set-up and test
 
