@@ -8,7 +8,7 @@ from acsent.errors import AcsentError
 from acsent.release import assemble, read_cell_json, verify
 
 SAMPLE = "liberty/acsent_R_tt.lib"
-CELLS = ["AOI211xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R",
+CELLS = ["AOI211xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "FAx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R",
          "NAND2xp5_ASAP7_75t_R", "OAI22xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"]
 
 
@@ -45,7 +45,7 @@ def pack(tmp_path):
         (findings / f"{cell}.txt").write_text(f"# {cell}\nno findings\n")
         (switching / f"{cell}.json").write_text(json.dumps(vm_record(cell)))
     pending = tmp_path / "pending"
-    pending.write_text("acsent:liberty:FAx1_ASAP7_75t_R/tt/present not characterised\n")
+    pending.write_text("acsent:liberty:FAx1_ASAP7_75t_L/tt/present not characterised\n")
     return folder, str(pending), str(findings), str(switching)
 
 
@@ -104,8 +104,8 @@ def test_garbled_or_truncated_cell_json_fails(pack):
 def test_findings_of_a_cell_not_characterised_fail(pack):
     folder = pack[0]
     (folder / "findings").mkdir()
-    (folder / "findings" / "FAx1_ASAP7_75t_R.txt").write_text("# FAx1_ASAP7_75t_R\n")
-    with pytest.raises(AcsentError, match="findings/FAx1_ASAP7_75t_R.txt belong to no cell of the libraries"):
+    (folder / "findings" / "FAx1_ASAP7_75t_L.txt").write_text("# FAx1_ASAP7_75t_L\n")
+    with pytest.raises(AcsentError, match="findings/FAx1_ASAP7_75t_L.txt belong to no cell of the libraries"):
         build(pack)
 
 
