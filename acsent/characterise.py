@@ -442,11 +442,7 @@ def cell_json(model, corner):
 
 def state_tables(state):
     """The tables a state defines: all four, or the two of the one edge that an arc from an output port makes."""
-    if state.timing_type == "combinational_rise":
-        return ("cell_rise", "rise_transition")
-    if state.timing_type == "combinational_fall":
-        return ("cell_fall", "fall_transition")
-    return grid.TABLES
+    return linear.edge_tables(state.timing_type)
 
 
 def key_manifest(model, corner):

@@ -283,6 +283,7 @@ class Timing:
     when: str
     timing_type: str
     tables: dict
+    sense: str = ""
 
 
 @dataclass
@@ -361,5 +362,6 @@ def read_cell_group(path, group):
                     tables[table_name] = (table.get_array("index_1")[0], table.get_array("index_2")[0],
                                           table.get_array("values"))
             cell.timing.append(Timing(name, text(related), text(timing.get("when") or ""),
-                                      text(timing.get("timing_type") or "combinational"), tables))
+                                      text(timing.get("timing_type") or "combinational"), tables,
+                                      text(timing.get("timing_sense") or "")))
     return cell

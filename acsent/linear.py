@@ -34,6 +34,26 @@ def fit_table(slews, loads, table):
     return [{"slew_ps": float(slew), **fit_row(loads, row)} for slew, row in zip(slews, table)]
 
 
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# an arc from an output port makes one edge in each state, named by its timing_type
+EDGE_TABLES = {"combinational_rise": ("cell_rise", "rise_transition"),
+               "combinational_fall": ("cell_fall", "fall_transition")}
+
+
+def edge_tables(timing_type):
+    """The tables a state defines: all four, or the two of its one edge."""
+    return EDGE_TABLES.get(timing_type, TABLES)
+
+
+def state_fits(state, table):
+    """The fits of one table of a per-cell JSON state, or None where the state's one edge has no such table."""
+    if table not in edge_tables(state.get("timing_type")):
+        return None
+    if table not in state.get("linear", {}):
+        raise AcsentError(f"a state {state.get('when') or 'always'} has no {table} fits")
+    return state["linear"][table]
+
+
 def worst_residual(data, tables=("cell_rise", "cell_fall")):
     """The largest residual of the single line per slew row over every arc, state and delay table of a per-cell
     JSON, with the row it is in and where along the load axis it falls."""
@@ -42,7 +62,7 @@ def worst_residual(data, tables=("cell_rise", "cell_fall")):
         index_2 = arc["index_2"]
         for state in arc["states"]:
             for table in tables:
-                for row in state["linear"][table]:
+                for row in state_fits(state, table) or []:
                     residual = row["max_residual_ps"]
                     if worst is not None and abs(residual) <= abs(worst["residual_ps"]):
                         continue

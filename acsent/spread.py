@@ -2,7 +2,7 @@ import glob
 import json
 import os
 
-from acsent import plots
+from acsent import linear, plots
 from acsent.errors import AcsentError
 from acsent.netlist import FLAVOURS, split_cell_name
 
@@ -33,7 +33,10 @@ def zeta_rows(data, slew):
     for arc in data["arcs"]:
         for state in arc["states"]:
             for table in DELAYS:
-                fits = [row for row in state["linear"][table] if abs(row["slew_ps"] - slew) < 1e-9]
+                found = linear.state_fits(state, table)
+                if found is None:
+                    continue
+                fits = [row for row in found if abs(row["slew_ps"] - slew) < 1e-9]
                 if not fits:
                     raise AcsentError(f"{data['cell']} {arc['pin']}->{arc['output']}: no {table} row at {slew:g} ps")
                 rows[(arc["pin"], arc["output"], state["when"], table)] = fits[0]["zeta_ps_per_ff"]

@@ -74,3 +74,20 @@ def test_timing_groups_follow_the_arc_rule():
         ("negative_unate", "(!B)"), ("positive_unate", "(B)")]
     single = liberty.arc_timing_groups(arc_model(["positive_unate"]))
     assert [(g.get("timing_sense"), g.get("when")) for g in single] == [("positive_unate", None)]
+
+
+def test_sample_xnor2_keeps_the_two_senses_of_a_to_y_apart():
+    """Second review case 2: XNOR2xp5 A to Y falls in 27.99 ps with B=0 (A rising) and 39.28 ps with B=1 (A falling)
+    at 20 ps and 2.88 fF (reports/review_cases.md). The sample has one group for each, each with its own sense and
+    table, and no default group that would give one of the two delays to both input edges."""
+    from acsent.grid import bilinear
+    cell = liberty.read_library("liberty/acsent_R_tt.lib").cells["XNOR2xp5_ASAP7_75t_R"]
+    groups = {t.when: t for t in cell.timing if (t.output, t.pin) == ("Y", "A")}
+    assert set(groups) == {"(!B)", "(B)"}
+    assert (groups["(!B)"].sense, groups["(B)"].sense) == ("negative_unate", "positive_unate")
+    falls = {}
+    for when, timing in groups.items():
+        slews, loads, values = timing.tables["cell_fall"]
+        falls[when] = bilinear(slews, loads, values, 20.0, 2.88)
+    assert falls["(!B)"] == pytest.approx(27.99, rel=0.03)
+    assert falls["(B)"] == pytest.approx(39.28, rel=0.03)

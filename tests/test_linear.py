@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from acsent.errors import AcsentError
-from acsent.linear import fit_row, fit_table, worst_residual
+from acsent.linear import fit_row, fit_table, state_fits, worst_residual
 
 
 def test_exact_line():
@@ -82,3 +82,21 @@ def test_worst_residual_of_a_negative_delay_is_a_share_of_its_magnitude():
     # -10 + 2 * 2 + 0.4 = -5.6 ps
     assert worst["delay_ps"] == pytest.approx(-5.6)
     assert worst["residual_pct"] == pytest.approx(100 * 0.4 / 5.6)
+
+
+def test_a_one_edge_state_counts_its_own_edge_and_a_missing_table_fails():
+    """A state of an arc from an output port fits the tables of its one edge only; any other state that lacks a
+    table is garbled."""
+    falling = {"when": "(!A * !B * CI)", "timing_type": "combinational_fall",
+               "linear": {"cell_fall": [row(5.0, 0.3, 2.0)], "fall_transition": [row(5.0, 0.1, 2.0)]}}
+    data = {"cell": "FAx1_ASAP7_75t_R", "arcs": [{"pin": "CON", "output": "SN", "index_2": [1.0, 2.0, 4.0],
+                                                  "states": [falling]}]}
+    worst = worst_residual(data)
+    assert worst["table"] == "cell_fall" and worst["residual_ps"] == 0.3
+    assert state_fits(falling, "cell_rise") is None
+    garbled = {"when": "(B)", "linear": {"cell_fall": [row(5.0, 0.3, 2.0)]}}
+    with pytest.raises(AcsentError, match=r"a state \(B\) has no cell_rise fits"):
+        state_fits(garbled, "cell_rise")
+    del falling["linear"]["cell_fall"]
+    with pytest.raises(AcsentError, match="has no cell_fall fits"):
+        worst_residual(data)
