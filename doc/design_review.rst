@@ -82,8 +82,8 @@ Twelve faults were found, and the architecture carries a fix for each of them. N
    * - DR14
      - The 60 CPU-minute budget for cold characterisation of the 24 pairs cannot close as planned; the bare FAx1 grids of three flavours alone cost about 57 CPU-minutes.
      - high
-     - The budget is built from measured counts. At 322eeeb, under a step cap of 1/40 of the output transition, the CI run on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3, about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points); of the 13641 points in that run's cache (characterisation, unseen points and sensitivity runs) 16 % took a second pass, for 27 % of the timepoints, counted by a scan of that cache (which is not kept) equal to ``python scripts/cache_passes.py``. Since 4ce121b the step follows truncation-error control (trtol=0.2, reltol=1e-4) under a cap of 1/5 of the transition, within 0.18 % on delay and 0.37 % on transition of a run at a tenth of the old cap (reports/step_control_tt.md at 559b716), and 2.1 % of the 13880 points of the CI run at 3724b79 took a second pass, for 4.0 % of its timepoints (``python scripts/cache_passes.py build/cache``). The CI run at 892f1a6 characterised R in 9.0 minutes, L in 8.7 and SL in 8.6, and ``.ci/run`` took 45 minutes; its timed paths, which did not change, took 5.5 minutes against 2.5 at 322eeeb, so whole runs on this machine differ by minutes. ``acsent bench`` on R, run before and after side by side on two cores each, went from 31.0 to 17.4 CPU-minutes and from 1144 to 443 timepoints a point (reports/bench_tt.md); the CI's characterisation fell less, from 30.7 to 26.2 minutes. A FAx1 point now costs 0.61 CPU-s (reports/fax1_cost_tt.md at 50c7792), so FAx1's 12 to 18 stimuli of about 120 points each cost 15 to 22 CPU-minutes a flavour, 7 to 11 minutes on two cores, 22 to 33 minutes for three flavours on top of a CI of about 45. The budget does not close.
-     - reports/bench_tt.md and reports/fax1_cost_tt.md; the budget does not close, CF2 below. Since 945933a a stimulus is run once for every output it switches (FAx1 12 decks of primary inputs instead of 18), the CON to SN arc runs on the kit's grid only, the pin charge comes from the grid run through an integrator in the deck instead of a run of its own (the run of its own had cost FAx1 38 % of its timepoints), and an output edge is measured from its last crossing of the near threshold, which removed a 45 % interpolation miss of FAx1 CI to SN that a glitch had caused and the refinement it drove. FAx1_ASAP7_75t_R then took 1464 runs, 520670 timepoints and 14.1 CPU-minutes cold on two workers, against 2920 runs and 1334343 timepoints with the capacitance runs and the glitch.
+     - The budget is built from measured counts. At 322eeeb, under a step cap of 1/40 of the output transition, the CI run on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3, about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points); of the 13641 points in that run's cache (characterisation, unseen points and sensitivity runs) 16 % took a second pass, for 27 % of the timepoints, counted by a scan of that cache (which is not kept) equal to ``python scripts/cache_passes.py``. Since 4ce121b the step follows truncation-error control (trtol=0.2, reltol=1e-4) under a cap of 1/5 of the transition, within 0.18 % on delay and 0.37 % on transition of a run at a tenth of the old cap (reports/step_control_tt.md at 559b716), and 2.1 % of the 13880 points of the CI run at 3724b79 took a second pass, for 4.0 % of its timepoints (``python scripts/cache_passes.py build/cache``). The CI run at 892f1a6 characterised R in 9.0 minutes, L in 8.7 and SL in 8.6, and ``.ci/run`` took 45 minutes; its timed paths, which did not change, took 5.5 minutes against 2.5 at 322eeeb, so whole runs on this machine differ by minutes. ``acsent bench`` on R, run before and after side by side on two cores each, went from 31.0 to 17.4 CPU-minutes and from 1144 to 443 timepoints a point (reports/bench_tt.md as made at 86611e5; at 70ac4de the same cells take 11.9 CPU-minutes and 312 timepoints a point); the CI's characterisation fell less, from 30.7 to 26.2 minutes. A FAx1 point now costs 0.61 CPU-s (reports/fax1_cost_tt.md at 50c7792), so FAx1's 12 to 18 stimuli of about 120 points each cost 15 to 22 CPU-minutes a flavour, 7 to 11 minutes on two cores, 22 to 33 minutes for three flavours on top of a CI of about 45. The budget does not close.
+     - reports/bench_tt.md and reports/fax1_cost_tt.md; the budget does not close, CF2 below. Since 945933a a stimulus is run once for every output it switches (FAx1 12 decks of primary inputs instead of 18), the CON to SN arc runs on the kit's grid only, the pin charge comes from the grid run through an integrator in the deck instead of a run of its own (the run of its own had cost FAx1 38 % of its timepoints), and an output edge is measured from its last crossing of the near threshold, which removed a 45 % interpolation miss of FAx1 CI to SN that a glitch had caused and the refinement it drove. FAx1_ASAP7_75t_R then took 1464 runs, 520677 timepoints and 17.7 CPU-minutes cold on two workers (reports/bench_tt.md at 70ac4de, run beside a CI run), against 2920 arc-state points and 1334343 timepoints in a bench of a working tree on 367a08e that shared the stimuli but still had the capacitance runs and measured edges from their first crossing. The seven other cells of R fell from 17.4 to 11.9 CPU-minutes and from 1.91 to 1.34 million timepoints with the capacitance runs gone; all eight take 29.6 CPU-minutes, so the 24 pairs take about 89 against the target of 60.
    * - DR15
      - OpenSTA writes a default timing group into SDF as an unconditional IOPATH; two defaults of opposite sense look alike after the round trip.
      - medium
@@ -149,5 +149,5 @@ The checks added after the second slice (timed paths of the mapped designs, the 
    * - CF2
      - The seven cells of each flavour take about 9 minutes of CI on two cores, and ``.ci/run`` took 45 of CI's 60 minutes on two cores at 892f1a6 (49 at e961f5a, 42 at 322eeeb). FAx1 costs 0.61 CPU-s a point under the present step control (reports/fax1_cost_tt.md at 50c7792), 7 to 11 more minutes a flavour, and the budget of DR14 does not close with it.
      - high
-     - Partly. The step control changed to truncation-error control with trtol=0.2 and a cap of 1/5 (trtol=1 with a cap of 1/10 had missed the transition of a run at a tenth of the old cap by up to 1.03 %, five times the step-convergence bound of 0.2 %), and second passes fell from 16 % to 2 % of the points. With the changes listed under DR14, FAx1 costs about 7 minutes of CI a flavour on two cores, and CI characterises it in R; FAx1_ASAP7_75t_L and _SL stand in signoff/pending, because with them ``.ci/run`` would pass 50 of its 60 minutes on two cores.
+     - Partly. The step control changed to truncation-error control with trtol=0.2 and a cap of 1/5 (trtol=1 with a cap of 1/10 had missed the transition of a run at a tenth of the old cap by up to 1.03 %, five times the step-convergence bound of 0.2 %), and second passes fell from 16 % to 2 % of the points. With the changes listed under DR14, FAx1 costs about 8 minutes of CI a flavour on two cores (``.ci/run`` at e0326a4, 39 minutes: R 13.0 minutes with FAx1, L and SL 5.0 each without it), and CI characterises it in R; FAx1_ASAP7_75t_L and _SL stand in signoff/pending, because with them ``.ci/run`` would take about 58 of its 60 minutes on two cores.
      - reports/bench_tt.md and the CI run's wall time.

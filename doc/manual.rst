@@ -649,7 +649,7 @@ Outputs
      - Liberty of one flavour at TT
      - no
    * - build/release/json/CELL.json
-     - Functions, stages, area, pin capacitances, and per arc the index values, states with their senses and ``when``, linear fits per table and slew row (d0, zeta, its standard error and the largest residual with its load), the worst interpolation miss and whether the arc was written; in the release also the switching voltages. It follows acsent/schema/cell.schema.json, checked when ``acsent lib`` writes it and when ``acsent release`` gathers it
+     - Functions, stages, area, pin capacitances, and per arc the index values, states with their senses and ``when``, linear fits per table and slew row (d0, zeta, its standard error and the largest residual with its load), the worst interpolation miss and whether the arc was written. A cell with several outputs also gets, per state, the delay change per fF of extra load on each other output (``other_output_loads``, from a run at the kit's second slew and middle load with that output at twice the load), and an arc from an output port its ``timing_type``, the two tables of its one edge and its ``primary_input_check``. In the release also the switching voltages. It follows acsent/schema/cell.schema.json, checked when ``acsent lib`` writes it and when ``acsent release`` gathers it
      - no
    * - build/keys/CELL.json
      - The cache key behind each grid figure of each arc and state, beside the cache and out of the release
@@ -694,7 +694,7 @@ Each report under reports/ is the output of one command, whose first line names 
    * - Report
      - Made by
    * - reports/bench_tt.md
-     - ``python scripts/bench_report.py`` from reports/bench_after_tt.md (``acsent bench --workers 2 --cold``, R flavour, at 86611e5) and reports/bench_before_tt.txt (the same command run cell by cell at 559b716 under ``/usr/bin/time``)
+     - ``python scripts/bench_report.py`` from reports/bench_after_tt.md (``acsent bench --workers 2 --cold``, R flavour, at 70ac4de) and reports/bench_before_tt.txt (the same command run cell by cell at 559b716 under ``/usr/bin/time``)
    * - reports/compare_tt.md
      - ``acsent compare``
    * - reports/vm_tt.md, reports/devices_tt.md, reports/vm_FLAVOUR_tt.png
@@ -734,7 +734,7 @@ Checks
    * - Median against the kit's tables (plain ASAP7 netlists)
      - 25 %
 
-With the truncation-error step control and the capacitance runs, ``signoff run signoff/acsent.toml --only arcs,liberty,reference`` at 4ce121b passed all 1083 items of its arcs check over the three libraries, with each default table the largest of its states table by table, and the kit median was 2.21 %. reports/unseen_tt.md has the histograms of that run, with the same median of 2.21 % taken from signoff's reference table.
+With the truncation-error step control and the capacitance runs, ``signoff run signoff/acsent.toml --only arcs,liberty,reference`` at 4ce121b passed all 1083 items of its arcs check over the three libraries, with each default table the largest of its states table by table, and the kit median was 2.21 %. In ``.ci/run`` at 70ac4de, with FAx1 in R, one run for every output a stimulus switches, the pin charge from the grid run and edges measured from their last near-threshold crossing, ``signoff run`` passed all 1158 arcs items and the kit median over the three flavours was 2.23 % of 39984 figures; reports/unseen_tt.md has the histograms of that run, and the unseen points were within -1.97 % (R), -2.42 % (L) and -1.39 % (SL). Every timed path was within 7.13 % (reports/paths_tt.md, the FAx1 carry chain in R without its SPEF).
 
 acsent runs two accuracy checks of its own, which ``make check`` runs and which fail CI when missed. ``make check`` also runs ``acsent compare`` (every finding must have a known reason), the switching-voltage check (15 mV on every arc-state) and the Yosys mapping with its proof, each of which fails CI too, and the sensitivity report, which is not judged.
 
@@ -780,6 +780,6 @@ The following parts of the design are not built yet, and their checks stand in s
 * FAx1 in the L and SL libraries of CI,
 * the SS and FF corners.
 
-FAx1 is characterised in every flavour by the same commands, and CI builds it in R only, for time. Cold, FAx1_ASAP7_75t_R took 1464 runs, 520670 timepoints and 14.1 CPU-minutes (``acsent bench --workers 2 --cold FAx1`` at 1a263a0 with the stimulus runs of 945933a's kind), about 7 minutes on two cores, because a FAx1 timepoint costs about three times one of the other cells. With R in CI, L and SL would take ``.ci/run`` past 50 of its 60 minutes on two cores, and run times on this machine vary by a quarter between runs (doc/design_review.rst, DR14).
+FAx1 is characterised in every flavour by the same commands, and CI builds it in R only, for time. In ``.ci/run`` at e0326a4 on two cores, which took 39 minutes, the R library took 13.0 minutes with FAx1 and the L and SL libraries 5.0 minutes each without it, because a FAx1 timepoint costs about three times one of the other cells'. FAx1 in L and SL would take CI to about 58 of its 60 minutes, and whole runs on this machine differ by a quarter (doc/design_review.rst, DR14). Built outside CI with the measurement of 945933a, the L and SL libraries with FAx1 passed ``signoff``'s arcs check (1064 of 1064 items), and their CON to SN arcs were -1.06 % (L) and -0.18 % (SL) off their primary-input runs. reports/bench_tt.md gives FAx1's cold cost in R.
 
 In R, FAx1's A, B and CI to SN arcs are left out of the Liberty by the rule of the second review: the carry chain timed CI to SN 20.81 % fast, because its last CON drives 2.88 fF while its SN drives one INVx1 pin, and the SN tables hold for equal loads on both. Each stands in signoff/pending as ``acsent-own:left_out:FAx1_ASAP7_75t_R/PIN/SN`` with that error, and the per-cell JSON gives each SN arc's change of delay per fF of extra load on CON (9.3 to 12.0 ps/fF where the input also switches CON).

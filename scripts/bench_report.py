@@ -48,8 +48,9 @@ def main():
            f"Before: made by `acsent bench --workers 2 --cold --flavour R CELL` at commit {args.before_commit}, one "
            "cell a process, under `/usr/bin/time`. This table is made by `python scripts/bench_report.py` from the two "
            "outputs.", "",
-           "Both ran at once from an empty cache, each pinned to two cores of an eight-core machine with the other four "
-           "idle. Before, the step cap was 1/40 of the output transition under ngspice's default truncation tolerances; "
+           "Each ran from an empty cache pinned to two cores of an eight-core machine, before cell by cell and after "
+           "for all cells in one process; they ran at different times, and this machine's CPU time varies by up to a "
+           "quarter between runs, so timepoints compare better than CPU seconds. Before, the step cap was 1/40 of the output transition under ngspice's default truncation tolerances; "
            "after, truncation-error control (reltol=1e-4, trtol=0.2) under a cap of 1/5, one run for every output "
            "that a stimulus switches, and pin charge integrated in the grid run. Points count the runs of the grid, "
            "refinement and check points of every stimulus (and before, of every arc-state), and timepoints every "

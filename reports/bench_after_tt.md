@@ -1,14 +1,15 @@
-Made by `acsent bench --workers 2 --flavour R --cold INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI211xp5_ASAP7_75t_R OAI22xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R BUFx8_ASAP7_75t_R` at commit 86611e5.
+Made by `acsent bench --workers 2 --flavour R --cold INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI211xp5_ASAP7_75t_R OAI22xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R FAx1_ASAP7_75t_R BUFx8_ASAP7_75t_R` at commit 70ac4de.
 
 | cell | arc-states | points | timepoints | timepoints a point | CPU (s) | wall (s) |
 |---|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | 1 | 152 | 56177 | 370 | 44.8 | 28.2 |
-| NAND2xp5_ASAP7_75t_R | 2 | 302 | 111429 | 369 | 66.9 | 36.7 |
-| AOI211xp5_ASAP7_75t_R | 8 | 963 | 455496 | 473 | 209.2 | 108.9 |
-| OAI22xp5_ASAP7_75t_R | 12 | 1674 | 687114 | 410 | 277.4 | 144.3 |
-| XNOR2xp5_ASAP7_75t_R | 4 | 438 | 209202 | 478 | 135.1 | 70.9 |
-| MAJIxp5_ASAP7_75t_R | 6 | 706 | 312061 | 442 | 207.5 | 110.2 |
-| BUFx8_ASAP7_75t_R | 1 | 82 | 80709 | 984 | 101.9 | 60.7 |
-| all | 34 | 4317 | 1912188 | 443 | 1042.8 | 559.9 |
+| INVx1_ASAP7_75t_R | 1 | 151 | 44929 | 298 | 22.4 | 12.3 |
+| NAND2xp5_ASAP7_75t_R | 2 | 300 | 88662 | 296 | 38.7 | 20.7 |
+| AOI211xp5_ASAP7_75t_R | 8 | 955 | 281158 | 294 | 132.6 | 68.5 |
+| OAI22xp5_ASAP7_75t_R | 12 | 1662 | 495756 | 298 | 234.9 | 120.5 |
+| XNOR2xp5_ASAP7_75t_R | 4 | 434 | 148132 | 341 | 92.0 | 49.1 |
+| MAJIxp5_ASAP7_75t_R | 6 | 700 | 212877 | 304 | 133.3 | 70.0 |
+| FAx1_ASAP7_75t_R | 24 | 1464 | 520677 | 356 | 1063.7 | 540.2 |
+| BUFx8_ASAP7_75t_R | 1 | 81 | 65529 | 809 | 57.2 | 30.9 |
+| all | 58 | 5747 | 1857720 | 323 | 1774.8 | 912.1 |
 
-CPU in total: 17.4 CPU-minutes.
+CPU in total: 29.6 CPU-minutes.

@@ -1,4 +1,4 @@
-# Device fits, `python -m acsent.switching --check --flavours R L SL --build build --plots build/reports --devices-report build/reports/devices_tt.md` at commit 4ce121b
+# Device fits, `python -m acsent.switching --check --flavours R L SL --build build --plots build/reports --devices-report build/reports/devices_tt.md` at commit 70ac4de
 
 Each single device is swept in DC at |Vds| = VDD/2 and fitted with eq. (8) of "Novel Timing Yield Improvement Circuits for High-Performance Low-Power Wide Fan-In Dynamic OR Gates" (Section III-C) over the fit region. The constant-current threshold is the drive at which a sweep from 0 V to VDD at the same |Vds| crosses 352 nA (100 nA times Weff / L, Weff = 70.5 nm, L = 20 nm). The fitted Vth is a parameter of the law over the fit region, not the device's threshold: where alpha comes out large (R), the law reaches down to a Vth well below the constant-current one.
 

@@ -1,4 +1,4 @@
-# Yosys mapping, made by `python -m acsent.mapping build/lib/acsent_R_tt.lib build/lib/acsent_L_tt.lib build/lib/acsent_SL_tt.lib` at commit 4ce121b
+# Yosys mapping, made by `python -m acsent.mapping build/lib/acsent_R_tt.lib build/lib/acsent_L_tt.lib build/lib/acsent_SL_tt.lib` at commit 70ac4de
 
 Yosys 0.69+post, designs yosys/adder4.v and yosys/control.v.
 

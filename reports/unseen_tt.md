@@ -1,18 +1,18 @@
 # Unseen points and the kit's tables at TT
 
-Made by `python -m acsent.histograms --unseen build/unseen --reference build/signoff/acsent/models/reference.tt.csv --out build/reports` at commit 4ce121b, from the rows that `acsent unseen` wrote under build/unseen and the reference table of `signoff run` (build/signoff/acsent/models/reference.tt.csv).
+Made by `python -m acsent.histograms --unseen build/unseen --reference build/signoff/acsent/models/reference.tt.csv --out build/reports` at commit 70ac4de, from the rows that `acsent unseen` wrote under build/unseen and the reference table of `signoff run` (build/signoff/acsent/models/reference.tt.csv).
 
 The unseen histograms give the written tables against direct ngspice runs at random points off the grid (`acsent unseen`, bound 5 % or 2 ps). The kit histograms give every delay and slew that `signoff`'s reference check compared with the kit's shipped tables of the same corner. These are plain-netlist figures: the ASAP7 netlists carry no parasitics beyond the PM_ networks, which are simulated.
 
 ## R
 
-Unseen points: 1560 figures, made by `acsent unseen --flavour R --points 6 --seed 20261219 INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI211xp5_ASAP7_75t_R OAI22xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R BUFx8_ASAP7_75t_R` at commit 4ce121b.
+Unseen points: 1920 figures, made by `acsent unseen --flavour R --points 6 --seed 20261219 INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI211xp5_ASAP7_75t_R OAI22xp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R FAx1_ASAP7_75t_R BUFx8_ASAP7_75t_R` at commit 70ac4de.
 
 | error | figures |
 |---|---|
-| 0 to 0.5 % | 1115 |
-| 0.5 to 1 % | 308 |
-| 1 to 2 % | 134 |
+| 0 to 0.5 % | 1427 |
+| 0.5 to 1 % | 339 |
+| 1 to 2 % | 151 |
 | 2 to 3 % | 3 |
 | 3 to 4 % | 0 |
 | 4 to 5 % | 0 |
@@ -21,18 +21,18 @@ Unseen points: 1560 figures, made by `acsent unseen --flavour R --points 6 --see
 
 Worst unseen point, as the largest share of its bound: AOI211xp5_ASAP7_75t_R C->Y (A1 * !A2 * !B) cell_fall at 105.071 ps, 1.0095 fF: 35.275 ps against 35.985 ps (-1.97 %, -0.709 ps).
 
-Against the kit: 12220 figures, median |error| 2.43 %.
+Against the kit: 14344 figures, median |error| 2.45 %.
 
 | error | figures |
 |---|---|
-| 0 to 0.5 % | 987 |
-| 0.5 to 1 % | 1105 |
-| 1 to 2 % | 2324 |
-| 2 to 3 % | 2771 |
-| 3 to 4 % | 1552 |
-| 4 to 5 % | 1666 |
-| 5 to 10 % | 1341 |
-| 10 % and over | 474 |
+| 0 to 0.5 % | 1160 |
+| 0.5 to 1 % | 1251 |
+| 1 to 2 % | 2732 |
+| 2 to 3 % | 3244 |
+| 3 to 4 % | 1805 |
+| 4 to 5 % | 2040 |
+| 5 to 10 % | 1604 |
+| 10 % and over | 508 |
 
 Cells with the largest median |error| against the kit: NAND2xp5_ASAP7_75t_R (3.05 %), XNOR2xp5_ASAP7_75t_R (2.93 %), INVx1_ASAP7_75t_R (2.78 %).
 
@@ -40,12 +40,12 @@ Cells with the largest median |error| against the kit: NAND2xp5_ASAP7_75t_R (3.0
 
 ## L
 
-Unseen points: 1368 figures, made by `acsent unseen --flavour L --points 6 --seed 20261219 INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI211xp5_ASAP7_75t_L OAI22xp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L BUFx8_ASAP7_75t_L` at commit 4ce121b.
+Unseen points: 1368 figures, made by `acsent unseen --flavour L --points 6 --seed 20261219 INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI211xp5_ASAP7_75t_L OAI22xp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L BUFx8_ASAP7_75t_L` at commit 70ac4de.
 
 | error | figures |
 |---|---|
-| 0 to 0.5 % | 1087 |
-| 0.5 to 1 % | 213 |
+| 0 to 0.5 % | 1086 |
+| 0.5 to 1 % | 214 |
 | 1 to 2 % | 59 |
 | 2 to 3 % | 9 |
 | 3 to 4 % | 0 |
@@ -59,27 +59,27 @@ Against the kit: 13240 figures, median |error| 1.97 %.
 
 | error | figures |
 |---|---|
-| 0 to 0.5 % | 1708 |
-| 0.5 to 1 % | 1531 |
-| 1 to 2 % | 3460 |
-| 2 to 3 % | 2416 |
-| 3 to 4 % | 1812 |
-| 4 to 5 % | 868 |
+| 0 to 0.5 % | 1707 |
+| 0.5 to 1 % | 1533 |
+| 1 to 2 % | 3458 |
+| 2 to 3 % | 2417 |
+| 3 to 4 % | 1813 |
+| 4 to 5 % | 867 |
 | 5 to 10 % | 720 |
 | 10 % and over | 725 |
 
-Cells with the largest median |error| against the kit: NAND2xp5_ASAP7_75t_L (2.45 %), XNOR2xp5_ASAP7_75t_L (2.29 %), INVx1_ASAP7_75t_L (2.21 %).
+Cells with the largest median |error| against the kit: NAND2xp5_ASAP7_75t_L (2.46 %), XNOR2xp5_ASAP7_75t_L (2.29 %), INVx1_ASAP7_75t_L (2.21 %).
 
 ![L histograms](unseen_L_tt.png)
 
 ## SL
 
-Unseen points: 1464 figures, made by `acsent unseen --flavour SL --points 6 --seed 20261219 INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL AOI211xp5_ASAP7_75t_SL OAI22xp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL BUFx8_ASAP7_75t_SL` at commit 4ce121b.
+Unseen points: 1464 figures, made by `acsent unseen --flavour SL --points 6 --seed 20261219 INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL AOI211xp5_ASAP7_75t_SL OAI22xp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL BUFx8_ASAP7_75t_SL` at commit 70ac4de.
 
 | error | figures |
 |---|---|
-| 0 to 0.5 % | 1060 |
-| 0.5 to 1 % | 248 |
+| 0 to 0.5 % | 1059 |
+| 0.5 to 1 % | 249 |
 | 1 to 2 % | 147 |
 | 2 to 3 % | 7 |
 | 3 to 4 % | 1 |
@@ -93,9 +93,9 @@ Against the kit: 12400 figures, median |error| 2.08 %.
 
 | error | figures |
 |---|---|
-| 0 to 0.5 % | 1288 |
+| 0 to 0.5 % | 1287 |
 | 0.5 to 1 % | 1516 |
-| 1 to 2 % | 3211 |
+| 1 to 2 % | 3212 |
 | 2 to 3 % | 2307 |
 | 3 to 4 % | 1486 |
 | 4 to 5 % | 758 |
@@ -106,4 +106,4 @@ Cells with the largest median |error| against the kit: NAND2xp5_ASAP7_75t_SL (2.
 
 ![SL histograms](unseen_SL_tt.png)
 
-Median |error| against the kit over all three flavours: 2.21 % of 37860 figures.
+Median |error| against the kit over all three flavours: 2.23 % of 39984 figures.

@@ -1,4 +1,4 @@
-# Switching voltage check, `python -m acsent.switching --check --flavours R L SL --build build --plots build/reports --devices-report build/reports/devices_tt.md` at commit 4ce121b
+# Switching voltage check, `python -m acsent.switching --check --flavours R L SL --build build --plots build/reports --devices-report build/reports/devices_tt.md` at commit 70ac4de
 
 Device sweeps at 25 C and 0.7 V, one fin, L = 20 nm, models 7nm_TT.pm. Reference sweeps step the pin by 1 mV, then split the step at the crossing until neither curve moves more than 1 mV across it. Bound 15 mV on every arc-state.
 
@@ -346,6 +346,6 @@ Device sweeps at 25 C and 0.7 V, one fin, L = 20 nm, models 7nm_TT.pm. Reference
 | L | 58 | +3.2 | FAx1_ASAP7_75t_L CI->SN (!A * !B) |
 | SL | 58 | +4.7 | FAx1_ASAP7_75t_SL CI->SN (!A * !B) |
 
-48 device sweeps and 503 cell sweeps simulated, the rest read from the cache, in 130.0 s.
+0 device sweeps and 0 cell sweeps simulated, the rest read from the cache, in 6.9 s.
 
 PASS: all 174 arc-states within 15 mV
