@@ -709,6 +709,8 @@ Each report under reports/ is the output of one command, whose first line names 
      - ``python -m acsent.mapping``
    * - reports/paths_tt.md
      - ``acsent paths``
+   * - reports/fax1_chain_sn_tt.md
+     - ``acsent paths --designs fax1_chain`` on an R library built with FAx1's SN arcs, from signoff/pending less its ``acsent-own:left_out:FAx1_ASAP7_75t_R`` rows
    * - reports/sensitivity_tt.md
      - ``python -m acsent.sensitivity``
    * - reports/zeta_spread_tt.md, reports/zeta_spread_tt.png
@@ -782,4 +784,4 @@ The following parts of the design are not built yet, and their checks stand in s
 
 FAx1 is characterised in every flavour by the same commands, and CI builds it in R only, for time. In ``.ci/run`` at e0326a4 on two cores, which took 39 minutes, the R library took 13.0 minutes with FAx1 and the L and SL libraries 5.0 minutes each without it, because a FAx1 timepoint costs about three times one of the other cells'. FAx1 in L and SL would take CI to about 58 of its 60 minutes, and whole runs on this machine differ by a quarter (doc/design_review.rst, DR14). Built outside CI with the measurement of 945933a, the L and SL libraries with FAx1 passed ``signoff``'s arcs check (1064 of 1064 items), and their CON to SN arcs were -1.06 % (L) and -0.18 % (SL) off their primary-input runs. reports/bench_tt.md gives FAx1's cold cost in R.
 
-In R, FAx1's A, B and CI to SN arcs are left out of the Liberty by the rule of the second review: the carry chain timed CI to SN 20.81 % fast, because its last CON drives 2.88 fF while its SN drives one INVx1 pin, and the SN tables hold for equal loads on both. Each stands in signoff/pending as ``acsent-own:left_out:FAx1_ASAP7_75t_R/PIN/SN`` with that error, and the per-cell JSON gives each SN arc's change of delay per fF of extra load on CON (9.3 to 12.0 ps/fF where the input also switches CON).
+In R, FAx1's A, B and CI to SN arcs are left out of the Liberty by the rule of the second review: the carry chain timed CI to SN 20.81 % fast (reports/fax1_chain_sn_tt.md at 70ac4de), because its last CON drives 2.88 fF while its SN drives one INVx1 pin, and the SN tables hold for equal loads on both. Each stands in signoff/pending as ``acsent-own:left_out:FAx1_ASAP7_75t_R/PIN/SN`` with that error, and the per-cell JSON gives each SN arc's change of delay per fF of extra load on CON (9.3 to 12.0 ps/fF where the input also switches CON).
