@@ -104,6 +104,20 @@ def output_port_arc(logic, port, output):
     return arc
 
 
+def port_switching_arcs(logic):
+    """Arcs from an input into an output whose stage an output port drives, where some state of the arc lets the
+    input switch that port too, as {(pin, output): [port, ...]}. Their tables hold for equal loads on both outputs."""
+    found = {}
+    for arc in derive_arcs(logic):
+        if arc.from_output:
+            continue
+        for port in logic.driven_by_output(arc.output):
+            if any(logic.value(port, {**state.side, arc.pin: 0}) != logic.value(port, {**state.side, arc.pin: 1})
+                   for state in arc.states):
+                found.setdefault((arc.pin, arc.output), []).append(port)
+    return found
+
+
 def timing_groups(arc):
     """The timing groups written for an arc.
 

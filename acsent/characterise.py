@@ -13,7 +13,7 @@ from acsent.logic import HIGH, derive_logic, sum_of_products
 from acsent.measure import Thresholds
 from acsent.netlist import read_cell, simulation_copy, split_cell_name, topology
 from acsent.ngspice import library_path
-from acsent.simulate import SESSION_OPTIONS, TOLERANCES, osdi_path, output_drive_fins, render_arc_deck
+from acsent.simulate import SESSION_OPTIONS, TOLERANCES, osdi_path, render_arc_deck
 
 # the cells characterised when none is named
 CELLS = ("INVx1", "NAND2xp5", "AOI211xp5", "OAI22xp5", "XNOR2xp5", "MAJIxp5", "FAx1", "BUFx8")
@@ -106,8 +106,7 @@ class Characteriser:
         text = simulation_copy(netlist)
         models = []
         for arc in derive_arcs(logic):
-            fins = output_drive_fins(logic, arc.output)
-            decks = [render_arc_deck(text, netlist.ports, logic, arc, state, self.corner, fins) for state in arc.states]
+            decks = [render_arc_deck(text, netlist.ports, logic, arc, state, self.corner) for state in arc.states]
             models.append(ArcModel(arc, decks, [float(s) for s in slews], [float(c) for c in loads]))
         return logic, models
 
@@ -135,12 +134,12 @@ class Characteriser:
             key = self.key(deck, point)
             if not extra_ff:
                 model.keys.setdefault(state_index, {})[(slew, load)] = key
+            if key in waiting:
+                waiting[key][2].append((model, results))
+                continue
             cached = self.cache.get(key)
             if cached is not None:
                 results[(slew, load)] = own_figures(cached, model.arc.output)
-                continue
-            if key in waiting:
-                waiting[key][2].append((model, results))
                 continue
             waiting[key] = (deck, {**point, "key": key}, [(model, results)])
         by_deck = {}
@@ -329,8 +328,7 @@ def state_deck(cell, pin, output, side, corner, options=TOLERANCES):
     state = next((s for s in arc.states if s.side == side), None) if arc else None
     if state is None:
         raise AcsentError(f"{cell}: {pin}->{output} is not sensitised by {side}")
-    return render_arc_deck(simulation_copy(netlist), netlist.ports, logic, arc, state, corner,
-                           output_drive_fins(logic, output), options=options)
+    return render_arc_deck(simulation_copy(netlist), netlist.ports, logic, arc, state, corner, options=options)
 
 
 def check_corner(header, corner):

@@ -5,6 +5,7 @@ import sys
 import time
 
 from acsent import characterise, liberty, pending, unseen
+from acsent.arcs import port_switching_arcs
 from acsent.characterise import CELLS
 from acsent.errors import AcsentError
 from acsent.netlist import locked_cells, split_cell_name
@@ -43,7 +44,6 @@ def left_out_arcs(models, rows):
     An arc that misses its interpolation bound is left out and needs a row. An arc whose tables hold for equal loads
     on two outputs is left out while its row stands, which `acsent paths` asks for when a timed path through it misses.
     """
-    from acsent.paths import port_switching_arcs
     reasons = dict(rows)
     left_out = []
     for model in models:

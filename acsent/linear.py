@@ -4,6 +4,7 @@ import lmfit
 import numpy as np
 
 from acsent.errors import AcsentError
+from acsent.grid import TABLES
 
 
 def fit_row(loads, values):
@@ -34,7 +35,6 @@ def fit_table(slews, loads, table):
     return [{"slew_ps": float(slew), **fit_row(loads, row)} for slew, row in zip(slews, table)]
 
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # an arc from an output port makes one edge in each state, named by its timing_type
 EDGE_TABLES = {"combinational_rise": ("cell_rise", "rise_transition"),
                "combinational_fall": ("cell_fall", "fall_transition")}

@@ -8,13 +8,13 @@ import time
 from dataclasses import dataclass, field
 
 from acsent import measure, pool
-from acsent.arcs import derive_arcs
+from acsent.arcs import port_switching_arcs
 from acsent.errors import AcsentError, SimulationError
 from acsent.liberty import flow_home, read_library
 from acsent.logic import HIGH, LOW, derive_logic
 from acsent.measure import PICO
 from acsent.netlist import KIT_SUFFIX, read_cell, simulation_copy, split_cell_name, topology
-from acsent.pending import left_out_key, not_built, read_rows
+from acsent.pending import left_out_key, not_built, present_key, read_rows
 from acsent.simulate import Corner, osdi_path, template
 from acsent.tools import commit
 
@@ -282,20 +282,6 @@ def sensitising_state(netlist, functions, path, order=None):
     if first is None:
         raise AcsentError(f"no state of the side inputs sensitises {path.label}")
     return first
-
-
-def port_switching_arcs(logic):
-    """Arcs from an input into an output whose stage an output port drives, where some state of the arc lets the
-    input switch that port too, as {(pin, output): [port, ...]}. Their tables hold for equal loads on both outputs."""
-    found = {}
-    for arc in derive_arcs(logic):
-        if arc.from_output:
-            continue
-        for port in logic.driven_by_output(arc.output):
-            if any(logic.value(port, {**state.side, arc.pin: 0}) != logic.value(port, {**state.side, arc.pin: 1})
-                   for state in arc.states):
-                found.setdefault((arc.pin, arc.output), []).append(port)
-    return found
 
 
 def sta_sections(output, returncode=0):
@@ -809,7 +795,7 @@ def absent_cells(netlist, cells, rows, corner="tt", pending=PENDING):
     absent = sorted({instance.cell for instance in read_netlist(netlist).instances} - set(cells))
     if not absent:
         return ""
-    keys = {cell: f"acsent:liberty:{cell}/{corner}/present" for cell in absent}
+    keys = {cell: present_key(cell, corner) for cell in absent}
     unlisted = [keys[cell] for cell in absent if cell not in not_built(rows, corner)]
     if unlisted:
         raise AcsentError(f"the library holds no {', '.join(absent)}, and {pending} has no row "

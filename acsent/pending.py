@@ -44,6 +44,10 @@ def unlisted(left_out, rows, cells):
     return missing, sorted(stale)
 
 
+def present_key(cell, corner="tt"):
+    return f"acsent:liberty:{cell}/{corner}/present"
+
+
 def not_built(rows, corner="tt"):
     """Cells whose Liberty presence stands on the list: the default cell list leaves them out, and says so."""
     found = set()
@@ -60,7 +64,7 @@ def default_cells(cells, path, corner="tt"):
         missing = not_built(read_rows(handle.read()), corner)
     for cell in cells:
         if cell in missing:
-            print(f"acsent: {cell} is not characterised: acsent:liberty:{cell}/{corner}/present stands in {path}",
+            print(f"acsent: {cell} is not characterised: {present_key(cell, corner)} stands in {path}",
                   file=sys.stderr)
     return [cell for cell in cells if cell not in missing]
 

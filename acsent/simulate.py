@@ -59,10 +59,6 @@ class ArcDeck:
     loaded: tuple
 
     @property
-    def initial_output(self):
-        return self.initial[self.output]
-
-    @property
     def loads(self):
         return tuple(load_name(output) for output in self.loaded)
 
@@ -78,7 +74,7 @@ def stimulus_values(logic, pin, side, level):
     return evaluate(logic.stages, logic.inputs, side, {pin: HIGH if level else LOW})
 
 
-def render_arc_deck(netlist_text, ports, logic, arc, state, corner, drive_fins, options=TOLERANCES):
+def render_arc_deck(netlist_text, ports, logic, arc, state, corner, options=TOLERANCES):
     for path in (corner.models,):
         if not os.path.exists(path):
             raise AcsentError(f"{path}: model file not found")
@@ -105,9 +101,9 @@ def render_arc_deck(netlist_text, ports, logic, arc, state, corner, drive_fins, 
         nodesets="\n".join(nodesets) or "* none",
         loads="\n".join(f"{load_name(output)} {output} 0 1f" for output in loaded))
     initial = {o: corner.vdd if low[o] == HIGH else 0.0 for o in outputs}
+    # the first guess of the step follows the weakest stage among the outputs measured
     fins = min(output_drive_fins(logic, o) for o in outputs)
-    return ArcDeck(logic.cell, arc.pin, arc.output, state.when, text, min(fins, drive_fins), corner.vdd, outputs,
-                   initial, loaded)
+    return ArcDeck(logic.cell, arc.pin, arc.output, state.when, text, fins, corner.vdd, outputs, initial, loaded)
 
 
 def output_drive_fins(logic, output):

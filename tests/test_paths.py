@@ -4,6 +4,7 @@ import re
 import pytest
 
 from acsent import paths
+from acsent.arcs import port_switching_arcs
 from acsent.errors import AcsentError
 from acsent.logic import derive_logic
 from acsent.netlist import Topology, Transistor
@@ -301,11 +302,11 @@ def two_output_logic():
 def test_arcs_that_switch_a_driving_output_are_picked_from_the_logic(carry):
     _, _, functions = carry
     adder = next(logic for cell, logic in functions.items() if cell.startswith("FAx1"))
-    assert paths.port_switching_arcs(adder) == {("A", "SN"): ["CON"], ("B", "SN"): ["CON"], ("CI", "SN"): ["CON"]}
+    assert port_switching_arcs(adder) == {("A", "SN"): ["CON"], ("B", "SN"): ["CON"], ("CI", "SN"): ["CON"]}
     inverter = next(logic for cell, logic in functions.items() if cell.startswith("INVx1"))
-    assert paths.port_switching_arcs(inverter) == {}
+    assert port_switching_arcs(inverter) == {}
     # B reaches Y2 only while A holds Y1 high, so B never moves Y1 and its arc holds for any load on Y1
-    assert paths.port_switching_arcs(two_output_logic()) == {("A", "Y2"): ["Y1"]}
+    assert port_switching_arcs(two_output_logic()) == {("A", "Y2"): ["Y1"]}
 
 
 def carry_outcome(shares, label="fax1_chain"):

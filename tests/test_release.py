@@ -124,17 +124,13 @@ def test_a_changed_liberty_no_longer_matches_its_manifest(pack):
         verify(str(folder))
 
 
-def test_the_written_json_follows_the_schema():
-    """cell_json of a NAND2xp5 model with made-up figures at every grid point, against the schema."""
-    import jsonschema
-    import numpy as np
+def made_up_models(cell):
+    """The logic and arc models of a cell, with figures linear in slew and load at every point of a 3 by 3 grid."""
     from acsent.arcs import derive_arcs
-    from acsent.characterise import ArcModel, CellModel, cell_json as written_json, input_capacitance
+    from acsent.characterise import ArcModel
     from acsent.logic import derive_logic
     from acsent.netlist import read_cell, topology
-    from acsent.release import cell_schema
-    from acsent.simulate import Corner
-    logic = derive_logic(topology(read_cell("NAND2xp5_ASAP7_75t_R")))
+    logic = derive_logic(topology(read_cell(cell)))
     slews, loads = [5.0, 10.0, 20.0], [0.72, 1.44, 2.88]
     models = []
     for arc in derive_arcs(logic):
@@ -146,6 +142,16 @@ def test_the_written_json_follows_the_schema():
                                     for s in slews for c in loads}
         model.worst_miss = {"fails": False}
         models.append(model)
+    return logic, models
+
+
+def test_the_written_json_follows_the_schema():
+    """cell_json of a NAND2xp5 model with made-up figures at every grid point, against the schema."""
+    import jsonschema
+    from acsent.characterise import CellModel, cell_json as written_json, input_capacitance
+    from acsent.release import cell_schema
+    from acsent.simulate import Corner
+    logic, models = made_up_models("NAND2xp5_ASAP7_75t_R")
     cell = CellModel("NAND2xp5_ASAP7_75t_R", logic, models, 0.0875, input_capacitance(logic, models))
     data = json.loads(json.dumps(written_json(cell, Corner())))
     jsonschema.validate(data, cell_schema())
@@ -160,22 +166,13 @@ def test_the_json_of_a_cell_with_an_output_port_follows_the_schema():
     """FAx1 with made-up figures: the CON to SN states keep the tables of their one edge, the SN arcs their delay
     change per fF on CON, and the port check its figures; a port state without its edge's table is refused."""
     import jsonschema
-    from acsent.arcs import derive_arcs
-    from acsent.characterise import ArcModel, CellModel, cell_json as written_json, input_capacitance
-    from acsent.logic import derive_logic
-    from acsent.netlist import read_cell, topology
+    from acsent.characterise import CellModel, cell_json as written_json, input_capacitance
     from acsent.release import cell_schema
     from acsent.simulate import Corner
-    logic = derive_logic(topology(read_cell("FAx1_ASAP7_75t_R")))
-    slews, loads = [5.0, 10.0, 20.0], [0.72, 1.44, 2.88]
-    models = []
-    for arc in derive_arcs(logic):
-        model = ArcModel(arc, [None] * len(arc.states), slews, loads)
+    logic, models = made_up_models("FAx1_ASAP7_75t_R")
+    for model in models:
+        arc = model.arc
         for index in range(len(arc.states)):
-            model.results[index] = {(s, c): {"cell_rise": 5 + s / 10 + 4 * c, "cell_fall": 4 + s / 10 + 3 * c,
-                                             "rise_transition": 3 + s / 5 + 6 * c, "fall_transition": 3 + s / 5 + 5 * c,
-                                             "rise_capacitance": 0.5, "fall_capacitance": 0.45}
-                                    for s in slews for c in loads}
             if not arc.from_output:
                 model.other_loads[index] = [{"output": "CON" if arc.output == "SN" else "SN", "slew_ps": 10.0,
                                              "load_ff": 1.44, "extra_ff": 1.44,
@@ -184,8 +181,6 @@ def test_the_json_of_a_cell_with_an_output_port_follows_the_schema():
             model.port_check = {"when": arc.states[0].when, "pin": "A", "slew_ps": 10.0, "load_ff": 1.44, "edge": "fall",
                                 "port_transition_ps": 60.0, "run_delay_ps": 40.0, "table_delay_ps": 39.0,
                                 "error_pct": -2.5}
-        model.worst_miss = {"fails": False}
-        models.append(model)
     cell = CellModel("FAx1_ASAP7_75t_R", logic, models, 0.2, input_capacitance(logic, models))
     data = json.loads(json.dumps(written_json(cell, Corner())))
     jsonschema.validate(data, cell_schema())
