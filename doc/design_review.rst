@@ -78,12 +78,12 @@ Twelve faults were found, and the architecture carries a fix for each of them. N
      - ABC leaves multi-output cells out of mapping, so no timed path of a mapped design meets FAx1, and FAx1's SN tables hold only for equal loads on CON and SN.
      - high
      - A hand-instantiated FAx1 carry chain (tests/cases/fax1_chain.v: each CON into the next CI, each SN into an INVx1) is a timed path, with and without a SPEF. Where a path through an SN arc misses 10 %, every SN arc from an input that also switches CON is left out of the Liberty and listed with its measured error, and the chain is timed again without them.
-     - ``acsent paths`` on the R library, which holds FAx1. With the SN arcs written the chain timed ci to s[3] 20.81 % fast without the SPEF (CON drives 2.88 fF, SN one INVx1 pin) and within 9.28 % with it; A, B and CI to SN of FAx1_ASAP7_75t_R stand as ``acsent-own:left_out`` rows, and without them every chain path is within 10 %. L and SL do not hold FAx1 in CI (CF2).
+     - ``acsent paths`` on the R library, which holds FAx1. With the SN arcs written the chain timed ci to s[3] 20.81 % fast without the SPEF (CON drives 2.88 fF, SN one INVx1 pin) and within 9.28 % with it (reports/fax1_chain_sn_tt.md at 70ac4de); A, B and CI to SN of FAx1_ASAP7_75t_R stand as ``acsent-own:left_out`` rows, and without them every chain path is within 10 %. L and SL do not hold FAx1 in CI (CF2).
    * - DR14
      - The 60 CPU-minute budget for cold characterisation of the 24 pairs cannot close as planned; the bare FAx1 grids of three flavours alone cost about 57 CPU-minutes.
      - high
      - The budget is built from measured counts. At 322eeeb, under a step cap of 1/40 of the output transition, the CI run on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3, about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points); of the 13641 points in that run's cache (characterisation, unseen points and sensitivity runs) 16 % took a second pass, for 27 % of the timepoints, counted by a scan of that cache (which is not kept) equal to ``python scripts/cache_passes.py``. Since 4ce121b the step follows truncation-error control (trtol=0.2, reltol=1e-4) under a cap of 1/5 of the transition, within 0.18 % on delay and 0.37 % on transition of a run at a tenth of the old cap (reports/step_control_tt.md at 559b716), and 2.1 % of the 13880 points of the CI run at 3724b79 took a second pass, for 4.0 % of its timepoints (``python scripts/cache_passes.py build/cache``). The CI run at 892f1a6 characterised R in 9.0 minutes, L in 8.7 and SL in 8.6, and ``.ci/run`` took 45 minutes; its timed paths, which did not change, took 5.5 minutes against 2.5 at 322eeeb, so whole runs on this machine differ by minutes. ``acsent bench`` on R, run before and after side by side on two cores each, went from 31.0 to 17.4 CPU-minutes and from 1144 to 443 timepoints a point (reports/bench_tt.md as made at 86611e5; at 70ac4de the same cells take 11.9 CPU-minutes and 312 timepoints a point); the CI's characterisation fell less, from 30.7 to 26.2 minutes. A FAx1 point now costs 0.61 CPU-s (reports/fax1_cost_tt.md at 50c7792), so FAx1's 12 to 18 stimuli of about 120 points each cost 15 to 22 CPU-minutes a flavour, 7 to 11 minutes on two cores, 22 to 33 minutes for three flavours on top of a CI of about 45. The budget does not close.
-     - reports/bench_tt.md and reports/fax1_cost_tt.md; the budget does not close, CF2 below. Since 945933a a stimulus is run once for every output it switches (FAx1 12 decks of primary inputs instead of 18), the CON to SN arc runs on the kit's grid only, the pin charge comes from the grid run through an integrator in the deck instead of a run of its own (the run of its own had cost FAx1 38 % of its timepoints), and an output edge is measured from its last crossing of the near threshold, which removed a 45 % interpolation miss of FAx1 CI to SN that a glitch had caused and the refinement it drove. FAx1_ASAP7_75t_R then took 1464 runs, 520677 timepoints and 17.7 CPU-minutes cold on two workers (reports/bench_tt.md at 70ac4de, run beside a CI run), against 2920 arc-state points and 1334343 timepoints in a bench of a working tree on 367a08e that shared the stimuli but still had the capacitance runs and measured edges from their first crossing. The seven other cells of R fell from 17.4 to 11.9 CPU-minutes and from 1.91 to 1.34 million timepoints with the capacitance runs gone; all eight take 29.6 CPU-minutes, so the 24 pairs take about 89 against the target of 60.
+     - reports/bench_tt.md and reports/fax1_cost_tt.md; the budget does not close, CF2 below. Since 945933a a stimulus is run once for every output it switches (FAx1 12 decks of primary inputs instead of 18), the CON to SN arc runs on the kit's grid only, the pin charge comes from the grid run through an integrator in the deck instead of a run of its own, and an output edge is measured from its last crossing of the near threshold, which removed a 45 % interpolation miss of FAx1 CI to SN that a glitch had caused and the refinement it drove. FAx1_ASAP7_75t_R then took 1464 runs, 520677 timepoints and 17.7 CPU-minutes cold on two workers (reports/bench_tt.md at 70ac4de, run beside a CI run). The seven other cells of R fell from 17.4 to 11.9 CPU-minutes and from 1.91 to 1.34 million timepoints with the capacitance runs gone; all eight take 29.6 CPU-minutes, so the 24 pairs take about 89 against the target of 60.
    * - DR15
      - OpenSTA writes a default timing group into SDF as an unconditional IOPATH; two defaults of opposite sense look alike after the round trip.
      - medium
@@ -115,17 +115,17 @@ A second review read the plan and the specification and reported three cases, wi
      - FAx1 A to SN with B=1 and CI=0 runs through CON, which is also an output port. At 20 ps and 2.88 fF on SN, the delay is 47.4 ps with no load on CON and 152.7 ps with 11.52 fF on CON. A table indexed by slew and SN load alone ships an optimistic SN delay.
      - high
      - The arcs that pass through CON are characterised against the CON load as a third axis (``related_out_total_output_net_capacitance``), or are left out of the Liberty and listed when OpenSTA cannot read that axis. A timed path with CON loaded is added.
-     - OpenSTA 3.1.0 evaluates that axis at zero related load, so the SN tables hold for equal loads on CON and SN, and the per-cell JSON gives each SN arc's delay change per fF of extra CON load: 9.3 to 12.0 ps/fF in FAx1_ASAP7_75t_R where the input also switches CON, near zero elsewhere (tests/test_simulation.py::test_extra_load_against_a_second_simulation). The carry chain (DR13) missed by 20.81 %, so A, B and CI to SN are left out of R's Liberty and listed; ``acsent-own:review:con_load`` stays in signoff/pending with these figures.
+     - OpenSTA 3.1.0 evaluates that axis at zero related load, so the SN tables hold for equal loads on CON and SN, and the per-cell JSON gives each SN arc's delay change per fF of extra CON load: 9.3 to 12.0 ps/fF in FAx1_ASAP7_75t_R where the input also switches CON, near zero elsewhere, in ``.ci/run`` at 70ac4de (tests/test_simulation.py::test_extra_load_against_a_second_simulation). The carry chain (DR13) missed by 20.81 %, so A, B and CI to SN are left out of R's Liberty and listed; ``acsent-own:review:con_load`` stays in signoff/pending with these figures.
    * - SR2
      - XNOR2xp5 A to Y falls in 28.0 ps with B=0 (A rising) and in 39.3 ps with B=1 (A falling). The non_unate default group takes 39.3 ps for both input edges, so A rising is timed 40 % slow.
      - medium
      - A non_unate arc gets no default group, as the kit's XNOR2xp5. The first fix proposed here, one default group for each sense, was dropped, because OpenSTA writes both into SDF as alike unconditional IOPATH entries and ``read_sdf`` annotates the later one onto both edges. The JSON and the findings keep the arc's non_unate sense.
-     - The rule is built in acsent/arcs.py (``timing_groups``) and held by ``acsent compare``. XNOR2xp5's ``when`` groups pass ``signoff``'s arcs check in every flavour, and so did FAx1_ASAP7_75t_R's SN groups in a run on the R library alone at 1a263a0 with the edge measurement of 945933a (532 of 532 arcs items), before the carry chain left them out (DR13).
+     - The rule is built in acsent/arcs.py (``timing_groups``) and held by ``acsent compare``. XNOR2xp5's ``when`` groups pass ``signoff``'s arcs check in every flavour. FAx1's SN groups are left out of the R library by the carry-chain rule (DR13), and FAx1 is not in the L and SL libraries of CI, so no FAx1 ``when`` group is judged by ``signoff`` yet.
    * - SR3
      - With A=B=1 and CI=0, the CON stage sets CON=0, but the planned rule drives CON away from that value (rising) and times SN falling. In use CON can only fall in that state, and SN then discharges through a different device path.
      - medium
      - The CON to SN edge in each state is the one that moves CON to the value its own stage sets in that state. One CON to SN delay is checked against a run in which a primary input switches CON.
-     - The edge rule is built in acsent/arcs.py (``output_port_arc``), and tests/test_compare.py::test_full_adder_findings_have_their_reasons holds A=0, B=0, CI=1 as SN falling. The CON to SN arc is characterised on the kit's grid into the per-cell JSON, driven by a source on CON. Its first state, (!A * !B * CI), is checked against the run in which A falls with B=0 and CI=1: the SN delay less the CON delay of that run against the arc's table at CON's measured transition, within 5 % or 2 ps or the arc is listed; FAx1_ASAP7_75t_R gave 73.80 ps against 75.58 ps (-2.35 %) at 10 ps and 5.76 fF (``primary_input_check`` in the JSON), and tests/test_simulation.py::test_port_delay_against_the_waveforms_by_hand holds the run's figure to the waveforms.
+     - The edge rule is built in acsent/arcs.py (``output_port_arc``), and tests/test_compare.py::test_full_adder_findings_have_their_reasons holds A=0, B=0, CI=1 as SN falling. The CON to SN arc is characterised on the kit's grid into the per-cell JSON, driven by a source on CON. Its first state, (!A * !B * CI), is checked against the run in which A falls with B=0 and CI=1: the SN delay less the CON delay of that run against the arc's table at CON's measured transition, within 5 % or 2 ps or the arc is listed; FAx1_ASAP7_75t_R gave 73.80 ps against 75.58 ps (-2.35 %) at 10 ps and 5.76 fF (``primary_input_check`` in the JSON of ``.ci/run`` at 70ac4de), and tests/test_simulation.py::test_port_delay_against_the_waveforms_by_hand holds the run's figure to the waveforms.
 
 Findings of the checks after the second slice
 ---------------------------------------------

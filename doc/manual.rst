@@ -178,7 +178,7 @@ Against a run under ngspice's default tolerances with a cap of 1/400 of the tran
 
 A point that has no settled run with a small enough cap within its runs raises an error.
 
-Input pin capacitance is charge over swing. The charge that the pin source delivers while its ramp runs is divided by VDD for the rising and for the falling edge. The deck integrates it in the circuit: a current-controlled source copies the pin source's current into a 1 fF capacitor (``f_charge``, ``c_charge``, with 1e12 ohm to ground for the operating point), so that the capacitor's voltage is the delivered charge in fC, and the charge of an edge is that voltage at the last corner of the ramp less its value at the first. The ramp corners are breakpoints, so both are timepoints. The capacitor is integrated by the same method at the same timepoints as the device charges whose currents it sums, so the charge converges with the delays and not with a finer step. The integrator in a grid run is within 0.03 % of one at a cap of 1/100 of the transition at four points of BUFx8, FAx1 and OAI22xp5 (reports/charge_tt.md at 7239460), and tests/test_simulation.py::test_pin_charge_of_a_grid_run_against_a_fine_step holds BUFx8 and FAx1 within 0.5 %. A trapezoid sum of the sampled current, as acsent took it before, did not converge with the grid step: in a probe at 1a263a0 whose script was not kept, BUFx8_ASAP7_75t_R A falling at 10 ps and 5.76 fF read 0.5881 fF from the grid run's current against 0.6334 fF from its integrator, and the former capacitance run (a cap of 1/640 of the ramp over the whole run) read 0.6328 fF; at the four points of the report that run and the integrator differed by up to 0.23 % (FAx1 A falling, 1.6739 fF against 1.6701 fF). The capacitance is therefore read from the grid run at the capacitance point; up to 367a08e it took a run of its own, whose cap of 1/640 of the input ramp held over the whole transient cost FAx1 38 % of its timepoints. The charge that the pin still draws after its ramp, as the cell's output swings through the gate-to-drain capacitance, is left out, because it comes after the driver's edge has passed its delay threshold and does not slow it. Over the whole edge window the same pin reads up to 46 % larger (NAND2xp5_ASAP7_75t_R B at 10 ps, 0.515 fF against 0.353 fF), and OpenSTA then times lightly loaded paths slow, as described under "Timed paths". ``signoff`` compares pin capacitance roughly with the charge over the whole edge, within a factor of 1.35. BUFx8_ASAP7_75t_R A falling, at 0.6195 fF under the trapezoid sum, fell 0.2 % outside it (0.838 fF over the whole edge); the 0.6334 fF of the integrator lies inside. It is taken at the second slew of the arc's grid (10 ps in the kit's grids) and the first load, and a pin's value is the largest over all sensitising states of all arcs from that pin. The second slew is near the slew of a lightly loaded net, where the pin is the larger part of the load. The charge over a ramp grows with the ramp's length, because more of the Miller charge falls inside it, so a pin driven by a slow edge is somewhat larger than its Liberty value. ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
+Input pin capacitance is charge over swing. The charge that the pin source delivers while its ramp runs is divided by VDD for the rising and for the falling edge. The deck integrates it in the circuit: a current-controlled source copies the pin source's current into a 1 fF capacitor (``f_charge``, ``c_charge``, with 1e12 ohm to ground for the operating point), so that the capacitor's voltage is the delivered charge in fC, and the charge of an edge is that voltage at the last corner of the ramp less its value at the first. The ramp corners are breakpoints, so both are timepoints. The capacitor is integrated by the same method at the same timepoints as the device charges whose currents it sums, so the charge converges with the delays and not with a finer step. The integrator in a grid run is within 0.03 % of one at a cap of 1/100 of the transition at four points of BUFx8, FAx1 and OAI22xp5 (reports/charge_tt.md at 7239460), and tests/test_simulation.py::test_pin_charge_of_a_grid_run_against_a_fine_step holds BUFx8 and FAx1 within 0.5 %. Before 367a08e the charge was a trapezoid sum of the sampled pin current, which did not converge with the grid step (BUFx8_ASAP7_75t_R A falling read 0.6195 fF at 10 ps, against 0.6334 fF from a run whose cap resolved the ramp). The capacitance is therefore read from the grid run at the capacitance point; up to 367a08e it took a run of its own, whose cap of 1/640 of the input ramp held over the whole transient. The charge that the pin still draws after its ramp, as the cell's output swings through the gate-to-drain capacitance, is left out, because it comes after the driver's edge has passed its delay threshold and does not slow it. Over the whole edge window the same pin reads up to 46 % larger (NAND2xp5_ASAP7_75t_R B at 10 ps, 0.515 fF against 0.353 fF), and OpenSTA then times lightly loaded paths slow, as described under "Timed paths". ``signoff`` compares pin capacitance roughly with the charge over the whole edge, within a factor of 1.35. BUFx8_ASAP7_75t_R A falling, at 0.6195 fF under the trapezoid sum, fell 0.2 % outside it (0.838 fF over the whole edge); the 0.6334 fF of the integrator lies inside. It is taken at the second slew of the arc's grid (10 ps in the kit's grids) and the first load, and a pin's value is the largest over all sensitising states of all arcs from that pin. The second slew is near the slew of a lightly loaded net, where the pin is the larger part of the load. The charge over a ramp grows with the ramp's length, because more of the Miller charge falls inside it, so a pin driven by a slow edge is somewhat larger than its Liberty value. ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
 
 Grids and refinement
 --------------------
@@ -771,6 +771,9 @@ Each fault that the specification names is a ``[[fault]]`` in signoff/acsent.tom
    * - ``oai22xp5_series_device``
      - tests/faults/oai22xp5_series_device.patch drops the pull-up device on A1 from its series stack in tests/fixtures/OAI22xp5_ASAP7_75t_R.sp
      - ``acsent compare`` on the fixture exits with status 1 and prints ``function mismatch on Y``, naming the three states where Y floats
+   * - ``swapped_mapped_cell``
+     - tests/faults/swapped_mapped_cell.patch turns the first XNOR2xp5 of each netlist that Yosys maps into a NAND2xp5, which has the same pins
+     - ``python -m acsent.mapping`` on the R sample exits with status 1 and prints that adder4's mapped netlist is not equal to its RTL (control fails too)
 
 Figures that are not met yet stand in signoff/pending, one row each, which CI prints before ``make check``. Rows named ``acsent:`` are read by ``signoff``. Rows named ``acsent-own:`` cover acsent's checks and parts not built yet, and ``signoff`` passes over them. An accuracy gate never stands there, and CI fails when a row names one.
 
@@ -782,6 +785,6 @@ The following parts of the design are not built yet, and their checks stand in s
 * FAx1 in the L and SL libraries of CI,
 * the SS and FF corners.
 
-FAx1 is characterised in every flavour by the same commands, and CI builds it in R only, for time. In ``.ci/run`` at e0326a4 on two cores, which took 39 minutes, the R library took 13.0 minutes with FAx1 and the L and SL libraries 5.0 minutes each without it, because a FAx1 timepoint costs about three times one of the other cells'. FAx1 in L and SL would take CI to about 58 of its 60 minutes, and whole runs on this machine differ by a quarter (doc/design_review.rst, DR14). Built outside CI with the measurement of 945933a, the L and SL libraries with FAx1 passed ``signoff``'s arcs check (1064 of 1064 items), and their CON to SN arcs were -1.06 % (L) and -0.18 % (SL) off their primary-input runs. reports/bench_tt.md gives FAx1's cold cost in R.
+FAx1 is characterised in every flavour by the same commands, and CI builds it in R only, for time. In ``.ci/run`` at e0326a4 on two cores, which took 39 minutes, the R library took 13.0 minutes with FAx1 and the L and SL libraries 5.0 minutes each without it, because a FAx1 timepoint costs about three times one of the other cells'. FAx1 in L and SL would take CI to about 58 of its 60 minutes, and whole runs on this machine differ by a quarter (doc/design_review.rst, DR14). reports/bench_tt.md gives FAx1's cold cost in R.
 
-In R, FAx1's A, B and CI to SN arcs are left out of the Liberty by the rule of the second review: the carry chain timed CI to SN 20.81 % fast (reports/fax1_chain_sn_tt.md at 70ac4de), because its last CON drives 2.88 fF while its SN drives one INVx1 pin, and the SN tables hold for equal loads on both. Each stands in signoff/pending as ``acsent-own:left_out:FAx1_ASAP7_75t_R/PIN/SN`` with that error, and the per-cell JSON gives each SN arc's change of delay per fF of extra load on CON (9.3 to 12.0 ps/fF where the input also switches CON).
+In R, FAx1's A, B and CI to SN arcs are left out of the Liberty by the rule of the second review: the carry chain timed CI to SN 20.81 % fast (reports/fax1_chain_sn_tt.md at 70ac4de), because its last CON drives 2.88 fF while its SN drives one INVx1 pin, and the SN tables hold for equal loads on both. Each stands in signoff/pending as ``acsent-own:left_out:FAx1_ASAP7_75t_R/PIN/SN`` with that error, and the per-cell JSON gives each SN arc's change of delay per fF of extra load on CON (9.3 to 12.0 ps/fF where the input also switches CON, in ``.ci/run`` at 70ac4de).

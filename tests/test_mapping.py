@@ -119,3 +119,22 @@ def test_missing_library_fails_the_command(tmp_path, capsys):
     assert report.splitlines()[0].startswith(f"# Yosys mapping, made by `python -m acsent.mapping "
                                              f"{tmp_path}/acsent_R_tt.lib --build {tmp_path}` at commit ")
     assert f"FAIL {tmp_path}/acsent_R_tt.lib adder4: {tmp_path}/acsent_R_tt.lib: Liberty not found" in report
+
+
+def test_swapped_cell_patch_fails_the_proof(tmp_path):
+    """tests/faults/swapped_mapped_cell.patch on a copy: both mapped designs of the sample fail their proof."""
+    import shutil
+    import subprocess
+    import sys
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    for folder in ("acsent", "yosys"):
+        shutil.copytree(os.path.join(root, folder), tmp_path / folder)
+    (tmp_path / "liberty").mkdir()
+    shutil.copyfile(SAMPLE, tmp_path / "liberty" / "acsent_R_tt.lib")
+    subprocess.run(["patch", "-p1", "-s", "-i", os.path.join(root, "tests", "faults", "swapped_mapped_cell.patch")],
+                   cwd=tmp_path, check=True)
+    run = subprocess.run([sys.executable, "-m", "acsent.mapping", "liberty/acsent_R_tt.lib", "--build", "build"],
+                         cwd=tmp_path, capture_output=True, text=True, timeout=600,
+                         env={**os.environ, "PYTHONPATH": str(tmp_path)})
+    assert run.returncode == 1
+    assert "FAIL liberty/acsent_R_tt.lib adder4: the mapped netlist is not equal to its RTL" in run.stdout
