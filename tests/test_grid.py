@@ -6,8 +6,9 @@ from acsent.errors import AcsentError
 
 SLEWS = [5.0, 10.0, 20.0, 40.0]
 LOADS = [0.72, 1.44, 2.88]
-# every corner differs, and the surface is not bilinear, so each cell has its own coefficients
-TABLE = np.array([[3.0 + 2.0 * s + 7.0 * c + 0.05 * s * c + 0.01 * s * s for c in LOADS] for s in SLEWS])
+# curved in both axes, so interpolating in the wrong interval of either axis gives another value
+TABLE = np.array([[3.0 + 2.0 * s + 7.0 * c + 0.05 * s * c + 0.01 * s * s + 0.5 * c * c for c in LOADS]
+                  for s in SLEWS])
 
 
 def by_hand(x, y, i, j):
@@ -18,9 +19,12 @@ def by_hand(x, y, i, j):
     return low + (high - low) * (y - y0) / (y1 - y0)
 
 
-def test_corners_all_differ():
+def test_corners_all_differ_and_every_row_and_column_bends():
     corners = [TABLE[0, 0], TABLE[0, -1], TABLE[-1, 0], TABLE[-1, -1]]
     assert len(set(corners)) == 4
+    for axis, values in ((0, SLEWS), (1, LOADS)):
+        slopes = np.diff(TABLE, axis=axis) / np.diff(values).reshape((-1, 1) if axis == 0 else (1, -1))
+        assert np.all(np.abs(np.diff(slopes, axis=axis)) > 0.01)
 
 
 def test_on_grid_is_exact():

@@ -1,11 +1,18 @@
+import os
+
 import numpy as np
 import pytest
 
 from acsent import measure
 from acsent.errors import SimulationError
-from acsent.measure import Thresholds
+from acsent.liberty import read_library
+from acsent.logic import derive_logic
+from acsent.measure import FEMTO, PICO, Thresholds
+from acsent.netlist import read_cell, topology
+from acsent.simulate import output_drive_fins
 
 VDD = 0.7
+SAMPLE = os.path.join(os.path.dirname(__file__), "..", "liberty", "acsent_R_tt.lib")
 
 
 def ramp_wave(start, full, rising, time):
@@ -89,6 +96,34 @@ def test_crossing_first_and_last():
     assert measure.crossing(time, values, 0.4, True, 0.0, 1.5, last=True) == pytest.approx(2 / 3)
 
 
+def test_an_interval_starting_exactly_at_stop_counts():
+    """The window bounds the intervals searched, not the crossing: an interval that starts at stop is searched,
+    though its crossing lies past stop, outside [start, stop] read strictly. One that starts after stop is not."""
+    time = np.array([0.0, 1.0, 2.0])
+    values = np.array([0.0, 0.2, 0.6])
+    assert measure.crossing(time, values, 0.4, True, 0.0, 1.0) == pytest.approx(1.5)
+    with pytest.raises(SimulationError, match="no rising crossing"):
+        measure.crossing(time, values, 0.4, True, 0.0, 0.999)
+
+
 def test_transition_estimate_grows_with_load_and_slew():
     assert measure.transition_estimate(5e-12, 23.04e-15, 3) > measure.transition_estimate(5e-12, 0.36e-15, 3)
     assert measure.transition_estimate(320e-12, 0.36e-15, 3) == pytest.approx(48e-12)
+    # 2 ps, and 30 ps per fF over 3 fins
+    assert measure.transition_estimate(5e-12, 23.04e-15, 3) == pytest.approx(232.4e-12)
+
+
+def test_transition_estimate_within_half_again_of_the_sample_library():
+    """INVx1 rise and fall transitions in the committed library, where the load sets them (slews to 20 ps,
+    loads from 4.32 fF): the first guess is within a factor of 1.5 of each."""
+    cell = "INVx1_ASAP7_75t_R"
+    fins = output_drive_fins(derive_logic(topology(read_cell(cell))), "Y")
+    tables = read_library(SAMPLE).cells[cell].timing[0].tables
+    for name in ("rise_transition", "fall_transition"):
+        slews, loads, values = tables[name]
+        for i, slew in enumerate(slews[:3]):
+            for j, load in enumerate(loads):
+                if load < 4.32:
+                    continue
+                ratio = measure.transition_estimate(slew * PICO, load * FEMTO, fins) / (values[i, j] * PICO)
+                assert 1 / 1.5 < ratio < 1.5, (name, slew, load, ratio)
