@@ -14,9 +14,12 @@ POLARITIES = ("n", "p")
 LENGTH = "20n"
 FINS = 1
 
-# cells switch near VDD/2, so fits take gate drives of VDD/2 +- 0.1 V at |Vds| = VDD/2
+# cells switch near VDD/2, so switching-voltage fits take gate drives of VDD/2 +- 0.1 V at |Vds| = VDD/2
 FIT_HALF_WIDTH = 0.1
 FIT_STEP = 0.005
+# saturation fits run from this far above the constant-current threshold up to VDD, at |Vds| = VDD
+SATURATION_MARGIN = 0.05
+SATURATION_POINTS = 10
 STACK_HEIGHTS = (2, 3)
 # an on device in a stack works at small |Vds|, so a device at part gate drive is compared with one fully on there
 ON_DRAIN = 0.05
@@ -75,11 +78,14 @@ class Fold:
 
 @dataclass
 class DeviceSet:
+    """Fits, folds and on-curves of one flavour. VM is predicted from fits, the switching-voltage fits, and
+    saturation_fits are only reported."""
     flavour: str
     vdd: float
     fits: dict
     folds: list = field(default_factory=list)
     on_curves: dict = field(default_factory=dict)
+    saturation_fits: dict = field(default_factory=dict)
 
     def fold_factor(self, polarity, below, above):
         table = {(f.below, f.above): f.factor for f in self.folds if f.polarity == polarity}
@@ -94,13 +100,27 @@ class DeviceSet:
 
     def as_json(self):
         return {"flavour": self.flavour, "vdd": self.vdd,
-                "fits": {p: asdict(f) for p, f in self.fits.items()},
+                "switching_fits": {p: asdict(f) for p, f in self.fits.items()},
+                "saturation_fits": {p: asdict(f) for p, f in self.saturation_fits.items()},
                 "folds": [asdict(f) for f in self.folds], "on_drain": ON_DRAIN,
                 "on_curves": {p: {"drive": d, "current": c} for p, (d, c) in self.on_curves.items()}}
 
 
 def fit_region(vdd):
     return vdd / 2 - FIT_HALF_WIDTH, vdd / 2 + FIT_HALF_WIDTH
+
+
+def saturation_region(threshold, vdd):
+    """Gate drives from |threshold| + SATURATION_MARGIN to VDD."""
+    try:
+        low = abs(float(threshold)) + SATURATION_MARGIN
+    except (TypeError, ValueError):
+        raise AcsentError(f"a saturation fit needs a constant-current threshold, not {threshold!r}") from None
+    if not math.isfinite(low):
+        raise AcsentError(f"a saturation fit needs a finite constant-current threshold, not {threshold!r}")
+    if not low < vdd:
+        raise AcsentError(f"the saturation region would start at {low:.3f} V, which is not below VDD ({vdd:g} V)")
+    return low, vdd
 
 
 def alpha_power(drive, k, vth, alpha):
@@ -134,6 +154,33 @@ def fit_alpha_power(drive, current, fins=FINS):
         raise AcsentError("alpha-power fit gave no standard errors")
     relative = current / (fins * alpha_power(drive, **values)) - 1
     return values, {name: float(e) for name, e in errors.items()}, float(np.max(np.abs(relative)))
+
+
+def fit_saturation(drive, current, threshold, vdd, fins=FINS):
+    """Eq. (8) over the saturation region of a sweep at |Vds| = VDD, as the region and fit_alpha_power's answer."""
+    low, high = saturation_region(threshold, vdd)
+    drive = np.asarray(drive, float)
+    current = np.asarray(current, float)
+    if drive.ndim != 1 or drive.size != current.size:
+        raise AcsentError("a saturation fit needs one current for each gate drive")
+    if not np.all(np.isfinite(drive)):
+        raise AcsentError("a saturation sweep holds a gate drive that is not a number")
+    if drive.size == 0 or drive.max() < high - 1e-9:
+        raise AcsentError(f"the saturation sweep stops short of VDD ({vdd:g} V)")
+    inside = (drive >= low - 1e-9) & (drive <= high + 1e-9)
+    count = int(np.count_nonzero(inside))
+    if count < SATURATION_POINTS:
+        raise AcsentError(f"{count} gate drives of the sweep lie in the saturation region {low:.3f} V to "
+                          f"{high:.3f} V, and the fit needs {SATURATION_POINTS}")
+    return (low, high), fit_alpha_power(drive[inside], current[inside], fins)
+
+
+def signed_fit(flavour, polarity, fitted, region, drain, threshold):
+    """A DeviceFit from fit_alpha_power's magnitudes, with Vth and the threshold given the sign of the device."""
+    values, errors, worst = fitted
+    sign = 1 if polarity == "n" else -1
+    return DeviceFit(flavour, polarity, sign * values["vth"], values["alpha"], values["k"], errors["vth"],
+                     errors["alpha"], errors["k"], region[0], region[1], drain, worst, sign * abs(threshold))
 
 
 def ratio_threshold(drive, current):
@@ -296,15 +343,18 @@ class DeviceBench:
             raise AcsentError(f"unknown flavour {flavour}; the kit has {', '.join(MODELS)}")
         vdd = self.corner.vdd
         low, high = fit_region(vdd)
-        fits, folds, on_curves = {}, [], {}
+        fits, folds, on_curves, saturation = {}, [], {}, {}
         for polarity in POLARITIES:
             drive, single = self.sweep(flavour, polarity, 1, 0, low, high, vdd / 2)
-            values, errors, worst = fit_alpha_power(drive, single)
-            sign = 1 if polarity == "n" else -1
             full_drive, full_current = self.sweep(flavour, polarity, 1, 0, 0.0, vdd, vdd / 2)
-            fits[polarity] = DeviceFit(flavour, polarity, sign * values["vth"], values["alpha"], values["k"],
-                                       errors["vth"], errors["alpha"], errors["k"], low, high, vdd / 2, worst,
-                                       sign * constant_current_threshold(full_drive, full_current))
+            threshold = constant_current_threshold(full_drive, full_current)
+            fits[polarity] = signed_fit(flavour, polarity, fit_alpha_power(drive, single), (low, high), vdd / 2,
+                                        threshold)
+
+            saturation_drive, saturation_current = self.sweep(flavour, polarity, 1, 0, 0.0, vdd, vdd)
+            region, fitted = fit_saturation(saturation_drive, saturation_current, threshold, vdd)
+            saturation[polarity] = signed_fit(flavour, polarity, fitted, region, vdd, threshold)
+
             for height in STACK_HEIGHTS:
                 for position in range(height):
                     stack_drive, stacked = self.sweep(flavour, polarity, height, position, low, high, vdd / 2)
@@ -313,4 +363,4 @@ class DeviceBench:
                     folds.append(Fold(flavour, polarity, height, position, *fold_from_sweeps(single, stacked)))
             on_drive, on_current = self.sweep(flavour, polarity, 1, 0, 0.0, vdd, ON_DRAIN)
             on_curves[polarity] = (on_drive.tolist(), on_current.tolist())
-        return DeviceSet(flavour, vdd, fits, folds, on_curves)
+        return DeviceSet(flavour, vdd, fits, folds, on_curves, saturation)

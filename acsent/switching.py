@@ -271,19 +271,30 @@ def chosen_cells(names, flavours, limits):
     return cells
 
 
-def device_tables(device_sets):
+def fit_table(fits, threshold=False):
+    """Rows of eq. (8) fits, with the constant-current threshold as a last column if asked."""
     lines = ["| flavour | type | Vth (V) | alpha | k (uA/V^alpha per fin) | fit region, drive (V) | "
-             "Vds magnitude (V) | worst residual (%) | constant-current threshold (V) |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for device_set in device_sets:
-        for polarity in devices.POLARITIES:
-            fit = device_set.fits[polarity]
-            lines.append(f"| {fit.flavour} | {polarity} | {fit.vth:.4f} ± {fit.vth_stderr:.4f} | "
-                         f"{fit.alpha:.3f} ± {fit.alpha_stderr:.3f} | {fit.k * 1e6:.2f} ± {fit.k_stderr * 1e6:.2f} | "
-                         f"{fit.fit_low:.2f} to {fit.fit_high:.2f} | {fit.drain:.2f} | {fit.worst_residual * 100:.1f} | "
-                         f"{fit.vth_constant_current:+.4f} |")
-    lines += ["", "| flavour | type | stack | switching device from the rail | fold factor | lowest | highest |",
-              "|---|---|---|---|---|---|---|"]
+             "Vds magnitude (V) | worst residual (%) |" + (" constant-current threshold (V) |" if threshold else ""),
+             "|---|---|---|---|---|---|---|---|" + ("---|" if threshold else "")]
+    for fit in fits:
+        lines.append(f"| {fit.flavour} | {fit.polarity} | {fit.vth:.4f} ± {fit.vth_stderr:.4f} | "
+                     f"{fit.alpha:.3f} ± {fit.alpha_stderr:.3f} | {fit.k * 1e6:.2f} ± {fit.k_stderr * 1e6:.2f} | "
+                     f"{fit.fit_low:.3f} to {fit.fit_high:.3f} | {fit.drain:.2f} | {fit.worst_residual * 100:.1f} |"
+                     + (f" {fit.vth_constant_current:+.4f} |" if threshold else ""))
+    return lines
+
+
+def switching_fit_table(device_sets):
+    return fit_table([s.fits[p] for s in device_sets for p in devices.POLARITIES], threshold=True)
+
+
+def saturation_fit_table(device_sets):
+    return fit_table([s.saturation_fits[p] for s in device_sets for p in devices.POLARITIES])
+
+
+def fold_table(device_sets):
+    lines = ["| flavour | type | stack | switching device from the rail | fold factor | lowest | highest |",
+             "|---|---|---|---|---|---|---|"]
     for device_set in device_sets:
         for fold in device_set.folds:
             lines.append(f"| {fold.flavour} | {fold.polarity} | {fold.height} | {fold.position + 1} | "
@@ -364,8 +375,8 @@ def run_check(cells, flavours, build, command, session, plot_folder=None, device
              f"{os.path.basename(corner.models)}. Reference sweeps step the pin by {COARSE_STEP * 1e3:g} mV, then split "
              f"the step at the crossing until neither curve moves more than {RESOLUTION * 1e3:g} mV across it. "
              f"Bound {BOUND_MV:g} mV on every arc-state.", ""]
-    tables = device_tables(device_sets.values())
-    lines += tables
+    lines += ["## Switching-voltage fits", "", *switching_fit_table(device_sets.values()), "",
+              "## Fold factors", "", *fold_table(device_sets.values())]
     every = []
     for cell in cells:
         flavour = split_cell_name(cell)[1]
@@ -381,20 +392,33 @@ def run_check(cells, flavours, build, command, session, plot_folder=None, device
     if plot_folder:
         write_plots(every, flavours, plot_folder, command, commit())
     if devices_report:
-        write_devices_report(devices_report, tables, flavours, command, plot_folder)
+        write_devices_report(devices_report, list(device_sets.values()), flavours, command, plot_folder)
     return status
 
 
-def write_devices_report(path, tables, flavours, command, plot_folder):
+def write_devices_report(path, device_sets, flavours, command, plot_folder):
     text = [f"# Device fits, `{command}` at commit {commit()}", "",
-            "Each single device is swept in DC at |Vds| = VDD/2 and fitted with eq. (8) of \"Novel Timing Yield "
-            "Improvement Circuits for High-Performance Low-Power Wide Fan-In Dynamic OR Gates\" (Section III-C) over "
-            "the fit region. The constant-current threshold is the drive at which a sweep from 0 V to VDD at the same "
-            f"|Vds| crosses {devices.CONSTANT_CURRENT * 1e9:.0f} nA (100 nA times Weff / L, Weff = 70.5 nm, L = 20 nm). "
-            "The fitted Vth is a parameter of the law over the fit region, not the device's threshold: where alpha "
-            "comes out large (R), the law reaches down to a Vth well below the constant-current one.", "", *tables]
+            "Single n and p devices of each flavour (one fin, L = 20 nm) are swept in DC, and their drain current is "
+            "fitted with eq. (8) of \"Novel Timing Yield Improvement Circuits for High-Performance Low-Power Wide "
+            "Fan-In Dynamic OR Gates\" (Section III-C), I = k (W/L) (|Vgs| - |Vth|)^alpha, over two regions. The "
+            "constant-current threshold is the drive at which a sweep from 0 V to VDD at |Vds| = VDD/2 crosses "
+            f"{devices.CONSTANT_CURRENT * 1e9:.0f} nA (100 nA times Weff / L, Weff = 70.5 nm, L = 20 nm).", "",
+            "## Switching-voltage fits", "",
+            f"The switching-voltage fit takes gate drives of VDD/2 ± {devices.FIT_HALF_WIDTH:g} V at |Vds| = VDD/2, "
+            "where the cells switch, and the VM prediction uses it. Its Vth is a parameter of the law over that "
+            "region, not the device's threshold.", "",
+            *switching_fit_table(device_sets), "",
+            "## Saturation fits", "",
+            f"The saturation fit takes gate drives from {devices.SATURATION_MARGIN * 1e3:g} mV above the "
+            "constant-current threshold up to VDD, from a sweep of its own at |Vds| = VDD. It is reported only. "
+            "The two fits differ because they cover different parts of the device curve. The switching-voltage "
+            "region of the R devices starts below the constant-current threshold, where the current still rises "
+            "steeply, so the law follows it with a large alpha and a low Vth, while the saturation region lies "
+            "wholly above threshold.", "",
+            *saturation_fit_table(device_sets), "",
+            "## Fold factors", "", *fold_table(device_sets)]
     if plot_folder:
-        text += ["", "Predicted against measured VM, every arc-state of the flavour:", ""]
+        text += ["", "## Predicted against measured VM", "", "Every arc-state of the flavour:", ""]
         text += [f"![{flavour}](vm_{flavour}_tt.png)" for flavour in flavours]
     with open(path, "w") as handle:
         handle.write("\n".join(text) + "\n")

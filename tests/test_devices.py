@@ -3,7 +3,8 @@ import pytest
 
 from acsent import cache as results
 from acsent import devices
-from acsent.devices import DeviceFit, DeviceSet, fit_alpha_power, fold_from_sweeps, interpolate_fold
+from acsent.devices import (DeviceFit, DeviceSet, fit_alpha_power, fit_saturation, fold_from_sweeps, interpolate_fold,
+                            signed_fit)
 from acsent.errors import AcsentError
 from acsent.simulate import Corner
 
@@ -165,3 +166,93 @@ def test_a_fit_that_does_not_converge_fails():
     for current in (np.full(DRIVE.size, 1e-5), 1e-4 * np.exp(-20 * DRIVE)):
         with pytest.raises(AcsentError, match="alpha-power fit did not converge"):
             fit_alpha_power(DRIVE, current)
+
+
+# a sweep from 0 V to VDD on the 5 mV grid of the bench
+SWEEP = np.round(np.arange(0, 141) * 0.005, 9)
+
+
+def synthetic(k=200e-6, vth=0.22, alpha=1.3, fins=1):
+    return fins * devices.alpha_power(SWEEP, k, vth, alpha)
+
+
+def test_saturation_fit_by_hand():
+    region, fitted = fit_saturation(SWEEP, synthetic(), 0.25, 0.7)
+    assert region == pytest.approx((0.30, 0.70))
+    fit = signed_fit("L", "n", fitted, region, 0.7, 0.25)
+    # 200 uA/V^1.3 x (0.5 - 0.22)^1.3 = 200 x 0.19112 = 38.22 uA
+    assert fit.current(0.5) == pytest.approx(38.22e-6, rel=1e-3)
+    assert (fit.k, fit.vth, fit.alpha) == pytest.approx((200e-6, 0.22, 1.3), rel=1e-3)
+    assert (fit.fit_low, fit.fit_high, fit.drain, fit.vth_constant_current) == pytest.approx((0.30, 0.70, 0.7, 0.25))
+
+
+def test_saturation_fit_of_a_p_device_with_two_fins():
+    region, fitted = fit_saturation(SWEEP, synthetic(fins=2), -0.25, 0.7, fins=2)
+    fit = signed_fit("L", "p", fitted, region, 0.7, -0.25)
+    assert fit.vth == pytest.approx(-0.22, rel=1e-3) and fit.vth_constant_current == pytest.approx(-0.25)
+    # twice the one-fin current of the hand calculation above
+    assert fit.current(0.5, 2) == pytest.approx(2 * 38.22e-6, rel=1e-3)
+
+
+def test_saturation_region_must_start_below_vdd():
+    # 0.645 V + 50 mV is just short of VDD and leaves 0.695 V and 0.700 V, too few drives to fit
+    with pytest.raises(AcsentError, match="2 gate drives .* the fit needs 10"):
+        fit_saturation(SWEEP, synthetic(), 0.645, 0.7)
+    for threshold in (0.65, 0.68):
+        with pytest.raises(AcsentError, match="not below VDD"):
+            fit_saturation(SWEEP, synthetic(), threshold, 0.7)
+
+
+def test_saturation_fit_needs_ten_drives_in_the_region():
+    # 0.655 V to 0.700 V holds ten drives of the 5 mV grid, and 0.660 V to 0.700 V nine
+    region, fitted = fit_saturation(SWEEP, synthetic(), 0.605, 0.7)
+    assert fitted[0]["k"] == pytest.approx(200e-6, rel=1e-3)
+    with pytest.raises(AcsentError, match="9 gate drives .* the fit needs 10"):
+        fit_saturation(SWEEP, synthetic(), 0.61, 0.7)
+    coarse = np.round(np.arange(0, 15) * 0.05, 9)
+    with pytest.raises(AcsentError, match="9 gate drives"):
+        fit_saturation(coarse, devices.alpha_power(coarse, 200e-6, 0.22, 1.3), 0.25, 0.7)
+
+
+def test_saturation_sweep_that_stops_short_of_vdd_fails():
+    with pytest.raises(AcsentError, match="stops short of VDD"):
+        fit_saturation(SWEEP[:-1], synthetic()[:-1], 0.25, 0.7)
+    with pytest.raises(AcsentError, match="stops short of VDD"):
+        fit_saturation([], [], 0.25, 0.7)
+
+
+def test_missing_or_garbled_saturation_input_fails():
+    current = synthetic()
+    for threshold in (None, "high", float("nan")):
+        with pytest.raises(AcsentError, match="constant-current threshold"):
+            fit_saturation(SWEEP, current, threshold, 0.7)
+    with pytest.raises(AcsentError, match="one current for each gate drive"):
+        fit_saturation(SWEEP, current[:-1], 0.25, 0.7)
+    with pytest.raises(AcsentError, match="gate drive that is not a number"):
+        fit_saturation(np.where(SWEEP > 0.6, np.nan, SWEEP), current, 0.25, 0.7)
+    with pytest.raises(AcsentError, match="not a number"):
+        fit_saturation(SWEEP, np.where(SWEEP > 0.6, np.nan, current), 0.25, 0.7)
+    with pytest.raises(AcsentError, match="not positive"):
+        fit_saturation(SWEEP, -current, 0.25, 0.7)
+
+
+def test_device_json_names_both_fits():
+    fit = DeviceFit("R", "n", 0.2, 1.5, 100e-6, 0, 0, 0, 0.25, 0.45, 0.35, 0, 0.29)
+    saturation = DeviceFit("R", "n", 0.29, 1.5, 140e-6, 0, 0, 0, 0.34, 0.7, 0.7, 0, 0.29)
+    record = DeviceSet("R", 0.7, {"n": fit}, saturation_fits={"n": saturation}).as_json()
+    assert "fits" not in record
+    assert record["switching_fits"]["n"]["k"] == 100e-6
+    assert record["saturation_fits"]["n"]["k"] == 140e-6 and record["saturation_fits"]["n"]["drain"] == 0.7
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_saturation_fit_on_a_real_sweep(session, tmp_path, polarity):
+    """The R saturation fit against its own sweep at the top of the region, where the current is largest."""
+    bench = devices.DeviceBench(session, results.Cache(str(tmp_path)))
+    threshold = devices.constant_current_threshold(*bench.sweep("R", polarity, 1, 0, 0.0, 0.7, 0.35))
+    drive, current = bench.sweep("R", polarity, 1, 0, 0.0, 0.7, 0.7)
+    region, fitted = fit_saturation(drive, current, threshold, 0.7)
+    fit = signed_fit("R", polarity, fitted, region, 0.7, threshold)
+    assert region == pytest.approx((threshold + 0.05, 0.7))
+    assert fit.current(0.7) == pytest.approx(current[-1], rel=max(fit.worst_residual, 0.01))
+    assert fit.current(0.5) == pytest.approx(np.interp(0.5, drive, current), rel=max(fit.worst_residual, 0.01))
