@@ -4,6 +4,8 @@ BIN = $(VENV)/bin
 WORKERS ?= $(shell nproc)
 FLAVOURS ?= R L SL
 LIBS = $(foreach flavour,$(FLAVOURS),build/lib/acsent_$(flavour)_tt.lib)
+# scratch libraries of the cells left out for another output's load, never released
+STUDIES = $(foreach flavour,$(FLAVOURS),build/scratch/acsent_$(flavour)_tt_equal_load.lib build/scratch/acsent_$(flavour)_tt_kit_form.lib)
 REPORTS ?= reports
 
 .PHONY: setup lib check test compare vm sample bench unseen paths release verilog mapping sensitivity reports
@@ -59,6 +61,7 @@ reports:
 	$(BIN)/acsent spread --plot $(REPORTS)/zeta_spread_tt.png > $(REPORTS)/zeta_spread_tt.md
 	$(BIN)/python -m acsent.histograms --out $(REPORTS)
 	$(BIN)/python -m acsent.switching --check --plots $(REPORTS) --devices-report $(REPORTS)/devices_tt.md > $(REPORTS)/vm_tt.md
+	$(BIN)/acsent paths --study --designs fax1_chain --workers $(WORKERS) $(STUDIES) > $(REPORTS)/fax1_chain_sn_tt.md
 
 release: lib compare vm verilog
 	$(BIN)/acsent release

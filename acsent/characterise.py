@@ -45,8 +45,8 @@ class ArcModel:
     extra_results: dict = field(default_factory=dict)
     kit_grid: tuple = ()
     port_check: dict = field(default_factory=dict)
-    # the reason of a pending row that leaves the arc out of the Liberty
-    left_out: str = ""
+    # run on the kit's grid alone, with no check points or refinement, because no table of it is written
+    kit_grid_only: bool = False
 
     def __post_init__(self):
         self.kit_grid = self.kit_grid or (list(self.slews), list(self.loads))
@@ -58,15 +58,15 @@ class ArcModel:
 
     @property
     def written(self):
-        """Written to Liberty: within its bound, from a primary input, and not left out by a pending row. An arc
-        from an output port goes to the JSON only, because OpenSTA warns on a timing group whose related pin is an
-        output (Warning 1212)."""
-        return not self.worst_miss.get("fails") and not self.arc.from_output and not self.left_out
+        """Written to Liberty: within its bound and from a primary input. An arc from an output port goes to the JSON
+        only, because OpenSTA warns on a timing group whose related pin is an output (Warning 1212)."""
+        return not self.worst_miss.get("fails") and not self.arc.from_output
 
     def default_tables(self):
-        """Each table is the largest over the states, taken entry by entry and table by table, so that a transition
-        table stays continuous where the slowest state changes between grid points."""
-        return {name: np.max([self.table(k, name) for k in range(len(self.decks))], axis=0) for name in grid.TABLES}
+        """Each table is the largest over the states that define it, taken entry by entry and table by table, so that
+        a transition table stays continuous where the slowest state changes between grid points."""
+        return {name: np.max([self.table(k, name) for k, state in enumerate(self.arc.states)
+                              if name in linear.edge_tables(state.timing_type)], axis=0) for name in grid.TABLES}
 
 
 @dataclass
@@ -76,9 +76,18 @@ class CellModel:
     arcs: list
     area: float
     capacitance: dict
+    # the largest delay change that another output's load makes over that output's index range
+    other_outputs: dict = field(default_factory=dict)
 
     def written_arcs(self):
         return [m for m in self.arcs if m.written]
+
+    def left_out(self):
+        """Why the cell stays out of the Liberty: every part that the writer would miss, and another output's load."""
+        reasons = liberty.missing_parts(self)
+        if self.other_outputs.get("fails"):
+            reasons.append(other_output_text(self.other_outputs))
+        return reasons
 
 
 class Characteriser:
@@ -180,9 +189,13 @@ class Characteriser:
             for model, k, point in requests:
                 output, extra = extra_ff
                 base, loaded = model.results[k][point], model.extra_results[extra_ff][k][point]
+                loads = [c for m in models if m.arc.output == output and m.decks[0].cell == model.decks[0].cell
+                         for c in m.kit_grid[1]]
                 model.other_loads.setdefault(k, []).append(
                     {"output": output, "slew_ps": point[0], "load_ff": point[1], "extra_ff": extra,
-                     "sensitivity_ps_per_ff": load_sensitivity(base, loaded, extra)})
+                     "sensitivity_ps_per_ff": load_sensitivity(base, loaded, extra),
+                     "delay_ps": {name: base[name] for name in ("cell_rise", "cell_fall")},
+                     "range_ff": [min(loads), max(loads)]})
 
     def port_check(self, logic, model, models):
         """An arc from an output port against a run in which a primary input switches the port: the port to output
@@ -215,16 +228,24 @@ class Characteriser:
         for cell in cells:
             prepared[cell] = self.prepare(cell)
         models = [m for cell in cells for m in prepared[cell][1]]
+
+        # kit grid, then each other output's load
+        self.run_points(grid_requests(models))
+        self.other_output_loads(models)
+        effects = {}
+        for cell in cells:
+            effects[cell] = other_output_effect(prepared[cell][1])
+            if effects[cell].get("fails"):
+                for model in prepared[cell][1]:
+                    model.kit_grid_only = True
+
+        # check points and refinement
         for refinement in range(PASS_LIMIT + 1):
+            self.run_points(grid_requests(models))
             requests = []
             for model in models:
-                for state_index in range(len(model.decks)):
-                    requests.extend((model, state_index, (slew, load)) for slew in model.slews for load in model.loads)
-            self.run_points(requests)
-            requests = []
-            for model in models:
-                # an arc from an output port runs on the kit's grid alone: it is not written to Liberty
-                model.checks = [] if model.arc.from_output else select_checks(model)
+                # an arc from an output port, or of a cell left out whole, runs on the kit's grid alone
+                model.checks = [] if model.arc.from_output or model.kit_grid_only else select_checks(model)
                 for state_index in range(len(model.decks)):
                     requests.extend((model, state_index, point) for point, _ in model.checks)
             if self.progress:
@@ -248,7 +269,6 @@ class Characteriser:
             final = interpolation_misses(model, 1.0)
             model.worst_miss = worst_of(final)
             model.worst_miss["fails"] = bool(final)
-        self.other_output_loads(models)
         for cell in cells:
             logic, cell_models = prepared[cell]
             for model in cell_models:
@@ -261,8 +281,50 @@ class Characteriser:
         for cell in cells:
             logic, cell_models = prepared[cell]
             out.append(CellModel(cell, logic, cell_models, liberty.lef_area(cell),
-                                 input_capacitance(logic, cell_models)))
+                                 input_capacitance(logic, cell_models), effects[cell]))
         return out
+
+
+def grid_requests(models):
+    return [(model, state_index, (slew, load)) for model in models for state_index in range(len(model.decks))
+            for slew in model.slews for load in model.loads]
+
+
+def other_output_effect(models):
+    """The largest delay change that another output's load makes as it moves over that output's own index range,
+    taken as the measured sensitivity times the range, and as a share of the arc bound at the delay it moves. The
+    cell is left out of the Liberty whole when the share passes 1, because no Liberty form that OpenSTA applies
+    carries that load into the delay. Empty for a cell with one output."""
+    worst = {}
+    for model in models:
+        for index, records in sorted(model.other_loads.items()):
+            for record in records:
+                try:
+                    low, high = record["range_ff"]
+                    slopes = sorted(record["sensitivity_ps_per_ff"].items())
+                    delays = {name: float(record["delay_ps"][name]) for name, _ in slopes}
+                except (KeyError, TypeError, ValueError) as error:
+                    raise AcsentError(f"{model.arc.name}: garbled other-output record ({type(error).__name__}: {error})")
+                if not slopes or not high > low:
+                    raise AcsentError(f"{model.arc.name}: other-output record with no sensitivity or an empty range")
+                for name, slope in slopes:
+                    change = abs(slope) * (high - low)
+                    delay = delays[name]
+                    share = change / grid.allowed_error(delay, ARC_PERCENT, ARC_PICOSECONDS)
+                    if not worst or share > worst["share"]:
+                        worst = {"arc": model.arc.name, "when": model.arc.states[index].when,
+                                 "output": record["output"], "table": name, "sensitivity_ps_per_ff": slope,
+                                 "range_ff": [low, high], "change_ps": change, "delay_ps": delay, "share": share}
+    if worst:
+        worst["fails"] = worst["share"] > 1
+    return worst
+
+
+def other_output_text(effect):
+    low, high = effect["range_ff"]
+    return (f"{effect['arc']} {effect['when'] or 'always'} {effect['table']} moves by {effect['change_ps']:.1f} ps "
+            f"on {effect['delay_ps']:.1f} ps ({effect['sensitivity_ps_per_ff']:+.2f} ps/fF) as the load on "
+            f"{effect['output']} moves from {low:g} to {high:g} fF, past {ARC_PERCENT:g} % or {ARC_PICOSECONDS:g} ps")
 
 
 def port_delay(logic, port, output, side, figures):
@@ -427,7 +489,7 @@ def cell_json(model, corner):
                      "index_1": arc_model.slews, "index_2": arc_model.loads, "states": states,
                      **({"primary_input_check": arc_model.port_check} if arc_model.port_check else {}),
                      "worst_interpolation_miss": arc_model.worst_miss, "grid_at_axis_limit": arc_model.capped,
-                     "written": arc_model.written})
+                     "kit_grid_only": arc_model.kit_grid_only, "written": arc_model.written})
     return {"cell": model.cell, "corner": corner.name,
             "functions": {o: sum_of_products(model.logic.inputs, model.logic.truth_table(o)) for o in model.logic.outputs},
             "stages": [{"nets": s.nets, "outputs": s.outputs, "gates": s.gates,
@@ -435,7 +497,18 @@ def cell_json(model, corner):
                        for s in model.logic.stages],
             "area": model.area,
             "capacitance": {p: {"rise": r, "fall": f} for p, (r, f) in model.capacitance.items()},
-            "arcs": arcs}
+            "liberty": liberty_entry(model), "arcs": arcs}
+
+
+def liberty_entry(model):
+    """Whether the cell is in the written Liberty, and if not, why, and on which grid it was run."""
+    reasons = model.left_out()
+    entry = {"written": not reasons, "left_out": reasons}
+    if model.other_outputs:
+        entry["other_outputs"] = model.other_outputs
+    if any(m.kit_grid_only for m in model.arcs):
+        entry["grid"] = "the kit's index grid alone, with no check points or refinement, because no table is written"
+    return entry
 
 
 def state_tables(state):

@@ -3,15 +3,16 @@ import gzip
 import os
 import re
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from acsent.arcs import timing_groups
+from acsent.arcs import Arc, derive_arcs, timing_groups
 from acsent.errors import AcsentError
 from acsent.grid import TABLES
+from acsent.linear import edge_tables
 from acsent.logic import sum_of_products
 from acsent.netlist import split_cell_name
 
@@ -172,8 +173,9 @@ def quoted(text):
     return EscapedString(text)
 
 
-def build_library(name, header, cells):
-    """A library group from the shipped header values and characterised cells."""
+def build_library(name, header, cells, kit_form=()):
+    """A library group from the shipped header values and characterised cells. Cells named in kit_form take the
+    kit's form, for a scratch study that is never released."""
     library = Group("library", [name])
     for key in ("delay_model",):
         attribute(library, key, header[key])
@@ -192,7 +194,7 @@ def build_library(name, header, cells):
         attribute(operating, key, value)
     library.groups.append(operating)
     attribute(library, "default_operating_conditions", condition)
-    sizes = sorted({(len(m.slews), len(m.loads)) for c in cells for m in c.written_arcs()})
+    sizes = sorted({(len(m.slews), len(m.loads)) for c in cells for m in c.arcs})
     for rows, columns in sizes:
         template = Group("lu_table_template", [f"delay_template_{rows}x{columns}"])
         attribute(template, "variable_1", "input_net_transition")
@@ -201,11 +203,76 @@ def build_library(name, header, cells):
         template.attributes.append(Attribute("index_2", [number_list(range(1, columns + 1))]))
         library.groups.append(template)
     for cell in cells:
-        library.groups.append(cell_group(cell))
+        library.groups.append(kit_form_group(cell) if cell.cell in kit_form else cell_group(cell))
     return library
 
 
+def missing_parts(model):
+    """Every arc from a primary input and every sensitising state that the cell's logic gives and the model would not
+    write, and every output left with a function and no timing group. A cell is written whole or not at all, because
+    OpenSTA takes an output with no timing group as a startpoint and times a missing state by a faster one."""
+    found = []
+    models = {(m.arc.pin, m.arc.output): m for m in model.arcs if not m.arc.from_output}
+    for arc in derive_arcs(model.logic):
+        if arc.from_output:
+            continue
+        arc_model = models.get((arc.pin, arc.output))
+        if arc_model is None:
+            found.append(f"arc {arc.name} has no model")
+            continue
+        if not arc_model.written:
+            found.append(f"arc {arc.name} is not written: {miss_text(arc_model.worst_miss)}")
+            continue
+        sides = [state.side for state in arc_model.arc.states]
+        for state in arc.states:
+            if state.side not in sides:
+                found.append(f"state {state.when} of {arc.name} has no tables")
+    for output in model.logic.outputs:
+        if not any(m.arc.output == output for m in model.written_arcs()):
+            found.append(f"output {output} has a function and no timing group")
+    return found
+
+
+def miss_text(worst):
+    if not worst:
+        return "no measured error"
+    return (f"{worst['table']} misses by {worst['error_ps']:+.2f} ps ({worst['error_pct']:+.1f} %) at "
+            f"{worst['slew']:g} ps, {worst['load']:g} fF")
+
+
 def cell_group(model):
+    missing = missing_parts(model)
+    if missing:
+        raise AcsentError(f"{model.cell} is not written, because it would not be whole: {'; '.join(missing)}")
+    return assemble_cell(model, lambda output: [group for m in model.written_arcs() if m.arc.output == output
+                                                for group in arc_timing_groups(m)])
+
+
+def kit_form_group(model):
+    """A cell for a scratch study only, never released: timing groups from an output port to the output it drives,
+    and from each input only in the states in which that port holds, as the kit writes FAx1."""
+    def timing(output):
+        groups = []
+        for arc_model in model.arcs:
+            if arc_model.arc.output != output or not (arc_model.written or arc_model.arc.from_output):
+                continue
+            if arc_model.arc.from_output:
+                groups.extend(arc_timing_groups(arc_model))
+                continue
+            ports = model.logic.driven_by_output(output)
+            holding = [k for k, state in enumerate(arc_model.arc.states)
+                       if all(model.logic.value(port, {**state.side, arc_model.arc.pin: 0})
+                              == model.logic.value(port, {**state.side, arc_model.arc.pin: 1}) for port in ports)]
+            if holding:
+                arc = Arc(arc_model.arc.pin, output, [arc_model.arc.states[k] for k in holding])
+                held = replace(arc_model, arc=arc, decks=[arc_model.decks[k] for k in holding],
+                               results={new: arc_model.results[old] for new, old in enumerate(holding)})
+                groups.extend(arc_timing_groups(held))
+        return groups
+    return assemble_cell(model, timing)
+
+
+def assemble_cell(model, timing):
     cell = Group("cell", [model.cell])
     attribute(cell, "area", model.area)
     for supply, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
@@ -223,7 +290,7 @@ def cell_group(model):
         cell.groups.append(group)
     for output in model.logic.outputs:
         group = Group("pin", [output])
-        arcs = [m for m in model.written_arcs() if m.arc.output == output]
+        arcs = [m for m in model.arcs if m.arc.output == output and m.written]
         function = sum_of_products(model.logic.inputs, model.logic.truth_table(output))
         for key, value in (("direction", "output"), ("related_power_pin", "VDD"), ("related_ground_pin", "VSS"),
                            ("function", quoted(function))):
@@ -231,8 +298,7 @@ def cell_group(model):
         if arcs:
             attribute(group, "max_capacitance", max(max(m.loads) for m in arcs))
             attribute(group, "max_transition", max(max(m.slews) for m in arcs))
-        for arc_model in arcs:
-            group.groups.extend(arc_timing_groups(arc_model))
+        group.groups.extend(timing(output))
         cell.groups.append(group)
     return cell
 
@@ -245,7 +311,7 @@ def arc_timing_groups(model):
             tables = model.default_tables()
         else:
             index = model.arc.states.index(planned.state) if planned.state else 0
-            tables = {name: model.table(index, name) for name in TABLES}
+            tables = {name: model.table(index, name) for name in edge_tables(planned.timing_type)}
         timing = Group("timing", [])
         attribute(timing, "related_pin", quoted(model.arc.pin))
         attribute(timing, "timing_sense", planned.sense)
@@ -253,7 +319,7 @@ def arc_timing_groups(model):
         if planned.state is not None:
             attribute(timing, "when", quoted(planned.state.when))
             attribute(timing, "sdf_cond", quoted(planned.state.sdf_cond))
-        for name in TABLES:
+        for name in edge_tables(planned.timing_type):
             timing.groups.append(table_group(name, template, model.slews, model.loads, tables[name]))
         groups.append(timing)
     return groups

@@ -8,13 +8,12 @@ import time
 from dataclasses import dataclass, field
 
 from acsent import measure, pool
-from acsent.arcs import port_switching_arcs
 from acsent.errors import AcsentError, SimulationError
-from acsent.liberty import flow_home, read_library
+from acsent.liberty import flow_home
 from acsent.logic import HIGH, LOW, derive_logic
 from acsent.measure import PICO
 from acsent.netlist import KIT_SUFFIX, read_cell, simulation_copy, split_cell_name, topology
-from acsent.pending import left_out_key, not_built, present_key, read_rows
+from acsent.pending import not_present, present_key, read_rows
 from acsent.simulate import Corner, osdi_path, template
 from acsent.tools import commit
 
@@ -220,7 +219,8 @@ class TimedPath:
         return f"{self.launch} to {self.output}"
 
     def through(self):
-        return [f"{name}/{pin}" for name, entry, exit in self.stages for pin in (entry, exit)]
+        pins = [f"{name}/{pin}" for name, entry, exit in self.stages for pin in (entry, exit)]
+        return [pin for index, pin in enumerate(pins) if index == 0 or pin != pins[index - 1]]
 
 
 def sensitises(netlist, functions, order, path, state):
@@ -237,8 +237,10 @@ def sensitises(netlist, functions, order, path, state):
         instance = netlist.instance(name)
         if instance.pins.get(entry) != net:
             raise AcsentError(f"{netlist.path}: the path enters {name}/{entry}, which is not on net {net}")
+        # a stage from an output port of the cell follows the stage that entered the cell on the path
+        entries = {pin for other, pin, _ in path.stages if other == name}
         for pin in functions[instance.cell].inputs:
-            if pin != entry and quiet[instance.pins[pin]] is None:
+            if pin not in entries and quiet[instance.pins[pin]] is None:
                 return False
         net = instance.pins[exit]
         if low[net] == high[net]:
@@ -308,6 +310,43 @@ def section(sections, name):
     return found[0]
 
 
+def parse_startpoints(lines):
+    """Endpoints scanned and each (endpoint, cell pin) where a path starts at a cell pin rather than at a port."""
+    count, starts, worst, endpoint = None, {}, {}, None
+    for line in lines:
+        stripped = line.strip()
+        if not stripped:
+            continue
+        total = re.fullmatch(r"endpoints (\d+)", stripped)
+        head = re.fullmatch(r"endpoint (\S+)(?: worst (\S+))?", stripped)
+        start = re.fullmatch(r"start (\S+) (port|pin)", stripped)
+        if total and count is None:
+            count = int(total.group(1))
+        elif head and count is not None:
+            endpoint = head.group(1)
+            if endpoint in starts:
+                raise AcsentError(f"sta listed the endpoint {endpoint} twice")
+            if head.group(2) is None:
+                raise AcsentError(f"sta timed no path to the endpoint {endpoint}")
+            starts[endpoint], worst[endpoint] = {}, head.group(2)
+        elif start and endpoint is not None:
+            starts[endpoint][start.group(1)] = start.group(2)
+        else:
+            raise AcsentError(f"sta printed a startpoint line that is not read: '{stripped[:70]}'")
+    if not count:
+        raise AcsentError("sta scanned no endpoint for startpoints")
+    if len(starts) != count:
+        raise AcsentError(f"sta listed the startpoints of {len(starts)} of {count} endpoints")
+    for endpoint, found in starts.items():
+        if not found:
+            raise AcsentError(f"sta found no startpoint of {endpoint}")
+        if worst[endpoint] not in found:
+            raise AcsentError(f"the worst path to {endpoint} starts at {worst[endpoint]}, "
+                              f"which get_fanin does not list")
+    return count, [(endpoint, pin) for endpoint in sorted(starts)
+                   for pin, kind in sorted(starts[endpoint].items()) if kind == "pin"]
+
+
 def parse_paths(lines):
     """Paths of a report_checks text report, each from an input port through cell pins to an output port."""
     paths, current, points = [], None, []
@@ -355,13 +394,23 @@ def path_from_points(launch, output, points, arrival):
         else:
             raise AcsentError(f"sta: cannot read the path point '{what}'")
     inner = pins[1:-1]
-    if len(pins) < 4 or pins[0][:2] != (None, launch) or pins[-1][:2] != (None, output) or len(inner) % 2:
+    if len(pins) < 4 or pins[0][:2] != (None, launch) or pins[-1][:2] != (None, output):
         raise AcsentError(f"sta: the path from {launch} to {output} does not run from port to port through cells")
-    stages = []
-    for (name, entry, _), (other, exit, _) in zip(inner[::2], inner[1::2]):
+    # a pin of the instance just left is an arc from that output port to another output of the cell
+    stages, index = [], 0
+    while index < len(inner):
+        name, pin, _ = inner[index]
+        if stages and name is not None and name == stages[-1][0]:
+            stages.append((name, stages[-1][2], pin))
+            index += 1
+            continue
+        if index + 1 >= len(inner):
+            raise AcsentError(f"sta: the path from {launch} to {output} does not run from port to port through cells")
+        other, exit, _ = inner[index + 1]
         if name is None or name != other:
             raise AcsentError(f"sta: the path from {launch} to {output} enters {name} and leaves {other}")
-        stages.append((name, entry, exit))
+        stages.append((name, pin, exit))
+        index += 2
     return TimedPath(launch, output, stages, arrival, pins[0][2], pins[-1][2])
 
 
@@ -695,8 +744,6 @@ class Check:
     deck: PathDeck = None
     simulated: dict = None
     problems: list = field(default_factory=list)
-    # (cell, pin, output) of each arc along the path whose tables hold for equal loads on two outputs
-    port_arcs: list = field(default_factory=list)
 
     def rows(self):
         """(launch edge, output edge, OpenSTA, ngspice, error ps, error %, within) for each simulated edge."""
@@ -714,12 +761,14 @@ class Outcome:
     spef: str = ""
     problems: list = field(default_factory=list)
     untimed: str = ""
-    # cell: {(pin, output): ports} from port_switching_arcs
-    port_arcs: dict = field(default_factory=dict)
-    left_out: list = field(default_factory=list)
+    # warnings OpenSTA printed, kept only in a scratch study
+    warnings: list = None
+    # (endpoints scanned, [(endpoint, cell pin)]) from parse_startpoints
+    scan: tuple = None
 
 
-def run_sta(script, environment, timeout=TIMEOUT):
+def run_sta(script, environment, timeout=TIMEOUT, warnings=None):
+    """OpenSTA's sections. A warning fails, unless a list is given for a scratch study, which keeps it there."""
     try:
         run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", os.path.join(STA, script)],
                              capture_output=True, text=True, timeout=timeout, env={**os.environ, **environment})
@@ -727,9 +776,20 @@ def run_sta(script, environment, timeout=TIMEOUT):
         raise AcsentError("sta (OpenSTA) not found")
     except subprocess.TimeoutExpired:
         raise AcsentError(f"sta did not finish {script} in {timeout} s")
-    if run.stderr.strip():
-        raise AcsentError(f"sta printed on standard error: {' | '.join(run.stderr.strip().splitlines()[:5])}")
-    return sta_sections(run.stdout, run.returncode)
+    output, errors = run.stdout, run.stderr
+    if warnings is not None:
+        kept, output, errors = split_warnings(output, errors)
+        warnings.extend(kept)
+    if errors.strip():
+        raise AcsentError(f"sta printed on standard error: {' | '.join(errors.strip().splitlines()[:5])}")
+    return sta_sections(output, run.returncode)
+
+
+def split_warnings(output, errors):
+    """OpenSTA's numbered warnings, and its output and standard error without them."""
+    kept = [line for line in (output + "\n" + errors).splitlines() if re.match(r"Warning \d+: ", line)]
+    return (kept, "\n".join(line for line in output.splitlines() if line not in kept),
+            "\n".join(line for line in errors.splitlines() if line not in kept))
 
 
 def tcl_ports(ports):
@@ -796,7 +856,7 @@ def absent_cells(netlist, cells, rows, corner="tt", pending=PENDING):
     if not absent:
         return ""
     keys = {cell: present_key(cell, corner) for cell in absent}
-    unlisted = [keys[cell] for cell in absent if cell not in not_built(rows, corner)]
+    unlisted = [keys[cell] for cell in absent if cell not in not_present(rows, corner)]
     if unlisted:
         raise AcsentError(f"the library holds no {', '.join(absent)}, and {pending} has no row "
                           f"{', '.join(unlisted)}, so the design cannot be timed")
@@ -871,34 +931,15 @@ def time_sensitised(checks, sections, order, functions):
             check.problems.append(str(error))
 
 
-def listed_left_out(design, port_arcs, rows, pending=PENDING):
-    """The arcs of port_switching_arcs that the pending list leaves out, each refused while the library holds it."""
-    listed = {key for key, _ in rows}
-    found = [(cell, pin, output) for cell, arcs in port_arcs.items() for pin, output in arcs
-             if left_out_key(cell, pin, output) in listed]
-    if found:
-        library = read_library(design.library)
-        for cell, pin, output in found:
-            if any((timing.pin, timing.output) == (pin, output) for timing in library.cells[cell].timing):
-                raise AcsentError(f"{left_out_key(cell, pin, output)} stands in {pending}, but {design.library} "
-                                  f"still holds the arc, so run acsent lib again")
-    return found
-
-
-def prepare(design, corner, thresholds, build, rows=(), pending=PENDING):
+def prepare(design, corner, thresholds, build, study=False):
     """Worst paths and the SDF round trip, then per path a sensitising state, its case-analysis timing and its deck."""
-    outcome = Outcome(design)
+    outcome = Outcome(design, warnings=[] if study else None)
     folder = design.folder(build)
     os.makedirs(folder, exist_ok=True)
     netlist = read_netlist(design.netlist)
     cells = cell_logic(instance.cell for instance in netlist.instances)
     functions = {cell: logic for cell, (_, logic) in cells.items()}
     order = instance_order(netlist, functions)
-    for cell, logic in functions.items():
-        arcs = port_switching_arcs(logic)
-        if arcs:
-            outcome.port_arcs[cell] = arcs
-    outcome.left_out = listed_left_out(design, outcome.port_arcs, rows, pending)
     environment = {"ACSENT_LIB": os.path.abspath(design.library), "ACSENT_NETLIST": os.path.abspath(design.netlist),
                    "ACSENT_TOP": netlist.top, "ACSENT_SLEW": f"{design.slew_ps:g}",
                    "ACSENT_LOAD": f"{design.load_ff:g}", "ACSENT_PATHS": str(REPORTED_PATHS),
@@ -916,20 +957,19 @@ def prepare(design, corner, thresholds, build, rows=(), pending=PENDING):
         outcome.spef = (f"{spef}, {len(parasitics)} nets, {wire.microns_per_fanout:g} um of {wire.layer} a fanout at "
                         f"{wire.ohm_per_micron:g} ohm/um and {wire.ff_per_micron:g} fF/um from {wire.source}")
 
-    # worst paths and SDF round trip
-    sections = run_sta("worst.tcl", environment)
-    paths = worst_paths(parse_paths(section(sections, "worst")))
+    # startpoints, worst paths and SDF round trip
+    sections = run_sta("worst.tcl", environment, warnings=outcome.warnings)
+    outcome.scan = parse_startpoints(section(sections, "startpoints"))
     before, after = parse_arrivals(sections, "before"), parse_arrivals(sections, "after")
     outcome.sdf = (*sdf_change(before, after), len(before))
+    if outcome.scan[1]:
+        return outcome
+    paths = worst_paths(parse_paths(section(sections, "worst")))
 
     # sensitising states
     for number, path in enumerate(paths, 1):
         check = Check(number, path, ", ".join(f"{short_cell(netlist.instance(name).cell)} {entry}"
                                               for name, entry, _ in path.stages))
-        for name, entry, exit in path.stages:
-            cell = netlist.instance(name).cell
-            if (entry, exit) in outcome.port_arcs.get(cell, {}):
-                check.port_arcs.append((cell, entry, exit))
         try:
             check.state = sensitising_state(netlist, functions, path, order)
         except AcsentError as error:
@@ -943,7 +983,8 @@ def prepare(design, corner, thresholds, build, rows=(), pending=PENDING):
     cases = os.path.join(folder, "cases.tcl")
     with open(cases, "w") as handle:
         handle.write(cases_tcl(sensitised))
-    sections = run_sta("sensitised.tcl", {**environment, "ACSENT_CASES": os.path.abspath(cases)})
+    sections = run_sta("sensitised.tcl", {**environment, "ACSENT_CASES": os.path.abspath(cases)},
+                       warnings=outcome.warnings)
     time_sensitised(sensitised, sections, order, functions)
     # every net of the design must settle between the edges, so the wait follows the slowest path reported
     wait = (1.5 * paths[0].arrival + 50) * PICO
@@ -973,41 +1014,8 @@ def largest_error(outcomes):
     return largest
 
 
-def left_out_rows(outcomes):
-    """Pending rows once a path edge through an arc of port_switching_arcs misses the bound, as (key, reason).
-
-    Every such arc of that cell is listed, with the largest error of a path edge through it, or, where no timed
-    path runs through it, with the largest miss through the cell's other arcs.
-    """
-    through, missed, arcs = {}, {}, {}
-    for outcome in outcomes:
-        for cell, cell_arcs in outcome.port_arcs.items():
-            arcs.setdefault(cell, cell_arcs)
-        for check in outcome.checks:
-            for edge, _, _, _, _, share, within in check.rows():
-                record = (abs(share), share, outcome.design.label, check, edge)
-                for cell, pin, output in check.port_arcs:
-                    if (cell, pin, output) not in through or record[0] > through[(cell, pin, output)][0]:
-                        through[(cell, pin, output)] = record
-                    if not within and (cell not in missed or record[0] > missed[cell][0][0]):
-                        missed[cell] = (record, pin, output)
-    rows = []
-    for cell in sorted(missed):
-        for (pin, output), ports in arcs[cell].items():
-            if (cell, pin, output) in through:
-                _, share, label, check, edge = through[(cell, pin, output)]
-                where = f"{label} path {check.number} ({check.path.label}) through this arc"
-            else:
-                (_, share, label, check, edge), other, other_output = missed[cell]
-                where = (f"no timed path through this arc, {label} path {check.number} ({check.path.label}) "
-                         f"through {other} to {other_output}")
-            rows.append((left_out_key(cell, pin, output),
-                         f"{where} {share:+.2f} % against ngspice at the {edge} launch edge (bound "
-                         f"{PATH_PERCENT:g} %), tables for equal loads on {output} and {', '.join(ports)}"))
-    return rows
-
-
-def failures(outcome):
+def failures(outcome, judged=True):
+    """FAIL lines of a design. A scratch study is not judged against the path bound, and reports its errors."""
     name = outcome.design.label
     if outcome.untimed:
         return []
@@ -1016,29 +1024,44 @@ def failures(outcome):
         found.append(f"FAIL {name}: no SDF round trip")
     if outcome.sdf is not None and outcome.sdf[0] > SDF_PICOSECONDS:
         found.append(f"FAIL {name}: the SDF read back moves an arrival by {outcome.sdf[0]:.3f} ps")
+    if outcome.scan is None and not outcome.problems:
+        found.append(f"FAIL {name}: no startpoint scan")
+    ends = {}
+    for endpoint, pin in outcome.scan[1] if outcome.scan else []:
+        ends.setdefault(pin, []).append(endpoint)
+    found += [f"FAIL {name}: paths to {spoken(endpoints)} start at the cell pin {pin}, not at a port, "
+              f"on {outcome.design.library}" for pin, endpoints in ends.items()]
     for check in outcome.checks:
         found += [f"FAIL {name} path {check.number} ({check.path.label}): {problem}" for problem in check.problems]
         if not check.problems and not check.rows():
             found.append(f"FAIL {name} path {check.number} ({check.path.label}): not simulated")
         for edge, _, _, _, _, share, within in check.rows():
-            if not within:
+            if judged and not within:
                 found.append(f"FAIL {name} path {check.number} ({check.path.label}), {edge} launch edge: "
                              f"{share:+.2f} % against ngspice, bound {PATH_PERCENT:g} %")
     return found
 
 
-def report(outcomes, command, wall, simulations, pending=PENDING):
-    lines = ["# Timed paths at TT", "", f"Made by `{command}` at commit {commit()}.", "",
+def report(outcomes, command, wall, simulations, pending=PENDING, study=False):
+    title = "Scratch study of timed paths at TT" if study else "Timed paths at TT"
+    lines = [f"# {title}", "", f"Made by `{command}` at commit {commit()}.", "",
              f"The {PATH_COUNT} worst paths of each design by OpenSTA, both launch edges, timed again with "
              f"`set_case_analysis` on their side inputs and simulated as the whole netlist in ngspice "
              f"with a {STEP_PS:g} ps step cap.", ""]
+    if study:
+        lines += ["The libraries are scratch libraries that `acsent lib` writes beside each released one, holding the "
+                  "cells it leaves out for another output's load: with their tables for equal loads on every output "
+                  "(equal_load), and in the kit's form with timing groups from the output port and from each input "
+                  "only where that port holds (kit_form). They are never released. Errors against ngspice are "
+                  f"reported and not judged against the {PATH_PERCENT:g} % bound, and OpenSTA's warnings are listed "
+                  "instead of failing the run.", ""]
     for outcome in outcomes:
         design = outcome.design
         lines += [f"## {design.label}", ""]
         if outcome.untimed:
             twin = " with or without SPEF" if design.name in SPEF_DESIGNS else ""
             lines += [f"Not timed{twin}, because {outcome.untimed}.", ""]
-        if outcome.checks or outcome.sdf:
+        if outcome.checks or outcome.sdf or outcome.scan:
             lines += [f"{design.netlist}, input slew {design.slew_ps:g} ps, {design.load_ff:g} fF on every output.", ""]
         if outcome.checks:
             lines += ["| path | launch | edge | output | cells along it | side inputs | OpenSTA, any state (ps) | "
@@ -1061,30 +1084,34 @@ def report(outcomes, command, wall, simulations, pending=PENDING):
                          f"largest change {change:.3f} ps{where}, bound {SDF_PICOSECONDS:g} ps.")
         if outcome.spef:
             lines.append(f"SPEF read with no warning: {outcome.spef}.")
-        for cell in sorted({cell for cell, _, _ in outcome.left_out}):
-            pins = [pin for listed, pin, _ in outcome.left_out if listed == cell]
-            outputs = sorted({output for listed, _, output in outcome.left_out if listed == cell})
-            lines.append(f"Left out of the Liberty, as {pending} lists: {cell} {spoken(pins)} to {spoken(outputs)}.")
+        if outcome.scan is not None:
+            count, starts = outcome.scan
+            pins = sorted({pin for _, pin in starts})
+            lines.append(f"Startpoints scanned at every endpoint ({count}): " + (
+                f"paths start at the cell pins {spoken(pins)}." if pins else "every one a port."))
+        if outcome.warnings is not None:
+            counted = {}
+            for warning in outcome.warnings:
+                counted[warning] = counted.get(warning, 0) + 1
+            lines.append(f"OpenSTA printed {len(outcome.warnings)} warnings" + (":" if counted else "."))
+            lines += [f"- {warning}" + (f" ({count} times)" if count > 1 else "") for warning, count in counted.items()]
         lines.append("")
     largest = largest_error(outcomes)
     if largest:
         lines += [f"Largest error {largest[0]:.2f} % ({largest[1]} path {largest[2]}, {largest[3]} launch edge).", ""]
     timepoints = sum(check.simulated["timepoints"] for o in outcomes for check in o.checks if check.simulated)
     lines += [f"{simulations} ngspice runs, {timepoints} timepoints, wall time {wall:.0f} s.", ""]
-    found = [line for outcome in outcomes for line in failures(outcome)]
+    found = [line for outcome in outcomes for line in failures(outcome, judged=not study)]
     if not outcomes:
         found.append("FAIL: no library")
     lines += found
-    rows = left_out_rows(outcomes)
-    if rows:
-        lines += ["", f"Path edges through arcs whose tables hold for equal loads on two outputs miss the bound. With "
-                  f"these rows in {pending}, `acsent lib` leaves every such arc out of the Liberty, and the designs "
-                  f"are timed again without them.", "", "```", *(f"{key}  {reason}" for key, reason in rows), "```"]
     untimed = [outcome.design.label for outcome in outcomes if outcome.untimed]
-    if not found:
+    if study and not found:
+        lines.append("DONE: every design timed and simulated, errors reported and not judged")
+    elif not found:
         lines.append(f"PASS: every path and launch edge within {PATH_PERCENT:g} % of ngspice, "
-                     f"every SDF read back unchanged" + (f", with {', '.join(untimed)} not timed as {pending} lists"
-                                                         if untimed else ""))
+                     f"every startpoint a port, every SDF read back unchanged"
+                     + (f", with {', '.join(untimed)} not timed as {pending} lists" if untimed else ""))
     return "\n".join(lines), not found
 
 
@@ -1097,6 +1124,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=pool.worker_count, default=os.cpu_count() or 1)
     parser.add_argument("--pending", default=PENDING)
     parser.add_argument("--designs", nargs="+", choices=DESIGNS, default=list(DESIGNS))
+    parser.add_argument("--study", action="store_true",
+                        help="scratch libraries: keep OpenSTA's warnings and report errors without the path bound")
     args = parser.parse_args(argv)
     command = " ".join(["python -m acsent.paths", *(sys.argv[1:] if argv is None else argv)]).strip()
     started = time.time()
@@ -1124,7 +1153,7 @@ def main(argv=None):
                 outcomes.append(Outcome(design, problems=list(design.problems)))
                 continue
             try:
-                outcomes.append(prepare(design, corner, thresholds, args.build, rows, args.pending))
+                outcomes.append(prepare(design, corner, thresholds, args.build, args.study))
             except AcsentError as error:
                 outcomes.append(Outcome(design, problems=[str(error)]))
 
@@ -1136,7 +1165,7 @@ def main(argv=None):
             check.simulated = payload
         else:
             check.problems.append(payload)
-    text, passed = report(outcomes, command, time.time() - started, len(checks), args.pending)
+    text, passed = report(outcomes, command, time.time() - started, len(checks), args.pending, args.study)
     print(text)
     return 0 if passed else 1
 

@@ -31,25 +31,20 @@ def accuracy_rows(rows):
     return found
 
 
-def left_out_key(cell, pin, output):
-    return f"acsent-own:left_out:{cell}/{pin}/{output}"
-
-
-def unlisted(left_out, rows, cells):
-    """Arcs left out of the Liberty with no row, and left_out rows of these cells whose arc was written."""
+def unlisted(left_out, written, rows, corner="tt"):
+    """Cells left out of the Liberty with no presence row, and presence rows of cells that were written."""
     keys = {key for key, _ in rows}
-    missing = [key for key in left_out if key not in keys]
-    stale = [key for key in keys if key.startswith("acsent-own:left_out:")
-             and key.split(":", 2)[2].split("/")[0] in cells and key not in left_out]
-    return missing, sorted(stale)
+    missing = [present_key(cell, corner) for cell in left_out if present_key(cell, corner) not in keys]
+    stale = sorted(present_key(cell, corner) for cell in written if present_key(cell, corner) in keys)
+    return missing, stale
 
 
 def present_key(cell, corner="tt"):
     return f"acsent:liberty:{cell}/{corner}/present"
 
 
-def not_built(rows, corner="tt"):
-    """Cells whose Liberty presence stands on the list: the default cell list leaves them out, and says so."""
+def not_present(rows, corner="tt"):
+    """Cells whose Liberty presence stands on the list."""
     found = set()
     for key, _ in rows:
         match = PRESENT.match(key)
@@ -59,13 +54,12 @@ def not_built(rows, corner="tt"):
 
 
 def default_cells(cells, path, corner="tt"):
-    """The default cells less those not built, each named on standard error with the row that holds it."""
+    """The default cells less those not in the Liberty, each named on standard error with the row that holds it."""
     with open(path) as handle:
-        missing = not_built(read_rows(handle.read()), corner)
+        missing = not_present(read_rows(handle.read()), corner)
     for cell in cells:
         if cell in missing:
-            print(f"acsent: {cell} is not characterised: {present_key(cell, corner)} stands in {path}",
-                  file=sys.stderr)
+            print(f"acsent: {cell} is left out: {present_key(cell, corner)} stands in {path}", file=sys.stderr)
     return [cell for cell in cells if cell not in missing]
 
 

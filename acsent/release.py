@@ -66,6 +66,21 @@ def stray_files(folder, cells):
     return stray
 
 
+def left_out_cells(folder, cells, schema):
+    """Cells of the pack's JSON that no library holds, each with the reasons its JSON gives for leaving it out. A JSON
+    of a cell that is neither in a library nor marked as left out is a stray file."""
+    directory = os.path.join(folder, "json")
+    found = {}
+    for name in sorted(os.listdir(directory)) if os.path.isdir(directory) else []:
+        cell = name[:-len(".json")]
+        if not name.endswith(".json") or cell in cells:
+            continue
+        data = read_cell_json(os.path.join(directory, name), schema)
+        if not data["liberty"]["written"]:
+            found[cell] = data["liberty"]["left_out"]
+    return found
+
+
 def add_switching_voltage(data, path):
     """Device fits and the VM of every arc-state, from the switching-voltage check's fragment."""
     try:
@@ -88,6 +103,9 @@ def assemble(libraries, folder, pending_path, command, commit, findings="build/f
         if not os.path.exists(library):
             raise AcsentError(f"{library}: Liberty not found")
         cells.extend(library_cells(library))
+    schema = cell_schema()
+    left_out = left_out_cells(folder, cells, schema)
+    cells += sorted(left_out)
     stray = stray_files(folder, set(cells))
     if stray:
         raise AcsentError(f"{folder}: {', '.join(stray[:6])} belong to no cell of the libraries"
@@ -100,7 +118,6 @@ def assemble(libraries, folder, pending_path, command, commit, findings="build/f
     if missing:
         raise AcsentError(f"{folder}: the release lacks {', '.join(missing[:6])}"
                           + (f" and {len(missing) - 6} more" if len(missing) > 6 else ""))
-    schema = cell_schema()
     os.makedirs(os.path.join(folder, "findings"), exist_ok=True)
     for cell in cells:
         path = os.path.join(folder, "json", f"{cell}.json")
@@ -108,7 +125,11 @@ def assemble(libraries, folder, pending_path, command, commit, findings="build/f
         add_switching_voltage(data, os.path.join(switching, f"{cell}.json"))
         check_cell_json(data, path, schema)
         write_json(path, data)
-        shutil.copyfile(os.path.join(findings, f"{cell}.txt"), os.path.join(folder, "findings", f"{cell}.txt"))
+        target = os.path.join(folder, "findings", f"{cell}.txt")
+        shutil.copyfile(os.path.join(findings, f"{cell}.txt"), target)
+        if cell in left_out:
+            with open(target, "a") as handle:
+                handle.write("".join(f"not in the Liberty: {reason}\n" for reason in left_out[cell]))
     for library in libraries:
         os.makedirs(os.path.join(folder, "lib"), exist_ok=True)
         shutil.copyfile(library, os.path.join(folder, "lib", os.path.basename(library)))
@@ -121,7 +142,8 @@ def assemble(libraries, folder, pending_path, command, commit, findings="build/f
             relative = os.path.relpath(path, folder)
             if relative != MANIFEST:
                 files[relative] = file_hash(path)
-    manifest = {"command": command, "commit": commit, "cells": cells, "pending_rows": len(rows),
+    manifest = {"command": command, "commit": commit, "cells": cells, "left_out": sorted(left_out),
+                "pending_rows": len(rows),
                 "files": dict(sorted(files.items())),
                 "status": (f"not signed off: {pending_path} holds {len(rows)} rows" if rows else
                            "signed off only where `signoff run --release` ends in SIGNOFF PASS")}

@@ -154,3 +154,53 @@ def test_port_check_against_the_arc_bound_in_both_directions():
     # under 40 ps the 2 ps floor holds
     assert characterise.port_check_miss(port_check(20.0, 21.99)) == {}
     assert characterise.port_check_miss(port_check(20.0, 22.01))["fails"]
+
+
+def other_output_model(records):
+    from acsent.arcs import Arc, State
+    model = ArcModel(Arc("A", "SN", [State({"B": 1, "CI": 1}, "negative_unate")]), [None], [5.0], [1.0])
+    model.other_loads = {0: records}
+    return model
+
+
+def other_output_record(output, slope, delay=30.0, low=0.72, high=46.08):
+    return {"output": output, "slew_ps": 10.0, "load_ff": 5.76, "extra_ff": 5.76,
+            "sensitivity_ps_per_ff": {"cell_rise": 0.0, "cell_fall": slope},
+            "delay_ps": {"cell_rise": delay, "cell_fall": delay}, "range_ff": [low, high]}
+
+
+@pytest.mark.parametrize("delay, allowed", [(30.0, 2.0), (100.0, 5.0)])
+def test_other_output_load_just_past_the_bound_leaves_the_cell_out(delay, allowed):
+    from acsent.characterise import other_output_effect
+    span = 46.08 - 0.72
+    past = other_output_effect([other_output_model([other_output_record("CON", allowed / span * 1.001, delay)])])
+    inside = other_output_effect([other_output_model([other_output_record("CON", -allowed / span * 0.999, delay)])])
+    assert past["fails"] and past["change_ps"] == pytest.approx(allowed * 1.001)
+    assert not inside["fails"] and inside["share"] == pytest.approx(0.999)
+    assert (past["arc"], past["when"], past["table"]) == ("A->SN", "(B * CI)", "cell_fall")
+
+
+def test_the_larger_of_two_outputs_decides_in_either_order():
+    from acsent.characterise import other_output_effect
+    small, large = other_output_record("CON", 0.01), other_output_record("X", 0.2)
+    for records in ([small, large], [large, small]):
+        effect = other_output_effect([other_output_model(records)])
+        assert effect["output"] == "X" and effect["fails"]
+    effect = other_output_effect([other_output_model([small]), other_output_model([large])])
+    assert effect["output"] == "X"
+    assert other_output_effect([other_output_model([small])])["fails"] is False
+
+
+def test_a_cell_with_one_output_has_no_other_output_effect():
+    from acsent.characterise import other_output_effect
+    assert other_output_effect([other_output_model([])]) == {}
+
+
+def test_garbled_other_output_records_fail():
+    from acsent.characterise import other_output_effect
+    record = other_output_record("CON", 0.1)
+    del record["range_ff"]
+    with pytest.raises(AcsentError, match="garbled other-output record"):
+        other_output_effect([other_output_model([record])])
+    with pytest.raises(AcsentError, match="empty range"):
+        other_output_effect([other_output_model([other_output_record("CON", 0.1, low=2.0, high=2.0)])])

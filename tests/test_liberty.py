@@ -91,3 +91,67 @@ def test_sample_xnor2_keeps_the_two_senses_of_a_to_y_apart():
         falls[when] = bilinear(slews, loads, values, 20.0, 2.88)
     assert falls["(!B)"] == pytest.approx(27.99, rel=0.03)
     assert falls["(B)"] == pytest.approx(39.28, rel=0.03)
+
+
+def made_up_cell(made_up_models, cell):
+    from acsent.characterise import CellModel, input_capacitance
+    logic, models = made_up_models(cell)
+    return CellModel(cell, logic, models, 0.1, input_capacitance(logic, models))
+
+
+def test_a_whole_cell_is_written(made_up_models):
+    cell = made_up_cell(made_up_models, "XNOR2xp5_ASAP7_75t_R")
+    assert liberty.missing_parts(cell) == []
+    group = liberty.cell_group(cell)
+    timing = [t for pin in group.get_groups("pin") for t in pin.get_groups("timing")]
+    assert sorted((liberty.text(t.get("related_pin")), liberty.text(t.get("when"))) for t in timing) == [
+        ("A", "(!B)"), ("A", "(B)"), ("B", "(!A)"), ("B", "(A)")]
+
+
+def test_a_cell_with_a_state_dropped_is_refused(made_up_models):
+    cell = made_up_cell(made_up_models, "XNOR2xp5_ASAP7_75t_R")
+    arc = next(m for m in cell.arcs if m.arc.pin == "A")
+    del arc.arc.states[1], arc.decks[1]
+    with pytest.raises(AcsentError, match=r"XNOR2xp5_ASAP7_75t_R is not written.*state \(B\) of A->Y has no tables"):
+        liberty.cell_group(cell)
+
+
+def test_a_cell_with_an_arc_dropped_is_refused(made_up_models):
+    cell = made_up_cell(made_up_models, "AOI211xp5_ASAP7_75t_R")
+    cell.arcs = [m for m in cell.arcs if m.arc.pin != "C"]
+    with pytest.raises(AcsentError, match="AOI211xp5_ASAP7_75t_R is not written.*arc C->Y has no model"):
+        liberty.cell_group(cell)
+
+
+def test_an_arc_past_its_bound_keeps_the_cell_out_with_its_error(made_up_models):
+    cell = made_up_cell(made_up_models, "NAND2xp5_ASAP7_75t_R")
+    cell.arcs[1].worst_miss = {"fails": True, "table": "cell_fall", "error_ps": -3.1, "error_pct": -6.2,
+                               "slew": 40.0, "load": 2.88}
+    assert liberty.missing_parts(cell) == [
+        "arc B->Y is not written: cell_fall misses by -3.10 ps (-6.2 %) at 40 ps, 2.88 fF",
+        ]
+    with pytest.raises(AcsentError, match="NAND2xp5_ASAP7_75t_R is not written"):
+        liberty.build_library("acsent_R_tt", liberty.shipped_header("R"), [cell])
+
+
+def test_an_output_with_no_timing_group_is_never_written(made_up_models):
+    cell = made_up_cell(made_up_models, "FAx1_ASAP7_75t_R")
+    cell.arcs = [m for m in cell.arcs if m.arc.output != "SN"]
+    missing = liberty.missing_parts(cell)
+    assert missing[-1] == "output SN has a function and no timing group"
+    assert [m for m in missing if m.startswith("arc ")] == [
+        "arc A->SN has no model", "arc B->SN has no model", "arc CI->SN has no model"]
+
+
+def test_the_kit_form_times_con_to_sn_and_inputs_where_con_holds(made_up_models):
+    """Scratch study only: CON to SN in its six states with one edge's tables each, and A to SN only where B equals
+    CI, where A cannot switch CON."""
+    cell = made_up_cell(made_up_models, "FAx1_ASAP7_75t_R")
+    group = liberty.kit_form_group(cell)
+    sn = next(pin for pin in group.get_groups("pin") if pin.args[0] == "SN")
+    timing = sn.get_groups("timing")
+    from_con = [t for t in timing if liberty.text(t.get("related_pin")) == "CON"]
+    assert [len(t.groups) for t in from_con] == [2, 2, 2, 2, 2, 2, 4]
+    assert from_con[-1].get("timing_type") == "combinational" and from_con[-1].get("when") is None
+    assert sorted(liberty.text(t.get("when") or "") for t in timing if liberty.text(t.get("related_pin")) == "A") == [
+        "", "(!B * !CI)", "(B * CI)"]

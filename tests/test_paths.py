@@ -112,6 +112,7 @@ def outcome_with(shares):
         check.timed = {"rise": (100.0 + rise, "rise"), "fall": (100.0 + fall, "fall")}
         check.simulated = {"delays": {"rise": 100.0, "fall": 100.0}, "timepoints": 1}
         outcome.checks.append(check)
+    outcome.scan = (1, [])
     return outcome
 
 
@@ -130,6 +131,95 @@ def test_a_miss_or_a_missing_run_fails():
     assert "not simulated" in paths.failures(outcome)[0]
     outcome.sdf = None
     assert any("no SDF round trip" in line for line in paths.failures(outcome))
+
+
+def test_a_path_through_an_arc_from_an_output_port_is_read():
+    points = [("ci (in)", "rise"), ("u3/CI (FAx1_ASAP7_75t_R)", "rise"), ("u3/CON (FAx1_ASAP7_75t_R)", "fall"),
+              ("u3/SN (FAx1_ASAP7_75t_R)", "rise"), ("v3/A (INVx1_ASAP7_75t_R)", "rise"),
+              ("v3/Y (INVx1_ASAP7_75t_R)", "fall"), ("s[3] (out)", "fall")]
+    path = paths.path_from_points("ci", "s[3]", points, 172.1)
+    assert path.stages == [("u3", "CI", "CON"), ("u3", "CON", "SN"), ("v3", "A", "Y")]
+    assert path.through() == ["u3/CI", "u3/CON", "u3/SN", "v3/A", "v3/Y"]
+    with pytest.raises(AcsentError, match="does not run from port to port"):
+        paths.path_from_points("ci", "s[3]", points[:2] + points[-1:], 172.1)
+
+
+def test_a_scratch_study_reports_misses_and_warnings_without_failing():
+    outcome = outcome_with([(3.0, -20.8)])
+    outcome.sdf = (0.0, "", "", 10)
+    outcome.checks[0].state = {"b": 1}
+    outcome.checks[0].any_state = {"rise": 103.0, "fall": 79.2}
+    outcome.warnings = ["Warning 1212: lib line 9, timing group from output port.",
+                        "Warning 1212: lib line 9, timing group from output port."]
+    assert paths.failures(outcome, judged=False) == []
+    text, passed = paths.report([outcome], "python -m acsent.paths --study", 1.0, 1, study=True)
+    assert passed and text.startswith("# Scratch study")
+    assert "-20.80 |" in text and "OpenSTA printed 2 warnings:" in text and "(2 times)" in text
+    # judged, the same miss fails
+    assert "fall launch edge: -20.80 %" in paths.failures(outcome)[0]
+    # a study still fails on what cannot run
+    outcome.checks[0].simulated = None
+    assert "not simulated" in paths.failures(outcome, judged=False)[0]
+
+
+def test_warnings_are_split_from_the_output():
+    kept, output, errors = paths.split_warnings("acsent worst\nWarning 1212: a.lib line 9, CON.\n",
+                                                "Warning 1212: a.lib line 12, CON.\nError: no such pin\n")
+    assert kept == ["Warning 1212: a.lib line 9, CON.", "Warning 1212: a.lib line 12, CON."]
+    assert output == "acsent worst" and errors == "Error: no such pin"
+
+
+SCAN = ["endpoints 2", "endpoint y worst c", "start c port", "start u1/SN pin", "endpoint co worst a", "start a port"]
+
+
+def startpoint_design(cases, top):
+    return paths.Design(os.path.join(cases, "startpoints.lib"), "startpoints", top,
+                        os.path.join(cases, "startpoints.v"), 2.88)
+
+
+def test_path_from_a_cell_pin_fails_naming_it(cases, tmp_path):
+    # u1/SN has a function and no timing group, and its path into y is not the worst one, which starts at c
+    design = startpoint_design(cases, "cell_pin_start")
+    outcome = paths.prepare(design, paths.Corner(), None, str(tmp_path))
+    assert outcome.scan == (1, [("y", "u1/SN")]) and not outcome.checks and outcome.sdf[0] == 0.0
+    assert paths.failures(outcome) == [f"FAIL startpoints cell_pin_start: paths to y start at the cell pin u1/SN, "
+                                       f"not at a port, on {design.library}"]
+    text, passed = paths.report([outcome], "acsent paths", 1.0, 0)
+    assert not passed and "Startpoints scanned at every endpoint (1): paths start at the cell pins u1/SN." in text
+
+
+def test_every_startpoint_a_port_passes(cases, tmp_path):
+    design = startpoint_design(cases, "port_starts")
+    sections = paths.run_sta("worst.tcl", {
+        "ACSENT_LIB": design.library, "ACSENT_NETLIST": design.netlist, "ACSENT_TOP": design.name,
+        "ACSENT_SLEW": "20", "ACSENT_LOAD": "2.88", "ACSENT_PATHS": str(paths.REPORTED_PATHS),
+        "ACSENT_SDF": str(tmp_path / "port_starts.sdf")})
+    outcome = paths.Outcome(design, sdf=(0.0, "", "", 1))
+    outcome.scan = paths.parse_startpoints(paths.section(sections, "startpoints"))
+    assert outcome.scan == (1, []) and paths.failures(outcome) == []
+    assert {path.launch for path in paths.parse_paths(paths.section(sections, "worst"))} == {"a", "b", "c"}
+    text, passed = paths.report([outcome], "acsent paths", 1.0, 0)
+    assert passed and "Startpoints scanned at every endpoint (1): every one a port." in text
+
+
+def test_garbled_or_missing_scan_fails(worst):
+    assert paths.parse_startpoints(SCAN) == (2, [("y", "u1/SN")])
+    with pytest.raises(AcsentError, match="0 sections 'startpoints'"):
+        paths.section(paths.sta_sections(worst), "startpoints")
+    for lines, message in ((SCAN[:3] + ["start u1/SN internal pin"] + SCAN[4:], "not read"),
+                           (SCAN[1:], "not read"),
+                           (["start c port"] + SCAN, "not read"),
+                           (SCAN[:4], "1 of 2 endpoints"),
+                           (SCAN + SCAN[1:3], "endpoint y twice"),
+                           ([], "no endpoint"),
+                           (["endpoints 0"], "no endpoint"),
+                           (["endpoints 1", "endpoint y"], "no path to the endpoint y"),
+                           (["endpoints 1", "endpoint y worst c"], "no startpoint of y"),
+                           (["endpoints 1", "endpoint y worst u1/SN", "start c port"], "get_fanin does not list")):
+        with pytest.raises(AcsentError, match=message):
+            paths.parse_startpoints(lines)
+    outcome = paths.Outcome(paths.Design("lib", "acsent_R_tt", "adder4", "adder4.v", 2.88), sdf=(0.0, "", "", 1))
+    assert paths.failures(outcome) == ["FAIL acsent_R_tt adder4: no startpoint scan"]
 
 
 def test_sensitising_state_follows_the_path(small):
@@ -271,6 +361,15 @@ def test_carry_into_sn_is_sensitised_where_it_also_switches_con(carry):
         "a[3]": 0, "a[2]": 0, "a[1]": 0, "a[0]": 0, "b[3]": 1, "b[2]": 1, "b[1]": 1, "b[0]": 1}
 
 
+def test_a_path_through_con_to_sn_is_sensitised_with_its_entry_free(carry):
+    # u1's CI is on the path into its CON, so it may move while the CON to SN stage is checked
+    netlist, _, functions = carry
+    path = timed_path("ci", "s[1]", [("u0", "CI", "CON"), ("u1", "CI", "CON"), ("u1", "CON", "SN"),
+                                     ("v1", "A", "Y")])
+    state = paths.sensitising_state(netlist, functions, path)
+    assert state == {"a[3]": 0, "a[2]": 0, "a[1]": 0, "a[0]": 0, "b[3]": 0, "b[2]": 0, "b[1]": 1, "b[0]": 1}
+
+
 def test_spef_and_deck_name_both_outputs(carry, cases):
     netlist, cells, functions = carry
     wire = paths.read_wire_model(os.path.join(cases, "platform"))
@@ -307,46 +406,6 @@ def test_arcs_that_switch_a_driving_output_are_picked_from_the_logic(carry):
     assert port_switching_arcs(inverter) == {}
     # B reaches Y2 only while A holds Y1 high, so B never moves Y1 and its arc holds for any load on Y1
     assert port_switching_arcs(two_output_logic()) == {("A", "Y2"): ["Y1"]}
-
-
-def carry_outcome(shares, label="fax1_chain"):
-    outcome = paths.Outcome(paths.Design("lib", "acsent_R_tt", label, "fax1_chain.v", 2.88))
-    outcome.port_arcs = {"FAx1_ASAP7_75t_R": {("A", "SN"): ["CON"], ("B", "SN"): ["CON"], ("CI", "SN"): ["CON"]}}
-    for number, (pin, rise, fall) in enumerate(shares, 1):
-        check = paths.Check(number, timed_path("ci", "s[1]", [("u1", pin, "SN"), ("v1", "A", "Y")]))
-        check.port_arcs = [("FAx1_ASAP7_75t_R", pin, "SN")]
-        check.timed = {"rise": (100.0 + rise, "rise"), "fall": (100.0 + fall, "fall")}
-        check.simulated = {"delays": {"rise": 100.0, "fall": 100.0}, "timepoints": 1}
-        outcome.checks.append(check)
-    return outcome
-
-
-def test_left_out_rows_carry_the_worst_error_in_either_order():
-    assert paths.left_out_rows([carry_outcome([("CI", 3.0, -8.0), ("A", 5.0, 1.0)])]) == []
-    key = "acsent-own:left_out:FAx1_ASAP7_75t_R/{}/SN".format
-    for shares, miss in (([("CI", 3.0, -12.0), ("CI", 14.0, 1.0), ("A", 5.0, 1.0)], "path 2 "),
-                         ([("CI", 14.0, 1.0), ("CI", 3.0, -12.0), ("A", 5.0, 1.0)], "path 1 ")):
-        rows = dict(paths.left_out_rows([carry_outcome(shares)]))
-        assert list(rows) == [key("A"), key("B"), key("CI")]
-        assert miss in rows[key("CI")] and "+14.00 %" in rows[key("CI")]
-        assert "through this arc +5.00 % against ngspice at the rise" in rows[key("A")]
-        assert rows[key("B")].startswith("no timed path through this arc")
-    # the printed rows read back as rows of the pending list
-    rows = paths.left_out_rows([carry_outcome([("CI", 14.0, 1.0)])])
-    assert read_rows("\n".join(f"{key}  {reason}" for key, reason in rows)) == rows
-
-
-def test_listed_arcs_must_be_gone_from_the_library(tmp_path):
-    library = tmp_path / "acsent_R_tt.lib"
-    library.write_text('library (acsent_R_tt) {\n  time_unit : "1ps";\n  capacitive_load_unit (1, ff);\n'
-                       '  cell (FAx1_ASAP7_75t_R) {\n    pin (SN) {\n      direction : output;\n'
-                       '      timing () {\n        related_pin : "A";\n      }\n    }\n  }\n}\n')
-    design = paths.Design(str(library), "acsent_R_tt", "fax1_chain", "fax1_chain.v", 2.88)
-    arcs = {"FAx1_ASAP7_75t_R": {("A", "SN"): ["CON"], ("B", "SN"): ["CON"]}}
-    rows = [("acsent-own:left_out:FAx1_ASAP7_75t_R/B/SN", "path 1 misses")]
-    assert paths.listed_left_out(design, arcs, rows) == [("FAx1_ASAP7_75t_R", "B", "SN")]
-    with pytest.raises(AcsentError, match="still holds the arc"):
-        paths.listed_left_out(design, arcs, [("acsent-own:left_out:FAx1_ASAP7_75t_R/A/SN", "path 1 misses")])
 
 
 def test_library_without_fax1_needs_its_pending_row(tmp_path):

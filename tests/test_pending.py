@@ -48,37 +48,14 @@ def test_missing_list_fails(tmp_path):
     assert main(str(listed)) == 1
 
 
-def test_left_out_arcs_must_be_listed():
-    from acsent.pending import left_out_key, unlisted
-    key = left_out_key("OAI22xp5_ASAP7_75t_R", "A1", "Y")
-    assert key == "acsent-own:left_out:OAI22xp5_ASAP7_75t_R/A1/Y"
-    assert unlisted([key], [], {"OAI22xp5_ASAP7_75t_R"}) == ([key], [])
-    assert unlisted([key], [(key, "cell_fall misses by 3.1 ps")], {"OAI22xp5_ASAP7_75t_R"}) == ([], [])
-    # a row whose arc is written again must go
-    assert unlisted([], [(key, "old")], {"OAI22xp5_ASAP7_75t_R"}) == ([], [key])
-    # rows of cells not characterised in this run are left alone
-    assert unlisted([], [(key, "old")], {"INVx1_ASAP7_75t_R"}) == ([], [])
-
-
-def test_pending_rows_leave_out_only_arcs_that_switch_a_driving_output(capsys):
-    from types import SimpleNamespace
-
-    from acsent.cli import left_out_arcs
-    from acsent.logic import derive_logic
-    from acsent.netlist import read_cell, topology
-    from acsent.pending import left_out_key, unlisted
-    cell = "FAx1_ASAP7_75t_R"
-    logic = derive_logic(topology(read_cell(cell)))
-    arc = lambda pin, output, fails=False: SimpleNamespace(arc=SimpleNamespace(pin=pin, output=output),
-                                                           worst_miss={"fails": fails, "table": "cell_rise",
-                                                                       "error_ps": 2.5, "error_pct": 6.1,
-                                                                       "slew": 20.0, "load": 2.88},
-                                                           left_out="")
-    arcs = [arc("A", "SN"), arc("A", "CON"), arc("B", "SN", fails=True), arc("CI", "SN")]
-    rows = [(left_out_key(cell, "A", "SN"), "path 1 at +14.2 %"), (left_out_key(cell, "A", "CON"), "old")]
-    left_out = left_out_arcs([SimpleNamespace(cell=cell, logic=logic, arcs=arcs)], rows)
-    assert left_out == [left_out_key(cell, "A", "SN"), left_out_key(cell, "B", "SN")]
-    assert [a.left_out for a in arcs] == ["path 1 at +14.2 %", "", "", ""]
-    assert "left out as the pending list holds it: path 1 at +14.2 %" in capsys.readouterr().err
-    # a row of an arc with no such state still stands against a written arc, and the failing arc needs its row
-    assert unlisted(left_out, rows, {cell}) == ([left_out_key(cell, "B", "SN")], [left_out_key(cell, "A", "CON")])
+def test_cells_left_out_must_be_listed():
+    from acsent.pending import present_key, unlisted
+    key = present_key("FAx1_ASAP7_75t_R")
+    assert key == "acsent:liberty:FAx1_ASAP7_75t_R/tt/present"
+    assert unlisted(["FAx1_ASAP7_75t_R"], [], []) == ([key], [])
+    assert unlisted(["FAx1_ASAP7_75t_R"], [], [(key, "moved by the load on CON")]) == ([], [])
+    # a row of a cell that was written must go
+    assert unlisted([], ["FAx1_ASAP7_75t_R"], [(key, "old")]) == ([], [key])
+    # rows of cells not characterised in this run, or of another corner, are left alone
+    assert unlisted([], ["INVx1_ASAP7_75t_R"], [(key, "old")]) == ([], [])
+    assert unlisted(["FAx1_ASAP7_75t_R"], [], [(key, "old")], "ss") == ([present_key("FAx1_ASAP7_75t_R", "ss")], [])

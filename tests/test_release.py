@@ -20,10 +20,10 @@ def row(slew):
 def cell_json(cell):
     return {"cell": cell, "corner": "tt", "functions": {"Y": "!A"}, "area": 0.044,
             "stages": [{"nets": ["Y"], "outputs": ["Y"], "gates": ["A"], "pull_down": ["M0"], "pull_up": ["M1"]}],
-            "capacitance": {"A": {"rise": 0.5, "fall": 0.45}},
+            "capacitance": {"A": {"rise": 0.5, "fall": 0.45}}, "liberty": {"written": True, "left_out": []},
             "arcs": [{"pin": "A", "output": "Y", "sense": "negative_unate", "index_1": [5.0, 10.0],
                       "index_2": [0.72, 1.44], "worst_interpolation_miss": {"fails": False},
-                      "grid_at_axis_limit": False, "written": True, "from_output": False,
+                      "grid_at_axis_limit": False, "kit_grid_only": False, "written": True, "from_output": False,
                       "states": [{"when": "", "sense": "negative_unate", "side": {},
                                   "linear": {name: [row(5.0), row(10.0)] for name in ("cell_rise", "cell_fall", "rise_transition",
                                                                      "fall_transition")}}]}]}
@@ -124,28 +124,7 @@ def test_a_changed_liberty_no_longer_matches_its_manifest(pack):
         verify(str(folder))
 
 
-def made_up_models(cell):
-    """The logic and arc models of a cell, with figures linear in slew and load at every point of a 3 by 3 grid."""
-    from acsent.arcs import derive_arcs
-    from acsent.characterise import ArcModel
-    from acsent.logic import derive_logic
-    from acsent.netlist import read_cell, topology
-    logic = derive_logic(topology(read_cell(cell)))
-    slews, loads = [5.0, 10.0, 20.0], [0.72, 1.44, 2.88]
-    models = []
-    for arc in derive_arcs(logic):
-        model = ArcModel(arc, [None] * len(arc.states), slews, loads)
-        for index in range(len(arc.states)):
-            model.results[index] = {(s, c): {"cell_rise": 5 + s / 10 + 4 * c, "cell_fall": 4 + s / 10 + 3 * c,
-                                             "rise_transition": 3 + s / 5 + 6 * c, "fall_transition": 3 + s / 5 + 5 * c,
-                                             "rise_capacitance": 0.5, "fall_capacitance": 0.45}
-                                    for s in slews for c in loads}
-        model.worst_miss = {"fails": False}
-        models.append(model)
-    return logic, models
-
-
-def test_the_written_json_follows_the_schema():
+def test_the_written_json_follows_the_schema(made_up_models):
     """cell_json of a NAND2xp5 model with made-up figures at every grid point, against the schema."""
     import jsonschema
     from acsent.characterise import CellModel, cell_json as written_json, input_capacitance
@@ -162,11 +141,11 @@ def test_the_written_json_follows_the_schema():
         jsonschema.validate(data, cell_schema())
 
 
-def test_the_json_of_a_cell_with_an_output_port_follows_the_schema():
+def test_the_json_of_a_cell_with_an_output_port_follows_the_schema(made_up_models):
     """FAx1 with made-up figures: the CON to SN states keep the tables of their one edge, the SN arcs their delay
     change per fF on CON, and the port check its figures; a port state without its edge's table is refused."""
     import jsonschema
-    from acsent.characterise import CellModel, cell_json as written_json, input_capacitance
+    from acsent.characterise import CellModel, cell_json as written_json, input_capacitance, other_output_effect
     from acsent.release import cell_schema
     from acsent.simulate import Corner
     logic, models = made_up_models("FAx1_ASAP7_75t_R")
@@ -176,14 +155,18 @@ def test_the_json_of_a_cell_with_an_output_port_follows_the_schema():
             if not arc.from_output:
                 model.other_loads[index] = [{"output": "CON" if arc.output == "SN" else "SN", "slew_ps": 10.0,
                                              "load_ff": 1.44, "extra_ff": 1.44,
-                                             "sensitivity_ps_per_ff": {"cell_rise": 9.5, "cell_fall": 11.6}}]
+                                             "sensitivity_ps_per_ff": {"cell_rise": 9.5, "cell_fall": 11.6},
+                                             "delay_ps": {"cell_rise": 30.0, "cell_fall": 28.0},
+                                             "range_ff": [0.72, 2.88]}]
         if arc.from_output:
             model.port_check = {"when": arc.states[0].when, "pin": "A", "slew_ps": 10.0, "load_ff": 1.44, "edge": "fall",
                                 "port_transition_ps": 60.0, "run_delay_ps": 40.0, "table_delay_ps": 39.0,
                                 "error_pct": -2.5}
-    cell = CellModel("FAx1_ASAP7_75t_R", logic, models, 0.2, input_capacitance(logic, models))
+    cell = CellModel("FAx1_ASAP7_75t_R", logic, models, 0.2, input_capacitance(logic, models),
+                     other_output_effect(models))
     data = json.loads(json.dumps(written_json(cell, Corner())))
     jsonschema.validate(data, cell_schema())
+    assert not data["liberty"]["written"] and "as the load on SN moves" in data["liberty"]["left_out"][0]
     port = next(a for a in data["arcs"] if a["from_output"])
     assert (port["pin"], port["output"], len(port["states"])) == ("CON", "SN", 6)
     falling = next(s for s in port["states"] if s["when"] == "(!A * !B * CI)")
