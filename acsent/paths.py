@@ -7,7 +7,7 @@ import sys
 import time
 from dataclasses import dataclass, field
 
-from acsent import measure, pool
+from acsent import liberty, measure, pool
 from acsent.errors import AcsentError, SimulationError
 from acsent.liberty import flow_home
 from acsent.logic import HIGH, LOW, derive_logic
@@ -250,23 +250,27 @@ def sensitises(netlist, functions, order, path, state):
     return True
 
 
-def switches_driving_ports(netlist, functions, order, path, state):
-    """Whether, at every cell of the path, the entry also moves each output port that drives the exit's stage."""
+def driving_port_moves(netlist, functions, order, path, state):
+    """(cell, moves) for each output port that drives the stage of a path exit and that the path does not enter
+    there, with whether the entry also moves that port."""
     low = evaluate(order, functions, {**state, path.launch: 0})
     high = evaluate(order, functions, {**state, path.launch: 1})
-    for name, _, exit in path.stages:
+    found = []
+    for name, entry, exit in path.stages:
         instance = netlist.instance(name)
         for port in functions[instance.cell].driven_by_output(exit):
-            if low[instance.pins[port]] == high[instance.pins[port]]:
-                return False
-    return True
+            if port != entry:
+                found.append((instance.cell, low[instance.pins[port]] != high[instance.pins[port]]))
+    return found
 
 
-def sensitising_state(netlist, functions, path, order=None):
+def sensitising_state(netlist, functions, path, order=None, held=()):
     """The first side-input state, counting in port order, that sensitises the path gate by gate.
 
     A state in which the path also switches the output ports that drive its exits (FAx1 CON into SN) is taken
-    before the others, because the tables of such an arc hold for equal loads on both outputs only.
+    before the others, because the tables of such an arc hold for equal loads on both outputs only. For a cell in
+    held, whose library has timing groups from those ports, the ports must hold instead: its library times an
+    edge that moves the port through the port.
     """
     order = order or instance_order(netlist, functions)
     side = [port for port in netlist.inputs if port != path.launch]
@@ -277,7 +281,10 @@ def sensitising_state(netlist, functions, path, order=None):
         state = dict(zip(side, bits))
         if not sensitises(netlist, functions, order, path, state):
             continue
-        if switches_driving_ports(netlist, functions, order, path, state):
+        moves = driving_port_moves(netlist, functions, order, path, state)
+        if any(moved for cell, moved in moves if cell in held):
+            continue
+        if all(moved for cell, moved in moves if cell not in held):
             return state
         if first is None:
             first = state
@@ -820,6 +827,21 @@ def cases_tcl(checks):
     return "\n".join(lines)
 
 
+def port_timed_cells(path):
+    """Cells of a library with a timing group whose related pin is an output port of the cell."""
+    if not os.path.exists(path):
+        raise AcsentError(f"{path}: Liberty not found")
+    with open(path) as handle:
+        library = liberty.parse_group(handle.read(), path)
+    found = set()
+    for cell in library.get_groups("cell"):
+        pins = {liberty.text(pin.args[0]): liberty.text(pin.get("direction") or "") for pin in cell.get_groups("pin")}
+        if any(pins.get(liberty.text(timing.get("related_pin") or "")) == "output"
+               for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")):
+            found.add(liberty.text(cell.args[0]))
+    return found
+
+
 def library_cells(path):
     if not os.path.exists(path):
         raise AcsentError(f"{path}: Liberty not found")
@@ -940,6 +962,7 @@ def prepare(design, corner, thresholds, build, study=False):
     cells = cell_logic(instance.cell for instance in netlist.instances)
     functions = {cell: logic for cell, (_, logic) in cells.items()}
     order = instance_order(netlist, functions)
+    held = port_timed_cells(design.library)
     environment = {"ACSENT_LIB": os.path.abspath(design.library), "ACSENT_NETLIST": os.path.abspath(design.netlist),
                    "ACSENT_TOP": netlist.top, "ACSENT_SLEW": f"{design.slew_ps:g}",
                    "ACSENT_LOAD": f"{design.load_ff:g}", "ACSENT_PATHS": str(REPORTED_PATHS),
@@ -971,7 +994,7 @@ def prepare(design, corner, thresholds, build, study=False):
         check = Check(number, path, ", ".join(f"{short_cell(netlist.instance(name).cell)} {entry}"
                                               for name, entry, _ in path.stages))
         try:
-            check.state = sensitising_state(netlist, functions, path, order)
+            check.state = sensitising_state(netlist, functions, path, order, held)
         except AcsentError as error:
             check.problems.append(str(error))
         outcome.checks.append(check)

@@ -122,6 +122,9 @@ def assemble(libraries, folder, pending_path, command, commit, findings="build/f
     for cell in cells:
         path = os.path.join(folder, "json", f"{cell}.json")
         data = read_cell_json(path, schema)
+        if data["liberty"]["written"] == (cell in left_out):
+            raise AcsentError(f"{path}: the JSON says the cell is {'' if data['liberty']['written'] else 'not '}in the "
+                              f"Liberty, and the libraries {'do not hold' if cell in left_out else 'hold'} it")
         add_switching_voltage(data, os.path.join(switching, f"{cell}.json"))
         check_cell_json(data, path, schema)
         write_json(path, data)

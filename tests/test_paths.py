@@ -361,6 +361,21 @@ def test_carry_into_sn_is_sensitised_where_it_also_switches_con(carry):
         "a[3]": 0, "a[2]": 0, "a[1]": 0, "a[0]": 0, "b[3]": 1, "b[2]": 1, "b[1]": 1, "b[0]": 1}
 
 
+def test_a_library_that_times_con_to_sn_needs_con_held_on_a_direct_arc(carry):
+    # in the kit's form CI to SN is timed only where CON holds, so u1's A must equal its B
+    netlist, _, functions = carry
+    path = timed_path("ci", "s[1]", [("u0", "CI", "CON"), ("u1", "CI", "SN"), ("v1", "A", "Y")])
+    state = paths.sensitising_state(netlist, functions, path, held={"FAx1_ASAP7_75t_R"})
+    assert state == {"a[3]": 0, "a[2]": 0, "a[1]": 0, "a[0]": 0, "b[3]": 0, "b[2]": 0, "b[1]": 0, "b[0]": 1}
+
+
+def test_cells_with_groups_from_an_output_port_are_found(cases):
+    assert paths.port_timed_cells(os.path.join(cases, "startpoints.lib")) == set()
+    assert paths.port_timed_cells(os.path.join(cases, "port_timed.lib")) == {"FAx1_ASAP7_75t_R"}
+    with pytest.raises(AcsentError, match="Liberty not found"):
+        paths.port_timed_cells(os.path.join(cases, "absent.lib"))
+
+
 def test_a_path_through_con_to_sn_is_sensitised_with_its_entry_free(carry):
     # u1's CI is on the path into its CON, so it may move while the CON to SN stage is checked
     netlist, _, functions = carry

@@ -12,15 +12,20 @@ CELLS = ["AOI211xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "FAx1_ASAP7_75t_R", "INVx
          "NAND2xp5_ASAP7_75t_R", "OAI22xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"]
 
 
+# cells the sample leaves out whole, with the reason their JSON gives
+LEFT_OUT = {"FAx1_ASAP7_75t_R": ["CI->SN (!A * B) cell_fall moves by 542.7 ps on 139.1 ps"]}
+
+
 def row(slew):
     return {"slew_ps": slew, "d0_ps": 8.0, "zeta_ps_per_ff": 3.5, "zeta_stderr_ps_per_ff": 0.01,
             "max_residual_ps": 0.2, "max_residual_load_ff": 0.72}
 
 
-def cell_json(cell):
+def cell_json(cell, left_out=()):
     return {"cell": cell, "corner": "tt", "functions": {"Y": "!A"}, "area": 0.044,
             "stages": [{"nets": ["Y"], "outputs": ["Y"], "gates": ["A"], "pull_down": ["M0"], "pull_up": ["M1"]}],
-            "capacitance": {"A": {"rise": 0.5, "fall": 0.45}}, "liberty": {"written": True, "left_out": []},
+            "capacitance": {"A": {"rise": 0.5, "fall": 0.45}},
+            "liberty": {"written": not left_out, "left_out": list(left_out)},
             "arcs": [{"pin": "A", "output": "Y", "sense": "negative_unate", "index_1": [5.0, 10.0],
                       "index_2": [0.72, 1.44], "worst_interpolation_miss": {"fails": False},
                       "grid_at_axis_limit": False, "kit_grid_only": False, "written": True, "from_output": False,
@@ -41,7 +46,7 @@ def pack(tmp_path):
     for path in (folder / "json", findings, switching):
         path.mkdir(parents=True)
     for cell in CELLS:
-        (folder / "json" / f"{cell}.json").write_text(json.dumps(cell_json(cell)))
+        (folder / "json" / f"{cell}.json").write_text(json.dumps(cell_json(cell, LEFT_OUT.get(cell, ()))))
         (findings / f"{cell}.txt").write_text(f"# {cell}\nno findings\n")
         (switching / f"{cell}.json").write_text(json.dumps(vm_record(cell)))
     pending = tmp_path / "pending"
@@ -57,7 +62,10 @@ def build(pack, libraries=(SAMPLE,)):
 def test_manifest_holds_hashes_and_the_pending_count(pack):
     folder, pending, _, _ = pack
     manifest = build(pack)
-    assert manifest["cells"] == CELLS
+    assert manifest["cells"] == [cell for cell in CELLS if cell not in LEFT_OUT] + sorted(LEFT_OUT)
+    assert manifest["left_out"] == sorted(LEFT_OUT)
+    assert (folder / "findings" / "FAx1_ASAP7_75t_R.txt").read_text().endswith(
+        "not in the Liberty: CI->SN (!A * B) cell_fall moves by 542.7 ps on 139.1 ps\n")
     assert manifest["pending_rows"] == 1 and manifest["status"].startswith("not signed off")
     expected = hashlib.sha256(b"# INVx1_ASAP7_75t_R\nno findings\n").hexdigest()
     assert manifest["files"]["findings/INVx1_ASAP7_75t_R.txt"] == expected
@@ -106,6 +114,18 @@ def test_findings_of_a_cell_not_characterised_fail(pack):
     (folder / "findings").mkdir()
     (folder / "findings" / "FAx1_ASAP7_75t_L.txt").write_text("# FAx1_ASAP7_75t_L\n")
     with pytest.raises(AcsentError, match="findings/FAx1_ASAP7_75t_L.txt belong to no cell of the libraries"):
+        build(pack)
+
+
+def test_the_json_must_agree_with_the_libraries_on_presence(pack):
+    folder = pack[0]
+    (folder / "json" / "FAx1_ASAP7_75t_R.json").write_text(json.dumps(cell_json("FAx1_ASAP7_75t_R")))
+    with pytest.raises(AcsentError, match="json/FAx1_ASAP7_75t_R.json belong to no cell of the libraries"):
+        build(pack)
+    (folder / "json" / "FAx1_ASAP7_75t_R.json").write_text(json.dumps(cell_json("FAx1_ASAP7_75t_R", ["moved"])))
+    (folder / "json" / "INVx1_ASAP7_75t_R.json").write_text(json.dumps(cell_json("INVx1_ASAP7_75t_R", ["moved"])))
+    with pytest.raises(AcsentError, match="INVx1_ASAP7_75t_R.json: the JSON says the cell is not in the Liberty, "
+                                          "and the libraries hold it"):
         build(pack)
 
 

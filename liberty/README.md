@@ -2,6 +2,6 @@
 
 | file | made by | contents |
 |---|---|---|
-| acsent_R_tt.lib | `make sample` (`acsent lib --flavour R` on INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5, FAx1 and BUFx8, then a copy of build/lib/acsent_R_tt.lib), at 652e9ec | R flavour at TT, 0.7 V, 25 C; FAx1 without its A, B and CI to SN arcs, which signoff/pending leaves out |
+| acsent_R_tt.lib | `make sample` (`acsent lib --flavour R` on INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5, FAx1 and BUFx8, then a copy of build/lib/acsent_R_tt.lib), at ffb84be | R flavour at TT, 0.7 V, 25 C; INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5 and BUFx8, with FAx1 left out whole because the load on CON moves its SN delays, as signoff/pending lists |
 
 The files are generated and are not edited. `signoff run` holds each one to the library that CI has just built, through the `[[rebuilt]]` entry of signoff/acsent.toml.
