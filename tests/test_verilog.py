@@ -104,10 +104,8 @@ def test_garbled_and_missing_liberty_fail(cases, tmp_path):
 
 def test_sample_library_default_groups_get_no_path():
     models = verilog.library_models(SAMPLE)
-    assert len(models) == 8
-    # FAx1's SN arcs stand left out in signoff/pending, so only its CON arcs have paths, one for each when group
-    adder = models["FAx1_ASAP7_75t_R"]
-    assert adder.count("=> CON)") == 6 and "=> SN)" not in adder and adder.count("if (") == 6
+    # FAx1 is left out of the sample whole, so it has no model
+    assert len(models) == 7 and "FAx1_ASAP7_75t_R" not in models
     majority = models["MAJIxp5_ASAP7_75t_R"]
     assert majority.count("if (") == 6 and majority.count("=>") == 6
     assert "(A => Y) = (" in models["INVx1_ASAP7_75t_R"] and "if (" not in models["INVx1_ASAP7_75t_R"]
