@@ -77,8 +77,8 @@ Twelve faults were found, and the architecture carries a fix for each of them. N
    * - DR13
      - ABC leaves multi-output cells out of mapping, so no timed path of a mapped design meets FAx1, and FAx1's SN tables hold only for equal loads on CON and SN.
      - high
-     - A hand-instantiated FAx1 carry chain (tests/cases/fax1_chain.v: each CON into the next CI, each SN into an INVx1) is a timed path, with and without a SPEF. Where a path through an SN arc misses 10 %, every SN arc from an input that also switches CON is left out of the Liberty and listed with its measured error, and the chain is timed again without them.
-     - ``acsent paths`` on the R library, which holds FAx1. With the SN arcs written the chain timed ci to s[3] 20.81 % fast without the SPEF (CON drives 2.88 fF, SN one INVx1 pin) and within 9.28 % with it (reports/fax1_chain_sn_tt.md at 70ac4de); A, B and CI to SN of FAx1_ASAP7_75t_R stand as ``acsent-own:left_out`` rows, and without them every chain path is within 10 %. L and SL do not hold FAx1 in CI (CF2).
+     - A hand-instantiated FAx1 carry chain (tests/cases/fax1_chain.v: each CON into the next CI, each SN into an INVx1) is a timed path, with and without a SPEF. The first fix left the SN arcs out of the Liberty while SN kept its function, which OpenSTA then took as a startpoint (DR16). It was replaced by the whole-cell rule of DR16 and DR17: a cell whose delays another output's load moves past 5 % or 2 ps is left out whole, and the carry chain is timed on two scratch libraries that are never released.
+     - ``acsent paths --study`` on the scratch libraries of all three flavours (reports/fax1_chain_sn_tt.md at 4d38a5f). With the equal-load SN tables the chain times -20.81 % (R), -17.11 % (L) and -14.78 % (SL) against ngspice without the SPEF. In the kit's form, with acsent's own CON to SN tables and A, B and CI to SN only where CON holds, it times within -3.83 % to +5.07 % with and without the SPEF, and draws Warning 1212 for each of the seven groups from CON. FAx1 stands in signoff/pending as not present in every flavour.
    * - DR14
      - The 60 CPU-minute budget for cold characterisation of the 24 pairs cannot close as planned; the bare FAx1 grids of three flavours alone cost about 57 CPU-minutes.
      - high
@@ -115,12 +115,12 @@ A second review read the plan and the specification and reported three cases, wi
      - FAx1 A to SN with B=1 and CI=0 runs through CON, which is also an output port. At 20 ps and 2.88 fF on SN, the delay is 47.4 ps with no load on CON and 152.7 ps with 11.52 fF on CON. A table indexed by slew and SN load alone ships an optimistic SN delay.
      - high
      - The arcs that pass through CON are characterised against the CON load as a third axis (``related_out_total_output_net_capacitance``), or are left out of the Liberty and listed when OpenSTA cannot read that axis. A timed path with CON loaded is added.
-     - OpenSTA 3.1.0 evaluates that axis at zero related load, so the SN tables hold for equal loads on CON and SN, and the per-cell JSON gives each SN arc's delay change per fF of extra CON load: 9.3 to 12.0 ps/fF in FAx1_ASAP7_75t_R where the input also switches CON, near zero elsewhere, in ``.ci/run`` at 70ac4de (tests/test_simulation.py::test_extra_load_against_a_second_simulation). The carry chain (DR13) missed by 20.81 %, so A, B and CI to SN are left out of R's Liberty and listed; ``acsent-own:review:con_load`` stays in signoff/pending with these figures.
+     - OpenSTA 3.1.0 evaluates that axis at zero related load, so the SN tables hold for equal loads on CON and SN, and the per-cell JSON gives each SN arc's delay change per fF of extra CON load: 9.3 to 12.0 ps/fF in FAx1_ASAP7_75t_R where the input also switches CON, near zero elsewhere, in ``.ci/run`` at 70ac4de (tests/test_simulation.py::test_extra_load_against_a_second_simulation). The carry chain (DR13) missed by 20.81 %, and FAx1 is now left out of the Liberty whole by the rule of DR16, with these figures in its ``acsent:liberty:FAx1_ASAP7_75t_R/tt/present`` row.
    * - SR2
      - XNOR2xp5 A to Y falls in 28.0 ps with B=0 (A rising) and in 39.3 ps with B=1 (A falling). The non_unate default group takes 39.3 ps for both input edges, so A rising is timed 40 % slow.
      - medium
      - A non_unate arc gets no default group, as the kit's XNOR2xp5. The first fix proposed here, one default group for each sense, was dropped, because OpenSTA writes both into SDF as alike unconditional IOPATH entries and ``read_sdf`` annotates the later one onto both edges. The JSON and the findings keep the arc's non_unate sense.
-     - The rule is built in acsent/arcs.py (``timing_groups``) and held by ``acsent compare``. XNOR2xp5's ``when`` groups pass ``signoff``'s arcs check in every flavour. FAx1's SN groups are left out of the R library by the carry-chain rule (DR13), and FAx1 is not in the L and SL libraries of CI, so no FAx1 ``when`` group is judged by ``signoff`` yet.
+     - The rule is built in acsent/arcs.py (``timing_groups``) and held by ``acsent compare``. XNOR2xp5's ``when`` groups pass ``signoff``'s arcs check in every flavour. FAx1 is left out of every library whole (DR16), so no FAx1 ``when`` group is judged by ``signoff``.
    * - SR3
      - With A=B=1 and CI=0, the CON stage sets CON=0, but the planned rule drives CON away from that value (rising) and times SN falling. In use CON can only fall in that state, and SN then discharges through a different device path.
      - medium
@@ -151,3 +151,28 @@ The checks added after the second slice (timed paths of the mapped designs, the 
      - high
      - Partly. The step control changed to truncation-error control with trtol=0.2 and a cap of 1/5 (trtol=1 with a cap of 1/10 had missed the transition of a run at a tenth of the old cap by up to 1.03 %, five times the step-convergence bound of 0.2 %), and second passes fell from 16 % to 2 % of the points. With the changes listed under DR14, FAx1 costs about 8 minutes of CI a flavour on two cores (``.ci/run`` at e0326a4, 39 minutes: R 13.0 minutes with FAx1, L and SL 5.0 each without it), and CI characterises it in R; FAx1_ASAP7_75t_L and _SL stand in signoff/pending, because with them ``.ci/run`` would take about 58 of its 60 minutes on two cores.
      - reports/bench_tt.md and the CI run's wall time.
+
+Third review
+------------
+
+A read of the code as built, with probes, found that the fix of DR13 left FAx1's SN output with a function and no timing group. A review of the changed parts then worked cases through them. The two faults that the whole-cell rule fixes are kept here. The review's other faults (DR18 to DR21) concern the load range of the linear line and the load budget, whose fixes are not built yet. Each stands in signoff/pending as an ``acsent-own`` row. The rule is described in doc/manual.rst under "Whole cells".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 7 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR16
+     - DR13's fix left FAx1's A, B and CI to SN groups out of liberty/acsent_R_tt.lib while SN kept its function. OpenSTA 3.1.0 made u3/SN of the carry chain a startpoint and timed ci to s[3] at 14.16 ps against 176.2 ps in ngspice. The path check reported paths from the input ports only (``-from [all_inputs]``), so it never saw this.
+     - high
+     - A cell is written whole or not at all. Every input arc of a cell with two or more outputs is also run with extra load on each other output. Where that load, moved over the other output's own index range, changes a delay by more than 5 % or 2 ps, the cell is characterised on the kit's grid alone into its per-cell JSON and left out of the Liberty, and ``acsent lib`` fails unless signoff/pending holds its ``present`` row. The timed-path check scans the startpoint of every endpoint with ``get_fanin -startpoints_only`` and fails on a cell pin. The kit's form times the carry chain within 5.1 % but draws Warning 1212, so it is a scratch study only.
+     - tests/test_characterise.py::test_other_output_load_just_past_the_bound_leaves_the_cell_out and ::test_the_larger_of_two_outputs_decides_in_either_order, tests/test_paths.py::test_path_from_a_cell_pin_fails_naming_it, and ``acsent lib`` in ``make check``, which leaves FAx1 out in every flavour (CI to SN, (!A * B), 11.97 ps/fF in R, 8.71 in L and 6.97 in SL, with ``acsent lib`` at ffb84be).
+   * - DR17
+     - The whole-cell rule covered only an output with no group. A cell missing one arc or one ``when`` state would still be written. XNOR2xp5 A to Y without its (B) state is timed 28.0 ps by (!B) against 39.3 ps in ngspice, 29 % optimistic, and no path starts at a cell pin.
+     - high
+     - The Liberty writer derives the cell's arcs and states from its logic and writes the cell only when every arc from a primary input and every sensitising state is written, and it refuses the cell otherwise, naming what is missing and the measured error of an arc that missed its bound.
+     - tests/test_liberty.py::test_a_cell_with_a_state_dropped_is_refused, ::test_a_cell_with_an_arc_dropped_is_refused, ::test_an_arc_past_its_bound_keeps_the_cell_out_with_its_error and ::test_an_output_with_no_timing_group_is_never_written.

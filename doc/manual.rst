@@ -187,7 +187,7 @@ A table starts from the kit's index values for the cell. In the R flavour these 
 
 The arc bound is 5 % or 2 ps, whichever is larger. Where bilinear interpolation of the grid misses a direct run at a check point by more than half the arc bound (2.5 % or 1 ps), the interval is split and its midpoint becomes a grid point. A miss at a cell centre splits both intervals. An axis holds at most 13 index values, and when the splits of one pass would take an axis past that, the axis keeps its values for the pass. Refinement runs at most 4 passes and stops early when no grid changes. Check points serve to build the grid, so they are not counted as unseen points. The error at the skipped check points is measured by ``acsent unseen --skipped``, which finds them again from the written tables by the same rule. On the R flavour at d23cc17 it compared 22428 figures at 2223 skipped points, and the worst was +3.62 % (+0.98 ps, MAJIxp5 C to Y default rise_transition at 60 ps and 0.72 fF), inside the arc bound (reports/skipped_checks_tt.md).
 
-After the last pass the check points of the final grid are held to the full arc bound. An arc that misses it is left out of the written Liberty, printed with its worst miss (table, error in ps and %, slew and load), and marked as not written in the cell's JSON. ``acsent lib`` then exits with status 1 unless signoff/pending holds the row ``acsent-own:left_out:CELL/PIN/OUTPUT`` for it, and it also fails on such a row whose arc was written.
+After the last pass the check points of the final grid are held to the full arc bound. An arc that misses it is marked as not written in the cell's JSON with its worst miss (table, error in ps and %, slew and load), and its cell is then not whole, as described under "Whole cells".
 
 Linear delay model
 ------------------
@@ -218,12 +218,46 @@ One library is written per flavour and corner, named ``acsent_R_tt``, ``acsent_L
 
 The file is written to a temporary name and renamed, so a failed run leaves no partial library. Leakage, power and constraints are not written.
 
+Whole cells
+-----------
+
+A cell is written to Liberty whole or not at all. OpenSTA takes an output that has a function and no timing group as a startpoint, so every path through it is timed from zero (FAx1 with its SN groups left out timed ci to s[3] of the carry chain at 14.16 ps against 176.2 ps in ngspice). A missing arc or ``when`` state does the same more quietly, because OpenSTA then drops the paths through that pin or times an edge by a faster state (XNOR2xp5 A to Y by its (!B) state alone is 28.0 ps against 39.3 ps). The Liberty writer therefore derives the cell's arcs and states from its logic again and writes the cell only when every arc from a primary input and every sensitising state is present and within its bound, and every output has a timing group. Otherwise it refuses the cell, naming what is missing and the measured error of an arc that missed its bound.
+
+Every input arc of a cell with two or more outputs is also run with extra load on each other output, at the kit grid's second slew and middle load with the load on the other output doubled. The sensitivity in ps per fF, times the other output's own index range, is the change that output's load can make to the delay. Where that change passes 5 % or 2 ps of the delay it moves, the cell is left out of the written Liberty whole, because no Liberty form that OpenSTA applies carries another output's load into a delay. OpenSTA 3.1.0 evaluates a ``related_out_total_output_net_capacitance`` axis at zero related load, and the kit's own form, with timing groups from CON to SN, draws Warning 1212. The rule follows from the measured figures and names no cell. The largest change decides, and the per-cell JSON gives it under ``liberty.other_outputs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 20 40
+
+   * - Flavour
+     - Largest change (FAx1 CI to SN, (!A * B), cell_fall)
+     - Delay it moves
+     - Sensitivity to the load on CON
+   * - R
+     - 542.7 ps
+     - 139.1 ps
+     - 11.97 ps/fF
+   * - L
+     - 395.0 ps
+     - 106.0 ps
+     - 8.71 ps/fF
+   * - SL
+     - 316.0 ps
+     - 86.7 ps
+     - 6.97 ps/fF
+
+The figures come from ``acsent lib --flavour R``, ``L`` and ``SL`` at ffb84be, with CON moved over its index range of 0.72 fF to 46.08 fF. The SN arcs whose input does not also switch CON change by under 0.03 ps/fF, and the CON arcs by under 0.01 ps/fF on the load of SN.
+
+A cell left out for another output's load is run on the kit's grid alone, with no check points or refinement, because no table of it is written. Its per-cell JSON holds every arc, the CON to SN arc included, with ``liberty.written`` false, the reasons under ``liberty.left_out`` and ``kit_grid_only`` on each arc. ``acsent lib`` prints ``acsent:liberty:CELL/tt/present`` with the reason for each cell left out, and it exits with status 1 unless signoff/pending holds that row, or when the row stands for a cell that was written. The release pack carries the JSON of a cell left out, and the cell's findings end with the reasons.
+
+``acsent lib`` also writes two scratch libraries beside each released one, build/scratch/acsent_F_tt_equal_load.lib and acsent_F_tt_kit_form.lib. They hold the written cells and every cell left out for another output's load that is otherwise whole, once with its tables for equal loads on every output and once in the kit's form, with timing groups from the output port (one edge each, ``combinational_rise`` or ``combinational_fall``, and a default) and from each input only in the states in which that port holds. They serve the carry-chain study under "Timed paths" and are never released.
+
 Switching voltage
 -----------------
 
 The switching voltage VM of every arc and sensitising state is predicted from alpha-power fits of single devices and compared with a DC sweep of the cell. The prediction works on the stage that drives the arc's output. Its switching net is the gate net of that stage whose change alone flips the stage output, tried from both end states of the related pin. This is the pin itself (XNOR2xp5 A when B is low, FAx1 A to SN when B equals CI), an internal net (BUFx8, XNOR2xp5 A when B is high) or the output port CON (FAx1 A to SN when B differs from CI, and every CON to SN state). A state in which no gate net, or more than one, flips the stage alone is refused and named.
 
-The n and p devices of each flavour are swept in DC at 25 C and 0.7 V with one fin and L = 20 nm. Drain current is fitted with lmfit to I = k (W/L) (|Vgs| - |Vth|)^alpha, the alpha-power law of "Novel Timing Yield Improvement Circuits for High-Performance Low-Power Wide Fan-In Dynamic OR Gates" (Section III-C, eq. (8)). W/L is counted in fins, because every device of the kit is drawn at L = 20 nm. Residuals are taken relative to the current, because VM depends on the ratio of the two currents. Vth is kept with its sign, so the p threshold is negative, and the equations use its magnitude.
+The n and p devices of each flavour are swept in DC at 25 C and 0.7 V with one fin and L = 20 nm. Drain current is fitted with lmfit to I = k (W/L) (|Vgs| - |Vth|)^alpha, the alpha-power law of "Novel Timing Yield Improvement Circuits for High-Performance Low-Power Wide Fan-In Dynamic OR Gates" (Section III-C, eq. (8)), over two regions. The switching-voltage fit covers the drives at which cells switch, and the VM prediction uses it. The saturation fit covers the drives above threshold at full drain-source voltage. It is reported, and no bound applies to it. W/L is counted in fins, because every device of the kit is drawn at L = 20 nm. Residuals are taken relative to the current, because VM depends on the ratio of the two currents. Vth is kept with its sign, so the p threshold is negative, and the equations use its magnitude.
 
 .. list-table::
    :header-rows: 1
@@ -231,10 +265,16 @@ The n and p devices of each flavour are swept in DC at 25 C and 0.7 V with one f
 
    * - Quantity
      - Value
-   * - Gate drive of the fits
+   * - Gate drive of the switching-voltage fit
      - VDD/2 ± 0.1 V (0.25 V to 0.45 V) in 5 mV steps
-   * - Drain-source voltage of the fits and stacks
+   * - Drain-source voltage of the switching-voltage fit and stacks
      - VDD/2 in magnitude (0.35 V)
+   * - Constant-current threshold
+     - Gate drive at which a sweep from 0 V to VDD at VDD/2 drain-source voltage crosses 352 nA (100 nA times Weff/L, Weff = 70.5 nm)
+   * - Gate drive of the saturation fit
+     - Constant-current threshold plus 50 mV up to VDD, from a sweep of its own in 5 mV steps, with at least 10 drives in the region
+   * - Drain-source voltage of the saturation fit
+     - VDD in magnitude (0.7 V)
    * - On-curve
      - One device at 50 mV drain-source voltage, gate drive 0 V to VDD
    * - Stacks
@@ -244,7 +284,7 @@ The n and p devices of each flavour are swept in DC at 25 C and 0.7 V with one f
    * - Bound
      - 15 mV on every arc-state, in all three flavours
 
-The fit region lies where cells switch. For R devices it lies close to threshold, so alpha comes out above the range of 1 to 2 that the paper gives for velocity saturation (3.6 for n, 3.2 for p) and the fitted Vth lies below the device threshold. The pair describes the current where cells switch and is not a threshold extraction. The worst relative residual is 12 % for the R n fit and under 5 % for L and SL. A fit held to alpha of at most 2 left residuals of 120 % on R and is not used.
+The two fits give different Vth and alpha because they describe different parts of the curve. For R devices the switching-voltage region starts below the constant-current threshold, where the current still rises steeply, so alpha comes out above the range of 1 to 2 that the paper gives for velocity saturation and Vth comes out low (R n alpha 3.64 and Vth 0.174 V, against a constant-current threshold of 0.289 V). The saturation region lies wholly above threshold, and the saturation fit of the same device gives alpha 1.50 and Vth 0.291 V. Neither fit is a threshold extraction. The worst relative residual of the switching-voltage fit is 12 % for R n and under 5 % for L and SL. Both fits of every flavour and device type are tabled in reports/devices_tt.md, made at commit 1850e36-dirty. A fit held to alpha of at most 2 left residuals of 120 % on R and is not used.
 
 VM solves kn (W/L)n (VM - |Vthn|)^alphan = kp (W/L)p (VDD - VM - |Vthp|)^alphap, bracketed between |Vthn| and VDD - |Vthp|. With equal exponents this is the paper's eq. (9), VM = (|Vthn| + r (VDD - |Vthp|)) / (1 + r) with r = (kp (W/L)p / kn (W/L)n)^(1/alpha). Equations (8) and (9) are missing from the text copy of the paper and are rebuilt from the definitions beside them.
 
@@ -256,7 +296,7 @@ A device whose gate moves with the switching net but is not the switching net si
 
 The reference deck, acsent/decks/cell_dc.sp, holds the simulation copy of the cell, the side inputs at the state's levels, a swept source on the related pin and ``.nodeset`` values for the internal stage outputs. An arc from CON is swept with the source on CON, which overrides the CON stage in DC. The output and the switching net (``v(xdut.NET)`` for an internal net) are saved, and VM is the voltage at which they are equal, interpolated linearly. The output must meet the switching net exactly once in every sweep. A sweep that fails, does not cross, crosses more than once or is not resolved within its refinements raises an error naming the deck, and nothing is cached for it. Splitting the step down to 0.1 mV moved no measured VM by more than 0.1 µV on BUFx8, XNOR2xp5, FAx1 and INVx1 in R and SL. Device and cell sweeps are cached under build/cache/ with a source hash over netlist.py, stages.py, logic.py, arcs.py, simulate.py, ngspice.py, cache.py, devices.py, reference.py and both deck templates. The prediction in switching.py is left out of the hash, so a change to it, such as the planted fault below, reuses every cached sweep.
 
-``python -m acsent.switching --check [CELL ...] [--flavours R L SL] [--build DIR]`` (``make vm``) runs the check on the [library] cells of signoff/acsent.limits.toml, or on the named cells, where a base name takes every chosen flavour. It prints a Markdown report whose first line names the command. The report holds the device fits with their standard errors, the fold factors, a table per cell (arc, state, switching net, effective widths, predicted and measured VM, error in mV) and the worst error per flavour. The command exits with status 0 when every arc-state is within 15 mV. Otherwise it prints ``VM bound missed`` with every arc-state that misses and its error, and exits with status 1. The fits used and the predicted and measured VM of each arc-state are written to build/vm/CELL.json, and ``acsent release`` adds them to the per-cell JSON of the release. With ``--plots DIR`` it writes a PNG per flavour of predicted against measured VM (vm_FLAVOUR_tt.png), and with ``--devices-report FILE`` the device fits with the constant-current threshold of each device (the drive at which a sweep from 0 V to VDD at |Vds| = VDD/2 crosses 100 nA times Weff/L, 352 nA). The fitted Vth is a parameter of eq. (8) over the fit region, not the device's threshold, and tests/test_devices.py::test_fitted_threshold_against_a_second_method compares it with the ratio method on the same sweep, in which I / (dI/dV) = (V - Vth) / alpha is a straight line in V.
+``python -m acsent.switching --check [CELL ...] [--flavours R L SL] [--build DIR]`` (``make vm``) runs the check on the [library] cells of signoff/acsent.limits.toml, or on the named cells, where a base name takes every chosen flavour. It prints a Markdown report whose first line names the command. The report holds the switching-voltage fits with their standard errors, the fold factors, a table per cell (arc, state, switching net, effective widths, predicted and measured VM, error in mV) and the worst error per flavour. The command exits with status 0 when every arc-state is within 15 mV. Otherwise it prints ``VM bound missed`` with every arc-state that misses and its error, and exits with status 1. Both device fits and the predicted and measured VM of each arc-state are written to build/vm/CELL.json, the fits under ``switching_fits`` and ``saturation_fits`` of ``devices``, and ``acsent release`` adds them to the per-cell JSON of the release under ``switching_voltage``. With ``--plots DIR`` it writes a PNG per flavour of predicted against measured VM (vm_FLAVOUR_tt.png), and with ``--devices-report FILE`` a report of both fits with the constant-current threshold of each device, and the fold factors. The Vth of the switching-voltage fit is a parameter of eq. (8) over its region, not the device's threshold, and tests/test_devices.py::test_fitted_threshold_against_a_second_method compares it with the ratio method on the same sweep, in which I / (dI/dV) = (V - Vth) / alpha is a straight line in V.
 
 .. list-table::
    :header-rows: 1
@@ -358,9 +398,9 @@ ABC leaves cells with two outputs out of mapping, so FAx1 is timed in a netlist 
      - 2.88 fF
      - None
 
-Every input has a 20 ps transition. sta/worst.tcl asks OpenSTA 3.1.0 for the worst unconstrained paths with ``report_checks -from [all_inputs] -path_delay max -unconstrained -group_path_count 100 -endpoint_path_count 100 -unique_paths_to_endpoint -fields {input_pins}``. OpenSTA repeats one pin sequence for each edge and ``when`` group, so acsent keeps the slowest report of each pin sequence and takes the five slowest.
+Every input has a 20 ps transition. sta/worst.tcl first scans the startpoints of every endpoint of the design (``sta::endpoints``). ``get_fanin -to ENDPOINT -flat -startpoints_only`` lists every startpoint of the endpoint's fan-in cone, not only that of its worst path, and ``get_property PIN is_port`` tells a port from a cell pin. The startpoint of each endpoint's worst path, from ``find_timing_paths``, must be among them. A startpoint at a cell pin fails the check, naming the design, library and pin, because every path from it is timed from zero. It then asks OpenSTA 3.1.0 for the worst unconstrained paths with ``report_checks -path_delay max -unconstrained -group_path_count 100 -endpoint_path_count 100 -unique_paths_to_endpoint -fields {input_pins}``. OpenSTA repeats one pin sequence for each edge and ``when`` group, so acsent keeps the slowest report of each pin sequence and takes the five slowest. A path may pass from one output port of a cell to another (CI to CON to SN of FAx1 in the kit's form), which is read as a stage from the port to the output.
 
-For each path, every assignment of the other primary inputs is tried in counting order, with the inputs in port order. The netlist is evaluated with the logic that acsent derives from each cell's transistor netlist, with the launch input at 0, at 1 and unknown. A state sensitises the path gate by gate when every net along it differs between 0 and 1, and every other input pin of each cell on the path is known while the launch input is unknown. Such a pin cannot glitch, whatever the delays. The first such state is taken, except that a state in which each cell on the path also switches every output port that drives the stage of its exit is taken before the others. For FAx1 that is an arc into SN in a state where the same input moves CON (A to SN when B differs from CI), because those are the states whose SN tables hold for equal loads on CON and SN only. A path with no sensitising state fails, and so does a design with more than 16 side inputs. ``-from [all_inputs]`` keeps the search to paths from the input ports, since an output whose arcs are left out of the Liberty would otherwise start paths of its own.
+For each path, every assignment of the other primary inputs is tried in counting order, with the inputs in port order. The netlist is evaluated with the logic that acsent derives from each cell's transistor netlist, with the launch input at 0, at 1 and unknown. A state sensitises the path gate by gate when every net along it differs between 0 and 1, and every other input pin of each cell on the path is known while the launch input is unknown. Such a pin cannot glitch, whatever the delays. The first such state is taken, except that a state in which each cell on the path also switches every output port that drives the stage of its exit is taken before the others. For FAx1 that is an arc into SN in a state where the same input moves CON (A to SN when B differs from CI), because those are the states whose SN tables hold for equal loads on CON and SN only. In a library that has timing groups from that port (the kit's form), the port must hold instead, because the library times an edge that moves the port through the port. An input of the cell on the path may move while a stage from the cell's output port is checked. A path with no sensitising state fails, and so does a design with more than 16 side inputs.
 
 sta/sensitised.tcl times each path for a rising and a falling launch edge, with ``-through`` on every pin of the path, first without and then with ``set_case_analysis`` on the side inputs, so that only the ``when`` groups of that state apply. The report gives both figures and judges the second. OpenSTA must time the same pin sequence, and the output edge must be the one that the cell logic gives.
 
@@ -404,9 +444,9 @@ The loads join the far node through 0 ohm resistors in the SPEF and directly in 
 
 sta/worst.tcl also reports the min and max arrival of each edge at every instance pin and output, writes SDF with ``write_sdf -digits 3``, reads it back and reports the arrivals again. No arrival may move by more than 0.01 ps, which covers the rounding to three digits. The round trip runs on every design, the adder with SPEF included.
 
-A hand netlist is timed only on a library that holds each of its cells. FAx1 may be characterised for some flavours only, because of the CI time budget. When a library lacks a cell of a hand netlist, signoff/pending must hold the row ``acsent:liberty:CELL/tt/present`` (for example ``acsent:liberty:FAx1_ASAP7_75t_L/tt/present``). The command then prints one line saying that the design is not timed and why, and the report says the same. Without the row the check fails.
+A hand netlist is timed only on a library that holds each of its cells. When a library lacks a cell of a hand netlist, signoff/pending must hold the row ``acsent:liberty:CELL/tt/present`` (for example ``acsent:liberty:FAx1_ASAP7_75t_L/tt/present``). The command then prints one line saying that the design is not timed and why, and the report says the same. Without the row the check fails. FAx1 is left out of every written library (see "Whole cells"), so the carry chain is not timed on them.
 
-An arc into an output whose stage has another output port as a gate, in a state where the arc's input switches that port too, is measured with equal loads on both outputs. No Liberty form carries the other output's load into such an arc. The arcs are found from the derived logic of each cell, and for FAx1 they are A, B and CI to SN. When a path edge through one of them misses 10 %, the check fails and prints, for every such arc of that cell, its row ``acsent-own:left_out:CELL/PIN/OUTPUT`` with the measured path error. The error is that of the worst path edge through the arc, or, for an arc on no timed path, that of the worst miss through the cell's other arcs. With the rows in signoff/pending, ``acsent lib`` leaves the arcs out of the Liberty and marks them not written in the JSON, and ``acsent paths`` times the design again on that library, which then gives paths through CON only. The report names the arcs left out. A library that still holds an arc listed this way is refused, so that a stale library is never judged.
+With ``--study`` the command times the scratch libraries that ``acsent lib`` writes for the cells left out for another output's load. The paths are found, sensitised and simulated as above, and each path's error is reported and not judged against 10 %. OpenSTA's numbered warnings are listed in the report instead of failing the run, while anything that cannot run still fails. ``make reports`` runs it on the carry chain of all three flavours. reports/fax1_chain_sn_tt.md at 4d38a5f gives the chain at -20.81 % (R), -17.11 % (L) and -14.78 % (SL) against ngspice with the equal-load SN tables, because the last CON drives 2.88 fF and each SN one INVx1 pin, and within -3.83 % to +5.07 % in the kit's form with and without the SPEF, with Warning 1212 for each of the seven groups from CON.
 
 .. list-table::
    :header-rows: 1
@@ -417,11 +457,13 @@ An arc into an output whose stage has another output port as a gate, in a state 
    * - ``--designs NAME ...``
      - Time only these designs (chain, fax1_chain, adder4, control), for example the carry chain on a library that holds only FAx1, INVx1 and NAND2xp5
    * - ``--pending FILE``
-     - The pending list read for absent cells and arcs left out, signoff/pending by default
+     - The pending list read for absent cells, signoff/pending by default
+   * - ``--study``
+     - Time scratch libraries, keep OpenSTA's warnings and report errors without the path bound
    * - ``--workers N``
      - Worker processes for the ngspice runs, the core count by default
 
-The command prints a Markdown report with a table for each library and design. Each row gives the path, the launch input and edge, the output and its edge, the cells along the path, the side-input state, OpenSTA's delay in any state and in the sensitising state, the ngspice delay and the error in ps and %. The SDF and SPEF lines, the largest error and the wall time follow. The command exits with status 1 when a path edge misses 10 %, when an arrival moves across the SDF round trip, or when anything cannot run. That includes a missing tool, library or mapped netlist, a cell of a hand netlist that the library lacks with no pending row, an arc that the pending list leaves out but the library still holds, a warning or error from OpenSTA, a line of its output that is not read, a missing report section, no path, a path with no sensitising state, and a failed or unsettled simulation. Without arguments it times build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib. reports/paths_tt.md holds the last report.
+The command prints a Markdown report with a table for each library and design. Each row gives the path, the launch input and edge, the output and its edge, the cells along the path, the side-input state, OpenSTA's delay in any state and in the sensitising state, the ngspice delay and the error in ps and %. The SDF and SPEF lines, the largest error and the wall time follow. The command exits with status 1 when a path edge misses 10 %, when an arrival moves across the SDF round trip, or when anything cannot run. That includes a missing tool, library or mapped netlist, a cell of a hand netlist that the library lacks with no pending row, a startpoint at a cell pin, a warning or error from OpenSTA, a line of its output that is not read, a missing report section, no path, a path with no sensitising state, and a failed or unsettled simulation. Without arguments it times build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib. reports/paths_tt.md holds the last report.
 
 The first run of this check, on libraries whose pin capacitance was the charge over the whole edge, timed the control design 10.6 % (R), 12.3 % (L) and 13.4 % (SL) slower than ngspice, on 20 of its 30 path edges. Along control path 2 each lightly loaded stage was 1 to 2 ps slower in OpenSTA, while the last stage into 2.88 fF agreed within 0.4 ps. A receiving pin draws much of its charge after its own ramp has ended, as its output swings through the Miller capacitance, and that charge does not load the driver's edge. The pin capacitance is therefore measured over the input ramp at the second slew of the grid (see "Measurement"). Over the ramp at the third slew (20 ps) the control design was still 10.6 % slow in SL, and at the second slew (10 ps), measured in the capacitance run, every path of the three designs is within 5.39 % (reports/paths_tt.md at 4ce121b).
 
@@ -590,13 +632,13 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
    * - ``python -m acsent.histograms``
      - Write reports/unseen_tt.md and a PNG per flavour: the unseen errors that ``acsent unseen`` wrote to build/unseen/FLAVOUR.json, and the errors against the kit's tables from ``signoff``'s build/signoff/acsent/models/reference.tt.csv, with the median per flavour and over all three
    * - ``acsent release [LIB ...] [--verify]``
-     - Copy the three libraries into build/release/lib, check the per-cell JSON of each of their cells against acsent/schema/cell.schema.json, add its switching voltages from build/vm, copy its findings from build/findings, refuse a per-cell file of a cell that is not in the libraries, and write build/release/manifest.json. With ``--verify``, check every file of the pack against the manifest
+     - Copy the three libraries into build/release/lib, check the per-cell JSON of each of their cells against acsent/schema/cell.schema.json, add its switching voltages from build/vm, copy its findings from build/findings, take in the JSON and findings of a cell that the JSON marks as left out of the Liberty, with its reasons at the end of its findings, refuse any other per-cell file of a cell that is not in the libraries, and write build/release/manifest.json. With ``--verify``, check every file of the pack against the manifest
    * - ``acsent unseen [CELL ...]``
      - Compare the written tables with direct runs at random off-grid points, print a histogram of the errors and fail when one misses the arc bound
-   * - ``acsent paths [LIB ...]``
-     - Time the five worst paths of sta/chain.v, of the FAx1 carry chain tests/cases/fax1_chain.v and of the mapped designs on each library with OpenSTA, write and read back their SDF, read a SPEF of the carry chain and of the mapped adder, and compare every path and launch edge with ngspice on the whole netlist
+   * - ``acsent paths [LIB ...] [--study]``
+     - Scan the startpoint of every endpoint, and time the five worst paths of sta/chain.v, of the FAx1 carry chain tests/cases/fax1_chain.v where the library holds FAx1, and of the mapped designs on each library with OpenSTA, write and read back their SDF, read a SPEF of the carry chain and of the mapped adder, and compare every path and launch edge with ngspice on the whole netlist
 
-A cell is named in full (``OAI22xp5_ASAP7_75t_R``) or by its base name (``OAI22xp5``), which takes the flavour's suffix. A full name of another flavour is refused. Without cell names, ``acsent lib``, ``acsent bench`` and ``acsent unseen`` take INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5 and BUFx8.
+A cell is named in full (``OAI22xp5_ASAP7_75t_R``) or by its base name (``OAI22xp5``), which takes the flavour's suffix. A full name of another flavour is refused. Without cell names, ``acsent lib``, ``acsent bench`` and ``acsent unseen`` take INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5, FAx1 and BUFx8. ``acsent unseen`` compares only the cells that the library holds and names the others.
 
 .. list-table::
    :header-rows: 1
@@ -649,7 +691,7 @@ Outputs
      - Liberty of one flavour at TT
      - no
    * - build/release/json/CELL.json
-     - Functions, stages, area, pin capacitances, and per arc the index values, states with their senses and ``when``, linear fits per table and slew row (d0, zeta, its standard error and the largest residual with its load), the worst interpolation miss and whether the arc was written. A cell with several outputs also gets, per state, the delay change per fF of extra load on each other output (``other_output_loads``, from a run at the kit's second slew and middle load with that output at twice the load), and an arc from an output port its ``timing_type``, the two tables of its one edge and its ``primary_input_check``. In the release also the switching voltages. It follows acsent/schema/cell.schema.json, checked when ``acsent lib`` writes it and when ``acsent release`` gathers it
+     - Functions, stages, area, pin capacitances, and per arc the index values, states with their senses and ``when``, linear fits per table and slew row (d0, zeta, its standard error and the largest residual with its load), the worst interpolation miss, whether the arc was run on the kit's grid alone and whether it was written, and under ``liberty`` whether the cell is in the Liberty and every reason it is not. A cell with several outputs also gets, per state, the delay change per fF of extra load on each other output (``other_output_loads``, from a run at the kit's second slew and middle load with that output at twice the load, with the delay it moves and the other output's index range), the largest change over that range under ``liberty.other_outputs``, and an arc from an output port its ``timing_type``, the two tables of its one edge and its ``primary_input_check``. In the release also the switching voltages. It follows acsent/schema/cell.schema.json, checked when ``acsent lib`` writes it and when ``acsent release`` gathers it
      - no
    * - build/keys/CELL.json
      - The cache key behind each grid figure of each arc and state, beside the cache and out of the release
@@ -664,7 +706,7 @@ Outputs
      - Findings of ``acsent compare`` for one cell and flavour, copied into build/release/findings for the characterised cells
      - no
    * - build/vm/CELL.json
-     - Device fits used, and the predicted and measured VM of each arc-state
+     - Switching-voltage and saturation fits (``switching_fits``, ``saturation_fits``), and the predicted and measured VM of each arc-state
      - no
    * - build/verilog/CELL.v
      - Verilog model of one cell with its specify paths
@@ -710,7 +752,7 @@ Each report under reports/ is the output of one command, whose first line names 
    * - reports/paths_tt.md
      - ``acsent paths``
    * - reports/fax1_chain_sn_tt.md
-     - ``acsent paths --designs fax1_chain`` on an R library built with FAx1's SN arcs, from signoff/pending less its ``acsent-own:left_out:FAx1_ASAP7_75t_R`` rows
+     - ``acsent paths --study --designs fax1_chain`` on the six scratch libraries of build/scratch/ (``make reports``)
    * - reports/sensitivity_tt.md
      - ``python -m acsent.sensitivity``
    * - reports/zeta_spread_tt.md, reports/zeta_spread_tt.png
@@ -751,7 +793,7 @@ acsent runs two accuracy checks of its own, which ``make check`` runs and which 
      - Six log-uniform random points an arc inside its written grid, off every grid and check point, seed 20261219 mixed with the arc's name. Each state's ``when`` group is compared with its own direct run, and each table of the default group with the largest of its states' runs. A default group also gets six points drawn in the grid cells whose corners do not share one largest state, where its slowest state changes between grid points. The written tables are read back from the Liberty file and interpolated with scipy's ``RegularGridInterpolator``, so the check does not share the refinement's interpolation code.
      - 5 % or 2 ps, worst point. At 4ce121b the worst was -1.97 % (R), -2.42 % (L) and -1.39 % (SL), with a histogram per flavour in reports/unseen_tt.md
    * - ``acsent paths``
-     - The five worst paths of sta/chain.v, of the FAx1 carry chain and of the two mapped designs on each library, with the carry chain and the mapped adder also timed with a SPEF of lumped wires. Each path is timed by OpenSTA with ``set_case_analysis`` at a sensitising state and compared with ngspice on the whole netlist, as described under "Timed paths". OpenSTA must print no warning, and the SDF it writes must give the same min and max arrivals when read back.
+     - The startpoint of every endpoint must be a port. The five worst paths of sta/chain.v, of the FAx1 carry chain where the library holds FAx1, and of the two mapped designs on each library, with the carry chain and the mapped adder also timed with a SPEF of lumped wires. Each path is timed by OpenSTA with ``set_case_analysis`` at a sensitising state and compared with ngspice on the whole netlist, as described under "Timed paths". OpenSTA must print no warning, and the SDF it writes must give the same min and max arrivals when read back.
      - 10 % of the path delay, each path and launch edge
 
 pytest runs the unit tests under tests/. Test inputs that the project writes are kept in tests/cases/, and files taken from the kit in tests/fixtures/. CI runs ``make setup`` and then ``make check``, and fails when pytest or ``signoff`` fails.
@@ -782,9 +824,10 @@ Not built yet
 
 The following parts of the design are not built yet, and their checks stand in signoff/pending:
 
-* FAx1 in the L and SL libraries of CI,
-* the SS and FF corners.
+* FAx1 in the written libraries, which the rule under "Whole cells" leaves out in every flavour,
+* the SS and FF corners,
+* the load range of each slew row's line (doc/design_review.rst, DR18),
+* the per-device sensitivity, the played-back budget and its Monte Carlo check (DR19 to DR21),
+* cold characterisation of the 24 pairs within 60 CPU-minutes.
 
-FAx1 is characterised in every flavour by the same commands, and CI builds it in R only, for time. In ``.ci/run`` at e0326a4 on two cores, which took 39 minutes, the R library took 13.0 minutes with FAx1 and the L and SL libraries 5.0 minutes each without it, because a FAx1 timepoint costs about three times one of the other cells'. FAx1 in L and SL would take CI to about 58 of its 60 minutes, and whole runs on this machine differ by a quarter (doc/design_review.rst, DR14). reports/bench_tt.md gives FAx1's cold cost in R.
-
-In R, FAx1's A, B and CI to SN arcs are left out of the Liberty by the rule of the second review: the carry chain timed CI to SN 20.81 % fast (reports/fax1_chain_sn_tt.md at 70ac4de), because its last CON drives 2.88 fF while its SN drives one INVx1 pin, and the SN tables hold for equal loads on both. Each stands in signoff/pending as ``acsent-own:left_out:FAx1_ASAP7_75t_R/PIN/SN`` with that error, and the per-cell JSON gives each SN arc's change of delay per fF of extra load on CON (9.3 to 12.0 ps/fF where the input also switches CON, in ``.ci/run`` at 70ac4de).
+FAx1 is characterised in every flavour into its per-cell JSON, on the kit's grid alone, and its rows in signoff/pending give the measured sensitivity of its SN delays to the load on CON and the carry chain's error on both scratch libraries.

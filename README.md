@@ -2,7 +2,7 @@
 
 acsent takes one ASAP7 standard-cell transistor netlist and derives the cell's logic, its timing arcs with their sensitising side states, and an NLDM delay model, using ngspice as the only simulator. It writes Liberty that OpenSTA, Yosys and the `signoff` command read, and per-cell JSON with the conference paper's linear delay model (delay = d0 + zeta * Cout, "Statistical Timing Yield Improvement of Dynamic Circuits Using Negative Capacitance Technique", Section III, eq. (5)).
 
-acsent characterises INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5 and BUFx8 in the R, L and SL flavours and FAx1 in R at the TT corner (7nm_TT.pm, 0.7 V, 25 C). FAx1 in L and SL, which CI leaves out for time, FAx1's SN arcs in R, which its carry chain leaves out, and every other part of the design not built yet stand in signoff/pending with their reasons.
+acsent characterises INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5, FAx1 and BUFx8 in the R, L and SL flavours at the TT corner (7nm_TT.pm, 0.7 V, 25 C). A cell is written to Liberty whole or not at all. FAx1 goes into its per-cell JSON only, because the load on CON moves its SN delays and no Liberty form that OpenSTA applies carries that load. It stands in signoff/pending in every flavour with its measured sensitivity, as does every other part of the design not built yet.
 
 ## Set-up and test
 
@@ -13,7 +13,7 @@ make check
 
 - `make lib` characterises the cells into build/lib/acsent_{R,L,SL}_tt.lib, with per-cell JSON in build/release/json; points already in build/cache are read, not run again.
 - `make release` writes the release pack in build/release (the three libraries, per-cell JSON with its switching voltages, findings and a manifest of hashes), checks it against its manifest, and ends with the verdict of `signoff run signoff/acsent.toml --release`; while signoff/pending holds a row the pack is marked not signed off.
-- `make reports` writes the reports of reports/ from the last `make check`: linear_tt.md, zeta_spread_tt.md, unseen_tt.md, vm_tt.md and devices_tt.md, with their PNG files.
+- `make reports` writes the reports of reports/ from the last `make check`: linear_tt.md, zeta_spread_tt.md, unseen_tt.md, vm_tt.md, devices_tt.md and fax1_chain_sn_tt.md (the carry chain on the scratch libraries), with their PNG files.
 
 `make setup` installs the Python packages into `.venv` (numpy, scipy, lmfit, liberty-parser, jsonschema, matplotlib, pytest) and fails if ngspice with libngspice, OpenSTA (`sta`), Yosys or `signoff` is missing, or if `$PDK_ROOT` or `$FLOW_HOME` is unset. `make check` runs pytest, compares the derived logic and arcs of the 24 locked cells with the shipped Liberty (`acsent compare`), checks the predicted switching voltage of every arc against DC sweeps (`make vm`), characterises the cells into build/lib/acsent_{R,L,SL}_tt.lib, checks the written tables at random off-grid points (`acsent unseen`), writes the Verilog cell models and maps two designs onto each library with Yosys (`make verilog`, `make mapping`), times the worst paths of the mapped designs in OpenSTA against ngspice with SDF and SPEF (`acsent paths`), reports the Vth-shift sensitivity and load budget (`make sensitivity`), runs `signoff run signoff/acsent.toml`, and last runs the report generators into build/reports.
 
@@ -37,7 +37,7 @@ acsent drives libngspice directly through ctypes (acsent/ngspice.py). InSpice as
 
 | command | does |
 |---|---|
-| `acsent lib [CELL ...] --flavour F --workers N` | characterise and write build/lib/acsent_F_tt.lib and build/release/json/CELL.json |
+| `acsent lib [CELL ...] --flavour F --workers N` | characterise and write build/lib/acsent_F_tt.lib with every cell that is whole, build/release/json/CELL.json for every cell, and the scratch libraries of build/scratch when a cell is left out for another output's load |
 | `acsent compare [CELL ...]` | derived functions, pins and timing groups against the shipped Liberty, with the findings list |
 | `acsent unseen [CELL ...] [--skipped]` | written tables against direct runs at random off-grid points (fixed seed), or at the check points that characterisation skipped, with a histogram |
 | `acsent spread [--slews 5 40 320] [--plot PNG]` | zeta of each arc, state and edge across R, L and SL at three slew rows, with the spread (largest over smallest), reported and not judged |
@@ -46,7 +46,7 @@ acsent drives libngspice directly through ctypes (acsent/ngspice.py). InSpice as
 | `acsent release [--verify]` | the libraries, per-cell JSON and findings of build/release/ with a manifest of hashes, or the pack checked against its manifest; `make release` also runs `signoff run --release` |
 | `acsent bench --workers 2 --cold` | timepoints and wall time per cell from an empty cache |
 | `acsent arcs CELL ... [--kind cdl]` | stages, functions and arcs of cells |
-| `acsent paths [LIB ...]` | the five worst paths of each design and library in OpenSTA against ngspice, with SDF and SPEF |
+| `acsent paths [LIB ...] [--study]` | the startpoint of every endpoint, and the five worst paths of each design and library in OpenSTA against ngspice, with SDF and SPEF; with `--study`, the scratch libraries of build/scratch, errors reported and not judged |
 | `python -m acsent.sensitivity` | per-arc delay sensitivity to a 10 mV Vth shift and the n-sigma load budget (`make sensitivity`) |
 | `python -m acsent.switching --check` | device fits and the switching-voltage check over the 24 cells (`make vm`) |
 | `python -m acsent.verilog LIB ...`, `python -m acsent.mapping [LIB ...]` | Verilog cell models, and the Yosys mapping with its proof (`make verilog`, `make mapping`) |
