@@ -284,7 +284,7 @@ The n and p devices of each flavour are swept in DC at 25 C and 0.7 V with one f
    * - Bound
      - 15 mV on every arc-state, in all three flavours
 
-The two fits give different Vth and alpha because they describe different parts of the curve. For R devices the switching-voltage region starts below the constant-current threshold, where the current still rises steeply, so alpha comes out above the range of 1 to 2 that the paper gives for velocity saturation and Vth comes out low (R n alpha 3.64 and Vth 0.174 V, against a constant-current threshold of 0.289 V). The saturation region lies wholly above threshold, and the saturation fit of the same device gives alpha 1.50 and Vth 0.291 V. Neither fit is a threshold extraction. The worst relative residual of the switching-voltage fit is 12 % for R n and under 5 % for L and SL. Both fits of every flavour and device type are tabled in reports/devices_tt.md, made at commit 1850e36-dirty. A fit held to alpha of at most 2 left residuals of 120 % on R and is not used.
+The two fits give different Vth and alpha because they describe different parts of the curve. For R devices the switching-voltage region starts below the constant-current threshold, where the current still rises steeply, so alpha comes out above the range of 1 to 2 that the paper gives for velocity saturation and Vth comes out low (R n alpha 3.64 and Vth 0.174 V, against a constant-current threshold of 0.289 V). The saturation region lies wholly above threshold, and the saturation fit of the same device gives alpha 1.50 and Vth 0.291 V. Neither fit is a threshold extraction. The worst relative residual of the switching-voltage fit is 12 % for R n and under 5 % for L and SL. Both fits of every flavour and device type are tabled in reports/devices_tt.md, made at commit a149581. A fit held to alpha of at most 2 left residuals of 120 % on R and is not used.
 
 VM solves kn (W/L)n (VM - |Vthn|)^alphan = kp (W/L)p (VDD - VM - |Vthp|)^alphap, bracketed between |Vthn| and VDD - |Vthp|. With equal exponents this is the paper's eq. (9), VM = (|Vthn| + r (VDD - |Vthp|)) / (1 + r) with r = (kp (W/L)p / kn (W/L)n)^(1/alpha). Equations (8) and (9) are missing from the text copy of the paper and are rebuilt from the definitions beside them.
 

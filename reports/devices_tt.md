@@ -1,4 +1,4 @@
-# Device fits, `python -m acsent.switching --check --flavours R L SL --build build --plots reports --devices-report reports/devices_tt.md` at commit 1850e36-dirty
+# Device fits, `python -m acsent.switching --check --flavours R L SL --build build --plots build/reports --devices-report build/reports/devices_tt.md` at commit a149581
 
 Single n and p devices of each flavour (one fin, L = 20 nm) are swept in DC, and their drain current is fitted with eq. (8) of "Novel Timing Yield Improvement Circuits for High-Performance Low-Power Wide Fan-In Dynamic OR Gates" (Section III-C), I = k (W/L) (|Vgs| - |Vth|)^alpha, over two regions. The constant-current threshold is the drive at which a sweep from 0 V to VDD at |Vds| = VDD/2 crosses 352 nA (100 nA times Weff / L, Weff = 70.5 nm, L = 20 nm).
 

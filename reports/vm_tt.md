@@ -1,15 +1,19 @@
-# Switching voltage check, `python -m acsent.switching --check --flavours R L SL --build build --plots build/reports --devices-report build/reports/devices_tt.md` at commit 70ac4de
+# Switching voltage check, `python -m acsent.switching --check --flavours R L SL --build build --plots build/reports --devices-report build/reports/devices_tt.md` at commit a149581
 
 Device sweeps at 25 C and 0.7 V, one fin, L = 20 nm, models 7nm_TT.pm. Reference sweeps step the pin by 1 mV, then split the step at the crossing until neither curve moves more than 1 mV across it. Bound 15 mV on every arc-state.
 
+## Switching-voltage fits
+
 | flavour | type | Vth (V) | alpha | k (uA/V^alpha per fin) | fit region, drive (V) | Vds magnitude (V) | worst residual (%) | constant-current threshold (V) |
 |---|---|---|---|---|---|---|---|---|
-| R | n | 0.1744 ± 0.0046 | 3.640 ± 0.116 | 991.77 ± 102.60 | 0.25 to 0.45 | 0.35 | 12.1 | +0.2891 |
-| R | p | -0.1676 ± 0.0029 | 3.236 ± 0.063 | 401.52 ± 21.32 | 0.25 to 0.45 | 0.35 | 6.0 | -0.2823 |
-| L | n | 0.1916 ± 0.0020 | 1.979 ± 0.033 | 225.21 ± 7.84 | 0.25 to 0.45 | 0.35 | 4.6 | +0.2209 |
-| L | p | -0.1662 ± 0.0020 | 2.260 ± 0.029 | 195.14 ± 4.82 | 0.25 to 0.45 | 0.35 | 2.6 | -0.2219 |
-| SL | n | 0.1764 ± 0.0014 | 1.405 ± 0.014 | 132.84 ± 1.76 | 0.25 to 0.45 | 0.35 | 1.5 | +0.1586 |
-| SL | p | -0.1547 ± 0.0021 | 1.682 ± 0.021 | 128.77 ± 2.07 | 0.25 to 0.45 | 0.35 | 1.5 | -0.1603 |
+| R | n | 0.1744 ± 0.0046 | 3.640 ± 0.116 | 991.77 ± 102.60 | 0.250 to 0.450 | 0.35 | 12.1 | +0.2891 |
+| R | p | -0.1676 ± 0.0029 | 3.236 ± 0.063 | 401.52 ± 21.32 | 0.250 to 0.450 | 0.35 | 6.0 | -0.2823 |
+| L | n | 0.1916 ± 0.0020 | 1.979 ± 0.033 | 225.21 ± 7.84 | 0.250 to 0.450 | 0.35 | 4.6 | +0.2209 |
+| L | p | -0.1662 ± 0.0020 | 2.260 ± 0.029 | 195.14 ± 4.82 | 0.250 to 0.450 | 0.35 | 2.6 | -0.2219 |
+| SL | n | 0.1764 ± 0.0014 | 1.405 ± 0.014 | 132.84 ± 1.76 | 0.250 to 0.450 | 0.35 | 1.5 | +0.1586 |
+| SL | p | -0.1547 ± 0.0021 | 1.682 ± 0.021 | 128.77 ± 2.07 | 0.250 to 0.450 | 0.35 | 1.5 | -0.1603 |
+
+## Fold factors
 
 | flavour | type | stack | switching device from the rail | fold factor | lowest | highest |
 |---|---|---|---|---|---|---|
@@ -346,6 +350,6 @@ Device sweeps at 25 C and 0.7 V, one fin, L = 20 nm, models 7nm_TT.pm. Reference
 | L | 58 | +3.2 | FAx1_ASAP7_75t_L CI->SN (!A * !B) |
 | SL | 58 | +4.7 | FAx1_ASAP7_75t_SL CI->SN (!A * !B) |
 
-0 device sweeps and 0 cell sweeps simulated, the rest read from the cache, in 6.9 s.
+0 device sweeps and 0 cell sweeps simulated, the rest read from the cache, in 5.1 s.
 
 PASS: all 174 arc-states within 15 mV
