@@ -25,9 +25,10 @@ def run_library(cells, flavour, corner, workers, build, out):
             cells = [*cells, needed]
     characteriser = characterise.Characteriser(corner, workers, build)
     models = characteriser.characterise(cells)
-    left_out = {model.cell: model.left_out() for model in models if model.left_out()}
-    for cell, reasons in left_out.items():
-        print(f"{pending.present_key(cell, corner.name)}  left out whole: {'; '.join(reasons)}", file=sys.stderr)
+    reasons = {model.cell: model.left_out() for model in models}
+    left_out = {cell: found for cell, found in reasons.items() if found}
+    for cell, found in left_out.items():
+        print(f"{pending.present_key(cell, corner.name)}  left out whole: {'; '.join(found)}", file=sys.stderr)
     whole = [model for model in models if model.cell not in left_out]
     header = liberty.shipped_header(flavour, corner.process)
     name = f"acsent_{flavour}_{corner.name}"
