@@ -82,8 +82,8 @@ Twelve faults were found, and the architecture carries a fix for each of them. N
    * - DR14
      - The 60 CPU-minute budget for cold characterisation of the 24 pairs cannot close as planned; the bare FAx1 grids of three flavours alone cost about 57 CPU-minutes.
      - high
-     - The budget is built from measured counts. At 322eeeb, under a step cap of 1/40 of the output transition, the CI run on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3, about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points); of the 13641 points in that run's cache (characterisation, unseen points and sensitivity runs) 16 % took a second pass, for 27 % of the timepoints, counted by a scan of that cache (which is not kept) equal to ``python scripts/cache_passes.py``. Since 4ce121b the step follows truncation-error control (trtol=0.2, reltol=1e-4) under a cap of 1/5 of the transition, within 0.18 % on delay and 0.37 % on transition of a run at a tenth of the old cap (reports/step_control_tt.md at 559b716), and 2.1 % of the 13880 points of the CI run at 3724b79 took a second pass, for 4.0 % of its timepoints (``python scripts/cache_passes.py build/cache``). The CI run at 892f1a6 characterised R in 9.0 minutes, L in 8.7 and SL in 8.6, and ``.ci/run`` took 45 minutes; its timed paths, which did not change, took 5.5 minutes against 2.5 at 322eeeb, so whole runs on this machine differ by minutes. ``acsent bench`` on R, run before and after side by side on two cores each, went from 31.0 to 17.4 CPU-minutes and from 1144 to 443 timepoints a point (reports/bench_tt.md as made at 86611e5; at 70ac4de the same cells take 11.9 CPU-minutes and 312 timepoints a point); the CI's characterisation fell less, from 30.7 to 26.2 minutes. A FAx1 point now costs 0.61 CPU-s (reports/fax1_cost_tt.md at 50c7792), so FAx1's 12 to 18 stimuli of about 120 points each cost 15 to 22 CPU-minutes a flavour, 7 to 11 minutes on two cores, 22 to 33 minutes for three flavours on top of a CI of about 45. The budget does not close.
-     - reports/bench_tt.md and reports/fax1_cost_tt.md; the budget does not close, CF2 below. Since 945933a a stimulus is run once for every output it switches (FAx1 12 decks of primary inputs instead of 18), the CON to SN arc runs on the kit's grid only, the pin charge comes from the grid run through an integrator in the deck instead of a run of its own, and an output edge is measured from its last crossing of the near threshold, which removed a 45 % interpolation miss of FAx1 CI to SN that a glitch had caused and the refinement it drove. FAx1_ASAP7_75t_R then took 1464 runs, 520677 timepoints and 17.7 CPU-minutes cold on two workers (reports/bench_tt.md at 70ac4de, run beside a CI run). The seven other cells of R fell from 17.4 to 11.9 CPU-minutes and from 1.91 to 1.34 million timepoints with the capacitance runs gone; all eight take 29.6 CPU-minutes, so the 24 pairs take about 89 against the target of 60.
+     - The budget is built from measured counts. At 322eeeb, under a step cap of 1/40 of the output transition, the CI run on two cores (taskset -c 0,1) characterised the seven cells of R in 9.8 minutes, of L in 9.7 and of SL in 11.3, about 3200 points a flavour before refinement (1666 grid and 1400 to 1590 check points); of the 13641 points in that run's cache (characterisation, unseen points and sensitivity runs) 16 % took a second pass, for 27 % of the timepoints, counted by a scan of that cache (which is not kept) equal to ``python scripts/cache_passes.py``. Since 4ce121b the step follows truncation-error control (trtol=0.2, reltol=1e-4) under a cap of 1/5 of the transition, within 0.18 % on delay and 0.37 % on transition of a run at a tenth of the old cap (reports/step_control_tt.md at 559b716), and 2.1 % of the 13880 points of the CI run at 3724b79 took a second pass, for 4.0 % of its timepoints (``python scripts/cache_passes.py build/cache``). The CI run at 892f1a6 characterised R in 9.0 minutes, L in 8.7 and SL in 8.6, and ``.ci/run`` took 45 minutes; its timed paths, which did not change, took 5.5 minutes against 2.5 at 322eeeb, so whole runs on this machine differ by minutes. ``acsent bench`` on R, run before and after side by side on two cores each, went from 31.0 to 17.4 CPU-minutes and from 1144 to 443 timepoints a point (reports/bench_tt.md as made at 86611e5; at 70ac4de the same cells take 11.9 CPU-minutes and 312 timepoints a point); the CI's characterisation fell less, from 30.7 to 26.2 minutes. A FAx1 point now costs 0.61 CPU-s (reports/fax1_cost_tt.md at 50c7792), so FAx1's 12 to 18 stimuli of about 120 points each cost 15 to 22 CPU-minutes a flavour, 7 to 11 minutes on two cores, 22 to 33 minutes for three flavours on top of a CI of about 45. The budget did not close with those counts.
+     - reports/bench_tt.md and reports/fax1_cost_tt.md, with CF2 below, and since DR16 reports/bench_R_tt.md, bench_L_tt.md and bench_SL_tt.md. Since 945933a a stimulus is run once for every output it switches (FAx1 12 decks of primary inputs instead of 18), the CON to SN arc runs on the kit's grid only, the pin charge comes from the grid run through an integrator in the deck instead of a run of its own, and an output edge is measured from its last crossing of the near threshold, which removed a 45 % interpolation miss of FAx1 CI to SN that a glitch had caused and the refinement it drove. FAx1_ASAP7_75t_R then took 1464 runs, 520677 timepoints and 17.7 CPU-minutes cold on two workers (reports/bench_tt.md at 70ac4de, run beside a CI run). The seven other cells of R fell from 17.4 to 11.9 CPU-minutes and from 1.91 to 1.34 million timepoints with the capacitance runs gone; all eight took 29.6 CPU-minutes, so the 24 pairs would have taken about 89 against the target of 60. Since DR16 a cell left out whole runs on the kit's grid alone, so FAx1 takes 900 runs a flavour. ``acsent bench --workers 2 --cold`` at 7cbe9eb took 16.5 (R), 20.3 (L) and 19.6 (SL) CPU-minutes for the eight cells of each flavour, 56.4 for the 24 pairs, with FAx1 at 7.3, 8.6 and 8.7, and 508, 628 and 609 s of wall time on two workers, 29.1 minutes in all (reports/bench_R_tt.md, bench_L_tt.md and bench_SL_tt.md). The budget closes, and the figures of L and SL, run side by side with each other and a CI run, sit above R's by a fifth with 4 % more timepoints.
    * - DR15
      - OpenSTA writes a default timing group into SDF as an unconditional IOPATH; two defaults of opposite sense look alike after the round trip.
      - medium

@@ -735,6 +735,8 @@ Each report under reports/ is the output of one command, whose first line names 
 
    * - Report
      - Made by
+   * - reports/bench_R_tt.md, reports/bench_L_tt.md, reports/bench_SL_tt.md
+     - ``acsent bench --workers 2 --cold --flavour F`` on the eight cells of each flavour at 7cbe9eb, each pinned to two cores of its own while the other two and a CI run shared the machine
    * - reports/bench_tt.md
      - ``python scripts/bench_report.py`` from reports/bench_after_tt.md (``acsent bench --workers 2 --cold``, R flavour, at 70ac4de) and reports/bench_before_tt.txt (the same command run cell by cell at 559b716 under ``/usr/bin/time``)
    * - reports/compare_tt.md
@@ -827,7 +829,6 @@ The following parts of the design are not built yet, and their checks stand in s
 * FAx1 in the written libraries, which the rule under "Whole cells" leaves out in every flavour,
 * the SS and FF corners,
 * the load range of each slew row's line (doc/design_review.rst, DR18),
-* the per-device sensitivity, the played-back budget and its Monte Carlo check (DR19 to DR21),
-* cold characterisation of the 24 pairs within 60 CPU-minutes.
+* the per-device sensitivity, the played-back budget and its Monte Carlo check (DR19 to DR21).
 
 FAx1 is characterised in every flavour into its per-cell JSON, on the kit's grid alone, and its rows in signoff/pending give the measured sensitivity of its SN delays to the load on CON and the carry chain's error on both scratch libraries.
