@@ -112,10 +112,14 @@ def port_switching_arcs(logic):
         if arc.from_output:
             continue
         for port in logic.driven_by_output(arc.output):
-            if any(logic.value(port, {**state.side, arc.pin: 0}) != logic.value(port, {**state.side, arc.pin: 1})
-                   for state in arc.states):
+            if any(moves_port(logic, arc.pin, state, port) for state in arc.states):
                 found.setdefault((arc.pin, arc.output), []).append(port)
     return found
+
+
+def moves_port(logic, pin, state, port):
+    """Whether pin, switching in the side state, also switches the output port."""
+    return logic.value(port, {**state.side, pin: 0}) != logic.value(port, {**state.side, pin: 1})
 
 
 def timing_groups(arc):

@@ -9,7 +9,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from acsent.arcs import Arc, derive_arcs, timing_groups
+from acsent.arcs import Arc, derive_arcs, moves_port, timing_groups
 from acsent.errors import AcsentError
 from acsent.grid import TABLES
 from acsent.linear import edge_tables
@@ -261,8 +261,7 @@ def kit_form_group(model):
                 continue
             ports = model.logic.driven_by_output(output)
             holding = [k for k, state in enumerate(arc_model.arc.states)
-                       if all(model.logic.value(port, {**state.side, arc_model.arc.pin: 0})
-                              == model.logic.value(port, {**state.side, arc_model.arc.pin: 1}) for port in ports)]
+                       if not any(moves_port(model.logic, arc_model.arc.pin, state, port) for port in ports)]
             if holding:
                 arc = Arc(arc_model.arc.pin, output, [arc_model.arc.states[k] for k in holding])
                 held = replace(arc_model, arc=arc, decks=[arc_model.decks[k] for k in holding],
