@@ -149,7 +149,7 @@ The checks added after the second slice (timed paths of the mapped designs, the 
    * - CF2
      - The seven cells of each flavour take about 9 minutes of CI on two cores, and ``.ci/run`` took 45 of CI's 60 minutes on two cores at 892f1a6 (49 at e961f5a, 42 at 322eeeb). FAx1 costs 0.61 CPU-s a point under the present step control (reports/fax1_cost_tt.md at 50c7792), 7 to 11 more minutes a flavour, and the budget of DR14 does not close with it.
      - high
-     - Partly. The step control changed to truncation-error control with trtol=0.2 and a cap of 1/5 (trtol=1 with a cap of 1/10 had missed the transition of a run at a tenth of the old cap by up to 1.03 %, five times the step-convergence bound of 0.2 %), and second passes fell from 16 % to 2 % of the points. With the changes listed under DR14, FAx1 costs about 8 minutes of CI a flavour on two cores (``.ci/run`` at e0326a4, 39 minutes: R 13.0 minutes with FAx1, L and SL 5.0 each without it), and CI characterised it in R only, because with L and SL ``.ci/run`` would have taken about 58 of its 60 minutes on two cores. Since DR16 FAx1 is left out of the Liberty whole and runs on the kit's grid alone in every flavour, and ``.ci/run`` on a clean clone at c8e28f5, on two cores (taskset -c 0,1), took 41 minutes (2461 s) with FAx1 in all three flavours and the carry-chain study of ``make reports`` (249 s of it), against 39 minutes at 1850e36 with FAx1 refined in R alone.
+     - Partly. The step control changed to truncation-error control with trtol=0.2 and a cap of 1/5 (trtol=1 with a cap of 1/10 had missed the transition of a run at a tenth of the old cap by up to 1.03 %, five times the step-convergence bound of 0.2 %), and second passes fell from 16 % to 2 % of the points. With the changes listed under DR14, FAx1 costs about 8 minutes of CI a flavour on two cores (``.ci/run`` at e0326a4, 39 minutes: R 13.0 minutes with FAx1, L and SL 5.0 each without it), and CI characterised it in R only, because with L and SL ``.ci/run`` would have taken about 58 of its 60 minutes on two cores. Since DR16 FAx1 is left out of the Liberty whole and runs on the kit's grid alone in every flavour, and ``.ci/run`` on a clean clone at c8e28f5, on two cores (taskset -c 0,1) while two benches ran on four other cores, took 41 minutes (2461 s) with FAx1 in all three flavours and the carry-chain study of ``make reports`` (249 s of it), against 39 minutes at 1850e36 with FAx1 refined in R alone.
      - reports/bench_tt.md and the CI run's wall time.
 
 Third review
