@@ -1115,6 +1115,8 @@ def report(outcomes, command, wall, simulations, pending=PENDING, study=False):
         if outcome.warnings is not None:
             counted = {}
             for warning in outcome.warnings:
+                # the library was handed to OpenSTA by its absolute path
+                warning = warning.replace(os.path.abspath(design.library), design.library)
                 counted[warning] = counted.get(warning, 0) + 1
             lines.append(f"OpenSTA printed {len(outcome.warnings)} warnings" + (":" if counted else "."))
             lines += [f"- {warning}" + (f" ({count} times)" if count > 1 else "") for warning, count in counted.items()]

@@ -149,12 +149,13 @@ def test_a_scratch_study_reports_misses_and_warnings_without_failing():
     outcome.sdf = (0.0, "", "", 10)
     outcome.checks[0].state = {"b": 1}
     outcome.checks[0].any_state = {"rise": 103.0, "fall": 79.2}
-    outcome.warnings = ["Warning 1212: lib line 9, timing group from output port.",
-                        "Warning 1212: lib line 9, timing group from output port."]
+    outcome.warnings = [f"Warning 1212: {os.path.abspath('lib')} line 9, timing group from output port.",
+                        f"Warning 1212: {os.path.abspath('lib')} line 9, timing group from output port."]
     assert paths.failures(outcome, judged=False) == []
     text, passed = paths.report([outcome], "python -m acsent.paths --study", 1.0, 1, study=True)
     assert passed and text.startswith("# Scratch study")
-    assert "-20.80 |" in text and "OpenSTA printed 2 warnings:" in text and "(2 times)" in text
+    assert "-20.80 |" in text and "OpenSTA printed 2 warnings:" in text
+    assert "- Warning 1212: lib line 9, timing group from output port. (2 times)" in text
     # judged, the same miss fails
     assert "fall launch edge: -20.80 %" in paths.failures(outcome)[0]
     # a study still fails on what cannot run
