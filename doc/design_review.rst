@@ -78,7 +78,7 @@ Twelve faults were found, and the architecture carries a fix for each of them. N
      - ABC leaves multi-output cells out of mapping, so no timed path of a mapped design meets FAx1, and FAx1's SN tables hold only for equal loads on CON and SN.
      - high
      - A hand-instantiated FAx1 carry chain (tests/cases/fax1_chain.v: each CON into the next CI, each SN into an INVx1) is a timed path, with and without a SPEF. The first fix left the SN arcs out of the Liberty while SN kept its function, which OpenSTA then took as a startpoint (DR16). It was replaced by the whole-cell rule of DR16 and DR17: a cell whose delays another output's load moves past 5 % or 2 ps is left out whole, and the carry chain is timed on two scratch libraries that are never released.
-     - ``acsent paths --study`` on the scratch libraries of all three flavours (reports/fax1_chain_sn_tt.md at 4d38a5f). With the equal-load SN tables the chain times -20.81 % (R), -17.11 % (L) and -14.78 % (SL) against ngspice without the SPEF. In the kit's form, with acsent's own CON to SN tables and A, B and CI to SN only where CON holds, it times within -3.83 % to +5.07 % with and without the SPEF, and draws Warning 1212 for each of the seven groups from CON. FAx1 stands in signoff/pending as not present in every flavour.
+     - ``acsent paths --study`` on the scratch libraries of all three flavours (reports/fax1_chain_sn_tt.md at 4df4999). With the equal-load SN tables the chain times -20.81 % (R), -17.11 % (L) and -14.78 % (SL) against ngspice without the SPEF. In the kit's form, with acsent's own CON to SN tables and A, B and CI to SN only where CON holds, it times within -3.83 % to +5.07 % with and without the SPEF, and draws Warning 1212 for each of the seven groups from CON. FAx1 stands in signoff/pending as not present in every flavour.
    * - DR14
      - The 60 CPU-minute budget for cold characterisation of the 24 pairs cannot close as planned; the bare FAx1 grids of three flavours alone cost about 57 CPU-minutes.
      - high

@@ -446,7 +446,7 @@ sta/worst.tcl also reports the min and max arrival of each edge at every instanc
 
 A hand netlist is timed only on a library that holds each of its cells. When a library lacks a cell of a hand netlist, signoff/pending must hold the row ``acsent:liberty:CELL/tt/present`` (for example ``acsent:liberty:FAx1_ASAP7_75t_L/tt/present``). The command then prints one line saying that the design is not timed and why, and the report says the same. Without the row the check fails. FAx1 is left out of every written library (see "Whole cells"), so the carry chain is not timed on them.
 
-With ``--study`` the command times the scratch libraries that ``acsent lib`` writes for the cells left out for another output's load. The paths are found, sensitised and simulated as above, and each path's error is reported and not judged against 10 %. OpenSTA's numbered warnings are listed in the report instead of failing the run, while anything that cannot run still fails. ``make reports`` runs it on the carry chain of all three flavours. reports/fax1_chain_sn_tt.md at 4d38a5f gives the chain at -20.81 % (R), -17.11 % (L) and -14.78 % (SL) against ngspice with the equal-load SN tables, because the last CON drives 2.88 fF and each SN one INVx1 pin, and within -3.83 % to +5.07 % in the kit's form with and without the SPEF, with Warning 1212 for each of the seven groups from CON.
+With ``--study`` the command times the scratch libraries that ``acsent lib`` writes for the cells left out for another output's load. The paths are found, sensitised and simulated as above, and each path's error is reported and not judged against 10 %. OpenSTA's numbered warnings are listed in the report instead of failing the run, while anything that cannot run still fails. ``make reports`` runs it on the carry chain of all three flavours. reports/fax1_chain_sn_tt.md at 4df4999 gives the chain at -20.81 % (R), -17.11 % (L) and -14.78 % (SL) against ngspice with the equal-load SN tables, because the last CON drives 2.88 fF and each SN one INVx1 pin, and within -3.83 % to +5.07 % in the kit's form with and without the SPEF, with Warning 1212 for each of the seven groups from CON.
 
 .. list-table::
    :header-rows: 1

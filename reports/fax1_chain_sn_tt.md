@@ -1,6 +1,6 @@
 # Scratch study of timed paths at TT
 
-Made by `python -m acsent.paths build/scratch/acsent_R_tt_equal_load.lib build/scratch/acsent_R_tt_kit_form.lib build/scratch/acsent_L_tt_equal_load.lib build/scratch/acsent_L_tt_kit_form.lib build/scratch/acsent_SL_tt_equal_load.lib build/scratch/acsent_SL_tt_kit_form.lib --build build --workers 6 --pending signoff/pending --designs fax1_chain --study` at commit 4d38a5f.
+Made by `python -m acsent.paths build/scratch/acsent_R_tt_equal_load.lib build/scratch/acsent_R_tt_kit_form.lib build/scratch/acsent_L_tt_equal_load.lib build/scratch/acsent_L_tt_kit_form.lib build/scratch/acsent_SL_tt_equal_load.lib build/scratch/acsent_SL_tt_kit_form.lib --build build --workers 6 --pending signoff/pending --designs fax1_chain --study` at commit 4df4999.
 
 The 5 worst paths of each design by OpenSTA, both launch edges, timed again with `set_case_analysis` on their side inputs and simulated as the whole netlist in ngspice with a 0.5 ps step cap.
 
@@ -69,13 +69,13 @@ build/paths/acsent_R_tt_kit_form/fax1_chain/fax1_chain.v, input slew 20 ps, 2.88
 SDF written and read back with no warning: min and max arrivals at 33 pins, largest change 0.001 ps (fall max at s[0]), bound 0.01 ps.
 Startpoints scanned at every endpoint (5): every one a port.
 OpenSTA printed 14 warnings:
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5147, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5188, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5229, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5270, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5311, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5352, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5393, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5147, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5188, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5229, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5270, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5311, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5352, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5393, timing group from output port. (2 times)
 
 ## acsent_R_tt_kit_form fax1_chain with SPEF
 
@@ -98,13 +98,13 @@ SDF written and read back with no warning: min and max arrivals at 33 pins, larg
 SPEF read with no warning: build/paths/acsent_R_tt_kit_form/fax1_chain-spef/fax1_chain.spef, 21 nets, 10 um of M2 a fanout at 46.2311 ohm/um and 0.184542 fF/um from $FLOW_HOME/platforms/asap7/setRC.tcl.
 Startpoints scanned at every endpoint (5): every one a port.
 OpenSTA printed 14 warnings:
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5147, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5188, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5229, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5270, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5311, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5352, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_R_tt_kit_form.lib line 5393, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5147, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5188, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5229, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5270, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5311, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5352, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_R_tt_kit_form.lib line 5393, timing group from output port. (2 times)
 
 ## acsent_L_tt_equal_load fax1_chain
 
@@ -169,13 +169,13 @@ build/paths/acsent_L_tt_kit_form/fax1_chain/fax1_chain.v, input slew 20 ps, 2.88
 SDF written and read back with no warning: min and max arrivals at 33 pins, largest change 0.001 ps (rise max at s[3]), bound 0.01 ps.
 Startpoints scanned at every endpoint (5): every one a port.
 OpenSTA printed 14 warnings:
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5181, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5222, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5263, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5304, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5345, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5386, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5427, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5181, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5222, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5263, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5304, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5345, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5386, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5427, timing group from output port. (2 times)
 
 ## acsent_L_tt_kit_form fax1_chain with SPEF
 
@@ -198,13 +198,13 @@ SDF written and read back with no warning: min and max arrivals at 33 pins, larg
 SPEF read with no warning: build/paths/acsent_L_tt_kit_form/fax1_chain-spef/fax1_chain.spef, 21 nets, 10 um of M2 a fanout at 46.2311 ohm/um and 0.184542 fF/um from $FLOW_HOME/platforms/asap7/setRC.tcl.
 Startpoints scanned at every endpoint (5): every one a port.
 OpenSTA printed 14 warnings:
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5181, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5222, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5263, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5304, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5345, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5386, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_L_tt_kit_form.lib line 5427, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5181, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5222, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5263, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5304, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5345, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5386, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_L_tt_kit_form.lib line 5427, timing group from output port. (2 times)
 
 ## acsent_SL_tt_equal_load fax1_chain
 
@@ -269,13 +269,13 @@ build/paths/acsent_SL_tt_kit_form/fax1_chain/fax1_chain.v, input slew 20 ps, 2.8
 SDF written and read back with no warning: min and max arrivals at 33 pins, largest change 0.001 ps (fall max at co), bound 0.01 ps.
 Startpoints scanned at every endpoint (5): every one a port.
 OpenSTA printed 14 warnings:
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5125, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5166, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5207, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5248, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5289, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5330, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5371, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5125, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5166, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5207, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5248, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5289, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5330, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5371, timing group from output port. (2 times)
 
 ## acsent_SL_tt_kit_form fax1_chain with SPEF
 
@@ -298,16 +298,16 @@ SDF written and read back with no warning: min and max arrivals at 33 pins, larg
 SPEF read with no warning: build/paths/acsent_SL_tt_kit_form/fax1_chain-spef/fax1_chain.spef, 21 nets, 10 um of M2 a fanout at 46.2311 ohm/um and 0.184542 fF/um from $FLOW_HOME/platforms/asap7/setRC.tcl.
 Startpoints scanned at every endpoint (5): every one a port.
 OpenSTA printed 14 warnings:
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5125, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5166, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5207, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5248, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5289, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5330, timing group from output port. (2 times)
-- Warning 1212: /work/main/build/scratch/acsent_SL_tt_kit_form.lib line 5371, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5125, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5166, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5207, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5248, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5289, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5330, timing group from output port. (2 times)
+- Warning 1212: build/scratch/acsent_SL_tt_kit_form.lib line 5371, timing group from output port. (2 times)
 
 Largest error 20.81 % (acsent_R_tt_equal_load fax1_chain path 3, rise launch edge).
 
-60 ngspice runs, 87140 timepoints, wall time 80 s.
+60 ngspice runs, 87140 timepoints, wall time 112 s.
 
 DONE: every design timed and simulated, errors reported and not judged
