@@ -104,19 +104,6 @@ def output_port_arc(logic, port, output):
     return arc
 
 
-def port_switching_arcs(logic):
-    """Arcs from an input into an output whose stage an output port drives, where some state of the arc lets the
-    input switch that port too, as {(pin, output): [port, ...]}. Their tables hold for equal loads on both outputs."""
-    found = {}
-    for arc in derive_arcs(logic):
-        if arc.from_output:
-            continue
-        for port in logic.driven_by_output(arc.output):
-            if any(moves_port(logic, arc.pin, state, port) for state in arc.states):
-                found.setdefault((arc.pin, arc.output), []).append(port)
-    return found
-
-
 def moves_port(logic, pin, state, port):
     """Whether pin, switching in the side state, also switches the output port."""
     return logic.value(port, {**state.side, pin: 0}) != logic.value(port, {**state.side, pin: 1})

@@ -4,11 +4,10 @@ import re
 import pytest
 
 from acsent import paths
-from acsent.arcs import port_switching_arcs
+from acsent.arcs import derive_arcs, moves_port
 from acsent.errors import AcsentError
 from acsent.logic import derive_logic
 from acsent.netlist import Topology, Transistor
-from acsent.pending import read_rows
 
 
 @pytest.fixture
@@ -414,14 +413,22 @@ def two_output_logic():
     return derive_logic(Topology("two", ["A", "B", "Y1", "Y2", "VDD", "VSS"], ["A", "B"], ["Y1", "Y2"], transistors))
 
 
-def test_arcs_that_switch_a_driving_output_are_picked_from_the_logic(carry):
+def moving_states(logic, output):
+    """(pin, when) of every state of an arc into output in which the pin also moves a port driving output's stage."""
+    return sorted((arc.pin, state.when) for arc in derive_arcs(logic) if arc.output == output and not arc.from_output
+                  for state in arc.states for port in logic.driven_by_output(output)
+                  if moves_port(logic, arc.pin, state, port))
+
+
+def test_states_in_which_an_input_also_moves_a_driving_port(carry):
     _, _, functions = carry
     adder = next(logic for cell, logic in functions.items() if cell.startswith("FAx1"))
-    assert port_switching_arcs(adder) == {("A", "SN"): ["CON"], ("B", "SN"): ["CON"], ("CI", "SN"): ["CON"]}
+    assert moving_states(adder, "SN") == [("A", "(!B * CI)"), ("A", "(B * !CI)"), ("B", "(!A * CI)"),
+                                          ("B", "(A * !CI)"), ("CI", "(!A * B)"), ("CI", "(A * !B)")]
     inverter = next(logic for cell, logic in functions.items() if cell.startswith("INVx1"))
-    assert port_switching_arcs(inverter) == {}
+    assert moving_states(inverter, "Y") == []
     # B reaches Y2 only while A holds Y1 high, so B never moves Y1 and its arc holds for any load on Y1
-    assert port_switching_arcs(two_output_logic()) == {("A", "Y2"): ["Y1"]}
+    assert moving_states(two_output_logic(), "Y2") == [("A", "(B)")]
 
 
 def test_library_without_fax1_needs_its_pending_row(tmp_path):
