@@ -9,6 +9,7 @@ from acsent import cache as cache_module
 from acsent import grid, liberty, linear, measure, pool
 from acsent.arcs import derive_arcs
 from acsent.errors import AcsentError
+from acsent.grid import ARC_PERCENT, ARC_PICOSECONDS
 from acsent.logic import HIGH, derive_logic, sum_of_products
 from acsent.measure import Thresholds
 from acsent.netlist import read_cell, simulation_copy, split_cell_name, topology
@@ -17,8 +18,6 @@ from acsent.simulate import SESSION_OPTIONS, TOLERANCES, osdi_path, render_arc_d
 
 # the cells characterised when none is named
 CELLS = ("INVx1", "NAND2xp5", "AOI211xp5", "OAI22xp5", "XNOR2xp5", "MAJIxp5", "FAx1", "BUFx8")
-ARC_PERCENT = 5.0
-ARC_PICOSECONDS = 2.0
 # refinement splits where interpolation misses by half the arc bound
 REFINE_SHARE = 0.5
 # a midpoint is run where the grid's curvature predicts a miss above a quarter of the arc bound
@@ -477,7 +476,8 @@ def cell_json(model, corner):
             fits = {name: linear.fit_table(arc_model.slews, arc_model.loads, arc_model.table(index, name))
                     for name in names}
             entry = {"when": state.when, "sense": state.sense, "side": state.side, "timing_type": state.timing_type,
-                     "linear": fits}
+                     "whole_row_line": fits,
+                     "load_range": {name: range_rows(arc_model, index, name) for name in names if name in linear.DELAYS}}
             if arc_model.arc.from_output:
                 # not written to Liberty, so the tables of its one edge are kept here
                 entry["tables"] = {name: np.round(arc_model.table(index, name), 6).tolist() for name in names}
@@ -498,6 +498,19 @@ def cell_json(model, corner):
             "area": model.area,
             "capacitance": {p: {"rise": r, "fall": f} for p, (r, f) in model.capacitance.items()},
             "liberty": liberty_entry(model), "arcs": arcs}
+
+
+def range_rows(model, state_index, name):
+    """Each slew row's line over its load range, with the row's grid delays and the check points on it, which are
+    direct runs between grid loads that the line never saw."""
+    table = model.table(state_index, name)
+    rows = []
+    for i, slew in enumerate(model.slews):
+        checks = sorted((load, figures[name]) for (s, load), figures in model.results[state_index].items()
+                        if s == slew and load not in model.loads)
+        rows.append({"slew_ps": slew, **linear.load_range(model.loads, table[i], checks),
+                     "grid_ps": np.round(table[i], 6).tolist(), "check_ps": [[c, round(v, 6)] for c, v in checks]})
+    return rows
 
 
 def liberty_entry(model):

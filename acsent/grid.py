@@ -5,6 +5,9 @@ import numpy as np
 from acsent.errors import AcsentError
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# the arc bound of the specification: 5 % or 2 ps, whichever is larger
+ARC_PERCENT = 5.0
+ARC_PICOSECONDS = 2.0
 
 
 def bilinear(xs, ys, table, x, y):

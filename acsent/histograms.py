@@ -57,11 +57,12 @@ def table(counts, edges=BINS):
                                                   zip(bin_labels(edges), counts)]
 
 
-def plot(unseen_counts, kit_counts, path, title, caption):
+def plot(unseen_counts, line_counts, kit_counts, path, title, caption):
     labels = [label.replace(" %", "").replace(" to ", "-").replace(" and over", "+") for label in bin_labels()]
-    figure, panels = plots.pyplot().subplots(1, 2, figsize=(10, 3.8))
-    for axes, counts, name in ((panels[0], unseen_counts, "against direct runs at unseen points"),
-                               (panels[1], kit_counts, "against the kit's shipped tables")):
+    figure, panels = plots.pyplot().subplots(1, 3, figsize=(14, 3.8))
+    for axes, counts, name in ((panels[0], unseen_counts, "tables against direct runs at unseen points"),
+                               (panels[1], line_counts, "the line over its load range, same points"),
+                               (panels[2], kit_counts, "tables against the kit's shipped tables")):
         axes.bar(range(len(counts)), counts)
         axes.set_xticks(range(len(counts)), labels, fontsize=7)
         axes.set_xlabel("|error| (%)")
@@ -72,6 +73,12 @@ def plot(unseen_counts, kit_counts, path, title, caption):
     plots.save(figure, path, caption)
 
 
+def point_text(row):
+    return (f"{row['cell']} {row['arc']} {row['when']} {row['table']} at {row['slew']} ps, {row['load']} fF: "
+            f"{row['model_ps']:.3f} ps against {row['direct_ps']:.3f} ps ({row['error_pct']:+.2f} %, "
+            f"{row['error_ps']:+.3f} ps)")
+
+
 def report(unseen_folder, reference, out_folder, command):
     made = commit()
     kit = by_flavour(read_reference(reference))
@@ -79,7 +86,9 @@ def report(unseen_folder, reference, out_folder, command):
              f"Made by `{command}` at commit {made}, from the rows that `acsent unseen` wrote under {unseen_folder} "
              f"and the reference table of `signoff run` ({reference}).", "",
              "The unseen histograms give the written tables against direct ngspice runs at random points off the grid "
-             "(`acsent unseen`, bound 5 % or 2 ps). The kit histograms give every delay and slew that `signoff`'s "
+             "(`acsent unseen`, bound 5 % or 2 ps). The line histograms give, at the same runs, each state's line "
+             "delay = d0 + zeta * C over its load range (per-cell JSON, load_range), with d0 and zeta linear in slew "
+             "between the two slew rows, at the points inside both rows' ranges (same bound). The kit histograms give every delay and slew that `signoff`'s "
              "reference check compared with the kit's shipped tables of the same corner. These are plain-netlist "
              "figures: the ASAP7 netlists carry no parasitics beyond the PM_ networks, which are simulated.", ""]
     every_kit = []
@@ -90,24 +99,26 @@ def report(unseen_folder, reference, out_folder, command):
             raise AcsentError(f"{path}: holds the {data['flavour']} flavour")
         if flavour not in kit:
             raise AcsentError(f"{reference}: no row of the {flavour} flavour")
-        rows = data["rows"]
+        rows, line_rows = data["rows"], data["line_rows"]
         unseen_counts = bin_counts([r["error_pct"] for r in rows])
+        line_counts = bin_counts([r["error_pct"] for r in line_rows])
         worst, _ = verdict(rows)
+        line_worst, _ = verdict(line_rows)
         kit_errors = [error for _, error in kit[flavour]]
         every_kit.extend(kit_errors)
         kit_counts = bin_counts(kit_errors)
         median = statistics.median(abs(e) for e in kit_errors)
         largest = cell_medians(kit[flavour])[:LARGEST_MEDIANS]
         picture = f"unseen_{flavour}_tt.png"
-        plot(unseen_counts, kit_counts, os.path.join(out_folder, picture), f"{flavour} flavour at TT",
+        plot(unseen_counts, line_counts, kit_counts, os.path.join(out_folder, picture), f"{flavour} flavour at TT",
              f"{command} at {made}")
         lines += [f"## {flavour}", "",
                   f"Unseen points: {len(rows)} figures, made by `{data['command']}` at commit {data['commit']}.", ""]
         lines += table(unseen_counts)
-        lines += ["", f"Worst unseen point, as the largest share of its bound: {worst['cell']} {worst['arc']} "
-                      f"{worst['when']} {worst['table']} at {worst['slew']} ps, {worst['load']} fF: "
-                      f"{worst['model_ps']:.3f} ps against {worst['direct_ps']:.3f} ps ({worst['error_pct']:+.2f} %, "
-                      f"{worst['error_ps']:+.3f} ps).", "",
+        lines += ["", f"Worst unseen point, as the largest share of its bound: {point_text(worst)}.", "",
+                  f"The line at the same points: {len(line_rows)} figures inside both rows' ranges.", ""]
+        lines += table(line_counts)
+        lines += ["", f"Worst point of the line, as the largest share of its bound: {point_text(line_worst)}.", "",
                   f"Against the kit: {len(kit_errors)} figures, median |error| {median:.2f} %.", ""]
         lines += table(kit_counts)
         lines += ["", "Cells with the largest median |error| against the kit: "

@@ -5,6 +5,7 @@ from acsent.errors import AcsentError
 
 ACCURACY_CHECKS = ("arcs", "reference", "unseen", "paths")
 PRESENT = re.compile(r"^acsent:liberty:(?P<cell>\w+)/(?P<corner>\w+)/present$")
+LINE = re.compile(r"^acsent-own:line:(?P<cell>\w+)/\S+$")
 ROW = re.compile(r"^(?P<key>[A-Za-z0-9_*.-]+:[A-Za-z_]+(?::\S+)?)\s+(?P<reason>\S.*)$")
 
 
@@ -36,6 +37,22 @@ def unlisted(left_out, written, rows, corner="tt"):
     keys = {key for key, _ in rows}
     missing = [present_key(cell, corner) for cell in left_out if present_key(cell, corner) not in keys]
     stale = sorted(present_key(cell, corner) for cell in written if present_key(cell, corner) in keys)
+    return missing, stale
+
+
+def line_key(cell, pin, output, side, table, slew):
+    """The row of one slew row whose load range holds too few grid loads: CELL/PIN->OUTPUT/STATE/EDGE/SLEW."""
+    state = ",".join(f"{name}={value}" for name, value in sorted(side.items())) or "always"
+    return f"acsent-own:line:{cell}/{pin}->{output}/{state}/{table.split('_')[1]}/{slew:g}ps"
+
+
+def unlisted_lines(listed, cells, rows):
+    """Listed line rows with no row in the pending list, and line rows of the given cells that are no longer
+    listed."""
+    keys = {key for key, _ in rows}
+    missing = sorted(key for key in listed if key not in keys)
+    stale = sorted(key for key in keys if (match := LINE.match(key)) and match.group("cell") in cells
+                   and key not in listed)
     return missing, stale
 
 

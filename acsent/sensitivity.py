@@ -97,7 +97,7 @@ def fit_row(data, pin, output, when, table, slew):
     state = fit_state(data, pin, output, when)
     label = f"{data['cell']} {pin}->{output} {when or 'always'}"
     try:
-        rows = [row for row in state["linear"][table] if abs(row["slew_ps"] - slew) < 1e-9]
+        rows = [row for row in state["whole_row_line"][table] if abs(row["slew_ps"] - slew) < 1e-9]
         if not rows:
             raise AcsentError(f"{label}: no {table} fit row at {slew:g} ps")
         zeta, d0 = float(rows[0]["zeta_ps_per_ff"]), float(rows[0]["d0_ps"])

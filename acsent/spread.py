@@ -6,8 +6,6 @@ from acsent import linear, plots
 from acsent.errors import AcsentError
 from acsent.netlist import FLAVOURS, split_cell_name
 
-DELAYS = ("cell_rise", "cell_fall")
-
 
 def read_models(folder):
     """Per-cell JSON of every flavour: {(base, flavour): data}."""
@@ -27,20 +25,36 @@ def read_models(folder):
     return models
 
 
-def zeta_rows(data, slew):
-    """zeta of each state and delay table at the row of the given input slew: {(pin, output, when, table): zeta}."""
+def range_rows(data, slew):
+    """The load-range row of each state and delay table at the given input slew, with its arc's load axis:
+    {(pin, output, when, table): (loads, row)}."""
     rows = {}
     for arc in data["arcs"]:
         for state in arc["states"]:
-            for table in DELAYS:
-                found = linear.state_fits(state, table)
-                if found is None:
-                    continue
-                fits = [row for row in found if abs(row["slew_ps"] - slew) < 1e-9]
+            if "load_range" not in state:
+                raise AcsentError(f"{data['cell']} {arc['pin']}->{arc['output']}: no load ranges")
+            for table, table_rows in state["load_range"].items():
+                fits = [row for row in table_rows if abs(row["slew_ps"] - slew) < 1e-9]
                 if not fits:
                     raise AcsentError(f"{data['cell']} {arc['pin']}->{arc['output']}: no {table} row at {slew:g} ps")
-                rows[(arc["pin"], arc["output"], state["when"], table)] = fits[0]["zeta_ps_per_ff"]
+                rows[(arc["pin"], arc["output"], state["when"], table)] = (arc["index_2"], fits[0])
     return rows
+
+
+def common_zetas(entries):
+    """zeta of each flavour's row refitted over the rows' common load range, and that range. None where a row has
+    no line or the common range holds fewer than two grid loads of a flavour."""
+    if any(row["d0_ps"] is None for _, row in entries):
+        return None
+    low = max(row["low_ff"] for _, row in entries)
+    high = min(row["high_ff"] for _, row in entries)
+    zetas = []
+    for loads, row in entries:
+        inside = [(load, value) for load, value in zip(loads, row["grid_ps"]) if low <= load <= high]
+        if len(inside) < 2:
+            return None
+        zetas.append(linear.line_fit(*zip(*inside))["zeta_ps_per_ff"])
+    return zetas, (low, high)
 
 
 def spread_ratio(values):
@@ -53,23 +67,28 @@ def spread_ratio(values):
 
 
 def spread_table(models, slew):
-    """Rows of (cell, pin, output, when, table, zeta by flavour, spread) for cells characterised in every flavour."""
+    """Rows of (cell, pin, output, when, table, common range, zeta by flavour, spread) for cells characterised in
+    every flavour, the cells left out, and the rows with no common range."""
     bases = sorted({base for base, _ in models})
-    table, left = [], []
+    table, left, narrow = [], [], []
     for base in bases:
         present = [f for f in FLAVOURS if (base, f) in models]
         if len(present) != len(FLAVOURS):
             left.append((base, [f for f in FLAVOURS if f not in present]))
             continue
-        rows = {f: zeta_rows(models[(base, f)], slew) for f in FLAVOURS}
+        rows = {f: range_rows(models[(base, f)], slew) for f in FLAVOURS}
         keys = set(rows[FLAVOURS[0]])
         for flavour in FLAVOURS[1:]:
             if set(rows[flavour]) != keys:
                 raise AcsentError(f"{base}: the flavours have different arcs or states")
         for key in sorted(keys):
-            values = [rows[f][key] for f in FLAVOURS]
-            table.append((base, *key, values, spread_ratio(values)))
-    return table, left
+            common = common_zetas([rows[f][key] for f in FLAVOURS])
+            if common is None:
+                narrow.append((base, *key))
+                continue
+            values, span = common
+            table.append((base, *key, span, values, spread_ratio(values)))
+    return table, left, narrow
 
 
 def largest_spreads(rows, count=3):
@@ -82,18 +101,28 @@ def largest_spreads(rows, count=3):
 
 
 def zeta_against_slew(models, base, pin, output, when, table):
-    """{flavour: (slews, zetas)} of one arc, state and delay table."""
-    curves = {}
+    """{flavour: (slews, zetas)} of one arc, state and delay table, each zeta over the common load range of the
+    three flavours' rows at a slew that all three hold."""
+    states = {}
     for flavour in FLAVOURS:
         data = models.get((base, flavour))
         if data is None:
             raise AcsentError(f"{base}: no {flavour} per-cell JSON")
-        found = [state for arc in data["arcs"] if (arc["pin"], arc["output"]) == (pin, output)
+        found = [(arc["index_2"], state) for arc in data["arcs"] if (arc["pin"], arc["output"]) == (pin, output)
                  for state in arc["states"] if state["when"] == when]
         if not found:
             raise AcsentError(f"{data['cell']}: no {pin}->{output} state {when or 'always'}")
-        rows = found[0]["linear"][table]
-        curves[flavour] = ([row["slew_ps"] for row in rows], [row["zeta_ps_per_ff"] for row in rows])
+        loads, state = found[0]
+        states[flavour] = (loads, {row["slew_ps"]: row for row in state["load_range"][table]})
+    shared = sorted(set.intersection(*(set(rows) for _, rows in states.values())))
+    curves = {flavour: ([], []) for flavour in FLAVOURS}
+    for slew in shared:
+        common = common_zetas([(states[f][0], states[f][1][slew]) for f in FLAVOURS])
+        if common is None:
+            continue
+        for flavour, zeta in zip(FLAVOURS, common[0]):
+            curves[flavour][0].append(slew)
+            curves[flavour][1].append(zeta)
     return curves
 
 

@@ -5,7 +5,7 @@ import random
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from acsent import grid
+from acsent import grid, linear
 from acsent.arcs import timing_groups
 from acsent.characterise import ARC_PERCENT, ARC_PICOSECONDS, CHECK_SHARE, write_json
 from acsent.errors import AcsentError
@@ -138,6 +138,32 @@ def compare(written, direct_by_state, arc, cell):
     return rows
 
 
+def line_compare(data, direct_by_state, arc, cell):
+    """Errors of each state's line over its load ranges (the per-cell JSON) against direct runs, at the points
+    inside both neighbouring slew rows' ranges."""
+    found = [entry for entry in data["arcs"] if (entry["pin"], entry["output"]) == (arc.pin, arc.output)]
+    if not found:
+        raise AcsentError(f"{cell} {arc.name}: not in the per-cell JSON")
+    states = {state["when"]: state for state in found[0]["states"]}
+    rows = []
+    for index, state in enumerate(arc.states):
+        if state.when not in states:
+            raise AcsentError(f"{cell} {arc.name} {state.when or 'always'}: not in the per-cell JSON")
+        ranges = states[state.when].get("load_range")
+        if not ranges:
+            raise AcsentError(f"{cell} {arc.name} {state.when or 'always'}: no load ranges in the per-cell JSON")
+        for name, table_rows in sorted(ranges.items()):
+            for (slew, load), figures in sorted(direct_by_state[index].items()):
+                model = linear.playback(table_rows, slew, load)
+                if model is None:
+                    continue
+                reference = figures[name]
+                rows.append({"cell": cell, "arc": f"{arc.pin}->{arc.output}", "when": state.when or "always",
+                             "table": name, "slew": slew, "load": load, "model_ps": model, "direct_ps": reference,
+                             "error_ps": model - reference, "error_pct": 100 * (model - reference) / abs(reference)})
+    return rows
+
+
 def verdict(rows, percent=ARC_PERCENT, picoseconds=ARC_PICOSECONDS):
     """The row whose error is the largest share of its bound, and whether every row is within it."""
     if not rows:
@@ -171,8 +197,9 @@ def bin_labels(edges=BINS):
     return [f"{low:g} to {high:g} %" if high != math.inf else f"{low:g} % and over" for low, high in zip(bounds, bounds[1:])]
 
 
-def write_rows(path, rows, flavour, command, made_at, library):
-    write_json(path, {"flavour": flavour, "command": command, "commit": made_at, "library": library, "rows": rows})
+def write_rows(path, rows, flavour, command, made_at, library, line_rows=()):
+    write_json(path, {"flavour": flavour, "command": command, "commit": made_at, "library": library, "rows": rows,
+                      "line_rows": list(line_rows)})
 
 
 def read_rows(path):
@@ -180,12 +207,14 @@ def read_rows(path):
     try:
         with open(path) as handle:
             data = json.load(handle)
-        rows = data["rows"]
-        for row in rows:
+        rows, line_rows = data["rows"], data["line_rows"]
+        for row in rows + line_rows:
             float(row["error_pct"]), row["cell"], row["table"]
         data["flavour"], data["command"], data["commit"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise AcsentError(f"{path}: not the rows of `acsent unseen` ({type(error).__name__}: {error})")
     if not rows:
         raise AcsentError(f"{path}: no rows")
+    if not line_rows:
+        raise AcsentError(f"{path}: no rows of the line")
     return data

@@ -72,7 +72,7 @@ def test_report_from_made_up_rows(tmp_path):
     for flavour in ("R", "L", "SL"):
         cell = f"INVx1_ASAP7_75t_{flavour}"
         write_rows(str(unseen / f"{flavour}.json"), [rows(cell, 0.3), rows(cell, -1.5)], flavour, "acsent unseen",
-                   "abc1234", "lib")
+                   "abc1234", "lib", [rows(cell, 2.5), rows(cell, -0.7), rows(cell, 4.2)])
     reference = tmp_path / "reference.csv"
     reference.write_text(REFERENCE_HEADER + "".join(reference_row(f"INVx1_ASAP7_75t_{f}", e) for f in ("R", "L", "SL")
                                                       for e in (1.0, -4.0, 6.0)))
@@ -80,7 +80,14 @@ def test_report_from_made_up_rows(tmp_path):
     text = (tmp_path / "unseen_tt.md").read_text()
     assert "median |error| 4.00 %" in text and "over all three flavours: 4.00 % of 9 figures" in text
     assert "(-1.50 %, -0.150 ps)" in text
+    # the line's worst of its three figures, 4.2 %
+    assert "Worst point of the line, as the largest share of its bound: INVx1_ASAP7_75t_R A->Y default cell_rise at " \
+           "7.0 ps, 1.1 fF: 10.420 ps against 10.000 ps (+4.20 %, +0.420 ps)" in text
+    assert "3 figures inside both rows' ranges" in text
     assert (tmp_path / "unseen_SL_tt.png").read_bytes()[:4] == b"\x89PNG"
     (unseen / "L.json").write_text(json.dumps({"rows": []}))
     with pytest.raises(AcsentError, match="L.json: not the rows"):
+        histograms.report(str(unseen), str(reference), str(tmp_path), "test")
+    write_rows(str(unseen / "L.json"), [rows("INVx1_ASAP7_75t_L", 0.3)], "L", "acsent unseen", "abc1234", "lib")
+    with pytest.raises(AcsentError, match="L.json: no rows of the line"):
         histograms.report(str(unseen), str(reference), str(tmp_path), "test")

@@ -59,3 +59,16 @@ def test_cells_left_out_must_be_listed():
     # rows of cells not characterised in this run, or of another corner, are left alone
     assert unlisted([], ["INVx1_ASAP7_75t_R"], [(key, "old")]) == ([], [])
     assert unlisted(["FAx1_ASAP7_75t_R"], [], [(key, "old")], "ss") == ([present_key("FAx1_ASAP7_75t_R", "ss")], [])
+
+
+def test_listed_line_rows_must_stand_on_the_list_and_go_when_the_range_grows():
+    from acsent.pending import line_key, unlisted_lines
+    key = line_key("INVx1_ASAP7_75t_R", "A", "Y", {}, "cell_rise", 320.0)
+    assert key == "acsent-own:line:INVx1_ASAP7_75t_R/A->Y/always/rise/320ps"
+    cells = {"INVx1_ASAP7_75t_R"}
+    assert unlisted_lines({key: "2 grid loads"}, cells, []) == ([key], [])
+    assert unlisted_lines({key: "2 grid loads"}, cells, [(key, "2 grid loads")]) == ([], [])
+    assert unlisted_lines({}, cells, [(key, "old")]) == ([], [key])
+    # rows of cells not run here, and rows of another check, are left alone
+    assert unlisted_lines({}, {"NAND2xp5_ASAP7_75t_R"}, [(key, "old")]) == ([], [])
+    assert unlisted_lines({}, cells, [("acsent-own:line:load_range", "not built")]) == ([], [])

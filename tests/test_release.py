@@ -5,6 +5,8 @@ import shutil
 import pytest
 
 from acsent.errors import AcsentError
+from acsent.grid import TABLES
+from acsent.linear import DELAYS, load_range
 from acsent.release import assemble, read_cell_json, verify
 
 SAMPLE = "liberty/acsent_R_tt.lib"
@@ -21,6 +23,10 @@ def row(slew):
             "max_residual_ps": 0.2, "max_residual_load_ff": 0.72}
 
 
+def range_row(slew):
+    return {"slew_ps": slew, **load_range([0.72, 1.44], [10.0, 12.5]), "grid_ps": [10.0, 12.5], "check_ps": []}
+
+
 def cell_json(cell, left_out=()):
     return {"cell": cell, "corner": "tt", "functions": {"Y": "!A"}, "area": 0.044,
             "stages": [{"nets": ["Y"], "outputs": ["Y"], "gates": ["A"], "pull_down": ["M0"], "pull_up": ["M1"]}],
@@ -30,8 +36,8 @@ def cell_json(cell, left_out=()):
                       "index_2": [0.72, 1.44], "worst_interpolation_miss": {"fails": False},
                       "grid_at_axis_limit": False, "kit_grid_only": False, "written": True, "from_output": False,
                       "states": [{"when": "", "sense": "negative_unate", "side": {},
-                                  "linear": {name: [row(5.0), row(10.0)] for name in ("cell_rise", "cell_fall", "rise_transition",
-                                                                     "fall_transition")}}]}]}
+                                  "whole_row_line": {name: [row(5.0), row(10.0)] for name in TABLES},
+                                  "load_range": {name: [range_row(5.0), range_row(10.0)] for name in DELAYS}}]}]}
 
 
 def vm_record(cell):
@@ -99,14 +105,35 @@ def test_garbled_or_truncated_cell_json_fails(pack):
     with pytest.raises(AcsentError, match="INVx1_ASAP7_75t_R.json: not readable JSON"):
         build(pack)
     broken = cell_json("INVx1_ASAP7_75t_R")
-    broken["arcs"][0]["states"][0]["linear"]["cell_rise"][0]["zeta_ps_per_ff"] = "fast"
+    broken["arcs"][0]["states"][0]["whole_row_line"]["cell_rise"][0]["zeta_ps_per_ff"] = "fast"
     path.write_text(json.dumps(broken))
-    with pytest.raises(AcsentError, match="schema at arcs/0/states/0/linear/cell_rise/0/zeta_ps_per_ff"):
+    with pytest.raises(AcsentError, match="schema at arcs/0/states/0/whole_row_line/cell_rise/0/zeta_ps_per_ff"):
         build(pack)
     del broken["capacitance"]
     path.write_text(json.dumps(broken))
     with pytest.raises(AcsentError, match="'capacitance' is a required property"):
         build(pack)
+
+
+def test_a_row_without_its_range_or_with_a_garbled_one_fails_the_schema():
+    from acsent.release import check_cell_json
+    check_cell_json(cell_json("INVx1_ASAP7_75t_R"), "made-up INVx1")
+    broken = cell_json("INVx1_ASAP7_75t_R")
+    del broken["arcs"][0]["states"][0]["load_range"]["cell_fall"][1]["low_ff"]
+    with pytest.raises(AcsentError, match="schema at arcs/0/states/0/load_range/cell_fall/1: 'low_ff' is a required"):
+        check_cell_json(broken, "made-up INVx1")
+    broken = cell_json("INVx1_ASAP7_75t_R")
+    broken["arcs"][0]["states"][0]["load_range"]["cell_rise"][0]["high_ff"] = "largest"
+    with pytest.raises(AcsentError, match="schema at arcs/0/states/0/load_range/cell_rise/0/high_ff"):
+        check_cell_json(broken, "made-up INVx1")
+    broken = cell_json("INVx1_ASAP7_75t_R")
+    del broken["arcs"][0]["states"][0]["load_range"]
+    with pytest.raises(AcsentError, match="'load_range' is a required property"):
+        check_cell_json(broken, "made-up INVx1")
+    broken = cell_json("INVx1_ASAP7_75t_R")
+    broken["arcs"][0]["states"][0]["load_range"]["cell_rise"][0]["check_ps"] = [[2.0]]
+    with pytest.raises(AcsentError, match="load_range/cell_rise/0/check_ps/0"):
+        check_cell_json(broken, "made-up INVx1")
 
 
 def test_findings_of_a_cell_not_characterised_fail(pack):
@@ -154,9 +181,9 @@ def test_the_written_json_follows_the_schema(made_up_models):
     cell = CellModel("NAND2xp5_ASAP7_75t_R", logic, models, 0.0875, input_capacitance(logic, models))
     data = json.loads(json.dumps(written_json(cell, Corner())))
     jsonschema.validate(data, cell_schema())
-    assert data["arcs"][0]["states"][0]["linear"]["cell_rise"][0]["zeta_ps_per_ff"] == pytest.approx(4.0)
+    assert data["arcs"][0]["states"][0]["whole_row_line"]["cell_rise"][0]["zeta_ps_per_ff"] == pytest.approx(4.0)
     assert "deck_keys" not in json.dumps(data)
-    del data["arcs"][0]["states"][0]["linear"]["fall_transition"]
+    del data["arcs"][0]["states"][0]["whole_row_line"]["fall_transition"]
     with pytest.raises(jsonschema.ValidationError):
         jsonschema.validate(data, cell_schema())
 
@@ -194,7 +221,7 @@ def test_the_json_of_a_cell_with_an_output_port_follows_the_schema(made_up_model
     assert port["primary_input_check"]["error_pct"] == -2.5
     sn = next(a for a in data["arcs"] if (a["pin"], a["output"]) == ("A", "SN"))
     assert sn["states"][1]["other_output_loads"][0]["output"] == "CON"
-    del falling["linear"]["cell_fall"]
+    del falling["whole_row_line"]["cell_fall"]
     with pytest.raises(jsonschema.ValidationError):
         jsonschema.validate(data, cell_schema())
 

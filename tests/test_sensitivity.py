@@ -31,7 +31,7 @@ def cell_json(cell, fits):
     linear = {edge: [{"slew_ps": 5.0, "zeta_ps_per_ff": 1.0, "d0_ps": 1.0},
                      {"slew_ps": 20.0, "zeta_ps_per_ff": zeta, "d0_ps": d0}] for edge, (zeta, d0) in fits.items()}
     return {"cell": cell, "arcs": [{"pin": "A", "output": "Y", "states": [
-        {"when": "", "linear": linear}]}]}
+        {"when": "", "whole_row_line": linear}]}]}
 
 
 def test_load_budget_by_hand_with_the_papers_numbers():
@@ -137,7 +137,7 @@ def test_missing_or_garbled_json_fails(tmp_path):
         sensitivity.fit_row(data, "A", "Y", "", "cell_fall", 20.0)
     with pytest.raises(AcsentError, match="not in the per-cell JSON"):
         sensitivity.fit_row(data, "B", "Y", "", "cell_rise", 20.0)
-    data["arcs"][0]["states"][0]["linear"]["cell_rise"][1]["d0_ps"] = "eight"
+    data["arcs"][0]["states"][0]["whole_row_line"]["cell_rise"][1]["d0_ps"] = "eight"
     with pytest.raises(AcsentError, match="garbled cell_rise fit"):
         sensitivity.fit_row(data, "A", "Y", "", "cell_rise", 20.0)
 

@@ -110,3 +110,33 @@ def test_skipped_points_are_the_check_points_the_curvature_rule_leaves_out():
     assert (1.5, 1.0) in skipped and (3.5, 1.0) not in skipped
     with pytest.raises(AcsentError, match="not in the written library"):
         unseen.skipped_points({}, "C", arc)
+
+
+def line_json(when, rows):
+    return {"cell": "C", "arcs": [{"pin": "A", "output": "Y",
+                                   "states": [{"when": when, "load_range": {"cell_fall": rows}}]}]}
+
+
+def test_the_line_is_played_back_inside_both_rows_ranges_only():
+    # d0 5 and 7 ps, zeta 2.0 and 2.6 ps/fF at 10 and 20 ps; the 20 ps row's range starts at 2 fF
+    rows = [{"slew_ps": 10.0, "d0_ps": 5.0, "zeta_ps_per_ff": 2.0, "low_ff": 1.0, "high_ff": 8.0},
+            {"slew_ps": 20.0, "d0_ps": 7.0, "zeta_ps_per_ff": 2.6, "low_ff": 2.0, "high_ff": 8.0}]
+    states = [State({"B": 1}, "negative_unate")]
+    direct = {0: {(15.0, 3.0): {"cell_fall": 13.0, "cell_rise": 99.0}, (15.0, 1.5): {"cell_fall": 9.0}}}
+    found = unseen.line_compare(line_json("(B)", rows), direct, Arc("A", "Y", states), "C")
+    # at 15 ps and 3 fF the line gives 6 + 2.3 * 3 = 12.9 ps; 1.5 fF lies outside the 20 ps row's range
+    assert len(found) == 1
+    assert (found[0]["when"], found[0]["table"], found[0]["load"]) == ("(B)", "cell_fall", 3.0)
+    assert found[0]["model_ps"] == pytest.approx(12.9) and found[0]["error_ps"] == pytest.approx(-0.1)
+    assert found[0]["error_pct"] == pytest.approx(-100 * 0.1 / 13.0)
+
+
+def test_a_json_without_the_state_or_its_ranges_fails():
+    states = [State({"B": 1}, "negative_unate")]
+    with pytest.raises(AcsentError, match="not in the per-cell JSON"):
+        unseen.line_compare(line_json("(!B)", []), {0: {}}, Arc("A", "Y", states), "C")
+    with pytest.raises(AcsentError, match="no load ranges"):
+        unseen.line_compare({"cell": "C", "arcs": [{"pin": "A", "output": "Y", "states": [{"when": "(B)"}]}]},
+                            {0: {}}, Arc("A", "Y", states), "C")
+    with pytest.raises(AcsentError, match="A->Y: not in the per-cell JSON"):
+        unseen.line_compare({"cell": "C", "arcs": []}, {0: {}}, Arc("A", "Y", states), "C")

@@ -39,9 +39,9 @@ acsent drives libngspice directly through ctypes (acsent/ngspice.py). InSpice as
 |---|---|
 | `acsent lib [CELL ...] --flavour F --workers N` | characterise and write build/lib/acsent_F_tt.lib with every cell that is whole, build/release/json/CELL.json for every cell, and the scratch libraries of build/scratch when a cell is left out for another output's load |
 | `acsent compare [CELL ...]` | derived functions, pins and timing groups against the shipped Liberty, with the findings list |
-| `acsent unseen [CELL ...] [--skipped]` | written tables against direct runs at random off-grid points (fixed seed), or at the check points that characterisation skipped, with a histogram |
-| `acsent spread [--slews 5 40 320] [--plot PNG]` | zeta of each arc, state and edge across R, L and SL at three slew rows, with the spread (largest over smallest), reported and not judged |
-| `acsent linear` | the largest residual of the line per slew row, per flavour and cell |
+| `acsent unseen [CELL ...] [--skipped]` | written tables, and each state's line over its load ranges, against direct runs at random off-grid points (fixed seed), or at the check points that characterisation skipped, with a histogram of each |
+| `acsent spread [--slews 5 40 320] [--plot PNG]` | zeta of each arc, state and edge across R, L and SL at three slew rows, refitted over the rows' common load range, with the spread (largest over smallest), reported and not judged |
+| `acsent linear` | each slew row's load range over which delay = d0 + zeta * C holds within 5 % or 2 ps, per flavour and cell: rows reaching the smallest load, median range, worst error, listed rows; and the residual of the line over the whole row |
 | `python -m acsent.histograms` | error histograms per flavour, unseen points and against the kit's tables (reports/unseen_tt.md) |
 | `acsent release [--verify]` | the libraries, per-cell JSON and findings of build/release/ with a manifest of hashes, or the pack checked against its manifest; `make release` also runs `signoff run --release` |
 | `acsent bench --workers 2 --cold` | timepoints and wall time per cell from an empty cache |
