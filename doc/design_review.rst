@@ -155,7 +155,7 @@ The checks added after the second slice (timed paths of the mapped designs, the 
 Third review
 ------------
 
-A read of the code as built, with probes, found that the fix of DR13 left FAx1's SN output with a function and no timing group. A review of the changed parts then worked cases through them. The two faults that the whole-cell rule fixes are kept here. The review's other faults (DR18 to DR21) concern the load range of the linear line and the load budget, whose fixes are not built yet. Each stands in signoff/pending as an ``acsent-own`` row. The rule is described in doc/manual.rst under "Whole cells".
+A read of the code as built, with probes, found that the fix of DR13 left FAx1's SN output with a function and no timing group. A review of the changed parts then worked cases through them. The two faults that the whole-cell rule fixes are kept here, with DR18, the load range of the linear line, whose fix is built. The review's other faults (DR19 to DR21) concern the load budget, whose fixes are not built yet, and stand in signoff/pending as an ``acsent-own`` row. The rule is described in doc/manual.rst under "Whole cells".
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +176,8 @@ A read of the code as built, with probes, found that the fix of DR13 left FAx1's
      - high
      - The Liberty writer derives the cell's arcs and states from its logic and writes the cell only when every arc from a primary input and every sensitising state is written, and it refuses the cell otherwise, naming what is missing and the measured error of an arc that missed its bound.
      - tests/test_liberty.py::test_a_cell_with_a_state_dropped_is_refused, ::test_a_cell_with_an_arc_dropped_is_refused, ::test_an_arc_past_its_bound_keeps_the_cell_out_with_its_error and ::test_an_output_with_no_timing_group_is_never_written.
+   * - DR18
+     - One line fitted over a whole slew row and then judged for its range is dragged by the smallest loads. On the kit's INVx1 tables the 80, 160 and 320 ps rows would keep 2, 1 and 0 loads, so 6 of 14 rows would be listed for the fit alone.
+     - high
+     - The range grows down from the largest load one grid load at a time, with the line refitted by least squares over the range's grid loads each time, and stops before the first range in which a grid or check point misses 5 % or 2 ps. A row whose range holds fewer than 3 grid loads stands in signoff/pending by name. ``acsent unseen`` plays the line back at its random points, d0 and zeta linear in slew between two rows, as an accuracy gate. With ``acsent lib`` at 9edee00 no row of the 24 pairs is listed: INVx1_ASAP7_75t_R keeps 4 grid loads at 320 ps (8.64 to 46.08 fF) and 10 at 5 ps, and 483 of 846 rows in R, 465 of 862 in L and 489 of 842 in SL reach down to the smallest load (reports/linear_tt.md).
+     - tests/test_linear.py::test_range_stops_before_a_curved_low_end_and_keeps_a_point_just_inside, ::test_a_check_point_that_misses_ends_the_range_where_every_grid_point_holds, ::test_the_percent_side_of_the_bound, ::test_the_summary_picks_the_larger_worst_error_in_either_order, ::test_playback_between_slew_rows_by_hand and ::test_line_of_three_points_against_a_hand_least_squares_fit; tests/test_release.py::test_a_row_without_its_range_or_with_a_garbled_one_fails_the_schema; the range per row in the per-cell JSON; and the line's worst unseen point in ``acsent unseen``, which ``make check`` runs for every flavour.

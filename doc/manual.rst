@@ -194,7 +194,16 @@ Linear delay model
 
 For each arc, state, table and input-slew row, the values are fitted against load by least squares with lmfit as value = d0 + zeta × C. This is the delay model of "Statistical Timing Yield Improvement of Dynamic Circuits Using Negative Capacitance Technique" (Section III, eq. (5), delay = zeta × Cout), with the intrinsic term d0 taken as the intercept as the specification asks. zeta is reported in ps/fF with its standard error, and d0 in ps, with the row's largest residual and the load at which it occurs.
 
-One straight line per slew row holds only at fast input slews. The Liberty therefore carries the measured grid, which bilinear interpolation evaluates as the same linear form on each load interval, and the single-line fit of each row goes into the JSON beside it.
+One straight line per slew row holds only at fast input slews. The Liberty therefore carries the measured grid, which bilinear interpolation evaluates as the same linear form on each load interval. The line fitted over the whole row goes into the JSON as ``whole_row_line``, and each delay row also gets a line over its load range (``load_range``), which is the line a user of zeta should take.
+
+Load range
+~~~~~~~~~~
+
+Each slew row of cell_rise and cell_fall gets the widest load range, ending at the row's largest load, over which one line holds within the arc bound (5 % or 2 ps) at every grid and check point inside it. The range starts at the two largest grid loads and grows down one grid load at a time. Each time the line is refitted by least squares over the grid loads in the range, in closed form, and every grid point and every check point of that row inside the range is compared with it. Growth stops before the first range in which a point misses. Check points on a slew row are the load-axis midpoints that characterisation ran directly, in any refinement pass, and the line never sees them, so they are the playback against ngspice, and no run is added for it. A line fitted over the whole row and judged afterwards would be dragged by the smallest loads: on the kit's INVx1 tables the 80, 160 and 320 ps rows would keep 2, 1 and 0 loads, while the refitted range of acsent's own INVx1_ASAP7_75t_R rows keeps 4 to 10 grid loads (320 ps: 8.64 to 46.08 fF, 4 grid and 2 check points, cell_rise worst +3.57 %; ``acsent lib`` at 9edee00). No row of the 24 pairs holds fewer than 3 grid loads there (reports/linear_tt.md).
+
+Each row of ``load_range`` gives d0 and zeta with their standard errors (none on two points), the range (``low_ff``, ``high_ff``), the numbers of grid and check points inside it, the worst error there in ps and % with its load, the point that stopped the growth with its error and kind, whether the range reaches down to the smallest load, and the row's grid delays and check points, so that the range can be found again from the JSON. Where the two largest loads already miss, the range is the largest load alone and d0 and zeta are null. A row whose range holds fewer than 3 grid loads is marked ``listed`` and stands in signoff/pending as ``acsent-own:line:CELL/PIN->OUTPUT/STATE/EDGE/SLEW`` with its range and the miss that stopped it, where STATE is the side assignment (``A1=0,B=1``) or ``always``. ``acsent lib`` prints every listed row of a written cell and fails when one has no row in signoff/pending, or when a row stands there for a cell it ran whose range now holds 3 or more grid loads. A cell left out of the Liberty keeps its ranges in the JSON and stands in signoff/pending whole.
+
+The ranges are a model that neither OpenSTA nor Yosys reads, so ``acsent unseen`` also plays the line back at its random points. At a slew between two rows, d0 and zeta are each interpolated linearly in slew between the two rows, and the line is judged at the points whose load lies inside both rows' ranges, against the same direct run as the tables. Its worst error is an accuracy gate at 5 % or 2 ps that fails CI, beside the tables'. The load range is found for the delay tables only, since eq. (5) is a delay model. The transitions keep their whole-row line.
 
 Liberty
 -------
@@ -626,15 +635,15 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
    * - ``acsent compare [CELL ...]``
      - Compare derived functions and timing groups with the shipped Liberty and write the findings, for the cells of signoff/acsent.limits.toml when none is named
    * - ``acsent spread [--slews S ...] [--plot PNG]``
-     - Print zeta of every arc, state and delay table at the 5, 40 and 320 ps slew rows for R, L and SL, with its spread (largest over smallest) and the three cells of largest spread, from the per-cell JSON, and plot zeta against slew for the arcs of largest and smallest spread. The spread is reported, not judged
+     - Print zeta of every arc, state and delay table at the 5, 40 and 320 ps slew rows for R, L and SL, each refitted over the row's common load range (the highest of the three lowest loads to the lowest of the three highest), with its spread (largest over smallest) and the three cells of largest spread, from the per-cell JSON, and plot zeta against slew for the arcs of largest and smallest spread. A row without a common range of two grid loads in every flavour is named and not compared. The spread is reported, not judged
    * - ``acsent linear``
-     - Print, per flavour and cell, the largest residual of the line per slew row of the delay tables, and where on the load axis it falls
+     - Print, per flavour and cell, the rows of the delay tables whose load range reaches down to the smallest load, the median range as a share of the load axis (in fF), the worst error inside any range and the listed rows, and below, the largest residual of the line fitted over the whole row and where on the load axis it falls
    * - ``python -m acsent.histograms``
      - Write reports/unseen_tt.md and a PNG per flavour: the unseen errors that ``acsent unseen`` wrote to build/unseen/FLAVOUR.json, and the errors against the kit's tables from ``signoff``'s build/signoff/acsent/models/reference.tt.csv, with the median per flavour and over all three
    * - ``acsent release [LIB ...] [--verify]``
      - Copy the three libraries into build/release/lib, check the per-cell JSON of each of their cells against acsent/schema/cell.schema.json, add its switching voltages from build/vm, copy its findings from build/findings, take in the JSON and findings of a cell that the JSON marks as left out of the Liberty, with its reasons at the end of its findings, refuse any other per-cell file of a cell that is not in the libraries, and write build/release/manifest.json. With ``--verify``, check every file of the pack against the manifest
    * - ``acsent unseen [CELL ...]``
-     - Compare the written tables with direct runs at random off-grid points, print a histogram of the errors and fail when one misses the arc bound
+     - Compare the written tables, and each state's line over its load ranges from the per-cell JSON (``--json``, default build/release/json), with direct runs at random off-grid points, print a histogram of the errors of each and fail when one of either misses the arc bound
    * - ``acsent paths [LIB ...] [--study]``
      - Scan the startpoint of every endpoint, and time the five worst paths of sta/chain.v, of the FAx1 carry chain tests/cases/fax1_chain.v where the library holds FAx1, and of the mapped designs on each library with OpenSTA, write and read back their SDF, read a SPEF of the carry chain and of the mapped adder, and compare every path and launch edge with ngspice on the whole netlist
 
@@ -691,7 +700,7 @@ Outputs
      - Liberty of one flavour at TT
      - no
    * - build/release/json/CELL.json
-     - Functions, stages, area, pin capacitances, and per arc the index values, states with their senses and ``when``, linear fits per table and slew row (d0, zeta, its standard error and the largest residual with its load), the worst interpolation miss, whether the arc was run on the kit's grid alone and whether it was written, and under ``liberty`` whether the cell is in the Liberty and every reason it is not. A cell with several outputs also gets, per state, the delay change per fF of extra load on each other output (``other_output_loads``, from a run at the kit's second slew and middle load with that output at twice the load, with the delay it moves and the other output's index range), the largest change over that range under ``liberty.other_outputs``, and an arc from an output port its ``timing_type``, the two tables of its one edge and its ``primary_input_check``. In the release also the switching voltages. It follows acsent/schema/cell.schema.json, checked when ``acsent lib`` writes it and when ``acsent release`` gathers it
+     - Functions, stages, area, pin capacitances, and per arc the index values, states with their senses and ``when``, the line fitted over the whole row per table and slew row (``whole_row_line``: d0, zeta, its standard error and the largest residual with its load), the line over each delay row's load range (``load_range``, under "Load range"), the worst interpolation miss, whether the arc was run on the kit's grid alone and whether it was written, and under ``liberty`` whether the cell is in the Liberty and every reason it is not. A cell with several outputs also gets, per state, the delay change per fF of extra load on each other output (``other_output_loads``, from a run at the kit's second slew and middle load with that output at twice the load, with the delay it moves and the other output's index range), the largest change over that range under ``liberty.other_outputs``, and an arc from an output port its ``timing_type``, the two tables of its one edge and its ``primary_input_check``. In the release also the switching voltages. It follows acsent/schema/cell.schema.json, checked when ``acsent lib`` writes it and when ``acsent release`` gathers it
      - no
    * - build/keys/CELL.json
      - The cache key behind each grid figure of each arc and state, beside the cache and out of the release
@@ -780,7 +789,7 @@ Checks
    * - Median against the kit's tables (plain ASAP7 netlists)
      - 25 %
 
-With the truncation-error step control and the capacitance runs, ``signoff run signoff/acsent.toml --only arcs,liberty,reference`` at 4ce121b passed all 1083 items of its arcs check over the three libraries, with each default table the largest of its states table by table, and the kit median was 2.21 %. In ``.ci/run`` at 70ac4de, with FAx1 in R, one run for every output a stimulus switches, the pin charge from the grid run and edges measured from their last near-threshold crossing, ``signoff run`` passed all 1158 arcs items and the kit median over the three flavours was 2.23 % of 39984 figures; reports/unseen_tt.md has the histograms of that run, and the unseen points were within -1.97 % (R), -2.42 % (L) and -1.39 % (SL). Every timed path was within 7.13 % (reports/paths_tt.md, the FAx1 carry chain in R without its SPEF).
+With the truncation-error step control and the capacitance runs, ``signoff run signoff/acsent.toml --only arcs,liberty,reference`` at 4ce121b passed all 1083 items of its arcs check over the three libraries, with each default table the largest of its states table by table, and the kit median was 2.21 %. In ``.ci/run`` at 70ac4de, with FAx1 in R, one run for every output a stimulus switches, the pin charge from the grid run and edges measured from their last near-threshold crossing, ``signoff run`` passed all 1158 arcs items and the kit median over the three flavours was 2.23 % of 39984 figures; the unseen points were within -1.97 % (R), -2.42 % (L) and -1.39 % (SL). reports/unseen_tt.md has the histograms of the run at 9edee00, without FAx1, whose tables were within the same figures, with the kit median at 2.21 % of 37860 figures. Every timed path was within 7.13 % (reports/paths_tt.md, the FAx1 carry chain in R without its SPEF).
 
 acsent runs two accuracy checks of its own, which ``make check`` runs and which fail CI when missed. ``make check`` also runs ``acsent compare`` (every finding must have a known reason), the switching-voltage check (15 mV on every arc-state) and the Yosys mapping with its proof, each of which fails CI too, and the sensitivity report, which is not judged.
 
@@ -793,7 +802,10 @@ acsent runs two accuracy checks of its own, which ``make check`` runs and which 
      - Bound
    * - ``acsent unseen``
      - Six log-uniform random points an arc inside its written grid, off every grid and check point, seed 20261219 mixed with the arc's name. Each state's ``when`` group is compared with its own direct run, and each table of the default group with the largest of its states' runs. A default group also gets six points drawn in the grid cells whose corners do not share one largest state, where its slowest state changes between grid points. The written tables are read back from the Liberty file and interpolated with scipy's ``RegularGridInterpolator``, so the check does not share the refinement's interpolation code.
-     - 5 % or 2 ps, worst point. At 4ce121b the worst was -1.97 % (R), -2.42 % (L) and -1.39 % (SL), with a histogram per flavour in reports/unseen_tt.md
+     - 5 % or 2 ps, worst point. At 4ce121b and again at 9edee00 the worst was -1.97 % (R), -2.42 % (L) and -1.39 % (SL), with a histogram per flavour in reports/unseen_tt.md
+   * - ``acsent unseen``, the line
+     - At the same points and runs, each state's line over its load ranges from the per-cell JSON, d0 and zeta linear in slew between the two slew rows around the point, at the points whose load lies inside both rows' ranges, against that state's direct run.
+     - 5 % or 2 ps, worst point. At 9edee00 the worst was +3.24 % (R, BUFx8 A to Y cell_fall at 154.9 ps and 6.60 fF, +2.14 ps), +4.27 % (L) and +4.89 % (SL, AOI211xp5 A2 to Y cell_fall at 77.4 ps and 1.54 fF, +1.29 ps), with a histogram per flavour in reports/unseen_tt.md
    * - ``acsent paths``
      - The startpoint of every endpoint must be a port. The five worst paths of sta/chain.v, of the FAx1 carry chain where the library holds FAx1, and of the two mapped designs on each library, with the carry chain and the mapped adder also timed with a SPEF of lumped wires. Each path is timed by OpenSTA with ``set_case_analysis`` at a sensitising state and compared with ngspice on the whole netlist, as described under "Timed paths". OpenSTA must print no warning, and the SDF it writes must give the same min and max arrivals when read back.
      - 10 % of the path delay, each path and launch edge
@@ -828,7 +840,6 @@ The following parts of the design are not built yet, and their checks stand in s
 
 * FAx1 in the written libraries, which the rule under "Whole cells" leaves out in every flavour,
 * the SS and FF corners,
-* the load range of each slew row's line (doc/design_review.rst, DR18),
 * the per-device sensitivity, the played-back budget and its Monte Carlo check (DR19 to DR21).
 
 FAx1 is characterised in every flavour into its per-cell JSON, on the kit's grid alone, and its rows in signoff/pending give the measured sensitivity of its SN delays to the load on CON and the carry chain's error on both scratch libraries.
