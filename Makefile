@@ -7,8 +7,11 @@ LIBS = $(foreach flavour,$(FLAVOURS),build/lib/acsent_$(flavour)_tt.lib)
 # scratch libraries of the cells left out for another output's load, never released
 STUDIES = $(foreach flavour,$(FLAVOURS),build/scratch/acsent_$(flavour)_tt_equal_load.lib build/scratch/acsent_$(flavour)_tt_kit_form.lib)
 REPORTS ?= reports
+# cells of tests/cases that the kit does not hold, each from its own netlist file (signoff/acsent_new.toml)
+NEW_CELLS = tests/cases/INVn2p3_ASAP7_75t_R.sp tests/cases/nand2_n3p3.sp tests/cases/BUFx8copy_ASAP7_75t_R.sp
+NEW = $(foreach file,$(NEW_CELLS),--netlist $(file))
 
-.PHONY: setup lib check test compare vm sample bench unseen paths release verilog mapping sensitivity reports
+.PHONY: setup lib check test compare vm sample bench unseen paths release verilog mapping sensitivity reports new
 
 setup:
 	command -v patch >/dev/null || (apt-get update && apt-get install -y patch)
@@ -23,7 +26,7 @@ lib:
 test:
 	$(BIN)/pytest -q
 
-check: test compare vm lib unseen verilog mapping paths sensitivity
+check: test compare vm lib unseen verilog mapping paths sensitivity new
 	signoff run signoff/acsent.toml
 	$(MAKE) reports REPORTS=build/reports
 
@@ -53,6 +56,19 @@ verilog: lib
 
 mapping: lib
 	$(BIN)/python -m acsent.mapping $(LIBS)
+
+# the new cells: findings, Liberty, unseen points, the renamed copy against its kit cell, mapping and sign-off
+new: lib
+	$(BIN)/acsent compare --flavour R --findings build/new/findings $(NEW)
+	$(BIN)/acsent lib --workers $(WORKERS) --flavour R --config acsent_new --lef tests/cases/new_cells.lef $(NEW)
+	$(BIN)/acsent unseen --workers $(WORKERS) --flavour R $(NEW)
+	$(BIN)/python -m acsent.newcell --same build/lib/acsent_new_R_tt.lib BUFx8copy_ASAP7_75t_R build/lib/acsent_R_tt.lib BUFx8_ASAP7_75t_R
+	$(BIN)/python -m acsent.verilog build/lib/acsent_new_R_tt.lib --out build/verilog $(NEW)
+	$(BIN)/python -m acsent.mapping build/lib/acsent_new_R_tt.lib --designs control $(NEW)
+	$(BIN)/python -m acsent.switching --check --flavours R --records build/new/vm $(NEW)
+	$(BIN)/acsent release --flavour R $(NEW)
+	$(BIN)/acsent release --verify --folder build/new/release
+	signoff run signoff/acsent_new.toml
 
 # the report generators, after make check: its per-cell JSON, unseen rows and signoff's reference table
 reports:

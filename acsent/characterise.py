@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from acsent import cache as cache_module
-from acsent import grid, liberty, linear, measure, pool
+from acsent import grid, liberty, linear, measure, newcell, pool
 from acsent.arcs import derive_arcs
 from acsent.errors import AcsentError
 from acsent.grid import ARC_PERCENT, ARC_PICOSECONDS
@@ -77,6 +77,8 @@ class CellModel:
     capacitance: dict
     # the largest delay change that another output's load makes over that output's index range
     other_outputs: dict = field(default_factory=dict)
+    # for a cell the shipped Liberty lacks, the shipped cell whose grid it started from, and why
+    grid_from: dict = None
 
     def written_arcs(self):
         return [m for m in self.arcs if m.written]
@@ -90,11 +92,19 @@ class CellModel:
 
 
 class Characteriser:
-    def __init__(self, corner, workers, build, progress=True):
+    def __init__(self, corner, workers, build, progress=True, sources=None, flavour=None):
         self.corner = corner
         self.workers = workers
         self.build = build
         self.progress = progress
+        # cells read from their own netlist files, by name
+        self.sources = {source.name: source for source in sources or ()}
+        self.flavour = flavour
+        # the shipped cell whose grid a cell the shipped Liberty lacks starts from, and why
+        self.grid_from = {}
+        self.device_models = None
+        # the simulation copy of each cell read from its own file, which signoff is to simulate as it is
+        self.copies = {}
         self.cache = cache_module.Cache(os.path.join(build, "cache"))
         self.source = cache_module.source_hash()
         self.library = library_path()
@@ -105,13 +115,22 @@ class Characteriser:
         self.runs = {}
 
     def prepare(self, cell):
-        _, flavour = split_cell_name(cell)
-        netlist = read_cell(cell)
+        source = self.sources.get(cell)
+        if source:
+            if self.device_models is None:
+                self.device_models = newcell.model_names(self.corner.models)
+            netlist = newcell.read_cell_file(cell, source.path, self.device_models)
+        else:
+            netlist = read_cell(cell)
         logic = derive_logic(topology(netlist))
         logic.require_static()
-        shipped = liberty.shipped_cell(cell, self.corner.process)
-        slews, loads = liberty.index_grid(shipped)
+        if source and not newcell.shipped(cell, source.flavour, self.corner.process):
+            slews, loads, self.grid_from[cell] = newcell.grid_from_drive(logic, source.flavour, self.corner.process)
+        else:
+            slews, loads = liberty.index_grid(liberty.shipped_cell(cell, self.corner.process))
         text = simulation_copy(netlist)
+        if source:
+            self.copies[cell] = text
         models = []
         for arc in derive_arcs(logic):
             decks = [render_arc_deck(text, netlist.ports, logic, arc, state, self.corner) for state in arc.states]
@@ -221,7 +240,7 @@ class Characteriser:
 
     def characterise(self, cells):
         if self.thresholds is None:
-            _, flavour = split_cell_name(cells[0])
+            flavour = self.flavour or split_cell_name(cells[0])[1]
             self.thresholds = corner_thresholds(flavour, self.corner)
         prepared = {}
         for cell in cells:
@@ -279,8 +298,9 @@ class Characteriser:
         out = []
         for cell in cells:
             logic, cell_models = prepared[cell]
-            out.append(CellModel(cell, logic, cell_models, liberty.lef_area(cell),
-                                 input_capacitance(logic, cell_models), effects[cell]))
+            area = self.sources[cell].area if cell in self.sources else liberty.lef_area(cell)
+            out.append(CellModel(cell, logic, cell_models, area, input_capacitance(logic, cell_models), effects[cell],
+                                 self.grid_from.get(cell)))
         return out
 
 
@@ -381,9 +401,9 @@ def corner_thresholds(flavour, corner):
     return thresholds_from_header(header)
 
 
-def state_deck(cell, pin, output, side, corner, options=TOLERANCES):
+def state_deck(cell, pin, output, side, corner, options=TOLERANCES, netlist=None):
     """The deck of one arc and side state, for probes and tests outside the characterisation loop."""
-    netlist = read_cell(cell)
+    netlist = netlist or read_cell(cell)
     logic = derive_logic(topology(netlist))
     arc = next((a for a in derive_arcs(logic) if a.pin == pin and a.output == output), None)
     state = next((s for s in arc.states if s.side == side), None) if arc else None
@@ -497,7 +517,7 @@ def cell_json(model, corner):
                        for s in model.logic.stages],
             "area": model.area,
             "capacitance": {p: {"rise": r, "fall": f} for p, (r, f) in model.capacitance.items()},
-            "liberty": liberty_entry(model), "arcs": arcs}
+            "liberty": liberty_entry(model), "arcs": arcs, **({"grid_from": model.grid_from} if model.grid_from else {})}
 
 
 def range_rows(model, state_index, name):

@@ -2,11 +2,12 @@ import os
 import re
 from dataclasses import dataclass
 
-from acsent import liberty
+from acsent import liberty, newcell
 from acsent.arcs import COMBINATIONAL, derive_arcs, timing_groups
 from acsent.errors import AcsentError
-from acsent.logic import HIGH, LOW, derive_logic
+from acsent.logic import HIGH, LOW, derive_logic, sum_of_products
 from acsent.netlist import read_cell, topology
+from acsent.simulate import Corner
 
 OPPOSITE_EDGE = {"combinational_rise": "combinational_fall", "combinational_fall": "combinational_rise"}
 NO_NON_UNATE_DEFAULT = ("acsent writes no default group for a non_unate arc, because OpenSTA writes both senses' "
@@ -266,9 +267,17 @@ def compare_groups(cell, ours, kit, arcs):
     return findings
 
 
-def compare_cell(cell, netlist=None, shipped_paths=None, process="TT"):
-    """Derived logic and timing groups of a cell against its shipped Liberty, as findings."""
-    logic = derive_logic(topology(read_cell(cell, path=netlist)))
+def compare_cell(cell, source=None, shipped_paths=None, process="TT"):
+    """Derived logic and timing groups of a cell against its shipped Liberty, as findings. A cell read from its own
+    netlist file (source) that the shipped Liberty lacks gets one finding that there is nothing to compare, and its
+    derived functions, arcs and states as the rest of the list."""
+    if source:
+        netlist = newcell.read_cell_file(cell, source.path, newcell.model_names(Corner().models))
+    else:
+        netlist = read_cell(cell)
+    logic = derive_logic(topology(netlist))
+    if source and not shipped_paths and not newcell.shipped(cell, source.flavour, process):
+        return derived_findings(cell, logic, source.path)
     shipped = liberty.shipped_cell(cell, process, shipped_paths)
     directions, functions, kit_groups = kit_view(shipped)
     findings = []
@@ -283,6 +292,22 @@ def compare_cell(cell, netlist=None, shipped_paths=None, process="TT"):
     ours, arcs = acsent_view(logic)
     findings.extend(compare_groups(cell, ours, kit_groups, arcs))
     findings.extend(model_findings(cell, logic, arcs.values()))
+    return findings
+
+
+def derived_findings(cell, logic, path):
+    """What acsent derives for a cell the shipped Liberty lacks, for the library team to read in place of arcs typed
+    by hand."""
+    reason = f"derived from {path}; the shipped Liberty does not hold the cell"
+    findings = [Finding(cell, "shipped cell", "derived from its netlist", "none",
+                        "the shipped Liberty does not hold the cell, so there is nothing to compare")]
+    for output in logic.outputs:
+        findings.append(Finding(cell, f"function of {output}", sum_of_products(logic.inputs, logic.truth_table(output)),
+                                "none", reason))
+    for arc in derive_arcs(logic):
+        for state in arc.states:
+            findings.append(Finding(cell, f"arc {arc.name} [{state.when or 'always'}]",
+                                    f"{state.sense} {state.timing_type}", "none", reason))
     return findings
 
 

@@ -1,5 +1,6 @@
 import argparse
 import collections
+import itertools
 import json
 import os
 import shutil
@@ -9,8 +10,9 @@ import sys
 import tempfile
 from dataclasses import dataclass, field
 
+from acsent.compare import Expression
 from acsent.errors import AcsentError
-from acsent.netlist import KIT_SUFFIX, split_cell_name
+from acsent.netlist import KIT_SUFFIX
 from acsent.liberty import read_library
 from acsent.tools import commit
 from acsent.verilog import library_models, save
@@ -18,8 +20,9 @@ from acsent.verilog import library_models, save
 SCRIPTS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "yosys")
 DESIGNS = (("adder4", "adder4.v"), ("control", "control.v"))
 LIBRARIES = tuple(os.path.join("build", "lib", f"acsent_{flavour}_tt.lib") for flavour in ("R", "L", "SL"))
-# without an inverter and a two-input gate ABC cannot map an adder onto the other cells (design review DR2)
-MAPPING_CELLS = ("INVx1", "NAND2xp5")
+# without an inverter and a two-input gate ABC cannot map an adder onto the other cells (design review DR2); the
+# truth tables over the inputs in name order, first input most significant
+MAPPING_FUNCTIONS = {"inverter": (1, 0), "two-input NAND": (1, 1, 1, 0)}
 SUCCESS = "SAT proof finished - no model found: SUCCESS!"
 FAILURE = "SAT proof finished - model found: FAIL!"
 TIMEOUT = 600
@@ -79,12 +82,21 @@ def run_yosys(script, folder, name):
 
 
 def require_cells(library):
-    flavours = {split_cell_name(cell)[1] for cell in library.cells}
-    if len(flavours) != 1:
+    """An inverter and a two-input NAND, found by their functions, without which ABC cannot map the designs."""
+    flavours = {match.group("flavour") for cell in library.cells if (match := KIT_SUFFIX.match(cell))}
+    if len(flavours) > 1:
         raise AcsentError(f"{library.path}: cells of the flavours {', '.join(sorted(flavours))} in one library")
-    flavour = flavours.pop()
-    missing = [f"{base}_ASAP7_75t_{flavour}" for base in MAPPING_CELLS
-               if f"{base}_ASAP7_75t_{flavour}" not in library.cells]
+    found = {kind: False for kind in MAPPING_FUNCTIONS}
+    for cell in library.cells.values():
+        inputs = sorted(pin for pin, direction in cell.pins.items() if direction == "input")
+        if len(cell.functions) != 1:
+            continue
+        expression = Expression(next(iter(cell.functions.values())))
+        table = tuple(expression.value(dict(zip(inputs, values))) for values in itertools.product((0, 1),
+                                                                                                  repeat=len(inputs)))
+        for kind, truth in MAPPING_FUNCTIONS.items():
+            found[kind] = found[kind] or table == truth
+    missing = [kind for kind, present in found.items() if not present]
     if missing:
         raise AcsentError(f"{library.path} holds no {' and no '.join(missing)}, without which ABC cannot map "
                           f"onto the library (design review DR2)")
@@ -163,14 +175,15 @@ def map_design(library, top, rtl, folder):
     return netlist, *used_cells(netlist_json, top, library)
 
 
-def map_library(path, folder, designs=DESIGNS):
-    """Map each design onto one library and prove it equal to its RTL with the library's Verilog models."""
+def map_library(path, folder, designs=DESIGNS, netlists=None):
+    """Map each design onto one library and prove it equal to its RTL with the library's Verilog models, made from
+    the kit's netlists or from the given netlist files."""
     outcomes = [Outcome(path, design) for design, _ in designs]
     shutil.rmtree(folder, ignore_errors=True)
     try:
         library = read_library(path)
         require_cells(library)
-        models = save(library_models(path), os.path.join(folder, "verilog"))
+        models = save(library_models(path, netlists), os.path.join(folder, "verilog"))
     except AcsentError as error:
         for outcome in outcomes:
             outcome.problems.append(str(error))
@@ -193,9 +206,9 @@ def short_name(cell):
     return match.group("base") if match else cell
 
 
-def report(outcomes, command, version):
+def report(outcomes, command, version, designs=DESIGNS):
     lines = [f"# Yosys mapping, made by `{command}` at commit {commit()}", "",
-             f"{version}, designs {' and '.join(f'yosys/{source}' for _, source in DESIGNS)}.", "",
+             f"{version}, designs {' and '.join(f'yosys/{source}' for _, source in designs)}.", "",
              "| library | design | cells used | instances | proof |", "|---|---|---|---|---|"]
     for outcome in outcomes:
         used, count = "", ""
@@ -226,15 +239,19 @@ def main(argv=None):
                                      description="map two designs onto each library with Yosys and prove them equal")
     parser.add_argument("libraries", nargs="*", metavar="LIB", default=list(LIBRARIES))
     parser.add_argument("--build", default="build")
+    parser.add_argument("--designs", nargs="+", choices=[name for name, _ in DESIGNS], help="map only these designs")
+    parser.add_argument("--netlist", action="append", metavar="FILE",
+                        help="the netlist files of cells the kit does not hold; may repeat")
     args = parser.parse_args(argv)
+    designs = [entry for entry in DESIGNS if not args.designs or entry[0] in args.designs]
     command = " ".join(["python -m acsent.mapping", *(sys.argv[1:] if argv is None else argv)])
     outcomes, folders = [], collections.Counter()
     for path in args.libraries:
         stem = os.path.splitext(os.path.basename(path))[0]
         folders[stem] += 1
         label = stem if folders[stem] == 1 else f"{stem}-{folders[stem]}"
-        outcomes.extend(map_library(path, os.path.join(args.build, "mapping", label)))
-    print(report(outcomes, command.strip(), yosys_version()))
+        outcomes.extend(map_library(path, os.path.join(args.build, "mapping", label), designs, args.netlist))
+    print(report(outcomes, command.strip(), yosys_version(), designs))
     return 0 if all(outcome.passed for outcome in outcomes) else 1
 
 

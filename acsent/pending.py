@@ -32,11 +32,12 @@ def accuracy_rows(rows):
     return found
 
 
-def unlisted(left_out, written, rows, corner="tt"):
+def unlisted(left_out, written, rows, corner="tt", config="acsent"):
     """Cells left out of the Liberty with no presence row, and presence rows of cells that were written."""
     keys = {key for key, _ in rows}
-    missing = [present_key(cell, corner) for cell in left_out if present_key(cell, corner) not in keys]
-    stale = sorted(present_key(cell, corner) for cell in written if present_key(cell, corner) in keys)
+    missing = [present_key(cell, corner, config) for cell in left_out
+               if present_key(cell, corner, config) not in keys]
+    stale = sorted(present_key(cell, corner, config) for cell in written if present_key(cell, corner, config) in keys)
     return missing, stale
 
 
@@ -56,8 +57,9 @@ def unlisted_lines(listed, cells, rows):
     return missing, stale
 
 
-def present_key(cell, corner="tt"):
-    return f"acsent:liberty:{cell}/{corner}/present"
+def present_key(cell, corner="tt", config="acsent"):
+    """The row of a cell left out of the Liberty, under the name of the signoff configuration that lists it."""
+    return f"{config}:liberty:{cell}/{corner}/present"
 
 
 def not_present(rows, corner="tt"):

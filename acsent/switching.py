@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from scipy.optimize import brentq
 
 from acsent import cache as results
-from acsent import devices, plots
+from acsent import devices, newcell, plots
 from acsent.arcs import derive_arcs
 from acsent.errors import AcsentError
 from acsent.logic import HIGH, LOW, derive_logic, evaluate_stage
@@ -227,8 +227,11 @@ def worst_row(rows):
     return max(rows, key=lambda row: abs(row["error_mv"]))
 
 
-def check_cell(cell, device_set, bench):
-    cell_netlist = read_cell(cell)
+def check_cell(cell, device_set, bench, source=None):
+    if source:
+        cell_netlist = newcell.read_cell_file(cell, source.path, newcell.model_names(bench.corner.models))
+    else:
+        cell_netlist = read_cell(cell)
     logic = derive_logic(topology(cell_netlist))
     logic.require_static()
     rows = []
@@ -245,8 +248,7 @@ def check_cell(cell, device_set, bench):
     return rows
 
 
-def write_fragment(build, cell, device_set, rows, command):
-    folder = os.path.join(build, "vm")
+def write_fragment(folder, cell, device_set, rows, command):
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{cell}.json")
     record = {"cell": cell, "command": command, "bound_mv": BOUND_MV, "devices": device_set.as_json(),
@@ -363,7 +365,12 @@ def write_plots(rows, flavours, folder, command, stamp):
     return paths
 
 
-def run_check(cells, flavours, build, command, session, plot_folder=None, devices_report=None):
+def run_check(cells, flavours, build, command, session, plot_folder=None, devices_report=None, sources=None,
+              records=None):
+    """sources: cells read from their own netlist files, by name, with their flavours; records: the folder of the
+    per-cell records, BUILD/vm by default."""
+    sources = sources or {}
+    records = records or os.path.join(build, "vm")
     corner = Corner()
     cache = results.Cache(os.path.join(build, "cache"))
     device_bench = devices.DeviceBench(session, cache, corner)
@@ -379,9 +386,9 @@ def run_check(cells, flavours, build, command, session, plot_folder=None, device
               "## Fold factors", "", *fold_table(device_sets.values())]
     every = []
     for cell in cells:
-        flavour = split_cell_name(cell)[1]
-        rows = check_cell(cell, device_sets[flavour], bench)
-        write_fragment(build, cell, device_sets[flavour], rows, command)
+        flavour = sources[cell].flavour if cell in sources else split_cell_name(cell)[1]
+        rows = check_cell(cell, device_sets[flavour], bench, sources.get(cell))
+        write_fragment(records, cell, device_sets[flavour], rows, command)
         lines += ["", f"## {cell}", ""] + cell_table(rows)
         every.extend({**row, "flavour": flavour} for row in rows)
     lines += ["", "## Worst error per flavour", ""] + worst_table(every, flavours)
@@ -434,17 +441,31 @@ def main(argv=None):
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--plots", help="folder for a PNG per flavour of predicted against measured VM")
     parser.add_argument("--devices-report", help="Markdown file for the device fits")
+    parser.add_argument("--netlist", action="append", metavar="FILE",
+                        help="check the cells of these netlist files instead of the kit's; one flavour; may repeat")
+    parser.add_argument("--records", help="folder of the per-cell records (BUILD/vm)")
     args = parser.parse_args(argv)
     command = " ".join(["python -m acsent.switching --check", *args.cells, "--flavours", *args.flavours,
                         "--build", args.build]
+                       + [f"--netlist {path}" for path in args.netlist or ()]
+                       + (["--records", args.records] if args.records else [])
                        + (["--plots", args.plots] if args.plots else [])
                        + (["--devices-report", args.devices_report] if args.devices_report else []))
     from acsent.ngspice import Session
     try:
-        cells = chosen_cells(args.cells, args.flavours, args.limits)
+        sources = {}
+        if args.netlist:
+            if len(args.flavours) != 1:
+                raise AcsentError("cells from netlist files are checked in one flavour: give --flavours R, L or SL")
+            chosen = newcell.new_cells(args.netlist, args.cells, args.flavours[0], need_area=False)
+            sources = {source.name: source for source in chosen}
+            cells = list(sources)
+        else:
+            cells = chosen_cells(args.cells, args.flavours, args.limits)
         session = Session()
         try:
-            return run_check(cells, args.flavours, args.build, command, session, args.plots, args.devices_report)
+            return run_check(cells, args.flavours, args.build, command, session, args.plots, args.devices_report,
+                             sources, args.records)
         finally:
             session.close()
     except (AcsentError, OSError) as error:

@@ -3,12 +3,14 @@ import os
 import sys
 from dataclasses import dataclass
 
+from acsent import newcell
 from acsent.arcs import derive_arcs
 from acsent.compare import Expression
 from acsent.errors import AcsentError
 from acsent.liberty import read_library
 from acsent.logic import HIGH, derive_logic, sum_of_products
 from acsent.netlist import read_cell, topology
+from acsent.simulate import Corner
 
 DELAY_TABLES = ("cell_rise", "cell_fall")
 
@@ -35,8 +37,14 @@ def number(value):
     return repr(float(f"{value:.12g}"))
 
 
-def derived_logic(cell, netlist=None):
-    logic = derive_logic(topology(read_cell(cell.name, path=netlist)))
+def derived_logic(cell, netlists=None):
+    """The cell's logic from the kit's netlist, or from the one of the given netlist files that holds it."""
+    if netlists:
+        source = newcell.new_cells(netlists, [cell.name], None, need_area=False, need_flavour=False)[0]
+        netlist = newcell.read_cell_file(cell.name, source.path, newcell.model_names(Corner().models))
+    else:
+        netlist = read_cell(cell.name)
+    logic = derive_logic(topology(netlist))
     logic.require_static()
     derived = {**{p: "input" for p in logic.inputs}, **{p: "output" for p in logic.outputs}}
     if derived != cell.pins:
@@ -135,12 +143,12 @@ def module_text(library, cell, logic, paths):
     return "\n".join(lines)
 
 
-def library_models(path, netlist=None):
+def library_models(path, netlists=None):
     """Verilog text of every cell of a Liberty file: {cell: text}."""
     library = read_library(path)
     models = {}
     for cell in library.cells.values():
-        logic = derived_logic(cell, netlist)
+        logic = derived_logic(cell, netlists)
         models[cell.name] = module_text(library, cell, logic, cell_paths(library, cell, logic))
     return models
 
@@ -161,7 +169,8 @@ def main(argv=None):
                                      description="Verilog models with specify paths for the cells of Liberty files")
     parser.add_argument("libraries", nargs="+", metavar="LIB")
     parser.add_argument("--out", default=os.path.join("build", "verilog"))
-    parser.add_argument("--netlist", help="read the cells from this SPICE file instead of the kit's")
+    parser.add_argument("--netlist", action="append", metavar="FILE",
+                        help="read the cells from these SPICE files instead of the kit's; may repeat")
     args = parser.parse_args(argv)
     try:
         models, source = {}, {}

@@ -8,6 +8,7 @@ import pytest
 from acsent.cli import main
 from acsent.compare import IMPOSSIBLE_EDGE, NO_NON_UNATE_DEFAULT, PORT_LOAD, PORT_NOT_WRITTEN, Expression, compare_cell
 from acsent.errors import AcsentError
+from acsent.newcell import NewCell
 
 FIXTURES = os.path.join(os.path.dirname(__file__), "fixtures")
 FAULTS = os.path.join(os.path.dirname(__file__), "faults")
@@ -51,14 +52,14 @@ def test_when_product_terms():
 
 
 def test_fixture_matches_the_kit():
-    assert compare_cell(OAI22, os.path.join(FIXTURES, f"{OAI22}.sp")) == []
+    assert compare_cell(OAI22, NewCell(OAI22, os.path.join(FIXTURES, f"{OAI22}.sp"), "R")) == []
 
 
 def test_dropped_series_device_is_a_function_mismatch(tmp_path):
     shutil.copytree(FIXTURES, tmp_path / "tests" / "fixtures")
     subprocess.run(["patch", "-p1", "-s", "-i", os.path.join(FAULTS, "oai22xp5_series_device.patch")],
                    cwd=tmp_path, check=True)
-    findings = compare_cell(OAI22, str(tmp_path / "tests" / "fixtures" / f"{OAI22}.sp"))
+    findings = compare_cell(OAI22, NewCell(OAI22, str(tmp_path / "tests" / "fixtures" / f"{OAI22}.sp"), "R"))
     assert len(findings) == 1
     finding = findings[0]
     assert finding.item == "function mismatch on Y" and not finding.reason
@@ -112,5 +113,5 @@ def test_garbled_or_missing_inputs_fail(cases, tmp_path):
     with pytest.raises(AcsentError, match="not in the shipped"):
         compare_cell("INVx1_ASAP7_75t_R", shipped_paths=[os.path.join(cases, "nand2_wrong_sense.lib")])
     with pytest.raises(AcsentError, match="not found"):
-        compare_cell(OAI22, str(tmp_path / "absent.sp"))
+        compare_cell(OAI22, NewCell(OAI22, str(tmp_path / "absent.sp"), "R"))
     assert main(["compare", "--limits", str(tmp_path / "absent.toml")]) == 1

@@ -49,7 +49,7 @@ def test_library_without_nand2_fails_with_its_name(tmp_path):
     library.write_text(without_cell(sample_text(), "NAND2xp5_ASAP7_75t_R"))
     outcome, = mapping.map_library(str(library), str(tmp_path / "R"), ADDER)
     assert outcome.proof == "not run" and not outcome.passed
-    assert outcome.problems == [f"{library} holds no NAND2xp5_ASAP7_75t_R, without which ABC cannot map onto the "
+    assert outcome.problems == [f"{library} holds no two-input NAND, without which ABC cannot map onto the "
                                 f"library (design review DR2)"]
 
 

@@ -1,0 +1,6 @@
+* Written for the new-cell cases: an inverter whose parasitic subcircuit the file does not hold
+.subckt INVmissing_ASAP7_75t_R VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=5.4e-08 nfin=2
+M1 Y A VDD VDD pmos_rvt L=2e-08 W=8.1e-08 nfin=3
+x_PM_INVmissing_ASAP7_75t_R%Y VSS Y PM_INVmissing_ASAP7_75t_R%Y
+.ends
