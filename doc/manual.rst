@@ -261,6 +261,55 @@ A cell left out for another output's load is run on the kit's grid alone, with n
 
 ``acsent lib`` also writes two scratch libraries beside each released one, build/scratch/acsent_F_tt_equal_load.lib and acsent_F_tt_kit_form.lib. They hold the written cells and every cell left out for another output's load that is otherwise whole, once with its tables for equal loads on every output and once in the kit's form, with timing groups from the output port (one edge each, ``combinational_rise`` or ``combinational_fall``, and a default) and from each input only in the states in which that port holds. They serve the carry-chain study under "Timed paths" and are never released.
 
+Cells from their own netlist files
+----------------------------------
+
+The library team's netlists arrive before any Liberty exists, so ``acsent lib``, ``unseen``, ``compare``, ``arcs`` and ``release`` take ``--netlist FILE``, which may repeat. A file is a SPICE ``.sp`` with the cell's subcircuit and the subcircuits it instantiates, or a ``.cdl``, read with the same reader and turned into the same simulation copy as a kit cell. Without cell names, the cells are the subcircuits of the files that no other subcircuit instantiates. A name that follows the kit's pattern gives the flavour, and ``--flavour`` must agree with it; any other name needs ``--flavour``. Each of these fails with one line naming the file and what is wrong, before anything is written to build/lib or the cache:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Input
+     - Message
+   * - a named cell in none of the files
+     - ``CELL: in none of FILE``
+   * - a subcircuit that instantiates one the file lacks
+     - ``FILE: instance X of CELL names subcircuit SUB, which the file does not hold``
+   * - a transistor model that the kit's model file (7nm_TT.pm) does not define
+     - ``FILE: transistor M of CELL uses device model MODEL, which the kit's models do not define``
+   * - a file with no ``.subckt``, or not text
+     - ``FILE: not a SPICE netlist: it holds no .subckt`` (or ``not text``)
+   * - a file that does not exist
+     - ``FILE: netlist not found``
+   * - a name outside the kit's pattern without ``--flavour``
+     - ``CELL: the name does not follow the kit's pattern ..., so --flavour is required``
+   * - a cell without ``--lef`` or ``--area``
+     - ``CELL: no area: give --lef FILE or --area, because a zero area lets ABC prefer the cell``
+   * - a LEF without the cell
+     - ``CELL: not in LEF``
+
+A cell that the flavour's shipped Liberty lacks starts from the index grid of the shipped cell whose output stage has the nearest drive. The drive is the fins of the output stage's pull-up and pull-down devices whose channel meets the output, for the output with the most fins. The candidates are the flavour's shipped cells with a kit netlist and an output stage, the distance is the sum of the two fin differences, and at equal distance the larger drive wins, then the first name. The per-cell JSON names that cell and why under ``grid_from``. Refinement and the check points then run as for every cell. The area is the LEF macro's SIZE, or ``--area`` for one cell.
+
+For such a cell ``acsent compare`` prints that there is nothing to compare as one finding, and writes the derived functions and every arc with its states and senses as the findings list, for the library team to read in place of arcs typed by hand. The library is build/lib/acsent_new_F_tt.lib, named apart from the kit cells' library, and holds only the files' cells. Its JSON goes to build/new/release/json, the switching-voltage records (``python -m acsent.switching --check --netlist FILE``) to build/new/vm, and ``acsent release --netlist FILE`` packs them in build/new/release after checking that the library holds exactly the files' cells. ``acsent lib`` also writes the simulation copy it characterised to build/netlist/tt/CELL.sp. ``signoff`` simulates a ``[[cell]] netlist`` as it is, and the kit's form (``M`` devices with ``W``) does not run under the OSDI model, so signoff/acsent_new.toml names these copies: ``signoff`` simulates the very text that was characterised. That configuration writes out the kind, kit, limits and corner of signoff/acsent.limits.toml, since that file's cell list is the locked one, and sets ``unlike_kit`` because the kit has no table of these cells, so the kit median does not apply and the report says so. A present row of these cells is keyed ``acsent_new:liberty:CELL/tt/present`` (``acsent lib --config acsent_new``).
+
+``make new`` runs the three cases of tests/cases through all of this:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - What it holds
+   * - INVn2p3_ASAP7_75t_R
+     - an inverter with 2 n fins and 3 p fins, which no kit inverter has (theirs are equal); its grid comes from AND3x1_ASAP7_75t_R, one fin away, the larger of the nearest
+   * - nand2_n3p3
+     - a two-input NAND with 3 n fins in series and 3 p fins in parallel, one finger each, whose name does not follow the kit's pattern; its grid comes from HAxp5_ASAP7_75t_R (6 and 3 fins); also in CDL form, which reads to the same logic and arcs
+   * - BUFx8copy_ASAP7_75t_R
+     - BUFx8_ASAP7_75t_R with every name changed (tests/cases/renamed_copy.sh). ``python -m acsent.newcell --same`` compares its tables with BUFx8_ASAP7_75t_R of build/lib/acsent_R_tt.lib at every grid point the two share, within 0.1 %. The cache key covers the deck text, which holds the cell's name, so the copy's points are run again, and a test runs one point of each and finds the same figures
+
+It then checks the unseen points and the line, maps yosys/control.v onto the new library and proves it equal to its RTL (ABC needs three cell kinds, which the buffer gives), checks the switching voltages, packs and verifies the release, and runs ``signoff run signoff/acsent_new.toml``. The mapping check finds its inverter and two-input NAND by their functions, not by name. On the first runs the three cells were written whole, ``signoff`` passed, the tables at the unseen points were within -1.72 % and the line within -2.11 %, and the copy's 196 shared table entries were equal to the fourth decimal (``make new`` at 0de22c4).
+
 Switching voltage
 -----------------
 
@@ -613,7 +662,9 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
    * - ``make lib``
      - Run ``acsent lib`` on the default cells of each flavour and write build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib
    * - ``make check``
-     - Run pytest, then ``acsent compare``, ``make vm``, ``make lib``, ``acsent unseen`` for each flavour, ``make verilog``, ``make mapping``, ``acsent paths``, ``make sensitivity`` and ``signoff run signoff/acsent.toml``
+     - Run pytest, then ``acsent compare``, ``make vm``, ``make lib``, ``acsent unseen`` for each flavour, ``make verilog``, ``make mapping``, ``acsent paths``, ``make sensitivity``, ``make new`` and ``signoff run signoff/acsent.toml``
+   * - ``make new``
+     - Take the three new-cell cases of tests/cases from their own files through ``acsent compare``, ``acsent lib``, ``acsent unseen``, ``python -m acsent.newcell --same``, the Verilog models, the mapping of yosys/control.v, the switching check, ``acsent release`` and ``signoff run signoff/acsent_new.toml``, as under "Cells from their own netlist files"
    * - ``make sample``
      - Run ``make lib`` and copy the R library to liberty/acsent_R_tt.lib
    * - ``make vm``
@@ -632,6 +683,10 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
      - Characterise each cell separately and print a Markdown table of arc-states, points, timepoints, timepoints a point, CPU seconds of the workers and wall time per cell, with the total in CPU-minutes, headed by the command and commit
    * - ``acsent arcs CELL ...``
      - Print the stages, functions, arcs and sensitising states of the cells, with no simulation
+   * - ``--netlist FILE`` of ``acsent lib``, ``unseen``, ``compare``, ``arcs`` and ``release``, and of ``python -m acsent.verilog``, ``acsent.mapping`` and ``acsent.switching``
+     - Read the cells from their own netlist files, with ``--flavour``, ``--lef`` or ``--area`` and ``--config`` as under "Cells from their own netlist files"
+   * - ``python -m acsent.newcell --same LIB CELL LIB CELL``
+     - Compare the tables of two cells of one circuit at every grid point their grids share, and fail on a difference over 0.1 % or on no shared point
    * - ``acsent compare [CELL ...]``
      - Compare derived functions and timing groups with the shipped Liberty and write the findings, for the cells of signoff/acsent.limits.toml when none is named
    * - ``acsent spread [--slews S ...] [--plot PNG]``
@@ -705,8 +760,14 @@ Outputs
    * - build/keys/CELL.json
      - The cache key behind each grid figure of each arc and state, beside the cache and out of the release
      - no
-   * - build/unseen/FLAVOUR.json
-     - Every figure that ``acsent unseen`` compared, with the command and commit
+   * - build/lib/acsent_new_FLAVOUR_tt.lib, build/new/
+     - Liberty of the cells read with ``--netlist``, and under build/new their JSON (release/json), findings, switching-voltage records (vm) and release pack (release)
+     - no
+   * - build/netlist/tt/CELL.sp
+     - The simulation copy of a cell read with ``--netlist``, as characterised, which signoff/acsent_new.toml names
+     - no
+   * - build/unseen/FLAVOUR.json, build/unseen/new_FLAVOUR.json
+     - Every figure that ``acsent unseen`` compared, tables and line, with the command and commit; new_ for cells read with ``--netlist``
      - no
    * - liberty/acsent_R_tt.lib
      - Sample library copied from build/lib by ``make sample``, whose first line names the ``acsent lib`` command that wrote it

@@ -15,7 +15,19 @@ make check
 - `make release` writes the release pack in build/release (the three libraries, per-cell JSON with its switching voltages, findings and a manifest of hashes), checks it against its manifest, and ends with the verdict of `signoff run signoff/acsent.toml --release`; while signoff/pending holds a row the pack is marked not signed off.
 - `make reports` writes the reports of reports/ from the last `make check`: linear_tt.md, zeta_spread_tt.md, unseen_tt.md, vm_tt.md, devices_tt.md and fax1_chain_sn_tt.md (the carry chain on the scratch libraries), with their PNG files.
 
-`make setup` installs the Python packages into `.venv` (numpy, scipy, lmfit, liberty-parser, jsonschema, matplotlib, pytest) and fails if ngspice with libngspice, OpenSTA (`sta`), Yosys or `signoff` is missing, or if `$PDK_ROOT` or `$FLOW_HOME` is unset. `make check` runs pytest, compares the derived logic and arcs of the 24 locked cells with the shipped Liberty (`acsent compare`), checks the predicted switching voltage of every arc against DC sweeps (`make vm`), characterises the cells into build/lib/acsent_{R,L,SL}_tt.lib, checks the written tables at random off-grid points (`acsent unseen`), writes the Verilog cell models and maps two designs onto each library with Yosys (`make verilog`, `make mapping`), times the worst paths of the mapped designs in OpenSTA against ngspice with SDF and SPEF (`acsent paths`), reports the Vth-shift sensitivity and load budget (`make sensitivity`), runs `signoff run signoff/acsent.toml`, and last runs the report generators into build/reports.
+`make setup` installs the Python packages into `.venv` (numpy, scipy, lmfit, liberty-parser, jsonschema, matplotlib, pytest) and fails if ngspice with libngspice, OpenSTA (`sta`), Yosys or `signoff` is missing, or if `$PDK_ROOT` or `$FLOW_HOME` is unset. `make check` runs pytest, compares the derived logic and arcs of the 24 locked cells with the shipped Liberty (`acsent compare`), checks the predicted switching voltage of every arc against DC sweeps (`make vm`), characterises the cells into build/lib/acsent_{R,L,SL}_tt.lib, checks the written tables at random off-grid points (`acsent unseen`), writes the Verilog cell models and maps two designs onto each library with Yosys (`make verilog`, `make mapping`), times the worst paths of the mapped designs in OpenSTA against ngspice with SDF and SPEF (`acsent paths`), reports the Vth-shift sensitivity and load budget (`make sensitivity`), characterises the new-cell cases from their own files and signs them off (`make new`), runs `signoff run signoff/acsent.toml`, and last runs the report generators into build/reports.
+
+## A cell the kit does not hold
+
+A new cell goes from its own netlist file (a SPICE `.sp` with its parasitic subcircuits, or a `.cdl`) to Liberty, per-cell JSON and findings:
+
+```
+.venv/bin/acsent lib --netlist mycell.sp --lef mycell.lef --config acsent_new
+.venv/bin/acsent compare --netlist mycell.sp
+.venv/bin/acsent unseen --netlist mycell.sp
+```
+
+A cell whose name follows the kit's pattern (NAME_ASAP7_75t_R, _L or _SL) takes its flavour from it; any other name needs `--flavour`. The area comes from `--lef`, or from `--area` for one cell; without either the cell is refused. The library is build/lib/acsent_new_F_tt.lib, the JSON build/new/release/json, and the simulation copy that was characterised build/netlist/tt/CELL.sp, which `signoff` simulates through the `[[cell]] netlist` entries of signoff/acsent_new.toml. `make new`, part of `make check`, runs this for the three new-cell cases of tests/cases (an inverter and a two-input NAND that no kit cell matches in fins, and BUFx8 renamed) and ends with `signoff run signoff/acsent_new.toml`.
 
 ## Tools the project needs
 
@@ -46,6 +58,7 @@ acsent drives libngspice directly through ctypes (acsent/ngspice.py). InSpice as
 | `acsent release [--verify]` | the libraries, per-cell JSON and findings of build/release/ with a manifest of hashes, or the pack checked against its manifest; `make release` also runs `signoff run --release` |
 | `acsent bench --workers 2 --cold` | timepoints and wall time per cell from an empty cache |
 | `acsent arcs CELL ... [--kind cdl]` | stages, functions and arcs of cells |
+| `--netlist FILE` (lib, unseen, compare, arcs, release) | read the cells from their own netlist files, as under "A cell the kit does not hold" |
 | `acsent paths [LIB ...] [--study]` | the startpoint of every endpoint, and the five worst paths of each design and library in OpenSTA against ngspice, with SDF and SPEF; with `--study`, the scratch libraries of build/scratch, errors reported and not judged |
 | `python -m acsent.sensitivity` | per-arc delay sensitivity to a 10 mV Vth shift and the n-sigma load budget (`make sensitivity`) |
 | `python -m acsent.switching --check` | device fits and the switching-voltage check over the 24 cells (`make vm`) |
