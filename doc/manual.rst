@@ -308,7 +308,7 @@ For such a cell ``acsent compare`` prints that there is nothing to compare as on
    * - BUFx8copy_ASAP7_75t_R
      - BUFx8_ASAP7_75t_R with every name changed (tests/cases/renamed_copy.sh). ``python -m acsent.newcell --same`` compares its tables with BUFx8_ASAP7_75t_R of build/lib/acsent_R_tt.lib at every grid point the two share, within 0.1 %. The cache key covers the deck text, which holds the cell's name, so the copy's points are run again, and a test runs one point of each and finds the same figures
 
-It then checks the unseen points and the line, maps yosys/control.v onto the new library and proves it equal to its RTL (ABC needs three cell kinds, which the buffer gives), checks the switching voltages, packs and verifies the release, and runs ``signoff run signoff/acsent_new.toml``. The mapping check finds its inverter and two-input NAND by their functions, not by name. On the first runs the three cells were written whole, ``signoff`` passed, the tables at the unseen points were within -1.72 % and the line within -2.11 %, and the copy's 196 shared table entries were equal to the fourth decimal (``make new`` at 0de22c4).
+It then checks the unseen points and the line, maps yosys/control.v onto the new library and proves it equal to its RTL (ABC needs three cell kinds, which the buffer gives), checks the switching voltages, packs and verifies the release, and runs ``signoff run signoff/acsent_new.toml``. The mapping check finds its inverter and two-input NAND by their functions, not by name. On the first runs the three cells were written whole, ``signoff`` passed, the tables at the unseen points were within -1.72 % and the line within -2.11 %, and the copy's 196 shared table entries were equal to the fourth decimal (``make new`` at 3d1658c).
 
 Switching voltage
 -----------------
