@@ -140,15 +140,23 @@ def lef_area(cell, root=None):
     paths = glob.glob(os.path.join(root, f"asap7sc7p5t_28_{flavour}_1x_*.lef"))
     if not paths:
         raise AcsentError(f"no {flavour} cell LEF under {root}")
-    path = sorted(paths)[-1]
-    with open(path) as handle:
-        text = handle.read()
-    match = re.search(r"^MACRO\s+" + re.escape(cell) + r"\s*$(.*?)^END\s+" + re.escape(cell), text, re.M | re.S)
+    return macro_area(cell, sorted(paths)[-1])
+
+
+def macro_area(cell, path):
+    """Width times height of the cell's MACRO in a LEF file."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise AcsentError(f"{path}: {error}")
+    match = re.search(r"^\s*MACRO\s+" + re.escape(cell) + r"\s*$(.*?)^\s*END\s+" + re.escape(cell) + r"\s*$", text,
+                      re.M | re.S)
     if not match:
         raise AcsentError(f"{cell}: not in {path}")
     size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
     if not size:
-        raise AcsentError(f"{cell}: LEF macro has no SIZE")
+        raise AcsentError(f"{cell}: the MACRO in {path} has no SIZE")
     return round(float(size.group(1)) * float(size.group(2)), 6)
 
 

@@ -164,23 +164,6 @@ def grid_from_drive(logic, flavour, process="TT"):
     return [float(s) for s in slews], [float(c) for c in loads], {"cell": name, "reason": reason}
 
 
-def macro_area(cell, path):
-    """Width times height of the cell's MACRO in a LEF file."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise AcsentError(f"{path}: {error}")
-    match = re.search(r"^\s*MACRO\s+" + re.escape(cell) + r"\s*$(.*?)^\s*END\s+" + re.escape(cell) + r"\s*$", text,
-                      re.M | re.S)
-    if not match:
-        raise AcsentError(f"{cell}: not in {path}")
-    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", match.group(1))
-    if not size:
-        raise AcsentError(f"{cell}: the MACRO in {path} has no SIZE")
-    return round(float(size.group(1)) * float(size.group(2)), 6)
-
-
 def new_cells(paths, names, flavour, lef=None, area=None, need_area=True, need_flavour=True):
     """The cells named, or every top subcircuit of the files, each with its file, flavour and area. A cell in two
     files, a name in none, or a cell without a LEF or a stated area fails."""
@@ -199,7 +182,7 @@ def new_cells(paths, names, flavour, lef=None, area=None, need_area=True, need_f
         size = None
         if need_area:
             if lef:
-                size = macro_area(name, lef)
+                size = liberty.macro_area(name, lef)
             elif area is not None:
                 if len(chosen) > 1:
                     raise AcsentError(f"--area states one cell's area, and {len(chosen)} cells are named")
