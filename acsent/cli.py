@@ -83,10 +83,7 @@ def new_pack(args):
         args.libraries = args.libraries or [f"build/lib/acsent_{f}_tt.lib" for f in ("R", "L", "SL")]
         return
     sources = newcell.new_cells(args.netlist, [], args.flavour, need_area=False)
-    flavours = sorted({source.flavour for source in sources})
-    if len(flavours) > 1:
-        raise AcsentError(f"the cells are of flavours {', '.join(flavours)}; a library holds one")
-    args.libraries = args.libraries or [f"build/lib/acsent_new_{flavours[0]}_tt.lib"]
+    args.libraries = args.libraries or [f"build/lib/acsent_new_{newcell.one_flavour(sources)}_tt.lib"]
     from acsent.release import library_cells
     held = {cell for library in args.libraries for cell in library_cells(library)}
     named = {source.name for source in sources}
@@ -141,7 +138,7 @@ def main(argv=None):
     unseen_command.add_argument("--build", default="build")
     unseen_command.add_argument("--lib")
     unseen_command.add_argument("--json", help="per-cell JSON with the load ranges (BUILD/release/json, or "
-                                "BUILD/new/json with --netlist)")
+                                "BUILD/new/release/json with --netlist)")
     unseen_command.add_argument("--points", type=int, default=unseen.POINTS_PER_STATE)
     unseen_command.add_argument("--seed", type=int, default=unseen.SEED)
     unseen_command.add_argument("--skipped", action="store_true",
@@ -212,10 +209,7 @@ def main(argv=None):
             need_area = args.command == "lib"
             sources = newcell.new_cells(args.netlist, args.cells, args.flavour, getattr(args, "lef", None),
                                         getattr(args, "area", None), need_area)
-            flavours = sorted({source.flavour for source in sources})
-            if len(flavours) > 1:
-                raise AcsentError(f"the cells are of flavours {', '.join(flavours)}; a library holds one")
-            args.flavour = flavours[0]
+            args.flavour = newcell.one_flavour(sources)
             cells = [source.name for source in sources]
         else:
             args.flavour = args.flavour or "R"
@@ -327,6 +321,9 @@ def run_unseen(cells, args, corner, sources=(), stem=None):
             models[cell] = release.read_cell_json(os.path.join(args.json, f"{cell}.json"))
         line_rows.extend(unseen.line_compare(models[cell], direct, model.arc, cell))
     worst, within = unseen.verdict(rows)
+    if not line_rows:
+        raise AcsentError("no unseen point lies inside both neighbouring slew rows' load ranges, so the line was not "
+                          "played back")
     line_worst, line_within = unseen.verdict(line_rows)
     options = "--skipped" if args.skipped else f"--points {args.points} --seed {args.seed}"
     command = f"acsent unseen --flavour {args.flavour} {options} {' '.join(cells)}"

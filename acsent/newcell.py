@@ -164,6 +164,14 @@ def grid_from_drive(logic, flavour, process="TT"):
     return [float(s) for s in slews], [float(c) for c in loads], {"cell": name, "reason": reason}
 
 
+def one_flavour(sources):
+    """The one flavour of cells that go into one library."""
+    flavours = sorted({source.flavour for source in sources})
+    if len(flavours) != 1:
+        raise AcsentError(f"the cells are of flavours {', '.join(flavours) or 'none'}; a library holds one")
+    return flavours[0]
+
+
 def new_cells(paths, names, flavour, lef=None, area=None, need_area=True, need_flavour=True):
     """The cells named, or every top subcircuit of the files, each with its file, flavour and area. A cell in two
     files, a name in none, or a cell without a LEF or a stated area fails."""

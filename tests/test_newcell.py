@@ -167,3 +167,12 @@ def test_a_cdl_file_reads_to_the_same_logic_and_arcs_as_the_spice_file():
     assert found[0] == found[1]
     assert newcell.output_drive(derive_logic(topology(newcell.read_cell_file(
         "nand2_n3p3", os.path.join(CASES, "nand2_n3p3.cdl"), models())))) == (6, 3)
+
+
+def test_cells_of_two_flavours_make_no_one_library():
+    assert newcell.one_flavour([newcell.NewCell("A", "a.sp", "R"), newcell.NewCell("B", "b.sp", "R")]) == "R"
+    for order in (["R", "SL"], ["SL", "R"]):
+        with pytest.raises(AcsentError, match="flavours R, SL; a library holds one"):
+            newcell.one_flavour([newcell.NewCell(f"C{i}", "c.sp", f) for i, f in enumerate(order)])
+    with pytest.raises(AcsentError, match="flavours none"):
+        newcell.one_flavour([])
