@@ -48,8 +48,11 @@ unseen: lib
 paths: mapping
 	$(BIN)/acsent paths --workers $(WORKERS) $(LIBS)
 
+# the fixed sample of the per-device sensitivity, budget playback and Monte Carlo check; make release runs every cell
+SENSITIVITY_CELLS = INVx1 NAND2xp5 XNOR2xp5 AOI211xp5
+
 sensitivity: lib
-	$(BIN)/python -m acsent.sensitivity --flavours $(FLAVOURS) --workers $(WORKERS)
+	$(BIN)/python -m acsent.sensitivity $(SENSITIVITY_CELLS) --flavours $(FLAVOURS) --workers $(WORKERS) --monte-carlo
 
 verilog: lib
 	$(BIN)/python -m acsent.verilog $(LIBS) --out build/verilog
@@ -78,8 +81,10 @@ reports:
 	$(BIN)/python -m acsent.histograms --out $(REPORTS)
 	$(BIN)/python -m acsent.switching --check --plots $(REPORTS) --devices-report $(REPORTS)/devices_tt.md > $(REPORTS)/vm_tt.md
 	$(BIN)/acsent paths --study --designs fax1_chain --workers $(WORKERS) $(STUDIES) > $(REPORTS)/fax1_chain_sn_tt.md
+	$(BIN)/python -m acsent.sensitivity $(SENSITIVITY_CELLS) --flavours $(FLAVOURS) --workers $(WORKERS) --monte-carlo > $(REPORTS)/sensitivity_tt.md
 
 release: lib compare vm verilog
+	$(BIN)/python -m acsent.sensitivity --flavours $(FLAVOURS) --workers $(WORKERS) --monte-carlo
 	$(BIN)/acsent release
 	$(BIN)/acsent release --verify
 	signoff run signoff/acsent.toml --release

@@ -155,7 +155,7 @@ The checks added after the second slice (timed paths of the mapped designs, the 
 Third review
 ------------
 
-A read of the code as built, with probes, found that the fix of DR13 left FAx1's SN output with a function and no timing group. A review of the changed parts then worked cases through them. The two faults that the whole-cell rule fixes are kept here, with DR18, the load range of the linear line, whose fix is built. The review's other faults (DR19 to DR21) concern the load budget, whose fixes are not built yet, and stand in signoff/pending as an ``acsent-own`` row. The rule is described in doc/manual.rst under "Whole cells".
+A read of the code as built, with probes, found that the fix of DR13 left FAx1's SN output with a function and no timing group. A review of the changed parts then worked cases through them. The two faults that the whole-cell rule fixes are kept here, with DR18, the load range of the linear line, and DR19 to DR21, the load budget, whose fixes are built. The rule is described in doc/manual.rst under "Whole cells".
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,19 @@ A read of the code as built, with probes, found that the fix of DR13 left FAx1's
      - high
      - The range grows down from the largest load one grid load at a time, with the line refitted by least squares over the range's grid loads each time, and stops before the first range in which a grid or check point misses 5 % or 2 ps. A row whose range holds fewer than 3 grid loads stands in signoff/pending by name. ``acsent unseen`` plays the line back at its random points, d0 and zeta linear in slew between two rows, as an accuracy gate. With ``acsent lib`` at 9edee00 no row of the 24 pairs is listed: INVx1_ASAP7_75t_R keeps 4 grid loads at 320 ps (8.64 to 46.08 fF) and 10 at 5 ps, and 483 of 846 rows in R, 465 of 862 in L and 489 of 842 in SL reach down to the smallest load (reports/linear_tt.md).
      - tests/test_linear.py::test_range_stops_before_a_curved_low_end_and_keeps_a_point_just_inside, ::test_a_check_point_that_misses_ends_the_range_where_every_grid_point_holds, ::test_the_percent_side_of_the_bound, ::test_the_summary_picks_the_larger_worst_error_in_either_order, ::test_playback_between_slew_rows_by_hand and ::test_line_of_three_points_against_a_hand_least_squares_fit; tests/test_release.py::test_a_row_without_its_range_or_with_a_garbled_one_fails_the_schema; the range per row in the per-cell JSON; and the line's worst unseen point in ``acsent unseen``, which ``make check`` runs for every flavour.
+
+   * - DR19
+     - Per-device sensitivity of all 24 pairs is about 580 runs a flavour (FAx1 288 of them at 0.73 CPU-s), about 8.5 minutes of CI on two cores, with a Monte Carlo of 500 samples on top, against about 2 minutes of headroom.
+     - high
+     - CI runs sensitivity, budget and Monte Carlo on INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 of each flavour (``make sensitivity``); ``make release`` runs every cell. The Monte Carlo runs its 500 samples once a flavour, at the n = 2 played-back load, and takes both edges' sigma and the yield from them.
+     - ``make sensitivity`` in ``.ci/run`` and the CI time on two cores in the closing note of the run that landed it.
+   * - DR20
+     - Sigma alone cannot catch a swapped edge (INVx1 SL rise and fall sigma differ by 8.7 %, while 500 samples leave 3.2 % standard error) nor a flipped sign (a Gaussian is symmetric). The 99.87 % quantile from 500 samples rests on 0.65 samples in the tail.
+     - high
+     - The Monte Carlo point has rise and fall sigma apart by more than 1.5 times, both edges are judged, and the share of samples within the target at the played-back n = 2 largest load is compared with the 97.72 % yield and its 99 % binomial interval. With per-device sigma no state of the CI sample passes 1.5 at the reference load in SL (NAND2xp5 A to Y (B), 1.44), and the ratio grows with load, so the three states of largest ratio are also tried at each larger kit load and the smallest load past 1.5 is taken (SL: NAND2xp5 A to Y (B) at 11.52 fF, 1.60).
+     - The Monte Carlo check in ``make sensitivity`` on the fixed sample, the ``[[fault]]`` entries swapped_sensitivity_edges and flipped_failing_shift of signoff/acsent.toml, and tests/test_sensitivity.py (sigma check just past 10 % either way, the binomial interval against a sum of the distribution, the two patches applied to a copy).
+   * - DR21
+     - FAx1's SN budgets would use a zeta measured with equal loads on SN and CON, about twice the zeta with CON held fixed, so its budgets would be about half the true figure.
+     - medium
+     - Budgets are played back and released only for cells in the written Liberty. A cell left out keeps its sensitivities and linear budget, marked as holding for equal loads on every output.
+     - tests/test_sensitivity.py::test_budget_rows_released_listed_or_left_out and the budget files of ``make release``.

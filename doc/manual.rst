@@ -528,11 +528,19 @@ The first run of this check, on libraries whose pin capacitance was the charge o
 Vth sensitivity and load budget
 -------------------------------
 
-Each arc and sensitising state of the characterised cells is run a second time at one reference point, with the threshold magnitude of every n and p device raised by 10 mV. The reference point is the 20 ps input slew and the kit's fourth load of the cell (5.76 fF for INVx1, 2.88 fF for the xp5 cells, 46.08 fF for BUFx8). It is a grid point of the characterisation, so the nominal run is read from its cache. The shifted deck is the arc's deck with ``delvtrand`` added once to every device line and nothing else changed, so it has its own cache key. Both runs use the worker pool, step control and measurement of characterisation, one ngspice thread a run. The sensitivity of each edge (cell_rise, cell_fall) is the shifted less the nominal delay, divided by 10 mV.
+Each arc and sensitising state is run at one reference point, the 20 ps input slew and the kit's fourth load of the cell (5.76 fF for INVx1, 2.88 fF for the xp5 cells, 46.08 fF for BUFx8), a grid point whose nominal run the cache holds. It is run again with the threshold magnitude of every device raised by the stated shift (``--shift-mv``, 10 mV by default), which gives the common-shift sensitivity that the specification names, and once more for each device on its own, raised by the same shift. The shifted decks are the arc's deck with ``delvtrand`` added to the shifted device lines and nothing else changed, so each has its own cache key, and every run uses the worker pool, step control and measurement of characterisation, one ngspice thread a run. A sensitivity is the shifted less the nominal delay of one edge (cell_rise, cell_fall) per mV.
 
-DELVTRAND is an instance parameter of BSIM-CMG, and a positive value lowers the threshold magnitude of n and p devices alike. A raise of 10 mV is therefore ``delvtrand=-0.01``. In a DC sweep of single-fin devices at 0.7 V drain-source voltage, a device with ``delvtrand`` of ±30 mV carries the nominal device's current at exactly 30 mV more or less gate drive, from 0.1 V to 0.6 V of gate drive. ngspice refuses an unknown instance parameter on the same line. tests/test_sensitivity.py repeats the sweep for the rvt, lvt and slvt devices.
+DELVTRAND is an instance parameter of BSIM-CMG, and a positive value lowers the threshold magnitude of n and p devices alike, so a raise of 10 mV is ``delvtrand=-0.01``. In a DC sweep of single-fin devices at 0.7 V drain-source voltage, a device with ``delvtrand`` of ±30 mV carries the nominal device's current at exactly 30 mV more or less gate drive, from 0.1 V to 0.6 V of gate drive. ngspice refuses an unknown instance parameter on the same line. tests/test_sensitivity.py repeats the sweep for the rvt, lvt and slvt devices.
 
-The load budget follows "Statistical Timing Yield Improvement of Dynamic Circuits Using Negative Capacitance Technique" (Section III). The delay spread of an arc is sigma = |sensitivity| × sigma_Vth. A timing-yield target Y gives n = Φ⁻¹(Y) from the normal distribution, and 99.87 % gives n = 3.01, the paper's 3.0. zeta and d0 are the linear fit of the same arc, state and edge in the 20 ps row of the per-cell JSON. The budget n sigma / zeta is the load reduction that moves the mean delay by n sigma (eq. (6) and (9), where it appears as C_NEG = -n sigma / zeta). The paper designs its gate for a target delay equal to its nominal delay, so the target is the arc's nominal delay at the reference load. The largest load is the load at which d0 + zeta × C + n sigma equals that target. Because the fitted line does not pass exactly through the nominal delay, the largest load differs from the reference load less the budget by the fit residual divided by zeta, and the residual is printed.
+Mismatch is random per device, so the delay spread is a root sum of squares. ASAP7 ships no mismatch or statistical model, so sigma of each device's threshold is Pelgrom's area law with a stated A_VT (``--avt``): sigma_i = A_VT / sqrt(nfin_i × Weff × L), with Weff = 2 HFIN + TFIN = 70.5 nm a fin and L = 20 nm from the model card. The default A_VT of 1 mV·µm is this project's assumption, of the order that FinFET processes report, and every sigma and budget scales with it: 26.6 mV for one fin, 15.4 mV for the 3-fin devices of INVx1. sigma of the delay is sqrt(sum (sensitivity_i × sigma_i)²) per edge.
+
+The load budget follows "Statistical Timing Yield Improvement of Dynamic Circuits Using Negative Capacitance Technique" (Section III). A timing-yield target Y gives n = Φ⁻¹(Y) (eq. (6)), and 99.87 % gives n = 3.01, the paper's 3.0. d0 and zeta are the line of the same arc, state, edge and 20 ps row over its load range (under "Load range"). The budget n sigma / zeta is the load reduction that moves the mean delay by n sigma (eq. (9), where it appears as C_NEG = -n sigma / zeta). The paper designs its gate for a target delay equal to its nominal delay, so the target is the arc's nominal delay at the reference load, and the linear largest load is the load at which d0 + zeta × C + n sigma equals it. A linear largest load outside the line's load range, or a row without a line, is listed in the report and the budget file with why, and not released.
+
+The linear figure is then played back. Each device is set to its most probable failing shift, n sigma_i² sensitivity_i / sigma, which moves the delay by n sigma along the most likely direction, and the load at which ngspice's delay there equals the target is found by secant steps on the load, each step a run, from the linear largest load, until the delay is within 0.5 % of the target. That load is the released largest load. The search stays inside the line's load range, and a target that no load there reaches, or that 8 runs do not reach, is listed with the delay at the bound. Beside it the report gives the linear figure's error: the delay at the linear largest load less the target in ps, and the linear less the played-back load in fF, because a small zeta turns a small delay error into a large load error.
+
+A cell left out of the Liberty (it stands in signoff/pending as not present, as FAx1 does) keeps its sensitivities and its linear budget, marked as holding for equal loads on every output only, and is not played back or released (doc/design_review.rst, DR21).
+
+With ``--monte-carlo`` each flavour gets a second simulation. The arc-state is a written one whose rise and fall sigma differ by more than 1.5 times: the three states of largest ratio at the reference load are run with each device on its own at every larger kit load too, because the ratio grows with load, and the smallest load past 1.5 wins. There, the edge of larger sigma takes its nominal delay as the target, and its n = 2 largest load is played back as above. At that load 500 samples with independent Gaussian shifts on every device (sigma_i each, numpy's generator with seed 20261221) are run, and each device is also run on its own there for the root sum of squares at that load. Each edge's sample sigma must lie within 10 % of its root sum of squares, so a swapped edge fails, and the number of samples within the target must lie inside the 99 % binomial interval of the n = 2 yield, 97.72 % (479 to 496 of 500), so a failing shift of the wrong sign fails. Both are checks that fail the command and CI. tests/faults/swapped_sensitivity_edges.patch and flipped_failing_shift.patch plant the two faults as ``[[fault]]`` entries of signoff/acsent.toml.
 
 .. list-table::
    :header-rows: 1
@@ -541,21 +549,23 @@ The load budget follows "Statistical Timing Yield Improvement of Dynamic Circuit
    * - Quantity
      - Value
    * - Threshold shift
-     - Magnitude raised by 10 mV on every n and p device (``delvtrand=-0.01``)
+     - Magnitude raised by 10 mV (``--shift-mv``), on every device at once and on each device on its own
    * - Reference point
      - 20 ps input slew, the kit's fourth load of the cell
-   * - sigma_Vth
-     - 26.6 mV, assumed
+   * - sigma_i
+     - A_VT / sqrt(nfin_i × 70.5 nm × 20 nm), A_VT 1 mV·µm (``--avt``), assumed
    * - Timing yield
      - 99.87 % (n = 3.01), set by ``--yield``
-   * - zeta and d0
-     - Per-cell JSON, 20 ps row of the same arc, state and edge
+   * - d0 and zeta
+     - Per-cell JSON, the line over the load range of the 20 ps row of the same arc, state and edge
    * - Target delay
      - Nominal delay at the reference load
+   * - Playback
+     - Secant steps on the load within the line's range, each a run, to 0.5 % of the target, at most 8 runs
+   * - Monte Carlo
+     - 500 samples, seed 20261221, at the n = 2 played-back load of a state with rise and fall sigma over 1.5 times apart; sigma within 10 % on both edges, samples within the target inside the 99 % binomial interval of 97.72 %
 
-ASAP7 ships no mismatch or statistical model, so sigma_Vth is an assumption. It is Pelgrom's area law with an assumed A_VT of 1 mV·µm over one fin of the model card (2 HFIN + TFIN = 70.5 nm wide, L = 20 nm), applied as one shift common to every device of the cell. Every budget scales with it. The spread is taken as linear in the shift, while delay grows faster than linearly with it (INVx1_ASAP7_75t_R cell_rise gained 0.095 ps/mV over 10 mV and 0.122 ps/mV over 80 mV in a batch probe), so the n-sigma delay and the budget are optimistic by up to a fifth at 3 sigma.
-
-``python -m acsent.sensitivity [CELL ...] [--flavours R L SL] [--build DIR] [--json DIR] [--workers N] [--yield PERCENT]`` (``make sensitivity``) runs the INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5 and BUFx8 cells of each flavour by default. A base name takes every chosen flavour. The per-cell JSON is read from BUILD/release/json unless ``--json`` is given. The command prints a Markdown report whose first line names the command and commit. The report holds a table per flavour (cell, arc, state, edge, reference load, nominal and shifted delay, sensitivity, sigma, zeta, d0, fit residual, budget in fF and as a share of the reference load, largest load) and names the largest sensitivity and the largest budget of each flavour. A line is added when a largest load is negative, or when a nominal run's cache key differs from the JSON's grid point. The rows go to build/release/budget/CELL.json with the shift, sigma_Vth, yield and n. The figures are reported, not judged, because the specification states no bound for them. The command exits with status 1 when a per-cell JSON is missing or does not parse, a fit row is missing (checked before any run), a run fails, or a shifted run gives exactly the nominal delay. reports/sensitivity_tt.md holds the last report.
+``python -m acsent.sensitivity [CELL ...] [--flavours R L SL] [--build DIR] [--json DIR] [--workers N] [--yield PERCENT] [--shift-mv MV] [--avt MV_UM] [--monte-carlo] [--samples N] [--seed N]`` runs the default cells of each flavour unless cells are named; a base name takes every chosen flavour. ``make sensitivity`` in CI runs INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 with the Monte Carlo, and ``make release`` runs every cell. The command prints a Markdown report whose first line names the command, commit, shift and A_VT. It holds a table per flavour (cell, arc, state, edge, nominal delay, common-shift sensitivity, sigma, zeta, budget, linear and played-back largest load, the linear figure's errors in ps and fF, and whether the row is played back, listed with why, or left out) and the Monte Carlo figures. The rows, with each device's fins, sigma, sensitivity and failing shift, go to build/release/budget/CELL.json with the shift, A_VT, Weff, L, yield and n, and the Monte Carlo record to build/release/budget/monte_carlo_FLAVOUR.json. The command exits with status 1 when a Monte Carlo check fails, when a per-cell JSON is missing or does not parse, a load-range row is missing (checked before the playback), a run fails, or a common-shift run gives exactly the nominal delay. reports/sensitivity_tt.md holds the report of the CI sample, made by ``make reports``.
 
 Modules
 -------
@@ -672,7 +682,7 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
    * - ``make verilog``, ``make mapping``
      - Write the Verilog cell models of the three libraries, and map the two designs onto each library with Yosys and prove them equal
    * - ``make sensitivity``
-     - Run ``python -m acsent.sensitivity`` over the default cells of each flavour
+     - Run ``python -m acsent.sensitivity`` with the Monte Carlo over INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 of each flavour
    * - ``make release``
      - Run ``make lib``, ``acsent compare`` and ``acsent release``, then ``signoff run signoff/acsent.toml --release``, which fails while signoff/pending holds a row
    * - ``make bench``
@@ -784,8 +794,8 @@ Outputs
    * - build/mapping/LIB/DESIGN/
      - Mapped netlist, Yosys scripts and logs, with the models used under build/mapping/LIB/verilog/
      - no
-   * - build/release/budget/CELL.json
-     - Sensitivity, budget and largest load per arc, state and edge
+   * - build/release/budget/CELL.json, build/release/budget/monte_carlo_FLAVOUR.json
+     - Per arc, state and edge the common-shift sensitivity, each device's fins, sigma, sensitivity and failing shift, sigma by root sum of squares, the budget, the linear and played-back largest load with the linear figure's errors, and whether it is released; the Monte Carlo record of each flavour
      - no
    * - build/release/manifest.json
      - SHA-256 of every file of the release folder, the cells, the command and commit that made it, and the number of pending rows. It says "not signed off" while signoff/pending holds a row
@@ -900,7 +910,6 @@ Not built yet
 The following parts of the design are not built yet, and their checks stand in signoff/pending:
 
 * FAx1 in the written libraries, which the rule under "Whole cells" leaves out in every flavour,
-* the SS and FF corners,
-* the per-device sensitivity, the played-back budget and its Monte Carlo check (DR19 to DR21).
+* the SS and FF corners.
 
 FAx1 is characterised in every flavour into its per-cell JSON, on the kit's grid alone, and its rows in signoff/pending give the measured sensitivity of its SN delays to the load on CON and the carry chain's error on both scratch libraries.
