@@ -373,6 +373,10 @@ def budget_rows(rows, data, n):
                        reason=f"the {row['slew_ps']:g} ps row has no line over a load range")
             continue
         d0, zeta = line
+        if not zeta > 0 or not row["sigma_ps"] > 0:
+            row.update(d0_ps=d0, zeta_ps_per_ff=zeta, budget_ff=None, linear_largest_load_ff=None, status="listed",
+                       reason=f"zeta {zeta:.4g} ps/fF and sigma {row['sigma_ps']:.4g} ps give no budget")
+            continue
         row.update(d0_ps=d0, zeta_ps_per_ff=zeta, budget_ff=load_budget(n, row["sigma_ps"], zeta),
                    linear_largest_load_ff=largest_load(row["target_ps"], d0, zeta, n, row["sigma_ps"]))
         if not low <= row["linear_largest_load_ff"] <= high:

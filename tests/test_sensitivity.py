@@ -250,6 +250,10 @@ def test_budget_rows_released_listed_or_left_out():
     data = {CELL: cell_json(CELL, {"cell_rise": (8.5, 4.0), "cell_fall": (8.5, 4.0)}, low=5.2)}
     rows = sensitivity.budget_rows(sensitivity.state_rows([run], 10.0, 1.0, 3.0), data, 3.0)
     assert rows[0]["status"] == "listed" and "outside the line's load range, 5.2 to 46.08 fF" in rows[0]["reason"]
+    # a line that does not rise with load gives no budget
+    data = {CELL: cell_json(CELL, {"cell_rise": (8.5, -0.1), "cell_fall": (8.5, 0.0)})}
+    rows = sensitivity.budget_rows(sensitivity.state_rows([run], 10.0, 1.0, 3.0), data, 3.0)
+    assert [row["status"] for row in rows] == ["listed", "listed"] and "give no budget" in rows[1]["reason"]
     # a cell left out of the Liberty gets its budget, marked as not released
     kept = made_up_run({"cell_rise": 30.0, "cell_fall": 20.0}, {"cell_rise": 31.2, "cell_fall": 19.4},
                        [{"cell_rise": 31.0, "cell_fall": 19.5}, {"cell_rise": 30.2, "cell_fall": 19.9}], written=False)
