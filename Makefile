@@ -11,7 +11,7 @@ REPORTS ?= reports
 NEW_CELLS = tests/cases/INVn2p3_ASAP7_75t_R.sp tests/cases/nand2_n3p3.sp tests/cases/BUFx8copy_ASAP7_75t_R.sp
 NEW = $(foreach file,$(NEW_CELLS),--netlist $(file))
 
-.PHONY: setup lib check test compare vm sample bench unseen paths release verilog mapping sensitivity reports new
+.PHONY: setup lib check test compare vm sample bench unseen paths release verilog mapping sensitivity reports tables study new
 
 setup:
 	command -v patch >/dev/null || (apt-get update && apt-get install -y patch)
@@ -28,7 +28,7 @@ test:
 
 check: test compare vm lib unseen verilog mapping paths sensitivity new
 	signoff run signoff/acsent.toml
-	$(MAKE) reports REPORTS=build/reports
+	$(MAKE) tables REPORTS=build/reports
 
 compare:
 	$(BIN)/acsent compare
@@ -74,14 +74,21 @@ new: lib
 	signoff run signoff/acsent_new.toml
 
 # the report generators, after make check: its per-cell JSON, unseen rows and signoff's reference table
-reports:
+reports: tables study
+
+tables:
 	mkdir -p $(REPORTS)
 	$(BIN)/acsent linear > $(REPORTS)/linear_tt.md
 	$(BIN)/acsent spread --plot $(REPORTS)/zeta_spread_tt.png > $(REPORTS)/zeta_spread_tt.md
 	$(BIN)/python -m acsent.histograms --out $(REPORTS)
 	$(BIN)/python -m acsent.switching --check --plots $(REPORTS) --devices-report $(REPORTS)/devices_tt.md > $(REPORTS)/vm_tt.md
-	$(BIN)/acsent paths --study --designs fax1_chain --workers $(WORKERS) $(STUDIES) > $(REPORTS)/fax1_chain_sn_tt.md
 	$(BIN)/python -m acsent.sensitivity $(SENSITIVITY_CELLS) --flavours $(FLAVOURS) --workers $(WORKERS) --monte-carlo > $(REPORTS)/sensitivity_tt.md
+
+# the carry-chain study on the scratch libraries, reported and not judged; about 5 minutes on two cores, which CI's
+# 60 leave no room for, so make check runs the other report generators and leaves this one to make reports
+study:
+	mkdir -p $(REPORTS)
+	$(BIN)/acsent paths --study --designs fax1_chain --workers $(WORKERS) $(STUDIES) > $(REPORTS)/fax1_chain_sn_tt.md
 
 release: lib compare vm verilog
 	$(BIN)/python -m acsent.sensitivity --flavours $(FLAVOURS) --workers $(WORKERS) --monte-carlo

@@ -461,9 +461,10 @@ def edge_ratio(edges):
 
 def monte_carlo_point(characteriser, rows, shift_mv, avt_mv_um, candidates=3):
     """The written arc-state and kit load at the reference slew where rise and fall sigma differ by more than
-    EDGE_RATIO: the states of largest ratio at the reference load are tried at it and at each larger kit load, and
-    the smallest load that passes wins, then the larger ratio. The ratio grows with load, so the reference load
-    alone can leave no state past it."""
+    EDGE_RATIO: the states of largest ratio at the reference load are tried there and then at each larger kit load in
+    turn, until one passes; at the first load where any passes, the larger ratio wins. The ratio grows with load, so
+    the reference load alone can leave no state past it. With none past it at any load, the smallest load and the
+    largest ratio there are returned."""
     states = {}
     for row in rows:
         if row["run"].written:
@@ -473,24 +474,32 @@ def monte_carlo_point(characteriser, rows, shift_mv, avt_mv_um, candidates=3):
     if not ratios:
         raise AcsentError("no written arc-state to run the Monte Carlo at")
     ranked = sorted(ratios, key=lambda item: -item[0])
+    chosen = [run for _, run in ranked[:candidates]]
     best = None
-    for _, run in ranked[:candidates]:
-        points = [(run.point[0], load) for load in run.model.loads[REFERENCE_LOAD_INDEX:]]
-        _, found = point_sigmas(characteriser, run, points, shift_mv, avt_mv_um)
-        for point in points:
-            ratio = edge_ratio(found[point][1])
-            key = (ratio <= EDGE_RATIO, point[1], -ratio)
-            if best is None or key < best[0]:
-                best = (key, run, point, ratio)
-    _, run, point, ratio = best
+    for step in range(len(chosen[0].model.loads) - REFERENCE_LOAD_INDEX):
+        found = []
+        for run in chosen:
+            if REFERENCE_LOAD_INDEX + step >= len(run.model.loads):
+                continue
+            point = (run.point[0], run.model.loads[REFERENCE_LOAD_INDEX + step])
+            _, sigmas = point_sigmas(characteriser, run, [point], shift_mv, avt_mv_um)
+            found.append((edge_ratio(sigmas[point][1]), run, point))
+        passing = [item for item in found if item[0] > EDGE_RATIO]
+        if passing:
+            ratio, run, point = max(passing, key=lambda item: item[0])
+            return run, point, ratio, ranked[0]
+        if best is None and found:
+            best = max(found, key=lambda item: item[0])
+    ratio, run, point = best
     return run, point, ratio, ranked[0]
 
 
-def monte_carlo(characteriser, rows, data, samples, seed, shift_mv, avt_mv_um):
-    """At the arc-state and load of monte_carlo_point, the budget of its edge of larger sigma for n = 2 with the
-    nominal delay there as the target, played back; at that largest load, independent Gaussian shifts on every
-    device: each edge's sample sigma against its root sum of squares there, and the share of samples within the
-    target against the binomial interval of the n = 2 yield. Returns the record and its failures."""
+def monte_carlo(characteriser, rows, samples, seed, shift_mv, avt_mv_um):
+    """At the arc-state and load of monte_carlo_point, for its edge of larger sigma: the target is the delay there
+    with every device at its most probable failing shift for n = 2, so that load is the played-back largest load of
+    that target. Independent Gaussian shifts on every device are run there: each edge's sample sigma against its
+    root sum of squares there, and the share of samples within the target against the binomial interval of the
+    n = 2 yield. Returns the record and its failures."""
     try:
         run, point, ratio, (reference_ratio, reference_run) = monte_carlo_point(characteriser, rows, shift_mv,
                                                                                 avt_mv_um)
@@ -502,53 +511,42 @@ def monte_carlo(characteriser, rows, data, samples, seed, shift_mv, avt_mv_um):
     state = run.model.arc.states[run.index]
     share = float(norm.cdf(CHECK_N))
     low_count, high_count = binomial_interval(samples, share)
-    target = nominal[edge]
     record = {"cell": run.cell, "arc": run.model.arc.name, "when": state.when or "always", "slew_ps": point[0],
-              "point_load_ff": point[1], "samples": samples, "seed": seed, "sigma_ratio": ratio, "edge": edge,
+              "load_ff": point[1], "samples": samples, "seed": seed, "sigma_ratio": ratio, "edge": edge,
               "n": CHECK_N, "share": share, "interval": [low_count, high_count], "confidence": CONFIDENCE,
-              "target_ps": target, "reference_ratio": reference_ratio,
+              "nominal_ps": nominal[edge], "reference_ratio": reference_ratio,
               "reference_state": f"{reference_run.cell} {reference_run.model.arc.name} "
                                  f"{reference_run.model.arc.states[reference_run.index].when or 'always'}"}
     failures = []
     if not ratio > EDGE_RATIO:
         failures.append(f"no written arc-state has rise and fall sigma apart by more than {EDGE_RATIO:g} times at a "
                         f"kit load from the reference load up (largest {ratio:.3f})")
-    line, (low, high) = range_line(data[run.cell], run.model.arc.pin, run.model.arc.output, state.when, edge,
-                                   point[0])
-    if line is None:
-        return record, failures + [f"{edge} has no line at {point[0]:g} ps to start the playback from"]
 
-    # the n = 2 largest load, played back from the linear one
-    d0, zeta = line
-    sensitivities, sigma = edges[edge]
+    # the target: the delay with every device at its n = 2 most probable failing shift, one run
+    sensitivities, _ = edges[edge]
     row = {"devices": [{"device": name, "sensitivity_ps_per_mv": s, "sigma_vth_mv": g}
                        for (name, _), s, g in zip(run.devices, sensitivities, sigmas)], "run": run}
-    search = Secant(target, largest_load(target, d0, zeta, CHECK_N, sigma), zeta, low, high)
-    failed = searches(characteriser, [(failing_model(row, CHECK_N), edge, search)])
-    if failed:
-        return record, failures + [f"the n = {CHECK_N:g} playback of {edge}: {failed[0]}"]
-    there = (point[0], search.load)
-    record["load_ff"] = search.load
-
-    # each device on its own there, for the root sum of squares at that load, and the samples
-    _, found = point_sigmas(characteriser, run, [there], shift_mv, avt_mv_um)
+    failing = failing_model(row, CHECK_N)
+    # the samples, and the run at the failing shift, at the point
     names = [name for name, _ in run.devices]
-    models = [variant(run.model, {name: delvtrand(x) for name, x in zip(names, values)}, there, [run.index])
+    models = [variant(run.model, {name: delvtrand(x) for name, x in zip(names, values)}, point, [run.index])
               for values in sample_shifts(sigmas, samples, seed)]
-    characteriser.run_points([(model, 0, there) for model in models])
+    characteriser.run_points([(failing, 0, point)] + [(model, 0, point) for model in models])
+    target = failing.results[0][point][edge]
+    record["target_ps"] = target
     for name in EDGES:
-        rss = found[there][1][name][1]
-        sigma, difference, within = sigma_check([m.results[0][there][name] for m in models], rss)
+        rss = edges[name][1]
+        sigma, difference, within = sigma_check([m.results[0][point][name] for m in models], rss)
         record[name] = {"rss_sigma_ps": rss, "sample_sigma_ps": sigma, "difference_pct": 100 * difference,
                         "within": within}
         if not within:
             failures.append(f"{name} sigma {sigma:.3f} ps against {rss:.3f} ps by root sum of squares "
                             f"({100 * difference:+.1f} %, bound {100 * SIGMA_SHARE:g} %)")
-    count = sum(m.results[0][there][edge] <= target for m in models)
+    count = sum(m.results[0][point][edge] <= target for m in models)
     record.update(within_target=count, yield_within=low_count <= count <= high_count)
     if not record["yield_within"]:
-        failures.append(f"{count} of {samples} samples within the target at the n = {CHECK_N:g} largest load "
-                        f"{search.load:.3f} fF, outside {low_count} to {high_count} ({100 * share:.2f} %)")
+        failures.append(f"{count} of {samples} samples within the n = {CHECK_N:g} target of {target:.3f} ps at "
+                        f"{point[1]:g} fF, outside {low_count} to {high_count} ({100 * share:.2f} %)")
     return record, failures
 
 
@@ -591,23 +589,22 @@ def flavour_table(rows):
 def monte_carlo_lines(record, failures):
     if not record:
         return ["Monte Carlo: " + "; ".join(failures)]
-    lines = [f"Monte Carlo at {record['cell']} {record['arc']} {record['when']}, whose rise and fall sigma are "
-             f"{record['sigma_ratio']:.2f} times apart at {record['slew_ps']:g} ps and {record['point_load_ff']:g} fF, "
-             f"with the nominal {record['edge']} delay there as the target, at the n = {record['n']:g} played-back "
-             f"largest load"
-             + (f", {record['load_ff']:.3f} fF" if "load_ff" in record else "")
-             + f": {record['samples']} samples, seed {record['seed']}. At the reference load the largest ratio is "
-             f"{record['reference_ratio']:.2f}, {record['reference_state']}.", ""]
+    lines = [f"Monte Carlo at {record['cell']} {record['arc']} {record['when']}, {record['slew_ps']:g} ps and "
+             f"{record['load_ff']:g} fF, where its rise and fall sigma are {record['sigma_ratio']:.2f} times apart "
+             f"(at the reference load the largest ratio is {record['reference_ratio']:.2f}, "
+             f"{record['reference_state']}): {record['samples']} samples, seed {record['seed']}.", ""]
     if "within_target" in record:
         lines += ["| edge | root sum of squares (ps) | sample sigma (ps) | difference (%) |", "|---|---|---|---|"]
         for edge in EDGES:
             figures = record[edge]
             lines.append(f"| {edge} | {figures['rss_sigma_ps']:.3f} | {figures['sample_sigma_ps']:.3f} | "
                          f"{figures['difference_pct']:+.1f} |")
-        lines += ["", f"{record['within_target']} of {record['samples']} samples are within the {record['edge']} "
-                      f"target of {record['target_ps']:.3f} ps; the {100 * record['share']:.2f} % yield gives "
-                      f"{record['interval'][0]} to {record['interval'][1]} at {100 * record['confidence']:g} % "
-                      "confidence."]
+        lines += ["", f"The {record['edge']} delay with every device at its n = {record['n']:g} most probable failing "
+                      f"shift is {record['target_ps']:.3f} ps (nominal {record['nominal_ps']:.3f} ps), so "
+                      f"{record['load_ff']:g} fF is the played-back largest load of that target. "
+                      f"{record['within_target']} of {record['samples']} samples are within it; the "
+                      f"{100 * record['share']:.2f} % yield gives {record['interval'][0]} to {record['interval'][1]} "
+                      f"at {100 * record['confidence']:g} % confidence."]
     lines += [""] + ([f"Monte Carlo check failed: {failure}" for failure in failures] or
                      [f"Monte Carlo check passed: sigma within {100 * SIGMA_SHARE:g} % on both edges and the yield "
                       "inside its interval."])
@@ -653,8 +650,8 @@ def run_report(cells, flavours, build, folder, options, command, left_out):
         play_back(characteriser, rows, n)
         lines += [f"## {flavour}", ""] + flavour_table(rows) + [""]
         if options.monte_carlo:
-            record, failures = monte_carlo(characteriser, rows, data, options.samples, options.seed,
-                                           options.shift_mv, options.avt)
+            record, failures = monte_carlo(characteriser, rows, options.samples, options.seed, options.shift_mv,
+                                           options.avt)
             lines += monte_carlo_lines(record, failures) + [""]
             failed += failures
             write_json(os.path.join(build, "release", "budget", f"monte_carlo_{flavour}.json"),

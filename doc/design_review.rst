@@ -185,12 +185,12 @@ A read of the code as built, with probes, found that the fix of DR13 left FAx1's
    * - DR19
      - Per-device sensitivity of all 24 pairs is about 580 runs a flavour (FAx1 288 of them at 0.73 CPU-s), about 8.5 minutes of CI on two cores, with a Monte Carlo of 500 samples on top, against about 2 minutes of headroom.
      - high
-     - CI runs sensitivity, budget and Monte Carlo on INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 of each flavour (``make sensitivity``); ``make release`` runs every cell. The Monte Carlo runs its 500 samples once a flavour, at the n = 2 played-back load, and takes both edges' sigma and the yield from them.
+     - CI runs sensitivity, budget and Monte Carlo on INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 of each flavour (``make sensitivity``, 3.7 minutes of ``.ci/run`` at 3b20a8a on two cores); ``make release`` runs every cell. The Monte Carlo runs its 500 samples once a flavour, at one point, and takes both edges' sigma and the yield from them. A first design ran the samples at a load found by secant steps, which the planted faults move, so each fault ran 500 fresh samples and the two took 5 minutes of that CI run (3847 s in all, past 60 minutes); the point now depends on neither edge nor sign, and the carry-chain study left ``make check`` for ``make reports``.
      - ``make sensitivity`` in ``.ci/run`` and the CI time on two cores in the closing note of the run that landed it.
    * - DR20
      - Sigma alone cannot catch a swapped edge (INVx1 SL rise and fall sigma differ by 8.7 %, while 500 samples leave 3.2 % standard error) nor a flipped sign (a Gaussian is symmetric). The 99.87 % quantile from 500 samples rests on 0.65 samples in the tail.
      - high
-     - The Monte Carlo point has rise and fall sigma apart by more than 1.5 times, both edges are judged, and the share of samples within the target at the played-back n = 2 largest load is compared with the 97.72 % yield and its 99 % binomial interval. With per-device sigma no state of the CI sample passes 1.5 at the reference load in SL (NAND2xp5 A to Y (B), 1.44), and the ratio grows with load, so the three states of largest ratio are also tried at each larger kit load and the smallest load past 1.5 is taken (SL: NAND2xp5 A to Y (B) at 11.52 fF, 1.60; R and L pass at the reference load with 1.51 and 1.52; reports/sensitivity_tt.md at eb728b5, where both edges' sigma lie within -4.2 % to +3.3 % of the root sum of squares and 491 to 493 of 500 samples within the target).
+     - The Monte Carlo point has rise and fall sigma apart by more than 1.5 times, both edges are judged, and the share of samples within the target is compared with the 97.72 % yield and its 99 % binomial interval, the target being the delay there at the n = 2 most probable failing shift, so that the point's load is the played-back largest load of that target. With per-device sigma no state of the CI sample passes 1.5 at the reference load in SL (NAND2xp5 A to Y (B), 1.44), and the ratio grows with load, so the three states of largest ratio are also tried at each larger kit load and the smallest load past 1.5 is taken (SL: NAND2xp5 A to Y (B) at 11.52 fF, 1.60; R and L pass at the reference load with 1.51 and 1.52; reports/sensitivity_tt.md at eb728b5, where both edges' sigma lie within -4.2 % to +3.3 % of the root sum of squares and 491 to 493 of 500 samples within the target).
      - The Monte Carlo check in ``make sensitivity`` on the fixed sample, the ``[[fault]]`` entries swapped_sensitivity_edges and flipped_failing_shift of signoff/acsent.toml, and tests/test_sensitivity.py (sigma check just past 10 % either way, the binomial interval against a sum of the distribution, the two patches applied to a copy).
    * - DR21
      - FAx1's SN budgets would use a zeta measured with equal loads on SN and CON, about twice the zeta with CON held fixed, so its budgets would be about half the true figure.

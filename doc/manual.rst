@@ -540,7 +540,7 @@ The linear figure is then played back. Each device is set to its most probable f
 
 A cell left out of the Liberty (it stands in signoff/pending as not present, as FAx1 does) keeps its sensitivities and its linear budget, marked as holding for equal loads on every output only, and is not played back or released (doc/design_review.rst, DR21).
 
-With ``--monte-carlo`` each flavour gets a second simulation. The arc-state is a written one whose rise and fall sigma differ by more than 1.5 times: the three states of largest ratio at the reference load are run with each device on its own at every larger kit load too, because the ratio grows with load, and the smallest load past 1.5 wins. There, the edge of larger sigma takes its nominal delay as the target, and its n = 2 largest load is played back as above. At that load 500 samples with independent Gaussian shifts on every device (sigma_i each, numpy's generator with seed 20261221) are run, and each device is also run on its own there for the root sum of squares at that load. Each edge's sample sigma must lie within 10 % of its root sum of squares, so a swapped edge fails, and the number of samples within the target must lie inside the 99 % binomial interval of the n = 2 yield, 97.72 % (479 to 496 of 500), so a failing shift of the wrong sign fails. Both are checks that fail the command and CI. tests/faults/swapped_sensitivity_edges.patch and flipped_failing_shift.patch plant the two faults as ``[[fault]]`` entries of signoff/acsent.toml.
+With ``--monte-carlo`` each flavour gets a second simulation at one point. The arc-state is a written one whose rise and fall sigma differ by more than 1.5 times: the three states of largest ratio at the reference load are run with each device on its own there, and then at each larger kit load in turn until one passes, because the ratio grows with load; at the first load where any passes, the largest ratio wins. For the edge of larger sigma, one run with every device at its n = 2 most probable failing shift gives the target, so that point's load is the played-back largest load of that target. 500 samples with independent Gaussian shifts on every device (sigma_i each, numpy's generator with seed 20261221) are run there. Each edge's sample sigma must lie within 10 % of its root sum of squares there, so a swapped edge fails, and the number of samples within the target must lie inside the 99 % binomial interval of the n = 2 yield, 97.72 % (479 to 496 of 500), so a failing shift of the wrong sign fails. Both are checks that fail the command and CI. tests/faults/swapped_sensitivity_edges.patch and flipped_failing_shift.patch plant the two faults as ``[[fault]]`` entries of signoff/acsent.toml. The point and its samples do not depend on the sensitivities' edge or sign, so a planted fault reuses the cached samples and each fault run takes seconds.
 
 .. list-table::
    :header-rows: 1
@@ -563,7 +563,7 @@ With ``--monte-carlo`` each flavour gets a second simulation. The arc-state is a
    * - Playback
      - Secant steps on the load within the line's range, each a run, to 0.5 % of the target, at most 8 runs
    * - Monte Carlo
-     - 500 samples, seed 20261221, at the n = 2 played-back load of a state with rise and fall sigma over 1.5 times apart; sigma within 10 % on both edges, samples within the target inside the 99 % binomial interval of 97.72 %
+     - 500 samples, seed 20261221, at the reference slew and the smallest kit load from the reference load up where a state's rise and fall sigma are over 1.5 times apart; sigma within 10 % on both edges, and the samples within the delay at the n = 2 failing shift inside the 99 % binomial interval of 97.72 %
 
 ``python -m acsent.sensitivity [CELL ...] [--flavours R L SL] [--build DIR] [--json DIR] [--workers N] [--yield PERCENT] [--shift-mv MV] [--avt MV_UM] [--monte-carlo] [--samples N] [--seed N]`` runs the default cells of each flavour unless cells are named; a base name takes every chosen flavour. ``make sensitivity`` in CI runs INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 with the Monte Carlo, and ``make release`` runs every cell. The command prints a Markdown report whose first line names the command, commit, shift and A_VT. It holds a table per flavour (cell, arc, state, edge, nominal delay, common-shift sensitivity, sigma, zeta, budget, linear and played-back largest load, the linear figure's errors in ps and fF, and whether the row is played back, listed with why, or left out) and the Monte Carlo figures. The rows, with each device's fins, sigma, sensitivity and failing shift, go to build/release/budget/CELL.json with the shift, A_VT, Weff, L, yield and n, and the Monte Carlo record to build/release/budget/monte_carlo_FLAVOUR.json. The command exits with status 1 when a Monte Carlo check fails, when a per-cell JSON is missing or does not parse, a load-range row is missing (checked before the playback), a run fails, or a common-shift run gives exactly the nominal delay. reports/sensitivity_tt.md holds the report of the CI sample, made by ``make reports``.
 
@@ -834,7 +834,7 @@ Each report under reports/ is the output of one command, whose first line names 
    * - reports/paths_tt.md
      - ``acsent paths``
    * - reports/fax1_chain_sn_tt.md
-     - ``acsent paths --study --designs fax1_chain`` on the six scratch libraries of build/scratch/ (``make reports``)
+     - ``acsent paths --study --designs fax1_chain`` on the six scratch libraries of build/scratch/ (``make study``, part of ``make reports`` and not of ``make check``, because it takes about 5 minutes of CI's 60 on two cores)
    * - reports/sensitivity_tt.md
      - ``python -m acsent.sensitivity``
    * - reports/zeta_spread_tt.md, reports/zeta_spread_tt.png
