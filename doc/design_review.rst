@@ -190,7 +190,7 @@ A read of the code as built, with probes, found that the fix of DR13 left FAx1's
    * - DR20
      - Sigma alone cannot catch a swapped edge (INVx1 SL rise and fall sigma differ by 8.7 %, while 500 samples leave 3.2 % standard error) nor a flipped sign (a Gaussian is symmetric). The 99.87 % quantile from 500 samples rests on 0.65 samples in the tail.
      - high
-     - The Monte Carlo point has rise and fall sigma apart by more than 1.5 times, both edges are judged, and the share of samples within the target is compared with the 97.72 % yield and its 99 % binomial interval, the target being the delay there at the n = 2 most probable failing shift, so that the point's load is the played-back largest load of that target. With per-device sigma no state of the CI sample passes 1.5 at the reference load in SL (NAND2xp5 A to Y (B), 1.44), and the ratio grows with load, so the three states of largest ratio are also tried at each larger kit load and the smallest load past 1.5 is taken (SL: NAND2xp5 A to Y (B) at 11.52 fF, 1.60; R and L pass at the reference load with 1.51 and 1.52; reports/sensitivity_tt.md at eb728b5, where both edges' sigma lie within -4.2 % to +3.3 % of the root sum of squares and 491 to 493 of 500 samples within the target).
+     - The Monte Carlo point has rise and fall sigma apart by more than 1.5 times, both edges are judged, and the share of samples within the target is compared with the 97.72 % yield and its 99 % binomial interval, the target being the delay there at the n = 2 most probable failing shift, so that the point's load is the played-back largest load of that target. With per-device sigma no state of the CI sample passes 1.5 at the reference load in SL (NAND2xp5 A to Y (B), 1.44), and the ratio grows with load, so the three states of largest ratio are also tried at each larger kit load and the smallest load past 1.5 is taken (SL: NAND2xp5 A to Y (B) at 11.52 fF, 1.60; R and L pass at the reference load with 1.51 and 1.52; reports/sensitivity_tt.md at c2651e4, where both edges' sigma lie within -7.6 % to +3.8 % of the root sum of squares and 490 to 491 of 500 samples within the target).
      - The Monte Carlo check in ``make sensitivity`` on the fixed sample, the ``[[fault]]`` entries swapped_sensitivity_edges and flipped_failing_shift of signoff/acsent.toml, and tests/test_sensitivity.py (sigma check just past 10 % either way, the binomial interval against a sum of the distribution, the two patches applied to a copy).
    * - DR21
      - FAx1's SN budgets would use a zeta measured with equal loads on SN and CON, about twice the zeta with CON held fixed, so its budgets would be about half the true figure.

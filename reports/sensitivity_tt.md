@@ -1,4 +1,4 @@
-# Vth sensitivity and load budget, `python -m acsent.sensitivity INVx1 NAND2xp5 XNOR2xp5 AOI211xp5 --flavours R L SL --build build --json build/release/json --yield 99.87 --shift-mv 10 --avt 1 --monte-carlo --samples 500 --seed 20261221` at commit eb728b5: shift 10 mV, A_VT 1 mV um
+# Vth sensitivity and load budget, `python -m acsent.sensitivity INVx1 NAND2xp5 XNOR2xp5 AOI211xp5 --flavours R L SL --build build --json build/release/json --yield 99.87 --shift-mv 10 --avt 1 --monte-carlo --samples 500 --seed 20261221` at commit c2651e4: shift 10 mV, A_VT 1 mV um
 
 At 20 ps input slew and the kit's load number 4 of each cell, 0.7 V and 25 C, the threshold magnitude is raised by 10 mV on every device at once (the common-shift sensitivity, per mV) and on each device on its own. sigma_i of each device is A_VT / sqrt(nfin Weff L), Weff 70.5 nm a fin and L 20 nm, an assumption because ASAP7 ships no mismatch model, and sigma of the delay is the root sum of squares of sensitivity_i sigma_i. A timing yield of 99.87 % gives n = 3.011 (eq. (6)). zeta and d0 are the line of the same arc, state, edge and slew row over its load range. The budget is n sigma / zeta and the linear largest load is where d0 + zeta C + n sigma equals the target, the nominal delay at the reference load (eq. (9)); outside the line's range it is listed. The played-back largest load is where ngspice's delay with every device at its most probable failing shift (n sigma_i^2 sensitivity_i / sigma) equals the target, within 0.5 %, by secant steps on the load. The linear error is the delay there at the linear largest load less the target, and the linear load less the played-back one.
 
@@ -37,14 +37,14 @@ At 20 ps input slew and the kit's load number 4 of each cell, 0.7 V and 25 C, th
 | AOI211xp5_ASAP7_75t_R | C->Y | (A1 * !A2 * !B) | cell_rise | 48.268 | +0.1915 | 1.751 | 11.961 | 0.441 | 2.453 | 2.453 | -0.068 | +0.000 | played back |
 | AOI211xp5_ASAP7_75t_R | C->Y | (A1 * !A2 * !B) | cell_fall | 26.035 | +0.0724 | 1.407 | 5.137 | 0.825 | 2.077 | 2.077 | -0.110 | +0.000 | played back |
 
-Monte Carlo at NAND2xp5_ASAP7_75t_R A->Y (B), whose rise and fall sigma are 1.51 times apart at 20 ps and 2.88 fF, with the nominal cell_rise delay there as the target, at the n = 2 played-back largest load, 2.385 fF: 500 samples, seed 20261221. At the reference load the largest ratio is 1.51, NAND2xp5_ASAP7_75t_R A->Y (B).
+Monte Carlo at NAND2xp5_ASAP7_75t_R A->Y (B), 20 ps and 2.88 fF, where its rise and fall sigma are 1.51 times apart (at the reference load the largest ratio is 1.51, NAND2xp5_ASAP7_75t_R A->Y (B)): 500 samples, seed 20261221.
 
 | edge | root sum of squares (ps) | sample sigma (ps) | difference (%) |
 |---|---|---|---|
-| cell_rise | 1.385 | 1.327 | -4.2 |
-| cell_fall | 0.912 | 0.929 | +1.8 |
+| cell_rise | 1.550 | 1.494 | -3.6 |
+| cell_fall | 1.024 | 1.043 | +1.9 |
 
-491 of 500 samples are within the cell_rise target of 28.059 ps; the 97.72 % yield gives 479 to 496 at 99 % confidence.
+The cell_rise delay with every device at its n = 2 most probable failing shift is 31.436 ps (nominal 28.059 ps), so 2.88 fF is the played-back largest load of that target. 490 of 500 samples are within it; the 97.72 % yield gives 479 to 496 at 99 % confidence.
 
 Monte Carlo check passed: sigma within 10 % on both edges and the yield inside its interval.
 
@@ -83,14 +83,14 @@ Monte Carlo check passed: sigma within 10 % on both edges and the yield inside i
 | AOI211xp5_ASAP7_75t_L | C->Y | (A1 * !A2 * !B) | cell_rise | 37.556 | +0.1304 | 1.212 | 9.366 | 0.390 | 2.501 | 2.501 | -0.110 | +0.000 | played back |
 | AOI211xp5_ASAP7_75t_L | C->Y | (A1 * !A2 * !B) | cell_fall | 21.602 | +0.0528 | 1.025 | 4.283 | 0.721 | 2.185 | 2.185 | -0.026 | +0.000 | played back |
 
-Monte Carlo at NAND2xp5_ASAP7_75t_L A->Y (B), whose rise and fall sigma are 1.52 times apart at 20 ps and 2.88 fF, with the nominal cell_rise delay there as the target, at the n = 2 played-back largest load, 2.451 fF: 500 samples, seed 20261221. At the reference load the largest ratio is 1.52, NAND2xp5_ASAP7_75t_L A->Y (B).
+Monte Carlo at NAND2xp5_ASAP7_75t_L A->Y (B), 20 ps and 2.88 fF, where its rise and fall sigma are 1.52 times apart (at the reference load the largest ratio is 1.52, NAND2xp5_ASAP7_75t_L A->Y (B)): 500 samples, seed 20261221.
 
 | edge | root sum of squares (ps) | sample sigma (ps) | difference (%) |
 |---|---|---|---|
-| cell_rise | 1.009 | 0.977 | -3.1 |
-| cell_fall | 0.692 | 0.697 | +0.7 |
+| cell_rise | 1.118 | 1.070 | -4.4 |
+| cell_fall | 0.736 | 0.751 | +2.1 |
 
-491 of 500 samples are within the cell_rise target of 23.335 ps; the 97.72 % yield gives 479 to 496 at 99 % confidence.
+The cell_rise delay with every device at its n = 2 most probable failing shift is 25.699 ps (nominal 23.335 ps), so 2.88 fF is the played-back largest load of that target. 491 of 500 samples are within it; the 97.72 % yield gives 479 to 496 at 99 % confidence.
 
 Monte Carlo check passed: sigma within 10 % on both edges and the yield inside its interval.
 
@@ -129,15 +129,15 @@ Monte Carlo check passed: sigma within 10 % on both edges and the yield inside i
 | AOI211xp5_ASAP7_75t_SL | C->Y | (A1 * !A2 * !B) | cell_rise | 30.496 | +0.0907 | 0.882 | 7.748 | 0.343 | 2.542 | 2.542 | -0.093 | +0.000 | played back |
 | AOI211xp5_ASAP7_75t_SL | C->Y | (A1 * !A2 * !B) | cell_fall | 18.719 | +0.0412 | 0.822 | 3.805 | 0.651 | 2.269 | 2.269 | +0.077 | +0.000 | played back |
 
-Monte Carlo at NAND2xp5_ASAP7_75t_SL A->Y (B), whose rise and fall sigma are 1.60 times apart at 20 ps and 11.52 fF, with the nominal cell_rise delay there as the target, at the n = 2 played-back largest load, 10.507 fF: 500 samples, seed 20261221. At the reference load the largest ratio is 1.44, NAND2xp5_ASAP7_75t_SL A->Y (B).
+Monte Carlo at NAND2xp5_ASAP7_75t_SL A->Y (B), 20 ps and 11.52 fF, where its rise and fall sigma are 1.60 times apart (at the reference load the largest ratio is 1.44, NAND2xp5_ASAP7_75t_SL A->Y (B)): 500 samples, seed 20261221.
 
 | edge | root sum of squares (ps) | sample sigma (ps) | difference (%) |
 |---|---|---|---|
-| cell_rise | 1.987 | 1.919 | -3.4 |
-| cell_fall | 1.300 | 1.343 | +3.3 |
+| cell_rise | 2.227 | 2.058 | -7.6 |
+| cell_fall | 1.395 | 1.448 | +3.8 |
 
-493 of 500 samples are within the cell_rise target of 58.107 ps; the 97.72 % yield gives 479 to 496 at 99 % confidence.
+The cell_rise delay with every device at its n = 2 most probable failing shift is 62.722 ps (nominal 58.107 ps), so 11.52 fF is the played-back largest load of that target. 491 of 500 samples are within it; the 97.72 % yield gives 479 to 496 at 99 % confidence.
 
 Monte Carlo check passed: sigma within 10 % on both edges and the yield inside its interval.
 
-12 cells in 46.1 s, budget files in build/release/budget.
+12 cells in 13.4 s, budget files in build/release/budget.
