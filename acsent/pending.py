@@ -72,16 +72,6 @@ def not_present(rows, corner="tt"):
     return found
 
 
-def default_cells(cells, path, corner="tt"):
-    """The default cells less those not in the Liberty, each named on standard error with the row that holds it."""
-    with open(path) as handle:
-        missing = not_present(read_rows(handle.read()), corner)
-    for cell in cells:
-        if cell in missing:
-            print(f"acsent: {cell} is left out: {present_key(cell, corner)} stands in {path}", file=sys.stderr)
-    return [cell for cell in cells if cell not in missing]
-
-
 def main(path):
     try:
         with open(path) as handle:
