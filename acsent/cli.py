@@ -342,7 +342,7 @@ def run_unseen(cells, args, corner, sources=(), stem=None):
     for label, count in unseen.histogram(rows):
         print(f"| {label} | {count} |")
     print()
-    print(f"worst: {point_text(worst)}")
+    print(f"worst: {unseen.point_text(worst)}")
     print()
     print(f"the line over each slew row's load range (per-cell JSON under {args.json}), d0 and zeta linear in slew "
           f"between the two rows: {len(line_rows)} figures at the points inside both rows' ranges")
@@ -352,7 +352,7 @@ def run_unseen(cells, args, corner, sources=(), stem=None):
     for label, count in unseen.histogram(line_rows):
         print(f"| {label} | {count} |")
     print()
-    print(f"worst of the line: {point_text(line_worst)}")
+    print(f"worst of the line: {unseen.point_text(line_worst)}")
     bound = f"{characterise.ARC_PERCENT:g} % or {characterise.ARC_PICOSECONDS:g} ps"
     failed = [name for name, held in (("tables", within), ("line", line_within)) if not held]
     if failed:
@@ -360,12 +360,6 @@ def run_unseen(cells, args, corner, sources=(), stem=None):
         return 1
     print(f"PASS: every point of the tables and the line is within {bound}")
     return 0
-
-
-def point_text(row):
-    return (f"{row['cell']} {row['arc']} {row['when']} {row['table']} at {row['slew']} ps, {row['load']} fF: "
-            f"{row['model_ps']:.3f} ps against {row['direct_ps']:.3f} ps ({row['error_pct']:+.2f} %, "
-            f"{row['error_ps']:+.3f} ps)")
 
 
 def run_paths(args):

@@ -8,7 +8,7 @@ from acsent import plots
 from acsent.errors import AcsentError
 from acsent.netlist import FLAVOURS, split_cell_name
 from acsent.tools import commit
-from acsent.unseen import BINS, bin_counts, bin_labels, read_rows, verdict
+from acsent.unseen import BINS, bin_counts, bin_labels, point_text, read_rows, verdict
 
 # signoff's table of the written delays and slews against the kit's, by flavour through the cell name
 REFERENCE = "build/signoff/acsent/models/reference.tt.csv"
@@ -71,12 +71,6 @@ def plot(unseen_counts, line_counts, kit_counts, path, title, caption):
     figure.suptitle(title, fontsize=10)
     figure.tight_layout(rect=(0, 0.03, 1, 0.95))
     plots.save(figure, path, caption)
-
-
-def point_text(row):
-    return (f"{row['cell']} {row['arc']} {row['when']} {row['table']} at {row['slew']} ps, {row['load']} fF: "
-            f"{row['model_ps']:.3f} ps against {row['direct_ps']:.3f} ps ({row['error_pct']:+.2f} %, "
-            f"{row['error_ps']:+.3f} ps)")
 
 
 def report(unseen_folder, reference, out_folder, command):

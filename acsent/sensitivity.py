@@ -555,15 +555,9 @@ def public(row):
 
 
 def write_fragment(build, cell, rows, settings, command):
-    folder = os.path.join(build, "release", "budget")
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, f"{cell}.json")
     record = {"cell": cell, "command": command, "commit": commit(), **settings,
               "rows": [public(row) for row in rows if row["cell"] == cell]}
-    temporary = path + ".part"
-    with open(temporary, "w") as handle:
-        json.dump(record, handle, indent=1, sort_keys=True)
-    os.replace(temporary, path)
+    characterise.write_json(os.path.join(build, "release", "budget", f"{cell}.json"), record)
 
 
 def number(value, form):
@@ -654,7 +648,7 @@ def run_report(cells, flavours, build, folder, options, command, left_out):
                                            options.avt)
             lines += monte_carlo_lines(record, failures) + [""]
             failed += failures
-            write_json(os.path.join(build, "release", "budget", f"monte_carlo_{flavour}.json"),
+            characterise.write_json(os.path.join(build, "release", "budget", f"monte_carlo_{flavour}.json"),
                        {"command": command, "commit": commit(), **settings, **record, "failures": failures})
         for cell in chosen:
             write_fragment(build, cell, rows, settings, command)
@@ -662,13 +656,6 @@ def run_report(cells, flavours, build, folder, options, command, left_out):
                  f"{os.path.join(build, 'release', 'budget')}.")
     print("\n".join(lines))
     return 1 if failed else 0
-
-
-def write_json(path, data):
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path + ".part", "w") as handle:
-        json.dump(data, handle, indent=1, sort_keys=True)
-    os.replace(path + ".part", path)
 
 
 def main(argv=None):

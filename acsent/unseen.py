@@ -173,6 +173,13 @@ def verdict(rows, percent=ARC_PERCENT, picoseconds=ARC_PICOSECONDS):
     return worst, share(worst) <= 1.0
 
 
+def point_text(row):
+    """One compared figure: where, the model and the direct run, and the error."""
+    return (f"{row['cell']} {row['arc']} {row['when']} {row['table']} at {row['slew']} ps, {row['load']} fF: "
+            f"{row['model_ps']:.3f} ps against {row['direct_ps']:.3f} ps ({row['error_pct']:+.2f} %, "
+            f"{row['error_ps']:+.3f} ps)")
+
+
 def histogram(rows):
     return list(zip(bin_labels(), bin_counts([r["error_pct"] for r in rows])))
 
