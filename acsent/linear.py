@@ -1,7 +1,6 @@
 import bisect
 import math
 
-import lmfit
 import numpy as np
 
 from acsent.errors import AcsentError
@@ -10,23 +9,19 @@ from acsent.pending import line_key
 
 
 def fit_row(loads, values):
-    """Least-squares line value = d0 + zeta * C over one slew row (conference paper, Section III, eq. (5))."""
+    """Least-squares line value = d0 + zeta * C over one whole slew row (conference paper, Section III, eq. (5)), with
+    its largest residual."""
     loads = np.asarray(loads, float)
     values = np.asarray(values, float)
     if loads.size != values.size or loads.size < 2:
         raise AcsentError("a row fit needs two or more loads with one value each")
     if not np.all(np.isfinite(values)):
         raise AcsentError("a row holds a value that is not a number")
-    model = lmfit.Model(lambda load, d0, zeta: d0 + zeta * load, independent_vars=["load"])
-    start = np.polyfit(loads, values, 1)
-    result = model.fit(values, model.make_params(d0=start[1], zeta=start[0]), load=loads)
-    if not result.success:
-        raise AcsentError(f"row fit did not converge: {result.message}")
-    zeta, d0 = result.params["zeta"], result.params["d0"]
-    residual = values - (d0.value + zeta.value * loads)
+    fit = line_fit(loads, values)
+    residual = values - (fit["d0_ps"] + fit["zeta_ps_per_ff"] * loads)
     worst = int(np.argmax(np.abs(residual)))
-    return {"zeta_ps_per_ff": float(zeta.value), "d0_ps": float(d0.value),
-            "zeta_stderr_ps_per_ff": float(zeta.stderr) if zeta.stderr is not None else None,
+    return {"zeta_ps_per_ff": fit["zeta_ps_per_ff"], "d0_ps": fit["d0_ps"],
+            "zeta_stderr_ps_per_ff": fit["zeta_stderr_ps_per_ff"],
             "max_residual_ps": float(residual[worst]), "max_residual_load_ff": float(loads[worst])}
 
 

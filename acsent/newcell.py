@@ -79,6 +79,7 @@ def read_cell_file(cell, path, models):
     return CellNetlist(cell, path, found[cell], children)
 
 
+@functools.lru_cache(maxsize=None)
 def model_names(path):
     """The .model names of a SPICE model file."""
     try:
@@ -88,7 +89,7 @@ def model_names(path):
         raise AcsentError(f"{path}: {error}")
     if not names:
         raise AcsentError(f"{path}: defines no .model")
-    return {name.lower() for name in names}
+    return frozenset(name.lower() for name in names)
 
 
 def output_drive(logic):

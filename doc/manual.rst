@@ -192,7 +192,7 @@ After the last pass the check points of the final grid are held to the full arc 
 Linear delay model
 ------------------
 
-For each arc, state, table and input-slew row, the values are fitted against load by least squares with lmfit as value = d0 + zeta × C. This is the delay model of "Statistical Timing Yield Improvement of Dynamic Circuits Using Negative Capacitance Technique" (Section III, eq. (5), delay = zeta × Cout), with the intrinsic term d0 taken as the intercept as the specification asks. zeta is reported in ps/fF with its standard error, and d0 in ps, with the row's largest residual and the load at which it occurs.
+For each arc, state, table and input-slew row, the values are fitted against load by least squares in closed form (the normal equations, linear.line_fit, which the load ranges use too) as value = d0 + zeta × C. This is the delay model of "Statistical Timing Yield Improvement of Dynamic Circuits Using Negative Capacitance Technique" (Section III, eq. (5), delay = zeta × Cout), with the intrinsic term d0 taken as the intercept as the specification asks. zeta is reported in ps/fF with its standard error, and d0 in ps, with the row's largest residual and the load at which it occurs.
 
 One straight line per slew row holds only at fast input slews. The Liberty therefore carries the measured grid, which bilinear interpolation evaluates as the same linear form on each load interval. The line fitted over the whole row goes into the JSON as ``whole_row_line``, and each delay row also gets a line over its load range (``load_range``), which is the line a user of zeta should take.
 
