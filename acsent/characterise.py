@@ -39,7 +39,7 @@ class ArcModel:
     capped: bool = False
     keys: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
-    # state index: the sensitivity of its delays to extra load on each other output
+    # state index: its delays with each other output at the two ends of that output's range
     other_loads: dict = field(default_factory=dict)
     extra_results: dict = field(default_factory=dict)
     kit_grid: tuple = ()
@@ -190,30 +190,34 @@ class Characteriser:
                 self.runs[deck.cell] = self.runs.get(deck.cell, 0) + 1
 
     def other_output_loads(self, models):
-        """Each arc's delay against extra load on every other output, for the JSON: a Liberty table cannot carry it,
-        because OpenSTA evaluates a related output's load axis at zero."""
-        # one batch for each other output and extra load, so that the pool starts a few times and not once an arc
+        """Each arc's delay with every other output at the two ends of its own index range, for the JSON: a Liberty
+        table cannot carry that load, because OpenSTA evaluates a related output's load axis at zero."""
+        # one batch for each other output and load, so that the pool starts a few times and not once an arc
         batches = {}
         for model in models:
             if model.arc.from_output:
                 continue
-            slew, load, extra = other_load_point(model)
+            slew, load = other_load_point(model)
             for output in (o for o in model.decks[0].loaded if o != model.arc.output):
-                batches.setdefault((output, extra), []).extend(
-                    (model, k, (slew, load)) for k in range(len(model.decks)))
+                ends = output_range(models, model.decks[0].cell, output)
+                for end in ends:
+                    batches.setdefault((output, end - load), []).extend(
+                        (model, k, (slew, load), ends) for k in range(len(model.decks)))
+        self.run_points([request[:3] for requests in batches.values() for request in requests])
         for extra_ff, requests in batches.items():
-            self.run_points(requests)
-            self.run_points(requests, extra_ff=extra_ff)
-            for model, k, point in requests:
-                output, extra = extra_ff
-                base, loaded = model.results[k][point], model.extra_results[extra_ff][k][point]
-                loads = [c for m in models if m.arc.output == output and m.decks[0].cell == model.decks[0].cell
-                         for c in m.kit_grid[1]]
+            self.run_points([request[:3] for request in requests], extra_ff=extra_ff)
+        done = set()
+        for (output, _), requests in batches.items():
+            for model, k, point, (low, high) in requests:
+                if (id(model), k, output) in done:
+                    continue
+                done.add((id(model), k, output))
+                base = model.results[k][point]
+                ends = [model.extra_results[(output, end - point[1])][k][point] for end in (low, high)]
                 model.other_loads.setdefault(k, []).append(
-                    {"output": output, "slew_ps": point[0], "load_ff": point[1], "extra_ff": extra,
-                     "sensitivity_ps_per_ff": load_sensitivity(base, loaded, extra),
+                    {"output": output, "slew_ps": point[0], "load_ff": point[1],
                      "delay_ps": {name: base[name] for name in ("cell_rise", "cell_fall")},
-                     "range_ff": [min(loads), max(loads)]})
+                     "range_ff": [low, high], **range_change(*ends, low, high)})
 
     def port_check(self, logic, model, models):
         """An arc from an output port against a run in which a primary input switches the port: the port to output
@@ -226,7 +230,7 @@ class Characteriser:
                 states = [s.side for s in source.arc.states] if source else []
                 if side not in states or port not in source.decks[states.index(side)].outputs:
                     continue
-                slew, load, _ = other_load_point(source)
+                slew, load = other_load_point(source)
                 requests = [(source, states.index(side), (slew, load))]
                 self.run_points(requests)
                 run = source.results[states.index(side)][(slew, load)]
@@ -311,8 +315,8 @@ def grid_requests(models):
 
 def other_output_effect(models):
     """The largest delay change that another output's load makes as it moves over that output's own index range,
-    taken as the measured sensitivity times the range, and as a share of the arc bound at the delay it moves. The
-    cell is left out of the Liberty whole when the share passes 1, because no Liberty form that OpenSTA applies
+    measured at the two ends of the range, and as a share of the arc bound at the delay it moves with equal loads.
+    The cell is left out of the Liberty whole when the share passes 1, because no Liberty form that OpenSTA applies
     carries that load into the delay. Empty for a cell with one output."""
     worst = {}
     for model in models:
@@ -320,19 +324,19 @@ def other_output_effect(models):
             for record in records:
                 try:
                     low, high = record["range_ff"]
-                    slopes = sorted(record["sensitivity_ps_per_ff"].items())
-                    delays = {name: float(record["delay_ps"][name]) for name, _ in slopes}
+                    changes = sorted((name, float(change)) for name, change in record["change_ps"].items())
+                    slopes = {name: float(record["sensitivity_ps_per_ff"][name]) for name, _ in changes}
+                    delays = {name: float(record["delay_ps"][name]) for name, _ in changes}
                 except (KeyError, TypeError, ValueError) as error:
                     raise AcsentError(f"{model.arc.name}: garbled other-output record ({type(error).__name__}: {error})")
-                if not slopes or not high > low:
-                    raise AcsentError(f"{model.arc.name}: other-output record with no sensitivity or an empty range")
-                for name, slope in slopes:
-                    change = abs(slope) * (high - low)
-                    delay = delays[name]
+                if not changes or not high > low:
+                    raise AcsentError(f"{model.arc.name}: other-output record with no change or an empty range")
+                for name, change in changes:
+                    change, delay = abs(change), delays[name]
                     share = change / grid.allowed_error(delay, ARC_PERCENT, ARC_PICOSECONDS)
                     if not worst or share > worst["share"]:
                         worst = {"arc": model.arc.name, "when": model.arc.states[index].when,
-                                 "output": record["output"], "table": name, "sensitivity_ps_per_ff": slope,
+                                 "output": record["output"], "table": name, "sensitivity_ps_per_ff": slopes[name],
                                  "range_ff": [low, high], "change_ps": change, "delay_ps": delay, "share": share}
     if worst:
         worst["fails"] = worst["share"] > 1
@@ -367,17 +371,27 @@ def port_check_miss(check):
 
 
 def other_load_point(model):
-    """The second index slew and the middle load of the kit's grid, and the extra load: as much again."""
+    """The second index slew and the middle load of the kit's grid."""
     slews, loads = model.kit_grid
-    slew, load = slews[min(CAPACITANCE_SLEW_INDEX, len(slews) - 1)], loads[len(loads) // 2]
-    return slew, load, load
+    return slews[min(CAPACITANCE_SLEW_INDEX, len(slews) - 1)], loads[len(loads) // 2]
 
 
-def load_sensitivity(base, loaded, extra):
-    """Delay change per fF of extra load on the other output, from a run without and a run with it."""
-    if extra <= 0:
-        raise AcsentError(f"extra load {extra} fF must be positive")
-    return {name: (loaded[name] - base[name]) / extra for name in ("cell_rise", "cell_fall")}
+def output_range(models, cell, output):
+    """The smallest and largest load of an output's own kit grid, over the arcs of the cell that drive it."""
+    loads = [c for m in models if m.arc.output == output and m.decks[0].cell == cell for c in m.kit_grid[1]]
+    if not loads:
+        raise AcsentError(f"{cell}: no arc drives {output}, so its load range is unknown")
+    return min(loads), max(loads)
+
+
+def range_change(low_run, high_run, low, high):
+    """Delay change from a run with the other output at the low end of its range to a run with it at the high end,
+    and the same per fF."""
+    if not high > low:
+        raise AcsentError(f"load range {low} to {high} fF is empty")
+    change = {name: high_run[name] - low_run[name] for name in ("cell_rise", "cell_fall")}
+    return {"range_delay_ps": {name: [low_run[name], high_run[name]] for name in change},
+            "change_ps": change, "sensitivity_ps_per_ff": {name: value / (high - low) for name, value in change.items()}}
 
 
 def plain_figures(figures):

@@ -232,7 +232,7 @@ Whole cells
 
 A cell is written to Liberty whole or not at all. OpenSTA takes an output that has a function and no timing group as a startpoint, so every path through it is timed from zero (FAx1 with its SN groups left out timed ci to s[3] of the carry chain at 14.16 ps against 176.2 ps in ngspice). A missing arc or ``when`` state does the same more quietly, because OpenSTA then drops the paths through that pin or times an edge by a faster state (XNOR2xp5 A to Y by its (!B) state alone is 28.0 ps against 39.3 ps). The Liberty writer therefore derives the cell's arcs and states from its logic again and writes the cell only when every arc from a primary input and every sensitising state is present and within its bound, and every output has a timing group. Otherwise it refuses the cell, naming what is missing and the measured error of an arc that missed its bound.
 
-Every input arc of a cell with two or more outputs is also run with extra load on each other output, at the kit grid's second slew and middle load with the load on the other output doubled. The sensitivity in ps per fF, times the other output's own index range, is the change that output's load can make to the delay. Where that change passes 5 % or 2 ps of the delay it moves, the cell is left out of the written Liberty whole, because no Liberty form that OpenSTA applies carries another output's load into a delay. OpenSTA 3.1.0 evaluates a ``related_out_total_output_net_capacitance`` axis at zero related load, and the kit's own form, with timing groups from CON to SN, draws Warning 1212. The rule follows from the measured figures and names no cell. The largest change decides, and the per-cell JSON gives it under ``liberty.other_outputs``.
+Every input arc of a cell with two or more outputs is also run with each other output at the two ends of that output's own index range, at the kit grid's second slew and middle load. The difference of the two runs is the change that output's load makes to the delay over its range, measured and not extrapolated, and divided by the range it is the sensitivity in ps per fF. Where that change passes 5 % or 2 ps of the delay it moves, the cell is left out of the written Liberty whole, because no Liberty form that OpenSTA applies carries another output's load into a delay. OpenSTA 3.1.0 evaluates a ``related_out_total_output_net_capacitance`` axis at zero related load, and the kit's own form, with timing groups from CON to SN, draws Warning 1212. The rule follows from the measured figures and names no cell. The largest change decides, and the per-cell JSON gives it under ``liberty.other_outputs``.
 
 .. list-table::
    :header-rows: 1
@@ -765,7 +765,7 @@ Outputs
      - Liberty of one flavour at TT
      - no
    * - build/release/json/CELL.json
-     - Functions, stages, area, pin capacitances, and per arc the index values, states with their senses and ``when``, the line fitted over the whole row per table and slew row (``whole_row_line``: d0, zeta, its standard error and the largest residual with its load), the line over each delay row's load range (``load_range``, under "Load range"), the worst interpolation miss, whether the arc was run on the kit's grid alone and whether it was written, and under ``liberty`` whether the cell is in the Liberty and every reason it is not. A cell with several outputs also gets, per state, the delay change per fF of extra load on each other output (``other_output_loads``, from a run at the kit's second slew and middle load with that output at twice the load, with the delay it moves and the other output's index range), the largest change over that range under ``liberty.other_outputs``, and an arc from an output port its ``timing_type``, the two tables of its one edge and its ``primary_input_check``. In the release also the switching voltages. It follows acsent/schema/cell.schema.json, checked when ``acsent lib`` writes it and when ``acsent release`` gathers it
+     - Functions, stages, area, pin capacitances, and per arc the index values, states with their senses and ``when``, the line fitted over the whole row per table and slew row (``whole_row_line``: d0, zeta, its standard error and the largest residual with its load), the line over each delay row's load range (``load_range``, under "Load range"), the worst interpolation miss, whether the arc was run on the kit's grid alone and whether it was written, and under ``liberty`` whether the cell is in the Liberty and every reason it is not. A cell with several outputs also gets, per state, the delay change per fF of extra load on each other output (``other_output_loads``, from runs at the kit's second slew and middle load with that output at the two ends of its own index range: the delay with equal loads, the range, the delay at each end, the change and the change per fF), the largest change over that range under ``liberty.other_outputs``, and an arc from an output port its ``timing_type``, the two tables of its one edge and its ``primary_input_check``. In the release also the switching voltages. It follows acsent/schema/cell.schema.json, checked when ``acsent lib`` writes it and when ``acsent release`` gathers it
      - no
    * - build/keys/CELL.json
      - The cache key behind each grid figure of each arc and state, beside the cache and out of the release

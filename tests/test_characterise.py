@@ -110,14 +110,17 @@ def test_state_deck_refuses_a_state_that_does_not_sensitise():
         characterise.state_deck("NAND2xp5_ASAP7_75t_R", "A", "Y", {"B": 0}, Corner())
 
 
-def test_load_sensitivity_is_the_quotient_and_refuses_no_extra_load():
-    base = {"cell_rise": 40.0, "cell_fall": 50.0}
-    loaded = {"cell_rise": 52.0, "cell_fall": 47.0}
-    assert characterise.load_sensitivity(base, loaded, 4.0) == {"cell_rise": 3.0, "cell_fall": -0.75}
-    assert characterise.load_sensitivity(loaded, base, 4.0) == {"cell_rise": -3.0, "cell_fall": 0.75}
-    for extra in (0.0, -1.0):
-        with pytest.raises(AcsentError, match="must be positive"):
-            characterise.load_sensitivity(base, loaded, extra)
+def test_range_change_is_the_difference_of_the_ends_and_refuses_an_empty_range():
+    low = {"cell_rise": 40.0, "cell_fall": 50.0}
+    high = {"cell_rise": 52.0, "cell_fall": 47.0}
+    change = characterise.range_change(low, high, 1.0, 5.0)
+    assert change["change_ps"] == {"cell_rise": 12.0, "cell_fall": -3.0}
+    assert change["sensitivity_ps_per_ff"] == {"cell_rise": 3.0, "cell_fall": -0.75}
+    assert change["range_delay_ps"] == {"cell_rise": [40.0, 52.0], "cell_fall": [50.0, 47.0]}
+    assert characterise.range_change(high, low, 1.0, 5.0)["change_ps"] == {"cell_rise": -12.0, "cell_fall": 3.0}
+    for ends in ((5.0, 5.0), (5.0, 1.0)):
+        with pytest.raises(AcsentError, match="is empty"):
+            characterise.range_change(low, high, *ends)
 
 
 def test_own_figures_picks_the_arc_output_and_refuses_a_record_without_it():
@@ -164,9 +167,11 @@ def other_output_model(records):
 
 
 def other_output_record(output, slope, delay=30.0, low=0.72, high=46.08):
-    return {"output": output, "slew_ps": 10.0, "load_ff": 5.76, "extra_ff": 5.76,
-            "sensitivity_ps_per_ff": {"cell_rise": 0.0, "cell_fall": slope},
-            "delay_ps": {"cell_rise": delay, "cell_fall": delay}, "range_ff": [low, high]}
+    ends = {"cell_rise": [delay, delay], "cell_fall": [delay, delay + slope * (high - low)]}
+    return {"output": output, "slew_ps": 10.0, "load_ff": 5.76,
+            "delay_ps": {"cell_rise": delay, "cell_fall": delay}, "range_ff": [low, high],
+            **characterise.range_change({k: v[0] for k, v in ends.items()}, {k: v[1] for k, v in ends.items()},
+                                        low, high)}
 
 
 @pytest.mark.parametrize("delay, allowed", [(30.0, 2.0), (100.0, 5.0)])
@@ -202,5 +207,11 @@ def test_garbled_other_output_records_fail():
     del record["range_ff"]
     with pytest.raises(AcsentError, match="garbled other-output record"):
         other_output_effect([other_output_model([record])])
+    record = other_output_record("CON", 0.1)
+    record["range_ff"] = [2.0, 2.0]
     with pytest.raises(AcsentError, match="empty range"):
-        other_output_effect([other_output_model([other_output_record("CON", 0.1, low=2.0, high=2.0)])])
+        other_output_effect([other_output_model([record])])
+    record = other_output_record("CON", 0.1)
+    record["change_ps"]["cell_fall"] = "fast"
+    with pytest.raises(AcsentError, match="garbled other-output record"):
+        other_output_effect([other_output_model([record])])

@@ -192,7 +192,8 @@ def test_the_json_of_a_cell_with_an_output_port_follows_the_schema(made_up_model
     """FAx1 with made-up figures: the CON to SN states keep the tables of their one edge, the SN arcs their delay
     change per fF on CON, and the port check its figures; a port state without its edge's table is refused."""
     import jsonschema
-    from acsent.characterise import CellModel, cell_json as written_json, input_capacitance, other_output_effect
+    from acsent.characterise import (CellModel, cell_json as written_json, input_capacitance, other_output_effect,
+                                     range_change)
     from acsent.release import cell_schema
     from acsent.simulate import Corner
     logic, models = made_up_models("FAx1_ASAP7_75t_R")
@@ -201,10 +202,10 @@ def test_the_json_of_a_cell_with_an_output_port_follows_the_schema(made_up_model
         for index in range(len(arc.states)):
             if not arc.from_output:
                 model.other_loads[index] = [{"output": "CON" if arc.output == "SN" else "SN", "slew_ps": 10.0,
-                                             "load_ff": 1.44, "extra_ff": 1.44,
-                                             "sensitivity_ps_per_ff": {"cell_rise": 9.5, "cell_fall": 11.6},
-                                             "delay_ps": {"cell_rise": 30.0, "cell_fall": 28.0},
-                                             "range_ff": [0.72, 2.88]}]
+                                             "load_ff": 1.44, "delay_ps": {"cell_rise": 30.0, "cell_fall": 28.0},
+                                             "range_ff": [0.72, 2.88],
+                                             **range_change({"cell_rise": 23.2, "cell_fall": 19.6},
+                                                            {"cell_rise": 43.7, "cell_fall": 44.7}, 0.72, 2.88)}]
         if arc.from_output:
             model.port_check = {"when": arc.states[0].when, "pin": "A", "slew_ps": 10.0, "load_ff": 1.44, "edge": "fall",
                                 "port_transition_ps": 60.0, "run_delay_ps": 40.0, "table_delay_ps": 39.0,

@@ -298,26 +298,27 @@ c_extra CON 0 {extra}f
 
 
 def test_extra_load_against_a_second_simulation(session):
-    """CI to SN with A=1, B=0 at 10 ps and 2.88 fF: the run with 2.88 fF more on CON against a second circuit
-    that carries the extra load as a capacitor of its own, and the sensitivity against a hand quotient."""
-    from acsent.characterise import load_sensitivity
+    """CI to SN with A=1, B=0 at 10 ps and 2.88 fF: the run with CON at the top of its range (46.08 fF) against a
+    second circuit that carries the extra load as a capacitor of its own, and the range's change against a hand
+    difference of the two ends."""
+    from acsent.characterise import range_change
     deck = state_deck("FAx1_ASAP7_75t_R", "CI", "SN", {"A": 1, "B": 0}, Corner())
     bench = ArcBench(session, deck, Thresholds())
-    base = bench.run(10.0, 2.88)
-    loaded = bench.run(10.0, 2.88, extra_ff={"CON": 2.88})
+    low = bench.run(10.0, 2.88, extra_ff={"CON": 0.72 - 2.88})
+    high = bench.run(10.0, 2.88, extra_ff={"CON": 46.08 - 2.88})
     session.remove_circuit()
-    second = ArcBench(session, replace(deck, text=deck.text.replace(".end\n", EXTRA_DECK.format(extra=2.88))),
+    second = ArcBench(session, replace(deck, text=deck.text.replace(".end\n", EXTRA_DECK.format(extra=43.2))),
                       Thresholds()).run(10.0, 2.88)
     session.remove_circuit()
+    change = range_change(low, high, 0.72, 46.08)
     for name in ("cell_rise", "cell_fall"):
-        assert loaded[name] == pytest.approx(second[name], rel=0.002), name
-        # CON switches here, so the extra load slows SN by several ps
-        assert loaded[name] - base[name] > 5.0, name
-    sensitivity = load_sensitivity(base, loaded, 2.88)
-    for name in ("cell_rise", "cell_fall"):
-        by_hand = (loaded[name] - base[name]) / 2.88
-        assert sensitivity[name] == pytest.approx(by_hand, rel=1e-12)
-        assert sensitivity[name] != pytest.approx((loaded[name] - base[name]) / 5.76, rel=0.1)
+        assert high[name] == pytest.approx(second[name], rel=0.002), name
+        # CON switches here, so its load slows SN by far more than the 2 ps bound
+        assert high[name] - low[name] > 50.0, name
+        by_hand = high[name] - low[name]
+        assert change["change_ps"][name] == pytest.approx(by_hand, rel=1e-12)
+        assert change["sensitivity_ps_per_ff"][name] == pytest.approx(by_hand / 45.36, rel=1e-12)
+        assert change["sensitivity_ps_per_ff"][name] != pytest.approx(by_hand / 46.08, rel=0.01)
 
 
 def test_extra_load_on_an_output_without_a_load_fails(session):
