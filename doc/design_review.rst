@@ -78,7 +78,7 @@ Twelve faults were found, and the architecture carries a fix for each of them. N
      - ABC leaves multi-output cells out of mapping, so no timed path of a mapped design meets FAx1, and FAx1's SN tables hold only for equal loads on CON and SN.
      - high
      - A hand-instantiated FAx1 carry chain (tests/cases/fax1_chain.v: each CON into the next CI, each SN into an INVx1) is a timed path, with and without a SPEF. The first fix left the SN arcs out of the Liberty while SN kept its function, which OpenSTA then took as a startpoint (DR16). It was replaced by the whole-cell rule of DR16 and DR17: a cell whose delays another output's load moves past 5 % or 2 ps is left out whole, and the carry chain is timed on two scratch libraries that are never released.
-     - ``acsent paths --study`` on the scratch libraries of all three flavours (reports/fax1_chain_sn_tt.md at 4df4999). With the equal-load SN tables the chain times -20.81 % (R), -17.11 % (L) and -14.78 % (SL) against ngspice without the SPEF. In the kit's form, with acsent's own CON to SN tables and A, B and CI to SN only where CON holds, it times within -3.83 % to +5.07 % with and without the SPEF, and draws Warning 1212 for each of the seven groups from CON. FAx1 stands in signoff/pending as not present in every flavour.
+     - ``acsent paths --study`` on the scratch libraries of all three flavours (reports/fax1_chain_sn_tt.md at 4df4999, made again with the same rows at 9b11b32). With the equal-load SN tables the chain times -20.81 % (R), -17.11 % (L) and -14.78 % (SL) against ngspice without the SPEF. In the kit's form, with acsent's own CON to SN tables and A, B and CI to SN only where CON holds, it times within -3.83 % to +5.07 % with and without the SPEF, and draws Warning 1212 for each of the seven groups from CON. FAx1 stands in signoff/pending as not present in every flavour.
    * - DR14
      - The 60 CPU-minute budget for cold characterisation of the 24 pairs cannot close as planned; the bare FAx1 grids of three flavours alone cost about 57 CPU-minutes.
      - high
@@ -169,8 +169,8 @@ A read of the code as built, with probes, found that the fix of DR13 left FAx1's
    * - DR16
      - DR13's fix left FAx1's A, B and CI to SN groups out of liberty/acsent_R_tt.lib while SN kept its function. OpenSTA 3.1.0 made u3/SN of the carry chain a startpoint and timed ci to s[3] at 14.16 ps against 176.2 ps in ngspice. The path check reported paths from the input ports only (``-from [all_inputs]``), so it never saw this.
      - high
-     - A cell is written whole or not at all. Every input arc of a cell with two or more outputs is also run with extra load on each other output. Where that load, moved over the other output's own index range, changes a delay by more than 5 % or 2 ps, the cell is characterised on the kit's grid alone into its per-cell JSON and left out of the Liberty, and ``acsent lib`` fails unless signoff/pending holds its ``present`` row. The timed-path check scans the startpoint of every endpoint with ``get_fanin -startpoints_only`` and fails on a cell pin. The kit's form times the carry chain within 5.1 % but draws Warning 1212, so it is a scratch study only.
-     - tests/test_characterise.py::test_other_output_load_just_past_the_bound_leaves_the_cell_out and ::test_the_larger_of_two_outputs_decides_in_either_order, tests/test_paths.py::test_path_from_a_cell_pin_fails_naming_it, and ``acsent lib`` in ``make check``, which leaves FAx1 out in every flavour (CI to SN, (!A * B), 11.97 ps/fF in R, 8.71 in L and 6.97 in SL, with ``acsent lib`` at ffb84be).
+     - A cell is written whole or not at all. Every input arc of a cell with two or more outputs is also run with each other output at the two ends of that output's own index range. Where that load, so moved, changes a delay by more than 5 % or 2 ps, the cell is characterised on the kit's grid alone into its per-cell JSON and left out of the Liberty, and ``acsent lib`` fails unless signoff/pending holds its ``present`` row. The timed-path check scans the startpoint of every endpoint with ``get_fanin -startpoints_only`` and fails on a cell pin. The kit's form times the carry chain within 5.1 % but draws Warning 1212, so it is a scratch study only.
+     - tests/test_characterise.py::test_other_output_load_just_past_the_bound_leaves_the_cell_out and ::test_the_larger_of_two_outputs_decides_in_either_order, tests/test_paths.py::test_path_from_a_cell_pin_fails_naming_it, and ``acsent lib`` in ``make check``, which leaves FAx1 out in every flavour (CI to SN cell_fall, 492.9 ps on 139.1 ps in R, 355.5 on 103.9 in L and 286.9 on 85.0 in SL, with ``acsent lib`` at 9b11b32; the first form of the rule carried one sensitivity from a doubled load over the range and gave 542.7 ps in R at ffb84be), and tests/test_simulation.py::test_extra_load_against_a_second_simulation, which holds the run at the top of CON's range to a circuit carrying the load as a capacitor of its own.
    * - DR17
      - The whole-cell rule covered only an output with no group. A cell missing one arc or one ``when`` state would still be written. XNOR2xp5 A to Y without its (B) state is timed 28.0 ps by (!B) against 39.3 ps in ngspice, 29 % optimistic, and no path starts at a cell pin.
      - high

@@ -236,26 +236,30 @@ Every input arc of a cell with two or more outputs is also run with each other o
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 30 20 40
+   :widths: 10 25 25 20 20
 
    * - Flavour
-     - Largest change (FAx1 CI to SN, (!A * B), cell_fall)
-     - Delay it moves
-     - Sensitivity to the load on CON
+     - Largest change (FAx1 CI to SN, cell_fall), state
+     - Delay with CON at 0.72 fF and at 46.08 fF
+     - Delay it moves, equal loads of 5.76 fF
+     - Change per fF over the range
    * - R
-     - 542.7 ps
+     - 492.9 ps, (!A * B)
+     - 69.5 ps, 562.4 ps
      - 139.1 ps
-     - 11.97 ps/fF
+     - 10.87 ps/fF
    * - L
-     - 395.0 ps
-     - 106.0 ps
-     - 8.71 ps/fF
+     - 355.5 ps, (A * !B)
+     - 54.4 ps, 410.0 ps
+     - 103.9 ps
+     - 7.84 ps/fF
    * - SL
-     - 316.0 ps
-     - 86.7 ps
-     - 6.97 ps/fF
+     - 286.9 ps, (A * !B)
+     - 45.9 ps, 332.7 ps
+     - 85.0 ps
+     - 6.32 ps/fF
 
-The figures come from ``acsent lib --flavour R``, ``L`` and ``SL`` at ffb84be, with CON moved over its index range of 0.72 fF to 46.08 fF. The SN arcs whose input does not also switch CON change by under 0.03 ps/fF, and the CON arcs by under 0.01 ps/fF on the load of SN.
+The figures come from ``acsent lib --flavour R``, ``L`` and ``SL`` at 9b11b32, at 10 ps with SN at 5.76 fF and CON at each end of its index range. The delay does not move in proportion to the load: in R it rises by 13.8 ps/fF from 0.72 fF to 5.76 fF and by 10.5 ps/fF above, and the rule's first form, one sensitivity from a run with CON at twice SN's load carried over the whole range, gave 542.7 ps (``acsent lib`` at ffb84be), 10 % above the measured change. The SN arcs whose input does not also switch CON change by under 0.03 ps/fF, and the CON arcs by under 0.01 ps/fF on the load of SN.
 
 A cell left out for another output's load is run on the kit's grid alone, with no check points or refinement, because no table of it is written. Its per-cell JSON holds every arc, the CON to SN arc included, with ``liberty.written`` false, the reasons under ``liberty.left_out`` and ``kit_grid_only`` on each arc. ``acsent lib`` prints ``acsent:liberty:CELL/tt/present`` with the reason for each cell left out, and it exits with status 1 unless signoff/pending holds that row, or when the row stands for a cell that was written. The release pack carries the JSON of a cell left out, and the cell's findings end with the reasons.
 
@@ -504,7 +508,7 @@ sta/worst.tcl also reports the min and max arrival of each edge at every instanc
 
 A hand netlist is timed only on a library that holds each of its cells. When a library lacks a cell of a hand netlist, signoff/pending must hold the row ``acsent:liberty:CELL/tt/present`` (for example ``acsent:liberty:FAx1_ASAP7_75t_L/tt/present``). The command then prints one line saying that the design is not timed and why, and the report says the same. Without the row the check fails. FAx1 is left out of every written library (see "Whole cells"), so the carry chain is not timed on them.
 
-With ``--study`` the command times the scratch libraries that ``acsent lib`` writes for the cells left out for another output's load. The paths are found, sensitised and simulated as above, and each path's error is reported and not judged against 10 %. OpenSTA's numbered warnings are listed in the report instead of failing the run, while anything that cannot run still fails. ``make reports`` runs it on the carry chain of all three flavours. reports/fax1_chain_sn_tt.md at 4df4999 gives the chain at -20.81 % (R), -17.11 % (L) and -14.78 % (SL) against ngspice with the equal-load SN tables, because the last CON drives 2.88 fF and each SN one INVx1 pin, and within -3.83 % to +5.07 % in the kit's form with and without the SPEF, with Warning 1212 for each of the seven groups from CON.
+With ``--study`` the command times the scratch libraries that ``acsent lib`` writes for the cells left out for another output's load. The paths are found, sensitised and simulated as above, and each path's error is reported and not judged against 10 %. OpenSTA's numbered warnings are listed in the report instead of failing the run, while anything that cannot run still fails. ``make reports`` runs it on the carry chain of all three flavours. reports/fax1_chain_sn_tt.md at 9b11b32 (the same rows as at 4df4999) gives the chain at -20.81 % (R), -17.11 % (L) and -14.78 % (SL) against ngspice with the equal-load SN tables, because the last CON drives 2.88 fF and each SN one INVx1 pin, and within -3.83 % to +5.07 % in the kit's form with and without the SPEF, with Warning 1212 for each of the seven groups from CON.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Scratch study of timed paths at TT
 
-Made by `python -m acsent.paths build/scratch/acsent_R_tt_equal_load.lib build/scratch/acsent_R_tt_kit_form.lib build/scratch/acsent_L_tt_equal_load.lib build/scratch/acsent_L_tt_kit_form.lib build/scratch/acsent_SL_tt_equal_load.lib build/scratch/acsent_SL_tt_kit_form.lib --build build --workers 6 --pending signoff/pending --designs fax1_chain --study` at commit 4df4999.
+Made by `python -m acsent.paths build/scratch/acsent_R_tt_equal_load.lib build/scratch/acsent_R_tt_kit_form.lib build/scratch/acsent_L_tt_equal_load.lib build/scratch/acsent_L_tt_kit_form.lib build/scratch/acsent_SL_tt_equal_load.lib build/scratch/acsent_SL_tt_kit_form.lib --build build --workers 6 --pending signoff/pending --designs fax1_chain --study` at commit 9b11b32.
 
 The 5 worst paths of each design by OpenSTA, both launch edges, timed again with `set_case_analysis` on their side inputs and simulated as the whole netlist in ngspice with a 0.5 ps step cap.
 
@@ -308,6 +308,6 @@ OpenSTA printed 14 warnings:
 
 Largest error 20.81 % (acsent_R_tt_equal_load fax1_chain path 3, rise launch edge).
 
-60 ngspice runs, 87140 timepoints, wall time 112 s.
+60 ngspice runs, 87140 timepoints, wall time 119 s.
 
 DONE: every design timed and simulated, errors reported and not judged
