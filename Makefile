@@ -11,7 +11,7 @@ REPORTS ?= reports
 NEW_CELLS = tests/cases/INVn2p3_ASAP7_75t_R.sp tests/cases/nand2_n3p3.sp tests/cases/BUFx8copy_ASAP7_75t_R.sp
 NEW = $(foreach file,$(NEW_CELLS),--netlist $(file))
 
-.PHONY: setup lib check test compare vm sample bench unseen paths release verilog mapping sensitivity reports tables study new
+.PHONY: setup lib check test compare vm sample bench unseen paths release verilog mapping sensitivity reports tables study new corners
 
 setup:
 	command -v patch >/dev/null || (apt-get update && apt-get install -y patch)
@@ -26,7 +26,7 @@ lib:
 test:
 	$(BIN)/pytest -q
 
-check: test compare vm lib unseen verilog mapping paths sensitivity new
+check: test compare vm lib unseen verilog mapping paths sensitivity new corners
 	signoff run signoff/acsent.toml
 	$(MAKE) tables REPORTS=build/reports
 
@@ -72,6 +72,21 @@ new: lib
 	$(BIN)/acsent release --flavour R $(NEW)
 	$(BIN)/acsent release --verify --folder build/new/release
 	signoff run signoff/acsent_new.toml
+
+# the fixed sample of the kit's slow and fast corners, R flavour: the inverter, two-input NAND and buffer that mapping
+# needs and XNOR2xp5 for its non_unate arcs, with unseen points, mapping, timed paths and sign-off
+CORNERS = ss ff
+CORNER_CELLS = INVx1 NAND2xp5 XNOR2xp5 BUFx8
+CORNER_LIBS = $(foreach corner,$(CORNERS),build/lib/acsent_R_$(corner).lib)
+
+corners:
+	for corner in $(CORNERS); do \
+	  $(BIN)/acsent lib --workers $(WORKERS) --flavour R --corner $$corner --config acsent_corners $(CORNER_CELLS) || exit 1; \
+	  $(BIN)/acsent unseen --workers $(WORKERS) --flavour R --corner $$corner $(CORNER_CELLS) || exit 1; \
+	done
+	$(BIN)/python -m acsent.mapping $(CORNER_LIBS)
+	$(BIN)/acsent paths $(CORNER_LIBS) --workers $(WORKERS) --designs adder4 control
+	signoff run signoff/acsent_corners.toml
 
 # the report generators, after make check: its per-cell JSON, unseen rows and signoff's reference table
 reports: tables study

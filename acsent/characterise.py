@@ -482,23 +482,39 @@ def capacitance_point(model):
 
 
 def input_capacitance(logic, models):
-    """Largest charge over swing of any sensitising state, from the grid runs at the second index slew and the
-    first load."""
+    """Largest charge over swing of any sensitising state, from the grid runs at the first load. Each state's charge
+    is taken at the input slew that its own output makes there from the second index slew, the edge of a lightly
+    loaded net that a cell of the same kind drives, interpolated between the index slews. That edge is slower at the
+    slow corner and faster at the fast one, and so is the share of the Miller charge that falls inside the ramp."""
     capacitance = {}
     for pin in logic.inputs:
         rise = fall = 0.0
         for model in models:
             if model.arc.pin != pin:
                 continue
-            point = capacitance_point(model)
             for state_index in range(len(model.decks)):
-                figures = model.results[state_index][point]
-                rise = max(rise, figures["rise_capacitance"])
-                fall = max(fall, figures["fall_capacitance"])
+                slew, charges = self_loaded_slew(model, state_index)
+                rise = max(rise, float(np.interp(slew, *charges["rise_capacitance"])))
+                fall = max(fall, float(np.interp(slew, *charges["fall_capacitance"])))
         if rise <= 0 or fall <= 0:
             raise AcsentError(f"{logic.cell}: pin {pin} has no measured capacitance")
         capacitance[pin] = (rise, fall)
     return capacitance
+
+
+def self_loaded_slew(model, state_index):
+    """The mean of the output's rise and fall transitions at the capacitance point, and each edge's charge over
+    swing against the index slews at the first load."""
+    results = model.results[state_index]
+    point = capacitance_point(model)
+    slews = sorted(model.slews)
+    missing = [s for s in slews if (s, point[1]) not in results]
+    if point not in results or missing:
+        raise AcsentError(f"{model.arc.name}: no grid run at {point[1]} fF for the input slews "
+                          f"{', '.join(f'{s:g}' for s in missing) or f'{point[0]:g}'} ps")
+    slew = (results[point]["rise_transition"] + results[point]["fall_transition"]) / 2
+    return slew, {name: (slews, [results[(s, point[1])][name] for s in slews])
+                  for name in ("rise_capacitance", "fall_capacitance")}
 
 
 def cell_json(model, corner):

@@ -5,7 +5,7 @@ import statistics
 import sys
 import time
 
-from acsent import characterise, liberty, linear, newcell, pending, unseen
+from acsent import characterise, corners, liberty, linear, newcell, pending, unseen
 from acsent.characterise import CELLS
 from acsent.errors import AcsentError
 from acsent.netlist import locked_cells, split_cell_name
@@ -42,7 +42,7 @@ def run_library(cells, flavour, corner, workers, build, out, sources=(), config=
     whole = [model for model in models if model.cell not in left_out]
     header = liberty.shipped_header(flavour, corner.process)
     name = os.path.basename(out)[:-len(".lib")] if out.endswith(".lib") else os.path.basename(out)
-    command = "acsent lib " + " ".join(cells)
+    command = "acsent lib " + " ".join(cells) + ("" if corner.name == "tt" else f" --corner {corner.name}")
     if sources:
         command += "".join(f" --netlist {source.path}" for source in sources)
     liberty.write_library(out, liberty.build_library(name, header, whole),
@@ -64,8 +64,9 @@ def run_library(cells, flavour, corner, workers, build, out, sources=(), config=
         check_cell_json(data, model.cell)
         if model.cell not in left_out:
             listed.update(linear.listed_rows(data))
-        characterise.write_json(os.path.join(build, json_folder(sources), f"{model.cell}.json"), data)
-        characterise.write_json(os.path.join(build, "keys", f"{model.cell}.json"),
+        characterise.write_json(os.path.join(corners.data_folder(build, corner, json_folder(sources)),
+                                             f"{model.cell}.json"), data)
+        characterise.write_json(os.path.join(corners.data_folder(build, corner, "keys"), f"{model.cell}.json"),
                                 characterise.key_manifest(model, corner))
     for key, reason in sorted(listed.items()):
         print(f"{key}  {reason}", file=sys.stderr)
@@ -112,6 +113,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="acsent")
     commands = parser.add_subparsers(dest="command", required=True)
     lib = commands.add_parser("lib", help="characterise cells and write Liberty and per-cell JSON")
+    unseen_command = commands.add_parser("unseen", help="written tables against direct runs at random off-grid points")
     bench = commands.add_parser("bench", help="characterise cells and print timepoints and wall time per cell")
     for command in (lib, bench):
         command.add_argument("cells", nargs="*")
@@ -119,11 +121,13 @@ def main(argv=None):
                              help="the flavour, R unless a cell's name or --netlist says otherwise")
         command.add_argument("--workers", type=worker_count, default=os.cpu_count())
         command.add_argument("--build", default="build")
+    for command in (lib, bench, unseen_command):
+        command.add_argument("--corner", choices=tuple(corners.CORNERS), default="tt",
+                             help="the kit's corner: its models, supply and temperature, and the shipped header")
     lib.add_argument("--out")
     lib.add_argument("--pending", default="signoff/pending")
     lib.add_argument("--config", default="acsent",
                      help="the signoff configuration whose pending rows name the cells (acsent_new for --netlist)")
-    unseen_command = commands.add_parser("unseen", help="written tables against direct runs at random off-grid points")
     compare = commands.add_parser("compare", help="derived functions and timing groups against the shipped Liberty")
     arcs = commands.add_parser("arcs", help="print stages, functions and arcs of cells")
     for command in (lib, unseen_command, compare, arcs):
@@ -203,7 +207,7 @@ def main(argv=None):
             return 0
         if args.command == "paths":
             return run_paths(args)
-        corner = Corner()
+        corner = corners.corner_named(args.corner)
         sources = ()
         if getattr(args, "netlist", None):
             need_area = args.command == "lib"
@@ -263,6 +267,7 @@ def run_bench(cells, args, corner):
         points = characteriser.runs.get(cell, 0)
         rows.append((cell, states, points, characteriser.timepoints.get(cell, 0), cpu, wall))
     cold = " --cold" if args.cold else ""
+    cold += "" if corner.name == "tt" else f" --corner {corner.name}"
     print(f"Made by `acsent bench --workers {args.workers} --flavour {args.flavour}{cold} {' '.join(cells)}` "
           f"at commit {commit()}.")
     print()
@@ -280,7 +285,7 @@ def run_bench(cells, args, corner):
 
 def run_unseen(cells, args, corner, sources=(), stem=None):
     from acsent import release
-    args.json = args.json or os.path.join(args.build, json_folder(sources))
+    args.json = args.json or corners.data_folder(args.build, corner, json_folder(sources))
     path = args.lib or os.path.join(args.build, "lib", f"{stem or 'acsent_' + args.flavour}_{corner.name}.lib")
     written = unseen.read_timing(path)
     characteriser = characterise.Characteriser(corner, args.workers, args.build, sources=sources, flavour=args.flavour)
@@ -326,9 +331,11 @@ def run_unseen(cells, args, corner, sources=(), stem=None):
                           "played back")
     line_worst, line_within = unseen.verdict(line_rows)
     options = "--skipped" if args.skipped else f"--points {args.points} --seed {args.seed}"
-    command = f"acsent unseen --flavour {args.flavour} {options} {' '.join(cells)}"
+    at = "" if corner.name == "tt" else f" --corner {corner.name}"
+    command = f"acsent unseen --flavour {args.flavour}{at} {options} {' '.join(cells)}"
     command += "".join(f" --netlist {source.path}" for source in sources)
-    name = f"{'new_' if sources else ''}{args.flavour}{'_skipped' if args.skipped else ''}.json"
+    suffix = "" if corner.name == "tt" else f"_{corner.name}"
+    name = f"{'new_' if sources else ''}{args.flavour}{'_skipped' if args.skipped else ''}{suffix}.json"
     unseen.write_rows(os.path.join(args.build, "unseen", name),
                       rows, args.flavour, command, commit(), path, line_rows)
     print(f"Made by `{command}` at commit {commit()}, on {path}.")

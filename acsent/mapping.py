@@ -20,9 +20,10 @@ from acsent.verilog import library_models, save
 SCRIPTS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "yosys")
 DESIGNS = (("adder4", "adder4.v"), ("control", "control.v"))
 LIBRARIES = tuple(os.path.join("build", "lib", f"acsent_{flavour}_tt.lib") for flavour in ("R", "L", "SL"))
-# without an inverter and a two-input gate ABC cannot map an adder onto the other cells (design review DR2); the
-# truth tables over the inputs in name order, first input most significant
-MAPPING_FUNCTIONS = {"inverter": (1, 0), "two-input NAND": (1, 1, 1, 0)}
+# without an inverter and a two-input gate ABC cannot map an adder onto the other cells (design review DR2), and
+# without a buffer its &nf stops with status B (INVx1, NAND2xp5 and XNOR2xp5 alone, Yosys 0.69); the truth tables
+# over the inputs in name order, first input most significant
+MAPPING_FUNCTIONS = {"inverter": (1, 0), "two-input NAND": (1, 1, 1, 0), "buffer": (0, 1)}
 SUCCESS = "SAT proof finished - no model found: SUCCESS!"
 FAILURE = "SAT proof finished - model found: FAIL!"
 TIMEOUT = 600
@@ -82,7 +83,8 @@ def run_yosys(script, folder, name):
 
 
 def require_cells(library):
-    """An inverter and a two-input NAND, found by their functions, without which ABC cannot map the designs."""
+    """An inverter, a two-input NAND and a buffer, found by their functions, without which ABC cannot map the
+    designs."""
     flavours = {match.group("flavour") for cell in library.cells if (match := KIT_SUFFIX.match(cell))}
     if len(flavours) > 1:
         raise AcsentError(f"{library.path}: cells of the flavours {', '.join(sorted(flavours))} in one library")
@@ -99,7 +101,7 @@ def require_cells(library):
     missing = [kind for kind, present in found.items() if not present]
     if missing:
         raise AcsentError(f"{library.path} holds no {' and no '.join(missing)}, without which ABC cannot map "
-                          f"onto the library (design review DR2)")
+                          f"onto the library (doc/design_review.rst, DR2 and CF3)")
 
 
 def used_cells(path, top, library):

@@ -849,6 +849,12 @@ def library_cells(path):
         return re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", handle.read(), re.M)
 
 
+def library_corner(path):
+    """The kit's corner at which a written library holds, from its header, so that its paths run there."""
+    from acsent.corners import corner_of_header
+    return corner_of_header(liberty.shipped_header(None, paths=[path]), path)
+
+
 def library_flavour(path):
     flavours = {split_cell_name(cell)[1] for cell in library_cells(path)}
     if len(flavours) != 1:
@@ -1160,9 +1166,10 @@ def main(argv=None):
     except (OSError, AcsentError) as error:
         print(f"acsent: {error}", file=sys.stderr)
         return 1
-    corner, outcomes = Corner(), []
+    outcomes = []
     for library in args.libraries:
         try:
+            corner = library_corner(library)
             designs = library_designs(library, args.build, rows, args.designs, corner.name, args.pending)
             thresholds = corner_thresholds(library_flavour(library), corner)
         except AcsentError as error:

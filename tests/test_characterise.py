@@ -59,14 +59,54 @@ def test_input_capacitance_takes_the_largest_state_in_either_order():
         for pin, side in (("A", "B"), ("B", "A")):
             arc = Arc(pin, "Y", [State({side: 1}, "negative_unate"), State({side: 1}, "negative_unate")])
             model = ArcModel(arc, [None, None], [5.0, 10.0, 20.0], [0.36, 0.72])
-            # the capacitance is read at the second slew and the first load; the other points are not read
-            model.results = {0: {p: figures(1, 1, 9.0, 9.0) for p in points},
-                             1: {p: figures(1, 1, 9.0, 9.0) for p in points}}
-            model.results[0][(10.0, 0.36)] = figures(1, 1, small, 0.3)
-            model.results[1][(10.0, 0.36)] = figures(1, 1, large, 0.2)
+            # the output's edge at the second slew and the first load is 10 ps, so the charge is read at 10 ps
+            model.results = {0: {p: figures(1, 9.0, 9.0, 9.0) for p in points},
+                             1: {p: figures(1, 9.0, 9.0, 9.0) for p in points}}
+            model.results[0][(10.0, 0.36)] = figures(1, 10.0, small, 0.3)
+            model.results[1][(10.0, 0.36)] = figures(1, 10.0, large, 0.2)
+            for index in (0, 1):
+                for slew in (5.0, 20.0):
+                    model.results[index][(slew, 0.36)] = figures(1, 9.0, 0.1, 0.1)
             models.append(model)
         capacitance = input_capacitance(logic, models)
         assert capacitance["A"] == (0.6, 0.3)
+
+
+def self_loaded_model(rise_transition, fall_transition):
+    """Charges at 5, 10 and 20 ps that all differ, and the output's edges at 10 ps and the first load."""
+    arc = Arc("A", "Y", [State({}, "negative_unate")])
+    model = ArcModel(arc, [None], [5.0, 10.0, 20.0], [0.72, 1.44])
+    model.results = {0: {}}
+    for slew, rise, fall in ((5.0, 0.40, 0.38), (10.0, 0.50, 0.47), (20.0, 0.70, 0.61)):
+        for load in (0.72, 1.44):
+            model.results[0][(slew, load)] = figures(1, 9.0, rise + load, fall + load)
+    model.results[0][(10.0, 0.72)].update(rise_transition=rise_transition, fall_transition=fall_transition)
+    return model
+
+
+@pytest.mark.parametrize("rise_transition, fall_transition, expected", [
+    # 14 ps, in the last interval: by hand 0.50 + 0.4 * 0.20 and 0.47 + 0.4 * 0.14, plus the first load
+    (12.0, 16.0, (1.22 + 0.08, 1.19 + 0.056)),
+    # 7.5 ps, in the first interval: 0.40 + 0.5 * 0.10 and 0.38 + 0.5 * 0.09
+    (8.0, 7.0, (1.12 + 0.05, 1.10 + 0.045)),
+    # past either end the charge of the end slew holds
+    (30.0, 34.0, (1.42, 1.33)),
+    (3.0, 3.0, (1.12, 1.10))])
+def test_capacitance_at_the_self_loaded_slew(rise_transition, fall_transition, expected):
+    logic = derive_logic(topology(read_cell("INVx1_ASAP7_75t_R")))
+    capacitance = input_capacitance(logic, [self_loaded_model(rise_transition, fall_transition)])
+    assert capacitance["A"] == pytest.approx(expected, abs=1e-12)
+    # the second slew's charge, which the rule replaced, is another figure
+    if rise_transition != 10.0:
+        assert capacitance["A"][0] != pytest.approx(1.22, abs=1e-3)
+
+
+def test_capacitance_without_a_grid_run_at_an_index_slew_fails():
+    logic = derive_logic(topology(read_cell("INVx1_ASAP7_75t_R")))
+    model = self_loaded_model(12.0, 16.0)
+    del model.results[0][(20.0, 0.72)]
+    with pytest.raises(AcsentError, match="no grid run at 0.72 fF for the input slews 20 ps"):
+        input_capacitance(logic, [model])
 
 
 def test_missing_capacitance_fails():

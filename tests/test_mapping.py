@@ -50,7 +50,21 @@ def test_library_without_nand2_fails_with_its_name(tmp_path):
     outcome, = mapping.map_library(str(library), str(tmp_path / "R"), ADDER)
     assert outcome.proof == "not run" and not outcome.passed
     assert outcome.problems == [f"{library} holds no two-input NAND, without which ABC cannot map onto the "
-                                f"library (design review DR2)"]
+                                f"library (doc/design_review.rst, DR2 and CF3)"]
+
+
+def test_library_without_a_buffer_fails_before_abc(tmp_path):
+    """INVx1, NAND2xp5 and XNOR2xp5 alone stop ABC's &nf with status B, which names nothing."""
+    library = tmp_path / "acsent_R_tt.lib"
+    text = sample_text()
+    for cell in ("AOI211xp5", "OAI22xp5", "MAJIxp5", "FAx1", "BUFx8"):
+        if f"  cell ({cell}_ASAP7_75t_R)" in text:
+            text = without_cell(text, f"{cell}_ASAP7_75t_R")
+    library.write_text(text)
+    outcome, = mapping.map_library(str(library), str(tmp_path / "R"), ADDER)
+    assert outcome.proof == "not run" and not outcome.passed
+    assert outcome.problems == [f"{library} holds no buffer, without which ABC cannot map onto the library "
+                                f"(doc/design_review.rst, DR2 and CF3)"]
 
 
 def test_rewritten_library_does_not_map_onto_the_removed_cell(tmp_path):
