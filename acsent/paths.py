@@ -1071,8 +1071,9 @@ def failures(outcome, judged=True):
     return found
 
 
-def report(outcomes, command, wall, simulations, pending=PENDING, study=False):
-    title = "Scratch study of timed paths at TT" if study else "Timed paths at TT"
+def report(outcomes, command, wall, simulations, pending=PENDING, study=False, corners=("tt",)):
+    at = " and ".join(dict.fromkeys(corner.upper() for corner in corners))
+    title = f"Scratch study of timed paths at {at}" if study else f"Timed paths at {at}"
     lines = [f"# {title}", "", f"Made by `{command}` at commit {commit()}.", "",
              f"The {PATH_COUNT} worst paths of each design by OpenSTA, both launch edges, timed again with "
              f"`set_case_analysis` on their side inputs and simulated as the whole netlist in ngspice "
@@ -1166,10 +1167,11 @@ def main(argv=None):
     except (OSError, AcsentError) as error:
         print(f"acsent: {error}", file=sys.stderr)
         return 1
-    outcomes = []
+    outcomes, corners = [], []
     for library in args.libraries:
         try:
             corner = library_corner(library)
+            corners.append(corner.name)
             designs = library_designs(library, args.build, rows, args.designs, corner.name, args.pending)
             thresholds = corner_thresholds(library_flavour(library), corner)
         except AcsentError as error:
@@ -1197,7 +1199,8 @@ def main(argv=None):
             check.simulated = payload
         else:
             check.problems.append(payload)
-    text, passed = report(outcomes, command, time.time() - started, len(checks), args.pending, args.study)
+    text, passed = report(outcomes, command, time.time() - started, len(checks), args.pending, args.study,
+                          corners or ("tt",))
     print(text)
     return 0 if passed else 1
 

@@ -78,3 +78,10 @@ def test_paths_take_the_corner_from_the_library(tmp_path):
     wrong.write_text(text.replace("nom_voltage : 0.7;", "nom_voltage : 0.8;"))
     with pytest.raises(AcsentError, match="0.8 V and 25 C are no corner of the kit"):
         paths.library_corner(str(wrong))
+
+
+def test_the_paths_report_names_the_corners_of_its_libraries():
+    text, _ = paths.report([], "acsent paths", 1.0, 0, corners=("ss", "ff", "ss"))
+    assert text.startswith("# Timed paths at SS and FF\n")
+    text, _ = paths.report([], "acsent paths", 1.0, 0)
+    assert text.startswith("# Timed paths at TT\n")
