@@ -197,3 +197,27 @@ A read of the code as built, with probes, found that the fix of DR13 left FAx1's
      - medium
      - Budgets are played back and released only for cells in the written Liberty. A cell left out keeps its sensitivities and linear budget, marked as holding for equal loads on every output.
      - tests/test_sensitivity.py::test_budget_rows_released_listed_or_left_out and the budget files of ``make release``.
+Findings of the corner sample
+-----------------------------
+
+The SS and FF corners follow the plan's order under "Later" in the architecture, and the sample that CI runs at them was not put to a review of its own. Its first runs showed two faults, kept here with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 7 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - CF3
+     - A library of INVx1, NAND2xp5 and XNOR2xp5 alone does not map: ABC's ``&nf`` stops with "ABC failed with status B" (Yosys 0.69), which names no cell. With INVx1 and NAND2xp5 alone ABC refuses "a library with only 2 cell classes". With AOI211xp5, MAJIxp5 or OAI22xp5 in place of XNOR2xp5 Yosys fails to map too; with BUFx8 added, INVx1 and NAND2xp5 map both designs, with or without XNOR2xp5 (probes of TT libraries written by ``acsent lib --out``).
+     - medium
+     - ``python -m acsent.mapping`` asks for a buffer beside the inverter and the two-input NAND, found by its function, and names what is missing before Yosys runs. The corner sample holds BUFx8.
+     - tests/test_mapping.py::test_library_without_a_buffer_fails_before_abc, and ``make corners``, which maps both designs onto the SS and FF libraries.
+   * - CF4
+     - At SS the pin capacitance read at the grid's second slew (10 ps) left more of the Miller charge outside the ramp: BUFx8_ASAP7_75t_R A falling read 0.5774 fF against 0.7839 fF over the whole edge in ``signoff``, outside its factor of 1.35 (``signoff run signoff/acsent_corners.toml`` before c540c49), and OpenSTA timed the mapped control design up to 8.52 % fast on the SS sample. A lightly loaded net is slower at SS (INVx1_ASAP7_75t_R makes 12.5 ps there against 8.4 ps at TT).
+     - high
+     - The charge is read at the slew of a self-loaded net, the mean of the state's own rise and fall transitions at the second slew and the first load, interpolated between the index slews. BUFx8 A falling at SS reads 0.6014 fF and passes; the SS control design is within 7.35 %, and the FF adder4 with its SPEF, which the smaller FF pin brings down from 9.95 % to 9.03 %, stays the closest path to the 10 % bound. At TT the timed paths moved by under 1.5 points (worst 5.42 %, against 5.38 % before).
+     - tests/test_characterise.py::test_capacitance_at_the_self_loaded_slew (a hand interpolation in both intervals and past either end), ``signoff`` on every library, and ``acsent paths`` on TT and the corner sample.

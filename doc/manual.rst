@@ -19,13 +19,13 @@ All inputs are read from the installed kit and flow. Nothing of the kit is copie
      - ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp``
      - Topology and the simulation copy. ``acsent arcs --kind cdl`` reads the ``.cdl`` instead.
    * - Device models
-     - ``$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm``
-     - Included by each deck
+     - ``$PDK_ROOT/asap7/models/ngspice/7nm_{TT,SS,FF}.pm``
+     - Included by each deck, the one of the corner
    * - BSIM-CMG model
      - ``$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi``
      - Loaded once per session
    * - Shipped Liberty
-     - ``$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_*_{RVT,LVT,SLVT}_TT_nldm_*.lib*``
+     - ``$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_*_{RVT,LVT,SLVT}_{TT,SS,FF}_nldm_*.lib*``
      - Header values and each cell's index grid
    * - Cell LEF
      - ``$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_{R,L,SL}_1x_*.lef``
@@ -178,7 +178,7 @@ Against a run under ngspice's default tolerances with a cap of 1/400 of the tran
 
 A point that has no settled run with a small enough cap within its runs raises an error.
 
-Input pin capacitance is charge over swing. The charge that the pin source delivers while its ramp runs is divided by VDD for the rising and for the falling edge. The deck integrates it in the circuit: a current-controlled source copies the pin source's current into a 1 fF capacitor (``f_charge``, ``c_charge``, with 1e12 ohm to ground for the operating point), so that the capacitor's voltage is the delivered charge in fC, and the charge of an edge is that voltage at the last corner of the ramp less its value at the first. The ramp corners are breakpoints, so both are timepoints. The capacitor is integrated by the same method at the same timepoints as the device charges whose currents it sums, so the charge converges with the delays and not with a finer step. The integrator in a grid run is within 0.03 % of one at a cap of 1/100 of the transition at four points of BUFx8, FAx1 and OAI22xp5 (reports/charge_tt.md at 7239460), and tests/test_simulation.py::test_pin_charge_of_a_grid_run_against_a_fine_step holds BUFx8 and FAx1 within 0.5 %. Before 367a08e the charge was a trapezoid sum of the sampled pin current, which did not converge with the grid step (BUFx8_ASAP7_75t_R A falling read 0.6195 fF at 10 ps, against 0.6334 fF from a run whose cap resolved the ramp). The capacitance is therefore read from the grid run at the capacitance point; up to 367a08e it took a run of its own, whose cap of 1/640 of the input ramp held over the whole transient. The charge that the pin still draws after its ramp, as the cell's output swings through the gate-to-drain capacitance, is left out, because it comes after the driver's edge has passed its delay threshold and does not slow it. Over the whole edge window the same pin reads up to 46 % larger (NAND2xp5_ASAP7_75t_R B at 10 ps, 0.515 fF against 0.353 fF), and OpenSTA then times lightly loaded paths slow, as described under "Timed paths". ``signoff`` compares pin capacitance roughly with the charge over the whole edge, within a factor of 1.35. BUFx8_ASAP7_75t_R A falling, at 0.6195 fF under the trapezoid sum, fell 0.2 % outside it (0.838 fF over the whole edge); the 0.6334 fF of the integrator lies inside. It is taken at the second slew of the arc's grid (10 ps in the kit's grids) and the first load, and a pin's value is the largest over all sensitising states of all arcs from that pin. The second slew is near the slew of a lightly loaded net, where the pin is the larger part of the load. The charge over a ramp grows with the ramp's length, because more of the Miller charge falls inside it, so a pin driven by a slow edge is somewhat larger than its Liberty value. ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
+Input pin capacitance is charge over swing. The charge that the pin source delivers while its ramp runs is divided by VDD for the rising and for the falling edge. The deck integrates it in the circuit: a current-controlled source copies the pin source's current into a 1 fF capacitor (``f_charge``, ``c_charge``, with 1e12 ohm to ground for the operating point), so that the capacitor's voltage is the delivered charge in fC, and the charge of an edge is that voltage at the last corner of the ramp less its value at the first. The ramp corners are breakpoints, so both are timepoints. The capacitor is integrated by the same method at the same timepoints as the device charges whose currents it sums, so the charge converges with the delays and not with a finer step. The integrator in a grid run is within 0.03 % of one at a cap of 1/100 of the transition at four points of BUFx8, FAx1 and OAI22xp5 (reports/charge_tt.md at 7239460), and tests/test_simulation.py::test_pin_charge_of_a_grid_run_against_a_fine_step holds BUFx8 and FAx1 within 0.5 %. Before 367a08e the charge was a trapezoid sum of the sampled pin current, which did not converge with the grid step (BUFx8_ASAP7_75t_R A falling read 0.6195 fF at 10 ps, against 0.6334 fF from a run whose cap resolved the ramp). The capacitance is therefore read from the grid run at the capacitance point; up to 367a08e it took a run of its own, whose cap of 1/640 of the input ramp held over the whole transient. The charge that the pin still draws after its ramp, as the cell's output swings through the gate-to-drain capacitance, is left out, because it comes after the driver's edge has passed its delay threshold and does not slow it. Over the whole edge window the same pin reads up to 46 % larger (NAND2xp5_ASAP7_75t_R B at 10 ps, 0.515 fF against 0.353 fF), and OpenSTA then times lightly loaded paths slow, as described under "Timed paths". ``signoff`` compares pin capacitance roughly with the charge over the whole edge, within a factor of 1.35. BUFx8_ASAP7_75t_R A falling, at 0.6195 fF under the trapezoid sum, fell 0.2 % outside it (0.838 fF over the whole edge); the 0.6334 fF of the integrator lies inside. It is taken at the first load and at the slew of a lightly loaded net that a cell of the same kind drives: the mean of the state's own rise and fall transitions at the second index slew (10 ps in the kit's grids) and the first load, with the charge interpolated linearly between the index slews of the grid run and held at the end slews beyond them. A pin's value is the largest over all sensitising states of all arcs from that pin. The charge over a ramp grows with the ramp's length, because more of the Miller charge falls inside it, so a pin driven by a slow edge is somewhat larger than its Liberty value. That edge follows the corner: lightly loaded, INVx1_ASAP7_75t_R makes 8.4 ps at TT, 12.5 ps at SS and 6.6 ps at FF (``acsent lib`` at c540c49). Before c540c49 the charge was read at the second index slew itself, which at SS gave BUFx8_ASAP7_75t_R A falling 0.5774 fF against 0.7839 fF over the whole edge in ``signoff``, outside its factor of 1.35, and timed the mapped control design on the SS sample up to 8.52 % fast; with the slew of the self-loaded net the pin reads 0.6014 fF and the design is within 7.35 % (see "Corners"). ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
 
 Grids and refinement
 --------------------
@@ -313,6 +313,62 @@ For such a cell ``acsent compare`` prints that there is nothing to compare as on
      - BUFx8_ASAP7_75t_R with every name changed (tests/cases/renamed_copy.sh). ``python -m acsent.newcell --same`` compares its tables with BUFx8_ASAP7_75t_R of build/lib/acsent_R_tt.lib at every grid point the two share, within 0.1 %. The cache key covers the deck text, which holds the cell's name, so the copy's points are run again, and a test runs one point of each and finds the same figures
 
 It then checks the unseen points and the line, maps yosys/control.v onto the new library and proves it equal to its RTL (ABC needs three cell kinds, which the buffer gives), checks the switching voltages, packs and verifies the release, and runs ``signoff run signoff/acsent_new.toml``. The mapping check finds its inverter and two-input NAND by their functions, not by name. On the first runs the three cells were written whole, ``signoff`` passed, the tables at the unseen points were within -1.72 % and the line within -2.11 %, and the copy's 196 shared table entries were equal to the fourth decimal (``make new`` at 3d1658c).
+
+Corners
+-------
+
+``acsent lib``, ``acsent unseen`` and ``acsent bench`` take ``--corner``, one of the kit's three. A corner sets the model file that each deck includes, the supply and the temperature, and the shipped Liberty of its process gives the header, the thresholds and each cell's index grid. ``acsent lib`` refuses a corner whose supply or temperature differs from the operating condition of that header.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 14 16 32
+
+   * - Corner
+     - Models
+     - Supply
+     - Temperature
+     - Shipped Liberty
+   * - ``tt`` (default)
+     - ``7nm_TT.pm``
+     - 0.7 V
+     - 25 C
+     - ``*_{RVT,LVT,SLVT}_TT_nldm_*``
+   * - ``ss``
+     - ``7nm_SS.pm``
+     - 0.63 V
+     - 100 C
+     - ``*_SS_nldm_*``
+   * - ``ff``
+     - ``7nm_FF.pm``
+     - 0.77 V
+     - 0 C
+     - ``*_FF_nldm_*``
+
+The library of a corner is build/lib/acsent_F_CORNER.lib. Its per-cell JSON and key manifests go under build/corners/CORNER/, so that a corner never overwrites TT's JSON or the release pack, and its unseen rows to build/unseen/F_CORNER.json. ``acsent paths`` reads each library's corner from its ``nom_voltage`` and ``nom_temperature`` and simulates the paths there, and its report names the corners. The pin capacitance follows the corner through the slew at which it is read (see "Measurement").
+
+``make corners`` runs a fixed sample at SS and FF in ``make check``: INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of the R flavour, through ``acsent lib``, ``acsent unseen``, the mapping of the two designs, the timed paths of both mapped designs (adder4 also with its SPEF) and ``signoff run signoff/acsent_corners.toml``. The inverter, the two-input NAND and the buffer are what ABC needs to map (design review DR2 and CF3), and XNOR2xp5 brings non_unate arcs with their ``when`` groups. The rest of the locked list is not characterised at SS and FF, because each corner costs as much CI time as TT, and the corners stand in signoff/pending for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 14 32
+
+   * - Corner
+     - Unseen points, tables
+     - Unseen points, line
+     - Kit median
+     - Timed paths
+   * - SS
+     - -1.50 % (NAND2xp5 A to Y default cell_rise at 133.7 ps, 1.59 fF)
+     - +3.41 % (BUFx8 A to Y cell_fall at 154.9 ps, 6.60 fF)
+     - 3.84 % of 2024
+     - -7.35 % to +6.73 %; the mapped control design is fast in OpenSTA on every path (-3.07 % to -7.35 %)
+   * - FF
+     - -1.22 % (XNOR2xp5 A to Y (!B) cell_fall at 229.9 ps, 12.66 fF)
+     - +3.56 % (BUFx8 A to Y cell_fall at 154.9 ps, 6.60 fF)
+     - 2.09 % of 2268
+     - -2.89 % to +9.03 %; adder4 with its SPEF is slow in OpenSTA on every path (+4.41 % to +9.03 %)
+
+The figures come from ``make corners`` at c9c1612, where ``signoff run signoff/acsent_corners.toml`` passed (liberty 32 of 32, logic 8 of 8, arcs 140 of 140, reference 2 of 2), and reports/paths_corners.md holds the paths. At TT the same two designs are within -5.14 % to +5.42 % (reports/paths_tt.md). The lumped wires of the SPEF weigh more against the stronger FF cells, and OpenSTA's reduction of them is pessimistic there: the worst FF path is within a point of the 10 % bound, which a change to the wire model or the pin capacitance could cross.
 
 Switching voltage
 -----------------
@@ -676,7 +732,7 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
    * - ``make lib``
      - Run ``acsent lib`` on the default cells of each flavour and write build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib
    * - ``make check``
-     - Run pytest, then ``acsent compare``, ``make vm``, ``make lib``, ``acsent unseen`` for each flavour, ``make verilog``, ``make mapping``, ``acsent paths``, ``make sensitivity``, ``make new`` and ``signoff run signoff/acsent.toml``
+     - Run pytest, then ``acsent compare``, ``make vm``, ``make lib``, ``acsent unseen`` for each flavour, ``make verilog``, ``make mapping``, ``acsent paths``, ``make sensitivity``, ``make new``, ``make corners`` and ``signoff run signoff/acsent.toml``
    * - ``make new``
      - Take the three new-cell cases of tests/cases from their own files through ``acsent compare``, ``acsent lib``, ``acsent unseen``, ``python -m acsent.newcell --same``, the Verilog models, the mapping of yosys/control.v, the switching check, ``acsent release`` and ``signoff run signoff/acsent_new.toml``, as under "Cells from their own netlist files"
    * - ``make sample``
@@ -685,6 +741,8 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
      - Run the switching-voltage check over the 24 locked cells
    * - ``make verilog``, ``make mapping``
      - Write the Verilog cell models of the three libraries, and map the two designs onto each library with Yosys and prove them equal
+   * - ``make corners``
+     - Run ``acsent lib`` and ``acsent unseen`` at SS and FF on INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of R, map the two designs onto both libraries, time their paths and run ``signoff run signoff/acsent_corners.toml``, as under "Corners"
    * - ``make sensitivity``
      - Run ``python -m acsent.sensitivity`` with the Monte Carlo over INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 of each flavour
    * - ``make release``
@@ -914,6 +972,6 @@ Not built yet
 The following parts of the design are not built yet, and their checks stand in signoff/pending:
 
 * FAx1 in the written libraries, which the rule under "Whole cells" leaves out in every flavour,
-* the SS and FF corners.
+* the SS and FF corners beyond the sample of ``make corners`` (INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of R).
 
 FAx1 is characterised in every flavour into its per-cell JSON, on the kit's grid alone, and its rows in signoff/pending give the measured sensitivity of its SN delays to the load on CON and the carry chain's error on both scratch libraries.

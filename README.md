@@ -2,7 +2,7 @@
 
 acsent takes one ASAP7 standard-cell transistor netlist and derives the cell's logic, its timing arcs with their sensitising side states, and an NLDM delay model, using ngspice as the only simulator. It writes Liberty that OpenSTA, Yosys and the `signoff` command read, and per-cell JSON with the conference paper's linear delay model (delay = d0 + zeta * Cout, "Statistical Timing Yield Improvement of Dynamic Circuits Using Negative Capacitance Technique", Section III, eq. (5)).
 
-acsent characterises INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5, FAx1 and BUFx8 in the R, L and SL flavours at the TT corner (7nm_TT.pm, 0.7 V, 25 C). A cell is written to Liberty whole or not at all. FAx1 goes into its per-cell JSON only, because the load on CON moves its SN delays and no Liberty form that OpenSTA applies carries that load. It stands in signoff/pending in every flavour with its measured sensitivity, as does every other part of the design not built yet.
+acsent characterises INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5, FAx1 and BUFx8 in the R, L and SL flavours at the TT corner (7nm_TT.pm, 0.7 V, 25 C). A cell is written to Liberty whole or not at all. FAx1 goes into its per-cell JSON only, because the load on CON moves its SN delays and no Liberty form that OpenSTA applies carries that load. It stands in signoff/pending in every flavour with its measured sensitivity, as does every other part of the design not built yet. At the kit's SS (0.63 V, 100 C) and FF (0.77 V, 0 C) corners `make corners` characterises a fixed sample, INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of R, into build/lib/acsent_R_ss.lib and acsent_R_ff.lib, with unseen points, mapping, timed paths and `signoff run signoff/acsent_corners.toml`; the rest of the list at those corners is not built yet.
 
 ## Set-up and test
 
@@ -49,7 +49,7 @@ acsent drives libngspice directly through ctypes (acsent/ngspice.py). InSpice as
 
 | command | does |
 |---|---|
-| `acsent lib [CELL ...] --flavour F --workers N` | characterise and write build/lib/acsent_F_tt.lib with every cell that is whole, build/release/json/CELL.json for every cell, and the scratch libraries of build/scratch when a cell is left out for another output's load |
+| `acsent lib [CELL ...] --flavour F --corner C --workers N` | characterise at corner C (tt, ss or ff; tt by default) and write build/lib/acsent_F_C.lib with every cell that is whole, build/release/json/CELL.json (at SS and FF build/corners/C/release/json/CELL.json) for every cell, and the scratch libraries of build/scratch when a cell is left out for another output's load |
 | `acsent compare [CELL ...]` | derived functions, pins and timing groups against the shipped Liberty, with the findings list |
 | `acsent unseen [CELL ...] [--skipped]` | written tables, and each state's line over its load ranges, against direct runs at random off-grid points (fixed seed), or at the check points that characterisation skipped, with a histogram of each |
 | `acsent spread [--slews 5 40 320] [--plot PNG]` | zeta of each arc, state and edge across R, L and SL at three slew rows, refitted over the rows' common load range, with the spread (largest over smallest), reported and not judged |
