@@ -219,5 +219,5 @@ The SS and FF corners follow the plan's order under "Later" in the architecture,
    * - CF4
      - At SS the pin capacitance read at the grid's second slew (10 ps) left more of the Miller charge outside the ramp: BUFx8_ASAP7_75t_R A falling read 0.5774 fF against 0.7839 fF over the whole edge in ``signoff``, outside its factor of 1.35 (``signoff run signoff/acsent_corners.toml`` before c540c49), and OpenSTA timed the mapped control design up to 8.52 % fast on the SS sample. A lightly loaded net is slower at SS (INVx1_ASAP7_75t_R makes 12.5 ps there against 8.4 ps at TT).
      - high
-     - The charge is read at the slew of a self-loaded net, the mean of the state's own rise and fall transitions at the second slew and the first load, interpolated between the index slews. BUFx8 A falling at SS reads 0.6014 fF and passes; the SS control design is within 7.35 %, and the FF adder4 with its SPEF, which the smaller FF pin brings down from 9.95 % to 9.03 %, stays the closest path to the 10 % bound. At TT the timed paths moved by under 1.5 points (worst 5.42 %, against 5.38 % before).
+     - The charge is read at the slew of a self-loaded net, the mean of the state's own rise and fall transitions at the second slew and the first load, interpolated between the index slews. BUFx8 A falling at SS reads 0.6014 fF and passes; the SS control design is within 7.35 %, and the FF adder4 with its SPEF, which the smaller FF pin brings down from 9.95 % to 9.03 %, stays the closest path to the 10 % bound. At TT the timed paths moved by under 1.5 points (worst 5.42 % in reports/paths_tt.md at e024e8f, against 5.38 % at 70ac4de).
      - tests/test_characterise.py::test_capacitance_at_the_self_loaded_slew (a hand interpolation in both intervals and past either end), ``signoff`` on every library, and ``acsent paths`` on TT and the corner sample.

@@ -368,7 +368,7 @@ The library of a corner is build/lib/acsent_F_CORNER.lib. Its per-cell JSON and 
      - 2.09 % of 2268
      - -2.89 % to +9.03 %; adder4 with its SPEF is slow in OpenSTA on every path (+4.41 % to +9.03 %)
 
-The figures come from ``make corners`` at c9c1612, where ``signoff run signoff/acsent_corners.toml`` passed (liberty 32 of 32, logic 8 of 8, arcs 140 of 140, reference 2 of 2), and reports/paths_corners.md holds the paths. At TT the same two designs are within -5.14 % to +5.42 % (reports/paths_tt.md). The lumped wires of the SPEF weigh more against the stronger FF cells, and OpenSTA's reduction of them is pessimistic there: the worst FF path is within a point of the 10 % bound, which a change to the wire model or the pin capacitance could cross.
+The figures come from ``make corners`` at c9c1612, where ``signoff run signoff/acsent_corners.toml`` passed (liberty 32 of 32, logic 8 of 8, arcs 140 of 140, reference 2 of 2), and reports/paths_corners.md holds the paths. At TT the same two designs are within -4.76 % to +5.42 % (reports/paths_tt.md at e024e8f). The lumped wires of the SPEF weigh more against the stronger FF cells, and OpenSTA's reduction of them is pessimistic there: the worst FF path is within a point of the 10 % bound, which a change to the wire model or the pin capacitance could cross.
 
 Switching voltage
 -----------------
@@ -895,6 +895,8 @@ Each report under reports/ is the output of one command, whose first line names 
      - ``python -m acsent.mapping``
    * - reports/paths_tt.md
      - ``acsent paths``
+   * - reports/paths_corners.md
+     - ``acsent paths`` on the SS and FF libraries of ``make corners``
    * - reports/fax1_chain_sn_tt.md
      - ``acsent paths --study --designs fax1_chain`` on the six scratch libraries of build/scratch/ (``make study``, part of ``make reports`` and not of ``make check``, because it takes about 5 minutes of CI's 60 on two cores)
    * - reports/sensitivity_tt.md
@@ -922,7 +924,7 @@ Checks
    * - Median against the kit's tables (plain ASAP7 netlists)
      - 25 %
 
-With the truncation-error step control and the capacitance runs, ``signoff run signoff/acsent.toml --only arcs,liberty,reference`` at 4ce121b passed all 1083 items of its arcs check over the three libraries, with each default table the largest of its states table by table, and the kit median was 2.21 %. In ``.ci/run`` at 70ac4de, with FAx1 in R, one run for every output a stimulus switches, the pin charge from the grid run and edges measured from their last near-threshold crossing, ``signoff run`` passed all 1158 arcs items and the kit median over the three flavours was 2.23 % of 39984 figures; the unseen points were within -1.97 % (R), -2.42 % (L) and -1.39 % (SL). reports/unseen_tt.md has the histograms of the run at 9edee00, without FAx1, whose tables were within the same figures, with the kit median at 2.21 % of 37860 figures. Every timed path was within 7.13 % (reports/paths_tt.md, the FAx1 carry chain in R without its SPEF).
+With the truncation-error step control and the capacitance runs, ``signoff run signoff/acsent.toml --only arcs,liberty,reference`` at 4ce121b passed all 1083 items of its arcs check over the three libraries, with each default table the largest of its states table by table, and the kit median was 2.21 %. In ``.ci/run`` at 70ac4de, with FAx1 in R, one run for every output a stimulus switches, the pin charge from the grid run and edges measured from their last near-threshold crossing, ``signoff run`` passed all 1158 arcs items and the kit median over the three flavours was 2.23 % of 39984 figures; the unseen points were within -1.97 % (R), -2.42 % (L) and -1.39 % (SL). reports/unseen_tt.md has the histograms of the run at 9edee00, without FAx1, whose tables were within the same figures, with the kit median at 2.21 % of 37860 figures. Every timed path of that run was within 7.13 % (the FAx1 carry chain in R without its SPEF, before FAx1 was left out), and every path of reports/paths_tt.md at e024e8f is within 5.42 %.
 
 acsent runs two accuracy checks of its own, which ``make check`` runs and which fail CI when missed. ``make check`` also runs ``acsent compare`` (every finding must have a known reason), the switching-voltage check (15 mV on every arc-state) and the Yosys mapping with its proof, each of which fails CI too, and the sensitivity report, which is not judged.
 
