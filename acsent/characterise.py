@@ -193,31 +193,26 @@ class Characteriser:
         """Each arc's delay with every other output at the two ends of its own index range, for the JSON: a Liberty
         table cannot carry that load, because OpenSTA evaluates a related output's load axis at zero."""
         # one batch for each other output and load, so that the pool starts a few times and not once an arc
-        batches = {}
+        batches, wanted = {}, []
         for model in models:
             if model.arc.from_output:
                 continue
-            slew, load = other_load_point(model)
+            point = other_load_point(model)
             for output in (o for o in model.decks[0].loaded if o != model.arc.output):
                 ends = output_range(models, model.decks[0].cell, output)
-                for end in ends:
-                    batches.setdefault((output, end - load), []).extend(
-                        (model, k, (slew, load), ends) for k in range(len(model.decks)))
-        self.run_points([request[:3] for requests in batches.values() for request in requests])
+                for k in range(len(model.decks)):
+                    wanted.append((model, k, point, output, ends))
+                    for end in ends:
+                        batches.setdefault((output, end - point[1]), []).append((model, k, point))
+        self.run_points([(model, k, point) for model, k, point, _, _ in wanted])
         for extra_ff, requests in batches.items():
-            self.run_points([request[:3] for request in requests], extra_ff=extra_ff)
-        done = set()
-        for (output, _), requests in batches.items():
-            for model, k, point, (low, high) in requests:
-                if (id(model), k, output) in done:
-                    continue
-                done.add((id(model), k, output))
-                base = model.results[k][point]
-                ends = [model.extra_results[(output, end - point[1])][k][point] for end in (low, high)]
-                model.other_loads.setdefault(k, []).append(
-                    {"output": output, "slew_ps": point[0], "load_ff": point[1],
-                     "delay_ps": {name: base[name] for name in ("cell_rise", "cell_fall")},
-                     "range_ff": [low, high], **range_change(*ends, low, high)})
+            self.run_points(requests, extra_ff=extra_ff)
+        for model, k, point, output, (low, high) in wanted:
+            ends = [model.extra_results[(output, end - point[1])][k][point] for end in (low, high)]
+            model.other_loads.setdefault(k, []).append(
+                {"output": output, "slew_ps": point[0], "load_ff": point[1],
+                 "delay_ps": {name: model.results[k][point][name] for name in ("cell_rise", "cell_fall")},
+                 "range_ff": [low, high], **range_change(*ends, low, high)})
 
     def port_check(self, logic, model, models):
         """An arc from an output port against a run in which a primary input switches the port: the port to output

@@ -8,6 +8,7 @@ import time
 from dataclasses import dataclass, field
 
 from acsent import liberty, measure, pool
+from acsent.corners import corner_of_header
 from acsent.errors import AcsentError, SimulationError
 from acsent.liberty import flow_home
 from acsent.logic import HIGH, LOW, derive_logic
@@ -851,7 +852,6 @@ def library_cells(path):
 
 def library_corner(path):
     """The kit's corner at which a written library holds, from its header, so that its paths run there."""
-    from acsent.corners import corner_of_header
     return corner_of_header(liberty.shipped_header(None, paths=[path]), path)
 
 
