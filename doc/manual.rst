@@ -652,6 +652,8 @@ Modules
      - Transient deck template for a whole mapped netlist with one launch input
    * - simulate.py
      - Corner, deck rendering, runs of one point with the step control
+   * - corners.py
+     - The kit's three corners, the corner of a Liberty header, and the folders of a corner's per-cell data
    * - measure.py
      - Ramp, crossings, delay, transition, charge, settling and step constants
    * - ngspice.py
@@ -911,7 +913,7 @@ Each report under reports/ is the output of one command, whose first line names 
 Checks
 ------
 
-``signoff run signoff/acsent.toml`` reads the three libraries of build/lib/ for the TT corner of the ASAP7 kit, with the Verilog models of build/verilog/. It checks that the libraries read with no error or warning, simulates each cell's logic against its Liberty function and Verilog model, compares the tables with the kit's, re-simulates delay and slew directly at and between grid points, and compares pin capacitance roughly. The bounds are in signoff/acsent.limits.toml, which also holds the locked cell list.
+``signoff run signoff/acsent.toml`` reads the three libraries of build/lib/ for the TT corner of the ASAP7 kit, with the Verilog models of build/verilog/. It checks that the libraries read with no error or warning, simulates each cell's logic against its Liberty function and Verilog model, compares the tables with the kit's, re-simulates delay and slew directly at and between grid points, and compares pin capacitance roughly. The bounds are in signoff/acsent.limits.toml, which also holds the locked cell list. ``signoff run signoff/acsent_corners.toml`` does the same for the SS and FF libraries of the corner sample, with the same bounds written out, because the locked file's corner and cell list are TT's and the locked list (see "Corners"); ``make corners`` runs it in ``make check``, and the unseen points and timed paths of the sample are held to the same bounds as at TT.
 
 .. list-table::
    :header-rows: 1
