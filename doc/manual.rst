@@ -370,6 +370,36 @@ The library of a corner is build/lib/acsent_F_CORNER.lib. Its per-cell JSON and 
 
 The figures come from ``make corners`` at c9c1612, where ``signoff run signoff/acsent_corners.toml`` passed (liberty 32 of 32, logic 8 of 8, arcs 140 of 140, reference 2 of 2), and reports/paths_corners.md holds the paths. At TT the same two designs are within -4.76 % to +5.42 % (reports/paths_tt.md at e024e8f). The lumped wires of the SPEF weigh more against the stronger FF cells, and OpenSTA's reduction of them is pessimistic there: the worst FF path is within a point of the 10 % bound, which a change to the wire model or the pin capacitance could cross.
 
+The rest of the locked list was run at the two corners once, outside ``make check``, with the code of d47ac73: ``acsent lib --corner ss --flavour F --out build/lib/acsent_F_ss_all.lib`` and ``acsent unseen`` on that library for R, L and SL, and at FF the same for AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5 and BUFx8 with INVx1 and NAND2xp5. ``signoff``, the mapping and the timed paths were not run on those libraries. Every unseen point was within its bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Corner, flavour
+     - Unseen points, tables, worst
+     - Unseen points, line, worst
+   * - SS, R
+     - -2.27 % (AOI211xp5 B to Y, -2.00 ps)
+     - +3.41 % (BUFx8 A to Y, +2.86 ps)
+   * - SS, L
+     - -2.17 % (MAJIxp5 C to Y)
+     - -2.96 % (MAJIxp5 A to Y, -3.57 ps)
+   * - SS, SL
+     - -1.71 % (AOI211xp5 A2 to Y default)
+     - +5.71 % (BUFx8 A to Y at 9.2 ps and 7.30 fF, +1.51 ps, inside the 2 ps floor)
+   * - FF, R
+     - -1.86 % (MAJIxp5 C to Y)
+     - +3.56 % (BUFx8 A to Y, +1.82 ps)
+   * - FF, L
+     - -2.70 % (MAJIxp5 C to Y, -0.60 ps)
+     - -4.71 % (MAJIxp5 C to Y, -2.03 ps)
+   * - FF, SL
+     - -1.53 % (OAI22xp5 A1 to Y)
+     - -3.89 % (OAI22xp5 A1 to Y, -2.06 ps)
+
+FAx1 is left out whole at SS as at TT (CI to SN cell_fall moves by 829.9 ps on 225.0 ps in R, 582.6 on 162.6 in L and 442.9 on 126.0 in SL as CON moves over its range). At FF, FAx1_ASAP7_75t_R stops ``acsent lib``: its CON to SN arc in (A * B * !CI) fails the operating point at 5 ps and at 10 ps with 0.72 fF (gmin stepping, then source stepping, in each of the eight passes down to a 0.014 ps step), and no figure is written for a run that fails. The same state of FAx1_ASAP7_75t_L converges at 5 ps and 0.72 fF; FAx1 at FF was not run further.
+
 Switching voltage
 -----------------
 
