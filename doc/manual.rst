@@ -655,7 +655,7 @@ With ``--monte-carlo`` each flavour gets a second simulation at one point. The a
    * - Monte Carlo
      - 500 samples, seed 20261221, at the reference slew and the smallest kit load from the reference load up where a state's rise and fall sigma are over 1.5 times apart; sigma within 10 % on both edges, and the samples within the delay at the n = 2 failing shift inside the 99 % binomial interval of 97.72 %
 
-``python -m acsent.sensitivity [CELL ...] [--flavours R L SL] [--build DIR] [--json DIR] [--workers N] [--yield PERCENT] [--shift-mv MV] [--avt MV_UM] [--monte-carlo] [--samples N] [--seed N]`` runs the default cells of each flavour unless cells are named; a base name takes every chosen flavour. ``make sensitivity`` in CI runs INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 with the Monte Carlo, and ``make release`` runs every cell. The command prints a Markdown report whose first line names the command, commit, shift and A_VT. It holds a table per flavour (cell, arc, state, edge, nominal delay, common-shift sensitivity, sigma, zeta, budget, linear and played-back largest load, the linear figure's errors in ps and fF, and whether the row is played back, listed with why, or left out) and the Monte Carlo figures. The rows, with each device's fins, sigma, sensitivity and failing shift, go to build/release/budget/CELL.json with the shift, A_VT, Weff, L, yield and n, and the Monte Carlo record to build/release/budget/monte_carlo_FLAVOUR.json. The command exits with status 1 when a Monte Carlo check fails, when a per-cell JSON is missing or does not parse, a load-range row is missing (checked before the playback), a run fails, or a common-shift run gives exactly the nominal delay. reports/sensitivity_tt.md holds the report of the CI sample, made by ``make reports``.
+``python -m acsent.sensitivity [CELL ...] [--flavours R L SL] [--build DIR] [--json DIR] [--workers N] [--yield PERCENT] [--shift-mv MV] [--avt MV_UM] [--monte-carlo] [--samples N] [--seed N]`` runs the default cells of each flavour unless cells are named; a base name takes every chosen flavour. ``make sensitivity`` in CI runs INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 with the Monte Carlo, and ``make release`` runs every cell. ``make release`` at 6be6953 ran the 24 pairs in 110.8 s on eight workers, with part of the runs in the cache: 204 budget rows played back, 108 rows of FAx1 marked as left out, none listed. Its Monte Carlo point was OAI22xp5 B2 to Y (A1 * A2 * !B1) at 20 ps in every flavour (2.88 fF in R and L, 5.76 fF in SL), where the check passed: the sample sigma of the rising edge within -1.3 % to -1.6 % of the root sum of squares and of the falling edge within -6.4 % to -7.5 %, and 489 to 490 of 500 samples within the target. The smaller edge's sample sigma lies under its root sum of squares in all three flavours, by two standard errors of a 500-sample sigma; whether that is the curvature of the delay in the shift or the 10 mV differences was not measured. The command prints a Markdown report whose first line names the command, commit, shift and A_VT. It holds a table per flavour (cell, arc, state, edge, nominal delay, common-shift sensitivity, sigma, zeta, budget, linear and played-back largest load, the linear figure's errors in ps and fF, and whether the row is played back, listed with why, or left out) and the Monte Carlo figures. The rows, with each device's fins, sigma, sensitivity and failing shift, go to build/release/budget/CELL.json with the shift, A_VT, Weff, L, yield and n, and the Monte Carlo record to build/release/budget/monte_carlo_FLAVOUR.json. The command exits with status 1 when a Monte Carlo check fails, when a per-cell JSON is missing or does not parse, a load-range row is missing (checked before the playback), a run fails, or a common-shift run gives exactly the nominal delay. reports/sensitivity_tt.md holds the report of the CI sample, made by ``make reports``.
 
 Modules
 -------
