@@ -15,7 +15,7 @@ from acsent.logic import HIGH, LOW, derive_logic
 from acsent.measure import PICO
 from acsent.netlist import KIT_SUFFIX, read_cell, simulation_copy, split_cell_name, topology
 from acsent.pending import not_present, present_key, read_rows
-from acsent.simulate import Corner, osdi_path, template
+from acsent.simulate import osdi_path, template
 from acsent.tools import commit
 
 PATH_PERCENT = 10.0

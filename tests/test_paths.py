@@ -4,6 +4,7 @@ import re
 import pytest
 
 from acsent import paths
+from acsent.simulate import Corner
 from acsent.arcs import derive_arcs, moves_port
 from acsent.errors import AcsentError
 from acsent.logic import derive_logic
@@ -180,7 +181,7 @@ def startpoint_design(cases, top):
 def test_path_from_a_cell_pin_fails_naming_it(cases, tmp_path):
     # u1/SN has a function and no timing group, and its path into y is not the worst one, which starts at c
     design = startpoint_design(cases, "cell_pin_start")
-    outcome = paths.prepare(design, paths.Corner(), None, str(tmp_path))
+    outcome = paths.prepare(design, Corner(), None, str(tmp_path))
     assert outcome.scan == (1, [("y", "u1/SN")]) and not outcome.checks and outcome.sdf[0] == 0.0
     assert paths.failures(outcome) == [f"FAIL startpoints cell_pin_start: paths to y start at the cell pin u1/SN, "
                                        f"not at a port, on {design.library}"]
@@ -318,7 +319,7 @@ def test_path_deck_holds_the_spef_wires(small, cases):
     path = timed_path("a", "y", [("u1", "A", "Y"), ("u2", "A", "Y"), ("u3", "A", "Y")])
     state = {"b": 1, "c": 1, "e": 0}
     deck = paths.render_path_deck(netlist, cells, paths.instance_order(netlist, functions), path, state,
-                                  paths.Corner(), paths.measure.Thresholds(), 20.0, 2.88, 100e-12,
+                                  Corner(), paths.measure.Thresholds(), 20.0, 2.88, 100e-12,
                                   paths.wire_parasitics(netlist, functions, wire))
     lines = deck.text.splitlines()
     assert "r_n_n1 n_n1 n_n1_far 1500" in lines and "c_n_n1 n_n1_far 0 6f" in lines
@@ -397,7 +398,7 @@ def test_spef_and_deck_name_both_outputs(carry, cases):
     path = timed_path("ci", "s[1]", [("u0", "CI", "CON"), ("u1", "CI", "SN"), ("v1", "A", "Y")])
     order = paths.instance_order(netlist, functions)
     deck = paths.render_path_deck(netlist, cells, order, path, paths.sensitising_state(netlist, functions, path),
-                                  paths.Corner(), paths.measure.Thresholds(), 20.0, 2.88, 100e-12, parasitics)
+                                  Corner(), paths.measure.Thresholds(), 20.0, 2.88, 100e-12, parasitics)
     stage = next(line for line in deck.text.splitlines() if line.startswith("xu1 ")).split()
     assert {"n_con_1__far", "n_con_2_", "n_sn_1_"} <= set(stage)
     assert deck.switched["n_con_2__far"] != deck.start["n_con_2__far"]
