@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 VENV ?= .venv
 BIN = $(VENV)/bin
@@ -11,7 +12,11 @@ REPORTS ?= reports
 NEW_CELLS = tests/cases/INVn2p3_ASAP7_75t_R.sp tests/cases/nand2_n3p3.sp tests/cases/BUFx8copy_ASAP7_75t_R.sp
 NEW = $(foreach file,$(NEW_CELLS),--netlist $(file))
 
-.PHONY: setup lib check test compare vm sample bench unseen paths release verilog mapping sensitivity reports tables study new corners
+.PHONY: setup lib check test compare vm sample bench unseen paths release verilog mapping sensitivity reports tables study new corners signoff
+
+# the stages of make check in order; each runs as its own make with the others taken as done, so that the log gives
+# each stage's wall and CPU time (user and system time of every process that the stage waited for)
+STAGES = test compare vm lib unseen verilog mapping paths sensitivity new corners signoff tables
 
 setup:
 	command -v patch >/dev/null || (apt-get update && apt-get install -y patch)
@@ -24,11 +29,17 @@ lib:
 	for flavour in $(FLAVOURS); do $(BIN)/acsent lib --workers $(WORKERS) --flavour $$flavour || exit 1; done
 
 test:
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q -n $(WORKERS)
 
-check: test compare vm lib unseen verilog mapping paths sensitivity new corners
+check:
+	for stage in $(STAGES); do \
+	  done_stages=$$(for other in $(STAGES); do [ $$other = $$stage ] || printf -- ' -o %s' $$other; done); \
+	  TIMEFORMAT="stage $$stage: wall %0R s, CPU %0U s user and %0S s system"; \
+	  time $(MAKE) --no-print-directory $$done_stages REPORTS=build/reports $$stage || exit 1; \
+	done
+
+signoff:
 	signoff run signoff/acsent.toml
-	$(MAKE) tables REPORTS=build/reports
 
 compare:
 	$(BIN)/acsent compare

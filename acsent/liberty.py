@@ -57,6 +57,20 @@ def read_text(path):
     return _text_cache[path]
 
 
+CELL_HEAD = re.compile(r"^\s*cell\s*\(\s*\"?([^\"\s()]+)\"?\s*\)", re.M)
+_cell_start_cache = {}
+
+
+def cell_starts(path):
+    """Where each cell group of a shipped file begins, found in one pass over the file."""
+    if path not in _cell_start_cache:
+        starts = {}
+        for match in CELL_HEAD.finditer(read_text(path)):
+            starts.setdefault(match.group(1), match.start())
+        _cell_start_cache[path] = starts
+    return _cell_start_cache[path]
+
+
 def group_span(text, start):
     """End of the brace group that opens after start."""
     depth = 0
@@ -88,13 +102,12 @@ class ShippedCell:
 def shipped_cell(cell, process="TT", paths=None):
     """The shipped cell group, parsed on its own so the large files are never parsed whole."""
     _, flavour = split_cell_name(cell)
-    pattern = re.compile(r"^\s*cell\s*\(\s*\"?" + re.escape(cell) + r"\"?\s*\)", re.M)
     for path in paths or shipped_libraries(flavour, process):
         text = read_text(path)
-        match = pattern.search(text)
-        if match:
-            end = group_span(text, match.start())
-            return ShippedCell(path, parse_group(text[match.start():end], f"{path} {cell}"))
+        start = cell_starts(path).get(cell)
+        if start is not None:
+            end = group_span(text, start)
+            return ShippedCell(path, parse_group(text[start:end], f"{path} {cell}"))
     raise AcsentError(f"{cell}: not in the shipped {KIT_FLAVOUR[flavour]} {process} Liberty")
 
 

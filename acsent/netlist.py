@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import tomllib
@@ -67,8 +68,12 @@ class Subcircuit:
 
 def logical_lines(lines):
     """Join continuation lines and strip comments, keeping the source line of each statement."""
+    return numbered_statements(enumerate(lines, 1))
+
+
+def numbered_statements(numbered):
     statement, start = None, 0
-    for number, raw in enumerate(lines, 1):
+    for number, raw in numbered:
         line = raw.rstrip("\n")
         if line.startswith("+"):
             if statement is None:
@@ -116,33 +121,51 @@ def parse_element(number, statement):
     raise AcsentError(f"line {number}: element {name} is not a transistor, resistor, capacitor or instance")
 
 
-def wanted_lines(lines, wanted):
-    """Blank the bodies of subcircuits that are not wanted, keeping line numbers, so a kit file reads fast."""
-    kept, keep = [], True
-    for line in lines:
+@functools.lru_cache(maxsize=8)
+def _indexed_lines(path, size, modified):
+    """The file's lines with the number and name of every .subckt line and the number of every .ends line."""
+    with open(path) as handle:
+        lines = handle.readlines()
+    marks = []
+    for number, line in enumerate(lines, 1):
         head = line[:8].lower()
         if head.startswith(".subckt"):
             words = line.split()
-            keep = len(words) < 2 or wanted(words[1])
-            kept.append(line)
+            marks.append((number, words[1] if len(words) > 1 else None))
         elif head.startswith(".ends"):
-            kept.append(line)
-            keep = True
-        else:
-            kept.append(line if keep else "\n")
-    return kept
+            marks.append((number, ".ends"))
+    return lines, marks
+
+
+def wanted_lines(path, wanted):
+    """Numbered lines of the file without the bodies of subcircuits that are not wanted, so a kit file of a few
+    hundred cells reads in the time of the cells asked for. A left-out body counts as one blank line, which ends
+    a statement as the body would."""
+    status = os.stat(path)
+    lines, marks = _indexed_lines(os.path.realpath(path), status.st_size, status.st_mtime_ns)
+    numbered, position, keep = [], 1, True
+    for number, name in marks:
+        if keep:
+            numbered.extend((n, lines[n - 1]) for n in range(position, number))
+        elif number > position:
+            numbered.append((position, "\n"))
+        numbered.append((number, lines[number - 1]))
+        keep = name == ".ends" or name is None or wanted(name)
+        position = number + 1
+    if keep:
+        numbered.extend((n, lines[n - 1]) for n in range(position, len(lines) + 1))
+    elif len(lines) >= position:
+        numbered.append((position, "\n"))
+    return numbered
 
 
 def read_subcircuits(path, wanted):
     """Read the subcircuits for which wanted(name) is true, with their raw text."""
     if not os.path.exists(path):
         raise AcsentError(f"{path}: netlist not found")
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines = wanted_lines(lines, wanted)
     found = {}
     current = None
-    for number, statement in logical_lines(lines):
+    for number, statement in numbered_statements(wanted_lines(path, wanted)):
         words = strip_inline(statement).split()
         if not words:
             continue

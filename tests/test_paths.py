@@ -444,3 +444,44 @@ def test_library_without_fax1_needs_its_pending_row(tmp_path):
     assert not failed.untimed and f"has no row {key}" in failed.problems[0]
     text, passed = paths.report([paths.Outcome(failed, problems=failed.problems)], "acsent paths", 1.0, 0)
     assert not passed and "FAIL acsent_L_tt fax1_chain:" in text
+
+
+class EdgeSession:
+    """A session whose output follows the launch edge by a set delay, rising and falling."""
+
+    def __init__(self, rise_delay, fall_delay, vdd=0.7):
+        self.rise_delay, self.fall_delay, self.vdd = rise_delay, fall_delay, vdd
+        self.corners = None
+
+    def load_osdi(self, path):
+        pass
+
+    def load_circuit(self, text):
+        pass
+
+    def remove_circuit(self):
+        pass
+
+    def command(self, text):
+        values = [float(word) for word in text.split("[", 2)[2].strip(" ]").split()]
+        self.corners = (values[0::2], values[1::2])
+
+    def transient(self, step, stop, probes):
+        import numpy as np
+        time = np.linspace(0.0, stop, 200001)
+        launch = np.interp(time, *self.corners)
+        second = self.corners[0][3]
+        rising = np.interp(time - self.rise_delay, *self.corners)
+        falling = np.interp(time - self.fall_delay, *self.corners)
+        output = np.where(time < second + self.fall_delay / 2, rising, falling)
+        return {"time": time, "v(n_a)": launch, "v(n_y)": output}
+
+
+def test_path_delay_against_a_hand_calculation():
+    from acsent.measure import PICO, Thresholds
+    deck = paths.PathDeck("buffer a to y", "* buffer\n.end", "n_a", "n_y", True, {"n_a": 0, "n_y": 0},
+                          {"n_a": 1, "n_y": 1}, 20.0, 100 * PICO, 0.7, Thresholds(), 1)
+    result = paths.run_deck(EdgeSession(7 * PICO, 11 * PICO), deck)
+    # the launch edge crosses half the supply 17.5 ps after the run starts, so an error in sign or edge shows
+    assert result["delays"]["rise"] == pytest.approx(7.0, abs=1e-3)
+    assert result["delays"]["fall"] == pytest.approx(11.0, abs=1e-3)
