@@ -65,11 +65,8 @@ def midpoint_error(values, row, index):
     return width * width / 8 * max(curvatures)
 
 
-def selected_check_points(slews, loads, tables, percent, picoseconds):
-    """The check points worth a direct run: every one in the last interval of either axis, and elsewhere
-    those where a table's curvature predicts a miss above the given share of the bound."""
-    slew_mids, load_mids = midpoints(slews), midpoints(loads)
-    last_slew, last_load = len(slew_mids) - 1, len(load_mids) - 1
+def predicted_errors(slews, loads, tables, percent, picoseconds):
+    """Each check point with its predicted interpolation error over the bound given, the worst over the tables."""
 
     def predicted(axis, interval, other):
         worst = 0.0
@@ -86,22 +83,25 @@ def selected_check_points(slews, loads, tables, percent, picoseconds):
             worst = max(worst, error / allowed_error(middle, percent, picoseconds))
         return worst
 
-    chosen = []
+    out = []
     for point, where in check_points(slews, loads):
         if where[0] == "slew":
-            other = loads.index(point[1])
-            keep = where[1] == last_slew or predicted("slew", where[1], other) > 1
+            ratio = predicted("slew", where[1], loads.index(point[1]))
         elif where[0] == "load":
-            other = slews.index(point[0])
-            keep = where[1] == last_load or predicted("load", where[1], other) > 1
+            ratio = predicted("load", where[1], slews.index(point[0]))
         else:
             i, j = where[1], where[2]
-            keep = i == last_slew or j == last_load or max(
-                predicted("slew", i, j) + predicted("load", j, i),
-                predicted("slew", i, j + 1) + predicted("load", j, i + 1)) > 1
-        if keep:
-            chosen.append((point, where))
-    return chosen
+            ratio = max(predicted("slew", i, j) + predicted("load", j, i),
+                        predicted("slew", i, j + 1) + predicted("load", j, i + 1))
+        out.append((point, where, ratio))
+    return out
+
+
+def selected_check_points(slews, loads, tables, percent, picoseconds):
+    """The check points worth a direct run: those where a table's curvature predicts a miss above the given share
+    of the bound, in the last interval of each axis as in every other."""
+    return [(point, where) for point, where, ratio in predicted_errors(slews, loads, tables, percent, picoseconds)
+            if ratio > 1]
 
 
 def allowed_error(reference, percent, picoseconds):

@@ -1,5 +1,6 @@
 import ctypes
 import ctypes.util
+import itertools
 import os
 import re
 
@@ -82,6 +83,8 @@ class Session:
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         self.library.ngSpice_Init(*self._callbacks, None)
         Session._active = self
         self.command("set num_threads=1")
@@ -149,6 +152,25 @@ class Session:
         if waves["time"][-1] < stop * (1 - 1e-9):
             raise SimulationError(f"transient stopped at {waves['time'][-1]:.4e} s of {stop:.4e} s")
         return waves
+
+    def operating_point(self):
+        """Every node voltage of a DC operating point of the loaded circuit, by node name. Branch currents and the
+        model's internal nodes (names holding '#') are left out."""
+        self.command("op")
+        try:
+            names = self.library.ngSpice_AllVecs(self.current_plot().encode())
+            voltages = {}
+            for index in itertools.count():
+                if not names[index]:
+                    break
+                name = names[index].decode()
+                if "#" not in name:
+                    voltages[name] = float(self.vector(name)[0])
+        finally:
+            self.destroy_plots()
+        if not voltages:
+            raise SimulationError("the operating point holds no node voltage")
+        return voltages
 
     def current_plot(self):
         return (self.library.ngSpice_CurPlot() or b"").decode()

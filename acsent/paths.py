@@ -26,7 +26,8 @@ REPORTED_PATHS = 100
 SLEW_PS = 20.0
 LOAD_FF = 2.88
 CHAIN_LOAD_FF = 20.0
-STEP_PS = 0.5
+# under truncation-error control (acsent/decks/path.sp); a fixed 0.5 ps cap took 1.6 times the CPU
+STEP_PS = 2.0
 WIRE_MICRONS_PER_FANOUT = 10.0
 SIDE_INPUT_LIMIT = 16
 SETTLE_PASSES = 3
@@ -1077,7 +1078,7 @@ def report(outcomes, command, wall, simulations, pending=PENDING, study=False, c
     lines = [f"# {title}", "", f"Made by `{command}` at commit {commit()}.", "",
              f"The {PATH_COUNT} worst paths of each design by OpenSTA, both launch edges, timed again with "
              f"`set_case_analysis` on their side inputs and simulated as the whole netlist in ngspice "
-             f"with a {STEP_PS:g} ps step cap.", ""]
+             f"under truncation-error control (trtol=0.2) with a {STEP_PS:g} ps step cap.", ""]
     if study:
         lines += ["The libraries are scratch libraries that `acsent lib` writes beside each released one, holding the "
                   "cells it leaves out for another output's load: with their tables for equal loads on every output "

@@ -32,15 +32,19 @@ def session():
 
 
 def run_arc_points(task):
-    """Points of one arc deck; the worker keeps the deck loaded while the next task uses it too."""
+    """Points of one arc deck; the worker keeps the deck loaded while the next task uses it too. A deck that runs more
+    than one point in the worker is settled once (ArcBench.settle) and reloaded settled whenever it comes back."""
     from acsent.simulate import ArcBench
     deck, thresholds, points = task
+    settled = _worker.setdefault("settled", {})
     if _worker.get("deck_text") != deck.text:
         if _worker.get("deck_text") is not None:
             _worker["session"].remove_circuit()
         _worker["deck_text"] = None
-        _worker["bench"] = ArcBench(_worker["session"], deck, thresholds)
+        _worker["bench"] = ArcBench(_worker["session"], deck, thresholds, settled.get(deck.text))
         _worker["deck_text"] = deck.text
+    if len(points) > 1 or deck.text in settled:
+        settled[deck.text] = _worker["bench"].settle()
     # arcs that share a stimulus share the circuit, and each names its own output
     _worker["bench"].deck, _worker["bench"].thresholds = deck, thresholds
     return [(point, _worker["bench"].run(point["slew"], point["load"], point.get("extra_ff"))) for point in points]

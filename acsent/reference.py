@@ -11,9 +11,9 @@ from acsent.netlist import simulation_copy
 from acsent.ngspice import library_path
 from acsent.simulate import SESSION_OPTIONS, osdi_path, template
 
-# The pin is stepped by 1 mV, then the step at the crossing is split until neither the output nor the switching
+# The pin is stepped by 10 mV, then the step at the crossing is split until neither the output nor the switching
 # net moves more than 1 mV across it, so the straight line between two points errs far below 1 mV.
-COARSE_STEP = 0.001
+COARSE_STEP = 0.01
 REFINE_POINTS = 20
 REFINE_PASSES = 6
 RESOLUTION = 0.001

@@ -33,9 +33,24 @@ def cell_schema():
         return json.load(handle)
 
 
+_validators = {}
+
+
+def schema_validator(schema):
+    """A validator for the schema, which is itself checked once a process rather than once a document."""
+    text = json.dumps(schema, sort_keys=True)
+    if text not in _validators:
+        kind = jsonschema.validators.validator_for(schema)
+        kind.check_schema(schema)
+        _validators[text] = kind(schema)
+    return _validators[text]
+
+
 def check_cell_json(data, label, schema=None):
     try:
-        jsonschema.validate(data, schema or cell_schema())
+        error = jsonschema.exceptions.best_match(schema_validator(schema or cell_schema()).iter_errors(data))
+        if error is not None:
+            raise error
     except jsonschema.ValidationError as error:
         where = "/".join(str(part) for part in error.absolute_path) or "top level"
         raise AcsentError(f"{label}: does not follow the per-cell schema at {where}: {error.message}")

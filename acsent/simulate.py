@@ -106,6 +106,16 @@ def render_arc_deck(netlist_text, ports, logic, arc, state, corner, options=TOLE
     return ArcDeck(logic.cell, arc.pin, arc.output, state.when, text, fins, corner.vdd, outputs, initial, loaded)
 
 
+def settled_text(text, voltages):
+    """The deck with its switch-level nodesets replaced by the operating point's node voltages. Each point of a deck
+    starts from the same DC state, and Newton's method from the switch-level nodesets alone can take a thousand
+    iterations and gmin stepping (FAx1), about a fifth of a point's time."""
+    lines = [line for line in text.split("\n") if not line.lower().startswith(".nodeset")]
+    end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
+    nodesets = [f".nodeset v({name})={value:.9g}" for name, value in sorted(voltages.items())]
+    return "\n".join(lines[:end] + nodesets + lines[end:])
+
+
 def output_drive_fins(logic, output):
     for stage in logic.stages:
         if output in stage.outputs:
@@ -115,14 +125,34 @@ def output_drive_fins(logic, output):
 
 
 class ArcBench:
-    """Runs points of one loaded ArcDeck in a session."""
+    """Runs points of one loaded ArcDeck in a session. settled, the deck's text with its operating point as nodesets
+    (settled_text), is loaded in place of the deck when given."""
 
-    def __init__(self, session, deck, thresholds):
+    def __init__(self, session, deck, thresholds, settled=None):
         self.session = session
         self.deck = deck
         self.thresholds = thresholds
+        self.settled = settled
         session.load_osdi(osdi_path())
-        session.load_circuit(deck.text)
+        session.load_circuit(settled or deck.text)
+
+    def settle(self):
+        """Reload the deck with a nodeset on every node at its operating point, so that the operating point of each
+        later run starts from its own solution. Returns the text loaded."""
+        if self.settled is None:
+            # a fresh copy of the circuit, because the probes that a run saves would be the only vectors of the op
+            self.session.remove_circuit()
+            self.session.load_circuit(self.deck.text)
+            try:
+                voltages = self.session.operating_point()
+            except SimulationError:
+                # the deck stays as rendered, and its runs report the failure with the point named
+                self.settled = self.deck.text
+                return self.settled
+            self.settled = settled_text(self.deck.text, voltages)
+            self.session.remove_circuit()
+            self.session.load_circuit(self.settled)
+        return self.settled
 
     def run(self, slew_ps, load_ff, extra_ff=None):
         """Figures of one point. extra_ff, output to fF, adds load to named outputs above the common load."""

@@ -113,7 +113,7 @@ Every difference is a finding. Two kinds of difference follow from rules of the 
 Decks and the libngspice session
 --------------------------------
 
-Each stimulus, a related pin and a sensitising state of the other inputs, has one deck, rendered from the template acsent/decks/arc.sp with Python's ``string.Template``. The deck holds the model include, the simulation copy, ``.temp``, ``.option noinit method=gear chgtol=1e-16 itl1=1000`` with the truncation tolerances, the supplies, a DC source on each side input at the state's level, a PWL source on the pin, the cell instance, a load capacitor of the same value on every output (``c_load_con`` and ``c_load_sn`` for FAx1, as ``signoff``'s benches load every output of a cell), the pin-charge integrator described under "Measurement", and a ``.nodeset`` for each stage output, internal or a port, at its switch-level value with the pin low. The deck names no output of its own: one run measures every output that the stimulus switches, so arcs that share a stimulus share the deck, its cache entries and its runs (FAx1 A to CON and A to SN where B differs from CI, and likewise for B and CI). The step then follows the shortest transition of those outputs; tests/test_simulation.py::test_shared_stimulus_against_separate_runs holds FAx1 A with B=1 and CI=0 within 0.2 % of runs that measure CON or SN alone. An arc from an output port (FAx1 CON to SN) is driven by the PWL source on the port, which overrides the port's own stage, and the port carries no load. Gear integration and the small ``chgtol`` are set because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small". The nodesets on output ports were added when FAx1 A to SN with B=0 and CI=0 failed its operating point ("Dynamic gmin stepping failed") once the load capacitors were renamed, which changes the order of the circuit's elements. The operating point is solved by Newton's method from the nodesets; ``itl1=1000`` raises ngspice's limit of 100 iterations, which the same FAx1 state passed with every threshold raised by 10 mV (the Vth-sensitivity deck), while the figures of a deck that converged within 100 did not change.
+Each stimulus, a related pin and a sensitising state of the other inputs, has one deck, rendered from the template acsent/decks/arc.sp with Python's ``string.Template``. The deck holds the model include, the simulation copy, ``.temp``, ``.option noinit method=gear chgtol=1e-16 itl1=1000`` with the truncation tolerances, the supplies, a DC source on each side input at the state's level, a PWL source on the pin, the cell instance, a load capacitor of the same value on every output (``c_load_con`` and ``c_load_sn`` for FAx1, as ``signoff``'s benches load every output of a cell), the pin-charge integrator described under "Measurement", and a ``.nodeset`` for each stage output, internal or a port, at its switch-level value with the pin low. The deck names no output of its own: one run measures every output that the stimulus switches, so arcs that share a stimulus share the deck, its cache entries and its runs (FAx1 A to CON and A to SN where B differs from CI, and likewise for B and CI). The step then follows the shortest transition of those outputs; tests/test_simulation.py::test_shared_stimulus_against_separate_runs holds FAx1 A with B=1 and CI=0 within 0.2 % of runs that measure CON or SN alone. An arc from an output port (FAx1 CON to SN) is driven by the PWL source on the port, which overrides the port's own stage, and the port carries no load. Gear integration and the small ``chgtol`` are set because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small". The nodesets on output ports were added when FAx1 A to SN with B=0 and CI=0 failed its operating point ("Dynamic gmin stepping failed") once the load capacitors were renamed, which changes the order of the circuit's elements. The operating point is solved by Newton's method from the nodesets; ``itl1=1000`` raises ngspice's limit of 100 iterations, which the same FAx1 state passed with every threshold raised by 10 mV (the Vth-sensitivity deck), while the figures of a deck that converged within 100 did not change. The same deck with ``itl1`` at 100 or 300 fails that state outright, so the limit stays. Every point of a deck starts from the same DC state, and from the switch-level nodesets Newton's method takes over a thousand iterations and gmin stepping on 5 of the 18 FAx1 decks in R and SL (about a fifth of a FAx1 point's time). A worker that runs more than one point of a deck therefore solves the deck's operating point once, reloads the deck with a ``.nodeset`` on every node at that solution, and keeps that text while it lives, so each later run's operating point takes a few iterations (tests/test_simulation.py::test_settled_deck_against_a_second_simulation holds the figures within 0.3 % of the deck as rendered, and the iterations of FAx1 CI to SN with A and B high from over 500 to under 50). Over the 18 FAx1 decks of R at five points each the settled figures moved by at most 0.14 % (a CON to SN transition at 320 ps and 46.08 fF). A deck whose operating point fails is left as rendered, so its runs report the failure with the point named.
 
 ngspice runs in the acsent process through libngspice, called with ctypes. A process holds one session. The session is told ``set num_threads=1``, because the installed build otherwise runs two OpenMP threads a simulation, and it loads the OSDI library once. A deck is loaded once. Each of its points is run by altering the load capacitors and the pin source, saving the pin voltage, the output voltage and the pin source current, and running ``tran``. The vectors are copied out and all plots are destroyed before the next point. A printed line that reports a failure (such as "timestep too small", a singular matrix, failed gmin or source stepping, or no convergence), a non-zero return or a transient that stops early raises an error naming the cell, arc and state.
 
@@ -428,7 +428,7 @@ The n and p devices of each flavour are swept in DC at 25 C and 0.7 V with one f
    * - Stacks
      - Two and three single-fin devices, the switching device at each position, every other gate fully on
    * - Reference sweep
-     - 1 mV steps on the pin, then the step at the crossing split into 20 until neither curve moves more than 1 mV across it, at most 6 times
+     - 10 mV steps on the pin, then the step at the crossing split into 20 until neither curve moves more than 1 mV across it, at most 6 times
    * - Bound
      - 15 mV on every arc-state, in all three flavours
 
@@ -442,7 +442,7 @@ The fold factor is the stack current over the single-device current, as a geomet
 
 A device whose gate moves with the switching net but is not the switching net sits in parallel with an on device (A in XNOR2xp5 when B is high, and A, B or CI in FAx1 when CON switches). At the crossing its gate is near the VM of the stage that drives the switching net, so that VM is predicted first. The device then counts as the share of an on device that the on-curve gives at that gate drive. Treated as off or as fully on, these devices put the SL XNOR2xp5 errors at +6.3 mV and -4.1 mV, against +0.4 mV with the share.
 
-The reference deck, acsent/decks/cell_dc.sp, holds the simulation copy of the cell, the side inputs at the state's levels, a swept source on the related pin and ``.nodeset`` values for the internal stage outputs. An arc from CON is swept with the source on CON, which overrides the CON stage in DC. The output and the switching net (``v(xdut.NET)`` for an internal net) are saved, and VM is the voltage at which they are equal, interpolated linearly. The output must meet the switching net exactly once in every sweep. A sweep that fails, does not cross, crosses more than once or is not resolved within its refinements raises an error naming the deck, and nothing is cached for it. Splitting the step down to 0.1 mV moved no measured VM by more than 0.1 µV on BUFx8, XNOR2xp5, FAx1 and INVx1 in R and SL. Device and cell sweeps are cached under build/cache/ with a source hash over netlist.py, stages.py, logic.py, arcs.py, simulate.py, ngspice.py, cache.py, devices.py, reference.py and both deck templates. The prediction in switching.py is left out of the hash, so a change to it, such as the planted fault below, reuses every cached sweep.
+The reference deck, acsent/decks/cell_dc.sp, holds the simulation copy of the cell, the side inputs at the state's levels, a swept source on the related pin and ``.nodeset`` values for the internal stage outputs. An arc from CON is swept with the source on CON, which overrides the CON stage in DC. The output and the switching net (``v(xdut.NET)`` for an internal net) are saved, and VM is the voltage at which they are equal, interpolated linearly. The output must meet the switching net exactly once in every sweep. A sweep that fails, does not cross, crosses more than once or is not resolved within its refinements raises an error naming the deck, and nothing is cached for it. Splitting the step down to 0.1 mV moved no measured VM by more than 0.1 µV on BUFx8, XNOR2xp5, FAx1 and INVx1 in R and SL. Against a first step of 1 mV, the 10 mV step moved no measured VM of the 174 arc-states by more than 0.06 µV and took the check from 84 s to 67 s on one core (``switching --check`` at 4887722 with each step, from an empty cache). Device and cell sweeps are cached under build/cache/ with a source hash over netlist.py, stages.py, logic.py, arcs.py, simulate.py, ngspice.py, cache.py, devices.py, reference.py and both deck templates. The prediction in switching.py is left out of the hash, so a change to it, such as the planted fault below, reuses every cached sweep.
 
 ``python -m acsent.switching --check [CELL ...] [--flavours R L SL] [--build DIR]`` (``make vm``) runs the check on the [library] cells of signoff/acsent.limits.toml, or on the named cells, where a base name takes every chosen flavour. It prints a Markdown report whose first line names the command. The report holds the switching-voltage fits with their standard errors, the fold factors, a table per cell (arc, state, switching net, effective widths, predicted and measured VM, error in mV) and the worst error per flavour. The command exits with status 0 when every arc-state is within 15 mV. Otherwise it prints ``VM bound missed`` with every arc-state that misses and its error, and exits with status 1. Both device fits and the predicted and measured VM of each arc-state are written to build/vm/CELL.json, the fits under ``switching_fits`` and ``saturation_fits`` of ``devices``, and ``acsent release`` adds them to the per-cell JSON of the release under ``switching_voltage``. With ``--plots DIR`` it writes a PNG per flavour of predicted against measured VM (vm_FLAVOUR_tt.png), and with ``--devices-report FILE`` a report of both fits with the constant-current threshold of each device, and the fold factors. The Vth of the switching-voltage fit is a parameter of eq. (8) over its region, not the device's threshold, and tests/test_devices.py::test_fitted_threshold_against_a_second_method compares it with the ratio method on the same sweep, in which I / (dI/dV) = (V - Vth) / alpha is a straight line in V.
 
@@ -469,7 +469,7 @@ The reference deck, acsent/decks/cell_dc.sp, holds the simulation copy of the ce
 
 These figures come from ``python -m acsent.switching --check`` in ``.ci/run`` at d23cc17, on an empty cache, which ran 42 device sweeps and 503 cell sweeps in 116 s on one core. reports/vm_tt.md holds the whole report.
 
-The fault ``swapped_np`` (tests/faults/swapped_np.patch) gives the n side of the prediction the p fit and the p side the n fit. It moves every predicted VM by +4.0 mV to +4.1 mV in R, +25.1 mV to +26.1 mV in L and +36.0 mV to +37.8 mV in SL. All 116 L and SL arc-states then miss the bound and no R arc-state does, which is why the check always runs all three flavours.
+The fault ``swapped_np`` (tests/faults/swapped_np.patch) gives the n side of the prediction the p fit and the p side the n fit. It moves every predicted VM by +4.0 mV to +4.1 mV in R, +25.1 mV to +26.1 mV in L and +36.0 mV to +37.8 mV in SL. All 116 L and SL arc-states then miss the bound and no R arc-state does, which is why ``make vm`` always runs all three flavours. The fault's own command in signoff/acsent.toml runs L and SL alone, where the planted bug shows.
 
 Verilog models
 --------------
@@ -560,8 +560,8 @@ The deck (acsent/decks/path.sp) holds the simulation copy of every cell, one ins
 
    * - Quantity
      - Value
-   * - Step cap
-     - 0.5 ps, fixed
+   * - Step
+     - Truncation-error control with ``trtol=0.2`` and ngspice's default ``reltol``, under a cap of 2 ps
    * - Time between the edges, and after the second
      - 1.5 times the slowest arrival reported for the design, plus 50 ps
    * - Settled net
@@ -571,7 +571,7 @@ The deck (acsent/decks/path.sp) holds the simulation copy of every cell, one ins
    * - Delay
      - From the input's to the output's crossing of 50 % of VDD
 
-On control path 2 of the R library, step caps of 1, 0.5, 0.25 and 0.1 ps gave 112.3, 112.1, 112.1 and 112.1 ps for the falling launch edge.
+On control path 2 of the R library, step caps of 1, 0.5, 0.25 and 0.1 ps gave 112.3, 112.1, 112.1 and 112.1 ps for the falling launch edge. Against a run of the first four decks of the R library (chain and control paths, both launch edges) with a fixed 0.05 ps cap, the earlier fixed 0.5 ps cap moved no path delay by more than 0.043 %, and the present setting moved none by more than 0.096 % from the 0.5 ps run while taking 23.6 CPU-seconds against 37.2. Two looser settings were not taken: a 2 ps cap with ``trtol=1`` moved a delay by 0.333 % from the 0.05 ps run, and ``reltol=1e-4`` as in the arc decks left one operating point unsolved. These runs were made with the libraries of ``.ci/run`` at 4887722, outside CI.
 
 The SPEF gives each net of the mapped adder and of the carry chain one lumped wire, a resistor from the driver to a far node that holds the wire's capacitance and every load. The wire is 10 µm long for each load (a cell input or an output port) on M2, the platform's lowest routing layer (``MIN_ROUTING_LAYER`` in $FLOW_HOME/platforms/asap7/config.mk). Its resistance and capacitance per micron are read from ``set_layer_rc -layer M2`` in $FLOW_HOME/platforms/asap7/setRC.tcl, which is in the kit's Liberty units of kilohm and fF per micron.
 
@@ -736,7 +736,7 @@ Modules
 Running acsent
 --------------
 
-acsent needs Python 3.11 or later with numpy, scipy, lmfit and liberty-parser, pytest for the tests, and the installed libngspice with OSDI support. ``make setup`` installs the Python packages into .venv, and the commands below run from there. Three environment variables are read.
+acsent needs Python 3.11 or later with numpy, scipy, lmfit and liberty-parser, pytest and pytest-xdist for the tests, and the installed libngspice with OSDI support. ``make setup`` installs the Python packages into .venv, and the commands below run from there. Three environment variables are read.
 
 .. list-table::
    :header-rows: 1
@@ -751,7 +751,7 @@ acsent needs Python 3.11 or later with numpy, scipy, lmfit and liberty-parser, p
    * - ``ACSENT_NGSPICE``
      - libngspice to load, in place of the installed one
 
-The ``make`` targets are the interface, and each of them calls ``acsent``, pytest or ``signoff``. ``FLAVOURS`` (R L SL by default) and ``WORKERS`` (the core count by default) can be set on the ``make`` command line.
+The ``make`` targets are the interface, and each of them calls ``acsent``, pytest or ``signoff``. ``make check`` runs its stages in order, each as a ``make`` of its own in which the other stages count as done, and bash's ``time`` prints one line a stage, such as ``stage lib: wall 1380 s, CPU 2650 s user and 40 s system``. The CPU time is that of every process the stage waited for, workers included. ``FLAVOURS`` (R L SL by default) and ``WORKERS`` (the core count by default) can be set on the ``make`` command line.
 
 .. list-table::
    :header-rows: 1
@@ -764,7 +764,7 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
    * - ``make lib``
      - Run ``acsent lib`` on the default cells of each flavour and write build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib
    * - ``make check``
-     - Run pytest, then ``acsent compare``, ``make vm``, ``make lib``, ``acsent unseen`` for each flavour, ``make verilog``, ``make mapping``, ``acsent paths``, ``make sensitivity``, ``make new``, ``make corners`` and ``signoff run signoff/acsent.toml``
+     - Run pytest on the workers, then ``acsent compare``, ``make vm``, ``make lib``, ``acsent unseen`` for each flavour, ``make verilog``, ``make mapping``, ``acsent paths``, ``make sensitivity``, ``make new``, ``make corners``, ``signoff run signoff/acsent.toml`` (``make signoff``) and ``make tables``, each as a stage of its own that ends with a line of its wall time and CPU time
    * - ``make new``
      - Take the three new-cell cases of tests/cases from their own files through ``acsent compare``, ``acsent lib``, ``acsent unseen``, ``python -m acsent.newcell --same``, the Verilog models, the mapping of yosys/control.v, the switching check, ``acsent release`` and ``signoff run signoff/acsent_new.toml``, as under "Cells from their own netlist files"
    * - ``make sample``

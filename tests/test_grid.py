@@ -114,13 +114,20 @@ def test_checks_follow_the_predicted_error_just_either_side_of_the_bound():
     assert ("slew", 0) in selected(table(5.1), share=0.1)
 
 
-def test_last_intervals_are_always_checked():
+def test_last_intervals_follow_the_predicted_error_too():
+    # a plane has no curvature, so no interval is checked, the last ones included
     flat = np.array([[1.0 + s + 2 * c for c in (1.0, 2.0, 3.0)] for s in (1.0, 2.0, 3.0, 4.0)])
-    chosen = selected(flat)
-    assert {w for w in chosen if w[0] == "slew"} == {("slew", 2)}
-    assert {w for w in chosen if w[0] == "load"} == {("load", 1)}
-    assert {w for w in chosen if w[0] == "both"} == {("both", 2, 0), ("both", 2, 1), ("both", 0, 1), ("both", 1, 1)}
-    assert len(grid.selected_check_points([1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0], [flat], 1.0, 0.0)) == 3 + 4 + 4
+    assert selected(flat) == set()
+    # a bend b at slew 3 predicts b / 4 at the midpoint of the last slew interval, against 10 % of 10 + b / 2
+    def table(bend):
+        return np.array([[10.0, 10.5, 11.0], [10.0, 10.5, 11.0], [10.0 + bend, 10.5 + bend, 11.0 + bend],
+                         [10.0, 10.5, 11.0]])
+    assert ("slew", 2) not in selected(table(4.9), share=0.1)
+    assert ("slew", 2) in selected(table(5.1), share=0.1)
+    # a bend c at load 2 predicts c / 4 at the midpoint of the last load interval, against 10 % of 10.75 + c / 2,
+    # so the check is run once c passes 5.375
+    assert ("load", 1) not in selected(np.array([[10.0, 10.5 + 5.3, 11.0]] * 4), share=0.1)
+    assert ("load", 1) in selected(np.array([[10.0, 10.5 + 5.45, 11.0]] * 4), share=0.1)
 
 
 def test_the_most_curved_table_chooses_the_check_in_either_order():

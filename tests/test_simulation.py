@@ -327,3 +327,36 @@ def test_extra_load_on_an_output_without_a_load_fails(session):
     with pytest.raises(AcsentError, match="CON carries no load"):
         bench.run(10.0, 2.88, extra_ff={"CON": 1.0})
     session.remove_circuit()
+
+
+def test_settled_text_replaces_the_nodesets_before_the_end():
+    from acsent.simulate import settled_text
+    text = "* deck\nr1 a b 1\n.nodeset v(xdut.n1)=0.7\n.end"
+    settled = settled_text(text, {"xdut.n1": 0.6999, "a": 0.0})
+    assert settled.split("\n") == ["* deck", "r1 a b 1", ".nodeset v(a)=0", ".nodeset v(xdut.n1)=0.6999", ".end"]
+    with pytest.raises(ValueError):
+        settled_text("* deck\nr1 a b 1", {"a": 0.0})
+
+
+def test_settled_deck_against_a_second_simulation(session):
+    """FAx1 CI to SN with A=1 and B=1, whose operating point from the switch-level nodesets takes Newton's method past
+    a thousand iterations: the figures after settling match the deck as rendered within 0.3 %, and the operating
+    point of each settled run takes a few iterations."""
+    deck = state_deck("FAx1_ASAP7_75t_R", "CI", "SN", {"A": 1, "B": 1}, Corner())
+    bench = ArcBench(session, deck, Thresholds())
+    session.command("op")
+    rendered_iterations = int(session.command("rusage totiter")[0].split("=")[1])
+    session.destroy_plots()
+    rendered = bench.run(20.0, 2.88)
+    text = bench.settle()
+    assert bench.settle() is text and ".nodeset v(con)=" in text.lower()
+    session.command("op")
+    settled_iterations = int(session.command("rusage totiter")[0].split("=")[1])
+    session.destroy_plots()
+    settled = bench.run(20.0, 2.88)
+    session.remove_circuit()
+    assert rendered_iterations > 500 and settled_iterations < 50
+    assert deck.outputs == ("SN",)
+    for output in deck.outputs:
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert settled["outputs"][output][name] == pytest.approx(rendered["outputs"][output][name], rel=0.003)

@@ -105,9 +105,13 @@ def test_skipped_points_are_the_check_points_the_curvature_rule_leaves_out():
     tables = {name: (slews, loads, planar) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     arc = Arc("A", "Y", [State({}, "negative_unate")])
     skipped = unseen.skipped_points({("C", "A", "Y", ""): tables}, "C", arc)
-    # 23 check points, of which the last intervals hold 11
-    assert len(skipped) == 12
-    assert (1.5, 1.0) in skipped and (3.5, 1.0) not in skipped
+    # a plane has no curvature, so all 23 check points are skipped, the last intervals' 11 included
+    assert len(skipped) == 23
+    assert (1.5, 1.0) in skipped and (3.5, 1.0) in skipped
+    bent = [row[:] for row in planar]
+    bent[2] = [value + 5.0 for value in bent[2]]
+    tables = {name: (slews, loads, bent) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    assert (3.5, 1.0) not in unseen.skipped_points({("C", "A", "Y", ""): tables}, "C", arc)
     with pytest.raises(AcsentError, match="not in the written library"):
         unseen.skipped_points({}, "C", arc)
 

@@ -2,7 +2,7 @@
 .include ${models}
 ${netlists}
 .temp ${temp}
-.option noinit method=gear chgtol=1e-16
+.option noinit method=gear chgtol=1e-16 trtol=0.2
 
 * supplies
 vdd VDD 0 ${vdd}
