@@ -32,7 +32,7 @@ test:
 	$(BIN)/pytest -q -n $(WORKERS)
 
 check:
-	for stage in $(STAGES); do \
+	@for stage in $(STAGES); do \
 	  done_stages=$$(for other in $(STAGES); do [ $$other = $$stage ] || printf -- ' -o %s' $$other; done); \
 	  TIMEFORMAT="stage $$stage: wall %0R s, CPU %0U s user and %0S s system"; \
 	  time $(MAKE) --no-print-directory $$done_stages REPORTS=build/reports $$stage || exit 1; \

@@ -9,7 +9,7 @@ from acsent import characterise, corners, liberty, linear, newcell, pending, uns
 from acsent.characterise import CELLS
 from acsent.errors import AcsentError
 from acsent.netlist import locked_cells, split_cell_name
-from acsent.pool import worker_count
+from acsent.pool import usable_cores, worker_count
 from acsent.simulate import Corner
 from acsent.tools import commit
 
@@ -119,7 +119,7 @@ def main(argv=None):
         command.add_argument("cells", nargs="*")
         command.add_argument("--flavour", choices=("R", "L", "SL"),
                              help="the flavour, R unless a cell's name or --netlist says otherwise")
-        command.add_argument("--workers", type=worker_count, default=os.cpu_count())
+        command.add_argument("--workers", type=worker_count, default=usable_cores())
         command.add_argument("--build", default="build")
     for command in (lib, bench, unseen_command):
         command.add_argument("--corner", choices=tuple(corners.CORNERS), default="tt",
@@ -138,7 +138,7 @@ def main(argv=None):
     bench.add_argument("--cold", action="store_true", help="use an empty cache under the build folder")
     unseen_command.add_argument("cells", nargs="*")
     unseen_command.add_argument("--flavour", choices=("R", "L", "SL"))
-    unseen_command.add_argument("--workers", type=worker_count, default=os.cpu_count())
+    unseen_command.add_argument("--workers", type=worker_count, default=usable_cores())
     unseen_command.add_argument("--build", default="build")
     unseen_command.add_argument("--lib")
     unseen_command.add_argument("--json", help="per-cell JSON with the load ranges (BUILD/release/json, or "
@@ -151,7 +151,7 @@ def main(argv=None):
     timed.add_argument("libraries", nargs="*", metavar="LIB",
                        default=[f"build/lib/acsent_{f}_tt.lib" for f in ("R", "L", "SL")])
     timed.add_argument("--build", default="build")
-    timed.add_argument("--workers", type=worker_count, default=os.cpu_count())
+    timed.add_argument("--workers", type=worker_count, default=usable_cores())
     timed.add_argument("--pending", default="signoff/pending")
     timed.add_argument("--designs", nargs="+", help="time only these designs (chain, fax1_chain, adder4, control)")
     timed.add_argument("--study", action="store_true",

@@ -1154,7 +1154,7 @@ def main(argv=None):
                                      "designs in OpenSTA against ngspice")
     parser.add_argument("libraries", nargs="*", metavar="LIB", default=list(LIBRARIES))
     parser.add_argument("--build", default="build")
-    parser.add_argument("--workers", type=pool.worker_count, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=pool.worker_count, default=pool.usable_cores())
     parser.add_argument("--pending", default=PENDING)
     parser.add_argument("--designs", nargs="+", choices=DESIGNS, default=list(DESIGNS))
     parser.add_argument("--study", action="store_true",

@@ -32,8 +32,9 @@ def session():
 
 
 def run_arc_points(task):
-    """Points of one arc deck; the worker keeps the deck loaded while the next task uses it too. A deck that runs more
-    than one point in the worker is settled once (ArcBench.settle) and reloaded settled whenever it comes back."""
+    """Points of one arc deck; the worker keeps the deck loaded while the next task uses it too. Every deck is settled
+    (ArcBench.settle) before its first point, so a point's figures do not hang on which worker ran it or what ran
+    before, and a deck that comes back is reloaded settled."""
     from acsent.simulate import ArcBench
     deck, thresholds, points = task
     settled = _worker.setdefault("settled", {})
@@ -43,8 +44,7 @@ def run_arc_points(task):
         _worker["deck_text"] = None
         _worker["bench"] = ArcBench(_worker["session"], deck, thresholds, settled.get(deck.text))
         _worker["deck_text"] = deck.text
-    if len(points) > 1 or deck.text in settled:
-        settled[deck.text] = _worker["bench"].settle()
+    settled[deck.text] = _worker["bench"].settle()
     # arcs that share a stimulus share the circuit, and each names its own output
     _worker["bench"].deck, _worker["bench"].thresholds = deck, thresholds
     return [(point, _worker["bench"].run(point["slew"], point["load"], point.get("extra_ff"))) for point in points]
@@ -59,6 +59,14 @@ def _run(item):
     except Exception as error:
         _worker["deck_text"] = None
         return index, False, f"{type(error).__name__}: {error}"
+
+
+def usable_cores():
+    """The cores this process may run on, which under taskset or a container's CPU set are fewer than the machine's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
 
 
 def worker_count(text):

@@ -14,7 +14,7 @@ from acsent import characterise, pending
 from acsent.characterise import CELLS, ArcModel, Characteriser
 from acsent.errors import AcsentError
 from acsent.netlist import FLAVOURS, split_cell_name
-from acsent.pool import worker_count
+from acsent.pool import usable_cores, worker_count
 from acsent.simulate import Corner
 from acsent.switching import chosen_cells
 from acsent.tools import commit
@@ -666,7 +666,7 @@ def main(argv=None):
     parser.add_argument("--flavours", nargs="+", default=list(FLAVOURS), choices=FLAVOURS)
     parser.add_argument("--build", default="build")
     parser.add_argument("--json", help="per-cell JSON folder, BUILD/release/json by default")
-    parser.add_argument("--workers", type=worker_count, default=os.cpu_count())
+    parser.add_argument("--workers", type=worker_count, default=usable_cores())
     parser.add_argument("--pending", default="signoff/pending",
                         help="cells whose Liberty presence stands here get budgets that are not released")
     parser.add_argument("--yield", dest="target_yield", type=float, default=100 * YIELD, help="timing yield in %%")

@@ -113,11 +113,11 @@ Every difference is a finding. Two kinds of difference follow from rules of the 
 Decks and the libngspice session
 --------------------------------
 
-Each stimulus, a related pin and a sensitising state of the other inputs, has one deck, rendered from the template acsent/decks/arc.sp with Python's ``string.Template``. The deck holds the model include, the simulation copy, ``.temp``, ``.option noinit method=gear chgtol=1e-16 itl1=1000`` with the truncation tolerances, the supplies, a DC source on each side input at the state's level, a PWL source on the pin, the cell instance, a load capacitor of the same value on every output (``c_load_con`` and ``c_load_sn`` for FAx1, as ``signoff``'s benches load every output of a cell), the pin-charge integrator described under "Measurement", and a ``.nodeset`` for each stage output, internal or a port, at its switch-level value with the pin low. The deck names no output of its own: one run measures every output that the stimulus switches, so arcs that share a stimulus share the deck, its cache entries and its runs (FAx1 A to CON and A to SN where B differs from CI, and likewise for B and CI). The step then follows the shortest transition of those outputs; tests/test_simulation.py::test_shared_stimulus_against_separate_runs holds FAx1 A with B=1 and CI=0 within 0.2 % of runs that measure CON or SN alone. An arc from an output port (FAx1 CON to SN) is driven by the PWL source on the port, which overrides the port's own stage, and the port carries no load. Gear integration and the small ``chgtol`` are set because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small". The nodesets on output ports were added when FAx1 A to SN with B=0 and CI=0 failed its operating point ("Dynamic gmin stepping failed") once the load capacitors were renamed, which changes the order of the circuit's elements. The operating point is solved by Newton's method from the nodesets; ``itl1=1000`` raises ngspice's limit of 100 iterations, which the same FAx1 state passed with every threshold raised by 10 mV (the Vth-sensitivity deck), while the figures of a deck that converged within 100 did not change. The same deck with ``itl1`` at 100 or 300 fails that state outright, so the limit stays. Every point of a deck starts from the same DC state, and from the switch-level nodesets Newton's method takes over a thousand iterations and gmin stepping on 5 of the 18 FAx1 decks in R and SL (about a fifth of a FAx1 point's time). A worker that runs more than one point of a deck therefore solves the deck's operating point once, reloads the deck with a ``.nodeset`` on every node at that solution, and keeps that text while it lives, so each later run's operating point takes a few iterations (tests/test_simulation.py::test_settled_deck_against_a_second_simulation holds the figures within 0.3 % of the deck as rendered, and the iterations of FAx1 CI to SN with A and B high from over 500 to under 50). Over the 18 FAx1 decks of R at five points each the settled figures moved by at most 0.14 % (a CON to SN transition at 320 ps and 46.08 fF). A deck whose operating point fails is left as rendered, so its runs report the failure with the point named.
+Each stimulus, a related pin and a sensitising state of the other inputs, has one deck, rendered from the template acsent/decks/arc.sp with Python's ``string.Template``. The deck holds the model include, the simulation copy, ``.temp``, ``.option noinit method=gear chgtol=1e-16 itl1=1000`` with the truncation tolerances, the supplies, a DC source on each side input at the state's level, a PWL source on the pin, the cell instance, a load capacitor of the same value on every output (``c_load_con`` and ``c_load_sn`` for FAx1, as ``signoff``'s benches load every output of a cell), the pin-charge integrator described under "Measurement", and a ``.nodeset`` for each stage output, internal or a port, at its switch-level value with the pin low. The deck names no output of its own: one run measures every output that the stimulus switches, so arcs that share a stimulus share the deck, its cache entries and its runs (FAx1 A to CON and A to SN where B differs from CI, and likewise for B and CI). The step then follows the shortest transition of those outputs; tests/test_simulation.py::test_shared_stimulus_against_separate_runs holds FAx1 A with B=1 and CI=0 within 0.2 % of runs that measure CON or SN alone. An arc from an output port (FAx1 CON to SN) is driven by the PWL source on the port, which overrides the port's own stage, and the port carries no load. Gear integration and the small ``chgtol`` are set because trapezoidal integration stalled NAND2xp5 at 7.5 ps and 23.04 fF with "timestep too small". The nodesets on output ports were added when FAx1 A to SN with B=0 and CI=0 failed its operating point ("Dynamic gmin stepping failed") once the load capacitors were renamed, which changes the order of the circuit's elements. The operating point is solved by Newton's method from the nodesets; ``itl1=1000`` raises ngspice's limit of 100 iterations, which the same FAx1 state passed with every threshold raised by 10 mV (the Vth-sensitivity deck), while the figures of a deck that converged within 100 did not change. The same deck with ``itl1`` at 100 or 300 fails that state outright, so the limit stays. Every point of a deck starts from the same DC state, and from the switch-level nodesets Newton's method takes over a thousand iterations and gmin stepping on 5 of the 18 FAx1 decks in R and SL (about a fifth of a FAx1 point's time). A worker therefore solves each deck's operating point once before its first point, reloads the deck with a ``.nodeset`` on every node at that solution, and keeps that text while it lives, so each run's operating point takes a few iterations. Every deck is settled, even one that runs a single point, so that a point's figures do not depend on which worker ran it (tests/test_simulation.py::test_settled_deck_against_a_second_simulation holds the figures within 0.3 % of the deck as rendered, and the iterations of FAx1 CI to SN with A and B high from over 500 to under 50). Over the 18 FAx1 decks of R at five points each the settled figures moved by at most 0.14 % (a CON to SN transition at 320 ps and 46.08 fF). A deck whose operating point fails is left as rendered, so its runs report the failure with the point named.
 
 ngspice runs in the acsent process through libngspice, called with ctypes. A process holds one session. The session is told ``set num_threads=1``, because the installed build otherwise runs two OpenMP threads a simulation, and it loads the OSDI library once. A deck is loaded once. Each of its points is run by altering the load capacitors and the pin source, saving the pin voltage, the output voltage and the pin source current, and running ``tran``. The vectors are copied out and all plots are destroyed before the next point. A printed line that reports a failure (such as "timestep too small", a singular matrix, failed gmin or source stepping, or no convergence), a non-zero return or a transient that stops early raises an error naming the cell, arc and state.
 
-Points run in worker processes, started fresh and not forked, each with one session and one run folder build/runs/worker-N. The number of workers defaults to the core count. Points are sent to a worker in groups of 8 points of one deck, and a worker keeps its loaded deck while the next group uses the same deck. A worker is replaced after 200 groups. When any point fails, the pool stops and acsent exits with the error, and no failed point is cached or replaced by a value.
+Points run in worker processes, started fresh and not forked, each with one session and one run folder build/runs/worker-N. The number of workers defaults to the number of cores the process may run on (its CPU affinity, which ``taskset`` or a container narrows), not the machine's. Points are sent to a worker in groups of 8 points of one deck, and a worker keeps its loaded deck while the next group uses the same deck. A worker is replaced after 200 groups. When any point fails, the pool stops and acsent exits with the error, and no failed point is cached or replaced by a value.
 
 Measured figures are cached under build/cache/ by a SHA-256 key over the following:
 
@@ -609,7 +609,7 @@ With ``--study`` the command times the scratch libraries that ``acsent lib`` wri
    * - ``--study``
      - Time scratch libraries, keep OpenSTA's warnings and report errors without the path bound
    * - ``--workers N``
-     - Worker processes for the ngspice runs, the core count by default
+     - Worker processes for the ngspice runs, the cores the process may run on by default
 
 The command prints a Markdown report with a table for each library and design. Each row gives the path, the launch input and edge, the output and its edge, the cells along the path, the side-input state, OpenSTA's delay in any state and in the sensitising state, the ngspice delay and the error in ps and %. The SDF and SPEF lines, the largest error and the wall time follow. The command exits with status 1 when a path edge misses 10 %, when an arrival moves across the SDF round trip, or when anything cannot run. That includes a missing tool, library or mapped netlist, a cell of a hand netlist that the library lacks with no pending row, a startpoint at a cell pin, a warning or error from OpenSTA, a line of its output that is not read, a missing report section, no path, a path with no sensitising state, and a failed or unsettled simulation. Without arguments it times build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib. reports/paths_tt.md holds the last report.
 
@@ -820,7 +820,7 @@ A cell is named in full (``OAI22xp5_ASAP7_75t_R``) or by its base name (``OAI22x
      - Threshold flavour, R by default
    * - ``--workers N``
      - lib, bench
-     - Worker processes, the core count by default
+     - Worker processes, the cores the process may run on by default
    * - ``--build DIR``
      - lib, bench
      - Build folder, build by default

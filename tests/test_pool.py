@@ -1,5 +1,6 @@
 import io
 
+from acsent import pool
 from acsent.pool import report_progress
 
 
@@ -49,3 +50,11 @@ def test_workers_must_be_one_or_more():
         with pytest.raises(SystemExit) as stopped:
             main(["lib", "INVx1", "--workers", text])
         assert stopped.value.code == 2
+
+
+def test_workers_default_to_the_cores_the_process_may_use(monkeypatch):
+    monkeypatch.setattr(pool.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(pool.os, "cpu_count", lambda: 8)
+    assert pool.usable_cores() == 2
+    monkeypatch.delattr(pool.os, "sched_getaffinity")
+    assert pool.usable_cores() == 8
