@@ -9,9 +9,9 @@ from dataclasses import dataclass, field
 from scipy.optimize import brentq
 
 from acsent import cache as results
-from acsent import devices, newcell, plots
+from acsent import devices, newcell, plots, pool
 from acsent.arcs import derive_arcs
-from acsent.errors import AcsentError
+from acsent.errors import AcsentError, SimulationError
 from acsent.logic import HIGH, LOW, derive_logic, evaluate_stage
 from acsent.netlist import FLAVOURS, locked_cells, read_cell, split_cell_name, topology
 from acsent.reference import COARSE_STEP, RESOLUTION, ReferenceBench, end_states, render_cell_deck
@@ -227,25 +227,58 @@ def worst_row(rows):
     return max(rows, key=lambda row: abs(row["error_mv"]))
 
 
-def check_cell(cell, device_set, bench, source=None):
+def cell_states(cell, device_set, corner, source=None):
+    """Each arc-state of the cell with its prediction and its reference deck."""
     if source:
-        cell_netlist = newcell.read_cell_file(cell, source.path, newcell.model_names(bench.corner.models))
+        cell_netlist = newcell.read_cell_file(cell, source.path, newcell.model_names(corner.models))
     else:
         cell_netlist = read_cell(cell)
     logic = derive_logic(topology(cell_netlist))
     logic.require_static()
-    rows = []
+    states = []
     for arc in derive_arcs(logic):
         for state in arc.states:
             predicted = predict(logic, arc, state, device_set)
-            deck = render_cell_deck(cell_netlist, logic, arc, state, predicted.net, bench.corner)
-            measured = bench.measure(deck)
-            error_mv = (predicted.vm - measured["vm"]) * 1e3
-            rows.append({"cell": cell, "arc": arc.name, "when": state.when or "always", "net": predicted.net,
-                         "n_width": predicted.n_width, "p_width": predicted.p_width, "partial": predicted.partial,
-                         "predicted_mv": predicted.vm * 1e3, "measured_mv": measured["vm"] * 1e3,
-                         "pin_mv": measured["pin"] * 1e3, "error_mv": error_mv, "within": within_bound(error_mv)})
+            states.append((arc, state, predicted,
+                           render_cell_deck(cell_netlist, logic, arc, state, predicted.net, corner)))
+    return states
+
+
+def state_rows(cell, states, bench):
+    rows = []
+    for arc, state, predicted, deck in states:
+        measured = bench.measure(deck)
+        error_mv = (predicted.vm - measured["vm"]) * 1e3
+        rows.append({"cell": cell, "arc": arc.name, "when": state.when or "always", "net": predicted.net,
+                     "n_width": predicted.n_width, "p_width": predicted.p_width, "partial": predicted.partial,
+                     "predicted_mv": predicted.vm * 1e3, "measured_mv": measured["vm"] * 1e3,
+                     "pin_mv": measured["pin"] * 1e3, "error_mv": error_mv, "within": within_bound(error_mv)})
     return rows
+
+
+def check_cell(cell, device_set, bench, source=None):
+    return state_rows(cell, cell_states(cell, device_set, bench.corner, source), bench)
+
+
+def sweep_deck(task):
+    """One reference deck measured in a worker's session and put in the shared cache; returns the sweeps run."""
+    deck, corner, build = task
+    bench = ReferenceBench(pool.session(), results.Cache(os.path.join(build, "cache")), corner)
+    bench.measure(deck)
+    return bench.sweeps
+
+
+def sweep_in_workers(decks, corner, build, workers):
+    """The reference sweeps of every deck spread over worker processes, so that the judging reads the cache."""
+    tasks = [(deck, corner, build) for deck in decks]
+    sweeps = 0
+    for index, ok, payload in pool.run_tasks(tasks, workers, os.path.join(build, "runs"), progress=False,
+                                             runner=sweep_deck, size=lambda task: 1):
+        if not ok:
+            deck = decks[index]
+            raise SimulationError(f"DC sweep of {deck.cell} {deck.arc} {deck.when}: {payload}")
+        sweeps += payload
+    return sweeps
 
 
 def write_fragment(folder, cell, device_set, rows, command):
@@ -366,7 +399,7 @@ def write_plots(rows, flavours, folder, command, stamp):
 
 
 def run_check(cells, flavours, build, command, session, plot_folder=None, devices_report=None, sources=None,
-              records=None):
+              records=None, workers=1):
     """sources: cells read from their own netlist files, by name, with their flavours; records: the folder of the
     per-cell records, BUILD/vm by default."""
     sources = sources or {}
@@ -384,15 +417,20 @@ def run_check(cells, flavours, build, command, session, plot_folder=None, device
              f"Bound {BOUND_MV:g} mV on every arc-state.", ""]
     lines += ["## Switching-voltage fits", "", *switching_fit_table(device_sets.values()), "",
               "## Fold factors", "", *fold_table(device_sets.values())]
+    flavour_of = {cell: sources[cell].flavour if cell in sources else split_cell_name(cell)[1] for cell in cells}
+    states = {cell: cell_states(cell, device_sets[flavour_of[cell]], corner, sources.get(cell)) for cell in cells}
+    swept = 0
+    if workers > 1:
+        swept = sweep_in_workers([deck for cell in cells for *_, deck in states[cell]], corner, build, workers)
     every = []
     for cell in cells:
-        flavour = sources[cell].flavour if cell in sources else split_cell_name(cell)[1]
-        rows = check_cell(cell, device_sets[flavour], bench, sources.get(cell))
+        flavour = flavour_of[cell]
+        rows = state_rows(cell, states[cell], bench)
         write_fragment(records, cell, device_sets[flavour], rows, command)
         lines += ["", f"## {cell}", ""] + cell_table(rows)
         every.extend({**row, "flavour": flavour} for row in rows)
     lines += ["", "## Worst error per flavour", ""] + worst_table(every, flavours)
-    lines += ["", f"{device_bench.sweeps} device sweeps and {bench.sweeps} cell sweeps simulated, the rest read "
+    lines += ["", f"{device_bench.sweeps} device sweeps and {bench.sweeps + swept} cell sweeps simulated, the rest read "
                   f"from the cache, in {time.time() - started:.1f} s.", ""]
     closing, status = verdict(every)
     print("\n".join(lines + closing))
@@ -444,6 +482,8 @@ def main(argv=None):
     parser.add_argument("--netlist", action="append", metavar="FILE",
                         help="check the cells of these netlist files instead of the kit's; one flavour; may repeat")
     parser.add_argument("--records", help="folder of the per-cell records (BUILD/vm)")
+    parser.add_argument("--workers", type=pool.worker_count, default=pool.usable_cores(),
+                        help="worker processes for the reference sweeps, the cores the process may run on by default")
     args = parser.parse_args(argv)
     command = " ".join(["python -m acsent.switching --check", *args.cells, "--flavours", *args.flavours,
                         "--build", args.build]
@@ -465,10 +505,10 @@ def main(argv=None):
         session = Session()
         try:
             return run_check(cells, args.flavours, args.build, command, session, args.plots, args.devices_report,
-                             sources, args.records)
+                             sources, args.records, args.workers)
         finally:
             session.close()
-    except (AcsentError, OSError) as error:
+    except (AcsentError, SimulationError, OSError) as error:
         print(f"acsent: {error}", file=sys.stderr)
         return 1
 

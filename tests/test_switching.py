@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import subprocess
 import sys
 
@@ -303,3 +304,26 @@ def test_inverter_against_a_second_simulation(tmp_path):
     assert len(found) == 1, second.stdout[-2000:]
     assert state["measured_mv"] == pytest.approx(float(found[0]) * 1e3, abs=0.05)
     assert abs(state["predicted_mv"] - state["measured_mv"]) <= 15
+
+
+def test_sweeps_in_workers_match_the_sweeps_in_process(tmp_path):
+    cells = ["NAND2xp5_ASAP7_75t_R"]
+    measured = {}
+    for workers in (1, 2):
+        build = tmp_path / f"build{workers}"
+        run = subprocess.run([sys.executable, "-m", "acsent.switching", "--check", *cells, "--flavours", "R",
+                              "--build", str(build), "--workers", str(workers)],
+                             cwd=ROOT, capture_output=True, text=True, timeout=600)
+        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+        # each of the two arc-states takes three sweeps or more, counted from the workers as from the process
+        assert int(re.search(r"and (\d+) cell sweeps simulated", run.stdout).group(1)) >= 6
+        fragment = json.loads((build / "vm" / f"{cells[0]}.json").read_text())
+        measured[workers] = [state["measured_mv"] for state in fragment["arc_states"]]
+    assert len(measured[1]) == 2 and measured[1] == measured[2]
+
+
+def test_a_sweep_that_fails_in_a_worker_names_its_deck(tmp_path):
+    from acsent.reference import CellDeck
+    broken = CellDeck("INVx1_ASAP7_75t_R", "A->Y", "always", "* broken\nq_bad 1 2\n.end", "v(a)", "v(y)", "v(a)")
+    with pytest.raises(SimulationError, match="DC sweep of INVx1_ASAP7_75t_R A->Y always"):
+        switching.sweep_in_workers([broken], Corner(), str(tmp_path), 1)
