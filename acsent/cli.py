@@ -5,7 +5,7 @@ import statistics
 import sys
 import time
 
-from acsent import characterise, corners, liberty, linear, newcell, pending, unseen
+from acsent import characterise, corners, liberty, linear, newcell, pending, pool, unseen
 from acsent.characterise import CELLS
 from acsent.errors import AcsentError
 from acsent.netlist import locked_cells, split_cell_name
@@ -260,6 +260,8 @@ def run_bench(cells, args, corner):
         # the workers are child processes, whose CPU time counts once the pool has waited for them
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         models = characteriser.characterise([cell])
+        # the kept workers are stopped and waited for, so that their CPU time counts for this cell
+        pool.close_pools()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         wall = time.time() - started
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

@@ -1,3 +1,4 @@
+import atexit
 import multiprocessing
 import os
 import sys
@@ -90,27 +91,58 @@ def report_progress(label, before, done, total, stream):
         print(f"  {label} done {done} of {total}", file=stream, flush=True)
 
 
+_pools = {}
+
+
+def shared_pool(workers, run_root):
+    """The process's pool of workers for a run folder, started on first use and kept for the next batch, because a
+    worker's start (Python, numpy, libngspice and the OSDI models) costs about 0.4 CPU-seconds."""
+    key = (workers, os.path.abspath(run_root))
+    if key not in _pools:
+        context = multiprocessing.get_context("spawn")
+        counter = context.Value("i", 0)
+        _pools[key] = context.Pool(workers, initializer=_start, initargs=(key[1], counter), maxtasksperchild=200)
+    return _pools[key]
+
+
+def close_pools():
+    """Stop every kept pool and wait for its workers, whose CPU time then counts as the caller's children's."""
+    while _pools:
+        _, kept = _pools.popitem()
+        kept.close()
+        kept.join()
+
+
+def _discard(workers, run_root):
+    kept = _pools.pop((workers, os.path.abspath(run_root)), None)
+    if kept is not None:
+        kept.terminate()
+        kept.join()
+
+
+atexit.register(close_pools)
+
+
 def run_tasks(tasks, workers, run_root, progress=True, runner=run_arc_points, label="points",
               size=lambda task: len(task[2])):
     """Run tasks in worker processes, one libngspice session each; yields (task index, ok, result or error).
 
-    The caller decides what a failed task means. A task with no result within RESULT_TIMEOUT fails.
+    The caller decides what a failed task means. A task with no result within RESULT_TIMEOUT fails. A caller that
+    stops before the last result takes the pool down with the tasks still running.
     """
     if not tasks:
         return
-    context = multiprocessing.get_context("spawn")
-    counter = context.Value("i", 0)
     total = sum(size(t) for t in tasks)
     done = 0
     seen = set()
-    with context.Pool(min(workers, len(tasks)), initializer=_start, initargs=(os.path.abspath(run_root), counter),
-                      maxtasksperchild=200) as pool:
+    pool = shared_pool(workers, run_root)
+    finished = False
+    try:
         running = pool.imap_unordered(_run, [(index, runner, task) for index, task in enumerate(tasks)])
         for _ in range(len(tasks)):
             try:
                 index, ok, payload = running.next(timeout=RESULT_TIMEOUT)
             except multiprocessing.TimeoutError:
-                pool.terminate()
                 break
             seen.add(index)
             before = done
@@ -118,6 +150,10 @@ def run_tasks(tasks, workers, run_root, progress=True, runner=run_arc_points, la
             if progress:
                 report_progress(label, before, done, total, sys.stderr)
             yield index, ok, payload
+        finished = len(seen) == len(tasks)
+    finally:
+        if not finished:
+            _discard(workers, run_root)
     for index in range(len(tasks)):
         if index not in seen:
             yield index, False, f"no result within {RESULT_TIMEOUT} s"

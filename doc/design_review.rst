@@ -221,3 +221,23 @@ The SS and FF corners follow the plan's order under "Later" in the architecture,
      - high
      - The charge is read at the slew of a self-loaded net, the mean of the state's own rise and fall transitions at the second slew and the first load, interpolated between the index slews. BUFx8 A falling at SS reads 0.6014 fF and passes; the SS control design is within 7.35 %, and the FF adder4 with its SPEF, which the smaller FF pin brings down from 9.95 % to 9.03 %, stays the closest path to the 10 % bound. At TT the timed paths moved by under 1.5 points (worst 5.42 % in reports/paths_tt.md at e024e8f, against 5.38 % at 70ac4de).
      - tests/test_characterise.py::test_capacitance_at_the_self_loaded_slew (a hand interpolation in both intervals and past either end), ``signoff`` on every library, and ``acsent paths`` on TT and the corner sample.
+
+Review of the CI-time changes
+-----------------------------
+
+To bring CI under 45 minutes on two cores, the check points in the last interval of each axis, which the plan runs whatever the curvature predicts, now follow the prediction as every other interval does (doc/manual.rst, "Grids"). The plan's Grids section still says that the last interval is always checked. One reviewer with no part in the change, given the specification, the plan and the change, worked it through at TT on the seven written R cells and on the SS and FF sample, with ``acsent lib`` and ``acsent unseen --skipped``, and worked the single-triple estimate by hand. The estimate under-predicts a slope change inside an interval by a factor of 3 in the last interval as in an interior one, so a last-interval point is no weaker than any other. No skipped point in a last interval came near the split threshold. The one fault shown was in the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 7 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - CT1
+     - The manual still described the old rule ("Every check point in the last interval of either axis is always run") and gave the skipped-point figures of the old rule (2223 points at d23cc17), and no review row recorded the change.
+     - low
+     - The manual gives the rule as built and the figures of ``acsent unseen --skipped`` at bfe503b (2608 skipped points in R, worst -3.63 %; worst in a last interval 0.26 of the bound at TT, 0.19 at SS, 0.18 at FF). L and SL on refined grids, the new-cell cases and FAx1 were not part of the review.
+     - reports/check_points_tt.md (every candidate check point of the kit's grids, all three flavours), reports/skipped_checks_tt.md, and the unseen points of ``make check``.

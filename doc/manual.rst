@@ -183,9 +183,9 @@ Input pin capacitance is charge over swing. The charge that the pin source deliv
 Grids and refinement
 --------------------
 
-A table starts from the kit's index values for the cell. In the R flavour these are seven input slews from 5 ps to 320 ps and seven loads (0.72 fF to 46.08 fF for INVx1, 0.36 fF to 23.04 fF for the xp5 cells, 5.76 fF to 368.64 fF for BUFx8). Each state of the arc is measured on the whole grid. The candidate check points are the midpoint of each slew interval at each load, the midpoint of each load interval at each slew, and the centre of each grid cell, 120 on a 7 by 7 grid against 49 grid points. Only some of them are run, chosen from the grid's own curvature. Linear interpolation misses a smooth curve at an interval's midpoint by h²/8 times its second derivative, which is estimated from the divided differences of the neighbouring grid values (the larger of the two triples that hold the interval). A midpoint is run when that prediction, for any table of any state of the arc, exceeds a quarter of the arc bound (1.25 % or 0.5 ps). A cell centre is run when the slew and load predictions beside it together exceed it. Every check point in the last interval of either axis is always run, because the curvature there rests on one triple only. The states of an arc share its check points.
+A table starts from the kit's index values for the cell. In the R flavour these are seven input slews from 5 ps to 320 ps and seven loads (0.72 fF to 46.08 fF for INVx1, 0.36 fF to 23.04 fF for the xp5 cells, 5.76 fF to 368.64 fF for BUFx8). Each state of the arc is measured on the whole grid. The candidate check points are the midpoint of each slew interval at each load, the midpoint of each load interval at each slew, and the centre of each grid cell, 120 on a 7 by 7 grid against 49 grid points. Only some of them are run, chosen from the grid's own curvature. Linear interpolation misses a smooth curve at an interval's midpoint by h²/8 times its second derivative, which is estimated from the divided differences of the neighbouring grid values (the larger of the two triples that hold the interval). A midpoint is run when that prediction, for any table of any state of the arc, exceeds a quarter of the arc bound (1.25 % or 0.5 ps). A cell centre is run when the slew and load predictions beside it together exceed it. The last interval of each axis follows the same rule, its curvature taken from the one triple that holds it. The states of an arc share its check points. Up to 4887722 every check point in a last interval was run whatever its prediction. reports/check_points_tt.md (``python scripts/check_points_study.py``) ran every candidate check point of the 17 written arcs of each flavour on the kit's grids: in each flavour every midpoint whose direct run missed interpolation by more than half the bound (108 in all, 87 of them in a last interval) had a prediction of at least 0.75 of the bound, three times the threshold, and the rule now runs 563 of the 2040 points in R where it ran 785, with no skipped point worse than before (0.43 of the bound in R). That study covers the kit's grids before refinement only; the refined grids are covered by the check points that refinement runs and by ``acsent unseen``.
 
-The arc bound is 5 % or 2 ps, whichever is larger. Where bilinear interpolation of the grid misses a direct run at a check point by more than half the arc bound (2.5 % or 1 ps), the interval is split and its midpoint becomes a grid point. A miss at a cell centre splits both intervals. An axis holds at most 13 index values, and when the splits of one pass would take an axis past that, the axis keeps its values for the pass. Refinement runs at most 4 passes and stops early when no grid changes. Check points serve to build the grid, so they are not counted as unseen points. The error at the skipped check points is measured by ``acsent unseen --skipped``, which finds them again from the written tables by the same rule. On the R flavour at d23cc17 it compared 22428 figures at 2223 skipped points, and the worst was +3.62 % (+0.98 ps, MAJIxp5 C to Y default rise_transition at 60 ps and 0.72 fF), inside the arc bound (reports/skipped_checks_tt.md).
+The arc bound is 5 % or 2 ps, whichever is larger. Where bilinear interpolation of the grid misses a direct run at a check point by more than half the arc bound (2.5 % or 1 ps), the interval is split and its midpoint becomes a grid point. A miss at a cell centre splits both intervals. An axis holds at most 13 index values, and when the splits of one pass would take an axis past that, the axis keeps its values for the pass. Refinement runs at most 4 passes and stops early when no grid changes. Check points serve to build the grid, so they are not counted as unseen points. The error at the skipped check points is measured by ``acsent unseen --skipped``, which finds them again from the written tables by the same rule. On the R flavour at bfe503b, with the last intervals under the same rule, it compared 26480 figures at 2608 skipped points, and the worst was -3.63 % (-0.87 ps, MAJIxp5 B to Y (!A * C) rise_transition at 60 ps and 0.36 fF), inside the arc bound (reports/skipped_checks_tt.md). The worst skipped point in a last interval was 0.26 of the bound (INVx1 A to Y cell_fall at 280 ps and 1.08 fF), and at SS and FF on the corner sample 0.19 and 0.18 of it. L and SL were not run with ``--skipped`` at that commit.
 
 After the last pass the check points of the final grid are held to the full arc bound. An arc that misses it is marked as not written in the cell's JSON with its worst miss (table, error in ps and %, slew and load), and its cell is then not whole, as described under "Whole cells".
 

@@ -58,3 +58,24 @@ def test_workers_default_to_the_cores_the_process_may_use(monkeypatch):
     assert pool.usable_cores() == 2
     monkeypatch.delattr(pool.os, "sched_getaffinity")
     assert pool.usable_cores() == 8
+
+
+def worker_pid(task):
+    import os
+    return os.getpid()
+
+
+def test_a_kept_pool_serves_the_next_batch_and_a_caller_that_stops_takes_it_down(tmp_path):
+    first = {payload for _, ok, payload in pool.run_tasks([1, 2, 3, 4], 2, str(tmp_path), progress=False,
+                                                           runner=worker_pid, size=lambda task: 1)}
+    second = {payload for _, ok, payload in pool.run_tasks([1, 2, 3, 4], 2, str(tmp_path), progress=False,
+                                                            runner=worker_pid, size=lambda task: 1)}
+    assert len(first) <= 2 and second <= first
+    for _ in pool.run_tasks([1, 2, 3, 4], 2, str(tmp_path), progress=False, runner=worker_pid, size=lambda task: 1):
+        break
+    assert (2, str(tmp_path)) not in pool._pools
+    third = {payload for _, ok, payload in pool.run_tasks([1, 2], 2, str(tmp_path), progress=False,
+                                                           runner=worker_pid, size=lambda task: 1)}
+    assert not third & first
+    pool.close_pools()
+    assert not pool._pools
