@@ -923,6 +923,8 @@ Each report under reports/ is the output of one command, whose first line names 
      - ``acsent linear`` (``make reports``)
    * - reports/skipped_checks_tt.md
      - ``acsent unseen --skipped``, R flavour
+   * - reports/check_points_tt.md
+     - ``python scripts/check_points_study.py``, every candidate check point of the kit's grids against its prediction, all three flavours
    * - reports/mapping_tt.md
      - ``python -m acsent.mapping``
    * - reports/paths_tt.md
