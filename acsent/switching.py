@@ -270,7 +270,8 @@ def sweep_deck(task):
 
 def sweep_in_workers(decks, corner, build, workers):
     """The reference sweeps of every deck spread over worker processes, so that the judging reads the cache."""
-    tasks = [(deck, corner, build) for deck in decks]
+    # workers run in folders of their own, so the cache is named from here
+    tasks = [(deck, corner, os.path.abspath(build)) for deck in decks]
     sweeps = 0
     for index, ok, payload in pool.run_tasks(tasks, workers, os.path.join(build, "runs"), progress=False,
                                              runner=sweep_deck, size=lambda task: 1):

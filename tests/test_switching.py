@@ -308,17 +308,19 @@ def test_inverter_against_a_second_simulation(tmp_path):
 
 def test_sweeps_in_workers_match_the_sweeps_in_process(tmp_path):
     cells = ["NAND2xp5_ASAP7_75t_R"]
-    measured = {}
+    measured, counts = {}, {}
     for workers in (1, 2):
-        build = tmp_path / f"build{workers}"
+        # a build folder named from the project root, as make names it, which the workers must not take as theirs
+        build = os.path.relpath(tmp_path / f"build{workers}", ROOT)
         run = subprocess.run([sys.executable, "-m", "acsent.switching", "--check", *cells, "--flavours", "R",
-                              "--build", str(build), "--workers", str(workers)],
+                              "--build", build, "--workers", str(workers)],
                              cwd=ROOT, capture_output=True, text=True, timeout=600)
         assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-        # each of the two arc-states takes three sweeps or more, counted from the workers as from the process
-        assert int(re.search(r"and (\d+) cell sweeps simulated", run.stdout).group(1)) >= 6
-        fragment = json.loads((build / "vm" / f"{cells[0]}.json").read_text())
+        counts[workers] = int(re.search(r"and (\d+) cell sweeps simulated", run.stdout).group(1))
+        fragment = json.loads((tmp_path / f"build{workers}" / "vm" / f"{cells[0]}.json").read_text())
         measured[workers] = [state["measured_mv"] for state in fragment["arc_states"]]
+    # each of the two arc-states takes three sweeps or more, and the workers' sweeps are not run again
+    assert counts[1] >= 6 and counts[2] == counts[1]
     assert len(measured[1]) == 2 and measured[1] == measured[2]
 
 
