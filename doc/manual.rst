@@ -442,7 +442,7 @@ The fold factor is the stack current over the single-device current, as a geomet
 
 A device whose gate moves with the switching net but is not the switching net sits in parallel with an on device (A in XNOR2xp5 when B is high, and A, B or CI in FAx1 when CON switches). At the crossing its gate is near the VM of the stage that drives the switching net, so that VM is predicted first. The device then counts as the share of an on device that the on-curve gives at that gate drive. Treated as off or as fully on, these devices put the SL XNOR2xp5 errors at +6.3 mV and -4.1 mV, against +0.4 mV with the share.
 
-The reference deck, acsent/decks/cell_dc.sp, holds the simulation copy of the cell, the side inputs at the state's levels, a swept source on the related pin and ``.nodeset`` values for the internal stage outputs. An arc from CON is swept with the source on CON, which overrides the CON stage in DC. The output and the switching net (``v(xdut.NET)`` for an internal net) are saved, and VM is the voltage at which they are equal, interpolated linearly. The output must meet the switching net exactly once in every sweep. A sweep that fails, does not cross, crosses more than once or is not resolved within its refinements raises an error naming the deck, and nothing is cached for it. Splitting the step down to 0.1 mV moved no measured VM by more than 0.1 µV on BUFx8, XNOR2xp5, FAx1 and INVx1 in R and SL. Against a first step of 1 mV, the 10 mV step moved no measured VM of the 174 arc-states by more than 0.06 µV and took the check from 84 s to 67 s on one core (``switching --check`` at 4887722 with each step, from an empty cache). Device and cell sweeps are cached under build/cache/ with a source hash over netlist.py, stages.py, logic.py, arcs.py, simulate.py, ngspice.py, cache.py, devices.py, reference.py and both deck templates. The prediction in switching.py is left out of the hash, so a change to it, such as the planted fault below, reuses every cached sweep. The device sweeps run first in the acsent process, because the predictions choose each deck's switching net. The cell sweeps then run in worker processes (``--workers``, the cores the process may run on by default) and go into the cache, and the check reads them back cell by cell (tests/test_switching.py::test_sweeps_in_workers_match_the_sweeps_in_process holds NAND2xp5 to the same VM with one worker and with two).
+The reference deck, acsent/decks/cell_dc.sp, holds the simulation copy of the cell, the side inputs at the state's levels, a swept source on the related pin and ``.nodeset`` values for the internal stage outputs. An arc from CON is swept with the source on CON, which overrides the CON stage in DC. The output and the switching net (``v(xdut.NET)`` for an internal net) are saved, and VM is the voltage at which they are equal, interpolated linearly. The output must meet the switching net exactly once in every sweep. A sweep that fails, does not cross, crosses more than once or is not resolved within its refinements raises an error naming the deck, and nothing is cached for it. Splitting the step down to 0.1 mV moved no measured VM by more than 0.1 µV on BUFx8, XNOR2xp5, FAx1 and INVx1 in R and SL. Against a first step of 1 mV, the 10 mV step moved no measured VM of the 174 arc-states by more than 0.06 µV and took the check from 84 s to 67 s on one core (``switching --check`` at 4887722 with each step, from an empty cache). Device and cell sweeps are cached under build/cache/ with a source hash over netlist.py, stages.py, logic.py, arcs.py, simulate.py, ngspice.py, cache.py, devices.py, reference.py and both deck templates. The prediction in switching.py is left out of the hash, so a change to it, such as the planted fault below, reuses every cached sweep. The device sweeps run first in the acsent process, because the predictions choose each deck's switching net. The cell sweeps then run in worker processes (``--workers``, the cores the process may run on by default) and go into the cache, and the check reads them back cell by cell (tests/test_switching.py::test_sweeps_in_workers_match_the_sweeps_in_process holds NAND2xp5's sweeps in two workers to the same figures as in the process, read back with no sweep run again).
 
 ``python -m acsent.switching --check [CELL ...] [--flavours R L SL] [--build DIR]`` (``make vm``) runs the check on the [library] cells of signoff/acsent.limits.toml, or on the named cells, where a base name takes every chosen flavour. It prints a Markdown report whose first line names the command. The report holds the switching-voltage fits with their standard errors, the fold factors, a table per cell (arc, state, switching net, effective widths, predicted and measured VM, error in mV) and the worst error per flavour. The command exits with status 0 when every arc-state is within 15 mV. Otherwise it prints ``VM bound missed`` with every arc-state that misses and its error, and exits with status 1. Both device fits and the predicted and measured VM of each arc-state are written to build/vm/CELL.json, the fits under ``switching_fits`` and ``saturation_fits`` of ``devices``, and ``acsent release`` adds them to the per-cell JSON of the release under ``switching_voltage``. With ``--plots DIR`` it writes a PNG per flavour of predicted against measured VM (vm_FLAVOUR_tt.png), and with ``--devices-report FILE`` a report of both fits with the constant-current threshold of each device, and the fold factors. The Vth of the switching-voltage fit is a parameter of eq. (8) over its region, not the device's threshold, and tests/test_devices.py::test_fitted_threshold_against_a_second_method compares it with the ratio method on the same sweep, in which I / (dI/dV) = (V - Vth) / alpha is a straight line in V.
 

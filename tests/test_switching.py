@@ -306,22 +306,24 @@ def test_inverter_against_a_second_simulation(tmp_path):
     assert abs(state["predicted_mv"] - state["measured_mv"]) <= 15
 
 
-def test_sweeps_in_workers_match_the_sweeps_in_process(tmp_path):
-    cells = ["NAND2xp5_ASAP7_75t_R"]
-    measured, counts = {}, {}
-    for workers in (1, 2):
-        # a build folder named from the project root, as make names it, which the workers must not take as theirs
-        build = os.path.relpath(tmp_path / f"build{workers}", ROOT)
-        run = subprocess.run([sys.executable, "-m", "acsent.switching", "--check", *cells, "--flavours", "R",
-                              "--build", build, "--workers", str(workers)],
-                             cwd=ROOT, capture_output=True, text=True, timeout=600)
-        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-        counts[workers] = int(re.search(r"and (\d+) cell sweeps simulated", run.stdout).group(1))
-        fragment = json.loads((tmp_path / f"build{workers}" / "vm" / f"{cells[0]}.json").read_text())
-        measured[workers] = [state["measured_mv"] for state in fragment["arc_states"]]
-    # each of the two arc-states takes three sweeps or more, and the workers' sweeps are not run again
-    assert counts[1] >= 6 and counts[2] == counts[1]
-    assert len(measured[1]) == 2 and measured[1] == measured[2]
+def test_sweeps_in_workers_match_the_sweeps_in_process(tmp_path, session):
+    from acsent import cache as results
+    # NAND2xp5 switches at its related pin in both states, so the decks need no device fits
+    cell = "NAND2xp5_ASAP7_75t_R"
+    cell_netlist = read_cell(cell)
+    logic = derive_logic(topology(cell_netlist))
+    decks = [reference.render_cell_deck(cell_netlist, logic, arc, state, arc.pin, Corner())
+             for arc in derive_arcs(logic) for state in arc.states]
+    # a build folder named from the project root, as make names it, which the workers must not take as theirs
+    build = os.path.relpath(tmp_path / "workers", os.getcwd())
+    swept = switching.sweep_in_workers(decks, Corner(), build, 2)
+    cached = reference.ReferenceBench(session, results.Cache(os.path.join(build, "cache")), Corner())
+    alone = reference.ReferenceBench(session, results.Cache(str(tmp_path / "alone" / "cache")), Corner())
+    assert len(decks) == 2
+    for deck in decks:
+        assert cached.measure(deck) == alone.measure(deck)
+    # each deck takes three sweeps or more, and none is run again from the workers' cache
+    assert swept == alone.sweeps and swept >= 6 and cached.sweeps == 0
 
 
 def test_a_sweep_that_fails_in_a_worker_names_its_deck(tmp_path):
