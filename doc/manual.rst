@@ -117,7 +117,7 @@ Each stimulus, a related pin and a sensitising state of the other inputs, has on
 
 ngspice runs in the acsent process through libngspice, called with ctypes. A process holds one session. The session is told ``set num_threads=1``, because the installed build otherwise runs two OpenMP threads a simulation, and it loads the OSDI library once. A deck is loaded once. Each of its points is run by altering the load capacitors and the pin source, saving the pin voltage, the output voltage and the pin source current, and running ``tran``. The vectors are copied out and all plots are destroyed before the next point. A printed line that reports a failure (such as "timestep too small", a singular matrix, failed gmin or source stepping, or no convergence), a non-zero return or a transient that stops early raises an error naming the cell, arc and state.
 
-Points run in worker processes, started fresh and not forked, each with one session and one run folder build/runs/worker-N. The number of workers defaults to the number of cores the process may run on (its CPU affinity, which ``taskset`` or a container narrows), not the machine's. Points are sent to a worker in groups of 8 points of one deck, and a worker keeps its loaded deck while the next group uses the same deck. A worker is replaced after 200 groups. When any point fails, the pool stops and acsent exits with the error, and no failed point is cached or replaced by a value.
+Points run in worker processes, started fresh and not forked, each with one session and one run folder build/runs/worker-N. The number of workers defaults to the number of cores the process may run on (its CPU affinity, which ``taskset`` or a container narrows), not the machine's. Points are sent to a worker in groups of 8 points of one deck, and a worker keeps its loaded deck while the next group uses the same deck. A worker is replaced after 200 groups. The workers of a process are kept from one batch of points to the next (a worker's start, Python, numpy, libngspice and the OSDI models, costs about 0.4 CPU-seconds), a caller that stops before the last result takes them down with the tasks still running, and ``acsent bench`` stops them after each cell so that their CPU time counts for it. When any point fails, the pool stops and acsent exits with the error, and no failed point is cached or replaced by a value.
 
 Measured figures are cached under build/cache/ by a SHA-256 key over the following:
 
@@ -845,6 +845,79 @@ A cell is named in full (``OAI22xp5_ASAP7_75t_R``) or by its base name (``OAI22x
 
 ``acsent lib`` prints the number of points in each refinement pass and its progress on standard error, and names each arc it leaves out. When characterisation fails it prints the error and exits with status 1.
 
+
+CI time
+~~~~~~~
+
+CI runs ``.ci/run`` (``make setup`` and ``make check``) on two cores. The table gives each stage's wall time in three runs of a clean clone with shared/ beside it, HOME empty and CI=true, pinned to two cores of an eight-core machine (``taskset -c 0,1``) with nothing else running. The first run, at 4887722, predates the stage lines, so its stages are taken from the log's time stamps at the first line of each. The second and third ran at ff5e2da and a7a191c, which differ in one test, and each stage's time is its own line. CPU time is in the stage lines of the later runs. The machine's speed varies between runs by up to a quarter (reports/bench_tt.md), so the runs compare stage against stage better than in total.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Stage
+     - 4887722 (s)
+     - ff5e2da (s)
+     - a7a191c (s)
+   * - setup
+     - 57
+     - 66
+     - 65
+   * - test
+     - 150
+     - 83
+     - 89
+   * - compare
+     - 19
+     - 9
+     - 8
+   * - vm
+     - 81
+     - 47
+     - 48
+   * - lib
+     - 1601
+     - 1634
+     - 1589
+   * - unseen
+     - 111
+     - 107
+     - 78
+   * - verilog and mapping
+     - 19
+     - 14
+     - 10
+   * - paths
+     - 220
+     - 125
+     - 111
+   * - sensitivity
+     - 199
+     - 150
+     - 153
+   * - new
+     - 113
+     - 87
+     - 78
+   * - corners
+     - 492
+     - 324
+     - 296
+   * - signoff
+     - 259
+     - 192
+     - 193
+   * - tables
+     - 41
+     - 35
+     - 32
+   * - all
+     - 3362 (56.0 min)
+     - 2878 (48.0 min)
+     - 2755 (45.9 min)
+
+The characterisation of the three libraries is most of the run, and about half of it is FAx1, whose 918 points a flavour cost about 0.6 CPU-seconds each on the kit's grid alone (``acsent bench``). The cuts made between 4887722 and a7a191c are these: pytest on the workers, the kit's netlist and Liberty files indexed once a process, the cell schema checked once a process, the reference sweeps of the switching check in workers with a 10 mV first step, each deck settled at its operating point once a worker, the last-interval check points under the curvature rule, the workers kept between batches and sized to the process's own cores, the path decks under truncation-error control with a 2 ps cap, and the ``swapped_np`` fault on the L and SL flavours. In the runs at ff5e2da and a7a191c the unseen worst of each flavour (R -1.97 %, L -2.42 %, SL -1.39 %), the worst of the line, the new-cell and corner unseen points, the 1083 ``signoff`` arc items and the presence rows came out as at 4887722, the kit median 2.2122 % against 2.2119 %, and the worst timed path of each library within 0.1 of a percentage point (SS -7.45 % against -7.35 %, FF +8.96 % against +9.03 %, R +5.29 %, L +5.38 %, SL +5.06 %). The lib stage kept its time although its points fell (1156 check points in the first pass of R against 1590). Side by side at the same time, two cores each, ``acsent bench --cold`` took 527 CPU-seconds for FAx1_ASAP7_75t_R and 172 for OAI22xp5_ASAP7_75t_R at 4004d8e against 655 and 226 at 6baee5f, and 600 for FAx1_ASAP7_75t_L at a7a191c against 666 at 6baee5f, so the work fell by 10 % to 24 % a cell. Three CI runs on a machine whose speed varies by up to a quarter do not separate that from the speed of the machine at each run.
+
 Outputs
 -------
 
@@ -910,7 +983,7 @@ Each report under reports/ is the output of one command, whose first line names 
    * - Report
      - Made by
    * - reports/bench_R_tt.md, reports/bench_L_tt.md, reports/bench_SL_tt.md
-     - ``acsent bench --workers 2 --cold --flavour F`` on the eight cells of each flavour at 7cbe9eb, each pinned to two cores of its own while the other two and a CI run shared the machine
+     - ``acsent bench --workers 2 --cold --flavour F`` on the eight cells of each flavour at a7a191c, the three flavours at once, each pinned to two cores of its own, with nothing else running. The three took 55.4 CPU-minutes and 4.25 million timepoints in all, where the reports at 7cbe9eb (the three at once beside a CI run) took 56.4 CPU-minutes and 5.00 million timepoints; the points fell by 15 % and the timepoints by 14 %, while the CPU time a timepoint rose from 0.60 ms to 0.79 ms in R, which the machine's speed at each run accounts for (FAx1 and OAI22xp5 side by side at one time fell by 10 % to 24 %, under "CI time")
    * - reports/bench_tt.md
      - ``python scripts/bench_report.py`` from reports/bench_after_tt.md (``acsent bench --workers 2 --cold``, R flavour, at 70ac4de) and reports/bench_before_tt.txt (the same command run cell by cell at 559b716 under ``/usr/bin/time``)
    * - reports/compare_tt.md
