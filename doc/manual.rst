@@ -849,7 +849,7 @@ A cell is named in full (``OAI22xp5_ASAP7_75t_R``) or by its base name (``OAI22x
 CI time
 ~~~~~~~
 
-CI runs ``.ci/run`` (``make setup`` and ``make check``) on two cores. The table gives each stage's wall time in three runs of a clean clone with shared/ beside it, HOME empty and CI=true, pinned to two cores of an eight-core machine (``taskset -c 0,1``) with nothing else running. The first run, at 4887722, predates the stage lines, so its stages are taken from the log's time stamps at the first line of each. The second and third ran at ff5e2da and a7a191c, which differ in one test, and each stage's time is its own line. CPU time is in the stage lines of the later runs. The machine's speed varies between runs by up to a quarter (reports/bench_tt.md), so the runs compare stage against stage better than in total.
+CI runs ``.ci/run`` (``make setup`` and ``make check``) on two cores. The table gives each stage's wall time in three runs of a clean clone with shared/ beside it, HOME empty and CI=true, pinned to two cores of an eight-core machine (``taskset -c 0,1``). The third ran with nothing else on the machine; during the first and for about six minutes of the second's lib stage, probes ran on other cores. The first run, at 4887722, predates the stage lines, so its stages are taken from the log's time stamps at the first line of each. The second and third ran at ff5e2da and a7a191c, which differ in one test, and each stage's time is its own line. CPU time is in the stage lines of the later runs. The machine's speed varies between runs by up to a quarter (reports/bench_tt.md), so the runs compare stage against stage better than in total.
 
 .. list-table::
    :header-rows: 1
