@@ -916,7 +916,7 @@ CI runs ``.ci/run`` (``make setup`` and ``make check``) on two cores. The table 
      - 2878 (48.0 min)
      - 2755 (45.9 min)
 
-The characterisation of the three libraries is most of the run, and about half of it is FAx1, whose 918 points a flavour cost about 0.6 CPU-seconds each on the kit's grid alone (``acsent bench``). The cuts made between 4887722 and a7a191c are these: pytest on the workers, the kit's netlist and Liberty files indexed once a process, the cell schema checked once a process, the reference sweeps of the switching check in workers with a 10 mV first step, each deck settled at its operating point once a worker, the last-interval check points under the curvature rule, the workers kept between batches and sized to the process's own cores, the path decks under truncation-error control with a 2 ps cap, and the ``swapped_np`` fault on the L and SL flavours. In the runs at ff5e2da and a7a191c the unseen worst of each flavour (R -1.97 %, L -2.42 %, SL -1.39 %), the worst of the line, the new-cell and corner unseen points, the 1083 ``signoff`` arc items and the presence rows came out as at 4887722, the kit median 2.2122 % against 2.2119 %, and the worst timed path of each library within 0.1 of a percentage point (SS -7.45 % against -7.35 %, FF +8.96 % against +9.03 %, R +5.29 %, L +5.38 %, SL +5.06 %). The lib stage kept its time although its points fell (1156 check points in the first pass of R against 1590). Side by side at the same time, two cores each, ``acsent bench --cold`` took 527 CPU-seconds for FAx1_ASAP7_75t_R and 172 for OAI22xp5_ASAP7_75t_R at 4004d8e against 655 and 226 at 6baee5f, and 600 for FAx1_ASAP7_75t_L at a7a191c against 666 at 6baee5f, so the work fell by 10 % to 24 % a cell. Three CI runs on a machine whose speed varies by up to a quarter do not separate that from the speed of the machine at each run.
+A fourth run at 6b83a39, whose code is that of a7a191c, took 2733 s (45.6 min) with nothing else on the machine, its lib stage 1554 s. The characterisation of the three libraries is most of the run, and about half of it is FAx1, whose 918 points a flavour cost about 0.6 CPU-seconds each on the kit's grid alone (``acsent bench``). The cuts made between 4887722 and a7a191c are these: pytest on the workers, the kit's netlist and Liberty files indexed once a process, the cell schema checked once a process, the reference sweeps of the switching check in workers with a 10 mV first step, each deck settled at its operating point once a worker, the last-interval check points under the curvature rule, the workers kept between batches and sized to the process's own cores, the path decks under truncation-error control with a 2 ps cap, and the ``swapped_np`` fault on the L and SL flavours. In the runs at ff5e2da and a7a191c the unseen worst of each flavour (R -1.97 %, L -2.42 %, SL -1.39 %), the worst of the line, the new-cell and corner unseen points, the 1083 ``signoff`` arc items and the presence rows came out as at 4887722, the kit median 2.2122 % against 2.2119 %, and the worst timed path of each library within 0.1 of a percentage point (SS -7.45 % against -7.35 %, FF +8.96 % against +9.03 %, R +5.29 %, L +5.38 %, SL +5.06 %). The lib stage kept its time although its points fell (1156 check points in the first pass of R against 1590). Side by side at the same time, two cores each, ``acsent bench --cold`` took 527 CPU-seconds for FAx1_ASAP7_75t_R and 172 for OAI22xp5_ASAP7_75t_R at 4004d8e against 655 and 226 at 6baee5f, and 600 for FAx1_ASAP7_75t_L at a7a191c against 666 at 6baee5f, so the work fell by 10 % to 24 % a cell. Three CI runs on a machine whose speed varies by up to a quarter do not separate that from the speed of the machine at each run.
 
 Outputs
 -------
