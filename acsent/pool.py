@@ -94,10 +94,16 @@ def report_progress(label, before, done, total, stream):
 _pools = {}
 
 
-def shared_pool(workers, run_root):
-    """The process's pool of workers for a run folder, started on first use and kept for the next batch, because a
-    worker's start (Python, numpy, libngspice and the OSDI models) costs about 0.4 CPU-seconds."""
-    key = (workers, os.path.abspath(run_root))
+def pool_key(workers, run_root, runner):
+    # a pool serves one runner, because a worker keeps the arc deck it has loaded while DC sweeps and path decks
+    # load and remove circuits of their own
+    return workers, os.path.abspath(run_root), f"{runner.__module__}.{runner.__qualname__}"
+
+
+def shared_pool(workers, run_root, runner=run_arc_points):
+    """The process's pool of workers for a run folder and runner, started on first use and kept for the next batch,
+    because a worker's start (Python, numpy, libngspice and the OSDI models) costs about 0.4 CPU-seconds."""
+    key = pool_key(workers, run_root, runner)
     if key not in _pools:
         context = multiprocessing.get_context("spawn")
         counter = context.Value("i", 0)
@@ -113,8 +119,8 @@ def close_pools():
         kept.join()
 
 
-def _discard(workers, run_root):
-    kept = _pools.pop((workers, os.path.abspath(run_root)), None)
+def _discard(workers, run_root, runner):
+    kept = _pools.pop(pool_key(workers, run_root, runner), None)
     if kept is not None:
         kept.terminate()
         kept.join()
@@ -135,7 +141,7 @@ def run_tasks(tasks, workers, run_root, progress=True, runner=run_arc_points, la
     total = sum(size(t) for t in tasks)
     done = 0
     seen = set()
-    pool = shared_pool(workers, run_root)
+    pool = shared_pool(workers, run_root, runner)
     finished = False
     try:
         running = pool.imap_unordered(_run, [(index, runner, task) for index, task in enumerate(tasks)])
@@ -153,7 +159,7 @@ def run_tasks(tasks, workers, run_root, progress=True, runner=run_arc_points, la
         finished = len(seen) == len(tasks)
     finally:
         if not finished:
-            _discard(workers, run_root)
+            _discard(workers, run_root, runner)
     for index in range(len(tasks)):
         if index not in seen:
             yield index, False, f"no result within {RESULT_TIMEOUT} s"

@@ -256,10 +256,6 @@ def state_rows(cell, states, bench):
     return rows
 
 
-def check_cell(cell, device_set, bench, source=None):
-    return state_rows(cell, cell_states(cell, device_set, bench.corner, source), bench)
-
-
 def sweep_deck(task):
     """One reference deck measured in a worker's session and put in the shared cache; returns the sweeps run."""
     deck, corner, build = task

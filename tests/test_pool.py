@@ -73,9 +73,28 @@ def test_a_kept_pool_serves_the_next_batch_and_a_caller_that_stops_takes_it_down
     assert len(first) <= 2 and second <= first
     for _ in pool.run_tasks([1, 2, 3, 4], 2, str(tmp_path), progress=False, runner=worker_pid, size=lambda task: 1):
         break
-    assert (2, str(tmp_path)) not in pool._pools
+    assert pool.pool_key(2, str(tmp_path), worker_pid) not in pool._pools
     third = {payload for _, ok, payload in pool.run_tasks([1, 2], 2, str(tmp_path), progress=False,
                                                            runner=worker_pid, size=lambda task: 1)}
     assert not third & first
     pool.close_pools()
     assert not pool._pools
+
+
+def worker_deck(task):
+    from acsent import pool as worker_pool
+    return worker_pool._worker.get("deck_text", "none")
+
+
+def test_each_runner_gets_its_own_workers(tmp_path):
+    # arc points leave a deck loaded in the worker, which a runner that loads circuits of its own must never meet
+    arcs = {payload for _, ok, payload in pool.run_tasks([1, 2], 2, str(tmp_path), progress=False,
+                                                          runner=worker_pid, size=lambda task: 1)}
+    other = {payload for _, ok, payload in pool.run_tasks([1, 2], 2, str(tmp_path), progress=False,
+                                                           runner=worker_deck, size=lambda task: 1)}
+    assert other == {None}
+    assert {pool.pool_key(2, str(tmp_path), runner) for runner in (worker_pid, worker_deck)} <= set(pool._pools)
+    again = {payload for _, ok, payload in pool.run_tasks([1, 2], 2, str(tmp_path), progress=False,
+                                                           runner=worker_pid, size=lambda task: 1)}
+    assert again <= arcs
+    pool.close_pools()
