@@ -10,9 +10,10 @@ from acsent import grid, liberty, linear, measure, newcell, pool
 from acsent.arcs import derive_arcs
 from acsent.errors import AcsentError
 from acsent.grid import ARC_PERCENT, ARC_PICOSECONDS
-from acsent.logic import HIGH, derive_logic, sum_of_products
+from acsent.constants import cell_logic
+from acsent.logic import HIGH, sum_of_products
 from acsent.measure import Thresholds
-from acsent.netlist import read_cell, simulation_copy, split_cell_name, topology
+from acsent.netlist import read_cell, simulation_copy, split_cell_name
 from acsent.ngspice import library_path
 from acsent.simulate import SESSION_OPTIONS, TOLERANCES, osdi_path, render_arc_deck
 
@@ -122,7 +123,7 @@ class Characteriser:
             netlist = newcell.read_cell_file(cell, source.path, self.device_models)
         else:
             netlist = read_cell(cell)
-        logic = derive_logic(topology(netlist))
+        logic = cell_logic(netlist, self.corner, self.build)
         logic.require_static()
         if source and not newcell.shipped(cell, source.flavour, self.corner.process):
             slews, loads, self.grid_from[cell] = newcell.grid_from_drive(logic, source.flavour, self.corner.process)
@@ -413,7 +414,7 @@ def corner_thresholds(flavour, corner):
 def state_deck(cell, pin, output, side, corner, options=TOLERANCES, netlist=None):
     """The deck of one arc and side state, for probes and tests outside the characterisation loop."""
     netlist = netlist or read_cell(cell)
-    logic = derive_logic(topology(netlist))
+    logic = cell_logic(netlist, corner)
     arc = next((a for a in derive_arcs(logic) if a.pin == pin and a.output == output), None)
     state = next((s for s in arc.states if s.side == side), None) if arc else None
     if state is None:
@@ -538,8 +539,10 @@ def cell_json(model, corner):
     return {"cell": model.cell, "corner": corner.name,
             "functions": {o: sum_of_products(model.logic.inputs, model.logic.truth_table(o)) for o in model.logic.outputs},
             "stages": [{"nets": s.nets, "outputs": s.outputs, "gates": s.gates,
-                        "pull_down": [d.name for d in s.pull_down], "pull_up": [d.name for d in s.pull_up]}
+                        "pull_down": [d.name for d in s.pull_down], "pull_up": [d.name for d in s.pull_up],
+                        **({"constant": s.constant} if s.constant is not None else {})}
                        for s in model.logic.stages],
+            **({"decap_groups": [g.as_json() for g in model.logic.set_aside]} if model.logic.set_aside else {}),
             "area": model.area,
             "capacitance": {p: {"rise": r, "fall": f} for p, (r, f) in model.capacitance.items()},
             "liberty": liberty_entry(model), "arcs": arcs, **({"grid_from": model.grid_from} if model.grid_from else {})}

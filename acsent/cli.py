@@ -110,6 +110,11 @@ def cell_list(names, flavour):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["kit"]:
+        # its own options, as python -m acsent.kit takes them
+        from acsent import kit
+        return kit.main(argv[1:])
     parser = argparse.ArgumentParser(prog="acsent")
     commands = parser.add_subparsers(dest="command", required=True)
     lib = commands.add_parser("lib", help="characterise cells and write Liberty and per-cell JSON")
@@ -179,14 +184,21 @@ def main(argv=None):
     release.add_argument("--verify", action="store_true", help="check the pack's files against its manifest")
     arcs.add_argument("cells", nargs="*")
     arcs.add_argument("--kind", default="sp", choices=("sp", "cdl"))
+    arcs.add_argument("--all", action="store_true", help="every subcircuit of the flavour's kit netlist file")
+    arcs.add_argument("--flavour", choices=("R", "L", "SL"), help="the flavour of --all, R unless given")
+    commands.add_parser("kit", help="every subcircuit of the kit's netlist files compared with the shipped Liberty, "
+                        "into reports/kit_logic_tt.md (acsent kit --help)")
     args = parser.parse_args(argv)
     try:
         if args.command == "arcs":
             if args.netlist:
                 chosen = newcell.new_cells(args.netlist, args.cells, None, need_area=False, need_flavour=False)
                 return print_arcs([source.name for source in chosen], args.kind, {s.name: s for s in chosen})
+            if args.all:
+                from acsent.kit import kit_cells
+                return print_arcs(kit_cells(args.flavour or "R"), args.kind)
             if not args.cells:
-                raise AcsentError("name the cells, or give --netlist")
+                raise AcsentError("name the cells, or give --netlist or --all")
             return print_arcs(args.cells, args.kind)
         if args.command == "compare":
             return run_compare(args)
@@ -524,19 +536,28 @@ def run_linear(args):
 
 def print_arcs(cells, kind, sources=None):
     from acsent.arcs import derive_arcs
-    from acsent.logic import derive_logic, sum_of_products
-    from acsent.netlist import read_cell, topology
+    from acsent.constants import cell_logic
+    from acsent.logic import sum_of_products
+    from acsent.netlist import read_cell
+    from acsent.stages import PhysicalCell
     sources = sources or {}
     for cell in cells:
         if cell in sources:
             netlist = newcell.read_cell_file(cell, sources[cell].path, newcell.model_names(Corner().models))
         else:
             netlist = read_cell(cell, kind=kind)
-        logic = derive_logic(topology(netlist))
         print(f"{cell} ({sources[cell].path if cell in sources else kind})")
+        try:
+            logic = cell_logic(netlist)
+        except PhysicalCell as error:
+            print(f"  {str(error).split(': ', 1)[1]}; nothing derived")
+            continue
         for stage in logic.stages:
+            settled = f", settled {' '.join(f'{n}={v}' for n, v in stage.constant.items())}" if stage.constant else ""
             print(f"  stage {stage.index}: gates {' '.join(stage.gates)} -> {' '.join(stage.outputs)} "
-                  f"({len(stage.pull_down)} n, {len(stage.pull_up)} p)")
+                  f"({len(stage.pull_down)} n, {len(stage.pull_up)} p{settled})")
+        for group in logic.set_aside:
+            print(f"  decap group on {' '.join(group.nets)}: {' '.join(group.devices)}, left out of stages and logic")
         for output in logic.outputs:
             print(f"  {output} = {sum_of_products(logic.inputs, logic.truth_table(output))}")
         print(f"  {'pin':<6}{'output':<8}{'sense':<16}{'timing_type':<20}when")

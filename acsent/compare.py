@@ -1,3 +1,5 @@
+import functools
+import itertools
 import os
 import re
 from dataclasses import dataclass
@@ -5,8 +7,9 @@ from dataclasses import dataclass
 from acsent import liberty, newcell
 from acsent.arcs import COMBINATIONAL, derive_arcs, timing_groups
 from acsent.errors import AcsentError
-from acsent.logic import HIGH, LOW, derive_logic, sum_of_products
-from acsent.netlist import read_cell, topology
+from acsent.constants import cell_logic
+from acsent.logic import HIGH, LOW, sum_of_products
+from acsent.netlist import read_cell
 from acsent.simulate import Corner
 
 OPPOSITE_EDGE = {"combinational_rise": "combinational_fall", "combinational_fall": "combinational_rise"}
@@ -35,22 +38,31 @@ class Finding:
         return text + (f" ({self.reason})" if self.reason else " (no reason known)")
 
 
+GROUPING = ("the same states with the same sense, grouped differently: the kit merges some states into one when "
+            "group and acsent writes a group for each sensitising state (design review DR23)")
+
+
 @dataclass
 class Group:
+    """A timing group as the full side states that its when allows: states is None for a default group."""
     output: str
     pin: str
-    side: dict
+    states: frozenset
     sense: str
     timing_type: str
-
-    @property
-    def key(self):
-        return self.output, self.pin, tuple(sorted(self.side.items())) if self.side is not None else None
+    when: str = ""
 
     @property
     def label(self):
-        when = " * ".join(p if v else f"!{p}" for p, v in self.side.items()) if self.side else "default"
-        return f"{self.pin}->{self.output} [{when}]"
+        return f"{self.pin}->{self.output} [{self.when or 'default'}]"
+
+
+def state_key(side):
+    return tuple(sorted(side.items()))
+
+
+def state_label(pin, output, state):
+    return f"{pin}->{output} [{' * '.join(p if v else f'!{p}' for p, v in state)}]"
 
 
 def tokens(text):
@@ -158,6 +170,24 @@ class Expression:
         first, second = self.value(assignment, node[1]), self.value(assignment, node[2])
         return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
 
+    def states(self, pins, node=None):
+        """The states over pins (the first pin the most significant bit) in which the expression holds, as the bits
+        of one integer, so an expression over nine pins is evaluated once and not 512 times."""
+        node = node or self.tree
+        count = len(pins)
+        every = (1 << (1 << count)) - 1
+        kind = node[0]
+        if kind == "pin":
+            if node[1] not in pins:
+                raise AcsentError(f"function {self.text!r}: pin {node[1]} is not a pin of the cell")
+            return pin_states(count, count - 1 - pins.index(node[1]))
+        if kind == "constant":
+            return every if node[1] else 0
+        if kind == "not":
+            return every & ~self.states(pins, node[1])
+        first, second = self.states(pins, node[1]), self.states(pins, node[2])
+        return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
+
     def product_term(self):
         """The assignment that a when made of one product of literals stands for."""
         side = {}
@@ -177,8 +207,35 @@ class Expression:
         return side
 
 
-def kit_view(shipped):
-    """Pin directions, output functions and timing groups of a shipped cell."""
+def allowed_states(cell, when, side_pins):
+    """The full side states over side_pins that a shipped when allows."""
+    try:
+        expression = Expression(when)
+        unknown = expression.pins() - set(side_pins)
+        if unknown:
+            raise AcsentError(f"names {', '.join(sorted(unknown))}, which is not a side pin of the arc")
+    except AcsentError as error:
+        raise AcsentError(f"{cell}: shipped when {when!r}: {error}")
+    found = []
+    allowed = expression.states(list(side_pins))
+    for index, bits in enumerate(itertools.product((0, 1), repeat=len(side_pins))):
+        if (allowed >> index) & 1:
+            found.append(state_key(dict(zip(side_pins, bits))))
+    if not found:
+        raise AcsentError(f"{cell}: shipped when {when!r} allows no state")
+    return frozenset(found)
+
+
+@functools.lru_cache(maxsize=None)
+def pin_states(count, position):
+    """The states of count pins in which the pin at bit position is 1, as the bits of one integer."""
+    return sum(1 << index for index in range(1 << count) if (index >> position) & 1)
+
+
+def kit_view(shipped, cell=None):
+    """Pin directions, output functions and timing groups of a shipped cell, each group's when read as the full side
+    states that it allows."""
+    cell = cell or str(shipped.group.args[0]).strip('"')
     directions, functions, groups = {}, {}, []
     for pin in shipped.group.get_groups("pin"):
         name = str(pin.args[0]).strip('"')
@@ -194,11 +251,18 @@ def kit_view(shipped):
             sense = timing.get("timing_sense")
             if related is None or sense is None:
                 raise AcsentError(f"{shipped.path}: a timing group of pin {name} has no related_pin or timing_sense")
-            when = timing.get("when")
-            side = Expression(str(when).strip('"')).product_term() if when is not None else None
             timing_type = str(timing.get("timing_type") or COMBINATIONAL)
-            groups.append(Group(name, str(related).strip('"'), side, str(sense), timing_type))
-    return directions, functions, groups
+            groups.append((name, str(related).strip('"'), timing.get("when"), str(sense), timing_type))
+    inputs = sorted(pin for pin, direction in directions.items() if direction == "input")
+    expanded = []
+    for output, related, when, sense, timing_type in groups:
+        if when is None:
+            expanded.append(Group(output, related, None, sense, timing_type))
+            continue
+        text = str(when).strip('"')
+        side_pins = [pin for pin in inputs if pin != related]
+        expanded.append(Group(output, related, allowed_states(cell, text, side_pins), sense, timing_type, text))
+    return directions, functions, expanded
 
 
 def acsent_view(logic):
@@ -206,8 +270,9 @@ def acsent_view(logic):
     arcs = derive_arcs(logic)
     for arc in arcs:
         for group in timing_groups(arc):
-            side = group.state.side if group.state else None
-            groups.append(Group(arc.output, arc.pin, side, group.sense, group.timing_type))
+            states = frozenset([state_key(group.state.side)]) if group.state else None
+            when = " * ".join(p if v else f"!{p}" for p, v in group.state.side.items()) if group.state else ""
+            groups.append(Group(arc.output, arc.pin, states, group.sense, group.timing_type, when))
     return groups, {(a.output, a.pin): a for a in arcs}
 
 
@@ -234,52 +299,101 @@ def compare_functions(cell, logic, functions):
     return findings
 
 
+def state_table(cell, groups, side):
+    """Each (output, pin, state) of the groups with its group; a state in two groups of one arc is an error."""
+    table = {}
+    for group in groups:
+        for state in sorted(group.states or ()):
+            key = (group.output, group.pin, state)
+            if key in table:
+                raise AcsentError(f"{cell}: {side} has two timing groups for {state_label(group.pin, group.output, state)}")
+            table[key] = group
+    return table
+
+
 def compare_groups(cell, ours, kit, arcs):
+    """Arcs compared state by state: the same sensitising states with the same sense and edge. A state on one side
+    only is a finding with no reason known; a difference only in how the states are grouped has its reason."""
     findings = []
-    kit_by_key = {}
+    ours_states, kit_states = state_table(cell, ours, "acsent"), state_table(cell, kit, "the kit")
+    kit_defaults = {(g.output, g.pin): g for g in kit if g.states is None}
+    ours_defaults = {(g.output, g.pin): g for g in ours if g.states is None}
+    for group in ours:
+        if group.states is None:
+            other = kit_defaults.get((group.output, group.pin))
+            if other is None:
+                findings.append(Finding(cell, f"timing group {group.label}", f"{group.sense} {group.timing_type}",
+                                        "none"))
+            elif other.sense != group.sense:
+                findings.append(Finding(cell, f"timing_sense of {group.label}", group.sense, other.sense))
+            continue
+        for state in sorted(group.states):
+            label = state_label(group.pin, group.output, state)
+            other = kit_states.get((group.output, group.pin, state))
+            if other is None:
+                findings.append(Finding(cell, f"timing group {label}", f"{group.sense} {group.timing_type}", "none"))
+                continue
+            if other.sense != group.sense:
+                findings.append(Finding(cell, f"timing_sense of {label}", group.sense, other.sense))
+            if other.timing_type != group.timing_type:
+                arc = arcs.get((group.output, group.pin))
+                reason = IMPOSSIBLE_EDGE if arc and arc.from_output and \
+                    OPPOSITE_EDGE.get(group.timing_type) == other.timing_type else ""
+                findings.append(Finding(cell, f"timing_type of {label}", group.timing_type, other.timing_type,
+                                        reason))
     for group in kit:
-        if group.key in kit_by_key:
-            raise AcsentError(f"{cell}: the kit has two timing groups for {group.label}")
-        kit_by_key[group.key] = group
-    ours_by_key = {g.key: g for g in ours}
-    for key, group in ours_by_key.items():
-        other = kit_by_key.get(key)
-        if other is None:
-            findings.append(Finding(cell, f"timing group {group.label}", f"{group.sense} {group.timing_type}", "none"))
-            continue
-        if other.sense != group.sense:
-            findings.append(Finding(cell, f"timing_sense of {group.label}", group.sense, other.sense))
-        if other.timing_type != group.timing_type:
+        if group.states is None:
+            if (group.output, group.pin) in ours_defaults:
+                continue
             arc = arcs.get((group.output, group.pin))
-            reason = IMPOSSIBLE_EDGE if arc and arc.from_output and \
-                OPPOSITE_EDGE.get(group.timing_type) == other.timing_type else ""
-            findings.append(Finding(cell, f"timing_type of {group.label}", group.timing_type, other.timing_type,
-                                    reason))
-    for key, group in kit_by_key.items():
-        if key in ours_by_key:
+            reason = NO_NON_UNATE_DEFAULT if group.sense == "non_unate" and arc is not None and \
+                arc.sense == "non_unate" else ""
+            findings.append(Finding(cell, f"timing group {group.label}", "none",
+                                    f"{group.sense} {group.timing_type}", reason))
             continue
-        arc = arcs.get((group.output, group.pin))
-        reason = ""
-        if group.side is None and group.sense == "non_unate" and arc is not None and arc.sense == "non_unate":
-            reason = NO_NON_UNATE_DEFAULT
-        findings.append(Finding(cell, f"timing group {group.label}", "none", f"{group.sense} {group.timing_type}",
-                                reason))
+        for state in sorted(group.states):
+            if (group.output, group.pin, state) not in ours_states:
+                findings.append(Finding(cell, f"timing group {state_label(group.pin, group.output, state)}", "none",
+                                        f"{group.sense} {group.timing_type}"))
+    findings.extend(grouping_findings(cell, ours, kit, ours_states, kit_states))
     return findings
 
 
-def compare_cell(cell, source=None, shipped_paths=None, process="TT"):
+def grouping_findings(cell, ours, kit, ours_states, kit_states):
+    """A group of several states whose states, where both sides hold them, the other side splits or joins."""
+    findings = []
+    for groups, table, side, other_side in ((kit, ours_states, "kit", "acsent"), (ours, kit_states, "acsent", "kit")):
+        for group in groups:
+            if group.states is None or len(group.states) < 2:
+                continue
+            shared = {s for s in group.states if (group.output, group.pin, s) in table}
+            if len(shared) < 2:
+                continue
+            others = {id(table[(group.output, group.pin, s)]): table[(group.output, group.pin, s)] for s in shared}
+            if len(others) == 1 and next(iter(others.values())).states == group.states:
+                continue
+            split = " and ".join(f"({o.when})" if o.when else "(default)" for o in others.values())
+            described = f"{len(others)} groups {split}"
+            whole = f"one group ({group.when}) of {len(group.states)} states"
+            acsent_text, kit_text = (described, whole) if side == "kit" else (whole, described)
+            findings.append(Finding(cell, f"grouping of {group.label}", acsent_text, kit_text, GROUPING))
+    return findings
+
+
+def compare_cell(cell, source=None, shipped_paths=None, process="TT", logic=None, build="build"):
     """Derived logic and timing groups of a cell against its shipped Liberty, as findings. A cell read from its own
     netlist file (source) that the shipped Liberty lacks gets one finding that there is nothing to compare, and its
     derived functions, arcs and states as the rest of the list."""
-    if source:
-        netlist = newcell.read_cell_file(cell, source.path, newcell.model_names(Corner().models))
-    else:
-        netlist = read_cell(cell)
-    logic = derive_logic(topology(netlist))
+    if logic is None:
+        if source:
+            netlist = newcell.read_cell_file(cell, source.path, newcell.model_names(Corner().models))
+        else:
+            netlist = read_cell(cell)
+        logic = cell_logic(netlist, build=build)
     if source and not shipped_paths and not newcell.shipped(cell, source.flavour, process):
         return derived_findings(cell, logic, source.path)
-    shipped = liberty.shipped_cell(cell, process, shipped_paths)
-    directions, functions, kit_groups = kit_view(shipped)
+    shipped = liberty.shipped_cell(cell, process, shipped_paths, tables=False)
+    directions, functions, kit_groups = kit_view(shipped, cell)
     findings = []
     derived = {**{p: "input" for p in logic.inputs}, **{p: "output" for p in logic.outputs}}
     for pin in sorted(set(derived) | set(directions)):

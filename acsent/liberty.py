@@ -71,18 +71,23 @@ def cell_starts(path):
     return _cell_start_cache[path]
 
 
+BRACE = re.compile(r"[{}]")
+# groups of numbers, which hold no group of their own
+TABLE_GROUP = re.compile(r"\b(?:cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power|"
+                         r"rise_constraint|fall_constraint|receiver_capacitance\w*|ocv_\w+|output_current_\w+)"
+                         r"\s*\([^()]*\)\s*\{[^{}]*\}")
+# and the power groups, which hold no group once their tables are cut out
+POWER_GROUP = re.compile(r"\b(?:internal_power|leakage_power)\s*\([^()]*\)\s*\{[^{}]*\}")
+
+
 def group_span(text, start):
     """End of the brace group that opens after start."""
     depth = 0
     opened = text.index("{", start)
-    for position in range(opened, len(text)):
-        character = text[position]
-        if character == "{":
-            depth += 1
-        elif character == "}":
-            depth -= 1
-            if depth == 0:
-                return position + 1
+    for match in BRACE.finditer(text, opened):
+        depth += 1 if match.group() == "{" else -1
+        if depth == 0:
+            return match.end()
     raise AcsentError("unbalanced braces in Liberty")
 
 
@@ -99,15 +104,26 @@ class ShippedCell:
         self.group = group
 
 
-def shipped_cell(cell, process="TT", paths=None):
-    """The shipped cell group, parsed on its own so the large files are never parsed whole."""
+_outline_cache = {}
+
+
+def shipped_cell(cell, process="TT", paths=None, tables=True):
+    """The shipped cell group, parsed on its own so the large files are never parsed whole. Without tables, every
+    group of numbers is cut out before parsing, which leaves pins, functions and timing groups' attributes."""
     _, flavour = split_cell_name(cell)
+    key = (cell, process, tuple(paths or ()))
+    if not tables and key in _outline_cache:
+        return _outline_cache[key]
     for path in paths or shipped_libraries(flavour, process):
         text = read_text(path)
         start = cell_starts(path).get(cell)
         if start is not None:
             end = group_span(text, start)
-            return ShippedCell(path, parse_group(text[start:end], f"{path} {cell}"))
+            if tables:
+                return ShippedCell(path, parse_group(text[start:end], f"{path} {cell}"))
+            body = POWER_GROUP.sub("", TABLE_GROUP.sub("", text[start:end]))
+            _outline_cache[key] = ShippedCell(path, parse_group(body, f"{path} {cell}"))
+            return _outline_cache[key]
     raise AcsentError(f"{cell}: not in the shipped {KIT_FLAVOUR[flavour]} {process} Liberty")
 
 

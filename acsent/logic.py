@@ -1,8 +1,8 @@
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from acsent.errors import AcsentError
-from acsent.stages import find_stages
+from acsent.stages import cell_groups
 
 LOW, HIGH, UNKNOWN, FLOATING = "0", "1", "X", "Z"
 
@@ -38,6 +38,8 @@ def reaches(edges, start, rail, values, polarity, sure):
 
 
 def evaluate_stage(stage, values):
+    if stage.constant is not None:
+        return dict(stage.constant)
     result = {}
     for net in stage.outputs:
         down_sure = reaches(stage.pull_down, net, "VSS", values, "n", True)
@@ -74,6 +76,7 @@ class CellLogic:
     outputs: list
     stages: list
     states: list
+    set_aside: list = field(default_factory=list)
 
     def value(self, net, assignment):
         return self.states[self.index(assignment)][net]
@@ -109,12 +112,15 @@ class CellLogic:
             raise AcsentError(f"{self.cell}: {net} is {value} at {state}; only static complementary CMOS is characterised")
 
 
-def derive_logic(topology):
-    stages = find_stages(topology)
+def derive_logic(topology, constants=None):
+    """Switch-level logic of every input state. A loop with no input in its fan-in takes its levels from constants
+    (settled by acsent.constants); without them it raises stages.UnsettledLoop."""
+    groups = cell_groups(topology, constants)
     states = []
     for bits in itertools.product((0, 1), repeat=len(topology.inputs)):
-        states.append(evaluate(stages, topology.inputs, dict(zip(topology.inputs, bits))))
-    return CellLogic(topology.cell, list(topology.inputs), list(topology.outputs), stages, states)
+        states.append(evaluate(groups.stages, topology.inputs, dict(zip(topology.inputs, bits))))
+    return CellLogic(topology.cell, list(topology.inputs), list(topology.outputs), groups.stages, states,
+                     groups.set_aside)
 
 
 def sum_of_products(inputs, table):
@@ -141,19 +147,26 @@ def sum_of_products(inputs, table):
     return " + ".join(f"({term})" if "*" in term else term for term in terms)
 
 
+# the search for a minimal cover past the essential prime implicants stops at this count of candidate covers
+COVER_STEPS = 1_000_000
+
+
 def prime_implicants(ones, bits):
     current = {(m, 0) for m in ones}
     primes = set()
     while current:
         merged, used = set(), set()
-        items = sorted(current)
-        for a, b in itertools.combinations(items, 2):
-            if a[1] != b[1]:
-                continue
-            difference = a[0] ^ b[0]
-            if bin(difference).count("1") == 1:
-                merged.add((a[0] & ~difference, a[1] | difference))
-                used.update((a, b))
+        by_mask = {}
+        for implicant in current:
+            by_mask.setdefault(implicant[1], set()).add(implicant[0])
+        for mask, values in by_mask.items():
+            for value in values:
+                for position in range(bits):
+                    bit = 1 << position
+                    if mask & bit or value & bit or value | bit not in values:
+                        continue
+                    merged.add((value, mask | bit))
+                    used.update(((value, mask), (value | bit, mask)))
         primes |= current - used
         current = merged
     return sorted(primes)
@@ -164,14 +177,29 @@ def covers(implicant, minterm):
     return (minterm & ~mask) == value
 
 
-def minimum_cover(ones, implicants, bits):
-    for size in range(1, len(implicants) + 1):
+def minimum_cover(ones, implicants, bits, limit=COVER_STEPS):
+    """The cover of fewest implicants, then fewest literals, and of those the first in the order of the sorted
+    implicants. Every essential implicant is in every cover, so only the rest are searched, and the search stops
+    with an error past limit candidate covers."""
+    covering = {m: [i for i, im in enumerate(implicants) if covers(im, m)] for m in ones}
+    if any(not found for found in covering.values()):
+        raise AcsentError("no cover found")
+    essential = sorted({found[0] for found in covering.values() if len(found) == 1})
+    left = [m for m in ones if not any(i in essential for i in covering[m])]
+    rest = sorted({i for m in left for i in covering[m]} - set(essential))
+    literals = lambda chosen: sum(bits - bin(implicants[i][1]).count("1") for i in chosen)
+    steps = 0
+    for size in range(0, len(rest) + 1):
         best = None
-        for choice in itertools.combinations(implicants, size):
-            if all(any(covers(im, m) for im in choice) for m in ones):
-                literals = sum(bits - bin(im[1]).count("1") for im in choice)
-                if best is None or literals < best[0]:
-                    best = (literals, choice)
+        for choice in itertools.combinations(rest, size):
+            steps += 1
+            if steps > limit:
+                raise AcsentError(f"no minimal cover within {limit} candidate covers of {len(rest)} implicants "
+                                  f"past the {len(essential)} essential ones")
+            if all(any(i in choice for i in covering[m]) for m in left):
+                count = literals(choice)
+                if best is None or count < best[0]:
+                    best = (count, choice)
         if best:
-            return list(best[1])
+            return [implicants[i] for i in sorted(essential + list(best[1]))]
     raise AcsentError("no cover found")

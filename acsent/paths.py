@@ -7,13 +7,13 @@ import sys
 import time
 from dataclasses import dataclass, field
 
-from acsent import liberty, measure, pool
+from acsent import constants, liberty, measure, pool
 from acsent.corners import corner_of_header
 from acsent.errors import AcsentError, SimulationError
 from acsent.liberty import flow_home
-from acsent.logic import HIGH, LOW, derive_logic
+from acsent.logic import HIGH, LOW
 from acsent.measure import PICO
-from acsent.netlist import KIT_SUFFIX, read_cell, simulation_copy, split_cell_name, topology
+from acsent.netlist import KIT_SUFFIX, read_cell, simulation_copy, split_cell_name
 from acsent.pending import not_present, present_key, read_rows
 from acsent.simulate import osdi_path, template
 from acsent.tools import commit
@@ -143,7 +143,7 @@ def cell_logic(cells):
     found = {}
     for cell in sorted(set(cells)):
         netlist = read_cell(cell)
-        logic = derive_logic(topology(netlist))
+        logic = constants.cell_logic(netlist)
         logic.require_static()
         found[cell] = (netlist, logic)
     return found

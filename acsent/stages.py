@@ -14,13 +14,49 @@ class Stage:
     gates: list
     pull_down: list = field(default_factory=list)
     pull_up: list = field(default_factory=list)
+    # the settled level of each net of a loop with no input in its fan-in, which replaces switch-level evaluation
+    constant: dict = None
 
     def edges(self, polarity):
         return self.pull_down if polarity == "n" else self.pull_up
 
+    @property
+    def devices(self):
+        return self.pull_down + self.pull_up
 
-def find_stages(topology):
-    """Channel-connected stages: transistors joined through source and drain, cut at the supplies."""
+
+@dataclass
+class DecapGroup:
+    """A channel-connected group that reaches no signal port, set aside from stages and logic."""
+    nets: list
+    devices: list
+
+    def as_json(self):
+        return {"nets": self.nets, "devices": self.devices}
+
+
+@dataclass
+class Groups:
+    stages: list
+    set_aside: list
+
+
+class PhysicalCell(AcsentError):
+    """A cell whose every channel-connected group is set aside: it has no signal pin."""
+
+
+class UnsettledLoop(AcsentError):
+    """Stages in a loop with no input in their fan-in, whose levels an operating point settles."""
+
+    def __init__(self, cell, stages):
+        self.cell = cell
+        self.stages = stages
+        self.nets = sorted({net for stage in stages for net in stage.outputs})
+        super().__init__(f"{cell}: stages on {', '.join(self.nets)} form a loop with no input in its fan-in, "
+                         "which only an operating point settles")
+
+
+def channel_groups(topology):
     merge = UnionFind()
     for device in topology.transistors:
         for node in (device.drain, device.source):
@@ -34,9 +70,46 @@ def find_stages(topology):
         if not channel:
             raise AcsentError(f"{topology.cell}: transistor {device.name} joins the supplies directly")
         groups.setdefault(merge.find(channel[0]), []).append(device)
-    all_gates = {d.gate for d in topology.transistors}
+    return list(groups.values())
+
+
+def split_groups(topology):
+    """Channel-connected groups, with those that reach no signal port through channels or gates set aside."""
+    groups = channel_groups(topology)
+    linked = UnionFind()
+    for number, devices in enumerate(groups):
+        linked.find(("group", number))
+        for device in devices:
+            for net in (device.drain, device.source, device.gate):
+                if net not in SUPPLIES:
+                    linked.union(("net", net), ("group", number))
+    signal = set(topology.inputs) | set(topology.outputs)
+    reaching = {linked.find(("net", port)) for port in signal if ("net", port) in linked.parent}
+    kept, set_aside = [], []
+    for number, devices in enumerate(groups):
+        if linked.find(("group", number)) in reaching:
+            kept.append(devices)
+        else:
+            nets = sorted({n for d in devices for n in (d.drain, d.source) if n not in SUPPLIES})
+            set_aside.append(DecapGroup(nets, sorted(d.name for d in devices)))
+    return kept, sorted(set_aside, key=lambda g: g.nets)
+
+
+def find_stages(topology, constants=None):
+    """Channel-connected stages: transistors joined through source and drain, cut at the supplies, in the order in
+    which they evaluate."""
+    return cell_groups(topology, constants).stages
+
+
+def cell_groups(topology, constants=None):
+    kept, set_aside = split_groups(topology)
+    if not kept:
+        names = ", ".join(d for g in set_aside for d in g.devices)
+        raise PhysicalCell(f"{topology.cell}: a physical cell with no signal pin: every channel-connected group "
+                           f"({names}) reaches no signal port")
+    all_gates = {d.gate for devices in kept for d in devices}
     stages = []
-    for devices in groups.values():
+    for devices in kept:
         nets = sorted({n for d in devices for n in (d.drain, d.source) if n not in SUPPLIES})
         outputs = [n for n in nets if n in all_gates or n in topology.outputs]
         if not outputs:
@@ -45,31 +118,111 @@ def find_stages(topology):
         for device in devices:
             stage.edges(device.polarity).append(device)
         stages.append(stage)
-    return order_stages(topology, stages)
+    return Groups(order_stages(topology, stages, constants or {}), set_aside)
 
 
-def order_stages(topology, stages):
-    driver = {net: stage for stage in stages for net in stage.outputs}
-    ordered, done, visiting = [], set(), set()
+def driven(stage, net):
+    """Whether a channel path joins net to a rail without passing another of the stage's signal nets."""
+    others = set(stage.outputs) - {net}
+    seen, frontier = {net}, [net]
+    while frontier:
+        node = frontier.pop()
+        for device in stage.devices:
+            for here, there in ((device.drain, device.source), (device.source, device.drain)):
+                if here != node or there in seen or there in others:
+                    continue
+                if there in SUPPLIES:
+                    return True
+                seen.add(there)
+                frontier.append(there)
+    return False
 
-    def visit(stage):
-        key = id(stage)
-        if key in done:
-            return
-        if key in visiting:
-            raise AcsentError(f"{topology.cell}: stages form a loop through {', '.join(stage.outputs)}; sequential cells are not handled")
-        visiting.add(key)
+
+def strong_components(nodes, successors):
+    """Tarjan's strongly connected components, each a list of nodes."""
+    index, low, stack, on_stack, found = {}, {}, [], set(), []
+
+    def visit(node):
+        index[node] = low[node] = len(index)
+        stack.append(node)
+        on_stack.add(node)
+        for other in successors[node]:
+            if other not in index:
+                visit(other)
+                low[node] = min(low[node], low[other])
+            elif other in on_stack:
+                low[node] = min(low[node], index[other])
+        if low[node] == index[node]:
+            component = []
+            while True:
+                member = stack.pop()
+                on_stack.discard(member)
+                component.append(member)
+                if member == node:
+                    break
+            found.append(component)
+
+    for node in nodes:
+        if node not in index:
+            visit(node)
+    return found
+
+
+def order_stages(topology, stages, constants):
+    cell = topology.cell
+    driver = {}
+    for number, stage in enumerate(stages):
+        for net in stage.outputs:
+            # a port in a channel that no rail reaches past another signal net is driven from outside the cell
+            if net in topology.ports and not driven(stage, net):
+                continue
+            driver[net] = number
+    inputs = set(topology.inputs) | {n for s in stages for n in s.outputs if n in topology.ports and n not in driver}
+    for stage in stages:
         for gate in stage.gates:
-            if gate in driver:
-                visit(driver[gate])
-            elif gate not in topology.inputs and gate not in SUPPLIES:
-                raise AcsentError(f"{topology.cell}: gate net {gate} is neither an input nor driven by a stage")
-        visiting.discard(key)
-        done.add(key)
-        ordered.append(stage)
-
-    for stage in sorted(stages, key=lambda s: s.nets):
-        visit(stage)
+            if gate not in driver and gate not in inputs and gate not in SUPPLIES:
+                raise AcsentError(f"{cell}: gate net {gate} is neither an input nor driven by a stage")
+    feeds = {number: list(dict.fromkeys(driver[g] for g in stage.gates if g in driver))
+             for number, stage in enumerate(stages)}
+    components = strong_components(sorted(range(len(stages)), key=lambda n: stages[n].nets), feeds)
+    fed_by_input = {}
+    ordered = []
+    # Tarjan's algorithm gives each component after every component that feeds it
+    for component in components:
+        members = [stages[n] for n in sorted(component, key=lambda n: stages[n].nets)]
+        from_input = any(g in inputs for s in members for g in s.gates) or \
+            any(fed_by_input[driver[g]] for s in members for g in s.gates if g in driver and driver[g] not in component)
+        for number in component:
+            fed_by_input[number] = from_input
+        looped = len(component) > 1 or component[0] in feeds[component[0]]
+        if not looped:
+            ordered.append(members[0])
+            continue
+        nets = sorted({n for s in members for n in s.outputs})
+        if not from_input:
+            if not all(net in constants for net in nets):
+                raise UnsettledLoop(cell, members)
+            ordered.append(settled_stage(members, {net: constants[net] for net in nets}))
+            continue
+        if len(component) == 1:
+            raise AcsentError(f"{cell}: the stage on {', '.join(nets)} feeds its own gates (a device's gate on its own "
+                              "channel); only static complementary CMOS is characterised")
+        raise AcsentError(f"{cell}: stages on {', '.join(nets)} form a storage loop, which holds a value; cells that "
+                          "store a value are not handled yet")
+    for stage in ordered:
+        signal = [net for net in stage.outputs if stage.constant is None]
+        if len(signal) > 1:
+            raise AcsentError(f"{cell}: a channel joins {' and '.join(signal)}, two signal nets (pass-transistor "
+                              "logic); only static complementary CMOS is characterised")
     for index, stage in enumerate(ordered):
         stage.index = index
     return ordered
+
+
+def settled_stage(members, levels):
+    stage = Stage(0, sorted({n for s in members for n in s.nets}), sorted(levels),
+                  sorted({g for s in members for g in s.gates}), constant=levels)
+    for member in members:
+        stage.pull_down.extend(member.pull_down)
+        stage.pull_up.extend(member.pull_up)
+    return stage

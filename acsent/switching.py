@@ -12,8 +12,9 @@ from acsent import cache as results
 from acsent import devices, newcell, plots, pool
 from acsent.arcs import derive_arcs
 from acsent.errors import AcsentError, SimulationError
-from acsent.logic import HIGH, LOW, derive_logic, evaluate_stage
-from acsent.netlist import FLAVOURS, locked_cells, read_cell, split_cell_name, topology
+from acsent.constants import cell_logic
+from acsent.logic import HIGH, LOW, evaluate_stage
+from acsent.netlist import FLAVOURS, locked_cells, read_cell, split_cell_name
 from acsent.reference import COARSE_STEP, RESOLUTION, ReferenceBench, end_states, render_cell_deck
 from acsent.simulate import Corner
 from acsent.tools import commit
@@ -233,7 +234,7 @@ def cell_states(cell, device_set, corner, source=None):
         cell_netlist = newcell.read_cell_file(cell, source.path, newcell.model_names(corner.models))
     else:
         cell_netlist = read_cell(cell)
-    logic = derive_logic(topology(cell_netlist))
+    logic = cell_logic(cell_netlist, corner)
     logic.require_static()
     states = []
     for arc in derive_arcs(logic):

@@ -8,8 +8,9 @@ from acsent.arcs import derive_arcs
 from acsent.compare import Expression
 from acsent.errors import AcsentError
 from acsent.liberty import read_library
-from acsent.logic import HIGH, derive_logic, sum_of_products
-from acsent.netlist import read_cell, topology
+from acsent.constants import cell_logic
+from acsent.logic import HIGH, sum_of_products
+from acsent.netlist import read_cell
 from acsent.simulate import Corner
 
 DELAY_TABLES = ("cell_rise", "cell_fall")
@@ -44,7 +45,7 @@ def derived_logic(cell, netlists=None):
         netlist = newcell.read_cell_file(cell.name, source.path, newcell.model_names(Corner().models))
     else:
         netlist = read_cell(cell.name)
-    logic = derive_logic(topology(netlist))
+    logic = cell_logic(netlist)
     logic.require_static()
     derived = {**{p: "input" for p in logic.inputs}, **{p: "output" for p in logic.outputs}}
     if derived != cell.pins:
