@@ -12,11 +12,11 @@ REPORTS ?= reports
 NEW_CELLS = tests/cases/INVn2p3_ASAP7_75t_R.sp tests/cases/nand2_n3p3.sp tests/cases/BUFx8copy_ASAP7_75t_R.sp
 NEW = $(foreach file,$(NEW_CELLS),--netlist $(file))
 
-.PHONY: setup lib check test compare vm sample bench unseen paths release verilog mapping sensitivity reports tables study new corners signoff
+.PHONY: setup lib check test compare kit vm sample bench unseen paths release verilog mapping sensitivity reports tables study new corners signoff
 
 # the stages of make check in order; each runs as its own make with the others taken as done, so that the log gives
 # each stage's wall and CPU time (user and system time of every process that the stage waited for)
-STAGES = test compare vm lib unseen verilog mapping paths sensitivity new corners signoff tables
+STAGES = test compare kit vm lib unseen verilog mapping paths sensitivity new corners signoff tables
 
 setup:
 	command -v patch >/dev/null || (apt-get update && apt-get install -y patch)
@@ -43,6 +43,11 @@ signoff:
 
 compare:
 	$(BIN)/acsent compare
+
+# every subcircuit of the kit's three netlist files read as a new cell and compared with the shipped Liberty
+kit:
+	mkdir -p $(REPORTS)
+	$(BIN)/acsent kit --report $(REPORTS)/kit_logic_tt.md
 
 vm:
 	$(BIN)/python -m acsent.switching --check
@@ -100,7 +105,7 @@ corners:
 	signoff run signoff/acsent_corners.toml
 
 # the report generators, after make check: its per-cell JSON, unseen rows and signoff's reference table
-reports: tables study
+reports: kit tables study
 
 tables:
 	mkdir -p $(REPORTS)

@@ -62,6 +62,22 @@ def sdf_text(side):
     return " & ".join(pin if value else f"~{pin}" for pin, value in side.items())
 
 
+def when_sum(sides):
+    """The when of a group of several states, each a product in brackets, joined by +."""
+    if len(sides) == 1:
+        return when_text(sides[0])
+    return " + ".join(when_text(side) for side in sides)
+
+
+def sdf_sum(sides):
+    """The sdf_cond of a group of several states: each product in brackets with no blank, joined by |, because
+    OpenSTA 3.1.0 writes sdf_cond into SDF as it stands and, reading it back, misses a bracketed or summed condition
+    that holds blanks (Warning 191, design review DR25). A single state keeps the form of sdf_text."""
+    if len(sides) == 1:
+        return sdf_text(sides[0])
+    return "|".join("(" + "&".join(pin if value else f"~{pin}" for pin, value in side.items()) + ")" for side in sides)
+
+
 def derive_arcs(logic):
     """Every arc from a primary input, then every arc from an output port that feeds another output's stage."""
     arcs = []

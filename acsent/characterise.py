@@ -125,15 +125,19 @@ class Characteriser:
             netlist = read_cell(cell)
         logic = cell_logic(netlist, self.corner, self.build)
         logic.require_static()
+        arcs = derive_arcs(logic)
+        text = simulation_copy(netlist)
+        if source:
+            self.copies[cell] = text
+        if not arcs:
+            # a cell whose outputs are constants (a tie cell) has no table and so no grid
+            return logic, []
         if source and not newcell.shipped(cell, source.flavour, self.corner.process):
             slews, loads, self.grid_from[cell] = newcell.grid_from_drive(logic, source.flavour, self.corner.process)
         else:
             slews, loads = liberty.index_grid(liberty.shipped_cell(cell, self.corner.process))
-        text = simulation_copy(netlist)
-        if source:
-            self.copies[cell] = text
         models = []
-        for arc in derive_arcs(logic):
+        for arc in arcs:
             decks = [render_arc_deck(text, netlist.ports, logic, arc, state, self.corner) for state in arc.states]
             models.append(ArcModel(arc, decks, [float(s) for s in slews], [float(c) for c in loads]))
         return logic, models

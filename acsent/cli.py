@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import os
+import signal
 import statistics
 import sys
 import time
@@ -109,8 +110,38 @@ def cell_list(names, flavour):
     return cells
 
 
+class Stopped(Exception):
+    pass
+
+
+def stop_on_terminate(number, frame):
+    raise Stopped(signal.Signals(number).name)
+
+
+def cached_points(build):
+    folder = os.path.join(build, "cache")
+    return sum(len([n for n in names if n.endswith(".json")]) for _, _, names in os.walk(folder))
+
+
 def main(argv=None):
+    """The acsent command. A run stopped by SIGINT or SIGTERM takes its workers down and says in one line how many
+    points the cache holds, which a rerun takes up."""
     argv = sys.argv[1:] if argv is None else list(argv)
+    previous = signal.signal(signal.SIGTERM, stop_on_terminate)
+    try:
+        return run_command(argv)
+    except (KeyboardInterrupt, Stopped) as stop:
+        pool.stop_pools()
+        build = next((argv[i + 1] for i, word in enumerate(argv[:-1]) if word == "--build"), "build")
+        name = str(stop) if isinstance(stop, Stopped) else "SIGINT"
+        print(f"acsent: stopped by {name}; {cached_points(build)} points are cached under {build}/cache, and a rerun "
+              "takes them up", file=sys.stderr)
+        return 130 if name == "SIGINT" else 143
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+
+
+def run_command(argv):
     if argv[:1] == ["kit"]:
         # its own options, as python -m acsent.kit takes them
         from acsent import kit

@@ -104,18 +104,25 @@ def reason_counts(findings):
     return ", ".join(f"{label} {count}" for label, count in counts.items())
 
 
-def read_files(flavour):
-    """The flavour's netlist file and shipped TT Liberty, read once before any cell is timed."""
+def read_files(flavour, names=()):
+    """The flavour's subcircuits (those named, or all), with the netlist file and shipped TT Liberty read once
+    before any cell is timed."""
     cells = kit_cells(flavour)
+    if names:
+        chosen = [name if "_ASAP7_" in name else f"{name}_ASAP7_75t_{flavour}" for name in names]
+        missing = [cell for cell in chosen if cell not in cells]
+        if missing:
+            raise AcsentError(f"{', '.join(missing)}: not a subcircuit of the {flavour} netlist file")
+        cells = chosen
     for path in liberty.shipped_libraries(flavour):
         liberty.cell_starts(path)
     return cells
 
 
-def sweep(flavour, build, command, progress=sys.stderr):
+def sweep(flavour, build, command, names=(), progress=sys.stderr):
     results = []
     folder = os.path.join(build, "kit", "findings", flavour)
-    for number, cell in enumerate(read_files(flavour), 1):
+    for number, cell in enumerate(read_files(flavour, names), 1):
         start = time.process_time()
         result = judge(cell, build, folder, command)
         result.seconds = time.process_time() - start
@@ -186,19 +193,21 @@ def cpu_seconds():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="acsent kit", description="every subcircuit of the kit's netlist files "
                                      "read as a new cell and compared with the shipped Liberty")
+    parser.add_argument("cells", nargs="*", help="only these subcircuits (every one unless named)")
     parser.add_argument("--flavours", nargs="+", choices=FLAVOURS, default=list(FLAVOURS))
     parser.add_argument("--build", default="build")
     parser.add_argument("--report", default="reports/kit_logic_tt.md")
     parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
-    command = "acsent kit" + (f" --flavours {' '.join(args.flavours)}" if args.flavours != list(FLAVOURS) else "")
+    command = " ".join(["acsent kit", *args.cells] + (["--flavours", *args.flavours]
+                                                      if args.flavours != list(FLAVOURS) else []))
     try:
         with open(args.pending) as handle:
             rows = pending.read_rows(handle.read())
         by_flavour, cpu = {}, {}
         for flavour in args.flavours:
             before = cpu_seconds()
-            by_flavour[flavour] = sweep(flavour, args.build, command)
+            by_flavour[flavour] = sweep(flavour, args.build, command, args.cells)
             pool.close_pools()
             cpu[flavour] = cpu_seconds() - before
     except AcsentError as error:

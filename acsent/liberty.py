@@ -265,6 +265,9 @@ def missing_parts(model):
             if state.side not in sides:
                 found.append(f"state {state.when} of {arc.name} has no tables")
     for output in model.logic.outputs:
+        # an output whose function is a constant (a tie cell) has no arc to time
+        if set(model.logic.truth_table(output)) <= {"0"} or set(model.logic.truth_table(output)) <= {"1"}:
+            continue
         if not any(m.arc.output == output for m in model.written_arcs()):
             found.append(f"output {output} has a function and no timing group")
     return found

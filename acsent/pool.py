@@ -1,6 +1,7 @@
 import atexit
 import multiprocessing
 import os
+import signal
 import sys
 
 from acsent.errors import SimulationError
@@ -13,6 +14,8 @@ _worker = {}
 
 def _start(run_root, counter):
     from acsent.ngspice import Session
+    # a stop from the terminal reaches the whole process group; the parent takes the workers down
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
     with counter.get_lock():
         counter.value += 1
         number = counter.value
@@ -116,6 +119,14 @@ def close_pools():
     while _pools:
         _, kept = _pools.popitem()
         kept.close()
+        kept.join()
+
+
+def stop_pools():
+    """Take every kept pool down at once, its workers' tasks unfinished, as a stopped run does."""
+    while _pools:
+        _, kept = _pools.popitem()
+        kept.terminate()
         kept.join()
 
 

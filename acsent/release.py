@@ -54,6 +54,11 @@ def check_cell_json(data, label, schema=None):
     except jsonschema.ValidationError as error:
         where = "/".join(str(part) for part in error.absolute_path) or "top level"
         raise AcsentError(f"{label}: does not follow the per-cell schema at {where}: {error.message}")
+    # a cell with no arc or no pin capacitance is one whose every output is a constant (a tie cell)
+    constant = all(text in ("0", "1") for text in data.get("functions", {}).values())
+    for key in ("arcs", "capacitance"):
+        if not data.get(key) and not constant:
+            raise AcsentError(f"{label}: no {key}, but not every output is a constant")
 
 
 def read_cell_json(path, schema=None):

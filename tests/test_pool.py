@@ -1,4 +1,12 @@
 import io
+import os
+import re
+import signal
+import subprocess
+import sys
+import time
+
+import pytest
 
 from acsent import pool
 from acsent.pool import report_progress
@@ -98,3 +106,36 @@ def test_each_runner_gets_its_own_workers(tmp_path):
                                                            runner=worker_pid, size=lambda task: 1)}
     assert again <= arcs
     pool.close_pools()
+
+
+def cached_entries(build):
+    return sum(len([n for n in names if n.endswith(".json")]) for _, _, names in os.walk(build / "cache"))
+
+
+@pytest.mark.parametrize("stop", [signal.SIGINT, signal.SIGTERM])
+def test_a_stopped_run_says_what_is_cached_and_a_rerun_finishes(stop, tmp_path):
+    build = tmp_path / "build"
+    command = [sys.executable, "-m", "acsent.cli", "lib", "INVx1_ASAP7_75t_R", "--workers", "2", "--build",
+               str(build), "--out", str(tmp_path / "inverter.lib")]
+    root = os.path.dirname(os.path.dirname(__file__))
+    run = subprocess.Popen(command, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    # polled by count: a run that ends before four points are cached fails below
+    for _ in range(3000):
+        if cached_entries(build) >= 4 or run.poll() is not None:
+            break
+        time.sleep(0.02)
+    run.send_signal(stop)
+    _, errors = run.communicate(timeout=120)
+    assert run.returncode == (130 if stop == signal.SIGINT else 143), errors
+    assert "Traceback" not in errors and "Error" not in errors.replace("acsent: stopped", "")
+    lines = [line for line in errors.splitlines() if "stopped by" in line]
+    assert len(lines) == 1 and re.fullmatch(r"acsent: stopped by SIG(INT|TERM); \d+ points are cached under \S+/cache, "
+                                            r"and a rerun takes them up", lines[0]), errors
+    kept = int(re.search(r"; (\d+) points", lines[0]).group(1))
+    assert kept >= 4
+    if stop == signal.SIGTERM:
+        # the rerun of the stopped run is the same for either signal, so one of them pays for it
+        return
+    rerun = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=600)
+    assert rerun.returncode == 0, rerun.stderr
+    assert (tmp_path / "inverter.lib").exists() and cached_entries(build) > kept
