@@ -241,3 +241,33 @@ To bring CI under 45 minutes on two cores, the check points in the last interval
      - low
      - The manual gives the rule as built and the figures of ``acsent unseen --skipped`` at bfe503b (2608 skipped points in R, worst -3.63 %; worst in a last interval 0.26 of the bound at TT, 0.19 at SS, 0.18 at FF). L and SL on refined grids, the new-cell cases and FAx1 were not part of the review.
      - reports/check_points_tt.md (every candidate check point of the kit's grids, all three flavours), reports/skipped_checks_tt.md, and the unseen points of ``make check``.
+
+Fourth review
+-------------
+
+One reviewer worked cases through the plan's sections on the kit's cells, power and sequential cells, and how they meet the whole-cell rule, the SDF check and the CI budget, with probes in OpenSTA 3.1.0 and ngspice on the kit (the platform group's design review, "Fourth review"). The three rows that the kit's cells touch are kept here with what was built. DR22 (power) and DR26 (registers) belong to parts not built yet (doc/manual.rst, "Not built yet") and are not kept here until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 7 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR23
+     - The plan compared a shipped sum-of-products group only as a superset of acsent's states. The kit groups differently on pins of the R file where any merge rule would not (OAI31xp33 B to Y: the kit ships ``(A1 * A2 * !A3) + (A1 * !A2 * A3)`` and ``(!A1 * A2 * A3)``), which would be findings without a known reason in every flavour.
+     - high
+     - ``acsent compare`` reads a shipped ``when`` as the set of full side states that it allows and compares each arc state by state, sense and edge; a difference only in grouping is a finding with its reason, and a state on one side only is a finding with no reason. acsent writes one group per state, so every kit sum is a grouping finding (the merge rule is not built).
+     - tests/test_kit.py: two products against two states and OAI31xp33 B of the kit (grouping findings with the reason), a shipped sum with one state removed (a finding with no reason), each in both orders of the groups; reports/kit_logic_tt.md over the 208 subcircuits of each flavour.
+   * - DR24
+     - TIEHIx1: from H = 0 the nFET is off and its drain floats, so switch level keeps both starts and refuses both tie cells; ngspice from ``.nodeset`` H = 0 and the other net at VDD converges to H = 0.700 V.
+     - medium
+     - A loop of stages with no input in its fan-in is settled by an ngspice operating point from two starts (acsent/constants.py, decks/loop_op.sp); the level that both reach within 10 % of one rail is the constant, written as the output's function with no timing group, and two starts that end apart or away from a rail refuse the cell.
+     - tests/test_kit.py: TIEHIx1 and TIELOx1 of R, L and SL derive 1 and 0; two cross-coupled inverters with no input (tests/cases/cross_coupled.sp) are refused; the rail test just inside and just past 10 %.
+   * - DR25
+     - OpenSTA writes ``sdf_cond`` into SDF as it stands and, reading back, misses a bracketed or summed condition with blanks (Warning 191 on ``(~A1 & A2 & ~A3) | (~A1 & ~A2 & A3)``); the present single-product form (``~A2 & B1 & B2``) reads back with no warning.
+     - medium
+     - ``arcs.sdf_sum`` writes a group of several states with each product bracketed, no blank, terms joined by ``|``; a single state keeps the unbracketed form. The writer does not merge groups yet, so the form waits for the merge rule.
+     - tests/test_kit.py::test_sdf_cond_forms, and the SDF round trip in OpenSTA of a design holding OAI22xp5 and MAJIxp5 on the committed sample, on a copy with MAJIxp5's A groups merged in the ``|`` form (no Warning 191), and on a copy in the form with blanks, which draws Warning 191.

@@ -58,7 +58,27 @@ The extracted netlists hold resistors of 1e-5 ohm, with which FAx1's operating p
 Stages and logic
 ----------------
 
-A stage is a group of transistors joined through source and drain, cut at the supplies. Its output nets are the nets it drives that are gates of a transistor or output ports. Its nFETs form the pull-down graph and its pFETs the pull-up graph. Stages are ordered so that each stage follows the stages driving its gates. A loop of stages is refused, because sequential cells are not handled.
+A stage is a group of transistors joined through source and drain, cut at the supplies. Its output nets are the nets it drives that are gates of a transistor or output ports. Its nFETs form the pull-down graph and its pFETs the pull-up graph. Stages are ordered so that each stage follows the stages driving its gates.
+
+A channel-connected group that reaches no signal port, through its channels or its gates or those of the groups it joins, is set aside as a decap group: it is named in ``acsent arcs`` and in the per-cell JSON (``decap_groups``) and left out of stages and logic. The kit's CKINVDC cells hold six or eight such groups beside their inverter (diode-connected and cross-coupled devices between the rails), and derive ``Y = !A``. A cell whose every group is set aside (DECAPx1) is a physical cell with no signal pin: ``acsent arcs`` and ``acsent compare`` report it as such and derive nothing, and nothing is written for it.
+
+Loops of stages are found as strongly connected components of the graph in which a stage feeds each stage whose gate it drives. A port in a channel that no rail reaches without passing another signal net of its stage is driven from outside the cell, so it is taken as an input there and feeds no loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Outcome
+   * - A loop with no input in its fan-in (TIEHIx1, TIELOx1)
+     - Switch level keeps both starts (from H = 0 TIEHIx1's nFET is off and its drain floats), so the loop is settled by an ngspice operating point (``.op``) from two starts, its first net (an output port if it has one) at 0 and at 1 and every other net at the level its stage gives from there, a floating net at the other level (acsent/constants.py, decks/loop_op.sp). A net that ends within 10 % of the supply from the same rail from both starts takes that rail as a constant, and the loop evaluates as one stage of constants. Two starts that end apart, or away from a rail, refuse the cell with both levels named. The runs go into the cache like any other.
+   * - A loop of two or more stages fed by an input
+     - Refused as a storage loop, naming its nets; cells that store a value are not handled yet.
+   * - A stage that feeds its own gates (a diode-connected device on a stage with inputs)
+     - Refused, naming the stage's nets.
+   * - A stage that joins two signal nets by a channel (a transmission gate)
+     - Refused as pass-transistor logic, naming both nets. A transmission-gate XOR2 is refused this way, never as sequential.
+
 
 Each stage is evaluated at switch level for every assignment of the primary inputs, with four values.
 
@@ -77,7 +97,7 @@ Each stage is evaluated at switch level for every assignment of the primary inpu
    * - X
      - Any other case, including both rails at once.
 
-A device whose gate is at X or Z could conduct, so X and Z propagate as X through later stages. Each output gets a truth table over the primary inputs, which is written for Liberty as a minimal sum of products (``(!A1 * !A2) + (!B1 * !B2)`` for OAI22xp5). Characterisation refuses a cell with any X or Z output state and names the first such state, because only static complementary CMOS is characterised. The evaluation also gives every internal net's value in each state, which the decks use as ``.nodeset`` values.
+A device whose gate is at X or Z could conduct, so X and Z propagate as X through later stages. Each output gets a truth table over the primary inputs, which is written for Liberty as a minimal sum of products (``(!A1 * !A2) + (!B1 * !B2)`` for OAI22xp5): the fewest prime implicants, then the fewest literals, and of those the first in the order of the sorted implicants. Every essential prime implicant is in every cover, so the search runs only over the rest, and it stops with an error past 1,000,000 candidate covers (``logic.COVER_STEPS``). AOI333xp33's 27 implicants are all essential, so its cover takes one candidate; before the bound, the search over every combination of them did not end within 300 s. Characterisation refuses a cell with any X or Z output state and names the first such state, because only static complementary CMOS is characterised. The evaluation also gives every internal net's value in each state, which the decks use as ``.nodeset`` values.
 
 Arcs and sensitising states
 ---------------------------
@@ -86,14 +106,14 @@ An arc runs from a primary input to an output. For an input pin and an assignmen
 
 An output port can also be a related pin, when it is a gate of the stage that drives another output (FAx1 CON, which feeds the SN stage). Such an arc is found by evaluating the cell with the port forced to 0 and to 1 in each assignment of the primary inputs. A state sensitises it when the other output differs between the two. The port is driven by its own stage, so in a state it only ever moves to the value that stage sets there, and the output then moves to its own value in that state. The state's group therefore carries ``timing_type : combinational_rise`` or ``combinational_fall`` for that one edge, and its ``when`` is the full primary-input assignment. In A=1, B=1, CI=0 the CON stage sets CON=0, so CON can only fall there and SN can only rise.
 
-An arc with one sensitising state is written as one timing group without ``when``. An arc with more states gets one timing group per state, and a unate arc also gets a default group. A state's group carries ``when`` and ``sdf_cond`` with the full side assignment, for example ``when : "(!A2 * !B1 * B2)"`` and ``sdf_cond : "~A2 & ~B1 & B2"`` for OAI22xp5 A1. ``sdf_cond`` has no outer parentheses, because OpenSTA's ``read_sdf`` does not match a parenthesised COND that ends in a plain pin to its arc (Warning 191). The kit's own Liberty shows the same warning when its SDF is read back. The default group has no ``when`` and carries the arc's sense. Each of its four tables is the largest over the arc's states, entry by entry and table by table, so its delay is the slowest state's and its transition the largest, and a transition table stays continuous where the slowest state changes between grid points.
+An arc with one sensitising state is written as one timing group without ``when``. An arc with more states gets one timing group per state, and a unate arc also gets a default group. A state's group carries ``when`` and ``sdf_cond`` with the full side assignment, for example ``when : "(!A2 * !B1 * B2)"`` and ``sdf_cond : "~A2 & ~B1 & B2"`` for OAI22xp5 A1. ``sdf_cond`` has no outer parentheses, because OpenSTA's ``read_sdf`` does not match a parenthesised COND that ends in a plain pin to its arc (Warning 191). The kit's own Liberty shows the same warning when its SDF is read back. A group of several states, which the merge rule of the design will write and the writer does not yet, takes ``when`` as the sum of its products and ``sdf_cond`` with each product bracketed and no blank, terms joined by ``|`` (``(~A1&A2&~A3)|(~A1&~A2&A3)``, ``arcs.sdf_sum``), because OpenSTA 3.1.0 reads a summed condition with blanks back with Warning 191 (design review DR25). The default group has no ``when`` and carries the arc's sense. Each of its four tables is the largest over the arc's states, entry by entry and table by table, so its delay is the slowest state's and its transition the largest, and a transition table stays continuous where the slowest state changes between grid points.
 
 A non_unate arc (XNOR2xp5, FAx1 to SN) gets no default group. OpenSTA writes a default group into SDF as an unconditional IOPATH with no edge, so two defaults of opposite sense look alike, and ``read_sdf`` annotates the later one onto both. OpenSTA times every ``when`` group when no case analysis applies, so each edge still gets its slowest state. The JSON keeps the arc's non_unate sense.
 
 Comparison with the shipped Liberty
 -----------------------------------
 
-``acsent compare`` derives each cell's logic and timing groups from its netlist, with no simulation, and compares them with the cell in the shipped Liberty of its flavour at TT. Pins and directions are compared by name. Functions are compared by their truth tables over the derived inputs, never as text, so an X or Z state of a damaged netlist is a function mismatch that names the state. Timing groups are matched by output, related pin and ``when`` (read as an assignment, so ``!B`` and ``(!B)`` match), with the default group as its own item, and then compared by ``timing_sense`` and ``timing_type``. Once a function differs, the cell's timing groups are not compared.
+``acsent compare`` derives each cell's logic and timing groups from its netlist, with no simulation, and compares them with the cell in the shipped Liberty of its flavour at TT. Pins and directions are compared by name. Functions are compared by their truth tables over the derived inputs, never as text, so an X or Z state of a damaged netlist is a function mismatch that names the state. Each shipped ``when`` is read as the set of full side states that it allows (the assignments of every input but the related pin, or of every input for an arc from an output port), so ``!B`` and ``(!B)`` match and a sum of products such as AO31x2 B's ``(!A1 * A2 * !A3) + (!A1 * !A2 * A3)`` stands for two states. Arcs are then compared state by state: each state of each side must be sensitised on the other with the same ``timing_sense`` and ``timing_type``. The default group is its own item. A shipped ``when`` that names a pin that is not a side pin of the arc, does not parse (an unbalanced bracket) or allows no state fails the comparison, naming the cell and the text, and so does a state that two shipped groups of one arc both hold. Once a function differs, the cell's timing groups are not compared.
 
 Every difference is a finding. Two kinds of difference follow from rules of the design and are printed with their reason.
 
@@ -107,6 +127,10 @@ Every difference is a finding. Two kinds of difference follow from rules of the 
      - No default group for a non_unate arc, as above
    * - The kit's ``timing_type`` on an arc from an output port is the opposite edge (FAx1 CON to SN, six states)
      - The kit's group is for the edge that the output cannot make in that state, because the port only moves to its own stage's value there
+   * - The same states with the same sense, grouped differently: one shipped group of several states where acsent writes a group for each (OAI31xp33 B to Y ``(A1 * A2 * !A3) + (A1 * !A2 * A3)``, A2O1A1Ixp33 C to Y ``(!A1 * B)``)
+     - acsent writes one group per sensitising state; the merge rule of the design is not built (design review DR23)
+
+A state on one side only is a finding with no known reason.
 
 ``acsent compare`` prints every finding and writes them to build/findings/CELL.txt, one file for each cell and flavour, which holds ``no findings`` when there are none. It exits with status 1 when any finding has no known reason, or when a netlist or a Liberty file is missing or does not parse. On the 24 cells of the locked list it prints 27 findings, all in FAx1 (nine for each flavour), each with its reason.
 
