@@ -134,6 +134,45 @@ A state on one side only is a finding with no known reason.
 
 ``acsent compare`` prints every finding and writes them to build/findings/CELL.txt, one file for each cell and flavour, which holds ``no findings`` when there are none. It exits with status 1 when any finding has no known reason, or when a netlist or a Liberty file is missing or does not parse. On the 24 cells of the locked list it prints 27 findings, all in FAx1 (nine for each flavour), each with its reason.
 
+The kit's cells
+---------------
+
+``acsent kit`` reads every subcircuit of the kit's R, L and SL netlist files as a new cell, apart from the parasitic ``PM_`` subcircuits, derives its logic and arcs and compares it with the shipped TT Liberty, all in one process that reads each netlist file and shipped Liberty once. For the comparison only the pins, functions and timing groups' attributes are parsed: every table and power group is cut out of the cell's text first (``liberty.shipped_cell(..., tables=False)``). Each cell's findings go to build/kit/findings/FLAVOUR/CELL.txt and the counts to reports/kit_logic_tt.md. ``make check`` runs it (``make kit``), and ``acsent kit CELL ... --flavours F`` runs a subset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 50
+
+   * - Outcome
+     - Fails
+     - Rule
+   * - Functions, pins and timing groups match
+     - no
+     -
+   * - Findings, each with a known reason
+     - no
+     - The reasons of "Comparison with the shipped Liberty"
+   * - Physical cell with no signal pin
+     - no
+     - Every group set aside; the shipped cell, if there is one, must have no signal pin either
+   * - Storage loop, not handled yet
+     - no
+     - The shipped cell must hold an ``ff``, ``latch`` or ``statetable`` group or be a clock gate, and the row ``acsent-own:kit:sequential`` of signoff/pending must name it
+   * - Findings with no known reason, listed
+     - no
+     - The cell stands in signoff/pending as ``acsent-own:kit:CELL``; a row for a cell that no longer has such a finding fails
+   * - Findings with no known reason
+     - yes
+     -
+   * - Refused
+     - yes
+     - Any other refusal, and a cell derived as combinational whose shipped cell is sequential
+   * - Crash
+     - yes
+     - Any error that is not acsent's own
+
+At bdf5e9b (``acsent kit``, reports/kit_logic_tt.md) each flavour's 208 subcircuits give 119 matches, 49 cells with findings that all have a reason (48 of them grouping alone, and FAx1 with the reasons of its output port), 6 physical cells (the DECAP cells, which the shipped Liberty does not hold), 33 storage cells and one listed cell, HAxp5: acsent finds SN following CON in (A * B) (CON forced low gives SN 1, forced high 0), and the kit has no group for that state. The sweep took 25.8, 26.7 and 23.9 CPU-seconds for R, L and SL on a machine that was running CI on two other cores, the slowest cell under 1.2 CPU-seconds. Before the cover search was bounded and the comparison read the shipped cell without its tables, ``acsent arcs AOI333xp33_ASAP7_75t_R`` did not end within 300 s, and a first sweep with the tables parsed took 6.8 minutes.
+
 Decks and the libngspice session
 --------------------------------
 
@@ -254,7 +293,7 @@ The file is written to a temporary name and renamed, so a failed run leaves no p
 Whole cells
 -----------
 
-A cell is written to Liberty whole or not at all. OpenSTA takes an output that has a function and no timing group as a startpoint, so every path through it is timed from zero (FAx1 with its SN groups left out timed ci to s[3] of the carry chain at 14.16 ps against 176.2 ps in ngspice). A missing arc or ``when`` state does the same more quietly, because OpenSTA then drops the paths through that pin or times an edge by a faster state (XNOR2xp5 A to Y by its (!B) state alone is 28.0 ps against 39.3 ps). The Liberty writer therefore derives the cell's arcs and states from its logic again and writes the cell only when every arc from a primary input and every sensitising state is present and within its bound, and every output has a timing group. Otherwise it refuses the cell, naming what is missing and the measured error of an arc that missed its bound.
+A cell is written to Liberty whole or not at all. An output whose function is a constant (TIEHIx1 ``H``, settled as under "Stages and logic") has no arc and is written with its function and no timing group; the per-cell JSON of such a cell has no arcs and, with no input, no pin capacitance, which ``release.check_cell_json`` allows only when every output is a constant. OpenSTA takes an output that has a function and no timing group as a startpoint, so every path through it is timed from zero (FAx1 with its SN groups left out timed ci to s[3] of the carry chain at 14.16 ps against 176.2 ps in ngspice). A missing arc or ``when`` state does the same more quietly, because OpenSTA then drops the paths through that pin or times an edge by a faster state (XNOR2xp5 A to Y by its (!B) state alone is 28.0 ps against 39.3 ps). The Liberty writer therefore derives the cell's arcs and states from its logic again and writes the cell only when every arc from a primary input and every sensitising state is present and within its bound, and every output has a timing group. Otherwise it refuses the cell, naming what is missing and the measured error of an arc that missed its bound.
 
 Every input arc of a cell with two or more outputs is also run with each other output at the two ends of that output's own index range, at the kit grid's second slew and middle load. The difference of the two runs is the change that output's load makes to the delay over its range, measured and not extrapolated, and divided by the range it is the sensitivity in ps per fF. Where that change passes 5 % or 2 ps of the delay it moves, the cell is left out of the written Liberty whole, because no Liberty form that OpenSTA applies carries another output's load into a delay. OpenSTA 3.1.0 evaluates a ``related_out_total_output_net_capacitance`` axis at zero related load, and the kit's own form, with timing groups from CON to SN, draws Warning 1212. The rule follows from the measured figures and names no cell. The largest change decides, and the per-cell JSON gives it under ``liberty.other_outputs``.
 
@@ -788,11 +827,13 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
    * - ``make lib``
      - Run ``acsent lib`` on the default cells of each flavour and write build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib
    * - ``make check``
-     - Run pytest on the workers, then ``acsent compare``, ``make vm``, ``make lib``, ``acsent unseen`` for each flavour, ``make verilog``, ``make mapping``, ``acsent paths``, ``make sensitivity``, ``make new``, ``make corners``, ``signoff run signoff/acsent.toml`` (``make signoff``) and ``make tables``, each as a stage of its own that ends with a line of its wall time and CPU time
+     - Run pytest on the workers, then ``acsent compare``, ``make kit``, ``make vm``, ``make lib``, ``acsent unseen`` for each flavour, ``make verilog``, ``make mapping``, ``acsent paths``, ``make sensitivity``, ``make new``, ``make corners``, ``signoff run signoff/acsent.toml`` (``make signoff``) and ``make tables``, each as a stage of its own that ends with a line of its wall time and CPU time
    * - ``make new``
      - Take the three new-cell cases of tests/cases from their own files through ``acsent compare``, ``acsent lib``, ``acsent unseen``, ``python -m acsent.newcell --same``, the Verilog models, the mapping of yosys/control.v, the switching check, ``acsent release`` and ``signoff run signoff/acsent_new.toml``, as under "Cells from their own netlist files"
    * - ``make sample``
      - Run ``make lib`` and copy the R library to liberty/acsent_R_tt.lib
+   * - ``make kit``
+     - Run ``acsent kit`` over every subcircuit of the three netlist files into reports/kit_logic_tt.md (build/reports under ``make check``), as under "The kit's cells"
    * - ``make vm``
      - Run the switching-voltage check over the 24 locked cells
    * - ``make verilog``, ``make mapping``
@@ -809,8 +850,10 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
      - Characterise the cells of one flavour and write the Liberty and per-cell JSON
    * - ``acsent bench [CELL ...]``
      - Characterise each cell separately and print a Markdown table of arc-states, points, timepoints, timepoints a point, CPU seconds of the workers and wall time per cell, with the total in CPU-minutes, headed by the command and commit
-   * - ``acsent arcs CELL ...``
-     - Print the stages, functions, arcs and sensitising states of the cells, with no simulation
+   * - ``acsent arcs CELL ...``, ``acsent arcs --all [--flavour F]``
+     - Print the stages, decap groups, functions, arcs and sensitising states of the cells, or of every subcircuit of the flavour's netlist file in one process, with no simulation but the operating points of a loop with no input
+   * - ``acsent kit [CELL ...] [--flavours F ...]``
+     - Read and compare every subcircuit of the three netlist files (or the cells named) and write reports/kit_logic_tt.md, as under "The kit's cells"
    * - ``--netlist FILE`` of ``acsent lib``, ``unseen``, ``compare``, ``arcs`` and ``release``, and of ``python -m acsent.verilog``, ``acsent.mapping`` and ``acsent.switching``
      - Read the cells from their own netlist files, with ``--flavour``, ``--lef`` or ``--area`` and ``--config`` as under "Cells from their own netlist files"
    * - ``python -m acsent.newcell --same LIB CELL LIB CELL``
@@ -869,6 +912,8 @@ A cell is named in full (``OAI22xp5_ASAP7_75t_R``) or by its base name (``OAI22x
 
 ``acsent lib`` prints the number of points in each refinement pass and its progress on standard error, and names each arc it leaves out. When characterisation fails it prints the error and exits with status 1.
 
+
+A run of ``acsent`` stopped by SIGINT (Ctrl-C at a terminal, which reaches the workers too) or SIGTERM takes its workers down and prints one line, ``acsent: stopped by SIGINT; N points are cached under build/cache, and a rerun takes them up``, with no traceback from any worker, and exits with status 130 (SIGINT) or 143 (SIGTERM). Workers ignore SIGINT, so that only the parent ends them. Every point is cached as its result arrives, so the same command run again runs only the points not yet cached and finishes (tests/test_pool.py::test_a_stopped_run_says_what_is_cached_and_a_rerun_finishes stops ``acsent lib INVx1_ASAP7_75t_R`` on two workers once four points are cached, once by each signal, and reruns the SIGINT case to its Liberty). N counts every entry of the cache folder, of this run and of earlier ones.
 
 CI time
 ~~~~~~~
@@ -1012,6 +1057,8 @@ Each report under reports/ is the output of one command, whose first line names 
      - ``python scripts/bench_report.py`` from reports/bench_after_tt.md (``acsent bench --workers 2 --cold``, R flavour, at 70ac4de) and reports/bench_before_tt.txt (the same command run cell by cell at 559b716 under ``/usr/bin/time``)
    * - reports/compare_tt.md
      - ``acsent compare``
+   * - reports/kit_logic_tt.md
+     - ``acsent kit`` (``make kit``), every subcircuit of the three netlist files
    * - reports/vm_tt.md, reports/devices_tt.md, reports/vm_FLAVOUR_tt.png
      - ``python -m acsent.switching --check --plots reports --devices-report reports/devices_tt.md`` (``make reports``)
    * - reports/unseen_tt.md, reports/unseen_FLAVOUR_tt.png
@@ -1105,6 +1152,9 @@ Not built yet
 The following parts of the design are not built yet, and their checks stand in signoff/pending:
 
 * FAx1 in the written libraries, which the rule under "Whole cells" leaves out in every flavour,
-* the SS and FF corners beyond the sample of ``make corners`` (INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of R).
+* the SS and FF corners beyond the sample of ``make corners`` (INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of R),
+* sequential cells, which ``acsent kit`` refuses as storage loops (33 a flavour, the row ``acsent-own:kit:sequential``).
+
+The merge rule of the design (two states in one ``when`` group when they are electrically equivalent for the arc), leakage and internal power (design review DR22) and the characterisation of registers (DR26) are not built either; no check of theirs runs yet.
 
 FAx1 is characterised in every flavour into its per-cell JSON, on the kit's grid alone, and its rows in signoff/pending give the measured sensitivity of its SN delays to the load on CON and the carry chain's error on both scratch libraries.
