@@ -5,6 +5,7 @@ import signal
 import statistics
 import sys
 import time
+import traceback
 
 from acsent import characterise, corners, liberty, linear, newcell, pending, pool, unseen
 from acsent.characterise import CELLS
@@ -110,7 +111,7 @@ def cell_list(names, flavour):
     return cells
 
 
-class Stopped(Exception):
+class Stopped(BaseException):
     pass
 
 
@@ -288,6 +289,12 @@ def run_command(argv):
         return run_bench(cells, args, corner)
     except (AcsentError, OSError) as error:
         print(f"acsent: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        # an error that acsent did not foresee still reaches the user on one line, with where it was raised
+        frame = traceback.extract_tb(error.__traceback__)[-1]
+        print(f"acsent: {type(error).__name__}: {error} (raised at {os.path.basename(frame.filename)}:{frame.lineno} "
+              f"in {frame.name})", file=sys.stderr)
         return 1
 
 

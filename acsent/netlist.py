@@ -9,6 +9,10 @@ from acsent.errors import AcsentError
 FLAVOURS = ("R", "L", "SL")
 KIT_SUFFIX = re.compile(r"^(?P<base>.+)_ASAP7_75t_(?P<flavour>R|L|SL)$")
 RESISTOR_FLOOR = 0.05
+# every device of the kit's three netlist files has a 20 nm gate (tests/test_netlist.py reads them all), and the
+# BSIM-CMG model cards of 7nm_TT/SS/FF.pm state no lmin or lmax, so that is the range a device may take
+LENGTH_RANGE = (20e-9, 20e-9)
+LENGTH_TOLERANCE = 1e-3
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
          "meg": 1e6, "g": 1e9, "t": 1e12, "a": 1e-18}
@@ -56,6 +60,7 @@ class Element:
     model: str = ""
     value: float = 0.0
     params: dict = field(default_factory=dict)
+    where: str = ""
 
 
 @dataclass
@@ -108,7 +113,8 @@ def parse_element(number, statement):
                 params[key.lower()] = value
         if len(positional) != 5:
             raise AcsentError(f"line {number}: transistor {name} needs drain, gate, source, bulk and model")
-        return Element(name, "M", positional[:4], model=positional[4].lower(), params=params)
+        check_device(number, name, params)
+        return Element(name, "M", positional[:4], model=positional[4].lower(), params=params, where=str(number))
     if letter in "RC":
         if len(words) < 4:
             raise AcsentError(f"line {number}: {name} needs two nodes and a value")
@@ -119,6 +125,30 @@ def parse_element(number, statement):
             raise AcsentError(f"line {number}: instance {name} has no subcircuit")
         return Element(name, "X", positional[:-1], model=positional[-1])
     raise AcsentError(f"line {number}: element {name} is not a transistor, resistor, capacitor or instance")
+
+
+def check_device(where, name, params):
+    """A transistor's fin count and gate length, refused with the line and device named."""
+    if "nfin" not in params:
+        raise AcsentError(f"{where}: transistor {name} has no nfin")
+    try:
+        fins = parse_value(params["nfin"])
+    except AcsentError:
+        raise AcsentError(f"{where}: transistor {name}: nfin={params['nfin']} is not a number")
+    if fins < 1 or fins != int(fins):
+        raise AcsentError(f"{where}: transistor {name}: nfin={params['nfin']}, where a fin count is a whole number of "
+                          "one or more")
+    if "l" not in params:
+        raise AcsentError(f"{where}: transistor {name} has no L")
+    try:
+        length = parse_value(params["l"])
+    except AcsentError:
+        raise AcsentError(f"{where}: transistor {name}: L={params['l']} is not a number")
+    low, high = LENGTH_RANGE
+    if not low * (1 - LENGTH_TOLERANCE) <= length <= high * (1 + LENGTH_TOLERANCE):
+        raise AcsentError(f"{where}: transistor {name}: L={params['l']} ({length * 1e9:g} nm) lies outside "
+                          f"{low * 1e9:g} nm to {high * 1e9:g} nm, the gate lengths that the kit's cells use, since the "
+                          "kit's model cards state no lmin or lmax")
 
 
 @functools.lru_cache(maxsize=8)
@@ -237,6 +267,8 @@ class Transistor:
     source: str
     fins: int
     model: str
+    bulk: str = ""
+    where: str = ""
 
 
 class UnionFind:
@@ -270,8 +302,9 @@ def flatten(netlist):
                     polarity = "p"
                 else:
                     raise AcsentError(f"{netlist.cell}: transistor {element.name} has unknown model {model}")
-                fins = int(float(element.params.get("nfin", "1")))
-                transistors.append(Transistor(f"{path}{element.name}", polarity, nodes[0], nodes[1], nodes[2], fins, model))
+                fins = int(parse_value(element.params["nfin"]))
+                transistors.append(Transistor(f"{path}{element.name}", polarity, nodes[0], nodes[1], nodes[2], fins,
+                                              model, nodes[3], element.where))
             elif element.kind == "R":
                 resistors.append((nodes[0], nodes[1]))
             elif element.kind == "X":
@@ -315,8 +348,15 @@ def topology(netlist):
     for root, nodes in candidates.items():
         top_level = sorted(n for n in nodes if "." not in n) or sorted(nodes)
         names[root] = top_level[0]
-    net = lambda node: names[merge.find(node)]
-    merged = [Transistor(d.name, d.polarity, net(d.drain), net(d.gate), net(d.source), d.fins, d.model) for d in transistors]
+    net = lambda node: names.get(merge.find(node), node)
+    merged = [Transistor(d.name, d.polarity, net(d.drain), net(d.gate), net(d.source), d.fins, d.model, net(d.bulk),
+                         d.where) for d in transistors]
+    for device in merged:
+        rail = "VSS" if device.polarity == "n" else "VDD"
+        if device.bulk != rail:
+            raise AcsentError(f"{device.where or netlist.cell}: transistor {device.name} ({device.model}) of "
+                              f"{netlist.cell} has its bulk on {device.bulk}, "
+                              f"not on {rail}; the kit's model takes the bulk as a terminal (bulkmod = 1)")
     supplies = {"VDD", "VSS"}
     missing = supplies - set(ports)
     if missing:

@@ -1,4 +1,5 @@
 import atexit
+import hashlib
 import multiprocessing
 import os
 import signal
@@ -176,10 +177,24 @@ def run_tasks(tasks, workers, run_root, progress=True, runner=run_arc_points, la
             yield index, False, f"no result within {RESULT_TIMEOUT} s"
 
 
+def failed_deck(run_root, deck):
+    """The text of a deck whose run failed, written where the engineer can run it again by hand."""
+    digest = hashlib.sha256(deck.text.encode()).hexdigest()[:12]
+    path = os.path.join(run_root, "failed", f"{deck.cell}_{deck.pin}_{deck.output}_{digest}.sp")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(deck.text)
+    return path
+
+
 def run_points(tasks, workers, run_root, progress=True):
-    """Arc point tasks (deck, thresholds, points); the first failure stops the pool and raises."""
+    """Arc point tasks (deck, thresholds, points); the first failure stops the pool and raises with the cell, arc,
+    state and points named and the deck written out."""
     for index, ok, payload in run_tasks(tasks, workers, run_root, progress):
         if not ok:
-            deck = tasks[index][0]
-            raise SimulationError(f"{deck.cell} {deck.pin}->{deck.output} {deck.when or 'always'}: {payload}")
+            deck, _, points = tasks[index]
+            where = ", ".join(f"{p['slew']:g} ps {p['load']:g} fF" for p in points[:3]) + \
+                (f" and {len(points) - 3} more" if len(points) > 3 else "")
+            raise SimulationError(f"{deck.cell} {deck.pin}->{deck.output} {deck.when or 'always'} at {where}, deck "
+                                  f"{failed_deck(run_root, deck)}: {payload}")
         yield index, payload

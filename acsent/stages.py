@@ -214,9 +214,35 @@ def order_stages(topology, stages, constants):
         if len(signal) > 1:
             raise AcsentError(f"{cell}: a channel joins {' and '.join(signal)}, two signal nets (pass-transistor "
                               "logic); only static complementary CMOS is characterised")
+    for stage in ordered:
+        if stage.constant is None:
+            check_complementary(cell, stage)
     for index, stage in enumerate(ordered):
         stage.index = index
     return ordered
+
+
+def check_complementary(cell, stage):
+    """Every pFET on a path of pFETs to VDD and touching no VSS, every nFET on a path of nFETs to VSS and touching no
+    VDD: a device placed otherwise cannot pull its net the way its type does."""
+    for polarity, rail, other in (("p", "VDD", "VSS"), ("n", "VSS", "VDD")):
+        devices = stage.edges(polarity)
+        reached, frontier = {rail}, [rail]
+        while frontier:
+            node = frontier.pop()
+            for device in devices:
+                for here, there in ((device.drain, device.source), (device.source, device.drain)):
+                    if here == node and there not in reached and there not in SUPPLIES:
+                        reached.add(there)
+                        frontier.append(there)
+        kind = "pFET" if polarity == "p" else "nFET"
+        for device in devices:
+            if other in (device.drain, device.source):
+                raise AcsentError(f"{cell}: {kind} {device.name} ({device.where or 'no line'}) joins {other}, where a "
+                                  f"{kind} can only pull a net towards {rail}; not complementary CMOS")
+            if device.drain not in reached and device.source not in reached:
+                raise AcsentError(f"{cell}: {kind} {device.name} ({device.where or 'no line'}) has no path of {kind}s "
+                                  f"to {rail}; not complementary CMOS")
 
 
 def settled_stage(members, levels):

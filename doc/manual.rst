@@ -38,6 +38,25 @@ Netlist and simulation copy
 
 The reader takes the cell's subcircuit and the parasitic subcircuits it instantiates (those named ``PM_`` followed by the cell name), joins continuation lines and drops comments. For logic, the subcircuits are flattened, every resistor is shorted, capacitors are dropped, and each merged net is named after its port or a top-level node. Signal ports on a transistor channel are outputs and the other signal ports are inputs. A cell without VDD and VSS ports, with two ports shorted together, or with an input that reaches no transistor is refused.
 
+Every transistor line is checked as it is read, before any run, and a failing line refuses the cell with the file, line, device and reason, and nothing is written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Rule
+   * - Fin count
+     - ``nfin`` present, a whole number of one or more (``nfin=0`` divided by zero in the step's first guess, ``nfin=2.5`` was accepted)
+   * - Gate length
+     - ``L`` present and within 0.1 % of the range that the device may take, 20 nm to 20 nm (``netlist.LENGTH_RANGE``): the BSIM-CMG cards of 7nm_TT/SS/FF.pm state no ``lmin`` or ``lmax``, and every device of the kit's three ``.sp`` and ``.cdl`` files has a 20 nm gate (tests/test_netlist.py::test_every_device_of_the_kit_passes_the_checks)
+   * - Model
+     - For a cell from its own file, a model that the corner's model file defines; a kit cell's model must start with ``nmos`` or ``pmos``
+   * - Bulk
+     - On VSS for an nFET and VDD for a pFET, after resistors are merged, because the kit's cards set ``bulkmod = 1`` and so take the bulk as a terminal
+
+After stages are found, each stage of a cell that is not refused for its loops or as pass-transistor logic is checked for complementary devices: every pFET lies on a path of pFETs to VDD and touches no VSS, every nFET on a path of nFETs to VSS and touches no VDD. A device placed otherwise cannot pull its net the way its type does, and the cell is refused as not complementary CMOS, naming the device and its line (an inverter with its pFET to VSS and its nFET to VDD derived ``Y = 0`` with no arc before this check). A transmission gate joins two signal nets and is refused as pass-transistor logic first.
+
 Simulation uses a copy of the same subcircuits, written into the deck.
 
 .. list-table::
@@ -912,6 +931,8 @@ A cell is named in full (``OAI22xp5_ASAP7_75t_R``) or by its base name (``OAI22x
 
 ``acsent lib`` prints the number of points in each refinement pass and its progress on standard error, and names each arc it leaves out. When characterisation fails it prints the error and exits with status 1.
 
+
+An error inside a worker's run (a division by zero, an index error) stops the batch and reaches the user as one line that names the cell, arc, state and the first points of the failed task, the deck, which is written to build/runs/failed/CELL_PIN_OUTPUT_HASH.sp so that it can be run by hand, and the error's type and text (tests/test_simulation.py::test_a_measurement_that_raises_in_a_worker_is_one_line_with_the_deck_named). Any other error that acsent does not foresee is printed on one line with its type, text and the file, line and function that raised it, and the command exits with status 1.
 
 A run of ``acsent`` stopped by SIGINT (Ctrl-C at a terminal, which reaches the workers too) or SIGTERM takes its workers down and prints one line, ``acsent: stopped by SIGINT; N points are cached under build/cache, and a rerun takes them up``, with no traceback from any worker, and exits with status 130 (SIGINT) or 143 (SIGTERM). Workers ignore SIGINT, so that only the parent ends them. Every point is cached as its result arrives, so the same command run again runs only the points not yet cached and finishes (tests/test_pool.py::test_a_stopped_run_says_what_is_cached_and_a_rerun_finishes stops ``acsent lib INVx1_ASAP7_75t_R`` on two workers once four points are cached, once by each signal, and reruns the SIGINT case to its Liberty). N counts every entry of the cache folder, of this run and of earlier ones.
 

@@ -1,4 +1,5 @@
 import os
+import re
 
 import pytest
 
@@ -86,3 +87,52 @@ def test_ports_agree_between_views(cell):
     schematic = topology(read_cell(cell, kind="cdl"))
     assert extracted.inputs == schematic.inputs
     assert extracted.outputs == schematic.outputs
+
+
+DEVICE_CASES = [
+    ("inverter_zero_fin.sp", r"inverter_zero_fin.sp:4: transistor M1: nfin=0, where a fin count is a whole number"),
+    ("inverter_half_fin.sp", r"inverter_half_fin.sp:3: transistor M0: nfin=2.5, where a fin count is a whole number"),
+    ("inverter_negative_length.sp", r"inverter_negative_length.sp:3: transistor M0: L=-2e-08 \(-20 nm\) lies outside "
+                                    r"20 nm to 20 nm"),
+    ("inverter_bulk_on_vss.sp", r"inverter_bulk_on_vss.sp:4: transistor M1 \(pmos_rvt\) of INVbad_ASAP7_75t_R has its "
+                                r"bulk on VSS, not on VDD"),
+    ("inverter_swapped.sp", r"INVbad_ASAP7_75t_R: pFET M1 \(\S+inverter_swapped.sp:4\) joins VSS, where a pFET can "
+                            r"only pull a net towards VDD; not complementary CMOS"),
+    ("inverter_diode.sp", r"INVbad_ASAP7_75t_R: the stage on Y feeds its own gates"),
+]
+
+
+@pytest.mark.parametrize("name, message", DEVICE_CASES)
+def test_a_bad_device_is_refused_at_reading_and_nothing_is_written(name, message, tmp_path, capsys):
+    from acsent.cli import main
+    cases = os.path.join(os.path.dirname(__file__), "cases")
+    out = tmp_path / "out.lib"
+    assert main(["lib", "--netlist", os.path.join(cases, name), "--area", "0.1", "--build", str(tmp_path / "build"),
+                 "--out", str(out), "--config", "acsent_new", "--workers", "1"]) == 1
+    errors = capsys.readouterr().err
+    assert re.search(message, errors), errors
+    assert len(errors.strip().splitlines()) == 1 and "Traceback" not in errors
+    assert not out.exists() and not (tmp_path / "build" / "cache").exists()
+
+
+def test_a_length_just_inside_and_just_past_the_range():
+    from acsent.netlist import check_device
+    check_device("x:1", "M0", {"nfin": "1", "l": "20.01n"})
+    with pytest.raises(AcsentError, match="lies outside"):
+        check_device("x:1", "M0", {"nfin": "1", "l": "20.03n"})
+    with pytest.raises(AcsentError, match="lies outside"):
+        check_device("x:1", "M0", {"nfin": "1", "l": "19.97n"})
+    for params, text in (({"l": "20n"}, "has no nfin"), ({"nfin": "2"}, "has no L"),
+                         ({"nfin": "two", "l": "20n"}, "not a number"), ({"nfin": "1", "l": "long"}, "not a number")):
+        with pytest.raises(AcsentError, match=text):
+            check_device("x:1", "M0", params)
+
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+@pytest.mark.parametrize("kind", ["sp", "cdl"])
+def test_every_device_of_the_kit_passes_the_checks(flavour, kind):
+    from acsent.netlist import kit_netlist
+    found = read_subcircuits(kit_netlist(f"INVx1_ASAP7_75t_{flavour}", kind), lambda name: True)
+    devices = [e for s in found.values() for e in s.elements if e.kind == "M"]
+    assert len(found) > 208 if kind == "sp" else len(found) >= 208
+    assert devices and all(parse_value(e.params["l"]) == pytest.approx(20e-9) for e in devices)

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from dataclasses import replace
 
@@ -360,3 +361,30 @@ def test_settled_deck_against_a_second_simulation(session):
     for output in deck.outputs:
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             assert settled["outputs"][output][name] == pytest.approx(rendered["outputs"][output][name], rel=0.003)
+
+
+def test_a_measurement_that_raises_in_a_worker_is_one_line_with_the_deck_named(tmp_path, monkeypatch, capsys):
+    from acsent import characterise
+    original = characterise.render_arc_deck
+
+    def no_fins(*args, **kwargs):
+        deck = original(*args, **kwargs)
+        # the first guess of the step divides by the drive's fins, so the worker's measurement divides by zero
+        deck.drive_fins = 0
+        return deck
+
+    monkeypatch.setattr(characterise, "render_arc_deck", no_fins)
+    build, out = tmp_path / "build", tmp_path / "out.lib"
+    assert cli.main(["lib", "INVx1_ASAP7_75t_R", "--workers", "1", "--build", str(build), "--out", str(out)]) == 1
+    lines = capsys.readouterr().err.strip().splitlines()
+    message = [line for line in lines if not line.startswith("  ")]
+    assert len(message) == 1, lines
+    match = re.fullmatch(r"acsent: (\w+) (\w+)->(\w+) (\S+) at [^,]+ ps [^,]+ fF.*, deck (\S+\.sp): "
+                         r"ZeroDivisionError: float division by zero", message[0])
+    assert match, message[0]
+    cell, pin, _, when, path = match.groups()
+    with open(path) as handle:
+        text = handle.read()
+    assert text.startswith(f"* stimulus {cell} {pin} when {when}") and text.rstrip().endswith(".end")
+    assert_nothing_left(str(build), str(out))
+
