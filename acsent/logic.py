@@ -5,6 +5,8 @@ from acsent.errors import AcsentError
 from acsent.stages import cell_groups
 
 LOW, HIGH, UNKNOWN, FLOATING = "0", "1", "X", "Z"
+# every input state is evaluated, so a cell of 12 inputs is the widest read (the kit's widest has 9, 512 states)
+STATE_LIMIT = 1 << 12
 
 
 def conducts(polarity, gate_value):
@@ -115,6 +117,9 @@ class CellLogic:
 def derive_logic(topology, constants=None):
     """Switch-level logic of every input state. A loop with no input in its fan-in takes its levels from constants
     (settled by acsent.constants); without them it raises stages.UnsettledLoop."""
+    if 1 << len(topology.inputs) > STATE_LIMIT:
+        raise AcsentError(f"{topology.cell}: {len(topology.inputs)} inputs give {1 << len(topology.inputs)} states, "
+                          f"past the {STATE_LIMIT} that switch-level evaluation enumerates")
     groups = cell_groups(topology, constants)
     states = []
     for bits in itertools.product((0, 1), repeat=len(topology.inputs)):

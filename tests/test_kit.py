@@ -255,3 +255,19 @@ def test_a_subset_sweep_passes_and_reports(tmp_path):
     assert "| functions, pins and timing groups match | 2 |" in text
     assert "| OAI31xp33_ASAP7_75t_L | findings, each with a known reason | grouping differs (DR23) 1 |" in text
     assert "| physical cell with no signal pin, nothing derived | 1 |" in text
+
+
+def test_the_state_enumeration_stops_just_past_its_count():
+    from acsent import logic
+    from acsent.netlist import Topology
+    devices = []
+    for inputs, refused in ((12, False), (13, True)):
+        names = [f"I{i}" for i in range(inputs)]
+        structure = Topology("WIDE", names + ["Y", "VDD", "VSS"], names, ["Y"], devices)
+        if refused:
+            with pytest.raises(AcsentError, match="13 inputs give 8192 states, past the 4096"):
+                logic.derive_logic(structure)
+        else:
+            with pytest.raises(AcsentError) as error:
+                logic.derive_logic(structure)
+            assert "states" not in str(error.value)
