@@ -1,4 +1,6 @@
 import argparse
+import concurrent.futures
+import multiprocessing
 import os
 import re
 import resource
@@ -184,6 +186,15 @@ def report(path, by_flavour, command, cpu, problems):
         handle.write("\n".join(lines) + "\n")
 
 
+def flavour_sweep(task):
+    """One flavour's sweep and its CPU seconds, with those of the workers it started."""
+    flavour, build, command, names = task
+    before = cpu_seconds()
+    results = sweep(flavour, build, command, names, progress=None)
+    pool.close_pools()
+    return results, cpu_seconds() - before
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -198,6 +209,8 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--report", default="reports/kit_logic_tt.md")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--workers", type=pool.worker_count, default=pool.usable_cores(),
+                        help="processes, one a flavour at most")
     args = parser.parse_args(argv)
     command = " ".join(["acsent kit", *args.cells] + (["--flavours", *args.flavours]
                                                       if args.flavours != list(FLAVOURS) else []))
@@ -205,11 +218,17 @@ def main(argv=None):
         with open(args.pending) as handle:
             rows = pending.read_rows(handle.read())
         by_flavour, cpu = {}, {}
-        for flavour in args.flavours:
-            before = cpu_seconds()
-            by_flavour[flavour] = sweep(flavour, args.build, command, args.cells)
-            pool.close_pools()
-            cpu[flavour] = cpu_seconds() - before
+        tasks = [(flavour, args.build, command, tuple(args.cells)) for flavour in args.flavours]
+        workers = min(len(tasks), args.workers)
+        if workers == 1:
+            found = [flavour_sweep(task) for task in tasks]
+        else:
+            # a flavour a process; each reads its own files
+            context = multiprocessing.get_context("spawn")
+            with concurrent.futures.ProcessPoolExecutor(workers, mp_context=context) as executor:
+                found = list(executor.map(flavour_sweep, tasks))
+        for (flavour, *_), (results, seconds) in zip(tasks, found):
+            by_flavour[flavour], cpu[flavour] = results, seconds
     except AcsentError as error:
         print(f"acsent: {error}", file=sys.stderr)
         return 1

@@ -156,7 +156,7 @@ A state on one side only is a finding with no known reason.
 The kit's cells
 ---------------
 
-``acsent kit`` reads every subcircuit of the kit's R, L and SL netlist files as a new cell, apart from the parasitic ``PM_`` subcircuits, derives its logic and arcs and compares it with the shipped TT Liberty, all in one process that reads each netlist file and shipped Liberty once. For the comparison only the pins, functions and timing groups' attributes are parsed: every table and power group is cut out of the cell's text first (``liberty.shipped_cell(..., tables=False)``). Each cell's findings go to build/kit/findings/FLAVOUR/CELL.txt and the counts to reports/kit_logic_tt.md. ``make check`` runs it (``make kit``), and ``acsent kit CELL ... --flavours F`` runs a subset.
+``acsent kit`` reads every subcircuit of the kit's R, L and SL netlist files as a new cell, apart from the parasitic ``PM_`` subcircuits, derives its logic and arcs and compares it with the shipped TT Liberty, one process a flavour (``--workers``, the cores the process may run on by default, three at most), each reading its netlist file and shipped Liberty once. For the comparison only the pins, functions and timing groups' attributes are parsed: every table and power group is cut out of the cell's text first (``liberty.shipped_cell(..., tables=False)``). Each cell's findings go to build/kit/findings/FLAVOUR/CELL.txt and the counts to reports/kit_logic_tt.md. ``make check`` runs it (``make kit``), and ``acsent kit CELL ... --flavours F`` runs a subset.
 
 .. list-table::
    :header-rows: 1
