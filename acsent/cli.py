@@ -216,6 +216,9 @@ def run_command(argv):
     release.add_argument("--verify", action="store_true", help="check the pack's files against its manifest")
     arcs.add_argument("cells", nargs="*")
     arcs.add_argument("--kind", default="sp", choices=("sp", "cdl"))
+    for command in (arcs, compare):
+        command.add_argument("--build", default="build", help="the folder whose cache holds the tie cells' "
+                             "operating points")
     arcs.add_argument("--all", action="store_true", help="every subcircuit of the flavour's kit netlist file")
     arcs.add_argument("--flavour", choices=("R", "L", "SL"), help="the flavour of --all, R unless given")
     commands.add_parser("kit", help="every subcircuit of the kit's netlist files compared with the shipped Liberty, "
@@ -225,13 +228,14 @@ def run_command(argv):
         if args.command == "arcs":
             if args.netlist:
                 chosen = newcell.new_cells(args.netlist, args.cells, None, need_area=False, need_flavour=False)
-                return print_arcs([source.name for source in chosen], args.kind, {s.name: s for s in chosen})
+                return print_arcs([source.name for source in chosen], args.kind, {s.name: s for s in chosen},
+                                  args.build)
             if args.all:
                 from acsent.kit import kit_cells
-                return print_arcs(kit_cells(args.flavour or "R"), args.kind)
+                return print_arcs(kit_cells(args.flavour or "R"), args.kind, build=args.build)
             if not args.cells:
                 raise AcsentError("name the cells, or give --netlist or --all")
-            return print_arcs(args.cells, args.kind)
+            return print_arcs(args.cells, args.kind, build=args.build)
         if args.command == "compare":
             return run_compare(args)
         if args.command == "spread":
@@ -430,6 +434,7 @@ def run_paths(args):
 
 def run_compare(args):
     from acsent.compare import compare_cell, write_findings
+    from acsent.stages import PhysicalCell
     sources = {}
     if args.netlist:
         chosen = newcell.new_cells(args.netlist, args.cells, args.flavour, need_area=False)
@@ -442,7 +447,12 @@ def run_compare(args):
     print(f"Made by `{command}` at commit {commit()}.")
     print()
     for cell in cells:
-        findings = compare_cell(cell, sources.get(cell))
+        try:
+            findings = compare_cell(cell, sources.get(cell), build=args.build)
+        except PhysicalCell as error:
+            print(f"{error}; nothing derived or compared")
+            write_findings(args.findings, cell, [], command, str(error))
+            continue
         write_findings(args.findings, cell, findings, command)
         if not findings:
             print(f"{cell}: functions, pins and timing groups match")
@@ -572,37 +582,66 @@ def run_linear(args):
     return 0
 
 
-def print_arcs(cells, kind, sources=None):
+def print_arcs(cells, kind, sources=None, build="build"):
+    """Stages, functions and arcs of each cell; a cell that is refused is named with its reason and the rest are
+    still printed, and the status is 1 when any was refused."""
     from acsent.arcs import derive_arcs
     from acsent.constants import cell_logic
     from acsent.logic import sum_of_products
     from acsent.netlist import read_cell
-    from acsent.stages import PhysicalCell
+    from acsent.stages import PhysicalCell, StorageLoop
     sources = sources or {}
+    refused = 0
     for cell in cells:
-        if cell in sources:
-            netlist = newcell.read_cell_file(cell, sources[cell].path, newcell.model_names(Corner().models))
-        else:
-            netlist = read_cell(cell, kind=kind)
         print(f"{cell} ({sources[cell].path if cell in sources else kind})")
         try:
-            logic = cell_logic(netlist)
+            if cell in sources:
+                netlist = newcell.read_cell_file(cell, sources[cell].path, newcell.model_names(Corner().models))
+            else:
+                netlist = read_cell(cell, kind=kind)
+            logic = cell_logic(netlist, build=build)
         except PhysicalCell as error:
             print(f"  {str(error).split(': ', 1)[1]}; nothing derived")
+            continue
+        except StorageLoop:
+            try:
+                print_storage(netlist)
+            except AcsentError as error:
+                print(f"  refused: {error}")
+                refused += 1
+            continue
+        except AcsentError as error:
+            print(f"  refused: {error}")
+            refused += 1
             continue
         for stage in logic.stages:
             settled = f", settled {' '.join(f'{n}={v}' for n, v in stage.constant.items())}" if stage.constant else ""
             print(f"  stage {stage.index}: gates {' '.join(stage.gates)} -> {' '.join(stage.outputs)} "
                   f"({len(stage.pull_down)} n, {len(stage.pull_up)} p{settled})")
-        for group in logic.set_aside:
-            print(f"  decap group on {' '.join(group.nets)}: {' '.join(group.devices)}, left out of stages and logic")
+        print_set_aside(logic.set_aside)
         for output in logic.outputs:
             print(f"  {output} = {sum_of_products(logic.inputs, logic.truth_table(output))}")
         print(f"  {'pin':<6}{'output':<8}{'sense':<16}{'timing_type':<20}when")
         for arc in derive_arcs(logic):
             for state in arc.states:
                 print(f"  {arc.pin:<6}{arc.output:<8}{state.sense:<16}{state.timing_type:<20}{state.when or '-'}")
-    return 0
+    return 1 if refused else 0
+
+
+def print_set_aside(groups):
+    for group in groups:
+        where = f"on {' '.join(group.nets)}" if group.nets else "between the rails"
+        print(f"  decap group {where}: {' '.join(group.devices)}, left out of stages and logic")
+
+
+def print_storage(netlist):
+    from acsent import sequential
+    storage = sequential.derive(netlist)
+    lines = storage.group_text()
+    print(f"  {lines[0]} {{ {'; '.join(lines[1:])}; }}")
+    print(f"  clock pin {storage.clock}, " + ", ".join(f"{o} = {f}" for o, f in storage.functions().items()))
+    print_set_aside(storage.set_aside)
+    print("  arcs of sequential cells are not derived yet")
 
 
 if __name__ == "__main__":

@@ -4,12 +4,13 @@ import os
 import re
 from dataclasses import dataclass
 
-from acsent import liberty, newcell
+from acsent import liberty, newcell, sequential
 from acsent.arcs import COMBINATIONAL, derive_arcs, timing_groups
 from acsent.errors import AcsentError
 from acsent.constants import cell_logic
 from acsent.logic import HIGH, LOW, sum_of_products
 from acsent.netlist import read_cell
+from acsent.stages import StorageLoop
 from acsent.simulate import Corner
 
 OPPOSITE_EDGE = {"combinational_rise": "combinational_fall", "combinational_fall": "combinational_rise"}
@@ -324,8 +325,15 @@ def compare_groups(cell, ours, kit, arcs):
             if other is None:
                 findings.append(Finding(cell, f"timing group {group.label}", f"{group.sense} {group.timing_type}",
                                         "none"))
-            elif other.sense != group.sense:
-                findings.append(Finding(cell, f"timing_sense of {group.label}", group.sense, other.sense))
+            else:
+                if other.sense != group.sense:
+                    findings.append(Finding(cell, f"timing_sense of {group.label}", group.sense, other.sense))
+                if other.timing_type != group.timing_type:
+                    arc = arcs.get((group.output, group.pin))
+                    reason = IMPOSSIBLE_EDGE if arc and arc.from_output and \
+                        OPPOSITE_EDGE.get(group.timing_type) == other.timing_type else ""
+                    findings.append(Finding(cell, f"timing_type of {group.label}", group.timing_type,
+                                            other.timing_type, reason))
             continue
         for state in sorted(group.states):
             label = state_label(group.pin, group.output, state)
@@ -389,7 +397,10 @@ def compare_cell(cell, source=None, shipped_paths=None, process="TT", logic=None
             netlist = newcell.read_cell_file(cell, source.path, newcell.model_names(Corner().models))
         else:
             netlist = read_cell(cell)
-        logic = cell_logic(netlist, build=build)
+        try:
+            logic = cell_logic(netlist, build=build)
+        except StorageLoop:
+            return storage_findings(cell, netlist, shipped_paths, process)
     if source and not shipped_paths and not newcell.shipped(cell, source.flavour, process):
         return derived_findings(cell, logic, source.path)
     shipped = liberty.shipped_cell(cell, process, shipped_paths, tables=False)
@@ -407,6 +418,33 @@ def compare_cell(cell, source=None, shipped_paths=None, process="TT", logic=None
     findings.extend(compare_groups(cell, ours, kit_groups, arcs))
     findings.extend(model_findings(cell, logic, arcs.values()))
     return findings
+
+
+def storage_findings(cell, netlist, shipped_paths=None, process="TT"):
+    """A cell whose stages form a storage loop, read by acsent.sequential and compared with the shipped group. A cell
+    that acsent.sequential refuses is a finding with no reason, as a function mismatch is."""
+    shipped = liberty.shipped_cell(cell, process, shipped_paths, tables=False)
+    try:
+        storage = sequential.derive(netlist)
+    except sequential.SequentialRefusal as error:
+        kinds = [g.group_name for g in shipped.group.groups if g.group_name in ("ff", "latch", "statetable")]
+        return [Finding(cell, "storage group", f"not derived ({error})", " ".join(kinds) or "none")]
+    directions, _, _ = pin_view(shipped)
+    derived = {**{p: "input" for p in storage.inputs}, **{p: "output" for p in storage.outputs}}
+    findings = [Finding(cell, f"pin {pin}", derived.get(pin, "none"), directions.get(pin, "none"))
+                for pin in sorted(set(derived) | set(directions))
+                if derived.get(pin) != directions.get(pin) and directions.get(pin) != "internal"]
+    return findings + sequential.compare_storage(cell, storage, shipped)
+
+
+def pin_view(shipped):
+    directions = {}
+    for pin in shipped.group.get_groups("pin"):
+        direction = pin.get("direction")
+        if direction is None:
+            raise AcsentError(f"{shipped.path}: pin {pin.args[0]} has no direction")
+        directions[str(pin.args[0]).strip('"')] = str(direction)
+    return directions, None, None
 
 
 def derived_findings(cell, logic, path):
@@ -440,12 +478,14 @@ def model_findings(cell, logic, arcs):
     return findings
 
 
-def write_findings(folder, cell, findings, command):
+def write_findings(folder, cell, findings, command, note=""):
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{cell}.txt")
     with open(path, "w") as handle:
         handle.write(f"# {cell} against the shipped Liberty, made by `{command}`\n")
-        if not findings:
+        if note:
+            handle.write(note + "\n")
+        elif not findings:
             handle.write("no findings\n")
         for finding in findings:
             handle.write(finding.line() + "\n")

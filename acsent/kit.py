@@ -10,14 +10,15 @@ from dataclasses import dataclass, field
 
 from acsent import liberty, pending, pool
 from acsent.compare import (GROUPING, IMPOSSIBLE_EDGE, NO_NON_UNATE_DEFAULT, PORT_LOAD, PORT_NOT_WRITTEN,
-                            compare_cell, write_findings)
+                            compare_cell, storage_findings, write_findings)
 from acsent.constants import cell_logic
 from acsent.errors import AcsentError
 from acsent.netlist import FLAVOURS, kit_netlist, read_cell, read_subcircuits, split_cell_name
 from acsent.tools import commit
-from acsent.stages import PhysicalCell
+from acsent.sequential import ARCS_NOT_BUILT, SequentialRefusal
+from acsent.sequential import derive as derive_storage
+from acsent.stages import PhysicalCell, StorageLoop
 
-STORAGE = re.compile(r"form a storage loop")
 SEQUENTIAL_ROW = "acsent-own:kit:sequential"
 UNEXPLAINED_ROW = re.compile(r"^acsent-own:kit:(?P<cell>\w+)$")
 
@@ -26,7 +27,9 @@ OUTCOMES = {
     "match": (True, "functions, pins and timing groups match"),
     "explained": (True, "findings, each with a known reason"),
     "physical": (True, "physical cell with no signal pin, nothing derived"),
-    "storage": (True, "storage loop, not handled yet (signoff/pending, acsent-own:kit:sequential)"),
+    "sequential": (True, "sequential: storage group, clock, stored values and set and reset match; arcs not "
+                   "derived yet (signoff/pending, acsent-own:kit:sequential)"),
+    "storage": (True, "storage that acsent cannot name yet (signoff/pending, acsent-own:kit:sequential)"),
     "listed": (True, "findings with no known reason, listed by name in signoff/pending"),
     "unexplained": (False, "findings with no known reason"),
     "refused": (False, "refused"),
@@ -39,6 +42,7 @@ REASONS = {
     NO_NON_UNATE_DEFAULT: "no non_unate default (DR15)",
     PORT_NOT_WRITTEN: "arcs from an output port in the JSON only",
     PORT_LOAD: "no load axis for the other output",
+    ARCS_NOT_BUILT: "arcs of a sequential cell not derived yet",
 }
 
 
@@ -67,9 +71,17 @@ def shipped_sequential(cell):
 
 
 def judge(cell, build, findings_folder, command):
+    sequential_cell = False
     try:
-        logic = cell_logic(read_cell(cell), build=build)
-        findings = compare_cell(cell, logic=logic)
+        netlist = read_cell(cell)
+        try:
+            logic = cell_logic(netlist, build=build)
+        except StorageLoop:
+            sequential_cell = True
+            derive_storage(netlist)
+            findings = storage_findings(cell, netlist)
+        else:
+            findings = compare_cell(cell, logic=logic)
     except PhysicalCell as error:
         try:
             shipped = liberty.shipped_cell(cell, tables=False)
@@ -79,22 +91,24 @@ def judge(cell, build, findings_folder, command):
         if signal:
             return Result(cell, "refused", f"{error}; the kit's cell has pins {', '.join(signal)}")
         return Result(cell, "physical", "the kit's cell has no signal pin either")
+    except SequentialRefusal as error:
+        if shipped_sequential(cell):
+            return Result(cell, "storage", str(error))
+        return Result(cell, "refused", f"{error}; the kit's cell holds no ff, latch or statetable group")
     except AcsentError as error:
-        text = str(error)
-        if STORAGE.search(text):
-            if shipped_sequential(cell):
-                return Result(cell, "storage", text)
-            return Result(cell, "refused", text + "; the kit's cell holds no ff, latch or statetable group")
-        return Result(cell, "refused", text)
+        return Result(cell, "refused", str(error))
     except Exception as error:
         return Result(cell, "crash", f"{type(error).__name__}: {error}")
     write_findings(findings_folder, cell, findings, command)
-    if shipped_sequential(cell):
-        return Result(cell, "refused", "derived as combinational, but the kit's cell is sequential", findings)
-    if not findings:
-        return Result(cell, "match", "", findings)
+    if shipped_sequential(cell) != sequential_cell:
+        kind = "combinational" if not sequential_cell else "sequential"
+        return Result(cell, "refused", f"derived as {kind}, but the kit's cell is not", findings)
     if any(not f.reason for f in findings):
         return Result(cell, "unexplained", "; ".join(f.line() for f in findings if not f.reason), findings)
+    if sequential_cell:
+        return Result(cell, "sequential", reason_counts(findings), findings)
+    if not findings:
+        return Result(cell, "match", "", findings)
     return Result(cell, "explained", reason_counts(findings), findings)
 
 

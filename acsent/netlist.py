@@ -61,6 +61,7 @@ class Element:
     value: float = 0.0
     params: dict = field(default_factory=dict)
     where: str = ""
+    fault: str = ""
 
 
 @dataclass
@@ -113,8 +114,14 @@ def parse_element(number, statement):
                 params[key.lower()] = value
         if len(positional) != 5:
             raise AcsentError(f"line {number}: transistor {name} needs drain, gate, source, bulk and model")
-        check_device(number, name, params)
-        return Element(name, "M", positional[:4], model=positional[4].lower(), params=params, where=str(number))
+        # a bad device refuses the cell that holds it, when that cell is read, and not the other cells of the file
+        try:
+            check_device(number, name, params)
+            fault = ""
+        except AcsentError as error:
+            fault = str(error)
+        return Element(name, "M", positional[:4], model=positional[4].lower(), params=params, where=str(number),
+                       fault=fault)
     if letter in "RC":
         if len(words) < 4:
             raise AcsentError(f"line {number}: {name} needs two nodes and a value")
@@ -294,6 +301,8 @@ def flatten(netlist):
         local = lambda node: mapping.get(node, f"{path}{node}")
         for element in subcircuit.elements:
             nodes = [local(n) for n in element.nodes]
+            if element.fault:
+                raise AcsentError(element.fault)
             if element.kind == "M":
                 model = element.model
                 if model.startswith("nmos"):

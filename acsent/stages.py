@@ -45,6 +45,10 @@ class PhysicalCell(AcsentError):
     """A cell whose every channel-connected group is set aside: it has no signal pin."""
 
 
+class StorageLoop(AcsentError):
+    """Stages in a loop fed by an input: a cell that stores a value, which acsent.sequential reads."""
+
+
 class UnsettledLoop(AcsentError):
     """Stages in a loop with no input in their fan-in, whose levels an operating point settles."""
 
@@ -68,7 +72,11 @@ def channel_groups(topology):
     for device in topology.transistors:
         channel = [n for n in (device.drain, device.source) if n not in SUPPLIES]
         if not channel:
-            raise AcsentError(f"{topology.cell}: transistor {device.name} joins the supplies directly")
+            if device.drain != device.source:
+                raise AcsentError(f"{topology.cell}: transistor {device.name} joins VDD and VSS directly")
+            # a device whose drain and source share one rail is a capacitor between the rails
+            groups[("rail", device.name)] = [device]
+            continue
         groups.setdefault(merge.find(channel[0]), []).append(device)
     return list(groups.values())
 
@@ -207,13 +215,17 @@ def order_stages(topology, stages, constants):
         if len(component) == 1:
             raise AcsentError(f"{cell}: the stage on {', '.join(nets)} feeds its own gates (a device's gate on its own "
                               "channel); only static complementary CMOS is characterised")
-        raise AcsentError(f"{cell}: stages on {', '.join(nets)} form a storage loop, which holds a value; cells that "
-                          "store a value are not handled yet")
+        raise StorageLoop(f"{cell}: stages on {', '.join(nets)} form a storage loop, which holds a value; a cell "
+                          "that stores a value has no combinational logic")
     for stage in ordered:
-        signal = [net for net in stage.outputs if stage.constant is None]
-        if len(signal) > 1:
-            raise AcsentError(f"{cell}: a channel joins {' and '.join(signal)}, two signal nets (pass-transistor "
-                              "logic); only static complementary CMOS is characterised")
+        if stage.constant is not None:
+            continue
+        signal = set(stage.outputs)
+        for device in stage.devices:
+            if device.drain in signal and device.source in signal:
+                raise AcsentError(f"{cell}: {device.name} is a channel between {device.drain} and {device.source}, "
+                                  "two signal nets (pass-transistor logic); only static complementary CMOS is "
+                                  "characterised")
     for stage in ordered:
         if stage.constant is None:
             check_complementary(cell, stage)
@@ -225,6 +237,7 @@ def order_stages(topology, stages, constants):
 def check_complementary(cell, stage):
     """Every pFET on a path of pFETs to VDD and touching no VSS, every nFET on a path of nFETs to VSS and touching no
     VDD: a device placed otherwise cannot pull its net the way its type does."""
+    pulled = {}
     for polarity, rail, other in (("p", "VDD", "VSS"), ("n", "VSS", "VDD")):
         devices = stage.edges(polarity)
         reached, frontier = {rail}, [rail]
@@ -235,6 +248,7 @@ def check_complementary(cell, stage):
                     if here == node and there not in reached and there not in SUPPLIES:
                         reached.add(there)
                         frontier.append(there)
+        pulled[polarity] = reached
         kind = "pFET" if polarity == "p" else "nFET"
         for device in devices:
             if other in (device.drain, device.source):
@@ -243,6 +257,11 @@ def check_complementary(cell, stage):
             if device.drain not in reached and device.source not in reached:
                 raise AcsentError(f"{cell}: {kind} {device.name} ({device.where or 'no line'}) has no path of {kind}s "
                                   f"to {rail}; not complementary CMOS")
+    # a net inside the stage that pFETs join to VDD and nFETs to VSS lets a path of both types join the rails
+    mixed = sorted((pulled["p"] & pulled["n"]) - set(stage.outputs))
+    if mixed:
+        raise AcsentError(f"{cell}: {mixed[0]} is joined to VDD by pFETs and to VSS by nFETs without being a stage "
+                          "output, so a path of both types joins the rails; not complementary CMOS")
 
 
 def settled_stage(members, levels):

@@ -38,7 +38,7 @@ Netlist and simulation copy
 
 The reader takes the cell's subcircuit and the parasitic subcircuits it instantiates (those named ``PM_`` followed by the cell name), joins continuation lines and drops comments. For logic, the subcircuits are flattened, every resistor is shorted, capacitors are dropped, and each merged net is named after its port or a top-level node. Signal ports on a transistor channel are outputs and the other signal ports are inputs. A cell without VDD and VSS ports, with two ports shorted together, or with an input that reaches no transistor is refused.
 
-Every transistor line is checked as it is read, before any run, and a failing line refuses the cell with the file, line, device and reason, and nothing is written.
+Every transistor line is checked as it is read, before any run, and a failing line refuses the cell that holds it, when that cell is read, with the file, line, device and reason, and nothing is written; the other cells of the same file still read.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ Every transistor line is checked as it is read, before any run, and a failing li
    * - Bulk
      - On VSS for an nFET and VDD for a pFET, after resistors are merged, because the kit's cards set ``bulkmod = 1`` and so take the bulk as a terminal
 
-After stages are found, each stage of a cell that is not refused for its loops or as pass-transistor logic is checked for complementary devices: every pFET lies on a path of pFETs to VDD and touches no VSS, every nFET on a path of nFETs to VSS and touches no VDD. A device placed otherwise cannot pull its net the way its type does, and the cell is refused as not complementary CMOS, naming the device and its line (an inverter with its pFET to VSS and its nFET to VDD derived ``Y = 0`` with no arc before this check). A transmission gate joins two signal nets and is refused as pass-transistor logic first.
+After stages are found, each stage of a cell that is not refused for its loops or as pass-transistor logic is checked for complementary devices: every pFET lies on a path of pFETs to VDD and touches no VSS, every nFET on a path of nFETs to VSS and touches no VDD. A net inside the stage that pFETs join to VDD and nFETs join to VSS, and that is not a stage output, lets a path of both types join the rails (a pFET from the output to a series node of the nFET stack, which an operating point put at 0.554 V at A=0, B=1, C=0), and refuses the cell too. A device placed otherwise cannot pull its net the way its type does, and the cell is refused as not complementary CMOS, naming the device and its line (an inverter with its pFET to VSS and its nFET to VDD derived ``Y = 0`` with no arc before this check). A transmission gate joins two signal nets and is refused as pass-transistor logic first.
 
 Simulation uses a copy of the same subcircuits, written into the deck.
 
@@ -79,7 +79,7 @@ Stages and logic
 
 A stage is a group of transistors joined through source and drain, cut at the supplies. Its output nets are the nets it drives that are gates of a transistor or output ports. Its nFETs form the pull-down graph and its pFETs the pull-up graph. Stages are ordered so that each stage follows the stages driving its gates.
 
-A channel-connected group that reaches no signal port, through its channels or its gates or those of the groups it joins, is set aside as a decap group: it is named in ``acsent arcs`` and in the per-cell JSON (``decap_groups``) and left out of stages and logic. The kit's CKINVDC cells hold six or eight such groups beside their inverter (diode-connected and cross-coupled devices between the rails), and derive ``Y = !A``. A cell whose every group is set aside (DECAPx1) is a physical cell with no signal pin: ``acsent arcs`` and ``acsent compare`` report it as such and derive nothing, and nothing is written for it.
+A channel-connected group that reaches no signal port, through its channels or its gates or those of the groups it joins, is set aside as a decap group, and so is a device whose drain and source share one rail (a capacitor between the rails): it is named in ``acsent arcs`` and in the per-cell JSON (``decap_groups``) and left out of stages and logic. The kit's CKINVDC cells hold six or eight such groups beside their inverter (diode-connected and cross-coupled devices between the rails), and derive ``Y = !A``. A cell whose every group is set aside (DECAPx1) is a physical cell with no signal pin: ``acsent arcs`` and ``acsent compare`` report it as such and derive nothing, and nothing is written for it.
 
 Loops of stages are found as strongly connected components of the graph in which a stage feeds each stage whose gate it drives. A port in a channel that no rail reaches without passing another signal net of its stage is driven from outside the cell, so it is taken as an input there and feeds no loop.
 
@@ -92,11 +92,13 @@ Loops of stages are found as strongly connected components of the graph in which
    * - A loop with no input in its fan-in (TIEHIx1, TIELOx1)
      - Switch level keeps both starts (from H = 0 TIEHIx1's nFET is off and its drain floats), so the loop is settled by an ngspice operating point (``.op``) from two starts, its first net (an output port if it has one) at 0 and at 1 and every other net at the level its stage gives from there, a floating net at the other level (acsent/constants.py, decks/loop_op.sp). A net that ends within 10 % of the supply from the same rail from both starts takes that rail as a constant, and the loop evaluates as one stage of constants. Two starts that end apart, or away from a rail, refuse the cell with both levels named. The runs go into the cache like any other.
    * - A loop of two or more stages fed by an input
-     - Refused as a storage loop, naming its nets; cells that store a value are not handled yet.
+     - A storage loop: the cell has no combinational logic (``stages.StorageLoop``) and is read by acsent.sequential.
    * - A stage that feeds its own gates (a diode-connected device on a stage with inputs)
      - Refused, naming the stage's nets.
-   * - A stage that joins two signal nets by a channel (a transmission gate)
-     - Refused as pass-transistor logic, naming both nets. A transmission-gate XOR2 is refused this way, never as sequential.
+   * - A device whose channel joins two signal nets of its stage (a transmission gate)
+     - Refused as pass-transistor logic, naming the device and both nets. A transmission-gate XOR2 is refused this way, never as sequential. Two outputs in one channel-connected group with no device directly between them (a shared pull-up) are a static stage and derive.
+   * - A loop of two or more stages fed by an input, in a cell that acsent.sequential reads
+     - Read as a flip-flop or latch, as under "Sequential cells".
 
 
 Each stage is evaluated at switch level for every assignment of the primary inputs, with four values.
@@ -151,7 +153,7 @@ Every difference is a finding. Two kinds of difference follow from rules of the 
 
 A state on one side only is a finding with no known reason.
 
-``acsent compare`` prints every finding and writes them to build/findings/CELL.txt, one file for each cell and flavour, which holds ``no findings`` when there are none. It exits with status 1 when any finding has no known reason, or when a netlist or a Liberty file is missing or does not parse. On the 24 cells of the locked list it prints 27 findings, all in FAx1 (nine for each flavour), each with its reason.
+``acsent compare`` prints every finding and writes them to build/findings/CELL.txt, one file for each cell and flavour, which holds ``no findings`` when there are none. It exits with status 1 when any finding has no known reason, or when a netlist or a Liberty file is missing or does not parse. On the 24 cells of the locked list it prints 39 findings, all in FAx1 (thirteen for each flavour), each with its reason (``acsent compare`` at 0142e3b, and with the code of the sequential cells before it was committed, the same findings files). A physical cell is printed as such with nothing compared, and the cells after it are still compared.
 
 The kit's cells
 ---------------
@@ -174,9 +176,12 @@ The kit's cells
    * - Physical cell with no signal pin
      - no
      - Every group set aside; the shipped cell, if there is one, must have no signal pin either
-   * - Storage loop, not handled yet
+   * - Sequential: storage group, clock, stored values and set and reset match
      - no
-     - The shipped cell must hold an ``ff``, ``latch`` or ``statetable`` group or be a clock gate, and the row ``acsent-own:kit:sequential`` of signoff/pending must name it
+     - As under "Sequential cells"; the one finding left is that the arcs are not derived yet
+   * - Storage that acsent cannot name yet
+     - no
+     - Refused by acsent.sequential; the shipped cell must hold an ``ff``, ``latch`` or ``statetable`` group or be a clock gate, and the row ``acsent-own:kit:sequential`` of signoff/pending must name it
    * - Findings with no known reason, listed
      - no
      - The cell stands in signoff/pending as ``acsent-own:kit:CELL``; a row for a cell that no longer has such a finding fails
@@ -185,12 +190,55 @@ The kit's cells
      -
    * - Refused
      - yes
-     - Any other refusal, and a cell derived as combinational whose shipped cell is sequential
+     - Any other refusal, and a cell derived as combinational whose shipped cell is sequential or the reverse
    * - Crash
      - yes
      - Any error that is not acsent's own
 
 At bdf5e9b (``acsent kit``, reports/kit_logic_tt.md) each flavour's 208 subcircuits give 119 matches, 49 cells with findings that all have a reason (48 of them grouping alone, and FAx1 with the reasons of its output port), 6 physical cells (the DECAP cells, which the shipped Liberty does not hold), 33 storage cells and one listed cell, HAxp5: acsent finds SN following CON in (A * B) (CON forced low gives SN 1, forced high 0), and the kit has no group for that state. The sweep took 25.8, 26.7 and 23.9 CPU-seconds for R, L and SL on a machine that was running CI on two other cores, the slowest cell under 1.2 CPU-seconds. Before the cover search was bounded and the comparison read the shipped cell without its tables, ``acsent arcs AOI333xp33_ASAP7_75t_R`` did not end within 300 s, and a first sweep with the tables parsed took 6.8 minutes.
+
+Sequential cells
+----------------
+
+A cell whose stages form a storage loop fed by an input is read by acsent/sequential.py. Every stage is evaluated at switch level, as under "Stages and logic", but over sequences of input states and with charge: a net that no conducting path joins to a rail (a Z) keeps its last value, and the stages are swept until nothing moves (at most 64 sweeps, after which the nets still moving are X). The stages outside every loop, the clock and data buffers, settle before the loops are swept, because switch level has no delay to order a clock and its inverse, and an overlap of the two in the sweep left the master loop of DFFHQNx1 at X. A transmission gate conducts as its two devices do, so the kit's flip-flops, whose slave is joined to the master by one, read as they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Step
+     - Rule
+   * - Set and reset
+     - From an unknown start, every full input state is settled once. An input whose one level forces every output to one value in every state is a set or reset input; they are found one at a time, each among the states that those already found leave free, so a set and a reset both active force one value (DFFASRHQNx1: SETN low gives QN = 0, RESETN low QN = 1, both QN = 0).
+   * - Latch
+     - An input whose one level makes every output known from an unknown start in some state and no output known at the other level, and after which the outputs hold when the level ends, is a latch's enable; the outputs at that level are what it stores (DHLx1: enable ``CLK``, data ``D``).
+   * - Flip-flop
+     - An input whose edge from the other level stores a known value in some state, where neither level alone makes an output known, and after which the outputs hold while the data moves at either level (the clock moved first and the data after), is the clock of a flip-flop, rising or falling.
+   * - Outputs
+     - The first output's stored value is the variable IQ; every output is IQ or its complement IQN, or the cell is refused. A data state that stores no known value is kept as X, so that the comparison names it.
+   * - Refusal
+     - No such input (a loop that no input opens on an edge or a level, which is what a clock gate is read as for now), more than one (two clocks), or an output that is neither IQ nor IQN refuses the cell, naming it and what was not understood, and nothing is written.
+
+``acsent arcs`` prints the storage group in Liberty's form (``ff (IQ, IQN) { clocked_on : "CLK"; next_state : "!D"; clear : "!SETN"; preset : "!RESETN"; clear_preset_var1 : L; }`` for DFFASRHQNx1) and each output's function. ``acsent compare`` and ``acsent kit`` compare it with the shipped group by behaviour, not by text, since the kit names its variables otherwise (``ff (IQN, IQNN)`` with ``next_state : "!D"`` and QN = IQN for DFFHQNx1, where acsent stores QN's value as IQ): the kind of group, the clock pin and its edge or level, the pins with ``clock : true``, each output's stored value over every data state through the kit's next_state (or data_in) and output function, and every output that each full state with a set or reset active forces, through the kit's clear, preset and clear_preset_var1 and var2. Each difference is a finding with no reason. A cell that acsent.sequential refuses is, in ``acsent compare``, a finding with no reason, as a function mismatch is. The arcs of sequential cells (clock to output, setup and hold, recovery and removal, pulse width) are not derived yet, so each sequential cell gets one finding, the kit's count of timing groups, with that reason.
+
+At 816d171 with these rules (``acsent kit``), 23 of the 33 sequential cells of each flavour derive the kit's groups: every DFF, SDF and DHL or DLL cell, DFFASRHQNx1 with its set and reset. The 10 ICG clock gates of each flavour are refused as a loop that no input opens, because the AND of the clock after the enable latch makes the clock's low level force GCLK low, so the clock reads as a reset and no clock is left; they stand in signoff/pending (``acsent-own:kit:sequential``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Refusal
+     - Test
+   * - A loop that no input opens on an edge or a level
+     - tests/test_sequential.py::test_a_loop_that_no_input_opens_is_refused_with_its_reason (tests/cases/latch_nand.sp, a set-reset latch of two NAND2), and the clock gates of the kit sweep
+   * - A loop with no input in its fan-in that does not settle to one rail
+     - tests/test_kit.py::test_cross_coupled_inverters_with_no_input_are_refused
+   * - Pass-transistor logic
+     - tests/test_kit.py::test_a_transmission_gate_cell_is_refused_as_pass_transistor_logic
+   * - A stored value that a data state does not reach (a missing device)
+     - tests/test_sequential.py::test_a_missing_device_is_a_mismatch_in_acsent_compare (tests/cases/dff_missing_device.sp)
+   * - Two clocks; an output that is neither IQ nor IQN
+     - no test: no case of tests/cases has either
 
 Decks and the libngspice session
 --------------------------------
@@ -1174,7 +1222,7 @@ The following parts of the design are not built yet, and their checks stand in s
 
 * FAx1 in the written libraries, which the rule under "Whole cells" leaves out in every flavour,
 * the SS and FF corners beyond the sample of ``make corners`` (INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of R),
-* sequential cells, which ``acsent kit`` refuses as storage loops (33 a flavour, the row ``acsent-own:kit:sequential``).
+* the arcs and characterisation of sequential cells, and the clock gates, which ``acsent kit`` refuses (10 a flavour, the row ``acsent-own:kit:sequential``).
 
 The merge rule of the design (two states in one ``when`` group when they are electrically equivalent for the arc), leakage and internal power (design review DR22) and the characterisation of registers (DR26) are not built either; no check of theirs runs yet.
 

@@ -271,3 +271,56 @@ def test_the_state_enumeration_stops_just_past_its_count():
             with pytest.raises(AcsentError) as error:
                 logic.derive_logic(structure)
             assert "states" not in str(error.value)
+
+
+def case_path(name):
+    return os.path.join(CASES, name)
+
+
+def test_the_timing_type_of_a_default_group_is_compared():
+    from acsent.newcell import new_cells
+    source = new_cells([case_path("port_aoi.sp")], [], None, need_area=False, need_flavour=False)[0]
+    findings = compare_cell(source.name, source, shipped_paths=[case_path("port_aoi.lib")])
+    assert [(f.item, f.acsent, f.kit) for f in findings if f.item.startswith("timing_type")] == [
+        ("timing_type of X->Y [default]", "combinational_fall", "combinational_rise")]
+
+
+def test_a_series_node_that_pfets_also_reach_is_refused(tmp_path):
+    with pytest.raises(AcsentError, match="m is joined to VDD by pFETs and to VSS by nFETs"):
+        case_logic("nand2_mixed_path.sp", "NANDMIXx1_ASAP7_75t_R", tmp_path)
+
+
+def test_two_outputs_of_one_channel_connected_group_derive(tmp_path):
+    logic = case_logic("nor_shared_pullup.sp", "NORSHx1_ASAP7_75t_R", tmp_path)
+    assert sum_of_products(logic.inputs, logic.truth_table("Y1")) == "!A * !B"
+    assert sum_of_products(logic.inputs, logic.truth_table("Y2")) == "!A * !B * !C"
+
+
+def test_a_capacitor_between_the_rails_is_set_aside(tmp_path):
+    logic = case_logic("inverter_moscap.sp", "INVCAPx1_ASAP7_75t_R", tmp_path)
+    assert logic.truth_table("Y") == ["1", "0"] and [g.devices for g in logic.set_aside] == [["M2"]]
+
+
+def test_a_bad_device_refuses_only_its_own_cell(tmp_path):
+    good = case_logic("two_cells_one_bad.sp", "GOODINVx1_ASAP7_75t_R", tmp_path)
+    assert good.truth_table("Y") == ["1", "0"]
+    with pytest.raises(AcsentError, match="two_cells_one_bad.sp:7: transistor M0: nfin=0"):
+        case_logic("two_cells_one_bad.sp", "BADINVx1_ASAP7_75t_R", tmp_path)
+
+
+def test_compare_goes_on_past_a_physical_cell(tmp_path, capsys):
+    from acsent.cli import main
+    assert main(["compare", "INVx1_ASAP7_75t_R", "DECAPx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "--findings",
+                 str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "DECAPx1_ASAP7_75t_R: a physical cell with no signal pin" in output
+    assert "NAND2xp5_ASAP7_75t_R: functions, pins and timing groups match" in output
+    assert (tmp_path / "DECAPx1_ASAP7_75t_R.txt").exists()
+
+
+def test_arcs_of_every_subcircuit_of_a_file(tmp_path, capsys):
+    from acsent.cli import main
+    assert main(["arcs", "--all", "--flavour", "SL", "--build", str(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    assert output.count("_ASAP7_75t_SL (sp)") == 208
+    assert output.count("  refused: ") == 10 and output.count("ff (IQ, IQN)") == 17

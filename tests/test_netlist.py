@@ -136,3 +136,4 @@ def test_every_device_of_the_kit_passes_the_checks(flavour, kind):
     devices = [e for s in found.values() for e in s.elements if e.kind == "M"]
     assert len(found) > 208 if kind == "sp" else len(found) >= 208
     assert devices and all(parse_value(e.params["l"]) == pytest.approx(20e-9) for e in devices)
+    assert [e.fault for e in devices if e.fault] == []

@@ -1,0 +1,396 @@
+import itertools
+from dataclasses import dataclass, field
+
+from acsent.errors import AcsentError
+from acsent.logic import FLOATING, HIGH, LOW, STATE_LIMIT, UNKNOWN, evaluate_stage, sum_of_products
+from acsent.netlist import topology
+from acsent.stages import SUPPLIES, Stage, split_groups, strong_components
+
+# a settle that has not stopped changing after this many sweeps over the stages leaves its moving nets at X
+SETTLE_SWEEPS = 64
+RAILS = {"VDD": HIGH, "VSS": LOW}
+
+
+class SequentialRefusal(AcsentError):
+    """A cell with storage whose behaviour acsent cannot name."""
+
+
+@dataclass
+class Storage:
+    """A flip-flop or latch read from its transistors. captured maps each data assignment (a tuple over data) to the
+    outputs after the capturing edge (ff) or while transparent (latch); forced maps each full input assignment in
+    which a set or reset input is active to the outputs it forces."""
+    cell: str
+    kind: str
+    clock: str
+    active: int
+    inputs: list
+    outputs: list
+    data: list
+    controls: list
+    captured: dict
+    forced: dict
+    set_aside: list = field(default_factory=list)
+
+    def clock_expression(self):
+        return self.clock if self.active else f"!{self.clock}"
+
+    def table(self, output):
+        """The captured value of an output over the data assignments, MSB first."""
+        return [self.captured[bits][output] for bits in itertools.product((0, 1), repeat=len(self.data))]
+
+    def group_text(self):
+        """The storage group in Liberty's form, its variable IQ being the first output's stored value."""
+        first = self.outputs[0]
+        lines = [f"{self.kind} (IQ, IQN)"]
+        table = self.table(first)
+        stored = sum_of_products(self.data, table)
+        if UNKNOWN in table:
+            stored += " (X where " + ", ".join(
+                " ".join(f"{p}={v}" for p, v in zip(self.data, bits)) for bits, value
+                in zip(itertools.product((0, 1), repeat=len(self.data)), table) if value == UNKNOWN) + ")"
+        if self.kind == "ff":
+            lines += [f"clocked_on : \"{self.clock_expression()}\"", f"next_state : \"{stored}\""]
+        else:
+            lines += [f"enable : \"{self.clock_expression()}\"", f"data_in : \"{stored}\""]
+        alone = {}
+        for pin, level in self.controls:
+            # the value that the input forces with every other set and reset inactive
+            bits = tuple(level if p == pin else 1 - dict(self.controls).get(p, 0) for p in self.inputs)
+            alone.setdefault(self.forced[bits][first], []).append(pin if level else f"!{pin}")
+        for name, level in (("clear", LOW), ("preset", HIGH)):
+            if level in alone:
+                lines.append(f"{name} : \"{' + '.join(alone[level])}\"")
+        if LOW in alone and HIGH in alone:
+            bits = tuple(dict(self.controls)[p] if p in dict(self.controls) else 0 for p in self.inputs)
+            lines.append(f"clear_preset_var1 : {'L' if self.forced[bits][first] == LOW else 'H'}")
+        return lines
+
+    def functions(self):
+        """Each output as IQ or IQN."""
+        first = self.outputs[0]
+        found = {}
+        for output in self.outputs:
+            same = self.table(output) == self.table(first)
+            opposite = all(a != b for a, b in zip(self.table(output), self.table(first)))
+            if not (same or opposite):
+                raise SequentialRefusal(f"{self.cell}: {output} is neither the stored value of {first} nor its "
+                                        "complement")
+            found[output] = "IQ" if same else "IQN"
+        return found
+
+
+def cell_stages(structure):
+    """Every channel-connected group that reaches a signal port, as a stage, in no order: storage loops have none."""
+    kept, set_aside = split_groups(structure)
+    all_gates = {d.gate for devices in kept for d in devices}
+    stages = []
+    for devices in kept:
+        nets = sorted({n for d in devices for n in (d.drain, d.source) if n not in SUPPLIES})
+        outputs = [n for n in nets if n in all_gates or n in structure.outputs]
+        stage = Stage(0, nets, outputs, sorted({d.gate for d in devices}))
+        for device in devices:
+            stage.edges(device.polarity).append(device)
+        stages.append(stage)
+    stages = sorted(stages, key=lambda s: s.nets)
+    driver = {net: number for number, stage in enumerate(stages) for net in stage.outputs}
+    feeds = {number: [driver[g] for g in stage.gates if g in driver] for number, stage in enumerate(stages)}
+    looped = set()
+    for component in strong_components(range(len(stages)), feeds):
+        if len(component) > 1 or component[0] in feeds[component[0]]:
+            looped.update(component)
+    return Network(stages, [stage for number, stage in enumerate(stages) if number not in looped]), set_aside
+
+
+@dataclass
+class Network:
+    """The stages of a cell with storage, and those outside every loop (the clock and data buffers)."""
+    stages: list
+    open_stages: list
+
+
+def sweep(stages, values, limit=SETTLE_SWEEPS):
+    for _ in range(limit):
+        moved = False
+        for stage in stages:
+            found = evaluate_stage(stage, {**{g: values.get(g, UNKNOWN) for g in stage.gates}, **RAILS})
+            for net, value in found.items():
+                kept = values.get(net, UNKNOWN) if value == FLOATING else value
+                if kept != values.get(net, UNKNOWN):
+                    values[net] = kept
+                    moved = True
+        if not moved:
+            return True
+    return False
+
+
+def settle(network, values, assignment):
+    """Net values after the inputs take the assignment: every stage evaluated at switch level until nothing moves,
+    a net that no conducting path joins to a rail keeping its last value (its charge). The stages outside every loop
+    settle first, so that a clock's buffers have all moved before a loop sees the edge, as switch level has no delay
+    to order them and an overlap of a clock and its inverse would leave a loop unknown."""
+    values = {**values, **{pin: HIGH if bit else LOW for pin, bit in assignment.items()}, **RAILS}
+    if sweep(network.open_stages, values) and sweep(network.stages, values):
+        return values
+    # an oscillation that switch level cannot decide
+    return {**values, **{net: UNKNOWN for stage in network.stages for net in stage.outputs}}
+
+
+def determined(values, outputs):
+    return all(values.get(o) in (LOW, HIGH) for o in outputs)
+
+
+def derive(netlist):
+    """The storage of a cell whose stages form a loop fed by inputs: its set and reset inputs, its clock and whether
+    it captures on an edge (ff) or while a level holds (latch), and what it stores."""
+    structure = topology(netlist)
+    cell, inputs, outputs = structure.cell, list(structure.inputs), list(structure.outputs)
+    if 1 << len(inputs) > STATE_LIMIT:
+        raise SequentialRefusal(f"{cell}: {len(inputs)} inputs, past the {STATE_LIMIT} states that are enumerated")
+    stages, set_aside = cell_stages(structure)
+    assignments = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+    static = {tuple(a.values()): settle(stages, {}, a) for a in assignments}
+    controls = find_controls(inputs, outputs, static)
+    active = [a for a in assignments if not any(a[pin] == level for pin, level in controls)]
+    if not active:
+        raise SequentialRefusal(f"{cell}: its set and reset inputs leave no state in which it stores")
+    forced = {bits: {o: values[o] for o in outputs} for bits, values in static.items()
+              if any(dict(zip(inputs, bits))[pin] == level for pin, level in controls)}
+    candidates = []
+    for clock in inputs:
+        if any(clock == pin for pin, _ in controls):
+            continue
+        data = [pin for pin in inputs if pin != clock and all(pin != c for c, _ in controls)]
+        for level in (1, 0):
+            found = latch_capture(stages, outputs, static, active, clock, level, data)
+            if found is not None:
+                candidates.append(("latch", clock, level, found))
+                continue
+            found = edge_capture(stages, outputs, static, active, clock, level, data)
+            if found is not None:
+                candidates.append(("ff", clock, level, found))
+    if not candidates:
+        raise SequentialRefusal(f"{cell}: a loop that no input opens on an edge or a level: no clock found (a clock "
+                                "gate or a loop with no clock is not handled)")
+    if len(candidates) > 1:
+        names = ", ".join(f"{kind} on {'' if level else '!'}{clock}" for kind, clock, level, _ in candidates)
+        raise SequentialRefusal(f"{cell}: more than one input captures data ({names}); two clocks are not handled")
+    kind, clock, level, captured = candidates[0]
+    data = [pin for pin in inputs if pin != clock and all(pin != c for c, _ in controls)]
+    storage = Storage(cell, kind, clock, level, inputs, outputs, data, controls, captured, forced, set_aside)
+    storage.functions()
+    return storage
+
+
+def find_controls(inputs, outputs, static):
+    """Inputs whose one level forces the outputs to one value from any stored state, found one at a time, each
+    among the states that the ones already found leave free (a set and a reset both active force one value)."""
+    controls, free = [], dict(static)
+    while True:
+        found = None
+        for pin, level in itertools.product(inputs, (0, 1)):
+            if (pin, level) in controls or any(pin == p for p, _ in controls):
+                continue
+            position = inputs.index(pin)
+            chosen = [values for bits, values in free.items() if bits[position] == level]
+            if not chosen or not all(determined(v, outputs) for v in chosen):
+                continue
+            if len({tuple(v[o] for o in outputs) for v in chosen}) == 1:
+                found = (pin, level)
+                break
+        if found is None:
+            return controls
+        controls.append(found)
+        position = inputs.index(found[0])
+        free = {bits: values for bits, values in free.items() if bits[position] != found[1]}
+
+
+def latch_capture(stages, outputs, static, active, clock, level, data):
+    """The outputs of each data assignment while clock at level makes the outputs follow the data, where the other
+    level leaves them unknown from an unknown start and holds what was let through."""
+    open_states = [a for a in active if a[clock] == level]
+    shut_states = [a for a in active if a[clock] != level]
+    if not open_states or not shut_states:
+        return None
+    if not any(determined(static[tuple(a.values())], outputs) for a in open_states):
+        return None
+    if any(determined(static[tuple(a.values())], outputs) for a in shut_states):
+        return None
+    captured = {}
+    for a in open_states:
+        values = static[tuple(a.values())]
+        captured[tuple(a[p] for p in data)] = {o: values.get(o, UNKNOWN) for o in outputs}
+        if not determined(values, outputs):
+            continue
+        held = settle(stages, values, {**a, clock: 1 - level})
+        if any(held[o] != values[o] for o in outputs):
+            return None
+    return captured
+
+
+def edge_capture(stages, outputs, static, active, clock, level, data):
+    """The outputs of each data assignment after clock moves to level from the other, where neither level alone makes
+    the outputs follow the data, and the outputs hold while the data moves at either level."""
+    if any(determined(static[tuple(a.values())], outputs) for a in active):
+        return None
+    by_data = {}
+    for a in active:
+        by_data.setdefault(tuple(a[p] for p in data), {})[a[clock]] = a
+    if any(len(levels) != 2 for levels in by_data.values()):
+        return None
+    captured = {}
+    for key, levels in by_data.items():
+        before = levels[1 - level]
+        values = settle(stages, settle(stages, {}, before), levels[level])
+        captured[key] = {o: values.get(o, UNKNOWN) for o in outputs}
+        if not determined(values, outputs):
+            # a data state that does not capture is kept as X, for the comparison to name
+            continue
+        for other in by_data.values():
+            for clock_level in (level, 1 - level):
+                # the clock first and the data after, as switch level has no delay to order a race
+                held = settle(stages, settle(stages, values, levels[clock_level]), other[clock_level])
+                if any(held[o] != values[o] for o in outputs):
+                    return None
+    if not any(determined(values, outputs) for values in captured.values()):
+        return None
+    return captured
+
+
+ARCS_NOT_BUILT = ("the arcs of a sequential cell (clock to output, setup and hold, recovery and removal, pulse width) "
+                  "are not derived yet; signoff/pending, acsent-own:kit:sequential")
+CLEAR_PRESET = {"L": LOW, "H": HIGH}
+
+
+@dataclass
+class KitStorage:
+    kind: str
+    variables: tuple
+    clock: object
+    stored: object
+    clear: object
+    preset: object
+    both: tuple
+    functions: dict
+    clock_pins: set
+    groups: int
+
+
+def kit_storage(cell, shipped):
+    """The storage group, output functions and clock pins of a shipped sequential cell."""
+    from acsent.compare import Expression
+    found = [g for g in shipped.group.groups if g.group_name in ("ff", "latch", "statetable")]
+    if len(found) != 1:
+        raise AcsentError(f"{cell}: the shipped cell holds {len(found)} storage groups, not one")
+    group = found[0]
+    kind = group.group_name
+    if kind == "statetable":
+        return KitStorage(kind, (), None, None, None, None, (), {}, set(), 0)
+    variables = tuple(str(a).strip('"') for a in group.args)
+    if len(variables) != 2:
+        raise AcsentError(f"{cell}: the shipped {kind} group names {len(variables)} variables, not two")
+
+    def expression(key, required):
+        text = group.get(key)
+        if text is None:
+            if required:
+                raise AcsentError(f"{cell}: the shipped {kind} group has no {key}")
+            return None
+        try:
+            return Expression(str(text).strip('"'))
+        except AcsentError as error:
+            raise AcsentError(f"{cell}: shipped {key} {str(text)!r}: {error}")
+
+    clock_key, stored_key = ("clocked_on", "next_state") if kind == "ff" else ("enable", "data_in")
+    both = tuple(str(group.get(f"clear_preset_var{n}") or "").strip('"') for n in (1, 2))
+    functions, clock_pins, groups = {}, set(), 0
+    for pin in shipped.group.get_groups("pin"):
+        name = str(pin.args[0]).strip('"')
+        if pin.get("function") is not None:
+            functions[name] = Expression(str(pin.get("function")).strip('"'))
+        if str(pin.get("clock") or "").strip('"') == "true":
+            clock_pins.add(name)
+        groups += len(pin.get_groups("timing"))
+    return KitStorage(kind, variables, expression(clock_key, True), expression(stored_key, True),
+                      expression("clear", False), expression("preset", False), both, functions, clock_pins, groups)
+
+
+def kit_outputs(kit, storage, state, output):
+    """The kit's value of an output when its variables hold state (a pair of 0/1)."""
+    return str(kit.functions[output].value(dict(zip(kit.variables, state))))
+
+
+def compare_storage(cell, storage, shipped):
+    """The derived storage against the shipped group: kind, clock and its edge or level, the stored value of each
+    output over the data, and what each set and reset forces, each difference a finding."""
+    from acsent.compare import Finding
+    kit = kit_storage(cell, shipped)
+    findings = []
+    if kit.kind != storage.kind:
+        return [Finding(cell, "storage group", storage.kind, kit.kind)]
+    clock_pins = kit.clock.pins()
+    kit_clock = None
+    if len(clock_pins) == 1:
+        pin = next(iter(clock_pins))
+        kit_clock = (pin, kit.clock.value({pin: 1}))
+    if kit_clock != (storage.clock, storage.active):
+        findings.append(Finding(cell, "clock", storage.clock_expression(), kit.clock.text))
+    if kit.clock_pins != {storage.clock}:
+        findings.append(Finding(cell, "pins with clock : true", storage.clock, " ".join(sorted(kit.clock_pins)) or
+                                "none"))
+    inactive = {pin: 1 - level for pin, level in storage.controls}
+    missing = [o for o in storage.outputs if o not in kit.functions]
+    for output in missing:
+        findings.append(Finding(cell, f"function of {output}", storage.functions()[output], "none"))
+    outputs = [o for o in storage.outputs if o in kit.functions]
+    differing = {o: [] for o in outputs}
+    for bits, values in storage.captured.items():
+        assignment = {**inactive, **dict(zip(storage.data, bits)), storage.clock: storage.active}
+        stored = kit.stored.value(assignment)
+        for output in outputs:
+            if kit_outputs(kit, storage, (stored, 1 - stored), output) != values[output]:
+                differing[output].append(" ".join(f"{p}={v}" for p, v in zip(storage.data, bits)))
+    for output, states in differing.items():
+        if states:
+            findings.append(Finding(cell, f"stored value of {output}", f"differs at {', '.join(states)}",
+                                    f"{kit.stored.text} through {kit.functions[output].text}"))
+    findings.extend(forced_findings(cell, storage, kit, outputs))
+    findings.append(Finding(cell, "timing groups", "none derived", f"{kit.groups} groups", ARCS_NOT_BUILT))
+    return findings
+
+
+def forced_findings(cell, storage, kit, outputs):
+    from acsent.compare import Finding
+    differing = []
+    for bits in itertools.product((0, 1), repeat=len(storage.inputs)):
+        assignment = dict(zip(storage.inputs, bits))
+        clear = bool(kit.clear and kit.clear.value(assignment))
+        preset = bool(kit.preset and kit.preset.value(assignment))
+        derived = storage.forced.get(bits)
+        if not clear and not preset:
+            if derived is not None:
+                differing.append(f"{state_text(assignment)} forces {outputs_text(derived, outputs)} and the kit none")
+            continue
+        if clear and preset:
+            state = tuple(int(CLEAR_PRESET[v]) if v in CLEAR_PRESET else None for v in kit.both)
+        else:
+            state = (0, 1) if clear else (1, 0)
+        if None in state:
+            expected = None
+        else:
+            expected = {o: kit_outputs(kit, storage, state, o) for o in outputs}
+        if derived is None or expected is None or any(derived[o] != expected[o] for o in outputs):
+            kit_text = outputs_text(expected, outputs) if expected else f"clear_preset_var {'/'.join(kit.both)}"
+            ours = outputs_text(derived, outputs) if derived else "no forced value"
+            differing.append(f"{state_text(assignment)} gives {ours} against {kit_text}")
+    if differing:
+        return [Finding(cell, "set and reset", "; ".join(differing), "clear and preset of the shipped group")]
+    return []
+
+
+def state_text(assignment):
+    return " ".join(f"{pin}={value}" for pin, value in assignment.items())
+
+
+def outputs_text(values, outputs):
+    return " ".join(f"{o}={values[o]}" for o in outputs)

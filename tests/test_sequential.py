@@ -1,0 +1,104 @@
+import os
+
+import pytest
+
+from acsent import liberty, sequential
+from acsent.cli import main
+from acsent.compare import compare_cell
+from acsent.netlist import read_cell
+from acsent.newcell import model_names, read_cell_file
+from acsent.simulate import Corner
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name, cell):
+    return sequential.derive(read_cell_file(cell, os.path.join(CASES, name), model_names(Corner().models)))
+
+
+KIT = [
+    ("DFFHQNx1_ASAP7_75t_R", "ff", "CLK", ['clocked_on : "CLK"', 'next_state : "!D"'], {"QN": "IQ"}),
+    ("DFFLQNx1_ASAP7_75t_L", "ff", "!CLK", ['clocked_on : "!CLK"', 'next_state : "!D"'], {"QN": "IQ"}),
+    ("DHLx1_ASAP7_75t_SL", "latch", "CLK", ['enable : "CLK"', 'data_in : "D"'], {"Q": "IQ"}),
+    ("DLLx1_ASAP7_75t_R", "latch", "!CLK", ['enable : "!CLK"', 'data_in : "D"'], {"Q": "IQ"}),
+    ("SDFHx1_ASAP7_75t_L", "ff", "CLK", ['clocked_on : "CLK"', 'next_state : "(!D * !SE) + (SE * !SI)"'],
+     {"QN": "IQ"}),
+    ("DFFASRHQNx1_ASAP7_75t_SL", "ff", "CLK", ['clocked_on : "CLK"', 'next_state : "!D"', 'clear : "!SETN"',
+                                               'preset : "!RESETN"', "clear_preset_var1 : L"], {"QN": "IQ"}),
+]
+
+
+@pytest.mark.parametrize("cell, kind, clock, group, functions", KIT)
+def test_kit_cells_derive_the_kits_groups(cell, kind, clock, group, functions):
+    storage = sequential.derive(read_cell(cell))
+    assert (storage.kind, storage.clock_expression()) == (kind, clock)
+    assert storage.group_text()[1:] == group and storage.functions() == functions
+    findings = compare_cell(cell)
+    assert [f.item for f in findings] == ["timing groups"] and findings[0].reason == sequential.ARCS_NOT_BUILT
+
+
+@pytest.mark.xfail(strict=True, reason="clock gates are not handled yet (signoff/pending, acsent-own:kit:sequential)")
+def test_the_kit_clock_gate_derives_its_group():
+    storage = sequential.derive(read_cell("ICGx1_ASAP7_75t_R"))
+    assert storage.kind == "clock_gating_integrated_cell"
+
+
+def test_a_flip_flop_with_its_clock_inverted_captures_on_the_falling_edge():
+    rising = case("dff_rising.sp", "DFFHQx4_ASAP7_75t_R")
+    falling = case("dff_falling.sp", "DFFFALL_ASAP7_75t_R")
+    assert (rising.kind, rising.clock_expression()) == ("ff", "CLK")
+    assert (falling.kind, falling.clock_expression()) == ("ff", "!CLK")
+    assert rising.table("Q") == falling.table("Q") == ["0", "1"]
+
+
+def test_a_flip_flop_with_its_slave_loop_broken_is_a_latch():
+    storage = case("dff_no_slave.sp", "DFFNOSLAVE_ASAP7_75t_R")
+    assert (storage.kind, storage.clock_expression(), storage.table("Q")) == ("latch", "!CLK", ["0", "1"])
+
+
+def test_a_missing_device_is_a_mismatch_in_acsent_compare(tmp_path, capsys):
+    assert main(["compare", "DFFHQx4_ASAP7_75t_R", "--netlist", os.path.join(CASES, "dff_rising.sp"),
+                 "--findings", str(tmp_path)]) == 0
+    assert main(["compare", "DFFHQx4_ASAP7_75t_R", "--netlist", os.path.join(CASES, "dff_missing_device.sp"),
+                 "--findings", str(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    assert "stored value of Q: acsent differs at D=1, kit D through IQ (no reason known)" in output
+
+
+def test_a_loop_that_no_input_opens_is_refused_with_its_reason():
+    with pytest.raises(sequential.SequentialRefusal, match="a loop that no input opens on an edge or a level"):
+        case("latch_nand.sp", "SRLATCH_ASAP7_75t_R")
+
+
+@pytest.mark.parametrize("cell, edits, item", [
+    ("DFFHQNx1_ASAP7_75t_R", [('clocked_on : "CLK"', 'clocked_on : "!CLK"')], "clock"),
+    ("DFFHQNx1_ASAP7_75t_R", [('next_state : "!D"', 'next_state : "D"')], "stored value of QN"),
+    ("DHLx1_ASAP7_75t_R", [("latch (IQ,IQN)", "ff (IQ,IQN)"), ('enable : "CLK"', 'clocked_on : "CLK"'),
+                           ('data_in : "D"', 'next_state : "D"')], "storage group"),
+    ("DFFASRHQNx1_ASAP7_75t_R", [("clear_preset_var1 : L", "clear_preset_var1 : H")], "set and reset"),
+])
+def test_a_changed_shipped_group_is_a_finding_with_no_reason(cell, edits, item, tmp_path):
+    shipped = liberty.shipped_cell(cell, tables=False)
+    text = liberty.read_text(shipped.path)
+    start = liberty.cell_starts(shipped.path)[cell]
+    body = text[start:liberty.group_span(text, start)]
+    for old, new in edits:
+        assert old in body
+        body = body.replace(old, new)
+    edited = tmp_path / "edited.lib"
+    edited.write_text("library (edited) {\n" + body + "\n}\n")
+    findings = compare_cell(cell, shipped_paths=[str(edited)])
+    assert [f.item for f in findings if not f.reason] == [item], findings
+
+
+def test_a_settle_that_does_not_stop_leaves_its_nets_unknown():
+    from acsent.netlist import Topology, Transistor
+    # a ring of three inverters oscillates at switch level
+    devices = []
+    for index, (net, gate) in enumerate((("a", "c"), ("b", "a"), ("c", "b"))):
+        devices += [Transistor(f"N{index}", "n", net, gate, "VSS", 1, "nmos_rvt", "VSS"),
+                    Transistor(f"P{index}", "p", net, gate, "VDD", 1, "pmos_rvt", "VDD")]
+    structure = Topology("RING", ["a", "VDD", "VSS"], [], ["a"], devices)
+    network, _ = sequential.cell_stages(structure)
+    values = sequential.settle(network, {"a": "0", "b": "1", "c": "0"}, {})
+    assert {values[n] for n in "abc"} == {"X"}
