@@ -271,3 +271,25 @@ One reviewer worked cases through the plan's sections on the kit's cells, power 
      - medium
      - ``arcs.sdf_sum`` writes a group of several states with each product bracketed, no blank, terms joined by ``|``; a single state keeps the unbracketed form. The writer does not merge groups yet, so the form waits for the merge rule.
      - tests/test_kit.py::test_sdf_cond_forms, and the SDF round trip in OpenSTA of a design holding OAI22xp5 and MAJIxp5 on the committed sample, on a copy with MAJIxp5's A groups merged in the ``|`` form (no Warning 191), and on a copy in the form with blanks, which draws Warning 191.
+
+Refusals of cells that store a value
+------------------------------------
+
+Each refusal that the reading of a cell with a loop can give, with the test that holds it (doc/manual.rst, "Stages and logic" and "Sequential cells").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Refusal
+     - Test
+   * - A loop that no input opens on an edge or a level
+     - tests/test_sequential.py::test_a_loop_that_no_input_opens_is_refused_with_its_reason (tests/cases/latch_nand.sp, a set-reset latch of two NAND2), and the clock gates of the kit sweep
+   * - A loop with no input in its fan-in that does not settle to one rail
+     - tests/test_kit.py::test_cross_coupled_inverters_with_no_input_are_refused
+   * - Pass-transistor logic
+     - tests/test_kit.py::test_a_transmission_gate_cell_is_refused_as_pass_transistor_logic
+   * - A stored value that a data state does not reach (a missing device)
+     - tests/test_sequential.py::test_a_missing_device_is_a_mismatch_in_acsent_compare (tests/cases/dff_missing_device.sp)
+   * - Two clocks; an output that is neither IQ nor IQN
+     - no test: no case of tests/cases has either

@@ -195,7 +195,7 @@ The kit's cells
      - yes
      - Any error that is not acsent's own
 
-At bdf5e9b (``acsent kit``, reports/kit_logic_tt.md) each flavour's 208 subcircuits give 119 matches, 49 cells with findings that all have a reason (48 of them grouping alone, and FAx1 with the reasons of its output port), 6 physical cells (the DECAP cells, which the shipped Liberty does not hold), 33 storage cells and one listed cell, HAxp5: acsent finds SN following CON in (A * B) (CON forced low gives SN 1, forced high 0), and the kit has no group for that state. The sweep took 25.8, 26.7 and 23.9 CPU-seconds for R, L and SL on a machine that was running CI on two other cores, the slowest cell under 1.2 CPU-seconds. Before the cover search was bounded and the comparison read the shipped cell without its tables, ``acsent arcs AOI333xp33_ASAP7_75t_R`` did not end within 300 s, and a first sweep with the tables parsed took 6.8 minutes.
+At be831eb (``acsent kit``, reports/kit_logic_tt.md) each flavour's 208 subcircuits give 119 matches, 49 cells with findings that all have a reason (48 of them grouping alone, and FAx1 with the reasons of its output port), 6 physical cells (the DECAP cells, which the shipped Liberty does not hold), 23 sequential cells read and matching the kit's groups, 10 clock gates that acsent cannot name yet and one listed cell, HAxp5: acsent finds SN following CON in (A * B) (CON forced low gives SN 1, forced high 0), and the kit has no group for that state. The sweep took 28.4, 28.1 and 28.9 CPU-seconds for R, L and SL, one process each, on a machine that was running CI on two other cores, the slowest cell AOI333xp33 at 0.70 CPU-seconds in SL. Before the cover search was bounded and the comparison read the shipped cell without its tables, ``acsent arcs AOI333xp33_ASAP7_75t_R`` did not end within 300 s, and a first sweep with the tables parsed took 6.8 minutes.
 
 Sequential cells
 ----------------
@@ -221,24 +221,9 @@ A cell whose stages form a storage loop fed by an input is read by acsent/sequen
 
 ``acsent arcs`` prints the storage group in Liberty's form (``ff (IQ, IQN) { clocked_on : "CLK"; next_state : "!D"; clear : "!SETN"; preset : "!RESETN"; clear_preset_var1 : L; }`` for DFFASRHQNx1) and each output's function. ``acsent compare`` and ``acsent kit`` compare it with the shipped group by behaviour, not by text, since the kit names its variables otherwise (``ff (IQN, IQNN)`` with ``next_state : "!D"`` and QN = IQN for DFFHQNx1, where acsent stores QN's value as IQ): the kind of group, the clock pin and its edge or level, the pins with ``clock : true``, each output's stored value over every data state through the kit's next_state (or data_in) and output function, and every output that each full state with a set or reset active forces, through the kit's clear, preset and clear_preset_var1 and var2. Each difference is a finding with no reason. A cell that acsent.sequential refuses is, in ``acsent compare``, a finding with no reason, as a function mismatch is. The arcs of sequential cells (clock to output, setup and hold, recovery and removal, pulse width) are not derived yet, so each sequential cell gets one finding, the kit's count of timing groups, with that reason.
 
-At 816d171 with these rules (``acsent kit``), 23 of the 33 sequential cells of each flavour derive the kit's groups: every DFF, SDF and DHL or DLL cell, DFFASRHQNx1 with its set and reset. The 10 ICG clock gates of each flavour are refused as a loop that no input opens, because the AND of the clock after the enable latch makes the clock's low level force GCLK low, so the clock reads as a reset and no clock is left; they stand in signoff/pending (``acsent-own:kit:sequential``).
+At be831eb (``acsent kit``), 23 of the 33 sequential cells of each flavour derive the kit's groups: every DFF, SDF and DHL or DLL cell, DFFASRHQNx1 with its set and reset. The 10 ICG clock gates of each flavour are refused as a loop that no input opens, because the AND of the clock after the enable latch makes the clock's low level force GCLK low, so the clock reads as a reset and no clock is left; they stand in signoff/pending (``acsent-own:kit:sequential``).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
-
-   * - Refusal
-     - Test
-   * - A loop that no input opens on an edge or a level
-     - tests/test_sequential.py::test_a_loop_that_no_input_opens_is_refused_with_its_reason (tests/cases/latch_nand.sp, a set-reset latch of two NAND2), and the clock gates of the kit sweep
-   * - A loop with no input in its fan-in that does not settle to one rail
-     - tests/test_kit.py::test_cross_coupled_inverters_with_no_input_are_refused
-   * - Pass-transistor logic
-     - tests/test_kit.py::test_a_transmission_gate_cell_is_refused_as_pass_transistor_logic
-   * - A stored value that a data state does not reach (a missing device)
-     - tests/test_sequential.py::test_a_missing_device_is_a_mismatch_in_acsent_compare (tests/cases/dff_missing_device.sp)
-   * - Two clocks; an output that is neither IQ nor IQN
-     - no test: no case of tests/cases has either
+doc/design_review.rst names the test of each refusal, under "Refusals of cells that store a value".
 
 Decks and the libngspice session
 --------------------------------
