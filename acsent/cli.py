@@ -641,7 +641,9 @@ def print_storage(netlist):
     print(f"  {lines[0]} {{ {'; '.join(lines[1:])}; }}")
     print(f"  clock pin {storage.clock}, " + ", ".join(f"{o} = {f}" for o, f in storage.functions().items()))
     print_set_aside(storage.set_aside)
-    print("  arcs of sequential cells are not derived yet")
+    print(f"  {'pin':<8}{'related':<9}{'timing_type':<22}{'sense':<16}when")
+    for arc in sequential.storage_arcs(storage):
+        print(f"  {arc.pin:<8}{arc.related:<9}{arc.timing_type:<22}{arc.sense or '-':<16}{arc.when or '-'}")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ from acsent.constants import cell_logic
 from acsent.errors import AcsentError
 from acsent.netlist import FLAVOURS, kit_netlist, read_cell, read_subcircuits, split_cell_name
 from acsent.tools import commit
-from acsent.sequential import ARCS_NOT_BUILT, SequentialRefusal
+from acsent.sequential import SequentialRefusal
 from acsent.sequential import derive as derive_storage
 from acsent.stages import PhysicalCell, StorageLoop
 
@@ -27,8 +27,8 @@ OUTCOMES = {
     "match": (True, "functions, pins and timing groups match"),
     "explained": (True, "findings, each with a known reason"),
     "physical": (True, "physical cell with no signal pin, nothing derived"),
-    "sequential": (True, "sequential: storage group, clock, stored values and set and reset match; arcs not "
-                   "derived yet (signoff/pending, acsent-own:kit:sequential)"),
+    "sequential": (True, "sequential: storage group, clock, stored values, set and reset and timing groups match, "
+                   "or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential)"),
     "storage": (True, "storage that acsent cannot name yet (signoff/pending, acsent-own:kit:sequential)"),
     "listed": (True, "findings with no known reason, listed by name in signoff/pending"),
     "unexplained": (False, "findings with no known reason"),
@@ -42,7 +42,6 @@ REASONS = {
     NO_NON_UNATE_DEFAULT: "no non_unate default (DR15)",
     PORT_NOT_WRITTEN: "arcs from an output port in the JSON only",
     PORT_LOAD: "no load axis for the other output",
-    ARCS_NOT_BUILT: "arcs of a sequential cell not derived yet",
 }
 
 

@@ -257,8 +257,6 @@ def edge_capture(stages, outputs, static, active, clock, level, data):
     return captured
 
 
-ARCS_NOT_BUILT = ("the arcs of a sequential cell (clock to output, setup and hold, recovery and removal, pulse width) "
-                  "are not derived yet; signoff/pending, acsent-own:kit:sequential")
 CLEAR_PRESET = {"L": LOW, "H": HIGH}
 
 
@@ -355,8 +353,44 @@ def compare_storage(cell, storage, shipped):
             findings.append(Finding(cell, f"stored value of {output}", f"differs at {', '.join(states)}",
                                     f"{kit.stored.text} through {kit.functions[output].text}"))
     findings.extend(forced_findings(cell, storage, kit, outputs))
-    findings.append(Finding(cell, "timing groups", "none derived", f"{kit.groups} groups", ARCS_NOT_BUILT))
+    findings.extend(compare_arcs(cell, storage, shipped))
     return findings
+
+
+def arc_group(pin, related, timing_type, sense, states, when):
+    from acsent.compare import Group
+    # a pin and related pin carry several kinds of group (setup and hold, clear and preset), so the kind is part of
+    # the key under which states are matched
+    return Group(f"{pin} {timing_type}", related, states, sense, timing_type, when)
+
+
+def kit_arcs(cell, shipped, inputs):
+    from acsent.compare import allowed_states
+    groups = []
+    for pin in shipped.group.get_groups("pin"):
+        name = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            related = timing.get("related_pin")
+            if related is None:
+                raise AcsentError(f"{cell}: a timing group of pin {name} has no related_pin")
+            related = str(related).strip('"')
+            timing_type = str(timing.get("timing_type") or "combinational")
+            sense = timing.get("timing_sense")
+            when = timing.get("when")
+            states = None
+            if when is not None:
+                text = str(when).strip('"')
+                states = allowed_states(cell, text, [p for p in inputs if p != related])
+            groups.append(arc_group(name, related, timing_type, str(sense) if sense is not None else None, states,
+                                    str(when).strip('"') if when is not None else ""))
+    return groups
+
+
+def compare_arcs(cell, storage, shipped):
+    """The derived timing groups against the kit's, state by state within each pin, related pin and kind."""
+    from acsent.compare import compare_groups
+    ours = [arc_group(a.pin, a.related, a.timing_type, a.sense, a.states, a.when) for a in storage_arcs(storage)]
+    return compare_groups(cell, ours, kit_arcs(cell, shipped, storage.inputs), {})
 
 
 def forced_findings(cell, storage, kit, outputs):
@@ -394,3 +428,167 @@ def state_text(assignment):
 
 def outputs_text(values, outputs):
     return " ".join(f"{o}={values[o]}" for o in outputs)
+
+
+@dataclass
+class SequentialArc:
+    """One timing group of a sequential cell: on pin, related to related, of one timing_type and sense (None for a
+    constraint), holding the full side states (over every input but the related pin) that it stands for, or None for
+    a group with no when."""
+    pin: str
+    related: str
+    timing_type: str
+    sense: object
+    states: object = None
+    # a constrained input, which its own when leaves out as the kit's does
+    free: str = ""
+
+    @property
+    def when(self):
+        if not self.states:
+            return ""
+        shown = sorted({tuple((p, v) for p, v in state if p != self.free) for state in self.states})
+        return " + ".join("(" + " * ".join(p if v else f"!{p}" for p, v in state) + ")" for state in shown)
+
+
+def side_states(storage, related, fixed, test):
+    """The full states over every input but related, with the pins of fixed at their levels, for which test holds."""
+    pins = [p for p in storage.inputs if p != related]
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        side = dict(zip(pins, bits))
+        if all(side.get(p, v) == v for p, v in fixed.items()) and test(side):
+            found.append(tuple(sorted(side.items())))
+    return found
+
+
+def group_states(storage, pin, related, timing_type, sense, states, merged=None, single=False):
+    """Groups of one arc: one without when where no pin is left to state (or, with single, where one state is left,
+    as a combinational arc has), otherwise a group a state (or a group of each merged set) and a default group. The
+    states of a constrained input that differ only in that input are one group."""
+    if not states:
+        return []
+    free = [p for p in storage.inputs if p not in (pin, related)]
+    if not free or (single and len(states) == 1):
+        return [SequentialArc(pin, related, timing_type, sense)]
+    constrained = pin if pin in storage.inputs and pin != related else ""
+    if merged is None:
+        parts = {}
+        for state in states:
+            parts.setdefault(tuple(item for item in state if item[0] != constrained), []).append(state)
+        merged = list(parts.values())
+    groups = [SequentialArc(pin, related, timing_type, sense, frozenset(part), constrained) for part in merged]
+    return groups + [SequentialArc(pin, related, timing_type, sense)]
+
+
+def stored_value(storage, side, output):
+    """The value that the cell stores for output in a side state with every set and reset inactive."""
+    return storage.captured[tuple(side[p] for p in storage.data)][output]
+
+
+def storage_arcs(storage):
+    """The timing groups that a later characterisation measures, from the storage's behaviour."""
+    clock, edge = storage.clock, "rising" if storage.active else "falling"
+    # a latch's data is held from the edge that ends its enabling level
+    closing = edge if storage.kind == "ff" else ("falling" if storage.active else "rising")
+    inactive = {pin: 1 - level for pin, level in storage.controls}
+    arcs = []
+    for output in storage.outputs:
+        opening = "rising_edge" if storage.active else "falling_edge"
+        arcs.append(SequentialArc(output, clock, opening, "non_unate"))
+        if storage.kind == "latch":
+            for pin in storage.data:
+                states = side_states(storage, pin, {**inactive, clock: storage.active}, lambda side: True)
+                senses = {sense_of(storage, side, pin, output) for side in (dict(s) for s in states)} - {None}
+                if senses:
+                    arcs.extend(group_states(storage, output, pin, "combinational",
+                                             senses.pop() if len(senses) == 1 else "non_unate", states, single=True))
+    for pin in storage.data:
+        def moves(side, pin=pin):
+            return any(stored_value(storage, {**side, pin: 0}, o) != stored_value(storage, {**side, pin: 1}, o)
+                       for o in storage.outputs)
+        states = side_states(storage, clock, inactive, moves)
+        for kind in ("hold", "setup"):
+            arcs.extend(group_states(storage, pin, clock, f"{kind}_{closing}", None, states))
+    arcs.extend(control_arcs(storage, inactive, closing))
+    arcs.extend(pulse_widths(storage, inactive))
+    return arcs
+
+
+def sense_of(storage, side, pin, output):
+    low, high = (stored_value(storage, {**side, pin: b}, output) for b in (0, 1))
+    if {low, high} != {LOW, HIGH}:
+        return None
+    return "positive_unate" if high == HIGH else "negative_unate"
+
+
+def forced_value(storage, side, output):
+    """What the set and reset inputs that are active in a full state force, or None where none is active."""
+    values = storage.forced.get(tuple(side[p] for p in storage.inputs))
+    return values[output] if values else None
+
+
+def control_arcs(storage, inactive, closing):
+    arcs = []
+    controls = dict(storage.controls)
+    for pin, level in storage.controls:
+        others = {p: 1 - v for p, v in storage.controls if p != pin}
+        for output in storage.outputs:
+            alone = forced_value(storage, {**{p: 0 for p in storage.inputs}, **others, pin: level}, output)
+            kind = "preset" if alone == HIGH else "clear"
+            sense = "positive_unate" if (alone == HIGH) == bool(level) else "negative_unate"
+
+            def changes(side, pin=pin, level=level, output=output):
+                before = forced_value(storage, {**side, pin: 1 - level}, output)
+                return before is None or before != forced_value(storage, {**side, pin: level}, output)
+            arcs.extend(group_states(storage, output, pin, kind, sense, side_states(storage, pin, {}, changes)))
+            # releasing this input while another is active hands the output to the other
+            for other, other_level in storage.controls:
+                if other == pin:
+                    continue
+
+                def released(side, pin=pin, level=level, output=output, other=other, other_level=other_level):
+                    if side[other] != other_level:
+                        return False
+                    return forced_value(storage, {**side, pin: level}, output) != \
+                        forced_value(storage, {**side, pin: 1 - level}, output)
+                states = side_states(storage, pin, {}, released)
+                if states:
+                    after = forced_value(storage, {**dict(states[0]), pin: 1 - level}, output)
+                    kind = "preset" if after == HIGH else "clear"
+                    sense = "positive_unate" if (after == HIGH) == (not level) else "negative_unate"
+                    arcs.extend(group_states(storage, output, pin, kind, sense, states))
+        if storage.kind == "ff":
+            # releasing the input before the edge matters where the edge stores what the input did not force
+            def matters(side, pin=pin, level=level):
+                full = {**side, pin: level, storage.clock: storage.active}
+                return any(forced_value(storage, full, o) != stored_value(storage, side, o) for o in storage.outputs)
+            states = side_states(storage, storage.clock, {p: 1 - v for p, v in controls.items() if p != pin},
+                                 matters)
+            for kind in ("recovery", "removal"):
+                arcs.extend(group_states(storage, pin, storage.clock, f"{kind}_{closing}", None, states))
+        for other, other_level in storage.controls:
+            if other == pin:
+                continue
+            edge = "rising" if other_level == 0 else "falling"
+            states = side_states(storage, other, {}, lambda side: True)
+            for kind in ("non_seq_hold", "non_seq_setup"):
+                arcs.extend(group_states(storage, pin, other, f"{kind}_{edge}", None, states))
+    return arcs
+
+
+def pulse_widths(storage, inactive):
+    clock = storage.clock
+    first = storage.outputs[0]
+    arcs = []
+    by_value = {}
+    for state in side_states(storage, clock, inactive, lambda side: True):
+        by_value.setdefault(stored_value(storage, dict(state), first), []).append(state)
+    parts = [by_value[v] for v in sorted(by_value)]
+    arcs.extend(group_states(storage, clock, clock, "min_pulse_width", None, [s for p in parts for s in p], parts)[:-1]
+                if [p for p in storage.inputs if p != clock] else [SequentialArc(clock, clock, "min_pulse_width", None)])
+    for pin, level in storage.controls:
+        others = {p: 1 - v for p, v in storage.controls if p != pin}
+        states = side_states(storage, pin, others, lambda side: True)
+        arcs.extend(group_states(storage, pin, pin, "min_pulse_width", None, states)[:-1])
+    return arcs

@@ -34,7 +34,7 @@ def test_kit_cells_derive_the_kits_groups(cell, kind, clock, group, functions):
     assert (storage.kind, storage.clock_expression()) == (kind, clock)
     assert storage.group_text()[1:] == group and storage.functions() == functions
     findings = compare_cell(cell)
-    assert [f.item for f in findings] == ["timing groups"] and findings[0].reason == sequential.ARCS_NOT_BUILT
+    assert all(f.reason for f in findings), findings
 
 
 @pytest.mark.xfail(strict=True, reason="clock gates are not handled yet (signoff/pending, acsent-own:kit:sequential)")
@@ -49,11 +49,17 @@ def test_a_flip_flop_with_its_clock_inverted_captures_on_the_falling_edge():
     assert (rising.kind, rising.clock_expression()) == ("ff", "CLK")
     assert (falling.kind, falling.clock_expression()) == ("ff", "!CLK")
     assert rising.table("Q") == falling.table("Q") == ["0", "1"]
+    kinds = lambda storage: sorted((a.pin, a.related, a.timing_type) for a in sequential.storage_arcs(storage))
+    assert kinds(falling) == [("CLK", "CLK", "min_pulse_width")] * 2 + [
+        ("D", "CLK", "hold_falling"), ("D", "CLK", "setup_falling"), ("Q", "CLK", "falling_edge")]
 
 
 def test_a_flip_flop_with_its_slave_loop_broken_is_a_latch():
     storage = case("dff_no_slave.sp", "DFFNOSLAVE_ASAP7_75t_R")
     assert (storage.kind, storage.clock_expression(), storage.table("Q")) == ("latch", "!CLK", ["0", "1"])
+    arcs = {(a.pin, a.related, a.timing_type, a.sense) for a in sequential.storage_arcs(storage)}
+    assert {("Q", "CLK", "falling_edge", "non_unate"), ("Q", "D", "combinational", "positive_unate"),
+            ("D", "CLK", "setup_rising", None)} <= arcs
 
 
 def test_a_missing_device_is_a_mismatch_in_acsent_compare(tmp_path, capsys):
@@ -76,6 +82,15 @@ def test_a_loop_that_no_input_opens_is_refused_with_its_reason():
     ("DHLx1_ASAP7_75t_R", [("latch (IQ,IQN)", "ff (IQ,IQN)"), ('enable : "CLK"', 'clocked_on : "CLK"'),
                            ('data_in : "D"', 'next_state : "D"')], "storage group"),
     ("DFFASRHQNx1_ASAP7_75t_R", [("clear_preset_var1 : L", "clear_preset_var1 : H")], "set and reset"),
+    ("DFFHQNx1_ASAP7_75t_R", [("timing_type : setup_rising", "timing_type : setup_falling")],
+     "timing group CLK->D setup_falling [default]|timing group CLK->D setup_rising [default]"),
+    ("DFFASRHQNx1_ASAP7_75t_R", [('timing_type : recovery_rising;\n        when : "(D * SETN)"',
+                                  'timing_type : recovery_rising;\n        when : "(!D * SETN)"')],
+     # the states over every input but the related pin, the constrained RESETN both ways
+     "timing group CLK->RESETN recovery_rising [D * !RESETN * SETN]|"
+     "timing group CLK->RESETN recovery_rising [D * RESETN * SETN]|"
+     "timing group CLK->RESETN recovery_rising [!D * !RESETN * SETN]|"
+     "timing group CLK->RESETN recovery_rising [!D * RESETN * SETN]"),
 ])
 def test_a_changed_shipped_group_is_a_finding_with_no_reason(cell, edits, item, tmp_path):
     shipped = liberty.shipped_cell(cell, tables=False)
@@ -88,7 +103,7 @@ def test_a_changed_shipped_group_is_a_finding_with_no_reason(cell, edits, item, 
     edited = tmp_path / "edited.lib"
     edited.write_text("library (edited) {\n" + body + "\n}\n")
     findings = compare_cell(cell, shipped_paths=[str(edited)])
-    assert [f.item for f in findings if not f.reason] == [item], findings
+    assert sorted(f.item for f in findings if not f.reason) == sorted(item.split("|")), findings
 
 
 def test_a_settle_that_does_not_stop_leaves_its_nets_unknown():
