@@ -40,8 +40,13 @@ class Storage:
         return [self.captured[bits][output] for bits in itertools.product((0, 1), repeat=len(self.data))]
 
     def group_text(self):
-        """The storage group in Liberty's form, its variable IQ being the first output's stored value."""
+        """The storage group in Liberty's form, its variable IQ being the first output's stored value. A clock gate
+        gets its kind, the latch's enabling level and what the latch holds."""
         first = self.outputs[0]
+        if self.kind == "clock_gate":
+            return [f"clock_gating_integrated_cell : \"{self.gate_kind()}\"",
+                    f"latch enable : \"{'!' if self.active else ''}{self.clock}\"",
+                    f"latch data_in : \"{sum_of_products(self.data, self.table(first))}\""]
         lines = [f"{self.kind} (IQ, IQN)"]
         table = self.table(first)
         stored = sum_of_products(self.data, table)
@@ -66,10 +71,20 @@ class Storage:
             lines.append(f"clear_preset_var1 : {'L' if self.forced[bits][first] == LOW else 'H'}")
         return lines
 
+    def gate_kind(self):
+        # the latch's data all pass the latch (precontrol) where there is a test pin beside the enable
+        return f"latch_{'posedge' if self.active else 'negedge'}" + ("_precontrol" if len(self.data) > 1 else "")
+
     def functions(self):
-        """Each output as IQ or IQN."""
+        """Each output as IQ or IQN, or for a clock gate as the clock and the latch's value IQ."""
         first = self.outputs[0]
         found = {}
+        if self.kind == "clock_gate":
+            for output in self.outputs:
+                if self.table(output) != self.table(first):
+                    raise SequentialRefusal(f"{self.cell}: the outputs of the clock gate differ")
+                found[output] = f"{self.clock} & IQ" if self.active else f"{self.clock} | !IQ"
+            return found
         for output in self.outputs:
             same = self.table(output) == self.table(first)
             opposite = all(a != b for a, b in zip(self.table(output), self.table(first)))
@@ -169,9 +184,19 @@ def derive(netlist):
             found = edge_capture(stages, outputs, static, active, clock, level, data)
             if found is not None:
                 candidates.append(("ff", clock, level, found))
+    if not candidates and len(controls) == 1:
+        # an input whose one level forces the outputs and whose other level passes them what a latch holds is the
+        # clock of a clock gate: a latch open at the forcing level, then an AND (or OR) of the clock
+        clock, level = controls[0]
+        data = [pin for pin in inputs if pin != clock]
+        found = gate_capture(stages, outputs, static, clock, level, data)
+        if found is not None:
+            storage = Storage(cell, "clock_gate", clock, 1 - level, inputs, outputs, data, [], found, {}, set_aside)
+            storage.functions()
+            return storage
     if not candidates:
-        raise SequentialRefusal(f"{cell}: a loop that no input opens on an edge or a level: no clock found (a clock "
-                                "gate or a loop with no clock is not handled)")
+        raise SequentialRefusal(f"{cell}: a loop that no input opens on an edge or a level: no clock found (a loop "
+                                "with no clock)")
     if len(candidates) > 1:
         names = ", ".join(f"{kind} on {'' if level else '!'}{clock}" for kind, clock, level, _ in candidates)
         raise SequentialRefusal(f"{cell}: more than one input captures data ({names}); two clocks are not handled")
@@ -225,6 +250,32 @@ def latch_capture(stages, outputs, static, active, clock, level, data):
         held = settle(stages, values, {**a, clock: 1 - level})
         if any(held[o] != values[o] for o in outputs):
             return None
+    return captured
+
+
+def gate_capture(stages, outputs, static, clock, level, data):
+    """The outputs of each data state once clock leaves level, where at level the outputs are forced to one value
+    and the data reach a latch, and the outputs hold while the data move until clock comes back to level."""
+    forced = {static[tuple(a.values())][o] for a in (dict(zip([clock] + data, (level,) + bits)) for bits in
+              itertools.product((0, 1), repeat=len(data))) for o in outputs}
+    captured = {}
+    for bits in itertools.product((0, 1), repeat=len(data)):
+        state = dict(zip(data, bits))
+        values = settle(stages, settle(stages, {}, {**state, clock: level}), {**state, clock: 1 - level})
+        captured[bits] = {o: values.get(o, UNKNOWN) for o in outputs}
+        if not determined(values, outputs):
+            continue
+        for other in itertools.product((0, 1), repeat=len(data)):
+            held = settle(stages, values, {**dict(zip(data, other)), clock: 1 - level})
+            if any(held[o] != values[o] for o in outputs):
+                return None
+        back = settle(stages, values, {**state, clock: level})
+        if {back[o] for o in outputs} != forced:
+            return None
+    values = {v[o] for v in captured.values() for o in outputs}
+    # the gate passes the clock for some data and holds the forced value for others
+    if len(forced) != 1 or not (values >= {LOW, HIGH}):
+        return None
     return captured
 
 
@@ -284,6 +335,7 @@ def kit_storage(cell, shipped):
     kind = group.group_name
     if kind == "statetable":
         return KitStorage(kind, (), None, None, None, None, (), {}, set(), 0)
+    # a clock gate is read by kit_gate
     variables = tuple(str(a).strip('"') for a in group.args)
     if len(variables) != 2:
         raise AcsentError(f"{cell}: the shipped {kind} group names {len(variables)} variables, not two")
@@ -318,10 +370,87 @@ def kit_outputs(kit, storage, state, output):
     return str(kit.functions[output].value(dict(zip(kit.variables, state))))
 
 
+STATE_LEVEL = {"L": 0, "H": 1}
+
+
+def kit_gate(cell, shipped):
+    """A shipped clock gate: its kind, its pins by role, the output's state_function and the value that its
+    statetable latches for each state of the other inputs while the latch is open."""
+    from acsent.compare import Expression
+    kind = str(shipped.group.get("clock_gating_integrated_cell") or "").strip('"')
+    roles, function = {}, {}
+    for pin in shipped.group.get_groups("pin"):
+        name = str(pin.args[0]).strip('"')
+        for role in ("clock", "enable", "test", "out"):
+            if str(pin.get(f"clock_gate_{role}_pin") or "").strip('"') == "true":
+                roles.setdefault(role, []).append(name)
+        if pin.get("state_function") is not None:
+            function[name] = Expression(str(pin.get("state_function")).strip('"'))
+    tables = [g for g in shipped.group.groups if g.group_name == "statetable"]
+    if len(tables) != 1 or len(tables[0].args) != 2:
+        raise AcsentError(f"{cell}: the shipped clock gate holds no statetable of inputs and one variable")
+    columns = str(tables[0].args[0]).strip('"').split()
+    variable = str(tables[0].args[1]).strip('"')
+    rows = []
+    for row in str(tables[0].get("table") or "").strip('"').replace("\\", " ").split(","):
+        parts = [part.split() for part in row.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(columns) or len(parts[2]) != 1:
+            raise AcsentError(f"{cell}: statetable row {row.strip()!r} does not read as inputs : state : next")
+        rows.append((parts[0], parts[2][0]))
+    return kind, roles, function, columns, variable, rows
+
+
+def latched_by_table(rows, columns, state):
+    """The next value that the statetable gives in a full state of its inputs, None where it keeps the state."""
+    for values, following in rows:
+        if all(v == "-" or STATE_LEVEL.get(v) == state[c] for c, v in zip(columns, values)):
+            return None if following == "N" else STATE_LEVEL[following]
+    return None
+
+
+def compare_gate(cell, storage, shipped):
+    from acsent.compare import Finding
+    kind, roles, function, columns, variable, rows = kit_gate(cell, shipped)
+    findings = []
+    if kind != storage.gate_kind():
+        findings.append(Finding(cell, "clock_gating_integrated_cell", storage.gate_kind(), kind or "none"))
+    if roles.get("clock") != [storage.clock]:
+        findings.append(Finding(cell, "clock_gate_clock_pin", storage.clock, " ".join(roles.get("clock", [])) or "none"))
+    gated = sorted(roles.get("enable", []) + roles.get("test", []))
+    if gated != sorted(storage.data):
+        findings.append(Finding(cell, "clock_gate_enable_pin and clock_gate_test_pin", " ".join(storage.data),
+                                " ".join(gated) or "none"))
+    if sorted(roles.get("out", [])) != sorted(storage.outputs):
+        findings.append(Finding(cell, "clock_gate_out_pin", " ".join(storage.outputs),
+                                " ".join(roles.get("out", [])) or "none"))
+    if sorted(columns) != sorted([storage.clock] + storage.data):
+        return findings + [Finding(cell, "statetable inputs", " ".join([storage.clock] + storage.data),
+                                   " ".join(columns))]
+    differing = []
+    for bits, values in storage.captured.items():
+        state = {**dict(zip(storage.data, bits)), storage.clock: 1 - storage.active}
+        latched = latched_by_table(rows, columns, state)
+        for output in storage.outputs:
+            if output not in function or latched is None:
+                differing.append(f"{output} at {state_text(state)}")
+                continue
+            passing = function[output].value({**state, storage.clock: storage.active, variable: latched})
+            if str(passing) != values[output]:
+                differing.append(f"{output} at {state_text(dict(zip(storage.data, bits)))}")
+    if differing:
+        findings.append(Finding(cell, "gated output", f"differs at {', '.join(differing)}",
+                                "statetable and state_function"))
+    return findings + compare_arcs(cell, storage, shipped)
+
+
 def compare_storage(cell, storage, shipped):
     """The derived storage against the shipped group: kind, clock and its edge or level, the stored value of each
     output over the data, and what each set and reset forces, each difference a finding."""
     from acsent.compare import Finding
+    if storage.kind == "clock_gate":
+        if shipped.group.get("clock_gating_integrated_cell") is None:
+            return [Finding(cell, "storage group", "clock_gate", "no clock_gating_integrated_cell")]
+        return compare_gate(cell, storage, shipped)
     kit = kit_storage(cell, shipped)
     findings = []
     if kit.kind != storage.kind:
@@ -489,11 +618,14 @@ def stored_value(storage, side, output):
 def storage_arcs(storage):
     """The timing groups that a later characterisation measures, from the storage's behaviour."""
     clock, edge = storage.clock, "rising" if storage.active else "falling"
-    # a latch's data is held from the edge that ends its enabling level
-    closing = edge if storage.kind == "ff" else ("falling" if storage.active else "rising")
+    # a latch's data is held from the edge that ends its enabling level; a clock gate's latch is enabled while the
+    # clock holds its output at the forced value, so it closes on the edge that starts the passing level
+    closing = {"ff": edge, "latch": "falling" if storage.active else "rising", "clock_gate": edge}[storage.kind]
     inactive = {pin: 1 - level for pin, level in storage.controls}
     arcs = []
-    for output in storage.outputs:
+    if storage.kind == "clock_gate":
+        arcs.extend(gate_arcs(storage))
+    for output in (storage.outputs if storage.kind != "clock_gate" else []):
         opening = "rising_edge" if storage.active else "falling_edge"
         arcs.append(SequentialArc(output, clock, opening, "non_unate"))
         if storage.kind == "latch":
@@ -512,6 +644,23 @@ def storage_arcs(storage):
             arcs.extend(group_states(storage, pin, clock, f"{kind}_{closing}", None, states))
     arcs.extend(control_arcs(storage, inactive, closing))
     arcs.extend(pulse_widths(storage, inactive))
+    return arcs
+
+
+def gate_arcs(storage):
+    """The clock to the gated output: a group with no when for both edges, and a group of the edge that ends the
+    passing level in every state of the data, grouped by what the latch holds, since that edge follows whatever
+    the data do after the latch has closed."""
+    arcs = []
+    clock = storage.clock
+    ending = "combinational_fall" if storage.active else "combinational_rise"
+    for output in storage.outputs:
+        by_value = {}
+        for state in side_states(storage, clock, {}, lambda side: True):
+            by_value.setdefault(stored_value(storage, dict(state), output), []).append(state)
+        for value in sorted(by_value):
+            arcs.append(SequentialArc(output, clock, ending, "positive_unate", frozenset(by_value[value])))
+        arcs.append(SequentialArc(output, clock, "combinational", "positive_unate"))
     return arcs
 
 

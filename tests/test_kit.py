@@ -320,7 +320,7 @@ def test_compare_goes_on_past_a_physical_cell(tmp_path, capsys):
 
 def test_arcs_of_every_subcircuit_of_a_file(tmp_path, capsys):
     from acsent.cli import main
-    assert main(["arcs", "--all", "--flavour", "SL", "--build", str(tmp_path)]) == 1
+    assert main(["arcs", "--all", "--flavour", "SL", "--build", str(tmp_path)]) == 0
     output = capsys.readouterr().out
-    assert output.count("_ASAP7_75t_SL (sp)") == 208
-    assert output.count("  refused: ") == 10 and output.count("ff (IQ, IQN)") == 17
+    assert output.count("_ASAP7_75t_SL (sp)") == 208 and "refused" not in output
+    assert output.count("ff (IQ, IQN)") == 17 and output.count("clock_gating_integrated_cell") == 10

@@ -37,10 +37,25 @@ def test_kit_cells_derive_the_kits_groups(cell, kind, clock, group, functions):
     assert all(f.reason for f in findings), findings
 
 
-@pytest.mark.xfail(strict=True, reason="clock gates are not handled yet (signoff/pending, acsent-own:kit:sequential)")
-def test_the_kit_clock_gate_derives_its_group():
-    storage = sequential.derive(read_cell("ICGx1_ASAP7_75t_R"))
-    assert storage.kind == "clock_gating_integrated_cell"
+@pytest.mark.parametrize("cell", ["ICGx1_ASAP7_75t_R", "ICGx4DC_ASAP7_75t_SL"])
+def test_the_kit_clock_gates_derive_their_groups(cell):
+    storage = sequential.derive(read_cell(cell))
+    assert (storage.kind, storage.gate_kind(), storage.clock) == ("clock_gate", "latch_posedge_precontrol", "CLK")
+    assert storage.functions() == {"GCLK": "CLK & IQ"} and storage.table("GCLK") == ["0", "1", "1", "1"]
+    assert all(f.reason for f in compare_cell(cell))
+
+
+def test_a_changed_statetable_is_a_finding_with_no_reason(tmp_path):
+    cell = "ICGx1_ASAP7_75t_R"
+    shipped = liberty.shipped_cell(cell, tables=False)
+    text = liberty.read_text(shipped.path)
+    start = liberty.cell_starts(shipped.path)[cell]
+    body = text[start:liberty.group_span(text, start)]
+    assert "L L H : - : H" in body
+    edited = tmp_path / "edited.lib"
+    edited.write_text("library (edited) {\n" + body.replace("L L H : - : H", "L L H : - : L") + "\n}\n")
+    findings = [f for f in compare_cell(cell, shipped_paths=[str(edited)]) if not f.reason]
+    assert [(f.item, f.acsent) for f in findings] == [("gated output", "differs at GCLK at ENA=0 SE=1")]
 
 
 def test_a_flip_flop_with_its_clock_inverted_captures_on_the_falling_edge():
