@@ -284,7 +284,7 @@ Each refusal that the reading of a cell with a loop can give, with the test that
    * - Refusal
      - Test
    * - A loop that no input opens on an edge or a level
-     - tests/test_sequential.py::test_a_loop_that_no_input_opens_is_refused_with_its_reason (tests/cases/latch_nand.sp, a set-reset latch of two NAND2), and the clock gates of the kit sweep
+     - tests/test_sequential.py::test_a_loop_that_no_input_opens_is_refused_with_its_reason (tests/cases/latch_nand.sp, a set-reset latch of two NAND2)
    * - A loop with no input in its fan-in that does not settle to one rail
      - tests/test_kit.py::test_cross_coupled_inverters_with_no_input_are_refused
    * - Pass-transistor logic

@@ -216,12 +216,41 @@ A cell whose stages form a storage loop fed by an input is read by acsent/sequen
      - An input whose edge from the other level stores a known value in some state, where neither level alone makes an output known, and after which the outputs hold while the data moves at either level (the clock moved first and the data after), is the clock of a flip-flop, rising or falling.
    * - Outputs
      - The first output's stored value is the variable IQ; every output is IQ or its complement IQN, or the cell is refused. A data state that stores no known value is kept as X, so that the comparison names it.
+   * - Clock gate
+     - Where no clock is found and there is one input whose level forces the outputs (ICGx1: CLK low gives GCLK = 0), that input is a clock gate's clock when, for each data state, the outputs after it leaves that level take a value that the data set before, hold while the data move, and go back to the forced value with the clock, and the data make them pass the clock for some states and hold the forced value for others: a latch open while the output is forced, then an AND of the clock (``CLK & IQ``) or an OR (``CLK | !IQ``). The kind is ``latch_posedge`` or ``latch_negedge``, with ``_precontrol`` where two or more data pass the latch. The enable and test pins are not told apart, as the latched value (``ENA + SE``) treats them alike.
    * - Refusal
-     - No such input (a loop that no input opens on an edge or a level, which is what a clock gate is read as for now), more than one (two clocks), or an output that is neither IQ nor IQN refuses the cell, naming it and what was not understood, and nothing is written.
+     - No such input (a loop that no input opens on an edge or a level), more than one (two clocks), or an output that is neither IQ nor IQN (nor the clock and IQ for a gate) refuses the cell, naming it and what was not understood, and nothing is written.
 
-``acsent arcs`` prints the storage group in Liberty's form (``ff (IQ, IQN) { clocked_on : "CLK"; next_state : "!D"; clear : "!SETN"; preset : "!RESETN"; clear_preset_var1 : L; }`` for DFFASRHQNx1) and each output's function. ``acsent compare`` and ``acsent kit`` compare it with the shipped group by behaviour, not by text, since the kit names its variables otherwise (``ff (IQN, IQNN)`` with ``next_state : "!D"`` and QN = IQN for DFFHQNx1, where acsent stores QN's value as IQ): the kind of group, the clock pin and its edge or level, the pins with ``clock : true``, each output's stored value over every data state through the kit's next_state (or data_in) and output function, and every output that each full state with a set or reset active forces, through the kit's clear, preset and clear_preset_var1 and var2. Each difference is a finding with no reason. A cell that acsent.sequential refuses is, in ``acsent compare``, a finding with no reason, as a function mismatch is. The arcs of sequential cells (clock to output, setup and hold, recovery and removal, pulse width) are not derived yet, so each sequential cell gets one finding, the kit's count of timing groups, with that reason.
+``acsent arcs`` prints the storage group in Liberty's form (``ff (IQ, IQN) { clocked_on : "CLK"; next_state : "!D"; clear : "!SETN"; preset : "!RESETN"; clear_preset_var1 : L; }`` for DFFASRHQNx1) and each output's function. ``acsent compare`` and ``acsent kit`` compare it with the shipped group by behaviour, not by text, since the kit names its variables otherwise (``ff (IQN, IQNN)`` with ``next_state : "!D"`` and QN = IQN for DFFHQNx1, where acsent stores QN's value as IQ): the kind of group, the clock pin and its edge or level, the pins with ``clock : true``, each output's stored value over every data state through the kit's next_state (or data_in) and output function, and every output that each full state with a set or reset active forces, through the kit's clear, preset and clear_preset_var1 and var2. Each difference is a finding with no reason. A clock gate is compared for its kind, the pins with ``clock_gate_clock_pin``, ``clock_gate_out_pin`` and (together) ``clock_gate_enable_pin`` and ``clock_gate_test_pin``, and the gated output in each data state against the shipped statetable (the value it latches while its latch is open) through the output's ``state_function``. A cell that acsent.sequential refuses is, in ``acsent compare``, a finding with no reason, as a function mismatch is.
 
-At be831eb (``acsent kit``), 23 of the 33 sequential cells of each flavour derive the kit's groups: every DFF, SDF and DHL or DLL cell, DFFASRHQNx1 with its set and reset. The 10 ICG clock gates of each flavour are refused as a loop that no input opens, because the AND of the clock after the enable latch makes the clock's low level force GCLK low, so the clock reads as a reset and no clock is left; they stand in signoff/pending (``acsent-own:kit:sequential``).
+The timing groups that a later characterisation measures are derived from the same behaviour and compared with the kit's state by state, as the combinational arcs are, within each pin, related pin and timing_type. A group's states are full states of every input but its related pin; a constrained input's own when leaves it out, as the kit's does, so its two levels are one group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Group
+     - Rule
+   * - Clock to output
+     - ``rising_edge`` or ``falling_edge``, non_unate, no when: the capturing edge of a flip-flop, the opening edge of a latch
+   * - Latch data to output
+     - ``combinational`` with the sense of the stored value, in the states where the latch is open; one state gives a group with no when
+   * - Setup and hold
+     - ``setup_`` and ``hold_`` of the edge that stores the data (a latch's closing edge), on every data input, related to the clock, a group for each state of the other inputs (sets and resets inactive) in which the input changes the stored value, and a default group; an input with no other input to state gets one group with no when
+   * - Clear and preset
+     - From each set or reset input to each output, ``preset`` where it forces the output high and ``clear`` where low, in every state in which it moves the output; and, where releasing it while another is active hands the output to the other (DFFASRHQNx1 SETN rising while RESETN is low), an arc of the other's kind from its release
+   * - Recovery and removal
+     - ``recovery_`` and ``removal_`` of the capturing edge on each set or reset, related to the clock, in the data states whose stored value differs from what the input forces
+   * - Between sets and resets
+     - ``non_seq_setup_`` and ``non_seq_hold_`` of the other's release edge, on each against each other, in every state
+   * - Pulse width
+     - ``min_pulse_width`` of the clock, a group for each stored value holding its data states; of each set or reset, a group for each state with the others inactive; no default group
+   * - Clock gate
+     - The clock to the gated output ``combinational`` and positive_unate with no when, and ``combinational_fall`` (``_rise`` for an OR gate) in every data state, a group for each latched value, since the edge that ends the passing level follows whatever the data do after the latch has closed; setup, hold and pulse width as above, against the edge that closes the latch
+
+``acsent arcs`` prints every group with its when.
+
+At COMMIT_KIT (``acsent kit``) all 33 sequential cells of each flavour derive the kit's storage groups, functions and timing groups, each difference a grouping of states with its reason (DFFASRHQNx1's clear, preset, pulse-width and non-sequential groups, where the kit merges states). Before the clock gate rule the 10 ICG cells of each flavour were refused as a loop that no input opens, because the clock's low level forces GCLK low, so the clock read as a reset and no clock was left. No sequential cell is characterised or written yet; that stands in signoff/pending (``acsent-own:kit:sequential``).
 
 doc/design_review.rst names the test of each refusal, under "Refusals of cells that store a value".
 
@@ -1207,7 +1236,7 @@ The following parts of the design are not built yet, and their checks stand in s
 
 * FAx1 in the written libraries, which the rule under "Whole cells" leaves out in every flavour,
 * the SS and FF corners beyond the sample of ``make corners`` (INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of R),
-* the arcs and characterisation of sequential cells, and the clock gates, which ``acsent kit`` refuses (10 a flavour, the row ``acsent-own:kit:sequential``).
+* the characterisation of sequential cells, which ``acsent kit`` reads and compares but which no library holds yet (the row ``acsent-own:kit:sequential``).
 
 The merge rule of the design (two states in one ``when`` group when they are electrically equivalent for the arc), leakage and internal power (design review DR22) and the characterisation of registers (DR26) are not built either; no check of theirs runs yet.
 
