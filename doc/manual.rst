@@ -195,7 +195,7 @@ The kit's cells
      - yes
      - Any error that is not acsent's own
 
-At be831eb (``acsent kit``, reports/kit_logic_tt.md) each flavour's 208 subcircuits give 119 matches, 49 cells with findings that all have a reason (48 of them grouping alone, and FAx1 with the reasons of its output port), 6 physical cells (the DECAP cells, which the shipped Liberty does not hold), 23 sequential cells read and matching the kit's groups, 10 clock gates that acsent cannot name yet and one listed cell, HAxp5: acsent finds SN following CON in (A * B) (CON forced low gives SN 1, forced high 0), and the kit has no group for that state. The sweep took 28.4, 28.1 and 28.9 CPU-seconds for R, L and SL, one process each, on a machine that was running CI on two other cores, the slowest cell AOI333xp33 at 0.70 CPU-seconds in SL. Before the cover search was bounded and the comparison read the shipped cell without its tables, ``acsent arcs AOI333xp33_ASAP7_75t_R`` did not end within 300 s, and a first sweep with the tables parsed took 6.8 minutes.
+At 39c9c0c (``acsent kit``, reports/kit_logic_tt.md) each flavour's 208 subcircuits give 119 matches, 49 cells with findings that all have a reason (48 of them grouping alone, and FAx1 with the reasons of its output port), 6 physical cells (the DECAP cells, which the shipped Liberty does not hold), 33 sequential cells read and matching the kit's groups (under "Sequential cells") and one listed cell, HAxp5: acsent finds SN following CON in (A * B) (CON forced low gives SN 1, forced high 0), and the kit has no group for that state. The sweep took 20.6, 21.0 and 21.3 CPU-seconds for R, L and SL, one process each, on a machine that was running CI on two other cores, the slowest cell OA333x2_ASAP7_75t_R at 0.72 CPU-seconds. Before the cover search was bounded and the comparison read the shipped cell without its tables, ``acsent arcs AOI333xp33_ASAP7_75t_R`` did not end within 300 s, and a first sweep with the tables parsed took 6.8 minutes.
 
 Sequential cells
 ----------------
@@ -250,7 +250,7 @@ The timing groups that a later characterisation measures are derived from the sa
 
 ``acsent arcs`` prints every group with its when.
 
-At COMMIT_KIT (``acsent kit``) all 33 sequential cells of each flavour derive the kit's storage groups, functions and timing groups, each difference a grouping of states with its reason (DFFASRHQNx1's clear, preset, pulse-width and non-sequential groups, where the kit merges states). Before the clock gate rule the 10 ICG cells of each flavour were refused as a loop that no input opens, because the clock's low level forces GCLK low, so the clock read as a reset and no clock was left. No sequential cell is characterised or written yet; that stands in signoff/pending (``acsent-own:kit:sequential``).
+At 39c9c0c (``acsent kit``) all 33 sequential cells of each flavour derive the kit's storage groups, functions and timing groups, each difference a grouping of states with its reason (DFFASRHQNx1's clear, preset, pulse-width and non-sequential groups, where the kit merges states). Before the clock gate rule the 10 ICG cells of each flavour were refused as a loop that no input opens, because the clock's low level forces GCLK low, so the clock read as a reset and no clock was left. No sequential cell is characterised or written yet; that stands in signoff/pending (``acsent-own:kit:sequential``).
 
 doc/design_review.rst names the test of each refusal, under "Refusals of cells that store a value".
 
