@@ -52,6 +52,8 @@ class Group:
     sense: str
     timing_type: str
     when: str = ""
+    # the one state of an arc that acsent writes as a group with no when
+    implied: frozenset = None
 
     @property
     def label(self):
@@ -273,7 +275,9 @@ def acsent_view(logic):
         for group in timing_groups(arc):
             states = frozenset([state_key(group.state.side)]) if group.state else None
             when = " * ".join(p if v else f"!{p}" for p, v in group.state.side.items()) if group.state else ""
-            groups.append(Group(arc.output, arc.pin, states, group.sense, group.timing_type, when))
+            implied = frozenset([state_key(arc.states[0].side)]) if len(arc.states) == 1 and arc.states[0].side \
+                else None
+            groups.append(Group(arc.output, arc.pin, states, group.sense, group.timing_type, when, implied))
     return groups, {(a.output, a.pin): a for a in arcs}
 
 
@@ -316,6 +320,20 @@ def compare_groups(cell, ours, kit, arcs):
     """Arcs compared state by state: the same sensitising states with the same sense and edge. A state on one side
     only is a finding with no reason known; a difference only in how the states are grouped has its reason."""
     findings = []
+    # an arc of one state that acsent writes with no when stands for that state where the kit gives the arc when
+    # groups, so the kit's group for the same state is matched and not a state on one side only
+    with_when = {(g.output, g.pin) for g in kit if g.states is not None}
+    with_default = {(g.output, g.pin) for g in kit if g.states is None}
+    expanded = []
+    for group in ours:
+        key = (group.output, group.pin)
+        if group.states is None and group.implied and key in with_when:
+            when = " * ".join(p if v else f"!{p}" for p, v in next(iter(group.implied)))
+            expanded.append(Group(group.output, group.pin, group.implied, group.sense, group.timing_type, when))
+            if key not in with_default:
+                continue
+        expanded.append(group)
+    ours = expanded
     ours_states, kit_states = state_table(cell, ours, "acsent"), state_table(cell, kit, "the kit")
     kit_defaults = {(g.output, g.pin): g for g in kit if g.states is None}
     ours_defaults = {(g.output, g.pin): g for g in ours if g.states is None}

@@ -92,9 +92,12 @@ def test_full_adder_findings_have_their_reasons():
 def test_wrong_sense_and_missing_group_have_no_reason(cases):
     findings = compare_cell("NAND2xp5_ASAP7_75t_R", shipped_paths=[os.path.join(cases, "nand2_wrong_sense.lib")])
     lines = sorted((f.item, f.acsent, f.kit, f.reason) for f in findings)
-    assert ("timing_sense of A->Y [default]", "negative_unate", "positive_unate", "") in lines
-    assert ("timing group B->Y [A]", "none", "negative_unate combinational", "") in lines
-    assert len(lines) == 2
+    # B to Y has the one state A=1, which acsent writes with no when, so the fixture's group for A matches it
+    assert lines == [("timing_sense of A->Y [default]", "negative_unate", "positive_unate", "")]
+    findings = compare_cell("NAND2xp5_ASAP7_75t_R", shipped_paths=[os.path.join(cases, "nand2_extra_state.lib")])
+    lines = sorted((f.item, f.acsent, f.kit, f.reason) for f in findings)
+    assert ("timing group B->Y [!A]", "none", "negative_unate combinational", "") in lines
+    assert ("timing group B->Y [A]", "negative_unate combinational", "none", "") in lines
 
 
 def test_command_fails_on_a_finding_with_no_reason(tmp_path, capsys):

@@ -324,3 +324,16 @@ def test_arcs_of_every_subcircuit_of_a_file(tmp_path, capsys):
     output = capsys.readouterr().out
     assert output.count("_ASAP7_75t_SL (sp)") == 208 and "refused" not in output
     assert output.count("ff (IQ, IQN)") == 17 and output.count("clock_gating_integrated_cell") == 10
+
+
+@pytest.mark.parametrize("kit_default", [False, True])
+def test_an_arc_of_one_state_against_a_kit_when_group_for_it(kit_default):
+    implied = frozenset([state_key({"B": 1})])
+    ours = [Group("Y", "A", None, "negative_unate", "combinational", "", implied)]
+    kit = [Group("Y", "A", implied, "negative_unate", "combinational", "B")]
+    if kit_default:
+        kit.append(Group("Y", "A", None, "negative_unate", "combinational"))
+    assert compare_groups("CELL", ours, kit, {}) == []
+    # the same arc against a kit group for the other state is a state on each side only
+    other = [Group("Y", "A", frozenset([state_key({"B": 0})]), "negative_unate", "combinational", "!B")]
+    assert sorted(f.kit for f in compare_groups("CELL", ours, other, {})) == ["negative_unate combinational", "none"]
