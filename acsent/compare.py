@@ -344,14 +344,7 @@ def compare_groups(cell, ours, kit, arcs):
                 findings.append(Finding(cell, f"timing group {group.label}", f"{group.sense} {group.timing_type}",
                                         "none"))
             else:
-                if other.sense != group.sense:
-                    findings.append(Finding(cell, f"timing_sense of {group.label}", group.sense, other.sense))
-                if other.timing_type != group.timing_type:
-                    arc = arcs.get((group.output, group.pin))
-                    reason = IMPOSSIBLE_EDGE if arc and arc.from_output and \
-                        OPPOSITE_EDGE.get(group.timing_type) == other.timing_type else ""
-                    findings.append(Finding(cell, f"timing_type of {group.label}", group.timing_type,
-                                            other.timing_type, reason))
+                findings.extend(kind_findings(cell, group.label, group, other, arcs))
             continue
         for state in sorted(group.states):
             label = state_label(group.pin, group.output, state)
@@ -359,14 +352,7 @@ def compare_groups(cell, ours, kit, arcs):
             if other is None:
                 findings.append(Finding(cell, f"timing group {label}", f"{group.sense} {group.timing_type}", "none"))
                 continue
-            if other.sense != group.sense:
-                findings.append(Finding(cell, f"timing_sense of {label}", group.sense, other.sense))
-            if other.timing_type != group.timing_type:
-                arc = arcs.get((group.output, group.pin))
-                reason = IMPOSSIBLE_EDGE if arc and arc.from_output and \
-                    OPPOSITE_EDGE.get(group.timing_type) == other.timing_type else ""
-                findings.append(Finding(cell, f"timing_type of {label}", group.timing_type, other.timing_type,
-                                        reason))
+            findings.extend(kind_findings(cell, label, group, other, arcs))
     for group in kit:
         if group.states is None:
             if (group.output, group.pin) in ours_defaults:
@@ -382,6 +368,19 @@ def compare_groups(cell, ours, kit, arcs):
                 findings.append(Finding(cell, f"timing group {state_label(group.pin, group.output, state)}", "none",
                                         f"{group.sense} {group.timing_type}"))
     findings.extend(grouping_findings(cell, ours, kit, ours_states, kit_states))
+    return findings
+
+
+def kind_findings(cell, label, group, other, arcs):
+    """timing_sense and timing_type of acsent's group against the kit's for the same state or default."""
+    findings = []
+    if other.sense != group.sense:
+        findings.append(Finding(cell, f"timing_sense of {label}", group.sense, other.sense))
+    if other.timing_type != group.timing_type:
+        arc = arcs.get((group.output, group.pin))
+        reason = IMPOSSIBLE_EDGE if arc and arc.from_output and \
+            OPPOSITE_EDGE.get(group.timing_type) == other.timing_type else ""
+        findings.append(Finding(cell, f"timing_type of {label}", group.timing_type, other.timing_type, reason))
     return findings
 
 

@@ -136,21 +136,19 @@ def parse_element(number, statement):
 
 def check_device(where, name, params):
     """A transistor's fin count and gate length, refused with the line and device named."""
-    if "nfin" not in params:
-        raise AcsentError(f"{where}: transistor {name} has no nfin")
-    try:
-        fins = parse_value(params["nfin"])
-    except AcsentError:
-        raise AcsentError(f"{where}: transistor {name}: nfin={params['nfin']} is not a number")
+    def number(key, shown):
+        if key not in params:
+            raise AcsentError(f"{where}: transistor {name} has no {shown}")
+        try:
+            return parse_value(params[key])
+        except AcsentError:
+            raise AcsentError(f"{where}: transistor {name}: {shown}={params[key]} is not a number")
+
+    fins = number("nfin", "nfin")
     if fins < 1 or fins != int(fins):
         raise AcsentError(f"{where}: transistor {name}: nfin={params['nfin']}, where a fin count is a whole number of "
                           "one or more")
-    if "l" not in params:
-        raise AcsentError(f"{where}: transistor {name} has no L")
-    try:
-        length = parse_value(params["l"])
-    except AcsentError:
-        raise AcsentError(f"{where}: transistor {name}: L={params['l']} is not a number")
+    length = number("l", "L")
     low, high = LENGTH_RANGE
     if not low * (1 - LENGTH_TOLERANCE) <= length <= high * (1 + LENGTH_TOLERANCE):
         raise AcsentError(f"{where}: transistor {name}: L={params['l']} ({length * 1e9:g} nm) lies outside "
