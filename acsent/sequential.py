@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from acsent.errors import AcsentError
 from acsent.logic import FLOATING, HIGH, LOW, STATE_LIMIT, UNKNOWN, evaluate_stage, sum_of_products
 from acsent.netlist import topology
-from acsent.stages import SUPPLIES, Stage, split_groups, strong_components
+from acsent.stages import build_stages, split_groups, strong_components
 
 # a settle that has not stopped changing after this many sweeps over the stages leaves its moving nets at X
 SETTLE_SWEEPS = 64
@@ -98,16 +98,7 @@ class Storage:
 def cell_stages(structure):
     """Every channel-connected group that reaches a signal port, as a stage, in no order: storage loops have none."""
     kept, set_aside = split_groups(structure)
-    all_gates = {d.gate for devices in kept for d in devices}
-    stages = []
-    for devices in kept:
-        nets = sorted({n for d in devices for n in (d.drain, d.source) if n not in SUPPLIES})
-        outputs = [n for n in nets if n in all_gates or n in structure.outputs]
-        stage = Stage(0, nets, outputs, sorted({d.gate for d in devices}))
-        for device in devices:
-            stage.edges(device.polarity).append(device)
-        stages.append(stage)
-    stages = sorted(stages, key=lambda s: s.nets)
+    stages = sorted(build_stages(structure, kept), key=lambda s: s.nets)
     driver = {net: number for number, stage in enumerate(stages) for net in stage.outputs}
     feeds = {number: [driver[g] for g in stage.gates if g in driver] for number, stage in enumerate(stages)}
     looped = set()

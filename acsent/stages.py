@@ -115,6 +115,11 @@ def cell_groups(topology, constants=None):
         names = ", ".join(d for g in set_aside for d in g.devices)
         raise PhysicalCell(f"{topology.cell}: a physical cell with no signal pin: every channel-connected group "
                            f"({names}) reaches no signal port")
+    return Groups(order_stages(topology, build_stages(topology, kept), constants or {}), set_aside)
+
+
+def build_stages(topology, kept):
+    """A stage of each kept group, its outputs the nets that are gates or output ports."""
     all_gates = {d.gate for devices in kept for d in devices}
     stages = []
     for devices in kept:
@@ -126,7 +131,7 @@ def cell_groups(topology, constants=None):
         for device in devices:
             stage.edges(device.polarity).append(device)
         stages.append(stage)
-    return Groups(order_stages(topology, stages, constants or {}), set_aside)
+    return stages
 
 
 def driven(stage, net):
