@@ -291,5 +291,7 @@ Each refusal that the reading of a cell with a loop can give, with the test that
      - tests/test_kit.py::test_a_transmission_gate_cell_is_refused_as_pass_transistor_logic
    * - A stored value that a data state does not reach (a missing device)
      - tests/test_sequential.py::test_a_missing_device_is_a_mismatch_in_acsent_compare (tests/cases/dff_missing_device.sp)
-   * - Two clocks; an output that is neither IQ nor IQN
-     - no test: no case of tests/cases has either
+   * - An output that is neither IQ nor IQN
+     - tests/test_sequential.py::test_an_output_that_is_neither_the_stored_value_nor_its_complement_is_refused (tests/cases/dff_constant_output.sp)
+   * - Two clocks
+     - no test: no case of tests/cases has two inputs that each capture the data on their own, and none was found that reaches this refusal rather than "a loop that no input opens"

@@ -132,3 +132,8 @@ def test_a_settle_that_does_not_stop_leaves_its_nets_unknown():
     network, _ = sequential.cell_stages(structure)
     values = sequential.settle(network, {"a": "0", "b": "1", "c": "0"}, {})
     assert {values[n] for n in "abc"} == {"X"}
+
+
+def test_an_output_that_is_neither_the_stored_value_nor_its_complement_is_refused():
+    with pytest.raises(sequential.SequentialRefusal, match="Z is neither the stored value of Q nor its complement"):
+        case("dff_constant_output.sp", "DFFNOROUT_ASAP7_75t_R")
