@@ -293,5 +293,7 @@ Each refusal that the reading of a cell with a loop can give, with the test that
      - tests/test_sequential.py::test_a_missing_device_is_a_mismatch_in_acsent_compare (tests/cases/dff_missing_device.sp)
    * - An output that is neither IQ nor IQN
      - tests/test_sequential.py::test_an_output_that_is_neither_the_stored_value_nor_its_complement_is_refused (tests/cases/dff_constant_output.sp)
+   * - Set and reset inputs that leave no state in which the cell stores
+     - no test: no case of tests/cases has such inputs
    * - Two clocks
      - no test: no case of tests/cases has two inputs that each capture the data on their own, and none was found that reaches this refusal rather than "a loop that no input opens"
