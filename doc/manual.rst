@@ -1070,6 +1070,79 @@ CI runs ``.ci/run`` (``make setup`` and ``make check``) on two cores. The table 
 
 A fourth run at 6b83a39, whose code is that of a7a191c, took 2733 s (45.6 min) with nothing else on the machine, its lib stage 1554 s. The characterisation of the three libraries is most of the run, and about half of it is FAx1, whose 918 points a flavour cost about 0.6 CPU-seconds each on the kit's grid alone (``acsent bench``). The cuts made between 4887722 and a7a191c are these: pytest on the workers, the kit's netlist and Liberty files indexed once a process, the cell schema checked once a process, the reference sweeps of the switching check in workers with a 10 mV first step, each deck settled at its operating point once a worker, the last-interval check points under the curvature rule, the workers kept between batches and sized to the process's own cores, the path decks under truncation-error control with a 2 ps cap, and the ``swapped_np`` fault on the L and SL flavours. In the runs at ff5e2da and a7a191c the unseen worst of each flavour (R -1.97 %, L -2.42 %, SL -1.39 %), the worst of the line, the new-cell and corner unseen points, the 1083 ``signoff`` arc items and the presence rows came out as at 4887722, the kit median 2.2122 % against 2.2119 %, and the worst timed path of each library within 0.1 of a percentage point (SS -7.45 % against -7.35 %, FF +8.96 % against +9.03 %, R +5.29 %, L +5.38 %, SL +5.06 %). The lib stage kept its time although its points fell (1156 check points in the first pass of R against 1590). Side by side at the same time, two cores each, ``acsent bench --cold`` took 527 CPU-seconds for FAx1_ASAP7_75t_R and 172 for OAI22xp5_ASAP7_75t_R at 4004d8e against 655 and 226 at 6baee5f, and 600 for FAx1_ASAP7_75t_L at a7a191c against 666 at 6baee5f, so the work fell by 10 % to 24 % a cell. Three CI runs on a machine whose speed varies by up to a quarter do not separate that from the speed of the machine at each run.
 
+Three later runs, the same way, measure the kit's cells in CI (``make kit``) before and after: at 0142e3b, before them, with probes of the kit sweep and its tests running on the other six cores for most of the run; at b282299, with ``make kit`` (one process for all three flavours), reading every subcircuit as a new cell and the device checks, with a review's probes on other cores; and at 322e71a, with the kit stage a process a flavour and the sequential cells read, derived and compared, with light work on other cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Stage
+     - 0142e3b (s)
+     - b282299 (s)
+     - 322e71a (s)
+   * - setup
+     - 95
+     - 69
+     - 65
+   * - test
+     - 87
+     - 111
+     - 117
+   * - compare
+     - 11
+     - 8
+     - 7
+   * - kit
+     - none
+     - 69
+     - 57
+   * - vm
+     - 48
+     - 42
+     - 40
+   * - lib
+     - 1651
+     - 1483
+     - 1499
+   * - unseen
+     - 96
+     - 66
+     - 82
+   * - verilog and mapping
+     - 10
+     - 8
+     - 8
+   * - paths
+     - 120
+     - 124
+     - 94
+   * - sensitivity
+     - 172
+     - 154
+     - 138
+   * - new
+     - 106
+     - 82
+     - 82
+   * - corners
+     - 260
+     - 297
+     - 256
+   * - signoff
+     - 213
+     - 194
+     - 184
+   * - tables
+     - 35
+     - 37
+     - 28
+   * - all
+     - 2904 (48.4 min)
+     - 2744 (45.7 min)
+     - 2657 (44.3 min)
+
+The kit stage costs about a minute of wall time (57 to 69 s) and the tests of the kit's and sequential cells about 30 s; the lib stage, which moved by 168 s between the first two runs with the same characterisation code, shows how far the machine's speed varies. The runs give no margin under 45 minutes that the variance does not exceed, so the 45-minute figure still stands in signoff/pending.
+
 Outputs
 -------
 
