@@ -184,27 +184,39 @@ def covers(implicant, minterm):
 
 def minimum_cover(ones, implicants, bits, limit=COVER_STEPS):
     """The cover of fewest implicants, then fewest literals, and of those the first in the order of the sorted
-    implicants. Every essential implicant is in every cover, so only the rest are searched, and the search stops
-    with an error past limit candidate covers."""
+    implicants. Every essential implicant is in every cover, so only the rest are searched: for each size in turn,
+    by branching on the uncovered minterm that fewest implicants cover, which finds every cover of that size. The
+    search stops with an error past limit steps."""
     covering = {m: [i for i, im in enumerate(implicants) if covers(im, m)] for m in ones}
     if any(not found for found in covering.values()):
         raise AcsentError("no cover found")
     essential = sorted({found[0] for found in covering.values() if len(found) == 1})
-    left = [m for m in ones if not any(i in essential for i in covering[m])]
+    left = frozenset(m for m in ones if not any(i in essential for i in covering[m]))
     rest = sorted({i for m in left for i in covering[m]} - set(essential))
     literals = lambda chosen: sum(bits - bin(implicants[i][1]).count("1") for i in chosen)
     steps = 0
+
+    def search(chosen, uncovered, room, found):
+        nonlocal steps
+        steps += 1
+        if steps > limit:
+            raise AcsentError(f"no minimal cover within {limit} search steps over {len(rest)} implicants past the "
+                              f"{len(essential)} essential ones")
+        if not uncovered:
+            found.add(tuple(sorted(chosen)))
+            return
+        if room == 0:
+            return
+        hardest = min(uncovered, key=lambda m: (len(covering[m]), m))
+        for index in covering[hardest]:
+            if index in chosen:
+                continue
+            search(chosen | {index}, frozenset(m for m in uncovered if index not in covering[m]), room - 1, found)
+
     for size in range(0, len(rest) + 1):
-        best = None
-        for choice in itertools.combinations(rest, size):
-            steps += 1
-            if steps > limit:
-                raise AcsentError(f"no minimal cover within {limit} candidate covers of {len(rest)} implicants "
-                                  f"past the {len(essential)} essential ones")
-            if all(any(i in choice for i in covering[m]) for m in left):
-                count = literals(choice)
-                if best is None or count < best[0]:
-                    best = (count, choice)
-        if best:
-            return [implicants[i] for i in sorted(essential + list(best[1]))]
+        found = set()
+        search(frozenset(), left, size, found)
+        if found:
+            best = min(found, key=lambda choice: (literals(choice), choice))
+            return [implicants[i] for i in sorted(essential + list(best))]
     raise AcsentError("no cover found")

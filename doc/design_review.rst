@@ -272,6 +272,76 @@ One reviewer worked cases through the plan's sections on the kit's cells, power 
      - ``arcs.sdf_sum`` writes a group of several states with each product bracketed, no blank, terms joined by ``|``; a single state keeps the unbracketed form. The writer does not merge groups yet, so the form waits for the merge rule.
      - tests/test_kit.py::test_sdf_cond_forms, and the SDF round trip in OpenSTA of a design holding OAI22xp5 and MAJIxp5 on the committed sample, on a copy with MAJIxp5's A groups merged in the ``|`` form (no Warning 191), and on a copy in the form with blanks, which draws Warning 191.
 
+Review of the kit's cells as built
+----------------------------------
+
+One reviewer with no part in the change read the code of the kit's cells at b282299 (acsent/stages.py, constants.py, compare.py, kit.py, netlist.py, logic.py and their callers) with the manual, and worked probes through it on netlists of its own; it did not check the stop path, ``sdf_sum`` in OpenSTA, the L and SL sweeps or CDL beyond INVx1 and FAx1, and it did not read the sequential code, which came later. It reported eleven faults; each was mended in the commits after b282299 and is held by the test named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 7 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - KC1
+     - The comparison of a default group no longer compared ``timing_type`` (X to Y of one state, the kit's group for the other edge, gave no finding).
+     - medium
+     - Sense and edge are compared by one helper for a default group and for a state.
+     - tests/test_kit.py::test_the_timing_type_of_a_default_group_is_compared (tests/cases/port_aoi.sp and .lib)
+   * - KC2
+     - A NAND2 with a pFET from Y to the series node of its nFET stack passed the complementary check and derived a function; an operating point put Y at 0.554 V.
+     - medium
+     - A net inside a stage that pFETs join to VDD and nFETs to VSS, and that is not a stage output, refuses the cell.
+     - tests/test_kit.py::test_a_series_node_that_pfets_also_reach_is_refused
+   * - KC3
+     - Two outputs of one channel-connected group (a shared pull-up) were refused as pass-transistor logic.
+     - medium
+     - The pass-transistor rule is per device: a channel directly between two signal nets.
+     - tests/test_kit.py::test_two_outputs_of_one_channel_connected_group_derive
+   * - KC4
+     - A five-input table with a cyclic core stopped at the cover bound, where the search over every combination found a cover in 39 CPU-seconds.
+     - low
+     - The cover search branches on the hardest uncovered minterm; the same cover in 0.2 s.
+     - tests/test_kit.py::test_a_cyclic_cover_of_five_inputs_is_the_exhaustive_searchs
+   * - KC5
+     - ``acsent compare`` stopped at a physical cell and compared none after it.
+     - low
+     - The physical cell is printed and written as such, and the rest are compared.
+     - tests/test_kit.py::test_compare_goes_on_past_a_physical_cell
+   * - KC6
+     - ``acsent arcs --all`` stopped at the first sequential cell.
+     - low
+     - Every cell is printed, a refused one with its reason, and the status is 1 when any was refused.
+     - tests/test_kit.py::test_arcs_of_every_subcircuit_of_a_file
+   * - KC7
+     - One bad device line refused every cell of its file.
+     - low
+     - The check is kept on the line and raised when the cell that holds it is read.
+     - tests/test_kit.py::test_a_bad_device_refuses_only_its_own_cell
+   * - KC8
+     - An arc of one state, which acsent writes with no when, against a kit group with a when for that state gave two findings with no reason.
+     - low
+     - Such a group stands for its state where the kit gives the arc when groups. The older case nand2_wrong_sense.lib, whose B to Y group for A was a finding until then, now matches, and nand2_extra_state.lib holds the group of a state that does not sensitise B.
+     - tests/test_kit.py::test_an_arc_of_one_state_against_a_kit_when_group_for_it, tests/test_compare.py::test_wrong_sense_and_missing_group_have_no_reason
+   * - KC9
+     - A pFET with drain and source on VDD (a capacitor between the rails) was refused as joining the supplies.
+     - low
+     - Set aside as a decap group.
+     - tests/test_kit.py::test_a_capacitor_between_the_rails_is_set_aside
+   * - KC10
+     - The manual gave 27 findings for the locked list, where the run gives 39.
+     - low
+     - The manual gives 39, thirteen a flavour.
+     - ``acsent compare`` in ``make check``
+   * - KC11
+     - A transmission-gate mux was named as joining "A and B and Y, two signal nets"; ``acsent arcs`` and ``acsent compare`` had no ``--build`` for the tie cells' operating points.
+     - low
+     - The message names the device and its two nets; both commands take ``--build``.
+     - tests/test_kit.py::test_a_transmission_gate_cell_is_refused_as_pass_transistor_logic
+
 Refusals of cells that store a value
 ------------------------------------
 

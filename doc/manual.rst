@@ -118,7 +118,7 @@ Each stage is evaluated at switch level for every assignment of the primary inpu
    * - X
      - Any other case, including both rails at once.
 
-A device whose gate is at X or Z could conduct, so X and Z propagate as X through later stages. Each output gets a truth table over the primary inputs, which is written for Liberty as a minimal sum of products (``(!A1 * !A2) + (!B1 * !B2)`` for OAI22xp5): the fewest prime implicants, then the fewest literals, and of those the first in the order of the sorted implicants. Every essential prime implicant is in every cover, so the search runs only over the rest, and it stops with an error past 1,000,000 candidate covers (``logic.COVER_STEPS``). AOI333xp33's 27 implicants are all essential, so its cover takes one candidate; before the bound, the search over every combination of them did not end within 300 s. Every input state is evaluated, so a cell of more than 12 inputs (4096 states, ``logic.STATE_LIMIT``) is refused before evaluation; the kit's widest cells have 9. Characterisation refuses a cell with any X or Z output state and names the first such state, because only static complementary CMOS is characterised. The evaluation also gives every internal net's value in each state, which the decks use as ``.nodeset`` values.
+A device whose gate is at X or Z could conduct, so X and Z propagate as X through later stages. Each output gets a truth table over the primary inputs, which is written for Liberty as a minimal sum of products (``(!A1 * !A2) + (!B1 * !B2)`` for OAI22xp5): the fewest prime implicants, then the fewest literals, and of those the first in the order of the sorted implicants. Every essential prime implicant is in every cover, so the search runs only over the rest: for each number of implicants in turn, it branches on the uncovered minterm that fewest implicants cover, which finds every cover of that size, and takes the best by literals and order. It stops with an error past 1,000,000 search steps (``logic.COVER_STEPS``). AOI333xp33's 27 implicants are all essential, so its cover takes one step; before, the search over every combination of them did not end within 300 s. On 600 random tables of 3 to 5 inputs and on a five-input table with a cyclic core of 24 implicants (39 CPU-seconds the old way, 0.2 now) the cover is the one that the search over every combination at 0142e3b gave (a probe, not committed, besides tests/test_kit.py::test_a_cyclic_cover_of_five_inputs_is_the_exhaustive_searchs). Every input state is evaluated, so a cell of more than 12 inputs (4096 states, ``logic.STATE_LIMIT``) is refused before evaluation; the kit's widest cells have 9. Characterisation refuses a cell with any X or Z output state and names the first such state, because only static complementary CMOS is characterised. The evaluation also gives every internal net's value in each state, which the decks use as ``.nodeset`` values.
 
 Arcs and sensitising states
 ---------------------------

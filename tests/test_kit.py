@@ -207,9 +207,9 @@ def test_the_cover_search_stops_just_past_its_count():
             needed = limit
             break
         except AcsentError as error:
-            assert "candidate covers" in str(error)
+            assert "search steps" in str(error)
     assert needed and needed > 1
-    with pytest.raises(AcsentError, match=f"within {needed - 1} candidate covers"):
+    with pytest.raises(AcsentError, match=f"within {needed - 1} search steps"):
         minimum_cover(cyclic, primes, 3, limit=needed - 1)
     assert len(minimum_cover(ones, prime_implicants(ones, 3), 3, limit=1)) == 3
 
@@ -337,3 +337,12 @@ def test_an_arc_of_one_state_against_a_kit_when_group_for_it(kit_default):
     # the same arc against a kit group for the other state is a state on each side only
     other = [Group("Y", "A", frozenset([state_key({"B": 0})]), "negative_unate", "combinational", "!B")]
     assert sorted(f.kit for f in compare_groups("CELL", ours, other, {})) == ["negative_unate combinational", "none"]
+
+
+def test_a_cyclic_cover_of_five_inputs_is_the_exhaustive_searchs():
+    # 24 implicants past one essential: the search over every combination took 39 CPU-seconds at 0142e3b for this
+    # cover, and the count-bounded search over combinations that replaced it stopped at its bound
+    table = list("01110111100111111111111001111110")
+    assert sum_of_products(["A", "B", "C", "D", "E"], table) == (
+        "(!A * B * !D * !E) + (!A * !B * E) + (!A * !B * D) + (!A * D * E) + (!A * C * E) + (B * C * !E) + "
+        "(A * !B * !E) + (A * !D * E) + (A * !C * D)")
