@@ -162,19 +162,7 @@ def derive(netlist):
         raise SequentialRefusal(f"{cell}: its set and reset inputs leave no state in which it stores")
     forced = {bits: {o: values[o] for o in outputs} for bits, values in static.items()
               if any(dict(zip(inputs, bits))[pin] == level for pin, level in controls)}
-    candidates = []
-    for clock in inputs:
-        if any(clock == pin for pin, _ in controls):
-            continue
-        data = [pin for pin in inputs if pin != clock and all(pin != c for c, _ in controls)]
-        for level in (1, 0):
-            found = latch_capture(stages, outputs, static, active, clock, level, data)
-            if found is not None:
-                candidates.append(("latch", clock, level, found))
-                continue
-            found = edge_capture(stages, outputs, static, active, clock, level, data)
-            if found is not None:
-                candidates.append(("ff", clock, level, found))
+    candidates = capturing(stages, inputs, outputs, static, controls, active)
     if not candidates and len(controls) == 1:
         # an input whose one level forces the outputs and whose other level passes them what a latch holds is the
         # clock of a clock gate: a latch open at the forcing level, then an AND (or OR) of the clock
@@ -196,6 +184,24 @@ def derive(netlist):
     storage = Storage(cell, kind, clock, level, inputs, outputs, data, controls, captured, forced, set_aside)
     storage.functions()
     return storage
+
+
+def capturing(stages, inputs, outputs, static, controls, active):
+    """Every input and level on which the outputs are stored by a latch or a flip-flop."""
+    candidates = []
+    for clock in inputs:
+        if any(clock == pin for pin, _ in controls):
+            continue
+        data = [pin for pin in inputs if pin != clock and all(pin != c for c, _ in controls)]
+        for level in (1, 0):
+            found = latch_capture(stages, outputs, static, active, clock, level, data)
+            if found is not None:
+                candidates.append(("latch", clock, level, found))
+                continue
+            found = edge_capture(stages, outputs, static, active, clock, level, data)
+            if found is not None:
+                candidates.append(("ff", clock, level, found))
+    return candidates
 
 
 def find_controls(inputs, outputs, static):

@@ -366,4 +366,4 @@ Each refusal that the reading of a cell with a loop can give, with the test that
    * - Set and reset inputs that leave no state in which the cell stores
      - no test: no case of tests/cases has such inputs
    * - Two clocks
-     - no test: no case of tests/cases has two inputs that each capture the data on their own, and none was found that reaches this refusal rather than "a loop that no input opens"
+     - tests/test_sequential.py::test_two_latches_on_two_enables_are_refused_as_two_clocks (tests/cases/two_latches.sp)

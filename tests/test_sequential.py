@@ -137,3 +137,9 @@ def test_a_settle_that_does_not_stop_leaves_its_nets_unknown():
 def test_an_output_that_is_neither_the_stored_value_nor_its_complement_is_refused():
     with pytest.raises(sequential.SequentialRefusal, match="Z is neither the stored value of Q nor its complement"):
         case("dff_constant_output.sp", "DFFNOROUT_ASAP7_75t_R")
+
+
+def test_two_latches_on_two_enables_are_refused_as_two_clocks():
+    with pytest.raises(sequential.SequentialRefusal, match=r"more than one input captures data \(latch on E1, latch "
+                                                           r"on E2\); two clocks are not handled"):
+        case("two_latches.sp", "TWOLATCH_ASAP7_75t_R")
