@@ -12,11 +12,11 @@ REPORTS ?= reports
 NEW_CELLS = tests/cases/INVn2p3_ASAP7_75t_R.sp tests/cases/nand2_n3p3.sp tests/cases/BUFx8copy_ASAP7_75t_R.sp
 NEW = $(foreach file,$(NEW_CELLS),--netlist $(file))
 
-.PHONY: setup lib check test compare kit vm sample bench unseen paths release verilog mapping sensitivity reports tables study new corners signoff
+.PHONY: setup lib check test compare kit vm sample bench unseen paths power fault-power release verilog mapping sensitivity reports tables study new corners signoff
 
 # the stages of make check in order; each runs as its own make with the others taken as done, so that the log gives
 # each stage's wall and CPU time (user and system time of every process that the stage waited for)
-STAGES = test compare kit vm lib unseen verilog mapping paths sensitivity new corners signoff tables
+STAGES = test compare kit vm lib unseen verilog mapping paths power sensitivity new corners signoff tables
 
 setup:
 	command -v patch >/dev/null || (apt-get update && apt-get install -y patch)
@@ -63,6 +63,16 @@ unseen: lib
 
 paths: mapping
 	$(BIN)/acsent paths --workers $(WORKERS) $(LIBS)
+
+# INVx1 at a stated activity and the mapped adder with the activity of its own run, in OpenSTA against ngspice
+power: mapping
+	$(BIN)/python -m acsent.design_power --workers $(WORKERS) --report $(REPORTS)/design_power_tt.md $(LIBS)
+
+# the one-cell power check on INVx1 of R characterised afresh, for the power faults of signoff/acsent.toml; the
+# package runs as a module, so that a patched copy of the project runs its own code
+fault-power:
+	$(BIN)/python -m acsent.cli lib --workers 2 --flavour R --build build/fault_power --out build/fault_power/acsent_R_tt.lib INVx1
+	$(BIN)/python -m acsent.design_power --workers 2 --checks cell --build build/fault_power build/fault_power/acsent_R_tt.lib
 
 # the fixed sample of the per-device sensitivity, budget playback and Monte Carlo check; make release runs every cell
 SENSITIVITY_CELLS = INVx1 NAND2xp5 XNOR2xp5 AOI211xp5

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from acsent import cache as cache_module
-from acsent import grid, liberty, linear, measure, newcell, pool
+from acsent import grid, liberty, linear, measure, newcell, pool, power
 from acsent.arcs import derive_arcs
 from acsent.errors import AcsentError
 from acsent.grid import ARC_PERCENT, ARC_PICOSECONDS
@@ -80,6 +80,8 @@ class CellModel:
     other_outputs: dict = field(default_factory=dict)
     # for a cell the shipped Liberty lacks, the shipped cell whose grid it started from, and why
     grid_from: dict = None
+    # every full input state: when, side, VDD current and power
+    leakage: list = field(default_factory=list)
 
     def written_arcs(self):
         return [m for m in self.arcs if m.written]
@@ -112,6 +114,9 @@ class Characteriser:
         self.models = [corner.models, osdi_path()]
         self.thresholds = None
         self.timepoints = {}
+        # a deck a full input state of each cell, for its leakage, and its transient into the state
+        self.leakage_decks = {}
+        self.settled_decks = {}
         # runs made, not found in the cache: a run shared by several arcs counts once
         self.runs = {}
 
@@ -129,6 +134,8 @@ class Characteriser:
         text = simulation_copy(netlist)
         if source:
             self.copies[cell] = text
+        self.leakage_decks[cell] = power.render_leakage_decks(text, netlist.ports, logic, self.corner)
+        self.settled_decks[cell] = power.render_leakage_decks(text, netlist.ports, logic, self.corner, settled=True)
         if not arcs:
             # a cell whose outputs are constants (a tie cell) has no table and so no grid
             return logic, []
@@ -251,7 +258,13 @@ class Characteriser:
             prepared[cell] = self.prepare(cell)
         models = [m for cell in cells for m in prepared[cell][1]]
 
-        # kit grid, then each other output's load
+        # leakage, kit grid, then each other output's load
+        decks = [deck for cell in cells for deck in self.leakage_decks[cell]]
+        currents = iter(power.supply_currents(decks, self.corner, self.build, self.workers))
+        leakage = {}
+        for cell in cells:
+            own = self.leakage_decks[cell]
+            leakage[cell] = power.leakage_states(own, [next(currents) for _ in own], self.corner.vdd)
         self.run_points(grid_requests(models))
         self.other_output_loads(models)
         effects = {}
@@ -304,7 +317,7 @@ class Characteriser:
             logic, cell_models = prepared[cell]
             area = self.sources[cell].area if cell in self.sources else liberty.lef_area(cell)
             out.append(CellModel(cell, logic, cell_models, area, input_capacitance(logic, cell_models), effects[cell],
-                                 self.grid_from.get(cell)))
+                                 self.grid_from.get(cell), leakage[cell]))
         return out
 
 
@@ -531,6 +544,9 @@ def cell_json(model, corner):
             if arc_model.arc.from_output:
                 # not written to Liberty, so the tables of its one edge are kept here
                 entry["tables"] = {name: np.round(arc_model.table(index, name), 6).tolist() for name in names}
+            else:
+                entry["energy_fj"] = {name: np.round(arc_model.table(index, name), 6).tolist()
+                                      for name in liberty.POWER_TABLES}
             if index in arc_model.other_loads:
                 entry["other_output_loads"] = arc_model.other_loads[index]
             states.append(entry)
@@ -549,6 +565,7 @@ def cell_json(model, corner):
             **({"decap_groups": [g.as_json() for g in model.logic.set_aside]} if model.logic.set_aside else {}),
             "area": model.area,
             "capacitance": {p: {"rise": r, "fall": f} for p, (r, f) in model.capacitance.items()},
+            "leakage": model.leakage,
             "liberty": liberty_entry(model), "arcs": arcs, **({"grid_from": model.grid_from} if model.grid_from else {})}
 
 

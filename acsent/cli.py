@@ -7,7 +7,7 @@ import sys
 import time
 import traceback
 
-from acsent import characterise, corners, liberty, linear, newcell, pending, pool, unseen
+from acsent import characterise, corners, liberty, linear, newcell, pending, pool, power, unseen
 from acsent.characterise import CELLS
 from acsent.errors import AcsentError
 from acsent.netlist import locked_cells, split_cell_name
@@ -344,6 +344,7 @@ def run_unseen(cells, args, corner, sources=(), stem=None):
     args.json = args.json or corners.data_folder(args.build, corner, json_folder(sources))
     path = args.lib or os.path.join(args.build, "lib", f"{stem or 'acsent_' + args.flavour}_{corner.name}.lib")
     written = unseen.read_timing(path)
+    energy_tables, written_leakage = unseen.read_power(path)
     characteriser = characterise.Characteriser(corner, args.workers, args.build, sources=sources, flavour=args.flavour)
     characteriser.thresholds = characterise.corner_thresholds(args.flavour, corner)
     requests, arcs = [], []
@@ -374,10 +375,24 @@ def run_unseen(cells, args, corner, sources=(), stem=None):
                 requests.extend((model, state_index, point) for point in points)
             arcs.append((cell, model, points))
     characteriser.run_points(requests)
-    rows, line_rows, models = [], [], {}
+    settled = [deck for cell in cells for deck in characteriser.settled_decks[cell]]
+    currents = iter(power.supply_currents(settled, corner, args.build, args.workers))
+    leakage_rows = []
+    for cell in cells:
+        decks = characteriser.settled_decks[cell]
+        states = power.leakage_states(decks, [next(currents) for _ in decks], corner.vdd)
+        leakage_rows.extend(power.leakage_rows(cell, written_leakage[cell], states))
+    rows, line_rows, energy_rows, models = [], [], [], {}
     for cell, model, points in arcs:
         direct = {i: {p: model.results[i][p] for p in points} for i in range(len(model.decks))}
         rows.extend(unseen.compare(written, direct, model.arc, cell))
+        for index, state in enumerate(model.arc.states):
+            when = state.when if len(model.arc.states) > 1 else ""
+            key = (cell, model.arc.pin, model.arc.output, when)
+            if key not in energy_tables:
+                raise AcsentError(f"{cell} {model.arc.name} {when or 'always'}: no internal_power in {path}")
+            energy_rows.extend(power.energy_rows(cell, model.arc.name, when, energy_tables[key], direct[index],
+                                                 points))
         if cell not in models:
             models[cell] = release.read_cell_json(os.path.join(args.json, f"{cell}.json"))
         line_rows.extend(unseen.line_compare(models[cell], direct, model.arc, cell))
@@ -386,6 +401,8 @@ def run_unseen(cells, args, corner, sources=(), stem=None):
         raise AcsentError("no unseen point lies inside both neighbouring slew rows' load ranges, so the line was not "
                           "played back")
     line_worst, line_within = unseen.verdict(line_rows)
+    energy_worst, energy_within = power.energy_verdict(energy_rows)
+    leakage_worst, leakage_within = power.leakage_verdict(leakage_rows)
     options = "--skipped" if args.skipped else f"--points {args.points} --seed {args.seed}"
     at = "" if corner.name == "tt" else f" --corner {corner.name}"
     command = f"acsent unseen --flavour {args.flavour}{at} {options} {' '.join(cells)}"
@@ -393,7 +410,7 @@ def run_unseen(cells, args, corner, sources=(), stem=None):
     suffix = "" if corner.name == "tt" else f"_{corner.name}"
     name = f"{'new_' if sources else ''}{args.flavour}{'_skipped' if args.skipped else ''}{suffix}.json"
     unseen.write_rows(os.path.join(args.build, "unseen", name),
-                      rows, args.flavour, command, commit(), path, line_rows)
+                      rows, args.flavour, command, commit(), path, line_rows, energy_rows, leakage_rows)
     print(f"Made by `{command}` at commit {commit()}, on {path}.")
     print()
     kind = "skipped check points" if args.skipped else f"unseen points, seed {args.seed}"
@@ -416,12 +433,30 @@ def run_unseen(cells, args, corner, sources=(), stem=None):
         print(f"| {label} | {count} |")
     print()
     print(f"worst of the line: {unseen.point_text(line_worst)}")
+    print()
+    print(f"rise plus fall energy, every supply's internal_power groups added: {len(energy_rows)} figures")
+    print()
+    print("| error | figures |")
+    print("|---|---|")
+    for label, count in zip(unseen.bin_labels(), unseen.bin_counts([r["error_pct"] for r in energy_rows])):
+        print(f"| {label} | {count} |")
+    print()
+    print(f"worst of the energy: {power.energy_text(energy_worst)}")
+    print(f"leakage against the settled current at the end of a transient into each state: {len(leakage_rows)} "
+          f"states, worst {power.leakage_text(leakage_worst)}")
     bound = f"{characterise.ARC_PERCENT:g} % or {characterise.ARC_PICOSECONDS:g} ps"
     failed = [name for name, held in (("tables", within), ("line", line_within)) if not held]
     if failed:
         print(f"FAIL: the worst point of the {' and the '.join(failed)} is outside {bound}")
+    if not energy_within:
+        print(f"FAIL: the worst energy is outside {power.ENERGY_PERCENT:g} % or {power.ENERGY_FEMTOJOULES:g} fJ")
+    if not leakage_within:
+        print(f"FAIL: the worst leakage state is outside {power.LEAKAGE_PERCENT:g} %")
+    if failed or not energy_within or not leakage_within:
         return 1
-    print(f"PASS: every point of the tables and the line is within {bound}")
+    print(f"PASS: every point of the tables and the line is within {bound}, every energy within "
+          f"{power.ENERGY_PERCENT:g} % or {power.ENERGY_FEMTOJOULES:g} fJ and every leakage state within "
+          f"{power.LEAKAGE_PERCENT:g} %")
     return 0
 
 

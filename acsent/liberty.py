@@ -27,6 +27,10 @@ HEADER_KEYS = (
 _text_cache = {}
 TIME_UNITS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
 LOAD_UNITS = {"ff": "fF", "pf": "pF"}
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+POWER_TABLES = ("rise_power", "fall_power")
+# energies are written to four significant figures, a thousandth of the 5 % of their bound, to keep the sample small
+ENERGY_DIGITS = 4
 
 
 
@@ -189,16 +193,22 @@ def macro_area(cell, path):
     return round(float(size.group(1)) * float(size.group(2)), 6)
 
 
-def number_list(values):
-    return EscapedString(", ".join(f"{v:.6g}" for v in values))
+def number_list(values, digits=6):
+    return EscapedString(", ".join(f"{v:.{digits}g}" for v in values))
 
 
-def table_group(name, template, slews, loads, values):
+def table_group(name, template, slews, loads, values, digits=6):
     group = Group(name, [template])
     group.attributes.append(Attribute("index_1", [number_list(slews)]))
     group.attributes.append(Attribute("index_2", [number_list(loads)]))
-    rows = [number_list(row) for row in np.asarray(values, float)]
+    rows = [number_list(row, digits) for row in np.asarray(values, float)]
     group.attributes.append(Attribute("values", rows))
+    return group
+
+
+def scalar_group(name, value):
+    group = Group(name, ["scalar"])
+    group.attributes.append(Attribute("values", [number_list([value])]))
     return group
 
 
@@ -208,6 +218,22 @@ def attribute(group, key, value):
 
 def quoted(text):
     return EscapedString(text)
+
+
+def unit_value(text, symbol):
+    """A Liberty unit such as "1pW" or "1V" in SI units."""
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*([fpnum]?)" + symbol + r"\s*", str(text).strip('"'))
+    if not match:
+        raise AcsentError(f"unit {text} does not read as {symbol}")
+    return float(match.group(1)) * SCALES[match.group(2)]
+
+
+def power_units(header):
+    """Watts of the leakage unit and joules of the energy unit, which is the load unit times the voltage unit
+    squared."""
+    amount, unit = header["capacitive_load_unit"]
+    farads = float(amount) * {"ff": 1e-15, "pf": 1e-12}[str(unit).lower()]
+    return unit_value(header["leakage_power_unit"], "W"), farads * unit_value(header["voltage_unit"], "V") ** 2
 
 
 def build_library(name, header, cells, kit_form=()):
@@ -239,8 +265,16 @@ def build_library(name, header, cells, kit_form=()):
         template.attributes.append(Attribute("index_1", [number_list(range(1, rows + 1))]))
         template.attributes.append(Attribute("index_2", [number_list(range(1, columns + 1))]))
         library.groups.append(template)
+    for rows, columns in sizes:
+        template = Group("power_lut_template", [f"power_template_{rows}x{columns}"])
+        attribute(template, "variable_1", "input_transition_time")
+        attribute(template, "variable_2", "total_output_net_capacitance")
+        template.attributes.append(Attribute("index_1", [number_list(range(1, rows + 1))]))
+        template.attributes.append(Attribute("index_2", [number_list(range(1, columns + 1))]))
+        library.groups.append(template)
+    units = power_units(header)
     for cell in cells:
-        library.groups.append(kit_form_group(cell) if cell.cell in kit_form else cell_group(cell))
+        library.groups.append(kit_form_group(cell, units) if cell.cell in kit_form else cell_group(cell, units))
     return library
 
 
@@ -280,15 +314,15 @@ def miss_text(worst):
             f"{worst['slew']:g} ps, {worst['load']:g} fF")
 
 
-def cell_group(model):
+def cell_group(model, units):
     missing = missing_parts(model)
     if missing:
         raise AcsentError(f"{model.cell} is not written, because it would not be whole: {'; '.join(missing)}")
     return assemble_cell(model, lambda output: [group for m in model.written_arcs() if m.arc.output == output
-                                                for group in arc_timing_groups(m)])
+                                                for group in arc_timing_groups(m)], units)
 
 
-def kit_form_group(model):
+def kit_form_group(model, units):
     """A cell for a scratch study only, never released: timing groups from an output port to the output it drives,
     and from each input only in the states in which that port holds, as the kit writes FAx1."""
     def timing(output):
@@ -308,10 +342,11 @@ def kit_form_group(model):
                                results={new: arc_model.results[old] for new, old in enumerate(holding)})
                 groups.extend(arc_timing_groups(held))
         return groups
-    return assemble_cell(model, timing)
+    return assemble_cell(model, timing, units)
 
 
-def assemble_cell(model, timing):
+def assemble_cell(model, timing, units):
+    watts, joules = units
     cell = Group("cell", [model.cell])
     attribute(cell, "area", model.area)
     for supply, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
@@ -319,6 +354,10 @@ def assemble_cell(model, timing):
         attribute(pg, "pg_type", kind)
         attribute(pg, "voltage_name", quoted(supply))
         cell.groups.append(pg)
+    if not model.leakage:
+        raise AcsentError(f"{model.cell} is not written, because it has no leakage")
+    cell.groups.extend(leakage_groups(model.leakage, watts))
+    attribute(cell, "cell_leakage_power", round(mean_leakage(model.leakage) / watts, 6))
     for pin in model.logic.inputs:
         group = Group("pin", [pin])
         rise, fall = model.capacitance[pin]
@@ -338,8 +377,54 @@ def assemble_cell(model, timing):
             attribute(group, "max_capacitance", max(max(m.loads) for m in arcs))
             attribute(group, "max_transition", max(max(m.slews) for m in arcs))
         group.groups.extend(timing(output))
+        group.groups.extend(g for m in arcs if not m.arc.from_output for g in internal_power_groups(m, joules))
         cell.groups.append(group)
     return cell
+
+
+def mean_leakage(states):
+    return float(np.mean([state["power_w"] for state in states]))
+
+
+def leakage_groups(states, watts):
+    """A VDD group per full input state with its value and a VSS group of zero, and the mean of the states as the
+    group with no when, in the kit's form. The whole leakage is VDD's, because the supply current of a static state
+    flows from VDD to VSS."""
+    groups = []
+    whens = [state["when"] for state in states if state["when"]] + [""]
+    values = [state["power_w"] for state in states if state["when"]] + [mean_leakage(states)]
+    for when, value in zip(whens, values):
+        for supply, written in (("VDD", value / watts), ("VSS", 0.0)):
+            group = Group("leakage_power", [])
+            attribute(group, "value", round(written, 6))
+            if when:
+                attribute(group, "when", quoted(when))
+            attribute(group, "related_pg_pin", supply)
+            groups.append(group)
+    return groups
+
+
+def internal_power_groups(model, joules):
+    """The energy of each output edge on VDD and a scalar zero on VSS, a group per sensitising state where the arc
+    has several. OpenSTA adds a pin's VDD and VSS groups, so each edge's energy is written once."""
+    template = f"power_template_{len(model.slews)}x{len(model.loads)}"
+    states = model.arc.states
+    groups = []
+    for index, state in enumerate(states):
+        for supply in ("VDD", "VSS"):
+            group = Group("internal_power", [])
+            attribute(group, "related_pin", quoted(model.arc.pin))
+            if len(states) > 1:
+                attribute(group, "when", quoted(state.when))
+            attribute(group, "related_pg_pin", supply)
+            for name in POWER_TABLES:
+                if supply == "VSS":
+                    group.groups.append(scalar_group(name, 0.0))
+                    continue
+                values = model.table(index, name) * 1e-15 / joules
+                group.groups.append(table_group(name, template, model.slews, model.loads, values, ENERGY_DIGITS))
+            groups.append(group)
+    return groups
 
 
 def arc_timing_groups(model):
@@ -392,11 +477,23 @@ class Timing:
 
 
 @dataclass
+class Power:
+    output: str
+    pin: str
+    when: str
+    supply: str
+    tables: dict
+
+
+@dataclass
 class LibraryCell:
     name: str
     pins: dict
     functions: dict
     timing: list = field(default_factory=list)
+    power: list = field(default_factory=list)
+    # (when, supply) to the value in the library's leakage unit
+    leakage: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -405,6 +502,8 @@ class Library:
     picoseconds: float
     load_unit: tuple
     cells: dict
+    # watts of the leakage unit and joules of the energy unit, where the header gives them
+    power_units: tuple = None
 
 
 def text(value):
@@ -440,7 +539,11 @@ def read_library(path):
         cells[cell.name] = cell
     if not cells:
         raise AcsentError(f"{path}: no cell")
-    return Library(path, picoseconds, load_unit, cells)
+    units = None
+    if library.get("leakage_power_unit") is not None and library.get("voltage_unit") is not None:
+        units = power_units({"capacitive_load_unit": loads[0], "leakage_power_unit": library.get("leakage_power_unit"),
+                             "voltage_unit": library.get("voltage_unit")})
+    return Library(path, picoseconds, load_unit, cells, units)
 
 
 def read_cell_group(path, group):
@@ -469,4 +572,30 @@ def read_cell_group(path, group):
             cell.timing.append(Timing(name, text(related), text(timing.get("when") or ""),
                                       text(timing.get("timing_type") or "combinational"), tables,
                                       text(timing.get("timing_sense") or "")))
+        for power in pin.get_groups("internal_power"):
+            related, supply = power.get("related_pin"), power.get("related_pg_pin")
+            if related is None or supply is None:
+                raise AcsentError(f"{path}: {cell.name} pin {name} has an internal_power group with no related_pin "
+                                  "or related_pg_pin")
+            tables = {}
+            for table_name in POWER_TABLES:
+                found = power.get_groups(table_name)
+                if len(found) != 1:
+                    raise AcsentError(f"{path}: {cell.name} pin {name} has an internal_power group with "
+                                      f"{len(found)} {table_name}")
+                if text(found[0].args[0]) == "scalar":
+                    # one value at every slew and load
+                    tables[table_name] = (None, None, found[0].get_array("values"))
+                    continue
+                tables[table_name] = (found[0].get_array("index_1")[0], found[0].get_array("index_2")[0],
+                                      found[0].get_array("values"))
+            cell.power.append(Power(name, text(related), text(power.get("when") or ""), text(supply), tables))
+    for leakage in group.get_groups("leakage_power"):
+        value, supply = leakage.get("value"), leakage.get("related_pg_pin")
+        if value is None or supply is None:
+            raise AcsentError(f"{path}: {cell.name} has a leakage_power group with no value or related_pg_pin")
+        key = (text(leakage.get("when") or ""), text(supply))
+        if key in cell.leakage:
+            raise AcsentError(f"{path}: {cell.name} has two leakage_power groups for {key[0] or 'always'} on {key[1]}")
+        cell.leakage[key] = float(value)
     return cell

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -92,3 +93,39 @@ def settled(time, output, at, target, vdd):
 def transition_estimate(slew, load, drive_fins):
     """First guess of the output transition; later passes replace it with the measured one."""
     return max(2 * PICO + 10 * PICO / FEMTO * load * 3.0 / drive_fins, 0.15 * slew)
+
+
+# the supply integrator of decks/arc.sp: 1 V on q_supply is 1 fC, and its resistor's time constant
+SUPPLY_FARADS = 1e-15
+SUPPLY_SECONDS = 1e-6
+
+
+def supply_charge(time, integrator, window, farads=SUPPLY_FARADS, seconds=SUPPLY_SECONDS):
+    """Charge that VDD delivers over the window: the integrator's rise plus what its resistor took meanwhile. farads
+    is the integrator's capacitance and seconds its time constant."""
+    start, stop = window
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(span, time, integrator)
+    drained = float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(span))) / seconds
+    return farads * (values[-1] - values[0] + drained)
+
+
+def internal_energy(time, integrator, leakage, window, vdd, load_charge):
+    """Energy of one edge in joules: VDD times the charge VDD delivers over the window, less the leakage current
+    over the window's length, less the charge that the edge puts on the loads of the outputs that rise. The load's
+    charge is its C times the swing the window saw, not C times VDD: an output settled to within a per cent of its
+    rail at the window's end still owes a per cent of its charge, which VDD has not yet delivered (0.1 fJ on 22 fF
+    at 0.7 V)."""
+    start, stop = window
+    if not start < stop:
+        raise SimulationError(f"window {start:.4e} to {stop:.4e} s is empty")
+    if not (math.isfinite(leakage) and leakage >= 0):
+        raise SimulationError(f"leakage of {leakage} A")
+    return vdd * (supply_charge(time, integrator, window) - leakage * (stop - start) - load_charge)
+
+
+def load_charge(time, output, window, capacitance):
+    """Charge that a load of capacitance gains over the window, from the output's own waveform."""
+    start, stop = window
+    return capacitance * float(np.interp(stop, time, output) - np.interp(start, time, output))

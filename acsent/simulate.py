@@ -209,7 +209,7 @@ class ArcBench:
         session.command("alter @v_pin[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in corners) + " ]")
         pin = self.deck.pin.lower()
         probes = [f"v({output.lower()})" for output in self.deck.outputs]
-        waves = session.transient(step, stop, [f"v({pin})", *probes, "v(q_charge)"])
+        waves = session.transient(step, stop, [f"v({pin})", *probes, "v(q_charge)", "v(q_supply)", "vdd#branch"])
         time, pin_wave, charge = waves["time"], waves[f"v({pin})"], waves["v(q_charge)"] * FEMTO
         result = {"timepoints": int(time.size), "settled": True, "outputs": {}}
         for output, probe in zip(self.deck.outputs, probes):
@@ -230,7 +230,25 @@ class ArcBench:
                 measure.edge_figures(time, pin_wave, out_wave, charge, (second, stop), (second, second + ramp),
                                      vdd, False, not first_rising, self.thresholds),
             ]
+        if result["settled"]:
+            result["energy"] = self._energies(waves, (0.0, second, stop), load, extra_ff, result["outputs"])
         return result
+
+    def _energies(self, waves, bounds, load, extra_ff, edges):
+        """Internal energy of the two edges in fJ. The charge put on the load of every output that rises on an edge
+        is taken out of that edge. The leakage taken out of both windows is the operating point's current, because
+        the current at the end of a window still holds the tail of the output's edge; the other state's leakage
+        differs by tens of picoamperes, a ten-thousandth of a femtojoule over a window."""
+        vdd = self.deck.vdd
+        time, integrator = waves["time"], waves["v(q_supply)"]
+        leakage = -float(waves["vdd#branch"][0])
+        energies = []
+        for index, window in enumerate(zip(bounds, bounds[1:])):
+            charged = sum(measure.load_charge(time, waves[f"v({o.lower()})"], window,
+                                              load + (extra_ff or {}).get(o, 0.0) * FEMTO)
+                          for o in self.deck.outputs if edges[o][index].output_rising)
+            energies.append(measure.internal_energy(time, integrator, leakage, window, vdd, charged) / FEMTO)
+        return energies
 
     def _figures(self, result, step, wait, timepoints, passes):
         """Figures of the deck's own output at the top level, and of every switched output under 'outputs'."""
@@ -239,8 +257,11 @@ class ArcBench:
         for output, edges in result["outputs"].items():
             rise = next(e for e in edges if e.output_rising)
             fall = next(e for e in edges if not e.output_rising)
+            # each edge's energy is shared equally by the outputs that the run switches
+            share = {e.output_rising: energy / len(result["outputs"]) for e, energy in zip(edges, result["energy"])}
             outputs[output] = {"cell_rise": rise.delay / PICO, "cell_fall": fall.delay / PICO,
-                               "rise_transition": rise.transition / PICO, "fall_transition": fall.transition / PICO}
+                               "rise_transition": rise.transition / PICO, "fall_transition": fall.transition / PICO,
+                               "rise_power": share[True], "fall_power": share[False]}
         # the pin charge is the same in every output's edges
         by_input = {e.input_rising: e for e in result["outputs"][self.deck.outputs[0]]}
         return {

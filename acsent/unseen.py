@@ -204,9 +204,10 @@ def bin_labels(edges=BINS):
     return [f"{low:g} to {high:g} %" if high != math.inf else f"{low:g} % and over" for low, high in zip(bounds, bounds[1:])]
 
 
-def write_rows(path, rows, flavour, command, made_at, library, line_rows=()):
+def write_rows(path, rows, flavour, command, made_at, library, line_rows=(), energy_rows=(), leakage_rows=()):
     write_json(path, {"flavour": flavour, "command": command, "commit": made_at, "library": library, "rows": rows,
-                      "line_rows": list(line_rows)})
+                      "line_rows": list(line_rows), "energy_rows": list(energy_rows),
+                      "leakage_rows": list(leakage_rows)})
 
 
 def read_rows(path):
@@ -225,3 +226,29 @@ def read_rows(path):
     if not line_rows:
         raise AcsentError(f"{path}: no rows of the line")
     return data
+
+
+def read_power(path):
+    """Energy tables in fJ, {(cell, pin, output, when): {(supply, table): (index_1, index_2, values)}}, and leakage
+    in watts with the supplies added, {cell: {when: watts}}, of the written library."""
+    library = read_library(path)
+    if library.power_units is None:
+        raise AcsentError(f"{path}: no leakage_power_unit or voltage_unit in the header")
+    watts, joules = library.power_units
+    energy, leakage = {}, {}
+    for cell in library.cells.values():
+        for group in cell.power:
+            key = (cell.name, group.pin, group.output, group.when)
+            tables = energy.setdefault(key, {})
+            for name, (index_1, index_2, values) in group.tables.items():
+                if (group.supply, name) in tables:
+                    raise AcsentError(f"{path}: {key} has two {name} groups on {group.supply}")
+                tables[(group.supply, name)] = (index_1, index_2, np.asarray(values, float) * joules / 1e-15)
+        states = leakage.setdefault(cell.name, {})
+        for (when, _), value in cell.leakage.items():
+            states[when] = states.get(when, 0.0) + value * watts
+        if not cell.power and any(t.pin for t in cell.timing):
+            raise AcsentError(f"{path}: {cell.name} has timing groups and no internal_power")
+        if not cell.leakage:
+            raise AcsentError(f"{path}: {cell.name} has no leakage_power")
+    return energy, leakage

@@ -349,6 +349,50 @@ Each row of ``load_range`` gives d0 and zeta with their standard errors (none on
 
 The ranges are a model that neither OpenSTA nor Yosys reads, so ``acsent unseen`` also plays the line back at its random points. At a slew between two rows, d0 and zeta are each interpolated linearly in slew between the two rows, and the line is judged at the points whose load lies inside both rows' ranges, against the same direct run as the tables. Its worst error is an accuracy gate at 5 % or 2 ps that fails CI, beside the tables'. The load range is found for the delay tables only, since eq. (5) is a delay model. The transitions keep their whole-row line.
 
+Power
+-----
+
+Every written cell carries leakage per full input state and the internal energy of every arc and state, at TT and on the corner sample, in the kit's form. Energy is in the library's capacitance unit times its voltage unit squared (fJ) and leakage in its ``leakage_power_unit`` (1 pW).
+
+Leakage is the VDD current of a DC operating point in each full input state, times VDD. The whole leakage is VDD's, since in a static state the current flows from VDD to VSS. Each state gets a ``leakage_power`` group with ``related_pg_pin : VDD`` and its value and one with ``related_pg_pin : VSS`` and zero, with a ``when`` that names every input and output, as in ``(A * !B * Y)``. The mean over the states is the group with no ``when`` and ``cell_leakage_power``. A floating node between two off devices leaks through subthreshold currents that a microvolt on the node moves by a per cent, so the leakage decks (acsent/decks/leakage.sp) hold each node to 1 nV (``vntol=1e-9``, against ngspice's 1 uV) and shunt every node to ground with 1e15 ohm (0.7 fA at VDD), which keeps a node that every device leaves floating from a singular matrix. Newton's method from the switch-level nodesets can fail at that tolerance, so each state first takes an operating point at the arc decks' tolerances with a 1e14 ohm shunt, whose node voltages become the nodesets of the run that counts. In ngspice batch runs of its deck, the operating point of AOI211xp5_ASAP7_75t_R with every input high read 11.14 pA at ngspice's default tolerances and 11.26 pA at 1 nV and at every tighter node tolerance tried.
+
+Internal energy comes from the transient runs that give delay and slew, and no run is added. The deck integrates VDD's current in the circuit as it integrates the pin's (``f_supply`` into a 1 fF capacitor, 1 V being 1 fC, with 1 Gohm to ground), and the charge that the resistor drains over a window is added back from the waveform. Each run makes one rising and one falling input edge, each in its own window, and the energy of an edge is
+
+   E = VDD × (Q_VDD − I_leak × T − C × ΔV_rising)
+
+where Q_VDD is the charge VDD delivers over the window, T the window's length, I_leak the VDD current of the run's operating point, and C × ΔV_rising the charge that the window puts on the load of each output that rises in it: its C times the swing it made over the window. The swing is measured rather than taken as VDD, because a window ends once the output is within 1 % of its rail, and the last per cent of the load's charge, up to 0.15 fJ at 22 fF and 0.7 V, is delivered in the next window. The leakage of the state after the edge is not taken apart from the operating point's, because the current at the end of a window still carries the tail of the output's edge. Sampled there, it moved the energy of XNOR2xp5_ASAP7_75t_R A to Y (B) at 22.09 fF by 0.09 fJ on 0.85 fJ between input slews of 12.600 and 12.602 ps. The two states' leakage differs by tens of picoamperes, a ten-thousandth of a femtojoule over a window.
+
+The energy of the edge on which an output rises goes into its ``rise_power`` table and the other edge's into ``fall_power``, in an ``internal_power`` group per related pin (and per ``when`` state where the arc has several) with ``related_pg_pin : VDD``, on the delay tables' own index grid and ``power_template`` of the same size. A second group with ``related_pg_pin : VSS`` holds scalar zeros. The load's C × VDD² is switching power, which OpenSTA adds from the net's capacitance, so it is taken out of the edge on which VDD charges the load and out of no other. OpenSTA 3.1.0 adds a pin's VDD and VSS groups, so each edge's energy is written once: an integral taken on each supply would count the load's discharge through VSS as internal energy (INVx1_ASAP7_75t_R at 20 ps and 0.72 fF would then be written with 1.000 fJ a cycle against 0.518 fJ of supply energy in ngspice, doc/design_review.rst, DR22). Where a run switches several outputs, each edge's energy is shared equally between them. The energy of the edge on which the output falls can be negative (INVx1_ASAP7_75t_R at 20 ps and 0.72 fF, -0.06 fJ), and the rise and fall sum is what a cycle costs. Energies are written to four significant figures, which keeps the R sample under 300 KB.
+
+The per-cell JSON holds each state's leakage (``leakage``: ``when``, ``side``, ``current_a``, ``power_w``) and each arc state's energy tables (``energy_fj``).
+
+The checks of power:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Check
+     - Against
+     - Bound
+   * - Rise plus fall energy at the random points of ``acsent unseen``, every supply's groups added as OpenSTA adds them
+     - The same direct runs that check the delay tables
+     - 5 % or 0.05 fJ, whichever is larger
+   * - Leakage of every written state, read back from the Liberty with both supplies added
+     - The VDD current at the end of a 20 us transient in which every input starts at the other level and moves into the state at 10 ps, at the same tolerances
+     - 2 %
+   * - ``signoff run``, arcs item
+     - Its own runs
+     - A factor of 1.35 on each pin's rise plus fall energy and three leakage states
+   * - INVx1 and the mapped adder4 in OpenSTA ``report_power``
+     - ngspice's supply power of the same stimulus ("Design power")
+     - 5 % and 10 %
+   * - tests/test_power.py::test_inverter_energy_at_its_largest_load_by_hand
+     - C × VDD² of 46.08 fF at 0.7 V, 22.58 fJ, for the VDD energy of the rising edge
+     - 3 %
+
+Both ``acsent unseen`` checks are accuracy gates that fail CI. The two operating points of a state differ by up to RESULT_LEAKAGE in the 24 pairs at TT, in steps of about 0.16 pW. The current tolerance stays at ngspice's 1 pA, because 1e-13 A made the operating point of NAND2xp5_ASAP7_75t_L in (A * B) fail and 1e-14 A that of AOI211xp5_ASAP7_75t_R with every input high. The kit's input pins carry ``internal_power`` for input edges that switch no output, which acsent does not write, so OpenSTA counts no energy for such an edge.
+
 Liberty
 -------
 
@@ -368,8 +412,12 @@ One library is written per flavour and corner, named ``acsent_R_tt``, ``acsent_L
      - ``direction``, related supply pins, ``function``, ``max_capacitance`` and ``max_transition`` at the top of the written arcs' grids
    * - ``timing``
      - ``related_pin``, ``timing_sense``, ``timing_type : combinational``, ``when`` and ``sdf_cond`` where the arc has several states, and ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
+   * - ``leakage_power``
+     - Per full input state with ``when`` on VDD and zero on VSS, and the mean with no ``when``, beside ``cell_leakage_power`` (see "Power")
+   * - ``internal_power``
+     - In the output pin, per related pin and ``when`` state where the arc has several: ``rise_power`` and ``fall_power`` on VDD, scalar zeros on VSS
 
-The file is written to a temporary name and renamed, so a failed run leaves no partial library. Leakage, power and constraints are not written.
+The file is written to a temporary name and renamed, so a failed run leaves no partial library. Constraints are not written.
 
 Whole cells
 -----------
@@ -759,6 +807,138 @@ The command prints a Markdown report with a table for each library and design. E
 
 The first run of this check, on libraries whose pin capacitance was the charge over the whole edge, timed the control design 10.6 % (R), 12.3 % (L) and 13.4 % (SL) slower than ngspice, on 20 of its 30 path edges. Along control path 2 each lightly loaded stage was 1 to 2 ps slower in OpenSTA, while the last stage into 2.88 fF agreed within 0.4 ps. A receiving pin draws much of its charge after its own ramp has ended, as its output swings through the Miller capacitance, and that charge does not load the driver's edge. The pin capacitance is therefore measured over the input ramp at the second slew of the grid (see "Measurement"). Over the ramp at the third slew (20 ps) the control design was still 10.6 % slow in SL, and at the second slew (10 ps), measured in the capacitance run, every path of the three designs is within 5.39 % (reports/paths_tt.md at 4ce121b).
 
+Design power
+------------
+
+``python -m acsent.design_power`` holds the power that OpenSTA reads from a library to the supply power of ngspice runs of the same stimulus. Each library gets two checks. INVx1 of the library's flavour runs at a stated activity, and the adder4 that ``python -m acsent.mapping`` mapped onto the library runs at the activity of its own simulation. Both compare the total of OpenSTA's ``report_power`` (internal, switching and leakage power) with ngspice's average VDD supply power over the same window, never one table with another. OpenSTA 3.1.0 adds a pin's VDD and VSS ``internal_power`` groups, so a library that leaves the load's discharge in a VSS group, or takes C × VDD² out of both edges, can hold plausible tables and still report the wrong power. With the kit's INVx1_ASAP7_75t_R and C × VDD² added to its VSS ``fall_power``, the cell check gives +68.3 % at 0.72 fF and +98.9 % at 46.08 fF (tests/test_design_power.py::test_a_load_discharge_left_in_the_vss_group_is_caught).
+
+The cell is a one-instance Verilog netlist of INVx1, its pins the ports. It is checked at the smallest and at the largest load of its delay tables' index in the library, because at the largest load the load's C × VDD² is 99 % of the supply energy, and only at the smallest does an error in the internal energy alone move the total. OpenSTA takes the activity from ``set_power_activity -input_ports [all_inputs] -activity 2 -duty 0.5`` on a virtual clock whose period is that of the square wave, since ``set_power_activity -clock`` and ``read_vcd`` both need a clock.
+
+The design is adder4 with the SPEF of lumped wires and the output loads of the timed paths (see "Timed paths"), so that OpenSTA's switching power sees the capacitance that the run holds. Its inputs step through random vectors. From the run acsent writes a VCD of every net, each port and each pin of each instance under the scope of the top module (``$scope module adder4``, then one scope per instance holding its pins), which is the hierarchy that ``read_vcd -scope adder4`` looks up. A net changes value where its driver's node crosses half of VDD, so a glitch that crosses it counts two toggles and one that stays on its side counts none. OpenSTA reads the library, the netlist, the SPEF and the VCD. ``read_vcd`` annotates no pin, and prints no error, when its scope does not match the VCD's hierarchy, after which ``report_power`` falls back on default activities. The check therefore requires the count of OpenSTA's line ``Annotated N pin activities.`` to equal the pins that the VCD holds (ports and instance pins, 62 for the adder), and ``report_activity_annotation`` to count no unannotated pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Value
+   * - Cell stimulus
+     - A square wave of 4000 ps period from low, both edges 20 ps straight ramps (an index slew of the cell), two whole cycles
+   * - Design stimulus
+     - 40 vectors after the first (``--vectors``), every input 0 or 1 with equal odds from numpy's ``default_rng`` with seed 1 (``--seed``), each held 500 ps, every change a 20 ps straight ramp that starts with its vector
+   * - Ramps
+     - ``measure.ramp_points`` with the library's thresholds, as in the characterisation benches (25 ps from rail to rail for 20 ps between 10 % and 90 %)
+   * - Output load
+     - The index load on Y for the cell, and 2.88 fF on every output of the design after the lumped wires
+   * - Settled net
+     - Every net within 1 % of VDD of its switch-level value before the first edge and at the end of each vector or half period, or the run fails
+   * - Supply power
+     - VDD times the charge that VDD delivers over the window, divided by the window (2 periods for the cell, 40 holds for the design). The charge is integrated in the circuit by a current-controlled source into 1 pF, and the charge that its 1 Gohm resistor drains is added back from the waveform
+   * - Step
+     - Truncation-error control with ``trtol=0.2`` under a 5 ps cap. A 2 ps cap moved the supply power of the R adder by under 0.001 % and took 1.3 times the CPU
+   * - VCD
+     - Crossings of half VDD, linearly interpolated, in a time scale of 1 fs, the last time stamp at the end of the window
+   * - Bounds
+     - 5 % for the cell at each load, 10 % for the design
+
+A library whose cells carry no ``internal_power`` group on an output, or neither ``leakage_power`` nor ``cell_leakage_power``, fails before any run, because OpenSTA would then count switching power alone. The command prints a Markdown report whose first line names the command and commit. A table gives each cell check (slew, load, period, OpenSTA's internal, switching and leakage power and its total, ngspice's supply power and the error) and another each design check (pins annotated, toggles of the VCD and the same figures). The command exits with status 1 when a check misses its bound, and when anything cannot run. That includes a missing library, mapped netlist or tool, a library without power groups, a net that has not settled, a warning or error from OpenSTA, a line of its output that is not read, a missing report section and an annotation count that differs from the pins of the VCD. ``make power`` runs it in ``make check`` on the three libraries of build/lib and writes the report to reports/design_power_tt.md (build/reports under ``make check``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Option
+     - Meaning
+   * - ``--kit``
+     - Read the power from the kit's shipped Liberty of each library's flavour and corner in place of the library, list OpenSTA's numbered warnings instead of failing on them, and keep the netlists, runs and bounds of the library named
+   * - ``--vectors N``, ``--seed N``
+     - The design's random vectors after the first, 40, and their seed, 1
+   * - ``--workers N``
+     - Worker processes for the ngspice runs, the cores the process may run on by default
+   * - ``--build DIR``
+     - Build folder of the mapped netlists and of the netlists, SPEF and VCD that the command writes (DIR/power), build by default
+   * - ``--report FILE``
+     - Write the report to FILE as well as printing it
+
+The libraries that ``make lib`` writes carry no power groups yet, so the figures below come from the kit's Liberty. They were made by ``python -m acsent.design_power --workers 2 --kit --report build/reports/design_power_kit_tt.md build/lib/acsent_R_tt.lib build/lib/acsent_L_tt.lib build/lib/acsent_SL_tt.lib`` on the adder4 netlists that ``python -m acsent.mapping`` mapped at 03909f2, with the code of this section before it was committed. The 9 runs (33621 timepoints) and 9 OpenSTA runs took 60 s of wall time on two cores. Powers are in µW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Check
+     - Internal
+     - Switching
+     - Leakage
+     - OpenSTA
+     - ngspice
+     - Error
+   * - R, INVx1, 0.72 fF
+     - 0.042294
+     - 0.0882
+     - 0.0000256
+     - 0.13052
+     - 0.12993
+     - +0.45 %
+   * - R, INVx1, 46.08 fF
+     - 0.047915
+     - 5.6448
+     - 0.0000256
+     - 5.6927
+     - 5.7012
+     - -0.15 %
+   * - L, INVx1, 0.72 fF
+     - 0.051083
+     - 0.0882
+     - 0.000252
+     - 0.13953
+     - 0.13675
+     - +2.04 %
+   * - L, INVx1, 46.08 fF
+     - 0.049803
+     - 5.6448
+     - 0.000252
+     - 5.6949
+     - 5.7028
+     - -0.14 %
+   * - SL, INVx1, 0.72 fF
+     - 0.079843
+     - 0.0882
+     - 0.00255
+     - 0.1706
+     - 0.16273
+     - +4.83 %
+   * - SL, INVx1, 46.08 fF
+     - 0.055506
+     - 5.6448
+     - 0.00255
+     - 5.7029
+     - 5.708
+     - -0.09 %
+   * - R, adder4 with SPEF
+     - 4.2436
+     - 19.441
+     - 0.000841
+     - 23.686
+     - 24.171
+     - -2.01 %
+   * - L, adder4 with SPEF
+     - 5.0409
+     - 19.97
+     - 0.00811
+     - 25.019
+     - 25.201
+     - -0.72 %
+   * - SL, adder4 with SPEF
+     - 6.8827
+     - 20.159
+     - 0.0822
+     - 27.124
+     - 27.261
+     - -0.50 %
+
+OpenSTA annotated 62 of 62 pins in each flavour, from 546 toggles (R) and 556 (L and SL). The kit's SIMPLE file gave Warning 1212 (timing group from output port) for ten groups of FAx1 and HAxp5 in every run. The kit's INVx1 of SL is 4.83 % high at the smallest load, near the cell bound. At 0.72 fF and 20 ps the R inverter draws 0.520 fJ a cycle from VDD in ngspice.
+
 Vth sensitivity and load budget
 -------------------------------
 
@@ -824,6 +1004,8 @@ Modules
      - Transient deck template for one arc and state
    * - decks/path.sp
      - Transient deck template for a whole mapped netlist with one launch input
+   * - decks/power.sp
+     - Transient deck template for a whole netlist stepping through input vectors, with the VDD charge integrator
    * - simulate.py
      - Corner, deck rendering, runs of one point with the step control
    * - corners.py
@@ -842,8 +1024,20 @@ Modules
      - Least-squares fit of the linear delay model per slew row
    * - unseen.py
      - Random off-grid points, the written tables read back, errors, worst point and histogram
+   * - design.py
+     - Gate-level netlist reading, instance order, switch-level evaluation of a netlist, sensitising states, a library's cells, flavour and corner, and the mapped netlists of a library
+   * - sta.py
+     - OpenSTA runs, the sections of their output, timed paths, startpoints, arrivals and the case-analysis script
+   * - path_decks.py
+     - Node names of a whole netlist, instance lines and their operating point, path decks and their runs
+   * - parasitics.py
+     - Wire model of the platform's lowest routing layer, lumped wires and SPEF text
    * - paths.py
-     - Timed paths: gate-level netlist reading, sensitising states, lumped-wire SPEF, path decks, OpenSTA runs and their output, comparison and report
+     - Timed paths: the designs of a library, the check of each path, comparison and report
+   * - design_power.py
+     - One cell at a stated activity and the mapped adder at the activity of its own run, OpenSTA's power against ngspice's supply power, and the report
+   * - vcd.py
+     - Threshold crossings of a waveform, VCD text of a flat netlist and its toggle counts
    * - devices.py
      - Single-device and stack DC sweeps, alpha-power fits, fold factors, on-curve
    * - switching.py
@@ -908,7 +1102,7 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
    * - ``make lib``
      - Run ``acsent lib`` on the default cells of each flavour and write build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib
    * - ``make check``
-     - Run pytest on the workers, then ``acsent compare``, ``make kit``, ``make vm``, ``make lib``, ``acsent unseen`` for each flavour, ``make verilog``, ``make mapping``, ``acsent paths``, ``make sensitivity``, ``make new``, ``make corners``, ``signoff run signoff/acsent.toml`` (``make signoff``) and ``make tables``, each as a stage of its own that ends with a line of its wall time and CPU time
+     - Run pytest on the workers, then ``acsent compare``, ``make kit``, ``make vm``, ``make lib``, ``acsent unseen`` for each flavour, ``make verilog``, ``make mapping``, ``acsent paths``, ``make power``, ``make sensitivity``, ``make new``, ``make corners``, ``signoff run signoff/acsent.toml`` (``make signoff``) and ``make tables``, each as a stage of its own that ends with a line of its wall time and CPU time
    * - ``make new``
      - Take the three new-cell cases of tests/cases from their own files through ``acsent compare``, ``acsent lib``, ``acsent unseen``, ``python -m acsent.newcell --same``, the Verilog models, the mapping of yosys/control.v, the switching check, ``acsent release`` and ``signoff run signoff/acsent_new.toml``, as under "Cells from their own netlist files"
    * - ``make sample``
@@ -953,6 +1147,8 @@ The ``make`` targets are the interface, and each of them calls ``acsent``, pytes
      - Compare the written tables, and each state's line over its load ranges from the per-cell JSON (``--json``, default build/release/json), with direct runs at random off-grid points, print a histogram of the errors of each and fail when one of either misses the arc bound
    * - ``acsent paths [LIB ...] [--study]``
      - Scan the startpoint of every endpoint, and time the five worst paths of sta/chain.v, of the FAx1 carry chain tests/cases/fax1_chain.v where the library holds FAx1, and of the mapped designs on each library with OpenSTA, write and read back their SDF, read a SPEF of the carry chain and of the mapped adder, and compare every path and launch edge with ngspice on the whole netlist
+   * - ``python -m acsent.design_power [LIB ...] [--kit]``
+     - Compare OpenSTA's ``report_power`` of INVx1 at a stated activity and of the mapped adder4 at the activity of an ngspice run, read from its VCD, with the average VDD supply power of the same runs, as under "Design power"
 
 A cell is named in full (``OAI22xp5_ASAP7_75t_R``) or by its base name (``OAI22xp5``), which takes the flavour's suffix. A full name of another flavour is refused. Without cell names, ``acsent lib``, ``acsent bench`` and ``acsent unseen`` take INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5, FAx1 and BUFx8. ``acsent unseen`` compares only the cells that the library holds and names the others.
 
@@ -1260,7 +1456,7 @@ Checks
 
 With the truncation-error step control and the capacitance runs, ``signoff run signoff/acsent.toml --only arcs,liberty,reference`` at 4ce121b passed all 1083 items of its arcs check over the three libraries, with each default table the largest of its states table by table, and the kit median was 2.21 %. In ``.ci/run`` at 70ac4de, with FAx1 in R, one run for every output a stimulus switches, the pin charge from the grid run and edges measured from their last near-threshold crossing, ``signoff run`` passed all 1158 arcs items and the kit median over the three flavours was 2.23 % of 39984 figures; the unseen points were within -1.97 % (R), -2.42 % (L) and -1.39 % (SL). reports/unseen_tt.md has the histograms of the run at 9edee00, without FAx1, whose tables were within the same figures, with the kit median at 2.21 % of 37860 figures. Every timed path of that run was within 7.13 % (the FAx1 carry chain in R without its SPEF, before FAx1 was left out), and every path of reports/paths_tt.md at e024e8f is within 5.42 %.
 
-acsent runs two accuracy checks of its own, which ``make check`` runs and which fail CI when missed. ``make check`` also runs ``acsent compare`` (every finding must have a known reason), the switching-voltage check (15 mV on every arc-state) and the Yosys mapping with its proof, each of which fails CI too, and the sensitivity report, which is not judged.
+acsent runs three accuracy checks of its own, which ``make check`` runs and which fail CI when missed. ``make check`` also runs ``acsent compare`` (every finding must have a known reason), the switching-voltage check (15 mV on every arc-state) and the Yosys mapping with its proof, each of which fails CI too, and the sensitivity report, which is not judged.
 
 .. list-table::
    :header-rows: 1
@@ -1278,6 +1474,9 @@ acsent runs two accuracy checks of its own, which ``make check`` runs and which 
    * - ``acsent paths``
      - The startpoint of every endpoint must be a port. The five worst paths of sta/chain.v, of the FAx1 carry chain where the library holds FAx1, and of the two mapped designs on each library, with the carry chain and the mapped adder also timed with a SPEF of lumped wires. Each path is timed by OpenSTA with ``set_case_analysis`` at a sensitising state and compared with ngspice on the whole netlist, as described under "Timed paths". OpenSTA must print no warning, and the SDF it writes must give the same min and max arrivals when read back.
      - 10 % of the path delay, each path and launch edge
+   * - ``python -m acsent.design_power``
+     - INVx1 at its smallest and largest index load with a square wave on its input, and the mapped adder4 with its SPEF through 40 random vectors, in OpenSTA ``report_power`` (the adder with the activity of every pin read from the run's VCD) against ngspice's average VDD supply power
+     - 5 % for the cell and 10 % for the design, every pin of the design annotated from the VCD
 
 pytest runs the unit tests under tests/. Test inputs that the project writes are kept in tests/cases/, and files taken from the kit in tests/fixtures/. CI runs ``make setup`` and then ``make check``, and fails when pytest or ``signoff`` fails.
 

@@ -35,7 +35,8 @@ def made_up(cell):
         for index in range(len(arc.states)):
             model.results[index] = {(s, c): {"cell_rise": 5 + s / 10 + 4 * c, "cell_fall": 4 + s / 10 + 3 * c,
                                              "rise_transition": 3 + s / 5 + 6 * c, "fall_transition": 3 + s / 5 + 5 * c,
-                                             "rise_capacitance": 0.5, "fall_capacitance": 0.45}
+                                             "rise_capacitance": 0.5, "fall_capacitance": 0.45,
+                                             "rise_power": 0.2 + s / 1000 + c / 100, "fall_power": -0.05 + s / 2000}
                                     for s in slews for c in loads}
         model.worst_miss = {"fails": False}
         models.append(model)

@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from acsent import characterise, cli, corners, liberty, paths
+from acsent import characterise, cli, corners, design, liberty, paths
 from acsent.errors import AcsentError
 from acsent.simulate import Corner
 
@@ -67,17 +67,17 @@ def test_corner_data_stays_apart_from_the_typical_corner():
 
 
 def test_paths_take_the_corner_from_the_library(tmp_path):
-    assert paths.library_corner(SAMPLE).name == "tt"
+    assert design.library_corner(SAMPLE).name == "tt"
     with open(SAMPLE) as handle:
         text = handle.read()
     fast = tmp_path / "acsent_R_ff.lib"
     fast.write_text(text.replace("nom_temperature : 25;", "nom_temperature : 0;")
                     .replace("nom_voltage : 0.7;", "nom_voltage : 0.77;"))
-    assert paths.library_corner(str(fast)).name == "ff"
+    assert design.library_corner(str(fast)).name == "ff"
     wrong = tmp_path / "acsent_R_xx.lib"
     wrong.write_text(text.replace("nom_voltage : 0.7;", "nom_voltage : 0.8;"))
     with pytest.raises(AcsentError, match="0.8 V and 25 C are no corner of the kit"):
-        paths.library_corner(str(wrong))
+        design.library_corner(str(wrong))
 
 
 def test_the_paths_report_names_the_corners_of_its_libraries():

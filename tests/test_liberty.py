@@ -93,16 +93,26 @@ def test_sample_xnor2_keeps_the_two_senses_of_a_to_y_apart():
     assert falls["(B)"] == pytest.approx(39.28, rel=0.03)
 
 
+# the kit's leakage unit of 1 pW and energy unit of 1 fF times 1 V squared
+UNITS = (1e-12, 1e-15)
+
+
+def made_up_leakage(logic):
+    from acsent.power import full_states
+    return [{"when": when, "side": side, "current_a": (10 + index) * 1e-12, "power_w": (7 + 0.7 * index) * 1e-12}
+            for index, (side, when) in enumerate(full_states(logic))]
+
+
 def made_up_cell(made_up_models, cell):
     from acsent.characterise import CellModel, input_capacitance
     logic, models = made_up_models(cell)
-    return CellModel(cell, logic, models, 0.1, input_capacitance(logic, models))
+    return CellModel(cell, logic, models, 0.1, input_capacitance(logic, models), leakage=made_up_leakage(logic))
 
 
 def test_a_whole_cell_is_written(made_up_models):
     cell = made_up_cell(made_up_models, "XNOR2xp5_ASAP7_75t_R")
     assert liberty.missing_parts(cell) == []
-    group = liberty.cell_group(cell)
+    group = liberty.cell_group(cell, UNITS)
     timing = [t for pin in group.get_groups("pin") for t in pin.get_groups("timing")]
     assert sorted((liberty.text(t.get("related_pin")), liberty.text(t.get("when"))) for t in timing) == [
         ("A", "(!B)"), ("A", "(B)"), ("B", "(!A)"), ("B", "(A)")]
@@ -113,14 +123,14 @@ def test_a_cell_with_a_state_dropped_is_refused(made_up_models):
     arc = next(m for m in cell.arcs if m.arc.pin == "A")
     del arc.arc.states[1], arc.decks[1]
     with pytest.raises(AcsentError, match=r"XNOR2xp5_ASAP7_75t_R is not written.*state \(B\) of A->Y has no tables"):
-        liberty.cell_group(cell)
+        liberty.cell_group(cell, UNITS)
 
 
 def test_a_cell_with_an_arc_dropped_is_refused(made_up_models):
     cell = made_up_cell(made_up_models, "AOI211xp5_ASAP7_75t_R")
     cell.arcs = [m for m in cell.arcs if m.arc.pin != "C"]
     with pytest.raises(AcsentError, match="AOI211xp5_ASAP7_75t_R is not written.*arc C->Y has no model"):
-        liberty.cell_group(cell)
+        liberty.cell_group(cell, UNITS)
 
 
 def test_an_arc_past_its_bound_keeps_the_cell_out_with_its_error(made_up_models):
@@ -147,7 +157,7 @@ def test_the_kit_form_times_con_to_sn_and_inputs_where_con_holds(made_up_models)
     """Scratch study only: CON to SN in its six states with one edge's tables each, and A to SN only where B equals
     CI, where A cannot switch CON."""
     cell = made_up_cell(made_up_models, "FAx1_ASAP7_75t_R")
-    group = liberty.kit_form_group(cell)
+    group = liberty.kit_form_group(cell, UNITS)
     sn = next(pin for pin in group.get_groups("pin") if pin.args[0] == "SN")
     timing = sn.get_groups("timing")
     from_con = [t for t in timing if liberty.text(t.get("related_pin")) == "CON"]

@@ -3,11 +3,12 @@ import re
 
 import pytest
 
-from acsent import paths
+from acsent import design, parasitics, path_decks, paths, sta
 from acsent.simulate import Corner
 from acsent.arcs import derive_arcs, moves_port
 from acsent.errors import AcsentError
 from acsent.logic import derive_logic
+from acsent.measure import Thresholds
 from acsent.netlist import Topology, Transistor
 
 
@@ -19,81 +20,81 @@ def worst(cases):
 
 @pytest.fixture(scope="module")
 def small():
-    netlist = paths.read_netlist(os.path.join(os.path.dirname(__file__), "cases", "sensitise.v"))
-    cells = paths.cell_logic(instance.cell for instance in netlist.instances)
+    netlist = design.read_netlist(os.path.join(os.path.dirname(__file__), "cases", "sensitise.v"))
+    cells = design.cell_logic(instance.cell for instance in netlist.instances)
     functions = {cell: logic for cell, (_, logic) in cells.items()}
     return netlist, functions
 
 
 def timed_path(launch, output, stages, arrival=100.0):
-    return paths.TimedPath(launch, output, stages, arrival, "rise", "rise")
+    return sta.TimedPath(launch, output, stages, arrival, "rise", "rise")
 
 
 def test_sta_report_is_read(worst):
-    sections = paths.sta_sections(worst)
-    found = paths.parse_paths(paths.section(sections, "worst"))
+    sections = sta.sta_sections(worst)
+    found = sta.parse_paths(sta.section(sections, "worst"))
     assert [(p.launch, p.output, p.arrival) for p in found] == [("in", "out", 74.283), ("b", "out", 66.736)]
     assert found[0].stages == [("u1", "A", "Y"), ("u2", "A", "Y"), ("u3", "A1", "Y"), ("u4", "A", "Y")]
     assert (found[0].launch_edge, found[0].output_edge) == ("fall", "rise")
     assert found[1].through() == ["u2/B", "u2/Y", "u3/A1", "u3/Y", "u4/A", "u4/Y"]
-    before = paths.parse_arrivals(sections, "before")
+    before = sta.parse_arrivals(sections, "before")
     assert before["u2/Y"] == {"rise_min": 12.611, "rise_max": 18.989, "fall_min": 12.024, "fall_max": 19.572}
-    change, pin, key = paths.sdf_change(before, paths.parse_arrivals(sections, "after"))
+    change, pin, key = sta.sdf_change(before, sta.parse_arrivals(sections, "after"))
     assert change == pytest.approx(0.001) and (pin, key) == ("out", "fall_max")
 
 
 def test_sta_warning_fails(worst):
     with pytest.raises(AcsentError, match="Warning 191"):
-        paths.sta_sections(worst + "Warning 191: adder4.sdf line 56, IOPATH A1 -> Y not found.\n")
+        sta.sta_sections(worst + "Warning 191: adder4.sdf line 56, IOPATH A1 -> Y not found.\n")
     with pytest.raises(AcsentError):
-        paths.sta_sections(worst, returncode=1)
+        sta.sta_sections(worst, returncode=1)
 
 
 def test_missing_section_fails(worst):
-    sections = paths.sta_sections(worst.replace("acsent worst\n", "acsent other\n"))
+    sections = sta.sta_sections(worst.replace("acsent worst\n", "acsent other\n"))
     with pytest.raises(AcsentError, match="0 sections 'worst'"):
-        paths.section(sections, "worst")
-    cut = paths.sta_sections(worst[:worst.index("acsent arrival after")])
+        sta.section(sections, "worst")
+    cut = sta.sta_sections(worst[:worst.index("acsent arrival after")])
     with pytest.raises(AcsentError, match="no arrivals after"):
-        paths.parse_arrivals(cut, "after")
+        sta.parse_arrivals(cut, "after")
     with pytest.raises(AcsentError, match="before any report"):
-        paths.sta_sections("OpenSTA 3.1.0\n" + worst)
+        sta.sta_sections("OpenSTA 3.1.0\n" + worst)
 
 
 def test_unparsed_or_empty_report_fails(worst):
-    lines = paths.section(paths.sta_sections(worst), "worst")
+    lines = sta.section(sta.sta_sections(worst), "worst")
     garbled = lines[:12] + ["  12.5 u2/Y (NAND2xp5_ASAP7_75t_R) slew 3"] + lines[12:]
     with pytest.raises(AcsentError, match="not read"):
-        paths.parse_paths(garbled)
+        sta.parse_paths(garbled)
     with pytest.raises(AcsentError, match="no path"):
-        paths.parse_paths(["No paths found."])
+        sta.parse_paths(["No paths found."])
     with pytest.raises(AcsentError, match="no arrival time"):
-        paths.parse_paths(lines[:15])
+        sta.parse_paths(lines[:15])
     with pytest.raises(AcsentError, match="cannot read the arrivals"):
-        paths.parse_arrivals([("arrival before u1/A", [" r 0.000:0.000 f INF:INF"])], "before")
+        sta.parse_arrivals([("arrival before u1/A", [" r 0.000:0.000 f INF:INF"])], "before")
 
 
 def test_worst_paths_keep_the_slowest_of_each_pin_sequence():
     slow, fast, other = (timed_path("a", "y", [("u1", "A", "Y")], arrival) for arrival in (30.0, 20.0, 25.0))
     other.launch = "b"
     for order in ([slow, fast, other], [fast, other, slow]):
-        kept = paths.worst_paths(order, count=5, reported=10)
+        kept = sta.worst_paths(order, count=5, reported=10)
         assert [(p.launch, p.arrival) for p in kept] == [("a", 30.0), ("b", 25.0)]
-    assert [p.arrival for p in paths.worst_paths([fast, other, slow], count=1, reported=10)] == [30.0]
+    assert [p.arrival for p in sta.worst_paths([fast, other, slow], count=1, reported=10)] == [30.0]
     with pytest.raises(AcsentError, match="only 2 pin sequences"):
-        paths.worst_paths([slow, fast, other], count=5, reported=3)
+        sta.worst_paths([slow, fast, other], count=5, reported=3)
     with pytest.raises(AcsentError, match="no path"):
-        paths.worst_paths([])
+        sta.worst_paths([])
 
 
 def test_sdf_change_takes_the_largest_in_either_order():
     before = {"u1/Y": {"rise_max": 10.0, "fall_max": 12.0}, "u2/Y": {"rise_max": 20.0, "fall_max": 22.0}}
     first = {"u1/Y": {"rise_max": 10.5, "fall_max": 12.0}, "u2/Y": {"rise_max": 20.0, "fall_max": 22.2}}
     second = {"u1/Y": {"rise_max": 10.2, "fall_max": 12.0}, "u2/Y": {"rise_max": 20.0, "fall_max": 22.5}}
-    assert paths.sdf_change(before, first) == (pytest.approx(0.5), "u1/Y", "rise_max")
-    assert paths.sdf_change(before, second) == (pytest.approx(0.5), "u2/Y", "fall_max")
+    assert sta.sdf_change(before, first) == (pytest.approx(0.5), "u1/Y", "rise_max")
+    assert sta.sdf_change(before, second) == (pytest.approx(0.5), "u2/Y", "fall_max")
     with pytest.raises(AcsentError, match="different pins"):
-        paths.sdf_change(before, {"u1/Y": before["u1/Y"]})
+        sta.sdf_change(before, {"u1/Y": before["u1/Y"]})
 
 
 def test_bound_just_inside_and_just_past():
@@ -137,11 +138,11 @@ def test_a_path_through_an_arc_from_an_output_port_is_read():
     points = [("ci (in)", "rise"), ("u3/CI (FAx1_ASAP7_75t_R)", "rise"), ("u3/CON (FAx1_ASAP7_75t_R)", "fall"),
               ("u3/SN (FAx1_ASAP7_75t_R)", "rise"), ("v3/A (INVx1_ASAP7_75t_R)", "rise"),
               ("v3/Y (INVx1_ASAP7_75t_R)", "fall"), ("s[3] (out)", "fall")]
-    path = paths.path_from_points("ci", "s[3]", points, 172.1)
+    path = sta.path_from_points("ci", "s[3]", points, 172.1)
     assert path.stages == [("u3", "CI", "CON"), ("u3", "CON", "SN"), ("v3", "A", "Y")]
     assert path.through() == ["u3/CI", "u3/CON", "u3/SN", "v3/A", "v3/Y"]
     with pytest.raises(AcsentError, match="does not run from port to port"):
-        paths.path_from_points("ci", "s[3]", points[:2] + points[-1:], 172.1)
+        sta.path_from_points("ci", "s[3]", points[:2] + points[-1:], 172.1)
 
 
 def test_a_scratch_study_reports_misses_and_warnings_without_failing():
@@ -164,8 +165,8 @@ def test_a_scratch_study_reports_misses_and_warnings_without_failing():
 
 
 def test_warnings_are_split_from_the_output():
-    kept, output, errors = paths.split_warnings("acsent worst\nWarning 1212: a.lib line 9, CON.\n",
-                                                "Warning 1212: a.lib line 12, CON.\nError: no such pin\n")
+    kept, output, errors = sta.split_warnings("acsent worst\nWarning 1212: a.lib line 9, CON.\n",
+                                              "Warning 1212: a.lib line 12, CON.\nError: no such pin\n")
     assert kept == ["Warning 1212: a.lib line 9, CON.", "Warning 1212: a.lib line 12, CON."]
     assert output == "acsent worst" and errors == "Error: no such pin"
 
@@ -180,33 +181,33 @@ def startpoint_design(cases, top):
 
 def test_path_from_a_cell_pin_fails_naming_it(cases, tmp_path):
     # u1/SN has a function and no timing group, and its path into y is not the worst one, which starts at c
-    design = startpoint_design(cases, "cell_pin_start")
-    outcome = paths.prepare(design, Corner(), None, str(tmp_path))
+    timed = startpoint_design(cases, "cell_pin_start")
+    outcome = paths.prepare(timed, Corner(), None, str(tmp_path))
     assert outcome.scan == (1, [("y", "u1/SN")]) and not outcome.checks and outcome.sdf[0] == 0.0
     assert paths.failures(outcome) == [f"FAIL startpoints cell_pin_start: paths to y start at the cell pin u1/SN, "
-                                       f"not at a port, on {design.library}"]
+                                       f"not at a port, on {timed.library}"]
     text, passed = paths.report([outcome], "acsent paths", 1.0, 0)
     assert not passed and "Startpoints scanned at every endpoint (1): paths start at the cell pins u1/SN." in text
 
 
 def test_every_startpoint_a_port_passes(cases, tmp_path):
-    design = startpoint_design(cases, "port_starts")
-    sections = paths.run_sta("worst.tcl", {
-        "ACSENT_LIB": design.library, "ACSENT_NETLIST": design.netlist, "ACSENT_TOP": design.name,
-        "ACSENT_SLEW": "20", "ACSENT_LOAD": "2.88", "ACSENT_PATHS": str(paths.REPORTED_PATHS),
+    timed = startpoint_design(cases, "port_starts")
+    sections = sta.run_sta("worst.tcl", {
+        "ACSENT_LIB": timed.library, "ACSENT_NETLIST": timed.netlist, "ACSENT_TOP": timed.name,
+        "ACSENT_SLEW": "20", "ACSENT_LOAD": "2.88", "ACSENT_PATHS": str(sta.REPORTED_PATHS),
         "ACSENT_SDF": str(tmp_path / "port_starts.sdf")})
-    outcome = paths.Outcome(design, sdf=(0.0, "", "", 1))
-    outcome.scan = paths.parse_startpoints(paths.section(sections, "startpoints"))
+    outcome = paths.Outcome(timed, sdf=(0.0, "", "", 1))
+    outcome.scan = sta.parse_startpoints(sta.section(sections, "startpoints"))
     assert outcome.scan == (1, []) and paths.failures(outcome) == []
-    assert {path.launch for path in paths.parse_paths(paths.section(sections, "worst"))} == {"a", "b", "c"}
+    assert {path.launch for path in sta.parse_paths(sta.section(sections, "worst"))} == {"a", "b", "c"}
     text, passed = paths.report([outcome], "acsent paths", 1.0, 0)
     assert passed and "Startpoints scanned at every endpoint (1): every one a port." in text
 
 
 def test_garbled_or_missing_scan_fails(worst):
-    assert paths.parse_startpoints(SCAN) == (2, [("y", "u1/SN")])
+    assert sta.parse_startpoints(SCAN) == (2, [("y", "u1/SN")])
     with pytest.raises(AcsentError, match="0 sections 'startpoints'"):
-        paths.section(paths.sta_sections(worst), "startpoints")
+        sta.section(sta.sta_sections(worst), "startpoints")
     for lines, message in ((SCAN[:3] + ["start u1/SN internal pin"] + SCAN[4:], "not read"),
                            (SCAN[1:], "not read"),
                            (["start c port"] + SCAN, "not read"),
@@ -218,7 +219,7 @@ def test_garbled_or_missing_scan_fails(worst):
                            (["endpoints 1", "endpoint y worst c"], "no startpoint of y"),
                            (["endpoints 1", "endpoint y worst u1/SN", "start c port"], "get_fanin does not list")):
         with pytest.raises(AcsentError, match=message):
-            paths.parse_startpoints(lines)
+            sta.parse_startpoints(lines)
     outcome = paths.Outcome(paths.Design("lib", "acsent_R_tt", "adder4", "adder4.v", 2.88), sdf=(0.0, "", "", 1))
     assert paths.failures(outcome) == ["FAIL acsent_R_tt adder4: no startpoint scan"]
 
@@ -226,31 +227,31 @@ def test_garbled_or_missing_scan_fails(worst):
 def test_sensitising_state_follows_the_path(small):
     netlist, functions = small
     through_nand = timed_path("a", "y", [("u1", "A", "Y"), ("u2", "A", "Y"), ("u3", "A", "Y")])
-    assert paths.sensitising_state(netlist, functions, through_nand) == {"b": 1, "c": 1, "e": 0}
+    assert design.sensitising_state(netlist, functions, through_nand) == {"b": 1, "c": 1, "e": 0}
 
 
 def test_off_path_pin_that_can_glitch_is_refused(small):
     # e=0 moves w statically, but u7's other pin m then follows a and can glitch, so only e=1 is taken
     netlist, functions = small
     reconvergent = timed_path("a", "w", [("u1", "A", "Y"), ("u7", "A", "Y")])
-    assert paths.sensitising_state(netlist, functions, reconvergent) == {"b": 0, "c": 0, "e": 1}
+    assert design.sensitising_state(netlist, functions, reconvergent) == {"b": 0, "c": 0, "e": 1}
 
 
 def test_path_with_no_sensitising_state_fails(small):
     netlist, functions = small
     constant = timed_path("a", "z", [("u1", "A", "Y"), ("u4", "B", "Y")])
     with pytest.raises(AcsentError, match="no state of the side inputs sensitises a to z"):
-        paths.sensitising_state(netlist, functions, constant)
+        design.sensitising_state(netlist, functions, constant)
     astray = timed_path("a", "y", [("u2", "A", "Y"), ("u3", "A", "Y")])
     with pytest.raises(AcsentError, match="not on net a"):
-        paths.sensitising_state(netlist, functions, astray)
+        design.sensitising_state(netlist, functions, astray)
 
 
 def test_spef_net_against_a_hand_calculation(small, cases):
     netlist, functions = small
-    wire = paths.read_wire_model(os.path.join(cases, "platform"))
+    wire = parasitics.read_wire_model(os.path.join(cases, "platform"))
     assert (wire.layer, wire.ohm_per_micron, wire.ff_per_micron) == ("M2", 50.0, 0.2)
-    text = paths.spef_text(netlist, paths.wire_parasitics(netlist, functions, wire), wire)
+    text = parasitics.spef_text(netlist, parasitics.wire_parasitics(netlist, functions, wire), wire)
     # n1 drives u2/A, u4/B and u7/A: 30 um of wire, 30 um * 50 ohm/um and 30 um * 0.2 fF/um
     net = text[text.index("*D_NET n1 "):]
     net = net[:net.index("*END")]
@@ -261,7 +262,7 @@ def test_spef_net_against_a_hand_calculation(small, cases):
 
 
 def test_installed_platform_wire_model():
-    wire = paths.read_wire_model()
+    wire = parasitics.read_wire_model()
     assert (wire.layer, wire.ohm_per_micron, wire.ff_per_micron) == ("M2", pytest.approx(46.2311), 0.184542)
 
 
@@ -269,27 +270,27 @@ def test_netlist_reading(tmp_path):
     mapped = tmp_path / "mapped.v"
     mapped.write_text("module top(a, y);\n  input [1:0] a;\n  wire [1:0] a;\n  output y;\n  wire y;\n"
                       "  NAND2xp5_ASAP7_75t_R _3_ (\n    .A(a[1]),\n    .B(a[0]),\n    .Y(y)\n  );\nendmodule\n")
-    netlist = paths.read_netlist(str(mapped))
+    netlist = design.read_netlist(str(mapped))
     assert (netlist.inputs, netlist.outputs) == (["a[1]", "a[0]"], ["y"])
     assert netlist.instances[0].pins == {"A": "a[1]", "B": "a[0]", "Y": "y"}
     for statement in ("assign y = a[0];", "INVx1_ASAP7_75t_R u1 .A(a[0]);", "INVx1_ASAP7_75t_R u1 (.A(1'b0), .Y(y));"):
         garbled = tmp_path / "garbled.v"
         garbled.write_text(f"module top(a, y);\n input [1:0] a;\n output y;\n {statement}\nendmodule\n")
         with pytest.raises(AcsentError, match="cannot read"):
-            paths.read_netlist(str(garbled))
+            design.read_netlist(str(garbled))
     with pytest.raises(AcsentError, match="not found"):
-        paths.read_netlist(str(tmp_path / "absent.v"))
+        design.read_netlist(str(tmp_path / "absent.v"))
 
 
 def test_spice_names_stay_distinct():
-    assert paths.spice_names(["a[1]", "a_1_", "A[1]", "vdd"]) == {"a[1]": "a_1_", "a_1_": "a_1__2", "A[1]": "a_1__3",
-                                                                   "vdd": "vdd_2"}
+    assert path_decks.spice_names(["a[1]", "a_1_", "A[1]", "vdd"]) == {"a[1]": "a_1_", "a_1_": "a_1__2",
+                                                                        "A[1]": "a_1__3", "vdd": "vdd_2"}
 
 
 def test_case_analysis_script():
     check = paths.Check(2, timed_path("b[0]", "cout", [("_16_", "B", "Y"), ("_23_", "C", "Y")]),
                         state={"a[0]": 1, "cin": 0, "b[1]": 1})
-    text = paths.cases_tcl([check])
+    text = sta.cases_tcl([check])
     assert "set_case_analysis 0 [get_ports {cin}]\nset_case_analysis 1 [get_ports {a[0] b[1]}]" in text
     assert text.count("report_checks -rise_from [get_ports {b[0]}] -through [get_pins {_16_/B}]") == 2
     assert text.index('puts "acsent path 2 fall any"') < text.index("set_case_analysis")
@@ -304,23 +305,23 @@ def test_stale_or_foreign_mapping_is_refused(tmp_path):
     (folder / "adder4.v").write_text("module adder4(); endmodule\n")
     (folder / "map.ys").write_text("# map adder4 onto /elsewhere/acsent_R_tt.lib\n")
     with pytest.raises(AcsentError, match="was mapped onto /elsewhere"):
-        paths.mapped_netlist(str(library), "acsent_R_tt", "adder4", str(tmp_path / "build"))
+        design.mapped_netlist(str(library), "acsent_R_tt", "adder4", str(tmp_path / "build"))
     (folder / "map.ys").write_text(f"# map adder4 onto {library}\n")
     os.utime(folder / "adder4.v", (0, 0))
     with pytest.raises(AcsentError, match="older than"):
-        paths.mapped_netlist(str(library), "acsent_R_tt", "adder4", str(tmp_path / "build"))
-    assert paths.library_flavour(str(library)) == "R"
+        design.mapped_netlist(str(library), "acsent_R_tt", "adder4", str(tmp_path / "build"))
+    assert design.library_flavour(str(library)) == "R"
 
 
 def test_path_deck_holds_the_spef_wires(small, cases):
     netlist, functions = small
-    cells = paths.cell_logic(instance.cell for instance in netlist.instances)
-    wire = paths.read_wire_model(os.path.join(cases, "platform"))
+    cells = design.cell_logic(instance.cell for instance in netlist.instances)
+    wire = parasitics.read_wire_model(os.path.join(cases, "platform"))
     path = timed_path("a", "y", [("u1", "A", "Y"), ("u2", "A", "Y"), ("u3", "A", "Y")])
     state = {"b": 1, "c": 1, "e": 0}
-    deck = paths.render_path_deck(netlist, cells, paths.instance_order(netlist, functions), path, state,
-                                  Corner(), paths.measure.Thresholds(), 20.0, 2.88, 100e-12,
-                                  paths.wire_parasitics(netlist, functions, wire))
+    deck = path_decks.render_path_deck(netlist, cells, design.instance_order(netlist, functions), path, state,
+                                       Corner(), Thresholds(), 20.0, 2.88, 100e-12,
+                                       parasitics.wire_parasitics(netlist, functions, wire))
     lines = deck.text.splitlines()
     assert "r_n_n1 n_n1 n_n1_far 1500" in lines and "c_n_n1 n_n1_far 0 6f" in lines
     assert "c_load_n_y n_y_far 0 2.88f" in lines and "v_n_b n_b 0 0.7" in lines and "v_n_e n_e 0 0" in lines
@@ -332,8 +333,8 @@ def test_path_deck_holds_the_spef_wires(small, cases):
 
 @pytest.fixture(scope="module")
 def carry():
-    netlist = paths.read_netlist(os.path.join(os.path.dirname(__file__), "cases", "fax1_chain.v"))
-    cells = paths.cell_logic(instance.cell for instance in netlist.instances)
+    netlist = design.read_netlist(os.path.join(os.path.dirname(__file__), "cases", "fax1_chain.v"))
+    cells = design.cell_logic(instance.cell for instance in netlist.instances)
     functions = {cell: logic for cell, (_, logic) in cells.items()}
     return netlist, cells, functions
 
@@ -342,9 +343,9 @@ def test_carry_chain_netlist_is_read(carry):
     netlist, _, functions = carry
     assert netlist.inputs[-1] == "ci" and netlist.outputs == ["s[3]", "s[2]", "s[1]", "s[0]", "co"]
     assert netlist.instance("u1").pins == {"A": "a[1]", "B": "b[1]", "CI": "con[1]", "CON": "con[2]", "SN": "sn[1]"}
-    order = [instance.name for instance in paths.instance_order(netlist, functions)]
+    order = [instance.name for instance in design.instance_order(netlist, functions)]
     assert order.index("u0") < order.index("u1") < order.index("u2") < order.index("u3")
-    nets = paths.net_connections(netlist, functions)
+    nets = parasitics.net_connections(netlist, functions)
     assert nets["con[1]"] == {"driver": ("u0", "CON"), "loads": [("u1", "CI")]}
     assert nets["sn[0]"] == {"driver": ("u0", "SN"), "loads": [("v0", "A")]}
     assert nets["co"] == {"driver": ("u3", "CON"), "loads": [(None, "co")]}
@@ -354,11 +355,11 @@ def test_carry_into_sn_is_sensitised_where_it_also_switches_con(carry):
     # counting order would give a[1]=b[1]=0 first, where u1's CON stays put; the state taken moves it too
     netlist, _, functions = carry
     path = timed_path("ci", "s[1]", [("u0", "CI", "CON"), ("u1", "CI", "SN"), ("v1", "A", "Y")])
-    state = paths.sensitising_state(netlist, functions, path)
+    state = design.sensitising_state(netlist, functions, path)
     assert state == {"a[3]": 0, "a[2]": 0, "a[1]": 0, "a[0]": 0, "b[3]": 0, "b[2]": 0, "b[1]": 1, "b[0]": 1}
     carried = timed_path("ci", "co", [("u0", "CI", "CON"), ("u1", "CI", "CON"), ("u2", "CI", "CON"),
                                       ("u3", "CI", "CON")])
-    assert paths.sensitising_state(netlist, functions, carried) == {
+    assert design.sensitising_state(netlist, functions, carried) == {
         "a[3]": 0, "a[2]": 0, "a[1]": 0, "a[0]": 0, "b[3]": 1, "b[2]": 1, "b[1]": 1, "b[0]": 1}
 
 
@@ -366,15 +367,15 @@ def test_a_library_that_times_con_to_sn_needs_con_held_on_a_direct_arc(carry):
     # in the kit's form CI to SN is timed only where CON holds, so u1's A must equal its B
     netlist, _, functions = carry
     path = timed_path("ci", "s[1]", [("u0", "CI", "CON"), ("u1", "CI", "SN"), ("v1", "A", "Y")])
-    state = paths.sensitising_state(netlist, functions, path, held={"FAx1_ASAP7_75t_R"})
+    state = design.sensitising_state(netlist, functions, path, held={"FAx1_ASAP7_75t_R"})
     assert state == {"a[3]": 0, "a[2]": 0, "a[1]": 0, "a[0]": 0, "b[3]": 0, "b[2]": 0, "b[1]": 0, "b[0]": 1}
 
 
 def test_cells_with_groups_from_an_output_port_are_found(cases):
-    assert paths.port_timed_cells(os.path.join(cases, "startpoints.lib")) == set()
-    assert paths.port_timed_cells(os.path.join(cases, "port_timed.lib")) == {"FAx1_ASAP7_75t_R"}
+    assert design.port_timed_cells(os.path.join(cases, "startpoints.lib")) == set()
+    assert design.port_timed_cells(os.path.join(cases, "port_timed.lib")) == {"FAx1_ASAP7_75t_R"}
     with pytest.raises(AcsentError, match="Liberty not found"):
-        paths.port_timed_cells(os.path.join(cases, "absent.lib"))
+        design.port_timed_cells(os.path.join(cases, "absent.lib"))
 
 
 def test_a_path_through_con_to_sn_is_sensitised_with_its_entry_free(carry):
@@ -382,23 +383,24 @@ def test_a_path_through_con_to_sn_is_sensitised_with_its_entry_free(carry):
     netlist, _, functions = carry
     path = timed_path("ci", "s[1]", [("u0", "CI", "CON"), ("u1", "CI", "CON"), ("u1", "CON", "SN"),
                                      ("v1", "A", "Y")])
-    state = paths.sensitising_state(netlist, functions, path)
+    state = design.sensitising_state(netlist, functions, path)
     assert state == {"a[3]": 0, "a[2]": 0, "a[1]": 0, "a[0]": 0, "b[3]": 0, "b[2]": 0, "b[1]": 1, "b[0]": 1}
 
 
 def test_spef_and_deck_name_both_outputs(carry, cases):
     netlist, cells, functions = carry
-    wire = paths.read_wire_model(os.path.join(cases, "platform"))
-    parasitics = paths.wire_parasitics(netlist, functions, wire)
-    text = paths.spef_text(netlist, parasitics, wire)
+    wire = parasitics.read_wire_model(os.path.join(cases, "platform"))
+    wires = parasitics.wire_parasitics(netlist, functions, wire)
+    text = parasitics.spef_text(netlist, wires, wire)
     nets = {block.split()[0]: block for block in text.split("*D_NET ")[1:]}
     assert "*I u1:CON O" in nets["con[2]"] and "*I u2:CI I" in nets["con[2]"]
     assert "*I u1:SN O" in nets["sn[1]"] and "1 u1:SN sn[1]:1 500.000000" in nets["sn[1]"]
     assert "*I u3:CON O" in nets["co"] and "*P co O" in nets["co"]
     path = timed_path("ci", "s[1]", [("u0", "CI", "CON"), ("u1", "CI", "SN"), ("v1", "A", "Y")])
-    order = paths.instance_order(netlist, functions)
-    deck = paths.render_path_deck(netlist, cells, order, path, paths.sensitising_state(netlist, functions, path),
-                                  Corner(), paths.measure.Thresholds(), 20.0, 2.88, 100e-12, parasitics)
+    order = design.instance_order(netlist, functions)
+    state = design.sensitising_state(netlist, functions, path)
+    deck = path_decks.render_path_deck(netlist, cells, order, path, state, Corner(), Thresholds(), 20.0, 2.88, 100e-12,
+                                       wires)
     stage = next(line for line in deck.text.splitlines() if line.startswith("xu1 ")).split()
     assert {"n_con_1__far", "n_con_2_", "n_sn_1_"} <= set(stage)
     assert deck.switched["n_con_2__far"] != deck.start["n_con_2__far"]
@@ -479,9 +481,9 @@ class EdgeSession:
 
 def test_path_delay_against_a_hand_calculation():
     from acsent.measure import PICO, Thresholds
-    deck = paths.PathDeck("buffer a to y", "* buffer\n.end", "n_a", "n_y", True, {"n_a": 0, "n_y": 0},
-                          {"n_a": 1, "n_y": 1}, 20.0, 100 * PICO, 0.7, Thresholds(), 1)
-    result = paths.run_deck(EdgeSession(7 * PICO, 11 * PICO), deck)
+    deck = path_decks.PathDeck("buffer a to y", "* buffer\n.end", "n_a", "n_y", True, {"n_a": 0, "n_y": 0},
+                               {"n_a": 1, "n_y": 1}, 20.0, 100 * PICO, 0.7, Thresholds(), 1)
+    result = path_decks.run_deck(EdgeSession(7 * PICO, 11 * PICO), deck)
     # the launch edge crosses half the supply 17.5 ps after the run starts, so an error in sign or edge shows
     assert result["delays"]["rise"] == pytest.approx(7.0, abs=1e-3)
     assert result["delays"]["fall"] == pytest.approx(11.0, abs=1e-3)

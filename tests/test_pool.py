@@ -119,9 +119,10 @@ def test_a_stopped_run_says_what_is_cached_and_a_rerun_finishes(stop, tmp_path):
                str(build), "--out", str(tmp_path / "inverter.lib")]
     root = os.path.dirname(os.path.dirname(__file__))
     run = subprocess.Popen(command, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    # polled by count: a run that ends before four points are cached fails below
+    # polled by count: a run that ends before four points are cached fails below; the six leakage states of INVx1
+    # and NAND2xp5 are cached first
     for _ in range(3000):
-        if cached_entries(build) >= 4 or run.poll() is not None:
+        if cached_entries(build) >= 10 or run.poll() is not None:
             break
         time.sleep(0.02)
     run.send_signal(stop)
@@ -132,7 +133,7 @@ def test_a_stopped_run_says_what_is_cached_and_a_rerun_finishes(stop, tmp_path):
     assert len(lines) == 1 and re.fullmatch(r"acsent: stopped by SIG(INT|TERM); \d+ points are cached under \S+/cache, "
                                             r"and a rerun takes them up", lines[0]), errors
     kept = int(re.search(r"; (\d+) points", lines[0]).group(1))
-    assert kept >= 4
+    assert kept >= 10
     if stop == signal.SIGTERM:
         # the rerun of the stopped run is the same for either signal, so one of them pays for it
         return

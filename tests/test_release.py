@@ -8,6 +8,7 @@ from acsent.errors import AcsentError
 from acsent.grid import TABLES
 from acsent.linear import DELAYS, load_range
 from acsent.release import assemble, read_cell_json, verify
+from test_liberty import made_up_leakage
 
 SAMPLE = "liberty/acsent_R_tt.lib"
 CELLS = ["AOI211xp5_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "FAx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R",
@@ -31,6 +32,8 @@ def cell_json(cell, left_out=()):
     return {"cell": cell, "corner": "tt", "functions": {"Y": "!A"}, "area": 0.044,
             "stages": [{"nets": ["Y"], "outputs": ["Y"], "gates": ["A"], "pull_down": ["M0"], "pull_up": ["M1"]}],
             "capacitance": {"A": {"rise": 0.5, "fall": 0.45}},
+            "leakage": [{"when": "(!A * Y)", "side": {"A": 0}, "current_a": 5e-11, "power_w": 3.5e-11},
+                        {"when": "(A * !Y)", "side": {"A": 1}, "current_a": 5.4e-11, "power_w": 3.78e-11}],
             "liberty": {"written": not left_out, "left_out": list(left_out)},
             "arcs": [{"pin": "A", "output": "Y", "sense": "negative_unate", "index_1": [5.0, 10.0],
                       "index_2": [0.72, 1.44], "worst_interpolation_miss": {"fails": False},
@@ -178,10 +181,13 @@ def test_the_written_json_follows_the_schema(made_up_models):
     from acsent.release import cell_schema
     from acsent.simulate import Corner
     logic, models = made_up_models("NAND2xp5_ASAP7_75t_R")
-    cell = CellModel("NAND2xp5_ASAP7_75t_R", logic, models, 0.0875, input_capacitance(logic, models))
+    cell = CellModel("NAND2xp5_ASAP7_75t_R", logic, models, 0.0875, input_capacitance(logic, models),
+                     leakage=made_up_leakage(logic))
     data = json.loads(json.dumps(written_json(cell, Corner())))
     jsonschema.validate(data, cell_schema())
     assert data["arcs"][0]["states"][0]["whole_row_line"]["cell_rise"][0]["zeta_ps_per_ff"] == pytest.approx(4.0)
+    assert len(data["leakage"]) == 4 and data["arcs"][0]["states"][0]["energy_fj"]["rise_power"][0][0] == \
+        pytest.approx(0.2 + 5 / 1000 + 0.72 / 100)
     assert "deck_keys" not in json.dumps(data)
     del data["arcs"][0]["states"][0]["whole_row_line"]["fall_transition"]
     with pytest.raises(jsonschema.ValidationError):
@@ -211,7 +217,7 @@ def test_the_json_of_a_cell_with_an_output_port_follows_the_schema(made_up_model
                                 "port_transition_ps": 60.0, "run_delay_ps": 40.0, "table_delay_ps": 39.0,
                                 "error_pct": -2.5}
     cell = CellModel("FAx1_ASAP7_75t_R", logic, models, 0.2, input_capacitance(logic, models),
-                     other_output_effect(models))
+                     other_output_effect(models), leakage=made_up_leakage(logic))
     data = json.loads(json.dumps(written_json(cell, Corner())))
     jsonschema.validate(data, cell_schema())
     assert not data["liberty"]["written"] and "as the load on SN moves" in data["liberty"]["left_out"][0]

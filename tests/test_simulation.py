@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import subprocess
@@ -111,10 +112,16 @@ def test_against_a_second_simulation(bench, tmp_path):
 
 
 def assert_nothing_left(build, out):
+    """No library and no arc figures in the cache. The leakage operating points, which ran before the arcs and
+    succeeded, stay cached for the rerun."""
     assert not os.path.exists(out)
     cache = os.path.join(build, "cache")
-    left = [f for _, _, files in os.walk(cache) for f in files] if os.path.exists(cache) else []
-    assert left == []
+    left = [os.path.join(folder, f) for folder, _, files in os.walk(cache) for f in files] if os.path.exists(cache) else []
+    kept = []
+    for path in left:
+        with open(path) as handle:
+            kept.append(sorted(json.load(handle)))
+    assert all(keys == ["current_a"] for keys in kept), kept
 
 
 def test_run_that_does_not_converge(tmp_path, monkeypatch):

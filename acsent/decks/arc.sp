@@ -25,6 +25,12 @@ f_charge 0 q_charge v_pin -1
 c_charge q_charge 0 1f
 r_charge q_charge 0 1e12
 
+* the charge delivered by VDD, integrated the same way; the resistor holds the node at a fraction of a volt with the
+* operating point's leakage, and the charge it takes over a window is added back from the waveform
+f_supply 0 q_supply vdd -1
+c_supply q_supply 0 1f
+r_supply q_supply 0 1e9
+
 * operating point from the switch-level state
 ${nodesets}
 .end

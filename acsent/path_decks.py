@@ -1,0 +1,177 @@
+import re
+from dataclasses import dataclass
+
+from acsent import measure, pool
+from acsent.design import evaluate
+from acsent.errors import SimulationError
+from acsent.logic import HIGH, LOW
+from acsent.measure import PICO
+from acsent.netlist import simulation_copy
+from acsent.simulate import osdi_path, template
+
+# under truncation-error control (acsent/decks/path.sp); a fixed 0.5 ps cap took 1.6 times the CPU
+STEP_PS = 2.0
+SETTLE_PASSES = 3
+
+
+def spice_names(names, reserved=("0", "vdd", "vss")):
+    """A distinct ngspice name for each Verilog name, in lower case and word characters only."""
+    found, taken = {}, set(reserved)
+    for name in names:
+        if name in found:
+            continue
+        base = re.sub(r"\W", "_", name).lower()
+        unique, count = base, 1
+        while unique in taken:
+            count += 1
+            unique = f"{base}_{count}"
+        found[name] = unique
+        taken.add(unique)
+    return found
+
+
+@dataclass
+class PathDeck:
+    label: str
+    text: str
+    launch: str
+    output: str
+    output_rises: bool
+    start: dict
+    switched: dict
+    slew_ps: float
+    wait: float
+    vdd: float
+    thresholds: object
+    size: int
+
+
+def level_text(value, vdd):
+    return f"{vdd:g}" if value in (1, HIGH) else "0"
+
+
+def netlist_nodes(netlist, parasitics=None):
+    """The ngspice node of every net, the far node where its lumped wire ends (the node itself without a wire), a
+    subcircuit name for every instance, and the wire lines."""
+    nets = list(netlist.inputs) + list(netlist.outputs)
+    nets += [net for instance in netlist.instances for net in instance.pins.values()]
+    node = {net: f"n_{name}" for net, name in spice_names(nets).items()}
+    subcircuit = {name: f"x{unique}" for name, unique in spice_names([i.name for i in netlist.instances]).items()}
+    far = dict(node)
+    wires = []
+    for net, (_, _, resistance, capacitance) in (parasitics or {}).items():
+        far[net] = f"{node[net]}_far"
+        wires += [f"r_{node[net]} {node[net]} {far[net]} {resistance:.6g}",
+                  f"c_{node[net]} {far[net]} 0 {capacitance:.6g}f"]
+    return node, far, subcircuit, wires
+
+
+def instance_lines(netlist, cells, node, far, subcircuit, values, vdd):
+    """An instance line for every instance, inputs on the far nodes, and a nodeset for each internal net of its cell
+    at the switch-level state that the net values give."""
+    instances, nodesets = [], []
+    for instance in netlist.instances:
+        cell_netlist, logic = cells[instance.cell]
+        ports = []
+        for port in cell_netlist.ports:
+            if port in ("VDD", "VSS"):
+                ports.append(port)
+            else:
+                ports.append(far[instance.pins[port]] if port in logic.inputs else node[instance.pins[port]])
+        instances.append(f"{subcircuit[instance.name]} {' '.join(ports)} {instance.cell}")
+        state = logic.states[logic.index({pin: values[instance.pins[pin]] for pin in logic.inputs})]
+        for stage in logic.stages:
+            for net in stage.outputs:
+                if net not in cell_netlist.ports and state[net] in (LOW, HIGH):
+                    nodesets.append(f".nodeset v({subcircuit[instance.name]}.{net})={level_text(state[net], vdd)}")
+    return instances, nodesets
+
+
+def render_path_deck(netlist, cells, order, path, state, corner, thresholds, slew_ps, load_ff, wait, parasitics=None):
+    """The whole mapped netlist at transistor level, side inputs at the state and the launch input free."""
+    functions = {cell: logic for cell, (_, logic) in cells.items()}
+    node, far, subcircuit, wires = netlist_nodes(netlist, parasitics)
+    low = evaluate(order, functions, {**state, path.launch: 0})
+    high = evaluate(order, functions, {**state, path.launch: 1})
+    level = lambda value: level_text(value, corner.vdd)
+
+    # instances and their operating point
+    instances, nodesets = instance_lines(netlist, cells, node, far, subcircuit, low, corner.vdd)
+
+    # every net probed and set at its starting level
+    probes = {}
+    for net in low:
+        for name in dict.fromkeys((node[net], far[net])):
+            probes[name] = (low[net], high[net])
+            nodesets.append(f".nodeset v({name})={level(low[net])}")
+
+    text = template("path.sp").substitute(
+        design=netlist.top, launch=path.launch, output=path.output, models=corner.models,
+        netlists="\n".join(simulation_copy(cell_netlist) for cell_netlist, _ in cells.values()),
+        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
+        side_sources="\n".join(f"v_{node[port]} {node[port]} 0 {level(value)}"
+                               for port, value in state.items()) or "* none",
+        launch_node=node[path.launch], instances="\n".join(instances), wires="\n".join(wires) or "* none",
+        loads="\n".join(f"c_load_{node[port]} {far[port]} 0 {load_ff:g}f" for port in netlist.outputs),
+        nodesets="\n".join(nodesets))
+    return PathDeck(f"{netlist.top} {path.label}", text, node[path.launch], far[path.output], bool(high[path.output]),
+                    {name: pair[0] for name, pair in probes.items()},
+                    {name: pair[1] for name, pair in probes.items()},
+                    slew_ps, wait, corner.vdd, thresholds, len(netlist.instances))
+
+
+def unsettled(time, waves, at, targets, vdd):
+    return [name for name, value in targets.items()
+            if not measure.settled(time, waves[f"v({name})"], at, vdd * value, vdd)]
+
+
+def run_deck(session, deck):
+    """Path delay for a rising and then a falling launch edge, waiting longer while any net has not settled."""
+    session.load_osdi(osdi_path())
+    session.load_circuit(deck.text)
+    probes = [f"v({name})" for name in deck.start]
+    wait, timepoints = deck.wait, 0
+    try:
+        for _ in range(SETTLE_PASSES):
+            rise = measure.ramp_points(measure.START, deck.slew_ps * PICO, deck.vdd, True, deck.thresholds)
+            second = rise[1][0] + wait
+            fall = measure.ramp_points(second, deck.slew_ps * PICO, deck.vdd, False, deck.thresholds)
+            stop = fall[1][0] + wait
+            corners = [(0.0, 0.0), *rise, *fall]
+            session.command("alter @v_launch[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in corners) + " ]")
+            waves = session.transient(STEP_PS * PICO, stop, probes)
+            time = waves["time"]
+            timepoints += int(time.size)
+            wrong = unsettled(time, waves, 0.0, deck.start, deck.vdd)
+            if wrong:
+                raise SimulationError(f"{deck.label}: {', '.join(wrong[:3])} not at the rail of the starting state")
+            if (unsettled(time, waves, second, deck.switched, deck.vdd)
+                    or unsettled(time, waves, stop, deck.start, deck.vdd)):
+                wait *= 2
+                continue
+            source, sink = waves[f"v({deck.launch})"], waves[f"v({deck.output})"]
+            level_in, level_out = deck.thresholds.delay_input * deck.vdd, deck.thresholds.delay_output * deck.vdd
+            delays = {}
+            for edge, window, output_rises in (("rise", (0.0, second), deck.output_rises),
+                                               ("fall", (second, stop), not deck.output_rises)):
+                t_in = measure.crossing(time, source, level_in, edge == "rise", *window)
+                t_out = measure.crossing(time, sink, level_out, output_rises, *window)
+                delays[edge] = (t_out - t_in) / PICO
+            return {"delays": delays, "timepoints": timepoints}
+    finally:
+        session.remove_circuit()
+    raise SimulationError(f"{deck.label}: the netlist has not settled in {SETTLE_PASSES} passes")
+
+
+def run_path_deck(deck):
+    return run_deck(pool.session(), deck)
+
+
+def simulate_decks(decks, workers, run_root):
+    """Run the decks in worker processes, largest first; a failed deck gives its error."""
+    order = sorted(range(len(decks)), key=lambda index: -decks[index].size)
+    results = {}
+    for position, ok, payload in pool.run_tasks([decks[index] for index in order], workers, run_root,
+                                                runner=run_path_deck, label="paths simulated", size=lambda deck: 1):
+        results[order[position]] = (ok, payload)
+    return results

@@ -15,7 +15,7 @@ make check
 - `make release` writes the release pack in build/release (the three libraries, per-cell JSON with its switching voltages, findings and a manifest of hashes), checks it against its manifest, and ends with the verdict of `signoff run signoff/acsent.toml --release`; while signoff/pending holds a row the pack is marked not signed off.
 - `make reports` writes the reports of reports/ from the last `make check`: linear_tt.md, zeta_spread_tt.md, unseen_tt.md, vm_tt.md, devices_tt.md, fax1_chain_sn_tt.md (the carry chain on the scratch libraries) and sensitivity_tt.md, with their PNG files. `make check` runs all of them but the carry-chain study (`make study`), which takes about 5 minutes on two cores.
 
-`make setup` installs the Python packages into `.venv` (numpy, scipy, lmfit, liberty-parser, jsonschema, matplotlib, pytest, pytest-xdist) and fails if ngspice with libngspice, OpenSTA (`sta`), Yosys or `signoff` is missing, or if `$PDK_ROOT` or `$FLOW_HOME` is unset. `make check` runs pytest, compares the derived logic and arcs of the 24 locked cells with the shipped Liberty (`acsent compare`), reads every subcircuit of the kit's three netlist files as a new cell and compares it the same way, the flip-flops, latches and clock gates included, read from their transistors for their storage group and timing groups but not characterised (`make kit`, reports/kit_logic_tt.md), checks the predicted switching voltage of every arc against DC sweeps (`make vm`), characterises the cells into build/lib/acsent_{R,L,SL}_tt.lib, checks the written tables at random off-grid points (`acsent unseen`), writes the Verilog cell models and maps two designs onto each library with Yosys (`make verilog`, `make mapping`), times the worst paths of the mapped designs in OpenSTA against ngspice with SDF and SPEF (`acsent paths`), runs the per-device Vth sensitivity, the n-sigma load budget played back in ngspice and the Monte Carlo check on INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 of each flavour (`make sensitivity`), characterises the new-cell cases from their own files and signs them off (`make new`), runs `signoff run signoff/acsent.toml`, and last runs the report generators but the carry-chain study into build/reports (`make tables`). Each of these stages ends with a line of its wall time and CPU time in the log.
+`make setup` installs the Python packages into `.venv` (numpy, scipy, lmfit, liberty-parser, jsonschema, matplotlib, pytest, pytest-xdist) and fails if ngspice with libngspice, OpenSTA (`sta`), Yosys or `signoff` is missing, or if `$PDK_ROOT` or `$FLOW_HOME` is unset. `make check` runs pytest, compares the derived logic and arcs of the 24 locked cells with the shipped Liberty (`acsent compare`), reads every subcircuit of the kit's three netlist files as a new cell and compares it the same way, the flip-flops, latches and clock gates included, read from their transistors for their storage group and timing groups but not characterised (`make kit`, reports/kit_logic_tt.md), checks the predicted switching voltage of every arc against DC sweeps (`make vm`), characterises the cells into build/lib/acsent_{R,L,SL}_tt.lib, checks the written tables at random off-grid points (`acsent unseen`), writes the Verilog cell models and maps two designs onto each library with Yosys (`make verilog`, `make mapping`), times the worst paths of the mapped designs in OpenSTA against ngspice with SDF and SPEF (`acsent paths`), compares OpenSTA's `report_power` of INVx1 at a stated activity and of the mapped adder at the activity of its own ngspice run, read from a VCD, with ngspice's supply power (`make power`), runs the per-device Vth sensitivity, the n-sigma load budget played back in ngspice and the Monte Carlo check on INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 of each flavour (`make sensitivity`), characterises the new-cell cases from their own files and signs them off (`make new`), runs `signoff run signoff/acsent.toml`, and last runs the report generators but the carry-chain study into build/reports (`make tables`). Each of these stages ends with a line of its wall time and CPU time in the log.
 
 ## A cell the kit does not hold
 
@@ -61,6 +61,7 @@ acsent drives libngspice directly through ctypes (acsent/ngspice.py). InSpice as
 | `acsent kit [CELL ...] [--flavours F ...]` | every subcircuit of the kit's netlist files read as a new cell and compared with the shipped Liberty, into reports/kit_logic_tt.md |
 | `--netlist FILE` (lib, unseen, compare, arcs, release) | read the cells from their own netlist files, as under "A cell the kit does not hold" |
 | `acsent paths [LIB ...] [--study]` | the startpoint of every endpoint, and the five worst paths of each design and library in OpenSTA against ngspice, with SDF and SPEF; with `--study`, the scratch libraries of build/scratch, errors reported and not judged |
+| `python -m acsent.design_power [LIB ...] [--kit]` | INVx1 at a stated activity and the mapped adder4 at the activity of its own run, read from a VCD of every net, in OpenSTA `report_power` against ngspice's average VDD supply power, within 5 % and 10 % (`make power`, reports/design_power_tt.md); with `--kit`, the power of the kit's shipped Liberty |
 | `python -m acsent.sensitivity [--shift-mv 10] [--avt 1] [--monte-carlo]` | per-arc delay sensitivity to a stated Vth shift, on every device at once and on each on its own, sigma by root sum of squares, the n-sigma load budget and its largest load played back in ngspice, and the Monte Carlo check of sigma and yield (`make sensitivity`) |
 | `python -m acsent.switching --check` | device fits and the switching-voltage check over the 24 cells (`make vm`) |
 | `python -m acsent.verilog LIB ...`, `python -m acsent.mapping [LIB ...]` | Verilog cell models, and the Yosys mapping with its proof (`make verilog`, `make mapping`) |
