@@ -245,7 +245,7 @@ To bring CI under 45 minutes on two cores, the check points in the last interval
 Fourth review
 -------------
 
-One reviewer worked cases through the plan's sections on the kit's cells, power and sequential cells, and how they meet the whole-cell rule, the SDF check and the CI budget, with probes in OpenSTA 3.1.0 and ngspice on the kit (the platform group's design review, "Fourth review"). The three rows that the kit's cells touch are kept here with what was built. DR22 (power) and DR26 (registers) belong to parts not built yet (doc/manual.rst, "Not built yet") and are not kept here until they are built.
+One reviewer worked cases through the plan's sections on the kit's cells, power and sequential cells, and how they meet the whole-cell rule, the SDF check and the CI budget, with probes in OpenSTA 3.1.0 and ngspice on the kit (the platform group's design review, "Fourth review"). The three rows that the kit's cells touch are kept here with what was built, and DR22 since power was built. DR26 (registers) belongs to a part not built yet (doc/manual.rst, "Not built yet") and is not kept here until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +256,11 @@ One reviewer worked cases through the plan's sections on the kit's cells, power 
      - Severity
      - Fix or reason for none
      - Covered by
+   * - DR22
+     - OpenSTA 3.1.0 adds a pin's VDD and VSS ``internal_power`` groups. With energy integrated on each supply and the load's C × VDD² taken from the VDD rise only, INVx1_ASAP7_75t_R at 20 ps and 0.72 fF would be written as 0.210 fJ (VDD rise), -0.081 fJ (VDD fall), -0.091 fJ (VSS rise) and 0.574 fJ (VSS fall, holding the load's 0.353 fJ discharge): 1.000 fJ a cycle in OpenSTA against 0.518 fJ of supply energy in ngspice, 93 % high.
+     - high
+     - Each edge's energy is written once, on ``related_pg_pin`` VDD, from the charge that VDD delivers less its leakage and less the charge it puts on the load of a rising output, and the VSS groups are scalar zeros (doc/manual.rst, "Power").
+     - ``python -m acsent.design_power`` in ``make power``: INVx1 of each flavour at its smallest and largest load at a stated activity, within 5 % of ngspice's supply power, and the mapped adder4 with the activity of its own run read from a VCD, within 10 %. The ``[[fault]]`` entries load_discharge_in_vss (the discharge left in the VSS ``fall_power``) and load_energy_both_edges (the load's charge taken from both edges) of signoff/acsent.toml, which miss the cell check by about +68 % and -68 % at 0.72 fF (``make fault-power`` on patched copies at 3f15f38), and tests/test_power.py::test_inverter_energy_at_its_largest_load_by_hand.
    * - DR23
      - The plan compared a shipped sum-of-products group only as a superset of acsent's states. The kit groups differently on pins of the R file where any merge rule would not (OAI31xp33 B to Y: the kit ships ``(A1 * A2 * !A3) + (A1 * !A2 * A3)`` and ``(!A1 * A2 * A3)``), which would be findings without a known reason in every flavour.
      - high

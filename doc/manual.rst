@@ -391,7 +391,7 @@ The checks of power:
      - C × VDD² of 46.08 fF at 0.7 V, 22.58 fJ, for the VDD energy of the rising edge
      - 3 %
 
-Both ``acsent unseen`` checks are accuracy gates that fail CI. The two operating points of a state differ by up to RESULT_LEAKAGE in the 24 pairs at TT, in steps of about 0.16 pW. The current tolerance stays at ngspice's 1 pA, because 1e-13 A made the operating point of NAND2xp5_ASAP7_75t_L in (A * B) fail and 1e-14 A that of AOI211xp5_ASAP7_75t_R with every input high. The kit's input pins carry ``internal_power`` for input edges that switch no output, which acsent does not write, so OpenSTA counts no energy for such an edge.
+Both ``acsent unseen`` checks are accuracy gates that fail CI. The two runs of a state differed by at most 1.67 % in R (AOI211xp5_ASAP7_75t_R in (A1 * A2 * B * !C * !Y), 14.56 pW against 14.32 pW), 0.35 % in L and 0.03 % in SL over the 52 states of each written library (``acsent unseen`` at 3f15f38), in steps of about 0.16 pW, so R's small currents stand nearest the bound. The worst rise and fall energy was +1.26 % in R, +2.23 % in L and +3.88 % in SL (NAND2xp5_ASAP7_75t_SL A to Y at 196.0 ps and 16.46 fF, 0.9047 fJ against 0.8709 fJ, 0.68 of its bound of 0.05 fJ). The current tolerance stays at ngspice's 1 pA, because 1e-13 A made the operating point of NAND2xp5_ASAP7_75t_L in (A * B) fail and 1e-14 A that of AOI211xp5_ASAP7_75t_R with every input high. The kit's input pins carry ``internal_power`` for input edges that switch no output, which acsent does not write, so OpenSTA counts no energy for such an edge.
 
 Liberty
 -------
@@ -860,7 +860,7 @@ A library whose cells carry no ``internal_power`` group on an output, or neither
    * - ``--report FILE``
      - Write the report to FILE as well as printing it
 
-The libraries that ``make lib`` writes carry no power groups yet, so the figures below come from the kit's Liberty. They were made by ``python -m acsent.design_power --workers 2 --kit --report build/reports/design_power_kit_tt.md build/lib/acsent_R_tt.lib build/lib/acsent_L_tt.lib build/lib/acsent_SL_tt.lib`` on the adder4 netlists that ``python -m acsent.mapping`` mapped at 03909f2, with the code of this section before it was committed. The 9 runs (33621 timepoints) and 9 OpenSTA runs took 60 s of wall time on two cores. Powers are in µW.
+The figures below were made by ``make power`` (``python -m acsent.design_power --workers 4 --report build/reports/design_power_tt.md`` on the three libraries of build/lib) with the code of 3f15f38. Powers are in µW.
 
 .. list-table::
    :header-rows: 1
@@ -874,70 +874,70 @@ The libraries that ``make lib`` writes carry no power groups yet, so the figures
      - ngspice
      - Error
    * - R, INVx1, 0.72 fF
-     - 0.042294
+     - 0.04132
      - 0.0882
-     - 0.0000256
-     - 0.13052
+     - 0.0000365
+     - 0.12956
      - 0.12993
-     - +0.45 %
+     - -0.29 %
    * - R, INVx1, 46.08 fF
-     - 0.047915
+     - 0.056415
      - 5.6448
-     - 0.0000256
-     - 5.6927
+     - 0.0000365
+     - 5.7013
      - 5.7012
-     - -0.15 %
+     - +0.00 %
    * - L, INVx1, 0.72 fF
-     - 0.051083
+     - 0.047635
      - 0.0882
-     - 0.000252
-     - 0.13953
+     - 0.000337
+     - 0.13617
      - 0.13675
-     - +2.04 %
+     - -0.42 %
    * - L, INVx1, 46.08 fF
-     - 0.049803
+     - 0.05769
      - 5.6448
-     - 0.000252
-     - 5.6949
+     - 0.000337
      - 5.7028
-     - -0.14 %
+     - 5.7028
+     - +0.00 %
    * - SL, INVx1, 0.72 fF
-     - 0.079843
+     - 0.070015
      - 0.0882
-     - 0.00255
-     - 0.1706
+     - 0.00346
+     - 0.16167
      - 0.16273
-     - +4.83 %
+     - -0.65 %
    * - SL, INVx1, 46.08 fF
-     - 0.055506
+     - 0.060883
      - 5.6448
-     - 0.00255
-     - 5.7029
+     - 0.00346
+     - 5.7091
      - 5.708
-     - -0.09 %
+     - +0.02 %
    * - R, adder4 with SPEF
-     - 4.2436
-     - 19.441
-     - 0.000841
-     - 23.686
+     - 4.1334
+     - 18.899
+     - 0.00120
+     - 23.033
      - 24.171
-     - -2.01 %
+     - -4.71 %
    * - L, adder4 with SPEF
-     - 5.0409
-     - 19.97
-     - 0.00811
-     - 25.019
+     - 4.7764
+     - 19.447
+     - 0.0109
+     - 24.234
      - 25.201
-     - -0.72 %
+     - -3.84 %
    * - SL, adder4 with SPEF
-     - 6.8827
-     - 20.159
-     - 0.0822
-     - 27.124
+     - 6.0606
+     - 19.657
+     - 0.111
+     - 25.829
      - 27.261
-     - -0.50 %
+     - -5.25 %
 
-OpenSTA annotated 62 of 62 pins in each flavour, from 546 toggles (R) and 556 (L and SL). The kit's SIMPLE file gave Warning 1212 (timing group from output port) for ten groups of FAx1 and HAxp5 in every run. The kit's INVx1 of SL is 4.83 % high at the smallest load, near the cell bound. At 0.72 fF and 20 ps the R inverter draws 0.520 fJ a cycle from VDD in ngspice.
+OpenSTA annotated 62 of 62 pins in each flavour, from 546 toggles (R) and 556 (L and SL). OpenSTA reads the adders 3.8 % to 5.3 % below ngspice and the inverter within 0.7 %; the adders' shortfall was not taken apart into its internal and switching parts. With ``--kit`` the kit's Liberty gave the same checks -2.01 %, -0.72 % and -0.50 % on the adders and up to +4.83 % on the SL inverter at 0.72 fF (``python -m acsent.design_power --kit`` at 03909f2, before this section's code was committed); the kit's SIMPLE file gave Warning 1212 (timing group from output port) for ten groups of FAx1 and HAxp5 in every run. At 0.72 fF and 20 ps the R inverter draws 0.520 fJ a cycle from VDD in ngspice.
 
 Vth sensitivity and load budget
 -------------------------------
@@ -1441,7 +1441,7 @@ Each report under reports/ is the output of one command, whose first line names 
 Checks
 ------
 
-``signoff run signoff/acsent.toml`` reads the three libraries of build/lib/ for the TT corner of the ASAP7 kit, with the Verilog models of build/verilog/. It checks that the libraries read with no error or warning, simulates each cell's logic against its Liberty function and Verilog model, compares the tables with the kit's, re-simulates delay and slew directly at and between grid points, and compares pin capacitance roughly. The bounds are in signoff/acsent.limits.toml, which also holds the locked cell list. ``signoff run signoff/acsent_corners.toml`` does the same for the SS and FF libraries of the corner sample, with the same bounds written out, because the locked file's corner and cell list are TT's and the locked list (see "Corners"); ``make corners`` runs it in ``make check``, and the unseen points and timed paths of the sample are held to the same bounds as at TT.
+``signoff run signoff/acsent.toml`` reads the three libraries of build/lib/ for the TT corner of the ASAP7 kit, with the Verilog models of build/verilog/. It checks that the libraries read with no error or warning, simulates each cell's logic against its Liberty function and Verilog model, compares the tables with the kit's, re-simulates delay and slew directly at and between grid points, and compares pin capacitance, three leakage states and each pin's rise plus fall energy roughly, within a factor of 1.35. The bounds are in signoff/acsent.limits.toml, which also holds the locked cell list. ``signoff run signoff/acsent_corners.toml`` does the same for the SS and FF libraries of the corner sample, with the same bounds written out, because the locked file's corner and cell list are TT's and the locked list (see "Corners"); ``make corners`` runs it in ``make check``, and the unseen points and timed paths of the sample are held to the same bounds as at TT.
 
 .. list-table::
    :header-rows: 1
@@ -1471,6 +1471,9 @@ acsent runs three accuracy checks of its own, which ``make check`` runs and whic
    * - ``acsent unseen``, the line
      - At the same points and runs, each state's line over its load ranges from the per-cell JSON, d0 and zeta linear in slew between the two slew rows around the point, at the points whose load lies inside both rows' ranges, against that state's direct run.
      - 5 % or 2 ps, worst point. At 9edee00 the worst was +3.24 % (R, BUFx8 A to Y cell_fall at 154.9 ps and 6.60 fF, +2.14 ps), +4.27 % (L) and +4.89 % (SL, AOI211xp5 A2 to Y cell_fall at 77.4 ps and 1.54 fF, +1.29 ps), with a histogram per flavour in reports/unseen_tt.md
+   * - ``acsent unseen``, energy and leakage
+     - At the same points and runs, the rise plus fall energy of each state's ``internal_power`` groups read back from the Liberty, every supply's groups added; and every written leakage state, both supplies added, against the VDD current at the end of a transient into the state (see "Power")
+     - 5 % or 0.05 fJ for the energy, 2 % for leakage, worst point. With the code of 3f15f38 the worst energy was +1.26 % (R), +2.23 % (L) and +3.88 % (SL), and the worst leakage +1.67 % (R), +0.35 % (L) and +0.03 % (SL)
    * - ``acsent paths``
      - The startpoint of every endpoint must be a port. The five worst paths of sta/chain.v, of the FAx1 carry chain where the library holds FAx1, and of the two mapped designs on each library, with the carry chain and the mapped adder also timed with a SPEF of lumped wires. Each path is timed by OpenSTA with ``set_case_analysis`` at a sensitising state and compared with ngspice on the whole netlist, as described under "Timed paths". OpenSTA must print no warning, and the SDF it writes must give the same min and max arrivals when read back.
      - 10 % of the path delay, each path and launch edge
@@ -1498,6 +1501,12 @@ Each fault that the specification names is a ``[[fault]]`` in signoff/acsent.tom
    * - ``swapped_mapped_cell``
      - tests/faults/swapped_mapped_cell.patch turns the first XNOR2xp5 of each netlist that Yosys maps into a NAND2xp5, which has the same pins
      - ``python -m acsent.mapping`` on the R sample exits with status 1 and prints that adder4's mapped netlist is not equal to its RTL (control fails too)
+   * - ``load_energy_both_edges``
+     - tests/faults/load_energy_both_edges.patch takes the load's charge out of both edges of a run, so that the edge on which the output falls is short by the load's C × VDD²
+     - ``make fault-power`` (INVx1 of R characterised afresh and the one-cell power check) exits with status 2 and prints the cell's power against ngspice's, -68 % at 0.72 fF and -99 % at 46.08 fF
+   * - ``load_discharge_in_vss``
+     - tests/faults/load_discharge_in_vss.patch writes the load's discharge, C × VDD² at each index load, in the VSS ``fall_power`` group
+     - ``make fault-power`` exits with status 2 and prints the cell's power against ngspice's, +68 % at 0.72 fF and +99 % at 46.08 fF
 
 Figures that are not met yet stand in signoff/pending, one row each, which CI prints before ``make check``. Rows named ``acsent:`` are read by ``signoff``. Rows named ``acsent-own:`` cover acsent's checks and parts not built yet, and ``signoff`` passes over them. An accuracy gate never stands there, and CI fails when a row names one.
 
@@ -1510,6 +1519,6 @@ The following parts of the design are not built yet, and their checks stand in s
 * the SS and FF corners beyond the sample of ``make corners`` (INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of R),
 * the characterisation of sequential cells, which ``acsent kit`` reads and compares but which no library holds yet (the row ``acsent-own:kit:sequential``).
 
-The merge rule of the design (two states in one ``when`` group when they are electrically equivalent for the arc), leakage and internal power (design review DR22) and the characterisation of registers (DR26) are not built either; no check of theirs runs yet.
+The merge rule of the design (two states in one ``when`` group when they are electrically equivalent for the arc) and the characterisation of registers (DR26) are not built either; no check of theirs runs yet.
 
 FAx1 is characterised in every flavour into its per-cell JSON, on the kit's grid alone, and its rows in signoff/pending give the measured sensitivity of its SN delays to the load on CON and the carry chain's error on both scratch libraries.
