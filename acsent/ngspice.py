@@ -18,6 +18,9 @@ FAILURE = re.compile(
     re.I,
 )
 # harmless lines that match the pattern above
+# an operating point's homotopy steps, which ngspice follows with a transient operating point
+STEPPING = re.compile(r"(gmin stepping failed|source stepping failed|singular matrix)", re.I)
+FALLBACK_DONE = re.compile(r"transient op finished successfully", re.I)
 BENIGN = re.compile(r"(unrecognized parameter|model issue|no compatibility mode|warning: .*ignored)", re.I)
 
 
@@ -102,13 +105,18 @@ class Session:
         self.exited = status
         return 0
 
-    def command(self, text):
+    def command(self, text, homotopy=False):
+        """Run a command and fail on any failure that ngspice prints. With homotopy, the warnings of an operating
+        point's gmin and source stepping are not failures when ngspice's last fallback, the transient operating
+        point, then finishes."""
         start = len(self.output)
         result = self.library.ngSpice_Command(text.encode())
         lines = self.output[start:]
         if self.exited is not None:
             raise SimulationError(f"ngspice exited ({self.exited}) on '{text}'")
         failures = [l for l in lines if FAILURE.search(l) and not BENIGN.search(l)]
+        if homotopy and any(FALLBACK_DONE.search(l) for l in lines):
+            failures = [l for l in failures if not STEPPING.search(l)]
         if result != 0 or failures:
             raise SimulationError(f"ngspice failed on '{text}': " + " | ".join(failures or lines[-5:]))
         return lines
@@ -153,10 +161,10 @@ class Session:
             raise SimulationError(f"transient stopped at {waves['time'][-1]:.4e} s of {stop:.4e} s")
         return waves
 
-    def operating_point(self):
+    def operating_point(self, homotopy=False):
         """Every node voltage of a DC operating point of the loaded circuit, by node name. Branch currents and the
         model's internal nodes (names holding '#') are left out."""
-        self.command("op")
+        self.command("op", homotopy)
         try:
             names = self.library.ngSpice_AllVecs(self.current_plot().encode())
             voltages = {}

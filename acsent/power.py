@@ -104,7 +104,7 @@ def run_leakage_deck(deck):
     what = f"{deck.cell} {deck.when or 'always'}"
     session.load_circuit(deck.rough)
     try:
-        voltages = session.operating_point()
+        voltages = session.operating_point(homotopy=True)
     finally:
         session.remove_circuit()
     session.load_circuit(settled_text(deck.text, voltages))
@@ -112,9 +112,9 @@ def run_leakage_deck(deck):
         if deck.settled:
             # a first step of 1 ps over the input edge, and steps up to SETTLE_STEP once nothing moves
             session.command("save vdd#branch")
-            session.command(f"tran 1e-12 {SETTLE_AT:.3e} 0 {SETTLE_STEP:.3e}")
+            session.command(f"tran 1e-12 {SETTLE_AT:.3e} 0 {SETTLE_STEP:.3e}", homotopy=True)
         else:
-            session.command("op")
+            session.command("op", homotopy=True)
         try:
             if deck.settled and session.vector("time")[-1] < SETTLE_AT * (1 - 1e-9):
                 raise SimulationError(f"{what}: the transient stopped short of {SETTLE_AT:.3e} s")

@@ -1404,7 +1404,7 @@ Each report under reports/ is the output of one command, whose first line names 
    * - Report
      - Made by
    * - reports/bench_R_tt.md, reports/bench_L_tt.md, reports/bench_SL_tt.md
-     - ``acsent bench --workers 2 --cold --flavour F`` on the eight cells of each flavour at a7a191c, the three flavours at once, each pinned to two cores of its own, with nothing else running. The three took 55.4 CPU-minutes and 4.25 million timepoints in all, where the reports at 7cbe9eb (the three at once beside a CI run) took 56.4 CPU-minutes and 5.00 million timepoints; the points fell by 15 % and the timepoints by 14 %, while the CPU time a timepoint rose from 0.60 ms to 0.79 ms in R, which the machine's speed at each run accounts for (FAx1 and OAI22xp5 side by side at one time fell by 10 % to 24 %, under "CI time")
+     - ``acsent bench --workers 2 --cold --flavour F`` on the eight cells of each flavour at 0d37752, the three flavours at once, each pinned to two cores of its own, with ``make new`` on two other cores. The three took 21.8 CPU-minutes (7.5 R, 7.3 L, 7.0 SL) and 4.31 million timepoints in all. At a7a191c, on the machine of the sessions before, the same bench took 55.4 CPU-minutes and 4.25 million timepoints; the timepoints are about the same, and the CPU time a timepoint fell from 0.79 ms to 0.31 ms in R, which is the machine's speed and not a change of the work. The energy and leakage runs of 0d37752 are in these figures.
    * - reports/bench_tt.md
      - ``python scripts/bench_report.py`` from reports/bench_after_tt.md (``acsent bench --workers 2 --cold``, R flavour, at 70ac4de) and reports/bench_before_tt.txt (the same command run cell by cell at 559b716 under ``/usr/bin/time``)
    * - reports/compare_tt.md

@@ -133,12 +133,29 @@ def test_a_power_table_read_back_interpolates_off_the_grid(tmp_path, made_up_mod
     assert leakage["INVx1_ASAP7_75t_R"][""] == pytest.approx(7.35e-12)
 
 
-def test_a_library_without_leakage_fails(tmp_path):
-    path = tmp_path / "bare.lib"
+def without_groups(text, name):
+    """The Liberty text with every group of that name cut out."""
+    while True:
+        start = text.find(f"{name} (")
+        if start < 0:
+            return text
+        text = text[:start] + text[liberty.group_span(text, start):]
+
+
+def test_a_library_without_leakage_or_internal_power_fails(tmp_path):
     text = open("liberty/acsent_R_tt.lib").read()
-    path.write_text(text)
-    with pytest.raises(AcsentError, match="no internal_power|no leakage_power"):
-        unseen.read_power(str(path))
+    bare = tmp_path / "bare.lib"
+    bare.write_text(without_groups(text, "internal_power"))
+    with pytest.raises(AcsentError, match="has timing groups and no internal_power"):
+        unseen.read_power(str(bare))
+    quiet = tmp_path / "quiet.lib"
+    quiet.write_text(without_groups(text, "leakage_power"))
+    with pytest.raises(AcsentError, match="has no leakage_power"):
+        unseen.read_power(str(quiet))
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace("related_pg_pin : VSS;", "", 1))
+    with pytest.raises(AcsentError, match="no value or related_pg_pin|no related_pin or related_pg_pin"):
+        unseen.read_power(str(garbled))
 
 
 def test_inverter_energy_at_its_largest_load_by_hand(session):
