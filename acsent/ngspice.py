@@ -18,9 +18,10 @@ FAILURE = re.compile(
     re.I,
 )
 # harmless lines that match the pattern above
-# an operating point's homotopy steps, which ngspice follows with a transient operating point
+# an operating point's homotopy steps, each of which ngspice follows with the next until one completes
 STEPPING = re.compile(r"(gmin stepping failed|source stepping failed|singular matrix)", re.I)
-FALLBACK_DONE = re.compile(r"transient op finished successfully", re.I)
+FALLBACK_DONE = re.compile(r"(gmin stepping completed|source stepping completed|transient op finished successfully)",
+                           re.I)
 BENIGN = re.compile(r"(unrecognized parameter|model issue|no compatibility mode|warning: .*ignored)", re.I)
 
 
@@ -107,8 +108,7 @@ class Session:
 
     def command(self, text, homotopy=False):
         """Run a command and fail on any failure that ngspice prints. With homotopy, the warnings of an operating
-        point's gmin and source stepping are not failures when ngspice's last fallback, the transient operating
-        point, then finishes."""
+        point's gmin and source stepping are not failures when a later step of ngspice's homotopy completes."""
         start = len(self.output)
         result = self.library.ngSpice_Command(text.encode())
         lines = self.output[start:]

@@ -22,12 +22,11 @@ EDGE_LENGTH = 10e-12
 SETTLE_AT = 20e-6
 SETTLE_STEP = 1e-6
 SOURCES = ("netlist.py", "stages.py", "logic.py", "power.py", "ngspice.py", "simulate.py", "decks/leakage.sp")
-# The leakage runs' own tolerance of 1 nV on a node, where a microvolt on a floating stack node moves its leakage by
-# a per cent, and a shunt of 1e15 ohm on every node (0.7 fA) that keeps a node every device leaves floating from a
-# singular matrix. They start from a rough operating point at the arc decks' tolerances and a shunt of 1e14 ohm,
-# because from the switch-level nodesets alone Newton's method can fail at either.
-TIGHT = "rshunt=1e15 vntol=1e-9"
-ROUGH = "rshunt=1e14"
+# A shunt of 1e15 ohm on every node (0.7 fA at VDD) keeps a node that every device leaves floating from a singular
+# matrix. Each run starts from the operating point of its starting state's DC deck with a shunt of 1e14 ohm, which
+# converges where the switch-level nodesets alone can fail.
+SHUNT = "rshunt=1e15"
+START_SHUNT = "rshunt=1e14"
 
 
 @dataclass
@@ -37,11 +36,8 @@ class LeakageDeck:
     side: dict
     text: str
     settled: bool = False
-
-    @property
-    def rough(self):
-        """The deck at the arc decks' tolerances, for the first operating point."""
-        return self.text.replace(f" {TIGHT} ", f" {ROUGH} ", 1)
+    # the DC deck of the starting state, whose operating point starts the run
+    rough: str = ""
 
 
 def full_states(logic):
@@ -57,20 +53,14 @@ def full_states(logic):
 
 def render_leakage_decks(netlist_text, ports, logic, corner, settled=False):
     """A deck a full input state. With settled, each input starts at the other level and moves into the state
-    after EDGE_AT, for the transient whose last current is the second simulation."""
+    after EDGE_AT, for the transient whose last current is the second simulation. Each deck starts from the
+    operating point of a plain DC deck of its starting state, because ngspice's homotopy can fail on a source that
+    is a PWL."""
     if not os.path.exists(corner.models):
         raise AcsentError(f"{corner.models}: model file not found")
     level = lambda value: f"{corner.vdd:g}" if value else "0"
-    decks = []
-    for side, when in full_states(logic):
-        start = {pin: 1 - value for pin, value in side.items()} if settled else side
-        sources = []
-        for pin, value in side.items():
-            if settled:
-                sources.append(f"v_{pin.lower()} {pin} 0 pwl(0 {level(start[pin])} {EDGE_AT:.3e} {level(start[pin])} "
-                               f"{EDGE_AT + EDGE_LENGTH:.3e} {level(value)})")
-            else:
-                sources.append(f"v_{pin.lower()} {pin} 0 {level(value)}")
+
+    def text(when, sources, start, options):
         values = evaluate(logic.stages, logic.inputs, start)
         nodesets = []
         for stage in logic.stages:
@@ -78,11 +68,21 @@ def render_leakage_decks(netlist_text, ports, logic, corner, settled=False):
                 if values[net] in (LOW, HIGH):
                     node = net if net in ports else f"xdut.{net}"
                     nodesets.append(f".nodeset v({node})={level(values[net] == HIGH)}")
-        text = template("leakage.sp").substitute(
+        return template("leakage.sp").substitute(
             cell=logic.cell, when=when or "always", models=corner.models, netlist=netlist_text,
-            temp=f"{corner.temp:g}", options=f"{TIGHT} {TOLERANCES}", vdd=f"{corner.vdd:g}", ports=" ".join(ports),
+            temp=f"{corner.temp:g}", options=f"{options} {TOLERANCES}", vdd=f"{corner.vdd:g}", ports=" ".join(ports),
             input_sources="\n".join(sources) or "* none", nodesets="\n".join(nodesets) or "* none")
-        decks.append(LeakageDeck(logic.cell, when, side, text, settled))
+
+    decks = []
+    for side, when in full_states(logic):
+        start = {pin: 1 - value for pin, value in side.items()} if settled else side
+        steady = [f"v_{pin.lower()} {pin} 0 {level(value)}" for pin, value in start.items()]
+        sources = steady
+        if settled:
+            sources = [f"v_{pin.lower()} {pin} 0 pwl(0 {level(start[pin])} {EDGE_AT:.3e} {level(start[pin])} "
+                       f"{EDGE_AT + EDGE_LENGTH:.3e} {level(value)})" for pin, value in side.items()]
+        decks.append(LeakageDeck(logic.cell, when, side, text(when, sources, start, SHUNT), settled,
+                                 text(when, steady, start, START_SHUNT)))
     return decks
 
 

@@ -354,7 +354,7 @@ Power
 
 Every written cell carries leakage per full input state and the internal energy of every arc and state, at TT and on the corner sample, in the kit's form. Energy is in the library's capacitance unit times its voltage unit squared (fJ) and leakage in its ``leakage_power_unit`` (1 pW).
 
-Leakage is the VDD current of a DC operating point in each full input state, times VDD. The whole leakage is VDD's, since in a static state the current flows from VDD to VSS. Each state gets a ``leakage_power`` group with ``related_pg_pin : VDD`` and its value and one with ``related_pg_pin : VSS`` and zero, with a ``when`` that names every input and output, as in ``(A * !B * Y)``. The mean over the states is the group with no ``when`` and ``cell_leakage_power``. A floating node between two off devices leaks through subthreshold currents that a microvolt on the node moves by a per cent, so the leakage decks (acsent/decks/leakage.sp) hold each node to 1 nV (``vntol=1e-9``, against ngspice's 1 uV) and shunt every node to ground with 1e15 ohm (0.7 fA at VDD), which keeps a node that every device leaves floating from a singular matrix. Newton's method from the switch-level nodesets can fail at that tolerance, so each state first takes an operating point at the arc decks' tolerances with a 1e14 ohm shunt, whose node voltages become the nodesets of the run that counts. In ngspice batch runs of its deck, the operating point of AOI211xp5_ASAP7_75t_R with every input high read 11.14 pA at ngspice's default tolerances and 11.26 pA at 1 nV and at every tighter node tolerance tried.
+Leakage is the VDD current of a DC operating point in each full input state, times VDD. The whole leakage is VDD's, since in a static state the current flows from VDD to VSS. Each state gets a ``leakage_power`` group with ``related_pg_pin : VDD`` and its value and one with ``related_pg_pin : VSS`` and zero, with a ``when`` that names every input and output, as in ``(A * !B * Y)``. The mean over the states is the group with no ``when`` and ``cell_leakage_power``. The leakage decks (acsent/decks/leakage.sp) shunt every node to ground with 1e15 ohm (0.7 fA at VDD), which keeps a node that every device leaves floating from a singular matrix. Newton's method from the switch-level nodesets alone can fail on such a node, so each state's run starts from the operating point of a DC deck of its starting state with a 1e14 ohm shunt, whose node voltages become its nodesets. Where ngspice's gmin stepping fails and its source stepping or transient operating point then completes, the operating point stands; every other failure fails the cell with the state named.
 
 Internal energy comes from the transient runs that give delay and slew, and no run is added. The deck integrates VDD's current in the circuit as it integrates the pin's (``f_supply`` into a 1 fF capacitor, 1 V being 1 fC, with 1 Gohm to ground), and the charge that the resistor drains over a window is added back from the waveform. Each run makes one rising and one falling input edge, each in its own window, and the energy of an edge is
 
@@ -391,7 +391,9 @@ The checks of power:
      - C × VDD² of 46.08 fF at 0.7 V, 22.58 fJ, for the VDD energy of the rising edge
      - 3 %
 
-Both ``acsent unseen`` checks are accuracy gates that fail CI. The two runs of a state differed by at most 1.67 % in R (AOI211xp5_ASAP7_75t_R in (A1 * A2 * B * !C * !Y), 14.56 pW against 14.32 pW), 0.35 % in L and 0.03 % in SL over the 52 states of each written library (``acsent unseen`` at 3f15f38), in steps of about 0.16 pW, so R's small currents stand nearest the bound. The worst rise and fall energy was +1.26 % in R, +2.23 % in L and +3.88 % in SL (NAND2xp5_ASAP7_75t_SL A to Y at 196.0 ps and 16.46 fF, 0.9047 fJ against 0.8709 fJ, 0.68 of its bound of 0.05 fJ). The current tolerance stays at ngspice's 1 pA, because 1e-13 A made the operating point of NAND2xp5_ASAP7_75t_L in (A * B) fail and 1e-14 A that of AOI211xp5_ASAP7_75t_R with every input high. The kit's input pins carry ``internal_power`` for input edges that switch no output, which acsent does not write, so OpenSTA counts no energy for such an edge.
+Both ``acsent unseen`` checks are accuracy gates that fail CI. The two runs of a state differ in steps of about 0.16 pW, so R's small currents stand nearest the bound. The figures of the written libraries are under "Checks". The worst rise and fall energy, as a share of its bound, was +1.18 % in R, +1.62 % in L and +3.88 % in SL (NAND2xp5_ASAP7_75t_SL A to Y at 196.0 ps and 16.46 fF, 0.9047 fJ against 0.8709 fJ, 0.68 of its bound of 0.05 fJ). Tighter tolerances did not bring the two runs together: an absolute current tolerance of 1e-13 A made the operating point of NAND2xp5_ASAP7_75t_L in (A * B) fail, and a node tolerance of 1 nV moved the operating point of OR4x1_ASAP7_75t_R in (!A * B * C * D * Y) to 78.4 pA against 60.7 pA at the end of the transient, where at the default the two runs read 60.25 pA and 60.48 pA. The kit's input pins carry ``internal_power`` for input edges that switch no output, which acsent does not write, so OpenSTA counts no energy for such an edge.
+
+Beyond the written cells the second simulation does not hold everywhere. A sweep of both leakage runs over every combinational subcircuit of the R netlist file with at most seven inputs (a scratch script, not part of acsent, with the code of this section) ran 148 cells and 2848 states. The operating point failed in 7 cells (among them HB4xp67, NOR5xp2, OA331x1, OA33x2 and OAI321xp33, each in one state), and 27 cells had a state whose two runs differ by more than 2 %, the worst AOI321xp33_ASAP7_75t_R in (!A1 * !A2 * !A3 * B1 * B2 * C * !Y) at 6.4 %, with AND5x2 at 5.7 % and AOI311xp33 at 5.1 %. Each of these states holds nodes between off devices in series. The eight cells of the locked list were within 1.11 % in that sweep. L and SL were not swept with this code. ``acsent unseen`` on a library of such a cell fails, as it should.
 
 Liberty
 -------
@@ -1337,7 +1339,67 @@ Three later runs, the same way, measure the kit's cells in CI (``make kit``) bef
      - 2744 (45.7 min)
      - 2657 (44.3 min)
 
-The kit stage costs about a minute of wall time (57 to 69 s) and the tests of the kit's and sequential cells about 30 s; the lib stage, which moved by 168 s between the first two runs with the same characterisation code, shows how far the machine's speed varies. The runs give no margin under 45 minutes that the variance does not exceed, so the 45-minute figure still stands in signoff/pending.
+The kit stage costs about a minute of wall time (57 to 69 s) and the tests of the kit's and sequential cells about 30 s; the lib stage, which moved by 168 s between the first two runs with the same characterisation code, shows how far the machine's speed varies. Those runs gave no margin under 45 minutes that the variance did not exceed.
+
+Two later runs, the same way, were made on the machine of the session that built power, whose cores run the same work about 2.5 times as fast (a timepoint of ``acsent bench`` took 0.31 ms in R against 0.79 ms at a7a191c, under "Outputs"): at 03909f2, before power, with a helper's runs and ngspice probes on four of the other six cores, and at 7f14658, with power (the ``power`` stage, leakage operating points, settled transients and the supply integrator in every arc deck), with nothing else running.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Stage
+     - 03909f2 (s)
+     - 7f14658 (s)
+   * - setup
+     - 31
+     - 33
+   * - test
+     - 53
+     - 58
+   * - compare
+     - 3
+     - 3
+   * - kit
+     - 22
+     - 24
+   * - vm
+     - 16
+     - 17
+   * - lib
+     - 608
+     - 611
+   * - unseen
+     - 35
+     - 40
+   * - verilog and mapping
+     - 4
+     - 4
+   * - paths
+     - 41
+     - 40
+   * - power
+     - none
+     - 44
+   * - sensitivity
+     - 58
+     - 58
+   * - new
+     - 34
+     - 37
+   * - corners
+     - 115
+     - 115
+   * - signoff
+     - 89
+     - 143
+   * - tables
+     - 14
+     - 16
+   * - all
+     - 1123 (18.7 min)
+     - 1243 (20.7 min)
+
+Power adds about two minutes: the ``power`` stage 44 s, and 54 s in ``signoff``, which runs the two power faults, each characterising INVx1 and NAND2xp5 of R afresh. The setup line is the run's wall time less its stages. On this machine CI ends within 45 minutes with more than 20 minutes to spare, and the bench's 24 pairs take 21.8 CPU-minutes cold, under 40.
 
 Outputs
 -------
@@ -1407,6 +1469,8 @@ Each report under reports/ is the output of one command, whose first line names 
      - ``acsent bench --workers 2 --cold --flavour F`` on the eight cells of each flavour at 0d37752, the three flavours at once, each pinned to two cores of its own, with ``make new`` on two other cores. The three took 21.8 CPU-minutes (7.5 R, 7.3 L, 7.0 SL) and 4.31 million timepoints in all. At a7a191c, on the machine of the sessions before, the same bench took 55.4 CPU-minutes and 4.25 million timepoints; the timepoints are about the same, and the CPU time a timepoint fell from 0.79 ms to 0.31 ms in R, which is the machine's speed and not a change of the work. The energy and leakage runs of 0d37752 are in these figures.
    * - reports/bench_tt.md
      - ``python scripts/bench_report.py`` from reports/bench_after_tt.md (``acsent bench --workers 2 --cold``, R flavour, at 70ac4de) and reports/bench_before_tt.txt (the same command run cell by cell at 559b716 under ``/usr/bin/time``)
+   * - reports/design_power_tt.md
+     - ``make power`` (``python -m acsent.design_power --workers 4`` on the three libraries of build/lib) with the code of 3f15f38, before the manual's changes of that run were committed: INVx1 at its smallest and largest load and the mapped adder4 in OpenSTA ``report_power`` against ngspice's supply power
    * - reports/compare_tt.md
      - ``acsent compare``
    * - reports/kit_logic_tt.md
@@ -1473,7 +1537,7 @@ acsent runs three accuracy checks of its own, which ``make check`` runs and whic
      - 5 % or 2 ps, worst point. At 9edee00 the worst was +3.24 % (R, BUFx8 A to Y cell_fall at 154.9 ps and 6.60 fF, +2.14 ps), +4.27 % (L) and +4.89 % (SL, AOI211xp5 A2 to Y cell_fall at 77.4 ps and 1.54 fF, +1.29 ps), with a histogram per flavour in reports/unseen_tt.md
    * - ``acsent unseen``, energy and leakage
      - At the same points and runs, the rise plus fall energy of each state's ``internal_power`` groups read back from the Liberty, every supply's groups added; and every written leakage state, both supplies added, against the VDD current at the end of a transient into the state (see "Power")
-     - 5 % or 0.05 fJ for the energy, 2 % for leakage, worst point. With the code of 3f15f38 the worst energy was +1.26 % (R), +2.23 % (L) and +3.88 % (SL), and the worst leakage +1.67 % (R), +0.35 % (L) and +0.03 % (SL)
+     - 5 % or 0.05 fJ for the energy, 2 % for leakage, worst point. With the code of 2ba4a67 and the leakage runs as described under "Power" (the commit after it), the worst energy was +1.18 % (R), +1.62 % (L) and +3.88 % (SL), and the worst leakage +1.11 % (R, AOI211xp5_ASAP7_75t_R in (A1 * A2 * B * !C * !Y), 14.56 pW against 14.40 pW), +0.17 % (L) and -0.02 % (SL)
    * - ``acsent paths``
      - The startpoint of every endpoint must be a port. The five worst paths of sta/chain.v, of the FAx1 carry chain where the library holds FAx1, and of the two mapped designs on each library, with the carry chain and the mapped adder also timed with a SPEF of lumped wires. Each path is timed by OpenSTA with ``set_case_analysis`` at a sensitising state and compared with ngspice on the whole netlist, as described under "Timed paths". OpenSTA must print no warning, and the SDF it writes must give the same min and max arrivals when read back.
      - 10 % of the path delay, each path and launch edge
