@@ -83,16 +83,8 @@ def operating_points(decks, corner, build, workers):
     source = results.source_hash(sources=SOURCES)
     keys = [results.point_key(deck.text, {"analysis": "op"}, SESSION_OPTIONS, [corner.models, osdi_path()],
                               library_path(), source) for deck in decks]
-    found = {index: store.get(key) for index, key in enumerate(keys)}
-    tasks = [index for index, figures in found.items() if figures is None]
-    for position, ok, payload in pool.run_tasks([decks[i] for i in tasks], workers, os.path.join(build, "runs"),
-                                                progress=False, runner=run_loop_deck, size=lambda task: 1):
-        deck = decks[tasks[position]]
-        if not ok:
-            raise SimulationError(f"{deck.cell}: operating point from {deck.start}: {payload}")
-        store.put(keys[tasks[position]], payload)
-        found[tasks[position]] = payload
-    return [found[index] for index in range(len(decks))]
+    return pool.cached_runs(decks, keys, store, workers, os.path.join(build, "runs"), run_loop_deck,
+                            lambda deck: f"{deck.cell}: operating point from {deck.start}")
 
 
 def rail_level(volts, vdd):

@@ -15,6 +15,7 @@ from acsent.errors import AcsentError, SimulationError
 from acsent.measure import PICO
 from acsent.netlist import simulation_copy
 from acsent.parasitics import read_wire_model, spef_text, wire_parasitics
+from acsent import path_decks
 from acsent.path_decks import instance_lines, level_text, netlist_nodes
 from acsent.paths import LIBRARIES, LOAD_FF, SLEW_PS, SPEF_DESIGNS
 from acsent.simulate import osdi_path, template
@@ -248,16 +249,6 @@ def run_deck(session, deck):
 
 def run_power_deck(deck):
     return run_deck(pool.session(), deck)
-
-
-def simulate_decks(decks, workers, run_root):
-    """Run the decks in worker processes, largest first; a failed deck gives its error."""
-    order = sorted(range(len(decks)), key=lambda index: -decks[index].size)
-    results = {}
-    for position, ok, payload in pool.run_tasks([decks[index] for index in order], workers, run_root,
-                                                runner=run_power_deck, label="power runs", size=lambda deck: 1):
-        results[order[position]] = (ok, payload)
-    return results
 
 
 def parse_power(lines):
@@ -562,7 +553,8 @@ def main(argv=None):
 
     # ngspice runs
     simulated = [check for check in checks if check.deck is not None]
-    results = simulate_decks([check.deck for check in simulated], args.workers, os.path.join(args.build, "runs"))
+    results = path_decks.simulate_decks([check.deck for check in simulated], args.workers,
+                                        os.path.join(args.build, "runs"), runner=run_power_deck, label="power runs")
     for index, check in enumerate(simulated):
         ok, payload = results[index]
         if ok:

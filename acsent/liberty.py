@@ -258,20 +258,15 @@ def build_library(name, header, cells, kit_form=()):
     library.groups.append(operating)
     attribute(library, "default_operating_conditions", condition)
     sizes = sorted({(len(m.slews), len(m.loads)) for c in cells for m in c.arcs})
-    for rows, columns in sizes:
-        template = Group("lu_table_template", [f"delay_template_{rows}x{columns}"])
-        attribute(template, "variable_1", "input_net_transition")
-        attribute(template, "variable_2", "total_output_net_capacitance")
-        template.attributes.append(Attribute("index_1", [number_list(range(1, rows + 1))]))
-        template.attributes.append(Attribute("index_2", [number_list(range(1, columns + 1))]))
-        library.groups.append(template)
-    for rows, columns in sizes:
-        template = Group("power_lut_template", [f"power_template_{rows}x{columns}"])
-        attribute(template, "variable_1", "input_transition_time")
-        attribute(template, "variable_2", "total_output_net_capacitance")
-        template.attributes.append(Attribute("index_1", [number_list(range(1, rows + 1))]))
-        template.attributes.append(Attribute("index_2", [number_list(range(1, columns + 1))]))
-        library.groups.append(template)
+    for kind, name, slew in (("lu_table_template", "delay_template", "input_net_transition"),
+                             ("power_lut_template", "power_template", "input_transition_time")):
+        for rows, columns in sizes:
+            template = Group(kind, [f"{name}_{rows}x{columns}"])
+            attribute(template, "variable_1", slew)
+            attribute(template, "variable_2", "total_output_net_capacitance")
+            template.attributes.append(Attribute("index_1", [number_list(range(1, rows + 1))]))
+            template.attributes.append(Attribute("index_2", [number_list(range(1, columns + 1))]))
+            library.groups.append(template)
     units = power_units(header)
     for cell in cells:
         library.groups.append(kit_form_group(cell, units) if cell.cell in kit_form else cell_group(cell, units))

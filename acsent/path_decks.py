@@ -167,11 +167,11 @@ def run_path_deck(deck):
     return run_deck(pool.session(), deck)
 
 
-def simulate_decks(decks, workers, run_root):
+def simulate_decks(decks, workers, run_root, runner=run_path_deck, label="paths simulated"):
     """Run the decks in worker processes, largest first; a failed deck gives its error."""
     order = sorted(range(len(decks)), key=lambda index: -decks[index].size)
     results = {}
     for position, ok, payload in pool.run_tasks([decks[index] for index in order], workers, run_root,
-                                                runner=run_path_deck, label="paths simulated", size=lambda deck: 1):
+                                                runner=runner, label=label, size=lambda deck: 1):
         results[order[position]] = (ok, payload)
     return results

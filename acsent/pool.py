@@ -177,6 +177,21 @@ def run_tasks(tasks, workers, run_root, progress=True, runner=run_arc_points, la
             yield index, False, f"no result within {RESULT_TIMEOUT} s"
 
 
+def cached_runs(tasks, keys, store, workers, run_root, runner, name):
+    """The result of each task, from the cache where its key is held and from a worker otherwise, each new result
+    stored under its key. A failed task fails with name(task) and its error."""
+    found = {index: store.get(key) for index, key in enumerate(keys)}
+    waiting = [index for index, result in found.items() if result is None]
+    for position, ok, payload in run_tasks([tasks[i] for i in waiting], workers, run_root, progress=False,
+                                           runner=runner, size=lambda task: 1):
+        index = waiting[position]
+        if not ok:
+            raise SimulationError(f"{name(tasks[index])}: {payload}")
+        store.put(keys[index], payload)
+        found[index] = payload
+    return [found[index] for index in range(len(tasks))]
+
+
 def failed_deck(run_root, deck):
     """The text of a deck whose run failed, written where the engineer can run it again by hand."""
     digest = hashlib.sha256(deck.text.encode()).hexdigest()[:12]

@@ -98,7 +98,8 @@ def delivered(values, what):
 
 
 def run_leakage_deck(deck):
-    """VDD's current in amperes: at the operating point, or for a settled deck at the end of its transient."""
+    """VDD's current in amperes (current_a): at the operating point, or for a settled deck at the end of its
+    transient."""
     session = pool.session()
     session.load_osdi(osdi_path())
     what = f"{deck.cell} {deck.when or 'always'}"
@@ -118,7 +119,7 @@ def run_leakage_deck(deck):
         try:
             if deck.settled and session.vector("time")[-1] < SETTLE_AT * (1 - 1e-9):
                 raise SimulationError(f"{what}: the transient stopped short of {SETTLE_AT:.3e} s")
-            return delivered(session.vector("vdd#branch"), what)
+            return {"current_a": delivered(session.vector("vdd#branch"), what)}
         finally:
             session.destroy_plots()
     finally:
@@ -131,16 +132,9 @@ def supply_currents(decks, corner, build, workers):
     source = results.source_hash(sources=SOURCES)
     keys = [results.point_key(deck.text, {"analysis": "tran" if deck.settled else "op"}, SESSION_OPTIONS,
                               [corner.models, osdi_path()], library_path(), source) for deck in decks]
-    found = {index: store.get(key) for index, key in enumerate(keys)}
-    waiting = [index for index, figures in found.items() if figures is None]
-    for position, ok, payload in pool.run_tasks([decks[i] for i in waiting], workers, os.path.join(build, "runs"),
-                                                progress=False, runner=run_leakage_deck, size=lambda task: 1):
-        deck = decks[waiting[position]]
-        if not ok:
-            raise SimulationError(f"{deck.cell} leakage {deck.when or 'always'}: {payload}")
-        store.put(keys[waiting[position]], {"current_a": payload})
-        found[waiting[position]] = {"current_a": payload}
-    return [float(found[index]["current_a"]) for index in range(len(decks))]
+    found = pool.cached_runs(decks, keys, store, workers, os.path.join(build, "runs"), run_leakage_deck,
+                             lambda deck: f"{deck.cell} leakage {deck.when or 'always'}")
+    return [float(result["current_a"]) for result in found]
 
 
 def leakage_states(decks, currents, vdd):
