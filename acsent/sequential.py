@@ -157,9 +157,8 @@ def derive(netlist):
     assignments = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
     static = {tuple(a.values()): settle(stages, {}, a) for a in assignments}
     controls = find_controls(inputs, outputs, static)
+    # each control is a pin of its own at one level, so the other levels leave at least one state active
     active = [a for a in assignments if not any(a[pin] == level for pin, level in controls)]
-    if not active:
-        raise SequentialRefusal(f"{cell}: its set and reset inputs leave no state in which it stores")
     forced = {bits: {o: values[o] for o in outputs} for bits, values in static.items()
               if any(dict(zip(inputs, bits))[pin] == level for pin, level in controls)}
     candidates = capturing(stages, inputs, outputs, static, controls, active)

@@ -368,7 +368,7 @@ Each refusal that the reading of a cell with a loop can give, with the test that
      - tests/test_sequential.py::test_a_missing_device_is_a_mismatch_in_acsent_compare (tests/cases/dff_missing_device.sp)
    * - An output that is neither IQ nor IQN
      - tests/test_sequential.py::test_an_output_that_is_neither_the_stored_value_nor_its_complement_is_refused (tests/cases/dff_constant_output.sp)
-   * - Set and reset inputs that leave no state in which the cell stores
-     - no test: no case of tests/cases has such inputs
+   * - Set and reset inputs that leave no state in which the cell stores, refused as a loop with no clock, because each set or reset input is taken at one level and its other level leaves states in which no input opens the loop (a separate refusal for this case could not be reached and was removed)
+     - tests/test_sequential.py::test_an_input_that_forces_the_outputs_at_both_levels_is_refused_as_a_loop_with_no_clock (tests/cases/latch_always_forced.sp, the set-reset latch with its reset an inverter of its set)
    * - Two clocks
      - tests/test_sequential.py::test_two_latches_on_two_enables_are_refused_as_two_clocks (tests/cases/two_latches.sp)

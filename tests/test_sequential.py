@@ -91,6 +91,14 @@ def test_a_loop_that_no_input_opens_is_refused_with_its_reason():
         case("latch_nand.sp", "SRLATCH_ASAP7_75t_R")
 
 
+def test_an_input_that_forces_the_outputs_at_both_levels_is_refused_as_a_loop_with_no_clock():
+    """SN sets the latch at one level and resets it through an inverter at the other, so no state stores. SN counts
+    as a set input at its first forcing level only, and the states of its other level hold no clock."""
+    with pytest.raises(sequential.SequentialRefusal, match="SRLATCHTIED_ASAP7_75t_R: a loop that no input opens on an "
+                                                           r"edge or a level: no clock found \(a loop with no clock\)"):
+        case("latch_always_forced.sp", "SRLATCHTIED_ASAP7_75t_R")
+
+
 @pytest.mark.parametrize("cell, edits, item", [
     ("DFFHQNx1_ASAP7_75t_R", [('clocked_on : "CLK"', 'clocked_on : "!CLK"')], "clock"),
     ("DFFHQNx1_ASAP7_75t_R", [('next_state : "!D"', 'next_state : "D"')], "stored value of QN"),
