@@ -174,3 +174,22 @@ def test_inverter_energy_at_its_largest_load_by_hand(session):
     assert figures["rise_power"] + load_energy == pytest.approx(load_energy, rel=0.03)
     assert abs(figures["fall_power"]) < 0.03 * load_energy
     assert 0 < figures["rise_power"] + figures["fall_power"] < 1.0
+
+
+def test_a_runs_energy_is_shared_by_the_outputs_it_switches_each_by_its_own_edge():
+    """A run of two outputs, CON rising and SN falling on the first edge, with 0.6 fJ on the first edge and 0.2 fJ
+    on the second: each output takes half of each edge, CON's first edge in its rise_power and SN's in its
+    fall_power."""
+    from types import SimpleNamespace
+    from acsent.measure import EdgeResult
+    from acsent.simulate import ArcBench
+    bench = object.__new__(ArcBench)
+    bench.deck = SimpleNamespace(vdd=0.7, outputs=("CON", "SN"), output="SN")
+    edges = {"CON": [EdgeResult(True, True, 10e-12, 5e-12, 0.35e-15), EdgeResult(False, False, 9e-12, 4e-12, -0.35e-15)],
+             "SN": [EdgeResult(True, False, 20e-12, 6e-12, 0.35e-15), EdgeResult(False, True, 22e-12, 7e-12, -0.35e-15)]}
+    figures = bench._figures({"outputs": edges, "energy": [0.6, 0.2]}, 1e-12, 1e-10, 300, 1)
+    assert figures["outputs"]["CON"]["rise_power"] == pytest.approx(0.3)
+    assert figures["outputs"]["CON"]["fall_power"] == pytest.approx(0.1)
+    assert figures["outputs"]["SN"]["fall_power"] == pytest.approx(0.3)
+    assert figures["outputs"]["SN"]["rise_power"] == pytest.approx(0.1)
+    assert (figures["rise_power"], figures["fall_power"]) == (pytest.approx(0.1), pytest.approx(0.3))
