@@ -343,8 +343,9 @@ def run_unseen(cells, args, corner, sources=(), stem=None):
     from acsent import release
     args.json = args.json or corners.data_folder(args.build, corner, json_folder(sources))
     path = args.lib or os.path.join(args.build, "lib", f"{stem or 'acsent_' + args.flavour}_{corner.name}.lib")
-    written = unseen.read_timing(path)
-    energy_tables, written_leakage = unseen.read_power(path)
+    library = liberty.read_library(path)
+    written = unseen.read_timing(path, library)
+    energy_tables, written_leakage = unseen.read_power(path, library)
     characteriser = characterise.Characteriser(corner, args.workers, args.build, sources=sources, flavour=args.flavour)
     characteriser.thresholds = characterise.corner_thresholds(args.flavour, corner)
     requests, arcs = [], []

@@ -251,19 +251,29 @@ def run_power_deck(deck):
     return run_deck(pool.session(), deck)
 
 
-def parse_power(lines):
-    """Each group's internal, switching, leakage and total power from report_power's table."""
-    found = {}
+def power_rows(lines, pattern, name, what):
+    """The name and the internal, switching, leakage and total power of each row of a report_power table."""
+    found = []
     for line in lines:
         if not line.strip() or POWER_HEADER.match(line):
             continue
-        row = GROUP_ROW.match(line)
-        if not row or row.group("group") not in GROUPS:
-            raise AcsentError(f"sta printed a power line that is not read: '{line.strip()[:70]}'")
-        if row.group("group") in found:
-            raise AcsentError(f"sta printed the power of {row.group('group')} twice")
-        found[row.group("group")] = Power(*(float(row.group(key)) for key in ("internal", "switching", "leakage",
-                                                                                 "total")))
+        row = pattern.match(line)
+        if not row:
+            raise AcsentError(f"sta printed {what} line that is not read: '{line.strip()[:70]}'")
+        found.append((row.group(name), Power(*(float(row.group(key))
+                                                for key in ("internal", "switching", "leakage", "total")))))
+    return found
+
+
+def parse_power(lines):
+    """Each group's internal, switching, leakage and total power from report_power's table."""
+    found = {}
+    for name, power in power_rows(lines, GROUP_ROW, "group", "a power"):
+        if name not in GROUPS:
+            raise AcsentError(f"sta printed the power of a group that is not read: {name}")
+        if name in found:
+            raise AcsentError(f"sta printed the power of {name} twice")
+        found[name] = power
     if "Total" not in found:
         raise AcsentError("sta printed no Total row of power")
     return found
@@ -271,15 +281,7 @@ def parse_power(lines):
 
 def parse_instance_power(lines):
     """Each instance's internal, switching, leakage and total power from report_power -instances."""
-    found = {}
-    for line in lines:
-        if not line.strip() or POWER_HEADER.match(line):
-            continue
-        row = INSTANCE_ROW.match(line)
-        if not row:
-            raise AcsentError(f"sta printed an instance power line that is not read: '{line.strip()[:70]}'")
-        found[row.group("instance")] = Power(*(float(row.group(key)) for key in ("internal", "switching", "leakage",
-                                                                                    "total")))
+    found = dict(power_rows(lines, INSTANCE_ROW, "instance", "an instance power"))
     if not found:
         raise AcsentError("sta printed the power of no instance")
     return found
@@ -552,15 +554,8 @@ def main(argv=None):
         problems += missed
 
     # ngspice runs
-    simulated = [check for check in checks if check.deck is not None]
-    results = path_decks.simulate_decks([check.deck for check in simulated], args.workers,
-                                        os.path.join(args.build, "runs"), runner=run_power_deck, label="power runs")
-    for index, check in enumerate(simulated):
-        ok, payload = results[index]
-        if ok:
-            check.simulated = payload
-        else:
-            check.problems.append(payload)
+    path_decks.simulate_checks([check for check in checks if check.deck is not None], args.workers,
+                               os.path.join(args.build, "runs"), runner=run_power_deck, label="power runs")
 
     # OpenSTA with the stated activity, or with the VCD of each run
     warnings = [] if args.kit else None

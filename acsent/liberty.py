@@ -29,7 +29,7 @@ TIME_UNITS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
 LOAD_UNITS = {"ff": "fF", "pf": "pF"}
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 POWER_TABLES = ("rise_power", "fall_power")
-# energies are written to four significant figures, a thousandth of the 5 % of their bound, to keep the sample small
+# energies are written to four significant figures, within a hundredth of their 5 % bound, to keep the sample small
 ENERGY_DIGITS = 4
 
 

@@ -17,11 +17,11 @@ FAILURE = re.compile(
     r"simulation interrupted|doanalyses|too many iterations|cannot open|could not find)",
     re.I,
 )
-# harmless lines that match the pattern above
 # an operating point's homotopy steps, each of which ngspice follows with the next until one completes
 STEPPING = re.compile(r"(gmin stepping failed|source stepping failed|singular matrix)", re.I)
 FALLBACK_DONE = re.compile(r"(gmin stepping completed|source stepping completed|transient op finished successfully)",
                            re.I)
+# harmless lines that match the pattern above
 BENIGN = re.compile(r"(unrecognized parameter|model issue|no compatibility mode|warning: .*ignored)", re.I)
 
 

@@ -167,11 +167,13 @@ def run_path_deck(deck):
     return run_deck(pool.session(), deck)
 
 
-def simulate_decks(decks, workers, run_root, runner=run_path_deck, label="paths simulated"):
-    """Run the decks in worker processes, largest first; a failed deck gives its error."""
-    order = sorted(range(len(decks)), key=lambda index: -decks[index].size)
-    results = {}
-    for position, ok, payload in pool.run_tasks([decks[index] for index in order], workers, run_root,
+def simulate_checks(checks, workers, run_root, runner=run_path_deck, label="paths simulated"):
+    """Run each check's deck in worker processes, largest first, into the check's simulated figures, or its error
+    into its problems."""
+    order = sorted(checks, key=lambda check: -check.deck.size)
+    for position, ok, payload in pool.run_tasks([check.deck for check in order], workers, run_root,
                                                 runner=runner, label=label, size=lambda deck: 1):
-        results[order[position]] = (ok, payload)
-    return results
+        if ok:
+            order[position].simulated = payload
+        else:
+            order[position].problems.append(payload)

@@ -11,7 +11,7 @@ from acsent.errors import AcsentError
 from acsent.measure import PICO
 from acsent.netlist import KIT_SUFFIX
 from acsent.parasitics import read_wire_model, spef_text, wire_parasitics
-from acsent.path_decks import STEP_PS, PathDeck, render_path_deck, simulate_decks
+from acsent.path_decks import STEP_PS, PathDeck, render_path_deck, simulate_checks
 from acsent.pending import not_present, present_key, read_rows
 from acsent.sta import (PATH_COUNT, REPORTED_PATHS, STA, TimedPath, cases_tcl, parse_arrivals, parse_one_path,
                         parse_paths, parse_startpoints, run_sta, sdf_change, section, worst_paths)
@@ -398,13 +398,7 @@ def main(argv=None):
                 outcomes.append(Outcome(design, problems=[str(error)]))
 
     checks = [check for outcome in outcomes for check in outcome.checks if check.deck is not None]
-    results = simulate_decks([check.deck for check in checks], args.workers, os.path.join(args.build, "runs"))
-    for index, check in enumerate(checks):
-        ok, payload = results[index]
-        if ok:
-            check.simulated = payload
-        else:
-            check.problems.append(payload)
+    simulate_checks(checks, args.workers, os.path.join(args.build, "runs"))
     text, passed = report(outcomes, command, time.time() - started, len(checks), args.pending, args.study,
                           corners or ("tt",))
     print(text)

@@ -209,7 +209,7 @@ class ArcBench:
         session.command("alter @v_pin[pwl] = [ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in corners) + " ]")
         pin = self.deck.pin.lower()
         probes = [f"v({output.lower()})" for output in self.deck.outputs]
-        waves = session.transient(step, stop, [f"v({pin})", *probes, "v(q_charge)", "v(q_supply)", "vdd#branch"])
+        waves = session.transient(step, stop, [f"v({pin})", *probes, "v(q_charge)", "v(q_supply)"])
         time, pin_wave, charge = waves["time"], waves[f"v({pin})"], waves["v(q_charge)"] * FEMTO
         result = {"timepoints": int(time.size), "settled": True, "outputs": {}}
         for output, probe in zip(self.deck.outputs, probes):
@@ -236,12 +236,13 @@ class ArcBench:
 
     def _energies(self, waves, bounds, load, extra_ff, edges):
         """Internal energy of the two edges in fJ. The charge put on the load of every output that rises on an edge
-        is taken out of that edge. The leakage taken out of both windows is the operating point's current, because
-        the current at the end of a window still holds the tail of the output's edge; the other state's leakage
-        differs by tens of picoamperes, a ten-thousandth of a femtojoule over a window."""
+        is taken out of that edge. The leakage taken out of both windows is the operating point's current, the
+        integrator's starting level over its resistor, because the current at the end of a window still holds the
+        tail of the output's edge; the other state's leakage differs by tens of picoamperes, a ten-thousandth of a
+        femtojoule over a window."""
         vdd = self.deck.vdd
         time, integrator = waves["time"], waves["v(q_supply)"]
-        leakage = -float(waves["vdd#branch"][0])
+        leakage = measure.SUPPLY_FARADS * float(integrator[0]) / measure.SUPPLY_SECONDS
         energies = []
         for index, window in enumerate(zip(bounds, bounds[1:])):
             charged = sum(measure.load_charge(time, waves[f"v({o.lower()})"], window,

@@ -87,10 +87,11 @@ def draw_in_cells(cells, count, seed, taken=()):
     return points
 
 
-def read_timing(path):
-    """Timing tables of the written library: {(cell, pin, output, when): {table: (index_1, index_2, values)}}."""
+def read_timing(path, library=None):
+    """Timing tables of the written library: {(cell, pin, output, when): {table: (index_1, index_2, values)}}. library
+    is the file already read, where the caller has it."""
     tables = {}
-    for cell in read_library(path).cells.values():
+    for cell in (library or read_library(path)).cells.values():
         for timing in cell.timing:
             key = (cell.name, timing.pin, timing.output, timing.when)
             missing = [name for name in grid.TABLES if name not in timing.tables]
@@ -228,10 +229,10 @@ def read_rows(path):
     return data
 
 
-def read_power(path):
+def read_power(path, library=None):
     """Energy tables in fJ, {(cell, pin, output, when): {(supply, table): (index_1, index_2, values)}}, and leakage
     in watts with the supplies added, {cell: {when: watts}}, of the written library."""
-    library = read_library(path)
+    library = library or read_library(path)
     if library.power_units is None:
         raise AcsentError(f"{path}: no leakage_power_unit or voltage_unit in the header")
     watts, joules = library.power_units
