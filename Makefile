@@ -12,11 +12,11 @@ REPORTS ?= reports
 NEW_CELLS = tests/cases/INVn2p3_ASAP7_75t_R.sp tests/cases/nand2_n3p3.sp tests/cases/BUFx8copy_ASAP7_75t_R.sp
 NEW = $(foreach file,$(NEW_CELLS),--netlist $(file))
 
-.PHONY: setup lib check test compare kit vm sample bench unseen paths power fault-power release verilog mapping sensitivity reports tables study new corners signoff
+.PHONY: setup lib check test compare kit vm sample bench unseen paths power fault-power release verilog mapping sensitivity reports tables study new corners signoff sequential fault-setup
 
 # the stages of make check in order; each runs as its own make with the others taken as done, so that the log gives
 # each stage's wall and CPU time (user and system time of every process that the stage waited for)
-STAGES = test compare kit vm lib unseen verilog mapping paths power sensitivity new corners signoff tables
+STAGES = test compare kit vm lib unseen verilog mapping paths power sensitivity new corners sequential signoff tables
 
 setup:
 	command -v patch >/dev/null || (apt-get update && apt-get install -y patch)
@@ -98,6 +98,25 @@ new: lib
 	$(BIN)/acsent release --flavour R $(NEW)
 	$(BIN)/acsent release --verify --folder build/new/release
 	signoff run signoff/acsent_new.toml
+
+# the fixed sample of flip-flops and latches, R flavour, in a library of their own: characterised, compared at unseen
+# points with direct runs and searches, given Verilog models and signed off (signoff/acsent_sequential.toml)
+SEQUENTIAL_CELLS = DFFHQNx1 DHLx1
+SEQUENTIAL_LIB = build/lib/acsent_sequential_R_tt.lib
+
+sequential:
+	mkdir -p $(REPORTS)
+	$(BIN)/python -m acsent.clocked --workers $(WORKERS) --flavour R $(SEQUENTIAL_CELLS)
+	$(BIN)/python -m acsent.clocked --workers $(WORKERS) --flavour R --unseen $(REPORTS)/unseen_sequential_tt.md $(SEQUENTIAL_CELLS)
+	$(BIN)/python -m acsent.verilog $(SEQUENTIAL_LIB) --out build/verilog
+	signoff run signoff/acsent_sequential.toml
+
+# DFFHQNx1 of R characterised afresh into a library of its own and signed off, for the setup fault of
+# signoff/acsent.toml; the package runs as a module, so that a patched copy of the project runs its own code
+fault-setup:
+	$(BIN)/python -m acsent.clocked --workers 2 --flavour R --build build/fault_setup DFFHQNx1
+	$(BIN)/python -m acsent.verilog build/fault_setup/lib/acsent_sequential_R_tt.lib --out build/fault_setup/verilog
+	signoff run signoff/acsent_fault_setup.toml --only arcs
 
 # the fixed sample of the kit's slow and fast corners, R flavour: the inverter, two-input NAND and buffer that mapping
 # needs and XNOR2xp5 for its non_unate arcs, with unseen points, mapping, timed paths and sign-off

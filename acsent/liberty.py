@@ -236,9 +236,8 @@ def power_units(header):
     return unit_value(header["leakage_power_unit"], "W"), farads * unit_value(header["voltage_unit"], "V") ** 2
 
 
-def build_library(name, header, cells, kit_form=()):
-    """A library group from the shipped header values and characterised cells. Cells named in kit_form take the
-    kit's form, for a scratch study that is never released."""
+def library_head(name, header):
+    """A library group holding the shipped header's units, thresholds and operating conditions."""
     library = Group("library", [name])
     for key in ("delay_model",):
         attribute(library, key, header[key])
@@ -257,6 +256,13 @@ def build_library(name, header, cells, kit_form=()):
         attribute(operating, key, value)
     library.groups.append(operating)
     attribute(library, "default_operating_conditions", condition)
+    return library
+
+
+def build_library(name, header, cells, kit_form=()):
+    """A library group from the shipped header values and characterised cells. Cells named in kit_form take the
+    kit's form, for a scratch study that is never released."""
+    library = library_head(name, header)
     sizes = sorted({(len(m.slews), len(m.loads)) for c in cells for m in c.arcs})
     for kind, name, slew in (("lu_table_template", "delay_template", "input_net_transition"),
                              ("power_lut_template", "power_template", "input_transition_time")):
@@ -541,6 +547,15 @@ def read_library(path):
     return Library(path, picoseconds, load_unit, cells, units)
 
 
+def table_arrays(table):
+    """(index_1, index_2, values) of a table group, an index being None where the table has none (a scalar or a
+    table of one variable)."""
+    indices = [table.get_array(key)[0] if table.get(key) is not None else None for key in ("index_1", "index_2")]
+    if str(table.args[0]) != "scalar" and indices[0] is None:
+        raise AcsentError(f"{table.group_name} ({table.args[0]}) has no index_1")
+    return indices[0], indices[1], table.get_array("values")
+
+
 def read_cell_group(path, group):
     cell = LibraryCell(text(group.args[0]), {}, {})
     for pin in group.get_groups("pin"):
@@ -561,17 +576,16 @@ def read_cell_group(path, group):
                 if len(found) > 1:
                     raise AcsentError(f"{path}: {cell.name} pin {name} has a timing group with two {table_name}")
                 if found:
-                    table = found[0]
-                    tables[table_name] = (table.get_array("index_1")[0], table.get_array("index_2")[0],
-                                          table.get_array("values"))
+                    tables[table_name] = table_arrays(found[0])
             cell.timing.append(Timing(name, text(related), text(timing.get("when") or ""),
                                       text(timing.get("timing_type") or "combinational"), tables,
                                       text(timing.get("timing_sense") or "")))
         for power in pin.get_groups("internal_power"):
-            related, supply = power.get("related_pin"), power.get("related_pg_pin")
-            if related is None or supply is None:
-                raise AcsentError(f"{path}: {cell.name} pin {name} has an internal_power group with no related_pin "
-                                  "or related_pg_pin")
+            # a group with no related_pin is the pin's own energy, passive power on an input
+            related, supply = power.get("related_pin") or "", power.get("related_pg_pin")
+            if supply is None:
+                raise AcsentError(f"{path}: {cell.name} pin {name} has an internal_power group with no "
+                                  "related_pg_pin")
             tables = {}
             for table_name in POWER_TABLES:
                 found = power.get_groups(table_name)
@@ -582,8 +596,7 @@ def read_cell_group(path, group):
                     # one value at every slew and load
                     tables[table_name] = (None, None, found[0].get_array("values"))
                     continue
-                tables[table_name] = (found[0].get_array("index_1")[0], found[0].get_array("index_2")[0],
-                                      found[0].get_array("values"))
+                tables[table_name] = table_arrays(found[0])
             cell.power.append(Power(name, text(related), text(power.get("when") or ""), text(supply), tables))
     for leakage in group.get_groups("leakage_power"):
         value, supply = leakage.get("value"), leakage.get("related_pg_pin")
@@ -594,3 +607,52 @@ def read_cell_group(path, group):
             raise AcsentError(f"{path}: {cell.name} has two leakage_power groups for {key[0] or 'always'} on {key[1]}")
         cell.leakage[key] = float(value)
     return cell
+
+
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+@dataclass
+class StorageGroup:
+    """The ff or latch group of a cell: its two state variables, its attributes as text (clocked_on, next_state,
+    enable, data_in, clear, preset, clear_preset_var1 and 2), and every timing group of the cell that holds a
+    rise_constraint or fall_constraint table, which read_library leaves out. A constraint table is (index_1, index_2,
+    values), an index being None where the table has none."""
+    kind: str
+    variables: tuple
+    attributes: dict
+    constraints: list = field(default_factory=list)
+
+
+def read_storage(path):
+    """The ff or latch group of each cell of a Liberty file acsent wrote that has one: {cell: StorageGroup}."""
+    try:
+        with open(path) as handle:
+            content = handle.read()
+    except FileNotFoundError:
+        raise AcsentError(f"{path}: Liberty not found")
+    library = parse_group(content, path)
+    found = {}
+    for group in library.get_groups("cell"):
+        name = text(group.args[0])
+        storage = [g for g in group.groups if g.group_name in ("ff", "latch")]
+        if not storage:
+            continue
+        if len(storage) > 1:
+            raise AcsentError(f"{path}: {name} holds {len(storage)} ff and latch groups, not one")
+        attributes = {a.name: text(a.value) for a in storage[0].attributes}
+        constraints = []
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                tables = {key: table_arrays(found_table[0]) for key in CONSTRAINT_TABLES
+                          if (found_table := timing.get_groups(key))}
+                if not tables:
+                    continue
+                related = timing.get("related_pin")
+                if related is None:
+                    raise AcsentError(f"{path}: {name} pin {text(pin.args[0])} has a timing group with no related_pin")
+                constraints.append(Timing(text(pin.args[0]), text(related), text(timing.get("when") or ""),
+                                          text(timing.get("timing_type") or ""), tables))
+        found[name] = StorageGroup(storage[0].group_name, tuple(text(a) for a in storage[0].args), attributes,
+                                   constraints)
+    return found

@@ -36,6 +36,11 @@ def session():
     return _worker["session"]
 
 
+def worker_store():
+    """The worker's own dictionary, kept from one task to the next."""
+    return _worker
+
+
 def run_arc_points(task):
     """Points of one arc deck; the worker keeps the deck loaded while the next task uses it too. Every deck is settled
     (ArcBench.settle) before its first point, so a point's figures do not hang on which worker ran it or what ran

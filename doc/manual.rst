@@ -689,6 +689,32 @@ The rise delay of a path is the group's ``cell_rise`` value at the first index p
 
 The command stops with an error on a missing or unreadable Liberty file, on a timing group whose related pin is an output, on a ``when`` that is not a sensitising state of its arc, on an arc that the netlist does not have, and on a default group whose arc lacks a ``when`` group for some state.
 
+Sequential cells
+~~~~~~~~~~~~~~~~
+
+A cell with an ``ff`` or ``latch`` group gets a model of its stored state. The group's two variables (``IQ`` and ``IQN`` as acsent writes them) become registers, and each output is a continuous assignment of its Liberty function of them. A flip-flop stores ``next_state`` at the edge that ``clocked_on`` names, and a latch follows ``data_in`` while ``enable`` holds. Clear and preset are level-sensitive and win over the clock. Where both are active, the registers take ``clear_preset_var1`` and ``clear_preset_var2`` (``X`` where none is given, and ``N`` leaves them as they were). A flip-flop's clear and preset are placed in an ``always @*`` block of their own beside the clocked block, because a single block on the edges of both would keep the value of both active after one of them is released.
+
+The group is checked against the storage that ``acsent.sequential`` derives from the netlist (``acsent arcs CELL`` prints it). The kind, the clock pin and its edge or level, the value that each output shows after a capture for every data state, and the value that clear and preset force in every input state must agree, and the Liberty pins must be the netlist's. A group that lacks ``clocked_on``, ``next_state``, ``enable`` or ``data_in``, or whose expressions name a pin that is not an input, stops the command with an error that names the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Timing group
+     - Specify entry
+   * - ``rising_edge``, ``falling_edge``
+     - ``(posedge CLK => (QN : D)) = (rise, fall);``, the data being the pins of ``next_state`` or ``data_in``
+   * - ``combinational``, ``clear``, ``preset``
+     - ``(D => Q) = (rise, fall);``, or one delay where the arc has only one of ``cell_rise`` and ``cell_fall``
+   * - ``setup_*`` with ``hold_*``
+     - ``$setuphold(posedge CLK, posedge D, setup, hold);`` for ``rise_constraint``, and ``negedge D`` for ``fall_constraint``
+   * - ``recovery_*`` with ``removal_*``
+     - ``$recrem(posedge RESETN, posedge CLK, recovery, removal);``
+   * - ``min_pulse_width``
+     - ``$width(posedge CLK, high);`` from ``rise_constraint`` and ``$width(negedge CLK, low);`` from ``fall_constraint``
+
+A setup, hold, recovery or removal group written without its partner gives ``$setup``, ``$hold``, ``$recovery`` or ``$removal`` alone. Groups of other kinds, such as ``non_seq_setup_*``, give no entry. Every value is the first entry of its table, taken from the first group of the arc where the arc has several (the ``when`` groups of ``min_pulse_width``, for example). The comments above ``specify`` name the index points. Yosys reads the models with ``read_verilog``, but not with ``read_verilog -specify``, which refuses ``$width``.
+
 Mapping
 -------
 
@@ -1049,7 +1075,7 @@ Modules
    * - decks/device_dc.sp, decks/cell_dc.sp
      - DC deck templates for device sweeps and for the reference sweep of one arc and state
    * - verilog.py
-     - Written Liberty read back, cell models with specify paths
+     - Written Liberty read back, cell models with specify paths, and the state and timing checks of flip-flops and latches
    * - mapping.py
      - Yosys mapping and proof runs, mapped-netlist checks, mapping report
    * - sensitivity.py

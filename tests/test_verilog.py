@@ -1,4 +1,6 @@
 import os
+import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -117,3 +119,140 @@ def test_default_group_without_every_state_fails(case, tmp_path):
         partial.write_text(handle.read().replace('        when : "(B)";\n', ""))
     with pytest.raises(AcsentError, match="XNOR2xp5_ASAP7_75t_R A->Y: a default group, but not a when group"):
         verilog.library_models(str(partial))
+
+
+DFFHQN = """`timescale 1ps/1ps
+
+`celldefine
+module DFFHQNx1_ASAP7_75t_R (QN, CLK, D);
+  output QN;
+  input CLK, D;
+
+  reg IQ, IQN;
+
+  always @(posedge CLK) begin
+    IQ <= ~D;
+    IQN <= D;
+  end
+
+  assign QN = IQ;
+
+  // delays are cell_rise and cell_fall at the first index point (10 ps, 0.72 fF)
+  // limits are rise_constraint and fall_constraint at the first index point (5 ps, 5 ps), in each arc's first group
+  specify
+    (posedge CLK => (QN : D)) = (24.5, 22.25);
+    $width(posedge CLK, 31.5);
+    $width(negedge CLK, 27.25);
+    $setuphold(posedge CLK, posedge D, 8.25, -2.5);
+    $setuphold(posedge CLK, negedge D, 9.75, 3.5);
+  endspecify
+endmodule
+`endcelldefine
+"""
+
+
+@pytest.fixture
+def sequential(cases):
+    return os.path.join(cases, "sequential_models.lib")
+
+
+@pytest.fixture
+def written(sequential, tmp_path):
+    out = tmp_path / "models"
+    assert verilog.main([sequential, "--out", str(out)]) == 0
+    return out
+
+
+def simulate(written, tmp_path, body):
+    # each bench sets its inputs at 1 ps and not at 0, because an always @* block first runs on a change
+    bench = tmp_path / "bench.v"
+    bench.write_text(f"`timescale 1ps/1ps\nmodule bench;\n{body}\nendmodule\n")
+    program = tmp_path / "bench.vvp"
+    models = [str(model) for model in written.glob("*.v")]
+    subprocess.run(["iverilog", "-g2012", "-s", "bench", "-o", str(program), str(bench), *models], check=True,
+                   capture_output=True)
+    return subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout.split()
+
+
+def test_flip_flop_model(written):
+    # min_pulse_width has a group when D and one when !D, and the first, when D, gives 31.5 and 27.25
+    assert (written / "DFFHQNx1_ASAP7_75t_R.v").read_text() == DFFHQN
+
+
+def test_sequential_models_compile(written):
+    files = sorted(map(str, written.glob("*.v")))
+    assert len(files) == 3
+    subprocess.run(["iverilog", "-g2012", "-o", os.devnull, *files], check=True, capture_output=True)
+    subprocess.run(["yosys", "-q", "-p", f"read_verilog {' '.join(files)}"], check=True, capture_output=True)
+
+
+def test_flip_flop_captures_on_the_rising_edge(written, tmp_path):
+    # D is captured inverted at each rising edge, and held while D moves and at the falling edge
+    levels = simulate(written, tmp_path, """
+  reg CLK, D;
+  wire QN;
+  DFFHQNx1_ASAP7_75t_R dut (.QN(QN), .CLK(CLK), .D(D));
+  initial begin
+    #1 CLK = 0; D = 1;
+    #100 $display("%b", QN); CLK = 1;
+    #100 $display("%b", QN); D = 0;
+    #100 $display("%b", QN); CLK = 0;
+    #100 $display("%b", QN); CLK = 1;
+    #100 $display("%b", QN);
+  end""")
+    assert levels == ["x", "0", "0", "0", "1"]
+
+
+def test_latch_is_transparent_while_enabled(written, tmp_path):
+    levels = simulate(written, tmp_path, """
+  reg CLK, D;
+  wire Q;
+  DHLx1_ASAP7_75t_R dut (.Q(Q), .CLK(CLK), .D(D));
+  initial begin
+    #1 CLK = 1; D = 1;
+    #100 $display("%b", Q); D = 0;
+    #100 $display("%b", Q); CLK = 0;
+    #100 $display("%b", Q); D = 1;
+    #100 $display("%b", Q); CLK = 1;
+    #100 $display("%b", Q);
+  end""")
+    assert levels == ["1", "0", "0", "0", "1"]
+
+
+def test_release_of_clear_leaves_preset(written, tmp_path):
+    # both active give QN 0 (clear_preset_var1 L); releasing SETN leaves the preset, and an edge while the clear is
+    # active stores nothing
+    levels = simulate(written, tmp_path, """
+  reg CLK, D, RESETN, SETN;
+  wire QN;
+  DFFASRHQNx1_ASAP7_75t_R dut (.QN(QN), .CLK(CLK), .D(D), .RESETN(RESETN), .SETN(SETN));
+  initial begin
+    #1 CLK = 0; D = 1; RESETN = 0; SETN = 0;
+    #100 $display("%b", QN); SETN = 1;
+    #100 $display("%b", QN); RESETN = 1;
+    #100 $display("%b", QN); CLK = 1;
+    #100 $display("%b", QN); CLK = 0; D = 0; SETN = 0;
+    #100 $display("%b", QN); CLK = 1;
+    #100 $display("%b", QN);
+  end""")
+    assert levels == ["0", "1", "1", "0", "0", "0"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('next_state : "!D"', 'next_state : "!E"',
+     "DFFHQNx1_ASAP7_75t_R: next_state '!E' names E, which is not an input pin"),
+    ('clocked_on : "CLK";', "", "DFFHQNx1_ASAP7_75t_R: the ff group has no clocked_on"),
+    ('next_state : "!D"', 'next_state : "D"',
+     "DFFHQNx1_ASAP7_75t_R: Liberty next_state 'D' through the function of QN differs from the netlist's at D=0"),
+    ('enable : "CLK"', 'enable : "!CLK"', "DHLx1_ASAP7_75t_R: Liberty enable '!CLK' differs from the netlist's 'CLK'"),
+    ('clear : "!SETN";\n      preset : "!RESETN";', 'clear : "!RESETN";\n      preset : "!SETN";',
+     "DFFASRHQNx1_ASAP7_75t_R: Liberty clear and preset differ from the netlist's at CLK=0 D=0 RESETN=0 SETN=1"),
+])
+def test_garbled_or_unlike_group_fails(sequential, tmp_path, old, new, message):
+    changed = tmp_path / "changed.lib"
+    with open(sequential) as handle:
+        content = handle.read()
+    # the first cell holding old is the one named
+    changed.write_text(content.replace(old, new, 1))
+    with pytest.raises(AcsentError, match=re.escape(message)):
+        verilog.library_models(str(changed))
