@@ -1,3 +1,4 @@
+import hashlib
 import math
 import os
 from dataclasses import dataclass, field
@@ -493,6 +494,21 @@ def check_trial(bench, cell, check, data_slew, clock_slew, load, reference, step
     return trial
 
 
+def failed(deck, error):
+    """The error of a failed run with its deck written where the engineer can run it again by hand, in the worker's
+    own run folder."""
+    digest = hashlib.sha256(deck.text.encode()).hexdigest()[:12]
+    path = os.path.join(os.getcwd(), "failed", f"{deck.cell}_{digest}.sp")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(deck.text)
+    store = pool.worker_store()
+    if store.get("clocked") is not None:
+        store["clocked"] = None
+        store["session"].remove_circuit()
+    return SimulationError(f"{error} (deck {path})")
+
+
 def extrapolated(history, axis):
     """The next value along an axis from the last three, two or one before it, as a polynomial in the logarithm of
     the axis."""
@@ -548,13 +564,9 @@ def run_search_task(task):
                           "runs": runs + (1 if fresh else 0),
                           "reference_ps": None if isinstance(reference, float) else reference.delay / PICO})
         return found
-    except Exception:
+    except SimulationError as error:
         # a failed run can leave the circuit half altered, so the next task loads its deck afresh
-        store = pool.worker_store()
-        if store.get("clocked") is not None:
-            store["clocked"] = None
-            store["session"].remove_circuit()
-        raise
+        raise failed(deck, error) from error
 
 
 def capture_pairs(cell):
@@ -695,12 +707,8 @@ def run_table_task(task):
                                       f"{load:g} fF: no settled, step-converged run in {measure.PASS_LIMIT} passes")
             found.append(((slew, load), figures))
         return found
-    except Exception:
-        store = pool.worker_store()
-        if store.get("clocked") is not None:
-            store["clocked"] = None
-            store["session"].remove_circuit()
-        raise
+    except SimulationError as error:
+        raise failed(deck, error) from error
 
 
 def transparent_plan(cell, pin, side, slew, wait):
@@ -750,12 +758,8 @@ def run_transparent_task(task):
                                          "rise_transition": by_edge[True].transition / PICO,
                                          "fall_transition": by_edge[False].transition / PICO}))
         return found
-    except Exception:
-        store = pool.worker_store()
-        if store.get("clocked") is not None:
-            store["clocked"] = None
-            store["session"].remove_circuit()
-        raise
+    except SimulationError as error:
+        raise failed(deck, error) from error
 
 
 def run_leakage_task(task):

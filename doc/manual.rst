@@ -254,6 +254,36 @@ At 39c9c0c (``acsent kit``) all 33 sequential cells of each flavour derive the k
 
 doc/design_review.rst names the test of each refusal, under "Refusals of cells that store a value".
 
+Flip-flops and latches characterised
+------------------------------------
+
+``python -m acsent.clocked CELL...`` characterises flip-flops and latches with no set or reset input into a library of their own (``BUILD/lib/acsent_sequential_FLAVOUR_CORNER.lib``), with per-cell JSON under ``BUILD/sequential``. Every run is a transient of decks/clocked.sp from a starting state: the clock's level, the data bits and the data bits last captured. The switch-level evaluation of acsent/sequential.py captures the stored bits and then moves the inputs to the start, one input a step, and its net values are the deck's nodesets, so that the operating point lands in the stored state without a capturing edge in the run. Each run checks that every output starts at its rail. The clock and data are PWL sources set per run; an edge is a straight ramp by the header's thresholds, and a pulse shorter than its ramp is a triangle whose two delay-threshold crossings keep their times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Run and measurement
+   * - Clock to output
+     - One run a capture pair, at each clock slew and load of the kit's delay grid for the cell: the clock captures the first data state, closes, opens again on the same data, closes, the data move to the second state (while the clock holds the level that does not capture), the clock captures it and closes, and the data move back. The two captures give both output edges (``rising_edge`` or ``falling_edge``, non_unate); every output must settle before the next edge, or the run is repeated with a longer wait, and with a finer step where the step cap was over half the output transition. Pairs cover every data state, and a table takes the largest over them. The grid is refined as the combinational tables are (see "Grids and refinement").
+   * - Latch data to output
+     - The latch held open, the data pin moving from the low to the high bit and back, on the delay grid (``combinational`` with the stored value's sense).
+   * - Setup and hold
+     - At each point of the kit's constraint grid (data slew by clock slew), a search on the time of the data edge's delay-threshold crossing against the clock's. A flip-flop's setup run starts with the data at the bit before the edge, stored; the data edge comes before the capturing edge, and the run passes where the output switches to the new value with a clock-to-output delay no more than 10 % over that of a run whose data edge is long settled, and settles there with no return across the delay threshold. A flip-flop's hold run stores the other value, captures the data before their edge and passes on the same criterion with the data edge after the clock. A latch's setup run measures the delay from the data edge while the latch is open, against the closing edge; a latch's hold run passes where the output, holding what the latch closed on, moves less than 10 % of the supply from its rail. ``rise_constraint`` is the data's rising edge.
+   * - Pulse width
+     - ``min_pulse_width`` of the clock per clock slew and stored value: a pulse to the level that captures (or opens) must switch the output to the new value within the same 10 % over its settled delay, and for a flip-flop a pulse to the other level must let the next capturing edge do so. ``rise_constraint`` is the high pulse; a latch has only the pulse of its open level.
+   * - Capacitance and power
+     - Each input's capacitance is the largest charge over swing of its ramps in the table runs at the first load. The energy of each capturing edge, less leakage and the charge put on the load of a rising output, is the output's ``internal_power`` related to the clock; the clock's other edges and the data edges are the input pins' own (passive) ``internal_power`` over their slew. Leakage is VDD's current at an operating point of every static state of the inputs and the stored value, checked at the output rails, with a ``when`` over inputs and outputs as the kit writes it.
+
+The search starts from the result of the point before it along the data slew (along the clock slew for a pulse), extrapolated in the logarithm of the slew through the last three points, steps out from 0.5 ps (2 ps where no point comes before it) to a bracket with a passing and a failing offset, and narrows it by false position on the delay's pushout where both ends have one (Illinois) and by halving otherwise, to 0.1 ps. The bracket must be found within 12 runs and within 1 ns of the first guess, and the narrowing within twice the halvings that the bracket needs, or the search fails with the cell, check, point and deck named; the passing end is written. A flip-flop's settled run serves every data slew of a clock slew. The constraint runs load each output with the first load of the delay grid.
+
+The cell is written whole or not at all: every group that ``storage_arcs`` derives must have its tables, and a clock to output table that misses its check points past the bound leaves the cell out (acsent/clocked_liberty.py, ``missing_parts``). The storage group is written as ``ff (IQ, IQN)`` or ``latch (IQ, IQN)``, the clock pin has ``clock : true``, and each constraint table carries its own index values.
+
+``python -m acsent.clocked --unseen REPORT CELL...`` reads the written library back and compares every setup, hold and pulse-width table at random points off its index values (seed 20261222; six a constraint table, three a pulse-width table) with a direct search there, started from the interpolated value, and every clock to output and latch data to output table at six random points of its grid with a direct run, within 5 % or 2 ps; a miss fails ``make sequential``. The report holds a histogram of each.
+
+Cells with set or reset inputs (recovery, removal and the arcs from set and reset are not measured yet) and clock gates are refused with that reason.
+
 Decks and the libngspice session
 --------------------------------
 
