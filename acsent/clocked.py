@@ -178,6 +178,8 @@ def waveform(start_level, edges, vdd, thresholds):
         if begin <= points[-1][0]:
             raise AcsentError(f"edge at {at:.4e} s starts before the previous one ends")
         following = edges[index + 1] if index + 1 < len(edges) else None
+        if following and following[0] <= at:
+            raise AcsentError(f"edge at {following[0]:.4e} s does not come after the one at {at:.4e} s")
         if following and following[0] - at < length * (1 + 1e-6):
             if abs(following[1] - slew) > 1e-18:
                 raise AcsentError("a pulse shorter than its ramp needs the same slew at both edges")
@@ -305,8 +307,8 @@ def search(trial, guess, low=-BRACKET_REACH, high=BRACKET_REACH, resolution=RESO
     while passing is None or failing is None:
         if runs >= BRACKET_RUNS:
             raise SimulationError(f"{what}: no pass and fail within {BRACKET_RUNS} runs from {guess / PICO:.2f} ps")
-        offset = (passing.offset - step) if failing is None else (failing.offset + step)
-        if not low <= offset <= high:
+        offset = min(max((passing.offset - step) if failing is None else (failing.offset + step), low), high)
+        if offset in trials:
             raise SimulationError(f"{what}: the bracket from {low / PICO:.1f} to {high / PICO:.1f} ps holds no "
                                   "change from fail to pass")
         found = at(offset)
@@ -340,7 +342,8 @@ def search(trial, guess, low=-BRACKET_REACH, high=BRACKET_REACH, resolution=RESO
             if kept == "pass" and high_margin is not None:
                 high_margin /= 2
             kept = "pass"
-        halve = passing.offset - failing.offset > span / 2
+        # a step that did not halve the bracket is followed by a halving; a tie within rounding counts as halved
+        halve = passing.offset - failing.offset > span / 2 * (1 + 1e-9)
     return passing.offset, runs
 
 

@@ -77,9 +77,9 @@ def missing_parts(cell, found):
                 missing.append(f"{arc.pin} has no {arc.timing_type} tables")
         elif arc.timing_type == "combinational":
             if (arc.related, arc.pin, arc.when) not in transparent:
-                missing.append(f"{arc.related} to {arc.pin} {arc.when or ''} has no tables")
+                missing.append(" ".join(filter(None, (arc.related, "to", arc.pin, arc.when, "has no tables"))))
         elif (arc.pin, arc.timing_type, arc.when) not in groups:
-            missing.append(f"{arc.pin} {arc.timing_type} {arc.when or ''} has no tables")
+            missing.append(" ".join(filter(None, (arc.pin, arc.timing_type, arc.when, "has no tables"))))
     if not found.get("leakage"):
         missing.append("no leakage")
     return missing
@@ -212,6 +212,10 @@ def input_pin(cell, found, pin, arcs, joules):
 
 def build_library(name, header, cells, results):
     """A library of clocked cells from the shipped header, each cell written whole or left out by the caller."""
+    for cell, found in zip(cells, results):
+        missing = missing_parts(cell, found)
+        if missing:
+            raise AcsentError(f"{cell.cell} is not written, because it would not be whole: {'; '.join(missing)}")
     library = liberty.library_head(name, header)
     library.groups.extend(templates(results))
     units = liberty.power_units(header)

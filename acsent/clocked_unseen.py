@@ -36,7 +36,14 @@ def draw(values_1, values_2, count, seed):
 def interpolate(index_1, index_2, values, first, second):
     values = np.asarray(values, float)
     if index_2 is None:
-        return float(np.interp(first, index_1, values.reshape(-1)))
+        # linear in the interval that holds the point, extended past either end as Liberty extrapolates
+        index_1 = np.asarray(index_1, float)
+        values = values.reshape(-1)
+        if index_1.size != values.size or index_1.size < 2:
+            raise AcsentError(f"a table of {values.size} values on {index_1.size} index values")
+        interval = min(max(int(np.searchsorted(index_1, first, side="right")) - 1, 0), index_1.size - 2)
+        share = (first - index_1[interval]) / (index_1[interval + 1] - index_1[interval])
+        return float(values[interval] + share * (values[interval + 1] - values[interval]))
     return float(grid.bilinear(index_1, index_2, values, first, second))
 
 
