@@ -12,11 +12,11 @@ REPORTS ?= reports
 NEW_CELLS = tests/cases/INVn2p3_ASAP7_75t_R.sp tests/cases/nand2_n3p3.sp tests/cases/BUFx8copy_ASAP7_75t_R.sp
 NEW = $(foreach file,$(NEW_CELLS),--netlist $(file))
 
-.PHONY: setup lib check test compare kit vm sample bench unseen paths power fault-power release verilog mapping sensitivity reports tables study new corners signoff sequential fault-setup
+.PHONY: setup lib check test compare kit vm sample bench unseen paths power fault-power release verilog mapping sensitivity reports tables study new corners signoff sequential fault-setup registered
 
 # the stages of make check in order; each runs as its own make with the others taken as done, so that the log gives
 # each stage's wall and CPU time (user and system time of every process that the stage waited for)
-STAGES = test compare kit vm lib unseen verilog mapping paths power sensitivity new corners sequential signoff tables
+STAGES = test compare kit vm lib unseen verilog mapping paths power sensitivity new corners sequential registered signoff tables
 
 setup:
 	command -v patch >/dev/null || (apt-get update && apt-get install -y patch)
@@ -110,6 +110,12 @@ sequential:
 	$(BIN)/python -m acsent.clocked --workers $(WORKERS) --flavour R --unseen $(REPORTS)/unseen_sequential_tt.md $(SEQUENTIAL_CELLS)
 	$(BIN)/python -m acsent.verilog $(SEQUENTIAL_LIB) --out build/verilog
 	signoff run signoff/acsent_sequential.toml
+
+# the pipeline of yosys/pipeline.v mapped onto the R library and the library of registers, proved over clock cycles,
+# and its worst register-to-register path in OpenSTA against ngspice with the flip-flops at transistor level
+registered: lib sequential
+	mkdir -p $(REPORTS)
+	$(BIN)/python -m acsent.registered --workers $(WORKERS) build/lib/acsent_R_tt.lib $(SEQUENTIAL_LIB) > $(REPORTS)/registered_paths_tt.md
 
 # DFFHQNx1 of R characterised afresh into a library of its own and signed off, for the setup fault of
 # signoff/acsent.toml; the package runs as a module, so that a patched copy of the project runs its own code

@@ -3,11 +3,11 @@ import os
 import re
 from dataclasses import dataclass
 
-from acsent import constants, liberty
+from acsent import constants, liberty, sequential
 from acsent.corners import corner_of_header
 from acsent.errors import AcsentError
 from acsent.logic import HIGH, LOW
-from acsent.netlist import read_cell, split_cell_name
+from acsent.netlist import read_cell, split_cell_name, topology
 
 SIDE_INPUT_LIMIT = 16
 
@@ -294,3 +294,143 @@ def mapped_netlist(library, stem, name, build):
     if os.path.getmtime(netlist) < os.path.getmtime(library):
         raise AcsentError(f"{netlist} is older than {library}, {rerun}")
     return netlist
+
+
+@dataclass
+class Register:
+    """A flip-flop of a mapped netlist with the storage read from its transistors."""
+    instance: Instance
+    netlist: object
+    storage: object
+    network: object
+
+    @property
+    def data(self):
+        return self.instance.pins[self.storage.data[0]]
+
+    @property
+    def clock(self):
+        return self.instance.pins[self.storage.clock]
+
+    def outputs(self):
+        return {pin: self.instance.pins[pin] for pin in self.storage.outputs}
+
+    def captured(self, value):
+        """Output nets after the capturing edge with the data at value (0, 1 or None for unknown)."""
+        if value is None:
+            return {net: None for net in self.outputs().values()}
+        stored = self.storage.captured[(value,)]
+        return {net: int(stored[pin] == HIGH) for pin, net in self.outputs().items()}
+
+    def internal(self, value):
+        """Switch-level value of every net of the cell once it has captured value and the clock has gone back."""
+        shut = {self.storage.clock: 1 - self.storage.active, self.storage.data[0]: value}
+        opened = {**shut, self.storage.clock: self.storage.active}
+        values = sequential.settle(self.network, sequential.settle(self.network, {}, shut), opened)
+        values = sequential.settle(self.network, values, shut)
+        outputs = {pin: values.get(pin) for pin in self.storage.outputs}
+        if outputs != {pin: self.storage.captured[(value,)][pin] for pin in self.storage.outputs}:
+            raise AcsentError(f"{self.instance.name} ({self.instance.cell}) does not hold {value} at switch level")
+        return values
+
+
+def storage_cells(cells):
+    """Kit netlist and storage of each sequential cell. A latch, or a flip-flop with more than one data input or with
+    a set or reset, is refused, because a register is loaded and launched by its clock edge alone."""
+    found = {}
+    for cell in sorted(set(cells)):
+        netlist = read_cell(cell)
+        storage = sequential.derive(netlist)
+        if storage.kind != "ff" or len(storage.data) != 1 or storage.controls:
+            raise AcsentError(f"{cell} is a {storage.kind} with data {', '.join(storage.data)} and "
+                              f"{len(storage.controls)} set or reset inputs, and only a flip-flop with one data input "
+                              "and no set or reset is timed")
+        found[cell] = (netlist, storage)
+    return found
+
+
+def registered_netlist(netlist, sequential_cells):
+    """The registers of a mapped netlist, its logic cells and the clock port, refused unless every register is
+    clocked from one input port on the same edge."""
+    storages = storage_cells(instance.cell for instance in netlist.instances if instance.cell in sequential_cells)
+    registers = []
+    for instance in netlist.instances:
+        if instance.cell in storages:
+            cell_netlist, storage = storages[instance.cell]
+            network, _ = sequential.cell_stages(topology(cell_netlist))
+            registers.append(Register(instance, cell_netlist, storage, network))
+    if not registers:
+        raise AcsentError(f"{netlist.path}: no register")
+    clocks = {(register.clock, register.storage.active) for register in registers}
+    if len(clocks) != 1 or next(iter(clocks))[0] not in netlist.inputs:
+        raise AcsentError(f"{netlist.path}: the registers are clocked by {len(clocks)} nets or edges, or not from an "
+                          "input port")
+    logic = Netlist(netlist.path, netlist.top, [], [], [i for i in netlist.instances if i.cell not in storages])
+    cells = cell_logic(instance.cell for instance in logic.instances)
+    clock = registers[0].clock
+    logic.inputs = [port for port in netlist.inputs if port != clock]
+    logic.inputs += [net for register in registers for net in register.outputs().values()]
+    return registers, logic, cells, clock
+
+
+def fan_in(logic, functions, net):
+    """The cone of logic cells that drives a net, as a netlist whose inputs are the ports and register outputs it
+    reads, in the order of the logic netlist's inputs."""
+    drivers = {instance.pins[pin]: instance for instance in logic.instances
+               for pin in functions[instance.cell].outputs}
+    kept, reads, frontier = set(), set(), [net]
+    while frontier:
+        here = frontier.pop()
+        instance = drivers.get(here)
+        if instance is None:
+            if here not in logic.inputs:
+                raise AcsentError(f"{logic.path}: net {here} is driven by neither a cell nor a port nor a register")
+            reads.add(here)
+        elif instance.name not in kept:
+            kept.add(instance.name)
+            frontier += [instance.pins[pin] for pin in functions[instance.cell].inputs]
+    return Netlist(logic.path, logic.top, [port for port in logic.inputs if port in reads], [net],
+                   [instance for instance in logic.instances if instance.name in kept])
+
+
+def capture(registers, order, functions, inputs, stored):
+    """Register outputs after one capturing edge, from the input ports and the register outputs before it."""
+    values = evaluate(order, functions, {**inputs, **stored})
+    found = {}
+    for register in registers:
+        found.update(register.captured(values.get(register.data)))
+    return found
+
+
+def steady_state(registers, logic, order, functions, inputs):
+    """Register outputs that the held inputs bring back at every edge, found from unknown registers."""
+    stored = {net: None for register in registers for net in register.outputs().values()}
+    for _ in range(len(registers) + 1):
+        following = capture(registers, order, functions, inputs, stored)
+        if following == stored and None not in stored.values():
+            return stored
+        stored = following
+    raise AcsentError(f"{logic.path}: the registers do not settle to known values with the inputs held")
+
+
+def loading_inputs(registers, logic, order, functions, wanted, held):
+    """Input port values from which one edge loads registers with the wanted outputs, the ports in held at their
+    values and the others at 0 where they do not matter; searched over the ports that reach a wanted register."""
+    outputs = {net for register in registers for net in register.outputs().values()}
+    ports = [port for port in logic.inputs if port not in outputs]
+    reaching = set()
+    for register in registers:
+        if set(register.outputs().values()) & set(wanted):
+            reaching.update(fan_in(logic, functions, register.data).inputs)
+    free = [port for port in ports if port in reaching and port not in held]
+    if len(free) > SIDE_INPUT_LIMIT:
+        raise AcsentError(f"{logic.path}: {len(free)} inputs load the registers, more than the {SIDE_INPUT_LIMIT} "
+                          "searched")
+    unknown = dict.fromkeys(outputs)
+    for bits in itertools.product((0, 1), repeat=len(free)):
+        inputs = {**dict.fromkeys(ports, 0), **held, **dict(zip(free, bits))}
+        loaded = capture(registers, order, functions, inputs, unknown)
+        if all(loaded[net] == value for net, value in wanted.items()):
+            return inputs
+    raise AcsentError(f"{logic.path}: no value of the input ports loads the registers with "
+                      + " ".join(f"{net}={value}" for net, value in wanted.items()) + " in one clock edge")

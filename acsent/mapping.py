@@ -3,6 +3,7 @@ import collections
 import itertools
 import json
 import os
+import re
 import shutil
 import string
 import subprocess
@@ -19,6 +20,8 @@ from acsent.verilog import library_models, save
 
 SCRIPTS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "yosys")
 DESIGNS = (("adder4", "adder4.v"), ("control", "control.v"))
+# designs with registers, each with its RTL files
+REGISTERED = (("pipeline", ("adder4.v", "pipeline.v")),)
 LIBRARIES = tuple(os.path.join("build", "lib", f"acsent_{flavour}_tt.lib") for flavour in ("R", "L", "SL"))
 # without an inverter and a two-input gate ABC cannot map an adder onto the other cells (design review DR2), and
 # without a buffer its &nf stops with status B (INVx1, NAND2xp5 and XNOR2xp5 alone, Yosys 0.69); the truth tables
@@ -26,6 +29,7 @@ LIBRARIES = tuple(os.path.join("build", "lib", f"acsent_{flavour}_tt.lib") for f
 MAPPING_FUNCTIONS = {"inverter": (1, 0), "two-input NAND": (1, 1, 1, 0), "buffer": (0, 1)}
 SUCCESS = "SAT proof finished - no model found: SUCCESS!"
 FAILURE = "SAT proof finished - model found: FAIL!"
+PROVEN = "Equivalence successfully proven!"
 TIMEOUT = 600
 
 
@@ -161,16 +165,46 @@ def proof_result(returncode, console, log):
         console[:5] or [f"exit status {returncode} and no SAT result in the log"]))
 
 
-def prove(rtl, top, netlist, models, folder):
-    script = render("prove.ys", top=top, rtl=script_path(rtl), netlist=script_path(netlist),
-                    models=" ".join(script_path(model) for model in models))
-    return proof_result(*run_yosys(script, folder, "prove"))
+def equivalence_result(returncode, console, log, outputs):
+    """equal or not proved from Yosys's equiv_status; a proof that matched fewer signals than the design has output
+    bits proves nothing, and an unreadable run is an error."""
+    lines = [line.strip() for line in log.splitlines()]
+    found = [int(match.group(1)) for line in lines
+             if (match := re.fullmatch(r"Found (\d+) \$equiv cells in equiv:", line))]
+    if len(found) != 1:
+        raise AcsentError("the proof did not finish: " + " | ".join(
+            console[:5] or [f"exit status {returncode} and no equiv_status in the log"]))
+    if found[0] < outputs:
+        raise AcsentError(f"the proof matched {found[0]} signals of the RTL and the netlist, fewer than their "
+                          f"{outputs} output bits")
+    if lines.count(PROVEN) == 1 and returncode == 0 and not console:
+        return "equal"
+    if returncode != 0 and PROVEN not in lines and any("unproven $equiv cells" in line for line in console):
+        return "not proved"
+    raise AcsentError("the proof did not finish: " + " | ".join(console[:5] or [f"exit status {returncode}"]))
 
 
-def map_design(library, top, rtl, folder):
+def prove(rtl, top, netlist, models, folder, outputs=None):
+    """The mapped netlist against its RTL: a combinational design by a miter and SAT, and a design with registers,
+    given its count of output bits, by induction over the signals matched by name."""
+    proof = os.path.join(SCRIPTS, "miter.ys" if outputs is None else "equiv.ys")
+    script = render("prove.ys", top=top, rtl=" ".join(script_path(path) for path in rtl_files(rtl)),
+                    netlist=script_path(netlist), models=" ".join(script_path(model) for model in models),
+                    proof=script_path(proof))
+    result = run_yosys(script, folder, "prove")
+    return proof_result(*result) if outputs is None else equivalence_result(*result, outputs)
+
+
+def rtl_files(rtl):
+    return [rtl] if isinstance(rtl, str) else list(rtl)
+
+
+def map_design(library, top, rtl, folder, sequential=None):
     netlist, netlist_json = os.path.join(folder, f"{top}.v"), os.path.join(folder, f"{top}.json")
-    script = render("map.ys", top=top, rtl=script_path(rtl), liberty=script_path(library.path),
-                    netlist=script_path(netlist), json=script_path(netlist_json))
+    registers = f"dfflibmap -liberty {script_path(sequential)}" if sequential else ""
+    script = render("map.ys", top=top, rtl=" ".join(script_path(path) for path in rtl_files(rtl)),
+                    liberty=script_path(library.path), netlist=script_path(netlist), json=script_path(netlist_json),
+                    registers=registers)
     returncode, console, _ = run_yosys(script, folder, "map")
     if returncode != 0 or console:
         raise AcsentError(f"yosys could not map {top}: " + " | ".join(console[:5] or [f"exit status {returncode}"]))
@@ -201,6 +235,44 @@ def map_library(path, folder, designs=DESIGNS, netlists=None):
         except AcsentError as error:
             outcome.problems.append(str(error))
     return outcomes
+
+
+def map_registered(path, sequential, folder, designs=REGISTERED):
+    """Map each design with registers, its flip-flops onto the sequential library and its logic onto the other, and
+    prove it equal to its RTL over clock cycles."""
+    outcomes = [Outcome(path, design) for design, _ in designs]
+    shutil.rmtree(folder, ignore_errors=True)
+    try:
+        library = read_library(path)
+        require_cells(library)
+        storage = read_library(sequential)
+        shared = sorted(set(library.cells) & set(storage.cells))
+        if shared:
+            raise AcsentError(f"{', '.join(shared)} in both {path} and {sequential}")
+        library.cells.update(storage.cells)
+        models = save({**library_models(path), **library_models(sequential)}, os.path.join(folder, "verilog"))
+    except AcsentError as error:
+        for outcome in outcomes:
+            outcome.problems.append(str(error))
+        return outcomes
+    for outcome, (design, sources) in zip(outcomes, designs):
+        run = os.path.join(folder, design)
+        os.makedirs(run)
+        rtl = [os.path.join(SCRIPTS, source) for source in sources]
+        try:
+            netlist, outcome.cells, outcome.problems = map_design(library, design, rtl, run, sequential)
+            if not outcome.problems:
+                outputs = sum(len(bits) for bits in port_bits(os.path.join(run, f"{design}.json"), design))
+                outcome.proof = prove(rtl, design, netlist, models, run, outputs)
+        except AcsentError as error:
+            outcome.problems.append(str(error))
+    return outcomes
+
+
+def port_bits(path, top, direction="output"):
+    with open(path) as handle:
+        ports = json.load(handle)["modules"][top]["ports"]
+    return [entry["bits"] for entry in ports.values() if entry["direction"] == direction]
 
 
 def short_name(cell):

@@ -14,7 +14,8 @@ from acsent.parasitics import read_wire_model, spef_text, wire_parasitics
 from acsent.path_decks import STEP_PS, PathDeck, render_path_deck, simulate_checks
 from acsent.pending import not_present, present_key, read_rows
 from acsent.sta import (PATH_COUNT, REPORTED_PATHS, STA, TimedPath, cases_tcl, parse_arrivals, parse_one_path,
-                        parse_paths, parse_startpoints, run_sta, sdf_change, section, worst_paths)
+                        parse_paths, parse_startpoints, run_sta, sdf_change, section, unconstrained_endpoints,
+                        worst_paths)
 from acsent.tools import commit
 
 PATH_PERCENT = 10.0
@@ -95,6 +96,8 @@ class Outcome:
     warnings: list = None
     # (endpoints scanned, [(endpoint, cell pin)]) from parse_startpoints
     scan: tuple = None
+    # endpoints of a clocked design that no constrained path reaches
+    unconstrained: list = field(default_factory=list)
 
 
 def absent_cells(netlist, cells, rows, corner="tt", pending=PENDING):
@@ -194,10 +197,11 @@ def prepare(design, corner, thresholds, build, study=False):
 
     # startpoints, worst paths and SDF round trip
     sections = run_sta("worst.tcl", environment, warnings=outcome.warnings)
-    outcome.scan = parse_startpoints(section(sections, "startpoints"))
+    scan = section(sections, "startpoints")
+    outcome.scan, outcome.unconstrained = parse_startpoints(scan), unconstrained_endpoints(scan)
     before, after = parse_arrivals(sections, "before"), parse_arrivals(sections, "after")
     outcome.sdf = (*sdf_change(before, after), len(before))
-    if outcome.scan[1]:
+    if outcome.scan[1] or outcome.unconstrained:
         return outcome
     paths = worst_paths(parse_paths(section(sections, "worst")))
 
@@ -266,6 +270,8 @@ def failures(outcome, judged=True):
         ends.setdefault(pin, []).append(endpoint)
     found += [f"FAIL {name}: paths to {spoken(endpoints)} start at the cell pin {pin}, not at a port, "
               f"on {outcome.design.library}" for pin, endpoints in ends.items()]
+    found += [f"FAIL {name}: the endpoint {endpoint} is unconstrained, as no clocked path reaches it, on "
+              f"{outcome.design.library}" for endpoint in outcome.unconstrained]
     for check in outcome.checks:
         found += [f"FAIL {name} path {check.number} ({check.path.label}): {problem}" for problem in check.problems]
         if not check.problems and not check.rows():

@@ -245,7 +245,7 @@ To bring CI under 45 minutes on two cores, the check points in the last interval
 Fourth review
 -------------
 
-One reviewer worked cases through the plan's sections on the kit's cells, power and sequential cells, and how they meet the whole-cell rule, the SDF check and the CI budget, with probes in OpenSTA 3.1.0 and ngspice on the kit (the platform group's design review, "Fourth review"). The three rows that the kit's cells touch are kept here with what was built, and DR22 since power was built. DR26 (registers) belongs to a part not built yet (doc/manual.rst, "Not built yet") and is not kept here until it is built.
+One reviewer worked cases through the plan's sections on the kit's cells, power and sequential cells, and how they meet the whole-cell rule, the SDF check and the CI budget, with probes in OpenSTA 3.1.0 and ngspice on the kit (the platform group's design review, "Fourth review"). The three rows that the kit's cells touch are kept here with what was built, DR22 since power was built, and DR26 since the registers were built. The review's text of DR26 said that with INVx1's A to Y group removed there is no cell-pin startpoint at all; OpenSTA 3.1.0 still names u1/Y as r2/D's startpoint through ``get_fanin`` and makes u1/A an unconstrained endpoint, each of which fails too.
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +276,11 @@ One reviewer worked cases through the plan's sections on the kit's cells, power 
      - medium
      - ``arcs.sdf_sum`` writes a group of several states with each product bracketed, no blank, terms joined by ``|``; a single state keeps the unbracketed form. The writer does not merge groups yet, so the form waits for the merge rule.
      - tests/test_kit.py::test_sdf_cond_forms, and the SDF round trip in OpenSTA of a design holding OAI22xp5 and MAJIxp5 on the committed sample, on a copy with MAJIxp5's A groups merged in the ``|`` form (no Warning 191), and on a copy in the form with blanks, which draws Warning 191.
+   * - DR26
+     - Two DFFHQNx1 with an INVx1 between them: OpenSTA's startpoints are r1/QN and r2/QN, so the startpoint scan failed every register-launched path. With INVx1's A to Y group removed, no path reaches r2/D, which is an unconstrained endpoint, and ``get_fanin`` still names u1/Y as its startpoint.
+     - medium
+     - With a clock, sta/startpoints.tcl prints each start on a register (``all_registers -cells``) with the output it launches and the startpoint clock that ``find_timing_paths`` gives it, and marks an endpoint that no constrained path reaches as unconstrained. A startpoint is accepted at an input port or at a register output with a startpoint clock. Any other cell pin and any unconstrained endpoint fail, in ``acsent paths`` and in ``python -m acsent.registered``.
+     - tests/test_registered.py::test_registered_design_passes_the_scan (tests/cases/registers.v on tests/cases/registers.lib), ::test_inverter_without_its_arc_fails_on_the_capturing_data_pin (the same library without INVx1's A to Y group fails with r2/D unconstrained, u1/A unconstrained and u1/Y as a cell-pin start), ::test_unclocked_register_output_is_a_cell_pin_start, and the scan of ``python -m acsent.registered`` on the mapped pipeline.
 
 Review of the kit's cells as built
 ----------------------------------

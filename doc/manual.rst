@@ -865,6 +865,15 @@ The command prints a Markdown report with a table for each library and design. E
 
 The first run of this check, on libraries whose pin capacitance was the charge over the whole edge, timed the control design 10.6 % (R), 12.3 % (L) and 13.4 % (SL) slower than ngspice, on 20 of its 30 path edges. Along control path 2 each lightly loaded stage was 1 to 2 ps slower in OpenSTA, while the last stage into 2.88 fF agreed within 0.4 ps. A receiving pin draws much of its charge after its own ramp has ended, as its output swings through the Miller capacitance, and that charge does not load the driver's edge. The pin capacitance is therefore measured over the input ramp at the second slew of the grid (see "Measurement"). Over the ramp at the third slew (20 ps) the control design was still 10.6 % slow in SL, and at the second slew (10 ps), measured in the capacitance run, every path of the three designs is within 5.39 % (reports/paths_tt.md at 4ce121b).
 
+Register-to-register paths
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m acsent.registered LIB ...`` pairs each library of logic cells with the library of registers (a library that holds an ``ff`` or ``latch`` group) of the same flavour and corner, maps yosys/pipeline.v onto the pair and times its worst register-to-register path in OpenSTA against ngspice. The design registers ``a``, ``b`` and ``cin``, adds them with the ``adder4`` module of yosys/adder4.v and registers ``sum`` and ``cout``, 14 flip-flops in all. yosys/map.ys maps the flip-flops with ``dfflibmap`` onto the library of registers before ``abc`` maps the logic onto the other library. yosys/prove.ys then reads the Verilog models of both libraries and runs yosys/equiv.ys (``equiv_make``, ``equiv_simple -seq 5``, ``equiv_induct -seq 5`` and ``equiv_status -assert``) in place of the miter of the combinational designs. Any unproven signal fails the proof, and so does a proof that matched fewer signals than the design has output bits.
+
+OpenSTA times the mapped design with a propagated clock of 500 ps (``--period``) on the port that clocks every register, 20 ps slew on the clock and on every input, no external delay on the other ports and 2.88 fF on every output. The clock slew must lie within the index range of the clock-to-output tables. With a clock, sta/startpoints.tcl prints each start on a register with the output it launches and the clock that ``find_timing_paths`` gives it, and marks an endpoint that no constrained path reaches as unconstrained. A startpoint is accepted at an input port or at a register output that a clock launches, and any other cell pin or unconstrained endpoint fails (DR26). ``acsent paths`` runs the same scan on designs with no clock, which accepts ports alone.
+
+The worst path (more with ``--paths``) is sensitised over the fan-in of the capturing register's data pin, whose inputs are register outputs and ports, and timed for both edges of the launching register's output with ``set_case_analysis`` on the register outputs of that fan-in. The deck holds the whole netlist, flip-flops included, with the clock and the input ports as sources. The input ports are chosen so that one clock edge loads the registers of the fan-in with the sensitising state, and the launching register with 0 and then 1. The flip-flops start from ``.ic`` values at the state that the held inputs load, because ngspice's gmin stepping drops nodesets and a loop then settles either way. The clock captures at the start of the run, launches one edge two half periods later and the opposite edge two half periods after that, and the inputs move on the falling clock edges between. The half period and the settling checks are those of the combinational decks. The arrival runs from the clock's 50 % crossing to that of the capturing register's data pin and must lie within 10 % of OpenSTA's, and the report gives the setup check's required time and slack beside it. The command exits with status 1 on a failed mapping or proof, a rejected startpoint or unconstrained endpoint, a missing section or unread line of OpenSTA's output, and a path edge outside 10 %.
+
 Design power
 ------------
 
@@ -1066,6 +1075,12 @@ Modules
      - Transient deck template for a whole netlist stepping through input vectors, with the VDD charge integrator
    * - simulate.py
      - Corner, deck rendering, runs of one point with the step control
+   * - clocked.py, decks/clocked.sp
+     - Flip-flops and latches: starting states from switch level, PWL edges and pulses, table runs, the constraint and pulse-width searches, leakage by state
+   * - registered.py
+     - The registered design mapped onto a library of logic cells and one of registers and proved, its startpoint scan, and its worst register-to-register paths in OpenSTA against ngspice with the flip-flops at transistor level
+   * - clocked_liberty.py, clocked_unseen.py
+     - The written ``ff`` and ``latch`` cells, whole or not at all; their tables at unseen points against direct runs and searches
    * - corners.py
      - The kit's three corners, the corner of a Liberty header, and the folders of a corner's per-cell data
    * - measure.py
@@ -1600,6 +1615,9 @@ acsent runs three accuracy checks of its own, which ``make check`` runs and whic
    * - ``python -m acsent.design_power``
      - INVx1 at its smallest and largest index load with a square wave on its input, and the mapped adder4 with its SPEF through 40 random vectors, in OpenSTA ``report_power`` (the adder with the activity of every pin read from the run's VCD) against ngspice's average VDD supply power
      - 5 % for the cell and 10 % for the design, every pin of the design annotated from the VCD
+   * - ``python -m acsent.clocked --unseen``
+     - Six log-uniform random points a setup and hold table and three a pulse-width table, off every index value, seed 20261222, each against a direct search there (the largest over a group's states), and six points of each clock to output and latch data to output table against a direct run, on the flip-flop and latch of ``make sequential`` (see "Flip-flops and latches characterised")
+     - 5 % or 2 ps, worst point, with a histogram in the report
 
 pytest runs the unit tests under tests/. Test inputs that the project writes are kept in tests/cases/, and files taken from the kit in tests/fixtures/. CI runs ``make setup`` and then ``make check``, and fails when pytest or ``signoff`` fails.
 
@@ -1627,6 +1645,9 @@ Each fault that the specification names is a ``[[fault]]`` in signoff/acsent.tom
    * - ``load_discharge_in_vss``
      - tests/faults/load_discharge_in_vss.patch writes the load's discharge, C × VDD² at each index load, in the VSS ``fall_power`` group
      - ``make fault-power`` exits with status 2 and prints the cell's power against ngspice's, +68 % at 0.72 fF and +99 % at 46.08 fF
+   * - ``setup_opposite_clock_edge``
+     - tests/faults/setup_opposite_clock_edge.patch places the data edge of a flip-flop's setup search against the clock edge that ends a pulse, a ramp and 50 ps after the edge that captures, so every setup is written too long by that much
+     - ``make fault-setup`` (DFFHQNx1 of R characterised afresh and ``signoff run signoff/acsent_fault_setup.toml --only arcs``) exits with status 2, and signoff prints ``setup/CLK-D`` too much for both data edges (221.4 ps where the cell works at 155 ps, on e5d9670's code patched)
 
 Figures that are not met yet stand in signoff/pending, one row each, which CI prints before ``make check``. Rows named ``acsent:`` are read by ``signoff``. Rows named ``acsent-own:`` cover acsent's checks and parts not built yet, and ``signoff`` passes over them. An accuracy gate never stands there, and CI fails when a row names one.
 
@@ -1637,8 +1658,8 @@ The following parts of the design are not built yet, and their checks stand in s
 
 * FAx1 in the written libraries, which the rule under "Whole cells" leaves out in every flavour,
 * the SS and FF corners beyond the sample of ``make corners`` (INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of R),
-* the characterisation of sequential cells, which ``acsent kit`` reads and compares but which no library holds yet (the row ``acsent-own:kit:sequential``).
+* the sequential cells beyond the sample of ``make sequential`` (DFFHQNx1 and DHLx1 of R): those of R were characterised once outside CI, set and reset (recovery, removal and their arcs) and clock gates are not characterised, and L and SL hold none (the row ``acsent-own:kit:sequential``).
 
-The merge rule of the design (two states in one ``when`` group when they are electrically equivalent for the arc) and the characterisation of registers (DR26) are not built either; no check of theirs runs yet.
+The merge rule of the design (two states in one ``when`` group when they are electrically equivalent for the arc) is not built either; no check of its runs yet.
 
 FAx1 is characterised in every flavour into its per-cell JSON, on the kit's grid alone, and its rows in signoff/pending give the measured sensitivity of its SN delays to the load on CON and the carry chain's error on both scratch libraries.

@@ -1,26 +1,6 @@
 # startpoints and worst paths of a design, then its SDF written and read back
 source [file join [file dirname [info script]] design.tcl]
-
-# startpoints of every endpoint
-# a path from a cell pin need not be the worst to its endpoint, so get_fanin lists every startpoint of the fan-in
-# cone, and the worst path's own is printed to check that the two agree
-puts "acsent startpoints"
-set endpoints [sta::endpoints]
-puts "endpoints [llength $endpoints]"
-foreach path_end [find_timing_paths -unconstrained -path_delay max -group_path_count [llength $endpoints] -endpoint_path_count 1] {
-  set worst([get_full_name [get_property $path_end endpoint]]) [get_full_name [get_property $path_end startpoint]]
-}
-foreach endpoint $endpoints {
-  set name [get_full_name $endpoint]
-  if {[info exists worst($name)]} {
-    puts "endpoint $name worst $worst($name)"
-  } else {
-    puts "endpoint $name"
-  }
-  foreach start [get_fanin -to $endpoint -flat -startpoints_only] {
-    puts "start [get_full_name $start] [expr {[get_property $start is_port] ? "port" : "pin"}]"
-  }
-}
+source [file join [file dirname [info script]] startpoints.tcl]
 
 # worst paths, one for each pin sequence
 puts "acsent worst"

@@ -8,13 +8,13 @@ ${netlists}
 vdd VDD 0 ${vdd}
 vss VSS 0 0
 
-* side inputs at the sensitising state
+* side inputs at the sensitising state, or set by the run
 ${side_sources}
 
-* launch edge, set by the run
+* launch edge or clock, set by the run
 v_launch ${launch_node} 0 pwl(0 0 1n 0)
 
-* mapped netlist
+* mapped netlist, registers included
 ${instances}
 
 * lumped wires
