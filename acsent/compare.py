@@ -41,6 +41,11 @@ class Finding:
 
 GROUPING = ("the same states with the same sense, grouped differently: the kit merges some states into one when "
             "group and acsent writes a group for each sensitising state (design review DR23)")
+LONE_EDGE = ("the only state of the arc that gives this output edge: the kit writes a when group only for a state "
+             "that shares its edge with another state of the arc, and carries a state alone on its edge in the "
+             "default group, which here holds both edges with the same sense (design review DR23)")
+# the output edges that a state's timing_type gives
+EDGES = {COMBINATIONAL: {"rise", "fall"}, "combinational_rise": {"rise"}, "combinational_fall": {"fall"}}
 
 
 @dataclass
@@ -350,7 +355,11 @@ def compare_groups(cell, ours, kit, arcs):
             label = state_label(group.pin, group.output, state)
             other = kit_states.get((group.output, group.pin, state))
             if other is None:
-                findings.append(Finding(cell, f"timing group {label}", f"{group.sense} {group.timing_type}", "none"))
+                key = (group.output, group.pin)
+                kit_arc = [g for g in kit if (g.output, g.pin) == key]
+                reason = LONE_EDGE if lone_edge(arcs.get(key), state, group.sense, kit_arc) else ""
+                findings.append(Finding(cell, f"timing group {label}", f"{group.sense} {group.timing_type}", "none",
+                                        reason))
                 continue
             findings.extend(kind_findings(cell, label, group, other, arcs))
     for group in kit:
@@ -369,6 +378,22 @@ def compare_groups(cell, ours, kit, arcs):
                                         f"{group.sense} {group.timing_type}"))
     findings.extend(grouping_findings(cell, ours, kit, ours_states, kit_states))
     return findings
+
+
+def lone_edge(arc, state, sense, kit_arc):
+    """Whether the state is the only one of its arc, on either side, to give one of its output edges, and the kit's
+    default group for the arc holds both edges with the state's sense, as the kit writes the one state of an arc."""
+    defaults = [g for g in kit_arc if g.states is None]
+    if arc is None or len(defaults) != 1 or defaults[0].sense != sense or defaults[0].timing_type != COMBINATIONAL:
+        return False
+    own = [s for s in arc.states if state_key(s.side) == state]
+    ours = {state_key(s.side) for s in arc.states}
+    others = set().union(*(EDGES[s.timing_type] for s in arc.states if state_key(s.side) != state))
+    # a state that only the kit holds counts with the edges of its group
+    for group in kit_arc:
+        if group.states is not None and group.states - ours:
+            others |= EDGES.get(group.timing_type, {"rise", "fall"})
+    return len(own) == 1 and bool(EDGES[own[0].timing_type] - others)
 
 
 def kind_findings(cell, label, group, other, arcs):
@@ -394,7 +419,9 @@ def grouping_findings(cell, ours, kit, ours_states, kit_states):
             shared = {s for s in group.states if (group.output, group.pin, s) in table}
             if len(shared) < 2:
                 continue
-            others = {id(table[(group.output, group.pin, s)]): table[(group.output, group.pin, s)] for s in shared}
+            # in the order of the states, so that the finding's text is the same from run to run
+            others = {id(table[(group.output, group.pin, s)]): table[(group.output, group.pin, s)]
+                      for s in sorted(shared)}
             if len(others) == 1 and next(iter(others.values())).states == group.states:
                 continue
             split = " and ".join(f"({o.when})" if o.when else "(default)" for o in others.values())

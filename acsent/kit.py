@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass, field
 
 from acsent import liberty, pending, pool
-from acsent.compare import (GROUPING, IMPOSSIBLE_EDGE, NO_NON_UNATE_DEFAULT, PORT_LOAD, PORT_NOT_WRITTEN,
+from acsent.compare import (GROUPING, IMPOSSIBLE_EDGE, LONE_EDGE, NO_NON_UNATE_DEFAULT, PORT_LOAD, PORT_NOT_WRITTEN,
                             compare_cell, storage_findings, write_findings)
 from acsent.constants import cell_logic
 from acsent.errors import AcsentError
@@ -28,7 +28,8 @@ OUTCOMES = {
     "explained": (True, "findings, each with a known reason"),
     "physical": (True, "physical cell with no signal pin, nothing derived"),
     "sequential": (True, "sequential: storage group, clock, stored values, set and reset and timing groups match, "
-                   "or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential)"),
+                   "or differ with a known reason; characterised only in the sample of make sequential and, for R, once "
+                   "outside CI (signoff/pending, acsent-own:kit:sequential)"),
     "storage": (True, "storage that acsent cannot name yet (signoff/pending, acsent-own:kit:sequential)"),
     "listed": (True, "findings with no known reason, listed by name in signoff/pending"),
     "unexplained": (False, "findings with no known reason"),
@@ -39,6 +40,7 @@ OUTCOMES = {
 REASONS = {
     GROUPING: "grouping differs (DR23)",
     IMPOSSIBLE_EDGE: "the port's edge the output cannot make",
+    LONE_EDGE: "a state alone on its edge, in the kit's default (DR23)",
     NO_NON_UNATE_DEFAULT: "no non_unate default (DR15)",
     PORT_NOT_WRITTEN: "arcs from an output port in the JSON only",
     PORT_LOAD: "no load axis for the other output",

@@ -6,8 +6,12 @@ import subprocess
 import pytest
 
 from acsent.cli import main
-from acsent.compare import IMPOSSIBLE_EDGE, NO_NON_UNATE_DEFAULT, PORT_LOAD, PORT_NOT_WRITTEN, Expression, compare_cell
+from acsent.compare import (IMPOSSIBLE_EDGE, LONE_EDGE, NO_NON_UNATE_DEFAULT, PORT_LOAD, PORT_NOT_WRITTEN, Expression,
+                            acsent_view, compare_cell, compare_groups, kit_view)
+from acsent.constants import cell_logic
 from acsent.errors import AcsentError
+from acsent.liberty import shipped_cell
+from acsent.netlist import read_cell
 from acsent.newcell import NewCell
 
 FIXTURES = os.path.join(os.path.dirname(__file__), "fixtures")
@@ -87,6 +91,27 @@ def test_full_adder_findings_have_their_reasons():
     written = [f for f in findings if f.item == "timing groups of CON->SN"]
     assert len(written) == 1 and written[0].reason == PORT_NOT_WRITTEN
     assert len(findings) == 13
+
+
+def test_state_alone_on_its_edge_stands_in_the_kit_default():
+    cell = "HAxp5_ASAP7_75t_R"
+    findings = compare_cell(cell)
+    assert all(f.reason for f in findings)
+    # in A=1 B=1 SN follows CON on the one edge that no other state of CON to SN gives
+    lone = [f for f in findings if f.item == "timing group CON->SN [A * B]"]
+    assert len(lone) == 1 and lone[0].reason == LONE_EDGE
+    ours, arcs = acsent_view(cell_logic(read_cell(cell)))
+    _, _, kit = kit_view(shipped_cell(cell, tables=False), cell)
+
+    def missing(dropped, item):
+        trimmed = [g for g in kit if not (g.pin == "CON" and dropped(g))]
+        return [f for f in compare_groups(cell, ours, trimmed, arcs) if f.item == item]
+
+    # (A * !B) shares its edge with (!A * B), so the default does not stand for it
+    found = missing(lambda g: g.when == "(A * !B)", "timing group CON->SN [A * !B]")
+    assert len(found) == 1 and not found[0].reason
+    found = missing(lambda g: g.states is None, "timing group CON->SN [A * B]")
+    assert len(found) == 1 and not found[0].reason
 
 
 def test_wrong_sense_and_missing_group_have_no_reason(cases):
