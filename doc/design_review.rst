@@ -264,8 +264,8 @@ One reviewer worked cases through the plan's sections on the kit's cells, power 
    * - DR23
      - The plan compared a shipped sum-of-products group only as a superset of acsent's states. The kit groups differently on pins of the R file where any merge rule would not (OAI31xp33 B to Y: the kit ships ``(A1 * A2 * !A3) + (A1 * !A2 * A3)`` and ``(!A1 * A2 * A3)``), which would be findings without a known reason in every flavour.
      - high
-     - ``acsent compare`` reads a shipped ``when`` as the set of full side states that it allows and compares each arc state by state, sense and edge; a difference only in grouping is a finding with its reason, and a state on one side only is a finding with no reason. acsent writes one group per state, so every kit sum is a grouping finding (the merge rule is not built).
-     - tests/test_kit.py: two products against two states and OAI31xp33 B of the kit (grouping findings with the reason), a shipped sum with one state removed (a finding with no reason), each in both orders of the groups; reports/kit_logic_tt.md over the 208 subcircuits of each flavour.
+     - ``acsent compare`` reads a shipped ``when`` as the set of full side states that it allows and compares each arc state by state, sense and edge; a difference only in grouping is a finding with its reason, and a state on one side only is a finding with no reason. acsent writes one group per state, so every kit sum is a grouping finding (the merge rule is not built). The kit writes a ``when`` group only for a state that shares its output edge with another state of the arc, and carries a state alone on its edge in the default group, as it does the one state of an arc, so such a state is a finding with that reason when the kit's default holds both edges with its sense. HAxp5 CON to SN in (A * B) is the one case in the kit beyond arcs of one state: its edge is only in the default group's ``cell_fall`` and ``fall_transition``, which ngspice with CON driven in (A * B) meets within 2.3 % in every flavour, against 12 % to 39 % above in (A * !B) and (!A * B).
+     - tests/test_kit.py: two products against two states and OAI31xp33 B of the kit (grouping findings with the reason), a shipped sum with one state removed (a finding with no reason), each in both orders of the groups; tests/test_compare.py::test_state_alone_on_its_edge_stands_in_the_kit_default: HAxp5 (A * B) with the reason, and the kit's (A * !B) group or its default removed, each a finding with no reason; reports/kit_logic_tt.md over the 208 subcircuits of each flavour.
    * - DR24
      - TIEHIx1: from H = 0 the nFET is off and its drain floats, so switch level keeps both starts and refuses both tie cells; ngspice from ``.nodeset`` H = 0 and the other net at VDD converges to H = 0.700 V.
      - medium

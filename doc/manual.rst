@@ -195,7 +195,7 @@ The kit's cells
      - yes
      - Any error that is not acsent's own
 
-At 39c9c0c (``acsent kit``, reports/kit_logic_tt.md) each flavour's 208 subcircuits give 119 matches, 49 cells with findings that all have a reason (48 of them grouping alone, and FAx1 with the reasons of its output port), 6 physical cells (the DECAP cells, which the shipped Liberty does not hold), 33 sequential cells read and matching the kit's groups (under "Sequential cells") and one listed cell, HAxp5: acsent finds SN following CON in (A * B) (CON forced low gives SN 1, forced high 0), and the kit has no group for that state. The sweep took 20.6, 21.0 and 21.3 CPU-seconds for R, L and SL, one process each, on a machine that was running CI on two other cores, the slowest cell OA333x2_ASAP7_75t_R at 0.72 CPU-seconds. Before the cover search was bounded and the comparison read the shipped cell without its tables, ``acsent arcs AOI333xp33_ASAP7_75t_R`` did not end within 300 s, and a first sweep with the tables parsed took 6.8 minutes.
+At b91909a (``acsent kit``, reports/kit_logic_tt.md) each flavour's 208 subcircuits give 119 matches, 50 cells with findings that all have a reason (48 of them grouping alone, FAx1 with the reasons of its output port, and HAxp5), 6 physical cells (the DECAP cells, which the shipped Liberty does not hold) and 33 sequential cells read and matching the kit's groups (under "Sequential cells"). HAxp5's CON to SN in (A * B) is a state alone on its edge: the kit writes a ``when`` group only for a state that shares its output edge with another state of the arc, and carries a state alone on its edge in the default group, as it does the one state of an arc. In every flavour the default's ``cell_fall`` and ``fall_transition`` of that arc equal no ``when`` group, and ngspice with CON driven in (A * B) meets them within 2.3 % at three points, against 12 % to 39 % slower in (A * !B) and (!A * B); such a state is a finding with that reason where the kit's default holds both edges with its sense. A survey of every combinational cell found 232 states alone on their edge in each flavour, 231 of them the one state of an arc, and the kit writes no ``when`` group for any of them. The sweep took 10.7, 11.2 and 12.7 CPU-seconds for R, L and SL, one process each, on a machine that was running CI and characterisation on other cores, the slowest cell AOI333xp33_ASAP7_75t_R at 0.32 CPU-seconds (39c9c0c: 20.6, 21.0 and 21.3). Before the cover search was bounded and the comparison read the shipped cell without its tables, ``acsent arcs AOI333xp33_ASAP7_75t_R`` did not end within 300 s, and a first sweep with the tables parsed took 6.8 minutes.
 
 Sequential cells
 ----------------

@@ -1,15 +1,15 @@
 # The kit's cells read as new cells
 
-Made by `acsent kit` at commit 39c9c0c: every subcircuit of the R, L and SL netlist files read, its logic and arcs derived, and compared with the shipped TT Liberty (doc/manual.rst, "The kit's cells"). Each cell's findings are under build/kit/findings.
+Made by `acsent kit` at commit b91909a: every subcircuit of the R, L and SL netlist files read, its logic and arcs derived, and compared with the shipped TT Liberty (doc/manual.rst, "The kit's cells"). Each cell's findings are under build/kit/findings.
 
 | outcome | R | L | SL |
 |---|---|---|---|
 | functions, pins and timing groups match | 119 | 119 | 119 |
-| findings, each with a known reason | 49 | 49 | 49 |
+| findings, each with a known reason | 50 | 50 | 50 |
 | physical cell with no signal pin, nothing derived | 6 | 6 | 6 |
-| sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) | 33 | 33 | 33 |
+| sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) | 33 | 33 | 33 |
 | storage that acsent cannot name yet (signoff/pending, acsent-own:kit:sequential) | 0 | 0 | 0 |
-| findings with no known reason, listed by name in signoff/pending | 1 | 1 | 1 |
+| findings with no known reason, listed by name in signoff/pending | 0 | 0 | 0 |
 | findings with no known reason | 0 | 0 | 0 |
 | refused | 0 | 0 | 0 |
 | crash | 0 | 0 | 0 |
@@ -21,9 +21,9 @@ CPU time of the whole sweep per flavour in one process: the files' reading (the 
 
 | flavour | CPU s | slowest cell | its CPU s |
 |---|---|---|---|
-| R | 20.6 | OA333x2_ASAP7_75t_R | 0.72 |
-| L | 21.0 | AOI333xp33_ASAP7_75t_L | 0.69 |
-| SL | 21.3 | AOI333xp33_ASAP7_75t_SL | 0.64 |
+| R | 10.7 | AOI333xp33_ASAP7_75t_R | 0.32 |
+| L | 11.2 | OA333x2_ASAP7_75t_L | 0.38 |
+| SL | 12.7 | OAI333xp33_ASAP7_75t_SL | 0.34 |
 
 ## Cells that do not match
 
@@ -61,33 +61,33 @@ CPU time of the whole sweep per flavour in one process: the files' reading (the 
 | DECAPx2b_ASAP7_75t_R | physical cell with no signal pin, nothing derived | not in the shipped Liberty either |
 | DECAPx4_ASAP7_75t_R | physical cell with no signal pin, nothing derived | not in the shipped Liberty either |
 | DECAPx6_ASAP7_75t_R | physical cell with no signal pin, nothing derived | not in the shipped Liberty either |
-| DFFASRHQNx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) | grouping differs (DR23) 32 |
-| DFFHQNx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFHQNx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFHQNx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFHQx4_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFLQNx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFLQNx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFLQNx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFLQx4_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DHLx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DHLx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DHLx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DLLx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DLLx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DLLx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFASRHQNx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) | grouping differs (DR23) 32 |
+| DFFHQNx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFHQNx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFHQNx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFHQx4_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFLQNx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFLQNx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFLQNx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFLQx4_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DHLx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DHLx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DHLx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DLLx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DLLx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DLLx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
 | FAx1_ASAP7_75t_R | findings, each with a known reason | the port's edge the output cannot make 6, no non_unate default (DR15) 3, no load axis for the other output 3, arcs from an output port in the JSON only 1 |
-| HAxp5_ASAP7_75t_R | findings with no known reason, listed by name in signoff/pending | HAxp5_ASAP7_75t_R timing group CON->SN [A * B]: acsent negative_unate combinational_rise, kit none (no reason known) |
-| ICGx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx2p67DC_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx4DC_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx4_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx5_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx5p33DC_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx6p67DC_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx8DC_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
+| HAxp5_ASAP7_75t_R | findings, each with a known reason | the port's edge the output cannot make 2, a state alone on its edge, in the kit's default (DR23) 1, no load axis for the other output 2, arcs from an output port in the JSON only 1 |
+| ICGx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx2p67DC_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx4DC_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx4_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx5_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx5p33DC_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx6p67DC_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx8DC_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
 | O2A1O1Ixp5_ASAP7_75t_R | findings, each with a known reason | grouping differs (DR23) 1 |
 | OA221x2_ASAP7_75t_R | findings, each with a known reason | grouping differs (DR23) 1 |
 | OA222x2_ASAP7_75t_R | findings, each with a known reason | grouping differs (DR23) 2 |
@@ -110,14 +110,14 @@ CPU time of the whole sweep per flavour in one process: the files' reading (the 
 | OAI332xp33_ASAP7_75t_R | findings, each with a known reason | grouping differs (DR23) 40 |
 | OAI333xp33_ASAP7_75t_R | findings, each with a known reason | grouping differs (DR23) 99 |
 | OAI33xp33_ASAP7_75t_R | findings, each with a known reason | grouping differs (DR23) 6 |
-| SDFHx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFHx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFHx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFHx4_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFLx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFLx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFLx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFLx4_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFHx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFHx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFHx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFHx4_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFLx1_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFLx2_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFLx3_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFLx4_ASAP7_75t_R | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
 | A2O1A1Ixp33_ASAP7_75t_L | findings, each with a known reason | grouping differs (DR23) 1 |
 | A2O1A1O1Ixp25_ASAP7_75t_L | findings, each with a known reason | grouping differs (DR23) 3 |
 | AO222x2_ASAP7_75t_L | findings, each with a known reason | grouping differs (DR23) 2 |
@@ -150,33 +150,33 @@ CPU time of the whole sweep per flavour in one process: the files' reading (the 
 | DECAPx2b_ASAP7_75t_L | physical cell with no signal pin, nothing derived | not in the shipped Liberty either |
 | DECAPx4_ASAP7_75t_L | physical cell with no signal pin, nothing derived | not in the shipped Liberty either |
 | DECAPx6_ASAP7_75t_L | physical cell with no signal pin, nothing derived | not in the shipped Liberty either |
-| DFFASRHQNx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) | grouping differs (DR23) 32 |
-| DFFHQNx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFHQNx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFHQNx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFHQx4_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFLQNx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFLQNx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFLQNx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFLQx4_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DHLx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DHLx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DHLx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DLLx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DLLx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DLLx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFASRHQNx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) | grouping differs (DR23) 32 |
+| DFFHQNx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFHQNx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFHQNx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFHQx4_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFLQNx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFLQNx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFLQNx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFLQx4_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DHLx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DHLx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DHLx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DLLx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DLLx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DLLx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
 | FAx1_ASAP7_75t_L | findings, each with a known reason | the port's edge the output cannot make 6, no non_unate default (DR15) 3, no load axis for the other output 3, arcs from an output port in the JSON only 1 |
-| HAxp5_ASAP7_75t_L | findings with no known reason, listed by name in signoff/pending | HAxp5_ASAP7_75t_L timing group CON->SN [A * B]: acsent negative_unate combinational_rise, kit none (no reason known) |
-| ICGx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx2p67DC_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx4DC_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx4_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx5_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx5p33DC_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx6p67DC_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx8DC_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
+| HAxp5_ASAP7_75t_L | findings, each with a known reason | the port's edge the output cannot make 2, a state alone on its edge, in the kit's default (DR23) 1, no load axis for the other output 2, arcs from an output port in the JSON only 1 |
+| ICGx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx2p67DC_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx4DC_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx4_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx5_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx5p33DC_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx6p67DC_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx8DC_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
 | O2A1O1Ixp5_ASAP7_75t_L | findings, each with a known reason | grouping differs (DR23) 1 |
 | OA221x2_ASAP7_75t_L | findings, each with a known reason | grouping differs (DR23) 1 |
 | OA222x2_ASAP7_75t_L | findings, each with a known reason | grouping differs (DR23) 2 |
@@ -199,14 +199,14 @@ CPU time of the whole sweep per flavour in one process: the files' reading (the 
 | OAI332xp33_ASAP7_75t_L | findings, each with a known reason | grouping differs (DR23) 40 |
 | OAI333xp33_ASAP7_75t_L | findings, each with a known reason | grouping differs (DR23) 99 |
 | OAI33xp33_ASAP7_75t_L | findings, each with a known reason | grouping differs (DR23) 6 |
-| SDFHx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFHx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFHx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFHx4_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFLx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFLx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFLx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFLx4_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFHx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFHx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFHx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFHx4_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFLx1_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFLx2_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFLx3_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFLx4_ASAP7_75t_L | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
 | A2O1A1Ixp33_ASAP7_75t_SL | findings, each with a known reason | grouping differs (DR23) 1 |
 | A2O1A1O1Ixp25_ASAP7_75t_SL | findings, each with a known reason | grouping differs (DR23) 3 |
 | AO222x2_ASAP7_75t_SL | findings, each with a known reason | grouping differs (DR23) 2 |
@@ -239,33 +239,33 @@ CPU time of the whole sweep per flavour in one process: the files' reading (the 
 | DECAPx2b_ASAP7_75t_SL | physical cell with no signal pin, nothing derived | not in the shipped Liberty either |
 | DECAPx4_ASAP7_75t_SL | physical cell with no signal pin, nothing derived | not in the shipped Liberty either |
 | DECAPx6_ASAP7_75t_SL | physical cell with no signal pin, nothing derived | not in the shipped Liberty either |
-| DFFASRHQNx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) | grouping differs (DR23) 32 |
-| DFFHQNx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFHQNx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFHQNx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFHQx4_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFLQNx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFLQNx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFLQNx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DFFLQx4_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DHLx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DHLx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DHLx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DLLx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DLLx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| DLLx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFASRHQNx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) | grouping differs (DR23) 32 |
+| DFFHQNx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFHQNx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFHQNx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFHQx4_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFLQNx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFLQNx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFLQNx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DFFLQx4_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DHLx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DHLx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DHLx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DLLx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DLLx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| DLLx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
 | FAx1_ASAP7_75t_SL | findings, each with a known reason | the port's edge the output cannot make 6, no non_unate default (DR15) 3, no load axis for the other output 3, arcs from an output port in the JSON only 1 |
-| HAxp5_ASAP7_75t_SL | findings with no known reason, listed by name in signoff/pending | HAxp5_ASAP7_75t_SL timing group CON->SN [A * B]: acsent negative_unate combinational_rise, kit none (no reason known) |
-| ICGx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx2p67DC_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx4DC_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx4_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx5_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx5p33DC_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx6p67DC_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| ICGx8DC_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
+| HAxp5_ASAP7_75t_SL | findings, each with a known reason | the port's edge the output cannot make 2, a state alone on its edge, in the kit's default (DR23) 1, no load axis for the other output 2, arcs from an output port in the JSON only 1 |
+| ICGx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx2p67DC_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx4DC_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx4_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx5_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx5p33DC_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx6p67DC_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| ICGx8DC_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
 | O2A1O1Ixp5_ASAP7_75t_SL | findings, each with a known reason | grouping differs (DR23) 1 |
 | OA221x2_ASAP7_75t_SL | findings, each with a known reason | grouping differs (DR23) 1 |
 | OA222x2_ASAP7_75t_SL | findings, each with a known reason | grouping differs (DR23) 2 |
@@ -288,11 +288,11 @@ CPU time of the whole sweep per flavour in one process: the files' reading (the 
 | OAI332xp33_ASAP7_75t_SL | findings, each with a known reason | grouping differs (DR23) 40 |
 | OAI333xp33_ASAP7_75t_SL | findings, each with a known reason | grouping differs (DR23) 99 |
 | OAI33xp33_ASAP7_75t_SL | findings, each with a known reason | grouping differs (DR23) 6 |
-| SDFHx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFHx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFHx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFHx4_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFLx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFLx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFLx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
-| SDFLx4_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; not characterised yet (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFHx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFHx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFHx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFHx4_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFLx1_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFLx2_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFLx3_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
+| SDFLx4_ASAP7_75t_SL | sequential: storage group, clock, stored values, set and reset and timing groups match, or differ with a known reason; characterised only in the sample of make sequential and, for R, once outside CI (signoff/pending, acsent-own:kit:sequential) |  |
