@@ -1038,14 +1038,17 @@ class ClockedCharacteriser:
 
 
 def states_of(cell, arc, pin):
-    """The data bits of each state that a group stands for, with a constrained pin's own bit at 0; every data state
-    where the group has no when."""
+    """The data bits of each state that a group stands for, with a constrained pin's own bit at 0. A default group
+    stands for the states of the groups with a when beside it, and a group alone with no when for every data state."""
     data = cell.storage.data
-    if arc.states:
-        sides = sorted({tuple(dict(state).get(p, 0) if p != pin else 0 for p in data) for state in arc.states})
-    else:
-        sides = sorted({tuple(b if p != pin else 0 for p, b in zip(data, bits)) for bits in cell.storage.captured})
-    return sides
+    states = arc.states
+    if not states:
+        siblings = [other for other in storage_arcs(cell.storage) if other.states and
+                    (other.pin, other.related, other.timing_type) == (arc.pin, arc.related, arc.timing_type)]
+        states = [state for other in siblings for state in other.states]
+    if states:
+        return sorted({tuple(dict(state).get(p, 0) if p != pin else 0 for p in data) for state in states})
+    return sorted({tuple(b if p != pin else 0 for p, b in zip(data, bits)) for bits in cell.storage.captured})
 
 
 def delay_tables(cell, runs, slews, loads):
