@@ -11,7 +11,7 @@ from acsent.logic import HIGH, LOW
 from acsent.measure import FEMTO, PICO
 from acsent.netlist import simulation_copy, topology
 from acsent.sequential import cell_stages, derive, settle, storage_arcs
-from acsent.simulate import TOLERANCES, osdi_path, template
+from acsent.simulate import TOLERANCES, osdi_path, settled_text, template
 
 # a constraint or pulse width passes while the delay to the output stays within this share over its settled value
 PUSHOUT = 0.10
@@ -26,6 +26,9 @@ BRACKET_REACH = 1000 * PICO
 BRACKET_RUNS = 12
 # a run's events are this far apart past the settled edge's own time, and its step cap a fifth of the transition
 EVENT_MARGIN = 20 * PICO
+# the transient that puts a leakage state's nodes in place before its operating point
+LEAKAGE_SETTLE = 100 * PICO
+LEAKAGE_STEP = 1 * PICO
 
 
 @dataclass(frozen=True)
@@ -126,19 +129,21 @@ def render_deck(cell, start):
     level = lambda bit: f"{corner.vdd:g}" if bit else "0"
     inputs = tuple(p for p in cell.storage.inputs)
     sources = [f"v_{pin.lower()} {pin} 0 pwl(0 {level(levels[pin])} 1n {level(levels[pin])})" for pin in inputs]
-    nodesets = []
+    # initial conditions hold the stored state through the operating point: a nodeset is only a first guess, which
+    # ngspice's gmin stepping drops, and the scan flip-flops' loops then settled at the value their data set
+    conditions = []
     for stage in cell.network.stages:
         for net in stage.outputs:
             if net in inputs or values.get(net) not in (LOW, HIGH):
                 continue
             node = net if net in cell.ports else f"xdut.{net}"
-            nodesets.append(f".nodeset v({node})={level(values[net] == HIGH)}")
+            conditions.append(f".ic v({node})={level(values[net] == HIGH)}")
     outputs = tuple(cell.storage.outputs)
     text = template("clocked.sp").substitute(
         cell=cell.cell, start=start.name, models=corner.models, netlist=cell.text, temp=f"{corner.temp:g}",
         options=TOLERANCES, vdd=f"{corner.vdd:g}", input_sources="\n".join(sources), ports=" ".join(cell.ports),
         loads="\n".join(f"{load_name(o)} {o} 0 1f" for o in outputs), charges="\n".join(charge_lines(inputs)),
-        nodesets="\n".join(nodesets))
+        conditions="\n".join(conditions))
     initial = {o: corner.vdd if values[o] == HIGH else 0.0 for o in outputs}
     fins = min(d.fins for stage in cell.network.stages for o in outputs if o in stage.outputs
                for d in stage.pull_down + stage.pull_up)
@@ -766,7 +771,9 @@ def run_transparent_task(task):
 
 
 def run_leakage_task(task):
-    """VDD's current in a starting state, from an operating point, with the outputs checked at their rails."""
+    """VDD's current in a starting state, from an operating point, with the outputs checked at their rails. A short
+    transient from the deck's initial conditions puts every node in the stored state, and its last voltages are the
+    nodesets of the operating point, which then starts next to its solution."""
     cell, start = task
     deck = cell.deck(start)
     session = pool.worker_store()["session"]
@@ -776,6 +783,16 @@ def run_leakage_task(task):
         session.remove_circuit()
     session.load_osdi(osdi_path())
     session.load_circuit(deck.text)
+    try:
+        session.command(f"tran {LEAKAGE_STEP:.3e} {LEAKAGE_SETTLE:.3e}", homotopy=True)
+        try:
+            voltages = session.plot_voltages(-1)
+        finally:
+            session.destroy_plots()
+    finally:
+        session.remove_circuit()
+    held = "\n".join(line for line in deck.text.split("\n") if not line.lower().startswith(".ic "))
+    session.load_circuit(settled_text(held, voltages))
     try:
         session.command("op", homotopy=True)
         try:

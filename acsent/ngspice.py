@@ -166,18 +166,24 @@ class Session:
         model's internal nodes (names holding '#') are left out."""
         self.command("op", homotopy)
         try:
-            names = self.library.ngSpice_AllVecs(self.current_plot().encode())
-            voltages = {}
-            for index in itertools.count():
-                if not names[index]:
-                    break
-                name = names[index].decode()
-                if "#" not in name:
-                    voltages[name] = float(self.vector(name)[0])
+            voltages = self.plot_voltages(0)
         finally:
             self.destroy_plots()
         if not voltages:
             raise SimulationError("the operating point holds no node voltage")
+        return voltages
+
+    def plot_voltages(self, point):
+        """Every node voltage of the current plot at one of its points (-1 the last), by node name; branch currents,
+        the model's internal nodes (names holding '#') and the time are left out."""
+        names = self.library.ngSpice_AllVecs(self.current_plot().encode())
+        voltages = {}
+        for index in itertools.count():
+            if not names[index]:
+                break
+            name = names[index].decode()
+            if "#" not in name and name != "time":
+                voltages[name] = float(self.vector(name)[point])
         return voltages
 
     def current_plot(self):

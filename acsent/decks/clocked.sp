@@ -21,6 +21,6 @@ f_supply 0 q_supply vdd -1
 c_supply q_supply 0 1f
 r_supply q_supply 0 1e9
 
-* operating point of the starting state from switch level
-${nodesets}
+* the stored state from switch level, held through the operating point
+${conditions}
 .end
