@@ -578,15 +578,21 @@ def run_search_task(task):
 
 
 def capture_pairs(cell):
-    """Pairs of data states that store the other value of the first output, covering every data state: each table
-    run captures the first of a pair, then the second."""
+    """Pairs of data states that store different values of the first output, each data state in one at least, its
+    partner the state of the other value that differs from it in the most pins, so that every data pin moves in some
+    run. Each table run captures the first of a pair, the one that stores the high value, then the second."""
     first = cell.storage.outputs[0]
-    high = [bits for bits in sorted(cell.storage.captured) if cell.captured(bits, first) == HIGH]
-    low = [bits for bits in sorted(cell.storage.captured) if cell.captured(bits, first) == LOW]
-    if not high or not low:
+    states = sorted(cell.storage.captured)
+    if len({cell.captured(bits, first) for bits in states}) < 2:
         raise AcsentError(f"{cell.cell}: {first} stores one value only")
-    count = max(len(high), len(low))
-    return [(high[index % len(high)], low[index % len(low)]) for index in range(count)]
+    pairs = []
+    for bits in states:
+        others = [other for other in states if cell.captured(other, first) != cell.captured(bits, first)]
+        partner = max(others, key=lambda other: (sum(a != b for a, b in zip(bits, other)), [-b for b in other]))
+        pair = (bits, partner) if cell.captured(bits, first) == HIGH else (partner, bits)
+        if pair not in pairs:
+            pairs.append(pair)
+    return pairs
 
 
 # the clock's edges of a table run and what each one does: capture the first state, close, open again on the same
@@ -948,11 +954,14 @@ class ClockedCharacteriser:
                                          "checks": len(checks), "misses": misses}
             first = [runs[(s, loads[0])] for s in slews]
             pins = {}
-            for pin in first[0][0]["pins"]:
-                pins[pin] = {key: max(f["pins"][pin][key] for figures in first for f in figures)
+            for pin in cell.storage.inputs:
+                moved = [[f["pins"][pin] for f in figures if pin in f["pins"]] for figures in first]
+                if not all(moved):
+                    raise AcsentError(f"{cell.cell}: {pin} moves in no table run, so it has no capacitance")
+                pins[pin] = {key: max(p[key] for row in moved for p in row)
                              for key in ("rise_capacitance", "fall_capacitance")}
                 for key in POWER_TABLES:
-                    pins[pin][key] = [float(np.mean([f["pins"][pin][key] for f in figures])) for figures in first]
+                    pins[pin][key] = [float(np.mean([p[key] for p in row])) for row in moved]
                 pins[pin]["slews"] = slews
             found[cell.cell]["pins"] = pins
 

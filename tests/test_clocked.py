@@ -628,3 +628,14 @@ def test_table_run_pin_capacitance_and_energy_against_the_currents_by_hand(cells
     assert clock["fall_power"] == pytest.approx(np.mean([energies[index] for index in (1, 3, 6)]), rel=0.005)
     assert figures["pins"]["D"]["rise_power"] == pytest.approx(energies[4], rel=0.005)
     assert figures["pins"]["D"]["fall_power"] == pytest.approx(energies[7], rel=0.005)
+
+
+def test_capture_pairs_of_a_scan_flip_flop_move_every_data_pin_and_hold_every_state():
+    cell = clocked.prepare(read_cell("SDFHx1_ASAP7_75t_R"), Corner(), Thresholds())
+    pairs = clocked.capture_pairs(cell)
+    output = cell.storage.outputs[0]
+    assert {bits for pair in pairs for bits in pair} == set(cell.storage.captured)
+    for position, pin in enumerate(cell.storage.data):
+        assert any(first[position] != second[position] for first, second in pairs), pin
+    for first, second in pairs:
+        assert (cell.captured(first, output), cell.captured(second, output)) == ("1", "0")
