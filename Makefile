@@ -12,7 +12,7 @@ REPORTS ?= reports
 NEW_CELLS = tests/cases/INVn2p3_ASAP7_75t_R.sp tests/cases/nand2_n3p3.sp tests/cases/BUFx8copy_ASAP7_75t_R.sp
 NEW = $(foreach file,$(NEW_CELLS),--netlist $(file))
 
-.PHONY: setup lib check test compare kit vm sample bench unseen paths power fault-power release verilog mapping sensitivity reports tables study new corners signoff sequential fault-setup registered
+.PHONY: setup lib check test compare kit vm sample bench unseen paths power fault-power release verilog mapping sensitivity reports tables study new corners signoff sequential fault-setup registered sample-sequential
 
 # the stages of make check in order; each runs as its own make with the others taken as done, so that the log gives
 # each stage's wall and CPU time (user and system time of every process that the stage waited for)
@@ -117,12 +117,14 @@ registered: lib sequential
 	mkdir -p $(REPORTS)
 	$(BIN)/python -m acsent.registered --workers $(WORKERS) build/lib/acsent_R_tt.lib $(SEQUENTIAL_LIB) > $(REPORTS)/registered_paths_tt.md
 
-# DFFHQNx1 of R characterised afresh into a library of its own and signed off, for the setup fault of
+# the unseen points of DFFHQNx1 in the committed sample of the sequential library, for the setup fault of
 # signoff/acsent.toml; the package runs as a module, so that a patched copy of the project runs its own code
 fault-setup:
-	$(BIN)/python -m acsent.clocked --workers 2 --flavour R --build build/fault_setup DFFHQNx1
-	$(BIN)/python -m acsent.verilog build/fault_setup/lib/acsent_sequential_R_tt.lib --out build/fault_setup/verilog
-	signoff run signoff/acsent_fault_setup.toml --only arcs
+	$(BIN)/python -m acsent.clocked --workers 2 --flavour R --build build/fault_setup --out liberty/acsent_sequential_R_tt.lib --unseen build/fault_setup/unseen_sequential_tt.md DFFHQNx1
+
+# the committed sample of the sequential library of R
+sample-sequential: sequential
+	cp $(SEQUENTIAL_LIB) liberty/acsent_sequential_R_tt.lib
 
 # the fixed sample of the kit's slow and fast corners, R flavour: the inverter, two-input NAND and buffer that mapping
 # needs and XNOR2xp5 for its non_unate arcs, with unseen points, mapping, timed paths and sign-off

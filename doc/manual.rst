@@ -1646,8 +1646,8 @@ Each fault that the specification names is a ``[[fault]]`` in signoff/acsent.tom
      - tests/faults/load_discharge_in_vss.patch writes the load's discharge, C × VDD² at each index load, in the VSS ``fall_power`` group
      - ``make fault-power`` exits with status 2 and prints the cell's power against ngspice's, +68 % at 0.72 fF and +99 % at 46.08 fF
    * - ``setup_opposite_clock_edge``
-     - tests/faults/setup_opposite_clock_edge.patch places the data edge of a flip-flop's setup search against the clock edge that ends a pulse, a ramp and 50 ps after the edge that captures, so every setup is written too long by that much
-     - ``make fault-setup`` (DFFHQNx1 of R characterised afresh and ``signoff run signoff/acsent_fault_setup.toml --only arcs``) exits with status 2, and signoff prints ``setup/CLK-D`` too much for both data edges (221.4 ps where the cell works at 155 ps, on e5d9670's code patched)
+     - tests/faults/setup_opposite_clock_edge.patch places the data edge of a flip-flop's setup search against the clock edge that ends a pulse, a ramp and 50 ps after the edge that captures, so every setup is found too long by that much
+     - ``make fault-setup`` (the unseen points of DFFHQNx1 in the committed sample liberty/acsent_sequential_R_tt.lib, whose tables the clean code made) exits with status 1 and prints the worst point past 5 % or 2 ps, in a ``setup_rising`` table. ``signoff`` catches the same patch on a flip-flop characterised afresh: on e5d9670's code patched, ``signoff run`` of DFFHQNx1 failed both setup items, 221.4 ps written where the cell works at 155 ps; that run costs twice a flip-flop's characterisation in CI (signoff runs a fault's command clean and patched), so the gate runs the unseen check
 
 Figures that are not met yet stand in signoff/pending, one row each, which CI prints before ``make check``. Rows named ``acsent:`` are read by ``signoff``. Rows named ``acsent-own:`` cover acsent's checks and parts not built yet, and ``signoff`` passes over them. An accuracy gate never stands there, and CI fails when a row names one.
 
