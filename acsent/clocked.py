@@ -693,32 +693,45 @@ def window_energies(waves, bounds, load, cell, vdd):
     return energies
 
 
+def converged(run, slew, load, drive_fins, thresholds, what):
+    """The figures of run(step, wait), which returns them with their shortest output transition or None where an
+    output has not settled: repeated with a longer wait where it has not, and with a finer step where the step cap
+    was over the shortest transition over ACCEPTED_STEPS."""
+    guess = measure.transition_estimate(slew * PICO, load * FEMTO, drive_fins)
+    step = guess / measure.STEPS_PER_TRANSITION
+    wait = 8 * guess + EVENT_MARGIN + ramp_length(slew * PICO, thresholds) + 60 * PICO
+    for _ in range(measure.PASS_LIMIT):
+        found = run(step, wait)
+        if found is None:
+            wait *= 2
+            continue
+        figures, transition = found
+        if step > transition / measure.ACCEPTED_STEPS:
+            step = transition / measure.STEPS_PER_TRANSITION
+            continue
+        return figures
+    raise SimulationError(f"{what} at {slew:g} ps, {load:g} fF: no settled, step-converged run in "
+                          f"{measure.PASS_LIMIT} passes")
+
+
 def run_table_task(task):
-    """Table runs of one capture pair at each (slew, load), each repeated with a longer wait or a finer step until
-    every output settles and its edges are resolved."""
+    """Table runs of one capture pair at each (slew, load)."""
     cell, pair, points = task
     deck = cell.deck(table_plan(cell, pair, 1 * PICO, 1 * PICO)[0])
+
+    def run(step, wait):
+        figures = table_run(bench, cell, pair, slew * PICO, load * FEMTO, step, wait)
+        if figures is None:
+            return None
+        transitions = [v[name] for v in figures["outputs"].values() for name in ("rise_transition", "fall_transition")]
+        return figures, min(transitions) * PICO
+
     try:
         bench = worker_bench(deck, cell.thresholds)
         found = []
         for slew, load in points:
-            guess = measure.transition_estimate(slew * PICO, load * FEMTO, deck.drive_fins)
-            step = guess / measure.STEPS_PER_TRANSITION
-            wait = 8 * guess + EVENT_MARGIN + ramp_length(slew * PICO, cell.thresholds) + 60 * PICO
-            for _ in range(measure.PASS_LIMIT):
-                figures = table_run(bench, cell, pair, slew * PICO, load * FEMTO, step, wait)
-                if figures is None:
-                    wait *= 2
-                    continue
-                transitions = [v[name] for v in figures["outputs"].values()
-                               for name in ("rise_transition", "fall_transition")]
-                if step > min(transitions) * PICO / measure.ACCEPTED_STEPS:
-                    step = min(transitions) * PICO / measure.STEPS_PER_TRANSITION
-                    continue
-                break
-            else:
-                raise SimulationError(f"{cell.cell} clock to output from {deck.start.name} at {slew:g} ps, "
-                                      f"{load:g} fF: no settled, step-converged run in {measure.PASS_LIMIT} passes")
+            figures = converged(run, slew, load, deck.drive_fins, cell.thresholds,
+                                f"{cell.cell} clock to output from {deck.start.name}")
             found.append(((slew, load), figures))
         return found
     except SimulationError as error:
@@ -738,39 +751,31 @@ def run_transparent_task(task):
     deck = cell.deck(start)
     output = changed_output(cell, low, high)
     vdd = cell.corner.vdd
+    levels = [vdd if cell.captured(bits, output) == HIGH else 0.0 for bits in (low, high)]
+    length = lambda: ramp_length(slew * PICO, cell.thresholds)
+
+    def run(step, wait):
+        _, edges, _ = transparent_plan(cell, pin, side, slew * PICO, wait)
+        stop = 3 * wait
+        waves = bench.run(edges, load * FEMTO, stop, step)
+        time, wave = waves["time"], waves[f"v({output.lower()})"]
+        found = [response(time, wave, launch, level > vdd / 2, end - cell.thresholds.delay_input * length(), vdd,
+                          cell.thresholds)
+                 for launch, end, level in ((wait, 2 * wait, levels[1]), (2 * wait, stop, levels[0]))]
+        if any(e is None or not e.settled for e in found):
+            return None
+        by_edge = {level > vdd / 2: edge for level, edge in zip((levels[1], levels[0]), found)}
+        figures = {"cell_rise": by_edge[True].delay / PICO, "cell_fall": by_edge[False].delay / PICO,
+                   "rise_transition": by_edge[True].transition / PICO,
+                   "fall_transition": by_edge[False].transition / PICO}
+        return figures, min(e.transition for e in found)
+
     try:
         bench = worker_bench(deck, cell.thresholds)
         found = []
         for slew, load in points:
-            guess = measure.transition_estimate(slew * PICO, load * FEMTO, deck.drive_fins)
-            step = guess / measure.STEPS_PER_TRANSITION
-            wait = 8 * guess + EVENT_MARGIN + ramp_length(slew * PICO, cell.thresholds) + 60 * PICO
-            for _ in range(measure.PASS_LIMIT):
-                _, edges, _ = transparent_plan(cell, pin, side, slew * PICO, wait)
-                stop = 3 * wait
-                waves = bench.run(edges, load * FEMTO, stop, step)
-                time, wave = waves["time"], waves[f"v({output.lower()})"]
-                levels = [vdd if cell.captured(bits, output) == HIGH else 0.0 for bits in (low, high)]
-                edges_found = []
-                for launch, end, level in ((wait, 2 * wait, levels[1]), (2 * wait, stop, levels[0])):
-                    length = ramp_length(slew * PICO, cell.thresholds)
-                    edges_found.append(response(time, wave, launch, level > vdd / 2,
-                                                end - cell.thresholds.delay_input * length, vdd, cell.thresholds))
-                if any(e is None or not e.settled for e in edges_found):
-                    wait *= 2
-                    continue
-                if step > min(e.transition for e in edges_found) / measure.ACCEPTED_STEPS:
-                    step = min(e.transition for e in edges_found) / measure.STEPS_PER_TRANSITION
-                    continue
-                break
-            else:
-                raise SimulationError(f"{cell.cell} {pin} to {output} open at {slew:g} ps, {load:g} fF: no settled, "
-                                      f"step-converged run in {measure.PASS_LIMIT} passes")
-            by_edge = {level > vdd / 2: edge for level, edge in zip((levels[1], levels[0]), edges_found)}
-            found.append(((slew, load), {"cell_rise": by_edge[True].delay / PICO,
-                                         "cell_fall": by_edge[False].delay / PICO,
-                                         "rise_transition": by_edge[True].transition / PICO,
-                                         "fall_transition": by_edge[False].transition / PICO}))
+            found.append(((slew, load), converged(run, slew, load, deck.drive_fins, cell.thresholds,
+                                                   f"{cell.cell} {pin} to {output} open")))
         return found
     except SimulationError as error:
         raise failed(deck, error) from error
