@@ -415,7 +415,6 @@ def plan(cell, check, data_slew, clock_slew, offset):
     before = with_bit(cell, check.side, check.pin, 0 if check.rising else 1)
     after = with_bit(cell, check.side, check.pin, 1 if check.rising else 0)
     output = changed_output(cell, before, after)
-    closing = active if storage.kind == "ff" else inactive
     clock_edge = [(0.0, clock_slew)]
     if check.kind == "setup":
         data_edge = [(-offset, data_slew)]
@@ -461,8 +460,9 @@ def trial_run(bench, found, load, step, wait):
 
 
 def reference_run(bench, cell, check, data_slew, clock_slew, load):
-    """The settled run of a check (its offset a bracket's reach), repeated with a finer step or longer wait until the
-    output's edge is resolved and settled. Returns (Response, step, wait)."""
+    """The settled run of a check (its offset settled_offset), repeated with a finer step or longer wait until the
+    output's edge is resolved and settled. Returns (Response, step, wait), or for a latch's hold the output's largest
+    departure from its rail in place of the Response."""
     guess = measure.transition_estimate(max(clock_slew, data_slew) * PICO, load, bench.deck.drive_fins)
     step = guess / measure.STEPS_PER_TRANSITION
     wait = 8 * guess + EVENT_MARGIN + ramp_length(max(clock_slew, data_slew) * PICO, bench.thresholds)
