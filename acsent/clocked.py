@@ -11,10 +11,13 @@ from acsent.logic import HIGH, LOW
 from acsent.measure import FEMTO, PICO
 from acsent.netlist import simulation_copy, topology
 from acsent.sequential import cell_stages, derive, settle, storage_arcs
-from acsent.simulate import TOLERANCES, osdi_path, settled_text, template
+from acsent.simulate import TOLERANCES, osdi_path, template
 
 # a constraint or pulse width passes while the delay to the output stays within this share over its settled value
 PUSHOUT = 0.10
+# a shunt on every node, as the leakage decks have (power.SHUNT), keeps a node that every device leaves floating, as a
+# scan flip-flop's multiplexer does, from a singular matrix
+SHUNT = "rshunt=1e15"
 # a latch's hold passes while its output stays within this share of the supply of its rail
 GLITCH_SHARE = 0.10
 RESOLUTION = 0.1 * PICO
@@ -26,9 +29,11 @@ BRACKET_REACH = 1000 * PICO
 BRACKET_RUNS = 12
 # a run's events are this far apart past the settled edge's own time, and its step cap a fifth of the transition
 EVENT_MARGIN = 20 * PICO
-# the transient that puts a leakage state's nodes in place before its operating point
-LEAKAGE_SETTLE = 100 * PICO
+# the transient of a leakage state: a first step of 1 ps, steps up to LEAKAGE_CAP once nothing moves, and the
+# current read at LEAKAGE_SETTLE, long after every internal node of a stack has settled (as power.SETTLE_AT)
+LEAKAGE_SETTLE = 20e-6
 LEAKAGE_STEP = 1 * PICO
+LEAKAGE_CAP = 1e-6
 
 
 @dataclass(frozen=True)
@@ -141,7 +146,8 @@ def render_deck(cell, start):
     outputs = tuple(cell.storage.outputs)
     text = template("clocked.sp").substitute(
         cell=cell.cell, start=start.name, models=corner.models, netlist=cell.text, temp=f"{corner.temp:g}",
-        options=TOLERANCES, vdd=f"{corner.vdd:g}", input_sources="\n".join(sources), ports=" ".join(cell.ports),
+        options=f"{TOLERANCES} {SHUNT}", vdd=f"{corner.vdd:g}", input_sources="\n".join(sources),
+        ports=" ".join(cell.ports),
         loads="\n".join(f"{load_name(o)} {o} 0 1f" for o in outputs), charges="\n".join(charge_lines(inputs)),
         conditions="\n".join(conditions))
     initial = {o: corner.vdd if values[o] == HIGH else 0.0 for o in outputs}
@@ -782,9 +788,9 @@ def run_transparent_task(task):
 
 
 def run_leakage_task(task):
-    """VDD's current in a starting state, from an operating point, with the outputs checked at their rails. A short
-    transient from the deck's initial conditions puts every node in the stored state, and its last voltages are the
-    nodesets of the operating point, which then starts next to its solution."""
+    """VDD's current in a starting state at the end of a transient from the deck's initial conditions, with the
+    outputs checked at their rails. The transient holds the stored state where an operating point from nodesets,
+    even at every node's voltage, can fall into the other state of a scan flip-flop's loops."""
     cell, start = task
     deck = cell.deck(start)
     session = pool.worker_store()["session"]
@@ -794,25 +800,19 @@ def run_leakage_task(task):
         session.remove_circuit()
     session.load_osdi(osdi_path())
     session.load_circuit(deck.text)
+    probes = ["vdd#branch", *(output.lower() for output in deck.outputs)]
     try:
-        session.command(f"tran {LEAKAGE_STEP:.3e} {LEAKAGE_SETTLE:.3e}", homotopy=True)
+        session.command("save " + " ".join(probes))
+        session.command(f"tran {LEAKAGE_STEP:.3e} {LEAKAGE_SETTLE:.3e} 0 {LEAKAGE_CAP:.3e}", homotopy=True)
         try:
-            voltages = session.plot_voltages(-1)
-        finally:
-            session.destroy_plots()
-    finally:
-        session.remove_circuit()
-    held = "\n".join(line for line in deck.text.split("\n") if not line.lower().startswith(".ic "))
-    session.load_circuit(settled_text(held, voltages))
-    try:
-        session.command("op", homotopy=True)
-        try:
+            if session.vector("time")[-1] < LEAKAGE_SETTLE * (1 - 1e-9):
+                raise SimulationError(f"{deck.cell} leakage from {start.name}: the transient stopped short")
             for output in deck.outputs:
-                value = float(session.vector(output.lower())[0])
+                value = float(session.vector(output.lower())[-1])
                 if abs(value - deck.initial[output]) > measure.SETTLE_SHARE * deck.vdd:
                     raise SimulationError(f"{deck.cell} leakage from {start.name}: {output} at {value:.3f} V, not "
                                           f"the {deck.initial[output]:g} V rail")
-            current = -float(session.vector("vdd#branch")[0])
+            current = -float(session.vector("vdd#branch")[-1])
         finally:
             session.destroy_plots()
     finally:
