@@ -12,7 +12,7 @@ REPORTS ?= reports
 NEW_CELLS = tests/cases/INVn2p3_ASAP7_75t_R.sp tests/cases/nand2_n3p3.sp tests/cases/BUFx8copy_ASAP7_75t_R.sp
 NEW = $(foreach file,$(NEW_CELLS),--netlist $(file))
 
-.PHONY: setup lib check test compare kit vm sample bench unseen paths power fault-power release verilog mapping sensitivity reports tables study new corners signoff sequential fault-setup registered sample-sequential
+.PHONY: setup lib check test compare kit vm sample bench unseen paths power fault-power release verilog mapping sensitivity reports tables study new corners signoff sequential fault-setup registered sample-sequential sequential-lib
 
 # the stages of make check in order; each runs as its own make with the others taken as done, so that the log gives
 # each stage's wall and CPU time (user and system time of every process that the stage waited for)
@@ -104,9 +104,11 @@ new: lib
 SEQUENTIAL_CELLS = DFFHQNx1 DHLx1
 SEQUENTIAL_LIB = build/lib/acsent_sequential_R_tt.lib
 
-sequential:
-	mkdir -p $(REPORTS)
+sequential-lib:
 	$(BIN)/python -m acsent.clocked --workers $(WORKERS) --flavour R $(SEQUENTIAL_CELLS)
+
+sequential: sequential-lib
+	mkdir -p $(REPORTS)
 	$(BIN)/python -m acsent.clocked --workers $(WORKERS) --flavour R --unseen $(REPORTS)/unseen_sequential_tt.md $(SEQUENTIAL_CELLS)
 	$(BIN)/python -m acsent.verilog $(SEQUENTIAL_LIB) --out build/verilog
 	signoff run signoff/acsent_sequential.toml
@@ -123,7 +125,7 @@ fault-setup:
 	$(BIN)/python -m acsent.clocked --workers 2 --flavour R --build build/fault_setup --out liberty/acsent_sequential_R_tt.lib --unseen build/fault_setup/unseen_sequential_tt.md DFFHQNx1
 
 # the committed sample of the sequential library of R
-sample-sequential: sequential
+sample-sequential: sequential-lib
 	cp $(SEQUENTIAL_LIB) liberty/acsent_sequential_R_tt.lib
 
 # the fixed sample of the kit's slow and fast corners, R flavour: the inverter, two-input NAND and buffer that mapping

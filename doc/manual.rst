@@ -257,7 +257,7 @@ doc/design_review.rst names the test of each refusal, under "Refusals of cells t
 Flip-flops and latches characterised
 ------------------------------------
 
-``python -m acsent.clocked CELL...`` characterises flip-flops and latches with no set or reset input into a library of their own (``BUILD/lib/acsent_sequential_FLAVOUR_CORNER.lib``), with per-cell JSON under ``BUILD/sequential``. Every run is a transient of decks/clocked.sp from a starting state: the clock's level, the data bits and the data bits last captured. The switch-level evaluation of acsent/sequential.py captures the stored bits and then moves the inputs to the start, one input a step, and its net values are the deck's nodesets, so that the operating point lands in the stored state without a capturing edge in the run. Each run checks that every output starts at its rail. The clock and data are PWL sources set per run; an edge is a straight ramp by the header's thresholds, and a pulse shorter than its ramp is a triangle whose two delay-threshold crossings keep their times.
+``python -m acsent.clocked CELL...`` characterises flip-flops and latches with no set or reset input into a library of their own (``BUILD/lib/acsent_sequential_FLAVOUR_CORNER.lib``), with per-cell JSON under ``BUILD/sequential``. Every run is a transient of decks/clocked.sp from a starting state: the clock's level, the data bits and the data bits last captured. The switch-level evaluation of acsent/sequential.py captures the stored bits and then moves the inputs to the start, one input a step, and its net values are the deck's initial conditions (``.ic``), which hold the stored state through the operating point without a capturing edge in the run. Nodesets did not: ngspice's gmin stepping drops them, and the scan flip-flops' loops then settled at the value that their data set. Each run checks that every output starts at its rail. Every node carries the 1e15 ohm shunt of the leakage decks, which keeps a scan flip-flop's multiplexer node that every device leaves floating from a singular matrix. The clock and data are PWL sources set per run; an edge is a straight ramp by the header's thresholds, and a pulse shorter than its ramp is a triangle whose two delay-threshold crossings keep their times.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,7 @@ Flip-flops and latches characterised
    * - Figure
      - Run and measurement
    * - Clock to output
-     - One run a capture pair, at each clock slew and load of the kit's delay grid for the cell: the clock captures the first data state, closes, opens again on the same data, closes, the data move to the second state (while the clock holds the level that does not capture), the clock captures it and closes, and the data move back. The two captures give both output edges (``rising_edge`` or ``falling_edge``, non_unate); every output must settle before the next edge, or the run is repeated with a longer wait, and with a finer step where the step cap was over half the output transition. Pairs cover every data state, and a table takes the largest over them. The grid is refined as the combinational tables are (see "Grids and refinement").
+     - One run a capture pair, at each clock slew and load of the kit's delay grid for the cell. Every data state is in a pair, with the partner of the other stored value that differs from it in the most pins, so that every data pin moves in some run. The clock captures the first data state, closes, opens again on the same data, closes, the data move to the second state (while the clock holds the level that does not capture), the clock captures it and closes, and the data move back. The two captures give both output edges (``rising_edge`` or ``falling_edge``, non_unate); every output must settle before the next edge, or the run is repeated with a longer wait, and with a finer step where the step cap was over half the output transition. A table takes the largest over the pairs. The grid is refined as the combinational tables are (see "Grids and refinement").
    * - Latch data to output
      - The latch held open, the data pin moving from the low to the high bit and back, on the delay grid (``combinational`` with the stored value's sense).
    * - Setup and hold
@@ -274,7 +274,7 @@ Flip-flops and latches characterised
    * - Pulse width
      - ``min_pulse_width`` of the clock per clock slew and stored value: a pulse to the level that captures (or opens) must switch the output to the new value within the same 10 % over its settled delay, and for a flip-flop a pulse to the other level must let the next capturing edge do so. ``rise_constraint`` is the high pulse; a latch has only the pulse of its open level.
    * - Capacitance and power
-     - Each input's capacitance is the largest charge over swing of its ramps in the table runs at the first load. The energy of each capturing edge, less leakage and the charge put on the load of a rising output, is the output's ``internal_power`` related to the clock; the clock's other edges and the data edges are the input pins' own (passive) ``internal_power`` over their slew. Leakage is VDD's current at an operating point of every static state of the inputs and the stored value, checked at the output rails, with a ``when`` over inputs and outputs as the kit writes it.
+     - Each input's capacitance is the largest charge over swing of its ramps in the table runs at the first load. The energy of each capturing edge, less leakage and the charge put on the load of a rising output, is the output's ``internal_power`` related to the clock; the clock's other edges and the data edges are the input pins' own (passive) ``internal_power`` over their slew. Leakage is VDD's current at the end of a 20 µs transient from the initial conditions of every static state of the inputs and the stored value, with the outputs checked at their rails, and a ``when`` over inputs and outputs as the kit writes it. An operating point from nodesets at every node's voltage let SDFHx1 fall into the other stored value in two states of 32.
 
 The search starts from the result of the point before it along the data slew (along the clock slew for a pulse), extrapolated in the logarithm of the slew through the last three points, steps out from 0.5 ps (2 ps where no point comes before it) to a bracket with a passing and a failing offset, and narrows it by false position on the delay's pushout where both ends have one (Illinois) and by halving otherwise, to 0.1 ps. The bracket must be found within 12 runs and within 1 ns of the first guess, and the narrowing within twice the halvings that the bracket needs, or the search fails with the cell, check, point and deck named; the passing end is written. A flip-flop's settled run serves every data slew of a clock slew. The constraint runs load each output with the first load of the delay grid.
 
