@@ -1,11 +1,11 @@
 # Unseen points of the flip-flops and latches, R tt
 
-Written by `python -m acsent.clocked --unseen DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R` at 2fb19c9-dirty against build/lib/acsent_sequential_R_tt.lib, seed 20261222: every setup, hold and pulse-width table at random points off its index values against a direct search there, and every clock to output table against a direct run.
+Written by `python -m acsent.clocked --unseen DFFHQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R` at 87bcc30 against build/lib/acsent_sequential_R_tt.lib, seed 20261222: every setup, hold and pulse-width table at random points off its index values against a direct search there, and every clock to output table against a direct run.
 
 
 ## Constraints
 
-Constraints: 66 points, worst DFFHQNx1_ASAP7_75t_R D hold_rising - fall_constraint at 210.922 ps, 108.0826 ps: 18.450 ps against 19.116 ps (-0.666 ps), within 5 % or 2 ps
+Constraints: 66 points, worst DFFHQNx1_ASAP7_75t_R D hold_rising - fall_constraint at 210.922 ps, 108.0826 ps: 18.449 ps against 19.114 ps (-0.666 ps), within 5 % or 2 ps
 
 | error | points |
 |---|---|
@@ -20,7 +20,7 @@ Constraints: 66 points, worst DFFHQNx1_ASAP7_75t_R D hold_rising - fall_constrai
 
 ## Delays
 
-Delays: 72 points, worst DHLx1_ASAP7_75t_R Q combinational - cell_fall at 211.493 ps, 20.2778 ps: 129.471 ps against 130.147 ps (-0.676 ps), within 5 % or 2 ps
+Delays: 72 points, worst DHLx1_ASAP7_75t_R Q combinational - cell_fall at 211.493 ps, 20.2778 ps: 129.470 ps against 130.147 ps (-0.678 ps), within 5 % or 2 ps
 
 | error | points |
 |---|---|
