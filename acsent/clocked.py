@@ -1,6 +1,7 @@
 import hashlib
 import math
 import os
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -18,6 +19,9 @@ PUSHOUT = 0.10
 # a shunt on every node, as the leakage decks have (power.SHUNT), keeps a node that every device leaves floating, as a
 # scan flip-flop's multiplexer does, from a singular matrix
 SHUNT = "rshunt=1e15"
+# a run that stalls is run again from the start with half the step cap, this many times at most
+STEP_RETRIES = 2
+STALLED = re.compile(r"timestep too small|singular matrix", re.I)
 # a latch's hold passes while its output stays within this share of the supply of its rail
 GLITCH_SHARE = 0.10
 RESOLUTION = 0.1 * PICO
@@ -232,7 +236,16 @@ class ClockedBench:
             session.command(f"alter @v_{pin.lower()}[pwl] = {pwl_text(points)}")
         probes = [f"v({p.lower()})" for p in (*edges, *deck.outputs)] + [f"v(q_{p.lower()})" for p in edges]
         probes.append("v(q_supply)")
-        waves = session.transient(step, stop, sorted(set(probes)))
+        for attempt in range(STEP_RETRIES + 1):
+            try:
+                waves = session.transient(step, stop, sorted(set(probes)))
+                break
+            except SimulationError as error:
+                # BSIM-CMG through OSDI sometimes stalls or meets a singular matrix at one step size, as
+                # simulate.ArcBench finds; a finer cap is a fresh, full run
+                if attempt == STEP_RETRIES or not STALLED.search(str(error)):
+                    raise
+                step /= 2
         for output in deck.outputs:
             value = deck.initial[output]
             if not measure.settled(waves["time"], waves[f"v({output.lower()})"], 0.0, value, deck.vdd):

@@ -639,3 +639,51 @@ def test_capture_pairs_of_a_scan_flip_flop_move_every_data_pin_and_hold_every_st
         assert any(first[position] != second[position] for first, second in pairs), pin
     for first, second in pairs:
         assert (cell.captured(first, output), cell.captured(second, output)) == ("1", "0")
+
+
+class StallingSession:
+    """A session whose transient fails with the given errors in turn, then returns flat waves at the deck's levels."""
+
+    def __init__(self, errors):
+        self.errors = list(errors)
+        self.steps = []
+
+    def load_osdi(self, path):
+        pass
+
+    def load_circuit(self, text):
+        pass
+
+    def command(self, text):
+        pass
+
+    def transient(self, step, stop, probes):
+        self.steps.append(step)
+        if self.errors:
+            raise SimulationError(self.errors.pop(0))
+        time = np.linspace(0.0, stop, 11)
+        return {"time": time, **{probe: np.zeros_like(time) for probe in probes}}
+
+
+def stalling_bench(errors):
+    deck = clocked.ClockedDeck("CELL", clocked.Start(0, (0,), (0,)), "* deck", VDD, ("CLK", "D"), ("Q",),
+                               {"CLK": 0, "D": 0}, {"Q": 0.0}, 2)
+    session = StallingSession(errors)
+    return clocked.ClockedBench(session, deck, Thresholds()), session
+
+
+def test_a_stalled_run_is_run_again_with_half_the_step():
+    bench, session = stalling_bench(["ngspice failed: Warning: singular matrix: check nodes a and b"])
+    bench.run({}, 1 * FEMTO, 100 * PICO, 2 * PICO)
+    assert session.steps == [2 * PICO, 1 * PICO]
+
+
+def test_a_run_that_stalls_past_its_retries_fails_and_another_error_is_not_retried():
+    bench, session = stalling_bench(["Error: timestep too small"] * (clocked.STEP_RETRIES + 1))
+    with pytest.raises(SimulationError, match="timestep too small"):
+        bench.run({}, 1 * FEMTO, 100 * PICO, 2 * PICO)
+    assert len(session.steps) == clocked.STEP_RETRIES + 1
+    bench, session = stalling_bench(["circuit not parsed"])
+    with pytest.raises(SimulationError, match="not parsed"):
+        bench.run({}, 1 * FEMTO, 100 * PICO, 2 * PICO)
+    assert len(session.steps) == 1
