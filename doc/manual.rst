@@ -250,7 +250,7 @@ The timing groups that a later characterisation measures are derived from the sa
 
 ``acsent arcs`` prints every group with its when.
 
-At 39c9c0c (``acsent kit``) all 33 sequential cells of each flavour derive the kit's storage groups, functions and timing groups, each difference a grouping of states with its reason (DFFASRHQNx1's clear, preset, pulse-width and non-sequential groups, where the kit merges states). Before the clock gate rule the 10 ICG cells of each flavour were refused as a loop that no input opens, because the clock's low level forces GCLK low, so the clock read as a reset and no clock was left. No sequential cell is characterised or written yet; that stands in signoff/pending (``acsent-own:kit:sequential``).
+At 39c9c0c (``acsent kit``) all 33 sequential cells of each flavour derive the kit's storage groups, functions and timing groups, each difference a grouping of states with its reason (DFFASRHQNx1's clear, preset, pulse-width and non-sequential groups, where the kit merges states). Before the clock gate rule the 10 ICG cells of each flavour were refused as a loop that no input opens, because the clock's low level forces GCLK low, so the clock read as a reset and no clock was left. Flip-flops and latches with no set or reset are characterised as the next section describes; the cells that are not stand in signoff/pending (``acsent-own:kit:sequential``).
 
 doc/design_review.rst names the test of each refusal, under "Refusals of cells that store a value".
 
@@ -283,6 +283,10 @@ The cell is written whole or not at all: every group that ``storage_arcs`` deriv
 ``python -m acsent.clocked --unseen REPORT CELL...`` reads the written library back and compares every setup, hold and pulse-width table at random points off its index values (seed 20261222; six a constraint table, three a pulse-width table) with a direct search there, started from the interpolated value, and every clock to output and latch data to output table at six random points of its grid with a direct run, within 5 % or 2 ps; a miss fails ``make sequential``. The report holds a histogram of each.
 
 Cells with set or reset inputs (recovery, removal and the arcs from set and reset are not measured yet) and clock gates are refused with that reason.
+
+In ``make sequential`` at 0fdd5a0 (``.ci/run``), DFFHQNx1 took 1643 runs and DHLx1 1713, a point of a constraint table about 6.5 runs and of a pulse-width table about 8.5, and the stage 471 s of wall time on two cores; its unseen constraints were within -1.17 ps (DHLx1's pulse width at 214.8 ps), its delays within -0.68 ps, and ``signoff run signoff/acsent_sequential.toml`` passed, setup, hold and pulse width at one grid point each included, with the clock-to-output tables 3.70 % from the kit's at the median. The constraint tables lie within a few picoseconds of the kit's (signoff notes 18 % at the median, which it does not judge, where many of the kit's values are near zero). The worst register-to-register path of the pipeline was 1.89 % from ngspice (reports/registered_paths_tt.md).
+
+Outside CI, scripts/sequential_kit.sh ran every flip-flop and latch of the R file one cell a library, and reports/sequential_kit_R_tt.md gives each cell's runs, time, unseen worst and signoff items. Fourteen flip-flops and latches with one data pin, and the scan flip-flops SDFHx1 to SDFHx3, were written with every unseen point within 5 % or 2 ps, and ``signoff run signoff/acsent_sequential_kit.toml`` passed every item of the fourteen. Of the scan flip-flops, SDFHx1 and SDFHx2 fail signoff's energy of D and SI, because the table runs move D, SE and SI together and each pin's passive energy is the whole window's, and SDFHx3 fails one hold point (21.73 ps written where signoff finds the cell still failing at 23.85 ps). SDFLx1 was not written, since one run of its pulse-width search meets a singular matrix at every step cap, and SDFHx4 and SDFLx2 to SDFLx4 were not run in the time of the session. A scan flip-flop costs about 18,000 runs, eleven times a flip-flop with one data pin, for its twenty constraint groups. Each stands in signoff/pending by name.
 
 Decks and the libngspice session
 --------------------------------
@@ -1658,7 +1662,7 @@ The following parts of the design are not built yet, and their checks stand in s
 
 * FAx1 in the written libraries, which the rule under "Whole cells" leaves out in every flavour,
 * the SS and FF corners beyond the sample of ``make corners`` (INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of R),
-* the sequential cells beyond the sample of ``make sequential`` (DFFHQNx1 and DHLx1 of R): those of R were characterised once outside CI, set and reset (recovery, removal and their arcs) and clock gates are not characterised, and L and SL hold none (the row ``acsent-own:kit:sequential``).
+* the sequential cells beyond the sample of ``make sequential`` (DFFHQNx1 and DHLx1 of R): 17 other flip-flops and latches of R were characterised once outside CI (reports/sequential_kit_R_tt.md), SDFLx1 failed there and SDFHx4 and SDFLx2 to SDFLx4 were not run, set and reset (recovery, removal and their arcs) and clock gates are not characterised, and L and SL hold none (the row ``acsent-own:kit:sequential``).
 
 The merge rule of the design (two states in one ``when`` group when they are electrically equivalent for the arc) is not built either; no check of its runs yet.
 

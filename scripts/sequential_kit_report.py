@@ -66,6 +66,7 @@ def main():
     parser.add_argument("build")
     parser.add_argument("signoff_report", help="build/signoff/acsent_sequential_kit/report.json")
     parser.add_argument("--command", required=True, help="the command line that ran the cells, as it is to be cited")
+    parser.add_argument("--not-run", nargs="*", default=[], help="cells of the list that the run did not reach")
     args = parser.parse_args()
     summary = read_summary(args.build)
     data, by_cell, failed = signoff_items(args.signoff_report)
@@ -84,7 +85,9 @@ def main():
         runs, error = cell_log(args.build, cell)
         found = unseen(args.build, cell)
         if row["lib"] != "0":
-            outcome = f"refused: {error}" if error else "failed"
+            # acsent's own refusals are AcsentError; anything else stopped a run
+            outcome = (f"not written: {error}" if error.startswith("SimulationError") else f"refused: {error}") \
+                if error else "failed with no error line"
             lines.append(f"| {cell} | {outcome} | - | - | - | {row['seconds']} | - | - | - | {row['commit']} |")
             continue
         constraint = found.get("Constraints")
@@ -94,6 +97,8 @@ def main():
         passed = f"{counts.get('pass', 0)} of {sum(counts.values())}" if counts else "not judged"
         lines.append(f"| {cell} | written | {runs['rows']} by {runs['columns']} | {runs['groups']} | {runs['runs']} | "
                      f"{row['seconds']} | {text(constraint)} | {text(delay)} | {passed} | {row['commit']} |")
+    if args.not_run:
+        lines += ["", f"Not run: {', '.join(args.not_run)}."]
     reference = data["checks"].get("reference", {})
     for item in reference.get("items", []):
         lines += ["", f"Kit median of the written delay and slew tables (signoff's reference check): {item['text']}."]
