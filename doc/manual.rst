@@ -284,7 +284,7 @@ The cell is written whole or not at all: every group that ``storage_arcs`` deriv
 
 Cells with set or reset inputs (recovery, removal and the arcs from set and reset are not measured yet) and clock gates are refused with that reason.
 
-In ``make sequential`` at 0fdd5a0 (``.ci/run``), DFFHQNx1 took 1643 runs and DHLx1 1713, a point of a constraint table about 6.5 runs and of a pulse-width table about 8.5, and the stage 471 s of wall time on two cores; its unseen constraints were within -1.17 ps (DHLx1's pulse width at 214.8 ps), its delays within -0.68 ps, and ``signoff run signoff/acsent_sequential.toml`` passed, setup, hold and pulse width at one grid point each included, with the clock-to-output tables 3.70 % from the kit's at the median. The constraint tables lie within a few picoseconds of the kit's (signoff notes 18 % at the median, which it does not judge, where many of the kit's values are near zero). The worst register-to-register path of the pipeline was 1.89 % from ngspice (reports/registered_paths_tt.md).
+In ``make sequential`` at 0fdd5a0 (``.ci/run``), DFFHQNx1 took 1643 runs and DHLx1 1713, a point of a constraint table about 6.5 runs and of a pulse-width table about 8.5, and the stage 471 s of wall time on two cores; its unseen constraints were within -1.17 ps (DHLx1's pulse width at 214.8 ps), its delays within -0.68 ps, and ``signoff run signoff/acsent_sequential.toml`` passed, setup, hold and pulse width at one grid point each included, with the clock-to-output tables 3.70 % from the kit's at the median. The setup and hold tables of the sample lie 2.33 ps (DFFHQNx1) and 1.81 ps (DHLx1) from the kit's at the median and 10.79 ps and 11.97 ps at most, compared point by point from the per-cell JSON of a local ``make sequential`` at 87bcc30; signoff notes 18 % at the median and does not judge constraints. The worst register-to-register path of the pipeline was 1.89 % from ngspice (reports/registered_paths_tt.md).
 
 Outside CI, scripts/sequential_kit.sh ran every flip-flop and latch of the R file one cell a library, and reports/sequential_kit_R_tt.md gives each cell's runs, time, unseen worst and signoff items. Fourteen flip-flops and latches with one data pin, and the scan flip-flops SDFHx1 to SDFHx3, were written with every unseen point within 5 % or 2 ps, and ``signoff run signoff/acsent_sequential_kit.toml`` passed every item of the fourteen. Of the scan flip-flops, SDFHx1 and SDFHx2 fail signoff's energy of D and SI, because the table runs move D, SE and SI together and each pin's passive energy is the whole window's, and SDFHx3 fails one hold point (21.73 ps written where signoff finds the cell still failing at 23.85 ps). SDFLx1 was not written, since one run of its pulse-width search meets a singular matrix at every step cap, and SDFHx4 and SDFLx2 to SDFLx4 were not run in the time of the session. A scan flip-flop costs about 18,000 runs, eleven times a flip-flop with one data pin, for its twenty constraint groups. Each stands in signoff/pending by name.
 
