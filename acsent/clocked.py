@@ -1,4 +1,3 @@
-import hashlib
 import math
 import os
 import re
@@ -6,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from acsent import grid, liberty, measure, pool
+from acsent import grid, liberty, measure, pool, power
 from acsent.errors import AcsentError, SimulationError
 from acsent.logic import HIGH, LOW
 from acsent.measure import FEMTO, PICO
@@ -33,11 +32,6 @@ BRACKET_REACH = 1000 * PICO
 BRACKET_RUNS = 12
 # a run's events are this far apart past the settled edge's own time, and its step cap a fifth of the transition
 EVENT_MARGIN = 20 * PICO
-# the transient of a leakage state: a first step of 1 ps, steps up to LEAKAGE_CAP once nothing moves, and the
-# current read at LEAKAGE_SETTLE, long after every internal node of a stack has settled (as power.SETTLE_AT)
-LEAKAGE_SETTLE = 20e-6
-LEAKAGE_STEP = 1 * PICO
-LEAKAGE_CAP = 1e-6
 
 
 @dataclass(frozen=True)
@@ -524,11 +518,7 @@ def check_trial(bench, cell, check, data_slew, clock_slew, load, reference, step
 def failed(deck, error):
     """The error of a failed run with its deck written where the engineer can run it again by hand, in the worker's
     own run folder."""
-    digest = hashlib.sha256(deck.text.encode()).hexdigest()[:12]
-    path = os.path.join(os.getcwd(), "failed", f"{deck.cell}_{digest}.sp")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as handle:
-        handle.write(deck.text)
+    path = pool.failed_deck(os.getcwd(), deck, deck.cell)
     store = pool.worker_store()
     if store.get("clocked") is not None:
         store["clocked"] = None
@@ -816,23 +806,21 @@ def run_leakage_task(task):
     probes = ["vdd#branch", *(output.lower() for output in deck.outputs)]
     try:
         session.command("save " + " ".join(probes))
-        session.command(f"tran {LEAKAGE_STEP:.3e} {LEAKAGE_SETTLE:.3e} 0 {LEAKAGE_CAP:.3e}", homotopy=True)
+        # the settled leakage run of power.py: a first step of 1 ps, steps up to SETTLE_STEP once nothing moves
+        session.command(f"tran 1e-12 {power.SETTLE_AT:.3e} 0 {power.SETTLE_STEP:.3e}", homotopy=True)
         try:
-            if session.vector("time")[-1] < LEAKAGE_SETTLE * (1 - 1e-9):
+            if session.vector("time")[-1] < power.SETTLE_AT * (1 - 1e-9):
                 raise SimulationError(f"{deck.cell} leakage from {start.name}: the transient stopped short")
             for output in deck.outputs:
                 value = float(session.vector(output.lower())[-1])
                 if abs(value - deck.initial[output]) > measure.SETTLE_SHARE * deck.vdd:
                     raise SimulationError(f"{deck.cell} leakage from {start.name}: {output} at {value:.3f} V, not "
                                           f"the {deck.initial[output]:g} V rail")
-            current = -float(session.vector("vdd#branch")[-1])
+            return power.delivered(session.vector("vdd#branch"), f"{deck.cell} leakage from {start.name}")
         finally:
             session.destroy_plots()
     finally:
         session.remove_circuit()
-    if not (math.isfinite(current) and current > 0):
-        raise SimulationError(f"{deck.cell} leakage from {start.name}: VDD delivers {current:.4g} A")
-    return current
 
 
 CHUNK = 8

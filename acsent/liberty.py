@@ -511,13 +511,17 @@ def text(value):
     return str(value).strip().strip('"')
 
 
-def read_library(path):
-    """Units, cells, pins, functions and timing groups with their tables, of a Liberty file acsent wrote."""
+def written_text(path):
     try:
         with open(path) as handle:
-            content = handle.read()
+            return handle.read()
     except FileNotFoundError:
         raise AcsentError(f"{path}: Liberty not found")
+
+
+def read_library(path):
+    """Units, cells, pins, functions and timing groups with their tables, of a Liberty file acsent wrote."""
+    content = written_text(path)
     try:
         library = parse_liberty(content)
     except Exception as error:
@@ -626,12 +630,7 @@ class StorageGroup:
 
 def read_storage(path):
     """The ff or latch group of each cell of a Liberty file acsent wrote that has one: {cell: StorageGroup}."""
-    try:
-        with open(path) as handle:
-            content = handle.read()
-    except FileNotFoundError:
-        raise AcsentError(f"{path}: Liberty not found")
-    library = parse_group(content, path)
+    library = parse_group(written_text(path), path)
     found = {}
     for group in library.get_groups("cell"):
         name = text(group.args[0])

@@ -197,10 +197,12 @@ def cached_runs(tasks, keys, store, workers, run_root, runner, name):
     return [found[index] for index in range(len(tasks))]
 
 
-def failed_deck(run_root, deck):
-    """The text of a deck whose run failed, written where the engineer can run it again by hand."""
+def failed_deck(run_root, deck, name=None):
+    """The text of a deck whose run failed, written where the engineer can run it again by hand, under a name (an arc
+    deck's cell, pin and output by default) and the digest of its text."""
     digest = hashlib.sha256(deck.text.encode()).hexdigest()[:12]
-    path = os.path.join(run_root, "failed", f"{deck.cell}_{deck.pin}_{deck.output}_{digest}.sp")
+    name = name or f"{deck.cell}_{deck.pin}_{deck.output}"
+    path = os.path.join(run_root, "failed", f"{name}_{digest}.sp")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
         handle.write(deck.text)
