@@ -507,12 +507,25 @@ def input_capacitance(logic, models):
                 continue
             for state_index in range(len(model.decks)):
                 slew, charges = self_loaded_slew(model, state_index)
+                if os.environ.get("EXPERIMENT_FANOUT"):
+                    slew = experiment_slew(model, state_index, charges, float(os.environ["EXPERIMENT_FANOUT"]))
                 rise = max(rise, float(np.interp(slew, *charges["rise_capacitance"])))
                 fall = max(fall, float(np.interp(slew, *charges["fall_capacitance"])))
         if rise <= 0 or fall <= 0:
             raise AcsentError(f"{logic.cell}: pin {pin} has no measured capacitance")
         capacitance[pin] = (rise, fall)
     return capacitance
+
+
+def experiment_slew(model, state_index, charges, fanout):
+    names = [n for n in ("rise_transition", "fall_transition") if (model.slews[0], model.loads[0]) in model.results[state_index] and n in model.results[state_index][(model.slews[0], model.loads[0])]]
+    table = sum(model.table(state_index, n) for n in names) / len(names)
+    slew = model.slews[1]
+    for _ in range(20):
+        pin = max(float(np.interp(slew, *charges["rise_capacitance"])), float(np.interp(slew, *charges["fall_capacitance"])))
+        load = min(max(fanout * pin, model.loads[0]), model.loads[-1])
+        slew = grid.bilinear(model.slews, model.loads, table, min(max(slew, model.slews[0]), model.slews[-1]), load)
+    return slew
 
 
 def self_loaded_slew(model, state_index):

@@ -12,7 +12,9 @@ from acsent.netlist import read_cell, split_cell_name, topology
 SIDE_INPUT_LIMIT = 16
 
 IDENTIFIER = r"[A-Za-z_][\w$]*"
-NET = rf"{IDENTIFIER}(?:\[\d+\])?"
+# tied inputs, held at a rail
+CONSTANTS = {"1'b0": 0, "1'b1": 1}
+NET = rf"(?:{IDENTIFIER}(?:\[\d+\])?|1'b[01])"
 INSTANCE = re.compile(rf"(?P<cell>{IDENTIFIER})\s+(?P<name>{IDENTIFIER})\s*\((?P<pins>.*)\)", re.S)
 CONNECTION = re.compile(rf"\.(?P<pin>{IDENTIFIER})\s*\(\s*(?P<net>{NET})\s*\)")
 DECLARATION = re.compile(rf"(?:\[\s*(?P<high>\d+)\s*:\s*(?P<low>\d+)\s*\])?"
@@ -119,7 +121,7 @@ def cell_value(function, output, values):
 
 def instance_order(netlist, functions):
     """Instances in an order where each follows the drivers of its inputs, every net driven once."""
-    drivers = {port: None for port in netlist.inputs}
+    drivers = {net: None for net in (*netlist.inputs, *CONSTANTS)}
     for instance in netlist.instances:
         if instance.cell not in functions:
             raise AcsentError(f"{netlist.path}: {instance.name} is {instance.cell}, which has no logic")
@@ -130,6 +132,8 @@ def instance_order(netlist, functions):
                               f"{instance.cell} has {sorted(wanted)}")
         for pin in function.outputs:
             net = instance.pins[pin]
+            if net in CONSTANTS:
+                raise AcsentError(f"{netlist.path}: {instance.name}/{pin} drives the constant {net}")
             if net in drivers:
                 raise AcsentError(f"{netlist.path}: net {net} has two drivers")
             drivers[net] = instance
@@ -141,7 +145,7 @@ def instance_order(netlist, functions):
         if drivers.get(port) is None:
             raise AcsentError(f"{netlist.path}: output {port} is not driven by a cell")
 
-    order, placed, remaining = [], set(netlist.inputs), list(netlist.instances)
+    order, placed, remaining = [], {*netlist.inputs, *CONSTANTS}, list(netlist.instances)
     while remaining:
         ready = [i for i in remaining if all(i.pins[pin] in placed for pin in functions[i.cell].inputs)]
         if not ready:
@@ -154,7 +158,7 @@ def instance_order(netlist, functions):
 
 
 def evaluate(order, functions, assignment):
-    values = dict(assignment)
+    values = {**CONSTANTS, **assignment}
     for instance in order:
         function = functions[instance.cell]
         pins = {pin: values[instance.pins[pin]] for pin in function.inputs}

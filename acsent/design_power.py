@@ -9,7 +9,7 @@ import numpy as np
 
 from acsent import liberty, measure, pool
 from acsent.characterise import thresholds_from_header
-from acsent.design import (cell_logic, evaluate, instance_order, library_corner, library_flavour, mapped_netlist,
+from acsent.design import (CONSTANTS, cell_logic, evaluate, instance_order, library_corner, library_flavour, mapped_netlist,
                            read_netlist)
 from acsent.errors import AcsentError, SimulationError
 from acsent.measure import PICO
@@ -199,7 +199,8 @@ def render_power_deck(label, netlist, cells, vectors, corner, thresholds, slew_p
 
     instances, nodesets = instance_lines(netlist, cells, node, far, subcircuit, states[0], corner.vdd)
     expected = [{} for _ in states]
-    for net in states[0]:
+    nets = [net for net in states[0] if net not in CONSTANTS]
+    for net in nets:
         for name in dict.fromkeys((node[net], far[net])):
             nodesets.append(f".nodeset v({name})={level_text(states[0][net], corner.vdd)}")
             for step, state in enumerate(states):
@@ -212,7 +213,7 @@ def render_power_deck(label, netlist, cells, vectors, corner, thresholds, slew_p
         instances="\n".join(instances), wires="\n".join(wires) or "* none",
         loads="\n".join(f"c_load_{node[port]} {far[port]} 0 {load_ff:g}f" for port in netlist.outputs),
         nodesets="\n".join(nodesets))
-    return PowerDeck(label, text, corner.vdd, hold, len(vectors) - 1, {net: node[net] for net in states[0]},
+    return PowerDeck(label, text, corner.vdd, hold, len(vectors) - 1, {net: node[net] for net in nets},
                      expected, len(netlist.instances))
 
 

@@ -4,6 +4,7 @@ import time
 from dataclasses import dataclass
 
 from acsent.errors import AcsentError
+from acsent.design import CONSTANTS
 from acsent.liberty import flow_home
 
 WIRE_MICRONS_PER_FANOUT = 10.0
@@ -57,7 +58,9 @@ def net_connections(netlist, functions):
             nets[instance.pins[pin]] = {"driver": (instance.name, pin), "loads": []}
     for instance in netlist.instances:
         for pin in functions[instance.cell].inputs:
-            nets[instance.pins[pin]]["loads"].append((instance.name, pin))
+            # a tied input has no wire
+            if instance.pins[pin] not in CONSTANTS:
+                nets[instance.pins[pin]]["loads"].append((instance.name, pin))
     for port in netlist.outputs:
         nets[port]["loads"].append((None, port))
     return {net: entry for net, entry in nets.items() if entry["loads"]}

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 
 from acsent import measure, pool
-from acsent.design import evaluate
+from acsent.design import CONSTANTS, evaluate
 from acsent.errors import SimulationError
 from acsent.logic import HIGH, LOW
 from acsent.measure import PICO
@@ -54,8 +54,10 @@ def netlist_nodes(netlist, parasitics=None):
     """The ngspice node of every net, the far node where its lumped wire ends (the node itself without a wire), a
     subcircuit name for every instance, and the wire lines."""
     nets = list(netlist.inputs) + list(netlist.outputs)
-    nets += [net for instance in netlist.instances for net in instance.pins.values()]
+    nets += [net for instance in netlist.instances for net in instance.pins.values() if net not in CONSTANTS]
     node = {net: f"n_{name}" for net, name in spice_names(nets).items()}
+    # a tied input joins its rail
+    node.update({"1'b0": "VSS", "1'b1": "VDD"})
     subcircuit = {name: f"x{unique}" for name, unique in spice_names([i.name for i in netlist.instances]).items()}
     far = dict(node)
     wires = []
@@ -107,6 +109,8 @@ def render_path_deck(netlist, cells, order, path, state, corner, thresholds, sle
     # every net probed and set at its starting level
     probes = {}
     for net in low:
+        if net in CONSTANTS:
+            continue
         for name in dict.fromkeys((node[net], far[net])):
             probes[name] = (low[net], high[net])
             nodesets.append(f".nodeset v({name})={level(low[net])}")
@@ -118,7 +122,8 @@ def render_path_deck(netlist, cells, order, path, state, corner, thresholds, sle
         side_sources="\n".join(f"v_{node[port]} {node[port]} 0 {level(value)}"
                                for port, value in state.items()) or "* none",
         launch_node=node[path.launch], instances="\n".join(instances), wires="\n".join(wires) or "* none",
-        loads="\n".join(f"c_load_{node[port]} {far[port]} 0 {load_ff:g}f" for port in netlist.outputs),
+        loads="\n".join(f"c_load_{node[port]} {far[port]} 0 {load_ff:g}f" for port in netlist.outputs
+                        if load_ff > 0) or "* none",
         nodesets="\n".join(nodesets))
     return PathDeck(f"{netlist.top} {path.label}", text, node[path.launch], far[path.output], bool(high[path.output]),
                     {name: pair[0] for name, pair in probes.items()},

@@ -27,10 +27,15 @@ CHAIN_LOAD_FF = 20.0
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHAIN = os.path.join(STA, "chain.v")
 CARRY_CHAIN = os.path.join(ROOT, "tests", "cases", "fax1_chain.v")
+# chains of eight stages whose every net drives the next stage and three INVx1 inputs, the output one INVx1 input,
+# each timed from a fast and from a slow input ramp
+FANOUT_SLEWS_PS = (10.0, 150.0)
 LIBRARIES = tuple(os.path.join("build", "lib", f"acsent_{flavour}_tt.lib") for flavour in ("R", "L", "SL"))
 PENDING = os.path.join("signoff", "pending")
-# hand netlists, with their cells renamed to each library's flavour, and the load on their outputs
-HAND = {"chain": (CHAIN, CHAIN_LOAD_FF), "fax1_chain": (CARRY_CHAIN, LOAD_FF)}
+# hand netlists, with their cells renamed to each library's flavour, the load on their outputs and their input slews
+HAND = {"chain": (CHAIN, CHAIN_LOAD_FF, (SLEW_PS,)), "fax1_chain": (CARRY_CHAIN, LOAD_FF, (SLEW_PS,)),
+        **{name: (os.path.join(STA, f"{name}.v"), 0.0, FANOUT_SLEWS_PS)
+           for name in ("inverters_fanout4", "nands_fanout4", "mixed_fanout4")}}
 MAPPED = ("adder4", "control")
 DESIGNS = (*HAND, *MAPPED)
 SPEF_DESIGNS = ("fax1_chain", "adder4")
@@ -58,10 +63,12 @@ class Design:
 
     @property
     def label(self):
-        return f"{self.stem} {self.name}" + (" with SPEF" if self.spef else "")
+        ramp = "" if self.slew_ps == SLEW_PS else f" from {self.slew_ps:g} ps"
+        return f"{self.stem} {self.name}{ramp}" + (" with SPEF" if self.spef else "")
 
     def folder(self, build):
-        return os.path.join(build, "paths", self.stem, self.name + ("-spef" if self.spef else ""))
+        ramp = "" if self.slew_ps == SLEW_PS else f"-{self.slew_ps:g}ps"
+        return os.path.join(build, "paths", self.stem, self.name + ramp + ("-spef" if self.spef else ""))
 
 
 @dataclass
@@ -126,19 +133,20 @@ def library_designs(library, build, rows=(), names=DESIGNS, corner="tt", pending
     designs = []
     for name in names:
         if name in HAND:
-            source, load = HAND[name]
+            source, load, slews = HAND[name]
             netlist = flavoured_netlist(source, flavour, os.path.join(build, "paths", stem, name))
         else:
-            netlist, load = mapped_netlist(library, stem, name, build), LOAD_FF
-        design = Design(library, stem, name, netlist, load)
-        designs.append(design)
-        if name in HAND:
-            try:
-                design.untimed = absent_cells(netlist, cells, rows, corner, pending)
-            except AcsentError as error:
-                design.problems.append(str(error))
-        if name in SPEF_DESIGNS and not design.untimed and not design.problems:
-            designs.append(Design(library, stem, name, netlist, load, spef=True))
+            (netlist, load), slews = (mapped_netlist(library, stem, name, build), LOAD_FF), (SLEW_PS,)
+        for slew in slews:
+            design = Design(library, stem, name, netlist, load, slew)
+            designs.append(design)
+            if name in HAND:
+                try:
+                    design.untimed = absent_cells(netlist, cells, rows, corner, pending)
+                except AcsentError as error:
+                    design.problems.append(str(error))
+            if name in SPEF_DESIGNS and not design.untimed and not design.problems:
+                designs.append(Design(library, stem, name, netlist, load, slew, spef=True))
     return designs
 
 
