@@ -129,18 +129,21 @@ sample-sequential: sequential-lib
 	cp $(SEQUENTIAL_LIB) liberty/acsent_sequential_R_tt.lib
 
 # the fixed sample of the kit's slow and fast corners, R flavour: the inverter, two-input NAND and buffer that mapping
-# needs and XNOR2xp5 for its non_unate arcs, with unseen points, mapping, timed paths and sign-off
+# needs and XNOR2xp5 for its non_unate arcs, with unseen points, mapping and sign-off; their timed paths miss 10 %
+# (signoff/pending), so the libraries are scratch libraries, never released, and the paths a study
 CORNERS = ss ff
 CORNER_CELLS = INVx1 NAND2xp5 XNOR2xp5 BUFx8
-CORNER_LIBS = $(foreach corner,$(CORNERS),build/lib/acsent_R_$(corner).lib)
+CORNER_LIBS = $(foreach corner,$(CORNERS),build/scratch/acsent_R_$(corner).lib)
+CORNER_DESIGNS = adder4 control inverters_fanout4 nands_fanout4 mixed_fanout4
 
 corners:
+	mkdir -p $(REPORTS)
 	for corner in $(CORNERS); do \
-	  $(BIN)/acsent lib --workers $(WORKERS) --flavour R --corner $$corner --config acsent_corners $(CORNER_CELLS) || exit 1; \
-	  $(BIN)/acsent unseen --workers $(WORKERS) --flavour R --corner $$corner $(CORNER_CELLS) || exit 1; \
+	  $(BIN)/acsent lib --workers $(WORKERS) --flavour R --corner $$corner --config acsent_corners --out build/scratch/acsent_R_$$corner.lib $(CORNER_CELLS) || exit 1; \
+	  $(BIN)/acsent unseen --workers $(WORKERS) --flavour R --corner $$corner --lib build/scratch/acsent_R_$$corner.lib $(CORNER_CELLS) || exit 1; \
 	done
 	$(BIN)/python -m acsent.mapping $(CORNER_LIBS)
-	$(BIN)/acsent paths $(CORNER_LIBS) --workers $(WORKERS) --designs adder4 control
+	$(BIN)/acsent paths $(CORNER_LIBS) --study --workers $(WORKERS) --designs $(CORNER_DESIGNS) > $(REPORTS)/paths_corners.md
 	signoff run signoff/acsent_corners.toml
 
 # the report generators, after make check: its per-cell JSON, unseen rows and signoff's reference table

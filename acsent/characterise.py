@@ -496,9 +496,10 @@ def capacitance_point(model):
 
 def input_capacitance(logic, models):
     """Largest charge over swing of any sensitising state, from the grid runs at the first load. Each state's charge
-    is taken at the input slew that its own output makes there from the second index slew, the edge of a lightly
-    loaded net that a cell of the same kind drives, interpolated between the index slews. That edge is slower at the
-    slow corner and faster at the fast one, and so is the share of the Miller charge that falls inside the ramp."""
+    is taken at the input slew that its own output makes there from the second index slew, interpolated between the
+    index slews, as the mean of the charge over the ramp and the charge over the whole edge. A receiver on a fast net
+    loads the driver's edge with the first alone, one on a slow net with the second, because its output then swings
+    through the Miller capacitance while the net still moves."""
     capacitance = {}
     for pin in logic.inputs:
         rise = fall = 0.0
@@ -507,25 +508,18 @@ def input_capacitance(logic, models):
                 continue
             for state_index in range(len(model.decks)):
                 slew, charges = self_loaded_slew(model, state_index)
-                if os.environ.get("EXPERIMENT_FANOUT"):
-                    slew = experiment_slew(model, state_index, charges, float(os.environ["EXPERIMENT_FANOUT"]))
-                rise = max(rise, float(np.interp(slew, *charges["rise_capacitance"])))
-                fall = max(fall, float(np.interp(slew, *charges["fall_capacitance"])))
+                rise = max(rise, midway(slew, charges, "rise"))
+                fall = max(fall, midway(slew, charges, "fall"))
         if rise <= 0 or fall <= 0:
             raise AcsentError(f"{logic.cell}: pin {pin} has no measured capacitance")
         capacitance[pin] = (rise, fall)
     return capacitance
 
 
-def experiment_slew(model, state_index, charges, fanout):
-    names = [n for n in ("rise_transition", "fall_transition") if (model.slews[0], model.loads[0]) in model.results[state_index] and n in model.results[state_index][(model.slews[0], model.loads[0])]]
-    table = sum(model.table(state_index, n) for n in names) / len(names)
-    slew = model.slews[1]
-    for _ in range(20):
-        pin = max(float(np.interp(slew, *charges["rise_capacitance"])), float(np.interp(slew, *charges["fall_capacitance"])))
-        load = min(max(fanout * pin, model.loads[0]), model.loads[-1])
-        slew = grid.bilinear(model.slews, model.loads, table, min(max(slew, model.slews[0]), model.slews[-1]), load)
-    return slew
+def midway(slew, charges, edge):
+    ramp = float(np.interp(slew, *charges[f"{edge}_capacitance"]))
+    whole = float(np.interp(slew, *charges[f"{edge}_edge_capacitance"]))
+    return (ramp + whole) / 2
 
 
 def self_loaded_slew(model, state_index):
@@ -540,7 +534,7 @@ def self_loaded_slew(model, state_index):
                           f"{', '.join(f'{s:g}' for s in missing) or f'{point[0]:g}'} ps")
     slew = (results[point]["rise_transition"] + results[point]["fall_transition"]) / 2
     return slew, {name: (slews, [results[(s, point[1])][name] for s in slews])
-                  for name in ("rise_capacitance", "fall_capacitance")}
+                  for name in ("rise_capacitance", "fall_capacitance", "rise_edge_capacitance", "fall_edge_capacitance")}
 
 
 def cell_json(model, corner):

@@ -61,11 +61,14 @@ class EdgeResult:
     delay: float
     transition: float
     charge: float
+    # the charge drawn from the ramp's start to the end of the edge's window
+    edge_charge: float = 0.0
 
 
 def edge_figures(time, pin, output, charge, window, ramp, vdd, input_rising, output_rising, thresholds):
     """Delay, transition and pin charge of one edge. charge is the charge delivered by the pin source since the
-    start, and the edge's charge is the part of it drawn while the input ramps."""
+    start; the edge's charge is the part of it drawn while the input ramps, and its edge_charge the part drawn from
+    the ramp's start to the end of the window."""
     start, stop = window
     level_in = thresholds.delay_input * vdd
     level_out = thresholds.delay_output * vdd
@@ -79,10 +82,12 @@ def edge_figures(time, pin, output, charge, window, ramp, vdd, input_rising, out
     begin = crossing(time, output, near, output_rising, start, end, last=True)
     t_out = crossing(time, output, level_out, output_rising, begin, end, last=True)
     transition = (end - begin) / thresholds.slew_derate
-    # The charge that the pin still draws after its ramp, as the output swings through the Miller capacitance,
-    # does not load the driver's edge, so it is left out. A falling input takes charge back.
+    # the charge over the ramp alone, and over the whole edge with the Miller charge that the pin still draws as the
+    # output swings; a falling input takes charge back
     drawn = float(np.interp(ramp[1], time, charge) - np.interp(ramp[0], time, charge))
-    return EdgeResult(input_rising, output_rising, t_out - t_in, transition, drawn if input_rising else -drawn)
+    whole = float(np.interp(stop, time, charge) - np.interp(ramp[0], time, charge))
+    sign = 1 if input_rising else -1
+    return EdgeResult(input_rising, output_rising, t_out - t_in, transition, sign * drawn, sign * whole)
 
 
 def settled(time, output, at, target, vdd):

@@ -220,7 +220,8 @@ def render_registered_deck(label, netlist, cells, held, start, inputs, clock, ac
     node, far, subcircuit, wires = netlist_nodes(netlist)
     level = lambda value: level_text(value, corner.vdd)
     instances, nodesets = instance_lines(netlist, cells, node, far, subcircuit, start, corner.vdd, held)
-    nodesets += [f".nodeset v({node[net]})={level(value)}" for net, value in start.items() if value is not None]
+    nodesets += [f".nodeset v({node[net]})={level(value)}" for net, value in start.items()
+                 if value is not None and net not in CONSTANTS]
     sources = []
     for port, (first, second) in inputs.items():
         value = level(first)
@@ -234,7 +235,7 @@ def render_registered_deck(label, netlist, cells, held, start, inputs, clock, ac
         loads="\n".join(f"c_load_{node[port]} {far[port]} 0 {load_ff:g}f" for port in netlist.outputs),
         nodesets="\n".join(nodesets))
     changing = {node[port]: pair for port, pair in inputs.items() if pair[0] != pair[1]}
-    checks = {name: {node[net]: value for net, value in values.items() if net != clock}
+    checks = {name: {node[net]: value for net, value in values.items() if net != clock and net not in CONSTANTS}
               for name, values in expected.items()}
     first, second = expected["first"][output], expected["second"][output]
     if first == second:

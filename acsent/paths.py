@@ -299,10 +299,10 @@ def report(outcomes, command, wall, simulations, pending=PENDING, study=False, c
              f"`set_case_analysis` on their side inputs and simulated as the whole netlist in ngspice "
              f"under truncation-error control (trtol=0.2) with a {STEP_PS:g} ps step cap.", ""]
     if study:
-        lines += ["The libraries are scratch libraries that `acsent lib` writes beside each released one, holding the "
-                  "cells it leaves out for another output's load: with their tables for equal loads on every output "
-                  "(equal_load), and in the kit's form with timing groups from the output port and from each input "
-                  "only where that port holds (kit_form). They are never released. Errors against ngspice are "
+        lines += ["The libraries are scratch libraries under build/scratch, never released, which signoff/pending "
+                  "lists with the reason they are not written: the cells left out for another output's load, with "
+                  "their tables for equal loads on every output (equal_load) or in the kit's form with timing groups "
+                  "from the output port (kit_form), or a corner whose timed paths miss. Errors against ngspice are "
                   f"reported and not judged against the {PATH_PERCENT:g} % bound, and OpenSTA's warnings are listed "
                   "instead of failing the run.", ""]
     for outcome in outcomes:

@@ -270,6 +270,8 @@ class ArcBench:
             "outputs": outputs,
             "rise_capacitance": by_input[True].charge / vdd / FEMTO,
             "fall_capacitance": by_input[False].charge / vdd / FEMTO,
+            "rise_edge_capacitance": by_input[True].edge_charge / vdd / FEMTO,
+            "fall_edge_capacitance": by_input[False].edge_charge / vdd / FEMTO,
             "step_ps": step / PICO,
             "wait_ps": wait / PICO,
             "timepoints": timepoints,

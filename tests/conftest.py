@@ -36,6 +36,7 @@ def made_up(cell):
             model.results[index] = {(s, c): {"cell_rise": 5 + s / 10 + 4 * c, "cell_fall": 4 + s / 10 + 3 * c,
                                              "rise_transition": 3 + s / 5 + 6 * c, "fall_transition": 3 + s / 5 + 5 * c,
                                              "rise_capacitance": 0.5, "fall_capacitance": 0.45,
+                                             "rise_edge_capacitance": 0.6, "fall_edge_capacitance": 0.55,
                                              "rise_power": 0.2 + s / 1000 + c / 100, "fall_power": -0.05 + s / 2000}
                                     for s in slews for c in loads}
         model.worst_miss = {"fails": False}

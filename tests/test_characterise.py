@@ -10,9 +10,11 @@ from acsent.netlist import read_cell, topology
 from acsent.simulate import Corner, output_drive_fins
 
 
-def figures(delay, transition, rise_capacitance=0.5, fall_capacitance=0.5):
+def figures(delay, transition, rise_capacitance=0.5, fall_capacitance=0.5, edge=0.0):
+    """Grid figures whose charge over the whole edge is the ramp's plus edge."""
     return {"cell_rise": delay, "cell_fall": delay, "rise_transition": transition, "fall_transition": transition,
-            "rise_capacitance": rise_capacitance, "fall_capacitance": fall_capacitance}
+            "rise_capacitance": rise_capacitance, "fall_capacitance": fall_capacitance,
+            "rise_edge_capacitance": rise_capacitance + edge, "fall_edge_capacitance": fall_capacitance + edge}
 
 
 def two_state_model(first, second):
@@ -99,6 +101,24 @@ def test_capacitance_at_the_self_loaded_slew(rise_transition, fall_transition, e
     # the second slew's charge, which the rule replaced, is another figure
     if rise_transition != 10.0:
         assert capacitance["A"][0] != pytest.approx(1.22, abs=1e-3)
+
+
+def test_capacitance_is_midway_between_the_ramp_and_the_whole_edge():
+    """The ramp's charge and the whole edge's differ at every index slew and by more at the slower slews; at 14 ps,
+    in the last interval, by hand the ramp gives 0.50 + 0.4 * 0.20 = 0.58 fF and the edge 0.62 + 0.4 * 0.38 =
+    0.772 fF (rise), so the pin is 0.676 fF, plus the first load."""
+    logic = derive_logic(topology(read_cell("INVx1_ASAP7_75t_R")))
+    model = self_loaded_model(12.0, 16.0)
+    for (slew, load), extra in zip(sorted(model.results[0]), (0.05, 0.05, 0.12, 0.12, 0.30, 0.30)):
+        point = model.results[0][(slew, load)]
+        point.update(rise_edge_capacitance=point["rise_capacitance"] + extra,
+                     fall_edge_capacitance=point["fall_capacitance"] + extra / 2)
+    rise, fall = input_capacitance(logic, [model])["A"]
+    assert rise == pytest.approx(0.72 + (0.58 + 0.772) / 2, abs=1e-12)
+    # fall: ramp 0.47 + 0.4 * 0.14 = 0.526, edge 0.53 + 0.4 * 0.23 = 0.622
+    assert fall == pytest.approx(0.72 + (0.526 + 0.622) / 2, abs=1e-12)
+    # neither the ramp's charge nor the edge's alone
+    assert rise != pytest.approx(0.72 + 0.58, abs=1e-3) and rise != pytest.approx(0.72 + 0.772, abs=1e-3)
 
 
 def test_capacitance_without_a_grid_run_at_an_index_slew_fails():

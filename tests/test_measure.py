@@ -48,7 +48,7 @@ def test_edge_figures_by_hand():
     time = np.linspace(0, 400e-12, 40001)
     pin = ramp_wave(10e-12, 50e-12, True, time)
     output = ramp_wave(30e-12, 100e-12, False, time)
-    # 1 uA while the input ramps, then 0.5 uA more as the output swings, which the pin charge leaves out
+    # 1 uA while the input ramps, then 0.5 uA more as the output swings, which only the edge's charge holds
     charge = 1e-6 * np.clip(time - 10e-12, 0, 50e-12) + 0.5e-6 * np.clip(time - 60e-12, 0, 40e-12)
     edge = measure.edge_figures(time, pin, output, charge, (0.0, 400e-12), (10e-12, 60e-12), VDD, True, False,
                                 Thresholds())
@@ -56,10 +56,13 @@ def test_edge_figures_by_hand():
     assert edge.delay == pytest.approx(45e-12, abs=1e-14)
     assert edge.transition == pytest.approx(80e-12, abs=1e-14)
     assert edge.charge == pytest.approx(50e-18, rel=1e-6)
+    # 50 aC over the ramp and 20 aC from 60 ps to 100 ps
+    assert edge.edge_charge == pytest.approx(70e-18, rel=1e-6)
     # a falling input takes the charge back, which counts as drawn
     back = measure.edge_figures(time, 0.7 - pin, 0.7 - output, -charge, (0.0, 400e-12), (10e-12, 60e-12), VDD,
                                 False, True, Thresholds())
     assert back.charge == pytest.approx(50e-18, rel=1e-6)
+    assert back.edge_charge == pytest.approx(70e-18, rel=1e-6)
     with pytest.raises(SimulationError):
         measure.edge_figures(time, pin, output, charge, (0.0, 400e-12), (10e-12, 60e-12), VDD, True, True,
                              Thresholds())

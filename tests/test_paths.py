@@ -273,7 +273,7 @@ def test_netlist_reading(tmp_path):
     netlist = design.read_netlist(str(mapped))
     assert (netlist.inputs, netlist.outputs) == (["a[1]", "a[0]"], ["y"])
     assert netlist.instances[0].pins == {"A": "a[1]", "B": "a[0]", "Y": "y"}
-    for statement in ("assign y = a[0];", "INVx1_ASAP7_75t_R u1 .A(a[0]);", "INVx1_ASAP7_75t_R u1 (.A(1'b0), .Y(y));"):
+    for statement in ("assign y = a[0];", "INVx1_ASAP7_75t_R u1 .A(a[0]);", "INVx1_ASAP7_75t_R u1 (.A(2'b01), .Y(y));"):
         garbled = tmp_path / "garbled.v"
         garbled.write_text(f"module top(a, y);\n input [1:0] a;\n output y;\n {statement}\nendmodule\n")
         with pytest.raises(AcsentError, match="cannot read"):
@@ -329,6 +329,42 @@ def test_path_deck_holds_the_spef_wires(small, cases):
     assert {"n_n1_far", "n_b_far", "n_n2"} <= set(nand) and "n_n1" not in nand
     assert (deck.launch, deck.output, deck.output_rises) == ("n_a", "n_y_far", False)
     assert deck.start["n_n1_far"] == 1 and deck.switched["n_n1_far"] == 0
+
+
+def test_tied_inputs_join_their_rails(cases):
+    """u1 is a NAND with A tied high, so n1 follows a inverted; u2 has B tied low, so y holds 1 whatever a does."""
+    netlist = design.read_netlist(os.path.join(cases, "tied.v"))
+    assert netlist.inputs == ["a"] and netlist.instance("u1").pins["A"] == "1'b1"
+    cells = design.cell_logic(instance.cell for instance in netlist.instances)
+    functions = {cell: logic for cell, (_, logic) in cells.items()}
+    order = design.instance_order(netlist, functions)
+    assert [design.evaluate(order, functions, {"a": bit})["z"] for bit in (0, 1)] == [0, 1]
+    assert design.evaluate(order, functions, {"a": 0})["y"] == 1 == design.evaluate(order, functions, {"a": 1})["y"]
+    path = timed_path("a", "z", [("u1", "B", "Y"), ("u3", "A", "Y")])
+    assert design.sensitising_state(netlist, functions, path, order) == {}
+    with pytest.raises(AcsentError, match="no state of the side inputs sensitises a to y"):
+        design.sensitising_state(netlist, functions, timed_path("a", "y", [("u1", "B", "Y"), ("u2", "A", "Y")]), order)
+    deck = path_decks.render_path_deck(netlist, cells, order, path, {}, Corner(), Thresholds(), 20.0, 0.0, 100e-12)
+    lines = deck.text.splitlines()
+    assert {"VDD", "n_a"} <= set(next(line for line in lines if line.startswith("xu1 ")).split())
+    assert {"VSS", "n_n1"} <= set(next(line for line in lines if line.startswith("xu2 ")).split())
+    # no source, probe, nodeset or load for a tied net, and no load line at 0 fF
+    assert not any("1'b" in line or "c_load" in line for line in lines)
+    assert "VDD" not in deck.start and "VSS" not in deck.start
+    # a tied pin has no wire in the SPEF
+    wire = parasitics.read_wire_model(os.path.join(cases, "platform"))
+    nets = parasitics.wire_parasitics(netlist, functions, wire)
+    assert set(nets) == {"a", "n1", "y", "z"}
+
+
+def test_a_cell_that_drives_a_constant_is_refused(tmp_path):
+    path = tmp_path / "driven.v"
+    path.write_text("module driven (a, y);\n  input a;\n  output y;\n"
+                    "  INVx1_ASAP7_75t_R u1 (.A(a), .Y(1'b0));\n  INVx1_ASAP7_75t_R u2 (.A(a), .Y(y));\nendmodule\n")
+    netlist = design.read_netlist(str(path))
+    functions = {cell: logic for cell, (_, logic) in design.cell_logic(["INVx1_ASAP7_75t_R"]).items()}
+    with pytest.raises(AcsentError, match="u1/Y drives the constant 1'b0"):
+        design.instance_order(netlist, functions)
 
 
 @pytest.fixture(scope="module")

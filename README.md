@@ -2,7 +2,7 @@
 
 acsent takes one ASAP7 standard-cell transistor netlist and derives the cell's logic, its timing arcs with their sensitising side states, and an NLDM delay model, using ngspice as the only simulator. It writes Liberty that OpenSTA, Yosys and the `signoff` command read, and per-cell JSON with the conference paper's linear delay model (delay = d0 + zeta * Cout, "Statistical Timing Yield Improvement of Dynamic Circuits Using Negative Capacitance Technique", Section III, eq. (5)).
 
-acsent characterises INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5, FAx1 and BUFx8 in the R, L and SL flavours at the TT corner (7nm_TT.pm, 0.7 V, 25 C). A cell is written to Liberty whole or not at all, with its timing, its leakage in every input state and the internal energy of every arc, taken from the same runs as the delays (doc/manual.rst, "Power"). FAx1 goes into its per-cell JSON only, because the load on CON moves its SN delays and no Liberty form that OpenSTA applies carries that load. It stands in signoff/pending in every flavour with its measured sensitivity, as does every other part of the design not built yet. At the kit's SS (0.63 V, 100 C) and FF (0.77 V, 0 C) corners `make corners` characterises a fixed sample, INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of R, into build/lib/acsent_R_ss.lib and acsent_R_ff.lib, with unseen points, mapping, timed paths and `signoff run signoff/acsent_corners.toml`; the rest of the list at those corners is not built yet. Flip-flops and latches with no set or reset input are characterised from their transistors into a library of their own, with clock-to-output tables, setup, hold and minimum pulse width found by search, energy and leakage (doc/manual.rst, "Flip-flops and latches characterised"); CI runs DFFHQNx1 and DHLx1 of R and signs them off, and maps and times a registered pipeline on them.
+acsent characterises INVx1, NAND2xp5, AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5, FAx1 and BUFx8 in the R, L and SL flavours at the TT corner (7nm_TT.pm, 0.7 V, 25 C). A cell is written to Liberty whole or not at all, with its timing, its leakage in every input state and the internal energy of every arc, taken from the same runs as the delays (doc/manual.rst, "Power"). FAx1 goes into its per-cell JSON only, because the load on CON moves its SN delays and no Liberty form that OpenSTA applies carries that load. It stands in signoff/pending in every flavour with its measured sensitivity, as does every other part of the design not built yet. At the kit's SS (0.63 V, 100 C) and FF (0.77 V, 0 C) corners `make corners` characterises a fixed sample, INVx1, NAND2xp5, XNOR2xp5 and BUFx8 of R, into the scratch libraries build/scratch/acsent_R_ss.lib and acsent_R_ff.lib, with unseen points, mapping and `signoff run signoff/acsent_corners.toml`; their timed paths miss 10 % (a fanout-4 chain at SS, the mapped adder with its SPEF at FF), so they are reported as a study, the libraries are not released and both corners stand in signoff/pending; the rest of the list at those corners is not built yet. Flip-flops and latches with no set or reset input are characterised from their transistors into a library of their own, with clock-to-output tables, setup, hold and minimum pulse width found by search, energy and leakage (doc/manual.rst, "Flip-flops and latches characterised"); CI runs DFFHQNx1 and DHLx1 of R and signs them off, and maps and times a registered pipeline on them.
 
 ## Set-up and test
 
@@ -16,7 +16,7 @@ make check
 - `make release` writes the release pack in build/release (the three libraries, per-cell JSON with its switching voltages, findings and a manifest of hashes), checks it against its manifest, and ends with the verdict of `signoff run signoff/acsent.toml --release`; while signoff/pending holds a row the pack is marked not signed off.
 - `make reports` writes the reports of reports/ from the last `make check`: linear_tt.md, zeta_spread_tt.md, unseen_tt.md, vm_tt.md, devices_tt.md, fax1_chain_sn_tt.md (the carry chain on the scratch libraries) and sensitivity_tt.md, with their PNG files. `make check` runs all of them but the carry-chain study (`make study`), which takes about 5 minutes on two cores.
 
-`make setup` installs the Python packages into `.venv` (numpy, scipy, lmfit, liberty-parser, jsonschema, matplotlib, pytest, pytest-xdist) and fails if ngspice with libngspice, OpenSTA (`sta`), Yosys or `signoff` is missing, or if `$PDK_ROOT` or `$FLOW_HOME` is unset. `make check` runs pytest, compares the derived logic and arcs of the 24 locked cells with the shipped Liberty (`acsent compare`), reads every subcircuit of the kit's three netlist files as a new cell and compares it the same way, the flip-flops, latches and clock gates included, read from their transistors for their storage group and timing groups (`make kit`, reports/kit_logic_tt.md), checks the predicted switching voltage of every arc against DC sweeps (`make vm`), characterises the cells into build/lib/acsent_{R,L,SL}_tt.lib, checks the written tables, their energies included, at random off-grid points and each written leakage state against a second simulation (`acsent unseen`), writes the Verilog cell models and maps two designs onto each library with Yosys (`make verilog`, `make mapping`), times the worst paths of the mapped designs in OpenSTA against ngspice with SDF and SPEF (`acsent paths`), compares OpenSTA's `report_power` of INVx1 at a stated activity and of the mapped adder at the activity of its own ngspice run, read from a VCD, with ngspice's supply power (`make power`), runs the per-device Vth sensitivity, the n-sigma load budget played back in ngspice and the Monte Carlo check on INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 of each flavour (`make sensitivity`), characterises the new-cell cases from their own files and signs them off (`make new`), characterises the flip-flop DFFHQNx1 and the latch DHLx1 of R into build/lib/acsent_sequential_R_tt.lib, checks them at unseen points and signs them off with `signoff run signoff/acsent_sequential.toml` (`make sequential`), maps and proves a registered pipeline and times its worst register-to-register path against ngspice (`make registered`), runs `signoff run signoff/acsent.toml`, and last runs the report generators but the carry-chain study into build/reports (`make tables`). Each of these stages ends with a line of its wall time and CPU time in the log.
+`make setup` installs the Python packages into `.venv` (numpy, scipy, lmfit, liberty-parser, jsonschema, matplotlib, pytest, pytest-xdist) and fails if ngspice with libngspice, OpenSTA (`sta`), Yosys or `signoff` is missing, or if `$PDK_ROOT` or `$FLOW_HOME` is unset. `make check` runs pytest, compares the derived logic and arcs of the 24 locked cells with the shipped Liberty (`acsent compare`), reads every subcircuit of the kit's three netlist files as a new cell and compares it the same way, the flip-flops, latches and clock gates included, read from their transistors for their storage group and timing groups (`make kit`, reports/kit_logic_tt.md), checks the predicted switching voltage of every arc against DC sweeps (`make vm`), characterises the cells into build/lib/acsent_{R,L,SL}_tt.lib, checks the written tables, their energies included, at random off-grid points and each written leakage state against a second simulation (`acsent unseen`), writes the Verilog cell models and maps two designs onto each library with Yosys (`make verilog`, `make mapping`), times the worst paths of the mapped designs and of chains with four receivers on every net in OpenSTA against ngspice with SDF and SPEF (`acsent paths`), compares OpenSTA's `report_power` of INVx1 at a stated activity and of the mapped adder at the activity of its own ngspice run, read from a VCD, with ngspice's supply power (`make power`), runs the per-device Vth sensitivity, the n-sigma load budget played back in ngspice and the Monte Carlo check on INVx1, NAND2xp5, XNOR2xp5 and AOI211xp5 of each flavour (`make sensitivity`), characterises the new-cell cases from their own files and signs them off (`make new`), characterises the flip-flop DFFHQNx1 and the latch DHLx1 of R into build/lib/acsent_sequential_R_tt.lib, checks them at unseen points and signs them off with `signoff run signoff/acsent_sequential.toml` (`make sequential`), maps and proves a registered pipeline and times its worst register-to-register path against ngspice (`make registered`), runs `signoff run signoff/acsent.toml`, and last runs the report generators but the carry-chain study into build/reports (`make tables`). Each of these stages ends with a line of its wall time and CPU time in the log.
 
 ## A cell the kit does not hold
 
