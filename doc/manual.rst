@@ -356,7 +356,7 @@ Against a run under ngspice's default tolerances with a cap of 1/400 of the tran
 
 A point that has no settled run with a small enough cap within its runs raises an error.
 
-Input pin capacitance is charge over swing. The charge that the pin source delivers while its ramp runs is divided by VDD for the rising and for the falling edge. The deck integrates it in the circuit: a current-controlled source copies the pin source's current into a 1 fF capacitor (``f_charge``, ``c_charge``, with 1e12 ohm to ground for the operating point), so that the capacitor's voltage is the delivered charge in fC, and the charge of an edge is that voltage at the last corner of the ramp less its value at the first. The ramp corners are breakpoints, so both are timepoints. The capacitor is integrated by the same method at the same timepoints as the device charges whose currents it sums, so the charge converges with the delays and not with a finer step. The integrator in a grid run is within 0.03 % of one at a cap of 1/100 of the transition at four points of BUFx8, FAx1 and OAI22xp5 (reports/charge_tt.md at 7239460), and tests/test_simulation.py::test_pin_charge_of_a_grid_run_against_a_fine_step holds BUFx8 and FAx1 within 0.5 %. Before 367a08e the charge was a trapezoid sum of the sampled pin current, which did not converge with the grid step (BUFx8_ASAP7_75t_R A falling read 0.6195 fF at 10 ps, against 0.6334 fF from a run whose cap resolved the ramp). The capacitance is therefore read from the grid run at the capacitance point; up to 367a08e it took a run of its own, whose cap of 1/640 of the input ramp held over the whole transient. The same integrator also gives the charge over the whole edge, from the start of the ramp to the end of the edge's window, which adds the charge that the pin still draws after its ramp as the cell's output swings through the gate-to-drain capacitance. Which of the two loads a driver depends on the net. On a lightly loaded, fast net the receiver's output swings after the net has passed its thresholds, so the driver sees the charge over the ramp, and on a loaded, slow net the receiver switches while the net still moves, so the driver sees most of the whole edge's charge (INVx1_ASAP7_75t_R A rising: 0.485 fF over the ramp and 0.615 fF over the whole edge, ``acsent lib`` at COMMIT_CAP). A Liberty pin has one value for both, so the written capacitance is the mean of the two. Both are taken at the first load and at the slew of a lightly loaded net that a cell of the same kind drives: the mean of the state's own rise and fall transitions at the second index slew (10 ps in the kit's grids) and the first load, with each charge interpolated linearly between the index slews of the grid run and held at the end slews beyond them. A pin's value is the largest over all sensitising states of all arcs from that pin. The rule is judged by the timed paths (see "Timed paths"), where chains with four receivers on every net and the mapped designs, whose nets carry one or two, must both hold within 10 %. ``signoff`` compares pin capacitance roughly with the charge over the whole edge, within a factor of 1.35. ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
+Input pin capacitance is charge over swing. The charge that the pin source delivers while its ramp runs is divided by VDD for the rising and for the falling edge. The deck integrates it in the circuit: a current-controlled source copies the pin source's current into a 1 fF capacitor (``f_charge``, ``c_charge``, with 1e12 ohm to ground for the operating point), so that the capacitor's voltage is the delivered charge in fC, and the charge of an edge is that voltage at the last corner of the ramp less its value at the first. The ramp corners are breakpoints, so both are timepoints. The capacitor is integrated by the same method at the same timepoints as the device charges whose currents it sums, so the charge converges with the delays and not with a finer step. The integrator in a grid run is within 0.03 % of one at a cap of 1/100 of the transition at four points of BUFx8, FAx1 and OAI22xp5 (reports/charge_tt.md at 7239460), and tests/test_simulation.py::test_pin_charge_of_a_grid_run_against_a_fine_step holds BUFx8 and FAx1 within 0.5 %. Before 367a08e the charge was a trapezoid sum of the sampled pin current, which did not converge with the grid step (BUFx8_ASAP7_75t_R A falling read 0.6195 fF at 10 ps, against 0.6334 fF from a run whose cap resolved the ramp). The capacitance is therefore read from the grid run at the capacitance point; up to 367a08e it took a run of its own, whose cap of 1/640 of the input ramp held over the whole transient. The same integrator also gives the charge over the whole edge, from the start of the ramp to the end of the edge's window, which adds the charge that the pin still draws after its ramp as the cell's output swings through the gate-to-drain capacitance. Which of the two loads a driver depends on the net. On a lightly loaded, fast net the receiver's output swings after the net has passed its thresholds, so the driver sees the charge over the ramp, and on a loaded, slow net the receiver switches while the net still moves, so the driver sees most of the whole edge's charge (INVx1_ASAP7_75t_R A rising: 0.485 fF over the ramp and 0.615 fF over the whole edge, ``acsent lib`` at 81b206d). A Liberty pin has one value for both, so the written capacitance is the mean of the two. Both are taken at the first load and at the slew of a lightly loaded net that a cell of the same kind drives: the mean of the state's own rise and fall transitions at the second index slew (10 ps in the kit's grids) and the first load, with each charge interpolated linearly between the index slews of the grid run and held at the end slews beyond them. A pin's value is the largest over all sensitising states of all arcs from that pin. The rule is judged by the timed paths (see "Timed paths"), where chains with four receivers on every net and the mapped designs, whose nets carry one or two, must both hold within 10 %. ``signoff`` compares pin capacitance roughly with the charge over the whole edge, within a factor of 1.35. ``capacitance`` is the larger of ``rise_capacitance`` and ``fall_capacitance``.
 
 Grids and refinement
 --------------------
@@ -598,7 +598,7 @@ The sample's timed paths miss 10 % at both corners, so its libraries are written
      - passed
      - -8.61 % (nands_fanout4 from 10 ps) to +10.95 % (adder4 with SPEF)
 
-The figures come from ``make corners`` at COMMIT_PATHS, where ``signoff run signoff/acsent_corners.toml`` passed on the scratch libraries.
+The figures come from ``make corners`` at 81b206d, where ``signoff run signoff/acsent_corners.toml`` passed on the scratch libraries.
 
 Timed paths
 -----------
@@ -722,7 +722,7 @@ The pin capacitance sets how lightly and heavily loaded nets agree with ngspice 
      - -0.49 % to +8.33 %
      - +4.97 % to +6.06 %
 
-These figures come from ``acsent paths`` at COMMIT_PATHS (reports/paths_tt.md). The NAND2xp5 chain in R is a tenth of a point inside the bound, so any change to the capacitance rule, the grids or the tables must be checked against it.
+These figures come from ``acsent paths`` at 81b206d (reports/paths_tt.md). The NAND2xp5 chain in R is a tenth of a point inside the bound, so any change to the capacitance rule, the grids or the tables must be checked against it.
 
 Register-to-register paths
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
