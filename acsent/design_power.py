@@ -9,8 +9,8 @@ import numpy as np
 
 from acsent import liberty, measure, pool
 from acsent.characterise import thresholds_from_header
-from acsent.design import (CONSTANTS, cell_logic, evaluate, instance_order, library_corner, library_flavour, mapped_netlist,
-                           read_netlist)
+from acsent.design import (CONSTANTS, cell_logic, evaluate, instance_order, library_corner, library_flavour,
+                           mapped_netlist, read_netlist)
 from acsent.errors import AcsentError, SimulationError
 from acsent.measure import PICO
 from acsent.netlist import simulation_copy

@@ -3,8 +3,8 @@ import re
 import time
 from dataclasses import dataclass
 
-from acsent.errors import AcsentError
 from acsent.design import CONSTANTS
+from acsent.errors import AcsentError
 from acsent.liberty import flow_home
 
 WIRE_MICRONS_PER_FANOUT = 10.0

@@ -57,7 +57,7 @@ def netlist_nodes(netlist, parasitics=None):
     nets += [net for instance in netlist.instances for net in instance.pins.values() if net not in CONSTANTS]
     node = {net: f"n_{name}" for net, name in spice_names(nets).items()}
     # a tied input joins its rail
-    node.update({"1'b0": "VSS", "1'b1": "VDD"})
+    node.update({net: "VDD" if value else "VSS" for net, value in CONSTANTS.items()})
     subcircuit = {name: f"x{unique}" for name, unique in spice_names([i.name for i in netlist.instances]).items()}
     far = dict(node)
     wires = []

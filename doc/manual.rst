@@ -630,7 +630,7 @@ ABC leaves cells with two outputs out of mapping, so FAx1 is timed in a netlist 
      - None
      - None
 
-The three fanout chains hold eight stages each: eight INVx1, eight NAND2xp5 entered by B and A in turn with the other input tied high, and INVx1, NAND2xp5, XNOR2xp5 and BUFx8 twice, the first XNOR2xp5 with its other input tied high and the second tied low. Every net between stages also drives three INVx1 inputs whose outputs are ports with no load, and the last stage drives one INVx1 input, so each internal net carries four receivers. A tied input is ``1'b0`` or ``1'b1`` in the netlist. OpenSTA holds such a pin constant, and the deck connects it to VSS or VDD with no source, wire or nodeset. A tied input is used rather than a port held by case analysis, because OpenSTA 3.1.0 still takes the slew of a port held by ``set_case_analysis`` into the worst slew of the nets that its arcs reach (a 150 ps transition on the side inputs of the NAND2xp5 chain raised the slews along it from 33 to 40 ps to 48 to 60 ps). The SDF round trip skips the pins that a tied net holds, which have no arrival.
+The three fanout chains, written by scripts/fanout_chains.py, hold eight stages each: eight INVx1, eight NAND2xp5 entered by B and A in turn with the other input tied high, and INVx1, NAND2xp5, XNOR2xp5 and BUFx8 twice, the first XNOR2xp5 with its other input tied high and the second tied low. Every net between stages also drives three INVx1 inputs whose outputs are ports with no load, and the last stage drives one INVx1 input, so each internal net carries four receivers. A tied input is ``1'b0`` or ``1'b1`` in the netlist. OpenSTA holds such a pin constant, and the deck connects it to VSS or VDD with no source, wire or nodeset. A tied input is used rather than a port held by case analysis, because OpenSTA 3.1.0 still takes the slew of a port held by ``set_case_analysis`` into the worst slew of the nets that its arcs reach (a 150 ps transition on the side inputs of the NAND2xp5 chain raised the slews along it from 33 to 40 ps to 48 to 60 ps). The SDF round trip skips the pins that a tied net holds, which have no arrival.
 
 The chains run from a 10 ps and from a 150 ps input transition, every other design from 20 ps. sta/worst.tcl first scans the startpoints of every endpoint of the design (``sta::endpoints``). sta/worst.tcl first scans the startpoints of every endpoint of the design (``sta::endpoints``). ``get_fanin -to ENDPOINT -flat -startpoints_only`` lists every startpoint of the endpoint's fan-in cone, not only that of its worst path, and ``get_property PIN is_port`` tells a port from a cell pin. The startpoint of each endpoint's worst path, from ``find_timing_paths``, must be among them. A startpoint at a cell pin fails the check, naming the design, library and pin, because every path from it is timed from zero. It then asks OpenSTA 3.1.0 for the worst unconstrained paths with ``report_checks -path_delay max -unconstrained -group_path_count 100 -endpoint_path_count 100 -unique_paths_to_endpoint -fields {input_pins}``. OpenSTA repeats one pin sequence for each edge and ``when`` group, so acsent keeps the slowest report of each pin sequence and takes the five slowest. A path may pass from one output port of a cell to another (CI to CON to SN of FAx1 in the kit's form), which is read as a stage from the port to the output.
 
