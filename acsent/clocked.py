@@ -32,6 +32,11 @@ BRACKET_REACH = 1000 * PICO
 BRACKET_RUNS = 12
 # a run's events are this far apart past the settled edge's own time, and its step cap a fifth of the transition
 EVENT_MARGIN = 20 * PICO
+# a running clock's start: the stored bits captured by a clock cycle at the point's own slews and the inputs then
+# moved to the start, each edge this far past the end of the ramp before it, and the state this long after the last
+# one starting the checked run
+CYCLE_MARGIN = 200 * PICO
+CYCLE_WAIT = 500 * PICO
 
 
 @dataclass(frozen=True)
@@ -57,6 +62,11 @@ class ClockedDeck:
     levels: dict
     initial: dict
     drive_fins: int
+    label: str = None
+
+    @property
+    def described(self):
+        return self.label or self.start.name
 
 
 @dataclass
@@ -123,7 +133,10 @@ def starting_values(cell, start):
     return values
 
 
-def render_deck(cell, start):
+def render_deck(cell, start, state=None, label=None):
+    """The deck of a start. Without state, the stage outputs that switch level knows hold their values through the
+    operating point; with state, every node of the cell holds its voltage there (state maps a node, as the deck names
+    it, to volts)."""
     corner = cell.corner
     if not os.path.exists(corner.models):
         raise AcsentError(f"{corner.models}: model file not found")
@@ -139,11 +152,12 @@ def render_deck(cell, start):
         for net in stage.outputs:
             if net in inputs or values.get(net) not in (LOW, HIGH):
                 continue
-            node = net if net in cell.ports else f"xdut.{net}"
-            conditions.append(f".ic v({node})={level(values[net] == HIGH)}")
+            conditions.append(f".ic v({node_name(cell, net)})={level(values[net] == HIGH)}")
+    if state is not None:
+        conditions = [f".ic v({node})={volts:.6g}" for node, volts in sorted(state.items())]
     outputs = tuple(cell.storage.outputs)
     text = template("clocked.sp").substitute(
-        cell=cell.cell, start=start.name, models=corner.models, netlist=cell.text, temp=f"{corner.temp:g}",
+        cell=cell.cell, start=label or start.name, models=corner.models, netlist=cell.text, temp=f"{corner.temp:g}",
         options=f"{TOLERANCES} {SHUNT}", vdd=f"{corner.vdd:g}", input_sources="\n".join(sources),
         ports=" ".join(cell.ports),
         loads="\n".join(f"{load_name(o)} {o} 0 1f" for o in outputs), charges="\n".join(charge_lines(inputs)),
@@ -151,7 +165,60 @@ def render_deck(cell, start):
     initial = {o: corner.vdd if values[o] == HIGH else 0.0 for o in outputs}
     fins = min(d.fins for stage in cell.network.stages for o in outputs if o in stage.outputs
                for d in stage.pull_down + stage.pull_up)
-    return ClockedDeck(cell.cell, start, text, corner.vdd, inputs, outputs, levels, initial, fins)
+    return ClockedDeck(cell.cell, start, text, corner.vdd, inputs, outputs, levels, initial, fins, label)
+
+
+def node_name(cell, net):
+    return net if net in cell.ports else f"xdut.{net}"
+
+
+def cell_nodes(cell):
+    """Every net of the cell's stages that no input source drives, as the deck names it."""
+    return sorted({node_name(cell, net) for stage in cell.network.stages for net in stage.nets
+                   if net not in cell.storage.inputs})
+
+
+def capture_cycle(cell, start, data_slew, clock_slew):
+    """A running clock's way to a start: the start whose clock is inactive and whose data are the stored bits, the
+    edges from it that capture the stored bits, bring the clock to the start's level and then move each data pin
+    that differs, as starting_values orders them, and the time at which the state is taken."""
+    share = cell.thresholds.delay_input
+    moves = [(cell.clock, clock_slew), (cell.clock, clock_slew)]
+    if start.clock == cell.active:
+        moves.append((cell.clock, clock_slew))
+    moves += [(pin, data_slew) for pin, stored, bit in zip(cell.storage.data, start.stored, start.data)
+              if stored != bit]
+    edges, free = {}, measure.START
+    for pin, slew in moves:
+        length = ramp_length(slew, cell.thresholds)
+        at = free + share * length
+        edges.setdefault(pin, []).append((at, slew))
+        free = at + (1 - share) * length + CYCLE_MARGIN
+    return Start(1 - cell.active, start.stored, start.stored), edges, free - CYCLE_MARGIN + CYCLE_WAIT
+
+
+def running_deck(cell, start, data_slew, clock_slew, load):
+    """The deck of a start as a running clock leaves it: every node of the cell at its voltage CYCLE_WAIT after the
+    capture cycle. A node between two devices that are both off keeps the charge of that cycle, where an operating
+    point leaves it at its leakage equilibrium, as a clock stopped for long does."""
+    before, edges, stop = capture_cycle(cell, start, data_slew, clock_slew)
+    key = ("running", start, tuple(sorted((pin, tuple(moves)) for pin, moves in edges.items())), load)
+    if key in cell.decks:
+        return cell.decks[key]
+    bench = worker_bench(cell.deck(before), cell.thresholds)
+    nodes = cell_nodes(cell)
+    guess = measure.transition_estimate(max(data_slew, clock_slew), load, bench.deck.drive_fins)
+    waves = bench.run(edges, load, stop, guess / measure.STEPS_PER_TRANSITION,
+                      [f"v({node.lower()})" for node in nodes])
+    state = {node: float(waves[f"v({node.lower()})"][-1]) for node in nodes}
+    label = f"{start.name} after a capture cycle at {clock_slew / PICO:g} ps clock, {data_slew / PICO:g} ps data"
+    deck = render_deck(cell, start, state, label)
+    for output in deck.outputs:
+        if abs(state[output] - deck.initial[output]) > measure.SETTLE_SHARE * deck.vdd:
+            raise SimulationError(f"{cell.cell} to {label}: {output} at {state[output]:.3f} V, not the "
+                                  f"{deck.initial[output]:g} V rail")
+    cell.decks[key] = deck
+    return deck
 
 
 def charge_lines(inputs):
@@ -218,8 +285,9 @@ class ClockedBench:
         session.load_osdi(osdi_path())
         session.load_circuit(deck.text)
 
-    def run(self, edges, load, stop, step):
-        """Waves of one run. edges maps an input to its (time, slew) edges; the others stay at their start."""
+    def run(self, edges, load, stop, step, extra=()):
+        """Waves of one run. edges maps an input to its (time, slew) edges; the others stay at their start. extra
+        names further vectors to keep."""
         session, deck = self.session, self.deck
         for output in deck.outputs:
             session.command(f"alter {load_name(output)} {load:.6e}")
@@ -229,7 +297,7 @@ class ClockedBench:
                 points.append((1e-9, points[0][1]))
             session.command(f"alter @v_{pin.lower()}[pwl] = {pwl_text(points)}")
         probes = [f"v({p.lower()})" for p in (*edges, *deck.outputs)] + [f"v(q_{p.lower()})" for p in edges]
-        probes.append("v(q_supply)")
+        probes += ["v(q_supply)", *extra]
         for attempt in range(STEP_RETRIES + 1):
             try:
                 waves = session.transient(step, stop, sorted(set(probes)))
@@ -243,7 +311,7 @@ class ClockedBench:
         for output in deck.outputs:
             value = deck.initial[output]
             if not measure.settled(waves["time"], waves[f"v({output.lower()})"], 0.0, value, deck.vdd):
-                raise SimulationError(f"{deck.cell} from {deck.start.name}: {output} starts at "
+                raise SimulationError(f"{deck.cell} from {deck.described}: {output} starts at "
                                       f"{waves[f'v({output.lower()})'][0]:.3f} V, not the {value:g} V rail")
         return waves
 
@@ -492,7 +560,7 @@ def reference_run(bench, cell, check, data_slew, clock_slew, load):
             step = found.transition / measure.STEPS_PER_TRANSITION
             continue
         return found, step, wait + found.delay
-    raise SimulationError(f"{cell.cell} {check.kind} {check.pin} from {bench.deck.start.name} at {data_slew:g} ps "
+    raise SimulationError(f"{cell.cell} {check.kind} {check.pin} from {bench.deck.described} at {data_slew:g} ps "
                           f"data, {clock_slew:g} ps clock: the settled run never settles")
 
 
@@ -553,32 +621,47 @@ def worker_bench(deck, thresholds):
     return store["clocked"]
 
 
+STARTS = ("stopped", "running")
+
+
 def run_search_task(task):
-    """Searches of one check along one axis. Each point starts from the points before it, extrapolated in the
-    logarithm of the slew, and a flip-flop's settled run, which the data slew does not move, serves every point."""
-    cell, check, points, load, guess, *first_step = task
-    deck = cell.deck(clock_start(cell, check))
+    """Searches of one check along one axis, each point from a stopped clock's start and then from a running clock's
+    (running_deck), the second from the first's answer; the point's value is the larger. Each point's first search
+    starts from the points before it, extrapolated in the logarithm of the slew, and a flip-flop's settled run, which
+    the data slew does not move, serves every point of a deck."""
+    cell, check, points, load, guess, first_step, starts = task
+    start = clock_start(cell, check)
     shared = cell.storage.kind == "ff" or check.kind == "pulse"
+    low = 0.0 if check.kind == "pulse" else -BRACKET_REACH
+    deck = cell.deck(start)
     try:
-        bench = worker_bench(deck, cell.thresholds)
         found, history, settled = [], [], {}
         for data_slew, clock_slew in points:
-            key = clock_slew if shared else (data_slew, clock_slew)
-            fresh = key not in settled
-            if fresh:
-                settled[key] = reference_run(bench, cell, check, data_slew, clock_slew, load)
-            reference, step, wait = settled[key]
-            trial = check_trial(bench, cell, check, data_slew, clock_slew, load, reference, step, wait)
-            low = 0.0 if check.kind == "pulse" else -BRACKET_REACH
-            what = f"{cell.cell} {check.kind} {check.pin} {'rise' if check.rising else 'fall'} at {data_slew:g} ps " \
-                   f"data, {clock_slew:g} ps clock, deck from {deck.start.name}"
             axis = clock_slew if check.kind == "pulse" else data_slew
-            start = extrapolated(history, axis) if history else guess
-            value, runs = search(trial, start, low=low, what=what,
-                                 first_step=NEAR_STEP if len(history) > 1 else (first_step or [BRACKET_STEP])[0])
-            history.append((axis, value))
-            found.append({"data_slew": data_slew, "clock_slew": clock_slew, "value_ps": value / PICO,
-                          "runs": runs + (1 if fresh else 0),
+            values, runs = {}, 0
+            for kind in starts:
+                deck = cell.deck(start) if kind == "stopped" else \
+                    running_deck(cell, start, data_slew * PICO, clock_slew * PICO, load)
+                bench = worker_bench(deck, cell.thresholds)
+                key = (deck.text, clock_slew if shared else (data_slew, clock_slew))
+                if key not in settled:
+                    settled[key] = reference_run(bench, cell, check, data_slew, clock_slew, load)
+                    runs += 1
+                reference, step, wait = settled[key]
+                trial = check_trial(bench, cell, check, data_slew, clock_slew, load, reference, step, wait)
+                what = f"{cell.cell} {check.kind} {check.pin} {'rise' if check.rising else 'fall'} at " \
+                       f"{data_slew:g} ps data, {clock_slew:g} ps clock, deck from {deck.described}"
+                if values:
+                    begin, near = max(values.values()), NEAR_STEP
+                else:
+                    begin = extrapolated(history, axis) if history else guess
+                    near = NEAR_STEP if len(history) > 1 else first_step
+                values[kind], count = search(trial, begin, low=low, what=what, first_step=near)
+                runs += count
+            history.append((axis, values[starts[0]]))
+            found.append({"data_slew": data_slew, "clock_slew": clock_slew,
+                          "value_ps": max(values.values()) / PICO, "runs": runs,
+                          **{f"{kind}_ps": value / PICO for kind, value in values.items()},
                           "reference_ps": None if isinstance(reference, float) else reference.delay / PICO})
         return found
     except SimulationError as error:
@@ -740,7 +823,7 @@ def run_table_task(task):
         found = []
         for slew, load in points:
             figures = converged(run, slew, load, deck.drive_fins, cell.thresholds,
-                                f"{cell.cell} clock to output from {deck.start.name}")
+                                f"{cell.cell} clock to output from {deck.described}")
             found.append(((slew, load), figures))
         return found
     except SimulationError as error:
@@ -1019,12 +1102,13 @@ class ClockedCharacteriser:
                             continue
                         if pulse:
                             points = [(s, s) for s in cell.pulse_slews]
-                            tasks.append((cell, check, points, load, 30 * PICO))
+                            tasks.append((cell, check, points, load, 30 * PICO, BRACKET_STEP, ("stopped",)))
                             keys.append((check, None))
                             continue
                         for clock_slew in cell.clock_slews:
                             points = [(s, clock_slew) for s in cell.data_slews]
-                            tasks.append((cell, check, points, load, (10 if kind == "setup" else 0) * PICO))
+                            tasks.append((cell, check, points, load, (10 if kind == "setup" else 0) * PICO,
+                                          BRACKET_STEP, ("stopped",)))
                             keys.append((check, clock_slew))
             results = run_all(tasks, run_search_task, self.workers, self.build, f"{cell.cell} constraints")
             values = {}
@@ -1179,8 +1263,10 @@ def unseen_report(characteriser, netlists, path, report, args):
     command = "python -m acsent.clocked --unseen " + " ".join(c.cell for c in cells)
     lines = [f"# Unseen points of the flip-flops and latches, {args.flavour} {characteriser.corner.name}", "",
              f"Written by `{command}` at {commit()} against {path}, seed {clocked_unseen.SEED}: every setup, hold "
-             "and pulse-width table at random points off its index values against a direct search there, and every "
-             "clock to output table against a direct run.", ""]
+             "and pulse-width table at random points off its index values, and every setup and hold table at "
+             + ", ".join(f"{d:g} ps data and {c:g} ps clock" for d, c in clocked_unseen.FIXED_POINTS)
+             + ", against the larger of two direct searches there, from a stopped and from a running clock's start, "
+             "and every clock to output table against a direct run.", ""]
     passed = True
     for rows, title in ((constraints, "Constraints"), (delays, "Delays")):
         found, within = clocked_unseen.report(rows, title)

@@ -13,6 +13,9 @@ SEED = 20261222
 CONSTRAINT_POINTS = 6
 PULSE_POINTS = 3
 DELAY_POINTS = 6
+# (data, clock) slews in ps at which every setup and hold table is also compared, on or off its index: slow data
+# against a moderate clock, where a start that a stopped clock leaves was found optimistic by up to 3 ps
+FIXED_POINTS = ((320.0, 80.0),)
 
 
 def log_uniform(generator, values):
@@ -61,7 +64,8 @@ def point_text(found):
 
 
 def constraint_rows(characteriser, cells, path):
-    """Each written setup, hold and pulse-width table at random points against a direct search there; a group of
+    """Each written setup, hold and pulse-width table at random points, and each setup and hold table at
+    FIXED_POINTS, against a direct search there from a stopped and a running clock's start, the larger; a group of
     several states takes the largest of its states, as it is written."""
     storage = liberty.read_storage(path)
     rows, tasks, plans = [], [], []
@@ -85,7 +89,10 @@ def constraint_rows(characteriser, cells, path):
                 count = PULSE_POINTS if pulse else CONSTRAINT_POINTS
                 seed = SEED + 1000 * seed_offset + 10 * number + (1 if rising else 0)
                 sides = clocked.states_of(cell, arc, None if pulse else arc.pin)
-                for first, second in draw(index_1, index_2, count, seed):
+                points = [(first, second, False) for first, second in draw(index_1, index_2, count, seed)]
+                if not pulse:
+                    points += [(first, second, True) for first, second in FIXED_POINTS]
+                for first, second, fixed in points:
                     model = interpolate(index_1, index_2, values, first, second)
                     data_slew, clock_slew = (first, first) if pulse else (first, second)
                     indices = []
@@ -94,13 +101,17 @@ def constraint_rows(characteriser, cells, path):
                                               cell.clock if pulse else arc.pin, rising, side)
                         indices.append(len(tasks))
                         tasks.append((cell, check, [(data_slew, clock_slew)], cell.loads[0] * FEMTO, model * PICO,
-                                      clocked.NEAR_STEP))
-                    plans.append((cell.cell, group, table, first, second, model, indices))
+                                      clocked.NEAR_STEP, clocked.STARTS))
+                    plans.append((cell.cell, group, table, first, second, model, indices, fixed))
     results = clocked.run_all(tasks, clocked.run_search_task, characteriser.workers, characteriser.build,
                               "unseen constraints")
-    for name, group, table, first, second, model, indices in plans:
+    for name, group, table, first, second, model, indices, fixed in plans:
         direct = max(results[index][0]["value_ps"] for index in indices)
-        rows.append(row(name, group, table, first, second, model, direct))
+        found = row(name, group, table, first, second, model, direct)
+        found["fixed"] = fixed
+        for kind in clocked.STARTS:
+            found[f"{kind}_ps"] = max(results[index][0][f"{kind}_ps"] for index in indices)
+        rows.append(found)
     return rows
 
 
@@ -144,4 +155,13 @@ def report(rows, title):
     lines = [f"{title}: {len(rows)} points, worst {point_text(worst)}, "
              f"{'within' if within else 'past'} 5 % or 2 ps", "", "| error | points |", "|---|---|"]
     lines += [f"| {label} | {count} |" for label, count in histogram(rows)]
+    fixed = [found for found in rows if found.get("fixed")]
+    if fixed:
+        lines += ["", "At the fixed points, the direct search from a stopped clock's start and from a running "
+                  "clock's, and the larger against the written value:", "",
+                  "| cell | arc | when | table | data / clock slew | written | stopped | running | error |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        lines += [f"| {f['cell']} | {f['arc']} | {f['when']} | {f['table']} | {f['first']:g} / {f['second']:g} ps | "
+                  f"{f['model_ps']:.2f} ps | {f['stopped_ps']:.2f} ps | {f['running_ps']:.2f} ps | "
+                  f"{f['error_ps']:+.2f} ps |" for f in fixed]
     return lines, within

@@ -525,7 +525,8 @@ def test_a_settled_run_that_never_settles_fails_and_names_its_deck(cells, worker
     cell = cells[FLIP_FLOP]
     check = clocked.Check("setup", "D", True, (0,))
     with pytest.raises(SimulationError) as caught:
-        clocked.run_search_task((cell, check, [(5.0, 5.0)], 0.72 * FEMTO, 10 * PICO))
+        clocked.run_search_task((cell, check, [(5.0, 5.0)], 0.72 * FEMTO, 10 * PICO, clocked.BRACKET_STEP,
+                                 clocked.STARTS))
     text = str(caught.value)
     assert text.startswith(f"{FLIP_FLOP} setup D from clock 0 data 0 stored 0 at 5 ps data, 5 ps clock: the "
                            "settled run never settles (deck ")
@@ -687,3 +688,88 @@ def test_a_run_that_stalls_past_its_retries_fails_and_another_error_is_not_retri
     with pytest.raises(SimulationError, match="not parsed"):
         bench.run({}, 1 * FEMTO, 100 * PICO, 2 * PICO)
     assert len(session.steps) == 1
+
+
+@pytest.mark.parametrize("name, start, moves", [
+    # a flip-flop's setup start: capture the stored bit, clock back to inactive
+    (FLIP_FLOP, clocked.Start(0, (1,), (1,)), [("CLK", 80), ("CLK", 80)]),
+    # its hold start: D then moves away from the stored bit
+    (FLIP_FLOP, clocked.Start(0, (0,), (1,)), [("CLK", 80), ("CLK", 80), ("D", 320)]),
+    # a latch's setup start: the clock ends at its open level
+    (LATCH, clocked.Start(1, (0,), (0,)), [("CLK", 80), ("CLK", 80), ("CLK", 80)]),
+])
+def test_a_capture_cycle_moves_each_input_in_turn_with_its_margin(cells, name, start, moves):
+    cell = cells[name]
+    before, edges, stop = clocked.capture_cycle(cell, start, 320 * PICO, 80 * PICO)
+    assert before == clocked.Start(1 - cell.active, start.stored, start.stored)
+    placed = sorted((at, pin, slew) for pin, found in edges.items() for at, slew in found)
+    assert [(pin, round(slew / PICO)) for _, pin, slew in placed] == moves
+    free = measure.START
+    for at, _, slew in placed:
+        length = clocked.ramp_length(slew, cell.thresholds)
+        assert at - length / 2 == pytest.approx(free)
+        free = at + length / 2 + clocked.CYCLE_MARGIN
+    assert stop == pytest.approx(free - clocked.CYCLE_MARGIN + clocked.CYCLE_WAIT)
+
+
+def test_a_running_clock_leaves_the_node_between_two_off_pull_ups_where_the_cycle_left_it(cells, worker, tmp_path,
+                                                                                           monkeypatch):
+    """DFFHQNx1's setup start of D falling (clock 0, D 1, stored 1): the node between the series pull-ups M16 and
+    M17, both off, sits at its leakage equilibrium near 0.67 V at the operating point and near 0.15 V after a capture
+    cycle."""
+    monkeypatch.chdir(tmp_path)
+    cell = cells[FLIP_FLOP]
+    start = clocked.Start(0, (1,), (1,))
+    deck = clocked.running_deck(cell, start, 320 * PICO, 80 * PICO, 0.72 * FEMTO)
+    held = dict(re.findall(r"\.ic v\(([^)]+)\)=(\S+)", deck.text))
+    assert set(held) == set(clocked.cell_nodes(cell))
+    assert float(held["xdut.N_M16_d"]) < 0.3
+    assert float(held["QN"]) == pytest.approx(0.0, abs=0.01 * VDD)
+    session = worker["session"]
+    worker["clocked"] = None
+    session.remove_circuit()
+    session.load_circuit(cell.deck(start).text)
+    try:
+        assert session.operating_point()["xdut.n_m16_d"] > 0.5
+    finally:
+        session.remove_circuit()
+
+
+def test_a_capture_cycle_that_leaves_an_output_off_its_rail_fails(cells, worker, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cell = cells[FLIP_FLOP]
+    cycle = clocked.capture_cycle
+    # the cycle of stored 0 in place of the start's stored 1
+    monkeypatch.setattr(clocked, "capture_cycle", lambda cell, start, data, clock: cycle(
+        cell, clocked.Start(start.clock, (0,), (0,)), data, clock))
+    with pytest.raises(SimulationError, match="QN at 0.7.. V, not the 0 V rail"):
+        clocked.running_deck(cell, clocked.Start(0, (1,), (1,)), 20 * PICO, 20 * PICO, 0.72 * FEMTO)
+
+
+@pytest.mark.parametrize("stopped, running", [(18.0, 21.0), (21.0, 18.0)])
+def test_a_point_takes_the_larger_of_its_stopped_and_running_searches(cells, monkeypatch, stopped, running):
+    cell = cells[FLIP_FLOP]
+    found = {"stopped": stopped * PICO, "running": running * PICO}
+    begins = []
+
+    class Bench:
+        def __init__(self, deck):
+            self.deck = deck
+
+    running_deck = cell.deck(clocked.Start(0, (0,), (0,)))
+    monkeypatch.setattr(clocked, "running_deck", lambda *args: running_deck)
+    monkeypatch.setattr(clocked, "worker_bench", lambda deck, thresholds: Bench(deck))
+    monkeypatch.setattr(clocked, "reference_run", lambda *args: (Response(60 * PICO, 10 * PICO, True), PICO, PICO))
+
+    def search(trial, begin, **options):
+        begins.append((begin, options["first_step"]))
+        return found["stopped" if len(begins) == 1 else "running"], 3
+    monkeypatch.setattr(clocked, "search", search)
+    check = clocked.Check("setup", "D", False, (0,))
+    row, = clocked.run_search_task((cell, check, [(320.0, 80.0)], 0.72 * FEMTO, 10 * PICO, clocked.BRACKET_STEP,
+                                    clocked.STARTS))
+    assert row["value_ps"] == pytest.approx(max(stopped, running))
+    assert (row["stopped_ps"], row["running_ps"]) == pytest.approx((stopped, running))
+    # the running search starts from the stopped one's answer, one settled run for each deck
+    assert begins == [(10 * PICO, clocked.BRACKET_STEP), (stopped * PICO, clocked.NEAR_STEP)]
+    assert row["runs"] == 8
