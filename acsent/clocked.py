@@ -300,7 +300,9 @@ class ClockedBench:
         probes += ["v(q_supply)", *extra]
         for attempt in range(STEP_RETRIES + 1):
             try:
-                waves = session.transient(step, stop, sorted(set(probes)))
+                # every node that the deck holds by .ic stays held through gmin and source stepping, and each output
+                # is checked at its rail below
+                waves = session.transient(step, stop, sorted(set(probes)), homotopy=True)
                 break
             except SimulationError as error:
                 # BSIM-CMG through OSDI sometimes stalls or meets a singular matrix at one step size, as
@@ -629,7 +631,7 @@ def run_search_task(task):
     (running_deck), the second from the first's answer; the point's value is the larger. Each point's first search
     starts from the points before it, extrapolated in the logarithm of the slew, and a flip-flop's settled run, which
     the data slew does not move, serves every point of a deck."""
-    cell, check, points, load, guess, first_step, starts = task
+    cell, check, points, load, guess, first_step = task
     start = clock_start(cell, check)
     shared = cell.storage.kind == "ff" or check.kind == "pulse"
     low = 0.0 if check.kind == "pulse" else -BRACKET_REACH
@@ -639,7 +641,7 @@ def run_search_task(task):
         for data_slew, clock_slew in points:
             axis = clock_slew if check.kind == "pulse" else data_slew
             values, runs = {}, 0
-            for kind in starts:
+            for kind in STARTS:
                 deck = cell.deck(start) if kind == "stopped" else \
                     running_deck(cell, start, data_slew * PICO, clock_slew * PICO, load)
                 bench = worker_bench(deck, cell.thresholds)
@@ -658,7 +660,7 @@ def run_search_task(task):
                     near = NEAR_STEP if len(history) > 1 else first_step
                 values[kind], count = search(trial, begin, low=low, what=what, first_step=near)
                 runs += count
-            history.append((axis, values[starts[0]]))
+            history.append((axis, values["stopped"]))
             found.append({"data_slew": data_slew, "clock_slew": clock_slew,
                           "value_ps": max(values.values()) / PICO, "runs": runs,
                           **{f"{kind}_ps": value / PICO for kind, value in values.items()},
@@ -1102,13 +1104,13 @@ class ClockedCharacteriser:
                             continue
                         if pulse:
                             points = [(s, s) for s in cell.pulse_slews]
-                            tasks.append((cell, check, points, load, 30 * PICO, BRACKET_STEP, ("stopped",)))
+                            tasks.append((cell, check, points, load, 30 * PICO, BRACKET_STEP))
                             keys.append((check, None))
                             continue
                         for clock_slew in cell.clock_slews:
                             points = [(s, clock_slew) for s in cell.data_slews]
                             tasks.append((cell, check, points, load, (10 if kind == "setup" else 0) * PICO,
-                                          BRACKET_STEP, ("stopped",)))
+                                          BRACKET_STEP))
                             keys.append((check, clock_slew))
             results = run_all(tasks, run_search_task, self.workers, self.build, f"{cell.cell} constraints")
             values = {}

@@ -101,7 +101,7 @@ def constraint_rows(characteriser, cells, path):
                                               cell.clock if pulse else arc.pin, rising, side)
                         indices.append(len(tasks))
                         tasks.append((cell, check, [(data_slew, clock_slew)], cell.loads[0] * FEMTO, model * PICO,
-                                      clocked.NEAR_STEP, clocked.STARTS))
+                                      clocked.NEAR_STEP))
                     plans.append((cell.cell, group, table, first, second, model, indices, fixed))
     results = clocked.run_all(tasks, clocked.run_search_task, characteriser.workers, characteriser.build,
                               "unseen constraints")

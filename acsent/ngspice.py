@@ -148,12 +148,13 @@ class Session:
         length = info.contents.length
         return np.ctypeslib.as_array(info.contents.real, shape=(length,)).copy()
 
-    def transient(self, step, stop, probes):
-        """Run tran saving only the probes, return time and each probe, and destroy every plot."""
+    def transient(self, step, stop, probes, homotopy=False):
+        """Run tran saving only the probes, return time and each probe, and destroy every plot. homotopy as for
+        command, for the transient's operating point."""
         stop = float(f"{stop:.6e}")
         self.command("save " + " ".join(probes))
         try:
-            self.command(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
+            self.command(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", homotopy)
             waves = {name: self.vector(name) for name in ("time", *probes)}
         finally:
             self.destroy_plots()

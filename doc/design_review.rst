@@ -286,6 +286,11 @@ One reviewer worked cases through the plan's sections on the kit's cells, power 
      - high
      - Capacitance is the mean of the charge over the ramp and over the whole edge; SS and FF samples not released.
      - The fanout chains in ``acsent paths``; tests/test_characterise.py::test_capacitance_is_midway_between_the_ramp_and_the_whole_edge
+   * - DR28
+     - DFFHQNx1 setup and hold ``fall_constraint`` 3.1 and 2.2 ps optimistic: the operating point leaves a node between off pull-ups at leakage equilibrium.
+     - high
+     - Searched also after a capture cycle; the larger written.
+     - Fixed points of ``python -m acsent.clocked --unseen``
 
 Review of the kit's cells as built
 ----------------------------------

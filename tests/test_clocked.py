@@ -518,15 +518,14 @@ def test_a_settled_run_that_never_settles_fails_and_names_its_deck(cells, worker
     session = worker["session"]
     transient, stops = session.transient, []
 
-    def counted(step, stop, probes):
+    def counted(step, stop, probes, homotopy=False):
         stops.append(stop)
-        return transient(step, stop, probes)
+        return transient(step, stop, probes, homotopy)
     monkeypatch.setattr(session, "transient", counted)
     cell = cells[FLIP_FLOP]
     check = clocked.Check("setup", "D", True, (0,))
     with pytest.raises(SimulationError) as caught:
-        clocked.run_search_task((cell, check, [(5.0, 5.0)], 0.72 * FEMTO, 10 * PICO, clocked.BRACKET_STEP,
-                                 clocked.STARTS))
+        clocked.run_search_task((cell, check, [(5.0, 5.0)], 0.72 * FEMTO, 10 * PICO, clocked.BRACKET_STEP))
     text = str(caught.value)
     assert text.startswith(f"{FLIP_FLOP} setup D from clock 0 data 0 stored 0 at 5 ps data, 5 ps clock: the "
                            "settled run never settles (deck ")
@@ -658,7 +657,7 @@ class StallingSession:
     def command(self, text):
         pass
 
-    def transient(self, step, stop, probes):
+    def transient(self, step, stop, probes, homotopy=False):
         self.steps.append(step)
         if self.errors:
             raise SimulationError(self.errors.pop(0))
@@ -766,10 +765,24 @@ def test_a_point_takes_the_larger_of_its_stopped_and_running_searches(cells, mon
         return found["stopped" if len(begins) == 1 else "running"], 3
     monkeypatch.setattr(clocked, "search", search)
     check = clocked.Check("setup", "D", False, (0,))
-    row, = clocked.run_search_task((cell, check, [(320.0, 80.0)], 0.72 * FEMTO, 10 * PICO, clocked.BRACKET_STEP,
-                                    clocked.STARTS))
+    row, = clocked.run_search_task((cell, check, [(320.0, 80.0)], 0.72 * FEMTO, 10 * PICO, clocked.BRACKET_STEP))
     assert row["value_ps"] == pytest.approx(max(stopped, running))
     assert (row["stopped_ps"], row["running_ps"]) == pytest.approx((stopped, running))
     # the running search starts from the stopped one's answer, one settled run for each deck
     assert begins == [(10 * PICO, clocked.BRACKET_STEP), (stopped * PICO, clocked.NEAR_STEP)]
     assert row["runs"] == 8
+
+
+def test_a_held_state_whose_operating_point_needs_source_stepping_runs(cells, worker, tmp_path, monkeypatch):
+    """DHLx1 from clock 0, D 1, stored 0 after a capture cycle at 5 ps: gmin stepping fails with its nine nodes held
+    (N_M10_d above VDD at 0.82 V) and source stepping completes; the latch's output then starts at its rail."""
+    monkeypatch.chdir(tmp_path)
+    deck = clocked.running_deck(cells[LATCH], clocked.Start(0, (1,), (0,)), 5 * PICO, 5 * PICO, 0.72 * FEMTO)
+    assert "xdut.N_M10_d" in deck.text
+    bench = clocked.worker_bench(deck, cells[LATCH].thresholds)
+    first = len(worker["session"].output)
+    waves = bench.run({}, 0.72 * FEMTO, 300 * PICO, 1.84 * PICO, ["v(xdut.n_m10_d)"])
+    printed = [line.lower() for line in worker["session"].output[first:]]
+    assert "warning: true gmin stepping failed" in printed and "note: source stepping completed" in printed
+    assert waves["v(q)"][0] == pytest.approx(0.0, abs=0.01 * VDD)
+    assert waves["v(xdut.n_m10_d)"][0] > VDD
