@@ -593,8 +593,8 @@ def test_table_run_pin_capacitance_and_energy_against_the_currents_by_hand(cells
     saved = {}
     transient = session.transient
 
-    def keep(step, stop, probes):
-        saved.update(transient(step, stop, list(probes) + ["i(v_clk)", "i(vdd)"]))
+    def keep(step, stop, probes, homotopy=False):
+        saved.update(transient(step, stop, list(probes) + ["i(v_clk)", "i(vdd)"], homotopy))
         return saved
     monkeypatch.setattr(session, "transient", keep)
     try:
