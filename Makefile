@@ -12,7 +12,7 @@ REPORTS ?= reports
 NEW_CELLS = tests/cases/INVn2p3_ASAP7_75t_R.sp tests/cases/nand2_n3p3.sp tests/cases/BUFx8copy_ASAP7_75t_R.sp
 NEW = $(foreach file,$(NEW_CELLS),--netlist $(file))
 
-.PHONY: setup lib check test compare kit vm sample bench unseen paths power fault-power release verilog mapping sensitivity reports tables study new corners signoff sequential fault-setup registered sample-sequential sequential-lib
+.PHONY: setup lib check test compare kit vm sample bench unseen paths fanout-study power fault-power release verilog mapping sensitivity reports tables study new corners signoff sequential fault-setup registered sample-sequential sequential-lib
 
 # the stages of make check in order; each runs as its own make with the others taken as done, so that the log gives
 # each stage's wall and CPU time (user and system time of every process that the stage waited for)
@@ -63,6 +63,14 @@ unseen: lib
 
 paths: mapping
 	$(BIN)/acsent paths --workers $(WORKERS) $(LIBS)
+
+# the chains that no pin capacitance times within 10 % together with the gate's designs, timed on the TT libraries
+# and reported without the bound, outside make check (doc/manual.rst, "Timed paths")
+FANOUT_STUDY = inverters_fanout1 nands_fanout1 inverters_fanout8 nands_fanout8 inverters_fanout16 nands_fanout16
+
+fanout-study: mapping
+	mkdir -p $(REPORTS)
+	$(BIN)/acsent paths --study --workers $(WORKERS) --designs $(FANOUT_STUDY) $(LIBS) > $(REPORTS)/paths_fanout_tt.md
 
 # INVx1 at a stated activity and the mapped adder with the activity of its own run, in OpenSTA against ngspice
 power: mapping

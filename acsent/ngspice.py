@@ -10,6 +10,10 @@ from acsent.errors import SimulationError
 
 LIBRARY_DEFAULT = "/usr/local/lib/libngspice.so"
 
+# probes a save command names; ngspice 45 drops the end of a longer command line (of 400 names of 7 to 9 characters
+# in one save, the first 113 were kept)
+SAVES_A_LINE = 20
+
 # lines ngspice prints that void a run
 FAILURE = re.compile(
     r"(^error|\berror:|timestep too small|singular matrix|gmin stepping failed|"
@@ -152,7 +156,9 @@ class Session:
         """Run tran saving only the probes, return time and each probe, and destroy every plot. homotopy as for
         command, for the transient's operating point."""
         stop = float(f"{stop:.6e}")
-        self.command("save " + " ".join(probes))
+        # ngspice drops what passes the length of one command line, so a long list is saved a part at a time
+        for first in range(0, len(probes), SAVES_A_LINE):
+            self.command("save " + " ".join(probes[first:first + SAVES_A_LINE]))
         try:
             self.command(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", homotopy)
             waves = {name: self.vector(name) for name in ("time", *probes)}

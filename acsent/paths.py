@@ -27,17 +27,24 @@ CHAIN_LOAD_FF = 20.0
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHAIN = os.path.join(STA, "chain.v")
 CARRY_CHAIN = os.path.join(ROOT, "tests", "cases", "fax1_chain.v")
-# chains of eight stages whose every net drives the next stage and three INVx1 inputs, the output one INVx1 input,
-# each timed from a fast and from a slow input ramp
-FANOUT_SLEWS_PS = (10.0, 150.0)
+# chains of eight stages (scripts/fanout_chains.py) whose every net between stages carries the stated receivers, the
+# next stage and INVx1 inputs, and whose output one INVx1 input, each with the input ramps it is timed from
+FANOUT_CHAINS = {"inverters_fanout4": (10.0, 150.0), "nands_fanout4": (10.0, 150.0), "mixed_fanout4": (10.0, 150.0)}
+# chains that no pin capacitance times within 10 % together with the rest, timed only by make fanout-study: one
+# receiver a net from slow ramps, eight and sixteen from fast and slow ones (doc/manual.rst, "Timed paths")
+STUDY_CHAINS = {"inverters_fanout1": (150.0, 320.0), "nands_fanout1": (150.0, 320.0),
+                "inverters_fanout8": (10.0, 150.0), "nands_fanout8": (10.0, 150.0),
+                "inverters_fanout16": (10.0, 150.0), "nands_fanout16": (10.0, 150.0)}
 LIBRARIES = tuple(os.path.join("build", "lib", f"acsent_{flavour}_tt.lib") for flavour in ("R", "L", "SL"))
 PENDING = os.path.join("signoff", "pending")
 # hand netlists, with their cells renamed to each library's flavour, the load on their outputs and their input slews
 HAND = {"chain": (CHAIN, CHAIN_LOAD_FF, (SLEW_PS,)), "fax1_chain": (CARRY_CHAIN, LOAD_FF, (SLEW_PS,)),
-        **{name: (os.path.join(STA, f"{name}.v"), 0.0, FANOUT_SLEWS_PS)
-           for name in ("inverters_fanout4", "nands_fanout4", "mixed_fanout4")}}
+        **{name: (os.path.join(STA, f"{name}.v"), 0.0, slews)
+           for name, slews in {**FANOUT_CHAINS, **STUDY_CHAINS}.items()}}
 MAPPED = ("adder4", "control")
-DESIGNS = (*HAND, *MAPPED)
+# the designs of the gate, and every design that --designs takes
+DESIGNS = (*(name for name in HAND if name not in STUDY_CHAINS), *MAPPED)
+CHOICES = (*HAND, *MAPPED)
 SPEF_DESIGNS = ("fax1_chain", "adder4")
 OTHER_EDGE = {"rise": "fall", "fall": "rise"}
 
@@ -375,7 +382,7 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=pool.worker_count, default=pool.usable_cores())
     parser.add_argument("--pending", default=PENDING)
-    parser.add_argument("--designs", nargs="+", choices=DESIGNS, default=list(DESIGNS))
+    parser.add_argument("--designs", nargs="+", choices=CHOICES, default=list(DESIGNS))
     parser.add_argument("--study", action="store_true",
                         help="scratch libraries: keep OpenSTA's warnings and report errors without the path bound")
     args = parser.parse_args(argv)

@@ -25,7 +25,7 @@ module mixed_fanout4 (in, out,
   XNOR2xp5_ASAP7_75t_R u7 (.A(1'b0), .B(n6), .Y(n7));
   BUFx8_ASAP7_75t_R u8 (.A(n7), .Y(out));
 
-  // three more receivers on each net, one on the output
+  // 3 more INVx1 inputs on each net between stages, one on the output
   INVx1_ASAP7_75t_R r1_1 (.A(n1), .Y(o1_1));
   INVx1_ASAP7_75t_R r1_2 (.A(n1), .Y(o1_2));
   INVx1_ASAP7_75t_R r1_3 (.A(n1), .Y(o1_3));

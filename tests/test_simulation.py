@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import pytest
 
-from acsent import cli, measure, netlist
+from acsent import cli, measure, netlist, ngspice
 from acsent.characterise import state_deck
 from acsent.errors import AcsentError, SimulationError
 from acsent.linear import fit_row
@@ -395,3 +395,20 @@ def test_a_measurement_that_raises_in_a_worker_is_one_line_with_the_deck_named(t
     assert text.startswith(f"* stimulus {cell} {pin} when {when}") and text.rstrip().endswith(".end")
     assert_nothing_left(str(build), str(out))
 
+
+
+@pytest.mark.parametrize("count", [ngspice.SAVES_A_LINE, ngspice.SAVES_A_LINE + 1, 400])
+def test_a_transient_keeps_every_probe_of_a_long_list(session, count):
+    """A ladder of resistors with a probe on each node: one save of 400 names kept only the first 113."""
+    nodes = [f"n_ladder{index}" for index in range(count + 1)]
+    text = "* ladder\nv1 n_ladder0 0 0.7\n" + "\n".join(
+        f"r{index} {first} {second} 1k" for index, (first, second) in enumerate(zip(nodes, nodes[1:]))) + \
+        f"\nr_end {nodes[-1]} 0 1k\n.end\n"
+    session.load_circuit(text)
+    try:
+        waves = session.transient(1e-12, 1e-11, [f"v({node})" for node in nodes[1:]])
+    finally:
+        session.remove_circuit()
+    # the ladder divides 0.7 V over its count + 1 resistors
+    assert waves[f"v({nodes[-1]})"][-1] == pytest.approx(0.7 / (count + 1), rel=1e-6)
+    assert len(waves) == count + 1
