@@ -70,7 +70,7 @@ FANOUT_STUDY = inverters_fanout1 nands_fanout1 inverters_fanout8 nands_fanout8 i
 
 fanout-study: mapping
 	mkdir -p $(REPORTS)
-	$(BIN)/acsent paths --study --workers $(WORKERS) --designs $(FANOUT_STUDY) $(LIBS) > $(REPORTS)/paths_fanout_tt.md
+	$(BIN)/acsent paths $(LIBS) --study --workers $(WORKERS) --designs $(FANOUT_STUDY) > $(REPORTS)/paths_fanout_tt.md
 
 # INVx1 at a stated activity and the mapped adder with the activity of its own run, in OpenSTA against ngspice
 power: mapping
