@@ -300,18 +300,24 @@ def failures(outcome, judged=True):
 
 def report(outcomes, command, wall, simulations, pending=PENDING, study=False, corners=("tt",)):
     at = " and ".join(dict.fromkeys(corner.upper() for corner in corners))
-    title = f"Scratch study of timed paths at {at}" if study else f"Timed paths at {at}"
+    title = f"Study of timed paths at {at}" if study else f"Timed paths at {at}"
     lines = [f"# {title}", "", f"Made by `{command}` at commit {commit()}.", "",
              f"The {PATH_COUNT} worst paths of each design by OpenSTA, both launch edges, timed again with "
              f"`set_case_analysis` on their side inputs and simulated as the whole netlist in ngspice "
              f"under truncation-error control (trtol=0.2) with a {STEP_PS:g} ps step cap.", ""]
     if study:
-        lines += ["The libraries are scratch libraries under build/scratch, never released, which signoff/pending "
-                  "lists with the reason they are not written: the cells left out for another output's load, with "
-                  "their tables for equal loads on every output (equal_load) or in the kit's form with timing groups "
-                  "from the output port (kit_form), or a corner whose timed paths miss. Errors against ngspice are "
-                  f"reported and not judged against the {PATH_PERCENT:g} % bound, and OpenSTA's warnings are listed "
-                  "instead of failing the run.", ""]
+        lines += [f"Errors against ngspice are reported and not judged against the {PATH_PERCENT:g} % bound, and "
+                  "OpenSTA's warnings are listed instead of failing the run."]
+        if any(os.sep + "scratch" + os.sep in outcome.design.library for outcome in outcomes):
+            lines += ["The libraries under build/scratch are scratch libraries, never released, which "
+                      "signoff/pending lists with the reason they are not written: the cells left out for another "
+                      "output's load, with their tables for equal loads on every output (equal_load) or in the kit's "
+                      "form with timing groups from the output port (kit_form), or a corner whose timed paths miss."]
+        if any(outcome.design.name in STUDY_CHAINS for outcome in outcomes):
+            lines += ["The chains with one receiver a net from slow ramps and with eight and sixteen receivers are "
+                      "timed on the released libraries, outside the gate, because no pin capacitance times them "
+                      "within the bound together with the gate's designs (doc/manual.rst, \"Timed paths\")."]
+        lines.append("")
     for outcome in outcomes:
         design = outcome.design
         lines += [f"## {design.label}", ""]

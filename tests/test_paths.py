@@ -154,7 +154,7 @@ def test_a_scratch_study_reports_misses_and_warnings_without_failing():
                         f"Warning 1212: {os.path.abspath('lib')} line 9, timing group from output port."]
     assert paths.failures(outcome, judged=False) == []
     text, passed = paths.report([outcome], "python -m acsent.paths --study", 1.0, 1, study=True)
-    assert passed and text.startswith("# Scratch study")
+    assert passed and text.startswith("# Study")
     assert "-20.80 |" in text and "OpenSTA printed 2 warnings:" in text
     assert "- Warning 1212: lib line 9, timing group from output port. (2 times)" in text
     # judged, the same miss fails
@@ -523,3 +523,21 @@ def test_path_delay_against_a_hand_calculation():
     # the launch edge crosses half the supply 17.5 ps after the run starts, so an error in sign or edge shows
     assert result["delays"]["rise"] == pytest.approx(7.0, abs=1e-3)
     assert result["delays"]["fall"] == pytest.approx(11.0, abs=1e-3)
+
+
+def test_a_study_names_scratch_libraries_and_the_study_chains_only_where_it_holds_them():
+    plain = outcome_with([(1.0, 1.0)])
+    scratch = outcome_with([(1.0, 1.0)])
+    scratch.design = paths.Design(os.path.join("build", "scratch", "acsent_R_tt_kit_form.lib"), "acsent_R_tt_kit_form",
+                                  "fax1_chain", "fax1_chain.v", 2.88)
+    chain = outcome_with([(1.0, 1.0)])
+    chain.design = paths.Design("lib", "acsent_R_tt", "nands_fanout16", "nands_fanout16.v", 0.0, 10.0)
+    for outcome in (plain, scratch, chain):
+        outcome.sdf = (0.0, "", "", 10)
+        outcome.checks[0].state = {"b": 1}
+        outcome.checks[0].any_state = {"rise": 101.0, "fall": 101.0}
+        outcome.warnings = []
+    texts = {name: paths.report([outcome], "python -m acsent.paths --study", 1.0, 1, study=True)[0]
+             for name, outcome in (("plain", plain), ("scratch", scratch), ("chain", chain))}
+    assert ["under build/scratch" in text for text in texts.values()] == [False, True, False]
+    assert ["eight and sixteen receivers" in text for text in texts.values()] == [False, False, True]
