@@ -602,6 +602,181 @@ The sample's timed paths miss 10 % at both corners, so its libraries are written
 
 The figures come from ``make corners`` at 81b206d, where ``signoff run signoff/acsent_corners.toml`` passed on the scratch libraries.
 
+The rest of the locked list was run at the two corners once, outside ``make check``, with the code of d47ac73: ``acsent lib --corner ss --flavour F --out build/lib/acsent_F_ss_all.lib`` and ``acsent unseen`` on that library for R, L and SL, and at FF the same for AOI211xp5, OAI22xp5, XNOR2xp5, MAJIxp5 and BUFx8 with INVx1 and NAND2xp5. ``signoff``, the mapping and the timed paths were not run on those libraries. Every unseen point was within its bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Corner, flavour
+     - Unseen points, tables, worst
+     - Unseen points, line, worst
+   * - SS, R
+     - -2.27 % (AOI211xp5 B to Y, -2.00 ps)
+     - +3.41 % (BUFx8 A to Y, +2.86 ps)
+   * - SS, L
+     - -2.17 % (MAJIxp5 C to Y)
+     - -2.96 % (MAJIxp5 A to Y, -3.57 ps)
+   * - SS, SL
+     - -1.71 % (AOI211xp5 A2 to Y default)
+     - +5.71 % (BUFx8 A to Y at 9.2 ps and 7.30 fF, +1.51 ps, inside the 2 ps floor)
+   * - FF, R
+     - -1.86 % (MAJIxp5 C to Y)
+     - +3.56 % (BUFx8 A to Y, +1.82 ps)
+   * - FF, L
+     - -2.70 % (MAJIxp5 C to Y, -0.60 ps)
+     - -4.71 % (MAJIxp5 C to Y, -2.03 ps)
+   * - FF, SL
+     - -1.53 % (OAI22xp5 A1 to Y)
+     - -3.89 % (OAI22xp5 A1 to Y, -2.06 ps)
+
+FAx1 is left out whole at SS as at TT (CI to SN cell_fall moves by 829.9 ps on 225.0 ps in R, 582.6 on 162.6 in L and 442.9 on 126.0 in SL as CON moves over its range). At FF, FAx1_ASAP7_75t_R stops ``acsent lib``: its CON to SN arc in (A * B * !CI) fails the operating point at 5 ps and at 10 ps with 0.72 fF (gmin stepping, then source stepping, in each of the eight passes down to a 0.014 ps step), and no figure is written for a run that fails. The same state of FAx1_ASAP7_75t_L converges at 5 ps and 0.72 fF; FAx1 at FF was not run further.
+
+Switching voltage
+-----------------
+
+The switching voltage VM of every arc and sensitising state is predicted from alpha-power fits of single devices and compared with a DC sweep of the cell. The prediction works on the stage that drives the arc's output. Its switching net is the gate net of that stage whose change alone flips the stage output, tried from both end states of the related pin. This is the pin itself (XNOR2xp5 A when B is low, FAx1 A to SN when B equals CI), an internal net (BUFx8, XNOR2xp5 A when B is high) or the output port CON (FAx1 A to SN when B differs from CI, and every CON to SN state). A state in which no gate net, or more than one, flips the stage alone is refused and named.
+
+The n and p devices of each flavour are swept in DC at 25 C and 0.7 V with one fin and L = 20 nm. Drain current is fitted with lmfit to I = k (W/L) (|Vgs| - |Vth|)^alpha, the alpha-power law of "Novel Timing Yield Improvement Circuits for High-Performance Low-Power Wide Fan-In Dynamic OR Gates" (Section III-C, eq. (8)), over two regions. The switching-voltage fit covers the drives at which cells switch, and the VM prediction uses it. The saturation fit covers the drives above threshold at full drain-source voltage. It is reported, and no bound applies to it. W/L is counted in fins, because every device of the kit is drawn at L = 20 nm. Residuals are taken relative to the current, because VM depends on the ratio of the two currents. Vth is kept with its sign, so the p threshold is negative, and the equations use its magnitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value
+   * - Gate drive of the switching-voltage fit
+     - VDD/2 ± 0.1 V (0.25 V to 0.45 V) in 5 mV steps
+   * - Drain-source voltage of the switching-voltage fit and stacks
+     - VDD/2 in magnitude (0.35 V)
+   * - Constant-current threshold
+     - Gate drive at which a sweep from 0 V to VDD at VDD/2 drain-source voltage crosses 352 nA (100 nA times Weff/L, Weff = 70.5 nm)
+   * - Gate drive of the saturation fit
+     - Constant-current threshold plus 50 mV up to VDD, from a sweep of its own in 5 mV steps, with at least 10 drives in the region
+   * - Drain-source voltage of the saturation fit
+     - VDD in magnitude (0.7 V)
+   * - On-curve
+     - One device at 50 mV drain-source voltage, gate drive 0 V to VDD
+   * - Stacks
+     - Two and three single-fin devices, the switching device at each position, every other gate fully on
+   * - Reference sweep
+     - 10 mV steps on the pin, then the step at the crossing split into 20 until neither curve moves more than 1 mV across it, at most 6 times
+   * - Bound
+     - 15 mV on every arc-state, in all three flavours
+
+The two fits give different Vth and alpha because they describe different parts of the curve. For R devices the switching-voltage region starts below the constant-current threshold, where the current still rises steeply, so alpha comes out above the range of 1 to 2 that the paper gives for velocity saturation and Vth comes out low (R n alpha 3.64 and Vth 0.174 V, against a constant-current threshold of 0.289 V). The saturation region lies wholly above threshold, and the saturation fit of the same device gives alpha 1.50 and Vth 0.291 V. Neither fit is a threshold extraction. The worst relative residual of the switching-voltage fit is 12 % for R n and under 5 % for L and SL. Both fits of every flavour and device type are tabled in reports/devices_tt.md, made at commit a149581. A fit held to alpha of at most 2 left residuals of 120 % on R and is not used.
+
+VM solves kn (W/L)n (VM - |Vthn|)^alphan = kp (W/L)p (VDD - VM - |Vthp|)^alphap, bracketed between |Vthn| and VDD - |Vthp|. With equal exponents this is the paper's eq. (9), VM = (|Vthn| + r (VDD - |Vthp|)) / (1 + r) with r = (kp (W/L)p / kn (W/L)n)^(1/alpha). Equations (8) and (9) are missing from the text copy of the paper and are rebuilt from the definitions beside them.
+
+Each side of the stage is reduced for the state before the widths are taken. Devices whose gate is at the off level are dropped, and so are devices left on a dead end by them. Devices in parallel between the same two nets form one segment. The remaining segments must form plain chains from the rail to the output, each holding exactly one switching segment. The fins of that segment are folded into an effective width by the fold factor of its position, and the side's width is the sum over its chains. A network that branches, a chain with two switching segments and a stack of more than three devices are refused, naming the cell, arc and state.
+
+The fold factor is the stack current over the single-device current, as a geometric mean over the fit region. It is measured, because a stacked device loses gate drive to its raised source and a plain W/N fold misses (AOI211xp5 B with A1=1, A2=0, C=0 comes out 21 mV low, SL OAI22xp5 A1 18 mV low). Where an on segment differs in width from the switching segment (A1 and A2 in parallel above B in AOI211xp5 with both low), it counts as W_switching / W_segment devices, and 1/factor is interpolated linearly over the measured stacks. An on device adds like a series resistance, which is why the reciprocal is interpolated.
+
+A device whose gate moves with the switching net but is not the switching net sits in parallel with an on device (A in XNOR2xp5 when B is high, and A, B or CI in FAx1 when CON switches). At the crossing its gate is near the VM of the stage that drives the switching net, so that VM is predicted first. The device then counts as the share of an on device that the on-curve gives at that gate drive. Treated as off or as fully on, these devices put the SL XNOR2xp5 errors at +6.3 mV and -4.1 mV, against +0.4 mV with the share.
+
+The reference deck, acsent/decks/cell_dc.sp, holds the simulation copy of the cell, the side inputs at the state's levels, a swept source on the related pin and ``.nodeset`` values for the internal stage outputs. An arc from CON is swept with the source on CON, which overrides the CON stage in DC. The output and the switching net (``v(xdut.NET)`` for an internal net) are saved, and VM is the voltage at which they are equal, interpolated linearly. The output must meet the switching net exactly once in every sweep. A sweep that fails, does not cross, crosses more than once or is not resolved within its refinements raises an error naming the deck, and nothing is cached for it. Splitting the step down to 0.1 mV moved no measured VM by more than 0.1 µV on BUFx8, XNOR2xp5, FAx1 and INVx1 in R and SL. Against a first step of 1 mV, the 10 mV step moved no measured VM of the 174 arc-states by more than 0.06 µV and took the check from 84 s to 67 s on one core (``switching --check`` at 4887722 with each step, from an empty cache). Device and cell sweeps are cached under build/cache/ with a source hash over netlist.py, stages.py, logic.py, arcs.py, simulate.py, ngspice.py, cache.py, devices.py, reference.py and both deck templates. The prediction in switching.py is left out of the hash, so a change to it, such as the planted fault below, reuses every cached sweep. The device sweeps run first in the acsent process, because the predictions choose each deck's switching net. The cell sweeps then run in worker processes (``--workers``, the cores the process may run on by default) and go into the cache, and the check reads them back cell by cell (tests/test_switching.py::test_sweeps_in_workers_match_the_sweeps_in_process holds NAND2xp5's sweeps in two workers to the same figures as in the process, read back with no sweep run again).
+
+``python -m acsent.switching --check [CELL ...] [--flavours R L SL] [--build DIR]`` (``make vm``) runs the check on the [library] cells of signoff/acsent.limits.toml, or on the named cells, where a base name takes every chosen flavour. It prints a Markdown report whose first line names the command. The report holds the switching-voltage fits with their standard errors, the fold factors, a table per cell (arc, state, switching net, effective widths, predicted and measured VM, error in mV) and the worst error per flavour. The command exits with status 0 when every arc-state is within 15 mV. Otherwise it prints ``VM bound missed`` with every arc-state that misses and its error, and exits with status 1. Both device fits and the predicted and measured VM of each arc-state are written to build/vm/CELL.json, the fits under ``switching_fits`` and ``saturation_fits`` of ``devices``, and ``acsent release`` adds them to the per-cell JSON of the release under ``switching_voltage``. With ``--plots DIR`` it writes a PNG per flavour of predicted against measured VM (vm_FLAVOUR_tt.png), and with ``--devices-report FILE`` a report of both fits with the constant-current threshold of each device, and the fold factors. The Vth of the switching-voltage fit is a parameter of eq. (8) over its region, not the device's threshold, and tests/test_devices.py::test_fitted_threshold_against_a_second_method compares it with the ratio method on the same sweep, in which I / (dI/dV) = (V - Vth) / alpha is a straight line in V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Flavour
+     - Arc-states
+     - Worst error
+     - Arc-state
+   * - R
+     - 58
+     - +1.2 mV
+     - FAx1_ASAP7_75t_R CI to SN, (!A * !B)
+   * - L
+     - 58
+     - +3.2 mV
+     - FAx1_ASAP7_75t_L CI to SN, (!A * !B)
+   * - SL
+     - 58
+     - +4.7 mV
+     - FAx1_ASAP7_75t_SL CI to SN, (!A * !B)
+
+These figures come from ``python -m acsent.switching --check`` in ``.ci/run`` at d23cc17, on an empty cache, which ran 42 device sweeps and 503 cell sweeps in 116 s on one core. reports/vm_tt.md holds the whole report.
+
+The fault ``swapped_np`` (tests/faults/swapped_np.patch) gives the n side of the prediction the p fit and the p side the n fit. It moves every predicted VM by +4.0 mV to +4.1 mV in R, +25.1 mV to +26.1 mV in L and +36.0 mV to +37.8 mV in SL. All 116 L and SL arc-states then miss the bound and no R arc-state does, which is why ``make vm`` always runs all three flavours. The fault's own command in signoff/acsent.toml runs L and SL alone, where the planted bug shows.
+
+Verilog models
+--------------
+
+``python -m acsent.verilog LIB ...`` writes one Verilog model for each cell of the Liberty files, to build/verilog/CELL.v. The logic is derived from the cell's netlist by the same switch-level evaluation that gives the Liberty ``function``, and each output is a continuous assignment of its minimal sum of products. The Liberty function of every output must agree with the derived one in every input state, and the Liberty pins must be the netlist's. Otherwise the command stops with an error. ``signoff`` reads the models through ``[library] verilog``.
+
+The ``specify`` block holds one path for each timing group of the Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Timing group
+     - Path
+   * - Arc with one sensitising state, no ``when``
+     - ``(A => Y) = (rise, fall);``
+   * - State group with ``when``
+     - ``if (~A2 & ~B1 & B2) (A1 => Y) = (rise, fall);``, with the full side assignment of the state
+   * - Default group of an arc with several states
+     - None, because the ``if`` paths of its states cover every value of the side inputs
+
+The rise delay of a path is the group's ``cell_rise`` value at the first index point, which is the smallest slew and load of the table (5 ps and 0.36 fF for the xp5 cells of the R flavour). The fall delay is the ``cell_fall`` value at the same point. Each value is written exactly as it stands in the Liberty, so it lies inside the range of the group's tables, and a comment in each module names the point. The models use ```timescale 1ps/1ps``, so a simulator rounds each delay to a whole picosecond. A Verilog simulation with these delays is therefore optimistic for loaded paths. Timing is judged in OpenSTA with the Liberty, never with the models.
+
+The command stops with an error on a missing or unreadable Liberty file, on a timing group whose related pin is an output, on a ``when`` that is not a sensitising state of its arc, on an arc that the netlist does not have, and on a default group whose arc lacks a ``when`` group for some state.
+
+Sequential cells
+~~~~~~~~~~~~~~~~
+
+A cell with an ``ff`` or ``latch`` group gets a model of its stored state. The group's two variables (``IQ`` and ``IQN`` as acsent writes them) become registers, and each output is a continuous assignment of its Liberty function of them. A flip-flop stores ``next_state`` at the edge that ``clocked_on`` names, and a latch follows ``data_in`` while ``enable`` holds. Clear and preset are level-sensitive and win over the clock. Where both are active, the registers take ``clear_preset_var1`` and ``clear_preset_var2`` (``X`` where none is given, and ``N`` leaves them as they were). A flip-flop's clear and preset are placed in an ``always @*`` block of their own beside the clocked block, because a single block on the edges of both would keep the value of both active after one of them is released.
+
+The group is checked against the storage that ``acsent.sequential`` derives from the netlist (``acsent arcs CELL`` prints it). The kind, the clock pin and its edge or level, the value that each output shows after a capture for every data state, and the value that clear and preset force in every input state must agree, and the Liberty pins must be the netlist's. A group that lacks ``clocked_on``, ``next_state``, ``enable`` or ``data_in``, or whose expressions name a pin that is not an input, stops the command with an error that names the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Timing group
+     - Specify entry
+   * - ``rising_edge``, ``falling_edge``
+     - ``(posedge CLK => (QN : D)) = (rise, fall);``, the data being the pins of ``next_state`` or ``data_in``
+   * - ``combinational``, ``clear``, ``preset``
+     - ``(D => Q) = (rise, fall);``, or one delay where the arc has only one of ``cell_rise`` and ``cell_fall``
+   * - ``setup_*`` with ``hold_*``
+     - ``$setuphold(posedge CLK, posedge D, setup, hold);`` for ``rise_constraint``, and ``negedge D`` for ``fall_constraint``
+   * - ``recovery_*`` with ``removal_*``
+     - ``$recrem(posedge RESETN, posedge CLK, recovery, removal);``
+   * - ``min_pulse_width``
+     - ``$width(posedge CLK, high);`` from ``rise_constraint`` and ``$width(negedge CLK, low);`` from ``fall_constraint``
+
+A setup, hold, recovery or removal group written without its partner gives ``$setup``, ``$hold``, ``$recovery`` or ``$removal`` alone. Groups of other kinds, such as ``non_seq_setup_*``, give no entry. Every value is the first entry of its table, taken from the first group of the arc where the arc has several (the ``when`` groups of ``min_pulse_width``, for example). The comments above ``specify`` name the index points. Yosys reads the models with ``read_verilog``, but not with ``read_verilog -specify``, which refuses ``$width``.
+
+Mapping
+-------
+
+``python -m acsent.mapping`` maps two combinational designs onto each written library with Yosys and proves each mapped netlist equal to its RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Design
+     - Contents
+   * - yosys/adder4.v
+     - 4-bit ripple-carry adder (``a``, ``b`` and ``cin`` to ``sum`` and ``cout``)
+   * - yosys/control.v
+     - Next state of a 3-bit up/down counter with ``enable`` and ``clear``, and its terminal count
+
+For each library and design, the mapping run (yosys/map.ys) reads the RTL, runs ``synth -flatten`` and maps with ``abc -liberty``. The mapped netlist must contain only cells of that library, with every pin connected and no pin tied to a constant, and every output must be driven by a cell. The libraries hold no tie cells, so a constant or an output wired straight to an input fails the check. The proof run (yosys/prove.ys) reads the RTL as gold and the mapped netlist with the library's Verilog models as gate, forms ``miter -equiv -flatten`` and proves it with ``sat -verify -prove trigger 0``. The models are written afresh from the library into the run folder, so the proof uses the logic derived from the netlists and not the Liberty functions that ABC mapped with.
+
+Yosys runs in quiet mode, in which it prints only warnings and errors, and a run that prints anything fails. A proof passes only when the log holds exactly one ``SUCCESS`` line from ``sat``. A ``FAIL`` line gives "not equal", and any other outcome (a crash, a missing log, no result line) is an error. Each Yosys run gets a new TMPDIR inside its run folder, which is removed afterwards. Yosys caches ABC's form of a Liberty under ``$TMPDIR``, keyed by path and modification time, so a library rewritten within the same second would otherwise map onto cells it no longer holds.
+
+Every library must hold INVx1 and NAND2xp5 of its flavour, because ABC cannot map an adder onto the other cells without an inverter and a two-input gate. A library that lacks either one is not mapped, and the check fails with a message naming the missing cell. ABC does not use cells with two outputs, so no mapped design contains FAx1.
+
+The command prints a Markdown report. Its first line names the command, and a table gives the library, design, cells used, instance count and proof result, followed by one line for each failure. The command exits with status 1 when a library is missing or unreadable, when a run fails, or when a proof is not "equal". Without arguments it maps build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib.
+
 Timed paths
 -----------
 
@@ -634,7 +809,7 @@ ABC leaves cells with two outputs out of mapping, so FAx1 is timed in a netlist 
 
 The three fanout chains, written by scripts/fanout_chains.py, hold eight stages each: eight INVx1, eight NAND2xp5 entered by B and A in turn with the other input tied high, and INVx1, NAND2xp5, XNOR2xp5 and BUFx8 twice, the first XNOR2xp5 with its other input tied high and the second tied low. Every net between stages also drives three INVx1 inputs whose outputs are ports with no load, and the last stage drives one INVx1 input, so each internal net carries four receivers. A tied input is ``1'b0`` or ``1'b1`` in the netlist. OpenSTA holds such a pin constant, and the deck connects it to VSS or VDD with no source, wire or nodeset. A tied input is used rather than a port held by case analysis, because OpenSTA 3.1.0 still takes the slew of a port held by ``set_case_analysis`` into the worst slew of the nets that its arcs reach (a 150 ps transition on the side inputs of the NAND2xp5 chain raised the slews along it from 33 to 40 ps to 48 to 60 ps). The SDF round trip skips the pins that a tied net holds, which have no arrival.
 
-The chains run from a 10 ps and from a 150 ps input transition, every other design from 20 ps. sta/worst.tcl first scans the startpoints of every endpoint of the design (``sta::endpoints``). sta/worst.tcl first scans the startpoints of every endpoint of the design (``sta::endpoints``). ``get_fanin -to ENDPOINT -flat -startpoints_only`` lists every startpoint of the endpoint's fan-in cone, not only that of its worst path, and ``get_property PIN is_port`` tells a port from a cell pin. The startpoint of each endpoint's worst path, from ``find_timing_paths``, must be among them. A startpoint at a cell pin fails the check, naming the design, library and pin, because every path from it is timed from zero. It then asks OpenSTA 3.1.0 for the worst unconstrained paths with ``report_checks -path_delay max -unconstrained -group_path_count 100 -endpoint_path_count 100 -unique_paths_to_endpoint -fields {input_pins}``. OpenSTA repeats one pin sequence for each edge and ``when`` group, so acsent keeps the slowest report of each pin sequence and takes the five slowest. A path may pass from one output port of a cell to another (CI to CON to SN of FAx1 in the kit's form), which is read as a stage from the port to the output.
+The chains run from a 10 ps and from a 150 ps input transition, every other design from 20 ps. sta/worst.tcl first scans the startpoints of every endpoint of the design (``sta::endpoints``). ``get_fanin -to ENDPOINT -flat -startpoints_only`` lists every startpoint of the endpoint's fan-in cone, not only that of its worst path, and ``get_property PIN is_port`` tells a port from a cell pin. The startpoint of each endpoint's worst path, from ``find_timing_paths``, must be among them. A startpoint at a cell pin fails the check, naming the design, library and pin, because every path from it is timed from zero. It then asks OpenSTA 3.1.0 for the worst unconstrained paths with ``report_checks -path_delay max -unconstrained -group_path_count 100 -endpoint_path_count 100 -unique_paths_to_endpoint -fields {input_pins}``. OpenSTA repeats one pin sequence for each edge and ``when`` group, so acsent keeps the slowest report of each pin sequence and takes the five slowest. A path may pass from one output port of a cell to another (CI to CON to SN of FAx1 in the kit's form), which is read as a stage from the port to the output.
 
 For each path, every assignment of the other primary inputs is tried in counting order, with the inputs in port order. The netlist is evaluated with the logic that acsent derives from each cell's transistor netlist, with the launch input at 0, at 1 and unknown. A state sensitises the path gate by gate when every net along it differs between 0 and 1, and every other input pin of each cell on the path is known while the launch input is unknown. Such a pin cannot glitch, whatever the delays. The first such state is taken, except that a state in which each cell on the path also switches every output port that drives the stage of its exit is taken before the others. For FAx1 that is an arc into SN in a state where the same input moves CON (A to SN when B differs from CI), because those are the states whose SN tables hold for equal loads on CON and SN only. In a library that has timing groups from that port (the kit's form), the port must hold instead, because the library times an edge that moves the port through the port. An input of the cell on the path may move while a stage from the cell's output port is checked. A path with no sensitising state fails, and so does a design with more than 16 side inputs.
 
