@@ -876,7 +876,7 @@ With ``--study`` the command times the scratch libraries that ``acsent lib`` wri
 
 The command prints a Markdown report with a table for each library and design. Each row gives the path, the launch input and edge, the output and its edge, the cells along the path, the side-input state, OpenSTA's delay in any state and in the sensitising state, the ngspice delay and the error in ps and %. The SDF and SPEF lines, the largest error and the wall time follow. The command exits with status 1 when a path edge misses 10 %, when an arrival moves across the SDF round trip, or when anything cannot run. That includes a missing tool, library or mapped netlist, a cell of a hand netlist that the library lacks with no pending row, a startpoint at a cell pin, a warning or error from OpenSTA, a line of its output that is not read, a missing report section, no path, a path with no sensitising state, and a failed or unsettled simulation. Without arguments it times build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib. reports/paths_tt.md holds the last report.
 
-The pin capacitance sets how lightly and heavily loaded nets agree with ngspice (see "Measurement"). With the charge over the ramp alone the fanout chains were timed up to 18.8 % fast, and with the charge over the whole edge the mapped control design up to 13.4 % slow. With the mean of the two every path of R, L and SL at TT is within 10 %, and the binding paths are the NAND2xp5 chain from 10 ps in R on the fast side and the control design in SL on the slow side:
+The pin capacitance sets how lightly and heavily loaded nets agree with ngspice (see "Measurement"). With the charge over the ramp alone the fanout chains were timed up to 18.8 % fast, and with the charge over the whole edge the mapped control design up to 13.4 % slow. With the mean of the two every path of the gate's designs in R, L and SL at TT is within 10 %, and these are the fanouts and input ramps over which that holds: nets of one receiver from 20 ps ramps (sta/chain.v and the carry chain), of up to four receivers from 20 ps ramps (the mapped designs, whose most loaded net is the control design's ``enable`` with four) and of four receivers from 10 ps and 150 ps ramps (the fanout chains). The binding paths are the NAND2xp5 chain from 10 ps in R on the fast side and the control design in SL on the slow side:
 
 .. list-table::
    :header-rows: 1
@@ -898,6 +898,31 @@ The pin capacitance sets how lightly and heavily loaded nets agree with ngspice 
      - -6.85 % to +1.62 %
      - -0.49 % to +8.33 %
      - +4.97 % to +6.06 %
+
+The bound does not hold past those fanouts and ramps. ``make fanout-study`` times chains of eight INVx1 and of eight NAND2xp5, written by scripts/fanout_chains.py as the fanout chains are, with eight and sixteen receivers a net from 10 ps and 150 ps ramps and with one receiver a net from 150 ps and 320 ps ramps, on the same libraries, and reports the errors without the bound (reports/paths_fanout_tt.md, at 5400d7e):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Library
+     - Eight receivers a net
+     - Sixteen receivers a net
+     - One receiver a net, 150 and 320 ps
+   * - R, TT
+     - -13.42 % to -7.76 %
+     - -15.80 % to -11.42 %
+     - +3.42 % to +6.74 %
+   * - L, TT
+     - -11.67 % to -6.45 %
+     - -13.95 % to -9.58 %
+     - +4.37 % to +10.22 %
+   * - SL, TT
+     - -10.47 % to -5.29 %
+     - -12.70 % to -8.30 %
+     - +3.79 % to +14.53 %
+
+No one pin capacitance holds these together with the gate's designs. Retimed on copies of the three libraries with every pin capacitance scaled by one factor from 0.88 to 1.2, against the ngspice figures of the same paths (a scratch script over ``acsent paths --study``, not part of acsent), the sixteen-receiver chains need a factor above about 1.07 in R and the one-receiver chains from slow ramps, the control design and adder4 one below it, and the least worst error over all designs is about 10 % in R, 12 % in L and 13 % in SL. Two waveform effects that a table of straight ramps into a lumped load does not carry set the two ends, seen in single runs outside acsent. With sixteen INVx1 inputs on a net driven by INVx1 of R from a 90 ps ramp, the driver's delay is 56.3 ps against 60.5 ps with the same capacitance lumped, while its transition is 81.2 ps against 70.8 ps: the receivers' Miller charge arrives as they switch, near the net's midpoint, and in the chain each stage takes about 71 ps where OpenSTA gives 59 ps. On the SL INVx1 chain with one receiver a net from 320 ps, the first net has a slow start and a steep middle, and OpenSTA's straight-ramp view of it times the second stage 2.35 ps slow and the third and fourth 1.84 ps together, of the path's 5.64 ps. OpenSTA 3.1.0 reads a pin's ``receiver_capacitance`` groups, but a copy of the SL library with INVx1's at 2 fF timed the one-receiver chain the same under each of its delay calculators, so the CCS receiver model gives no way out for these NLDM paths.
 
 These figures come from ``acsent paths`` at 81b206d (reports/paths_tt.md). The NAND2xp5 chain in R is a tenth of a point inside the bound, so any change to the capacitance rule, the grids or the tables must be checked against it.
 
