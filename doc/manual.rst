@@ -899,7 +899,7 @@ The pin capacitance sets how lightly and heavily loaded nets agree with ngspice 
      - -0.49 % to +8.33 %
      - +4.97 % to +6.06 %
 
-The bound does not hold past those fanouts and ramps. ``make fanout-study`` times chains of eight INVx1 and of eight NAND2xp5, written by scripts/fanout_chains.py as the fanout chains are, with eight and sixteen receivers a net from 10 ps and 150 ps ramps and with one receiver a net from 150 ps and 320 ps ramps, on the same libraries, and reports the errors without the bound (reports/paths_fanout_tt.md, at 5400d7e):
+The bound does not hold past those fanouts and ramps. ``make fanout-study`` times chains of eight INVx1 and of eight NAND2xp5, written by scripts/fanout_chains.py as the fanout chains are, with eight and sixteen receivers a net from 10 ps and 150 ps ramps and with one receiver a net from 150 ps and 320 ps ramps, on the same libraries, and reports the errors without the bound (reports/paths_fanout_tt.md, made at 553c2c8):
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Study of timed paths at TT
 
-Made by `python -m acsent.paths build/lib/acsent_R_tt.lib build/lib/acsent_L_tt.lib build/lib/acsent_SL_tt.lib --build build --workers 8 --pending signoff/pending --designs inverters_fanout1 nands_fanout1 inverters_fanout8 nands_fanout8 inverters_fanout16 nands_fanout16 --study` at commit 1665236-dirty.
+Made by `python -m acsent.paths build/lib/acsent_R_tt.lib build/lib/acsent_L_tt.lib build/lib/acsent_SL_tt.lib --build build --workers 8 --pending signoff/pending --designs inverters_fanout1 nands_fanout1 inverters_fanout8 nands_fanout8 inverters_fanout16 nands_fanout16 --study` at commit 553c2c8.
 
 The 5 worst paths of each design by OpenSTA, both launch edges, timed again with `set_case_analysis` on their side inputs and simulated as the whole netlist in ngspice under truncation-error control (trtol=0.2) with a 2 ps step cap.
 
@@ -693,6 +693,6 @@ OpenSTA printed 0 warnings.
 
 Largest error 15.80 % (acsent_R_tt nands_fanout16 from 10 ps path 2, rise launch edge).
 
-144 ngspice runs, 107175 timepoints, wall time 193 s.
+144 ngspice runs, 107175 timepoints, wall time 189 s.
 
 DONE: every design timed and simulated, errors reported and not judged
