@@ -623,47 +623,57 @@ def worker_bench(deck, thresholds):
     return store["clocked"]
 
 
-STARTS = ("stopped", "running")
+# the starts of a point in the order they run: a running clock's is searched, and a stopped clock's is run at that
+# answer and searched up from it only where it fails there
+STARTS = ("running", "stopped")
 
 
 def run_search_task(task):
-    """Searches of one check along one axis, each point from a stopped clock's start and then from a running clock's
-    (running_deck), the second from the first's answer; the point's value is the larger. Each point's first search
-    starts from the points before it, extrapolated in the logarithm of the slew, and a flip-flop's settled run, which
-    the data slew does not move, serves every point of a deck."""
+    """Searches of one check along one axis. Each point is searched from a running clock's start (running_deck),
+    starting from the points before it, extrapolated in the logarithm of the slew; a stopped clock's start is then
+    run at that answer, and searched up from it where it fails there, so that the value is the larger of the two
+    least passing offsets, and the stopped start's own (stopped_ps) is None where it passes at the running one's.
+    A flip-flop's settled run, which the data slew does not move, serves every point of a deck."""
     cell, check, points, load, guess, first_step = task
     start = clock_start(cell, check)
     shared = cell.storage.kind == "ff" or check.kind == "pulse"
     low = 0.0 if check.kind == "pulse" else -BRACKET_REACH
     deck = cell.deck(start)
+    settled = {}
+
+    def trial_of(found, data_slew, clock_slew):
+        bench = worker_bench(found, cell.thresholds)
+        key = (found.text, clock_slew if shared else (data_slew, clock_slew))
+        fresh = key not in settled
+        if fresh:
+            settled[key] = reference_run(bench, cell, check, data_slew, clock_slew, load)
+        reference, step, wait = settled[key]
+        what = f"{cell.cell} {check.kind} {check.pin} {'rise' if check.rising else 'fall'} at {data_slew:g} ps " \
+               f"data, {clock_slew:g} ps clock, deck from {found.described}"
+        return check_trial(bench, cell, check, data_slew, clock_slew, load, reference, step, wait), reference, \
+            what, int(fresh)
+
     try:
-        found, history, settled = [], [], {}
+        found, history = [], []
         for data_slew, clock_slew in points:
             axis = clock_slew if check.kind == "pulse" else data_slew
-            values, runs = {}, 0
-            for kind in STARTS:
-                deck = cell.deck(start) if kind == "stopped" else \
-                    running_deck(cell, start, data_slew * PICO, clock_slew * PICO, load)
-                bench = worker_bench(deck, cell.thresholds)
-                key = (deck.text, clock_slew if shared else (data_slew, clock_slew))
-                if key not in settled:
-                    settled[key] = reference_run(bench, cell, check, data_slew, clock_slew, load)
-                    runs += 1
-                reference, step, wait = settled[key]
-                trial = check_trial(bench, cell, check, data_slew, clock_slew, load, reference, step, wait)
-                what = f"{cell.cell} {check.kind} {check.pin} {'rise' if check.rising else 'fall'} at " \
-                       f"{data_slew:g} ps data, {clock_slew:g} ps clock, deck from {deck.described}"
-                if values:
-                    begin, near = max(values.values()), NEAR_STEP
-                else:
-                    begin = extrapolated(history, axis) if history else guess
-                    near = NEAR_STEP if len(history) > 1 else first_step
-                values[kind], count = search(trial, begin, low=low, what=what, first_step=near)
+            deck = running_deck(cell, start, data_slew * PICO, clock_slew * PICO, load)
+            trial, reference, what, runs = trial_of(deck, data_slew, clock_slew)
+            begin = extrapolated(history, axis) if history else guess
+            running, count = search(trial, begin, low=low, what=what,
+                                    first_step=NEAR_STEP if len(history) > 1 else first_step)
+            runs += count
+            deck = cell.deck(start)
+            trial, _, what, fresh = trial_of(deck, data_slew, clock_slew)
+            stopped, runs = None, runs + fresh + 1
+            if not trial(running).passed:
+                stopped, count = search(trial, running, low=low, what=what, first_step=NEAR_STEP)
                 runs += count
-            history.append((axis, values["stopped"]))
-            found.append({"data_slew": data_slew, "clock_slew": clock_slew,
-                          "value_ps": max(values.values()) / PICO, "runs": runs,
-                          **{f"{kind}_ps": value / PICO for kind, value in values.items()},
+            value = running if stopped is None else max(running, stopped)
+            history.append((axis, value))
+            found.append({"data_slew": data_slew, "clock_slew": clock_slew, "value_ps": value / PICO,
+                          "running_ps": running / PICO, "stopped_ps": None if stopped is None else stopped / PICO,
+                          "runs": runs,
                           "reference_ps": None if isinstance(reference, float) else reference.delay / PICO})
         return found
     except SimulationError as error:
@@ -1267,8 +1277,8 @@ def unseen_report(characteriser, netlists, path, report, args):
              f"Written by `{command}` at {commit()} against {path}, seed {clocked_unseen.SEED}: every setup, hold "
              "and pulse-width table at random points off its index values, and every setup and hold table at "
              + ", ".join(f"{d:g} ps data and {c:g} ps clock" for d, c in clocked_unseen.FIXED_POINTS)
-             + ", against the larger of two direct searches there, from a stopped and from a running clock's start, "
-             "and every clock to output table against a direct run.", ""]
+             + ", against a direct search there from a running clock's start, with a stopped clock's start searched "
+             "where it fails at that answer, and every clock to output table against a direct run.", ""]
     passed = True
     for rows, title in ((constraints, "Constraints"), (delays, "Delays")):
         found, within = clocked_unseen.report(rows, title)

@@ -110,7 +110,8 @@ def constraint_rows(characteriser, cells, path):
         found = row(name, group, table, first, second, model, direct)
         found["fixed"] = fixed
         for kind in clocked.STARTS:
-            found[f"{kind}_ps"] = max(results[index][0][f"{kind}_ps"] for index in indices)
+            searched = [results[index][0][f"{kind}_ps"] for index in indices]
+            found[f"{kind}_ps"] = max((v for v in searched if v is not None), default=None)
         rows.append(found)
     return rows
 
@@ -157,11 +158,12 @@ def report(rows, title):
     lines += [f"| {label} | {count} |" for label, count in histogram(rows)]
     fixed = [found for found in rows if found.get("fixed")]
     if fixed:
-        lines += ["", "At the fixed points, the direct search from a stopped clock's start and from a running "
-                  "clock's, and the larger against the written value:", "",
-                  "| cell | arc | when | table | data / clock slew | written | stopped | running | error |",
+        lines += ["", "At the fixed points, the direct search from a running clock's start, the stopped clock's start "
+                  "searched where it fails at that answer, and the larger against the written value:", "",
+                  "| cell | arc | when | table | data / clock slew | written | running | stopped | error |",
                   "|---|---|---|---|---|---|---|---|---|"]
+        stopped = lambda value: "passes at the running value" if value is None else f"{value:.2f} ps"
         lines += [f"| {f['cell']} | {f['arc']} | {f['when']} | {f['table']} | {f['first']:g} / {f['second']:g} ps | "
-                  f"{f['model_ps']:.2f} ps | {f['stopped_ps']:.2f} ps | {f['running_ps']:.2f} ps | "
+                  f"{f['model_ps']:.2f} ps | {f['running_ps']:.2f} ps | {stopped(f['stopped_ps'])} | "
                   f"{f['error_ps']:+.2f} ps |" for f in fixed]
     return lines, within

@@ -527,14 +527,16 @@ def test_a_settled_run_that_never_settles_fails_and_names_its_deck(cells, worker
     with pytest.raises(SimulationError) as caught:
         clocked.run_search_task((cell, check, [(5.0, 5.0)], 0.72 * FEMTO, 10 * PICO, clocked.BRACKET_STEP))
     text = str(caught.value)
-    assert text.startswith(f"{FLIP_FLOP} setup D from clock 0 data 0 stored 0 at 5 ps data, 5 ps clock: the "
-                           "settled run never settles (deck ")
+    # the running clock's deck is searched first
+    running = clocked.running_deck(cell, clocked.clock_start(cell, check), 5 * PICO, 5 * PICO, 0.72 * FEMTO)
+    assert text.startswith(f"{FLIP_FLOP} setup D from clock 0 data 0 stored 0 after a capture cycle at 5 ps clock, "
+                           "5 ps data at 5 ps data, 5 ps clock: the settled run never settles (deck ")
     path = re.fullmatch(r".* \(deck (.+)\)", text).group(1)
     assert os.path.dirname(path) == str(tmp_path / "failed")
     with open(path) as handle:
-        assert handle.read() == cell.deck(clocked.clock_start(cell, check)).text
-    # 8 ps and the 6.25 ps ramp, doubled for the second pass
-    assert len(stops) == 2 and stops[1] - stops[0] == pytest.approx(14.25 * PICO)
+        assert handle.read() == running.text
+    # the capture cycle's run, then 8 ps and the 6.25 ps ramp, doubled for the second pass
+    assert len(stops) == 3 and stops[2] - stops[1] == pytest.approx(14.25 * PICO)
     assert worker["clocked"] is None
 
 
@@ -746,31 +748,49 @@ def test_a_capture_cycle_that_leaves_an_output_off_its_rail_fails(cells, worker,
 
 
 @pytest.mark.parametrize("stopped, running", [(18.0, 21.0), (21.0, 18.0)])
-def test_a_point_takes_the_larger_of_its_stopped_and_running_searches(cells, monkeypatch, stopped, running):
+def test_a_point_takes_the_larger_of_its_running_and_stopped_searches(cells, monkeypatch, stopped, running):
+    """The running clock's start searched, the stopped one run at that answer and searched up from it only where it
+    fails there; a stand-in search and trial give each start its least passing offset."""
     cell = cells[FLIP_FLOP]
-    found = {"stopped": stopped * PICO, "running": running * PICO}
-    begins = []
+    edges = {"running": running * PICO, "stopped": stopped * PICO}
+    searches, checked = [], []
 
     class Bench:
         def __init__(self, deck):
             self.deck = deck
 
     running_deck = cell.deck(clocked.Start(0, (0,), (0,)))
+    kind = lambda deck: "running" if deck is running_deck else "stopped"
     monkeypatch.setattr(clocked, "running_deck", lambda *args: running_deck)
     monkeypatch.setattr(clocked, "worker_bench", lambda deck, thresholds: Bench(deck))
     monkeypatch.setattr(clocked, "reference_run", lambda *args: (Response(60 * PICO, 10 * PICO, True), PICO, PICO))
 
+    def check_trial(bench, *args):
+        def trial(offset):
+            checked.append((kind(bench.deck), offset))
+            return Trial(offset, offset >= edges[kind(bench.deck)], None)
+        trial.kind = kind(bench.deck)
+        return trial
+    monkeypatch.setattr(clocked, "check_trial", check_trial)
+
     def search(trial, begin, **options):
-        begins.append((begin, options["first_step"]))
-        return found["stopped" if len(begins) == 1 else "running"], 3
+        searches.append((trial.kind, begin, options["first_step"]))
+        return edges[trial.kind], 3
     monkeypatch.setattr(clocked, "search", search)
     check = clocked.Check("setup", "D", False, (0,))
     row, = clocked.run_search_task((cell, check, [(320.0, 80.0)], 0.72 * FEMTO, 10 * PICO, clocked.BRACKET_STEP))
     assert row["value_ps"] == pytest.approx(max(stopped, running))
-    assert (row["stopped_ps"], row["running_ps"]) == pytest.approx((stopped, running))
-    # the running search starts from the stopped one's answer, one settled run for each deck
-    assert begins == [(10 * PICO, clocked.BRACKET_STEP), (stopped * PICO, clocked.NEAR_STEP)]
-    assert row["runs"] == 8
+    assert row["running_ps"] == pytest.approx(running)
+    assert checked == [("stopped", running * PICO)]
+    if stopped > running:
+        assert row["stopped_ps"] == pytest.approx(stopped)
+        assert searches == [("running", 10 * PICO, clocked.BRACKET_STEP), ("stopped", running * PICO, clocked.NEAR_STEP)]
+        # two settled runs, two searches of three and the check at the running answer
+        assert row["runs"] == 9
+    else:
+        assert row["stopped_ps"] is None
+        assert searches == [("running", 10 * PICO, clocked.BRACKET_STEP)]
+        assert row["runs"] == 6
 
 
 def test_a_held_state_whose_operating_point_needs_source_stepping_runs(cells, worker, tmp_path, monkeypatch):
