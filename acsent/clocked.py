@@ -32,7 +32,7 @@ BRACKET_REACH = 1000 * PICO
 BRACKET_RUNS = 12
 # a run's events are this far apart past the settled edge's own time, and its step cap a fifth of the transition
 EVENT_MARGIN = 20 * PICO
-# a running clock's start: the stored bits captured by a clock cycle at the point's own slews and the inputs then
+# a running clock's start: the stored bits captured by a clock cycle at the point's clock slew and the inputs then
 # moved to the start, each edge this far past the end of the ramp before it, and the state this long after the last
 # one starting the checked run
 CYCLE_MARGIN = 200 * PICO
@@ -178,16 +178,15 @@ def cell_nodes(cell):
                    if net not in cell.storage.inputs})
 
 
-def capture_cycle(cell, start, data_slew, clock_slew):
+def capture_cycle(cell, start, slew):
     """A running clock's way to a start: the start whose clock is inactive and whose data are the stored bits, the
-    edges from it that capture the stored bits, bring the clock to the start's level and then move each data pin
-    that differs, as starting_values orders them, and the time at which the state is taken."""
+    edges from it, each of the slew, that capture the stored bits, bring the clock to the start's level and then
+    move each data pin that differs, as starting_values orders them, and the time at which the state is taken."""
     share = cell.thresholds.delay_input
-    moves = [(cell.clock, clock_slew), (cell.clock, clock_slew)]
+    moves = [(cell.clock, slew), (cell.clock, slew)]
     if start.clock == cell.active:
-        moves.append((cell.clock, clock_slew))
-    moves += [(pin, data_slew) for pin, stored, bit in zip(cell.storage.data, start.stored, start.data)
-              if stored != bit]
+        moves.append((cell.clock, slew))
+    moves += [(pin, slew) for pin, stored, bit in zip(cell.storage.data, start.stored, start.data) if stored != bit]
     edges, free = {}, measure.START
     for pin, slew in moves:
         length = ramp_length(slew, cell.thresholds)
@@ -197,21 +196,21 @@ def capture_cycle(cell, start, data_slew, clock_slew):
     return Start(1 - cell.active, start.stored, start.stored), edges, free - CYCLE_MARGIN + CYCLE_WAIT
 
 
-def running_deck(cell, start, data_slew, clock_slew, load):
+def running_deck(cell, start, clock_slew, load):
     """The deck of a start as a running clock leaves it: every node of the cell at its voltage CYCLE_WAIT after the
-    capture cycle. A node between two devices that are both off keeps the charge of that cycle, where an operating
-    point leaves it at its leakage equilibrium, as a clock stopped for long does."""
-    before, edges, stop = capture_cycle(cell, start, data_slew, clock_slew)
+    capture cycle, whose edges take the clock's slew. A node between two devices that are both off keeps the charge
+    of that cycle, where an operating point leaves it at its leakage equilibrium, as a clock stopped for long does."""
+    before, edges, stop = capture_cycle(cell, start, clock_slew)
     key = ("running", start, tuple(sorted((pin, tuple(moves)) for pin, moves in edges.items())), load)
     if key in cell.decks:
         return cell.decks[key]
     bench = worker_bench(cell.deck(before), cell.thresholds)
     nodes = cell_nodes(cell)
-    guess = measure.transition_estimate(max(data_slew, clock_slew), load, bench.deck.drive_fins)
+    guess = measure.transition_estimate(clock_slew, load, bench.deck.drive_fins)
     waves = bench.run(edges, load, stop, guess / measure.STEPS_PER_TRANSITION,
                       [f"v({node.lower()})" for node in nodes])
     state = {node: float(waves[f"v({node.lower()})"][-1]) for node in nodes}
-    label = f"{start.name} after a capture cycle at {clock_slew / PICO:g} ps clock, {data_slew / PICO:g} ps data"
+    label = f"{start.name} after a capture cycle at {clock_slew / PICO:g} ps"
     deck = render_deck(cell, start, state, label)
     for output in deck.outputs:
         if abs(state[output] - deck.initial[output]) > measure.SETTLE_SHARE * deck.vdd:
@@ -623,17 +622,17 @@ def worker_bench(deck, thresholds):
     return store["clocked"]
 
 
-# the starts of a point in the order they run: a running clock's is searched, and a stopped clock's is run at that
-# answer and searched up from it only where it fails there
+# the starts of a point: a running clock's and a stopped clock's
 STARTS = ("running", "stopped")
 
 
 def run_search_task(task):
-    """Searches of one check along one axis. Each point is searched from a running clock's start (running_deck),
-    starting from the points before it, extrapolated in the logarithm of the slew; a stopped clock's start is then
-    run at that answer, and searched up from it where it fails there, so that the value is the larger of the two
-    least passing offsets, and the stopped start's own (stopped_ps) is None where it passes at the running one's.
-    A flip-flop's settled run, which the data slew does not move, serves every point of a deck."""
+    """Searches of one check along one axis, each point judged from a running clock's start (running_deck) and a
+    stopped clock's. One start is searched, starting from the points before it, extrapolated in the logarithm of the
+    slew; the other is run at that answer and searched up from it where it fails there, so that the value is the
+    larger of the two least passing offsets, and a start's own figure is None where it passes at the other's. The
+    first point searches the running clock's start first, and each later point the start that gave the value before
+    it. A flip-flop's settled run, which the data slew does not move, serves every point of a deck."""
     cell, check, points, load, guess, first_step = task
     start = clock_start(cell, check)
     shared = cell.storage.kind == "ff" or check.kind == "pulse"
@@ -654,25 +653,31 @@ def run_search_task(task):
             what, int(fresh)
 
     try:
-        found, history = [], []
+        found, history, first = [], [], STARTS[0]
         for data_slew, clock_slew in points:
             axis = clock_slew if check.kind == "pulse" else data_slew
-            deck = running_deck(cell, start, data_slew * PICO, clock_slew * PICO, load)
+            decks = {"running": lambda: running_deck(cell, start, clock_slew * PICO, load),
+                     "stopped": lambda: cell.deck(start)}
+            second = STARTS[1] if first == STARTS[0] else STARTS[0]
+            deck = decks[first]()
             trial, reference, what, runs = trial_of(deck, data_slew, clock_slew)
             begin = extrapolated(history, axis) if history else guess
-            running, count = search(trial, begin, low=low, what=what,
-                                    first_step=NEAR_STEP if len(history) > 1 else first_step)
+            searched = {second: None}
+            searched[first], count = search(trial, begin, low=low, what=what,
+                                            first_step=NEAR_STEP if len(history) > 1 else first_step)
             runs += count
-            deck = cell.deck(start)
+            deck = decks[second]()
             trial, _, what, fresh = trial_of(deck, data_slew, clock_slew)
-            stopped, runs = None, runs + fresh + 1
-            if not trial(running).passed:
-                stopped, count = search(trial, running, low=low, what=what, first_step=NEAR_STEP)
+            runs += fresh + 1
+            if not trial(searched[first]).passed:
+                searched[second], count = search(trial, searched[first], low=low, what=what, first_step=NEAR_STEP)
                 runs += count
-            value = running if stopped is None else max(running, stopped)
+                first = second
+            value = max(v for v in searched.values() if v is not None)
             history.append((axis, value))
             found.append({"data_slew": data_slew, "clock_slew": clock_slew, "value_ps": value / PICO,
-                          "running_ps": running / PICO, "stopped_ps": None if stopped is None else stopped / PICO,
+                          **{f"{kind}_ps": None if searched[kind] is None else searched[kind] / PICO
+                             for kind in STARTS},
                           "runs": runs,
                           "reference_ps": None if isinstance(reference, float) else reference.delay / PICO})
         return found

@@ -162,8 +162,8 @@ def report(rows, title):
                   "searched where it fails at that answer, and the larger against the written value:", "",
                   "| cell | arc | when | table | data / clock slew | written | running | stopped | error |",
                   "|---|---|---|---|---|---|---|---|---|"]
-        stopped = lambda value: "passes at the running value" if value is None else f"{value:.2f} ps"
+        figure = lambda value: "passes at the other's value" if value is None else f"{value:.2f} ps"
         lines += [f"| {f['cell']} | {f['arc']} | {f['when']} | {f['table']} | {f['first']:g} / {f['second']:g} ps | "
-                  f"{f['model_ps']:.2f} ps | {f['running_ps']:.2f} ps | {stopped(f['stopped_ps'])} | "
+                  f"{f['model_ps']:.2f} ps | {figure(f['running_ps'])} | {figure(f['stopped_ps'])} | "
                   f"{f['error_ps']:+.2f} ps |" for f in fixed]
     return lines, within

@@ -276,7 +276,7 @@ Flip-flops and latches characterised
    * - Capacitance and power
      - Each input's capacitance is the largest charge over swing of its ramps in the table runs at the first load. The energy of each capturing edge, less leakage and the charge put on the load of a rising output, is the output's ``internal_power`` related to the clock; the clock's other edges and the data edges are the input pins' own (passive) ``internal_power`` over their slew. Leakage is VDD's current at the end of a 20 µs transient from the initial conditions of every static state of the inputs and the stored value, with the outputs checked at their rails, and a ``when`` over inputs and outputs as the kit writes it. An operating point from nodesets at every node's voltage let SDFHx1 fall into the other stored value in two states of 32.
 
-Every setup, hold and pulse-width point is judged from two starts, and the larger of their least passing offsets is written. One is the deck above, a clock that has stood still: its operating point leaves a node between two devices that are both off at its leakage equilibrium. The other is a running clock's: from the start with the clock inactive and the data at the stored bits, one run captures them by a clock cycle at the point's own slews, brings the clock to the start's level and then moves each data pin that differs, each edge 200 ps past the end of the ramp before it, and every node of the cell's stages at its voltage 500 ps after the last edge becomes a ``.ic`` of a second deck. The running clock's start is searched; the stopped clock's start is run once at that answer and searched up from it only where it fails there, since a start that passes there has its own least passing offset at or below it. In DFFHQNx1's setup of D falling (clock 0, D 1, stored 1) the node between the series pull-ups M16 and M17 sits near 0.67 V at the operating point and near 0.15 V after the cycle, and the setup ``fall_constraint`` at 320 ps data and 80 ps clock is 18.02 ps from the stopped start and 21.12 ps from the running one (both searched in full by ``python -m acsent.clocked --unseen`` at 6be3e64). With every node held, ngspice's gmin stepping can fail where its source stepping completes (DHLx1 from clock 0, D 1, stored 0 after a cycle at 5 ps); a clocked run accepts that, since each output is checked at its rail. A search of the stopped start steps out from 0.5 ps.
+Every setup, hold and pulse-width point is judged from two starts, and the larger of their least passing offsets is written. One is the deck above, a clock that has stood still: its operating point leaves a node between two devices that are both off at its leakage equilibrium. The other is a running clock's: from the start with the clock inactive and the data at the stored bits, one run captures them by a clock cycle whose edges all take the point's clock slew, brings the clock to the start's level and then moves each data pin that differs, each edge 200 ps past the end of the ramp before it, and every node of the cell's stages at its voltage 500 ps after the last edge becomes a ``.ic`` of a second deck. One start is searched, the running clock's at a check's first point and after that the one that gave the value at the point before; the other is run once at that answer and searched up from it only where it fails there, since a start that passes there has its own least passing offset at or below it. In DFFHQNx1's setup of D falling (clock 0, D 1, stored 1) the node between the series pull-ups M16 and M17 sits near 0.67 V at the operating point and near 0.15 V after the cycle, and the setup ``fall_constraint`` at 320 ps data and 80 ps clock is 18.02 ps from the stopped start and 21.12 ps from the running one (both searched in full by ``python -m acsent.clocked --unseen`` at 6be3e64). With every node held, ngspice's gmin stepping can fail where its source stepping completes (DHLx1 from clock 0, D 1, stored 0 after a cycle at 5 ps); a clocked run accepts that, since each output is checked at its rail. A search of the second start steps out from 0.5 ps.
 
 The search starts from the result of the point before it along the data slew (along the clock slew for a pulse), extrapolated in the logarithm of the slew through the last three points, steps out from 0.5 ps (2 ps where no point comes before it) to a bracket with a passing and a failing offset, and narrows it by false position on the delay's pushout where both ends have one (Illinois) and by halving otherwise, to 0.1 ps. The bracket must be found within 12 runs and within 1 ns of the first guess, and the narrowing within twice the halvings that the bracket needs, or the search fails with the cell, check, point and deck named; the passing end is written. A flip-flop's settled run serves every data slew of a clock slew. The constraint runs load each output with the first load of the delay grid.
 
@@ -286,7 +286,7 @@ The cell is written whole or not at all: every group that ``storage_arcs`` deriv
 
 Cells with set or reset inputs (recovery, removal and the arcs from set and reset are not measured yet) and clock gates are refused with that reason.
 
-In a local ``make sequential-lib`` with six workers and ``make sequential`` with six, with the code of this section, pinned to six cores while a CI run held the other two, DFFHQNx1 took 2105 runs and DHLx1 2497, against 1640 and 1714 from the stopped clock's start alone and 3137 and 3030 with both starts searched in full, and the library 28.9 CPU-minutes; the stage's wall time on two cores is under "CI time". Its unseen constraints were within -0.68 ps (DFFHQNx1's hold ``fall_constraint`` at 210.9 ps data and 108.1 ps clock) and every fixed point within 0.03 ps, its delays within -0.68 ps, and ``signoff run signoff/acsent_sequential.toml`` passed, setup, hold and pulse width at one grid point each included; signoff notes the constraints 15 % from the kit's at the median and does not judge them. At 87bcc30, before the running clock's start, the setup and hold tables lay 2.33 ps (DFFHQNx1) and 1.81 ps (DHLx1) from the kit's at the median and 10.79 ps and 11.97 ps at most, compared point by point from the per-cell JSON of a local ``make sequential``. The worst register-to-register path of the pipeline was 1.89 % from ngspice (reports/registered_paths_tt.md).
+In a local ``make sequential-lib`` with six workers and ``make sequential`` with six, with the code of this section, pinned to six cores while a CI run held the other two, DFFHQNx1 took 1975 runs and DHLx1 2219, against 1640 and 1714 from the stopped clock's start alone and 3137 and 3030 with both starts searched in full, and the library 30.2 CPU-minutes; the stage's wall time on two cores is under "CI time". Its unseen constraints were within -1.16 ps (DHLx1's pulse width at 214.8 ps) and every fixed point within 0.03 ps, its delays within -0.68 ps, and ``signoff run signoff/acsent_sequential.toml`` passed, setup, hold and pulse width at one grid point each included; signoff notes the constraints 15 % from the kit's at the median and does not judge them. At 87bcc30, before the running clock's start, the setup and hold tables lay 2.33 ps (DFFHQNx1) and 1.81 ps (DHLx1) from the kit's at the median and 10.79 ps and 11.97 ps at most, compared point by point from the per-cell JSON of a local ``make sequential``. The worst register-to-register path of the pipeline was 1.89 % from ngspice (reports/registered_paths_tt.md).
 
 Outside CI, scripts/sequential_kit.sh ran every flip-flop and latch of the R file one cell a library, and reports/sequential_kit_R_tt.md gives each cell's runs, time, unseen worst and signoff items. Fourteen flip-flops and latches with one data pin, and the scan flip-flops SDFHx1 to SDFHx3, were written with every unseen point within 5 % or 2 ps, and ``signoff run signoff/acsent_sequential_kit.toml`` passed every item of the fourteen. Of the scan flip-flops, SDFHx1 and SDFHx2 fail signoff's energy of D and SI, because the table runs move D, SE and SI together and each pin's passive energy is the whole window's, and SDFHx3 fails one hold point (21.73 ps written where signoff finds the cell still failing at 23.85 ps). SDFLx1 was not written, since one run of its pulse-width search meets a singular matrix at every step cap, and SDFHx4 and SDFLx2 to SDFLx4 were not run in the time of the session. A scan flip-flop costs about 18,000 runs, eleven times a flip-flop with one data pin, for its twenty constraint groups. Each stands in signoff/pending by name.
 

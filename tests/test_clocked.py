@@ -528,9 +528,9 @@ def test_a_settled_run_that_never_settles_fails_and_names_its_deck(cells, worker
         clocked.run_search_task((cell, check, [(5.0, 5.0)], 0.72 * FEMTO, 10 * PICO, clocked.BRACKET_STEP))
     text = str(caught.value)
     # the running clock's deck is searched first
-    running = clocked.running_deck(cell, clocked.clock_start(cell, check), 5 * PICO, 5 * PICO, 0.72 * FEMTO)
-    assert text.startswith(f"{FLIP_FLOP} setup D from clock 0 data 0 stored 0 after a capture cycle at 5 ps clock, "
-                           "5 ps data at 5 ps data, 5 ps clock: the settled run never settles (deck ")
+    running = clocked.running_deck(cell, clocked.clock_start(cell, check), 5 * PICO, 0.72 * FEMTO)
+    assert text.startswith(f"{FLIP_FLOP} setup D from clock 0 data 0 stored 0 after a capture cycle at 5 ps at 5 ps "
+                           "data, 5 ps clock: the settled run never settles (deck ")
     path = re.fullmatch(r".* \(deck (.+)\)", text).group(1)
     assert os.path.dirname(path) == str(tmp_path / "failed")
     with open(path) as handle:
@@ -695,13 +695,13 @@ def test_a_run_that_stalls_past_its_retries_fails_and_another_error_is_not_retri
     # a flip-flop's setup start: capture the stored bit, clock back to inactive
     (FLIP_FLOP, clocked.Start(0, (1,), (1,)), [("CLK", 80), ("CLK", 80)]),
     # its hold start: D then moves away from the stored bit
-    (FLIP_FLOP, clocked.Start(0, (0,), (1,)), [("CLK", 80), ("CLK", 80), ("D", 320)]),
+    (FLIP_FLOP, clocked.Start(0, (0,), (1,)), [("CLK", 80), ("CLK", 80), ("D", 80)]),
     # a latch's setup start: the clock ends at its open level
     (LATCH, clocked.Start(1, (0,), (0,)), [("CLK", 80), ("CLK", 80), ("CLK", 80)]),
 ])
 def test_a_capture_cycle_moves_each_input_in_turn_with_its_margin(cells, name, start, moves):
     cell = cells[name]
-    before, edges, stop = clocked.capture_cycle(cell, start, 320 * PICO, 80 * PICO)
+    before, edges, stop = clocked.capture_cycle(cell, start, 80 * PICO)
     assert before == clocked.Start(1 - cell.active, start.stored, start.stored)
     placed = sorted((at, pin, slew) for pin, found in edges.items() for at, slew in found)
     assert [(pin, round(slew / PICO)) for _, pin, slew in placed] == moves
@@ -721,7 +721,7 @@ def test_a_running_clock_leaves_the_node_between_two_off_pull_ups_where_the_cycl
     monkeypatch.chdir(tmp_path)
     cell = cells[FLIP_FLOP]
     start = clocked.Start(0, (1,), (1,))
-    deck = clocked.running_deck(cell, start, 320 * PICO, 80 * PICO, 0.72 * FEMTO)
+    deck = clocked.running_deck(cell, start, 80 * PICO, 0.72 * FEMTO)
     held = dict(re.findall(r"\.ic v\(([^)]+)\)=(\S+)", deck.text))
     assert set(held) == set(clocked.cell_nodes(cell))
     assert float(held["xdut.N_M16_d"]) < 0.3
@@ -741,10 +741,10 @@ def test_a_capture_cycle_that_leaves_an_output_off_its_rail_fails(cells, worker,
     cell = cells[FLIP_FLOP]
     cycle = clocked.capture_cycle
     # the cycle of stored 0 in place of the start's stored 1
-    monkeypatch.setattr(clocked, "capture_cycle", lambda cell, start, data, clock: cycle(
-        cell, clocked.Start(start.clock, (0,), (0,)), data, clock))
+    monkeypatch.setattr(clocked, "capture_cycle", lambda cell, start, slew: cycle(
+        cell, clocked.Start(start.clock, (0,), (0,)), slew))
     with pytest.raises(SimulationError, match="QN at 0.7.. V, not the 0 V rail"):
-        clocked.running_deck(cell, clocked.Start(0, (1,), (1,)), 20 * PICO, 20 * PICO, 0.72 * FEMTO)
+        clocked.running_deck(cell, clocked.Start(0, (1,), (1,)), 20 * PICO, 0.72 * FEMTO)
 
 
 @pytest.mark.parametrize("stopped, running", [(18.0, 21.0), (21.0, 18.0)])
@@ -797,7 +797,7 @@ def test_a_held_state_whose_operating_point_needs_source_stepping_runs(cells, wo
     """DHLx1 from clock 0, D 1, stored 0 after a capture cycle at 5 ps: gmin stepping fails with its nine nodes held
     (N_M10_d above VDD at 0.82 V) and source stepping completes; the latch's output then starts at its rail."""
     monkeypatch.chdir(tmp_path)
-    deck = clocked.running_deck(cells[LATCH], clocked.Start(0, (1,), (0,)), 5 * PICO, 5 * PICO, 0.72 * FEMTO)
+    deck = clocked.running_deck(cells[LATCH], clocked.Start(0, (1,), (0,)), 5 * PICO, 0.72 * FEMTO)
     assert "xdut.N_M10_d" in deck.text
     bench = clocked.worker_bench(deck, cells[LATCH].thresholds)
     first = len(worker["session"].output)
@@ -806,3 +806,39 @@ def test_a_held_state_whose_operating_point_needs_source_stepping_runs(cells, wo
     assert "warning: true gmin stepping failed" in printed and "note: source stepping completed" in printed
     assert waves["v(q)"][0] == pytest.approx(0.0, abs=0.01 * VDD)
     assert waves["v(xdut.n_m10_d)"][0] > VDD
+
+
+def test_a_point_searches_first_the_start_that_gave_the_value_before_it(cells, monkeypatch):
+    """Two points of a check where the stopped clock's start is the later one at the first: the second point
+    searches it first and only checks the running clock's start at its answer."""
+    cell = cells[FLIP_FLOP]
+    edges = {"running": 18.0 * PICO, "stopped": 21.0 * PICO}
+    searches = []
+
+    class Bench:
+        def __init__(self, deck):
+            self.deck = deck
+
+    running_deck = cell.deck(clocked.Start(0, (0,), (0,)))
+    kind = lambda deck: "running" if deck is running_deck else "stopped"
+    monkeypatch.setattr(clocked, "running_deck", lambda *args: running_deck)
+    monkeypatch.setattr(clocked, "worker_bench", lambda deck, thresholds: Bench(deck))
+    monkeypatch.setattr(clocked, "reference_run", lambda *args: (Response(60 * PICO, 10 * PICO, True), PICO, PICO))
+
+    def check_trial(bench, *args):
+        def trial(offset):
+            return Trial(offset, offset >= edges[kind(bench.deck)], None)
+        trial.kind = kind(bench.deck)
+        return trial
+    monkeypatch.setattr(clocked, "check_trial", check_trial)
+
+    def search(trial, begin, **options):
+        searches.append(trial.kind)
+        return edges[trial.kind], 3
+    monkeypatch.setattr(clocked, "search", search)
+    check = clocked.Check("setup", "D", False, (0,))
+    rows = clocked.run_search_task((cell, check, [(160.0, 80.0), (320.0, 80.0)], 0.72 * FEMTO, 10 * PICO,
+                                    clocked.BRACKET_STEP))
+    assert searches == ["running", "stopped", "stopped"]
+    assert [row["value_ps"] for row in rows] == pytest.approx([21.0, 21.0])
+    assert (rows[1]["stopped_ps"], rows[1]["running_ps"]) == (pytest.approx(21.0), None)
