@@ -276,7 +276,7 @@ Flip-flops and latches characterised
    * - Capacitance and power
      - Each input's capacitance is the largest charge over swing of its ramps in the table runs at the first load. The energy of each capturing edge, less leakage and the charge put on the load of a rising output, is the output's ``internal_power`` related to the clock; the clock's other edges and the data edges are the input pins' own (passive) ``internal_power`` over their slew. Leakage is VDD's current at the end of a 20 µs transient from the initial conditions of every static state of the inputs and the stored value, with the outputs checked at their rails, and a ``when`` over inputs and outputs as the kit writes it. An operating point from nodesets at every node's voltage let SDFHx1 fall into the other stored value in two states of 32.
 
-Every setup, hold and pulse-width point is judged from two starts, and the larger of their least passing offsets is written. One is the deck above, a clock that has stood still: its operating point leaves a node between two devices that are both off at its leakage equilibrium. The other is a running clock's: from the start with the clock inactive and the data at the stored bits, one run captures them by a clock cycle whose edges all take the point's clock slew, brings the clock to the start's level and then moves each data pin that differs, each edge 200 ps past the end of the ramp before it, and every node of the cell's stages at its voltage 500 ps after the last edge becomes a ``.ic`` of a second deck. One start is searched, the running clock's at a check's first point and after that the one that gave the value at the point before; the other is run once at that answer and searched up from it only where it fails there, since a start that passes there has its own least passing offset at or below it. In DFFHQNx1's setup of D falling (clock 0, D 1, stored 1) the node between the series pull-ups M16 and M17 sits near 0.67 V at the operating point and near 0.15 V after the cycle, and the setup ``fall_constraint`` at 320 ps data and 80 ps clock is 18.02 ps from the stopped start and 21.12 ps from the running one (both searched in full by ``python -m acsent.clocked --unseen`` at 6be3e64). With every node held, ngspice's gmin stepping can fail where its source stepping completes (DHLx1 from clock 0, D 1, stored 0 after a cycle at 5 ps); a clocked run accepts that, since each output is checked at its rail. A search of the second start steps out from 0.5 ps.
+Every setup, hold and pulse-width point is judged from two starts, and the larger of their least passing offsets is written. One is the deck above, a clock that has stood still: its operating point leaves a node between two devices that are both off at its leakage equilibrium. The other is a running clock's: from the start with the clock inactive and the data at the stored bits, one run captures them by a clock cycle whose edges all take the point's clock slew, brings the clock to the start's level and then moves each data pin that differs, each edge 200 ps past the end of the ramp before it, and every node of the cell's stages at its voltage 500 ps after the last edge becomes a ``.ic`` of a second deck. One start is searched, the running clock's at a check's first point and after that the one that gave the value at the point before; the other is run once at that answer and searched up from it only where it fails there, since a start that passes there has its own least passing offset at or below it. In DFFHQNx1's setup of D falling (clock 0, D 1, stored 1) the node between the series pull-ups M16 and M17 sits at 0.67 V at the operating point and at 0.13 V after a cycle at 80 ps, and the setup ``fall_constraint`` at 320 ps data and 80 ps clock is 18.02 ps from the stopped start and 21.12 ps from the running one (both searched in full by ``python -m acsent.clocked --unseen`` at 6be3e64). With every node held, ngspice's gmin stepping can fail where its source stepping completes (DHLx1 from clock 0, D 1, stored 0 after a cycle at 5 ps); a clocked run accepts that, since each output is checked at its rail. A search of the second start steps out from 0.5 ps.
 
 The search starts from the result of the point before it along the data slew (along the clock slew for a pulse), extrapolated in the logarithm of the slew through the last three points, steps out from 0.5 ps (2 ps where no point comes before it) to a bracket with a passing and a failing offset, and narrows it by false position on the delay's pushout where both ends have one (Illinois) and by halving otherwise, to 0.1 ps. The bracket must be found within 12 runs and within 1 ns of the first guess, and the narrowing within twice the halvings that the bracket needs, or the search fails with the cell, check, point and deck named; the passing end is written. A flip-flop's settled run serves every data slew of a clock slew. The constraint runs load each output with the first load of the delay grid.
 

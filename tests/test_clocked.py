@@ -716,8 +716,8 @@ def test_a_capture_cycle_moves_each_input_in_turn_with_its_margin(cells, name, s
 def test_a_running_clock_leaves_the_node_between_two_off_pull_ups_where_the_cycle_left_it(cells, worker, tmp_path,
                                                                                            monkeypatch):
     """DFFHQNx1's setup start of D falling (clock 0, D 1, stored 1): the node between the series pull-ups M16 and
-    M17, both off, sits at its leakage equilibrium near 0.67 V at the operating point and near 0.15 V after a capture
-    cycle."""
+    M17, both off, sits at its leakage equilibrium, 0.67 V, at the operating point and at 0.13 V after a capture
+    cycle at 80 ps."""
     monkeypatch.chdir(tmp_path)
     cell = cells[FLIP_FLOP]
     start = clocked.Start(0, (1,), (1,))
