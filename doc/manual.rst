@@ -1533,7 +1533,7 @@ Two later runs, the same way, were made on the machine of the session that built
 
 Power adds about two minutes: the ``power`` stage 44 s, and 54 s in ``signoff``, which runs the two power faults, each characterising INVx1 and NAND2xp5 of R afresh. The setup line is the run's wall time less its stages. On this machine CI ends within 45 minutes with more than 20 minutes to spare, and the bench's 24 pairs take 21.8 CPU-minutes cold, under 40.
 
-A run at 522d9b7, the same way on the eight-core machine of the session that built the running clock's start (``taskset -c 0,1``, with short runs of make sequential-lib on the other six cores for about ten minutes of it), took 3705 s (61.7 min), past the specification's 60 minutes, and CI stands in signoff/pending for it (``acsent-own:ci:two_cores``). Its stages: lib 943 s, sequential 1043 s, signoff 637 s, corners 242 s, registered 176 s, paths 150 s, test 93 s, sensitivity 86 s, power 69 s, unseen 63 s, new 58 s, kit 37 s, vm 26 s, tables 25 s, mapping, verilog and compare 12 s, and 45 s of setup. The sequential stage judges each setup, hold and pulse-width point from a running clock's start as well as a stopped one: the library took 4602 constraint runs there against 3354 from the stopped start alone, and df68771 takes 4194. A second run at df68771, with the machine slower stage for stage (lib 1048 s, paths 186 s, corners 350 s), took 986 s for the sequential stage and 135 s for registered, and had passed every stage up to signoff when this was written; its signoff stage and total were not seen.
+A run at 522d9b7, the same way on the eight-core machine of the session that built the running clock's start (``taskset -c 0,1``, with short runs of make sequential-lib on the other six cores for about ten minutes of it), took 3705 s (61.7 min), past the specification's 60 minutes, and CI stands in signoff/pending for it (``acsent-own:ci:two_cores``). Its stages: lib 943 s, sequential 1043 s, signoff 637 s, corners 242 s, registered 176 s, paths 150 s, test 93 s, sensitivity 86 s, power 69 s, unseen 63 s, new 58 s, kit 37 s, vm 26 s, tables 25 s, mapping, verilog and compare 12 s, and 45 s of setup. The sequential stage judges each setup, hold and pulse-width point from a running clock's start as well as a stopped one: the library took 4602 constraint runs there against 3354 from the stopped start alone, and df68771 takes 4194. A second run at df68771, with the machine slower stage for stage (lib 1048 s, paths 186 s, corners 350 s), passed in 3913 s (65.2 min), the sequential stage 986 s, registered 135 s and signoff 542 s.
 
 Outputs
 -------
