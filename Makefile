@@ -127,10 +127,11 @@ registered: lib sequential
 	mkdir -p $(REPORTS)
 	$(BIN)/python -m acsent.registered --workers $(WORKERS) build/lib/acsent_R_tt.lib $(SEQUENTIAL_LIB) > $(REPORTS)/registered_paths_tt.md
 
-# the unseen points of DFFHQNx1 in the committed sample of the sequential library, for the setup fault of
-# signoff/acsent.toml; the package runs as a module, so that a patched copy of the project runs its own code
+# the unseen points of the setup tables of DFFHQNx1 in the committed sample of the sequential library, which the
+# setup fault of signoff/acsent.toml moves; the package runs as a module, so that a patched copy of the project runs
+# its own code
 fault-setup:
-	$(BIN)/python -m acsent.clocked --workers 2 --flavour R --build build/fault_setup --out liberty/acsent_sequential_R_tt.lib --unseen build/fault_setup/unseen_sequential_tt.md DFFHQNx1
+	$(BIN)/python -m acsent.clocked --workers 2 --flavour R --build build/fault_setup --out liberty/acsent_sequential_R_tt.lib --unseen build/fault_setup/unseen_sequential_tt.md DFFHQNx1 --tables setup
 
 # the committed sample of the sequential library of R
 sample-sequential: sequential-lib

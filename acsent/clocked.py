@@ -374,12 +374,13 @@ def judge(found, reference, criterion=PUSHOUT):
 
 
 def search(trial, guess, low=-BRACKET_REACH, high=BRACKET_REACH, resolution=RESOLUTION, what="search",
-           first_step=BRACKET_STEP):
+           first_step=BRACKET_STEP, known=None):
     """The least offset that passes, to resolution, where trial(offset) -> Trial and larger offsets pass. The search
     starts at guess, steps out to a bracket and then narrows it by false position on the margins where both ends
-    have one (Illinois), by halving otherwise. Returns (offset, runs)."""
+    have one (Illinois), by halving otherwise. A known Trial, already run by the caller, is taken as it is and not
+    counted. Returns (offset, runs)."""
     runs = 0
-    trials = {}
+    trials = {} if known is None else {known.offset: known}
 
     def at(offset):
         nonlocal runs
@@ -626,6 +627,12 @@ def worker_bench(deck, thresholds):
 STARTS = ("running", "stopped")
 
 
+def start_deck(cell, start, kind, clock_slew, load):
+    """The deck of a point from a running clock's start (running_deck, at the point's clock slew in ps) or from a
+    stopped clock's."""
+    return running_deck(cell, start, clock_slew * PICO, load) if kind == "running" else cell.deck(start)
+
+
 def run_search_task(task):
     """Searches of one check along one axis, each point judged from a running clock's start (running_deck) and a
     stopped clock's. One start is searched, starting from the points before it, extrapolated in the logarithm of the
@@ -656,21 +663,22 @@ def run_search_task(task):
         found, history, first = [], [], STARTS[0]
         for data_slew, clock_slew in points:
             axis = clock_slew if check.kind == "pulse" else data_slew
-            decks = {"running": lambda: running_deck(cell, start, clock_slew * PICO, load),
-                     "stopped": lambda: cell.deck(start)}
             second = STARTS[1] if first == STARTS[0] else STARTS[0]
-            deck = decks[first]()
-            trial, reference, what, runs = trial_of(deck, data_slew, clock_slew)
+            references = {}
+            deck = start_deck(cell, start, first, clock_slew, load)
+            trial, references[first], what, runs = trial_of(deck, data_slew, clock_slew)
             begin = extrapolated(history, axis) if history else guess
             searched = {second: None}
             searched[first], count = search(trial, begin, low=low, what=what,
                                             first_step=NEAR_STEP if len(history) > 1 else first_step)
             runs += count
-            deck = decks[second]()
-            trial, _, what, fresh = trial_of(deck, data_slew, clock_slew)
+            deck = start_deck(cell, start, second, clock_slew, load)
+            trial, references[second], what, fresh = trial_of(deck, data_slew, clock_slew)
             runs += fresh + 1
-            if not trial(searched[first]).passed:
-                searched[second], count = search(trial, searched[first], low=low, what=what, first_step=NEAR_STEP)
+            at_answer = trial(searched[first])
+            if not at_answer.passed:
+                searched[second], count = search(trial, searched[first], low=low, what=what, first_step=NEAR_STEP,
+                                                 known=at_answer)
                 runs += count
                 first = second
             value = max(v for v in searched.values() if v is not None)
@@ -679,7 +687,8 @@ def run_search_task(task):
                           **{f"{kind}_ps": None if searched[kind] is None else searched[kind] / PICO
                              for kind in STARTS},
                           "runs": runs,
-                          "reference_ps": None if isinstance(reference, float) else reference.delay / PICO})
+                          **{f"{kind}_reference_ps": None if isinstance(references[kind], float)
+                             else references[kind].delay / PICO for kind in STARTS}})
         return found
     except SimulationError as error:
         # a failed run can leave the circuit half altered, so the next task loads its deck afresh
@@ -1237,6 +1246,9 @@ def main(argv=None):
     parser.add_argument("--unseen", metavar="REPORT",
                         help="characterise nothing: compare the written library at random points with direct runs, "
                              "write the report and fail past 5 %% or 2 ps")
+    parser.add_argument("--tables", nargs="+", choices=("setup", "hold", "pulse", "delay"),
+                        default=["setup", "hold", "pulse", "delay"],
+                        help="with --unseen, compare these kinds of table only")
     args = parser.parse_args(argv)
     corner = corners.corner_named(args.corner)
     out = args.out or os.path.join(args.build, "lib", f"acsent_sequential_{args.flavour}_{corner.name}.lib")
@@ -1275,17 +1287,24 @@ def unseen_report(characteriser, netlists, path, report, args):
         (cell.slews, cell.loads, cell.data_slews, cell.clock_slews,
          cell.pulse_slews) = shipped_grids(cell.cell, characteriser.process)
         cells.append(cell)
-    constraints = clocked_unseen.constraint_rows(characteriser, cells, path)
-    delays = clocked_unseen.delay_rows(characteriser, cells, path)
-    command = "python -m acsent.clocked --unseen " + " ".join(c.cell for c in cells)
+    kinds = [kind for kind in args.tables if kind in clocked_unseen.KINDS]
+    constraints = clocked_unseen.constraint_rows(characteriser, cells, path, kinds) if kinds else None
+    delays = clocked_unseen.delay_rows(characteriser, cells, path) if "delay" in args.tables else None
+    narrowed = len(args.tables) < 4
+    command = "python -m acsent.clocked --unseen " + " ".join(c.cell for c in cells) + (
+        " --tables " + " ".join(args.tables) if narrowed else "")
     lines = [f"# Unseen points of the flip-flops and latches, {args.flavour} {characteriser.corner.name}", "",
              f"Written by `{command}` at {commit()} against {path}, seed {clocked_unseen.SEED}: every setup, hold "
              "and pulse-width table at random points off its index values, and every setup and hold table at "
              + ", ".join(f"{d:g} ps data and {c:g} ps clock" for d, c in clocked_unseen.FIXED_POINTS)
              + ", against a direct search there from a running clock's start, with a stopped clock's start searched "
-             "where it fails at that answer, and every clock to output table against a direct run.", ""]
+             "where it fails at that answer, and every clock to output table against a direct run."
+             + (f" Of these, only the tables of {', '.join(args.tables)} are compared here." if narrowed else ""), ""]
     passed = True
     for rows, title in ((constraints, "Constraints"), (delays, "Delays")):
+        if rows is None:
+            lines += ["", f"## {title}", "", f"{title}: not compared, as --tables leaves them out"]
+            continue
         found, within = clocked_unseen.report(rows, title)
         lines += ["", f"## {title}", "", *found]
         passed = passed and within

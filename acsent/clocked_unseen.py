@@ -63,8 +63,12 @@ def point_text(found):
             f"against {found['direct_ps']:.3f} ps ({found['error_ps']:+.3f} ps)")
 
 
-def constraint_rows(characteriser, cells, path):
-    """Each written setup, hold and pulse-width table at random points, and each setup and hold table at
+# the kinds of constraint table
+KINDS = ("setup", "hold", "pulse")
+
+
+def constraint_rows(characteriser, cells, path, kinds=KINDS):
+    """Each written setup, hold and pulse-width table of kinds at random points, and each setup and hold table at
     FIXED_POINTS, against a direct search there from a stopped and a running clock's start, the larger; a group of
     several states takes the largest of its states, as it is written."""
     storage = liberty.read_storage(path)
@@ -82,6 +86,8 @@ def constraint_rows(characteriser, cells, path):
                 raise AcsentError(f"{path}: {cell.cell} {group.output} {group.timing_type} {group.when} is no group "
                                   "of its storage")
             pulse = group.timing_type == "min_pulse_width"
+            if ("pulse" if pulse else group.timing_type.split("_")[0]) not in kinds:
+                continue
             for table, (index_1, index_2, values) in group.tables.items():
                 index_1 = [float(v) for v in index_1]
                 index_2 = None if index_2 is None else [float(v) for v in index_2]
@@ -103,6 +109,8 @@ def constraint_rows(characteriser, cells, path):
                         tasks.append((cell, check, [(data_slew, clock_slew)], cell.loads[0] * FEMTO, model * PICO,
                                       clocked.NEAR_STEP))
                     plans.append((cell.cell, group, table, first, second, model, indices, fixed))
+    if not tasks:
+        raise AcsentError(f"{path}: no {' or '.join(kinds)} table")
     results = clocked.run_all(tasks, clocked.run_search_task, characteriser.workers, characteriser.build,
                               "unseen constraints")
     for name, group, table, first, second, model, indices, fixed in plans:

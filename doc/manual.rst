@@ -282,7 +282,7 @@ The search starts from the result of the point before it along the data slew (al
 
 The cell is written whole or not at all: every group that ``storage_arcs`` derives must have its tables, and a clock to output table that misses its check points past the bound leaves the cell out (acsent/clocked_liberty.py, ``missing_parts``). The storage group is written as ``ff (IQ, IQN)`` or ``latch (IQ, IQN)``, the clock pin has ``clock : true``, and each constraint table carries its own index values.
 
-``python -m acsent.clocked --unseen REPORT CELL...`` reads the written library back and compares every setup, hold and pulse-width table at random points off its index values (seed 20261222; six a constraint table, three a pulse-width table), and every setup and hold table also at 320 ps data and 80 ps clock, with the direct searches there from both starts, as above, started from the interpolated value, and every clock to output and latch data to output table at six random points of its grid with a direct run, within 5 % or 2 ps; a miss fails ``make sequential``. The report holds a histogram of each and a table of the fixed points with the running clock's answer and the stopped clock's where it was searched.
+``python -m acsent.clocked --unseen REPORT CELL...`` reads the written library back and compares every setup, hold and pulse-width table at random points off its index values (seed 20261222; six a constraint table, three a pulse-width table), and every setup and hold table also at 320 ps data and 80 ps clock, with the direct searches there from both starts, as above, started from the interpolated value, and every clock to output and latch data to output table at six random points of its grid with a direct run, within 5 % or 2 ps; a miss fails ``make sequential``. ``--tables`` limits the comparison to some of the kinds ``setup``, ``hold``, ``pulse`` and ``delay``, and the report says which were left out; the setup fault's command compares the setup tables alone, the only ones its patch moves. The report holds a histogram of each and a table of the fixed points with the running clock's answer and the stopped clock's where it was searched.
 
 Cells with set or reset inputs (recovery, removal and the arcs from set and reset are not measured yet) and clock gates are refused with that reason.
 
@@ -1710,7 +1710,7 @@ Each fault that the specification names is a ``[[fault]]`` in signoff/acsent.tom
      - ``make fault-power`` exits with status 2 and prints the cell's power against ngspice's, +68 % at 0.72 fF and +99 % at 46.08 fF
    * - ``setup_opposite_clock_edge``
      - tests/faults/setup_opposite_clock_edge.patch places the data edge of a flip-flop's setup search against the clock edge that ends a pulse, a ramp and 50 ps after the edge that captures, so every setup is found too long by that much
-     - ``make fault-setup`` (the unseen points of DFFHQNx1 in the committed sample liberty/acsent_sequential_R_tt.lib, whose tables the clean code made) exits with status 1 and prints the worst point past 5 % or 2 ps, in a ``setup_rising`` table. ``signoff`` catches the same patch on a flip-flop characterised afresh: on e5d9670's code patched, ``signoff run`` of DFFHQNx1 failed both setup items, 221.4 ps written where the cell works at 155 ps; that run costs twice a flip-flop's characterisation in CI (signoff runs a fault's command clean and patched), so the gate runs the unseen check
+     - ``make fault-setup`` (the unseen points of DFFHQNx1's setup tables in the committed sample liberty/acsent_sequential_R_tt.lib, whose tables the clean code made, with ``--tables setup``) exits with status 1 and prints the worst point past 5 % or 2 ps, in a ``setup_rising`` table. ``signoff`` catches the same patch on a flip-flop characterised afresh: on e5d9670's code patched, ``signoff run`` of DFFHQNx1 failed both setup items, 221.4 ps written where the cell works at 155 ps; that run costs twice a flip-flop's characterisation in CI (signoff runs a fault's command clean and patched), so the gate runs the unseen check
 
 Figures that are not met yet stand in signoff/pending, one row each, which CI prints before ``make check``. Rows named ``acsent:`` are read by ``signoff``. Rows named ``acsent-own:`` cover acsent's checks and parts not built yet, and ``signoff`` passes over them. An accuracy gate never stands there, and CI fails when a row names one.
 

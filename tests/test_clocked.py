@@ -108,6 +108,17 @@ def test_false_position_on_a_convex_margin_needs_fewer_runs_than_halving():
     assert runs < bisection_runs(edge, guess)
 
 
+@pytest.mark.parametrize("edge", [7.31 * PICO, 40.0 * PICO])
+def test_search_takes_a_known_first_trial_without_running_it_again(edge):
+    guess = 20 * PICO
+    trial, offsets = step_trial(edge)
+    known = trial(guess)
+    value, runs = clocked.search(trial, guess, known=known)
+    assert edge <= value <= edge + clocked.RESOLUTION
+    assert offsets.count(guess) == 1
+    assert runs == len(offsets) - 1
+
+
 def test_search_fails_where_the_bracket_holds_no_change():
     trial, offsets = step_trial(math.inf)
     with pytest.raises(SimulationError, match=r"setup D: the bracket from -1000\.0 to 1000\.0 ps holds no change"):
@@ -763,7 +774,8 @@ def test_a_point_takes_the_larger_of_its_running_and_stopped_searches(cells, mon
     kind = lambda deck: "running" if deck is running_deck else "stopped"
     monkeypatch.setattr(clocked, "running_deck", lambda *args: running_deck)
     monkeypatch.setattr(clocked, "worker_bench", lambda deck, thresholds: Bench(deck))
-    monkeypatch.setattr(clocked, "reference_run", lambda *args: (Response(60 * PICO, 10 * PICO, True), PICO, PICO))
+    monkeypatch.setattr(clocked, "reference_run", lambda bench, *args: (
+        Response({"running": 60 * PICO, "stopped": 62 * PICO}[kind(bench.deck)], 10 * PICO, True), PICO, PICO))
 
     def check_trial(bench, *args):
         def trial(offset):
@@ -775,12 +787,16 @@ def test_a_point_takes_the_larger_of_its_running_and_stopped_searches(cells, mon
 
     def search(trial, begin, **options):
         searches.append((trial.kind, begin, options["first_step"]))
+        # the stopped start's check at the running answer is handed over, not run again
+        known = options.get("known")
+        assert known is None if trial.kind == "running" else (known.offset, known.passed) == (begin, False)
         return edges[trial.kind], 3
     monkeypatch.setattr(clocked, "search", search)
     check = clocked.Check("setup", "D", False, (0,))
     row, = clocked.run_search_task((cell, check, [(320.0, 80.0)], 0.72 * FEMTO, 10 * PICO, clocked.BRACKET_STEP))
     assert row["value_ps"] == pytest.approx(max(stopped, running))
     assert row["running_ps"] == pytest.approx(running)
+    assert (row["running_reference_ps"], row["stopped_reference_ps"]) == pytest.approx((60.0, 62.0))
     assert checked == [("stopped", running * PICO)]
     if stopped > running:
         assert row["stopped_ps"] == pytest.approx(stopped)

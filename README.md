@@ -67,7 +67,7 @@ acsent drives libngspice directly through ctypes (acsent/ngspice.py). InSpice as
 | `python -m acsent.sensitivity [--shift-mv 10] [--avt 1] [--monte-carlo]` | per-arc delay sensitivity to a stated Vth shift, on every device at once and on each on its own, sigma by root sum of squares, the n-sigma load budget and its largest load played back in ngspice, and the Monte Carlo check of sigma and yield (`make sensitivity`) |
 | `python -m acsent.switching --check` | device fits and the switching-voltage check over the 24 cells (`make vm`) |
 | `python -m acsent.verilog LIB ...`, `python -m acsent.mapping [LIB ...]` | Verilog cell models, flip-flops and latches included, and the Yosys mapping with its proof (`make verilog`, `make mapping`) |
-| `python -m acsent.clocked CELL ... [--flavour F] [--unseen REPORT]` | flip-flops and latches with no set or reset: clock to output, latch data to output, setup, hold and minimum pulse width, capacitance, energy and leakage into build/lib/acsent_sequential_F_tt.lib; with `--unseen`, the written tables at random points against direct runs and searches, within 5 % or 2 ps (`make sequential`) |
+| `python -m acsent.clocked CELL ... [--flavour F] [--unseen REPORT [--tables KIND ...]]` | flip-flops and latches with no set or reset: clock to output, latch data to output, setup, hold and minimum pulse width, capacitance, energy and leakage into build/lib/acsent_sequential_F_tt.lib; with `--unseen`, the written tables at random points against direct runs and searches, within 5 % or 2 ps (`make sequential`) |
 | `python -m acsent.registered LIB ...` | the pipeline of yosys/pipeline.v mapped with `dfflibmap` and `abc`, proved over clock cycles, its startpoints scanned and its worst register-to-register path in OpenSTA against ngspice (`make registered`, reports/registered_paths_tt.md) |
 
 The reference manual is doc/manual.rst, and the design review's result is doc/design_review.rst.
