@@ -12,7 +12,7 @@ REPORTS ?= reports
 NEW_CELLS = tests/cases/INVn2p3_ASAP7_75t_R.sp tests/cases/nand2_n3p3.sp tests/cases/BUFx8copy_ASAP7_75t_R.sp
 NEW = $(foreach file,$(NEW_CELLS),--netlist $(file))
 
-.PHONY: setup lib check test compare kit vm sample bench unseen paths fanout-study power fault-power release verilog mapping sensitivity reports tables study new corners signoff sequential fault-setup registered sample-sequential sequential-lib
+.PHONY: setup lib check test compare kit vm sample bench unseen paths fanout-paths capacitance-sweep power fault-power release verilog mapping sensitivity reports tables study new corners signoff sequential fault-setup registered sample-sequential sequential-lib
 
 # the stages of make check in order; each runs as its own make with the others taken as done, so that the log gives
 # each stage's wall and CPU time (user and system time of every process that the stage waited for)
@@ -64,13 +64,21 @@ unseen: lib
 paths: mapping
 	$(BIN)/acsent paths --workers $(WORKERS) $(LIBS)
 
-# the chains that no pin capacitance times within 10 % together with the gate's designs, timed on the TT libraries
-# and reported without the bound, outside make check (doc/manual.rst, "Timed paths")
-FANOUT_STUDY = inverters_fanout1 nands_fanout1 inverters_fanout8 nands_fanout8 inverters_fanout16 nands_fanout16
-
-fanout-study: mapping
+# the class of chains past the gate's fanouts and ramps on the TT libraries, judged against the bound of their
+# class, outside make check (doc/manual.rst, "Timed paths")
+fanout-paths: lib
 	mkdir -p $(REPORTS)
-	$(BIN)/acsent paths $(LIBS) --study --workers $(WORKERS) --designs $(FANOUT_STUDY) > $(REPORTS)/paths_fanout_tt.md
+	$(BIN)/acsent paths $(LIBS) --class --workers $(WORKERS) > $(REPORTS)/paths_fanout_tt.md
+
+# every input pin's capacitance multiplied by one factor from 0.60 to 1.60, and the gate's designs and the class's
+# chains up to thirty-two receivers timed again in OpenSTA against one ngspice run of each path, outside make check
+# (doc/manual.rst, "Timed paths")
+SWEEP_DESIGNS = chain adder4 control inverters_fanout4 nands_fanout4 mixed_fanout4 inverters_fanout1 nands_fanout1 \
+	inverters_fanout8 nands_fanout8 inverters_fanout16 nands_fanout16 inverters_fanout32 nands_fanout32
+
+capacitance-sweep: mapping
+	mkdir -p $(REPORTS)
+	$(BIN)/python -m acsent.capacitance_sweep $(LIBS) --workers $(WORKERS) --designs $(SWEEP_DESIGNS) > $(REPORTS)/capacitance_sweep_tt.md
 
 # INVx1 at a stated activity and the mapped adder with the activity of its own run, in OpenSTA against ngspice
 power: mapping

@@ -190,9 +190,12 @@ def run_command(argv):
     timed.add_argument("--build", default="build")
     timed.add_argument("--workers", type=worker_count, default=usable_cores())
     timed.add_argument("--pending", default="signoff/pending")
-    timed.add_argument("--designs", nargs="+", help="time only these designs (chain, fax1_chain, adder4, control)")
+    timed.add_argument("--designs", nargs="+",
+                       help="time only these designs (chain, fax1_chain, adder4, control, the fanout chains)")
     timed.add_argument("--study", action="store_true",
                        help="scratch libraries: keep OpenSTA's warnings and report errors without the path bound")
+    timed.add_argument("--class", dest="past_gate", action="store_true",
+                       help="the chains past the gate's fanouts and ramps, judged against the bound of their class")
     compare.add_argument("cells", nargs="*")
     compare.add_argument("--flavour", choices=("R", "L", "SL"), help="for --netlist cells whose name gives none")
     compare.add_argument("--limits", default="signoff/acsent.limits.toml",
@@ -465,7 +468,8 @@ def run_paths(args):
     from acsent import paths
     designs = ["--designs", *args.designs] if args.designs else []
     return paths.main([*args.libraries, "--build", args.build, "--workers", str(args.workers),
-                       "--pending", args.pending, *designs, *(["--study"] if args.study else [])])
+                       "--pending", args.pending, *designs, *(["--study"] if args.study else []),
+                       *(["--class"] if args.past_gate else [])])
 
 
 def run_compare(args):

@@ -19,6 +19,8 @@ from acsent.sta import (PATH_COUNT, REPORTED_PATHS, STA, TimedPath, cases_tcl, p
 from acsent.tools import commit
 
 PATH_PERCENT = 10.0
+# the bound of the class of paths past the gate's fanouts and ramps (doc/manual.rst, "Timed paths")
+CLASS_PERCENT = 20.0
 SDF_PICOSECONDS = 0.01
 SLEW_PS = 20.0
 LOAD_FF = 2.88
@@ -30,26 +32,29 @@ CARRY_CHAIN = os.path.join(ROOT, "tests", "cases", "fax1_chain.v")
 # chains of eight stages (scripts/fanout_chains.py) whose every net between stages carries the stated receivers, the
 # next stage and INVx1 inputs, and whose output one INVx1 input, each with the input ramps it is timed from
 FANOUT_CHAINS = {"inverters_fanout4": (10.0, 150.0), "nands_fanout4": (10.0, 150.0), "mixed_fanout4": (10.0, 150.0)}
-# chains that no pin capacitance times within 10 % together with the rest, timed only by make fanout-study: one
-# receiver a net from slow ramps, eight and sixteen from fast and slow ones (doc/manual.rst, "Timed paths")
-STUDY_CHAINS = {"inverters_fanout1": (150.0, 320.0), "nands_fanout1": (150.0, 320.0),
-                "inverters_fanout8": (10.0, 150.0), "nands_fanout8": (10.0, 150.0),
-                "inverters_fanout16": (10.0, 150.0), "nands_fanout16": (10.0, 150.0)}
+# the class past the gate, which no pin capacitance times within PATH_PERCENT together with the gate's designs,
+# timed with --class and judged against CLASS_PERCENT: one receiver a net from slow ramps, four from 320 ps, and
+# eight to sixty-four from every ramp, up to NAND2xp5's and INVx1's max_capacitance (doc/manual.rst, "Timed paths")
+CLASS_CHAINS = {"inverters_fanout1": (150.0, 320.0), "nands_fanout1": (150.0, 320.0),
+                **{name: (320.0,) for name in FANOUT_CHAINS},
+                **{f"{kind}_fanout{receivers}": (10.0, 150.0, 320.0)
+                   for receivers in (8, 16, 32) for kind in ("inverters", "nands")},
+                "nands_fanout40": (10.0, 150.0, 320.0), "inverters_fanout64": (10.0, 150.0, 320.0)}
 LIBRARIES = tuple(os.path.join("build", "lib", f"acsent_{flavour}_tt.lib") for flavour in ("R", "L", "SL"))
 PENDING = os.path.join("signoff", "pending")
 # hand netlists, with their cells renamed to each library's flavour, the load on their outputs and their input slews
 HAND = {"chain": (CHAIN, CHAIN_LOAD_FF, (SLEW_PS,)), "fax1_chain": (CARRY_CHAIN, LOAD_FF, (SLEW_PS,)),
-        **{name: (os.path.join(STA, f"{name}.v"), 0.0, slews)
-           for name, slews in {**FANOUT_CHAINS, **STUDY_CHAINS}.items()}}
+        **{name: (os.path.join(STA, f"{name}.v"), 0.0, FANOUT_CHAINS.get(name, ()))
+           for name in {**FANOUT_CHAINS, **CLASS_CHAINS}}}
 MAPPED = ("adder4", "control")
 # the designs of the gate, and every design that --designs takes
-DESIGNS = (*(name for name in HAND if name not in STUDY_CHAINS), *MAPPED)
+DESIGNS = (*(name for name, (_, _, slews) in HAND.items() if slews), *MAPPED)
 CHOICES = (*HAND, *MAPPED)
 SPEF_DESIGNS = ("fax1_chain", "adder4")
 OTHER_EDGE = {"rise": "fall", "fall": "rise"}
 
 
-def judge(timed, simulated, percent=PATH_PERCENT):
+def judge(timed, simulated, percent):
     """Error of OpenSTA against ngspice in ps and %, and whether it is within the bound."""
     error = timed - simulated
     share = 100 * error / simulated
@@ -67,6 +72,7 @@ class Design:
     spef: bool = False
     untimed: str = ""
     problems: list = field(default_factory=list)
+    bound: float = PATH_PERCENT
 
     @property
     def label(self):
@@ -89,13 +95,14 @@ class Check:
     deck: PathDeck = None
     simulated: dict = None
     problems: list = field(default_factory=list)
+    bound: float = PATH_PERCENT
 
     def rows(self):
         """(launch edge, output edge, OpenSTA, ngspice, error ps, error %, within) for each simulated edge."""
         if not self.simulated:
             return []
         return [(edge, self.timed[edge][1], self.timed[edge][0], self.simulated["delays"][edge],
-                 *judge(self.timed[edge][0], self.simulated["delays"][edge])) for edge in ("rise", "fall")]
+                 *judge(self.timed[edge][0], self.simulated["delays"][edge], self.bound)) for edge in ("rise", "fall")]
 
 
 @dataclass
@@ -112,6 +119,10 @@ class Outcome:
     scan: tuple = None
     # endpoints of a clocked design that no constrained path reaches
     unconstrained: list = field(default_factory=list)
+    # what sensitised.tcl ran with, and the design's instance order and cell functions, to time it again
+    environment: dict = None
+    order: list = None
+    functions: dict = None
 
 
 def absent_cells(netlist, cells, rows, corner="tt", pending=PENDING):
@@ -132,20 +143,27 @@ def absent_cells(netlist, cells, rows, corner="tt", pending=PENDING):
                      for cell, key in keys.items())
 
 
-def library_designs(library, build, rows=(), names=DESIGNS, corner="tt", pending=PENDING):
-    """The designs timed on a library. A hand netlist with cells the library lacks is one design, not timed."""
+def library_designs(library, build, rows=(), names=DESIGNS, corner="tt", pending=PENDING, past_gate=False):
+    """The designs timed on a library, at the gate's input ramps or, with past_gate, at those of CLASS_CHAINS and
+    bound CLASS_PERCENT. A hand netlist with cells the library lacks is one design, not timed."""
     stem = os.path.splitext(os.path.basename(library))[0]
     flavour = library_flavour(library)
     cells = library_cells(library)
     designs = []
     for name in names:
+        bound = CLASS_PERCENT if past_gate else PATH_PERCENT
+        if past_gate and name not in CLASS_CHAINS:
+            raise AcsentError(f"{name} is no design of the class past the gate, which holds {', '.join(CLASS_CHAINS)}")
+        if not past_gate and name in HAND and not HAND[name][2]:
+            raise AcsentError(f"{name} is timed only with --class, at the ramps of the class past the gate")
         if name in HAND:
             source, load, slews = HAND[name]
+            slews = CLASS_CHAINS[name] if past_gate else slews
             netlist = flavoured_netlist(source, flavour, os.path.join(build, "paths", stem, name))
         else:
             (netlist, load), slews = (mapped_netlist(library, stem, name, build), LOAD_FF), (SLEW_PS,)
         for slew in slews:
-            design = Design(library, stem, name, netlist, load, slew)
+            design = Design(library, stem, name, netlist, load, slew, bound=bound)
             designs.append(design)
             if name in HAND:
                 try:
@@ -153,7 +171,7 @@ def library_designs(library, build, rows=(), names=DESIGNS, corner="tt", pending
                 except AcsentError as error:
                     design.problems.append(str(error))
             if name in SPEF_DESIGNS and not design.untimed and not design.problems:
-                designs.append(Design(library, stem, name, netlist, load, slew, spef=True))
+                designs.append(Design(library, stem, name, netlist, load, slew, spef=True, bound=bound))
     return designs
 
 
@@ -223,7 +241,7 @@ def prepare(design, corner, thresholds, build, study=False):
     # sensitising states
     for number, path in enumerate(paths, 1):
         check = Check(number, path, ", ".join(f"{short_cell(netlist.instance(name).cell)} {entry}"
-                                              for name, entry, _ in path.stages))
+                                              for name, entry, _ in path.stages), bound=design.bound)
         try:
             check.state = sensitising_state(netlist, functions, path, order, held)
         except AcsentError as error:
@@ -237,8 +255,9 @@ def prepare(design, corner, thresholds, build, study=False):
     cases = os.path.join(folder, "cases.tcl")
     with open(cases, "w") as handle:
         handle.write(cases_tcl(sensitised))
-    sections = run_sta("sensitised.tcl", {**environment, "ACSENT_CASES": os.path.abspath(cases)},
-                       warnings=outcome.warnings)
+    outcome.environment = {**environment, "ACSENT_CASES": os.path.abspath(cases)}
+    outcome.order, outcome.functions = order, functions
+    sections = run_sta("sensitised.tcl", outcome.environment, warnings=outcome.warnings)
     time_sensitised(sensitised, sections, order, functions)
     # every net of the design must settle between the edges, so the wait follows the slowest path reported
     wait = (1.5 * paths[0].arrival + 50) * PICO
@@ -294,7 +313,7 @@ def failures(outcome, judged=True):
         for edge, _, _, _, _, share, within in check.rows():
             if judged and not within:
                 found.append(f"FAIL {name} path {check.number} ({check.path.label}), {edge} launch edge: "
-                             f"{share:+.2f} % against ngspice, bound {PATH_PERCENT:g} %")
+                             f"{share:+.2f} % against ngspice, bound {check.bound:g} %")
     return found
 
 
@@ -313,11 +332,11 @@ def report(outcomes, command, wall, simulations, pending=PENDING, study=False, c
                       "signoff/pending lists with the reason they are not written: the cells left out for another "
                       "output's load, with their tables for equal loads on every output (equal_load) or in the kit's "
                       "form with timing groups from the output port (kit_form), or a corner whose timed paths miss."]
-        if any(outcome.design.name in STUDY_CHAINS for outcome in outcomes):
-            lines += ["The chains with one receiver a net from slow ramps and with eight and sixteen receivers are "
-                      "timed on the released libraries, outside the gate, because no pin capacitance times them "
-                      "within the bound together with the gate's designs (doc/manual.rst, \"Timed paths\")."]
         lines.append("")
+    if any(outcome.design.bound == CLASS_PERCENT for outcome in outcomes):
+        lines += [f"The chains past the gate's fanouts and ramps are judged against the bound of their class, "
+                  f"{CLASS_PERCENT:g} %, because no pin capacitance times them within {PATH_PERCENT:g} % together with "
+                  "the gate's designs (doc/manual.rst, \"Timed paths\").", ""]
     for outcome in outcomes:
         design = outcome.design
         lines += [f"## {design.label}", ""]
@@ -374,7 +393,8 @@ def report(outcomes, command, wall, simulations, pending=PENDING, study=False, c
     if study and not found:
         lines.append("DONE: every design timed and simulated, errors reported and not judged")
     elif not found:
-        lines.append(f"PASS: every path and launch edge within {PATH_PERCENT:g} % of ngspice, "
+        bounds = " and ".join(f"{bound:g} %" for bound in sorted({o.design.bound for o in outcomes}))
+        lines.append(f"PASS: every path and launch edge within {bounds} of ngspice, "
                      f"every startpoint a port, every SDF read back unchanged"
                      + (f", with {', '.join(untimed)} not timed as {pending} lists" if untimed else ""))
     return "\n".join(lines), not found
@@ -388,10 +408,13 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=pool.worker_count, default=pool.usable_cores())
     parser.add_argument("--pending", default=PENDING)
-    parser.add_argument("--designs", nargs="+", choices=CHOICES, default=list(DESIGNS))
+    parser.add_argument("--designs", nargs="+", choices=CHOICES)
     parser.add_argument("--study", action="store_true",
                         help="scratch libraries: keep OpenSTA's warnings and report errors without the path bound")
+    parser.add_argument("--class", dest="past_gate", action="store_true",
+                        help=f"the chains past the gate's fanouts and ramps, judged against {CLASS_PERCENT:g} %%")
     args = parser.parse_args(argv)
+    args.designs = args.designs or list(CLASS_CHAINS if args.past_gate else DESIGNS)
     command = " ".join(["python -m acsent.paths", *(sys.argv[1:] if argv is None else argv)]).strip()
     started = time.time()
     try:
@@ -405,7 +428,8 @@ def main(argv=None):
         try:
             corner = library_corner(library)
             corners.append(corner.name)
-            designs = library_designs(library, args.build, rows, args.designs, corner.name, args.pending)
+            designs = library_designs(library, args.build, rows, args.designs, corner.name, args.pending,
+                                      args.past_gate)
             thresholds = corner_thresholds(library_flavour(library), corner)
         except AcsentError as error:
             stem = os.path.splitext(os.path.basename(library))[0]

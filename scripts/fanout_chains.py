@@ -22,6 +22,10 @@ CHAINS = {
     "nands_fanout8": (NANDS, 8),
     "inverters_fanout16": (INVERTERS, 16),
     "nands_fanout16": (NANDS, 16),
+    "inverters_fanout32": (INVERTERS, 32),
+    "nands_fanout32": (NANDS, 32),
+    "nands_fanout40": (NANDS, 40),
+    "inverters_fanout64": (INVERTERS, 64),
 }
 
 

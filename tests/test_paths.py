@@ -97,12 +97,13 @@ def test_sdf_change_takes_the_largest_in_either_order():
         sta.sdf_change(before, {"u1/Y": before["u1/Y"]})
 
 
-def test_bound_just_inside_and_just_past():
-    assert paths.judge(109.99, 100.0)[2]
-    assert not paths.judge(110.01, 100.0)[2]
-    assert paths.judge(90.01, 100.0)[2]
-    assert not paths.judge(89.99, 100.0)[2]
-    error, share, _ = paths.judge(105.0, 100.0)
+@pytest.mark.parametrize("bound", [paths.PATH_PERCENT, paths.CLASS_PERCENT])
+def test_bound_just_inside_and_just_past(bound):
+    assert paths.judge(100.0 + bound - 0.01, 100.0, bound)[2]
+    assert not paths.judge(100.0 + bound + 0.01, 100.0, bound)[2]
+    assert paths.judge(100.0 - bound + 0.01, 100.0, bound)[2]
+    assert not paths.judge(100.0 - bound - 0.01, 100.0, bound)[2]
+    error, share, _ = paths.judge(105.0, 100.0, bound)
     assert (error, share) == (pytest.approx(5.0), pytest.approx(5.0))
 
 
@@ -121,6 +122,34 @@ def test_largest_error_in_either_order():
     assert paths.largest_error([outcome_with([(3.0, -8.0), (5.0, 1.0)])])[1:] == ("acsent_R_tt adder4", 1, "fall")
     assert paths.largest_error([outcome_with([(5.0, 1.0), (3.0, -8.0)])])[1:] == ("acsent_R_tt adder4", 2, "fall")
     assert paths.largest_error([outcome_with([(9.0, 1.0), (3.0, -8.0)])])[1:] == ("acsent_R_tt adder4", 1, "rise")
+
+
+def test_a_chain_of_the_class_past_the_gate_fails_past_its_own_bound():
+    outcome = outcome_with([(3.0, -19.9), (20.1, 1.0)])
+    outcome.design.bound = paths.CLASS_PERCENT
+    for check in outcome.checks:
+        check.bound = paths.CLASS_PERCENT
+        check.any_state = {edge: check.timed[edge][0] for edge in check.timed}
+    outcome.sdf = (0.0, "", "", 10)
+    found = paths.failures(outcome)
+    assert len(found) == 1 and "rise launch edge: +20.10 % against ngspice, bound 20 %" in found[0]
+    text, passed = paths.report([outcome], "acsent paths --class", 1.0, 2)
+    assert not passed and "judged against the bound of their class, 20 %" in text
+
+
+def test_the_class_past_the_gate_is_timed_at_its_own_ramps_and_bound(tmp_path):
+    library = tmp_path / "acsent_R_tt.lib"
+    library.write_text("library (acsent_R_tt) {\n  cell (INVx1_ASAP7_75t_R) {\n  }\n}\n")
+    gate = paths.library_designs(str(library), str(tmp_path), [], ("inverters_fanout4",))
+    past = paths.library_designs(str(library), str(tmp_path), [], ("inverters_fanout4", "inverters_fanout16"),
+                                 past_gate=True)
+    assert [(d.slew_ps, d.bound) for d in gate] == [(10.0, 10.0), (150.0, 10.0)]
+    assert [(d.name, d.slew_ps, d.bound) for d in past] == [
+        ("inverters_fanout4", 320.0, 20.0), *(("inverters_fanout16", slew, 20.0) for slew in (10.0, 150.0, 320.0))]
+    with pytest.raises(AcsentError, match="timed only with --class"):
+        paths.library_designs(str(library), str(tmp_path), [], ("inverters_fanout16",))
+    with pytest.raises(AcsentError, match="no design of the class past the gate"):
+        paths.library_designs(str(library), str(tmp_path), [], ("chain",), past_gate=True)
 
 
 def test_a_miss_or_a_missing_run_fails():
@@ -525,19 +554,16 @@ def test_path_delay_against_a_hand_calculation():
     assert result["delays"]["fall"] == pytest.approx(11.0, abs=1e-3)
 
 
-def test_a_study_names_scratch_libraries_and_the_study_chains_only_where_it_holds_them():
+def test_a_study_names_scratch_libraries_only_where_it_holds_them():
     plain = outcome_with([(1.0, 1.0)])
     scratch = outcome_with([(1.0, 1.0)])
     scratch.design = paths.Design(os.path.join("build", "scratch", "acsent_R_tt_kit_form.lib"), "acsent_R_tt_kit_form",
                                   "fax1_chain", "fax1_chain.v", 2.88)
-    chain = outcome_with([(1.0, 1.0)])
-    chain.design = paths.Design("lib", "acsent_R_tt", "nands_fanout16", "nands_fanout16.v", 0.0, 10.0)
-    for outcome in (plain, scratch, chain):
+    for outcome in (plain, scratch):
         outcome.sdf = (0.0, "", "", 10)
         outcome.checks[0].state = {"b": 1}
         outcome.checks[0].any_state = {"rise": 101.0, "fall": 101.0}
         outcome.warnings = []
     texts = {name: paths.report([outcome], "python -m acsent.paths --study", 1.0, 1, study=True)[0]
-             for name, outcome in (("plain", plain), ("scratch", scratch), ("chain", chain))}
-    assert ["under build/scratch" in text for text in texts.values()] == [False, True, False]
-    assert ["eight and sixteen receivers" in text for text in texts.values()] == [False, False, True]
+             for name, outcome in (("plain", plain), ("scratch", scratch))}
+    assert ["under build/scratch" in text for text in texts.values()] == [False, True]

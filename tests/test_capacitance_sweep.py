@@ -1,0 +1,71 @@
+import re
+
+import pytest
+
+from acsent import capacitance_sweep
+from acsent.errors import AcsentError
+
+LIBRARY = """library (acsent_R_tt) {
+  cell (INVx1_ASAP7_75t_R) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.549885;
+      rise_capacitance : 0.549885;
+      fall_capacitance : 0.545316;
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 46.08;
+    }
+  }
+  cell (NAND2xp5_ASAP7_75t_R) {
+    pin (A) {
+      direction : input;
+      capacitance : 0.456746;
+    }
+  }
+}
+"""
+
+
+def test_a_scaled_pin_capacitance_against_a_hand_calculation():
+    text = capacitance_sweep.scaled_library(LIBRARY, 1.1)
+    values = [float(value) for value in re.findall(r"capacitance : ([0-9.]+);", text)]
+    # 0.549885 fF times 1.1 is 0.6048735 fF, 0.545316 fF 0.5998476 fF and 0.456746 fF 0.5024206 fF
+    assert values == pytest.approx([0.6048735, 0.6048735, 0.5998476, 46.08, 0.5024206], abs=1e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("library (x) {\n}\n", "no cell"),
+    ("library (x) {\n  cell (TAPCELL_ASAP7_75t_R) {\n  }\n}\n", "no pin capacitance"),
+    (LIBRARY.replace("capacitance : 0.456746", "capacitance : 0.45 fF"), "NAND2xp5_ASAP7_75t_R: 1 pin capacitance")])
+def test_a_library_with_nothing_to_scale_or_a_garbled_value_fails(text, message):
+    with pytest.raises(AcsentError, match=message):
+        capacitance_sweep.scaled_library(text, 1.1)
+
+
+def test_a_design_holds_up_to_the_bound_and_not_just_past_it():
+    errors = {0.98: (-10.01, 2.0), 1.0: (-9.99, 9.99), 1.02: (-3.0, 10.01), 1.04: (-1.0, 10.0)}
+    assert capacitance_sweep.holding(errors, 10.0) == [1.0, 1.04]
+
+
+@pytest.mark.parametrize("shares", [[-12.0, 3.0], [3.0, -12.0]])
+def test_extremes_in_either_order(shares):
+    assert capacitance_sweep.extremes(shares) == (-12.0, 3.0)
+
+
+def test_no_timed_path_fails():
+    with pytest.raises(AcsentError, match="no timed path"):
+        capacitance_sweep.extremes([])
+
+
+@pytest.mark.parametrize("order", [(0.98, 1.0, 1.02), (1.02, 1.0, 0.98)])
+def test_the_least_worst_factor_in_either_order(order):
+    found = {0.98: (-14.0, 1.0), 1.0: (-11.0, 12.5), 1.02: (-6.0, 11.5)}
+    errors = {factor: found[factor] for factor in order}
+    assert capacitance_sweep.least_worst(errors) == (11.5, 1.02)
+
+
+def test_ranges_of_neighbouring_factors():
+    assert capacitance_sweep.ranges([0.9, 0.92, 0.94, 1.0, 1.04, 1.06]) == "0.90 to 0.94, 1.00, 1.04 to 1.06"
+    assert capacitance_sweep.ranges([]) == "none"
