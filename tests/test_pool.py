@@ -118,9 +118,12 @@ def test_a_stopped_run_says_what_is_cached_and_a_rerun_finishes(stop, tmp_path):
     command = [sys.executable, "-m", "acsent.cli", "lib", "INVx1_ASAP7_75t_R", "--workers", "2", "--build",
                str(build), "--out", str(tmp_path / "inverter.lib")]
     root = os.path.dirname(os.path.dirname(__file__))
-    run = subprocess.Popen(command, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    # polled by count: a run that ends before four points are cached fails below; the six leakage states of INVx1
-    # and NAND2xp5 are cached first
+    # a shell that starts a job in the background without job control leaves SIGINT ignored in it and its children,
+    # so the run gets the default action back
+    run = subprocess.Popen(command, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                           preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+    # polled by count: a run that ends before ten points are cached fails below; the two leakage states of INVx1 are
+    # cached first
     for _ in range(3000):
         if cached_entries(build) >= 10 or run.poll() is not None:
             break
