@@ -14,34 +14,48 @@ from acsent.pending import read_rows
 from acsent.sta import run_sta
 from acsent.tools import commit
 
-# factors of the pin capacitance, 0.60 to 1.60 in steps of 0.02
+# factors of the pin capacitance, 0.60 to 1.60 in steps of 0.02, and of each edge's apart in steps of 0.05
 FACTORS = tuple(round(0.6 + 0.02 * step, 2) for step in range(51))
-CAPACITANCE = re.compile(r"^(\s*(?:capacitance|rise_capacitance|fall_capacitance)\s*:\s*)([-+0-9.eE]+)(\s*;)",
-                         re.MULTILINE)
+EDGE_FACTORS = tuple(round(0.6 + 0.05 * step, 2) for step in range(21))
+VALUE = re.compile(r"^(\s*)(capacitance|rise_capacitance|fall_capacitance)(\s*:\s*)([-+0-9.eE]+)(\s*;)", re.MULTILINE)
 ATTRIBUTE = re.compile(r"^\s*(?:capacitance|rise_capacitance|fall_capacitance)\s*:", re.MULTILINE)
-CELL = re.compile(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)", re.MULTILINE)
+GROUP = re.compile(r"^\s*(cell|pin)\s*\(\s*\"?([\w$]+)\"?\s*\)", re.MULTILINE)
 
 
-def scaled_library(text, factor):
-    """The library with the capacitance, rise_capacitance and fall_capacitance of every pin multiplied by factor.
-    The libraries write these on input pins only."""
-    starts = [(match.start(), match.group(1)) for match in CELL.finditer(text)]
-    if not starts:
+def scaled_pin(body, rise, fall):
+    """A pin's rise_capacitance times rise, its fall_capacitance times fall and its capacitance the larger of the two,
+    or where it has neither, its capacitance times the larger factor."""
+    values = {match.group(2): float(match.group(4)) for match in VALUE.finditer(body)}
+    new = {name: values[name] * factor for name, factor in (("rise_capacitance", rise), ("fall_capacitance", fall))
+           if name in values}
+    if "capacitance" in values:
+        new["capacitance"] = max(new.values()) if new else values["capacitance"] * max(rise, fall)
+    text = VALUE.sub(lambda m: f"{m.group(1)}{m.group(2)}{m.group(3)}{new[m.group(2)]:.6g}{m.group(5)}", body)
+    return text, len(new)
+
+
+def scaled_library(text, rise, fall=None):
+    """The library with every pin's rise_capacitance multiplied by rise, its fall_capacitance by fall (rise where
+    fall is not given) and its capacitance the larger of the two. The libraries write these on input pins only."""
+    fall = rise if fall is None else fall
+    groups = [(match.start(), match.group(1), match.group(2)) for match in GROUP.finditer(text)]
+    if not any(kind == "cell" for _, kind, _ in groups):
         raise AcsentError("the library holds no cell")
-    pieces, scaled, position = [], 0, 0
-    for number, (start, name) in enumerate(starts):
-        end = starts[number + 1][0] if number + 1 < len(starts) else len(text)
+    pieces, scaled, cell = [text[:groups[0][0]]], 0, None
+    for number, (start, kind, name) in enumerate(groups):
+        end = groups[number + 1][0] if number + 1 < len(groups) else len(text)
         body = text[start:end]
-        unread = len(ATTRIBUTE.findall(body)) - len(CAPACITANCE.findall(body))
+        cell = name if kind == "cell" else cell
+        unread = len(ATTRIBUTE.findall(body)) - len(VALUE.findall(body))
         if unread:
-            raise AcsentError(f"{name}: {unread} pin capacitance values that are not numbers")
-        body, count = CAPACITANCE.subn(lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g}{m.group(3)}", body)
-        scaled += count
-        pieces += [text[position:start], body]
-        position = end
+            raise AcsentError(f"{cell}: {unread} pin capacitance values that are not numbers")
+        if kind == "pin":
+            body, count = scaled_pin(body, rise, fall)
+            scaled += count
+        pieces.append(body)
     if not scaled:
         raise AcsentError("no pin capacitance to scale")
-    return "".join(pieces + [text[position:]])
+    return "".join(pieces)
 
 
 def extremes(shares):
@@ -57,7 +71,8 @@ def holding(errors, bound):
 
 
 def least_worst(errors):
-    """(worst |error| in %, factor) at the factor where the worst is least, the lower factor at a tie."""
+    """(worst |error| in %, factor) at the factor where the worst is least, the lower factor at a tie; a factor may be
+    a pair of rise and fall factors."""
     return min(((max(-low, high), factor) for factor, (low, high) in errors.items()))
 
 
@@ -109,13 +124,47 @@ def timed_designs(library, build, rows, names, pending):
     return outcomes
 
 
-def report(results, command, wall):
+def pair_text(pair):
+    return f"{pair[0]:.2f} rise, {pair[1]:.2f} fall"
+
+
+def apart_report(results):
+    """Per library the pairs of rise and fall factors at which each design, and every design, holds."""
+    lines = []
+    count = len(EDGE_FACTORS) ** 2
+    for stem, designs in results.items():
+        lines += [f"## {stem}", "", "| design | error at 1.00 rise, 1.00 fall | pairs within 10 % | least worst error |",
+                  "|---|---|---|---|"]
+        for label, _, errors in designs:
+            low, high = errors[(1.0, 1.0)]
+            worst, pair = least_worst(errors)
+            lines.append(f"| {label.removeprefix(stem).strip()} | {low:+.2f} % to {high:+.2f} % | "
+                         f"{len(holding(errors, paths.PATH_PERCENT))} of {count} | {worst:.2f} % at "
+                         f"{pair_text(pair)} |")
+        every = [errors for _, _, errors in designs]
+        common = sorted(set.intersection(*(set(holding(errors, paths.PATH_PERCENT)) for errors in every)))
+        combined = {pair: (min(e[pair][0] for e in every), max(e[pair][1] for e in every)) for pair in every[0]}
+        worst, pair = least_worst(combined)
+        lines += ["", f"Pairs at which every design holds: {len(common)} of {count}"
+                  + (f" ({'; '.join(pair_text(p) for p in common)})" if common else "")
+                  + f"; least worst error over them {worst:.2f} % at {pair_text(pair)}.", ""]
+    return lines
+
+
+def report(results, command, wall, apart=False):
+    if apart:
+        scaling = (f"rise_capacitance of every input pin in each library multiplied by one factor and its "
+                   f"fall_capacitance by another, each from {EDGE_FACTORS[0]:.2f} to {EDGE_FACTORS[-1]:.2f} in steps "
+                   f"of 0.05, and its capacitance the larger of the two")
+    else:
+        scaling = (f"capacitance, rise_capacitance and fall_capacitance of every input pin in each library "
+                   f"multiplied by one factor from {FACTORS[0]:.2f} to {FACTORS[-1]:.2f} in steps of 0.02")
     lines = ["# Pin capacitance against the timed paths", "", f"Made by `{command}` at commit {commit()}.", "",
-             "The capacitance, rise_capacitance and fall_capacitance of every input pin in each library, "
-             f"multiplied by one factor from {FACTORS[0]:.2f} to {FACTORS[-1]:.2f} in steps of 0.02; the worst "
-             f"paths of each design timed again in OpenSTA under their sensitising states, against one ngspice run "
-             f"of each path, which the pin capacitance does not move. A design holds at a factor when every path "
-             f"edge is within {paths.PATH_PERCENT:g} % of ngspice.", ""]
+             f"The {scaling}; the worst paths of each design timed again in OpenSTA under their sensitising states, "
+             f"against one ngspice run of each path, which the pin capacitance does not move. A design holds at a "
+             f"factor when every path edge is within {paths.PATH_PERCENT:g} % of ngspice.", ""]
+    if apart:
+        return "\n".join(lines + apart_report(results) + [f"Wall time {wall:.0f} s."]) + "\n"
     for stem, designs in results.items():
         lines += [f"## {stem}", "", "| design | in the gate | error at 1.00 | factors within 10 % | least worst error |",
                   "|---|---|---|---|---|"]
@@ -151,7 +200,10 @@ def main(argv=None):
     parser.add_argument("--pending", default=paths.PENDING)
     parser.add_argument("--designs", nargs="+", choices=paths.CHOICES,
                         default=[*paths.DESIGNS, *(n for n in paths.CLASS_CHAINS if n not in paths.DESIGNS)])
+    parser.add_argument("--apart", action="store_true",
+                        help="scale the rise and the fall capacitance by factors of their own")
     args = parser.parse_args(argv)
+    grid = [(rise, fall) for rise in EDGE_FACTORS for fall in EDGE_FACTORS] if args.apart else FACTORS
     command = " ".join(["python -m acsent.capacitance_sweep", *(sys.argv[1:] if argv is None else argv)]).strip()
     started = time.time()
     try:
@@ -173,10 +225,11 @@ def main(argv=None):
             with open(library) as handle:
                 text = handle.read()
             stem = os.path.splitext(os.path.basename(library))[0]
-            for factor in FACTORS:
-                scaled = os.path.join(folder, f"{stem}_{factor:.2f}.lib")
+            for factor in grid:
+                rise, fall = factor if args.apart else (factor, factor)
+                scaled = os.path.join(folder, f"{stem}_{rise:.2f}_{fall:.2f}.lib")
                 with open(scaled, "w") as handle:
-                    handle.write(scaled_library(text, factor))
+                    handle.write(scaled_library(text, rise, fall))
                 jobs += [(library, outcome, factor, scaled) for outcome in found]
         with ThreadPoolExecutor(args.workers) as executor:
             shares = list(executor.map(lambda job: retimed(job[1], job[3]), jobs))
@@ -191,7 +244,7 @@ def main(argv=None):
         designs.setdefault(outcome.design.label, (gate, {}))[1][factor] = extremes(found)
     results = {stem: [(label, gate, errors) for label, (gate, errors) in designs.items()]
                for stem, designs in results.items()}
-    print(report(results, command, time.time() - started), end="")
+    print(report(results, command, time.time() - started, args.apart), end="")
     return 0
 
 

@@ -69,3 +69,22 @@ def test_the_least_worst_factor_in_either_order(order):
 def test_ranges_of_neighbouring_factors():
     assert capacitance_sweep.ranges([0.9, 0.92, 0.94, 1.0, 1.04, 1.06]) == "0.90 to 0.94, 1.00, 1.04 to 1.06"
     assert capacitance_sweep.ranges([]) == "none"
+
+
+@pytest.mark.parametrize("rise, fall", [(0.8, 1.2), (1.2, 0.8)])
+def test_edges_scaled_apart_against_a_hand_calculation(rise, fall):
+    text = capacitance_sweep.scaled_library(LIBRARY, rise, fall)
+    found = dict(re.findall(r"^\s*(\w*capacitance) : ([0-9.]+);", text.split("NAND2xp5")[0], re.MULTILINE))
+    # 0.549885 fF and 0.545316 fF times each factor; the capacitance is the larger edge
+    expected = {"rise_capacitance": 0.549885 * rise, "fall_capacitance": 0.545316 * fall}
+    expected["capacitance"] = max(expected.values())
+    assert {name: float(found[name]) for name in expected} == pytest.approx(expected, abs=1e-6)
+    assert float(found["max_capacitance"]) == 46.08
+    # a pin with its capacitance alone takes the larger factor: 0.456746 fF times 1.2
+    assert "capacitance : 0.548095;" in text.split("NAND2xp5")[1]
+
+
+def test_a_pair_of_edge_factors_is_reported_where_the_worst_is_least():
+    errors = {(0.8, 1.2): (-3.0, 12.0), (1.2, 0.8): (-11.0, 2.0), (1.0, 1.0): (-4.0, 9.0)}
+    assert capacitance_sweep.least_worst(errors) == (9.0, (1.0, 1.0))
+    assert capacitance_sweep.holding(errors, 10.0) == [(1.0, 1.0)]
