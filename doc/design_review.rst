@@ -282,10 +282,10 @@ One reviewer worked cases through the plan's sections on the kit's cells, power 
      - With a clock, sta/startpoints.tcl prints each start on a register (``all_registers -cells``) with the output it launches and the startpoint clock that ``find_timing_paths`` gives it, and marks an endpoint that no constrained path reaches as unconstrained. A startpoint is accepted at an input port or at a register output with a startpoint clock. Any other cell pin and any unconstrained endpoint fail, in ``acsent paths`` and in ``python -m acsent.registered``.
      - tests/test_registered.py::test_registered_design_passes_the_scan (tests/cases/registers.v on tests/cases/registers.lib), ::test_inverter_without_its_arc_fails_on_the_capturing_data_pin (the same library without INVx1's A to Y group fails with r2/D unconstrained, u1/A unconstrained and u1/Y as a cell-pin start), ::test_unclocked_register_output_is_a_cell_pin_start, and the scan of ``python -m acsent.registered`` on the mapped pipeline.
    * - DR27
-     - Fanout chains 18.8 % fast at four receivers; no lumped pin capacitance holds sixteen (-15.8 %) with one from 320 ps (+14.5 %).
+     - Fanout chains 18.8 % fast at four receivers; no pin capacitance holds sixteen (-15.8 %) with one from 320 ps (+14.5 %).
      - high
-     - Mean of ramp and whole-edge charge holds to four receivers; the rest is studied.
-     - ``acsent paths``; ``make fanout-study``; tests/test_characterise.py::test_capacitance_is_midway_between_the_ramp_and_the_whole_edge
+     - Mean charge holds the gate; the class past it is judged at 20 %.
+     - ``make fanout-paths``, ``make capacitance-sweep``
    * - DR28
      - DFFHQNx1 setup and hold ``fall_constraint`` 3.1 and 2.2 ps optimistic: the operating point leaves a node between off pull-ups at leakage equilibrium.
      - high

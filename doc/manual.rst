@@ -866,7 +866,9 @@ With ``--study`` the command times the scratch libraries that ``acsent lib`` wri
    * - Option
      - Meaning
    * - ``--designs NAME ...``
-     - Time only these designs (chain, fax1_chain, inverters_fanout4, nands_fanout4, mixed_fanout4, adder4, control), for example the carry chain on a library that holds only FAx1, INVx1 and NAND2xp5
+     - Time only these designs (chain, fax1_chain, inverters_fanout4, nands_fanout4, mixed_fanout4, adder4, control, and with ``--class`` the chains of that class), for example the carry chain on a library that holds only FAx1, INVx1 and NAND2xp5
+   * - ``--class``
+     - Time the chains of the class past the gate's fanouts and ramps at the class's input ramps, each path judged against 20 % (see below)
    * - ``--pending FILE``
      - The pending list read for absent cells, signoff/pending by default
    * - ``--study``
@@ -874,7 +876,7 @@ With ``--study`` the command times the scratch libraries that ``acsent lib`` wri
    * - ``--workers N``
      - Worker processes for the ngspice runs, the cores the process may run on by default
 
-The command prints a Markdown report with a table for each library and design. Each row gives the path, the launch input and edge, the output and its edge, the cells along the path, the side-input state, OpenSTA's delay in any state and in the sensitising state, the ngspice delay and the error in ps and %. The SDF and SPEF lines, the largest error and the wall time follow. The command exits with status 1 when a path edge misses 10 %, when an arrival moves across the SDF round trip, or when anything cannot run. That includes a missing tool, library or mapped netlist, a cell of a hand netlist that the library lacks with no pending row, a startpoint at a cell pin, a warning or error from OpenSTA, a line of its output that is not read, a missing report section, no path, a path with no sensitising state, and a failed or unsettled simulation. Without arguments it times build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib. reports/paths_tt.md holds the last report.
+The command prints a Markdown report with a table for each library and design. Each row gives the path, the launch input and edge, the output and its edge, the cells along the path, the side-input state, OpenSTA's delay in any state and in the sensitising state, the ngspice delay and the error in ps and %. The SDF and SPEF lines, the largest error and the wall time follow. The command exits with status 1 when a path edge misses its bound, 10 % or with ``--class`` 20 %, when an arrival moves across the SDF round trip, or when anything cannot run. That includes a missing tool, library or mapped netlist, a cell of a hand netlist that the library lacks with no pending row, a startpoint at a cell pin, a warning or error from OpenSTA, a line of its output that is not read, a missing report section, no path, a path with no sensitising state, and a failed or unsettled simulation. Without arguments it times build/lib/acsent_R_tt.lib, acsent_L_tt.lib and acsent_SL_tt.lib. reports/paths_tt.md holds the last report.
 
 The pin capacitance sets how lightly and heavily loaded nets agree with ngspice (see "Measurement"). With the charge over the ramp alone the fanout chains were timed up to 18.8 % fast, and with the charge over the whole edge the mapped control design up to 13.4 % slow. With the mean of the two every path of the gate's designs in R, L and SL at TT is within 10 %, and these are the fanouts and input ramps over which that holds: nets of one receiver from 20 ps ramps (sta/chain.v and the carry chain), of up to four receivers from 20 ps ramps (the mapped designs, whose most loaded net is the control design's ``enable`` with four) and of four receivers from 10 ps and 150 ps ramps (the fanout chains). The binding paths are the NAND2xp5 chain from 10 ps in R on the fast side and the control design in SL on the slow side:
 
@@ -899,32 +901,77 @@ The pin capacitance sets how lightly and heavily loaded nets agree with ngspice 
      - -0.49 % to +8.33 %
      - +4.97 % to +6.06 %
 
-The bound does not hold past those fanouts and ramps. ``make fanout-study`` times chains of eight INVx1 and of eight NAND2xp5, written by scripts/fanout_chains.py as the fanout chains are, with eight and sixteen receivers a net from 10 ps and 150 ps ramps and with one receiver a net from 150 ps and 320 ps ramps, on the same libraries, and reports the errors without the bound (reports/paths_fanout_tt.md, made at 553c2c8):
+These figures come from ``acsent paths`` at 81b206d (reports/paths_tt.md). The NAND2xp5 chain in R is a tenth of a point inside the bound, so any change to the capacitance rule, the grids or the tables must be checked against it.
+
+Paths past the gate's fanouts and ramps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Past those fanouts and ramps the paths form one class, with one bound of 20 %, twice the gate's, for the measured reason below. ``acsent paths --class`` (``make fanout-paths``, outside ``make check``) times the chains of eight INVx1 and of eight NAND2xp5 that scripts/fanout_chains.py writes as it writes the fanout chains: one receiver a net from 150 ps and 320 ps ramps, the three fanout chains from 320 ps, and eight, sixteen and thirty-two receivers a net, forty for NAND2xp5 and sixty-four for INVx1, each from 10, 150 and 320 ps. Forty INVx1 inputs are 22.0 fF in R, inside NAND2xp5's ``max_capacitance`` of 23.04 fF, and sixty-four are 35.2 fF, where INVx1's transition from an 80 ps ramp is about 315 ps against its ``max_transition`` of 320 ps; in L and SL the same counts pass those limits a little, so the class is timed to about the libraries' limits in R and somewhat past them in L and SL. Every path is found, sensitised and simulated as in the gate, and each path edge is judged against 20 %; a miss fails the command and keeps its row in the report. The command runs outside ``make check`` because its 429 ngspice runs of up to 520 cells take about 27 minutes on six cores, more than CI's 60 minutes on two cores leave. ``acsent paths --class`` with the code of d990ad6, 429 ngspice runs in 1594 s on six cores, passed (reports/paths_fanout_tt.md):
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 12 22 22 22 22
 
    * - Library
-     - Eight receivers a net
-     - Sixteen receivers a net
      - One receiver a net, 150 and 320 ps
+     - Four, 320 ps
+     - Eight to sixty-four, 10 ps
+     - Eight to sixty-four, 150 and 320 ps
    * - R, TT
-     - -13.42 % to -7.76 %
-     - -15.80 % to -11.42 %
      - +3.42 % to +6.74 %
+     - -5.39 % to +1.95 %
+     - -17.73 % to -11.21 %
+     - -17.25 % to -6.49 %
    * - L, TT
-     - -11.67 % to -6.45 %
-     - -13.95 % to -9.58 %
      - +4.37 % to +10.22 %
+     - -4.87 % to +1.65 %
+     - -15.68 % to -8.99 %
+     - -15.17 % to -5.50 %
    * - SL, TT
-     - -10.47 % to -5.29 %
-     - -12.70 % to -8.30 %
      - +3.79 % to +14.53 %
+     - -5.10 % to +1.91 %
+     - -13.87 % to -7.64 %
+     - -13.40 % to -4.58 %
 
-No one pin capacitance holds these together with the gate's designs. Retimed on copies of the three libraries with every pin capacitance scaled by one factor from 0.88 to 1.2, against the ngspice figures of the same paths (a scratch script over ``acsent paths --study``, not part of acsent), the sixteen-receiver chains need a factor above about 1.07 in R and the one-receiver chains from slow ramps, the control design and adder4 one below it, and the least worst error over all designs is about 10 % in R, 12 % in L and 13 % in SL. Two waveform effects that a table of straight ramps into a lumped load does not carry set the two ends, seen in single runs outside acsent. With sixteen INVx1 inputs on a net driven by INVx1 of R from a 90 ps ramp, the driver's delay is 56.3 ps against 60.5 ps with the same capacitance lumped, while its transition is 81.2 ps against 70.8 ps: the receivers' Miller charge arrives as they switch, near the net's midpoint, and in the chain each stage takes about 71 ps where OpenSTA gives 59 ps. On the SL INVx1 chain with one receiver a net from 320 ps, the first net has a slow start and a steep middle, and OpenSTA's straight-ramp view of it times the second stage 2.35 ps slow and the third and fourth 1.84 ps together, of the path's 5.64 ps. OpenSTA 3.1.0 reads a pin's ``receiver_capacitance`` groups, but a copy of the SL library with INVx1's at 2 fF timed the one-receiver chain the same under each of its delay calculators, so the CCS receiver model gives no way out for these NLDM paths.
+The errors on heavily loaded nets are optimistic, so OpenSTA passes setup checks on such paths by up to that much more than the silicon allows. They grow with the receivers and flatten: the NAND2xp5 chains of R from 10 ps reach -13.42 %, -15.80 %, -17.20 % and -17.62 % at eight, sixteen, thirty-two and forty receivers a net.
 
-These figures come from ``acsent paths`` at 81b206d (reports/paths_tt.md). The NAND2xp5 chain in R is a tenth of a point inside the bound, so any change to the capacitance rule, the grids or the tables must be checked against it.
+The measured reason is this. The delay and transition tables are held to straight-ramp runs into a lumped load, at and between their index points, by ``signoff``'s arcs item and by the unseen points at 5 % or 2 ps, so that the one figure of the written NLDM libraries that these paths leave free is the pin capacitance. ``python -m acsent.capacitance_sweep`` (``make capacitance-sweep``) multiplies the capacitance, ``rise_capacitance`` and ``fall_capacitance`` of every input pin of a library by one factor from 0.60 to 1.60 in steps of 0.02, and times the gate's designs and the class's chains up to thirty-two receivers again in OpenSTA under their sensitising states, against one ngspice run of each path, which the pin capacitance does not move (reports/capacitance_sweep_tt.md, made with the code of 7815dc1 in 765 s on six cores, before ``--apart`` was added):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 17 19 19 14 19
+
+   * - Library
+     - Factors at which the gate holds
+     - One receiver a net from 150 and 320 ps
+     - Sixteen and thirty-two receivers from 10 ps
+     - Every design
+     - Least worst error over every design
+   * - R, TT
+     - 1.00 to 1.10
+     - 0.70 to 1.06
+     - 1.10 to 1.30
+     - none
+     - 10.89 % at 1.08
+   * - L, TT
+     - 0.98 to 1.06
+     - 0.68 to 0.98
+     - 1.08 to 1.26
+     - none
+     - 12.39 % at 1.04
+   * - SL, TT
+     - 0.96 to 1.02
+     - 0.68 to 0.92
+     - 1.06 to 1.24
+     - none
+     - 14.53 % at 1.00
+
+The factors at which each design holds 10 % form one range, and the ranges of the lightly loaded chains from slow ramps and of the heavily loaded chains from fast ones do not meet in any flavour. The INVx1 chains hold INVx1 alone, receivers included, and on their own their ranges are also apart (SL: 0.64 to 0.92 for one receiver from 320 ps, 1.02 to 1.24 for sixteen from 10 ps), so no value of INVx1's input capacitance, moved on both edges together, times both within 10 %.
+
+With ``--apart`` the sweep moves each pin's ``rise_capacitance`` and ``fall_capacitance`` by factors of their own, 0.60 to 1.60 in steps of 0.05, 441 pairs. On the INVx1 chains with one receiver a net from 150 and 320 ps and with sixteen from 10, 150 and 320 ps, no pair holds all five within 10 % in L (least worst 11.22 %) or in SL (13.19 %), so there no capacitance of INVx1's input, edge by edge, times both; in R two pairs hold them, 1.10 rise with 1.05 fall and 1.15 rise with 1.00 fall (reports/capacitance_apart_tt.md, with the code of 58f052c in 148 s on six cores). Over the gate's designs and the class's chains with one, sixteen and thirty-two receivers a net in R, no pair holds every design within 10 %, and the least worst error is 10.87 % at 1.15 rise with 1.05 fall (reports/capacitance_apart_R_tt.md, with the code of 58f052c in 362 s on six cores). A rule that sets cells or pins apart was not swept.
+
+Two waveform effects that a table of straight ramps into a lumped load does not carry set the two ends, seen in single runs outside acsent. With sixteen INVx1 inputs on a net driven by INVx1 of R from a 90 ps ramp, the driver's delay is 56.3 ps against 60.5 ps with the same capacitance lumped, while its transition is 81.2 ps against 70.8 ps: the receivers' Miller charge arrives as they switch, near the net's midpoint, and in the chain each stage takes about 71 ps where OpenSTA gives 59 ps. On the SL INVx1 chain with one receiver a net from 320 ps, the first net has a slow start and a steep middle, and OpenSTA's straight-ramp view of it times the second stage 2.35 ps slow and the third and fourth 1.84 ps together, of the path's 5.64 ps. OpenSTA 3.1.0 reads a pin's ``receiver_capacitance`` groups, but a copy of the SL library with INVx1's at 2 fF timed the one-receiver chain the same under each of its delay calculators, so the CCS receiver model gives no way out for these NLDM paths. Two models were not tried: tables characterised from a ``normalized_driver_waveform`` in place of the straight ramp, and CCS output-current tables, neither of which the libraries write.
+
 
 Register-to-register paths
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1531,7 +1578,7 @@ Two later runs, the same way, were made on the machine of the session that built
      - 1123 (18.7 min)
      - 1243 (20.7 min)
 
-Power adds about two minutes: the ``power`` stage 44 s, and 54 s in ``signoff``, which runs the two power faults, each characterising INVx1 and NAND2xp5 of R afresh. The setup line is the run's wall time less its stages. On this machine CI ends within 45 minutes with more than 20 minutes to spare, and the bench's 24 pairs take 21.8 CPU-minutes cold, under 40.
+Power adds about two minutes: the ``power`` stage 44 s, and 54 s in ``signoff``, which runs the two power faults, each characterising INVx1 and NAND2xp5 of R afresh. The setup line is the run's wall time less its stages. At 7f14658, on that machine, CI ended within 45 minutes with more than 20 minutes to spare, and the bench's 24 pairs took 21.8 CPU-minutes cold, under 40; that margin was measured before the flip-flops and latches, and does not hold of the present code (below).
 
 A run at 522d9b7, the same way on the eight-core machine of the session that built the running clock's start (``taskset -c 0,1``, with short runs of make sequential-lib on the other six cores for about ten minutes of it), took 3705 s (61.7 min), past the specification's 60 minutes, and CI stands in signoff/pending for it (``acsent-own:ci:two_cores``). Its stages: lib 943 s, sequential 1043 s, signoff 637 s, corners 242 s, registered 176 s, paths 150 s, test 93 s, sensitivity 86 s, power 69 s, unseen 63 s, new 58 s, kit 37 s, vm 26 s, tables 25 s, mapping, verilog and compare 12 s, and 45 s of setup. The sequential stage judges each setup, hold and pulse-width point from a running clock's start as well as a stopped one: the library took 4602 constraint runs there against 3354 from the stopped start alone, and df68771 takes 4194. A second run at df68771, with the machine slower stage for stage (lib 1048 s, paths 186 s, corners 350 s), passed in 3913 s (65.2 min), the sequential stage 986 s, registered 135 s and signoff 542 s.
 
@@ -1625,6 +1672,12 @@ Each report under reports/ is the output of one command, whose first line names 
      - ``acsent paths``
    * - reports/paths_corners.md
      - ``acsent paths`` on the SS and FF libraries of ``make corners``
+   * - reports/paths_fanout_tt.md
+     - ``acsent paths --class`` on the three TT libraries (``make fanout-paths``), outside ``make check``
+   * - reports/capacitance_sweep_tt.md
+     - ``python -m acsent.capacitance_sweep`` on the three TT libraries (``make capacitance-sweep``), outside ``make check``
+   * - reports/capacitance_apart_tt.md, reports/capacitance_apart_R_tt.md
+     - ``python -m acsent.capacitance_sweep --apart``, on the INVx1 chains of the three TT libraries and on the gate's designs and the class's chains of R, outside ``make check``
    * - reports/fax1_chain_sn_tt.md
      - ``acsent paths --study --designs fax1_chain`` on the six scratch libraries of build/scratch/ (``make study``, part of ``make reports`` and not of ``make check``, because it takes about 5 minutes of CI's 60 on two cores)
    * - reports/sensitivity_tt.md

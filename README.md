@@ -13,7 +13,7 @@ make check
 
 - `make lib` characterises the cells into build/lib/acsent_{R,L,SL}_tt.lib, with per-cell JSON in build/release/json; points already in build/cache are read, not run again.
 - `make sequential` characterises DFFHQNx1 and DHLx1 of R into build/lib/acsent_sequential_R_tt.lib (per-cell JSON in build/sequential), checks them at unseen points into REPORTS/unseen_sequential_tt.md, writes their Verilog models and runs `signoff run signoff/acsent_sequential.toml`; `make sample-sequential` copies the library to the committed sample liberty/acsent_sequential_R_tt.lib, which the sign-off holds to the library just built. scripts/sequential_kit.sh runs every flip-flop and latch of R, one library a cell, outside CI (several hours on five cores), and scripts/sequential_kit_report.py writes reports/sequential_kit_R_tt.md from its logs and from `signoff run signoff/acsent_sequential_kit.toml`.
-- `make fanout-study` times the chains of eight INVx1 and eight NAND2xp5 with one receiver a net from 150 ps and 320 ps ramps and with eight and sixteen from 10 ps and 150 ps on the three TT libraries, reported and not judged, into REPORTS/paths_fanout_tt.md, outside `make check`: the timed-path bound of 10 % does not hold on them (doc/manual.rst, "Timed paths").
+- `make fanout-paths` times the class of paths past the gate's fanouts and ramps, chains of eight INVx1 and eight NAND2xp5 with one receiver a net from 150 ps and 320 ps ramps, the fanout-4 chains from 320 ps and eight to sixty-four receivers a net from 10, 150 and 320 ps, on the three TT libraries, into REPORTS/paths_fanout_tt.md, and fails when a path misses the class's bound of 20 % (about 27 minutes on six cores, outside `make check`). `make capacitance-sweep` times the gate's designs and that class again with every pin capacitance scaled by factors from 0.60 to 1.60, into REPORTS/capacitance_sweep_tt.md, the measured reason for the class's bound (doc/manual.rst, "Timed paths").
 - `make release` writes the release pack in build/release (the three libraries, per-cell JSON with its switching voltages, findings and a manifest of hashes), checks it against its manifest, and ends with the verdict of `signoff run signoff/acsent.toml --release`; while signoff/pending holds a row the pack is marked not signed off.
 - `make reports` writes the reports of reports/ from the last `make check`: linear_tt.md, zeta_spread_tt.md, unseen_tt.md, vm_tt.md, devices_tt.md, fax1_chain_sn_tt.md (the carry chain on the scratch libraries) and sensitivity_tt.md, with their PNG files. `make check` runs all of them but the carry-chain study (`make study`), which takes about 5 minutes on two cores.
 
