@@ -133,8 +133,8 @@ def apart_report(results):
     lines = []
     count = len(EDGE_FACTORS) ** 2
     for stem, designs in results.items():
-        lines += [f"## {stem}", "", "| design | error at 1.00 rise, 1.00 fall | pairs within 10 % | least worst error |",
-                  "|---|---|---|---|"]
+        lines += [f"## {stem}", "", "| design | error at 1.00 rise, 1.00 fall | pairs within 10 % | "
+                  "least worst error |", "|---|---|---|---|"]
         for label, _, errors in designs:
             low, high = errors[(1.0, 1.0)]
             worst, pair = least_worst(errors)
@@ -166,13 +166,14 @@ def report(results, command, wall, apart=False):
     if apart:
         return "\n".join(lines + apart_report(results) + [f"Wall time {wall:.0f} s."]) + "\n"
     for stem, designs in results.items():
-        lines += [f"## {stem}", "", "| design | in the gate | error at 1.00 | factors within 10 % | least worst error |",
-                  "|---|---|---|---|---|"]
+        lines += [f"## {stem}", "", "| design | in the gate | error at 1.00 | factors within 10 % | "
+                  "least worst error |", "|---|---|---|---|---|"]
         for label, gate, errors in designs:
             low, high = errors[1.0]
             worst, factor = least_worst(errors)
-            lines.append(f"| {label.removeprefix(stem).strip()} | {'yes' if gate else 'no'} | {low:+.2f} % to {high:+.2f} % | "
-                         f"{ranges(holding(errors, paths.PATH_PERCENT))} | {worst:.2f} % at {factor:.2f} |")
+            lines.append(f"| {label.removeprefix(stem).strip()} | {'yes' if gate else 'no'} | {low:+.2f} % to "
+                         f"{high:+.2f} % | {ranges(holding(errors, paths.PATH_PERCENT))} | {worst:.2f} % at "
+                         f"{factor:.2f} |")
         gate_errors = [errors for _, gate, errors in designs if gate]
         every = [errors for _, _, errors in designs]
         lines.append("")

@@ -34,7 +34,7 @@ CARRY_CHAIN = os.path.join(ROOT, "tests", "cases", "fax1_chain.v")
 FANOUT_CHAINS = {"inverters_fanout4": (10.0, 150.0), "nands_fanout4": (10.0, 150.0), "mixed_fanout4": (10.0, 150.0)}
 # the class past the gate, which no pin capacitance times within PATH_PERCENT together with the gate's designs,
 # timed with --class and judged against CLASS_PERCENT: one receiver a net from slow ramps, four from 320 ps, and
-# eight to sixty-four from every ramp, up to NAND2xp5's and INVx1's max_capacitance (doc/manual.rst, "Timed paths")
+# eight to sixty-four from every ramp, to about NAND2xp5's and INVx1's max_capacitance (doc/manual.rst, "Timed paths")
 CLASS_CHAINS = {"inverters_fanout1": (150.0, 320.0), "nands_fanout1": (150.0, 320.0),
                 **{name: (320.0,) for name in FANOUT_CHAINS},
                 **{f"{kind}_fanout{receivers}": (10.0, 150.0, 320.0)

@@ -966,7 +966,7 @@ The measured reason is this. The delay and transition tables are held to straigh
      - none
      - 14.53 % at 1.00
 
-The factors at which each design holds 10 % form one range, and the ranges of the lightly loaded chains from slow ramps and of the heavily loaded chains from fast ones do not meet in any flavour. The INVx1 chains hold INVx1 alone, receivers included, and on their own their ranges are also apart (SL: 0.64 to 0.92 for one receiver from 320 ps, 1.02 to 1.24 for sixteen from 10 ps), so no value of INVx1's input capacitance, moved on both edges together, times both within 10 %.
+At 1.00 each design's errors are those of reports/paths_tt.md and reports/paths_fanout_tt.md, whose decks are the same. The factors at which each design holds 10 % form one range, and the ranges of the lightly loaded chains from slow ramps and of the heavily loaded chains from fast ones do not meet in any flavour. The INVx1 chains hold INVx1 alone, receivers included, and on their own their ranges are also apart (SL: 0.64 to 0.92 for one receiver from 320 ps, 1.02 to 1.24 for sixteen from 10 ps), so no value of INVx1's input capacitance, moved on both edges together, times both within 10 %.
 
 With ``--apart`` the sweep moves each pin's ``rise_capacitance`` and ``fall_capacitance`` by factors of their own, 0.60 to 1.60 in steps of 0.05, 441 pairs. On the INVx1 chains with one receiver a net from 150 and 320 ps and with sixteen from 10, 150 and 320 ps, no pair holds all five within 10 % in L (least worst 11.22 %) or in SL (13.19 %), so there no capacitance of INVx1's input, edge by edge, times both; in R two pairs hold them, 1.10 rise with 1.05 fall and 1.15 rise with 1.00 fall (reports/capacitance_apart_tt.md, with the code of 58f052c in 148 s on six cores). Over the gate's designs and the class's chains with one, sixteen and thirty-two receivers a net in R, no pair holds every design within 10 %, and the least worst error is 10.87 % at 1.15 rise with 1.05 fall (reports/capacitance_apart_R_tt.md, with the code of 58f052c in 362 s on six cores). A rule that sets cells or pins apart was not swept.
 

@@ -88,3 +88,19 @@ def test_a_pair_of_edge_factors_is_reported_where_the_worst_is_least():
     errors = {(0.8, 1.2): (-3.0, 12.0), (1.2, 0.8): (-11.0, 2.0), (1.0, 1.0): (-4.0, 9.0)}
     assert capacitance_sweep.least_worst(errors) == (9.0, (1.0, 1.0))
     assert capacitance_sweep.holding(errors, 10.0) == [(1.0, 1.0)]
+
+
+def test_the_report_gives_each_design_its_range_and_the_common_one(monkeypatch):
+    monkeypatch.setattr(capacitance_sweep, "commit", lambda: "abc1234")
+    gate = {factor: (-4.0 - 40 * (1.0 - factor), 4.0 + 40 * (factor - 1.0)) for factor in capacitance_sweep.FACTORS}
+    heavy = {factor: (-15.0 + 50 * (factor - 1.0), -12.0 + 50 * (factor - 1.0)) for factor in capacitance_sweep.FACTORS}
+    text = capacitance_sweep.report({"acsent_R_tt": [("acsent_R_tt chain", True, gate),
+                                                     ("acsent_R_tt nands_fanout16 from 10 ps", False, heavy)]},
+                                    "python -m acsent.capacitance_sweep", 1.0)
+    # the chain holds while 40 times the factor's distance from 1 stays within 6 points, the other from 1.10 to 1.44;
+    # its worst is 2 % at 1.26 and at 1.28, and the lower is given; over both the worst is least at 1.12, 9 % (-15 +
+    # 50 times 0.12), where the chain's greatest is 8.8 %
+    assert "| chain | yes | -4.00 % to +4.00 % | 0.86 to 1.14 | 4.00 % at 1.00 |" in text
+    assert "| nands_fanout16 from 10 ps | no | -15.00 % to -12.00 % | 1.10 to 1.44 | 2.00 % at 1.26 |" in text
+    assert "every design of the gate holds: 0.86 to 1.14" in text
+    assert "every design holds: 1.10 to 1.14; least worst error over them 9.00 % at 1.12." in text

@@ -800,7 +800,8 @@ def test_a_point_takes_the_larger_of_its_running_and_stopped_searches(cells, mon
     assert checked == [("stopped", running * PICO)]
     if stopped > running:
         assert row["stopped_ps"] == pytest.approx(stopped)
-        assert searches == [("running", 10 * PICO, clocked.BRACKET_STEP), ("stopped", running * PICO, clocked.NEAR_STEP)]
+        assert searches == [("running", 10 * PICO, clocked.BRACKET_STEP),
+                            ("stopped", running * PICO, clocked.NEAR_STEP)]
         # two settled runs, two searches of three and the check at the running answer
         assert row["runs"] == 9
     else:
