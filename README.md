@@ -62,7 +62,8 @@ acsent drives libngspice directly through ctypes (acsent/ngspice.py). InSpice as
 | `acsent arcs CELL ... [--kind cdl]`, `acsent arcs --all [--flavour F]` | stages, decap groups, functions and arcs of cells, or of every subcircuit of a flavour's netlist file |
 | `acsent kit [CELL ...] [--flavours F ...]` | every subcircuit of the kit's netlist files read as a new cell and compared with the shipped Liberty, into reports/kit_logic_tt.md |
 | `--netlist FILE` (lib, unseen, compare, arcs, release) | read the cells from their own netlist files, as under "A cell the kit does not hold" |
-| `acsent paths [LIB ...] [--study]` | the startpoint of every endpoint, and the five worst paths of each design and library in OpenSTA against ngspice, with SDF and SPEF; with `--study`, the scratch libraries of build/scratch, errors reported and not judged |
+| `acsent paths [LIB ...] [--study] [--class]` | the startpoint of every endpoint, and the five worst paths of each design and library in OpenSTA against ngspice, with SDF and SPEF, within 10 %; with `--study`, the scratch libraries of build/scratch, errors reported and not judged; with `--class`, the chains past the gate's fanouts and ramps, within 20 % (`make fanout-paths`) |
+| `python -m acsent.capacitance_sweep [LIB ...] [--designs NAME ...] [--apart]` | the gate's designs and the class's chains timed again in OpenSTA with every pin capacitance multiplied by factors from 0.60 to 1.60, or with `--apart` the rise and fall capacitance by factors of their own, against one ngspice run of each path (`make capacitance-sweep`) |
 | `python -m acsent.design_power [LIB ...] [--kit]` | INVx1 at a stated activity and the mapped adder4 at the activity of its own run, read from a VCD of every net, in OpenSTA `report_power` against ngspice's average VDD supply power, within 5 % and 10 % (`make power`, reports/design_power_tt.md); with `--kit`, the power of the kit's shipped Liberty |
 | `python -m acsent.sensitivity [--shift-mv 10] [--avt 1] [--monte-carlo]` | per-arc delay sensitivity to a stated Vth shift, on every device at once and on each on its own, sigma by root sum of squares, the n-sigma load budget and its largest load played back in ngspice, and the Monte Carlo check of sigma and yield (`make sensitivity`) |
 | `python -m acsent.switching --check` | device fits and the switching-voltage check over the 24 cells (`make vm`) |
