@@ -859,3 +859,10 @@ def test_a_point_searches_first_the_start_that_gave_the_value_before_it(cells, m
     assert searches == ["running", "stopped", "stopped"]
     assert [row["value_ps"] for row in rows] == pytest.approx([21.0, 21.0])
     assert (rows[1]["stopped_ps"], rows[1]["running_ps"]) == (pytest.approx(21.0), None)
+
+
+def test_tables_without_unseen_is_refused(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        clocked.main(["DFFHQNx1", "--tables", "setup"])
+    assert stopped.value.code == 2
+    assert "--tables chooses the tables that --unseen compares" in capsys.readouterr().err
