@@ -1582,7 +1582,7 @@ Power adds about two minutes: the ``power`` stage 44 s, and 54 s in ``signoff``,
 
 A run at 522d9b7, the same way on the eight-core machine of the session that built the running clock's start (``taskset -c 0,1``, with short runs of make sequential-lib on the other six cores for about ten minutes of it), took 3705 s (61.7 min), past the specification's 60 minutes. Its stages: lib 943 s, sequential 1043 s, signoff 637 s, corners 242 s, registered 176 s, paths 150 s, test 93 s, sensitivity 86 s, power 69 s, unseen 63 s, new 58 s, kit 37 s, vm 26 s, tables 25 s, mapping, verilog and compare 12 s, and 45 s of setup. The sequential stage judges each setup, hold and pulse-width point from a running clock's start as well as a stopped one: the library took 4602 constraint runs there against 3354 from the stopped start alone, and df68771 takes 4194. A second run at df68771, with the machine slower stage for stage (lib 1048 s, paths 186 s, corners 350 s), passed in 3913 s (65.2 min), the sequential stage 986 s, registered 135 s and signoff 542 s.
 
-A run at c8a3759, the same way with nothing else on the machine, passed in 2104 s (35.1 min): lib 616 s, sequential 566 s, signoff 261 s, corners 152 s, paths 92 s, registered 86 s, test 58 s, sensitivity 57 s, power 43 s, unseen 40 s, new 37 s, kit 22 s, tables 19 s, vm 16 s, mapping, verilog and compare 7 s, and 32 s of setup. Most of the difference from the two runs before is the machine's speed, which its lib stage shows (616 s against 943 s and 1048 s with the same characterisation code), not the work: since df68771 a second start that fails at the first's answer hands that trial to its search instead of running it again, and the setup fault's command compares DFFHQNx1's setup tables alone (29 s clean and 79 s patched on two cores, against 77 s and 100 s for every table). Scaled by the lib stage's ratio, 1048 s against 616 s, the run would take about 3580 s (59.7 min) on the machine as it was at df68771, so the margin under 60 minutes rests on the machine's speed.
+A run at c8a3759, the same way with nothing else on the machine, passed in 2104 s (35.1 min): lib 616 s, sequential 566 s, signoff 261 s, corners 152 s, paths 92 s, registered 86 s, test 58 s, sensitivity 57 s, power 43 s, unseen 40 s, new 37 s, kit 22 s, tables 19 s, vm 16 s, mapping, verilog and compare 7 s, and 32 s of setup. Most of the difference from the two runs before is the machine's speed, which its lib stage shows (616 s against 943 s and 1048 s with the same characterisation code), not the work: since df68771 a second start that fails at the first's answer hands that trial to its search instead of running it again, and the setup fault's command compares DFFHQNx1's setup tables alone (29 s clean and 79 s patched on two cores, against 77 s and 100 s for every table). Scaled by the lib stage's ratio, 1048 s against 616 s, the run would take about 3580 s (59.7 min) on the machine as it was at df68771, so the margin under 60 minutes rests on the machine's speed. A second run at 6f68af4, the same way, passed in 2505 s (41.8 min), with the machine slower stage for stage: lib 784 s, sequential 595 s, signoff 277 s, corners 181 s, paths 124 s and registered 112 s.
 
 Outputs
 -------
