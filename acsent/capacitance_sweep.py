@@ -6,8 +6,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from acsent import paths, pool
-from acsent.characterise import corner_thresholds
-from acsent.design import library_corner, library_flavour
 from acsent.errors import AcsentError
 from acsent.path_decks import simulate_checks
 from acsent.pending import read_rows
@@ -108,20 +106,24 @@ def retimed(outcome, library):
 
 
 def timed_designs(library, build, rows, names, pending):
-    corner = library_corner(library)
+    """The prepared designs of the gate and of the class past it among names; one that is not timed, as the pending
+    list allows, is left out."""
     gate = [name for name in paths.DESIGNS if name in names]
     past = [name for name in paths.CLASS_CHAINS if name in names]
-    designs = paths.library_designs(library, build, rows, gate, corner.name, pending)
-    designs += paths.library_designs(library, build, rows, past, corner.name, pending, past_gate=True)
-    thresholds = corner_thresholds(library_flavour(library), corner)
-    outcomes = []
-    for design in designs:
-        if design.untimed:
-            continue
-        if design.problems:
-            raise AcsentError(f"{design.label}: {design.problems[0]}")
-        outcomes.append(paths.prepare(design, corner, thresholds, build))
-    return outcomes
+    outcomes = paths.library_outcomes(library, build, rows, gate, pending)[0]
+    outcomes += paths.library_outcomes(library, build, rows, past, pending, past_gate=True)[0]
+    for outcome in outcomes:
+        if outcome.problems:
+            raise AcsentError(f"{outcome.design.label}: {outcome.problems[0]}")
+    return [outcome for outcome in outcomes if not outcome.untimed]
+
+
+def together(chosen, keys):
+    """The factors at which every design of chosen holds, and (worst |error| in %, factor) where the worst over
+    them all is least."""
+    common = sorted(set.intersection(*(set(holding(errors, paths.PATH_PERCENT)) for errors in chosen)))
+    combined = {key: (min(e[key][0] for e in chosen), max(e[key][1] for e in chosen)) for key in keys}
+    return common, least_worst(combined)
 
 
 def pair_text(pair):
@@ -142,9 +144,7 @@ def apart_report(results):
                          f"{len(holding(errors, paths.PATH_PERCENT))} of {count} | {worst:.2f} % at "
                          f"{pair_text(pair)} |")
         every = [errors for _, _, errors in designs]
-        common = sorted(set.intersection(*(set(holding(errors, paths.PATH_PERCENT)) for errors in every)))
-        combined = {pair: (min(e[pair][0] for e in every), max(e[pair][1] for e in every)) for pair in every[0]}
-        worst, pair = least_worst(combined)
+        common, (worst, pair) = together(every, every[0])
         lines += ["", f"Pairs at which every design holds: {len(common)} of {count}"
                   + (f" ({'; '.join(pair_text(p) for p in common)})" if common else "")
                   + f"; least worst error over them {worst:.2f} % at {pair_text(pair)}.", ""]
@@ -180,10 +180,7 @@ def report(results, command, wall, apart=False):
         for name, chosen in (("every design of the gate", gate_errors), ("every design", every)):
             if not chosen:
                 continue
-            common = sorted(set.intersection(*(set(holding(errors, paths.PATH_PERCENT)) for errors in chosen)))
-            combined = {factor: (min(e[factor][0] for e in chosen), max(e[factor][1] for e in chosen))
-                        for factor in FACTORS}
-            worst, factor = least_worst(combined)
+            common, (worst, factor) = together(chosen, FACTORS)
             lines.append(f"Factors at which {name} holds: {ranges(common)}; least worst error over them "
                          f"{worst:.2f} % at {factor:.2f}.")
         lines.append("")

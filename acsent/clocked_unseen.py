@@ -63,11 +63,7 @@ def point_text(found):
             f"against {found['direct_ps']:.3f} ps ({found['error_ps']:+.3f} ps)")
 
 
-# the kinds of constraint table
-KINDS = ("setup", "hold", "pulse")
-
-
-def constraint_rows(characteriser, cells, path, kinds=KINDS):
+def constraint_rows(characteriser, cells, path, kinds=clocked.CONSTRAINT_KINDS):
     """Each written setup, hold and pulse-width table of kinds at random points, and each setup and hold table at
     FIXED_POINTS, against a direct search there from a stopped and a running clock's start, the larger; a group of
     several states takes the largest of its states, as it is written."""

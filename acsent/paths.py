@@ -150,8 +150,8 @@ def library_designs(library, build, rows=(), names=DESIGNS, corner="tt", pending
     flavour = library_flavour(library)
     cells = library_cells(library)
     designs = []
+    bound = CLASS_PERCENT if past_gate else PATH_PERCENT
     for name in names:
-        bound = CLASS_PERCENT if past_gate else PATH_PERCENT
         if past_gate and name not in CLASS_CHAINS:
             raise AcsentError(f"{name} is no design of the class past the gate, which holds {', '.join(CLASS_CHAINS)}")
         if not past_gate and name in HAND and not HAND[name][2]:
@@ -266,6 +266,32 @@ def prepare(design, corner, thresholds, build, study=False):
             check.deck = render_path_deck(netlist, cells, order, check.path, check.state, corner, thresholds,
                                           design.slew_ps, design.load_ff, wait, parasitics)
     return outcome
+
+
+def library_outcomes(library, build, rows, names, pending=PENDING, past_gate=False, study=False):
+    """The prepared designs of a library, each that cannot be timed with its reason or problem, and the library's
+    corner name (None where the library cannot be read)."""
+    from acsent.characterise import corner_thresholds
+    try:
+        corner = library_corner(library)
+        designs = library_designs(library, build, rows, names, corner.name, pending, past_gate)
+        thresholds = corner_thresholds(library_flavour(library), corner)
+    except AcsentError as error:
+        stem = os.path.splitext(os.path.basename(library))[0]
+        return [Outcome(Design(library, stem, "designs", library, LOAD_FF), problems=[str(error)])], None
+    outcomes = []
+    for design in designs:
+        if design.untimed:
+            print(f"{design.label} is not timed, because {design.untimed}", file=sys.stderr)
+            outcomes.append(Outcome(design, untimed=design.untimed))
+        elif design.problems:
+            outcomes.append(Outcome(design, problems=list(design.problems)))
+        else:
+            try:
+                outcomes.append(prepare(design, corner, thresholds, build, study))
+            except AcsentError as error:
+                outcomes.append(Outcome(design, problems=[str(error)]))
+    return outcomes, corner.name
 
 
 def spoken(names):
@@ -401,7 +427,6 @@ def report(outcomes, command, wall, simulations, pending=PENDING, study=False, c
 
 
 def main(argv=None):
-    from acsent.characterise import corner_thresholds
     parser = argparse.ArgumentParser(prog="python -m acsent.paths", description="worst paths of the hand and mapped "
                                      "designs in OpenSTA against ngspice")
     parser.add_argument("libraries", nargs="*", metavar="LIB", default=list(LIBRARIES))
@@ -425,28 +450,10 @@ def main(argv=None):
         return 1
     outcomes, corners = [], []
     for library in args.libraries:
-        try:
-            corner = library_corner(library)
-            corners.append(corner.name)
-            designs = library_designs(library, args.build, rows, args.designs, corner.name, args.pending,
-                                      args.past_gate)
-            thresholds = corner_thresholds(library_flavour(library), corner)
-        except AcsentError as error:
-            stem = os.path.splitext(os.path.basename(library))[0]
-            outcomes.append(Outcome(Design(library, stem, "designs", library, LOAD_FF), problems=[str(error)]))
-            continue
-        for design in designs:
-            if design.untimed:
-                print(f"{design.label} is not timed, because {design.untimed}", file=sys.stderr)
-                outcomes.append(Outcome(design, untimed=design.untimed))
-                continue
-            if design.problems:
-                outcomes.append(Outcome(design, problems=list(design.problems)))
-                continue
-            try:
-                outcomes.append(prepare(design, corner, thresholds, args.build, args.study))
-            except AcsentError as error:
-                outcomes.append(Outcome(design, problems=[str(error)]))
+        found, corner = library_outcomes(library, args.build, rows, args.designs, args.pending, args.past_gate,
+                                         args.study)
+        outcomes += found
+        corners += [corner] if corner else []
 
     checks = [check for outcome in outcomes for check in outcome.checks if check.deck is not None]
     simulate_checks(checks, args.workers, os.path.join(args.build, "runs"))
